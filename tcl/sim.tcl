@@ -1,0 +1,127 @@
+# ngspice runs for the SMD benches: one run folder, one process, one thread a run
+
+namespace eval sim {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+
+    # CORNERS
+    # The same corners as the specification's limits; used only when a bench runs outside signoff.
+    variable corners {
+        tt {process tt vdd 0.70  temp 25  kr 1.0  kc 1.0}
+        ss {process ss vdd 0.665 temp 125 kr 1.15 kc 1.15}
+        ff {process ff vdd 0.735 temp -40 kr 0.85 kc 0.85}
+    }
+}
+
+proc sim::pdk {} {
+    if {[info exists ::env(PDK_ROOT)]} { return [file join $::env(PDK_ROOT) asap7] }
+    return /opt/pdk/asap7
+}
+
+# Header for a corner, written like signoff's own so that a bench runs the same way by hand.
+proc sim::write_header {path corner {temp ""} {vdd ""}} {
+    variable corners
+    if {![dict exists $corners $corner]} { error "unknown corner '$corner'" }
+    set c [dict get $corners $corner]
+    if {$temp eq ""} { set temp [dict get $c temp] }
+    if {$vdd eq ""} { set vdd [dict get $c vdd] }
+    set model [file join [pdk] models ngspice 7nm_[string toupper [dict get $c process]].pm]
+    set f [open $path w]
+    puts $f "* $corner"
+    puts $f ".include $model"
+    puts $f ".option seed=1"
+    puts $f ".temp $temp"
+    puts $f ".param vdd=$vdd"
+    puts $f ".param kr=[dict get $c kr]"
+    puts $f ".param kc=[dict get $c kc]"
+    close $f
+    return $path
+}
+
+# Every leaf cell in one file, as signoff hands them to a bench.
+proc sim::write_netlist {path} {
+    variable root
+    set out [open $path w]
+    puts $out "* leaf cells"
+    foreach cell [lsort [glob -directory [file join $root cells] *.sp]] {
+        set f [open $cell]
+        puts $out [read $f]
+        close $f
+    }
+    close $out
+    return $path
+}
+
+proc sim::write_spiceinit {dir} {
+    variable osdi
+    set osdi_path $osdi
+    if {[info exists ::env(PDK_ROOT)]} {
+        set osdi_path [file join $::env(PDK_ROOT) asap7 models osdi bsimcmg.osdi]
+    }
+    set f [open [file join $dir .spiceinit] w]
+    puts $f "set num_threads=1"
+    puts $f "osdi $osdi_path"
+    close $f
+}
+
+# Compose a deck from a bench body and run it in dir.
+#   body     bench deck (title line first; no models, no cells)
+#   params   list of name value pairs, written as .param lines
+#   includes extra files to .include after the cells (generated levels)
+# Returns a dict of every "name = value" that the run printed.
+proc sim::run {body dir header netlist {params {}} {includes {}}} {
+    file mkdir $dir
+    write_spiceinit $dir
+    set f [open $body]
+    set lines [split [read $f] \n]
+    close $f
+    set deck [file join $dir [file rootname [file tail $body]].cir]
+    set out [open $deck w]
+    puts $out [lindex $lines 0]
+    puts $out ".include [file normalize $header]"
+    puts $out ".include [file normalize $netlist]"
+    foreach inc $includes { puts $out ".include [file normalize $inc]" }
+    foreach {name value} $params { puts $out ".param $name=$value" }
+    puts $out [join [lrange $lines 1 end] \n]
+    close $out
+    return [ngspice $deck $dir]
+}
+
+# Run one deck; fail on any sign that the run did not finish.
+proc sim::ngspice {deck dir} {
+    set log [file join $dir [file rootname [file tail $deck]].log]
+    set here [pwd]
+    cd $dir
+    set code [catch {exec ngspice -b [file tail $deck] >& [file tail $log]} msg]
+    cd $here
+    set f [open $log]
+    set text [read $f]
+    close $f
+    foreach pattern {
+        {[Ee]rror[: ]} {[Tt]imestep too small} {simulation\(s\) aborted} {[Ff]atal}
+        {no simulations run} {failed!} {[Tt]ransient solution failed} {singular matrix}
+    } {
+        if {[regexp -line "^.*$pattern.*$" $text line]} {
+            error "ngspice failed in $deck: [string trim $line] (see $log)"
+        }
+    }
+    if {$code && ![regexp {Total elapsed time} $text]} {
+        error "ngspice exited abnormally on $deck (see $log): $msg"
+    }
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)} $line -> name value]} {
+            set name [string tolower $name]
+            # ngspice's own memory report
+            if {$name in {stack}} continue
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+# Fetch a measured value, or fail with the bench's name.
+proc sim::need {values name what} {
+    if {![dict exists $values $name]} { error "$what: no value '$name' in the run" }
+    return [dict get $values $name]
+}
