@@ -1,0 +1,140 @@
+# Logic benches in Icarus:
+#   tclsh tb/run.tcl logic ?-dir folder?
+#   tclsh tb/run.tcl settle -T ps -u ps -s ps -dfix ps -dsamp ps ?-drep ps? ?-nf n? ?-offset ps?
+#                           ?-noise ps? ?-seed n? ?-step ps? ?-qoff n? ?-max cycles? ?-dir folder?
+#   tclsh tb/run.tcl cosim ?-dir folder?
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+proc compile {output top sources {params {}}} {
+    set command [list iverilog -g2012 -o $output -s $top]
+    foreach {name value} $params { lappend command -P $top.$name=$value }
+    exec {*}$command {*}$sources
+}
+
+# Run a compiled bench and return its "name = value" lines; a bench that stops without
+# printing every expected figure fails.
+proc run {vvp expected args} {
+    set text [exec vvp -n $vvp {*}$args]
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set values $name $value
+        } elseif {[string trim $line] ne "" && ![string match *\$finish* $line]} {
+            puts $line
+        }
+    }
+    foreach name $expected {
+        if {![dict exists $values $name]} { error "$vvp printed no $name" }
+    }
+    return $values
+}
+
+proc options {arguments defaults} {
+    set values $defaults
+    foreach {key value} $arguments {
+        set name [string trimleft $key -]
+        if {![dict exists $defaults $name]} { error "unknown option $key" }
+        dict set values $name $value
+    }
+    return $values
+}
+
+set mode [lindex $argv 0]
+set rtl [file join $root rtl smd_ctrl.sv]
+set core [list [file join $root tb core_beh.sv] [file join $root tb smd_loop.sv]]
+
+switch -- $mode {
+    logic {
+        set opt [options [lrange $argv 1 end] [list dir [file join build run smd_ctrl-logic]]]
+        set dir [dict get $opt dir]
+        file mkdir $dir
+
+        compile [file join $dir smd_ctrl_tb.vvp] smd_ctrl_tb [list $rtl {*}$core [file join $root tb smd_ctrl_tb.sv]]
+        set loop [run [file join $dir smd_ctrl_tb.vvp] {failures cases}]
+        compile [file join $dir reset_tb.vvp] reset_tb [list $rtl [file join $root tb reset_tb.sv]]
+        set reset [run [file join $dir reset_tb.vvp] {reset_unknown_outputs}]
+        dict for {name value} [dict merge $loop $reset] { puts "$name = $value" }
+    }
+
+    settle {
+        set opt [options [lrange $argv 1 end] [list T "" u "" s "" dfix "" dsamp "" drep "" nf 11 offset 0 \
+            noise 0 seed 1 step 10 qoff 0 max 2000 dir [file join build run smd_ctrl-settle]]]
+        dict with opt {}
+        foreach name {T u s dfix dsamp} {
+            if {[dict get $opt $name] eq ""} { error "settle needs -$name" }
+        }
+        if {$drep eq ""} { set drep [expr {$dfix + $dsamp + (16 - $nf) * $s / 2.0}] }
+
+        # Preset codes: the coarse code of a fresh pass, and the fine code whose delay is
+        # closest to step ps past the lock point, carried into c when out of range.
+        set c [expr {int(floor(($T - $drep + $dsamp) / $u))}]
+        set f [expr {int(round(($T + $step - $dfix - $c * $u) / $s))}]
+        while {$f > 16} { incr f -$nf; incr c }
+        while {$f < 0} { incr f $nf; incr c -1 }
+        if {$c < 0 || $c > 31} { error "no preset code: c = $c" }
+
+        file mkdir $dir
+        set vvp [file join $dir settle_tb.vvp]
+        compile $vvp settle_tb [list $rtl {*}$core [file join $root tb settle_tb.sv]] \
+            [list PRESET 1 PRESET_C $c PRESET_F $f NF $nf Q_OFF $qoff MAX_CYCLES $max]
+        set values [run $vvp {lock_held ref_cycles} +T=$T +u=$u +s=$s +NF=$nf +D_fix=$dfix \
+            +D_rep=$drep +d_samp=$dsamp +offset=$offset +noise=$noise +seed=$seed +c=$c +f=$f]
+        puts "preset_c = $c"
+        puts "preset_f = $f"
+        dict for {name value} $values { puts "$name = $value" }
+    }
+
+    cosim {
+        set opt [options [lrange $argv 1 end] [list dir [file join build run smd_ctrl-cosim]]]
+        set dir [file normalize [dict get $opt dir]]
+        file mkdir $dir
+        compile [file join $dir smd_ctrl_cosim.vvp] smd_ctrl_cosim \
+            [list $rtl [file join $root sim smd_ctrl_cosim.sv]] {PRESET 1 PRESET_C 11 PRESET_F 15}
+        set f [open [file join $dir .spiceinit] w]
+        puts $f "set num_threads=1"
+        close $f
+
+        set deck [file join $root tests cases cosim smd_ctrl_cosim.cir]
+        set log [file join $dir smd_ctrl_cosim.log]
+        set here [pwd]
+        cd $dir
+        catch {exec ngspice -b $deck >& $log}
+        cd $here
+        set f [open $log]
+        set text [read $f]
+        close $f
+        if {![regexp {Total elapsed time} $text] || [regexp -nocase {error|failed} $text]} {
+            error "ngspice failed on $deck (see $log)"
+        }
+        set values [dict create]
+        foreach line [split $text \n] {
+            if {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)} $line -> name value]} {
+                dict set values $name $value
+            }
+        }
+
+        # Expected levels: reset, then the preset load of (11, 15) with c_ld, then one step down.
+        set expected {
+            power_on_run 0 power_on_upd 0 power_on_th14 1 reset_run 0 reset_upd 0 reset_th14 1
+            load_run 1 load_upd 1 load_cld 1 load_cs4 0 load_cs3 1 load_cs2 0 load_cs1 1 load_cs0 1
+            load_th15 0 load_th14 1 load_meas 0 load_st1 1 load_st0 0
+            step_upd 0 step_cld 0 step_th14 0 step_th13 1 step_lock 0
+        }
+        set mismatches 0
+        dict for {name level} $expected {
+            if {![dict exists $values $name]} { error "the cosim deck printed no $name" }
+            set volts [dict get $values $name]
+            if {abs($volts - 0.7 * $level) > 0.05} {
+                puts "$name = $volts, expected level $level"
+                incr mismatches
+            }
+        }
+        puts "upd_delay_ps = [format %.1f [dict get $values upd_delay_ps]]"
+        puts "cosim_mismatches = $mismatches"
+    }
+
+    default {
+        error "usage: tclsh tb/run.tcl logic|settle|cosim ?options?"
+    }
+}
