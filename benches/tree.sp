@@ -1,0 +1,48 @@
+tree clock-tree model: delay from the srl output to the feedback receiver
+vdd vdd 0 pwl(0 0 20p {vdd})
+vtree vtree 0 pwl(0 0 20p {vdd})
+vss vss 0 0
+
+* DRIVER
+* The main latch, set and reset by 30 ps pulses through 100 ohm and two inverters, gives a 4 GHz clock.
+vs ssrc 0 pulse(0 {vdd} 100p 15p 15p 15p 250p)
+vr rsrc 0 pulse(0 {vdd} 225p 15p 15p 15p 250p)
+Rs ssrc sa {100*kr}
+Nps1 sb1 sa vdd vdd pmos_lvt l=20n nfin=2
+Nns1 sb1 sa vss vss nmos_lvt l=20n nfin=2
+Csb1 sb1 vss {0.15f*kc}
+Nps2 s sb1 vdd vdd pmos_lvt l=20n nfin=4
+Nns2 s sb1 vss vss nmos_lvt l=20n nfin=4
+Cs s vss {0.15f*kc}
+Rr rsrc ra {100*kr}
+Npr1 rb1 ra vdd vdd pmos_lvt l=20n nfin=2
+Nnr1 rb1 ra vss vss nmos_lvt l=20n nfin=2
+Crb1 rb1 vss {0.15f*kc}
+Npr2 r rb1 vdd vdd pmos_lvt l=20n nfin=4
+Nnr2 r rb1 vss vss nmos_lvt l=20n nfin=4
+Cr r vss {0.15f*kc}
+xsrl s r cko vdd vss srl
+
+* DEVICE UNDER TEST
+* on its own supply, as the real tree
+xtree cko tend vtree vss tree
+
+* LOAD
+xrx tend ckfb vdd vss rx
+xl1 ckfb vdd vss gload
+xl2 ckfb vdd vss gload
+xl3 ckfb vdd vss gload
+xl4 ckfb vdd vss gload
+
+.options method=trap
+.tran 1p 1100p 0 1p
+
+* third cycle; the tree delay is more than 40 ps at every corner
+.meas tran tree_rise trig v(cko) val={vdd/2} td=580p rise=1 targ v(tend) val={vdd/2} td=600p rise=1
+.meas tran tree_fall trig v(cko) val={vdd/2} td=700p fall=1 targ v(tend) val={vdd/2} td=720p fall=1
+.meas tran tree_delay param='(tree_rise+tree_fall)/2'
+.meas tran tend_slew_rise trig v(tend) val={0.2*vdd} td=600p rise=1 targ v(tend) val={0.8*vdd} td=600p rise=1
+.meas tran tend_slew_fall trig v(tend) val={0.8*vdd} td=720p fall=1 targ v(tend) val={0.2*vdd} td=720p fall=1
+.meas tran tree_current avg i(vtree) from=580p to=1080p
+.meas tran tree_power param='-tree_current*vdd'
+.end
