@@ -1,0 +1,426 @@
+rtm retiming: divider, decision capture, measure pass, standby and code-load synchronisers
+.param tck=250p
+.param tedge=15p
+.csparam tck={tck}
+
+vdd vdd 0 {vdd}
+vddr vddr 0 {vdd}
+vss vss 0 0
+vhalf half 0 {vdd/2}
+
+.subckt rtmtb_drv in out vdd vss
+Np1 mid in vdd vdd pmos_lvt l=20n nfin=2       $ standard input behind the source resistor
+Nn1 mid in vss vss nmos_lvt l=20n nfin=2       $ standard input behind the source resistor
+Np2 out mid vdd vdd pmos_lvt l=20n nfin=2      $ logic-buffer strength
+Nn2 out mid vss vss nmos_lvt l=20n nfin=2      $ logic-buffer strength
+Cmid mid vss {0.15f*kc}
+Cout out vss {0.15f*kc}
+.ends
+
+* CLOCK
+* The source rises at (k + 1/2) tck. rx drives rtm, pgen and two more inputs.
+vck cks 0 pulse(0 {vdd} {tck/2} {tedge} {tedge} {tck/2-tedge} {tck})
+rck cks ckin {100*kr}
+Cckin ckin vss {0.15f*kc}
+xrx ckin ckr vdd vss rx
+xckl1 ckr vdd vss gload
+xckl2 ckr vdd vss gload
+
+* DECISIONS
+* pdi moves 25 ps after the source edge (one cycle in three high), qdi late in the cycle
+* (two in five), so a capture one cycle off is caught within a few divided periods.
+vpd pds 0 pulse(0 {vdd} {tck/2+25p} {tedge} {tedge} {tck-tedge} {3*tck})
+vqd qds 0 pulse(0 {vdd} {1.3*tck} {tedge} {tedge} {2*tck-tedge} {5*tck})
+
+* CONTROLS
+* Two measure requests, one upd toggle each way, standby exits just after and just before the
+* sampling edge, and a run_req drop.
+vrst rsts 0 pwl(0 0 {8.8*tck} 0 {8.8*tck+tedge} {vdd})
+vmr mrs 0 pwl(0 0 {12.8*tck} 0 {12.8*tck+tedge} {vdd} {18.8*tck} {vdd} {18.8*tck+tedge} 0
++ {20.8*tck} 0 {20.8*tck+tedge} {vdd} {26.8*tck} {vdd} {26.8*tck+tedge} 0)
+vup ups 0 pwl(0 0 {22.8*tck} 0 {22.8*tck+tedge} {vdd} {27.8*tck} {vdd} {27.8*tck+tedge} 0)
+vsb sbs 0 pwl(0 0 {30.8*tck} 0 {30.8*tck+tedge} {vdd} {46.62*tck} {vdd} {46.62*tck+tedge} 0
++ {62.8*tck} 0 {62.8*tck+tedge} {vdd} {70.38*tck} {vdd} {70.38*tck+tedge} 0)
+vrr rrs 0 pwl(0 {vdd} {78.8*tck} {vdd} {78.8*tck+tedge} 0 {82.8*tck} 0 {82.8*tck+tedge} {vdd})
+
+rpd pds pda {100*kr}
+rqd qds qda {100*kr}
+rrst rsts rsta {100*kr}
+rmr mrs mra {100*kr}
+rup ups upa {100*kr}
+rsb sbs sba {100*kr}
+rrr rrs rra {100*kr}
+Cpda pda vss {0.15f*kc}
+Cqda qda vss {0.15f*kc}
+Crsta rsta vss {0.15f*kc}
+Cmra mra vss {0.15f*kc}
+Cupa upa vss {0.15f*kc}
+Csba sba vss {0.15f*kc}
+Crra rra vss {0.15f*kc}
+xdpd pda pdi vdd vss rtmtb_drv
+xdqd qda qdi vdd vss rtmtb_drv
+xdrst rsta rstn vdd vss rtmtb_drv
+xdmr mra meas_req vdd vss rtmtb_drv
+xdup upa upd vdd vss rtmtb_drv
+xdsb sba stby vdd vss rtmtb_drv
+xdrr rra run_req vdd vss rtmtb_drv
+
+* DEVICE UNDER TEST
+xrtm ckr pdi qdi stby rstn meas_req run_req upd ckdiv pd_late qd_late run pass samp ldt stby_sync pass_done vddr vss rtm
+
+* LOADS
+* pgen takes run and pass. samp goes to edet and freg, ldt to edet, freg and both quadrature
+* sections, and the other outputs to the logic.
+xpg ckr run pass p0 pr vdd vss pgen
+xp0l1 p0 vdd vss gload
+xp0l2 p0 vdd vss gload
+xp0l3 p0 vdd vss gload
+xp0l4 p0 vdd vss gload
+xprl pr vdd vss gload
+xlck ckdiv vdd vss gload
+xlpd pd_late vdd vss gload
+xlqd qd_late vdd vss gload
+xlsa1 samp vdd vss gload
+xlsa2 samp vdd vss gload
+xlld1 ldt vdd vss gload
+xlld2 ldt vdd vss gload
+xlld3 ldt vdd vss gload
+xlld4 ldt vdd vss gload
+xlss stby_sync vdd vss gload
+xlpa pass_done vdd vss gload
+
+.options method=trap
+* The run starts from zero node voltages because the operating point does not converge at the
+* slow and cold crossing. Reset and the synchronisers settle within the first eight cycles.
+.tran 1p {88*tck} 0 1p uic
+
+.control
+run
+define frac(x) x - floor(x)
+define outside(x, lo, hi) (x lt lo) or (x gt hi)
+let fail = 0
+let vh = v(half)[0]
+
+* CLOCK REFERENCE
+meas tran ckr_rise when v(ckr)=v(half) rise=4
+meas tran ckr_fall when v(ckr)=v(half) fall=4
+meas tran pdi_at when v(pdi)=v(half) rise=3
+let pdi_delay_ps = frac((pdi_at - ckr_rise)/tck)*tck*1e12
+
+* RESET
+let t1 = 3*tck
+let t2 = 8.7*tck
+meas tran reset_run max v(run) from=$&t1 to=$&t2
+meas tran reset_pass max v(pass) from=$&t1 to=$&t2
+meas tran reset_samp max v(samp) from=$&t1 to=$&t2
+meas tran reset_done max v(pass_done) from=$&t1 to=$&t2
+meas tran reset_ckdiv max v(ckdiv) from=$&t1 to=$&t2
+if reset_run gt vh
+  let fail = fail + 1
+  echo "rtm check missed: run during reset"
+end
+if reset_pass gt vh
+  let fail = fail + 1
+  echo "rtm check missed: pass during reset"
+end
+if reset_samp gt vh
+  let fail = fail + 1
+  echo "rtm check missed: samp during reset"
+end
+if reset_done gt vh
+  let fail = fail + 1
+  echo "rtm check missed: pass_done during reset"
+end
+if reset_ckdiv gt vh
+  let fail = fail + 1
+  echo "rtm check missed: ckdiv during reset"
+end
+
+* DIVIDER AND CAPTURE
+* Every ckdiv rising edge: period, edge after ckr, and both decisions taken at the falling
+* edge half a cycle before and still held just before the next capture opens. The ninth edge
+* is the last one whose hold check falls inside the run.
+let t1 = 2*tck
+meas tran t_rel when v(rstn)=v(half) rise=1 td=$&t1
+meas tran div_fall when v(ckdiv)=v(half) fall=2 td=$&t_rel
+let captures = 0
+let ckdiv_period_max = 0
+let ckdiv_period_min = 1
+let i = 1
+while i le 9
+  meas tran t_div when v(ckdiv)=v(half) rise=$&i td=$&t_rel
+  let ph = frac((t_div - ckr_rise)/tck)
+  if outside(ph, 0.01, 0.3)
+    let fail = fail + 1
+    echo "rtm check missed: ckdiv edge $&i not just after ckr rises"
+  end
+  if i eq 1
+    let ckdiv_delay_ps = ph*tck*1e12
+  end
+  if i gt 1
+    let period = t_div - t_prev
+    let ckdiv_period_max = (period gt ckdiv_period_max)*period + (period le ckdiv_period_max)*ckdiv_period_max
+    let ckdiv_period_min = (period lt ckdiv_period_min)*period + (period ge ckdiv_period_min)*ckdiv_period_min
+    if outside(period/tck, 7.99, 8.01)
+      let fail = fail + 1
+      echo "rtm check missed: ckdiv period before edge $&i"
+    end
+  end
+  if i eq 2
+    let t_div2 = t_div
+  end
+  if i eq 3
+    let ckdiv_period_ps = (t_div - t_div2)*1e12
+    let ckdiv_duty = (div_fall - t_div2)/(t_div - t_div2)
+  end
+  let t_fall = t_div - frac((t_div - ckr_fall)/tck)*tck
+  let t_dec = t_fall - 30p
+  let t_hold = t_div + 6.8*tck
+  meas tran pd_want find v(pdi) at=$&t_dec
+  meas tran qd_want find v(qdi) at=$&t_dec
+  meas tran pd_now find v(pd_late) at=$&t_div
+  meas tran qd_now find v(qd_late) at=$&t_div
+  meas tran pd_held find v(pd_late) at=$&t_hold
+  meas tran qd_held find v(qd_late) at=$&t_hold
+  if ((pd_want gt vh) ne (pd_now gt vh)) or ((pd_want gt vh) ne (pd_held gt vh))
+    let fail = fail + 1
+    echo "rtm check missed: pd_late at ckdiv edge $&i"
+  end
+  if ((qd_want gt vh) ne (qd_now gt vh)) or ((qd_want gt vh) ne (qd_held gt vh))
+    let fail = fail + 1
+    echo "rtm check missed: qd_late at ckdiv edge $&i"
+  end
+  let captures = captures + 1
+  let t_prev = t_div
+  let i = i + 1
+end
+if outside(ckdiv_duty, 0.48, 0.52)
+  let fail = fail + 1
+  echo "rtm check missed: ckdiv duty"
+end
+
+* MEASURE PASSES AND STANDBY EXITS
+* Cases 0 and 1 start from meas_req (case 0 follows reset, so pass_done has no falling edge),
+* cases 2 and 3 from stby falling, just after and just before the sampling edge.
+meas tran start0 when v(meas_req)=v(half) rise=1 td=$&t_rel
+meas tran start1 when v(meas_req)=v(half) rise=2 td=$&t_rel
+meas tran start2 when v(stby)=v(half) fall=1 td=$&t_rel
+meas tran start3 when v(stby)=v(half) fall=2 td=$&t_rel
+let starts = vector(4)
+let starts[0] = start0
+let starts[1] = start1
+let starts[2] = start2
+let starts[3] = start3
+let pass_width_max = 1
+let samp_width_max = 1
+let j = 0
+while j le 3
+  let t0 = starts[j]
+  meas tran p_rise when v(pass)=v(half) rise=1 td=$&t0
+  meas tran p_fall when v(pass)=v(half) fall=1 td=$&t0
+  meas tran s_rise when v(samp)=v(half) rise=1 td=$&t0
+  meas tran s_fall when v(samp)=v(half) fall=1 td=$&t0
+  meas tran d_rise when v(pass_done)=v(half) rise=1 td=$&t0
+  let width = (p_fall - p_rise)/tck
+  let pass_width_max = (abs(width - 1) gt abs(pass_width_max - 1))*width + (abs(width - 1) le abs(pass_width_max - 1))*pass_width_max
+  if outside(width, 0.97, 1.03)
+    let fail = fail + 1
+    echo "rtm check missed: pass width, case $&j"
+  end
+  if outside(frac((p_rise - ckr_fall)/tck), 0, 0.35) or outside(frac((p_fall - ckr_fall)/tck), 0, 0.35)
+    let fail = fail + 1
+    echo "rtm check missed: pass not on a falling edge, case $&j"
+  end
+  if outside((s_rise - p_rise)/tck, 1.3, 1.7) or outside(frac((s_rise - ckr_rise)/tck), 0, 0.35)
+    let fail = fail + 1
+    echo "rtm check missed: samp start, case $&j"
+  end
+  let width = (s_fall - s_rise)/tck
+  let samp_width_max = (abs(width - 1) gt abs(samp_width_max - 1))*width + (abs(width - 1) le abs(samp_width_max - 1))*samp_width_max
+  if outside(width, 0.97, 1.03)
+    let fail = fail + 1
+    echo "rtm check missed: samp width, case $&j"
+  end
+  if outside((d_rise - s_fall)/tck, -0.05, 0.15)
+    let fail = fail + 1
+    echo "rtm check missed: pass_done rise, case $&j"
+  end
+  if j gt 0
+    meas tran d_fall when v(pass_done)=v(half) fall=1 td=$&t0
+    if outside((d_fall - p_rise)/tck, -0.05, 0.2)
+      let fail = fail + 1
+      echo "rtm check missed: pass_done fall, case $&j"
+    end
+  end
+
+  * exactly one pr
+  let t1 = p_rise - 2*tck
+  let t2 = p_rise + tck
+  let t3 = p_rise + 4*tck
+  meas tran pr_before max v(pr) from=$&t1 to=$&p_rise
+  meas tran pr_during max v(pr) from=$&p_rise to=$&t2
+  meas tran pr_after max v(pr) from=$&t2 to=$&t3
+  if (pr_before gt vh) or (pr_during lt vh) or (pr_after gt vh)
+    let fail = fail + 1
+    echo "rtm check missed: not exactly one pr, case $&j"
+  end
+
+  if j eq 1
+    let meas_to_pass_cycles = (p_rise - t0)/tck
+    let pass_delay_ps = frac((p_rise - ckr_fall)/tck)*tck*1e12
+    let samp_delay_ps = frac((s_rise - ckr_rise)/tck)*tck*1e12
+  end
+  if j ge 2
+    meas tran r_rise when v(run)=v(half) rise=1 td=$&t0
+    if abs(r_rise - p_rise) gt 0.1*tck
+      let fail = fail + 1
+      echo "rtm check missed: run and pass apart at standby exit, case $&j"
+    end
+    let run_cycles = (r_rise - t0)/tck
+    let pass_cycles = (p_rise - t0)/tck
+    let samp_cycles = (s_fall - t0)/tck
+    if j eq 2
+      let stby_to_run_cycles_max = run_cycles
+      let stby_to_pass_cycles_max = pass_cycles
+      let stby_to_samp_end_cycles_max = samp_cycles
+    end
+    if j eq 3
+      let stby_to_run_cycles_min = run_cycles
+      let stby_to_pass_cycles_min = pass_cycles
+      let stby_to_samp_end_cycles_min = samp_cycles
+    end
+  end
+  let j = j + 1
+end
+if stby_to_pass_cycles_min ge stby_to_pass_cycles_max
+  let fail = fail + 1
+  echo "rtm check missed: standby exit phases do not bracket the sampling edge"
+end
+
+* STANDBY ENTRY
+* stby_sync rises after the second flop, run falls on the next falling edge and p0 stops.
+meas tran e0 when v(stby)=v(half) rise=1 td=$&t_rel
+meas tran e1 when v(stby)=v(half) rise=2 td=$&t_rel
+let entries = vector(2)
+let entries[0] = e0
+let entries[1] = e1
+let stby_sync_cycles_max = 0
+let j = 0
+while j le 1
+  let t0 = entries[j]
+  let t_exit = starts[j+2]
+  meas tran ss_rise when v(stby_sync)=v(half) rise=1 td=$&t0
+  meas tran r_fall when v(run)=v(half) fall=1 td=$&t0
+  let cycles = (ss_rise - t0)/tck
+  let run_delay_ps = frac((r_fall - ckr_fall)/tck)*tck*1e12
+  let stby_sync_cycles_max = (cycles gt stby_sync_cycles_max)*cycles + (cycles le stby_sync_cycles_max)*stby_sync_cycles_max
+  if outside(cycles, 0.5, 2.5) or outside(frac((ss_rise - ckr_rise)/tck), 0, 0.35)
+    let fail = fail + 1
+    echo "rtm check missed: stby_sync rise, entry $&j"
+  end
+  if outside((r_fall - ss_rise)/tck, 0.3, 0.7) or outside(frac((r_fall - ckr_fall)/tck), 0, 0.35)
+    let fail = fail + 1
+    echo "rtm check missed: run fall, entry $&j"
+  end
+  let t1 = r_fall + 0.6*tck
+  meas tran p0_standby max v(p0) from=$&t1 to=$&t_exit
+  if p0_standby gt vh
+    let fail = fail + 1
+    echo "rtm check missed: p0 in standby, entry $&j"
+  end
+  let j = j + 1
+end
+
+* CODE LOAD
+meas tran u_rise when v(upd)=v(half) rise=1 td=$&t_rel
+meas tran u_fall when v(upd)=v(half) fall=1 td=$&t_rel
+meas tran l_rise when v(ldt)=v(half) rise=1 td=$&u_rise
+meas tran l_fall when v(ldt)=v(half) fall=1 td=$&u_fall
+let ldt_cycles_rise = (l_rise - u_rise)/tck
+let ldt_cycles_fall = (l_fall - u_fall)/tck
+let ldt_delay_ps = frac((l_rise - ckr_rise)/tck)*tck*1e12
+if outside(ldt_cycles_rise, 1, 2.5) or outside(ldt_cycles_fall, 1, 2.5)
+  let fail = fail + 1
+  echo "rtm check missed: ldt latency"
+end
+if outside(frac((l_rise - ckr_rise)/tck), 0, 0.35) or outside(frac((l_fall - ckr_rise)/tck), 0, 0.35)
+  let fail = fail + 1
+  echo "rtm check missed: ldt not on a rising edge"
+end
+
+* HOLD MARGINS
+* Time from the phase that closes a master to the change of the flop or latch feeding it, at
+* a rising edge (u1 into the second ldt flop) and a falling edge (pass into the samp latch).
+meas tran h_data when v(xrtm.u1)=v(half) rise=1 td=$&u_rise
+let t1 = h_data - 0.3*tck
+meas tran h_clock when v(xrtm.ckn)=v(half) fall=1 td=$&t1
+let hold_margin_rise_ps = (h_data - h_clock)*1e12
+meas tran h_data when v(xrtm.passb)=v(half) rise=1 td=$&start1
+let t1 = h_data - 0.3*tck
+meas tran h_clock when v(xrtm.ckn)=v(half) rise=1 td=$&t1
+let hold_margin_fall_ps = (h_data - h_clock)*1e12
+
+* RUN REQUEST
+meas tran q_fall when v(run_req)=v(half) fall=1 td=$&t_rel
+meas tran q_rise when v(run_req)=v(half) rise=1 td=$&q_fall
+meas tran rq_fall when v(run)=v(half) fall=1 td=$&q_fall
+meas tran rq_rise when v(run)=v(half) rise=1 td=$&q_rise
+if outside((rq_fall - q_fall)/tck, 0, 1.5) or outside(frac((rq_fall - ckr_fall)/tck), 0, 0.35)
+  let fail = fail + 1
+  echo "rtm check missed: run fall after run_req"
+end
+if outside((rq_rise - q_rise)/tck, 0, 1.5) or outside(frac((rq_rise - ckr_fall)/tck), 0, 0.35)
+  let fail = fail + 1
+  echo "rtm check missed: run rise after run_req"
+end
+let t2 = 88*tck
+meas tran pass_runreq max v(pass) from=$&q_fall to=$&t2
+if pass_runreq gt vh
+  let fail = fail + 1
+  echo "rtm check missed: pass started by run_req"
+end
+
+* SUPPLY POWER
+* One divided period each, in standby and running with no pass.
+let t1 = 36*tck
+let t2 = 44*tck
+let t3 = 54*tck
+let t4 = 62*tck
+meas tran i_standby avg i(vddr) from=$&t1 to=$&t2
+meas tran i_active avg i(vddr) from=$&t3 to=$&t4
+let p_standby_uw = -i_standby*v(vddr)[0]*1e6
+let p_active_uw = -i_active*v(vddr)[0]*1e6
+
+* SUMMARY
+let ckdiv_period_ps_min = ckdiv_period_min*1e12
+let ckdiv_period_ps_max = ckdiv_period_max*1e12
+echo "pdi_delay_ps = $&pdi_delay_ps"
+echo "ckdiv_period_ps = $&ckdiv_period_ps"
+echo "ckdiv_period_ps_min = $&ckdiv_period_ps_min"
+echo "ckdiv_period_ps_max = $&ckdiv_period_ps_max"
+echo "ckdiv_duty = $&ckdiv_duty"
+echo "ckdiv_delay_ps = $&ckdiv_delay_ps"
+echo "capture_checks = $&captures"
+echo "pass_width_cycles = $&pass_width_max"
+echo "samp_width_cycles = $&samp_width_max"
+echo "meas_to_pass_cycles = $&meas_to_pass_cycles"
+echo "pass_delay_ps = $&pass_delay_ps"
+echo "samp_delay_ps = $&samp_delay_ps"
+echo "run_delay_ps = $&run_delay_ps"
+echo "hold_margin_rise_ps = $&hold_margin_rise_ps"
+echo "hold_margin_fall_ps = $&hold_margin_fall_ps"
+echo "stby_sync_cycles_max = $&stby_sync_cycles_max"
+echo "stby_to_run_cycles_min = $&stby_to_run_cycles_min"
+echo "stby_to_run_cycles_max = $&stby_to_run_cycles_max"
+echo "stby_to_pass_cycles_min = $&stby_to_pass_cycles_min"
+echo "stby_to_pass_cycles_max = $&stby_to_pass_cycles_max"
+echo "stby_to_samp_end_cycles_min = $&stby_to_samp_end_cycles_min"
+echo "stby_to_samp_end_cycles_max = $&stby_to_samp_end_cycles_max"
+echo "ldt_cycles_rise = $&ldt_cycles_rise"
+echo "ldt_cycles_fall = $&ldt_cycles_fall"
+echo "ldt_delay_ps = $&ldt_delay_ps"
+echo "p_standby_uw = $&p_standby_uw"
+echo "p_active_uw = $&p_active_uw"
+echo "rtm_fail = $&fail"
+.endc
+.end

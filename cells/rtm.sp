@@ -1,0 +1,240 @@
+.subckt rtm ckr pdi qdi stby rstn meas_req run_req upd ckdiv pd_late qd_late run pass samp ldt stby_sync pass_done vdd vss
+* CLOCK PHASES
+* ckn is ck through one strong stage, so the two phases are skewed by that stage alone.
+Npck ckrb ckr vdd vdd pmos_lvt l=20n nfin=2      $ standard clock input
+Nnck ckrb ckr vss vss nmos_lvt l=20n nfin=2      $ standard clock input
+Cckrb ckrb vss {0.15f*kc}
+Npt ck ckrb vdd vdd pmos_lvt l=20n nfin=6        $ 13 flops, 3 latches and the ckn stage
+Nnt ck ckrb vss vss nmos_lvt l=20n nfin=6        $ 13 flops, 3 latches and the ckn stage
+Cck ck vss {0.15f*kc}
+Npn ckn ck vdd vdd pmos_lvt l=20n nfin=8         $ fast stage keeps the phase skew under clock-to-q
+Nnn ckn ck vss vss nmos_lvt l=20n nfin=8         $ fast stage keeps the phase skew under clock-to-q
+Cckn ckn vss {0.15f*kc}
+
+* DIVIDER
+* Three-bit up counter. The bits are the qb outputs, so reset clears them and ckdiv = bit 2.
+xd0 b0 q0 b0 m0 ck ckn rstn vdd vss rtm_ffr
+xd1 d1 q1 b1 m1 ck ckn rstn vdd vss rtm_ffr
+xd2 d2 q2 ckdiv m2 ck ckn rstn vdd vss rtm_ffr
+
+* bit 1 toggles when bit 0 is set
+Npa1 d1 q0 b1 vdd pmos_lvt l=20n nfin=1          $ select switch, light load
+Nna1 d1 b0 b1 vss nmos_lvt l=20n nfin=1          $ select switch, light load
+Npb1 d1 b0 q1 vdd pmos_lvt l=20n nfin=1          $ select switch, light load
+Nnb1 d1 q0 q1 vss nmos_lvt l=20n nfin=1          $ select switch, light load
+Cd1 d1 vss {0.15f*kc}
+
+* bit 2 toggles when bits 0 and 1 are set
+Npc1 c01 q0 cp vdd pmos_lvt l=20n nfin=1         $ drives two select gates
+Npc2 cp q1 vdd vdd pmos_lvt l=20n nfin=1         $ drives two select gates
+Nnc1 c01 q0 vss vss nmos_lvt l=20n nfin=1        $ drives two select gates
+Nnc2 c01 q1 vss vss nmos_lvt l=20n nfin=1        $ drives two select gates
+Ccp cp vss {0.15f*kc}
+Cc01 c01 vss {0.15f*kc}
+Npcb c01b c01 vdd vdd pmos_lvt l=20n nfin=1      $ drives two select gates
+Nncb c01b c01 vss vss nmos_lvt l=20n nfin=1      $ drives two select gates
+Cc01b c01b vss {0.15f*kc}
+Npa2 d2 c01b ckdiv vdd pmos_lvt l=20n nfin=1     $ select switch, light load
+Nna2 d2 c01 ckdiv vss nmos_lvt l=20n nfin=1      $ select switch, light load
+Npb2 d2 c01 q2 vdd pmos_lvt l=20n nfin=1         $ select switch, light load
+Nnb2 d2 c01b q2 vss nmos_lvt l=20n nfin=1        $ select switch, light load
+Cd2 d2 vss {0.15f*kc}
+
+* DECISION CAPTURE
+* Both latches are open while ck is high in the cycle before ckdiv rises (count 3) and close on
+* its falling edge. m0, the master of xd0, shows bit 0 of a count from the falling edge before
+* it to the falling edge inside it, so g can't pulse at the rising edge that ends count 3,
+* before the count has moved on.
+Npg1 gb ck vdd vdd pmos_lvt l=20n nfin=1         $ opening edge is not critical
+Npg2 gb b1 vdd vdd pmos_lvt l=20n nfin=1         $ opening edge is not critical
+Npg3 gb q2 vdd vdd pmos_lvt l=20n nfin=1         $ opening edge is not critical
+Npg4 gb m0 vdd vdd pmos_lvt l=20n nfin=1         $ opening edge is not critical
+Nng1 gb ck g1 vss nmos_lvt l=20n nfin=2          $ four-high stack
+Nng2 g1 b1 g2 vss nmos_lvt l=20n nfin=2          $ four-high stack
+Nng3 g2 q2 g3 vss nmos_lvt l=20n nfin=2          $ four-high stack
+Nng4 g3 m0 vss vss nmos_lvt l=20n nfin=2         $ four-high stack
+Cgb gb vss {0.15f*kc}
+Cg1 g1 vss {0.15f*kc}
+Cg2 g2 vss {0.15f*kc}
+Cg3 g3 vss {0.15f*kc}
+Npgi g gb vdd vdd pmos_lvt l=20n nfin=1          $ drives two latch switches
+Nngi g gb vss vss nmos_lvt l=20n nfin=1          $ drives two latch switches
+Cg g vss {0.15f*kc}
+xpc pdi pd_late pdb g gb vdd vss rtm_lat
+xqc qdi qd_late qdb g gb vdd vss rtm_lat
+
+* STANDBY AND MEASURE REQUEST SYNCHRONISERS
+* s3 and r3 keep the previous values for the edge detectors, taken on the falling edge.
+xs1 stby s1 s1b ck ckn vdd vss rtm_ff
+xs2 s1 stby_sync s2b ck ckn vdd vss rtm_ff
+xs3 stby_sync s3 s3b ckn ck vdd vss rtm_lat
+xm1 meas_req r1 r1b ck ckn vdd vss rtm_ff
+xm2 r1 r2 r2b ck ckn vdd vss rtm_ff
+xm3 r2 r3 r3b ckn ck vdd vss rtm_lat
+
+* PASS START
+* stb is low from a rising edge of r2 or a falling edge of stby_sync to the next falling edge.
+Npt1 stb r2 tp vdd pmos_lvt l=20n nfin=1         $ minimum, one flop input
+Npt2 stb r3b tp vdd pmos_lvt l=20n nfin=1        $ minimum, one flop input
+Npt3 tp s3 vdd vdd pmos_lvt l=20n nfin=1         $ minimum, one flop input
+Npt4 tp s2b vdd vdd pmos_lvt l=20n nfin=1        $ minimum, one flop input
+Nnt1 stb r2 tm vss nmos_lvt l=20n nfin=1         $ minimum, one flop input
+Nnt2 tm r3b vss vss nmos_lvt l=20n nfin=1        $ minimum, one flop input
+Nnt3 stb s3 ts vss nmos_lvt l=20n nfin=1         $ minimum, one flop input
+Nnt4 ts s2b vss vss nmos_lvt l=20n nfin=1        $ minimum, one flop input
+Cstb stb vss {0.15f*kc}
+Ctp tp vss {0.15f*kc}
+Ctm tm vss {0.15f*kc}
+Cts ts vss {0.15f*kc}
+
+* RUN AND PASS
+* Both are taken on the falling edge of ckr, so they are steady while ck is high and p0 forms.
+Npr reqb run_req vdd vdd pmos_lvt l=20n nfin=1   $ minimum, one flop input
+Nnr reqb run_req vss vss nmos_lvt l=20n nfin=1   $ minimum, one flop input
+Creqb reqb vss {0.15f*kc}
+xrun reqb stby_sync runb run ckn ck rstn vdd vss rtm_ffg
+xpass stb passb pass pm ckn ck rstn vdd vss rtm_ffr
+
+* SAMPLE CYCLE
+* y is pass moved to the next rising edge and samp follows one cycle later. The flop takes yb
+* from the latch's second inverter, so that its input moves well after its master has closed.
+xy passb yb y ck ckn vdd vss rtm_lat
+xsamp yb sampb samp sm ck ckn rstn vdd vss rtm_ffr
+
+* PASS DONE
+* Set by samp and cleared by pass or reset. The output stays low until samp ends.
+Npd1 dq sampb vdd vdd pmos_lvt l=20n nfin=1      $ minimum, latch node
+Npd2 dq dqb vdd vdd pmos_lvt l=20n nfin=1        $ minimum, latch node
+Nnd1 dq sampb dn vss nmos_lvt l=20n nfin=1       $ minimum, latch node
+Nnd2 dn dqb vss vss nmos_lvt l=20n nfin=1        $ minimum, latch node
+Cdq dq vss {0.15f*kc}
+Cdn dn vss {0.15f*kc}
+Npe1 dqb passb vdd vdd pmos_lvt l=20n nfin=1     $ minimum, latch node
+Npe2 dqb rstn vdd vdd pmos_lvt l=20n nfin=1      $ minimum, latch node
+Npe3 dqb dq vdd vdd pmos_lvt l=20n nfin=1        $ minimum, latch node
+Nne1 dqb passb e1 vss nmos_lvt l=20n nfin=1      $ minimum, latch node
+Nne2 e1 rstn e2 vss nmos_lvt l=20n nfin=1        $ minimum, latch node
+Nne3 e2 dq vss vss nmos_lvt l=20n nfin=1         $ minimum, latch node
+Cdqb dqb vss {0.15f*kc}
+Ce1 e1 vss {0.15f*kc}
+Ce2 e2 vss {0.15f*kc}
+Npo1 po dqb vdd vdd pmos_lvt l=20n nfin=2        $ output stack, one logic input
+Npo2 pass_done samp po vdd pmos_lvt l=20n nfin=2 $ output stack, one logic input
+Nno1 pass_done dqb vss vss nmos_lvt l=20n nfin=1 $ output, one logic input
+Nno2 pass_done samp vss vss nmos_lvt l=20n nfin=1 $ output, one logic input
+Cpo po vss {0.15f*kc}
+Cpass_done pass_done vss {0.15f*kc}
+
+* CODE LOAD
+xl1 upd u1 u1b ck ckn vdd vss rtm_ff
+xl2 u1 u2 u2b ck ckn vdd vss rtm_ff
+Npl ldt u2b vdd vdd pmos_lvt l=20n nfin=2        $ drives the code registers' ldt inputs
+Nnl ldt u2b vss vss nmos_lvt l=20n nfin=2        $ drives the code registers' ldt inputs
+Cldt ldt vss {0.15f*kc}
+.ends
+
+* FLOP
+* Static master-slave flop on shared phases; q follows d on the rising edge of ck.
+.subckt rtm_ff d q qb ck ckn vdd vss
+Nmn d ckn a vss nmos_lvt l=20n nfin=1            $ minimum switch
+Nmp d ck a vdd pmos_lvt l=20n nfin=1             $ minimum switch
+Npa b a vdd vdd pmos_lvt l=20n nfin=1            $ minimum, internal node
+Nna b a vss vss nmos_lvt l=20n nfin=1            $ minimum, internal node
+Npf c b vdd vdd pmos_lvt l=20n nfin=1            $ keeper
+Nnf c b vss vss nmos_lvt l=20n nfin=1            $ keeper
+Nfn c ck a vss nmos_lvt l=20n nfin=1             $ minimum switch
+Nfp c ckn a vdd pmos_lvt l=20n nfin=1            $ minimum switch
+Nsn b ck s vss nmos_lvt l=20n nfin=1             $ minimum switch
+Nsp b ckn s vdd pmos_lvt l=20n nfin=1            $ minimum switch
+Npq q s vdd vdd pmos_lvt l=20n nfin=1            $ one or two gate loads
+Nnq q s vss vss nmos_lvt l=20n nfin=1            $ one or two gate loads
+Npb qb q vdd vdd pmos_lvt l=20n nfin=1           $ keeper and one gate load
+Nnb qb q vss vss nmos_lvt l=20n nfin=1           $ keeper and one gate load
+Ngn qb ckn s vss nmos_lvt l=20n nfin=1           $ minimum switch
+Ngp qb ck s vdd pmos_lvt l=20n nfin=1            $ minimum switch
+Ca a vss {0.15f*kc}
+Cb b vss {0.15f*kc}
+Cc c vss {0.15f*kc}
+Cs s vss {0.15f*kc}
+Cq q vss {0.15f*kc}
+Cqb qb vss {0.15f*kc}
+.ends
+
+* FLOP WITH RESET
+* rstn low forces q high whatever the clock does; m is the master's output (not d).
+.subckt rtm_ffr d q qb m ck ckn rstn vdd vss
+Nmn d ckn a vss nmos_lvt l=20n nfin=1            $ minimum switch
+Nmp d ck a vdd pmos_lvt l=20n nfin=1             $ minimum switch
+Npa m a vdd vdd pmos_lvt l=20n nfin=1            $ minimum, internal node
+Nna m a vss vss nmos_lvt l=20n nfin=1            $ minimum, internal node
+Npf c m vdd vdd pmos_lvt l=20n nfin=1            $ keeper
+Nnf c m vss vss nmos_lvt l=20n nfin=1            $ keeper
+Nfn c ck a vss nmos_lvt l=20n nfin=1             $ minimum switch
+Nfp c ckn a vdd pmos_lvt l=20n nfin=1            $ minimum switch
+Nsn m ck s vss nmos_lvt l=20n nfin=1             $ minimum switch
+Nsp m ckn s vdd pmos_lvt l=20n nfin=1            $ minimum switch
+Npq q s vdd vdd pmos_lvt l=20n nfin=1            $ one or two gate loads
+Npr q rstn vdd vdd pmos_lvt l=20n nfin=1         $ reset pull-up
+Nnq q s r vss nmos_lvt l=20n nfin=2              $ two-high stack
+Nnr r rstn vss vss nmos_lvt l=20n nfin=2         $ two-high stack
+Npb qb q vdd vdd pmos_lvt l=20n nfin=1           $ keeper and a few gate loads
+Nnb qb q vss vss nmos_lvt l=20n nfin=1           $ keeper and a few gate loads
+Ngn qb ckn s vss nmos_lvt l=20n nfin=1           $ minimum switch
+Ngp qb ck s vdd pmos_lvt l=20n nfin=1            $ minimum switch
+Ca a vss {0.15f*kc}
+Cm m vss {0.15f*kc}
+Cc c vss {0.15f*kc}
+Cs s vss {0.15f*kc}
+Cq q vss {0.15f*kc}
+Cr r vss {0.15f*kc}
+Cqb qb vss {0.15f*kc}
+.ends
+
+* GATED FLOP FOR RUN
+* q = d or x, taken on the rising edge of ck; rstn low forces q high.
+.subckt rtm_ffg d x q qb ck ckn rstn vdd vss
+Nmn d ckn a vss nmos_lvt l=20n nfin=1            $ minimum switch
+Nmp d ck a vdd pmos_lvt l=20n nfin=1             $ minimum switch
+Npa h a vdd vdd pmos_lvt l=20n nfin=2            $ two-high stack
+Npx b x h vdd pmos_lvt l=20n nfin=2              $ two-high stack
+Nna b a vss vss nmos_lvt l=20n nfin=1            $ minimum, internal node
+Nnx b x vss vss nmos_lvt l=20n nfin=1            $ minimum, internal node
+Npf c b vdd vdd pmos_lvt l=20n nfin=1            $ keeper
+Nnf c b vss vss nmos_lvt l=20n nfin=1            $ keeper
+Nfn c ck a vss nmos_lvt l=20n nfin=1             $ minimum switch
+Nfp c ckn a vdd pmos_lvt l=20n nfin=1            $ minimum switch
+Nsn b ck s vss nmos_lvt l=20n nfin=1             $ minimum switch
+Nsp b ckn s vdd pmos_lvt l=20n nfin=1            $ minimum switch
+Npq q s vdd vdd pmos_lvt l=20n nfin=1            $ one gate load
+Npr q rstn vdd vdd pmos_lvt l=20n nfin=1         $ reset pull-up
+Nnq q s r vss nmos_lvt l=20n nfin=2              $ two-high stack
+Nnr r rstn vss vss nmos_lvt l=20n nfin=2         $ two-high stack
+Npb qb q vdd vdd pmos_lvt l=20n nfin=1           $ keeper and the pgen run input
+Nnb qb q vss vss nmos_lvt l=20n nfin=1           $ keeper and the pgen run input
+Ngn qb ckn s vss nmos_lvt l=20n nfin=1           $ minimum switch
+Ngp qb ck s vdd pmos_lvt l=20n nfin=1            $ minimum switch
+Ca a vss {0.15f*kc}
+Ch h vss {0.15f*kc}
+Cb b vss {0.15f*kc}
+Cc c vss {0.15f*kc}
+Cs s vss {0.15f*kc}
+Cq q vss {0.15f*kc}
+Cr r vss {0.15f*kc}
+Cqb qb vss {0.15f*kc}
+.ends
+
+* LATCH
+* Static latch, open while en is high.
+.subckt rtm_lat d q qb en enb vdd vss
+Nmn d en a vss nmos_lvt l=20n nfin=1             $ minimum switch
+Nmp d enb a vdd pmos_lvt l=20n nfin=1            $ minimum switch
+Npa qb a vdd vdd pmos_lvt l=20n nfin=1           $ one or two gate loads
+Nna qb a vss vss nmos_lvt l=20n nfin=1           $ one or two gate loads
+Npq q qb vdd vdd pmos_lvt l=20n nfin=1           $ keeper and one gate load
+Nnq q qb vss vss nmos_lvt l=20n nfin=1           $ keeper and one gate load
+Nfn q enb a vss nmos_lvt l=20n nfin=1            $ minimum switch
+Nfp q en a vdd pmos_lvt l=20n nfin=1             $ minimum switch
+Ca a vss {0.15f*kc}
+Cqb qb vss {0.15f*kc}
+Cq q vss {0.15f*kc}
+.ends
