@@ -6,7 +6,8 @@ module smd_ctrl #(
     parameter int PRESET_C = 12,
     parameter int PRESET_F = 8,
     parameter int NF       = 11,
-    parameter int Q_OFF    = 0
+    parameter int Q_OFF    = 0,
+    parameter int C_MAX    = 30      // highest code with a mirror entry
 ) (
     input  logic        ckdiv,
     input  logic        rstn,
@@ -120,7 +121,7 @@ module smd_ctrl #(
                 next_fine = fine + 1'b1;
                 next_th   = th_up;
                 stepped   = 1'b1;
-            end else if (coarse != 31) begin
+            end else if (coarse != 5'(C_MAX)) begin
                 next_coarse = coarse + 1'b1;
                 next_fine   = 5'd17 - nf;
                 next_th     = thermometer(5'd17 - nf);
