@@ -1,0 +1,37 @@
+# SMD deskew DLL: build, typical loop, tests and longer runs
+
+CORNER ?= tt
+PYTHON ?= python3
+BUILD := build
+
+.PHONY: all levels rtl loop test pytest signoff loop-full plots clean
+
+all: levels rtl loop
+
+levels:
+	tclsh tcl/make_levels.tcl $(BUILD)/levels.sp
+
+rtl:
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $(BUILD)/rtl/smd_ctrl.vvp rtl/*.sv
+
+loop:
+	tclsh tcl/smd_bench.tcl loop -corner $(CORNER)
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/smd.toml
+
+# The whole lock on transistors, too long for CI; its figures go into doc/design_notes.rst.
+loop-full:
+	tclsh tcl/smd_bench.tcl loop-full -corner $(CORNER)
+
+plots:
+	$(PYTHON) scripts/plot_lock.py
+
+clean:
+	rm -rf $(BUILD)

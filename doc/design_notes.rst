@@ -1,0 +1,75 @@
+Design notes
+============
+
+These notes keep each design failure met while building the loop, with its cause and
+fix, and each attempt at a missed limit with its figure. Figures are from transistor
+(schematic) runs at nominal devices unless a note says model or behavioural.
+
+Simulation cost
+---------------
+
+- A chain of 1,500 inverters (3,000 devices) ran at about 540 s of CPU a simulated ns,
+  and 150 inverters at 8.4 s a ns. The cost is the BSIM-CMG evaluation, about 7 to 8 us
+  a device and Newton iteration, at about 1,000 time points a ns (1 ps step) and 3.7
+  iterations a point. The plan's figure of 20 s a ns for 3,000 devices is low by about
+  four times.
+- The first closed-loop deck has 4,403 devices in the core (edet 1,056, qline 1,386,
+  rline 448, mline 386, rtm 302, freg 218, replica 215, fstage 106) and ran 4 ns in
+  about 17 minutes of CPU at tt with the machine loaded by other runs (about 250 s a
+  simulated ns). A lock from codes 10 ps away takes about 270 reference cycles (68 ns
+  at 4 GHz), so the whole lock on transistors costs several hours a corner. The loop
+  bench therefore uses the two-run fallback of the specification (a behavioural settling
+  run fitted to the corner's block runs, and a short transistor run from the same preset
+  codes), and the whole lock stays a make target (`make loop-full`).
+
+Operating point
+---------------
+
+- Decks holding the mirror line diverge (NaN) at ff when entry stacks float (p and en
+  both low). The measure line ties en high on its idle units, so eb stays high.
+- Gate capacitors with source, drain and body on one node gave singular-matrix warnings
+  (pload, fstage loads, sload). pload holds its drains through an always-on device.
+- The core deck still fails its operating point with every cell in, so the line, path
+  and loop benches start their transients with `uic` and let the circuit power up in the
+  first cycles. Edges before the reset is released are ignored by the measurements.
+- At ff -40 C and at ss -40 C single blocks also failed the operating point; their
+  benches use a supply ramp or `uic` as well.
+
+Blocks
+------
+
+- pgen: an all-inverter width chain spread 1.78 to 1.87 between ss and ff, against the
+  25 to 45 ps window (ratio 1.8). The width now comes from a 9 kOhm resistor (scaled by
+  kr) into about 20 fins of gate load with one receiver inverter, a spread of 1.49.
+- pgen: p0 rises 19.6 ps after ck_r (tt), not the 8 ps of the plan. Four stages are the
+  minimum to reach 68 fins of p0 load from a standard input.
+- srl: the set path is one gate longer than the reset path. Balancing by sizing (wide
+  set devices, 2-fin reset pmos, 3-fin output nmos) brought the skew to 0.3 ps or less.
+- cunit: narrow pulses died at ss with 1-fin stacks, because slow stack tails speed up
+  the trailing edge. Wide feet sharpen the tails and set a small growth of the pulse
+  (0.45 ps a unit). With p on top of the entry stack, p0 pulled charge from eb in idle
+  units; en is now on top.
+- fstage: 16 loads on one node made that node too slow to finish its swing inside the
+  pulse, and the pulse died from code 12 up. The loads are spread over four nodes and
+  switched by transmission gates, since nmos-only switches narrowed the pulse.
+- sapd: a late d edge after a short clk pulse re-armed the amplifier and wrote a wrong
+  decision; the reset now needs the clk side node low. The latch enable's load first
+  gave 0.6 ps of offset; with the set side ungated the offset is 0.19 ps.
+- freg: a write gate could not overpower the latch to write 0 (0.32 V); the bits now
+  switch their feedback off during a write.
+- rtm: pass_done as a rising-edge flop never saw the half-cycle start pulse; it is a
+  set/reset latch.
+- Logic in d_cosim: an output port wider than 32 bits made no progress or passed only
+  its low bits, so the wrapper has two output vectors.
+
+Coarse code window
+------------------
+
+- First integration (tt and ss, 4 GHz): the measure pass gave c = 6 at tt and c = 1 at
+  ss, against the row of c >= 2. The fixed path at c = 0 is about 160 ps at tt (rx 12,
+  pgen 19.6, mirror entry 23.9, fine stage at code 0 21.3, srl 14.4, tree 54.5, and one
+  unit of mirror shift), about 1.36 times that at ss, so at 4 GHz the slow corner has
+  less than two units left. The plan's budget assumed a replica of 100 ps.
+- Attempt 1 (in progress): remove the unit of mirror shift by giving the replica only
+  the last gate of the mirror entry (rinv), retune the coarse unit to about 12.3 ps, and
+  shorten the fine stage's code-0 delay.

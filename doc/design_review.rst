@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the specification, with
+cases worked by hand and no simulation. A second reading added the cases R1 to R5. Each
+row gives the failing case, what it breaks, the fix that the design carries, and the
+test or run that covers it. "Not yet covered" names the part that will.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - stby synchronised on ckdiv: a standby exit waits two divided-clock edges, so the
+       error is within one unit only at cycle 19 to 27
+     - breaks relock_cycle8
+     - rtm synchronises stby with two ck_r flops and restarts pgen and a pass itself
+     - rtm bench (stby to pass latency); the model's relock rows are not yet covered
+       (standby sequencing in the logic)
+   * - DR2
+     - with a sliding majority the decisions come in runs of three, and a lock rule on
+       reversals never fires
+     - breaks loop_lock
+     - tracking takes three fresh votes with f held, then steps by their majority; lock
+       is f within a three-step span over the last six decisions with no carry
+     - logic bench noiseless lock case; loop bench lock_held
+   * - DR3
+     - the relock restore rule counts a carry twice
+     - breaks relock_cycle8
+     - every pass sets f to its centre, 8
+     - freg bench (samp load); the model's relock sweep is not yet a row
+   * - DR4
+     - a level meas_en admits every p0, so the line holds two or three pulses and the
+       front-most encoder returns 28 instead of 4 at ss
+     - breaks coarse_code_max, quad_error, duty
+     - a pass admits exactly one pulse, the next p0 clocks the samplers, and the encoder
+       takes the front nearest the line input
+     - edet bench three-pulse case; line bench prints the front position and the loaded
+       code at every frequency
+   * - DR5
+     - the replica leaves out the sampling-clock delay, so half of the fresh passes need
+       a carry
+     - loses margin
+     - the replica holds sbuf with a dummy of the 32 sampler clock loads
+     - line bench prints the fine code a fresh pass needs, which must lie within 1 to 15
+   * - DR6
+     - a carry reaches one pulse as new f with old c
+     - loses margin
+     - c and f reach their lines through core registers that load for the same pulse
+     - not yet covered: a forced-carry transistor run
+   * - DR7
+     - the quadrature overhead sits ahead of S1 only, so qp1 misses T/4 by 7 ps
+     - breaks quad_error or duty
+     - every entry to a section passes an identical merge stage
+     - quadrature bench prints qp1 - T/4 and hp1 - T/2
+   * - DR8
+     - the closed transistor loop overruns 30 minutes
+     - breaks static_phase_error, model_settle, model_code
+     - one transistor deck a corner, started near lock; the loop bench prints its own
+       CPU time and simulated span
+     - loop bench (see the design notes for the measured cost)
+   * - DR9
+     - a code register can load on a pm edge at which the logic's outputs still change
+     - loses margin
+     - upd is synchronised by two ck_r flops and each register loads once per toggle
+     - not yet covered: the forced-carry run with ckdiv near pm
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - loss of lock counted during acquisition restarts a fresh pass whose lock point is
+       near the end of the fine range, forever
+     - breaks cold lock at some dies
+     - count same-direction decisions only after lock is declared; before that restart
+       only on c_ovf or a time-out
+     - not yet covered: loss of lock is not built
+   * - R2
+     - an input phase step lasts one cycle in an SMD, so a 10 ps step of ckin proves no
+       settling
+     - loop rows pass with no correction
+     - the loop deck starts from codes 10 ps away from lock, so the error lasts until the
+       loop removes it
+     - loop bench
+   * - R3
+     - upd held high over consecutive steps loads a register on a pm that coincides with
+       the next code change
+     - one corrupted quadrature code
+     - upd is a toggle; each register loads once per toggle
+     - freg and edet benches (one load per toggle)
+   * - R4
+     - stopping the quadrature line with q_en stops hp and the main clock
+     - cko stuck high or untrimmed duty
+     - q_en gates only the quadrature latch; the line and the trim keep running
+     - not yet covered: duty with q_en = 0 comes with the trim search
+   * - R5
+     - standby exit corrects the output at cycle 9, against the limit at cycle 8
+     - breaks relock_cycle8
+     - start the pass no later than cycle 3 after stby falls
+     - rtm bench prints the latency; the relock rows are not yet covered

@@ -1,0 +1,109 @@
+"""Measure pass of the line bench: the code the edge detector loaded against the pulse's position."""
+
+import argparse
+import math
+import sys
+
+
+from smd.measure import MeasureError, crossings, read_wrdata, trace
+
+TAPS = 32
+BITS = 5
+
+
+def _rise(traces, name, level, path):
+    signal = trace(traces, name, path)
+    return crossings(signal.time, signal.value, level, "rise")
+
+
+def _fall(traces, name, level, path):
+    signal = trace(traces, name, path)
+    return crossings(signal.time, signal.value, level, "fall")
+
+
+def sample_time(traces, level, path):
+    """Sampling edge of the last measure pass.
+
+    samp rises after the sck edge that samples the taps, and edet loads c on the first
+    falling edge of ck_r inside samp, so the sampling edge is the last sck edge before it.
+    """
+    samp_rise = _rise(traces, "samp", level, path)
+    if samp_rise.size == 0:
+        raise MeasureError(f"{path}: samp never rose")
+    ckr_fall = _fall(traces, "ckr", level, path)
+    load = ckr_fall[ckr_fall > samp_rise[-1]]
+    if load.size == 0:
+        raise MeasureError(f"{path}: no falling edge of ck_r after samp rose")
+    sck = _rise(traces, "sck", level, path)
+    before = sck[sck < load[0]]
+    if before.size == 0:
+        raise MeasureError(f"{path}: no sck edge before the load edge")
+    return before[-1], load[0]
+
+
+def front_position(traces, level, path):
+    """Units travelled by the front of the pulse at the sampling edge, counted in taps.
+
+    Tap j is reached at its first rising edge after the last pass started; between two
+    taps the position is interpolated in time.
+    """
+    t_sample, _ = sample_time(traces, level, path)
+    pass_rise = _rise(traces, "pass", level, path)
+    pass_rise = pass_rise[pass_rise < t_sample]
+    if pass_rise.size == 0:
+        raise MeasureError(f"{path}: no pass before the sampling edge")
+    start = pass_rise[-1]
+    reached = []
+    for j in range(TAPS):
+        edges = _rise(traces, f"t{j}", level, path)
+        reached.append(edges[edges > start])
+    last = -1
+    for j in range(TAPS):
+        if reached[j].size and reached[j][0] <= t_sample:
+            last = j
+        else:
+            break
+    if last < 0:
+        return -1.0, t_sample
+    if last == TAPS - 1 or reached[last + 1].size == 0:
+        return float(last), t_sample
+    t_here = reached[last][0]
+    t_next = reached[last + 1][0]
+    return last + (t_sample - t_here) / (t_next - t_here), t_sample
+
+
+def loaded_code(traces, level, path):
+    """c and ovf at the end of the run, read from the register outputs."""
+    code = 0
+    for bit in range(BITS):
+        signal = trace(traces, f"c{bit}", path)
+        if signal.value[-1] >= level:
+            code |= 1 << bit
+    ovf = int(trace(traces, "ovf", path).value[-1] >= level)
+    return code, ovf
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m smd.linecode")
+    parser.add_argument("file")
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--names", required=True)
+    options = parser.parse_args(argv)
+    level = options.vdd / 2
+    try:
+        traces = read_wrdata(options.file, options.names)
+        position, t_sample = front_position(traces, level, options.file)
+        code, ovf = loaded_code(traces, level, options.file)
+    except (MeasureError, ValueError) as error:
+        print(f"smd.linecode: {error}", file=sys.stderr)
+        return 1
+    print(f"c_loaded = {code}")
+    print(f"ovf_loaded = {ovf}")
+    print(f"front_position = {position:.3f}")
+    print(f"front_floor = {math.floor(position)}")
+    print(f"sample_time_ps = {t_sample * 1e12:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

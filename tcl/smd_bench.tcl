@@ -1,0 +1,254 @@
+# Sign-off benches of the SMD loop at one corner:
+#   tclsh tcl/smd_bench.tcl model|loop|loop-full ?-corner tt?
+# Under signoff the corner comes from SIGNOFF_* and the run folder is SIGNOFF_DIR;
+# by hand, -corner picks one of the specification's corners and the folder is build/bench.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here sim.tcl]
+source [file join $here netgen.tcl]
+
+namespace eval bench {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable figures {}
+    variable python python3
+}
+
+# SET-UP
+
+proc bench::setup {argv} {
+    variable root
+    set mode [lindex $argv 0]
+    set corner tt
+    foreach {key value} [lrange $argv 1 end] {
+        switch -- $key {
+            -corner { set corner $value }
+            default { error "unknown option $key" }
+        }
+    }
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        set dir $::env(SIGNOFF_DIR)
+        set header $::env(SIGNOFF_HEADER)
+        set netlist $::env(SIGNOFF_NETLIST)
+        set corner $::env(SIGNOFF_CORNER)
+        set vdd $::env(SIGNOFF_VDD)
+        set kr $::env(SIGNOFF_KR)
+    } else {
+        set dir [file join $root build bench $mode-$corner]
+        file delete -force $dir
+        file mkdir $dir
+        set header [sim::write_header [file join $dir header.spice] $corner]
+        set netlist [sim::write_netlist [file join $dir cells.spice]]
+        set vdd [dict get $sim::corners $corner vdd]
+        set kr [dict get $sim::corners $corner kr]
+    }
+    set levels [netgen::write [file join $dir levels.sp]]
+    return [dict create mode $mode corner $corner dir $dir header $header netlist $netlist \
+        levels $levels vdd $vdd kr $kr]
+}
+
+proc bench::figure {name value {source ""}} {
+    variable figures
+    dict set figures $name $value
+    if {$source ne ""} { puts "# $name: $source" }
+    puts "$name = $value"
+}
+
+# Python measurement, failing the bench on any error.
+proc bench::measure {module args} {
+    variable python
+    variable root
+    set here [pwd]
+    cd $root
+    set code [catch {exec $python -m $module {*}$args 2>@1} text]
+    cd $here
+    if {$code} { error "python3 -m $module failed: $text" }
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+proc bench::deck {setup body folder params} {
+    set dir [file join [dict get $setup dir] $folder]
+    return [sim::run [file join $bench::root benches $body] $dir \
+        [dict get $setup header] [dict get $setup netlist] $params [list [dict get $setup levels]]]
+}
+
+# LINE CODE
+# One measure pass at each frequency: the code loaded, and the front position of the
+# single pulse at the sampling edge, whose floor the code must equal.
+proc bench::linecode {setup freq} {
+    set name linecode-[string map {. g} [format %.1f [expr {$freq / 1e9}]]]
+    set dir [file join [dict get $setup dir] $name]
+    bench::deck $setup linecode.sp $name [list freq $freq]
+    set names "v(ckr) v(sck) v(samp) v(pass) v(pass_done) v(ovf) v(c0) v(c1) v(c2) v(c3) v(c4)"
+    for {set j 0} {$j < 32} {incr j} { append names " v(t$j)" }
+    return [measure smd.linecode [file join $dir linecode.dat] --vdd [dict get $setup vdd] --names $names]
+}
+
+# OUTPUT PATH
+# Delay from ck_r to the received tree end with the mirror entered at code c.
+proc bench::pathdelay {setup freq code fine} {
+    set entry [expr {$code + $netgen::mirror_shift}]
+    set name path-c$code-f$fine
+    set values [bench::deck $setup pathdelay.sp $name [list freq $freq entry $entry fine $fine]]
+    return [expr {[sim::need $values path_delay "output path at c = $code, f = $fine"] * 1e12}]
+}
+
+# LOGIC
+# smd_ctrl in its d_cosim wrapper, preset to start fine acquisition from (c, f).
+proc bench::compile_logic {dir c f nf qoff} {
+    variable root
+    set vvp [file join $dir smd_ctrl_cosim.vvp]
+    set top smd_ctrl_cosim
+    exec iverilog -g2012 -s $top -P $top.PRESET=1 -P $top.PRESET_C=$c -P $top.PRESET_F=$f \
+        -P $top.NF=$nf -P $top.Q_OFF=$qoff -o $vvp \
+        [file join $root rtl smd_ctrl.sv] [file join $root sim smd_ctrl_cosim.sv]
+    return $vvp
+}
+
+# CLOSED LOOP ON TRANSISTORS
+# The whole core, the real tree and the logic, from preset codes (c, f); cycles reference
+# cycles after reset. Returns the figures of smd.loopcheck.
+proc bench::loop_transistor {setup freq c f nf qoff cycles name} {
+    set dir [file join [dict get $setup dir] $name]
+    file mkdir $dir
+    set vvp [compile_logic $dir $c $f $nf $qoff]
+    set save {v(ckin) v(fbin) v(lock) v(ckdiv) v(pd_late) v(upd) i(vddc)}
+    foreach i {0 1 2 3 4} { lappend save v(cs$i) }
+    for {set i 0} {$i < 16} {incr i} { lappend save v(th$i) }
+    set period [expr {1.0 / $freq}]
+    set tstop [expr {($cycles + 2) * $period}]
+    set body [netgen::loopdeck [file join $dir loop_body.sp] [dict create \
+        freq $freq vdd [dict get $setup vdd] tstop $tstop vvp smd_ctrl_cosim.vvp \
+        ic {} save $save data loop.dat]]
+    set started [clock milliseconds]
+    set values [sim::run $body $dir [dict get $setup header] [dict get $setup netlist] {} \
+        [list [dict get $setup levels]]]
+    set names $save
+    set result [measure smd.loopcheck [file join $dir loop.dat] --names $names \
+        --vdd [dict get $setup vdd] --period $period --nf $nf --settle-after [expr {4 * $period}] \
+        --trace [file join $dir loop_trace.txt]]
+    dict set result cpu_s [expr {[dict exists $values cputime] ? [dict get $values cputime] : ([clock milliseconds] - $started) / 1000.0}]
+    dict set result sim_ns [expr {$tstop * 1e9}]
+    return $result
+}
+
+# BEHAVIOURAL SETTLING RUN
+# The logic in Icarus around a behavioural core fitted to this corner's block runs.
+proc bench::settle {setup fit} {
+    variable root
+    set dir [file join [dict get $setup dir] settle]
+    set arguments [list settle -T [dict get $fit period_ps] -u [dict get $fit u_ps] \
+        -s [dict get $fit s_ps] -dfix [dict get $fit dfix_ps] -dsamp 0 \
+        -drep [dict get $fit drep_ps] -nf [dict get $fit nf] -step 10 -dir $dir]
+    set code [catch {exec tclsh [file join $root tb run.tcl] {*}$arguments 2>@1} text]
+    if {$code} { error "settling run failed: $text" }
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    foreach name {lock_held settle_cycles code_move_steps preset_c preset_f} {
+        sim::need $values $name "settling run"
+    }
+    return $values
+}
+
+# MAIN
+proc bench::main {argv} {
+    set setup [setup $argv]
+    set mode [dict get $setup mode]
+    puts "# corner [dict get $setup corner], run folder [dict get $setup dir]"
+    puts "# figures are from transistor-level (schematic) runs unless marked model or behavioural"
+
+    # LINE CODE AT FOUR FREQUENCIES
+    set codes {}
+    set positions [dict create]
+    foreach freq {3.0e9 3.5e9 3.7e9 4.0e9} {
+        set tag [string map {. g} [format %.1f [expr {$freq / 1e9}]]]
+        set result [linecode $setup $freq]
+        set code [dict get $result c_loaded]
+        if {[dict get $result ovf_loaded]} { error "measure pass at $tag GHz overflowed" }
+        lappend codes $code
+        dict set positions $freq [dict get $result front_position]
+        figure code_$tag $code
+        figure front_position_$tag [dict get $result front_position]
+        figure code_minus_front_floor_$tag [expr {$code - [dict get $result front_floor]}]
+    }
+    figure coarse_code_min [tcl::mathfunc::min {*}$codes] "line bench, least code from 3.0 to 4.0 GHz"
+    figure coarse_code_max [tcl::mathfunc::max {*}$codes] "line bench, greatest code from 3.0 to 4.0 GHz"
+
+    # OUTPUT PATH: UNIT, STEP, SPAN AND THE FINE CODE A FRESH PASS NEEDS
+    set c4 [lindex $codes end]
+    set d0 [pathdelay $setup 4.0e9 $c4 0]
+    set d16 [pathdelay $setup 4.0e9 $c4 16]
+    set d1 [pathdelay $setup 4.0e9 [expr {$c4 + 1}] 0]
+    set u [expr {$d1 - $d0}]
+    set span [expr {$d16 - $d0}]
+    set s [expr {$span / 16.0}]
+    set nf [expr {int(round($u / $s))}]
+    set dfix [expr {$d0 - $c4 * $u}]
+    figure u_ps [format %.3f $u] "output path, code c and c + 1 at f = 0"
+    figure s_ps [format %.4f $s] "output path, f = 16 against f = 0"
+    figure fine_span_units [format %.4f [expr {$span / $u}]] "fine span in coarse units of this corner"
+    figure nf $nf
+    figure d_fix_ps [format %.2f $dfix] "output path delay at c = 0, f = 0 (rx, pgen, mirror entry, fine stage, srl, tree, rx)"
+    set needs {}
+    foreach freq {3.0e9 3.5e9 3.7e9 4.0e9} code $codes {
+        set tag [string map {. g} [format %.1f [expr {$freq / 1e9}]]]
+        set period_ps [expr {1e12 / $freq}]
+        set need [expr {($period_ps - $dfix - $code * $u) / $s}]
+        lappend needs $need
+        figure fine_need_$tag [format %.2f $need] "fine code a fresh pass needs (output path model from this corner's runs)"
+    }
+    figure fine_need_min [format %.2f [tcl::mathfunc::min {*}$needs]]
+    figure fine_need_max [format %.2f [tcl::mathfunc::max {*}$needs]]
+
+    if {$mode eq "model"} return
+
+    # LOOP: BEHAVIOURAL SETTLING RUN AND TRANSISTOR RUN
+    set period_ps 250.0
+    set position [dict get $positions 4.0e9]
+    set fit [dict create period_ps $period_ps u_ps $u s_ps $s dfix_ps $dfix nf $nf \
+        drep_ps [expr {$period_ps - $position * $u}]]
+    set settle [settle $setup $fit]
+    set c [dict get $settle preset_c]
+    set f [dict get $settle preset_f]
+    foreach name {lock_held settle_cycles code_move_steps static_phase_error_ps ref_cycles} {
+        if {[dict exists $settle $name]} {
+            figure settle_$name [dict get $settle $name] "behavioural settling run fitted to this corner's block runs"
+        }
+    }
+    figure preset_c $c
+    figure preset_f $f
+
+    set cycles [expr {$mode eq "loop-full" ? 400 : 14}]
+    set run [loop_transistor $setup 4.0e9 $c $f $nf 0 $cycles [expr {$mode eq "loop-full" ? "loop-full" : "loop-transistor"}]]
+    set source "transistor loop run, $cycles reference cycles from preset codes ($c, $f)"
+    foreach name {miscounts error_start_ps error_end_ps code_move_steps first_code_change_cycle cpu_s sim_ns} {
+        figure transistor_$name [dict get $run $name] $source
+    }
+    figure power_mw [dict get $run power_mw] "$source, core supply averaged over the last cycles"
+    set sign_ok [expr {[dict get $run code_move_steps] != 0 && \
+        ([dict get $run code_move_steps] < 0) == ([dict get $run error_start_ps] > 0)}]
+    set count_ok [expr {[dict get $run miscounts] == 0}]
+    figure transistor_sign_ok $sign_ok $source
+    figure transistor_count_ok $count_ok $source
+
+    if {$mode eq "loop-full"} {
+        figure lock_held [dict get $run lock_held] $source
+        figure static_phase_error_ps [dict get $run static_error] $source
+        return
+    }
+    set held [expr {[dict get $settle lock_held] && $sign_ok && $count_ok}]
+    figure lock_held $held "two-run fallback: behavioural settling run, and the transistor run's count and correction sign"
+}
+
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    bench::main $argv
+}
