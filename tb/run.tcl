@@ -79,7 +79,8 @@ switch -- $mode {
         compile $vvp settle_tb [list $rtl {*}$core [file join $root tb settle_tb.sv]] \
             [list PRESET 1 PRESET_C $c PRESET_F $f NF $nf Q_OFF $qoff MAX_CYCLES $max]
         set values [run $vvp {lock_held ref_cycles} +T=$T +u=$u +s=$s +NF=$nf +D_fix=$dfix \
-            +D_rep=$drep +d_samp=$dsamp +offset=$offset +noise=$noise +seed=$seed +c=$c +f=$f]
+            +D_rep=$drep +d_samp=$dsamp +offset=$offset +noise=$noise +seed=$seed +c=$c +f=$f \
+            +trace=[file join $dir settle_trace.txt]]
         puts "preset_c = $c"
         puts "preset_f = $f"
         dict for {name value} $values { puts "$name = $value" }

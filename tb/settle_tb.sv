@@ -15,8 +15,29 @@ module settle_tb #(
         .MAX_CYCLES(MAX_CYCLES), .PLUSARGS(1'b1)
     ) loop ();
 
+    // TRACE
+    // One line a reference cycle from the start of the run: cycle, error, c, f, lock.
+    string trace_file;
+    int    trace;
+
+    initial begin
+        trace = 0;
+        if ($value$plusargs("trace=%s", trace_file))
+            trace = $fopen(trace_file, "w");
+    end
+
+    always @(loop.cycle) begin
+        if (trace != 0 && loop.cycle >= loop.START_CYCLE) begin
+            #1;
+            $fwrite(trace, "%0d %.3f %0d %0d %0d\n", loop.cycle - loop.START_CYCLE, loop.error_ps,
+                    loop.c_now, loop.f_now, loop.lock === 1'b1);
+        end
+    end
+
     initial begin
         wait (loop.done);
+        if (trace != 0)
+            $fclose(trace);
         $display("start_error_ps = %.3f", loop.start_error);
         $display("lock_held = %0d", loop.lock_held);
         if (loop.lock_cycle >= 0) begin
