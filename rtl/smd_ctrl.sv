@@ -7,7 +7,7 @@ module smd_ctrl #(
     parameter int PRESET_F = 8,
     parameter int NF       = 11,
     parameter int Q_OFF    = 0,
-    parameter int C_MAX    = 30      // highest code with a mirror entry
+    parameter int C_MAX    = 31      // highest code with a mirror entry
 ) (
     input  logic        ckdiv,
     input  logic        rstn,

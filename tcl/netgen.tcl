@@ -7,10 +7,10 @@ namespace eval netgen {
     # the fine code a fresh pass needs.
     variable replica_loads 6
 
-    # The mirror line is entered one unit further out than the code, because the replica
-    # carries a whole entry unit while the measure line's own entry reaches tap 0 after
-    # about one unit.
-    variable mirror_shift 1
+    # Units between the code and the mirror entry. The measure line's own entry gates stand
+    # in for the first two gates of the mirror entry, and the replica carries only the third
+    # (rinv), so code c enters the mirror at unit c.
+    variable mirror_shift 0
 
     # Signals from the logic into the core, each through an lbuf
     variable logic_inputs {meas_req run_req cld cs0 cs1 cs2 cs3 cs4
@@ -29,8 +29,9 @@ proc netgen::range {prefix count {from 0}} {
 }
 
 # REPLICA
-# rx, pgen with the p0 load, one entry unit, fine stage with the spare loads on,
-# srl with its output buffer, tree model and the sampling-clock buffer with its loads.
+# rx, pgen with the p0 load, the last gate of the mirror entry, fine stage with the spare
+# loads on, srl with its output buffer, tree model and the sampling-clock buffer with its
+# loads.
 proc netgen::replica {} {
     variable replica_loads
     set loads {}
@@ -43,8 +44,7 @@ proc netgen::replica {} {
     foreach i {1 2 3} { lappend lines "xckload$i r_ck vdd vss gload" }
     lappend lines "xpg r_ck vdd vss r_p0 r_pr vdd vss pgen"
     lappend lines "xp0load r_p0 vdd vss pload"
-    lappend lines "xentry vdd r_p0 vdd r_zb r_tap vdd vss cunit"
-    lappend lines "xtapload r_tap vdd vss tapload"
+    lappend lines "xentry r_p0 r_zb vdd vss rinv"
     lappend lines "xfs r_zb [join $loads { }] r_pm vdd vss fstage"
     foreach i {1 2 3} { lappend lines "xpmload$i r_pm vdd vss gload" }
     lappend lines "xsr r_pm r_tree r_ck_out vdd vss srl"
