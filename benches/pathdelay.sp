@@ -8,13 +8,14 @@ vddt vddt 0 {vdd}
 * SOURCES
 vck ck_src 0 pulse(0 {vdd} {per/2} 15p 15p {per/2-15p} {per})
 rck ck_src ckin {100*kr}
-* the latch is reset once, a cycle before the measured pulse, by a pulse of the same kind
+* the latch is reset once, half a cycle before the measured pulse and after the mirror line
+* has flushed its power-up state (32 units, about 2.2 cycles at ss), by a pulse of the same kind
 vckb ckb_src 0 pulse({vdd} 0 {per/2} 15p 15p {per/2-15p} {per})
 rckb ckb_src ckbin {100*kr}
-vrunb runb_src 0 pwl(0 0 {1.5*per} 0 {1.5*per+15p} {vdd} {2.25*per} {vdd} {2.25*per+15p} 0)
+vrunb runb_src 0 pwl(0 0 {3.5*per} 0 {3.5*per+15p} {vdd} {4.25*per} {vdd} {4.25*per+15p} 0)
 xlbb runb_src runb vdd 0 lbuf
-* run is high for one cycle around the third rising edge, changing while ck is low
-vrun run_src 0 pwl(0 0 {2*per} 0 {2*per+15p} {vdd} {3*per} {vdd} {3*per+15p} 0)
+* run is high for one cycle around the fifth rising edge, changing while ck is low
+vrun run_src 0 pwl(0 0 {4*per} 0 {4*per+15p} {vdd} {5*per} {vdd} {5*per+15p} 0)
 xlbr run_src run vdd 0 lbuf
 ven0 en0_src 0 {(entry==0)?vdd:0}
 ren0 en0_src en0 {100*kr}
@@ -138,8 +139,8 @@ xfbl3 ckfb vdd 0 gload
 xfbl4 ckfb vdd 0 gload
 
 .options method=trap
-.tran 1p {5*per} 0 1p uic
-.meas tran tck when v(ckr)={vdd/2} rise=3
-.meas tran tfb when v(ckfb)={vdd/2} rise=1 td={2.5*per}
+.tran 1p {7*per} 0 1p uic
+.meas tran tck when v(ckr)={vdd/2} rise=5
+.meas tran tfb when v(ckfb)={vdd/2} rise=1 td={4.5*per}
 .meas tran path_delay param='tfb-tck'
 .end

@@ -5,7 +5,7 @@ namespace eval netgen {
 
     # Fine loads tied on in the replica's fine stage: the spare half-range that centres
     # the fine code a fresh pass needs.
-    variable replica_loads 6
+    variable replica_loads 9
 
     # Units between the code and the mirror entry. The measure line's own entry gates stand
     # in for the first two gates of the mirror entry, and the replica carries only the third
