@@ -78,7 +78,7 @@ xqdl qd_late vdd 0 gload
 xssl stby_sync vdd 0 gload
 xpsl pass_done vdd 0 gload
 
-.options method=trap
+.options method=trap klu
 .tran 1p {tstart+6.5*per} 0 1p uic
 .control
 run

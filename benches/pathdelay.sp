@@ -1,5 +1,5 @@
 output path delay from ck_r to the received tree end
-* one pulse through the mirror line at entry code, fine code fine; the tree on its own supply
+* steady pulses through the mirror line at entry code, fine code fine; the tree on its own supply
 .param per={1/freq}
 
 vdd vdd 0 {vdd}
@@ -8,14 +8,9 @@ vddt vddt 0 {vdd}
 * SOURCES
 vck ck_src 0 pulse(0 {vdd} {per/2} 15p 15p {per/2-15p} {per})
 rck ck_src ckin {100*kr}
-* the latch is reset once, half a cycle before the measured pulse and after the mirror line
-* has flushed its power-up state (32 units, about 2.2 cycles at ss), by a pulse of the same kind
-vckb ckb_src 0 pulse({vdd} 0 {per/2} 15p 15p {per/2-15p} {per})
-rckb ckb_src ckbin {100*kr}
-vrunb runb_src 0 pwl(0 0 {3.5*per} 0 {3.5*per+15p} {vdd} {4.25*per} {vdd} {4.25*per+15p} 0)
-xlbb runb_src runb vdd 0 lbuf
-* run is high for one cycle around the fifth rising edge, changing while ck is low
-vrun run_src 0 pwl(0 0 {4*per} 0 {4*per+15p} {vdd} {5*per} {vdd} {5*per+15p} 0)
+* the latch is reset by pgen's pass output, a copy of p0 about 20 ps after each ck_r edge,
+* which stays clear of pm near lock (about 80 ps before the next ck_r edge)
+vrun run_src 0 {vdd}
 xlbr run_src run vdd 0 lbuf
 ven0 en0_src 0 {(entry==0)?vdd:0}
 ren0 en0_src en0 {100*kr}
@@ -119,7 +114,7 @@ xrx ckin ckr vdd 0 rx
 xckl1 ckr vdd 0 gload
 xckl2 ckr vdd 0 gload
 xckl3 ckr vdd 0 gload
-xpg ckr run 0 p0 pr vdd 0 pgen
+xpg ckr run vdd p0 rst vdd 0 pgen
 xsb p0 sck vdd 0 sbuf
 xsl sck vdd 0 sload
 xrl p0 en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 mout vdd 0 rline
@@ -127,20 +122,18 @@ xfs mout l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 pm vdd 0 fstage
 xpml1 pm vdd 0 gload
 xpml2 pm vdd 0 gload
 xpml3 pm vdd 0 gload
-xrxb ckbin ckbr vdd 0 rx
-xpgb ckbr runb 0 rst rstpr vdd 0 pgen
-xrstl rst vdd 0 pload
 xsr pm rst cko vdd 0 srl
 xtree cko fbin vddt 0 tree
 xrxf fbin ckfb vdd 0 rx
 xfbl1 ckfb vdd 0 gload
 xfbl2 ckfb vdd 0 gload
 xfbl3 ckfb vdd 0 gload
-xfbl4 ckfb vdd 0 gload
 
-.options method=trap
-.tran 1p {7*per} 0 1p uic
-.meas tran tck when v(ckr)={vdd/2} rise=5
-.meas tran tfb when v(ckfb)={vdd/2} rise=1 td={4.5*per}
+* The delay is taken in the ninth cycle, once the line has flushed its power-up state; the
+* tree end of the pulse made at ck_r edge 8 is the only one between edges 8.5 and 9.5.
+.options method=trap klu
+.tran 1p {9.5*per} 0 1p uic
+.meas tran tck when v(ckr)={vdd/2} rise=8
+.meas tran tfb when v(ckfb)={vdd/2} rise=1 td={8*per}
 .meas tran path_delay param='tfb-tck'
 .end

@@ -164,7 +164,7 @@ proc netgen::loopdeck {path options} {
     lappend lines "* PRESET CODES"
     foreach {node value} $ic { lappend lines ".ic v($node)=$value" }
     lappend lines ""
-    lappend lines ".options method=trap"
+    lappend lines ".options method=trap klu"
     lappend lines ".tran 1p $tstop 0 1p uic"
     lappend lines ".control"
     lappend lines "set wr_vecnames"
