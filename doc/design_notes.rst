@@ -62,6 +62,23 @@ Blocks
 - Logic in d_cosim: an output port wider than 32 bits made no progress or passed only
   its low bits, so the wrapper has two output vectors.
 
+Integration
+-----------
+
+- The first closed loop missed a tree-end edge one cycle after a code change. The
+  quadrature line of that moment routed two hp pulses a period to the main latch and
+  none in the next period, so cko stayed high. The finished quadrature line steers each
+  hp by a latch that flips during the other section's pulse, and a wrong start state
+  clears within one period.
+- A single-pulse path bench (the latch reset once, one p0) first disagreed with the loop
+  by 8 ps. Most of it was the loop's fine register: started from zero volts, its write
+  pulse generator powered up busy and it kept f = 0 through the logic's first load. The
+  loop deck now presets the register's idle state and code with `.ic`, and the path bench
+  runs in steady state (the latch reset by pgen's pass output every cycle).
+- The measure line showed c one above the floor of the pulse position at some
+  frequencies. The samplers decide about 5 ps (tt) after sck crosses mid-swing, so the
+  front is counted at that instant, not at the sck edge.
+
 Coarse code window
 ------------------
 
@@ -70,6 +87,8 @@ Coarse code window
   pgen 19.6, mirror entry 23.9, fine stage at code 0 21.3, srl 14.4, tree 54.5, and one
   unit of mirror shift), about 1.36 times that at ss, so at 4 GHz the slow corner has
   less than two units left. The plan's budget assumed a replica of 100 ps.
-- Attempt 1 (in progress): remove the unit of mirror shift by giving the replica only
-  the last gate of the mirror entry (rinv), retune the coarse unit to about 12.3 ps, and
-  shorten the fine stage's code-0 delay.
+- Attempt 1: remove the unit of mirror shift by giving the replica only the last gate of
+  the mirror entry (rinv), retune the coarse unit from 13.8 to 11.95 ps (entry 24.6 to
+  18.5 ps at tt) and rebuild the fine stage with three inverters (code 0 from 20.2 to
+  12.5 ps at tt). The line bench then gives c from 9 to 16 at tt, 3 to 9 at ss and 16 to
+  26 at ff over 3.0 to 4.0 GHz, inside the row of 2 to 30 at every corner.

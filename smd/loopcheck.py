@@ -56,7 +56,8 @@ def _miscounts(errors):
     return int(np.count_nonzero(np.isnan(errors[valid[0]:])))
 
 
-def analyse(path, names, vdd, period, nf, settle_after, dither_cycles, supply="i(vddc)"):
+def analyse(path, names, vdd, period, nf, settle_after, dither_cycles, supply="i(vddc)",
+            fine_prefix="th", coarse_prefix="cs"):
     level = vdd / 2
     traces = read_wrdata(path, names)
     reference = _edges(traces, "ckin", level, "rise", path)
@@ -67,8 +68,8 @@ def analyse(path, names, vdd, period, nf, settle_after, dither_cycles, supply="i
     # the last reference edge may have no tree-end edge yet
     reference = reference[:-1]
     errors = phase_errors(reference, tree_end, period)
-    fine = _ones_at(traces, [f"th{i}" for i in range(THERMOMETER)], reference, level, path)
-    coarse = _bits_at(traces, [f"cs{i}" for i in range(COARSE_BITS)], reference, level, path)
+    fine = _ones_at(traces, [f"{fine_prefix}{i}" for i in range(THERMOMETER)], reference, level, path)
+    coarse = _bits_at(traces, [f"{coarse_prefix}{i}" for i in range(COARSE_BITS)], reference, level, path)
     code = coarse * nf + fine
 
     lock = trace(traces, "lock", path)
@@ -113,10 +114,13 @@ def main(argv=None):
     parser.add_argument("--settle-after", type=float, default=0.0, help="ignore edges before this time, s")
     parser.add_argument("--dither", type=int, default=48, help="reference cycles in a dither period")
     parser.add_argument("--trace", help="write cycle, error, c, f and lock to this file")
+    parser.add_argument("--fine", default="th", help="prefix of the 16 fine code vectors")
+    parser.add_argument("--coarse", default="cs", help="prefix of the 5 coarse code vectors")
     options = parser.parse_args(argv)
     try:
         result = analyse(options.file, options.names, options.vdd, options.period, options.nf,
-                         options.settle_after, options.dither)
+                         options.settle_after, options.dither, fine_prefix=options.fine,
+                         coarse_prefix=options.coarse)
     except (MeasureError, ValueError) as error:
         print(f"smd.loopcheck: {error}", file=sys.stderr)
         return 1
@@ -126,8 +130,11 @@ def main(argv=None):
     if valid.size == 0:
         print("smd.loopcheck: no cycle with exactly one tree-end edge", file=sys.stderr)
         return 1
-    first, last = valid[0], valid[-1]
+    last = valid[-1]
     moves = np.flatnonzero(np.diff(code) != 0)
+    # the error at the preset codes is read in the cycle of the logic's first code change,
+    # when the loop has run on the presets for several cycles
+    first = moves[0] if moves.size and not np.isnan(errors[moves[0]]) else valid[0]
     print(f"cycles = {result['cycles']}")
     print(f"miscounts = {result['miscounts']}")
     print(f"error_start_ps = {errors[first] * 1e12:.3f}")

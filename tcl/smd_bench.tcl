@@ -110,6 +110,24 @@ proc bench::compile_logic {dir c f nf qoff} {
     return $vvp
 }
 
+# Idle state of the fine register and its preset code, for a deck started from zero volts:
+# without it the register's write-pulse generator can power up busy and miss the logic's
+# first code load.
+proc bench::freg_ic {vdd f} {
+    set ic {}
+    foreach {node value} {pmb 1 pmd 0 ldb 1 sampb 1 sampd 0 m 1 mb 0 mf 1 s 1 fol 0 sf 1
+        t1 1 t2 0 t3 1 t4 0 t5 1 t6 0 t7 1 t8 0 wtb 1 wt 0 e1 1 e2 0 e3 1 e4 0 e5 1 e6 0
+        wsb 1 ws 0} {
+        lappend ic xcore.xfr.$node [expr {$value * $vdd}]
+    }
+    for {set i 0} {$i < 16} {incr i} {
+        set bit [expr {$i < $f}]
+        lappend ic xcore.xfr.xb$i.qs [expr {$bit * $vdd}] xcore.xfr.xb$i.qsb [expr {(1 - $bit) * $vdd}]
+        lappend ic xcore.l$i [expr {$bit * $vdd}]
+    }
+    return $ic
+}
+
 # CLOSED LOOP ON TRANSISTORS
 # The whole core, the real tree and the logic, from preset codes (c, f); cycles reference
 # cycles after reset. Returns the figures of smd.loopcheck.
@@ -117,21 +135,22 @@ proc bench::loop_transistor {setup freq c f nf qoff cycles name} {
     set dir [file join [dict get $setup dir] $name]
     file mkdir $dir
     set vvp [compile_logic $dir $c $f $nf $qoff]
-    set save {v(ckin) v(fbin) v(lock) v(ckdiv) v(pd_late) v(upd) i(vddc)}
+    set save {v(ckin) v(fbin) v(lock) v(ckdiv) v(pd_late) v(upd) i(vddc) v(c0) v(c1) v(c2) v(c3) v(c4)}
+    for {set i 0} {$i < 16} {incr i} { lappend save v(xcore.l$i) }
     foreach i {0 1 2 3 4} { lappend save v(cs$i) }
     for {set i 0} {$i < 16} {incr i} { lappend save v(th$i) }
     set period [expr {1.0 / $freq}]
     set tstop [expr {($cycles + 2) * $period}]
     set body [netgen::loopdeck [file join $dir loop_body.sp] [dict create \
         freq $freq vdd [dict get $setup vdd] tstop $tstop vvp smd_ctrl_cosim.vvp \
-        ic {} save $save data loop.dat]]
+        ic [freg_ic [dict get $setup vdd] $f] save $save data loop.dat]]
     set started [clock milliseconds]
     set values [sim::run $body $dir [dict get $setup header] [dict get $setup netlist] {} \
         [list [dict get $setup levels]]]
     set names $save
     set result [measure smd.loopcheck [file join $dir loop.dat] --names $names \
         --vdd [dict get $setup vdd] --period $period --nf $nf --settle-after [expr {4 * $period}] \
-        --trace [file join $dir loop_trace.txt]]
+        --trace [file join $dir loop_trace.txt] --fine xcore.l --coarse c]
     dict set result cpu_s [expr {[dict exists $values cputime] ? [dict get $values cputime] : ([clock milliseconds] - $started) / 1000.0}]
     dict set result sim_ns [expr {$tstop * 1e9}]
     return $result
@@ -227,7 +246,7 @@ proc bench::main {argv} {
     figure preset_c $c
     figure preset_f $f
 
-    set cycles [expr {$mode eq "loop-full" ? 400 : 14}]
+    set cycles [expr {$mode eq "loop-full" ? 400 : 18}]
     set run [loop_transistor $setup 4.0e9 $c $f $nf 0 $cycles [expr {$mode eq "loop-full" ? "loop-full" : "loop-transistor"}]]
     set source "transistor loop run, $cycles reference cycles from preset codes ($c, $f)"
     foreach name {miscounts error_start_ps error_end_ps code_move_steps first_code_change_cycle cpu_s sim_ns} {
