@@ -11,6 +11,11 @@ namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable figures {}
     variable python python3
+
+    # Preset of the logic's q_off register, in fine steps: D_fix/4 less the quadrature set
+    # path, one section's merge stage and its first unit, over the step (about -17 at every
+    # corner with the section delays of the quadrature bench).
+    variable q_off -17
 }
 
 # SET-UP
@@ -96,6 +101,38 @@ proc bench::pathdelay {setup freq code fine} {
     set name path-c$code-f$fine
     set values [bench::deck $setup pathdelay.sp $name [list freq $freq entry $entry fine $fine]]
     return [expr {[sim::need $values path_delay "output path at c = $code, f = $fine"] * 1e12}]
+}
+
+# QUADRATURE
+# The logic's quadrature code: a quarter of the coarse-plus-fine code plus q_off, in
+# whole units and remaining steps.
+proc bench::quadrature_code {c f nf qoff} {
+    set q_steps [expr {(($c * $nf + $f) >> 2) + $qoff}]
+    if {$q_steps < 0} { return {0 0} }
+    if {$q_steps >= 16 * $nf} { return [list 15 [expr {$nf - 1}]] }
+    set units [expr {$q_steps / $nf}]
+    return [list $units [expr {$q_steps - $units * $nf}]]
+}
+
+proc bench::quadpreset {setup freq units steps} {
+    set values [deck $setup quadpreset.sp quad-u$units-s$steps [list freq $freq units $units steps $steps]]
+    set result [dict create]
+    foreach name {quad_tap_err_ps half_err_ps cko_duty_pct ckq_duty_pct} {
+        dict set result $name [sim::need $values $name "quadrature at units $units, steps $steps"]
+    }
+    return $result
+}
+
+# Quadrature tap and duty at the preset q_off, for the lock codes at 4 GHz.
+proc bench::quadrature_figures {setup c4 needs nf} {
+    set f4 [expr {max(0, min(16, int(round([lindex $needs end]))))}]
+    lassign [quadrature_code $c4 $f4 $nf $bench::q_off] units steps
+    set quad [quadpreset $setup 4.0e9 $units $steps]
+    set source "quadrature bench at the preset q_off ($bench::q_off), code ($units, $steps) from (c, f) = ($c4, $f4); no trim"
+    figure quad_tap_preset_err_ps [format %.3f [dict get $quad quad_tap_err_ps]] $source
+    figure half_preset_err_ps [format %.3f [dict get $quad half_err_ps]] $source
+    figure duty_preset_pct [format %.3f [dict get $quad cko_duty_pct]] $source
+    figure ckq_duty_preset_pct [format %.3f [dict get $quad ckq_duty_pct]] $source
 }
 
 # LOGIC
@@ -185,10 +222,13 @@ proc bench::main {argv} {
     puts "# corner [dict get $setup corner], run folder [dict get $setup dir]"
     puts "# figures are from transistor-level (schematic) runs unless marked model or behavioural"
 
-    # LINE CODE AT FOUR FREQUENCIES
+    # LINE CODE
+    # Four frequencies for the code window; the loop bench needs only the code at 4 GHz,
+    # where it locks, and takes it from its own run.
+    set frequencies [expr {$mode eq "model" ? {3.0e9 3.5e9 3.7e9 4.0e9} : {4.0e9}}]
     set codes {}
     set positions [dict create]
-    foreach freq {3.0e9 3.5e9 3.7e9 4.0e9} {
+    foreach freq $frequencies {
         set tag [string map {. g} [format %.1f [expr {$freq / 1e9}]]]
         set result [linecode $setup $freq]
         set code [dict get $result c_loaded]
@@ -199,8 +239,10 @@ proc bench::main {argv} {
         figure front_position_$tag [dict get $result front_position]
         figure code_minus_front_floor_$tag [expr {$code - [dict get $result front_floor]}]
     }
-    figure coarse_code_min [tcl::mathfunc::min {*}$codes] "line bench, least code from 3.0 to 4.0 GHz"
-    figure coarse_code_max [tcl::mathfunc::max {*}$codes] "line bench, greatest code from 3.0 to 4.0 GHz"
+    if {$mode eq "model"} {
+        figure coarse_code_min [tcl::mathfunc::min {*}$codes] "line bench, least code from 3.0 to 4.0 GHz"
+        figure coarse_code_max [tcl::mathfunc::max {*}$codes] "line bench, greatest code from 3.0 to 4.0 GHz"
+    }
 
     # OUTPUT PATH: UNIT, STEP, SPAN AND THE FINE CODE A FRESH PASS NEEDS
     set c4 [lindex $codes end]
@@ -218,7 +260,7 @@ proc bench::main {argv} {
     figure nf $nf
     figure d_fix_ps [format %.2f $dfix] "output path delay at c = 0, f = 0 (rx, pgen, mirror entry, fine stage, srl, tree, rx)"
     set needs {}
-    foreach freq {3.0e9 3.5e9 3.7e9 4.0e9} code $codes {
+    foreach freq $frequencies code $codes {
         set tag [string map {. g} [format %.1f [expr {$freq / 1e9}]]]
         set period_ps [expr {1e12 / $freq}]
         set need [expr {($period_ps - $dfix - $code * $u) / $s}]
@@ -228,7 +270,10 @@ proc bench::main {argv} {
     figure fine_need_min [format %.2f [tcl::mathfunc::min {*}$needs]]
     figure fine_need_max [format %.2f [tcl::mathfunc::max {*}$needs]]
 
-    if {$mode eq "model"} return
+    if {$mode eq "model"} {
+        quadrature_figures $setup $c4 $needs $nf
+        return
+    }
 
     # LOOP: BEHAVIOURAL SETTLING RUN AND TRANSISTOR RUN
     set period_ps 250.0
@@ -247,7 +292,7 @@ proc bench::main {argv} {
     figure preset_f $f
 
     set cycles [expr {$mode eq "loop-full" ? 400 : 18}]
-    set run [loop_transistor $setup 4.0e9 $c $f $nf 0 $cycles [expr {$mode eq "loop-full" ? "loop-full" : "loop-transistor"}]]
+    set run [loop_transistor $setup 4.0e9 $c $f $nf $bench::q_off $cycles [expr {$mode eq "loop-full" ? "loop-full" : "loop-transistor"}]]
     set source "transistor loop run, $cycles reference cycles from preset codes ($c, $f)"
     foreach name {miscounts error_start_ps error_end_ps code_move_steps first_code_change_cycle cpu_s sim_ns} {
         figure transistor_$name [dict get $run $name] $source
