@@ -1,7 +1,8 @@
 quadrature tap and duty at one code of the quadrature line
 * pm from the reference clock through rx, pgen, one mirror entry and a fine stage with eight
 * loads on, as in the core; the code is loaded by one ldt toggle, and the taps are read in
-* the last two periods, after the pass latches have settled
+* periods 5 to 7, after the pass latches have settled. qen then falls at period 8, and the
+* main clock's duty is read again in periods 9 to 10 with the quadrature clock off.
 .param per={1/freq}
 .param qb0={floor(steps/1)-2*floor(steps/2)}
 .param qb1={floor(steps/2)-2*floor(steps/4)}
@@ -52,7 +53,7 @@ vqc7 qc7_src 0 {qb7*vdd}
 xlq7 qc7_src qc7 vdd 0 lbuf
 vldt ldt_src 0 pwl(0 0 {1.25*per} 0 {1.25*per+15p} {vdd})
 xlbl ldt_src ldt vdd 0 lbuf
-vqen qen_src 0 {vdd}
+vqen qen_src 0 pwl(0 {vdd} {8*per} {vdd} {8*per+15p} 0)
 xlbe qen_src qen vdd 0 lbuf
 vqtr qtr_src 0 {vdd}
 xlbt qtr_src qtrim vdd 0 lbuf
@@ -67,7 +68,7 @@ xckql ckq vdd 0 gload
 xxl x vdd 0 gload
 
 .options method=trap klu
-.tran 1p {7.9*per} 0 1p uic
+.tran 1p {10.9*per} 0 1p uic
 .meas tran tc when v(cko)={vdd/2} rise=1 td={5*per}
 .meas tran tc2 when v(cko)={vdd/2} rise=2 td={5*per}
 .meas tran tcf1 when v(cko)={vdd/2} fall=1 td={5*per}
@@ -84,4 +85,12 @@ xxl x vdd 0 gload
 .meas tran half_err_ps param='((tcf-tc) - (tc2-tc)/2)*1e12'
 .meas tran cko_duty_pct param='100*(tcf-tc)/(tc2-tc)'
 .meas tran ckq_duty_pct param='100*(tqf-tq)/(tc2-tc)'
+.meas tran to1 when v(cko)={vdd/2} rise=1 td={9*per}
+.meas tran to2 when v(cko)={vdd/2} rise=2 td={9*per}
+.meas tran tof1 when v(cko)={vdd/2} fall=1 td={9*per}
+.meas tran tof2 when v(cko)={vdd/2} fall=2 td={9*per}
+.meas tran tof param='tof1 > to1 ? tof1 : tof2'
+.meas tran half_qoff_err_ps param='((tof-to1) - (to2-to1)/2)*1e12'
+.meas tran cko_duty_qoff_pct param='100*(tof-to1)/(to2-to1)'
+.meas tran ckq_max_qoff_v max v(ckq) from={9*per} to={10.9*per}
 .end

@@ -92,3 +92,43 @@ Coarse code window
   18.5 ps at tt) and rebuild the fine stage with three inverters (code 0 from 20.2 to
   12.5 ps at tt). The line bench then gives c from 9 to 16 at tt, 3 to 9 at ss and 16 to
   26 at ff over 3.0 to 4.0 GHz, inside the row of 2 to 30 at every corner.
+
+Fine code of a fresh pass (DR5)
+-------------------------------
+
+The loop bench prints the fine code that a fresh pass needs, from its own path runs
+(unit, step and fixed delay) and line runs at 3.0, 3.5, 3.7 and 4.0 GHz. The review asks
+for it to lie within 1 to 15, so that a pass lands inside the fine range without a carry.
+Runs of `tclsh tcl/smd_bench.tcl loop -corner C` with the replica at nine sampler loads
+(before the loop bench was cut to 4 GHz only):
+
+- tt: 7.60 to 10.77 (c 9 to 16).
+- ff: 3.98 to 11.74 (c 16 to 26).
+- ss: 3.89 to 17.06 (c 4 to 9); 4 GHz needs 16.31. This misses the window at the slow
+  corner: a pass there needs one carry to reach lock. The spread of 13 steps is more than
+  the u/s = 10.6 steps that a single code boundary allows, so the measure line's unit
+  and the mirror unit seen by the output path differ at ss, or the sampling instant moves
+  with the code. Still open; the loop still locks through the carry (behavioural run).
+
+Coarse unit over temperature at the slow corner
+-----------------------------------------------
+
+Measured once by hand with the lines bench at ss, 0.665 V (`tclsh tcl/runbench.tcl
+benches/lines.sp -corner ss -temp T`): the measure line's unit is 17.19 ps at 125 C and
+14.62 ps at -40 C, so the hot end is the slower one at this supply (no
+temperature inversion for these lvt devices at 0.665 V). The slow corner of the
+specification (125 C) is therefore the slowest line, and the code window at ss 125 C is
+the one that bounds coarse_code_min.
+
+Quadrature line
+---------------
+
+- At ss and 4 GHz the quadrature tap cannot reach T/4: a section there is 45.3 ps plus
+  15.3 ps a unit (the entry unit included) plus 1.56 ps a step (qline bench), so the
+  shortest section, 60.6 ps, is already close to T/4 = 62.5 ps, and the best code left
+  qp1 6.8 ps after T/4 with cko at 55.9 % duty. Still open (quad_error and duty at ss):
+  a shorter section, with a lighter fine stage in it or a merge stage of one gate, is the
+  next attempt.
+- With q_en = 0 the quadrature line keeps running and only the quadrature latch is held
+  reset: at tt, code (1, 2), the main clock's duty is 51.37 % with the quadrature clock
+  on and 51.37 % after q_en falls, and ckq stays at 2 mV (quadrature preset bench).

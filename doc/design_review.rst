@@ -50,7 +50,9 @@ Findings
        a carry
      - loses margin
      - the replica holds sbuf with a dummy of the 32 sampler clock loads
-     - line bench prints the fine code a fresh pass needs, which must lie within 1 to 15
+     - line bench prints the fine code a fresh pass needs, which must lie within 1 to 15:
+       met at tt (7.6 to 10.8) and ff (4.0 to 11.7), still open at ss (3.9 to 17.1; see
+       the design notes)
    * - DR6
      - a carry reaches one pulse as new f with old c
      - loses margin
@@ -109,7 +111,9 @@ Second reading
      - stopping the quadrature line with q_en stops hp and the main clock
      - cko stuck high or untrimmed duty
      - q_en gates only the quadrature latch; the line and the trim keep running
-     - not yet covered: duty with q_en = 0 comes with the trim search
+     - quadrature preset bench: the main clock's duty before and after q_en falls, and
+       ckq held low (model bench); trim required for lock in both settings comes with the
+       trim search, not built yet
    * - R5
      - standby exit corrects the output at cycle 9, against the limit at cycle 8
      - breaks relock_cycle8

@@ -117,7 +117,7 @@ proc bench::quadrature_code {c f nf qoff} {
 proc bench::quadpreset {setup freq units steps} {
     set values [deck $setup quadpreset.sp quad-u$units-s$steps [list freq $freq units $units steps $steps]]
     set result [dict create]
-    foreach name {quad_tap_err_ps half_err_ps cko_duty_pct ckq_duty_pct} {
+    foreach name {quad_tap_err_ps half_err_ps cko_duty_pct ckq_duty_pct cko_duty_qoff_pct ckq_max_qoff_v} {
         dict set result $name [sim::need $values $name "quadrature at units $units, steps $steps"]
     }
     return $result
@@ -133,6 +133,9 @@ proc bench::quadrature_figures {setup c4 needs nf} {
     figure half_preset_err_ps [format %.3f [dict get $quad half_err_ps]] $source
     figure duty_preset_pct [format %.3f [dict get $quad cko_duty_pct]] $source
     figure ckq_duty_preset_pct [format %.3f [dict get $quad ckq_duty_pct]] $source
+    set source "$source; quadrature clock turned off (q_en = 0) in the same run"
+    figure duty_qoff_preset_pct [format %.3f [dict get $quad cko_duty_qoff_pct]] $source
+    figure ckq_max_qoff_mv [format %.2f [expr {1e3 * [dict get $quad ckq_max_qoff_v]}]] $source
 }
 
 # LOGIC
@@ -225,7 +228,8 @@ proc bench::main {argv} {
     # LINE CODE
     # Four frequencies for the code window; the loop bench needs only the code at 4 GHz,
     # where it locks, and takes it from its own run.
-    set frequencies [expr {$mode eq "model" ? {3.0e9 3.5e9 3.7e9 4.0e9} : {4.0e9}}]
+    set frequencies {3.0e9 3.5e9 3.7e9 4.0e9}
+    if {$mode ne "model"} { set frequencies {4.0e9} }
     set codes {}
     set positions [dict create]
     foreach freq $frequencies {
