@@ -132,9 +132,16 @@ def main(argv=None):
         return 1
     last = valid[-1]
     moves = np.flatnonzero(np.diff(code) != 0)
-    # the error at the preset codes is read in the cycle of the logic's first code change,
-    # when the loop has run on the presets for several cycles
-    first = moves[0] if moves.size and not np.isnan(errors[moves[0]]) else valid[0]
+    # the error at the preset codes is read in the last cycle before the logic's first code
+    # change, when the loop has run on the presets for several cycles
+    if moves.size == 0:
+        first = valid[0]
+    elif np.isnan(errors[moves[0]]):
+        print(f"smd.loopcheck: cycle {moves[0]} before the first code change has no single "
+              "tree-end edge", file=sys.stderr)
+        return 1
+    else:
+        first = moves[0]
     print(f"cycles = {result['cycles']}")
     print(f"miscounts = {result['miscounts']}")
     print(f"error_start_ps = {errors[first] * 1e12:.3f}")

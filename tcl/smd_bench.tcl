@@ -168,6 +168,19 @@ proc bench::freg_ic {vdd f} {
     return $ic
 }
 
+# The edge detector's c register holding c from power-up, as the fine register holds f: in
+# each flop qs holds the bit and the master node m its complement.
+proc bench::creg_ic {vdd c} {
+    set ic {}
+    for {set b 0} {$b < 5} {incr b} {
+        set bit [expr {($c >> $b) & 1}]
+        foreach {node value} [list m [expr {1 - $bit}] mb $bit qs $bit qsb [expr {1 - $bit}]] {
+            lappend ic xcore.xed.xc$b.$node [expr {$value * $vdd}]
+        }
+    }
+    return $ic
+}
+
 # CLOSED LOOP ON TRANSISTORS
 # The whole core, the real tree and the logic, from preset codes (c, f); cycles reference
 # cycles after reset. Returns the figures of smd.loopcheck.
@@ -183,7 +196,8 @@ proc bench::loop_transistor {setup freq c f nf qoff cycles name} {
     set tstop [expr {($cycles + 2) * $period}]
     set body [netgen::loopdeck [file join $dir loop_body.sp] [dict create \
         freq $freq vdd [dict get $setup vdd] tstop $tstop vvp smd_ctrl_cosim.vvp \
-        ic [freg_ic [dict get $setup vdd] $f] save $save data loop.dat]]
+        ic [concat [freg_ic [dict get $setup vdd] $f] [creg_ic [dict get $setup vdd] $c]] \
+        save $save data loop.dat]]
     set started [clock milliseconds]
     set values [sim::run $body $dir [dict get $setup header] [dict get $setup netlist] {} \
         [list [dict get $setup levels]]]

@@ -199,3 +199,28 @@ def test_loop_fails_on_a_garbled_file(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
         run_loop(path, names)
+
+
+def loop_command(path, names, capsys):
+    code = loopcheck.main([str(path), "--names", names, "--vdd", str(VDD), "--period", "250e-12",
+                           "--nf", "10", "--dither", "2"])
+    out = capsys.readouterr()
+    values = dict(line.split(" = ") for line in out.out.splitlines() if " = " in line)
+    return code, values, out.err
+
+
+def test_start_error_is_read_just_before_the_first_code_change(tmp_path, capsys):
+    # a power-up error in cycle 0, the preset error of 11 ps, then one step down
+    path, names = loop_case(tmp_path, [-30.0, 11.0, 11.0, 11.0, 10.0, 10.0, 10.0], [9, 9, 9, 9, 8, 8, 8])
+    code, values, _ = loop_command(path, names, capsys)
+    assert code == 0
+    assert float(values["error_start_ps"]) == pytest.approx(11.0, abs=0.05)
+    assert int(values["code_move_steps"]) == -1
+    assert int(values["first_code_change_cycle"]) == 4
+
+
+def test_start_error_fails_when_the_cycle_before_the_first_change_is_missing(tmp_path, capsys):
+    path, names = loop_case(tmp_path, [11.0] * 7, [9, 9, 9, 9, 8, 8, 8], drop=3)
+    code, _, err = loop_command(path, names, capsys)
+    assert code == 1
+    assert "before the first code change" in err
