@@ -2,7 +2,7 @@ quadrature tap and duty at one code of the quadrature line
 * pm from the reference clock through rx, pgen, one mirror entry and a fine stage with eight
 * loads on, as in the core; the code is loaded by one ldt toggle, and the taps are read in
 * periods 5 to 7, after the pass latches have settled. qen then falls at period 8, and the
-* main clock's duty is read again in periods 9 to 10 with the quadrature clock off.
+* main clock's duty is read again in periods 9 to 11 with the quadrature clock off.
 .param per={1/freq}
 .param qb0={floor(steps/1)-2*floor(steps/2)}
 .param qb1={floor(steps/2)-2*floor(steps/4)}
@@ -68,7 +68,7 @@ xckql ckq vdd 0 gload
 xxl x vdd 0 gload
 
 .options method=trap klu
-.tran 1p {10.9*per} 0 1p uic
+.tran 1p {11.9*per} 0 1p uic
 .meas tran tc when v(cko)={vdd/2} rise=1 td={5*per}
 .meas tran tc2 when v(cko)={vdd/2} rise=2 td={5*per}
 .meas tran tcf1 when v(cko)={vdd/2} fall=1 td={5*per}
@@ -92,5 +92,5 @@ xxl x vdd 0 gload
 .meas tran tof param='tof1 > to1 ? tof1 : tof2'
 .meas tran half_qoff_err_ps param='((tof-to1) - (to2-to1)/2)*1e12'
 .meas tran cko_duty_qoff_pct param='100*(tof-to1)/(to2-to1)'
-.meas tran ckq_max_qoff_v max v(ckq) from={9*per} to={10.9*per}
+.meas tran ckq_max_qoff_v max v(ckq) from={9*per} to={11.9*per}
 .end

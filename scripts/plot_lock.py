@@ -46,7 +46,7 @@ def main(argv=None):
     t_cycle = t_cycle - t_cycle[~np.isnan(t_error)][0] if np.any(~np.isnan(t_error)) else t_cycle
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
-    top.plot(cycle, error, color="tab:blue", lw=1, label="behavioural settling run (model)")
+    top.plot(cycle, error, color="tab:blue", lw=1, label="settling run (logic, behavioural core)")
     top.plot(t_cycle, t_error, "o", ms=3, color="tab:red", label="transistor run (schematic)")
     locked = np.flatnonzero(lock > 0)
     if locked.size:
