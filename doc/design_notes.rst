@@ -21,6 +21,11 @@ Simulation cost
   bench therefore uses the two-run fallback of the specification (a behavioural settling
   run fitted to the corner's block runs, and a short transistor run from the same preset
   codes), and the whole lock stays a make target (`make loop-full`).
+- Loop bench runs of 2026-12-20 (`tclsh tcl/smd_bench.tcl loop -corner C`, the core at
+  4,403 devices with the real tree and the logic in d_cosim): 18 reference cycles (5 ns)
+  took 644 s of CPU at tt, 586 s at ss and 683 s at ff, with three corners running side
+  by side: 117 to 137 s a simulated ns. The whole loop bench (line code at 4 GHz, three
+  path runs, the settling run and the transistor run) takes about 30 minutes a corner.
 
 Operating point
 ---------------
@@ -75,6 +80,14 @@ Integration
   pulse generator powered up busy and it kept f = 0 through the logic's first load. The
   loop deck now presets the register's idle state and code with `.ic`, and the path bench
   runs in steady state (the latch reset by pgen's pass output every cycle).
+- The first 18-cycle transistor runs at ss and ff read a wrong correction sign, and ff
+  two miscounts. The c register powered up at 31 and took the preset code from the
+  logic's first load in cycle 3, so the mirror line changed under a pulse in flight and
+  the error read at the first code change was that of the power-up (-25 ps at ss, -116 ps
+  at ff). The deck now presets the c register with `.ic` as it does the fine register,
+  and the start error is read in the cycle before the logic's first step; a missing edge
+  there fails the run. All three corners then hold one edge a cycle and step the right way
+  (error 11.9, 10.3 and 12.3 ps before the step at tt, ss and ff).
 - The measure line showed c one above the floor of the pulse position at some
   frequencies. The samplers decide about 5 ps (tt) after sck crosses mid-swing, so the
   front is counted at that instant, not at the sck edge.
