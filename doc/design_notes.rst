@@ -21,8 +21,9 @@ Simulation cost
   bench therefore uses the two-run fallback of the specification (a behavioural settling
   run fitted to the corner's block runs, and a short transistor run from the same preset
   codes), and the whole lock stays a make target (`make loop-full`).
-- Loop bench runs of 2026-12-20 (`tclsh tcl/smd_bench.tcl loop -corner C`, the core at
-  4,403 devices with the real tree and the logic in d_cosim): 18 reference cycles (5 ns)
+- Loop bench runs of 2026-12-20 (`tclsh tcl/smd_bench.tcl loop -corner C`, the core now at
+  4,215 devices: qline 1,320, edet 1,050, measure line 416, mirror line 354, rtm 302,
+  freg 218, replica 185, fine stage 86; the real tree and the logic in d_cosim besides): 18 reference cycles (5 ns)
   took 644 s of CPU at tt, 586 s at ss and 683 s at ff, with three corners running side
   by side: 117 to 137 s a simulated ns. The whole loop bench (line code at 4 GHz, three
   path runs, the settling run and the transistor run) takes about 30 minutes a corner.
