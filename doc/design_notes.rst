@@ -91,7 +91,12 @@ Integration
   (error 11.9, 10.3 and 12.3 ps before the step at tt, ss and ff).
 - The measure line showed c one above the floor of the pulse position at some
   frequencies. The samplers decide about 5 ps (tt) after sck crosses mid-swing, so the
-  front is counted at that instant, not at the sck edge.
+  front is counted at that instant, not at the sck edge. At tt the four line runs agree
+  with a decision 5 ps after sck (edet_aperture bench). At ss they do not: the 3.0 GHz
+  run (front 8.60 at sck, c = 9) needs the decision 6.9 ps or more after sck, the
+  3.5 GHz run (front 5.81, c = 5) needs it 3.4 ps or less. The sampler's decision time
+  then depends on more than the tap's crossing time (the tap's slope or the precharge
+  state are the suspects); still open, and it is part of the fresh-pass spread at ss.
 
 Coarse code window
 ------------------

@@ -43,8 +43,12 @@ Findings
      - breaks coarse_code_max, quad_error, duty
      - a pass admits exactly one pulse, the next p0 clocks the samplers, and the encoder
        takes the front nearest the line input
-     - edet bench three-pulse case; line bench prints the front position and the loaded
-       code at every frequency
+     - edet bench three-pulse case; line bench prints the front position at the sck edge
+       and the loaded code at every frequency. c is the floor or one above it: one above
+       only where the front is within the samplers' decision time after sck (about 5 ps
+       at tt) of the next tap, so at tt the code is the floor of the position at the
+       sampling instant. At ss the instant implied by the codes is not the same at every
+       frequency (3.0 GHz needs 6.9 ps or more, 3.5 GHz 3.4 ps or less): still open
    * - DR5
      - the replica leaves out the sampling-clock delay, so half of the fresh passes need
        a carry
