@@ -1,6 +1,7 @@
 # SMD deskew DLL: build, typical loop, tests and longer runs
 
 CORNER ?= tt
+CYCLES ?= 400
 PYTHON ?= python3
 BUILD := build
 
@@ -28,7 +29,7 @@ signoff:
 
 # The whole lock on transistors, too long for CI; its figures go into doc/design_notes.rst.
 loop-full:
-	tclsh tcl/smd_bench.tcl loop-full -corner $(CORNER)
+	tclsh tcl/smd_bench.tcl loop-full -corner $(CORNER) -cycles $(CYCLES)
 
 plots:
 	$(PYTHON) scripts/plot_lock.py

@@ -1,5 +1,5 @@
 # Sign-off benches of the SMD loop at one corner:
-#   tclsh tcl/smd_bench.tcl model|loop|loop-full ?-corner tt?
+#   tclsh tcl/smd_bench.tcl model|loop|loop-full ?-corner tt? ?-cycles N?
 # Under signoff the corner comes from SIGNOFF_* and the run folder is SIGNOFF_DIR;
 # by hand, -corner picks one of the specification's corners and the folder is build/bench.
 
@@ -24,9 +24,11 @@ proc bench::setup {argv} {
     variable root
     set mode [lindex $argv 0]
     set corner tt
+    set cycles [expr {$mode eq "loop-full" ? 400 : 18}]
     foreach {key value} [lrange $argv 1 end] {
         switch -- $key {
             -corner { set corner $value }
+            -cycles { set cycles $value }
             default { error "unknown option $key" }
         }
     }
@@ -48,7 +50,7 @@ proc bench::setup {argv} {
     }
     set levels [netgen::write [file join $dir levels.sp]]
     return [dict create mode $mode corner $corner dir $dir header $header netlist $netlist \
-        levels $levels vdd $vdd kr $kr]
+        levels $levels vdd $vdd kr $kr cycles $cycles]
 }
 
 proc bench::figure {name value {source ""}} {
@@ -309,7 +311,7 @@ proc bench::main {argv} {
     figure preset_c $c
     figure preset_f $f
 
-    set cycles [expr {$mode eq "loop-full" ? 400 : 18}]
+    set cycles [dict get $setup cycles]
     set run [loop_transistor $setup 4.0e9 $c $f $nf $bench::q_off $cycles [expr {$mode eq "loop-full" ? "loop-full" : "loop-transistor"}]]
     set source "transistor loop run, $cycles reference cycles from preset codes ($c, $f)"
     foreach name {miscounts error_start_ps error_end_ps code_move_steps first_code_change_cycle cpu_s sim_ns} {
