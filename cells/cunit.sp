@@ -29,10 +29,3 @@ Nnv zs vdd vss vss nmos_lvt l=20n nfin=5     $ foot, wide so that Nnt sets the l
 Czbout zbout vss {0.15f*kc}
 Czs zs vss {0.15f*kc}
 .ends
-
-* One zbin input, for the end of a line
-.subckt cunit_zbload in vdd vss
-Np nd in vdd vdd pmos_lvt l=20n nfin=1       $ as Npz
-Nn nd in vss vss nmos_lvt l=20n nfin=1       $ as Nnz
-Cnd nd vss {0.15f*kc}
-.ends

@@ -151,3 +151,11 @@ Quadrature line
 - With q_en = 0 the quadrature line keeps running and only the quadrature latch is held
   reset: at tt, code (1, 2), the main clock's duty is 51.37 % with the quadrature clock
   on and 51.37 % after q_en falls, and ckq stays at 2 mV (quadrature preset bench).
+
+Sign-off
+--------
+
+- The first CI run of the benches under `signoff run` stopped at the first line deck:
+  "unknown subckt cunit_zbload". signoff builds each cell's netlist from the subcircuits
+  that the listed cell reaches, and the end-of-line load sat in cunit's file without
+  being used by cunit. It is now a leaf cell of its own (zbload) in the library list.

@@ -19,7 +19,7 @@ proc lines::write_mline {out} {
     }
 
     # zbin load of a further unit
-    puts $out "Xend z[expr {$units - 1}] vdd vss cunit_zbload"
+    puts $out "Xend z[expr {$units - 1}] vdd vss zbload"
     puts $out ".ends mline"
 }
 
