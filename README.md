@@ -26,38 +26,36 @@ that made it (`tclsh tcl/smd_bench.tcl BENCH -corner C`, or `signoff run`).
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
-| coarse code, 3.0 / 3.5 / 3.7 / 4.0 GHz | 16 / 12 / 11 / 9 | 9 / 5 / 5 / 3 | 26 / 20 / 19 / 16 | 2 to 30 | schematic, model bench (R1, R2, R3) |
-| coarse unit u (ps) | 11.97 | 17.25 | 8.62 | | schematic, output path runs of the same benches |
+| coarse code, 3.0 / 3.5 / 3.7 / 4.0 GHz | 16 / 12 / 11 / 9 | 9 / 5 / 5 / 3 | 26 / 20 / 19 / 16 | 2 to 30 | schematic, bench model |
+| coarse unit u (ps) | 11.97 | 17.25 | 8.62 | | schematic, output path runs of bench model |
 | fine step s (ps) | 1.161 | 1.623 | 0.881 | | schematic, same |
 | fine span (units) | 1.55 | 1.51 | 1.64 | at least 1.25 | schematic, same |
 | fixed path delay at c = 0, f = 0 (ps) | 129.7 | 171.8 | 103.1 | | schematic, same |
-| fine code a fresh pass needs, 3.0 to 4.0 GHz | 7.60 to 10.77 | 3.89 to 17.06 | 3.98 to 11.74 | 1 to 15 (design review DR5) | schematic line and path runs; ss still open |
-| qp1 - T/4 at the preset q_off, no trim (ps) | -2.36 | 6.74 | | 5 after trim | schematic, quadrature preset bench (R1, R4; ff not run); trim not built |
-| main clock duty at the preset q_off, no trim | 48.2 % | 55.8 % | | 47 to 53 % after trim | schematic, same; equal with the quadrature clock off |
-| lock held (two-run fallback) | 1 | 1 | 1 | 1 | loop bench (R5, R6, R7) |
-| settling from 10 ps off lock (cycles) | 104 | 80 | 128 | | logic in Icarus with a behavioural core fitted to the corner's schematic runs (R5, R6, R7) |
-| transistor run: error before the first step, after it (ps) | 11.91, 10.80 | 10.32, 8.65 | 12.33, 11.38 | | schematic closed loop, 18 reference cycles from the preset codes, logic in d_cosim (R5, R6, R7) |
+| fine code a fresh pass needs, 3.0 to 4.0 GHz | 7.60 to 10.77 | 3.89 to 17.06 | 3.98 to 11.74 | 1 to 15 (design review DR5) | schematic line and path runs of bench model; ss still open |
+| qp1 - T/4 at the preset q_off, no trim (ps) | -2.36 | 6.75 | -3.77 | 5 after trim | schematic, quadrature run of bench model; trim not built |
+| main clock duty at the preset q_off, no trim | 48.2 % | 55.8 % | 47.0 % | 47 to 53 % after trim | schematic, same; equal with the quadrature clock off |
+| lock held (two-run fallback) | 1 | 1 | 1 | 1 | bench loop |
+| settling from 10 ps off lock (cycles) | 104 | 80 | 128 | | bench loop: logic in Icarus with a behavioural core fitted to the corner's schematic runs |
+| transistor run: error before the first step, after it (ps) | 11.91, 10.80 | 10.32, 8.65 | 12.33, 11.38 | | bench loop: schematic closed loop, 18 reference cycles from the preset codes, logic in d_cosim |
 | transistor run: code move, miscounts | -1 step, 0 | -1 step, 0 | -1 step, 0 | right sign, 0 | same |
 | core power near lock (mW) | 0.41 | 0.37 | 0.53 | 2.5 at tt | schematic, same run, core supply averaged over its last cycles |
-| CPU per simulated ns (s) | 129 | 117 | 137 | | same run, single-threaded ngspice |
+| CPU of the 5 ns transistor run (s) | 707 | 617 | 720 | | same run, single-threaded ngspice, six benches side by side |
 
-Lock is judged by the specification's two-run fallback, since the whole lock on
-transistors costs hours a corner: the settling run must lock and hold, and the transistor
-run must keep one tree-end edge a cycle and step the code in the direction that removes
-the error.
-
-Runs, all of 2026-12-20 on this machine, each `tclsh tcl/smd_bench.tcl BENCH -corner C`:
-R1 model tt; R2 model ss (stopped at its quadrature run, since fixed; the ss quadrature
-figures are from R4); R3 loop ff before the loop bench was cut to its 4 GHz line code;
-R4 `tclsh tcl/runbench.tcl benches/quadpreset.sp -corner ss` at code (0, 0), the code the
-preset gives at ss; R5, R6, R7 loop tt, ss and ff. The whole lock on transistors, the
-static phase error, the model comparison, the trim, the relock rows and the jitter
-estimate are not measured yet: see the pending list.
+All figures are from one run: `signoff run signoff/smd.toml` in CI on a clean clone of
+commit e0f6ceb, 2026-12-20, which ran benches model and loop at the three corners side
+by side in 16 minutes. Lock is judged by the specification's two-run fallback, since the
+whole lock on transistors costs hours a corner: the settling run must lock and hold, and
+the transistor run must keep one tree-end edge a cycle and step the code in the direction
+that removes the error. The whole lock on transistors, the static phase error, the model
+comparison, the trim, the relock rows and the jitter estimate are not measured yet: see
+the pending list.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
-The plot (`make plots`, from run R5) shows the phase error and fine code of the settling
-run and of the 18-cycle transistor run against reference cycle.
+The plot (`make plots` after the loop bench at tt by hand, `tclsh tcl/smd_bench.tcl loop`,
+on 2026-12-20, whose figures equal those above) shows the phase error and fine code of the settling run
+(behavioural core) and of the 18-cycle transistor run (schematic) against reference
+cycle.
 
 Rows of the specification that are not met yet, and the parts not built yet, are listed
 with their reasons in `signoff/pending`; `doc/design_notes.rst` records the attempts.
