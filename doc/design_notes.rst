@@ -97,6 +97,13 @@ Integration
   3.5 GHz run (front 5.81, c = 5) needs it 3.4 ps or less. The sampler's decision time
   then depends on more than the tap's crossing time (the tap's slope or the precharge
   state are the suspects); still open, and it is part of the fresh-pass spread at ss.
+  From the line runs of the sign-off run at ss, the first tap past the loaded code
+  crossed mid-swing after sck by: 3.0 GHz tap 9 +6.84 ps, seen high; 3.7 GHz tap 5
+  +1.69 ps, seen high; 3.5 GHz tap 6 +3.34 ps, seen low; 4.0 GHz tap 4 +4.90 ps, seen
+  low. The tap's 20 to 80 % rise is 13.6 ps in all four, so the slope is not the cause.
+  Not monotonic in the crossing time, so the decision depends on more than when the tap
+  crosses: the next runs should probe x, y and the group footer of those samplers (tap
+  9 is in the second footer group, the others in the first).
 
 Coarse code window
 ------------------
