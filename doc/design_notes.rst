@@ -102,8 +102,15 @@ Integration
   +1.69 ps, seen high; 3.5 GHz tap 6 +3.34 ps, seen low; 4.0 GHz tap 4 +4.90 ps, seen
   low. The tap's 20 to 80 % rise is 13.6 ps in all four, so the slope is not the cause.
   Not monotonic in the crossing time, so the decision depends on more than when the tap
-  crosses: the next runs should probe x, y and the group footer of those samplers (tap
-  9 is in the second footer group, the others in the first).
+  crosses. Probing x, y, yb and the group footer of those four samplers (the same decks
+  rerun by hand with the inner nets written out) shows the cause: the tap's slow edge
+  turns x off only gradually while y discharges, y stops at 0.23 to 0.37 V with yb at
+  0.05 to 0.3 V, and the pair sits near mid-swing for 20 to 40 ps before it resolves,
+  slowly, either way (tap 9 at 3.0 GHz and tap 5 at 3.7 GHz back up, taps 6 and 4 down).
+  The sampler's 1-fin keepers give it too little regeneration against its 3-fin discharge
+  path. The fix to try is a regenerative sampler (a clocked cross-coupled pair, as in
+  sapd) behind the same footer; until then a code near a tap boundary can be one high or
+  low, which the fine span of 1.5 units covers.
 
 Coarse code window
 ------------------
