@@ -48,7 +48,9 @@ Findings
        only where the front is within the samplers' decision time after sck (about 5 ps
        at tt) of the next tap, so at tt the code is the floor of the position at the
        sampling instant. At ss the instant implied by the codes is not the same at every
-       frequency (3.0 GHz needs 6.9 ps or more, 3.5 GHz 3.4 ps or less): still open
+       frequency (3.0 GHz needs 6.9 ps or more, 3.5 GHz 3.4 ps or less), because the
+       samplers resolve a tap that crosses just after sck slowly and either way (see the
+       design notes): still open
    * - DR5
      - the replica leaves out the sampling-clock delay, so half of the fresh passes need
        a carry
