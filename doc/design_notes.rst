@@ -173,3 +173,31 @@ Sign-off
   "unknown subckt cunit_zbload". signoff builds each cell's netlist from the subcircuits
   that the listed cell reaches, and the end-of-line load sat in cunit's file without
   being used by cunit. It is now a leaf cell of its own (zbload) in the library list.
+
+Whole lock on transistors at tt
+-------------------------------
+
+`make loop-full CORNER=tt CYCLES=200` (by hand, 2026-12-20): the core, the real tree and
+the logic in d_cosim, from the preset codes (10, 9) about 10 ps off lock, 50.5 ns
+simulated in 6,116 s of CPU (121 s a simulated ns).
+
+- The loop acquired as the behavioural run does: the error fell from 11.9 ps in steps of
+  about 1.1 ps (one vote a divided-clock period), the fine code borrowed from the coarse
+  code at cycle 84 ((10, 0) to (9, 9)), and the loop then tracked, dithering between
+  f = 10 and 11 at c = 9, 24 cycles at each (three fresh votes a step). No cycle missed
+  its tree-end edge. Mean error over the last 48 cycles: 1.81 ps (static_phase_error
+  limit 4 ps), at 0.45 mW.
+- The logic's lock flag was not raised by cycle 200: it needs six tracking steps with no
+  carry, which take 144 cycles after the borrow at cycle 84, so lock comes at about cycle
+  230 and its hold over a dither period at about 280. The run was too short; 300 cycles
+  or more (about 2.5 hours) will show it. Until then DR2 on transistors is covered only
+  up to the tracking dither.
+- The dither sits between errors of +1.26 and +2.36 ps, not around zero: the detector
+  decides "early" at +1.26 ps. The sense-amplifier detector's own offset is -0.19 ps,
+  so most of the 1.8 ps is skew between ck_r and ckfb: the main receiver drives pgen,
+  the detectors and three gate loads, the feedback receiver one detector and one load.
+  The fix to try is a dummy load on ckfb equal to the rest of ck_r's load.
+- The bench script's loop-full mode read a figure under a wrong name after this run
+  (static_error for static_phase_error_ps) and stopped before printing it; fixed, and
+  the figures above were read again from the run's data with smd.loopcheck.
+

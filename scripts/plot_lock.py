@@ -1,7 +1,8 @@
 """Lock transient at one corner: phase error and fine code against reference cycle.
 
 Reads the traces that `tclsh tcl/smd_bench.tcl loop -corner CORNER` leaves in
-build/bench/loop-CORNER and writes doc/lock_CORNER.png.
+build/bench/loop-CORNER and writes doc/lock_CORNER.png. Where `make loop-full` has left
+a whole-lock run in build/bench/loop-full-CORNER, that run is drawn too.
 """
 
 import argparse
@@ -45,8 +46,15 @@ def main(argv=None):
     # the transistor run's cycles are counted from its first analysed reference edge
     t_cycle = t_cycle - t_cycle[~np.isnan(t_error)][0] if np.any(~np.isnan(t_error)) else t_cycle
 
+    full = Path(options.build) / f"loop-full-{options.corner}" / "loop-full" / "loop_trace.txt"
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
     top.plot(cycle, error, color="tab:blue", lw=1, label="settling run (logic, behavioural core)")
+    if full.is_file():
+        f_cycle, f_error, f_fine = read_transistor(full)
+        f_cycle = f_cycle - f_cycle[~np.isnan(f_error)][0]
+        top.plot(f_cycle, f_error, color="tab:green", lw=1,
+                 label="whole-lock transistor run (schematic)")
+        bottom.step(f_cycle, f_fine, where="post", color="tab:green", lw=1)
     top.plot(t_cycle, t_error, "o", ms=3, color="tab:red", label="transistor run (schematic)")
     locked = np.flatnonzero(lock > 0)
     if locked.size:
@@ -61,7 +69,7 @@ def main(argv=None):
     bottom.set_xlabel("reference cycle")
     bottom.grid(alpha=0.3)
     figure.suptitle(f"Lock from codes 10 ps off lock, {options.corner}, 4 GHz "
-                    f"(make loop, {folder})", fontsize=8)
+                    f"(make loop, {folder}; make loop-full)", fontsize=8)
     figure.tight_layout()
     out.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(out)

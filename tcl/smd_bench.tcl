@@ -326,7 +326,7 @@ proc bench::main {argv} {
 
     if {$mode eq "loop-full"} {
         figure lock_held [dict get $run lock_held] $source
-        figure static_phase_error_ps [dict get $run static_error] $source
+        figure static_phase_error_ps [dict get $run static_phase_error_ps] $source
         return
     }
     set held [expr {[dict get $settle lock_held] && $sign_ok && $count_ok}]
