@@ -194,9 +194,11 @@ simulated in 6,116 s of CPU (121 s a simulated ns).
   up to the tracking dither.
 - The dither sits between errors of +1.26 and +2.36 ps, not around zero: the detector
   decides "early" at +1.26 ps. The sense-amplifier detector's own offset is -0.19 ps,
-  so most of the 1.8 ps is skew between ck_r and ckfb: the main receiver drives pgen,
-  the detectors and three gate loads, the feedback receiver one detector and one load.
-  The fix to try is a dummy load on ckfb equal to the rest of ck_r's load.
+  so most of the 1.8 ps lies between the pins and the detector: ck_r (pgen, edet, rtm and
+  the detector's clock side) and ckfb (the detector's data side and three gate loads) are
+  matched only by estimate, and ckin comes from the deck's source while fbin comes from
+  the tree's last stage, with other edges. Not yet found; the next run should measure
+  both receiver delays inside the loop deck.
 - The bench script's loop-full mode read a figure under a wrong name after this run
   (static_error for static_phase_error_ps) and stopped before printing it; fixed, and
   the figures above were read again from the run's data with smd.loopcheck.
