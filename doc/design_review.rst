@@ -31,7 +31,9 @@ Findings
      - breaks loop_lock
      - tracking takes three fresh votes with f held, then steps by their majority; lock
        is f within a three-step span over the last six decisions with no carry
-     - logic bench noiseless lock case; loop bench lock_held
+     - logic bench noiseless lock case; loop bench lock_held (two-run fallback). On
+       transistors: the 200-cycle whole-lock run at tt reached the tracking dither and
+       ended before the lock window filled (design notes); a longer run is still to do
    * - DR3
      - the relock restore rule counts a carry twice
      - breaks relock_cycle8

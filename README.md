@@ -50,12 +50,18 @@ that removes the error. The whole lock on transistors, the static phase error, t
 comparison, the trim, the relock rows and the jitter estimate are not measured yet: see
 the pending list.
 
+One longer run on transistors, by hand: `make loop-full CORNER=tt CYCLES=200` (2026-12-20,
+schematic, 6,116 s of CPU) acquired from 11.9 ps, borrowed from c at cycle 84 and then
+dithered between fine codes 10 and 11 with a mean error of 1.81 ps over its last 48
+cycles, no edge missed; the logic's lock flag needs about 230 cycles from this start and
+was not yet raised (see the design notes).
+
 ![Lock transient at tt](doc/lock_tt.png)
 
 The plot (`make plots` after the loop bench at tt by hand, `tclsh tcl/smd_bench.tcl loop`,
 on 2026-12-20, whose figures equal those above) shows the phase error and fine code of the settling run
-(behavioural core) and of the 18-cycle transistor run (schematic) against reference
-cycle.
+(behavioural core), of the 18-cycle transistor run and of the 200-cycle whole-lock run
+(both schematic) against reference cycle.
 
 Rows of the specification that are not met yet, and the parts not built yet, are listed
 with their reasons in `signoff/pending`; `doc/design_notes.rst` records the attempts.
