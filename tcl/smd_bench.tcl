@@ -190,10 +190,9 @@ proc bench::loop_transistor {setup freq c f nf qoff cycles name} {
     set dir [file join [dict get $setup dir] $name]
     file mkdir $dir
     set vvp [compile_logic $dir $c $f $nf $qoff]
+    # the codes are read at the core's own registers (c, and the fine loads l)
     set save {v(ckin) v(fbin) v(lock) v(ckdiv) v(pd_late) v(upd) i(vddc) v(c0) v(c1) v(c2) v(c3) v(c4)}
     for {set i 0} {$i < 16} {incr i} { lappend save v(xcore.l$i) }
-    foreach i {0 1 2 3 4} { lappend save v(cs$i) }
-    for {set i 0} {$i < 16} {incr i} { lappend save v(th$i) }
     set period [expr {1.0 / $freq}]
     set tstop [expr {($cycles + 2) * $period}]
     set body [netgen::loopdeck [file join $dir loop_body.sp] [dict create \
