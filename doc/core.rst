@@ -43,8 +43,10 @@ synchronises stby and upd.
 Timing contract
 ---------------
 
-Times are at the typical corner and 4 GHz (T = 250 ps); the slow corner is about 1.4
-times slower.
+Times are at the typical corner and 4 GHz (T = 250 ps), rounded from the schematic
+block benches in benches/ run by hand at tt (`tclsh tcl/runbench.tcl`); the slow corner
+is about 1.4 times slower (the fixed path delay of the model bench: 171.8 ps at ss against
+129.7 ps at tt).
 
 .. list-table::
    :header-rows: 1

@@ -3,7 +3,10 @@ Design notes
 
 These notes keep each design failure met while building the loop, with its cause and
 fix, and each attempt at a missed limit with its figure. Figures are from transistor
-(schematic) runs at nominal devices unless a note says model or behavioural.
+(schematic) runs at nominal devices unless a note says model or behavioural. A note that
+names a bench and no other run means that deck of benches/ run by hand at the named
+corner (`tclsh tcl/runbench.tcl benches/NAME.sp -corner C`); the loop figures name their
+bench runs.
 
 Simulation cost
 ---------------
