@@ -5,9 +5,13 @@ CYCLES ?= 400
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all levels rtl loop test pytest signoff loop-full plots clean
+.PHONY: all setup levels rtl loop test pytest signoff loop-full plots clean
 
-all: levels rtl loop
+all: setup levels rtl loop
+
+# Python packages of the measurement code, the model and the logic bench
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 levels:
 	tclsh tcl/make_levels.tcl $(BUILD)/levels.sp
@@ -19,7 +23,7 @@ rtl:
 loop:
 	tclsh tcl/smd_bench.tcl loop -corner $(CORNER)
 
-test: pytest signoff
+test: setup pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -120,7 +120,6 @@ proc netgen::loopdeck {path options} {
         th15 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0
         cs4 cs3 cs2 cs1 cs0 cld run_req meas_req}
     set from_logic_ctl {st1 st0 lock qtrim qen upd}
-    set half [expr {$vdd / 2.0}]
 
     set lines {}
     lappend lines "closed SMD loop on transistors, logic in d_cosim"
@@ -151,13 +150,13 @@ proc netgen::loopdeck {path options} {
     foreach name $to_logic { lappend digital_in d_$name }
     set inputs [string map {rstn rst_src} $to_logic]
     lappend lines "ain \[[join $inputs { }]\] \[[join $digital_in { }]\] to_digital"
-    lappend lines ".model to_digital adc_bridge in_low=$half in_high=$half rise_delay=1p fall_delay=1p"
+    lappend lines ".model to_digital adc_bridge in_low=\{vdd/2\} in_high=\{vdd/2\} rise_delay=1p fall_delay=1p"
     set digital_out {}
     foreach name [concat $from_logic $from_logic_ctl] { lappend digital_out d_$name }
     lappend lines "actrl \[[join $digital_in { }]\] \[[join $digital_out { }]\] null smd_ctrl"
     lappend lines ".model smd_ctrl d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=50p"
     lappend lines "aout \[[join $digital_out { }]\] \[[join [concat $from_logic $from_logic_ctl] { }]\] to_analog"
-    lappend lines ".model to_analog dac_bridge out_low=0 out_high=$vdd out_undef=$half t_rise=15p t_fall=15p"
+    lappend lines ".model to_analog dac_bridge out_low=0 out_high=\{vdd\} out_undef=\{vdd/2\} t_rise=15p t_fall=15p"
     lappend lines "* qen and qtrim are driven by the logic; lock and state are only observed"
     foreach name {lock st1 st0} { lappend lines "Cw_$name $name 0 {0.15f*kc}" }
     lappend lines ""
