@@ -11,10 +11,21 @@ LOADS = 16            # fine loads, so f runs from 0 to 16
 CENTRE = 8            # f after every measure pass
 DIVIDE = 8            # reference cycles per ckdiv cycle (one vote each)
 VOTES = 3             # fresh votes per tracking step
-LOCK_DEPTH = 6        # decisions the lock detector looks back over
-LOCK_SPAN = 3         # largest f less smallest f, in fine steps
-LOSS_RUN = 6          # tracking decisions in one direction that start a new pass
+ACQUIRE_STEPS = (4, 2, 1)   # step size before the first, second and third reversal
+WINDOW = 6            # steps the lock and trim windows look back over
+SPAN = 3              # largest code less smallest code inside a settled window
+LOSS_RUN = 6          # tracking steps in one direction that clear lock
+TIMEOUT = 160         # ckdiv cycles from the start of acquisition to a new pass
+Q_OFF_MIN, Q_OFF_MAX = -64, 63
 TRACK_PERIOD = VOTES * DIVIDE
+
+# logic states, as read from STATUS
+START, MEASURE, ACQUIRE, TRACK, STANDBY, OVERRIDE = range(6)
+
+# register addresses
+CTRL, OVR_C, OVR_F, OVR_Q, NF_REG, STATUS, CODES, QCODE = range(8)
+CTRL_Q_EN, CTRL_MEASURE, CTRL_OVERRIDE = 1, 2, 4
+STATUS_OVF_SEEN = 1 << 6
 
 
 class ModelError(ValueError):
@@ -32,9 +43,14 @@ class Params:
     d_rep: float = 100.0            # replica
     d_samp: float = 10.0            # sampling-clock buffer
     offset: float = 1.5             # detector offset, added to the phase error
-    noise: float = 0.4              # rms jitter at the detector, per cycle
+    noise: float = 0.0              # rms jitter at the detector, per cycle
     seed: int = 1
-    exit_latency: int = 5           # stby edge to the pass cycle
+    q_fixed: float = 31.7           # quadrature section at code (0, 0)
+    q_unit: float = 10.7            # quadrature section, per unit
+    q_step: float = 1.09            # quadrature section, per step
+    trim_overhead: float = 0.0      # added to 4q before the trim detector compares it with T
+    q_off_start: int = 0            # q_off after reset
+    exit_latency: int = 3           # stby edge to the pass cycle
     request_latency: int = 3        # ckdiv edge of a logic request to the pass cycle
     code_latency: int = 3           # ckdiv edge of a code change to the first pulse that has it
     ckdiv_phase: int = 0            # ckdiv rises on cycles n with n % 8 == ckdiv_phase
@@ -42,14 +58,24 @@ class Params:
     def __post_init__(self):
         if not (self.period > 0 and self.unit > 0 and self.fine_step > 0):
             raise ModelError("period, unit and fine_step must be positive")
+        if not (self.q_unit > 0 and self.q_step > 0 and self.q_fixed >= 0):
+            raise ModelError("q_unit and q_step must be positive and q_fixed not negative")
         if not 1 <= self.nf <= LOADS:
             raise ModelError(f"nf must lie in 1 to {LOADS}")
         if self.noise < 0:
             raise ModelError("noise must not be negative")
-        for name in ("exit_latency", "request_latency", "code_latency"):
-            if getattr(self, name) < 1:
-                raise ModelError(f"{name} must be at least one cycle")
+        if not Q_OFF_MIN <= self.q_off_start <= Q_OFF_MAX:
+            raise ModelError(f"q_off_start must lie in {Q_OFF_MIN} to {Q_OFF_MAX}")
+        if self.exit_latency < 2:
+            raise ModelError("exit_latency must be at least two cycles (the stby synchroniser)")
+        for name in ("request_latency", "code_latency"):
+            if not 1 <= getattr(self, name) < DIVIDE:
+                raise ModelError(f"{name} must lie in 1 to {DIVIDE - 1} cycles")
+        if not 0 <= self.ckdiv_phase < DIVIDE:
+            raise ModelError(f"ckdiv_phase must lie in 0 to {DIVIDE - 1}")
 
+
+# EQUATIONS
 
 def wrap(x, T):
     """Phase error folded into [-T/2, T/2)."""
@@ -62,9 +88,9 @@ def measure_code(T, u, D_rep, d_samp):
     return c if 0 <= c < UNITS else None
 
 
-def ring_step(c, f, direction, NF):
-    """One fine step on the ring. Past either end, carry into c and wrap f by NF."""
-    f += direction
+def fine_step(c, f, step, NF):
+    """f moved by step; past either end one unit is carried into c and f wraps by NF."""
+    f += step
     if f > LOADS:
         if c + 1 >= UNITS:
             return c, LOADS, False
@@ -76,23 +102,212 @@ def ring_step(c, f, direction, NF):
     return c, f, False
 
 
-# FINE CONTROLLER AND LOCK DETECTOR
+def quadrature_code(c, f, NF, q_off):
+    """(units, steps) of a quadrature section: a quarter of c NF + f, plus q_off."""
+    q_steps = min(max((c * NF + f) // 4 + q_off, 0), LOADS * NF - 1)
+    return divmod(q_steps, NF)
 
-class FineControl:
-    """One step a vote until the first reversal, then a step by majority of three votes."""
+
+def section_delay(p, units, steps):
+    return p.q_fixed + units * p.q_unit + steps * p.q_step
+
+
+def thermometer(f):
+    return (1 << f) - 1
+
+
+def thermometer_count(code):
+    """Number of ones of a 16-bit thermometer code, or None when it is not one."""
+    if code is None or not 0 <= code < 1 << LOADS or code & (code + 1):
+        return None
+    return code.bit_length()
+
+
+# CORE (THE PLANT)
+
+@dataclass
+class CoreOutputs:
+    """Core to logic, as a ckdiv edge takes them."""
+    pd_late: bool
+    qd_late: bool
+    c_code: int
+    c_ovf: bool
+    pass_done: bool
+    stby_sync: bool
+
+
+@dataclass
+class LogicOutputs:
+    """Logic to core, as set on a ckdiv edge. f_th and q_code are the port values."""
+    meas_req: bool = False
+    run_req: bool = False
+    c_ld: bool = False
+    c_set: int = 0
+    f_th: int = thermometer(CENTRE)
+    q_code: int = 0
+    upd: bool = False
+    q_en: bool = True
+    q_trim: bool = False
+
+
+class Core:
+    """Lines, code registers, detectors and rtm, one reference cycle a call.
+
+    Pulse p0(k) leaves on reference edge k with the codes then in the registers. Its
+    tree end is compared with edge k + 1, so the error of edge k + 1 is
+    D_fix + c u + f s - T, and the second hp of its quadrature line with the pm of
+    p0(k + 1), so the trim detector is late when 4q + overhead > T. The core samples
+    stby on each edge; a stby level set before cycle k changed just after edge k - 1.
+    """
+
+    def __init__(self, p, c=0, f=CENTRE, q_code=0, standby=False, reset=True):
+        self.p = p
+        self.period, self.d_fix, self.d_rep = p.period, p.d_fix, p.d_rep
+        self.rng = np.random.default_rng(p.seed)
+
+        # code registers
+        self.c, self.f = c, f
+        self.q_units, self.q_steps = q_code >> 4, q_code & 15
+        self.loads = []               # (first pulse, c or None, f, q_code)
+        self.bad_loads = 0
+
+        # rtm
+        self.stby = standby
+        self.stby_samples = deque([standby] * (p.exit_latency - 1), maxlen=p.exit_latency - 1)
+        self.stby_sync = standby
+        self.run = self.run_next = False
+        self.replica = False
+        self.pass_cycle = None
+        self.pass_done = not reset
+        self.c_code, self.c_ovf = c, False
+        self.pd_late = self.qd_late = True
+        self.late = {}
+        self.qlate = {}
+
+        # inputs from the logic
+        self.inputs = LogicOutputs()
+        self.upd = False
+
+        # records: error by reference edge, codes by the pulse that met them
+        self.error = [math.nan]
+        self.coarse, self.fine, self.q_delay = [], [], []
+        self.passes = self.overflows = 0
+        self.n = 0
+
+    def is_ckdiv(self, k):
+        return (k - self.p.ckdiv_phase) % DIVIDE == 0
+
+    def outputs(self):
+        return CoreOutputs(self.pd_late, self.qd_late, self.c_code, self.c_ovf,
+                           self.pass_done, self.stby_sync)
+
+    def apply(self, logic):
+        """Logic outputs set on the ckdiv edge of the present cycle."""
+        n = self.n
+        if logic.meas_req and not self.inputs.meas_req:
+            self.pass_cycle = n + self.p.request_latency
+        if logic.upd != self.upd:
+            self.upd = logic.upd
+            f = thermometer_count(logic.f_th)
+            if f is None or not 0 <= logic.c_set < UNITS or not 0 <= logic.q_code < 256:
+                self.bad_loads += 1
+            else:
+                c = logic.c_set if logic.c_ld else None
+                self.loads.append((n + self.p.code_latency, c, f, logic.q_code))
+        self.inputs = replace(logic)
+
+    def cycle(self):
+        k = self.n
+        p = self.p
+        T, u, s = self.period, p.unit, p.fine_step
+
+        # stby synchroniser; its falling output starts a pass in the next cycle
+        was_sync = self.stby_sync
+        self.stby_samples.append(self.stby)
+        self.stby_sync = self.stby_samples[0]
+        if was_sync and not self.stby_sync:
+            self.pass_cycle = k + 1
+
+        # code registers load after the trailing edge of the previous cycle's pm
+        if self.run:
+            for load in [load for load in self.loads if load[0] <= k]:
+                _, c, f, q_code = load
+                if c is not None:
+                    self.c = c
+                self.f = f
+                self.q_units, self.q_steps = q_code >> 4, q_code & 15
+                self.loads.remove(load)
+        self.run = self.run_next
+
+        # p0(k) against edge k + 1
+        q = section_delay(p, self.q_units, self.q_steps)
+        self.coarse.append(self.c)
+        self.fine.append(self.f)
+        self.q_delay.append(q)
+        if self.run:
+            e = wrap(self.d_fix + self.c * u + self.f * s - T, T)
+            jitter = p.noise * self.rng.standard_normal() if p.noise else 0.0
+            self.error.append(e)
+            self.late[k + 1] = e + p.offset + jitter > 0
+            self.qlate[k + 1] = not (self.inputs.q_trim and 4 * q + p.trim_overhead < T)
+        else:
+            self.error.append(math.nan)
+            self.late[k + 1] = True
+            self.qlate[k + 1] = True
+
+        # measure pass: p0(P) runs the replica, p0(P + 1) samples, p0(P + 2) has the codes
+        if self.pass_cycle is not None:
+            P = self.pass_cycle
+            if k == P - 1:
+                self.pass_done = False
+            if k == P:
+                self.replica = self.run
+                self.passes += 1
+            if k == P + 1:
+                c = measure_code(T, u, self.d_rep, p.d_samp) if self.replica else None
+                self.c_ovf = c is None
+                if c is None:
+                    self.overflows += 1
+                else:
+                    self.c_code = c
+                self.loads.append((P + 2, c, CENTRE, self.q_units << 4 | self.q_steps))
+            if k == P + 2:
+                self.pass_done = True
+
+        # rtm captures both decisions on the falling edge before ckdiv rises
+        if self.is_ckdiv(k + 1):
+            self.pd_late = self.late.pop(k, True)
+            self.qd_late = self.qlate.pop(k, True)
+        self.late.pop(k - DIVIDE, None)
+        self.qlate.pop(k - DIVIDE, None)
+
+        # pgen's run flop, taken on the falling edge
+        self.run_next = self.inputs.run_req and not self.stby_sync
+        self.n += 1
+
+
+# LOGIC
+
+class Search:
+    """Bang-bang search of one code: steps of 4, 2 and 1 until the third reversal of
+    the vote, then one step by the majority of three fresh votes."""
 
     def __init__(self):
-        self.tracking = False
+        self.reversals = 0
         self.last = 0
         self.votes = []
+
+    @property
+    def tracking(self):
+        return self.reversals >= len(ACQUIRE_STEPS)
 
     def vote(self, late):
         direction = -1 if late else 1
         if not self.tracking:
             if self.last and direction != self.last:
-                self.tracking = True
+                self.reversals += 1
             self.last = direction
-            return direction
+            return 0 if self.tracking else direction * ACQUIRE_STEPS[self.reversals]
         self.votes.append(direction)
         if len(self.votes) < VOTES:
             return 0
@@ -101,160 +316,298 @@ class FineControl:
         return majority
 
 
-class LockDetect:
+class Window:
+    """The code after each of the last six steps, and whether a step carried."""
+
     def __init__(self):
-        self.history = deque(maxlen=LOCK_DEPTH)
-        self.direction = 0
-        self.run = 0
+        self.codes = deque(maxlen=WINDOW)
+        self.carries = deque(maxlen=WINDOW)
 
-    def record(self, f, carry, direction, tracking):
-        self.history.append((f, carry))
-        if tracking:
-            self.run = self.run + 1 if direction == self.direction else 1
-            self.direction = direction
+    def record(self, code, carry=False):
+        self.codes.append(code)
+        self.carries.append(carry)
 
     @property
-    def locked(self):
-        if len(self.history) < LOCK_DEPTH:
-            return False
-        codes = [f for f, _ in self.history]
-        carried = any(carry for _, carry in self.history)
-        return not carried and max(codes) - min(codes) <= LOCK_SPAN
+    def settled(self):
+        return (len(self.codes) == WINDOW and not any(self.carries)
+                and max(self.codes) - min(self.codes) <= SPAN)
+
+
+class Logic:
+    """smd_ctrl, one ckdiv edge a call, with its register block."""
+
+    def __init__(self, p):
+        self.p = p
+
+        # registers
+        self.ctrl = CTRL_Q_EN
+        self.ovr_c, self.ovr_f, self.ovr_q = 0, CENTRE, 0
+        self.nf = p.nf
+        self.ovf_seen = False
+        self.force_pass = False
+
+        # sequence and codes
+        self.state = START
+        self.coarse, self.fine = 0, CENTRE
+        self.q_off = p.q_off_start
+        self.timer = 0
+        self.lock = False
+        self.cal_fail = False
+        self.run_after = 0            # tracking steps in one direction since lock
+        self.last_direction = 0
+        self.fine_search, self.trim_search = Search(), Search()
+        self.fine_window, self.trim_window = Window(), Window()
+
+        # outputs
+        self.out = LogicOutputs(q_trim=True, q_code=self._q_code_of(0, CENTRE))
+        self.carries = 0
+
+    # register port
+
+    def write(self, address, data):
+        data &= 0xFFFF
+        if address == CTRL:
+            self.ctrl = data & (CTRL_Q_EN | CTRL_OVERRIDE)
+            self.force_pass = self.force_pass or bool(data & CTRL_MEASURE)
+        elif address == OVR_C:
+            self.ovr_c = data & 31
+        elif address == OVR_F:
+            if data & 31 <= LOADS:
+                self.ovr_f = data & 31
+        elif address == OVR_Q:
+            self.ovr_q = (data & 63) - (data & 64)
+        elif address == NF_REG:
+            if 1 <= data & 31 <= LOADS:
+                self.nf = data & 31
+        elif address == STATUS:
+            if data & STATUS_OVF_SEEN:
+                self.ovf_seen = False
+
+    def read(self, address):
+        if address == CTRL:
+            return self.ctrl
+        if address == OVR_C:
+            return self.ovr_c
+        if address == OVR_F:
+            return self.ovr_f
+        if address == OVR_Q:
+            return self.ovr_q & 127
+        if address == NF_REG:
+            return self.nf
+        if address == STATUS:
+            return (self.lock | self.trim_done << 1 | self.cal_fail << 2 | self.state << 3
+                    | self.ovf_seen << 6)
+        if address == CODES:
+            return self.coarse | self.fine << 5
+        if address == QCODE:
+            return self.out.q_code | (self.q_off & 127) << 8
+        return 0
 
     @property
-    def lost(self):
-        return self.run >= LOSS_RUN
+    def trim_done(self):
+        return self.trim_window.settled
+
+    # sequence
+
+    def _set_codes(self, c, f, force=False):
+        """New codes for the core. upd toggles when a code changes, and c is loaded
+        when it changes or when forced."""
+        out = self.out
+        q_code = self._q_code_of(c, f)
+        if (c, f, q_code) == (self.coarse, self.fine, out.q_code) and not force:
+            return
+        out.c_ld = force or c != self.coarse
+        self.coarse, self.fine = c, f
+        out.c_set = c
+        out.f_th = thermometer(f)
+        out.q_code = q_code
+        out.upd = not out.upd
+
+    def _q_code_of(self, c, f):
+        units, steps = quadrature_code(c, f, self.nf, self.q_off)
+        return units << 4 | steps
+
+    def _request(self):
+        self.state = MEASURE
+        self.lock = False
+        self.out.meas_req = True
+
+    def _start_acquisition(self):
+        self.state = ACQUIRE
+        self.fine_search = Search()
+        self.fine_window = Window()
+        self.timer = 0
+
+    def _pass_end(self, core):
+        """A pass has ended: repeat it on c_ovf, otherwise take its c with f at the centre."""
+        if core.c_ovf:
+            self.ovf_seen = True
+            self._request()
+            return
+        self._set_codes(core.c_code, CENTRE, force=True)
+        self._start_acquisition()
+
+    def edge(self, core, write=None):
+        """One rising edge of ckdiv: the loop acts on the registers as they were before
+        the edge, and a register write takes effect at the edge."""
+        out = self.out
+        out.run_req = True
+        out.q_trim = True
+        out.q_en = bool(self.ctrl & CTRL_Q_EN)
+        out.meas_req = False
+        out.c_ld = False
+        self._sequence(core)
+        if write is not None:
+            self.write(*write)
+
+    def _sequence(self, core):
+        if core.stby_sync:
+            if self.state != STANDBY:
+                self.state = STANDBY
+                self.lock = False
+            return
+        if self.state == STANDBY:
+            if core.pass_done:
+                self._pass_end(core)
+            return
+
+        if self.ctrl & CTRL_OVERRIDE:
+            entering = self.state != OVERRIDE
+            self.state = OVERRIDE
+            self.lock = False
+            self.q_off = self.ovr_q
+            self._set_codes(self.ovr_c, self.ovr_f, force=entering)
+            return
+        if self.state == OVERRIDE:
+            self._start_acquisition()
+            self.trim_search = Search()
+            self.trim_window = Window()
+            return
+
+        if self.force_pass or self.state == START:
+            self.force_pass = False
+            self._request()
+            return
+
+        if self.state == MEASURE:
+            if core.pass_done:
+                self._pass_end(core)
+            return
+
+        self._vote(core)
+
+    def _vote(self, core):
+        step = self.fine_search.vote(core.pd_late)
+        trim = self.trim_search.vote(core.qd_late)
+        c, f = self.coarse, self.fine
+        if step:
+            c, f, carry = fine_step(c, f, step, self.nf)
+            self.carries += carry
+            self.fine_window.record(f, carry)
+        if trim:
+            self.q_off = min(max(self.q_off + trim, Q_OFF_MIN), Q_OFF_MAX)
+            self.trim_window.record(self.q_off)
+            if self.q_off in (Q_OFF_MIN, Q_OFF_MAX):
+                self.cal_fail = True
+        self._set_codes(c, f)
+
+        tracking = self.fine_search.tracking
+        if self.lock:
+            if step and tracking:
+                direction = 1 if step > 0 else -1
+                self.run_after = self.run_after + 1 if direction == self.last_direction else 1
+                self.last_direction = direction
+                if self.run_after >= LOSS_RUN:
+                    self._request()
+                    return
+        elif self.fine_window.settled and self.trim_done:
+            self.lock = True
+            self.run_after = self.last_direction = 0
+        else:
+            self.timer += 1
+            if self.timer >= TIMEOUT:
+                self._request()
+                return
+        self.state = TRACK if tracking else ACQUIRE
 
 
-# LOOP, ONE REFERENCE CYCLE A STEP
+# LOOP
 
 class Loop:
-    """Core registers, pulse generator and logic, advanced one reference cycle at a time.
+    """Core and logic, one reference cycle a step. Register writes are given by the
+    reference cycle of the ckdiv edge that takes them."""
 
-    Pulse p0(n) leaves on reference edge n with the codes then in the core
-    registers. Its tree-end edge is compared with reference edge n + 1, so the
-    error of edge n + 1 is D_fix + c u + f s - T. The vote taken on a ckdiv edge
-    n is the detector's result of edge n - 1, captured half a cycle earlier.
-    """
-
-    def __init__(self, p, cycles, c=0, f=0, mode="reset"):
+    def __init__(self, p, core=None, logic=None):
         self.p = p
-        self.T = p.period
-        self.D_fix = p.d_fix
-        self.D_rep = p.d_rep
-        self.size = cycles
-        self.jitter = p.noise * np.random.default_rng(p.seed).standard_normal(cycles + 2)
+        self.core = core or Core(p)
+        self.logic = logic or Logic(p)
+        self.writes = {}
+        self.locked = []
 
-        # core
-        self.c, self.f = c, f
-        self.loads = []
-        self.running = False
-        self.pass_cycle = None
-        self.request = None
+    @property
+    def n(self):
+        return self.core.n
 
-        # logic
-        self.mode = mode
-        self.logic_c, self.logic_f = c, f
-        self.fresh_from = 0
-        self.control = FineControl()
-        self.lock = LockDetect()
-
-        # records
-        self.error = np.full(cycles + 2, np.nan)     # by reference edge
-        self.late = np.zeros(cycles + 2, dtype=bool)
-        self.code = np.full(cycles + 1, np.nan)      # c NF + f of p0(n)
-        self.coarse = np.zeros(cycles + 1, dtype=int)
-        self.fine = np.zeros(cycles + 1, dtype=int)
-        self.locked = np.zeros(cycles + 1, dtype=bool)
-        self.passes = 0
-        self.carries = 0
-        self.overflows = 0
-        self.n = 0
-
-    def start_pass(self, at, request=None):
-        self.pass_cycle = at
-        self.request = request
-        self.mode = "measure"
-        self.passes += 1
+    def write(self, cycle, address, data):
+        self.writes.setdefault(cycle, []).append((address, data))
 
     def cycle(self):
-        n = self.n
-        if n > self.size:
-            raise ModelError(f"run longer than its {self.size} cycles")
-        p = self.p
-        T, u, s, NF = self.T, p.unit, p.fine_step, p.nf
-
-        # measure pass: p0(n) runs the replica, p0(n + 1) samples, p0(n + 2) has the codes
-        if n == self.pass_cycle:
-            self.running = True
-            c = measure_code(T, u, self.D_rep, p.d_samp)
-            if c is None:
-                self.overflows += 1
-                c = self.c
-            self.loads.append((n + 2, c, CENTRE))
-
-        # code registers
-        for load in [load for load in self.loads if load[0] <= n]:
-            _, self.c, self.f = load
-            self.loads.remove(load)
-        self.coarse[n], self.fine[n] = self.c, self.f
-        self.code[n] = self.c * NF + self.f
-
-        # output edge against the next reference edge
-        if self.running:
-            e = wrap(self.D_fix + self.c * u + self.f * s - T, T)
-            self.error[n + 1] = e
-            self.late[n + 1] = e + p.offset + self.jitter[n + 1] > 0
-
-        if (n - p.ckdiv_phase) % DIVIDE == 0:
-            self.decide(n)
-        self.locked[n] = self.mode == "fine" and self.lock.locked
-        self.n += 1
-
-    def decide(self, n):
-        p = self.p
-        if self.mode == "reset":
-            self.start_pass(n + p.request_latency, request=n)
-            return
-
-        # pass_done rises at the end of the sample cycle. After its own request the logic
-        # ignores the first ckdiv edge, where pass_done can still be high from an earlier pass.
-        # The edge that takes c_code casts no vote.
-        if self.mode == "measure":
-            if self.pass_cycle is None or n < self.pass_cycle + 3:
-                return
-            if self.request is not None and n < self.request + 2 * DIVIDE:
-                return
-            self.mode = "fine"
-            self.logic_c, self.logic_f = self.c, self.f
-            self.fresh_from = self.pass_cycle + 2
-            self.control = FineControl()
-            self.lock = LockDetect()
-            return
-
-        # a vote counts only when its pulse had the logic's present codes
-        if n - 2 < self.fresh_from:
-            return
-        tracking = self.control.tracking
-        direction = self.control.vote(self.late[n - 1])
-        if direction:
-            c, f, carry = ring_step(self.logic_c, self.logic_f, direction, p.nf)
-            if (c, f) != (self.logic_c, self.logic_f):
-                self.logic_c, self.logic_f = c, f
-                self.loads.append((n + p.code_latency, c, f))
-                self.fresh_from = n + p.code_latency
-            self.carries += carry
-            self.lock.record(f, carry, direction, tracking)
-        if self.lock.lost:
-            self.start_pass(n + p.request_latency, request=n)
+        core, logic = self.core, self.logic
+        k = core.n
+        if core.is_ckdiv(k):
+            writes = self.writes.pop(k, [None])
+            logic.edge(core.outputs(), writes[0])
+            for write in writes[1:]:
+                logic.write(*write)
+            core.apply(logic.out)
+        core.cycle()
+        self.locked.append(logic.lock)
 
     def run(self, cycles):
         for _ in range(cycles):
             self.cycle()
 
+    def run_to_lock(self, limit):
+        start = self.n
+        while self.n < start + limit:
+            self.cycle()
+            if self.locked[-1]:
+                return self.n - 1
+        raise ModelError(f"no lock within {limit} cycles")
+
     def first_lock(self, start=0):
-        hits = np.flatnonzero(self.locked[start:self.n])
+        hits = np.flatnonzero(self.locked[start:])
         return int(hits[0]) + start if hits.size else None
+
+    @property
+    def error(self):
+        return np.array(self.core.error)
+
+    @property
+    def code(self):
+        """c NF + f met by each pulse."""
+        return np.array(self.core.coarse) * self.p.nf + np.array(self.core.fine)
+
+
+def lock_codes(p, f=None):
+    """(c, f) nearest the lock point, for the c that puts f nearest the given f."""
+    T, u, s = p.period, p.unit, p.fine_step
+    target = T - p.d_fix - p.offset
+    if f is None:
+        c = min(max(math.floor((target - CENTRE * s) / u + 0.5), 0), UNITS - 1)
+        f = min(max(round((target - c * u) / s), 0), LOADS)
+        return c, f
+    c = min(max(round((target - f * s) / u), 0), UNITS - 1)
+    return c, f
+
+
+def trim_point(p, c, f, nf=None):
+    """Least q_off whose 4q + overhead reaches T, for the codes (c, f)."""
+    nf = nf or p.nf
+    for q_off in range(Q_OFF_MIN, Q_OFF_MAX + 1):
+        if 4 * section_delay(p, *quadrature_code(c, f, nf, q_off)) + p.trim_overhead >= p.period:
+            return q_off
+    return Q_OFF_MAX
 
 
 # RUNS
@@ -267,14 +620,10 @@ class ColdLock:
 
 
 def cold_lock(p, limit=2000):
-    """Reset at cycle 0, codes at zero, to the lock flag."""
-    loop = Loop(p, limit)
-    while loop.n < limit and not loop.locked[max(loop.n - 1, 0)]:
-        loop.cycle()
-    locked = loop.first_lock()
-    if locked is None:
-        raise ModelError(f"no lock within {limit} cycles")
-    return ColdLock(locked, loop.passes, float(loop.code[locked]))
+    """Reset at cycle 0 to the lock flag, the quadrature trim included."""
+    loop = Loop(p)
+    locked = loop.run_to_lock(limit)
+    return ColdLock(locked, loop.core.passes, float(loop.code[locked]))
 
 
 @dataclass
@@ -284,28 +633,47 @@ class Relock:
     loop: Loop
 
 
+def standby_loop(p, c, f, q_off):
+    """A loop held in standby with the codes (c, f) and a settled trim at q_off."""
+    core = Core(p, c=c, f=f, standby=True, reset=False)
+    logic = Logic(p)
+    logic.state = STANDBY
+    logic.coarse, logic.fine, logic.q_off = c, f, q_off
+    logic.trim_search.reversals = len(ACQUIRE_STEPS)
+    for _ in range(WINDOW):
+        logic.trim_window.record(q_off)
+    out = logic.out
+    out.run_req = True
+    out.c_set, out.f_th = c, thermometer(f)
+    out.q_code = logic._q_code_of(c, f)
+    core.q_units, core.q_steps = out.q_code >> 4, out.q_code & 15
+    core.inputs = replace(out)
+    return Loop(p, core, logic)
+
+
 def relock(p, drift, entry_f=CENTRE, cycles=400):
     """Standby exit with the delays drifted by drift coarse units.
 
-    Reference edge 0 is the first edge after stby falls. Before standby the
-    loop was locked with f = entry_f and the c nearest lock for it. Both the
-    output path and the replica drift.
+    stby falls just after reference edge 0, the latest instant that the edge's
+    synchroniser misses, and edges are counted from there. Before standby the loop
+    sat with f = entry_f and the c nearest lock for it. Both the output path and the
+    replica drift.
     """
-    T, u, s = p.period, p.unit, p.fine_step
-    entry_c = min(max(round((T - p.d_fix - entry_f * s) / u), 0), UNITS - 1)
-    drifted = replace(p, d_fix=p.d_fix + drift * u, d_rep=p.d_rep + drift * u)
-    loop = Loop(drifted, cycles, c=entry_c, f=entry_f, mode="measure")
-    loop.start_pass(p.exit_latency)
+    entry_c, _ = lock_codes(p, entry_f)
+    drifted = replace(p, d_fix=p.d_fix + drift * p.unit, d_rep=p.d_rep + drift * p.unit)
+    loop = standby_loop(drifted, entry_c, entry_f, trim_point(p, entry_c, entry_f))
+    loop.cycle()
+    loop.core.stby = False
     loop.run(cycles)
     for edge in (8, 350):
-        if edge > cycles or np.isnan(loop.error[edge]):
+        if edge >= len(loop.core.error) or np.isnan(loop.core.error[edge]):
             raise ModelError(f"no output edge at reference cycle {edge} "
                              f"(exit latency {p.exit_latency}, {cycles} cycles)")
-    return Relock(loop.error[8] / u, loop.error[350] / s, loop)
+    return Relock(loop.core.error[8] / p.unit, loop.core.error[350] / p.fine_step, loop)
 
 
 def relock_sweep(p, drifts=np.arange(-2.5, 2.51, 0.5), entry_codes=(0, CENTRE, LOADS)):
-    """Worst relock errors over drift, entry f and the phase of ckdiv."""
+    """Worst relock errors over drift, entry f and the phase of stby against ckdiv."""
     worst8 = worst350 = 0.0
     for drift in drifts:
         for entry_f in entry_codes:
@@ -325,31 +693,34 @@ class StepResponse:
     loop: Loop
 
 
+def settle_cycles(code, start, end, window):
+    """Cycles from start until the code stays inside the span of its last window cycles."""
+    final = code[end - window:end]
+    outside = np.flatnonzero((code[start:end] < final.min()) | (code[start:end] > final.max()))
+    return int(outside[-1]) + 1 if outside.size else 0
+
+
 def step_response(p, step=10.0, cycles=600, limit=2000):
     """Lock from reset, hold for a lock window, then lengthen the output path by step ps.
 
-    The replica does not see the step, so a measure pass started by loss of
-    lock keeps the step's error.
+    The replica does not see the step, so a measure pass started by loss of lock
+    keeps the step's error.
     """
-    loop = Loop(p, limit + LOCK_DEPTH * TRACK_PERIOD + cycles)
-    while loop.n < limit and not loop.locked[max(loop.n - 1, 0)]:
-        loop.cycle()
-    if loop.first_lock() is None:
-        raise ModelError(f"no lock within {limit} cycles")
-    loop.run(LOCK_DEPTH * TRACK_PERIOD)
+    loop = Loop(p)
+    loop.run_to_lock(limit)
+    loop.run(WINDOW * TRACK_PERIOD)
 
     start = loop.n
-    before = loop.code[start - LOCK_DEPTH * TRACK_PERIOD:start].mean()
-    passes = loop.passes
-    loop.D_fix += step
+    before = loop.code[start - WINDOW * TRACK_PERIOD:start].mean()
+    passes = loop.core.passes
+    loop.core.d_fix += step
     loop.run(cycles)
 
+    code = loop.code
     end = loop.n
-    window = loop.code[end - LOCK_DEPTH * TRACK_PERIOD:end]
-    low, high = window.min(), window.max()
-    outside = np.flatnonzero((loop.code[start:end] < low) | (loop.code[start:end] > high))
-    settle = int(outside[-1]) + 1 if outside.size else 0
-    return StepResponse(settle, float(window.mean() - before), loop.passes - passes, start, loop)
+    after = code[end - WINDOW * TRACK_PERIOD:end].mean()
+    return StepResponse(settle_cycles(code, start, end, WINDOW * TRACK_PERIOD),
+                        float(after - before), loop.core.passes - passes, start, loop)
 
 
 @dataclass
@@ -361,21 +732,18 @@ class Drift:
 
 def drift_ramp(p, rate, cycles=4000, limit=2000):
     """Path and replica delays ramp by rate ps per 1000 cycles after the first lock."""
-    loop = Loop(p, limit + cycles)
-    while loop.n < limit and not loop.locked[max(loop.n - 1, 0)]:
-        loop.cycle()
-    if loop.first_lock() is None:
-        raise ModelError(f"no lock within {limit} cycles")
+    loop = Loop(p)
+    loop.run_to_lock(limit)
     start = loop.n
-    carries, passes = loop.carries, loop.passes
+    carries, passes = loop.logic.carries, loop.core.passes
     for _ in range(cycles):
-        loop.D_fix += rate / 1000
-        loop.D_rep += rate / 1000
+        loop.core.d_fix += rate / 1000
+        loop.core.d_rep += rate / 1000
         loop.cycle()
-    errors = loop.error[start + 1:loop.n + 1]
+    errors = loop.error[start + 1:]
     errors = errors[~np.isnan(errors)]
-    return Drift(float(np.abs(errors).max() / p.fine_step), loop.carries - carries,
-                 loop.passes - passes)
+    return Drift(float(np.abs(errors).max() / p.fine_step), loop.logic.carries - carries,
+                 loop.core.passes - passes)
 
 
 # COMMAND LINE
@@ -387,7 +755,7 @@ def _value(field, text):
         raise ModelError(f"{field.name}: '{text}' is not a number") from None
     if not math.isfinite(value):
         raise ModelError(f"{field.name}: '{text}' is not a finite number")
-    if field.type is int:
+    if field.type in (int, "int"):
         if value != int(value):
             raise ModelError(f"{field.name}: '{text}' is not a whole number")
         return int(value)
@@ -489,6 +857,10 @@ def main(argv=None):
     except ModelError as error:
         print(f"smd.model: error: {error}", file=sys.stderr)
         return 1
+    if p.noise:
+        print(f"# model with {_format(p.noise)} ps rms of detector noise, seed {p.seed}")
+    else:
+        print("# noiseless model: detector noise 0 ps rms, decisions deterministic")
     for name, value in figures:
         print(f"{name} = {_format(value)}")
     return 0
