@@ -351,6 +351,7 @@ class Logic:
         self.coarse, self.fine = 0, CENTRE
         self.q_off = p.q_off_start
         self.timer = 0
+        self.pending = False
         self.lock = False
         self.cal_fail = False
         self.run_after = 0            # tracking steps in one direction since lock
@@ -430,7 +431,7 @@ class Logic:
     def _request(self):
         self.state = MEASURE
         self.lock = False
-        self.out.meas_req = True
+        self.pending = True
 
     def _start_acquisition(self):
         self.state = ACQUIRE
@@ -454,9 +455,16 @@ class Logic:
         out.run_req = True
         out.q_trim = True
         out.q_en = bool(self.ctrl & CTRL_Q_EN)
+        requested = out.meas_req
         out.meas_req = False
         out.c_ld = False
         self._sequence(core)
+
+        # rtm starts a pass on a rising edge of meas_req, so a request right after
+        # another waits one edge with meas_req low
+        if self.pending and not requested:
+            out.meas_req = True
+            self.pending = False
         if write is not None:
             self.write(*write)
 
@@ -490,7 +498,7 @@ class Logic:
             return
 
         if self.state == MEASURE:
-            if core.pass_done:
+            if core.pass_done and not self.pending:
                 self._pass_end(core)
             return
 
@@ -499,16 +507,21 @@ class Logic:
     def _vote(self, core):
         step = self.fine_search.vote(core.pd_late)
         trim = self.trim_search.vote(core.qd_late)
+        # a vote that finds its code at an end moves nothing and is no step
         c, f = self.coarse, self.fine
         if step:
             c, f, carry = fine_step(c, f, step, self.nf)
-            self.carries += carry
-            self.fine_window.record(f, carry)
+            if (c, f) == (self.coarse, self.fine):
+                step = 0
+            else:
+                self.carries += carry
+                self.fine_window.record(f, carry)
         if trim:
-            self.q_off = min(max(self.q_off + trim, Q_OFF_MIN), Q_OFF_MAX)
-            self.trim_window.record(self.q_off)
-            if self.q_off in (Q_OFF_MIN, Q_OFF_MAX):
-                self.cal_fail = True
+            q_off = min(max(self.q_off + trim, Q_OFF_MIN), Q_OFF_MAX)
+            if q_off != self.q_off:
+                self.q_off = q_off
+                self.trim_window.record(q_off)
+                self.cal_fail |= q_off in (Q_OFF_MIN, Q_OFF_MAX)
         self._set_codes(c, f)
 
         tracking = self.fine_search.tracking

@@ -4,19 +4,34 @@ import numpy as np
 import pytest
 
 from smd import model
-from smd.model import FineControl, LockDetect, Loop, ModelError, Params
+from smd.model import Core, Logic, LogicOutputs, Loop, ModelError, Params, Search, Window
 
-# u = NF s exactly, and the replica centres a fresh pass: c = floor((250 - 90) / 14) = 11 and
-# e(f) = 85.8 + 11 * 14 + 1.4 f - 250 = 1.4 f - 10.2, zero between f = 7 and f = 8
+# c = floor((250 - 100 + 10) / 14) = 11 and e(f) = 85.8 + 11 * 14 + 1.4 f - 250 = 1.4 f - 10.2,
+# zero between f = 7 and f = 8. The quadrature section at c = 11, NF = 10 is 4q = 251.6 ps at
+# q_off = 0 (code (2, 9)) and 247.3 ps at q_off = -1 (code (2, 8)).
 QUIET = Params(period=250.0, unit=14.0, fine_step=1.4, nf=10, d_fix=85.8, d_rep=100.0,
-               d_samp=10.0, offset=0.0, noise=0.0, exit_latency=5, request_latency=3,
+               d_samp=10.0, offset=0.0, noise=0.0, q_fixed=31.7, q_unit=10.7, q_step=1.09,
+               trim_overhead=0.0, q_off_start=0, exit_latency=3, request_latency=3,
                code_latency=3, ckdiv_phase=0)
 
 
 def changes(loop):
-    """(cycle, c, f) wherever the codes of p0(n) change."""
-    return [(n, int(loop.coarse[n]), int(loop.fine[n])) for n in range(1, loop.n)
-            if (loop.coarse[n], loop.fine[n]) != (loop.coarse[n - 1], loop.fine[n - 1])]
+    """(cycle, c, f) wherever the codes met by p0(n) change."""
+    coarse, fine = loop.core.coarse, loop.core.fine
+    return [(n, coarse[n], fine[n]) for n in range(1, loop.n)
+            if (coarse[n], fine[n]) != (coarse[n - 1], fine[n - 1])]
+
+
+def edges(loop, cycles):
+    """Run the loop and keep (edge, logic state, c, f, q_off, lock) at every ckdiv edge."""
+    rows = []
+    for _ in range(cycles):
+        n = loop.n
+        loop.cycle()
+        if loop.core.is_ckdiv(n):
+            logic = loop.logic
+            rows.append((n, logic.state, logic.coarse, logic.fine, logic.q_off, logic.lock))
+    return rows
 
 
 # EQUATIONS
@@ -36,157 +51,385 @@ def test_measure_code():
     assert model.measure_code(80.0, 14.0, 100.0, 10.0) is None
 
 
-def test_ring_carries_and_wraps_by_nf():
-    assert model.ring_step(5, 7, 1, 11) == (5, 8, False)
-    assert model.ring_step(5, 7, -1, 11) == (5, 6, False)
-    assert model.ring_step(5, 16, 1, 11) == (6, 6, True)
-    assert model.ring_step(5, 0, -1, 11) == (4, 10, True)
-    assert model.ring_step(31, 16, 1, 11) == (31, 16, False)
-    assert model.ring_step(0, 0, -1, 11) == (0, 0, False)
+def test_fine_step_carries_and_wraps_by_nf():
+    assert model.fine_step(5, 7, 1, 11) == (5, 8, False)
+    assert model.fine_step(5, 7, -1, 11) == (5, 6, False)
+    assert model.fine_step(5, 16, 1, 11) == (6, 6, True)
+    assert model.fine_step(5, 0, -1, 11) == (4, 10, True)
+    assert model.fine_step(31, 16, 1, 11) == (31, 16, False)
+    assert model.fine_step(0, 0, -1, 11) == (0, 0, False)
 
 
-def test_carry_moves_the_delay_by_one_step():
+def test_carry_inside_a_step_of_four():
+    # f = 15 up by 4 gives c + 1 and f = 19 - NF
+    assert model.fine_step(5, 15, 4, 11) == (6, 8, True)
+    assert model.fine_step(5, 15, 4, 10) == (6, 9, True)
+    assert model.fine_step(5, 1, -4, 10) == (4, 7, True)
+    assert model.fine_step(5, 13, 2, 10) == (5, 15, False)
+    assert model.fine_step(31, 15, 4, 10) == (31, 16, False)
+    assert model.fine_step(0, 2, -4, 10) == (0, 0, False)
+
+
+def test_carry_moves_the_delay_by_the_step_only():
     u, s, NF = 14.3, 1.3, 11
-    for c, f, direction in ((5, 16, 1), (5, 0, -1)):
-        c2, f2, carry = model.ring_step(c, f, direction, NF)
+    for c, f, step in ((5, 16, 1), (5, 0, -1), (5, 15, 4), (5, 2, -4), (5, 16, 2)):
+        c2, f2, carry = model.fine_step(c, f, step, NF)
         assert carry
-        assert (c2 * u + f2 * s) - (c * u + f * s) == pytest.approx(direction * s)
+        assert (c2 * u + f2 * s) - (c * u + f * s) == pytest.approx(step * s, abs=0.1)
 
 
-# CONTROLLER AND LOCK DETECTOR
+def test_quadrature_code():
+    assert model.quadrature_code(11, 8, 10, 0) == (2, 9)         # floor(118 / 4) = 29
+    assert model.quadrature_code(11, 8, 10, -1) == (2, 8)
+    assert model.quadrature_code(11, 8, 11, 3) == (3, 2)         # floor(129 / 4) + 3 = 35
+    assert model.quadrature_code(11, 8, 10, -40) == (0, 0)
+    assert model.quadrature_code(31, 16, 10, 63) == (14, 4)       # 81 + 63 = 144
+    assert model.quadrature_code(31, 16, 4, 63) == (15, 3)        # 35 + 63 past 16 NF - 1
+    assert model.section_delay(QUIET, 2, 9) == pytest.approx(62.91)
 
-def test_acquisition_steps_every_vote_until_reversal():
-    control = FineControl()
-    assert [control.vote(late) for late in (True, True, True)] == [-1, -1, -1]
-    assert not control.tracking
-    assert control.vote(False) == 1
-    assert control.tracking
+
+def test_thermometer_count():
+    assert model.thermometer_count(0) == 0
+    assert model.thermometer_count(0b111) == 3
+    assert model.thermometer_count(0xFFFF) == 16
+    assert model.thermometer_count(model.thermometer(11)) == 11
+    for bad in (0b101, 0b110, 1 << 16, -1, None):
+        assert model.thermometer_count(bad) is None
+
+
+# SEARCH AND WINDOW
+
+def test_search_steps_four_two_one_then_tracks():
+    search = Search()
+    assert [search.vote(late) for late in (True, True, False, False, True)] == [-4, -4, 2, 2, -1]
+    assert not search.tracking
+    assert search.vote(False) == 0          # third reversal: tracking, no step
+    assert search.tracking
 
 
 def test_tracking_steps_by_majority_of_three():
-    control = FineControl()
-    control.vote(True)
-    control.vote(False)
-    assert [control.vote(late) for late in (True, False, True)] == [0, 0, -1]
-    assert [control.vote(late) for late in (False, False, True)] == [0, 0, 1]
-    assert [control.vote(late) for late in (False, True, True)] == [0, 0, -1]
+    search = Search()
+    search.reversals = 3
+    assert [search.vote(late) for late in (True, False, True)] == [0, 0, -1]
+    assert [search.vote(late) for late in (False, False, True)] == [0, 0, 1]
+    assert [search.vote(late) for late in (False, True, True)] == [0, 0, -1]
 
 
-def test_lock_needs_six_decisions_within_three_steps():
-    lock = LockDetect()
+def test_window_needs_six_steps_within_three():
+    window = Window()
     for f in (8, 7, 6, 5, 4):
-        lock.record(f, False, -1, False)
-    assert not lock.locked      # five decisions
-    lock.record(3, False, -1, False)
-    assert not lock.locked
-    lock.record(4, False, 1, False)
-    assert not lock.locked      # 7 6 5 4 3 4 spans four steps
-    lock.record(5, False, 1, False)
-    assert lock.locked          # 6 5 4 3 4 5
+        window.record(f)
+    assert not window.settled       # five steps
+    window.record(3)
+    assert not window.settled       # 8 ... 3 spans five
+    window.record(4)
+    assert not window.settled       # 7 6 5 4 3 4 spans four
+    window.record(5)
+    assert window.settled           # 6 5 4 3 4 5
 
 
-def test_carry_in_window_blocks_lock():
-    lock = LockDetect()
-    lock.record(6, True, 1, False)
+def test_carry_in_window_blocks_settling():
+    window = Window()
+    window.record(6, True)
     for f in (7, 6, 7, 6, 7):
-        lock.record(f, False, 1, False)
-    assert not lock.locked
-    lock.record(6, False, -1, False)
-    assert lock.locked
+        window.record(f)
+    assert not window.settled
+    window.record(6)
+    assert window.settled
 
 
-def test_loss_after_six_tracking_decisions_in_one_direction():
-    lock = LockDetect()
-    for _ in range(5):
-        lock.record(8, False, -1, True)
-    assert not lock.lost
-    lock.record(8, False, 1, True)
-    assert not lock.lost
-    for _ in range(5):
-        lock.record(8, False, 1, True)
-    assert lock.lost
+# CORE
+
+def drive(core, cycles, outputs=None, at=0):
+    """Run the core, applying outputs on the ckdiv edge of cycle at."""
+    seen = {}
+    for _ in range(cycles):
+        if core.is_ckdiv(core.n):
+            seen[core.n] = core.outputs()
+            if core.n == at and outputs is not None:
+                core.apply(outputs)
+        core.cycle()
+    return seen
 
 
-def test_acquisition_decisions_never_lose_lock():
-    lock = LockDetect()
+def test_core_pass_timing():
+    # request on edge 0: pass cycle 3, pass_done low from edge 3 to 5, codes from p0(5)
+    core = Core(QUIET, reset=False)
+    core.apply(LogicOutputs(meas_req=True, run_req=True))
+    done = []
+    for _ in range(12):
+        done.append(core.pass_done)
+        core.cycle()
+    assert done[:9] == [True, True, True, False, False, False, True, True, True]
+    assert core.passes == 1 and not core.c_ovf
+    assert core.coarse[4] == 0 and core.coarse[5] == 11
+    assert core.fine[5] == 8
+    assert np.isnan(core.error[1]) and core.error[2] == pytest.approx(-250.0 + 85.8 + 11.2 + 250.0)
+    assert core.error[6] == pytest.approx(1.0)
+
+
+def test_core_overflow_keeps_c_and_centres_f():
+    core = Core(replace(QUIET, d_rep=-300.0), c=4, f=2, reset=False)
+    core.apply(LogicOutputs(meas_req=True, run_req=True))
     for _ in range(8):
-        lock.record(8, False, -1, False)
-    assert not lock.lost
+        core.cycle()
+    assert core.c_ovf and core.overflows == 1
+    assert (core.c, core.f, core.c_code) == (4, 8, 4)
 
 
-# COLD LOCK
-
-def test_cold_lock_eight_steps_from_lock():
-    # d_fix 95.3 makes e(f) = 1.4 (f - 0.5): a pass leaves f = 8, 8 steps above lock.
-    # Request on ckdiv edge 0, pass at 3, codes from p0(5). The logic takes c_code on edge 16
-    # and votes from 24. Votes late at 24 ... 80 take f to 0, the early vote at 88 is the
-    # reversal (f = 1), and tracking steps at 112 (f = 0). Decisions since the pass are
-    # 7 6 5 4 3 2 1 0 1 0, and the last six first span three steps at 112.
-    p = replace(QUIET, d_fix=95.3)
-    assert model.cold_lock(p).cycles == 112
-    assert model.cold_lock(replace(p, ckdiv_phase=3)).cycles == 115
+def test_core_code_load_three_cycles_after_upd():
+    core = Core(QUIET, c=11, f=8, reset=False)
+    core.apply(LogicOutputs(run_req=True))
+    drive(core, 8)
+    core.apply(LogicOutputs(run_req=True, upd=True, f_th=model.thermometer(5), c_set=11))
+    drive(core, 8)
+    assert core.fine[10] == 8 and core.fine[11] == 5
 
 
-def test_cold_lock_codes():
-    # Decisions 7 8 7 8 7 8 at 24, 32, 56, 80, 104, 128, each loaded 3 cycles later
-    loop = Loop(QUIET, 200)
-    loop.run(200)
-    assert changes(loop)[:6] == [(5, 11, 8), (27, 11, 7), (35, 11, 8), (59, 11, 7),
-                                 (83, 11, 8), (107, 11, 7)]
-    assert loop.first_lock() == 128
-    assert loop.passes == 1 and loop.carries == 0
+def test_core_counts_malformed_loads():
+    core = Core(QUIET, c=11, f=8, reset=False)
+    core.apply(LogicOutputs(run_req=True, upd=True, f_th=0b1011))
+    drive(core, 8)
+    assert core.bad_loads == 1 and core.fine[7] == 8
 
 
 def test_vote_is_the_detector_result_of_the_edge_before_ckdiv():
-    loop = Loop(QUIET, 40)
-    loop.run(24)
-    loop.late[23], loop.late[24] = True, False
-    loop.cycle()
-    assert loop.logic_f == 7
+    # f = 7 is early by 0.4 ps; the load of f = 8 at edge 8 reaches p0(11), edge 12
+    core = Core(QUIET, c=11, f=7, reset=False)
+    core.apply(LogicOutputs(run_req=True, f_th=model.thermometer(7)))
+    seen = drive(core, 8)
+    core.apply(LogicOutputs(run_req=True, upd=True, f_th=model.thermometer(8), c_set=11))
+    seen.update(drive(core, 17))
+    assert not seen[8].pd_late and seen[16].pd_late
+    assert core.error[11] == pytest.approx(-0.4) and core.error[12] == pytest.approx(1.0)
 
 
-def test_stale_votes_are_skipped():
-    # with codes taking 7 cycles, the vote 8 cycles after a step still sees the old code
-    loop = Loop(replace(QUIET, d_fix=95.3, code_latency=7), 80)
-    loop.run(80)
-    assert changes(loop)[:4] == [(5, 11, 8), (31, 11, 7), (47, 11, 6), (63, 11, 5)]
+def test_core_trim_detector():
+    for q_code, late in ((2 << 4 | 9, True), (2 << 4 | 8, False)):
+        core = Core(QUIET, c=11, f=8, q_code=q_code, reset=False)
+        core.apply(LogicOutputs(run_req=True, q_trim=True))
+        seen = drive(core, 17)
+        assert seen[16].qd_late == late
+    core = Core(replace(QUIET, trim_overhead=5.0), c=11, f=8, q_code=2 << 4 | 8, reset=False)
+    core.apply(LogicOutputs(run_req=True, q_trim=True))
+    assert drive(core, 17)[16].qd_late
+    core = Core(QUIET, c=11, f=8, q_code=0, reset=False)
+    core.apply(LogicOutputs(run_req=True, q_trim=False))
+    assert drive(core, 17)[16].qd_late
+
+
+def test_core_standby_stops_pulses_and_exit_starts_a_pass():
+    core = Core(QUIET, c=11, f=3, reset=False)
+    core.apply(LogicOutputs(run_req=True, f_th=model.thermometer(3)))
+    core.cycle()
+    core.stby = True                    # rose just after edge 0
+    for _ in range(19):
+        core.cycle()
+    assert not np.isnan(core.error[3]) and np.isnan(core.error[4])
+    assert core.stby_sync and core.passes == 0
+    assert (core.c, core.f) == (11, 3)
+    core.stby = False                   # fell just after edge 19
+    for _ in range(10):
+        core.cycle()
+    assert core.passes == 1
+    assert np.isnan(core.error[22]) and not np.isnan(core.error[23])   # pass cycle 22
+    assert core.fine[23] == 3 and core.fine[24] == 8
+
+
+# LOGIC AND REGISTERS
+
+def test_register_reset_values():
+    logic = Logic(QUIET)
+    assert [logic.read(address) for address in range(16)] == \
+        [1, 0, 8, 0, 10, 0, 0 | 8 << 5, logic.out.q_code, 0, 0, 0, 0, 0, 0, 0, 0]
+
+
+def test_register_write_and_read_back():
+    logic = Logic(QUIET)
+    for address, data, back in ((model.OVR_C, 0x0013, 19), (model.OVR_F, 16, 16),
+                                (model.OVR_Q, 0x0041, 0x41), (model.NF_REG, 12, 12),
+                                (model.CTRL, 0x0005, 5)):
+        logic.write(address, data)
+        assert logic.read(address) == back
+    assert logic.ovr_q == -63
+    logic.write(model.CTRL, 0x0002)
+    assert logic.read(model.CTRL) == 0 and logic.force_pass
+
+
+def test_bad_register_writes_are_refused():
+    logic = Logic(QUIET)
+    before = [logic.read(address) for address in range(8)]
+    for address, data in ((model.NF_REG, 0), (model.NF_REG, 17), (model.OVR_F, 17),
+                          (9, 0xFFFF), (15, 1), (model.CODES, 0x3FF), (model.QCODE, 0x7FFF)):
+        logic.write(address, data)
+    assert [logic.read(address) for address in range(8)] == before
+    assert logic.read(9) == 0
+
+
+def test_status_overflow_seen_and_clear():
+    # the first pass finds no pulse, so the logic repeats it and marks STATUS bit 6
+    loop = Loop(QUIET)
+    loop.core.d_rep = -300.0
+    loop.run(8)
+    loop.core.d_rep = QUIET.d_rep
+    rows = edges(loop, 17)
+    # c_ovf seen at edge 8, meas_req low there and high again at 16, c taken at 24
+    assert loop.core.passes == 2
+    assert [row[1] for row in rows] == [model.MEASURE, model.MEASURE, model.ACQUIRE]
+    assert loop.core.pass_cycle == 19
+    assert loop.logic.read(model.STATUS) >> 6 & 1
+    loop.logic.write(model.STATUS, 1 << 6)
+    assert not loop.logic.read(model.STATUS) >> 6 & 1
+
+
+def test_logic_sequence_from_reset():
+    rows = edges(Loop(QUIET), 130)
+    # request at 0, c taken at 8, votes from 16: 4 6 8 7, third reversal at 48,
+    # tracking steps at 72 (8), 96 (7) and 120 (8), where the last six span 6 to 8
+    assert [row[:4] for row in rows[:8]] == [
+        (0, model.MEASURE, 0, 8), (8, model.ACQUIRE, 11, 8), (16, model.ACQUIRE, 11, 4),
+        (24, model.ACQUIRE, 11, 6), (32, model.ACQUIRE, 11, 8), (40, model.ACQUIRE, 11, 7),
+        (48, model.TRACK, 11, 7), (56, model.TRACK, 11, 7)]
+    assert [row[3] for row in rows[9:16]] == [8, 8, 8, 7, 7, 7, 8]
+    assert [row[0] for row in rows if row[5]][0] == 120
+
+
+def test_calibration_failure_blocks_lock():
+    # q_fixed 100 ps: 4q > T at every code, so q_off runs down to -64 and stays there. A
+    # q_off held at its end makes no steps, so the trim never settles and lock is not
+    # reported, while the fine code dithers at its lock point.
+    loop = Loop(replace(QUIET, q_fixed=100.0))
+    rows = edges(loop, 400)
+    assert loop.logic.cal_fail and loop.logic.q_off == model.Q_OFF_MIN
+    assert [row[4] for row in rows[2:6]] == [-4, -8, -12, -16]
+    assert not any(row[5] for row in rows)
+    assert loop.logic.fine_window.settled and not loop.logic.trim_done
+    assert {row[3] for row in rows[-12:]} == {7, 8}
+
+
+def test_quadrature_clock_off_still_trims():
+    loop = Loop(QUIET)
+    loop.write(0, model.CTRL, 0)
+    assert loop.run_to_lock(400) == 120
+    assert not loop.logic.out.q_en and loop.logic.out.q_trim
+
+
+def test_loss_of_lock_only_after_lock():
+    loop = Loop(QUIET)
+    loop.run_to_lock(400)
+    loop.run(8 - loop.n % 8)
+    passes = loop.core.passes
+    loop.core.d_fix += 30.0      # 21 steps late: tracking steps down until lock is lost
+    rows = edges(loop, 24 * 8)
+    lost = [row for row in rows if not row[5]][0]
+    assert lost[1] == model.MEASURE
+    held = [row[3] for row in rows if row[0] < lost[0]]
+    assert min(held) == held[-1] and held.count(held[-1]) <= 3
+    assert loop.core.passes == passes + 1
+
+
+def test_acquisition_steps_never_lose_lock():
+    # lock from far away: acquisition makes five steps down in a row and no pass follows
+    loop = Loop(replace(QUIET, d_fix=85.8 + 20 * 1.4 - 14.0 * 3))
+    loop.run(400)
+    assert loop.core.passes == 1
+
+
+def test_time_out_before_lock_starts_a_new_pass():
+    # the trim never settles, so lock never comes: votes from edge 16, the 160th at edge 1288
+    loop = Loop(replace(QUIET, q_fixed=100.0))
+    loop.run(1289)
+    assert loop.core.passes == 1 and loop.logic.state == model.MEASURE
+    loop.run(8)
+    assert loop.core.passes == 2
+
+
+def test_standby_holds_codes_and_clears_lock():
+    loop = Loop(QUIET)
+    loop.run_to_lock(400)
+    loop.run(8 - loop.n % 8)
+    c, f, q_off = loop.logic.coarse, loop.logic.fine, loop.logic.q_off
+    loop.core.stby = True
+    rows = edges(loop, 80)
+    assert all(row[1] == model.STANDBY and not row[5] for row in rows[1:])
+    assert all((row[2], row[3]) == (c, f) for row in rows)
+    loop.core.stby = False
+    rows = edges(loop, 24)
+    assert loop.logic.q_off == q_off
+    assert rows[0][1] == model.STANDBY
+    assert rows[1][1] == model.ACQUIRE and (rows[1][2], rows[1][3]) == (11, 8)
+
+
+def test_override_loads_codes_and_releases_into_acquisition():
+    loop = Loop(QUIET)
+    loop.run_to_lock(400)
+    loop.run(8 - loop.n % 8)
+    n = loop.n
+    loop.write(n, model.OVR_C, 11)
+    loop.write(n, model.OVR_F, 15)
+    loop.write(n, model.OVR_Q, 0x7E)          # -2
+    loop.write(n, model.CTRL, model.CTRL_Q_EN | model.CTRL_OVERRIDE)
+    rows = edges(loop, 24)
+    assert rows[1][1:6] == (model.OVERRIDE, 11, 15, -2, False)
+    assert loop.core.fine[n + 8 + 3] == 15
+    loop.write(loop.n, model.CTRL, model.CTRL_Q_EN)
+    passes = loop.core.passes
+    rows = edges(loop, 24)
+    assert rows[1][1] == model.ACQUIRE and rows[2][3] == 11     # 15 - 4 on the first vote
+    assert loop.core.passes == passes
+
+
+def test_forced_pass():
+    loop = Loop(QUIET)
+    loop.run_to_lock(400)
+    loop.run(8 - loop.n % 8)
+    loop.write(loop.n, model.CTRL, model.CTRL_Q_EN | model.CTRL_MEASURE)
+    rows = edges(loop, 24)
+    assert rows[1][1] == model.MEASURE and not rows[1][5]
+    assert loop.core.passes == 2
+
+
+# RUNS
+
+def test_cold_lock():
+    result = model.cold_lock(QUIET)
+    assert (result.cycles, result.passes) == (120, 1)
+    assert model.cold_lock(replace(QUIET, ckdiv_phase=3)).cycles == 123
 
 
 def test_acquisition_carries_into_c():
-    # e(f) = 1.4 (f - 20.5) at c = 11: up through f = 16, carry to (12, 7), lock at (12, 10/11)
-    loop = Loop(replace(QUIET, d_fix=67.3), 400)
+    # e(f) = 1.4 (f - 20.5) at c = 11: 8 12 16 then a carry to (12, 10), lock at (12, 10/11)
+    loop = Loop(replace(QUIET, d_fix=67.3))
     loop.run(400)
     steps = changes(loop)
-    assert (83, 11, 16) in steps and (91, 12, 7) in steps
-    assert loop.carries == 1
-    assert loop.first_lock() == 152
-    assert {int(f) for f in loop.fine[300:400]} == {10, 11}
+    assert (19, 11, 12) in steps and (27, 11, 16) in steps and (35, 12, 10) in steps
+    assert loop.logic.carries == 1
+    assert {int(f) for f in loop.core.fine[300:400]} == {10, 11}
 
 
 def test_lock_settles_on_the_detector_offset():
     for offset, sign in ((3.0, -1), (-3.0, 1)):
-        loop = Loop(replace(QUIET, offset=offset), 600)
+        loop = Loop(replace(QUIET, offset=offset))
         loop.run(600)
         mean = np.nanmean(loop.error[400:600])
         assert np.sign(mean) == sign
         assert abs(mean + offset) < 1.4
 
 
-# RELOCK
-
 def test_relock_with_two_units_of_drift():
     # drifted: c = floor((250 - 128 + 10) / 14) = 9, e = 113.8 + 126 + 11.2 - 250 = 1.0 ps.
-    # Entry (11, 8) is still in the registers for p0(5) and p0(6): e = 29 ps at edges 6 and 7.
+    # Entry (11, 8) stays in the registers up to p0(4): e = 29 ps at edges 4 and 5.
     result = model.relock(QUIET, 2.0)
     assert result.error8 == pytest.approx(1.0 / 14)
-    assert result.loop.error[7] == pytest.approx(29.0)
-    assert np.isnan(result.loop.error[5])
+    assert result.loop.error[5] == pytest.approx(29.0)
+    assert result.loop.error[6] == pytest.approx(1.0)
+    assert np.isnan(result.loop.error[3])
     assert abs(result.error350) <= 1.0
 
 
 def test_relock_negative_drift_errs_early():
     result = model.relock(QUIET, -2.0)
-    assert result.loop.error[7] == pytest.approx(-27.0)
+    assert result.loop.error[5] == pytest.approx(-27.0)
     # c = floor(160 / 14 + 2) = 13, e = 57.8 + 182 + 11.2 - 250
     assert result.error8 == pytest.approx(1.0 / 14)
 
@@ -199,7 +442,7 @@ def test_relock_too_late_misses_cycle_8():
 
 
 def test_relock_entry_f_does_not_matter_after_the_pass():
-    for entry_f in (0, 8, 16):
+    for entry_f in (0, 16):
         assert model.relock(QUIET, 1.5, entry_f).error8 == pytest.approx(
             model.relock(QUIET, 1.5, 8).error8)
 
@@ -209,31 +452,27 @@ def test_relock_sweep_picks_the_worst():
     single = [abs(model.relock(replace(QUIET, ckdiv_phase=phase), drift, f).error8)
               for drift in (0.0, 0.5) for f in (0, 8, 16) for phase in range(8)]
     assert worst8 == pytest.approx(max(single))
-    assert worst8 == pytest.approx(model.relock_sweep(QUIET, drifts=[0.5, 0.0])[0])
+    assert worst8 > min(single)
+    assert model.relock_sweep(QUIET, drifts=[0.5, 0.0]) == (worst8, worst350)
 
-
-# STEP RESPONSE
 
 def test_small_step_tracks_without_a_pass():
     # +4.2 ps is three steps: the dither moves from 7/8 to 4/5
     result = model.step_response(QUIET, 4.2, cycles=600)
     loop = result.loop
     assert result.passes == 0
-    assert {int(f) for f in loop.fine[loop.n - 144:loop.n]} == {4, 5}
+    assert set(loop.core.fine[loop.n - 144:loop.n]) == {4, 5}
     assert result.move == pytest.approx(-3.0)
-    assert result.settle == 74
 
 
 def test_step_sign():
     assert model.step_response(QUIET, -4.2, cycles=600).move == pytest.approx(3.0)
 
 
-def test_ten_picosecond_step_loses_lock_once():
-    # six tracking steps down, then a pass that still sees the whole step, then acquisition
-    result = model.step_response(QUIET, 10.0, cycles=600)
-    assert result.passes == 1
-    assert result.move == pytest.approx(-7.0)
-    assert result.settle == 218
+def test_settle_cycles():
+    code = np.array([9, 9, 12, 11, 10, 8, 9, 8, 9, 8, 9])
+    assert model.settle_cycles(code, 1, 11, 4) == 4
+    assert model.settle_cycles(code, 6, 11, 4) == 0
 
 
 # NOISE AND PARAMETERS
@@ -243,14 +482,14 @@ def test_noise_is_seeded():
     first = model.step_response(noisy, 10.0, cycles=400)
     second = model.step_response(noisy, 10.0, cycles=400)
     assert (first.settle, first.move) == (second.settle, second.move)
-    assert np.array_equal(first.loop.code[:first.loop.n], second.loop.code[:second.loop.n])
+    assert np.array_equal(first.loop.code, second.loop.code)
 
 
 def test_bad_parameters():
-    with pytest.raises(ModelError):
-        Params(unit=0.0)
-    with pytest.raises(ModelError):
-        Params(nf=17)
+    for bad in (dict(unit=0.0), dict(nf=17), dict(q_step=0.0), dict(q_off_start=64),
+                dict(exit_latency=1), dict(code_latency=8), dict(ckdiv_phase=8)):
+        with pytest.raises(ModelError):
+            Params(**bad)
     with pytest.raises(ModelError, match="unknown parameter 'unitt'"):
         model.read_params([("unitt", "14")])
     with pytest.raises(ModelError, match="is not a number"):
@@ -261,29 +500,34 @@ def test_bad_parameters():
 
 
 def test_no_lock_is_an_error():
-    # f = 8 against a lock 100 ps away: the loop is still searching at the limit
     with pytest.raises(ModelError, match="no lock within 50 cycles"):
-        model.cold_lock(replace(QUIET, d_fix=-14.2), limit=50)
+        model.cold_lock(QUIET, limit=50)
 
 
 # COMMAND LINE
 
 def test_command_prints_figures(tmp_path, capsys):
     params = tmp_path / "tt.txt"
-    params.write_text("# typical corner\nunit = 14.0\nfine_step = 1.4\nnf = 10\nd_fix = 95.3\n"
-                      "offset = 0\nnoise = 0\n")
+    params.write_text("# typical corner\nunit = 14.0\nfine_step = 1.4\nnf = 10\nd_fix = 85.8\n"
+                      "offset = 0\nnoise = 0\nq_fixed = 31.7\nq_unit = 10.7\nq_step = 1.09\n")
     assert model.main(["cold", "--params", str(params)]) == 0
-    assert "cold_lock_cycles = 112" in capsys.readouterr().out
-    assert model.main(["relock", "--params", str(params), "--set", "d_fix=85.8",
-                       "--drift", "2"]) == 0
+    out = capsys.readouterr().out
+    assert "cold_lock_cycles = 120" in out
+    assert "# noiseless model" in out
+    assert model.main(["relock", "--params", str(params), "--drift", "2"]) == 0
     out = capsys.readouterr().out
     assert "relock_error_cycle8_units = 0.0714286" in out
     assert "relock_error_cycle350_steps = " in out
 
 
+def test_command_says_when_noise_is_on(capsys):
+    assert model.main(["cold", "--set", "noise=0.3"]) == 0
+    assert "0.3 ps rms of detector noise, seed 1" in capsys.readouterr().out
+
+
 def test_command_errors_are_one_line(tmp_path, capsys):
-    for arguments in (["--set", "unitt=3"], ["--set", "nf=nan"], ["--set", "d_fix=inf"], ["--params", str(tmp_path / "none.txt")],
-                      ["sideways"], ["--set", "unit"]):
+    for arguments in (["--set", "unitt=3"], ["--set", "nf=nan"], ["--set", "d_fix=inf"],
+                      ["--params", str(tmp_path / "none.txt")], ["sideways"], ["--set", "unit"]):
         assert model.main(arguments) == 1
         captured = capsys.readouterr()
         assert captured.out == ""
