@@ -1,14 +1,7 @@
 // Sequencer, fine-tune controller and code generation of the SMD deskew loop.
 `timescale 1ps/1ps
 
-module smd_ctrl #(
-    parameter bit PRESET   = 1'b0,
-    parameter int PRESET_C = 12,
-    parameter int PRESET_F = 8,
-    parameter int NF       = 11,
-    parameter int Q_OFF    = 0,
-    parameter int C_MAX    = 31      // highest code with a mirror entry
-) (
+module smd_ctrl (
     input  logic        ckdiv,
     input  logic        rstn,
 
@@ -18,6 +11,10 @@ module smd_ctrl #(
     input  logic        c_ovf,
     input  logic        pass_done,
     input  logic        stby_sync,
+
+    input  logic        reg_we,
+    input  logic [3:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
 
     output logic        meas_req,
     output logic        run_req,
@@ -29,16 +26,27 @@ module smd_ctrl #(
     output logic        q_en,
     output logic        q_trim,
 
+    output logic [15:0] reg_rdata,
     output logic        lock,
-    output logic [1:0]  state,       // 0 start, 1 measure, 2 acquire, 3 track
+    output logic        trim_done,
+    output logic        cal_fail,
+    output logic [2:0]  state,
     output logic [4:0]  coarse,
-    output logic [4:0]  fine
+    output logic [4:0]  fine,
+    output logic [6:0]  q_off
 );
 
-    localparam logic [1:0] START   = 2'd0;
-    localparam logic [1:0] MEASURE = 2'd1;
-    localparam logic [1:0] ACQUIRE = 2'd2;
-    localparam logic [1:0] TRACK   = 2'd3;
+    localparam bit PRESET   = 1'b0;
+    localparam int PRESET_C = 12;
+    localparam int PRESET_F = 8;
+    localparam int NF       = 11;
+    localparam int Q_OFF    = 0;
+    localparam int C_MAX    = 31;
+
+    localparam logic [2:0] START   = 3'd0;
+    localparam logic [2:0] MEASURE = 3'd1;
+    localparam logic [2:0] ACQUIRE = 3'd2;
+    localparam logic [2:0] TRACK   = 3'd3;
 
     localparam int F_CENTRE  = 8;
     localparam int LOCK_SPAN = 3;    // fine steps
@@ -77,7 +85,10 @@ module smd_ctrl #(
     // REGISTERS
 
     logic [4:0]        nf;
-    logic signed [7:0] q_off;
+    logic signed [7:0] q_offset;
+    assign q_off = q_offset[6:0];
+    assign reg_rdata = '0;
+    assign cal_fail = 1'b0;
 
     logic        meas_armed;
     logic        have_vote;
@@ -156,7 +167,7 @@ module smd_ctrl #(
             meas_req   <= 1'b0;
             meas_armed <= 1'b0;
             nf         <= 5'(NF);
-            q_off      <= 8'(Q_OFF);
+            q_offset   <= 8'(Q_OFF);
             q_en       <= 1'b1;
             q_trim     <= 1'b0;
             coarse     <= PRESET ? 5'(PRESET_C) : 5'd0;
@@ -178,7 +189,7 @@ module smd_ctrl #(
                     if (PRESET) begin
                         c_set  <= coarse;
                         c_ld   <= 1'b1;
-                        q_code <= quadrature_code(coarse, fine, nf, q_off);
+                        q_code <= quadrature_code(coarse, fine, nf, q_offset);
                         upd    <= ~upd;
                         state  <= ACQUIRE;
                     end else begin
@@ -203,7 +214,7 @@ module smd_ctrl #(
                             f_th      <= thermometer(5'(F_CENTRE));
                             c_set     <= c_code;
                             c_ld      <= 1'b0;
-                            q_code    <= quadrature_code(c_code, 5'(F_CENTRE), nf, q_off);
+                            q_code    <= quadrature_code(c_code, 5'(F_CENTRE), nf, q_offset);
                             upd       <= ~upd;
                             have_vote <= 1'b0;
                             state     <= ACQUIRE;
@@ -238,7 +249,7 @@ module smd_ctrl #(
                 f_th   <= next_th;
                 c_set  <= next_coarse;
                 c_ld   <= carry;
-                q_code <= quadrature_code(next_coarse, next_fine, nf, q_off);
+                q_code <= quadrature_code(next_coarse, next_fine, nf, q_offset);
                 upd    <= ~upd;
             end
         end
@@ -279,7 +290,6 @@ module smd_ctrl #(
 
     // QUADRATURE TRIM
 
-    logic trim_done;
     assign trim_done = 1'b1;
 
     assign lock = fine_settled && (trim_done || !q_en);

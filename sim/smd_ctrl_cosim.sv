@@ -1,26 +1,23 @@
-// smd_ctrl with its ports packed into vectors for ngspice d_cosim (Icarus, ivlng).
+// smd_ctrl packed into vectors for ngspice d_cosim (Icarus, ivlng), preset at reset release.
 `timescale 1ps/1ps
 
 module smd_ctrl_cosim #(
-    parameter bit PRESET   = 1'b0,
     parameter int PRESET_C = 12,
     parameter int PRESET_F = 8,
     parameter int NF       = 11,
     parameter int Q_OFF    = 0
 ) (
-    // ivlng passes at most 32 bits a port, so the outputs take two vectors. Node lists give
-    // the ports in this order, each from its most significant bit down.
+    // ivlng passes at most 32 bits a port. Node lists give the ports in this order, each
+    // from its most significant bit down.
     // in:      11 stby_sync, 10 pass_done, 9 c_ovf, 8..4 c_code[4:0], 3 qd_late, 2 pd_late, 1 rstn, 0 ckdiv
     // out:     31..24 q_code[7:0], 23..8 f_th[15:0], 7..3 c_set[4:0], 2 c_ld, 1 run_req, 0 meas_req
-    // out_ctl: 5..4 state[1:0], 3 lock, 2 q_trim, 1 q_en, 0 upd
+    // out_ctl: 8..6 state[2:0], 5 cal_fail, 4 trim_done, 3 lock, 2 q_trim, 1 q_en, 0 upd
     input  logic [11:0] in,
     output logic [31:0] out,
-    output logic [5:0]  out_ctl
+    output logic [8:0]  out_ctl
 );
 
-    smd_ctrl #(
-        .PRESET(PRESET), .PRESET_C(PRESET_C), .PRESET_F(PRESET_F), .NF(NF), .Q_OFF(Q_OFF)
-    ) ctrl (
+    smd_ctrl ctrl (
         .ckdiv     (in[0]),
         .rstn      (in[1]),
         .pd_late   (in[2]),
@@ -29,6 +26,9 @@ module smd_ctrl_cosim #(
         .c_ovf     (in[9]),
         .pass_done (in[10]),
         .stby_sync (in[11]),
+        .reg_we    (1'b0),
+        .reg_addr  (4'd0),
+        .reg_wdata (16'd0),
         .meas_req  (out[0]),
         .run_req   (out[1]),
         .c_ld      (out[2]),
@@ -39,9 +39,13 @@ module smd_ctrl_cosim #(
         .q_en      (out_ctl[1]),
         .q_trim    (out_ctl[2]),
         .lock      (out_ctl[3]),
-        .state     (out_ctl[5:4]),
+        .trim_done (out_ctl[4]),
+        .cal_fail  (out_ctl[5]),
+        .state     (out_ctl[8:6]),
+        .reg_rdata (),
         .coarse    (),
-        .fine      ()
+        .fine      (),
+        .q_off     ()
     );
 
 endmodule
