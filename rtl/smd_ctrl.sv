@@ -1,4 +1,4 @@
-// Sequencer, fine-tune controller and code generation of the SMD deskew loop.
+// Sequencer, fine-tune loop, quadrature trim and register block of the SMD deskew loop.
 `timescale 1ps/1ps
 
 module smd_ctrl (
@@ -36,21 +36,31 @@ module smd_ctrl (
     output logic [6:0]  q_off
 );
 
-    localparam bit PRESET   = 1'b0;
-    localparam int PRESET_C = 12;
-    localparam int PRESET_F = 8;
-    localparam int NF       = 11;
-    localparam int Q_OFF    = 0;
-    localparam int C_MAX    = 31;
+    localparam logic [2:0] START    = 3'd0;
+    localparam logic [2:0] MEASURE  = 3'd1;
+    localparam logic [2:0] ACQUIRE  = 3'd2;
+    localparam logic [2:0] TRACK    = 3'd3;
+    localparam logic [2:0] STANDBY  = 3'd4;
+    localparam logic [2:0] OVERRIDE = 3'd5;
 
-    localparam logic [2:0] START   = 3'd0;
-    localparam logic [2:0] MEASURE = 3'd1;
-    localparam logic [2:0] ACQUIRE = 3'd2;
-    localparam logic [2:0] TRACK   = 3'd3;
+    localparam logic [3:0] ADDR_CTRL   = 4'd0;
+    localparam logic [3:0] ADDR_OVR_C  = 4'd1;
+    localparam logic [3:0] ADDR_OVR_F  = 4'd2;
+    localparam logic [3:0] ADDR_OVR_Q  = 4'd3;
+    localparam logic [3:0] ADDR_NF     = 4'd4;
+    localparam logic [3:0] ADDR_STATUS = 4'd5;
+    localparam logic [3:0] ADDR_CODES  = 4'd6;
+    localparam logic [3:0] ADDR_QCODE  = 4'd7;
 
     localparam int F_CENTRE  = 8;
-    localparam int LOCK_SPAN = 3;    // fine steps
-    localparam int WINDOW    = 6;    // decisions
+    localparam int F_TOP     = 16;
+    localparam int C_TOP     = 31;
+    localparam int HISTORY   = 6;     // steps seen by the lock and trim-done rules
+    localparam int SPAN      = 3;     // widest settled span, in steps
+    localparam int LOSS_RUN  = 6;     // steps in one direction that lose lock
+    localparam int TIMEOUT   = 160;   // ckdiv edges from a pass to fine lock
+    localparam int Q_LOW     = -64;
+    localparam int Q_HIGH    = 63;
 
     // HELPERS
 
@@ -63,235 +73,582 @@ module smd_ctrl (
 
     // Units are found by comparison against every multiple of NF, so no divider is built.
     function automatic logic [7:0] quadrature_code(input logic [4:0] c, input logic [4:0] f,
-                                                   input logic [4:0] nf, input logic signed [7:0] offset);
+                                                   input logic [4:0] steps_per_unit,
+                                                   input logic signed [6:0] offset);
         logic        [9:0] total;
         logic signed [9:0] q_steps;
         logic        [3:0] units;
         logic        [8:0] remainder;
-        total   = c * nf + f;
+        total   = c * steps_per_unit + f;
         q_steps = $signed({2'b00, total[9:2]}) + offset;
         units   = '0;
         for (int k = 1; k < 16; k++)
-            if (q_steps >= $signed(10'(k * nf)))
+            if (q_steps >= $signed(10'(k * steps_per_unit)))
                 units = 4'(k);
         if (q_steps < 0)
             return 8'd0;
-        if (q_steps >= $signed(10'(16 * nf)))
-            return {4'd15, 4'(nf - 1)};
-        remainder = 9'(q_steps) - 9'(units * nf);
+        if (q_steps >= $signed(10'(16 * steps_per_unit)))
+            return {4'd15, 4'(steps_per_unit - 1'b1)};
+        remainder = 9'(q_steps) - 9'(units * steps_per_unit);
         return {units, remainder[3:0]};
+    endfunction
+
+    // Fine step size by reversals seen: 4, 2, then 1
+    function automatic logic [2:0] step_size(input logic [1:0] reversals);
+        case (reversals)
+            2'd0:    return 3'd4;
+            2'd1:    return 3'd2;
+            default: return 3'd1;
+        endcase
     endfunction
 
     // REGISTERS
 
     logic [4:0]        nf;
-    logic signed [7:0] q_offset;
-    assign q_off = q_offset[6:0];
-    assign reg_rdata = '0;
-    assign cal_fail = 1'b0;
+    logic              override;
+    logic [4:0]        override_c;
+    logic [4:0]        override_f;
+    logic signed [6:0] override_q;
+    logic              ovf_seen;
 
-    logic        meas_armed;
-    logic        have_vote;
-    logic        last_late;
-    logic [1:0]  votes;
-    logic [1:0]  late_votes;
+    logic signed [6:0] trim_offset;
 
-    logic [4:0]  window_f [WINDOW];
-    logic [WINDOW-1:0] window_carry;
-    logic [WINDOW-1:0] window_valid;
+    // fine loop
+    logic [1:0]  fine_reversals;
+    logic        fine_have_vote;
+    logic        fine_last_late;
+    logic [1:0]  fine_votes;
+    logic [1:0]  fine_late_votes;
+    logic        fine_locked;
+    logic [2:0]  loss_run;
+    logic        loss_down;
+    logic [7:0]  timeout_count;
 
-    // FINE STEP
+    logic [HISTORY-1:0][4:0] fine_history;
+    logic [HISTORY-1:0] fine_history_carry;
+    logic [HISTORY-1:0] fine_history_valid;
 
-    logic        step, step_down, stepped, carry;
-    logic [4:0]  next_coarse, next_fine;
-    logic [15:0] next_th, th_up, th_down;
+    // trim; trim_reversals = 3 is tracking
+    logic [1:0]  trim_reversals;
+    logic        trim_have_vote;
+    logic        trim_last_late;
+    logic [1:0]  trim_votes;
+    logic [1:0]  trim_late_votes;
 
-    assign th_up   = {f_th[14:0], 1'b1};
-    assign th_down = {1'b0, f_th[15:1]};
+    logic [HISTORY-1:0][6:0] trim_history;
+    logic [HISTORY-1:0] trim_history_end;
+    logic [HISTORY-1:0] trim_history_valid;
 
-    always_comb begin
-        next_coarse = coarse;
-        next_fine   = fine;
-        next_th     = f_th;
-        stepped     = 1'b0;
-        carry       = 1'b0;
-        if (step && step_down) begin
-            if (fine != 0) begin
-                next_fine = fine - 1'b1;
-                next_th   = th_down;
-                stepped   = 1'b1;
-            end else if (coarse != 0) begin
-                next_coarse = coarse - 1'b1;
-                next_fine   = nf - 1'b1;
-                next_th     = thermometer(nf - 1'b1);
-                stepped     = 1'b1;
-                carry       = 1'b1;
-            end
-        end else if (step) begin
-            if (fine != 16) begin
-                next_fine = fine + 1'b1;
-                next_th   = th_up;
-                stepped   = 1'b1;
-            end else if (coarse != 5'(C_MAX)) begin
-                next_coarse = coarse + 1'b1;
-                next_fine   = 5'd17 - nf;
-                next_th     = thermometer(5'd17 - nf);
-                stepped     = 1'b1;
-                carry       = 1'b1;
-            end
-        end
-    end
+    assign c_set = coarse;
+    assign q_off = trim_offset;
 
-    // VOTES
+    // REGISTER PORT
 
-    logic majority_late;
-    assign majority_late = (late_votes + pd_late) >= 2;
+    logic write_ctrl, write_ovr_c, write_ovr_f, write_ovr_q, write_nf, write_status;
+    logic force_pass;
 
     always_comb begin
-        step      = 1'b0;
-        step_down = pd_late;
-        if (state == ACQUIRE)
-            step = 1'b1;
-        else if (state == TRACK && votes == 2) begin
-            step      = 1'b1;
-            step_down = majority_late;
-        end
+        write_ctrl   = reg_we && reg_addr == ADDR_CTRL;
+        write_ovr_c  = reg_we && reg_addr == ADDR_OVR_C;
+        write_ovr_f  = reg_we && reg_addr == ADDR_OVR_F && reg_wdata <= 16'(F_TOP);
+        write_ovr_q  = reg_we && reg_addr == ADDR_OVR_Q;
+        write_nf     = reg_we && reg_addr == ADDR_NF && reg_wdata >= 16'd1 && reg_wdata <= 16'd16;
+        write_status = reg_we && reg_addr == ADDR_STATUS;
+        force_pass   = write_ctrl && reg_wdata[1];
     end
 
-    // SEQUENCER
+    always_comb begin
+        case (reg_addr)
+            ADDR_CTRL:   reg_rdata = {13'd0, override, 1'b0, q_en};
+            ADDR_OVR_C:  reg_rdata = {11'd0, override_c};
+            ADDR_OVR_F:  reg_rdata = {11'd0, override_f};
+            ADDR_OVR_Q:  reg_rdata = {9'd0, override_q};
+            ADDR_NF:     reg_rdata = {11'd0, nf};
+            ADDR_STATUS: reg_rdata = {9'd0, ovf_seen, state, cal_fail, trim_done, lock};
+            ADDR_CODES:  reg_rdata = {6'd0, fine, coarse};
+            ADDR_QCODE:  reg_rdata = {1'b0, trim_offset, q_code};
+            default:     reg_rdata = '0;
+        endcase
+    end
 
     always_ff @(posedge ckdiv or negedge rstn) begin
         if (!rstn) begin
-            state      <= START;
-            run_req    <= 1'b0;
-            meas_req   <= 1'b0;
-            meas_armed <= 1'b0;
-            nf         <= 5'(NF);
-            q_offset   <= 8'(Q_OFF);
             q_en       <= 1'b1;
-            q_trim     <= 1'b0;
-            coarse     <= PRESET ? 5'(PRESET_C) : 5'd0;
-            fine       <= PRESET ? 5'(PRESET_F) : 5'(F_CENTRE);
-            f_th       <= thermometer(PRESET ? 5'(PRESET_F) : 5'(F_CENTRE));
-            c_set      <= PRESET ? 5'(PRESET_C) : 5'd0;
-            c_ld       <= 1'b0;
-            q_code     <= '0;
-            upd        <= 1'b0;
-            have_vote  <= 1'b0;
-            last_late  <= 1'b0;
-            votes      <= '0;
-            late_votes <= '0;
+            override   <= 1'b0;
+            override_c <= '0;
+            override_f <= 5'(F_CENTRE);
+            override_q <= '0;
+            nf         <= 5'd11;
+            ovf_seen   <= 1'b0;
         end else begin
-            run_req <= 1'b1;
+            if (write_ctrl) begin
+                q_en     <= reg_wdata[0];
+                override <= reg_wdata[2];
+            end
+            if (write_ovr_c) override_c <= reg_wdata[4:0];
+            if (write_ovr_f) override_f <= reg_wdata[4:0];
+            if (write_ovr_q) override_q <= reg_wdata[6:0];
+            if (write_nf)    nf         <= reg_wdata[4:0];
+            if (c_ovf)
+                ovf_seen <= 1'b1;
+            else if (write_status && reg_wdata[6])
+                ovf_seen <= 1'b0;
+        end
+    end
 
-            case (state)
-                START: begin
-                    if (PRESET) begin
-                        c_set  <= coarse;
-                        c_ld   <= 1'b1;
-                        q_code <= quadrature_code(coarse, fine, nf, q_offset);
-                        upd    <= ~upd;
-                        state  <= ACQUIRE;
+    // SETTLED HISTORIES
+
+    function automatic logic fine_settled(input logic [HISTORY-1:0][4:0] values,
+                                          input logic [HISTORY-1:0] carry,
+                                          input logic [HISTORY-1:0] valid);
+        logic [4:0] low, high;
+        low  = values[0];
+        high = values[0];
+        for (int i = 1; i < HISTORY; i++) begin
+            if (values[i] < low)  low  = values[i];
+            if (values[i] > high) high = values[i];
+        end
+        return &valid && !(|carry) && (high - low <= SPAN);
+    endfunction
+
+    function automatic logic trim_settled(input logic [HISTORY-1:0][6:0] values,
+                                          input logic [HISTORY-1:0] at_end,
+                                          input logic [HISTORY-1:0] valid);
+        logic signed [7:0] low, high, width;
+        low  = 8'($signed(values[0]));
+        high = low;
+        for (int i = 1; i < HISTORY; i++) begin
+            if (8'($signed(values[i])) < low)  low  = 8'($signed(values[i]));
+            if (8'($signed(values[i])) > high) high = 8'($signed(values[i]));
+        end
+        width = high - low;
+        return &valid && !(|at_end) && (width <= SPAN);
+    endfunction
+
+    assign trim_done = trim_settled(trim_history, trim_history_end, trim_history_valid);
+
+    // NEXT STATE
+
+    logic [2:0]        state_next;
+    logic              meas_req_next;
+    logic              clear_lock;
+    logic              take_pass;
+    logic              restart_fine;
+    logic              restart_trim;
+    logic              load_codes;
+    logic              force_load;
+    logic [4:0]        coarse_next;
+    logic [4:0]        fine_next;
+    logic signed [6:0] trim_offset_next;
+    logic [7:0]        q_code_next;
+    logic              c_ld_next;
+
+    logic        fine_step, fine_down, carry;
+    logic [2:0]  fine_size;
+    logic [1:0]  fine_reversals_next;
+    logic        fine_have_vote_next, fine_last_late_next;
+    logic [1:0]  fine_votes_next, fine_late_votes_next;
+
+    logic        trim_step, trim_down, trim_at_end;
+    logic [2:0]  trim_size;
+    logic [1:0]  trim_reversals_next;
+    logic        trim_have_vote_next, trim_last_late_next;
+    logic [1:0]  trim_votes_next, trim_late_votes_next;
+
+    logic [2:0]  loss_run_next;
+    logic        loss_down_next;
+    logic        loss_of_lock;
+    logic        timed_out;
+
+    logic [HISTORY-1:0][4:0] fine_history_next;
+    logic [HISTORY-1:0] fine_history_carry_next;
+    logic [HISTORY-1:0] fine_history_valid_next;
+    logic [HISTORY-1:0][6:0] trim_history_next;
+    logic [HISTORY-1:0] trim_history_end_next;
+    logic [HISTORY-1:0] trim_history_valid_next;
+    logic               fine_settled_next;
+    logic               trim_settled_next;
+
+    logic        voting;
+    logic        accept;
+    logic signed [7:0] trim_sum;
+
+    always_comb begin
+        // SEQUENCE
+        state_next    = state;
+        meas_req_next = 1'b0;
+        clear_lock    = 1'b0;
+        take_pass     = 1'b0;
+        restart_fine  = 1'b0;
+        restart_trim  = 1'b0;
+        force_load    = 1'b0;
+        voting        = 1'b0;
+
+        case (state)
+            START: begin
+                if (stby_sync) begin
+                    state_next = STANDBY;
+                end else begin
+                    state_next    = MEASURE;
+                    meas_req_next = 1'b1;
+                end
+            end
+
+            // Entered on the request edge or on the first edge after standby: a pass_done seen
+            // there may be left from an earlier pass, so it is read from the next edge on.
+            MEASURE: begin
+                if (stby_sync) begin
+                    state_next = STANDBY;
+                end else if (pass_done) begin
+                    if (c_ovf) begin
+                        state_next = START;
                     end else begin
-                        meas_req   <= 1'b1;
-                        meas_armed <= 1'b0;
-                        state      <= MEASURE;
+                        take_pass    = 1'b1;
+                        restart_fine = 1'b1;
+                        state_next   = override ? OVERRIDE : ACQUIRE;
+                        force_load   = override;
                     end
                 end
+            end
 
-                // pass_done can still be high from an earlier pass on the first edge after the
-                // request, so c_code is taken from the second edge on.
-                MEASURE: begin
-                    meas_req   <= 1'b0;
-                    meas_armed <= 1'b1;
-                    if (meas_armed && pass_done) begin
-                        if (c_ovf) begin
-                            meas_req   <= 1'b1;
-                            meas_armed <= 1'b0;
-                        end else begin
-                            coarse    <= c_code;
-                            fine      <= 5'(F_CENTRE);
-                            f_th      <= thermometer(5'(F_CENTRE));
-                            c_set     <= c_code;
-                            c_ld      <= 1'b0;
-                            q_code    <= quadrature_code(c_code, 5'(F_CENTRE), nf, q_offset);
-                            upd       <= ~upd;
-                            have_vote <= 1'b0;
-                            state     <= ACQUIRE;
+            ACQUIRE, TRACK: begin
+                if (stby_sync) begin
+                    state_next = STANDBY;
+                    clear_lock = 1'b1;
+                end else if (override) begin
+                    state_next = OVERRIDE;
+                    clear_lock = 1'b1;
+                    force_load = 1'b1;
+                end else if (force_pass) begin
+                    state_next    = MEASURE;
+                    meas_req_next = 1'b1;
+                    clear_lock    = 1'b1;
+                end else begin
+                    voting = 1'b1;
+                end
+            end
+
+            STANDBY: begin
+                if (!stby_sync)
+                    state_next = MEASURE;
+            end
+
+            OVERRIDE: begin
+                if (stby_sync) begin
+                    state_next = STANDBY;
+                end else if (!override) begin
+                    state_next   = ACQUIRE;
+                    restart_fine = 1'b1;
+                    restart_trim = 1'b1;
+                end
+            end
+
+            default: state_next = START;
+        endcase
+
+        // FINE VOTE
+        fine_step            = 1'b0;
+        fine_down            = pd_late;
+        fine_size            = 3'd1;
+        fine_reversals_next  = fine_reversals;
+        fine_have_vote_next  = fine_have_vote;
+        fine_last_late_next  = fine_last_late;
+        fine_votes_next      = fine_votes;
+        fine_late_votes_next = fine_late_votes;
+
+        if (voting && state == ACQUIRE) begin
+            fine_step           = 1'b1;
+            fine_have_vote_next = 1'b1;
+            fine_last_late_next = pd_late;
+            if (fine_have_vote && pd_late != fine_last_late) begin
+                fine_reversals_next = fine_reversals + 1'b1;
+                if (fine_reversals == 2'd2) begin
+                    state_next           = TRACK;
+                    fine_votes_next      = '0;
+                    fine_late_votes_next = '0;
+                end
+            end
+            fine_size = step_size(fine_reversals_next);
+        end else if (voting && state == TRACK) begin
+            if (fine_votes == 2'd2) begin
+                fine_step            = 1'b1;
+                fine_down            = (fine_late_votes + pd_late) >= 2;
+                fine_votes_next      = '0;
+                fine_late_votes_next = '0;
+            end else begin
+                fine_votes_next      = fine_votes + 1'b1;
+                fine_late_votes_next = fine_late_votes + pd_late;
+            end
+        end
+
+        // RING SHIFTER
+        // A multiple step is taken one step at a time, so that a carry and its wrap by NF
+        // can fall anywhere inside it.
+        coarse_next = coarse;
+        fine_next   = fine;
+        carry       = 1'b0;
+        if (fine_step) begin
+            for (int i = 0; i < 4; i++) begin
+                if (i < fine_size) begin
+                    if (fine_down) begin
+                        if (fine_next != 0) begin
+                            fine_next = fine_next - 1'b1;
+                        end else if (coarse_next != 0) begin
+                            coarse_next = coarse_next - 1'b1;
+                            fine_next   = nf - 1'b1;
+                            carry       = 1'b1;
+                        end
+                    end else begin
+                        if (fine_next != F_TOP) begin
+                            fine_next = fine_next + 1'b1;
+                        end else if (coarse_next != C_TOP) begin
+                            coarse_next = coarse_next + 1'b1;
+                            fine_next   = 5'(F_TOP + 1) - nf;
+                            carry       = 1'b1;
                         end
                     end
                 end
+            end
+        end
 
-                ACQUIRE: begin
-                    have_vote <= 1'b1;
-                    last_late <= pd_late;
-                    if (have_vote && pd_late != last_late) begin
-                        votes      <= '0;
-                        late_votes <= '0;
-                        state      <= TRACK;
-                    end
+        // TRIM VOTE
+        trim_step            = 1'b0;
+        trim_down            = qd_late;
+        trim_size            = 3'd1;
+        trim_reversals_next  = trim_reversals;
+        trim_have_vote_next  = trim_have_vote;
+        trim_last_late_next  = trim_last_late;
+        trim_votes_next      = trim_votes;
+        trim_late_votes_next = trim_late_votes;
+
+        if (voting && trim_reversals != 2'd3) begin
+            trim_step           = 1'b1;
+            trim_have_vote_next = 1'b1;
+            trim_last_late_next = qd_late;
+            if (trim_have_vote && qd_late != trim_last_late) begin
+                trim_reversals_next = trim_reversals + 1'b1;
+                if (trim_reversals == 2'd2) begin
+                    trim_votes_next      = '0;
+                    trim_late_votes_next = '0;
                 end
+            end
+            trim_size = step_size(trim_reversals_next);
+        end else if (voting) begin
+            if (trim_votes == 2'd2) begin
+                trim_step            = 1'b1;
+                trim_down            = (trim_late_votes + qd_late) >= 2;
+                trim_votes_next      = '0;
+                trim_late_votes_next = '0;
+            end else begin
+                trim_votes_next      = trim_votes + 1'b1;
+                trim_late_votes_next = trim_late_votes + qd_late;
+            end
+        end
 
-                TRACK: begin
-                    if (votes == 2) begin
-                        votes      <= '0;
-                        late_votes <= '0;
-                    end else begin
-                        votes      <= votes + 1'b1;
-                        late_votes <= late_votes + pd_late;
-                    end
+        trim_offset_next = trim_offset;
+        trim_at_end      = 1'b0;
+        if (trim_step) begin
+            trim_sum = trim_down ? 8'(trim_offset) - $signed({5'd0, trim_size})
+                                 : 8'(trim_offset) + $signed({5'd0, trim_size});
+            if (trim_sum <= Q_LOW)
+                trim_offset_next = 7'(Q_LOW);
+            else if (trim_sum >= Q_HIGH)
+                trim_offset_next = 7'(Q_HIGH);
+            else
+                trim_offset_next = trim_sum[6:0];
+            trim_at_end = (trim_sum <= Q_LOW) || (trim_sum >= Q_HIGH);
+        end else begin
+            trim_sum = 8'(trim_offset);
+        end
+
+        // LOSS OF LOCK AND TIME-OUT
+        // Both look at the fine loop's own lock, so that a failed trim never restarts it.
+        loss_run_next  = loss_run;
+        loss_down_next = loss_down;
+        loss_of_lock   = 1'b0;
+        if (fine_step && fine_locked) begin
+            loss_down_next = fine_down;
+            loss_run_next  = (loss_run != 0 && loss_down == fine_down) ? loss_run + 1'b1 : 3'd1;
+            loss_of_lock   = loss_run_next == LOSS_RUN;
+        end
+
+        // HISTORIES
+        fine_history_next       = fine_history;
+        fine_history_carry_next = fine_history_carry;
+        fine_history_valid_next = fine_history_valid;
+        if (fine_step) begin
+            fine_history_next       = {fine_history[HISTORY-2:0], fine_next};
+            fine_history_carry_next = {fine_history_carry[HISTORY-2:0], carry};
+            fine_history_valid_next = {fine_history_valid[HISTORY-2:0], 1'b1};
+        end
+        fine_settled_next = fine_settled(fine_history_next, fine_history_carry_next,
+                                         fine_history_valid_next);
+
+        trim_history_next     = trim_history;
+        trim_history_end_next = trim_history_end;
+        trim_history_valid_next = trim_history_valid;
+        if (trim_step) begin
+            trim_history_next       = {trim_history[HISTORY-2:0], trim_offset_next};
+            trim_history_end_next   = {trim_history_end[HISTORY-2:0], trim_at_end};
+            trim_history_valid_next = {trim_history_valid[HISTORY-2:0], 1'b1};
+        end
+        trim_settled_next = trim_settled(trim_history_next, trim_history_end_next,
+                                         trim_history_valid_next);
+
+        timed_out = voting && !fine_locked && !fine_settled_next
+                    && timeout_count == 8'(TIMEOUT - 1);
+
+        // The edge that asks for a new pass moves no code, so the pass meets no load from the logic.
+        accept = voting && !(loss_of_lock || timed_out);
+        if (!accept && voting) begin
+            state_next       = MEASURE;
+            meas_req_next    = 1'b1;
+            clear_lock       = 1'b1;
+            coarse_next      = coarse;
+            fine_next        = fine;
+            trim_offset_next = trim_offset;
+        end
+
+        // CODES
+        if (take_pass) begin
+            coarse_next = c_code;
+            fine_next   = 5'(F_CENTRE);
+        end
+        if (state_next == OVERRIDE) begin
+            coarse_next      = override_c;
+            fine_next        = override_f;
+            trim_offset_next = override_q;
+        end
+
+        load_codes = take_pass || accept || state_next == OVERRIDE;
+        q_code_next = quadrature_code(coarse_next, fine_next, nf, trim_offset_next);
+        if (state_next == OVERRIDE)
+            c_ld_next = 1'b1;
+        else if (take_pass)
+            c_ld_next = 1'b0;
+        else
+            c_ld_next = coarse_next != coarse;
+    end
+
+    // SEQUENCER AND CODES
+
+    always_ff @(posedge ckdiv or negedge rstn) begin
+        if (!rstn) begin
+            state       <= START;
+            meas_req    <= 1'b0;
+            run_req     <= 1'b0;
+            q_trim      <= 1'b0;
+            coarse      <= '0;
+            fine        <= '0;
+            f_th        <= '0;
+            q_code      <= '0;
+            trim_offset <= '0;
+            c_ld        <= 1'b0;
+            upd         <= 1'b0;
+        end else begin
+            state    <= state_next;
+            meas_req <= meas_req_next;
+            run_req  <= 1'b1;
+            q_trim   <= 1'b1;
+            if (load_codes) begin
+                trim_offset <= trim_offset_next;
+                if (force_load || coarse_next != coarse || fine_next != fine
+                        || q_code_next != q_code) begin
+                    coarse <= coarse_next;
+                    fine   <= fine_next;
+                    f_th   <= thermometer(fine_next);
+                    q_code <= q_code_next;
+                    c_ld   <= c_ld_next;
+                    upd    <= ~upd;
                 end
-            endcase
-
-            if (stepped) begin
-                coarse <= next_coarse;
-                fine   <= next_fine;
-                f_th   <= next_th;
-                c_set  <= next_coarse;
-                c_ld   <= carry;
-                q_code <= quadrature_code(next_coarse, next_fine, nf, q_offset);
-                upd    <= ~upd;
             end
         end
     end
 
-    // LOCK
+    // FINE LOOP AND LOCK
 
     always_ff @(posedge ckdiv or negedge rstn) begin
         if (!rstn) begin
-            window_valid <= '0;
-            window_carry <= '0;
-            for (int i = 0; i < WINDOW; i++)
-                window_f[i] <= '0;
-        end else if (state == START || state == MEASURE) begin
-            window_valid <= '0;
-            window_carry <= '0;
-        end else if (step) begin
-            window_valid <= {window_valid[WINDOW-2:0], 1'b1};
-            window_carry <= {window_carry[WINDOW-2:0], carry};
-            window_f[0]  <= next_fine;
-            for (int i = 1; i < WINDOW; i++)
-                window_f[i] <= window_f[i-1];
+            fine_reversals     <= '0;
+            fine_have_vote     <= 1'b0;
+            fine_last_late     <= 1'b0;
+            fine_votes         <= '0;
+            fine_late_votes    <= '0;
+            fine_locked        <= 1'b0;
+            lock               <= 1'b0;
+            loss_run           <= '0;
+            loss_down          <= 1'b0;
+            timeout_count      <= '0;
+            fine_history_carry <= '0;
+            fine_history_valid <= '0;
+            fine_history       <= '0;
+        end else if (restart_fine) begin
+            fine_reversals     <= '0;
+            fine_have_vote     <= 1'b0;
+            fine_votes         <= '0;
+            fine_late_votes    <= '0;
+            fine_locked        <= 1'b0;
+            lock               <= 1'b0;
+            loss_run           <= '0;
+            timeout_count      <= '0;
+            fine_history_carry <= '0;
+            fine_history_valid <= '0;
+        end else if (clear_lock) begin
+            fine_locked <= 1'b0;
+            lock        <= 1'b0;
+            loss_run    <= '0;
+        end else if (voting) begin
+            fine_reversals     <= fine_reversals_next;
+            fine_have_vote     <= fine_have_vote_next;
+            fine_last_late     <= fine_last_late_next;
+            fine_votes         <= fine_votes_next;
+            fine_late_votes    <= fine_late_votes_next;
+            loss_run           <= loss_run_next;
+            loss_down          <= loss_down_next;
+            fine_history       <= fine_history_next;
+            fine_history_carry <= fine_history_carry_next;
+            fine_history_valid <= fine_history_valid_next;
+            if (!fine_locked)
+                timeout_count <= timeout_count + 1'b1;
+            if (fine_settled_next)
+                fine_locked <= 1'b1;
+            if (fine_settled_next && trim_settled_next)
+                lock <= 1'b1;
         end
-    end
-
-    logic [4:0] window_min, window_max;
-    logic       fine_settled;
-
-    always_comb begin
-        window_min = window_f[0];
-        window_max = window_f[0];
-        for (int i = 1; i < WINDOW; i++) begin
-            if (window_f[i] < window_min) window_min = window_f[i];
-            if (window_f[i] > window_max) window_max = window_f[i];
-        end
-        fine_settled = &window_valid && !(|window_carry) && (window_max - window_min <= LOCK_SPAN);
     end
 
     // QUADRATURE TRIM
 
-    assign trim_done = 1'b1;
-
-    assign lock = fine_settled && (trim_done || !q_en);
+    always_ff @(posedge ckdiv or negedge rstn) begin
+        if (!rstn) begin
+            trim_reversals     <= '0;
+            trim_have_vote     <= 1'b0;
+            trim_last_late     <= 1'b0;
+            trim_votes         <= '0;
+            trim_late_votes    <= '0;
+            cal_fail           <= 1'b0;
+            trim_history_end   <= '0;
+            trim_history_valid <= '0;
+            trim_history       <= '0;
+        end else if (restart_trim) begin
+            trim_reversals     <= '0;
+            trim_have_vote     <= 1'b0;
+            trim_votes         <= '0;
+            trim_late_votes    <= '0;
+            trim_history_end   <= '0;
+            trim_history_valid <= '0;
+        end else if (accept) begin
+            trim_reversals     <= trim_reversals_next;
+            trim_have_vote     <= trim_have_vote_next;
+            trim_last_late     <= trim_last_late_next;
+            trim_votes         <= trim_votes_next;
+            trim_late_votes    <= trim_late_votes_next;
+            trim_history       <= trim_history_next;
+            trim_history_end   <= trim_history_end_next;
+            trim_history_valid <= trim_history_valid_next;
+            if (trim_at_end)
+                cal_fail <= 1'b1;
+        end
+    end
 
 endmodule
