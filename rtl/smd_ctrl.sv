@@ -147,7 +147,9 @@ module smd_ctrl (
     logic write_ctrl, write_ovr_c, write_ovr_f, write_ovr_q, write_nf, write_status;
     logic force_pass;
 
-    always_comb begin
+    // Blocks with part-selects use always @(*), since Icarus warns on them inside always_comb
+    // and the warning on stderr stops the Tcl scripts that compile this file.
+    always @(*) begin
         write_ctrl   = reg_we && reg_addr == ADDR_CTRL;
         write_ovr_c  = reg_we && reg_addr == ADDR_OVR_C;
         write_ovr_f  = reg_we && reg_addr == ADDR_OVR_F && reg_wdata <= 16'(F_TOP);
@@ -273,7 +275,7 @@ module smd_ctrl (
     logic        accept;
     logic signed [7:0] trim_sum;
 
-    always_comb begin
+    always @(*) begin
         // SEQUENCE
         state_next    = state;
         meas_req_next = 1'b0;

@@ -48,4 +48,23 @@ module smd_ctrl_cosim #(
         .q_off     ()
     );
 
+    // PRESET
+    // Taken on the rising edge of rstn, after the reset has cleared every register: the logic
+    // leaves reset in fine acquisition at the deck's codes with the trim already tracking, so
+    // its first edge takes a vote and no register write or extra load is spent.
+    always @(posedge in[1]) begin
+        ctrl.state              = 3'd2;
+        ctrl.run_req            = 1'b1;
+        ctrl.q_trim             = 1'b1;
+        ctrl.nf                 = 5'(NF);
+        ctrl.coarse             = 5'(PRESET_C);
+        ctrl.fine               = 5'(PRESET_F);
+        ctrl.f_th               = ctrl.thermometer(5'(PRESET_F));
+        ctrl.trim_offset        = 7'(Q_OFF);
+        ctrl.q_code             = ctrl.quadrature_code(5'(PRESET_C), 5'(PRESET_F), 5'(NF), 7'(Q_OFF));
+        ctrl.trim_reversals     = 2'd3;
+        ctrl.trim_history       = {6{7'(Q_OFF)}};
+        ctrl.trim_history_valid = '1;
+    end
+
 endmodule

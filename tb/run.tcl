@@ -91,7 +91,7 @@ switch -- $mode {
         set dir [file normalize [dict get $opt dir]]
         file mkdir $dir
         compile [file join $dir smd_ctrl_cosim.vvp] smd_ctrl_cosim \
-            [list $rtl [file join $root sim smd_ctrl_cosim.sv]] {PRESET 1 PRESET_C 11 PRESET_F 15}
+            [list $rtl [file join $root sim smd_ctrl_cosim.sv]] {PRESET_C 11 PRESET_F 15}
         set f [open [file join $dir .spiceinit] w]
         puts $f "set num_threads=1"
         close $f
@@ -115,12 +115,17 @@ switch -- $mode {
             }
         }
 
-        # Expected levels: reset, then the preset load of (11, 15) with c_ld, then one step down.
+        # Expected levels: reset, then the preset (11, 15) in acquisition with the trim done and
+        # no load, then two votes of "late" that step f down by 4 each.
         set expected {
-            power_on_run 0 power_on_upd 0 power_on_th14 1 reset_run 0 reset_upd 0 reset_th14 1
-            load_run 1 load_upd 1 load_cld 1 load_cs4 0 load_cs3 1 load_cs2 0 load_cs1 1 load_cs0 1
-            load_th15 0 load_th14 1 load_meas 0 load_st1 1 load_st0 0
-            step_upd 0 step_cld 0 step_th14 0 step_th13 1 step_lock 0
+            power_on_run 0 power_on_upd 0 power_on_th14 0 power_on_st1 0
+            reset_run 0 reset_upd 0 reset_th14 0 reset_qtrim 0 reset_qen 1
+            preset_run 1 preset_upd 0 preset_cld 0 preset_cs4 0 preset_cs3 1 preset_cs2 0
+            preset_cs1 1 preset_cs0 1 preset_th15 0 preset_th14 1 preset_meas 0
+            preset_st2 0 preset_st1 1 preset_st0 0 preset_trimdone 1 preset_calfail 0
+            preset_lock 0 preset_qtrim 1 preset_qen 1
+            step_upd 1 step_cld 0 step_th11 0 step_th10 1 step_st1 1 step_lock 0
+            second_upd 0 second_cld 0 second_th7 0 second_th6 1 second_cs3 1
         }
         set mismatches 0
         dict for {name level} $expected {

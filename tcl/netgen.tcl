@@ -119,7 +119,7 @@ proc netgen::loopdeck {path options} {
     set from_logic {qc7 qc6 qc5 qc4 qc3 qc2 qc1 qc0
         th15 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0
         cs4 cs3 cs2 cs1 cs0 cld run_req meas_req}
-    set from_logic_ctl {st1 st0 lock qtrim qen upd}
+    set from_logic_ctl {st2 st1 st0 cal_fail trim_done lock qtrim qen upd}
     set half [expr {$vdd / 2.0}]
 
     set lines {}
@@ -158,8 +158,8 @@ proc netgen::loopdeck {path options} {
     lappend lines ".model smd_ctrl d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=50p"
     lappend lines "aout \[[join $digital_out { }]\] \[[join [concat $from_logic $from_logic_ctl] { }]\] to_analog"
     lappend lines ".model to_analog dac_bridge out_low=0 out_high=$vdd out_undef=$half t_rise=15p t_fall=15p"
-    lappend lines "* qen and qtrim are driven by the logic; lock and state are only observed"
-    foreach name {lock st1 st0} { lappend lines "Cw_$name $name 0 {0.15f*kc}" }
+    lappend lines "* qen and qtrim are driven by the logic; state and the status flags are only observed"
+    foreach name {st2 st1 st0 cal_fail trim_done lock} { lappend lines "Cw_$name $name 0 {0.15f*kc}" }
     lappend lines ""
     lappend lines "* PRESET CODES"
     foreach {node value} $ic { lappend lines ".ic v($node)=$value" }

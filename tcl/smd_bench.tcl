@@ -141,12 +141,13 @@ proc bench::quadrature_figures {setup c4 needs nf} {
 }
 
 # LOGIC
-# smd_ctrl in its d_cosim wrapper, preset to start fine acquisition from (c, f).
+# smd_ctrl in its d_cosim wrapper, which presets it at reset release to fine acquisition
+# from (c, f) with NF and q_off set and the trim tracking.
 proc bench::compile_logic {dir c f nf qoff} {
     variable root
     set vvp [file join $dir smd_ctrl_cosim.vvp]
     set top smd_ctrl_cosim
-    exec iverilog -g2012 -s $top -P $top.PRESET=1 -P $top.PRESET_C=$c -P $top.PRESET_F=$f \
+    exec iverilog -g2012 -s $top -P $top.PRESET_C=$c -P $top.PRESET_F=$f \
         -P $top.NF=$nf -P $top.Q_OFF=$qoff -o $vvp \
         [file join $root rtl smd_ctrl.sv] [file join $root sim smd_ctrl_cosim.sv]
     return $vvp
