@@ -2,6 +2,7 @@ import argparse
 import math
 import sys
 from collections import deque
+from copy import deepcopy
 from dataclasses import dataclass, fields, replace
 
 import numpy as np
@@ -290,7 +291,8 @@ class Core:
 
 class Search:
     """Bang-bang search of one code: steps of 4, 2 and 1 until the third reversal of
-    the vote, then one step by the majority of three fresh votes."""
+    the vote, which steps by 1 and starts tracking, then one step by the majority of
+    three fresh votes."""
 
     def __init__(self):
         self.reversals = 0
@@ -307,7 +309,7 @@ class Search:
             if self.last and direction != self.last:
                 self.reversals += 1
             self.last = direction
-            return 0 if self.tracking else direction * ACQUIRE_STEPS[self.reversals]
+            return direction * ACQUIRE_STEPS[min(self.reversals, len(ACQUIRE_STEPS) - 1)]
         self.votes.append(direction)
         if len(self.votes) < VOTES:
             return 0
@@ -317,231 +319,242 @@ class Search:
 
 
 class Window:
-    """The code after each of the last six steps, and whether a step carried."""
+    """The code after each of the last six steps, with a flag for a step that carried
+    (fine code) or ended at a limit (q_off)."""
 
     def __init__(self):
         self.codes = deque(maxlen=WINDOW)
-        self.carries = deque(maxlen=WINDOW)
+        self.flags = deque(maxlen=WINDOW)
 
-    def record(self, code, carry=False):
+    def record(self, code, flag=False):
         self.codes.append(code)
-        self.carries.append(carry)
+        self.flags.append(flag)
 
     @property
     def settled(self):
-        return (len(self.codes) == WINDOW and not any(self.carries)
+        return (len(self.codes) == WINDOW and not any(self.flags)
                 and max(self.codes) - min(self.codes) <= SPAN)
 
 
 class Logic:
-    """smd_ctrl, one ckdiv edge a call, with its register block."""
+    """smd_ctrl, one ckdiv edge a call, with its register block.
+
+    The loop acts on the registers as they were before the edge, and a register write
+    takes effect at the edge, except the forced pass, which acts on the edge of its write.
+    """
 
     def __init__(self, p):
         self.p = p
 
         # registers
-        self.ctrl = CTRL_Q_EN
+        self.q_en, self.override = True, False
         self.ovr_c, self.ovr_f, self.ovr_q = 0, CENTRE, 0
         self.nf = p.nf
         self.ovf_seen = False
-        self.force_pass = False
 
         # sequence and codes
         self.state = START
-        self.coarse, self.fine = 0, CENTRE
+        self.coarse, self.fine = 0, 0
         self.q_off = p.q_off_start
         self.timer = 0
-        self.pending = False
-        self.lock = False
+        self.fine_locked = self.lock = False
         self.cal_fail = False
-        self.run_after = 0            # tracking steps in one direction since lock
-        self.last_direction = 0
+        self.run_after, self.last_direction = 0, 0
         self.fine_search, self.trim_search = Search(), Search()
         self.fine_window, self.trim_window = Window(), Window()
-
-        # outputs
-        self.out = LogicOutputs(q_trim=True, q_code=self._q_code_of(0, CENTRE))
         self.carries = 0
+
+        self.out = LogicOutputs(f_th=0)
 
     # register port
 
     def write(self, address, data):
         data &= 0xFFFF
         if address == CTRL:
-            self.ctrl = data & (CTRL_Q_EN | CTRL_OVERRIDE)
-            self.force_pass = self.force_pass or bool(data & CTRL_MEASURE)
+            self.q_en = bool(data & CTRL_Q_EN)
+            self.override = bool(data & CTRL_OVERRIDE)
         elif address == OVR_C:
             self.ovr_c = data & 31
-        elif address == OVR_F:
-            if data & 31 <= LOADS:
-                self.ovr_f = data & 31
+        elif address == OVR_F and data <= LOADS:
+            self.ovr_f = data
         elif address == OVR_Q:
             self.ovr_q = (data & 63) - (data & 64)
-        elif address == NF_REG:
-            if 1 <= data & 31 <= LOADS:
-                self.nf = data & 31
-        elif address == STATUS:
-            if data & STATUS_OVF_SEEN:
-                self.ovf_seen = False
+        elif address == NF_REG and 1 <= data <= LOADS:
+            self.nf = data
+        elif address == STATUS and data & STATUS_OVF_SEEN:
+            self.ovf_seen = False
 
     def read(self, address):
-        if address == CTRL:
-            return self.ctrl
-        if address == OVR_C:
-            return self.ovr_c
-        if address == OVR_F:
-            return self.ovr_f
-        if address == OVR_Q:
-            return self.ovr_q & 127
-        if address == NF_REG:
-            return self.nf
-        if address == STATUS:
-            return (self.lock | self.trim_done << 1 | self.cal_fail << 2 | self.state << 3
-                    | self.ovf_seen << 6)
-        if address == CODES:
-            return self.coarse | self.fine << 5
-        if address == QCODE:
-            return self.out.q_code | (self.q_off & 127) << 8
-        return 0
+        values = {
+            CTRL: self.q_en | self.override << 2,
+            OVR_C: self.ovr_c,
+            OVR_F: self.ovr_f,
+            OVR_Q: self.ovr_q & 127,
+            NF_REG: self.nf,
+            STATUS: (self.lock | self.trim_done << 1 | self.cal_fail << 2 | self.state << 3
+                     | self.ovf_seen << 6),
+            CODES: self.coarse | self.fine << 5,
+            QCODE: self.out.q_code | (self.q_off & 127) << 8,
+        }
+        return values.get(address, 0)
 
     @property
     def trim_done(self):
         return self.trim_window.settled
 
-    # sequence
+    # codes
 
-    def _set_codes(self, c, f, force=False):
-        """New codes for the core. upd toggles when a code changes, and c is loaded
-        when it changes or when forced."""
+    def _q_code_of(self, c, f, q_off=None):
+        units, steps = quadrature_code(c, f, self.nf, self.q_off if q_off is None else q_off)
+        return units << 4 | steps
+
+    def _set_codes(self, c, f, q_off, c_load, force=False):
+        """New codes for the core; upd toggles when a code changes or when forced."""
         out = self.out
-        q_code = self._q_code_of(c, f)
+        q_code = self._q_code_of(c, f, q_off)
+        self.q_off = q_off
         if (c, f, q_code) == (self.coarse, self.fine, out.q_code) and not force:
             return
-        out.c_ld = force or c != self.coarse
+        out.c_ld = c_load
         self.coarse, self.fine = c, f
         out.c_set = c
         out.f_th = thermometer(f)
         out.q_code = q_code
         out.upd = not out.upd
 
-    def _q_code_of(self, c, f):
-        units, steps = quadrature_code(c, f, self.nf, self.q_off)
-        return units << 4 | steps
+    def _override_codes(self, force):
+        self._set_codes(self.ovr_c, self.ovr_f, self.ovr_q, c_load=True, force=force)
+
+    def _restart_fine(self):
+        self.fine_search, self.fine_window = Search(), Window()
+        self.fine_locked = self.lock = False
+        self.run_after = self.timer = 0
+
+    def _clear_lock(self):
+        self.fine_locked = self.lock = False
+        self.run_after = 0
 
     def _request(self):
         self.state = MEASURE
-        self.lock = False
-        self.pending = True
+        self.out.meas_req = True
+        self._clear_lock()
 
-    def _start_acquisition(self):
-        self.state = ACQUIRE
-        self.fine_search = Search()
-        self.fine_window = Window()
-        self.timer = 0
-
-    def _pass_end(self, core):
-        """A pass has ended: repeat it on c_ovf, otherwise take its c with f at the centre."""
-        if core.c_ovf:
-            self.ovf_seen = True
-            self._request()
-            return
-        self._set_codes(core.c_code, CENTRE, force=True)
-        self._start_acquisition()
+    # sequence
 
     def edge(self, core, write=None):
-        """One rising edge of ckdiv: the loop acts on the registers as they were before
-        the edge, and a register write takes effect at the edge."""
+        """One rising edge of ckdiv with the core's outputs and an optional register
+        write (address, data)."""
         out = self.out
-        out.run_req = True
-        out.q_trim = True
-        out.q_en = bool(self.ctrl & CTRL_Q_EN)
-        requested = out.meas_req
+        force_pass = write is not None and write[0] == CTRL and bool(write[1] & CTRL_MEASURE)
         out.meas_req = False
-        out.c_ld = False
-        self._sequence(core)
-
-        # rtm starts a pass on a rising edge of meas_req, so a request right after
-        # another waits one edge with meas_req low
-        if self.pending and not requested:
-            out.meas_req = True
-            self.pending = False
+        self._sequence(core, force_pass)
+        out.run_req = out.q_trim = True
         if write is not None:
             self.write(*write)
+        self.ovf_seen |= core.c_ovf
+        out.q_en = self.q_en
 
-    def _sequence(self, core):
-        if core.stby_sync:
-            if self.state != STANDBY:
+    def _sequence(self, core, force_pass):
+        state = self.state
+        if state == START:
+            if core.stby_sync:
                 self.state = STANDBY
-                self.lock = False
-            return
-        if self.state == STANDBY:
-            if core.pass_done:
-                self._pass_end(core)
+            else:
+                self._request()
             return
 
-        if self.ctrl & CTRL_OVERRIDE:
-            entering = self.state != OVERRIDE
+        # a pass_done seen on the edge that entered MEASURE can be left from an earlier pass
+        if state == MEASURE:
+            if core.stby_sync:
+                self.state = STANDBY
+            elif core.pass_done:
+                if core.c_ovf:
+                    self.state = START
+                    return
+                self._restart_fine()
+                if self.override:
+                    self.state = OVERRIDE
+                    self._override_codes(force=True)
+                else:
+                    self.state = ACQUIRE
+                    self._set_codes(core.c_code, CENTRE, self.q_off, c_load=False)
+            return
+
+        if state == STANDBY:
+            if not core.stby_sync:
+                self.state = MEASURE
+            return
+
+        if state == OVERRIDE:
+            if core.stby_sync:
+                self.state = STANDBY
+            elif not self.override:
+                self.state = ACQUIRE
+                self._restart_fine()
+                self.trim_search, self.trim_window = Search(), Window()
+            else:
+                self._override_codes(force=False)
+            return
+
+        if core.stby_sync:
+            self.state = STANDBY
+            self._clear_lock()
+        elif self.override:
             self.state = OVERRIDE
-            self.lock = False
-            self.q_off = self.ovr_q
-            self._set_codes(self.ovr_c, self.ovr_f, force=entering)
-            return
-        if self.state == OVERRIDE:
-            self._start_acquisition()
-            self.trim_search = Search()
-            self.trim_window = Window()
-            return
+            self._clear_lock()
+            self._override_codes(force=True)
+        elif force_pass:
+            self._request()
+        else:
+            self._vote(core)
 
-        if self.force_pass or self.state == START:
-            self.force_pass = False
+    def _vote(self, core):
+        """Votes of both detectors. The edge that asks for a new pass moves no code and
+        keeps both searches as they were."""
+        fine_search, trim_search = deepcopy(self.fine_search), deepcopy(self.trim_search)
+        fine_window, trim_window = deepcopy(self.fine_window), deepcopy(self.trim_window)
+
+        step = fine_search.vote(core.pd_late)
+        c, f, carried = self.coarse, self.fine, False
+        for _ in range(abs(step)):
+            c, f, carry = fine_step(c, f, 1 if step > 0 else -1, self.nf)
+            carried |= carry
+        if step:
+            fine_window.record(f, carried)
+
+        trim = trim_search.vote(core.qd_late)
+        q_off = self.q_off
+        if trim:
+            total = self.q_off + trim
+            at_end = not Q_OFF_MIN < total < Q_OFF_MAX
+            q_off = min(max(total, Q_OFF_MIN), Q_OFF_MAX)
+            trim_window.record(q_off, at_end)
+
+        run_after, last_direction = self.run_after, self.last_direction
+        lost = False
+        if step and self.fine_locked:
+            direction = 1 if step > 0 else -1
+            run_after = run_after + 1 if run_after and direction == last_direction else 1
+            last_direction = direction
+            lost = run_after == LOSS_RUN
+        timed_out = (not self.fine_locked and not fine_window.settled
+                     and self.timer == TIMEOUT - 1)
+        if lost or timed_out:
             self._request()
             return
 
-        if self.state == MEASURE:
-            if core.pass_done and not self.pending:
-                self._pass_end(core)
-            return
-
-        self._vote(core)
-
-    def _vote(self, core):
-        step = self.fine_search.vote(core.pd_late)
-        trim = self.trim_search.vote(core.qd_late)
-        # a vote that finds its code at an end moves nothing and is no step
-        c, f = self.coarse, self.fine
-        if step:
-            c, f, carry = fine_step(c, f, step, self.nf)
-            if (c, f) == (self.coarse, self.fine):
-                step = 0
-            else:
-                self.carries += carry
-                self.fine_window.record(f, carry)
-        if trim:
-            q_off = min(max(self.q_off + trim, Q_OFF_MIN), Q_OFF_MAX)
-            if q_off != self.q_off:
-                self.q_off = q_off
-                self.trim_window.record(q_off)
-                self.cal_fail |= q_off in (Q_OFF_MIN, Q_OFF_MAX)
-        self._set_codes(c, f)
-
-        tracking = self.fine_search.tracking
-        if self.lock:
-            if step and tracking:
-                direction = 1 if step > 0 else -1
-                self.run_after = self.run_after + 1 if direction == self.last_direction else 1
-                self.last_direction = direction
-                if self.run_after >= LOSS_RUN:
-                    self._request()
-                    return
-        elif self.fine_window.settled and self.trim_done:
-            self.lock = True
-            self.run_after = self.last_direction = 0
-        else:
+        self.fine_search, self.trim_search = fine_search, trim_search
+        self.fine_window, self.trim_window = fine_window, trim_window
+        self.run_after, self.last_direction = run_after, last_direction
+        if trim and at_end:
+            self.cal_fail = True
+        self.carries += carried
+        if not self.fine_locked:
             self.timer += 1
-            if self.timer >= TIMEOUT:
-                self._request()
-                return
-        self.state = TRACK if tracking else ACQUIRE
+        self.fine_locked |= fine_window.settled
+        self.lock |= fine_window.settled and trim_window.settled
+        self.state = TRACK if fine_search.tracking else ACQUIRE
+        self._set_codes(c, f, q_off, c_load=c != self.coarse)
 
 
 # LOOP

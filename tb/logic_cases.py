@@ -1,0 +1,516 @@
+import math
+import os
+
+import cocotb
+import numpy as np
+
+from harness import Bench, plant
+from smd import model
+from smd.model import CTRL, CTRL_MEASURE, CTRL_OVERRIDE, CTRL_Q_EN, CODES, NF_REG, OVR_C, OVR_F, \
+    OVR_Q, QCODE, STATUS
+
+DITHER = 2 * model.TRACK_PERIOD       # reference cycles of one dither period
+
+
+# HELPERS
+
+def crossing(p, c):
+    """Fine code at which the detector's decision flips, at coarse code c."""
+    return (p.period - p.offset - p.d_fix - c * p.unit) / p.fine_step
+
+
+def path_for(p, c, f):
+    """d_fix that puts the detector's flip at fine code f of coarse code c."""
+    return p.period - p.offset - c * p.unit - f * p.fine_step
+
+
+def codes_past_lock(p, error):
+    """(c, f) with the detector's input error nearest to error ps, f kept off the ends."""
+    best = None
+    for c in range(model.UNITS):
+        for f in range(2, 15):
+            e = p.d_fix + c * p.unit + f * p.fine_step - p.period + p.offset
+            if best is None or abs(e - error) < abs(best[0] - error):
+                best = (e, c, f)
+    return best[1], best[2]
+
+
+def settled_from(codes, window):
+    """Index of the first code after which every code stays inside the span of the last
+    window codes."""
+    final = codes[-window:]
+    outside = [i for i, code in enumerate(codes) if not min(final) <= code <= max(final)]
+    return outside[-1] + 1 if outside else 0
+
+
+async def start(bench, p, nf=None):
+    """Reset, then write NF on the first edge."""
+    await bench.reset(p)
+    await bench.write(NF_REG, nf or p.nf)
+
+
+async def override_start(bench, p, c, f, q_off=0, nf=None):
+    """Reset and load (c, f, q_off) through the override registers, then release."""
+    await start(bench, p, nf)
+    await bench.write(OVR_C, c)
+    await bench.write(OVR_F, f)
+    await bench.write(OVR_Q, q_off & 127)
+    await bench.write(CTRL, CTRL_Q_EN | CTRL_OVERRIDE)
+    await bench.run_until(lambda record: record["state"] == model.OVERRIDE, 4)
+    await bench.write(CTRL, CTRL_Q_EN)
+    return bench.core.n
+
+
+def fine_codes(bench, start_cycle):
+    """c NF + f met by each pulse from start_cycle."""
+    core = bench.core
+    return [c * bench.p.nf + f for c, f in zip(core.coarse[start_cycle:], core.fine[start_cycle:])]
+
+
+def carries(bench, first=0):
+    """Carries seen in the RTL's codes (c moving by one with f wrapping)."""
+    count = 0
+    records = bench.records[first:]
+    for before, after in zip(records, records[1:]):
+        if after["coarse"] != before["coarse"] and before["state"] in (model.ACQUIRE, model.TRACK) \
+                and after["state"] in (model.ACQUIRE, model.TRACK):
+            count += 1
+    return count
+
+
+def mean_error(bench, cycles):
+    errors = np.array(bench.core.error[-cycles:])
+    return float(np.nanmean(errors))
+
+
+async def lock_and_hold(bench, limit_edges, hold_edges):
+    """Run to lock, then on; returns the edge of lock or None."""
+    record = await bench.run_until(lambda record: record["lock"] == 1, limit_edges)
+    locked = record["edge"] if record else None
+    held = True
+    for _ in range(hold_edges):
+        held &= (await bench.edge())["lock"] == 1
+    bench.check("lock held after it was declared", locked is not None and held)
+    return locked
+
+
+# COLD LOCK
+
+async def cold_lock(dut, name, f_cross):
+    bench = Bench(dut, name)
+    p = plant()
+    p = plant(d_fix=path_for(p, 9, f_cross))
+    await start(bench, p)
+    locked = await lock_and_hold(bench, 60, DITHER // 8 + 2)
+    bench.check("lock within 400 reference cycles", locked is not None and locked * 8 <= 400,
+                f"edge {locked}")
+    bench.check("one measure pass", bench.core.passes == 1, f"{bench.core.passes}")
+    low = math.floor(f_cross)
+    final = {(c, f) for c, f in zip(bench.core.coarse[-DITHER:], bench.core.fine[-DITHER:])}
+    bench.check("dithers on the two codes around the crossing", final == {(9, low), (9, low + 1)},
+                f"{sorted(final)}")
+    bench.check("no carry", carries(bench) == 0)
+    bench.check("mean error within a step of the offset",
+                abs(mean_error(bench, DITHER) + p.offset) <= p.fine_step,
+                f"{mean_error(bench, DITHER):.2f} ps")
+    bench.finish()
+
+
+@cocotb.test()
+async def cold_lock_low_end(dut):
+    await cold_lock(dut, "cold_lock_low_end", 0.5)
+
+
+@cocotb.test()
+async def cold_lock_high_end(dut):
+    await cold_lock(dut, "cold_lock_high_end", 15.5)
+
+
+# ACQUISITION
+
+async def acquisition(bench, p, error, window=DITHER):
+    """Override start error ps past the detector's flip; returns the reference cycles from
+    the first vote to the code staying in its final dither span."""
+    c, f = codes_past_lock(p, error)
+    released = await override_start(bench, p, c, f)
+    passes = bench.core.passes
+    await bench.run(30)
+    codes = fine_codes(bench, released + 8)
+    return settled_from(codes, window), bench.core.passes - passes
+
+
+@cocotb.test()
+async def acquisition_10ps(dut):
+    bench = Bench(dut, "acquisition_10ps")
+    for corner, step in (("tt", 1.161), ("ss", 1.623), ("ff", 0.881)):
+        base = plant(fine_step=step, nf=round(plant().unit / step))
+        p = plant(fine_step=step, nf=base.nf, d_fix=path_for(base, 9, 8.5))
+        cycles, passes = await acquisition(bench, p, 10.0)
+        bench.check(f"{corner} step: 10 ps error in its dither span within 48 cycles",
+                    cycles <= 48, f"{cycles} cycles")
+        bench.check(f"{corner} step: no pass", passes == 0)
+        bench.check(f"{corner} step: lock", any(record["lock"] for record in bench.records[-10:]))
+    bench.finish()
+
+
+@cocotb.test()
+async def acquisition_overshoot(dut):
+    # +6 ps is 5.2 steps: the second step of 4 passes the crossing and the search turns back
+    bench = Bench(dut, "acquisition_overshoot")
+    p = plant()
+    p = plant(d_fix=path_for(p, 9, 8.5))
+    c, f = codes_past_lock(p, 6.0)
+    released = await override_start(bench, p, c, f)
+    first = len(bench.records)
+    passes = bench.core.passes
+    await bench.run(30)
+    codes = fine_codes(bench, released + 8)
+    final = codes[-DITHER:]
+    bench.check("overshoots below the final span", min(codes) < min(final), f"{min(codes)}")
+    bench.check("settles within 48 cycles", settled_from(codes, DITHER) <= 48,
+                f"{settled_from(codes, DITHER)}")
+    bench.check("no pass, no carry", bench.core.passes == passes and carries(bench, first) == 0)
+    bench.finish()
+
+
+@cocotb.test()
+async def acquisition_carry(dut):
+    # crossing at f = 19.5 of c = 9: the first step of 4 from f = 14 carries to (10, 8)
+    bench = Bench(dut, "acquisition_carry")
+    p = plant()
+    p = plant(d_fix=path_for(p, 9, 19.5))
+    released = await override_start(bench, p, 9, 14)
+    first = len(bench.records)
+    passes = bench.core.passes
+    record = await bench.edge()
+    record = await bench.edge()
+    bench.check("carry inside the step of 4", (record["coarse"], record["fine"]) == (10, 18 - p.nf),
+                f"({record['coarse']}, {record['fine']})")
+    await bench.run(40)
+    final = {(c, f) for c, f in zip(bench.core.coarse[-DITHER:], bench.core.fine[-DITHER:])}
+    bench.check("locks at (10, 9/10)", final == {(10, 9), (10, 10)}, f"{sorted(final)}")
+    bench.check("one carry", carries(bench, first) == 1, f"{carries(bench, first)}")
+    bench.check("lock", bench.records[-1]["lock"] == 1)
+    bench.check("no pass", bench.core.passes == passes and released > 0)
+    bench.finish()
+
+
+# TRACKING AND DRIFT
+
+@cocotb.test()
+async def tracking_lock_noiseless(dut):
+    # noiseless decisions come in runs of three; lock must still be declared and held
+    bench = Bench(dut, "tracking_lock_noiseless")
+    p = plant()
+    await start(bench, p)
+    locked = await lock_and_hold(bench, 60, 25)
+    bench.check("lock declared", locked is not None)
+    records = bench.records[-24:]
+    steps = [after["fine"] - before["fine"] for before, after in zip(records, records[1:])
+             if after["fine"] != before["fine"]]
+    bench.check("alternating single steps in lock", steps and all(abs(step) == 1 for step in steps)
+                and all(a == -b for a, b in zip(steps, steps[1:])), f"{steps}")
+    gaps = np.diff([record["edge"] for before, record in zip(records, records[1:])
+                    if record["fine"] != before["fine"]])
+    bench.check("one step every three votes", len(gaps) > 0 and set(gaps) == {3}, f"{gaps}")
+    bench.finish()
+
+
+@cocotb.test()
+async def drift_ramp(dut):
+    # 5 ps per 1000 cycles over 4000 cycles moves the lock point by 17 steps, through a carry
+    bench = Bench(dut, "drift_ramp")
+    p = plant()
+    await start(bench, p)
+    locked = await lock_and_hold(bench, 60, 0)
+    first = len(bench.records)
+    start_cycle = bench.core.n
+
+    def ramp(core):
+        core.d_fix += 0.005
+        core.d_rep += 0.005
+    for cycle in range(start_cycle, start_cycle + 4000):
+        bench.plant_changes[cycle] = ramp
+    held = True
+    for _ in range(500):
+        held &= (await bench.edge())["lock"] == 1
+    errors = np.array(bench.core.error[start_cycle + 1:])
+    worst = float(np.nanmax(np.abs(errors + p.offset))) / p.fine_step
+    bench.check("locked before the ramp", locked is not None)
+    bench.check("lock held through the ramp", held)
+    bench.check("no pass", bench.core.passes == 1)
+    bench.check("carried down once", carries(bench, first) == 1, f"{carries(bench, first)}")
+    bench.check("error within 2.5 steps of the offset", worst <= 2.5, f"{worst:.2f} steps")
+    bench.finish()
+
+
+@cocotb.test()
+async def loss_of_lock_period_step(dut):
+    # the period falls from 250 to 230 ps: 17 steps late, so lock is lost after six
+    # tracking steps down and a new pass measures c = floor((230 - 135.09) / 11.97) = 7
+    bench = Bench(dut, "loss_of_lock_period_step")
+    p = plant()
+    await start(bench, p)
+    await lock_and_hold(bench, 60, 0)
+    step_edge = len(bench.records)
+
+    def shorten(core):
+        core.period = 230.0
+    bench.plant_changes[bench.core.n] = shorten
+    record = await bench.run_until(lambda record: record["lock"] == 0, 40)
+    bench.check("lock lost", record is not None)
+    if record is not None:
+        tracked = bench.records[step_edge:record["edge"] + 1]
+        downs = [after["fine"] - before["fine"] for before, after in zip(tracked, tracked[1:])
+                 if after["fine"] != before["fine"]]
+        bench.check("after six tracking steps down", len(downs) == 5 and all(d == -1 for d in downs),
+                    f"{downs} before the edge that asks for a pass")
+        bench.check("a new pass is asked for", record["meas_req"] == 1 and record["state"] == model.MEASURE)
+    relocked = await bench.run_until(lambda record: record["lock"] == 1, 60)
+    bench.check("relocks", relocked is not None)
+    bench.check("one more pass", bench.core.passes == 2, f"{bench.core.passes}")
+    bench.check("new coarse code 7", bench.records[-1]["coarse"] == 7, f"{bench.records[-1]['coarse']}")
+    bench.finish()
+
+
+@cocotb.test()
+async def time_out_before_lock(dut):
+    # the delays drift by 0.08 ps a cycle, faster than tracking follows (one step in 24
+    # cycles), so the fine code never settles and the logic gives up 160 ckdiv after the pass
+    bench = Bench(dut, "time_out_before_lock")
+    p = plant()
+    await start(bench, p)
+
+    def ramp(core):
+        core.d_fix += 0.08
+        core.d_rep += 0.08
+    for cycle in range(bench.core.n, bench.core.n + 8 * 180):
+        bench.plant_changes[cycle] = ramp
+    await bench.run(175)
+    states = [record["state"] for record in bench.records]
+    taken = states.index(model.ACQUIRE)
+    again = [record["edge"] for record in bench.records[taken:] if record["meas_req"]]
+    limit = again[0] if again else len(bench.records)
+    bench.check("no lock before the time-out", not any(record["lock"] for record in bench.records[:limit]),
+                f"lock at edges {bench.lock_edges()[:3]}")
+    bench.check("tracking reached", model.TRACK in states)
+    bench.check("new pass 160 ckdiv after the one taken", again and again[0] == taken + 160,
+                f"asked at edge {again[0] if again else None}, c taken at edge {taken}")
+    bench.check("second pass runs", bench.core.passes == 2, f"{bench.core.passes}")
+    bench.finish()
+
+
+# QUADRATURE TRIM
+
+@cocotb.test()
+async def calibration_fails(dut):
+    # q_fixed 100 ps: 4q > T at every code. q_off runs to -64 and cal_fail is set; the fine
+    # loop settles, and lock is reported only once the trim settles after the section is
+    # made reachable again
+    bench = Bench(dut, "calibration_fails")
+    p = plant(q_fixed=100.0)
+    await start(bench, p)
+    await bench.run(60)
+    last = bench.records[-1]
+    bench.check("cal_fail set", last["cal_fail"] == 1)
+    bench.check("q_off at -64", last["q_off"] == -64, f"{last['q_off']}")
+    bench.check("no lock reported", not any(record["lock"] for record in bench.records))
+    bench.check("trim not done", last["trim_done"] == 0)
+    final = {f for f in bench.core.fine[-DITHER:]}
+    low = math.floor(crossing(p, 9))
+    bench.check("fine loop settled at the crossing", final == {low, low + 1}, f"{sorted(final)}")
+    bench.check("no pass after the first", bench.core.passes == 1, f"{bench.core.passes}")
+    status = await bench.read(STATUS)
+    bench.check("STATUS shows cal_fail and no lock", status is not None and status & 7 == 4,
+                f"{status}")
+
+    def reachable(core):
+        core.p = plant()
+    bench.plant_changes[bench.core.n] = reachable
+    record = await bench.run_until(lambda record: record["lock"] == 1, 260)
+    bench.check("lock once the trim settles", record is not None)
+    bench.check("cal_fail kept until reset", bench.records[-1]["cal_fail"] == 1)
+    bench.finish()
+
+
+@cocotb.test()
+async def quadrature_disabled(dut):
+    bench = Bench(dut, "quadrature_disabled")
+    p = plant()
+    await start(bench, p)
+    await bench.write(CTRL, 0)
+    locked = await lock_and_hold(bench, 60, 4)
+    trimmed = [record["edge"] for record in bench.records if record["trim_done"]]
+    bench.check("q_en low, q_trim high", bench.records[-1]["q_en"] == 0 and bench.records[-1]["q_trim"] == 1)
+    bench.check("trim runs and settles", bool(trimmed))
+    bench.check("lock no earlier than trim done", locked is not None and trimmed and locked >= trimmed[0])
+
+    await start(bench, plant(q_fixed=100.0))
+    await bench.write(CTRL, 0)
+    await bench.run(60)
+    bench.check("no lock while the trim fails", not any(record["lock"] for record in bench.records[-60:]))
+    bench.finish()
+
+
+# STANDBY
+
+async def standby_run(bench, entry_f, drift, phase):
+    """Lock with f near entry_f, stby for 30 cycles with the delays drifting by drift units,
+    stby falling phase cycles after a ckdiv edge. Returns the errors at 8 and 350."""
+    base = plant()
+    shift = (crossing(base, 9) - entry_f) * base.fine_step
+    p = plant(d_fix=base.d_fix + shift, d_rep=base.d_rep + shift)
+    await override_start(bench, p, 9, entry_f)
+    locked = await bench.run_until(lambda record: record["lock"] == 1, 60)
+    await bench.run(2)
+
+    enter = bench.core.n + 3
+    leave = (enter + 30) // 8 * 8 + 8 + phase + 1       # stby falls just after edge leave - 1
+    bench.stby_schedule.update({enter: True, leave: False})
+
+    def drifted(core):
+        core.d_fix += drift * base.unit
+        core.d_rep += drift * base.unit
+    bench.plant_changes[enter + 10] = drifted
+    passes = bench.core.passes
+    while bench.core.n < leave + 352:
+        await bench.edge()
+
+    label = f"f {entry_f} drift {drift:+.1f} phase {phase}"
+    inside = [record for record in bench.records if record["inputs"].stby_sync]
+    outside = [record for record in bench.records if record["cycle"] >= leave]
+    before = bench.records[bench.records.index(inside[0]) - 1] if inside else None
+    bench.check(f"{label}: locked at entry", locked is not None and before["lock"] == 1)
+    bench.check(f"{label}: standby holds codes, clears lock",
+                inside and all(record["state"] == model.STANDBY and record["lock"] == 0
+                               and (record["coarse"], record["fine"], record["upd"])
+                               == (before["coarse"], before["fine"], before["upd"])
+                               for record in inside))
+    taken = [record for record in outside if record["state"] == model.ACQUIRE]
+    bench.check(f"{label}: one pass, c taken with f at the centre",
+                bench.core.passes == passes + 1 and taken
+                and (taken[0]["coarse"], taken[0]["fine"]) == (bench.core.c_code, 8))
+    bench.check(f"{label}: q_off kept",
+                taken and taken[0]["q_off"] == before["q_off"])
+    bench.check(f"{label}: lock again", any(record["lock"] for record in outside))
+    edge = leave - 1
+    return bench.core.error[edge + 8] / base.unit, bench.core.error[edge + 350] / base.fine_step
+
+
+@cocotb.test()
+async def standby_exit(dut):
+    bench = Bench(dut, "standby_exit")
+    full = os.environ.get("LOGIC_QUICK") is None
+    drifts = np.arange(-2.5, 2.51, 0.5) if full else (-2.5, 2.5)
+    phases = range(8) if full else (0, 5)
+    worst8 = worst350 = worst_flip = 0.0
+    offset = plant().offset / plant().fine_step
+    for entry_f in (0, 8, 16):
+        for drift in drifts:
+            for phase in phases:
+                error8, error350 = await standby_run(bench, entry_f, float(drift), phase)
+                worst8 = max(worst8, abs(error8))
+                worst350 = max(worst350, abs(error350))
+                worst_flip = max(worst_flip, abs(error350 + offset))
+    bench.check("error within one unit at cycle 8", worst8 <= 1.0, f"{worst8:.3f} units")
+    bench.check("back in the dither around the detector's flip at cycle 350", worst_flip <= 1.0,
+                f"{worst_flip:.3f} steps")
+    bench.note(f"worst error at cycle 350 {worst350:.3f} fine steps, the detector offset of "
+               f"{plant().offset} ps included; the specification's limit of 2 steps is judged "
+               "on the model's relock run, not here")
+    bench.finish()
+
+
+# REGISTERS
+
+RESET_VALUES = {CTRL: 1, OVR_C: 0, OVR_F: 8, OVR_Q: 0, NF_REG: 11, STATUS: 0, CODES: 0, QCODE: 0}
+
+
+@cocotb.test()
+async def registers(dut):
+    bench = Bench(dut, "registers")
+    p = plant()
+    await bench.reset(p)
+    for address, value in RESET_VALUES.items():
+        bench.check(f"reset value of register {address}", await bench.read(address) == value)
+    for address in range(8, 16):
+        bench.check(f"unmapped {address} reads zero", await bench.read(address) == 0)
+
+    for address, data in ((NF_REG, 10), (OVR_C, 12), (OVR_F, 16), (OVR_Q, 0x7D)):
+        await bench.write(address, data)
+        bench.check(f"read-back of register {address}", await bench.read(address) == data)
+    await bench.write(OVR_F, 5)
+
+    # override start: codes reach the core, no vote moves them, release without a pass
+    await bench.run(12)
+    await bench.write(CTRL, CTRL_Q_EN | CTRL_OVERRIDE)
+    bench.check("CTRL read-back", await bench.read(CTRL) == 5)
+    await bench.run(4)
+    record = bench.records[-1]
+    bench.check("override state and codes", (record["state"], record["coarse"], record["fine"],
+                                              record["q_off"]) == (model.OVERRIDE, 12, 5, -3))
+    bench.check("override codes in the core", (bench.core.c, bench.core.f) == (12, 5))
+    bench.check("q_code from OVR_Q", record["q_code"]
+                == (lambda u, s: u << 4 | s)(*model.quadrature_code(12, 5, 10, -3)))
+    bench.check("CODES shows the live codes", await bench.read(CODES) == 12 | 5 << 5)
+    bench.check("QCODE shows q_code and q_off", await bench.read(QCODE)
+                == record["q_code"] | (-3 & 127) << 8)
+    passes = bench.core.passes
+    await bench.write(CTRL, CTRL_Q_EN)
+    await bench.run(2)
+    bench.check("release starts acquisition", bench.records[-1]["state"] == model.ACQUIRE)
+    bench.check("release needs no pass", bench.core.passes == passes)
+    bench.check("acquisition moves from the override codes", bench.records[-1]["fine"] != 5)
+
+    # forced pass: the bit reads zero, a pass runs and lock is cleared
+    await lock_and_hold(bench, 60, 0)
+    await bench.write(CTRL, CTRL_Q_EN | CTRL_MEASURE)
+    bench.check("forced-pass bit reads zero", await bench.read(CTRL) == 1)
+    bench.check("forced pass clears lock", bench.records[-1]["lock"] == 0)
+    await bench.run(3)
+    bench.check("forced pass runs", bench.core.passes == passes + 1, f"{bench.core.passes}")
+    bench.check("STATUS state field", (await bench.read(STATUS)) >> 3 & 7 == bench.records[-1]["state"])
+    bench.finish()
+
+
+@cocotb.test()
+async def c_ovf_during_pass(dut):
+    # the first pass finds no pulse in the line (replica too long); the logic repeats it
+    bench = Bench(dut, "c_ovf_during_pass")
+    p = plant()
+    await bench.reset(p)
+    bench.core.d_rep = 400.0
+
+    def restore(core):
+        core.d_rep = p.d_rep
+    bench.plant_changes[8] = restore
+    await bench.write(NF_REG, p.nf)
+    await bench.run(2)
+    bench.check("c_ovf from the first pass", bench.core.overflows == 1)
+    bench.check("STATUS bit 6 set", (await bench.read(STATUS)) >> 6 & 1 == 1)
+    locked = await lock_and_hold(bench, 60, 2)
+    bench.check("the pass is repeated", bench.core.passes == 2, f"{bench.core.passes}")
+    bench.check("c of the second pass", bench.records[-1]["coarse"] == 9)
+    bench.check("lock after the repeat", locked is not None)
+    await bench.write(STATUS, 1 << 6)
+    bench.check("STATUS bit 6 cleared by a write", (await bench.read(STATUS)) >> 6 & 1 == 0)
+    bench.finish()
+
+
+@cocotb.test()
+async def bad_register_writes(dut):
+    bench = Bench(dut, "bad_register_writes")
+    p = plant()
+    await start(bench, p)
+    before = {address: await bench.read(address) for address in (CTRL, OVR_C, OVR_F, OVR_Q, NF_REG)}
+    for address, data in ((9, 0xFFFF), (15, 0x0004), (8, 0x0001), (NF_REG, 0), (NF_REG, 17),
+                          (OVR_F, 17), (OVR_F, 0x0021)):
+        await bench.write(address, data)
+    after = {address: await bench.read(address) for address in before}
+    bench.check("refused writes change nothing", after == before, f"{before} to {after}")
+    for address in (8, 9, 15):
+        bench.check(f"unmapped {address} reads zero", await bench.read(address) == 0)
+    locked = await lock_and_hold(bench, 60, 2)
+    bench.check("the loop locks as usual", locked is not None)
+    bench.check("NF still 10", bench.model.nf == 10 and await bench.read(NF_REG) == 10)
+    bench.finish()
