@@ -103,8 +103,9 @@ def test_search_steps_four_two_one_then_tracks():
     search = Search()
     assert [search.vote(late) for late in (True, True, False, False, True)] == [-4, -4, 2, 2, -1]
     assert not search.tracking
-    assert search.vote(False) == 0          # third reversal: tracking, no step
+    assert search.vote(False) == 1          # third reversal: one step, then tracking
     assert search.tracking
+    assert [search.vote(late) for late in (True, True, True)] == [0, 0, -1]
 
 
 def test_tracking_steps_by_majority_of_three():
@@ -241,7 +242,7 @@ def test_core_standby_stops_pulses_and_exit_starts_a_pass():
 def test_register_reset_values():
     logic = Logic(QUIET)
     assert [logic.read(address) for address in range(16)] == \
-        [1, 0, 8, 0, 10, 0, 0 | 8 << 5, logic.out.q_code, 0, 0, 0, 0, 0, 0, 0, 0]
+        [1, 0, 8, 0, 10, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0]
 
 
 def test_register_write_and_read_back():
@@ -253,7 +254,7 @@ def test_register_write_and_read_back():
         assert logic.read(address) == back
     assert logic.ovr_q == -63
     logic.write(model.CTRL, 0x0002)
-    assert logic.read(model.CTRL) == 0 and logic.force_pass
+    assert logic.read(model.CTRL) == 0
 
 
 def test_bad_register_writes_are_refused():
@@ -273,9 +274,9 @@ def test_status_overflow_seen_and_clear():
     loop.run(8)
     loop.core.d_rep = QUIET.d_rep
     rows = edges(loop, 17)
-    # c_ovf seen at edge 8, meas_req low there and high again at 16, c taken at 24
+    # c_ovf seen at edge 8 (back to start, meas_req low), request at 16, c taken at 24
     assert loop.core.passes == 2
-    assert [row[1] for row in rows] == [model.MEASURE, model.MEASURE, model.ACQUIRE]
+    assert [row[1] for row in rows] == [model.START, model.MEASURE, model.ACQUIRE]
     assert loop.core.pass_cycle == 19
     assert loop.logic.read(model.STATUS) >> 6 & 1
     loop.logic.write(model.STATUS, 1 << 6)
@@ -284,14 +285,15 @@ def test_status_overflow_seen_and_clear():
 
 def test_logic_sequence_from_reset():
     rows = edges(Loop(QUIET), 130)
-    # request at 0, c taken at 8, votes from 16: 4 6 8 7, third reversal at 48,
-    # tracking steps at 72 (8), 96 (7) and 120 (8), where the last six span 6 to 8
+    # request at 0, c taken at 8, votes from 16: 4 6 8 7, the third reversal at 48 steps
+    # to 8 and starts tracking, tracking steps at 72 (7) and 96 (8), where the last six
+    # codes (6 8 7 8 7 8) span two steps
     assert [row[:4] for row in rows[:8]] == [
-        (0, model.MEASURE, 0, 8), (8, model.ACQUIRE, 11, 8), (16, model.ACQUIRE, 11, 4),
+        (0, model.MEASURE, 0, 0), (8, model.ACQUIRE, 11, 8), (16, model.ACQUIRE, 11, 4),
         (24, model.ACQUIRE, 11, 6), (32, model.ACQUIRE, 11, 8), (40, model.ACQUIRE, 11, 7),
-        (48, model.TRACK, 11, 7), (56, model.TRACK, 11, 7)]
-    assert [row[3] for row in rows[9:16]] == [8, 8, 8, 7, 7, 7, 8]
-    assert [row[0] for row in rows if row[5]][0] == 120
+        (48, model.TRACK, 11, 8), (56, model.TRACK, 11, 8)]
+    assert [row[3] for row in rows[8:15]] == [8, 7, 7, 7, 8, 8, 8]
+    assert [row[0] for row in rows if row[5]][0] == 96
 
 
 def test_calibration_failure_blocks_lock():
@@ -310,7 +312,7 @@ def test_calibration_failure_blocks_lock():
 def test_quadrature_clock_off_still_trims():
     loop = Loop(QUIET)
     loop.write(0, model.CTRL, 0)
-    assert loop.run_to_lock(400) == 120
+    assert loop.run_to_lock(400) == 96
     assert not loop.logic.out.q_en and loop.logic.out.q_trim
 
 
@@ -336,12 +338,27 @@ def test_acquisition_steps_never_lose_lock():
 
 
 def test_time_out_before_lock_starts_a_new_pass():
-    # the trim never settles, so lock never comes: votes from edge 16, the 160th at edge 1288
+    # typical-corner figures, the delays drifting by 0.08 ps a cycle, more than tracking
+    # follows (a step of 1.161 ps in 24 cycles): the fine code never settles, c is taken at
+    # edge 8 and the 160th vote after it, at edge 1288, asks for a new pass
+    loop = Loop(replace(QUIET, period=250.0, unit=11.97, fine_step=1.161, d_fix=129.7,
+                        d_rep=135.09, d_samp=0.0, offset=1.5))
+    asked = None
+    while loop.n < 1400 and asked is None:
+        loop.core.d_fix += 0.08
+        loop.core.d_rep += 0.08
+        loop.cycle()
+        if loop.core.is_ckdiv(loop.n - 1) and loop.logic.out.meas_req and loop.n > 9:
+            asked = loop.n - 1
+    assert asked == 8 + 160 * 8
+    assert not any(loop.locked)
+
+
+def test_calibration_failure_keeps_the_fine_loop():
+    # with the trim at its end the fine loop's own lock holds off the time-out
     loop = Loop(replace(QUIET, q_fixed=100.0))
-    loop.run(1289)
-    assert loop.core.passes == 1 and loop.logic.state == model.MEASURE
-    loop.run(8)
-    assert loop.core.passes == 2
+    loop.run(2000)
+    assert loop.core.passes == 1 and loop.logic.fine_locked and not loop.logic.lock
 
 
 def test_standby_holds_codes_and_clears_lock():
@@ -356,8 +373,8 @@ def test_standby_holds_codes_and_clears_lock():
     loop.core.stby = False
     rows = edges(loop, 24)
     assert loop.logic.q_off == q_off
-    assert rows[0][1] == model.STANDBY
-    assert rows[1][1] == model.ACQUIRE and (rows[1][2], rows[1][3]) == (11, 8)
+    assert [row[1] for row in rows] == [model.STANDBY, model.MEASURE, model.ACQUIRE]
+    assert (rows[2][2], rows[2][3]) == (11, 8)
 
 
 def test_override_loads_codes_and_releases_into_acquisition():
@@ -385,7 +402,7 @@ def test_forced_pass():
     loop.run(8 - loop.n % 8)
     loop.write(loop.n, model.CTRL, model.CTRL_Q_EN | model.CTRL_MEASURE)
     rows = edges(loop, 24)
-    assert rows[1][1] == model.MEASURE and not rows[1][5]
+    assert rows[0][1] == model.MEASURE and not rows[0][5]
     assert loop.core.passes == 2
 
 
@@ -393,8 +410,8 @@ def test_forced_pass():
 
 def test_cold_lock():
     result = model.cold_lock(QUIET)
-    assert (result.cycles, result.passes) == (120, 1)
-    assert model.cold_lock(replace(QUIET, ckdiv_phase=3)).cycles == 123
+    assert (result.cycles, result.passes) == (96, 1)
+    assert model.cold_lock(replace(QUIET, ckdiv_phase=3)).cycles == 99
 
 
 def test_acquisition_carries_into_c():
@@ -512,7 +529,7 @@ def test_command_prints_figures(tmp_path, capsys):
                       "offset = 0\nnoise = 0\nq_fixed = 31.7\nq_unit = 10.7\nq_step = 1.09\n")
     assert model.main(["cold", "--params", str(params)]) == 0
     out = capsys.readouterr().out
-    assert "cold_lock_cycles = 120" in out
+    assert "cold_lock_cycles = 96" in out
     assert "# noiseless model" in out
     assert model.main(["relock", "--params", str(params), "--drift", "2"]) == 0
     out = capsys.readouterr().out
