@@ -677,17 +677,29 @@ def standby_loop(p, c, f, q_off):
     return Loop(p, core, logic)
 
 
-def relock(p, drift, entry_f=CENTRE, cycles=400):
-    """Standby exit with the delays drifted by drift coarse units.
+def entry_plant(p, entry_f):
+    """Delays drifted, path and replica alike, until the loop sits in lock at fine code
+    entry_f of the coarse code c that a fresh pass of p gives. Returns them and c."""
+    T, u, s = p.period, p.unit, p.fine_step
+    c = measure_code(T, u, p.d_rep, p.d_samp)
+    if c is None:
+        raise ModelError("a fresh pass finds no pulse in the line")
+    flip = (T - p.offset - p.d_fix - c * u) / s
+    shift = (flip - min(max(entry_f + 0.5, 0.5), LOADS - 0.5)) * s
+    return replace(p, d_fix=p.d_fix + shift, d_rep=p.d_rep + shift), c
 
-    stby falls just after reference edge 0, the latest instant that the edge's
-    synchroniser misses, and edges are counted from there. Before standby the loop
-    sat with f = entry_f and the c nearest lock for it. Both the output path and the
-    replica drift.
+
+def relock(p, drift, entry_f=CENTRE, cycles=400):
+    """Standby exit with the delays drifted by drift coarse units during standby.
+
+    Before standby the loop sat in lock at f = entry_f (see entry_plant). stby falls
+    just after reference edge 0, the latest instant that the edge's synchroniser
+    misses, and edges are counted from there.
     """
-    entry_c, _ = lock_codes(p, entry_f)
-    drifted = replace(p, d_fix=p.d_fix + drift * p.unit, d_rep=p.d_rep + drift * p.unit)
-    loop = standby_loop(drifted, entry_c, entry_f, trim_point(p, entry_c, entry_f))
+    entry, entry_c = entry_plant(p, entry_f)
+    drifted = replace(entry, d_fix=entry.d_fix + drift * p.unit,
+                      d_rep=entry.d_rep + drift * p.unit)
+    loop = standby_loop(drifted, entry_c, entry_f, trim_point(entry, entry_c, entry_f))
     loop.cycle()
     loop.core.stby = False
     loop.run(cycles)

@@ -358,9 +358,8 @@ async def standby_run(bench, entry_f, drift, phase):
     """Lock with f near entry_f, stby for 30 cycles with the delays drifting by drift units,
     stby falling phase cycles after a ckdiv edge. Returns the errors at 8 and 350."""
     base = plant()
-    shift = (crossing(base, 9) - entry_f) * base.fine_step
-    p = plant(d_fix=base.d_fix + shift, d_rep=base.d_rep + shift)
-    await override_start(bench, p, 9, entry_f)
+    p, c = model.entry_plant(base, entry_f)
+    await override_start(bench, p, c, entry_f)
     locked = await bench.run_until(lambda record: record["lock"] == 1, 60)
     await bench.run(2)
 
@@ -412,6 +411,12 @@ async def standby_exit(dut):
                 worst8 = max(worst8, abs(error8))
                 worst350 = max(worst350, abs(error350))
                 worst_flip = max(worst_flip, abs(error350 + offset))
+    if full:
+        model8, model350 = model.relock_sweep(plant())
+        bench.check("worst errors equal the model's relock sweep",
+                    math.isclose(worst8, model8, abs_tol=1e-9)
+                    and math.isclose(worst350, model350, abs_tol=1e-9),
+                    f"{worst8:.4f} and {worst350:.4f} against {model8:.4f} and {model350:.4f}")
     bench.check("error within one unit at cycle 8", worst8 <= 1.0, f"{worst8:.3f} units")
     bench.check("back in the dither around the detector's flip at cycle 350", worst_flip <= 1.0,
                 f"{worst_flip:.3f} steps")

@@ -433,35 +433,48 @@ def test_lock_settles_on_the_detector_offset():
         assert abs(mean + offset) < 1.4
 
 
+def test_entry_plant_puts_lock_at_entry_f():
+    # c = 11 and the flip at f = 7.29; entry at f = 8 needs the flip at 8.5, 1.7 ps later
+    entry, c = model.entry_plant(QUIET, 8)
+    assert c == 11
+    assert entry.d_fix == pytest.approx(84.1) and entry.d_rep == pytest.approx(98.3)
+    assert model.entry_plant(QUIET, 0)[0].d_fix == pytest.approx(95.3)
+    assert model.entry_plant(QUIET, 16)[0].d_fix == pytest.approx(74.3)
+    with pytest.raises(ModelError, match="no pulse"):
+        model.entry_plant(replace(QUIET, d_rep=-300.0), 8)
+
+
 def test_relock_with_two_units_of_drift():
-    # drifted: c = floor((250 - 128 + 10) / 14) = 9, e = 113.8 + 126 + 11.2 - 250 = 1.0 ps.
-    # Entry (11, 8) stays in the registers up to p0(4): e = 29 ps at edges 4 and 5.
+    # entry at f = 8 (d_fix 84.1, d_rep 98.3), drifted by 28 ps: c = floor((250 - 126.3
+    # + 10) / 14) = 9 and e = 112.1 + 126 + 11.2 - 250 = -0.7 ps. Entry (11, 8) stays in
+    # the registers up to p0(4): e = 27.3 ps at edges 4 and 5.
     result = model.relock(QUIET, 2.0)
-    assert result.error8 == pytest.approx(1.0 / 14)
-    assert result.loop.error[5] == pytest.approx(29.0)
-    assert result.loop.error[6] == pytest.approx(1.0)
+    assert result.error8 == pytest.approx(-0.7 / 14)
+    assert result.loop.error[5] == pytest.approx(27.3)
+    assert result.loop.error[6] == pytest.approx(-0.7)
     assert np.isnan(result.loop.error[3])
     assert abs(result.error350) <= 1.0
 
 
 def test_relock_negative_drift_errs_early():
     result = model.relock(QUIET, -2.0)
-    assert result.loop.error[5] == pytest.approx(-27.0)
-    # c = floor(160 / 14 + 2) = 13, e = 57.8 + 182 + 11.2 - 250
-    assert result.error8 == pytest.approx(1.0 / 14)
+    assert result.loop.error[5] == pytest.approx(-28.7)
+    # c = floor((250 - 70.3 + 10) / 14) = 13, e = 56.1 + 182 + 11.2 - 250
+    assert result.error8 == pytest.approx(-0.7 / 14)
 
 
 def test_relock_too_late_misses_cycle_8():
     result = model.relock(replace(QUIET, exit_latency=6), 2.0)
-    assert result.error8 == pytest.approx(29.0 / 14)
+    assert result.error8 == pytest.approx(27.3 / 14)
     with pytest.raises(ModelError, match="no output edge at reference cycle 8"):
         model.relock(replace(QUIET, exit_latency=8), 2.0)
 
 
-def test_relock_entry_f_does_not_matter_after_the_pass():
-    for entry_f in (0, 16):
-        assert model.relock(QUIET, 1.5, entry_f).error8 == pytest.approx(
-            model.relock(QUIET, 1.5, 8).error8)
+def test_relock_entry_f():
+    # 1.5 units of drift: entry f = 0 gives c = 9, e = 116.3 + 126 + 11.2 - 250 = 3.5 ps;
+    # entry f = 16 gives c = 10, e = 95.3 + 140 + 11.2 - 250 = -3.5 ps
+    assert model.relock(QUIET, 1.5, 0).error8 == pytest.approx(3.5 / 14)
+    assert model.relock(QUIET, 1.5, 16).error8 == pytest.approx(-3.5 / 14)
 
 
 def test_relock_sweep_picks_the_worst():
@@ -533,7 +546,7 @@ def test_command_prints_figures(tmp_path, capsys):
     assert "# noiseless model" in out
     assert model.main(["relock", "--params", str(params), "--drift", "2"]) == 0
     out = capsys.readouterr().out
-    assert "relock_error_cycle8_units = 0.0714286" in out
+    assert "relock_error_cycle8_units = 0.05" in out
     assert "relock_error_cycle350_steps = " in out
 
 
