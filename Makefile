@@ -5,7 +5,7 @@ CYCLES ?= 400
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all levels rtl loop test pytest signoff loop-full plots clean
+.PHONY: all levels rtl loop logic test pytest signoff loop-full plots clean
 
 all: levels rtl loop
 
@@ -18,6 +18,10 @@ rtl:
 
 loop:
 	tclsh tcl/smd_bench.tcl loop -corner $(CORNER)
+
+# The logic's own bench: cocotb cases around the model's core and the Icarus reset test.
+logic:
+	$(PYTHON) tb/logic_bench.py --dir $(BUILD)/logic
 
 test: pytest signoff
 

@@ -1,7 +1,4 @@
-# Logic benches in Icarus:
-#   tclsh tb/run.tcl logic ?-dir folder?
-#   tclsh tb/run.tcl settle -T ps -u ps -s ps -dfix ps -dsamp ps ?-drep ps? ?-nf n? ?-offset ps?
-#                           ?-noise ps? ?-seed n? ?-step ps? ?-qoff n? ?-max cycles? ?-dir folder?
+# Logic in its d_cosim wrapper under ngspice:
 #   tclsh tb/run.tcl cosim ?-dir folder?
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -10,24 +7,6 @@ proc compile {output top sources {params {}}} {
     set command [list iverilog -g2012 -o $output -s $top]
     foreach {name value} $params { lappend command -P $top.$name=$value }
     exec {*}$command {*}$sources
-}
-
-# Run a compiled bench and return its "name = value" lines; a bench that stops without
-# printing every expected figure fails.
-proc run {vvp expected args} {
-    set text [exec vvp -n $vvp {*}$args]
-    set values [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            dict set values $name $value
-        } elseif {[string trim $line] ne "" && ![string match *\$finish* $line]} {
-            puts $line
-        }
-    }
-    foreach name $expected {
-        if {![dict exists $values $name]} { error "$vvp printed no $name" }
-    }
-    return $values
 }
 
 proc options {arguments defaults} {
@@ -42,50 +21,8 @@ proc options {arguments defaults} {
 
 set mode [lindex $argv 0]
 set rtl [file join $root rtl smd_ctrl.sv]
-set core [list [file join $root tb core_beh.sv] [file join $root tb smd_loop.sv]]
 
 switch -- $mode {
-    logic {
-        set opt [options [lrange $argv 1 end] [list dir [file join build run smd_ctrl-logic]]]
-        set dir [dict get $opt dir]
-        file mkdir $dir
-
-        compile [file join $dir smd_ctrl_tb.vvp] smd_ctrl_tb [list $rtl {*}$core [file join $root tb smd_ctrl_tb.sv]]
-        set loop [run [file join $dir smd_ctrl_tb.vvp] {failures cases}]
-        compile [file join $dir reset_tb.vvp] reset_tb [list $rtl [file join $root tb reset_tb.sv]]
-        set reset [run [file join $dir reset_tb.vvp] {reset_unknown_outputs}]
-        dict for {name value} [dict merge $loop $reset] { puts "$name = $value" }
-    }
-
-    settle {
-        set opt [options [lrange $argv 1 end] [list T "" u "" s "" dfix "" dsamp "" drep "" nf 11 offset 0 \
-            noise 0 seed 1 step 10 qoff 0 max 2000 dir [file join build run smd_ctrl-settle]]]
-        dict with opt {}
-        foreach name {T u s dfix dsamp} {
-            if {[dict get $opt $name] eq ""} { error "settle needs -$name" }
-        }
-        if {$drep eq ""} { set drep [expr {$dfix + $dsamp + (16 - $nf) * $s / 2.0}] }
-
-        # Preset codes: the coarse code of a fresh pass, and the fine code whose delay is
-        # closest to step ps past the lock point, carried into c when out of range.
-        set c [expr {int(floor(($T - $drep + $dsamp) / $u))}]
-        set f [expr {int(round(($T + $step - $dfix - $c * $u) / $s))}]
-        while {$f > 16} { incr f -$nf; incr c }
-        while {$f < 0} { incr f $nf; incr c -1 }
-        if {$c < 0 || $c > 31} { error "no preset code: c = $c" }
-
-        file mkdir $dir
-        set vvp [file join $dir settle_tb.vvp]
-        compile $vvp settle_tb [list $rtl {*}$core [file join $root tb settle_tb.sv]] \
-            [list PRESET 1 PRESET_C $c PRESET_F $f NF $nf Q_OFF $qoff MAX_CYCLES $max]
-        set values [run $vvp {lock_held ref_cycles} +T=$T +u=$u +s=$s +NF=$nf +D_fix=$dfix \
-            +D_rep=$drep +d_samp=$dsamp +offset=$offset +noise=$noise +seed=$seed +c=$c +f=$f \
-            +trace=[file join $dir settle_trace.txt]]
-        puts "preset_c = $c"
-        puts "preset_f = $f"
-        dict for {name value} $values { puts "$name = $value" }
-    }
-
     cosim {
         set opt [options [lrange $argv 1 end] [list dir [file join build run smd_ctrl-cosim]]]
         set dir [file normalize [dict get $opt dir]]
@@ -141,6 +78,6 @@ switch -- $mode {
     }
 
     default {
-        error "usage: tclsh tb/run.tcl logic|settle|cosim ?options?"
+        error "usage: tclsh tb/run.tcl cosim ?options?"
     }
 }

@@ -213,19 +213,27 @@ proc bench::loop_transistor {setup freq c f nf qoff cycles name} {
 }
 
 # BEHAVIOURAL SETTLING RUN
-# The logic in Icarus around a behavioural core fitted to this corner's block runs.
+# The logic in Icarus around the model's core fitted to this corner's block runs (cocotb),
+# started from codes about 10 ps past lock through the override registers. A fit that
+# carries q_fixed_ps, q_unit_ps and q_step_ps sets the quadrature sections as well.
 proc bench::settle {setup fit} {
     variable root
+    variable python
     set dir [file join [dict get $setup dir] settle]
-    set arguments [list settle -T [dict get $fit period_ps] -u [dict get $fit u_ps] \
+    set arguments [list -T [dict get $fit period_ps] -u [dict get $fit u_ps] \
         -s [dict get $fit s_ps] -dfix [dict get $fit dfix_ps] -dsamp 0 \
         -drep [dict get $fit drep_ps] -nf [dict get $fit nf] -step 10 -dir $dir]
-    set code [catch {exec tclsh [file join $root tb run.tcl] {*}$arguments 2>@1} text]
+    foreach {key option} {q_fixed_ps -qfixed q_unit_ps -qunit q_step_ps -qstep} {
+        if {[dict exists $fit $key]} { lappend arguments $option [dict get $fit $key] }
+    }
+    set code [catch {exec $python [file join $root tb settle_bench.py] {*}$arguments 2>@1} text]
     if {$code} { error "settling run failed: $text" }
     set values [dict create]
     foreach line [split $text \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
             dict set values $name $value
+        } elseif {[string match "#*" $line]} {
+            puts $line
         }
     }
     foreach name {lock_held settle_cycles code_move_steps preset_c preset_f} {
