@@ -27,6 +27,7 @@ def run_cases(folder, cases, rtl):
 
     results = folder / "cases.jsonl"
     results.unlink(missing_ok=True)
+    (folder / "results.xml").unlink(missing_ok=True)
     runner = get_runner("icarus")
     try:
         runner.build(sources=[rtl], hdl_toplevel="smd_ctrl", build_dir=folder / "build",
@@ -35,18 +36,25 @@ def run_cases(folder, cases, rtl):
         raise BenchError(f"compile of {rtl} failed ({error}); see {folder / 'build.log'}")
     try:
         runner.test(test_module="logic_cases", hdl_toplevel="smd_ctrl", build_dir=folder / "build",
-                    test_dir=folder, testcase=list(cases), results_xml="results.xml",
+                    test_dir=folder, testcase=list(cases), results_xml=str(folder / "results.xml"),
                     extra_env={"LOGIC_RESULTS": str(results)}, log_file=folder / "cases.log")
     except (SystemExit, Exception) as error:
         # a failing case is listed below; only a simulator that did not run is an error here
         if not (folder / "results.xml").exists():
             raise BenchError(f"the cocotb run did not complete ({error}); see {folder / 'cases.log'}")
 
+    return read_results(results)
+
+
+def read_results(results):
     finished = {}
     if results.exists():
-        for line in results.read_text().splitlines():
-            record = json.loads(line)
-            finished[record["case"]] = record
+        for number, line in enumerate(results.read_text().splitlines(), 1):
+            try:
+                record = json.loads(line)
+                finished[record["case"]] = record
+            except (ValueError, KeyError, TypeError):
+                raise BenchError(f"{results} line {number} is garbled") from None
     return finished
 
 
@@ -65,6 +73,26 @@ def run_reset(folder, rtl):
         raise BenchError("reset test printed no reset_unknown_outputs; see "
                          f"{folder / 'reset_tb.log'}")
     return int(found.group(1))
+
+
+def summary(finished, cases, folder):
+    """One line per case and the count of cases missed; a case that did not run to its
+    end is a miss."""
+    lines = []
+    failures = 0
+    for case in cases:
+        record = finished.get(case)
+        if record is None:
+            failures += 1
+            lines.append(f"# MISS {case}: did not run to its end (see {folder / 'cases.log'})")
+            continue
+        if record["misses"]:
+            failures += 1
+            lines.append(f"# MISS {case}: " + "; ".join(record["misses"]))
+        else:
+            lines.append(f"# pass {case}: {record['checks']} checks")
+        lines += [f"#   {case}: {note}" for note in record.get("notes", [])]
+    return lines, failures
 
 
 def main(argv=None):
@@ -89,19 +117,9 @@ def main(argv=None):
         print(f"logic_bench: error: {error}", file=sys.stderr)
         return 1
 
-    failures = 0
-    for case in cases:
-        record = finished.get(case)
-        if record is None:
-            failures += 1
-            print(f"# MISS {case}: did not run to its end (see {folder / 'cases.log'})")
-        elif record["misses"]:
-            failures += 1
-            print(f"# MISS {case}: " + "; ".join(record["misses"]))
-        else:
-            print(f"# pass {case}: {record['checks']} checks")
-        for note in record.get("notes", []) if record else []:
-            print(f"#   {case}: {note}")
+    lines, failures = summary(finished, cases, folder)
+    for line in lines:
+        print(line)
     print("# figures from the RTL in Icarus around the phase-domain model's core (model), "
           "typical-corner plant, noiseless")
     print(f"failures = {failures}")

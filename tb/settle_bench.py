@@ -54,7 +54,7 @@ def main(argv=None):
         runner.build(sources=[RTL], hdl_toplevel="smd_ctrl", build_dir=folder / "build",
                      always=True, timescale=("1ps", "1ps"), log_file=folder / "build.log")
         runner.test(test_module="settle", hdl_toplevel="smd_ctrl", build_dir=folder / "build",
-                    test_dir=folder, results_xml="results.xml",
+                    test_dir=folder, results_xml=str(folder / "results.xml"),
                     extra_env={"SETTLE_FIT": json.dumps(fit), "SETTLE_RESULTS": str(results)},
                     log_file=folder / "settle.log")
     except (SystemExit, Exception) as error:
