@@ -101,7 +101,8 @@ Second reading
      - breaks cold lock at some dies
      - count same-direction decisions only after lock is declared; before that restart
        only on c_ovf or a time-out
-     - not yet covered: loss of lock is not built
+     - logic bench cases `cold_lock_low_end`, `cold_lock_high_end` and
+       `loss_of_lock_period_step`
    * - R2
      - an input phase step lasts one cycle in an SMD, so a 10 ps step of ckin proves no
        settling
@@ -120,10 +121,41 @@ Second reading
      - cko stuck high or untrimmed duty
      - q_en gates only the quadrature latch; the line and the trim keep running
      - quadrature preset bench: the main clock's duty before and after q_en falls, and
-       ckq held low (model bench); trim required for lock in both settings comes with the
-       trim search, not built yet
+       ckq held low (model bench); logic bench cases `quadrature_disabled` and
+       `calibration_fails`; trim bench on transistors with q_en on and off
    * - R5
      - standby exit corrects the output at cycle 9, against the limit at cycle 8
      - breaks relock_cycle8
      - start the pass no later than cycle 3 after stby falls
      - rtm bench prints the latency; the relock rows are not yet covered
+
+Work plan after the first loop
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - with one fine step a vote, a settled transistor run from 10 ps needs 130 to 150
+       reference cycles (65 to 90 CPU-minutes a corner). A faster acquisition fails if it
+       overshoots past the lock point, or if a carry falls inside a multiple step
+     - breaks the CI budget
+     - acquisition steps by 4, 2 and then 1 fine steps a vote, the size halving at each
+       reversal, until the third reversal starts tracking; a multiple step is taken one
+       fine step at a time, so a carry and its wrap by NF fall inside it
+     - logic bench cases `acquisition_overshoot`, `acquisition_carry` and
+       `acquisition_10ps`, each at the three corners' step sizes
+   * - W3
+     - starting a transistor deck through register writes costs a divided-clock period
+       (2 ns, about 4 CPU-minutes) a write and lets c load with a pulse in the line
+     - wastes CI time, corrupts the start
+     - the d_cosim wrapper presets the logic at reset release (fine acquisition at the
+       deck's codes, NF, q_off, trim tracking), and the deck keeps its `.ic` presets of the
+       core registers
+     - loop bench transistor run

@@ -9,35 +9,97 @@ registers about three reference cycles after the ckdiv edge that set it, so ever
 after a code change is fresh. The phase-domain model (smd/model.py) carries the same
 rules, and the logic bench checks the one against the other.
 
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 52
+
+   * - port
+     - direction
+     - function
+   * - ckdiv, rstn
+     - in
+     - clock; asynchronous reset, active low
+   * - pd_late, qd_late
+     - in
+     - votes of the main and the trim detector
+   * - c_code[4:0], c_ovf, pass_done
+     - in
+     - the edge detector's c register, its overflow flag and the end of a pass
+   * - stby_sync
+     - in
+     - stby after rtm's synchroniser
+   * - reg_we, reg_addr[3:0], reg_wdata[15:0]
+     - in
+     - register port
+   * - meas_req, run_req
+     - out
+     - pass request (one ckdiv period high), pulse enable
+   * - c_ld, c_set[4:0], f_th[15:0], q_code[7:0], upd
+     - out
+     - codes and their load toggle
+   * - q_en, q_trim
+     - out
+     - quadrature latch enable, trim latch enable
+   * - reg_rdata[15:0]
+     - out
+     - register read data
+   * - lock, trim_done, cal_fail, state[2:0]
+     - out
+     - status, as in STATUS
+   * - coarse[4:0], fine[4:0], q_off[6:0]
+     - out
+     - live c, f and q_off, as in CODES and QCODE
+
 Sequence
 --------
 
-After reset the logic requests a measure pass. When `pass_done` is seen on a ckdiv edge
-later than the request, it takes `c_code` as the coarse code, sets the fine code to its
-centre (8) and starts fine acquisition. A pass that ends with `c_ovf` is repeated.
+After reset the logic requests a measure pass by raising `meas_req` for one ckdiv
+period. rtm ends the pass about five reference cycles later, so `pass_done` is high at
+the next ckdiv edge. On the first edge after the request at which `pass_done` is high,
+the logic takes `c_code` as the coarse code, sets the fine code to its centre (8) and
+starts fine acquisition. The edge that raised the request is never used, because the
+`pass_done` seen there is left from the previous pass. A pass that ends with `c_ovf` is
+repeated, and the repeat is requested on the following edge so that `meas_req` falls in
+between. `c_ovf` is read only with the pass that set it.
 
 Fine acquisition steps on every vote, first by 4 fine steps, then by 2 after the first
-reversal of the vote and by 1 after the second. The third reversal starts tracking. A
-10 ps error thus reaches its final dither span within 6 votes (43 reference cycles
-after the first vote) for any fine step from 0.85 to 1.7 ps. In tracking the logic
-takes three fresh votes with the codes held and steps one fine step by their majority.
+reversal of the vote and by 1 after the second. The vote that makes a reversal already
+steps by the new size. The vote of the third reversal steps by 1 and tracking starts
+with the next vote. The first vote is taken on the edge after the one that took the
+pass. A 10 ps error thus reaches its final dither span within 6 votes (43 reference
+cycles after the first vote) for any fine step from 0.85 to 1.7 ps. In tracking the
+logic takes three fresh votes with the codes held and steps one fine step by their
+majority.
 
 The fine code runs from 0 to 16 on a ring shifter. A step past either end carries one
 unit into c and wraps the fine code by NF, also inside a step of 2 or 4: f = 15 stepped
-up by 4 gives c + 1 and f = 19 - NF. At c = 0 or c = 31 the fine code stops at its end.
+up by 4 gives c + 1 and f = 19 - NF. A multiple step is taken one fine step at a time,
+so with NF below 4 it can carry more than once. At c = 0 or c = 31 the fine code stops at
+its end. A step that stops at an end still counts as a step for lock and loss of lock.
 
-Lock is declared when the fine code has stayed within a span of 3 steps over the last
-six steps with no carry, and the quadrature trim is done. Lock needs the trim whether the
-quadrature clock is enabled or not.
+Every ckdiv edge that changes c, f or q_code toggles `upd` exactly once, and an edge that
+changes none of them leaves it. `c_ld` is set with the toggle when c has changed, so a
+step with a carry loads the edge detector's c register and one without leaves it. The
+toggle that takes a pass has `c_ld` low, because the pass has loaded c itself, and every
+toggle in override has `c_ld` high.
+
+The fine loop locks when the fine code has stayed within a span of 3 steps over the last
+six steps since the pass with no carry. Lock is declared on the edge whose step completes
+such a window, if the quadrature trim is done at that edge as well. Lock needs the trim
+whether the quadrature clock is enabled or not. Once declared, lock stays set until loss
+of lock, a new pass, standby or override.
 
 Loss of lock
 ------------
 
-Once lock is declared, six tracking steps in one direction clear lock and start a new
-measure pass. Before lock is declared, steps in one direction are not counted: a new
-pass starts only on `c_ovf` or when lock has not come within 160 ckdiv cycles of the
-pass, which is longer than tracking across the whole fine range and one carry (at most
-32 steps of 3 votes) and the lock window after it.
+Once the fine loop has locked, six consecutive steps in one direction clear lock and
+start a new measure pass. Before that, steps in one direction are not counted: a new
+pass starts only when a pass ends with `c_ovf` or when the fine loop has not locked by
+the 160th ckdiv edge after the edge that took the pass. That is longer than tracking
+across the whole fine range and one carry (at most 32 steps of 3 votes) and the lock
+window after it. Both rules look at the fine loop's own lock and not at the `lock`
+output, so a trim that fails never restarts the fine loop. The edge that requests the
+new pass moves no code.
 
 Quadrature trim
 ---------------
@@ -49,12 +111,17 @@ fine steps, split into whole units and the steps left over::
     q_code  = {q_steps div NF, q_steps mod NF}
 
 The trim runs from the first code load after reset, alongside fine acquisition, and
-never stops. Each vote of `qd_late` (the second hp later than the next pm, so 4q longer
-than T) moves q_off down, otherwise up, with the same step sizes and the same
-majority-of-three tracking as the fine loop. Trim is done when q_off has stayed within a
-span of 3 steps over its last six steps. q_off is a 7-bit signed register (-64 to 63);
-when it reaches either end `cal_fail` is set and stays set until reset. The fine loop
-goes on and locks; lock is then reported only if the trim settles later.
+never stops. It votes on the same edges as the fine loop, in acquisition and tracking
+only. Each vote of `qd_late` (the second hp later than the next pm, so 4q longer than T)
+moves q_off down, otherwise up, with the same step sizes, reversal rules and
+majority-of-three tracking as the fine loop, counted on its own votes. A new pass does
+not restart the trim. q_code is always computed from the live c, f, q_off and NF.
+
+q_off is a 7-bit signed register (-64 to 63) and stops at either end. `cal_fail` is set
+when a trim step leaves q_off at -64 or 63, and it stays set until reset. Trim is done
+(`trim_done`) while q_off has stayed within a span of 3 steps over its last six steps and
+none of those steps ended at -64 or 63. The fine loop goes on and locks, and lock is then
+reported only if the trim settles later away from the ends.
 
 `q_trim` is high whenever the logic is out of reset, so the trim latch always runs.
 `q_en` gates only the quadrature latch.
@@ -63,20 +130,30 @@ Standby
 -------
 
 `stby` goes to rtm, which synchronises it on ck_r, stops pgen after the pulse in flight
-and so freezes every code register. The logic sees `stby_sync` and holds every code,
-takes no votes and clears lock. When `stby` falls, rtm starts a measure pass on its own,
-within three reference cycles of the edge; the logic waits for that pass to end, takes
-its c, sets f to the centre, and starts fine acquisition. q_off and the trim state are
-kept over standby. Relock is counted from the `stby` edge.
+and so freezes every code register. The logic sees `stby_sync` high on a ckdiv edge,
+enters standby from any state, holds every code, takes no votes and clears lock. A pass
+that it had requested is dropped.
+
+When `stby` falls, rtm starts a measure pass on its own, 1.6 to 2.6 reference cycles
+after the edge, and `pass_done` rises about two and a half cycles after the pass starts.
+The first ckdiv edge that sees `stby_sync` low moves the logic to measure (state 1), and
+it then takes that pass as it takes its own: on the first later edge at which
+`pass_done` is high. The edge that sees `stby_sync` low can't be used, because
+`stby_sync` may have fallen on that same reference edge, and `pass_done` is then still
+high from the last pass before standby. One ckdiv period later the pass has always
+ended. The logic takes c, sets f to the centre, and starts fine acquisition, 10 to 18
+reference cycles after `stby` falls. q_off and the trim state are kept over standby.
+Relock is counted from the `stby` edge.
 
 Register block
 --------------
 
 The register port is synchronous to ckdiv: `reg_we`, `reg_addr[3:0]` and `reg_wdata[15:0]`
 are taken on a rising edge, and `reg_rdata[15:0]` shows the addressed register
-combinationally. An unmapped address reads zero and ignores writes. A write of NF
-outside 1 to 16, or of an override f above 16, is refused and the register keeps its
-value.
+combinationally. Unused bits read zero. An unmapped address (8 to 15) reads zero and
+ignores writes. A write of NF outside 1 to 16, or of an override f above 16, is refused
+and the register keeps its value. The whole 16-bit word is compared, so 33 is refused
+as NF although its low five bits are 1.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +192,8 @@ value.
    * - 5
      - STATUS
      - read; write 1 to bit 6 clears it
-     - 0 lock; 1 trim done; 2 cal_fail; 5..3 state; 6 c_ovf seen since cleared
+     - 0 lock; 1 trim done; 2 cal_fail; 5..3 state; 6 c_ovf seen high on a ckdiv edge
+       since cleared (an edge that sees c_ovf sets it again)
      - 0
    * - 6
      - CODES
@@ -130,7 +208,16 @@ value.
 
 State codes: 0 start, 1 measure, 2 acquire, 3 track, 4 standby, 5 override.
 
-While the override bit is set the loop takes no votes and the core is loaded with OVR_C,
-OVR_F and the quadrature code of those codes with OVR_Q as q_off. Clearing the bit starts
-fine acquisition and the trim from the override codes, with no measure pass. A forced
-measure pass clears lock and runs the sequence from the pass.
+The codes and q_off reset to 0, so CODES and QCODE read 0 until the first pass is
+taken. `run_req` and `q_trim` rise on the first ckdiv edge after reset.
+
+The sequencer sees the override bit one edge after the write that sets it. While the bit
+is set the loop takes no votes and the core is loaded with OVR_C, OVR_F and the
+quadrature code of those codes with OVR_Q as q_off. Entry always toggles `upd`, and a
+later write of an override register loads again on the next edge. Clearing the bit
+starts fine acquisition and the trim acquisition (steps of 4 again) from the override
+codes, with no measure pass. An override set during a pass or standby takes effect when
+the pass is taken.
+
+A forced measure pass is taken in acquisition and tracking only. It clears lock and
+requests the pass on the edge of the write, and the sequence runs from the pass.
