@@ -601,10 +601,6 @@ class Loop:
                 return self.n - 1
         raise ModelError(f"no lock within {limit} cycles")
 
-    def first_lock(self, start=0):
-        hits = np.flatnonzero(self.locked[start:])
-        return int(hits[0]) + start if hits.size else None
-
     @property
     def error(self):
         return np.array(self.core.error)
@@ -613,18 +609,6 @@ class Loop:
     def code(self):
         """c NF + f met by each pulse."""
         return np.array(self.core.coarse) * self.p.nf + np.array(self.core.fine)
-
-
-def lock_codes(p, f=None):
-    """(c, f) nearest the lock point, for the c that puts f nearest the given f."""
-    T, u, s = p.period, p.unit, p.fine_step
-    target = T - p.d_fix - p.offset
-    if f is None:
-        c = min(max(math.floor((target - CENTRE * s) / u + 0.5), 0), UNITS - 1)
-        f = min(max(round((target - c * u) / s), 0), LOADS)
-        return c, f
-    c = min(max(round((target - f * s) / u), 0), UNITS - 1)
-    return c, f
 
 
 def trim_point(p, c, f, nf=None):

@@ -214,9 +214,5 @@ class Bench:
 
     # FIGURES
 
-    def errors(self):
-        """Phase error by reference edge, ps."""
-        return self.core.error
-
     def lock_edges(self):
         return [record["edge"] for record in self.records if record["lock"] == 1]

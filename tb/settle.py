@@ -49,6 +49,8 @@ async def settle(dut):
     await bench.run(1)
     start = (await bench.write(CTRL, CTRL_Q_EN))["cycle"]
     start_error = bench.core.error[start]
+    if not math.isfinite(start_error):
+        raise ValueError("no output edge at the start of the settling run")
     start_code = bench.core.coarse[start] * p.nf + bench.core.fine[start]
 
     record = await bench.run_until(lambda record: record["lock"] == 1, limit // model.DIVIDE)
@@ -70,7 +72,5 @@ async def settle(dut):
                    protocol_errors=bench.mismatches + bench.unknown + bench.core.bad_loads)
     if bench.first_mismatch:
         figures["first_mismatch"] = bench.first_mismatch
-    if not all(math.isfinite(value) for value in (start_error,)):
-        raise ValueError("no output edge at the start of the settling run")
     with open(os.environ["SETTLE_RESULTS"], "w") as stream:
         json.dump(figures, stream)
