@@ -169,7 +169,7 @@ class Core:
         # code registers
         self.c, self.f = c, f
         self.q_units, self.q_steps = q_code >> 4, q_code & 15
-        self.loads = []               # (first pulse, c or None, f, q_code)
+        self.loads = []               # (first pulse, c or None, f, q_code or None)
         self.bad_loads = 0
 
         # rtm
@@ -236,7 +236,8 @@ class Core:
                 if c is not None:
                     self.c = c
                 self.f = f
-                self.q_units, self.q_steps = q_code >> 4, q_code & 15
+                if q_code is not None:
+                    self.q_units, self.q_steps = q_code >> 4, q_code & 15
                 self.loads.remove(load)
         self.run = self.run_next
 
@@ -271,7 +272,7 @@ class Core:
                     self.overflows += 1
                 else:
                     self.c_code = c
-                self.loads.append((P + 2, c, CENTRE, self.q_units << 4 | self.q_steps))
+                self.loads.append((P + 2, c, CENTRE, None))
             if k == P + 2:
                 self.pass_done = True
 

@@ -169,6 +169,20 @@ def test_core_pass_timing():
     assert core.error[6] == pytest.approx(1.0)
 
 
+def test_pass_leaves_the_quadrature_registers():
+    # a logic load of q_code (2, 5) reaches p0(5), the pulse that first has the pass's codes
+    core = Core(QUIET, q_code=0x12, reset=False)
+    core.apply(LogicOutputs(meas_req=True, run_req=True))
+    core.cycle()
+    core.cycle()
+    core.apply(LogicOutputs(meas_req=True, run_req=True, upd=True, f_th=model.thermometer(3),
+                            q_code=0x25))
+    for _ in range(6):
+        core.cycle()
+    assert (core.q_units, core.q_steps) == (2, 5)
+    assert (core.c, core.f) == (11, 8)
+
+
 def test_core_overflow_keeps_c_and_centres_f():
     core = Core(replace(QUIET, d_rep=-300.0), c=4, f=2, reset=False)
     core.apply(LogicOutputs(meas_req=True, run_req=True))
