@@ -5,7 +5,7 @@ CYCLES ?= 400
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all setup levels rtl loop test pytest signoff loop-full plots clean
+.PHONY: all setup levels rtl loop logic test pytest signoff loop-full plots clean
 
 all: setup levels rtl loop
 
@@ -22,6 +22,10 @@ rtl:
 
 loop:
 	tclsh tcl/smd_bench.tcl loop -corner $(CORNER)
+
+# The logic's own bench: cocotb cases around the model's core and the Icarus reset test.
+logic: setup
+	$(PYTHON) tb/logic_bench.py --dir $(BUILD)/logic
 
 test: setup pytest signoff
 

@@ -141,12 +141,13 @@ proc bench::quadrature_figures {setup c4 needs nf} {
 }
 
 # LOGIC
-# smd_ctrl in its d_cosim wrapper, preset to start fine acquisition from (c, f).
+# smd_ctrl in its d_cosim wrapper, which presets it at reset release to fine acquisition
+# from (c, f) with NF and q_off set and the trim tracking.
 proc bench::compile_logic {dir c f nf qoff} {
     variable root
     set vvp [file join $dir smd_ctrl_cosim.vvp]
     set top smd_ctrl_cosim
-    exec iverilog -g2012 -s $top -P $top.PRESET=1 -P $top.PRESET_C=$c -P $top.PRESET_F=$f \
+    exec iverilog -g2012 -s $top -P $top.PRESET_C=$c -P $top.PRESET_F=$f \
         -P $top.NF=$nf -P $top.Q_OFF=$qoff -o $vvp \
         [file join $root rtl smd_ctrl.sv] [file join $root sim smd_ctrl_cosim.sv]
     return $vvp
@@ -212,19 +213,27 @@ proc bench::loop_transistor {setup freq c f nf qoff cycles name} {
 }
 
 # BEHAVIOURAL SETTLING RUN
-# The logic in Icarus around a behavioural core fitted to this corner's block runs.
+# The logic in Icarus around the model's core fitted to this corner's block runs (cocotb),
+# started from codes about 10 ps past lock through the override registers. A fit that
+# carries q_fixed_ps, q_unit_ps and q_step_ps sets the quadrature sections as well.
 proc bench::settle {setup fit} {
     variable root
+    variable python
     set dir [file join [dict get $setup dir] settle]
-    set arguments [list settle -T [dict get $fit period_ps] -u [dict get $fit u_ps] \
+    set arguments [list -T [dict get $fit period_ps] -u [dict get $fit u_ps] \
         -s [dict get $fit s_ps] -dfix [dict get $fit dfix_ps] -dsamp 0 \
         -drep [dict get $fit drep_ps] -nf [dict get $fit nf] -step 10 -dir $dir]
-    set code [catch {exec tclsh [file join $root tb run.tcl] {*}$arguments 2>@1} text]
+    foreach {key option} {q_fixed_ps -qfixed q_unit_ps -qunit q_step_ps -qstep} {
+        if {[dict exists $fit $key]} { lappend arguments $option [dict get $fit $key] }
+    }
+    set code [catch {exec $python [file join $root tb settle_bench.py] {*}$arguments 2>@1} text]
     if {$code} { error "settling run failed: $text" }
     set values [dict create]
     foreach line [split $text \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
             dict set values $name $value
+        } elseif {[string match "#*" $line]} {
+            puts $line
         }
     }
     foreach name {lock_held settle_cycles code_move_steps preset_c preset_f} {
