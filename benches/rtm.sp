@@ -1,7 +1,9 @@
 rtm retiming: divider, decision capture, measure pass, standby and code-load synchronisers
 .param tck=250p
 .param tedge=15p
+.param tend={105*tck}
 .csparam tck={tck}
+.csparam tend={tend}
 
 vdd vdd 0 {vdd}
 vddr vddr 0 {vdd}
@@ -33,37 +35,52 @@ vpd pds 0 pulse(0 {vdd} {tck/2+25p} {tedge} {tedge} {tck-tedge} {3*tck})
 vqd qds 0 pulse(0 {vdd} {1.3*tck} {tedge} {tedge} {2*tck-tedge} {5*tck})
 
 * CONTROLS
-* Two measure requests, one upd toggle each way, standby exits just after and just before the
-* sampling edge, and a run_req drop.
+* Two measure requests, one upd toggle each way and a run_req drop. The four standby exits
+* fall just after the sampling edge (0.12 and 0.09 tck after the source edge) and just before
+* it (0.12 and 0.03 tck before), two while ckdiv is high, one while it is low and one at its
+* rising edge.
 vrst rsts 0 pwl(0 0 {8.8*tck} 0 {8.8*tck+tedge} {vdd})
 vmr mrs 0 pwl(0 0 {12.8*tck} 0 {12.8*tck+tedge} {vdd} {18.8*tck} {vdd} {18.8*tck+tedge} 0
 + {20.8*tck} 0 {20.8*tck+tedge} {vdd} {26.8*tck} {vdd} {26.8*tck+tedge} 0)
-vup ups 0 pwl(0 0 {22.8*tck} 0 {22.8*tck+tedge} {vdd} {27.8*tck} {vdd} {27.8*tck+tedge} 0)
 vsb sbs 0 pwl(0 0 {30.8*tck} 0 {30.8*tck+tedge} {vdd} {46.62*tck} {vdd} {46.62*tck+tedge} 0
-+ {62.8*tck} 0 {62.8*tck+tedge} {vdd} {70.38*tck} {vdd} {70.38*tck+tedge} 0)
++ {62.8*tck} 0 {62.8*tck+tedge} {vdd} {70.38*tck} {vdd} {70.38*tck+tedge} 0
++ {85.8*tck} 0 {85.8*tck+tedge} {vdd} {89.59*tck} {vdd} {89.59*tck+tedge} 0
++ {95.8*tck} 0 {95.8*tck+tedge} {vdd} {99.47*tck} {vdd} {99.47*tck+tedge} 0)
 vrr rrs 0 pwl(0 {vdd} {78.8*tck} {vdd} {78.8*tck+tedge} 0 {82.8*tck} 0 {82.8*tck+tedge} {vdd})
 
 rpd pds pda {100*kr}
 rqd qds qda {100*kr}
 rrst rsts rsta {100*kr}
 rmr mrs mra {100*kr}
-rup ups upa {100*kr}
 rsb sbs sba {100*kr}
 rrr rrs rra {100*kr}
 Cpda pda vss {0.15f*kc}
 Cqda qda vss {0.15f*kc}
 Crsta rsta vss {0.15f*kc}
 Cmra mra vss {0.15f*kc}
-Cupa upa vss {0.15f*kc}
 Csba sba vss {0.15f*kc}
 Crra rra vss {0.15f*kc}
 xdpd pda pdi vdd vss rtmtb_drv
 xdqd qda qdi vdd vss rtmtb_drv
 xdrst rsta rstn vdd vss rtmtb_drv
 xdmr mra meas_req vdd vss rtmtb_drv
-xdup upa upd vdd vss rtmtb_drv
 xdsb sba stby vdd vss rtmtb_drv
 xdrr rra run_req vdd vss rtmtb_drv
+
+* LOGIC
+* ckdiv enters the logic through its bridge, as in the core. The toggle stands in for the
+* logic's upd register: it moves 50 ps after each rising ckdiv edge taken while the request
+* is high (one edge up, one down), and an lbuf carries upd into rtm.
+vuq uqs 0 pwl(0 0 {17.5*tck} 0 {17.5*tck+tedge} {vdd} {21.5*tck} {vdd} {21.5*tck+tedge} 0
++ {25.5*tck} 0 {25.5*tck+tedge} {vdd} {29.5*tck} {vdd} {29.5*tck+tedge} 0)
+alogin [ckdiv uqs] [dckdiv dupq] to_logic
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+aupd dupq dckdiv null null dupd null logic_upd
+.model logic_upd d_tff clk_delay=1p rise_delay=49p fall_delay=49p ic=0
+alogout [dupd] [updl] to_core
+.model to_core dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=15p t_fall=15p
+Cupdl updl vss {0.15f*kc}
+xbupd updl upd vdd vss lbuf
 
 * DEVICE UNDER TEST
 xrtm ckr pdi qdi stby rstn meas_req run_req upd ckdiv pd_late qd_late run pass samp ldt stby_sync pass_done vddr vss rtm
@@ -92,7 +109,7 @@ xlpa pass_done vdd vss gload
 .options method=trap
 * The run starts from zero node voltages because the operating point does not converge at the
 * slow and cold crossing. Reset and the synchronisers settle within the first eight cycles.
-.tran 1p {88*tck} 0 1p uic
+.tran 1p {tend} 0 1p uic
 
 .control
 run
@@ -199,22 +216,85 @@ if outside(ckdiv_duty, 0.48, 0.52)
   echo "rtm check missed: ckdiv duty"
 end
 
+* CKDIV GLITCH
+* Every level from reset to the end of the run, less 0.1 tck on either side of each 50 %
+* crossing. Each edge must come a half period after the one before, so that a glitch through
+* mid-swing or a missing edge fails the bench rather than shifting the levels.
+let window = 0.1*tck
+let glitch_max = 0
+let t_level = t_rel
+let level_high = 0
+let n_rise = 0
+let n_fall = 0
+let scanning = 1
+while scanning
+  if (n_rise gt 0) and (t_level + 4.05*tck gt tend)
+    let t_next = tend + window
+    let scanning = 0
+  else
+    if level_high
+      let n_fall = n_fall + 1
+      meas tran t_next when v(ckdiv)=v(half) fall=$&n_fall td=$&t_rel
+    else
+      let n_rise = n_rise + 1
+      meas tran t_next when v(ckdiv)=v(half) rise=$&n_rise td=$&t_rel
+    end
+    if (n_rise gt 1) and outside((t_next - t_level)/tck, 3.95, 4.05)
+      let fail = fail + 1
+      echo "rtm check missed: ckdiv edge $&n_rise $&n_fall for the glitch scan"
+    end
+  end
+  let t1 = t_level + window
+  let t2 = t_next - window
+  if t2 gt t1
+    if level_high
+      meas tran g_level min v(ckdiv) from=$&t1 to=$&t2
+      let g_size = v(vddr)[0] - g_level
+    else
+      meas tran g_level max v(ckdiv) from=$&t1 to=$&t2
+      let g_size = g_level
+    end
+    let glitch_max = (g_size gt glitch_max)*g_size + (g_size le glitch_max)*glitch_max
+  end
+  let t_level = t_next
+  let level_high = 1 - level_high
+end
+if n_rise lt 10
+  let fail = fail + 1
+  echo "rtm check missed: too few ckdiv edges for the glitch scan"
+end
+let ckdiv_glitch_pct = 100*glitch_max/v(vddr)[0]
+if ckdiv_glitch_pct ge 5
+  let fail = fail + 1
+  echo "rtm check missed: ckdiv glitch"
+end
+
 * MEASURE PASSES AND STANDBY EXITS
 * Cases 0 and 1 start from meas_req (case 0 follows reset, so pass_done has no falling edge),
-* cases 2 and 3 from stby falling, just after and just before the sampling edge.
+* cases 2 to 5 from stby falling.
 meas tran start0 when v(meas_req)=v(half) rise=1 td=$&t_rel
 meas tran start1 when v(meas_req)=v(half) rise=2 td=$&t_rel
 meas tran start2 when v(stby)=v(half) fall=1 td=$&t_rel
 meas tran start3 when v(stby)=v(half) fall=2 td=$&t_rel
-let starts = vector(4)
+meas tran start4 when v(stby)=v(half) fall=3 td=$&t_rel
+meas tran start5 when v(stby)=v(half) fall=4 td=$&t_rel
+let starts = vector(6)
 let starts[0] = start0
 let starts[1] = start1
 let starts[2] = start2
 let starts[3] = start3
+let starts[4] = start4
+let starts[5] = start5
 let pass_width_max = 1
 let samp_width_max = 1
+let stby_to_run_cycles_min = 100
+let stby_to_run_cycles_max = 0
+let stby_to_pass_cycles_min = 100
+let stby_to_pass_cycles_max = 0
+let stby_to_samp_end_cycles_min = 100
+let stby_to_samp_end_cycles_max = 0
 let j = 0
-while j le 3
+while j le 5
   let t0 = starts[j]
   meas tran p_rise when v(pass)=v(half) rise=1 td=$&t0
   meas tran p_fall when v(pass)=v(half) fall=1 td=$&t0
@@ -279,34 +359,41 @@ while j le 3
     let run_cycles = (r_rise - t0)/tck
     let pass_cycles = (p_rise - t0)/tck
     let samp_cycles = (s_fall - t0)/tck
-    if j eq 2
-      let stby_to_run_cycles_max = run_cycles
-      let stby_to_pass_cycles_max = pass_cycles
-      let stby_to_samp_end_cycles_max = samp_cycles
-    end
-    if j eq 3
-      let stby_to_run_cycles_min = run_cycles
-      let stby_to_pass_cycles_min = pass_cycles
-      let stby_to_samp_end_cycles_min = samp_cycles
-    end
+    let stby_to_run_cycles_min = (run_cycles lt stby_to_run_cycles_min)*run_cycles + (run_cycles ge stby_to_run_cycles_min)*stby_to_run_cycles_min
+    let stby_to_run_cycles_max = (run_cycles gt stby_to_run_cycles_max)*run_cycles + (run_cycles le stby_to_run_cycles_max)*stby_to_run_cycles_max
+    let stby_to_pass_cycles_min = (pass_cycles lt stby_to_pass_cycles_min)*pass_cycles + (pass_cycles ge stby_to_pass_cycles_min)*stby_to_pass_cycles_min
+    let stby_to_pass_cycles_max = (pass_cycles gt stby_to_pass_cycles_max)*pass_cycles + (pass_cycles le stby_to_pass_cycles_max)*stby_to_pass_cycles_max
+    let stby_to_samp_end_cycles_min = (samp_cycles lt stby_to_samp_end_cycles_min)*samp_cycles + (samp_cycles ge stby_to_samp_end_cycles_min)*stby_to_samp_end_cycles_min
+    let stby_to_samp_end_cycles_max = (samp_cycles gt stby_to_samp_end_cycles_max)*samp_cycles + (samp_cycles le stby_to_samp_end_cycles_max)*stby_to_samp_end_cycles_max
   end
   let j = j + 1
 end
-if stby_to_pass_cycles_min ge stby_to_pass_cycles_max
+
+* A caught exit and a missed one differ by most of a cycle. A spread under half a cycle
+* means every exit fell on one side of the sampling edge.
+if stby_to_pass_cycles_max - stby_to_pass_cycles_min lt 0.5
   let fail = fail + 1
   echo "rtm check missed: standby exit phases do not bracket the sampling edge"
+end
+if stby_to_pass_cycles_max gt 3
+  let fail = fail + 1
+  echo "rtm check missed: pass starts later than cycle 3 after stby falls"
 end
 
 * STANDBY ENTRY
 * stby_sync rises after the second flop, run falls on the next falling edge and p0 stops.
 meas tran e0 when v(stby)=v(half) rise=1 td=$&t_rel
 meas tran e1 when v(stby)=v(half) rise=2 td=$&t_rel
-let entries = vector(2)
+meas tran e2 when v(stby)=v(half) rise=3 td=$&t_rel
+meas tran e3 when v(stby)=v(half) rise=4 td=$&t_rel
+let entries = vector(4)
 let entries[0] = e0
 let entries[1] = e1
+let entries[2] = e2
+let entries[3] = e3
 let stby_sync_cycles_max = 0
 let j = 0
-while j le 1
+while j le 3
   let t0 = entries[j]
   let t_exit = starts[j+2]
   meas tran ss_rise when v(stby_sync)=v(half) rise=1 td=$&t0
@@ -346,6 +433,32 @@ end
 if outside(frac((l_rise - ckr_rise)/tck), 0, 0.35) or outside(frac((l_fall - ckr_rise)/tck), 0, 0.35)
   let fail = fail + 1
   echo "rtm check missed: ldt not on a rising edge"
+end
+
+* CODE LATENCY
+* ck_r cycles from the ckdiv edge that toggled upd to the ldt edge, plus one. ldt moves early
+* in its cycle (checked above) and the registers load later in that cycle, so the count runs
+* to the first p0 with the new code, which is how the model counts its code latency.
+let code_latency_cycles = 0
+let updates = vector(2)
+let updates[0] = u_rise
+let updates[1] = u_fall
+let loads = vector(2)
+let loads[0] = l_rise
+let loads[1] = l_fall
+let j = 0
+while j le 1
+  let t_upd = updates[j]
+  let t_ldt = loads[j]
+  let t1 = t_upd - 4*tck
+  meas tran t_src when v(ckdiv)=v(half) rise=1 td=$&t1
+  if outside((t_upd - t_src)/tck, 0.1, 0.6)
+    let fail = fail + 1
+    echo "rtm check missed: upd toggle $&j not after a ckdiv edge"
+  end
+  let cycles = floor((t_ldt - ckr_rise)/tck) - floor((t_src - ckr_rise)/tck) + 1
+  let code_latency_cycles = (cycles gt code_latency_cycles)*cycles + (cycles le code_latency_cycles)*code_latency_cycles
+  let j = j + 1
 end
 
 * HOLD MARGINS
@@ -400,6 +513,7 @@ echo "ckdiv_period_ps_min = $&ckdiv_period_ps_min"
 echo "ckdiv_period_ps_max = $&ckdiv_period_ps_max"
 echo "ckdiv_duty = $&ckdiv_duty"
 echo "ckdiv_delay_ps = $&ckdiv_delay_ps"
+echo "ckdiv_glitch_pct = $&ckdiv_glitch_pct"
 echo "capture_checks = $&captures"
 echo "pass_width_cycles = $&pass_width_max"
 echo "samp_width_cycles = $&samp_width_max"
@@ -419,6 +533,7 @@ echo "stby_to_samp_end_cycles_max = $&stby_to_samp_end_cycles_max"
 echo "ldt_cycles_rise = $&ldt_cycles_rise"
 echo "ldt_cycles_fall = $&ldt_cycles_fall"
 echo "ldt_delay_ps = $&ldt_delay_ps"
+echo "code_latency_cycles = $&code_latency_cycles"
 echo "p_standby_uw = $&p_standby_uw"
 echo "p_active_uw = $&p_active_uw"
 echo "rtm_fail = $&fail"

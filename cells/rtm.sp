@@ -13,15 +13,42 @@ Cckn ckn vss {0.15f*kc}
 
 * DIVIDER
 * Three-bit up counter. The bits are the qb outputs, so reset clears them and ckdiv = bit 2.
-xd0 b0 q0 b0 m0 ck ckn rstn vdd vss rtm_ffr
+* The multiplexers and ckdiv take buffered copies, and the flop outputs drive gates only.
+* A select switch fed straight from a flop output shares charge with it, which made ckdiv
+* dip by 18 % of the supply.
+xd0 d0 q0 b0 m0 ck ckn rstn vdd vss rtm_ffr
 xd1 d1 q1 b1 m1 ck ckn rstn vdd vss rtm_ffr
-xd2 d2 q2 ckdiv m2 ck ckn rstn vdd vss rtm_ffr
+xd2 d2 q2 b2 m2 ck ckn rstn vdd vss rtm_ffr
+
+* bit 0 toggles every cycle
+Npd0 d0 q0 vdd vdd pmos_lvt l=20n nfin=1         $ one flop input
+Nnd0 d0 q0 vss vss nmos_lvt l=20n nfin=1         $ one flop input
+Cd0 d0 vss {0.15f*kc}
+
+* multiplexer copies
+Npb1c b1c q1 vdd vdd pmos_lvt l=20n nfin=1       $ one select switch
+Nnb1c b1c q1 vss vss nmos_lvt l=20n nfin=1       $ one select switch
+Npq1c q1c b1 vdd vdd pmos_lvt l=20n nfin=1       $ one select switch
+Nnq1c q1c b1 vss vss nmos_lvt l=20n nfin=1       $ one select switch
+Npb2c b2c q2 vdd vdd pmos_lvt l=20n nfin=1       $ one select switch
+Nnb2c b2c q2 vss vss nmos_lvt l=20n nfin=1       $ one select switch
+Npq2c q2c b2 vdd vdd pmos_lvt l=20n nfin=1       $ one select switch
+Nnq2c q2c b2 vss vss nmos_lvt l=20n nfin=1       $ one select switch
+Cb1c b1c vss {0.15f*kc}
+Cq1c q1c vss {0.15f*kc}
+Cb2c b2c vss {0.15f*kc}
+Cq2c q2c vss {0.15f*kc}
+
+* ckdiv driver
+Npck2 ckdiv q2 vdd vdd pmos_lvt l=20n nfin=2     $ one standard input and the bridge
+Nnck2 ckdiv q2 vss vss nmos_lvt l=20n nfin=2     $ one standard input and the bridge
+Cckdiv ckdiv vss {0.15f*kc}
 
 * bit 1 toggles when bit 0 is set
-Npa1 d1 q0 b1 vdd pmos_lvt l=20n nfin=1          $ select switch, light load
-Nna1 d1 b0 b1 vss nmos_lvt l=20n nfin=1          $ select switch, light load
-Npb1 d1 b0 q1 vdd pmos_lvt l=20n nfin=1          $ select switch, light load
-Nnb1 d1 q0 q1 vss nmos_lvt l=20n nfin=1          $ select switch, light load
+Npa1 d1 q0 b1c vdd pmos_lvt l=20n nfin=1         $ select switch, light load
+Nna1 d1 b0 b1c vss nmos_lvt l=20n nfin=1         $ select switch, light load
+Npb1 d1 b0 q1c vdd pmos_lvt l=20n nfin=1         $ select switch, light load
+Nnb1 d1 q0 q1c vss nmos_lvt l=20n nfin=1         $ select switch, light load
 Cd1 d1 vss {0.15f*kc}
 
 * bit 2 toggles when bits 0 and 1 are set
@@ -34,10 +61,10 @@ Cc01 c01 vss {0.15f*kc}
 Npcb c01b c01 vdd vdd pmos_lvt l=20n nfin=1      $ drives two select gates
 Nncb c01b c01 vss vss nmos_lvt l=20n nfin=1      $ drives two select gates
 Cc01b c01b vss {0.15f*kc}
-Npa2 d2 c01b ckdiv vdd pmos_lvt l=20n nfin=1     $ select switch, light load
-Nna2 d2 c01 ckdiv vss nmos_lvt l=20n nfin=1      $ select switch, light load
-Npb2 d2 c01 q2 vdd pmos_lvt l=20n nfin=1         $ select switch, light load
-Nnb2 d2 c01b q2 vss nmos_lvt l=20n nfin=1        $ select switch, light load
+Npa2 d2 c01b b2c vdd pmos_lvt l=20n nfin=1       $ select switch, light load
+Nna2 d2 c01 b2c vss nmos_lvt l=20n nfin=1        $ select switch, light load
+Npb2 d2 c01 q2c vdd pmos_lvt l=20n nfin=1        $ select switch, light load
+Nnb2 d2 c01b q2c vss nmos_lvt l=20n nfin=1       $ select switch, light load
 Cd2 d2 vss {0.15f*kc}
 
 * DECISION CAPTURE
@@ -173,7 +200,7 @@ Nfn c ck a vss nmos_lvt l=20n nfin=1             $ minimum switch
 Nfp c ckn a vdd pmos_lvt l=20n nfin=1            $ minimum switch
 Nsn m ck s vss nmos_lvt l=20n nfin=1             $ minimum switch
 Nsp m ckn s vdd pmos_lvt l=20n nfin=1            $ minimum switch
-Npq q s vdd vdd pmos_lvt l=20n nfin=1            $ one or two gate loads
+Npq q s vdd vdd pmos_lvt l=20n nfin=1            $ up to six gate loads
 Npr q rstn vdd vdd pmos_lvt l=20n nfin=1         $ reset pull-up
 Nnq q s r vss nmos_lvt l=20n nfin=2              $ two-high stack
 Nnr r rstn vss vss nmos_lvt l=20n nfin=2         $ two-high stack
