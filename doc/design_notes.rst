@@ -68,6 +68,16 @@ Blocks
   switch their feedback off during a write.
 - rtm: pass_done as a rising-edge flop never saw the half-cycle start pulse; it is a
   set/reset latch.
+- rtm: ckdiv dipped to 0.577 V while high and rose to 0.077 V while low, twice in every
+  divided period, in the loop run at tt (17.5 % of the supply in the rtm bench,
+  `ckdiv_glitch_pct`). The divider's select switches took their data straight from the
+  flop outputs and ckdiv was the last flop's own qb, so when c01 rose at counts 3 and 7
+  the switch dumped d2's charge onto ckdiv, and the master's input switch gave a second
+  bump while ckdiv was low. Every flop output now drives gates only: bit 0 takes an
+  inverter of q0, the multiplexers take inverter copies of q and qb, and ckdiv has its own
+  driver (rtm from 302 to 314 devices). The rtm bench then gives 0.12 % at tt, 0.13 % at
+  ss, 0.19 % at ff, 0.14 % at ss -40 C and 0.16 % at ff 125 C 0.665 V, with ckdiv 39.0 ps
+  after ck_r at tt (39.1 ps before).
 - Logic in d_cosim: an output port wider than 32 bits made no progress or passed only
   its low bits, so the wrapper has two output vectors.
 
