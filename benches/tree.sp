@@ -37,12 +37,18 @@ xl4 ckfb vdd vss gload
 .options method=trap
 .tran 1p 1100p 0 1p
 
-* third cycle; the tree delay is more than 40 ps at every corner
-.meas tran tree_rise trig v(cko) val={vdd/2} td=580p rise=1 targ v(tend) val={vdd/2} td=600p rise=1
-.meas tran tree_fall trig v(cko) val={vdd/2} td=700p fall=1 targ v(tend) val={vdd/2} td=720p fall=1
+* MEASUREMENTS
+* Third cycle. Each window opens as the set or reset pulse starts, before cko can move, so
+* any tree delay under 200 ps is caught.
+.meas tran tree_rise trig v(cko) val={vdd/2} td=605p rise=1 targ v(tend) val={vdd/2} td=605p rise=1
+.meas tran tree_fall trig v(cko) val={vdd/2} td=730p fall=1 targ v(tend) val={vdd/2} td=730p fall=1
 .meas tran tree_delay param='(tree_rise+tree_fall)/2'
-.meas tran tend_slew_rise trig v(tend) val={0.2*vdd} td=600p rise=1 targ v(tend) val={0.8*vdd} td=600p rise=1
-.meas tran tend_slew_fall trig v(tend) val={0.8*vdd} td=720p fall=1 targ v(tend) val={0.2*vdd} td=720p fall=1
-.meas tran tree_current avg i(vtree) from=580p to=1080p
+.meas tran tend_slew_rise trig v(tend) val={0.2*vdd} td=605p rise=1 targ v(tend) val={0.8*vdd} td=605p rise=1
+.meas tran tend_slew_fall trig v(tend) val={0.8*vdd} td=730p fall=1 targ v(tend) val={0.2*vdd} td=730p fall=1
+.meas tran tend_max max v(tend) from=605p to=855p
+.meas tran tend_min min v(tend) from=605p to=855p
+.meas tran tend_overshoot_mv param='1000*(tend_max-vdd)'
+.meas tran tend_undershoot_mv param='-1000*tend_min'
+.meas tran tree_current avg i(vtree) from=605p to=855p
 .meas tran tree_power param='-tree_current*vdd'
 .end
