@@ -43,6 +43,8 @@ xl4 ckfb vdd vss gload
 .meas tran tree_rise trig v(cko) val={vdd/2} td=605p rise=1 targ v(tend) val={vdd/2} td=605p rise=1
 .meas tran tree_fall trig v(cko) val={vdd/2} td=730p fall=1 targ v(tend) val={vdd/2} td=730p fall=1
 .meas tran tree_delay param='(tree_rise+tree_fall)/2'
+.meas tran rx_rise trig v(tend) val={vdd/2} td=605p rise=1 targ v(ckfb) val={vdd/2} td=605p rise=1
+.meas tran rx_fall trig v(tend) val={vdd/2} td=730p fall=1 targ v(ckfb) val={vdd/2} td=730p fall=1
 .meas tran tend_slew_rise trig v(tend) val={0.2*vdd} td=605p rise=1 targ v(tend) val={0.8*vdd} td=605p rise=1
 .meas tran tend_slew_fall trig v(tend) val={0.8*vdd} td=730p fall=1 targ v(tend) val={0.2*vdd} td=730p fall=1
 .meas tran tend_max max v(tend) from=605p to=855p
