@@ -8,18 +8,18 @@ vss vss 0 0
 vs ssrc 0 pulse(0 {vdd} 100p 15p 15p 15p 250p)
 vr rsrc 0 pulse(0 {vdd} 225p 15p 15p 15p 250p)
 Rs ssrc sa {100*kr}
-Nps1 sb1 sa vdd vdd pmos_lvt l=20n nfin=2
-Nns1 sb1 sa vss vss nmos_lvt l=20n nfin=2
+Nps1 sb1 sa vdd vdd pmos_lvt l=20n nfin=2    $ standard input
+Nns1 sb1 sa vss vss nmos_lvt l=20n nfin=2    $ standard input
 Csb1 sb1 vss {0.15f*kc}
-Nps2 s sb1 vdd vdd pmos_lvt l=20n nfin=4
-Nns2 s sb1 vss vss nmos_lvt l=20n nfin=4
+Nps2 s sb1 vdd vdd pmos_lvt l=20n nfin=4     $ sharp set pulse, as pm
+Nns2 s sb1 vss vss nmos_lvt l=20n nfin=4     $ sharp set pulse, as pm
 Cs s vss {0.15f*kc}
 Rr rsrc ra {100*kr}
-Npr1 rb1 ra vdd vdd pmos_lvt l=20n nfin=2
-Nnr1 rb1 ra vss vss nmos_lvt l=20n nfin=2
+Npr1 rb1 ra vdd vdd pmos_lvt l=20n nfin=2    $ standard input
+Nnr1 rb1 ra vss vss nmos_lvt l=20n nfin=2    $ standard input
 Crb1 rb1 vss {0.15f*kc}
-Npr2 r rb1 vdd vdd pmos_lvt l=20n nfin=4
-Nnr2 r rb1 vss vss nmos_lvt l=20n nfin=4
+Npr2 r rb1 vdd vdd pmos_lvt l=20n nfin=4     $ sharp reset pulse, as hp1
+Nnr2 r rb1 vss vss nmos_lvt l=20n nfin=4     $ sharp reset pulse, as hp1
 Cr r vss {0.15f*kc}
 xsrl s r cko vdd vss srl
 
@@ -28,6 +28,7 @@ xsrl s r cko vdd vss srl
 xtree cko tend vtree vss tree
 
 * LOAD
+* the feedback receiver, with the detector input and three standard inputs on ckfb as in the core
 xrx tend ckfb vdd vss rx
 xl1 ckfb vdd vss gload
 xl2 ckfb vdd vss gload
