@@ -139,6 +139,32 @@ Coarse code window
   12.5 ps at tt). The line bench then gives c from 9 to 16 at tt, 3 to 9 at ss and 16 to
   26 at ff over 3.0 to 4.0 GHz, inside the row of 2 to 30 at every corner.
 
+Clock-tree model and its fanout
+------------------------------
+
+- The tree's branch drivers were sized for a fanout of 4 to 5, but each drove only the one
+  branch that was modelled, and the leaf driver only the feedback receiver. The delay and
+  its corner spread were understated, and the tree end reached the receiver with a 2.2 ps
+  edge (20 to 80 %) and 29 mV of overshoot at tt, against about 9 ps at ckin.
+- The code window bounds the tree. From the old tree's figures (54.5 / 73.2 / 42.6 ps at
+  tt / ss / ff, tree bench), c >= 3 at ss and 4.0 GHz allows at most 85.5 ps of tree at
+  ss, and c <= 29 at ff and 3.0 GHz needs at least 16.8 ps at ff.
+- With the loads added, the old six levels grew to 74.5 ps at tt, and a five-level tree
+  reached 81.5 ps at ss, only 0.23 of a unit inside the window. The tree now has four
+  levels with a fanout of 5 and 24 leaf flops, of which the feedback receiver is one. Each
+  group of dummies is one inverter as wide as the group, with the group's wires, so the
+  tree keeps 24 devices (36 separate copies gave the same delay to four digits at tt and
+  ss). It measures 53.0 / 71.2 / 41.4 ps at tt / ss / ff with 8.7 / 12.7 / 6.4 ps edges at
+  the tree end and 12 to 18 mV of coupling bump ahead of each edge (tree bench, by hand).
+- The tree end's slower edge slows the receivers after it (rx on the path, sbuf in the
+  replica) by about 0.4 ps a ps of edge, so the fixed path grew by 1.5 ps at tt and 3.2 ps
+  at ss although the tree itself got shorter at ss. Measure passes by hand with the new
+  tree (bench::linecode and bench::pathdelay at each corner) gave codes of 16/12/11/9 at
+  tt, 8/5/4/3 at ss (front 3.53 at 4 GHz, 0.53 units to spare) and 26/20/19/16 at ff over
+  3.0/3.5/3.7/4.0 GHz.
+- The fine code a fresh pass needs at ss is now 12.6 to 16.2 (was 3.9 to 17.1): the 3.7
+  GHz pass still needs a carry (DR5 open at ss).
+
 Fine code of a fresh pass (DR5)
 -------------------------------
 
