@@ -6,6 +6,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here sim.tcl]
 source [file join $here netgen.tcl]
+source [file join $here loop_model.tcl]
 
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -291,6 +292,7 @@ proc bench::main {argv} {
 
     if {$mode eq "model"} {
         quadrature_figures $setup $c4 $needs $nf
+        relock_figures $setup
         return
     }
 
