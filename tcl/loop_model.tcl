@@ -223,7 +223,7 @@ proc bench::relock_figures {setup} {
         dict set measured $name [sim::need $figures $name "model parameters"]
     }
     set position [sim::need $figures front_position_4g0 "model parameters"]
-    dict set measured d_rep_ps [expr {250.0 - $position * [dict get $measured u_ps]}]
+    dict set measured d_rep_ps [format %.3f [expr {250.0 - $position * [dict get $measured u_ps]}]]
 
     dict set measured offset_ps [model_offset [offset_figures $setup]]
 
