@@ -213,6 +213,29 @@ Sign-off
   that the listed cell reaches, and the end-of-line load sat in cunit's file without
   being used by cunit. It is now a leaf cell of its own (zbload) in the library list.
 
+Loop offset at the detector
+---------------------------
+
+The offset bench (benches/offset.sp, run by bench `model`) drives both receivers with
+their real input edges and loads into the main detector: ckin from the source through
+100 ohm, and the tree end from the main latch through the tree cell, whose phase slides
+against ckin by 0.1 ps a cycle. The error is read as the loop run reads it (tree end less
+reference, pins at mid-swing), and the loop offset is the error at which the decision
+flips, halfway between a sweep with the error rising and one with it falling.
+
+- With the old tree (2.2 ps edge at the tree end), the offset bench gave 1.70 ps at tt,
+  1.24 ps at ss and 1.88 ps at ff (resolution 0.05 ps; runs by hand of bench::offset_figures
+  at each corner). The tt flip band, 1.56 to 1.85 ps, lies inside the whole-lock run's dither
+  of +1.26 to +2.36 ps, so this bench explains the 1.8 ps of that run.
+- Cause: the two receivers see different input edges (ckin 9.0 ps, tree end 2.2 ps at tt),
+  and the receiver with the faster input is about 2 ps faster. A deck by hand that drove two
+  equally loaded receivers from 9.0 ps and 2.2 ps edges gave 2.26 ps (tt), 2.26 ps (ss) and
+  2.12 ps (ff) between them. The detector adds -0.2 to -0.35 ps at its own pins, and it
+  leans towards its previous decision: the rising and falling sweeps differ by 0.2 to 0.35 ps.
+- The tree with its fanout gives the tree end an edge of 8.7 ps at tt, close to ckin's, so
+  the receiver skew should mostly go with it; the figures with the new tree are in the
+  CPU ledger's sign-off run below.
+
 Whole lock on transistors at tt
 -------------------------------
 
