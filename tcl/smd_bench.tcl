@@ -184,6 +184,26 @@ proc bench::creg_ic {vdd c} {
     return $ic
 }
 
+# rtm's standby, measure and load synchronisers at rest (stby, meas_req and upd low), as the
+# logic's preset expects. From zero volts they can power up high: stby_sync then falls as
+# the reset ends and starts a measure pass, and ldt differs from the fine register's
+# follower and loads the logic's reset code.
+proc bench::rtm_ic {vdd} {
+    set ic {}
+    foreach {flop q qb} {xs1 s1 s1b xs2 stby_sync s2b xm1 r1 r1b xm2 r2 r2b xl1 u1 u1b xl2 u2 u2b} {
+        foreach {node value} {a 0 b 1 c 0 s 1} {
+            lappend ic xcore.xrtm.$flop.$node [expr {$value * $vdd}]
+        }
+        set q_node [expr {$q eq "stby_sync" ? "stby_sync" : "xcore.xrtm.$q"}]
+        lappend ic $q_node 0 xcore.xrtm.$qb $vdd
+    }
+    foreach {latch q qb} {xs3 s3 s3b xm3 r3 r3b} {
+        lappend ic xcore.xrtm.$latch.a 0 xcore.xrtm.$q 0 xcore.xrtm.$qb $vdd
+    }
+    lappend ic xcore.ldt 0
+    return $ic
+}
+
 # CLOSED LOOP ON TRANSISTORS
 # The whole core, the real tree and the logic, from preset codes (c, f); cycles reference
 # cycles after reset. Returns the figures of smd.loopcheck.
@@ -198,7 +218,8 @@ proc bench::loop_transistor {setup freq c f nf qoff cycles name} {
     set tstop [expr {($cycles + 2) * $period}]
     set body [netgen::loopdeck [file join $dir loop_body.sp] [dict create \
         freq $freq vdd [dict get $setup vdd] tstop $tstop vvp smd_ctrl_cosim.vvp \
-        ic [concat [freg_ic [dict get $setup vdd] $f] [creg_ic [dict get $setup vdd] $c]] \
+        ic [concat [freg_ic [dict get $setup vdd] $f] [creg_ic [dict get $setup vdd] $c] \
+            [rtm_ic [dict get $setup vdd]]] \
         save $save data loop.dat]]
     set started [clock milliseconds]
     set values [sim::run $body $dir [dict get $setup header] [dict get $setup netlist] {} \
