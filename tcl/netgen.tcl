@@ -169,7 +169,7 @@ proc netgen::loopdeck {path options} {
     lappend lines "set wr_vecnames"
     lappend lines "run"
     lappend lines "wrdata $data [join $save { }]"
-    lappend lines "rusage cputime"
+    lappend lines "rusage time"
     lappend lines ".endc"
     lappend lines ".end"
     set out [open $path w]

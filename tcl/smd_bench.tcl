@@ -222,14 +222,13 @@ proc bench::loop_transistor {setup freq c f nf qoff cycles name} {
         ic [concat [freg_ic [dict get $setup vdd] $f] [creg_ic [dict get $setup vdd] $c] \
             [rtm_ic [dict get $setup vdd]]] \
         save $save data loop.dat]]
-    set started [clock milliseconds]
     set values [sim::run $body $dir [dict get $setup header] [dict get $setup netlist] {} \
         [list [dict get $setup levels]]]
     set names $save
     set result [measure smd.loopcheck [file join $dir loop.dat] --names $names \
         --vdd [dict get $setup vdd] --period $period --nf $nf --settle-after [expr {4 * $period}] \
         --trace [file join $dir loop_trace.txt] --fine xcore.l --coarse c]
-    dict set result cpu_s [expr {[dict exists $values cputime] ? [dict get $values cputime] : ([clock milliseconds] - $started) / 1000.0}]
+    dict set result cpu_s [deck_cpu $dir [file tail $body]]
     dict set result sim_ns [expr {$tstop * 1e9}]
     return $result
 }
