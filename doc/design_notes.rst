@@ -102,6 +102,16 @@ Integration
   and the start error is read in the cycle before the logic's first step; a missing edge
   there fails the run. All three corners then hold one edge a cycle and step the right way
   (error 11.9, 10.3 and 12.3 ps before the step at tt, ss and ff).
+- With the logic preset in its d_cosim wrapper (no PRESET parameters in the product RTL),
+  the first 18-cycle transistor run at tt read a start error of 1.97 ps and a code move of
+  +1 (the bench's own runs by hand, codes (10, 9)). The deck starts from zero volts with
+  `uic`, and rtm's synchronisers powered up high: stby_sync fell at about 440 ps, just
+  before reset release, so the pass flop started a measure pass that loaded f = 8, and ldt
+  powered up unequal to the fine register's follower, so the register took the logic's
+  reset code. The old logic had hidden both, because run_req stayed low until its first
+  ckdiv edge. The deck now presets rtm's standby, measure and load synchronisers at rest
+  (bench::rtm_ic). The rerun held one edge a cycle from 11.94 ps and stepped by 4 twice (f
+  from 9 to 5 to 1), ending at 2.86 ps.
 - The measure line showed c one above the floor of the pulse position at some
   frequencies. The samplers decide about 5 ps (tt) after sck crosses mid-swing, so the
   front is counted at that instant, not at the sck edge. At tt the four line runs agree
