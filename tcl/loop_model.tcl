@@ -133,12 +133,11 @@ proc bench::rtm_latencies {setup} {
     set misses [sim::need $values rtm_fail "rtm bench"]
     if {$misses != 0} { error "rtm bench missed $misses of its checks" }
     set result [dict create]
-    foreach name {stby_to_pass_cycles_min stby_to_pass_cycles_max} {
+    foreach name {stby_to_pass_cycles_min stby_to_pass_cycles_max code_latency_cycles ckdiv_glitch_pct} {
         dict set result $name [sim::need $values $name "rtm bench"]
     }
-    if {[dict exists $values code_latency_cycles]} {
-        dict set result code_latency_cycles [dict get $values code_latency_cycles]
-    }
+    figure ckdiv_glitch_pct [format %.3f [dict get $result ckdiv_glitch_pct]] \
+        "rtm bench, largest excursion of ckdiv inside a level, per cent of the supply (limit 5)"
     return $result
 }
 
@@ -233,16 +232,14 @@ proc bench::relock_figures {setup} {
     figure stby_to_pass_cycles_min $low "rtm bench"
     figure stby_to_pass_cycles_max $high "rtm bench"
     set latencies [pass_cycles $low $high]
-    if {[dict exists $rtm code_latency_cycles]} {
-        set code_cycles [dict get $rtm code_latency_cycles]
-        if {abs($code_cycles - round($code_cycles)) > 1e-6} {
-            error "rtm bench: code latency $code_cycles is not a whole number of cycles"
-        }
-        dict set measured code_latency [expr {int(round($code_cycles))}]
-        set code_source "code latency [dict get $measured code_latency] cycles from the rtm bench"
-    } else {
-        set code_source "code latency at the model's default (the rtm bench does not print it)"
+    set code_cycles [dict get $rtm code_latency_cycles]
+    if {abs($code_cycles - round($code_cycles)) > 1e-6} {
+        error "rtm bench: code latency $code_cycles is not a whole number of cycles"
     }
+    dict set measured code_latency [expr {int(round($code_cycles))}]
+    figure code_latency_cycles [dict get $measured code_latency] \
+        "rtm bench, ckdiv edge of an upd toggle to the first pulse with the new codes"
+    set code_source "code latency [dict get $measured code_latency] cycles from the rtm bench"
 
     set quad_default {}
     foreach name {q_fixed_ps q_unit_ps q_step_ps} {
