@@ -23,8 +23,9 @@ Findings
        error is within one unit only at cycle 19 to 27
      - breaks relock_cycle8
      - rtm synchronises stby with two ck_r flops and restarts pgen and a pass itself
-     - rtm bench (stby to pass latency); the model's relock rows are not yet covered
-       (standby sequencing in the logic)
+     - rtm bench, run inside bench `model` at every corner, prints the stby to pass
+       latency over four phases of stby; the model's relock rows are counted from the stby
+       edge with that latency; logic bench case `standby_exit`
    * - DR2
      - with a sliding majority the decisions come in runs of three, and a lock rule on
        reversals never fires
@@ -38,7 +39,9 @@ Findings
      - the relock restore rule counts a carry twice
      - breaks relock_cycle8
      - every pass sets f to its centre, 8
-     - freg bench (samp load); the model's relock sweep is not yet a row
+     - freg bench (samp load); the relock sweep of bench `model` over drift from -2.5 to
+       +2.5 units, f at 0, 8 and 16 on entry and every ckdiv phase (relock_cycle8 and
+       relock_cycle350); logic bench case `standby_exit` around the RTL
    * - DR4
      - a level meas_en admits every p0, so the line holds two or three pulses and the
        front-most encoder returns 28 instead of 4 at ss
@@ -127,7 +130,8 @@ Second reading
      - standby exit corrects the output at cycle 9, against the limit at cycle 8
      - breaks relock_cycle8
      - start the pass no later than cycle 3 after stby falls
-     - rtm bench prints the latency; the relock rows are not yet covered
+     - rtm bench inside bench `model` fails if the stby to pass latency exceeds 3 cycles
+       at any of its four stby phases; relock_cycle8 in bench `model`
 
 Work plan after the first loop
 ------------------------------
@@ -159,3 +163,26 @@ Work plan after the first loop
        deck's codes, NF, q_off, trim tracking), and the deck keeps its `.ic` presets of the
        core registers
      - loop bench transistor run
+   * - W2
+     - the trim, the settled runs, the flow and the fault reruns together overrun a 2-core
+       machine's 120 minutes of CI
+     - CI does not land
+     - a CPU ledger of every CI bench at every corner in the design notes; CI's benches stay
+       under 200 CPU-minutes in all
+     - the CPU ledger (design notes), kept from each sign-off run
+   * - W4
+     - relock_cycle350 judged on the detector's own offset (-0.19 ps) while the loop dithers
+       around +1.8 ps at tt
+     - hides a missed row
+     - the model takes the loop offset measured with both receivers, their real input edges
+       and loads into the detector
+     - offset bench inside bench `model` at every corner (loop_offset_ps), passed to the
+       relock and cold-lock runs of the model
+   * - W5
+     - the tree loaded with its fanout adds 15 to 29 ps, while c = 3 at ss and 4 GHz leaves
+       17 to 34 ps before the code falls below 2
+     - breaks coarse_code_min
+     - the tree's depth is sized to the window (four levels of fanout 5, 53.0 / 71.2 / 41.4
+       ps at tt / ss / ff), and the insertion delay window is an operating condition
+     - tree bench at the corners and crossings; coarse_code_min and coarse_code_max in bench
+       `model` at every corner
