@@ -145,6 +145,11 @@ ended. The logic takes c, sets f to the centre, and starts fine acquisition, 10 
 reference cycles after `stby` falls. q_off and the trim state are kept over standby.
 Relock is counted from the `stby` edge.
 
+`stby` must stay high for at least 16 reference cycles (two ckdiv periods). The logic
+samples `stby_sync` only on ckdiv edges, so a shorter pulse can pass unseen while rtm
+still stops the pulses and runs its exit pass, and the logic would then keep its old c
+while the core holds the new one until the next carry reloads it.
+
 Register block
 --------------
 

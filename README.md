@@ -73,6 +73,7 @@ with their reasons in `signoff/pending`; `doc/design_notes.rst` records the atte
 | reference clock | 3.0 to 4.0 GHz, 50 % duty, about 15 ps edges through 100 ohm |
 | supply, temperature | 0.7 V +- 5 %, -40 to 125 C |
 | clock-tree insertion delay (cko to tree end, mean of rise and fall) | 20 to 60 ps at tt, which is at most 80 ps at ss and at least 15.5 ps at ff, with a tree-end edge (20 to 80 %) no slower than 9 ps at tt |
+| standby pulse (stby high) | at least 16 reference cycles (two divided-clock periods), so that the logic sees it |
 | tree model used in the benches | 53.0 / 71.2 / 41.4 ps at tt / ss / ff, four levels of fanout 5 and 24 leaf flops |
 
 The insertion delay window keeps the coarse code inside 3 to 29 from 3.0 to 4.0 GHz, one
