@@ -110,6 +110,7 @@ module smd_ctrl (
     logic [4:0]        override_f;
     logic signed [6:0] override_q;
     logic              ovf_seen;
+    logic              pass_repeated;   // a pass ended with c_ovf since the last one taken
 
     logic signed [6:0] trim_offset;
 
@@ -235,6 +236,7 @@ module smd_ctrl (
     logic              meas_req_next;
     logic              clear_lock;
     logic              take_pass;
+    logic              repeat_pass;
     logic              restart_fine;
     logic              restart_trim;
     logic              load_codes;
@@ -281,6 +283,7 @@ module smd_ctrl (
         meas_req_next = 1'b0;
         clear_lock    = 1'b0;
         take_pass     = 1'b0;
+        repeat_pass   = 1'b0;
         restart_fine  = 1'b0;
         restart_trim  = 1'b0;
         force_load    = 1'b0;
@@ -298,12 +301,15 @@ module smd_ctrl (
 
             // Entered on the request edge or on the first edge after standby: a pass_done seen
             // there may be left from an earlier pass, so it is read from the next edge on.
+            // A second empty pass in a row is taken with the c that edet kept, because the
+            // lock point can still lie within reach of the fine loop at the bottom of the code.
             MEASURE: begin
                 if (stby_sync) begin
                     state_next = STANDBY;
                 end else if (pass_done) begin
-                    if (c_ovf) begin
-                        state_next = START;
+                    if (c_ovf && !pass_repeated) begin
+                        state_next  = START;
+                        repeat_pass = 1'b1;
                     end else begin
                         take_pass    = 1'b1;
                         restart_fine = 1'b1;
@@ -547,11 +553,16 @@ module smd_ctrl (
             trim_offset <= '0;
             c_ld        <= 1'b0;
             upd         <= 1'b0;
+            pass_repeated <= 1'b0;
         end else begin
             state    <= state_next;
             meas_req <= meas_req_next;
             run_req  <= 1'b1;
             q_trim   <= 1'b1;
+            if (repeat_pass)
+                pass_repeated <= 1'b1;
+            else if (take_pass)
+                pass_repeated <= 1'b0;
             if (load_codes) begin
                 trim_offset <= trim_offset_next;
                 if (force_load || coarse_next != coarse || fine_next != fine

@@ -234,7 +234,7 @@ class Core:
             for load in [load for load in self.loads if load[0] <= k]:
                 _, c, f, q_code = load
                 if c is not None:
-                    self.c = c
+                    self.c = self.c_code = c
                 self.f = f
                 if q_code is not None:
                     self.q_units, self.q_steps = q_code >> 4, q_code & 15
@@ -355,6 +355,7 @@ class Logic:
 
         # sequence and codes
         self.state = START
+        self.pass_repeated = False
         self.coarse, self.fine = 0, 0
         self.q_off = p.q_off_start
         self.timer = 0
@@ -469,9 +470,11 @@ class Logic:
             if core.stby_sync:
                 self.state = STANDBY
             elif core.pass_done:
-                if core.c_ovf:
+                if core.c_ovf and not self.pass_repeated:
+                    self.pass_repeated = True
                     self.state = START
                     return
+                self.pass_repeated = False
                 self._restart_fine()
                 if self.override:
                     self.state = OVERRIDE

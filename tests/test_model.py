@@ -192,6 +192,21 @@ def test_core_overflow_keeps_c_and_centres_f():
     assert (core.c, core.f, core.c_code) == (4, 8, 4)
 
 
+def test_core_c_register_follows_logic_loads():
+    # c_code is edet's own register: a load with c_ld shows, one without leaves it
+    core = Core(QUIET, c=11, f=8, reset=False)
+    core.apply(LogicOutputs(run_req=True))
+    drive(core, 8)
+    core.apply(LogicOutputs(run_req=True, upd=True, c_ld=True, c_set=12,
+                            f_th=model.thermometer(2)))
+    drive(core, 8)
+    assert (core.c, core.c_code) == (12, 12)
+    core.apply(LogicOutputs(run_req=True, upd=False, c_ld=False, c_set=5,
+                            f_th=model.thermometer(3)))
+    drive(core, 8)
+    assert (core.c, core.c_code, core.f) == (12, 12, 3)
+
+
 def test_core_code_load_three_cycles_after_upd():
     core = Core(QUIET, c=11, f=8, reset=False)
     core.apply(LogicOutputs(run_req=True))
@@ -295,6 +310,65 @@ def test_status_overflow_seen_and_clear():
     assert loop.logic.read(model.STATUS) >> 6 & 1
     loop.logic.write(model.STATUS, 1 << 6)
     assert not loop.logic.read(model.STATUS) >> 6 & 1
+
+
+def test_second_empty_pass_is_taken():
+    # every pass finds no pulse and the flip lies at f = 5.5 of c = 0: c_ovf at 8 starts
+    # the repeat at 16, the second c_ovf at 24 is taken with the kept c = 0 and f = 8, and
+    # the fine loop walks down 8 4 6 5 to the lock point without a third pass
+    p = replace(QUIET, d_rep=-300.0, d_fix=250.0 - 5.5 * 1.4)
+    loop = Loop(p)
+    rows = edges(loop, 400)
+    assert [row[1:4] for row in rows[:6]] == [
+        (model.MEASURE, 0, 0), (model.START, 0, 0), (model.MEASURE, 0, 0),
+        (model.ACQUIRE, 0, 8), (model.ACQUIRE, 0, 4), (model.ACQUIRE, 0, 6)]
+    assert loop.core.passes == loop.core.overflows == 2
+    assert loop.logic.lock and {f for f in loop.core.fine[-48:]} == {5, 6}
+    assert loop.logic.read(model.STATUS) >> 6 & 1
+
+
+def test_second_empty_pass_keeps_the_live_c():
+    # the pass gave c = 11 and a carry moved it to 12 (flip at f = 20.5 of c = 11); two empty
+    # passes then keep edet's c = 12, not the code of the last good pass
+    loop = Loop(replace(QUIET, d_fix=67.3))
+    loop.run_to_lock(400)
+    loop.run(8 - loop.n % 8)
+    assert loop.logic.coarse == 12 and loop.core.c_code == 12
+    loop.core.d_rep = -300.0
+    loop.write(loop.n, model.CTRL, model.CTRL_Q_EN | model.CTRL_MEASURE)
+    rows = edges(loop, 40)
+    assert [row[1] for row in rows] == [model.MEASURE, model.START, model.MEASURE,
+                                         model.ACQUIRE, model.ACQUIRE]
+    assert (rows[3][2], rows[3][3]) == (12, 8)
+    assert loop.core.overflows == 2 and loop.core.passes == 3
+
+
+def test_time_out_after_empty_passes_repeats_once():
+    # the flip moves up by 0.08 ps a cycle, faster than tracking: each time-out starts one
+    # empty pass and its repeat, and the second is taken, so the loop never hangs in passes
+    loop = Loop(replace(QUIET, d_rep=-300.0, d_fix=250.0 - 5.5 * 1.4))
+    requests = []
+    for _ in range(8 * 340):
+        n = loop.n
+        loop.core.d_fix -= 0.08
+        loop.cycle()
+        if loop.core.is_ckdiv(n) and loop.logic.out.meas_req:
+            requests.append(n // 8)
+    assert requests == [0, 2, 163, 165, 326, 328]
+    assert loop.core.passes == loop.core.overflows == 6
+    assert loop.logic.state in (model.ACQUIRE, model.TRACK)
+
+
+def test_lock_point_below_the_codes_cycles_without_hanging():
+    # every pass empty and the flip below (0, 0): f runs to its end, the fine loop locks
+    # there, six steps at the end lose lock, and the two passes repeat every 16 edges
+    loop = Loop(replace(QUIET, d_rep=-300.0, d_fix=270.0))
+    rows = edges(loop, 8 * 200)
+    starts = [row[0] // 8 for i, row in enumerate(rows)
+              if row[1] == model.MEASURE and (i == 0 or rows[i - 1][1] == model.ACQUIRE)]
+    assert starts[:4] == [0, 16, 32, 48]
+    assert loop.core.passes == loop.core.overflows == 2 * len(starts)
+    assert {(row[2], row[3]) for row in rows if row[1] == model.ACQUIRE} == {(0, 8), (0, 4), (0, 0)}
 
 
 def test_logic_sequence_from_reset():
@@ -489,6 +563,22 @@ def test_relock_entry_f():
     # entry f = 16 gives c = 10, e = 95.3 + 140 + 11.2 - 250 = -3.5 ps
     assert model.relock(QUIET, 1.5, 0).error8 == pytest.approx(3.5 / 14)
     assert model.relock(QUIET, 1.5, 16).error8 == pytest.approx(-3.5 / 14)
+
+
+def test_relock_with_an_empty_exit_pass():
+    # slow-corner figures at 4 GHz: c = floor((250 - 189.112) / 17.239) = 3. Entry at f = 0
+    # and 2.5 units of drift put the replica 1.98 ps past the period, so the exit pass and
+    # its repeat find no pulse; the second is taken at (3, 8), e = 52.63 ps = 3.05 units at
+    # cycle 8, and the fine loop carries down to the flip at f = 5.87 of c = 0
+    slow = replace(QUIET, unit=17.239, fine_step=1.6237, nf=11, d_fix=175.05, d_rep=189.112,
+                   d_samp=0.0, offset=2.647)
+    result = model.relock(slow, 2.5, 0)
+    core = result.loop.core
+    assert core.passes == core.overflows == 2
+    assert result.error8 == pytest.approx(52.629 / 17.239, abs=1e-3)
+    assert (core.coarse[350], set(core.fine[300:400])) == (0, {5, 6})
+    assert abs(result.error350) <= 2.0
+    assert any(result.loop.locked[:300])
 
 
 def test_relock_sweep_picks_the_worst():
