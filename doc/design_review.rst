@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reading it against the specification, with
-cases worked by hand and no simulation. A second reading added the cases R1 to R5. Each
-row gives the failing case, what it breaks, the fix that the design carries, and the
-test or run that covers it. "Not yet covered" names the part that will.
+cases worked by hand and no simulation. A second reading added the cases R1 to R5, and
+R6 was found later by running the phase-domain model with the slow corner's figures.
+Each row gives the failing case, what it breaks, the fix that the design carries, and
+the test or run that covers it. "Not yet covered" names the part that will.
 
 Findings
 --------
@@ -132,6 +133,20 @@ Second reading
      - start the pass no later than cycle 3 after stby falls
      - rtm bench inside bench `model` fails if the stby to pass latency exceeds 3 cycles
        at any of its four stby phases; relock_cycle8 in bench `model`
+   * - R6
+     - at ss and 4 GHz a fresh pass gives c = 3 (front at 3.53 units). A loop locked at
+       f = 0 that drifts by +2.5 units in standby has a replica longer than the period
+       (front at -0.12 units), so the exit pass finds no pulse. Every empty pass was
+       repeated, and the model's relock gave 3.05 units at cycle 8 and 32.4 fine steps at
+       cycle 350. The same happens after reset or loss of lock whenever the period is
+       shorter than the replica
+     - the loop hangs in repeated passes at the bottom of the code window
+     - an empty pass is repeated once. The second empty pass in a row is taken with the c
+       that edet kept and f = 8, and the fine loop reaches the lock point at c = 0 through
+       carries
+     - logic bench case `c_ovf_every_pass`; the relock sweep of bench `model`. With the ss
+       figures the +2.5 unit, f = 0 entry now locks and is 1.44 fine steps off at cycle
+       350. Cycle 8 still shows 3.05 units, set by the core's own exit pass
 
 Work plan after the first loop
 ------------------------------

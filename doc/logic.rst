@@ -58,9 +58,19 @@ period. rtm ends the pass about five reference cycles later, so `pass_done` is h
 the next ckdiv edge. On the first edge after the request at which `pass_done` is high,
 the logic takes `c_code` as the coarse code, sets the fine code to its centre (8) and
 starts fine acquisition. The edge that raised the request is never used, because the
-`pass_done` seen there is left from the previous pass. A pass that ends with `c_ovf` is
-repeated, and the repeat is requested on the following edge so that `meas_req` falls in
-between. `c_ovf` is read only with the pass that set it.
+`pass_done` seen there is left from the previous pass. `c_ovf` is read only with the
+pass that set it.
+
+A pass that ends with `c_ovf` found no pulse in the line. Edet has then kept its c and
+freg has loaded f = 8. The logic repeats such a pass once, because a lone empty pass can
+be a transient, and requests the repeat on the following edge so that `meas_req` falls
+in between. If the repeat ends with `c_ovf` as well, the logic takes it as it takes a
+good pass: `c_code` (the kept c) becomes the coarse code, f is set to 8 and fine
+acquisition starts. This is the case when the period stays shorter than the replica,
+where the lock point can still lie within reach of the fine loop at the bottom of the
+code. Lock, loss of lock and the time-out then follow as after any other pass. An empty
+pass is repeated only if no empty pass has been repeated since the last pass taken, so a
+request never leads to more than two passes.
 
 Fine acquisition steps on every vote, first by 4 fine steps, then by 2 after the first
 reversal of the vote and by 1 after the second. The vote that makes a reversal already
@@ -94,12 +104,18 @@ Loss of lock
 
 Once the fine loop has locked, six consecutive steps in one direction clear lock and
 start a new measure pass. Before that, steps in one direction are not counted: a new
-pass starts only when a pass ends with `c_ovf` or when the fine loop has not locked by
-the 160th ckdiv edge after the edge that took the pass. That is longer than tracking
-across the whole fine range and one carry (at most 32 steps of 3 votes) and the lock
-window after it. Both rules look at the fine loop's own lock and not at the `lock`
+pass starts only when the fine loop has not locked by the 160th ckdiv edge after the
+edge that took the pass. That is longer than tracking across the whole fine range and
+one carry (at most 32 steps of 3 votes) and the lock window after it. Both rules look at the fine loop's own lock and not at the `lock`
 output, so a trim that fails never restarts the fine loop. The edge that requests the
 new pass moves no code.
+
+When every pass is empty, each of these requests gives two passes, and fine acquisition
+starts again from the kept c. If the lock point lies below c = 0, f = 0, the fine code
+stops at 0, the fine loop locks there, and the six steps down that follow clear lock. The
+loop then repeats two passes and the walk to the end of the code for as long as the
+period stays that short, with lock reported for part of the time. It never spends more
+than three ckdiv edges at a time in passes.
 
 Quadrature trim
 ---------------

@@ -386,9 +386,10 @@ async def standby_run(bench, entry_f, drift, phase):
                                == (before["coarse"], before["fine"], before["upd"])
                                for record in inside))
     taken = [record for record in outside if record["state"] == model.ACQUIRE]
+    measured = model.measure_code(bench.core.period, p.unit, bench.core.d_rep, p.d_samp)
     bench.check(f"{label}: one pass, c taken with f at the centre",
                 bench.core.passes == passes + 1 and taken
-                and (taken[0]["coarse"], taken[0]["fine"]) == (bench.core.c_code, 8))
+                and (taken[0]["coarse"], taken[0]["fine"]) == (measured, 8))
     bench.check(f"{label}: q_off kept",
                 taken and taken[0]["q_off"] == before["q_off"])
     bench.check(f"{label}: lock again", any(record["lock"] for record in outside))
@@ -499,6 +500,102 @@ async def c_ovf_during_pass(dut):
     bench.check("lock after the repeat", locked is not None)
     await bench.write(STATUS, 1 << 6)
     bench.check("STATUS bit 6 cleared by a write", (await bench.read(STATUS)) >> 6 & 1 == 0)
+    bench.finish()
+
+
+def pass_requests(bench, first=0):
+    """Edges that raise meas_req, and edges that take a pass (MEASURE to ACQUIRE)."""
+    records = bench.records[first:]
+    requests = [record["edge"] for record in records if record["meas_req"]]
+    taken = [after["edge"] for before, after in zip(records, records[1:])
+             if before["state"] == model.MEASURE and after["state"] == model.ACQUIRE]
+    return requests, taken
+
+
+@cocotb.test()
+async def c_ovf_every_pass(dut):
+    # the replica is longer than the period, so every pass finds no pulse; the second empty
+    # pass in a row is taken with the c that edet kept and the fine loop does the rest
+    bench = Bench(dut, "c_ovf_every_pass")
+    base = plant()
+
+    # lock point at f = 5.5 of c = 0, within reach of the fine loop
+    p = plant(d_rep=400.0, d_fix=path_for(base, 0, 5.5))
+    await start(bench, p)
+    locked = await lock_and_hold(bench, 60, DITHER // 8 + 2)
+    requests, taken = pass_requests(bench)
+    bench.check("reachable: lock through the fine loop", locked is not None, f"edge {locked}")
+    bench.check("reachable: two passes, both empty",
+                bench.core.passes == 2 and bench.core.overflows == 2,
+                f"{bench.core.passes} passes, {bench.core.overflows} empty")
+    bench.check("reachable: repeat asked two edges after the first request",
+                requests == [0, 2], f"{requests}")
+    first = bench.records[taken[0]] if taken else None
+    bench.check("reachable: second empty pass taken at c = 0, f = 8",
+                first is not None and (first["coarse"], first["fine"], first["c_ld"]) == (0, 8, 0),
+                f"{first and (first['coarse'], first['fine'], first['c_ld'])}")
+    final = {(c, f) for c, f in zip(bench.core.coarse[-DITHER:], bench.core.fine[-DITHER:])}
+    bench.check("reachable: dithers on (0, 5) and (0, 6)", final == {(0, 5), (0, 6)},
+                f"{sorted(final)}")
+    bench.check("reachable: STATUS bit 6 set", (await bench.read(STATUS)) >> 6 & 1 == 1)
+    if locked is not None:
+        bench.note(f"reachable: lock at edge {locked} after two empty passes")
+
+    # the flip moves up by 0.08 ps a cycle, faster than tracking follows, so the fine loop
+    # times out; the time-out gets one empty pass and its repeat, and the repeat is taken
+    p = plant(d_rep=400.0, d_fix=path_for(base, 0, 5.5))
+    await start(bench, p)
+
+    def ramp(core):
+        core.d_fix -= 0.08
+    for cycle in range(bench.core.n, bench.core.n + 8 * 175):
+        bench.plant_changes[cycle] = ramp
+    await bench.run(174)
+    requests, taken = pass_requests(bench)
+    timed_out = taken[0] + 160 if taken else -1
+    bench.check("time-out: 160 edges after the take, then the repeat",
+                requests == [0, 2, timed_out, timed_out + 2], f"requests {requests}, taken {taken}")
+    bench.check("time-out: every pass empty", bench.core.passes == bench.core.overflows == 4,
+                f"{bench.core.passes} passes, {bench.core.overflows} empty")
+    again = bench.records[taken[1]] if len(taken) == 2 else None
+    before = bench.records[taken[1] - 1] if len(taken) == 2 else None
+    bench.check("time-out: repeat taken with c kept and f centred",
+                again is not None and again["edge"] == timed_out + 3
+                and (again["coarse"], again["fine"]) == (before["coarse"], 8)
+                and again["coarse"] == again["inputs"].c_code,
+                f"taken {taken}, {again and (again['coarse'], again['fine'])} after "
+                f"{before and (before['coarse'], before['fine'])}")
+    bench.check("time-out: no lock", not bench.lock_edges(), f"{bench.lock_edges()[:3]}")
+    bench.note("time-out: passes asked at edges " + ", ".join(map(str, requests))
+               + ", taken at " + ", ".join(map(str, taken)))
+
+    # the flip lies below (0, 0): f stops at 0, the fine loop locks at the end, six steps
+    # down there lose lock, and the two passes come round again
+    p = plant(d_rep=400.0, d_fix=270.0)
+    await start(bench, p)
+    await bench.run(200)
+    requests, taken = pass_requests(bench)
+    bench.check("out of reach: one repeat per request, then a take",
+                len(requests) >= 4 and len(taken) == len(requests) // 2
+                and all(second == first + 2 for first, second in zip(requests[::2], requests[1::2])),
+                f"requests {requests[:8]}, taken {taken[:4]}")
+    bench.check("out of reach: every pass empty, one per request",
+                bench.core.passes == bench.core.overflows == len(requests),
+                f"{bench.core.passes} passes, {bench.core.overflows} empty, "
+                f"{len(requests)} requests")
+    outside = max((len(run) for run in "".join(
+        "x" if record["state"] in (model.START, model.MEASURE) else " "
+        for record in bench.records).split()), default=0)
+    bench.check("out of reach: at most three edges at a time in passes", outside <= 3,
+                f"{outside} edges")
+    codes = {(record["coarse"], record["fine"]) for record in bench.records
+             if record["state"] == model.ACQUIRE}
+    bench.check("out of reach: f runs down to (0, 0)", codes == {(0, 8), (0, 4), (0, 0)},
+                f"{sorted(codes)}")
+    spacing = ", ".join(str(int(edges)) for edges in sorted(set(np.diff(taken))))
+    share = sum(record["lock"] for record in bench.records) / len(bench.records)
+    bench.note(f"out of reach: a take every {spacing} edges, lock reported on {share:.0%} "
+               "of the edges, at (0, 0)")
     bench.finish()
 
 

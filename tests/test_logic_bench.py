@@ -45,6 +45,20 @@ def test_signed7():
     assert [signed7(value) for value in (0, 63, 64, 127, 0x7D)] == [0, 63, -64, -1, -3]
 
 
+def test_pass_requests_and_takes():
+    class Records:
+        records = [{"edge": 0, "state": 0, "meas_req": 1}, {"edge": 1, "state": 1, "meas_req": 0},
+                   {"edge": 2, "state": 0, "meas_req": 0}, {"edge": 3, "state": 1, "meas_req": 1},
+                   {"edge": 4, "state": 2, "meas_req": 0}, {"edge": 5, "state": 2, "meas_req": 0}]
+    assert logic_cases.pass_requests(Records()) == ([0, 3], [4])
+    assert logic_cases.pass_requests(Records(), 4) == ([], [])
+
+
+def test_every_listed_case_exists():
+    assert "c_ovf_every_pass" in logic_bench.CASES
+    assert [case for case in logic_bench.CASES if not hasattr(logic_cases, case)] == []
+
+
 def test_preset_codes():
     # c = floor((250 - 135.09) / 11.97) = 9, f = round((260 - 129.7 - 107.73) / 1.161) = 19,
     # carried to (10, 9); 10 ps early gives round(2.21) = 2
