@@ -575,9 +575,10 @@ async def c_ovf_every_pass(dut):
     await start(bench, p)
     await bench.run(200)
     requests, taken = pass_requests(bench)
+    pairs = zip(requests[::2], requests[1::2])
     bench.check("out of reach: one repeat per request, then a take",
                 len(requests) >= 4 and len(taken) == len(requests) // 2
-                and all(second == first + 2 for first, second in zip(requests[::2], requests[1::2])),
+                and all(second == first + 2 for first, second in pairs),
                 f"requests {requests[:8]}, taken {taken[:4]}")
     bench.check("out of reach: every pass empty, one per request",
                 bench.core.passes == bench.core.overflows == len(requests),
