@@ -246,6 +246,58 @@ flips, halfway between a sweep with the error rising and one with it falling.
   the receiver skew should mostly go with it; the figures with the new tree are in the
   CPU ledger's sign-off run below.
 
+Relock from standby
+-------------------
+
+Bench `model` runs the phase-domain model with the corner's own figures (line and path
+runs, the rtm bench's stby to pass latency and code latency, the offset bench's loop
+offset) over drift from -2.5 to +2.5 units, f at 0, 8 and 16 on entry and every phase of
+stby against ckdiv. Runs by hand of the new part of bench `model` (bench::relock_figures,
+block figures of the tree runs above), quadrature section at the model's defaults:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - loop offset (ps)
+     - error at cycle 8 (units)
+     - error at cycle 350 (steps)
+     - cold lock (cycles)
+   * - tt
+     - -0.906
+     - 0.849
+     - 1.758
+     - 96
+   * - ss
+     - -2.647
+     - 3.053
+     - 32.41
+     - 104
+   * - ff
+     - 0.057
+     - 0.761
+     - 0.900
+     - 104
+
+- At ss the worst case is +2.5 units of drift from a loop that sat at f = 0. The exit pass
+  then finds no pulse in the line: the pulse's front sits at 3.53 units after a fresh pass
+  at 4 GHz, the entry at f = 0 has used 1.15 units of that, and the drift the rest, so the
+  replica ends 2 ps past the period. edet keeps c and raises c_ovf, and the logic repeated
+  the pass on every c_ovf, so the loop never locked (32 steps at cycle 350).
+- Attempt 1 at relock_cycle8 and relock_cycle350 at ss: the logic repeats an empty pass
+  once and takes the second one with the kept c and f at the centre, so the fine loop walks
+  to the lock point through carries (design review R6). The case now locks by cycle 298 on
+  (0, 5) and (0, 6), and the model gives 1.44 steps at cycle 350 for it. Cycle 8 is set by
+  the core's own exit pass and stays at 3.05 units. The sweep's worst at cycle 350 is then
+  2.13 to 2.44 steps, from drifts that never overflow: the ss loop offset of -2.65 ps alone
+  is 1.63 steps.
+- Still open at ss: relock_cycle8 needs the exit pass itself to land inside the window,
+  for example a measure line that tells a pulse still in the replica from an empty line
+  and loads c = 0 for it, or a replica that tracks the output path over corners (DR5: a
+  fresh pass at ss needs f = 12.6 to 16.2 against 6.9 to 11.6 at ff). relock_cycle350
+  needs the loop offset at ss brought under about 0.6 ps; the tree end's slower edge at ss
+  (12.7 ps against 9.0 ps at ckin) is the first suspect.
+
 Whole lock on transistors at tt
 -------------------------------
 
