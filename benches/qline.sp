@@ -126,10 +126,10 @@ xlx x vdd vss gload
 * First pass at half the frequency, so that even long codes do not wrap: pm to qp is S1, qp
 * to hp is S2.
 alterparam stretch = 2
-foreach code 0 1 4 15
-  if $code = 15
+foreach code 0 1 4 10
+  if $code = 10
     alterparam units = 0
-    alterparam steps = 15
+    alterparam steps = 10
     reset
     tran 1p 620p 0 1p uic
     let vh = v(vdd)[0]/2
@@ -150,7 +150,7 @@ foreach code 0 1 4 15
   destroy all
 end
 let q_u_ps = ($q1_4 - $q1_1)/3
-let q_s_ps = ($q1_15 - $q1_0)/15
+let q_s_ps = ($q1_10 - $q1_0)/10
 let q_e_ps = $q1_1 - 2*q_u_ps
 let q_first_unit_ps = $q1_1 - $q1_0
 let q_nf = q_u_ps/q_s_ps
@@ -164,7 +164,7 @@ echo "q_mismatch_ps = $&q_mismatch_ps"
 echo "q_code0_ps = $q1_0"
 echo "q_units1_ps = $q1_1"
 echo "q_units4_ps = $q1_4"
-echo "q_steps15_ps = $q1_15"
+echo "q_steps10_ps = $q1_10"
 
 * QUADRATURE AND DUTY
 * The latch inputs add a fixed delay after each tap, so the section delay that puts ckq on

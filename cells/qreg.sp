@@ -1,4 +1,4 @@
-.subckt qreg ckb ldt ldtb d0b d1b d2b d3b d4b d5b d6b d7b en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 vdd vss
+.subckt qreg ckb ldt ldtb d0b d1b d2b d3b d4b d5b d6b d7b en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 p zb out vdd vss
 
 * LOAD ENABLE
 * leb is low while ldt differs from the follower, so one toggle gives exactly one load.
@@ -103,11 +103,25 @@ xl5 s3b tb6 l5 vdd vss qreg_nand2
 xl6 s3b tb7 l6 vdd vss qreg_nand2
 xl8 s3b tb1 l8 vdd vss qreg_nor2
 xl9 s3b tb2 l9 vdd vss qreg_nor2
-xl10 s3b tb3 l10 vdd vss qreg_nor2
-xl11 s3b s2b l11 vdd vss qreg_nor2
-xl12 s3b tb5 l12 vdd vss qreg_nor2
-xl13 s3b tb6 l13 vdd vss qreg_nor2
-xl14 s3b tb7 l14 vdd vss qreg_nor2
+
+* FINE STAGE
+* The step loads sit on the merge output p, which all three entries share, and a single
+* inverter after unit 0 drives the tap. The tap edge then has the same slope at every code,
+* and the section is two gates shorter than with the lines' three-inverter fine stage.
+* Ten loads cover steps 0 to 10, enough for NF up to 11.
+Npo out zb vdd vdd pmos_lvt l=20n nfin=5       $ leading edge into the steering and the next merge stage
+Nno out zb vss vss nmos_lvt l=20n nfin=4       $ trailing edge, keeps the tap pulse short
+Cout out vss {0.15f*kc}
+xs0 p l0 vdd vss qreg_load
+xs1 p l1 vdd vss qreg_load
+xs2 p l2 vdd vss qreg_load
+xs3 p l3 vdd vss qreg_load
+xs4 p l4 vdd vss qreg_load
+xs5 p l5 vdd vss qreg_load
+xs6 p l6 vdd vss qreg_load
+xs7 p l7 vdd vss qreg_load
+xs8 p l8 vdd vss qreg_load
+xs9 p l9 vdd vss qreg_load
 .ends
 
 .subckt qreg_bit d g gb o ob vdd vss
@@ -195,4 +209,14 @@ Nnb m b vss vss nmos_lvt l=20n nfin=1    $ static decode
 Cy y vss {0.15f*kc}
 Cs s vss {0.15f*kc}
 Cm m vss {0.15f*kc}
+.ends
+
+.subckt qreg_load node l vdd vss
+Nnl lb l vss vss nmos_lvt l=20n nfin=1         $ local complement of l
+Npl lb l vdd vdd pmos_lvt l=20n nfin=1         $ local complement of l
+Nsn node l c vss nmos_lvt l=20n nfin=1         $ low part of the swing only
+Nsp node lb c vdd pmos_lvt l=20n nfin=4        $ passes the rising leading edge of p
+Ncap vdd c vdd vdd pmos_lvt l=20n nfin=11      $ gate load, sets the step against the 12-fin driver of p
+Clb lb vss {0.15f*kc}
+Cc c vss {0.15f*kc}
 .ends

@@ -4,25 +4,25 @@
 * Each pass latch is written by one tap and steers the other, so it never changes under
 * the pulse it gates. y flips during qp pulses and steers hp; x flips during hp pulses
 * and steers qp. A wrong start state is flushed within one period.
-Npq1a qp1b qp vdd vdd pmos_lvt l=20n nfin=4     $ fast quadrature set path
+Npq1a qp1b qp vdd vdd pmos_lvt l=20n nfin=3     $ trailing edge, light load on qp
 Npq1b qp1b xb vdd vdd pmos_lvt l=20n nfin=4     $ pulls qp1b up when the gate is shut
-Nnq1a qp1b qp sq1 vss nmos_lvt l=20n nfin=4     $ fast quadrature set path
+Nnq1a qp1b qp sq1 vss nmos_lvt l=20n nfin=5     $ fast quadrature set path
 Nnq1b sq1 xb vss vss nmos_lvt l=20n nfin=8      $ wide foot for a fast fall
 Cqp1b qp1b vss {0.15f*kc}
 Csq1 sq1 vss {0.15f*kc}
-Npq2a qp2b qp vdd vdd pmos_lvt l=20n nfin=3     $ ckq reset and the S1 register clock
+Npq2a qp2b qp vdd vdd pmos_lvt l=20n nfin=2     $ trailing edge, light load on qp
 Npq2b qp2b x vdd vdd pmos_lvt l=20n nfin=3      $ pulls qp2b up when the gate is shut
 Nnq2a qp2b qp sq2 vss nmos_lvt l=20n nfin=3     $ ckq reset and the S1 register clock
 Nnq2b sq2 x vss vss nmos_lvt l=20n nfin=6       $ wide foot for a fast fall
 Cqp2b qp2b vss {0.15f*kc}
 Csq2 sq2 vss {0.15f*kc}
-Nph1a hp1b hp vdd vdd pmos_lvt l=20n nfin=4     $ same load on hp as on qp
+Nph1a hp1b hp vdd vdd pmos_lvt l=20n nfin=3     $ same load on hp as on qp
 Nph1b hp1b yb vdd vdd pmos_lvt l=20n nfin=4     $ pulls hp1b up when the gate is shut
-Nnh1a hp1b hp sh1 vss nmos_lvt l=20n nfin=4     $ same load on hp as on qp
+Nnh1a hp1b hp sh1 vss nmos_lvt l=20n nfin=5     $ same load on hp as on qp
 Nnh1b sh1 yb vss vss nmos_lvt l=20n nfin=8      $ wide foot for a fast fall
 Chp1b hp1b vss {0.15f*kc}
 Csh1 sh1 vss {0.15f*kc}
-Nph2a hp2b hp vdd vdd pmos_lvt l=20n nfin=3     $ same load on hp as on qp
+Nph2a hp2b hp vdd vdd pmos_lvt l=20n nfin=2     $ same load on hp as on qp
 Nph2b hp2b y vdd vdd pmos_lvt l=20n nfin=3      $ pulls hp2b up when the gate is shut
 Nnh2a hp2b hp sh2 vss nmos_lvt l=20n nfin=3     $ same load on hp as on qp
 Nnh2b sh2 y vss vss nmos_lvt l=20n nfin=6       $ wide foot for a fast fall
@@ -35,14 +35,14 @@ Csh2 sh2 vss {0.15f*kc}
 * never overlap, so the enable is already steady when the first hp arrives.
 Npqaa qa qp1b vdd vdd pmos_lvt l=20n nfin=1     $ static while hp passes
 Npqab qa qp2b vdd vdd pmos_lvt l=20n nfin=1     $ static while hp passes
-Nnqaa qa qp1b sqa vss nmos_lvt l=20n nfin=1     $ static while hp passes
-Nnqab sqa qp2b vss vss nmos_lvt l=20n nfin=1    $ static while hp passes
+Nnqaa qa qp1b sqa vss nmos_lvt l=20n nfin=2     $ opens the recirculation soon after qp ends
+Nnqab sqa qp2b vss vss nmos_lvt l=20n nfin=2    $ opens the recirculation soon after qp ends
 Cqa qa vss {0.15f*kc}
 Csqa sqa vss {0.15f*kc}
 Nphaa ha hp1b vdd vdd pmos_lvt l=20n nfin=1     $ only the stuck state
 Nphab ha hp2b vdd vdd pmos_lvt l=20n nfin=1     $ only the stuck state
-Nnhaa ha hp1b sha vss nmos_lvt l=20n nfin=1     $ only the stuck state
-Nnhab sha hp2b vss vss nmos_lvt l=20n nfin=1    $ only the stuck state
+Nnhaa ha hp1b sha vss nmos_lvt l=20n nfin=2     $ only the stuck state
+Nnhab sha hp2b vss vss nmos_lvt l=20n nfin=2    $ only the stuck state
 Cha ha vss {0.15f*kc}
 Csha sha vss {0.15f*kc}
 Npey oe y vdd vdd pmos_lvt l=20n nfin=2         $ static while hp passes
@@ -56,32 +56,33 @@ Cenb enb vss {0.15f*kc}
 Cse se vss {0.15f*kc}
 
 * PASS LATCH Y
-* set by the second qp, reset by the first
-Npya y qp2b vdd vdd pmos_lvt l=20n nfin=2       $ pass gate, enable and latch
-Npyb y yb vdd vdd pmos_lvt l=20n nfin=2         $ pass gate, enable and latch
-Nnya y qp2b sy vss nmos_lvt l=20n nfin=2        $ pass gate, enable and latch
-Nnyb sy yb vss vss nmos_lvt l=20n nfin=2        $ pass gate, enable and latch
+* Set by the second qp, reset by the first. The latches must settle within a section delay,
+* 48 ps at ss with code 0, so they are sized well above the gates they steer.
+Npya y qp2b vdd vdd pmos_lvt l=20n nfin=4       $ pass gate, enable and latch
+Npyb y yb vdd vdd pmos_lvt l=20n nfin=4         $ pass gate, enable and latch
+Nnya y qp2b sy vss nmos_lvt l=20n nfin=4        $ pass gate, enable and latch
+Nnyb sy yb vss vss nmos_lvt l=20n nfin=4        $ pass gate, enable and latch
 Cy y vss {0.15f*kc}
 Csy sy vss {0.15f*kc}
-Npyba yb qp1b vdd vdd pmos_lvt l=20n nfin=2     $ pass gate and latch
-Npybb yb y vdd vdd pmos_lvt l=20n nfin=2        $ pass gate and latch
+Npyba yb qp1b vdd vdd pmos_lvt l=20n nfin=4     $ pass gate and latch
+Npybb yb y vdd vdd pmos_lvt l=20n nfin=4        $ pass gate and latch
 Nnyba yb qp1b syb vss nmos_lvt l=20n nfin=2     $ pass gate and latch
-Nnybb syb y vss vss nmos_lvt l=20n nfin=2       $ pass gate and latch
+Nnybb syb y vss vss nmos_lvt l=20n nfin=4       $ pass gate and latch
 Cyb yb vss {0.15f*kc}
 Csyb syb vss {0.15f*kc}
 
 * PASS LATCH X
 * set by the first hp, reset by the second
-Npxa x hp1b vdd vdd pmos_lvt l=20n nfin=2       $ pass gate and latch
-Npxb x xb vdd vdd pmos_lvt l=20n nfin=2         $ pass gate and latch
-Nnxa x hp1b sx vss nmos_lvt l=20n nfin=2        $ pass gate and latch
-Nnxb sx xb vss vss nmos_lvt l=20n nfin=2        $ pass gate and latch
+Npxa x hp1b vdd vdd pmos_lvt l=20n nfin=4       $ pass gate and latch
+Npxb x xb vdd vdd pmos_lvt l=20n nfin=4         $ pass gate and latch
+Nnxa x hp1b sx vss nmos_lvt l=20n nfin=4        $ pass gate and latch
+Nnxb sx xb vss vss nmos_lvt l=20n nfin=4        $ pass gate and latch
 Cx x vss {0.15f*kc}
 Csx sx vss {0.15f*kc}
-Npxba xb hp2b vdd vdd pmos_lvt l=20n nfin=2     $ pass gate and latch
-Npxbb xb x vdd vdd pmos_lvt l=20n nfin=2        $ pass gate and latch
-Nnxba xb hp2b sxb vss nmos_lvt l=20n nfin=2     $ pass gate and latch
-Nnxbb sxb x vss vss nmos_lvt l=20n nfin=2       $ pass gate and latch
+Npxba xb hp2b vdd vdd pmos_lvt l=20n nfin=4     $ pass gate and latch
+Npxbb xb x vdd vdd pmos_lvt l=20n nfin=4        $ pass gate and latch
+Nnxba xb hp2b sxb vss nmos_lvt l=20n nfin=4     $ pass gate and latch
+Nnxbb sxb x vss vss nmos_lvt l=20n nfin=4       $ pass gate and latch
 Cxb xb vss {0.15f*kc}
 Csxb sxb vss {0.15f*kc}
 

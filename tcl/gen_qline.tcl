@@ -11,13 +11,13 @@ proc qline::names {prefix count} {
 }
 
 # SECTION
-# Merge stage, 16 entry-selected units and the fine stage, with the section's own code
-# register. a is the plain entry; b is gated by enb (the recirculation in S1, shut in S2).
+# Merge stage, 16 entry-selected units and the output inverter, with the section's own code
+# register, which also holds the step loads on the merge output p. a is the plain entry; b
+# is gated by enb (the recirculation in S1, shut in S2).
 proc qline::write_section {out} {
     variable units
     set codes [lmap bit [names d 8] { string cat $bit b }]
     set enables [names en $units]
-    set loads [names l 15]
     puts $out ".subckt qsec a b enb ckb ldt ldtb [join $codes { }] out vdd vss"
     puts $out "xm a vdd b enb p vdd vss qmerge"
 
@@ -27,9 +27,7 @@ proc qline::write_section {out} {
         puts $out "xu$j $zbin p en$j z$j t$j vdd vss cunit"
     }
 
-    # the register decodes 0 to 15 steps, so the last load stays off
-    puts $out "xf z0 [join $loads { }] vss out vdd vss fstage"
-    puts $out "xr ckb ldt ldtb [join $codes { }] [join $enables { }] [join $loads { }] vdd vss qreg"
+    puts $out "xr ckb ldt ldtb [join $codes { }] [join $enables { }] p z0 out vdd vss qreg"
     puts $out ".ends qsec"
 }
 
