@@ -294,8 +294,8 @@ proc quadtrim::figures {setup freq nf {section ""}} {
 # BY HAND
 proc quadtrim::main {argv} {
     variable root
-    source [file join $root tcl sim.tcl]
-    source [file join $root tcl netgen.tcl]
+    uplevel #0 [list source [file join $root tcl sim.tcl]]
+    uplevel #0 [list source [file join $root tcl netgen.tcl]]
     set corner tt
     set temp ""
     set vdd ""

@@ -106,38 +106,16 @@ proc bench::pathdelay {setup freq code fine} {
 }
 
 # QUADRATURE
-# The logic's quadrature code: a quarter of the coarse-plus-fine code plus q_off, in
-# whole units and remaining steps.
-proc bench::quadrature_code {c f nf qoff} {
-    set q_steps [expr {(($c * $nf + $f) >> 2) + $qoff}]
-    if {$q_steps < 0} { return {0 0} }
-    if {$q_steps >= 16 * $nf} { return [list 15 [expr {$nf - 1}]] }
-    set units [expr {$q_steps / $nf}]
-    return [list $units [expr {$q_steps - $units * $nf}]]
-}
-
-proc bench::quadpreset {setup freq units steps} {
-    set values [deck $setup quadpreset.sp quad-u$units-s$steps [list freq $freq units $units steps $steps]]
-    set result [dict create]
-    foreach name {quad_tap_err_ps half_err_ps cko_duty_pct ckq_duty_pct cko_duty_qoff_pct ckq_max_qoff_v} {
-        dict set result $name [sim::need $values $name "quadrature at units $units, steps $steps"]
+# The start-up trim on transistors at 4 GHz, stepped by the logic's rule on the trim
+# detector's own decisions, and the tap and duty at both dither codes it ends between.
+proc bench::quadrature_figures {setup nf} {
+    variable root
+    if {[namespace which -command ::quadtrim::figures] eq ""} {
+        uplevel #0 [list source [file join $root tcl quad_trim.tcl]]
     }
-    return $result
-}
-
-# Quadrature tap and duty at the preset q_off, for the lock codes at 4 GHz.
-proc bench::quadrature_figures {setup c4 needs nf} {
-    set f4 [expr {max(0, min(16, int(round([lindex $needs end]))))}]
-    lassign [quadrature_code $c4 $f4 $nf $bench::q_off] units steps
-    set quad [quadpreset $setup 4.0e9 $units $steps]
-    set source "quadrature bench at the preset q_off ($bench::q_off), code ($units, $steps) from (c, f) = ($c4, $f4); no trim"
-    figure quad_tap_preset_err_ps [format %.3f [dict get $quad quad_tap_err_ps]] $source
-    figure half_preset_err_ps [format %.3f [dict get $quad half_err_ps]] $source
-    figure duty_preset_pct [format %.3f [dict get $quad cko_duty_pct]] $source
-    figure ckq_duty_preset_pct [format %.3f [dict get $quad ckq_duty_pct]] $source
-    set source "$source; quadrature clock turned off (q_en = 0) in the same run"
-    figure duty_qoff_preset_pct [format %.3f [dict get $quad cko_duty_qoff_pct]] $source
-    figure ckq_max_qoff_mv [format %.2f [expr {1e3 * [dict get $quad ckq_max_qoff_v]}]] $source
+    foreach {name value source} [quadtrim::figures $setup 4.0e9 $nf] {
+        figure $name $value $source
+    }
 }
 
 # LOGIC
@@ -290,7 +268,7 @@ proc bench::main {argv} {
     figure fine_need_max [format %.2f [tcl::mathfunc::max {*}$needs]]
 
     if {$mode eq "model"} {
-        quadrature_figures $setup $c4 $needs $nf
+        quadrature_figures $setup $nf
         return
     }
 
