@@ -4,6 +4,7 @@ namespace eval bench {
         period_ps period  u_ps unit  s_ps fine_step  nf nf  d_fix_ps d_fix  d_rep_ps d_rep
         d_samp_ps d_samp  offset_ps offset  noise_ps noise  pass_latency exit_latency
         code_latency code_latency  q_fixed_ps q_fixed  q_unit_ps q_unit  q_step_ps q_step
+        q_trim_overhead_ps trim_overhead
     }
 
     # Offset sweeps: error of the first cycle (from the flip for the fine ones), step a cycle
@@ -241,20 +242,10 @@ proc bench::relock_figures {setup} {
         "rtm bench, ckdiv edge of an upd toggle to the first pulse with the new codes"
     set code_source "code latency [dict get $measured code_latency] cycles from the rtm bench"
 
-    set quad_default {}
-    foreach name {q_fixed_ps q_unit_ps q_step_ps} {
-        set field [dict get $model_names $name]
-        if {[dict exists $figures $name] && $field in $fields} {
-            dict set measured $name [dict get $figures $name]
-        } else {
-            lappend quad_default $field
-        }
+    foreach name {q_fixed_ps q_unit_ps q_step_ps q_trim_overhead_ps} {
+        dict set measured $name [sim::need $figures $name "model parameters"]
     }
-    if {[llength $quad_default]} {
-        set quad_source "quadrature section at the model's defaults ([join $quad_default {, }])"
-    } else {
-        set quad_source "quadrature section from the quadrature bench"
-    }
+    set quad_source "quadrature section and trim overhead from the quadrature trim bench"
 
     set params [dict create]
     dict for {name value} $measured {
