@@ -83,13 +83,19 @@ unit inside the specification's 2 to 30 at each end. A slower tree-end edge adds
 ## Set-up and use
 
 The machine needs ngspice 45 (with OSDI and d_cosim/ivlng), Icarus Verilog, Tcl, Python
-3.11 with NumPy, and the ASAP7 kit under `$PDK_ROOT`. Python packages are in
-`requirements.txt`; SciPy is not used. The sign-off tool `signoff` must be on the path:
+3.11 and the ASAP7 kit under `$PDK_ROOT`. The Python packages (NumPy, pytest, matplotlib
+and cocotb) are in `requirements.txt`, and `make` installs them. SciPy is not used: the
+phase-domain model steps the loop one reference cycle at a time and needs no solver or
+fit. The sign-off tool `signoff` must be on the path:
 it judges every row of the specification, and only a last line of `SIGNOFF PASS` means
 signed off (`SIGNOFF OPEN` means every failure is on the pending list).
 
-- `make` builds the generated levels and the logic, and runs the typical closed loop.
-- `make test` runs the pytest cases and `signoff run signoff/smd.toml`.
+- `make` installs the Python packages, builds the generated levels and the logic, and runs
+  the typical closed loop.
+- `make test` installs the Python packages, runs the pytest cases and
+  `signoff run signoff/smd.toml`.
+- `make logic` runs the logic bench alone (cocotb cases around the model's core and the
+  Icarus reset test).
 
 Longer runs are make targets: `make loop-full CORNER=tt` runs the whole lock on
 transistors (hours), and `make plots` draws the lock transient from the last loop run.
@@ -101,8 +107,8 @@ transistors (hours), and `make plots` draws the lock transient from the last loo
 | cells/ | leaf cells, one hand-written SPICE subcircuit a file |
 | tcl/ | netlist generation (lines, quadrature line, replica, core, loop deck) and the bench script |
 | benches/ | plain ngspice decks of the block benches |
-| rtl/, sim/, tb/ | the logic (SystemVerilog), its d_cosim wrapper and its Icarus benches |
+| rtl/, sim/, tb/ | the logic (SystemVerilog), its d_cosim wrapper, the cocotb logic bench and settling run, and the Icarus reset test |
 | smd/ | measurement code and the phase-domain model (Python) |
 | tests/ | pytest cases; tests/cases holds inputs the project writes itself |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | core interfaces, design notes, design review |
+| doc/ | core interfaces, the logic and its register map, design notes, design review |
