@@ -206,9 +206,10 @@ proc quadtrim::votes {setup freq nf n count} {
         set v [need $values vote$i "trim run at code $n"]
         lappend votes [expr {$v > 0.5 ? 1 : 0}]
     }
-    set entry [dict create votes $votes cpu_s [dict get $values cpu_s]]
+    set entry [dict create votes $votes cpu_s [dict get $values cpu_s] count 1]
     if {[dict exists $cache $n]} {
         dict set entry cpu_s [expr {[dict get $entry cpu_s] + [dict get $cache $n cpu_s]}]
+        dict set entry count [expr {[dict get $cache $n count] + 1}]
     }
     foreach name {q_ps quad_err_ps half_err_ps duty_pct x_lead_ps period_ps} {
         dict set entry $name [need $values $name "trim run at code $n"]
@@ -286,7 +287,9 @@ proc quadtrim::figures {setup freq nf {section ""}} {
     lappend result trim_held_code $held "trim search, code of the confirming vote"
     lappend result trim_dither_code $other "trim search, the other dither code"
     lappend result trim_votes [llength [dict get $found history]] "trim search, votes taken"
-    lappend result trim_runs [dict size $runs] "trim search, transistor runs (a code is run once)"
+    set count 0
+    dict for {n entry} $runs { incr count [dict get $entry count] }
+    lappend result trim_runs $count "trim search, transistor runs (a code seen again is not rerun for the same votes)"
     lappend result quad_cpu_s [format %.1f $cpu] "ngspice analysis time of every run of the quadrature part"
     return $result
 }

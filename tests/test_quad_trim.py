@@ -149,3 +149,23 @@ def test_analysis_time_of_an_unfinished_run_fails(tmp_path):
         tcl(f"quadtrim::analysis_time {{{log}}}")
     log.write_text("Total analysis time (seconds) = 41.5\n")
     assert float(tcl(f"puts [quadtrim::analysis_time {{{log}}}]")) == 41.5
+
+
+def test_trim_runs_each_code_once_for_the_votes_it_needs():
+    out = tcl("""
+set calls {}
+proc quadtrim::run {setup freq n nf name params} {
+    lappend ::calls "$n:[dict get $params votes]"
+    set values [dict create cpu_s 1.0 q_ps [expr {50 + 0.1 * $n}] quad_err_ps 0.1 half_err_ps 0.2 \\
+        duty_pct 50.1 x_lead_ps 0.3 period_ps 250.0]
+    for {set i 1} {$i <= [dict get $params votes]} {incr i} { dict set values vote$i [expr {$n > 40}] }
+    return $values
+}
+# the prediction lands on code 40: (250 - 30) / 4 = 55 = 15 + 40 * 1
+set found [quadtrim::trim {} 4e9 100 [dict create q_fixed_ps 15 q_unit_ps 100 q_step_ps 1 overhead_code0_ps 30]]
+puts "[dict get $found start] [dict get $found held] [dict get $found other]"
+puts [join $calls ,]
+""")
+    first, calls = out.splitlines()
+    assert first == "40 40 41"
+    assert calls == "40:1,44:1,42:1,41:1,40:3"
