@@ -195,8 +195,8 @@ Generated levels
 - replica: rx (with three gloads, as ck_r has), pgen (pass = 0, p0 loaded by pload),
   rinv, fstage with a fixed number of loads on (`replica_loads`, which centres the fine
   code of a fresh pass), srl reset by its own tree output, tree, sbuf loaded by sload.
-- qline: two sections, each a merge stage, 16 entry-selected cunits and a fine stage;
-  the pulse recirculates once. Ports `pm ldt qen qtrim qc0..qc7 hp1 ckq x`: hp1 resets
+- qline: two sections, each a merge stage with ten switched step loads on its output,
+  16 entry-selected cunits and one output inverter; the pulse recirculates once. Ports `pm ldt qen qtrim qc0..qc7 hp1 ckq x`: hp1 resets
   the main latch, ckq is the quadrature clock (gated by qen), x is the trim latch level
   (set by the second hp when qtrim, reset by hp1) that the trim detector samples at pm.
 - smd_core: all of the above, with ckfb loaded like ck_r, an lbuf on every input from

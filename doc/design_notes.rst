@@ -208,9 +208,33 @@ Quadrature line
 - At ss and 4 GHz the quadrature tap cannot reach T/4: a section there is 45.3 ps plus
   15.3 ps a unit (the entry unit included) plus 1.56 ps a step (qline bench), so the
   shortest section, 60.6 ps, is already close to T/4 = 62.5 ps, and the best code left
-  qp1 6.8 ps after T/4 with cko at 55.9 % duty. Still open (quad_error and duty at ss):
-  a shorter section, with a lighter fine stage in it or a merge stage of one gate, is the
-  next attempt.
+  qp1 6.8 ps after T/4 with cko at 55.9 % duty. Eight gates from pm to qp made code 0
+  60.3 ps at ss, while the trim needs 53.5 ps there (T/4 less the 9.0 ps quadrature set
+  path).
+- Fix: the section ends with one inverter instead of the lines' three-inverter fine
+  stage, and the merge stage is upsized (input nmos 4 fins, feet 6 and 8, drivers 12p/8n).
+  Code 0 is then 48.3 ps at ss and the trim range has 3.56 steps to spare there (qline and
+  trim runs by hand at ss).
+- The step loads first sat on the section's output node, so the output slope changed with
+  the code and the entries no longer matched: S2 less S1 was +2.6 ps at ss and +3.6 ps at
+  tt, and the recirculated entry 6.2 ps late at ss (qline bench). Ten switched loads now
+  sit on the merge output, which all three entries share, and cover NF up to 11.
+- The shorter section then overlapped its own pulses: the loaded merge output and a stop
+  timer of 1-fin stages driving 28 fins gave qp pulses 43 to 54 ps wide at tt against a
+  33 to 36 ps section, and the recirculation stayed shut. A stronger stop chain (2, 3 and
+  6 fins) and an 8-fin pull-down bring the pulse to 32 ps at ss.
+- The pass latch was too slow for a 48 ps section at ss: the recirculation enable opened
+  after hp1 and the recirculated entry was 9.1 ps late. With 4-fin latch devices it is
+  0.79 ps late at ss, and S2 less S1 is -0.81, -1.00 and -0.64 ps at tt, ss and ff (qline
+  bench by hand, before the unused decode gates for steps 10 to 14 were removed).
+- The trim bench's first vote after the code preset was wrong at tt (the decision at pm 2
+  still carries the preset start), so votes are read from pm 3 on.
+- After the trim on transistors at 4 GHz (runs by hand of tcl/quad_trim.tcl, tt also under
+  `signoff sim`): quad_error 1.37 / 1.24 / 0.55 ps and cko duty 51.4 / 51.7 / 50.7 % at
+  tt / ss / ff, and 0.66 ps, 50.8 % at ss -40 C and 0.95 ps, 51.2 % at ff 125 C 0.665 V,
+  the same duty with q_en = 0. Each search took 6 votes in 5 transistor runs. The half-period
+  tap still sits 1.6 to 4.3 ps late (hp1 - T/2), against 1.5 ps in the budget, which the
+  duty absorbs; the hp1 delay chain in qsteer has about 2 ps to give.
 - With q_en = 0 the quadrature line keeps running and only the quadrature latch is held
   reset: at tt, code (1, 2), the main clock's duty is 51.37 % with the quadrature clock
   on and 51.37 % after q_en falls, and ckq stays at 2 mV (quadrature preset bench).
