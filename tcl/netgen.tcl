@@ -3,9 +3,12 @@
 namespace eval netgen {
     variable here [file dirname [file normalize [info script]]]
 
-    # Fine loads tied on in the replica's fine stage: the spare half-range that centres
-    # the fine code a fresh pass needs.
-    variable replica_loads 9
+    # Fine loads tied on in the replica's fine stage, which set where in the fine range a
+    # fresh pass lands. Six rather than the nine of half the spare range, because the slow
+    # corner's replica runs long against its output path: with nine, a fresh pass there
+    # needed f = 12.6 to 16.2, and a relock after 2.5 units of drift found the measure line
+    # empty at 4 GHz.
+    variable replica_loads 6
 
     # Units between the code and the mirror entry. The measure line's own entry gates stand
     # in for the first two gates of the mirror entry, and the replica carries only the third
