@@ -213,17 +213,38 @@ proc bench::run_model {run path} {
     return $values
 }
 
+# Least delay of the samplers' decision after the sampling edge that gives the code the
+# measure pass loaded from its front position there. The samplers count a front that
+# reaches the next tap a few ps after sck, so the loaded code can be one above the floor of
+# the position. The least such delay keeps the model's replica as long as the transistors
+# allow, which is the cautious side for a pass that finds the line empty. One femtosecond
+# more keeps the model's floor on the code after the replica delay is rounded.
+proc bench::decision_delay {u position code} {
+    foreach value [list $u $position $code] {
+        if {![string is double -strict $value]} { error "decision delay: '$value' is no number" }
+    }
+    set floor [expr {int(floor($position))}]
+    if {$code != $floor && $code != $floor + 1} {
+        error "decision delay: code $code is neither the floor of the front position $position nor one above"
+    }
+    return [format %.4f [expr {max(0.0, ($code - $position) * $u) + 1e-3}]]
+}
+
 # Relock and cold lock in the model with this corner's figures
 proc bench::relock_figures {setup} {
     variable figures
     variable model_names
     set fields [model_fields]
-    set measured [dict create period_ps 250.0 d_samp_ps 0 noise_ps 0]
+    set measured [dict create period_ps 250.0 noise_ps 0]
     foreach name {u_ps s_ps nf d_fix_ps} {
         dict set measured $name [sim::need $figures $name "model parameters"]
     }
     set position [sim::need $figures front_position_4g0 "model parameters"]
     dict set measured d_rep_ps [format %.3f [expr {250.0 - $position * [dict get $measured u_ps]}]]
+    dict set measured d_samp_ps [decision_delay [dict get $measured u_ps] $position \
+        [sim::need $figures code_4g0 "model parameters"]]
+    figure model_decision_delay_ps [dict get $measured d_samp_ps] \
+        "least sampler decision delay after sck that gives the loaded 4 GHz code from its front position"
 
     dict set measured offset_ps [model_offset [offset_figures $setup]]
 

@@ -58,3 +58,26 @@ def test_offset_set_time_places_the_first_measured_error():
     # earlier than the shift alone, since its first measured cycle is the third
     value = float(tcl("bench::offset_tset 250e-12 -46.46e-12 -6e-12 0.5e-12"))
     assert value == pytest.approx(289.46e-12, abs=1e-16)
+
+
+def test_decision_delay_is_zero_when_the_code_is_the_floor():
+    assert float(tcl("bench::decision_delay 11.959 9.421 9")) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_decision_delay_reaches_the_next_tap_when_the_code_is_one_above():
+    # ss at 4 GHz: front 3.825 units of 17.239 ps, code 4, so the front needs 3.02 ps more
+    assert float(tcl("bench::decision_delay 17.239 3.825 4")) == pytest.approx(3.017, abs=0.002)
+    assert float(tcl("bench::decision_delay 8.617 16.542 17")) == pytest.approx(3.947, abs=0.002)
+
+
+def test_decision_delay_gives_the_code_back_as_the_model_floors_it():
+    for u, position, code in ((17.239, 3.825, 4), (8.617, 16.542, 17), (11.959, 9.421, 9)):
+        delay = float(tcl(f"bench::decision_delay {u} {position} {code}"))
+        d_rep = 250.0 - position * u
+        assert int((250.0 - d_rep + delay) // u) == code
+
+
+def test_decision_delay_of_a_code_off_by_more_than_one_fails():
+    assert tcl("bench::decision_delay 17.239 3.825 5").startswith("ERROR")
+    assert tcl("bench::decision_delay 17.239 3.825 2").startswith("ERROR")
+    assert tcl("bench::decision_delay 17.239 {} 4").startswith("ERROR")
