@@ -172,8 +172,10 @@ Clock-tree model and its fanout
   tree (bench::linecode and bench::pathdelay at each corner) gave codes of 16/12/11/9 at
   tt, 8/5/4/3 at ss (front 3.53 at 4 GHz, 0.53 units to spare) and 26/20/19/16 at ff over
   3.0/3.5/3.7/4.0 GHz.
-- The fine code a fresh pass needs at ss is now 12.6 to 16.2 (was 3.9 to 17.1): the 3.7
-  GHz pass still needs a carry (DR5 open at ss).
+- The fine code a fresh pass needs at ss was then 12.6 to 16.2 (was 3.9 to 17.1): the 3.7
+  GHz pass still needed a carry. With the replica three steps shorter (see Relock from
+  standby) the sign-off run gives 6.5 to 9.7 at tt, 1.9 to 5.6 at ss and 0.37 to 6.1 at ff:
+  no pass needs a carry, but ff at 4 GHz lies below the review's window of 1 to 15 (DR5).
 
 Fine code of a fresh pass (DR5)
 -------------------------------
@@ -315,12 +317,20 @@ block figures of the tree runs above), quadrature section at the model's default
   the core's own exit pass and stays at 3.05 units. The sweep's worst at cycle 350 is then
   2.13 to 2.44 steps, from drifts that never overflow: the ss loop offset of -2.65 ps alone
   is 1.63 steps.
-- Still open at ss: relock_cycle8 needs the exit pass itself to land inside the window,
-  for example a measure line that tells a pulse still in the replica from an empty line
-  and loads c = 0 for it, or a replica that tracks the output path over corners (DR5: a
-  fresh pass at ss needs f = 12.6 to 16.2 against 6.9 to 11.6 at ff). relock_cycle350
-  needs the loop offset at ss brought under about 0.6 ps; the tree end's slower edge at ss
-  (12.7 ps against 9.0 ps at ckin) is the first suspect.
+- Attempt 2: the replica's fine stage has six loads on instead of nine, three fine steps
+  shorter at every corner, because the ss replica ran long against its output path (a
+  fresh pass there needed f = 12.6 to 16.2). The 4 GHz front moves to 9.42 / 3.83 / 16.54
+  units at tt / ss / ff, and the ss exit pass keeps a pulse in the line after 2.5 units of
+  drift from f = 0. The samplers now load c one above the floor of the front at ss (3.0,
+  3.5 and 4.0 GHz) and at ff (3.5 to 4.0 GHz), so the model's measure pass takes the least
+  sampler decision delay that gives the loaded 4 GHz code (0, 3.0 and 4.0 ps at tt, ss,
+  ff). The relock figures of the sign-off run are in the CPU ledger's section below; the
+  same model runs by hand on that run's block figures gave 0.62 / 0.45 / 0.77 units at
+  cycle 8 and 1.60 / 2.13 / 0.65 steps at cycle 350 at tt / ss / ff.
+- Still open at ss: relock_cycle350 needs the loop offset at ss brought under about
+  0.6 ps. The tree end's slower edge at ss (12.7 ps against 9.0 ps at ckin) slows the
+  feedback receiver by 2.2 ps against the reference receiver, which is the first thing to
+  match.
 
 Whole lock on transistors at tt
 -------------------------------
