@@ -62,9 +62,10 @@ Findings
        a carry
      - loses margin
      - the replica holds sbuf with a dummy of the 32 sampler clock loads
-     - line bench prints the fine code a fresh pass needs, which must lie within 1 to 15:
-       met at tt (7.6 to 10.8) and ff (4.0 to 11.7), still open at ss (3.9 to 17.1; see
-       the design notes)
+     - line bench prints the fine code a fresh pass needs, which must lie within 1 to 15.
+       With six replica loads (design notes, Relock from standby): 6.5 to 9.7 at tt and 1.9
+       to 5.6 at ss; ff gives 0.37 at 4 GHz, below the window but inside the fine range, so
+       no fresh pass needs a carry; still open at ff
    * - DR6
      - a carry reaches one pulse as new f with old c
      - loses margin
