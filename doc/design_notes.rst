@@ -268,9 +268,13 @@ flips, halfway between a sweep with the error rising and one with it falling.
   equally loaded receivers from 9.0 ps and 2.2 ps edges gave 2.26 ps (tt), 2.26 ps (ss) and
   2.12 ps (ff) between them. The detector adds -0.2 to -0.35 ps at its own pins, and it
   leans towards its previous decision: the rising and falling sweeps differ by 0.2 to 0.35 ps.
-- The tree with its fanout gives the tree end an edge of 8.7 ps at tt, close to ckin's, so
-  the receiver skew should mostly go with it; the figures with the new tree are in the
-  CPU ledger's sign-off run below.
+- With the tree loaded by its fanout, the sign-off run on commit d71f39b gives -0.91 ps
+  at tt, -2.65 ps at ss and +0.06 ps at ff. The tree end's edge is now 8.7 / 12.7 / 6.4 ps
+  against 9.0 ps at ckin, and the feedback receiver is 0.57 ps slower than the reference
+  receiver at tt, 2.24 ps slower at ss and 0.33 ps faster at ff, with the detector adding
+  -0.26 to -0.41 ps at its pins. The receiver skew now follows the edge difference with
+  the other sign at ss, so matching the two edges over corners (or a receiver less
+  sensitive to its input edge) is the way to the 0.6 ps that relock_cycle350 needs.
 
 Relock from standby
 -------------------
@@ -324,13 +328,68 @@ block figures of the tree runs above), quadrature section at the model's default
   drift from f = 0. The samplers now load c one above the floor of the front at ss (3.0,
   3.5 and 4.0 GHz) and at ff (3.5 to 4.0 GHz), so the model's measure pass takes the least
   sampler decision delay that gives the loaded 4 GHz code (0, 3.0 and 4.0 ps at tt, ss,
-  ff). The relock figures of the sign-off run are in the CPU ledger's section below; the
-  same model runs by hand on that run's block figures gave 0.62 / 0.45 / 0.77 units at
-  cycle 8 and 1.60 / 2.13 / 0.65 steps at cycle 350 at tt / ss / ff.
+  ff). The sign-off run on commit d71f39b gives 0.62 / 0.45 / 0.77 units at cycle 8 and
+  1.60 / 2.13 / 0.65 steps at cycle 350 at tt / ss / ff, and cold lock in 96 / 88 / 104
+  cycles: relock_cycle8 is met at every corner, relock_cycle350 at tt and ff.
 - Still open at ss: relock_cycle350 needs the loop offset at ss brought under about
   0.6 ps. The tree end's slower edge at ss (12.7 ps against 9.0 ps at ckin) slows the
   feedback receiver by 2.2 ps against the reference receiver, which is the first thing to
   match.
+
+CPU ledger
+----------
+
+CPU seconds of each CI bench at each corner in the sign-off run on commit d71f39b
+(2026-12-21, 8 cores, seven benches side by side, 28 minutes of wall time, 138 CPU-minutes
+for the whole of .ci/run). Each bench's total was read from its process and its children
+every 10 s, so it is low by up to 10 s. The parts are ngspice's analysis times from the
+run's logs, and the rtm deck's wall time, which it prints because the deck has no
+analysis time of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, part
+     - tt
+     - ss
+     - ff
+   * - model (whole bench)
+     - 1,569
+     - 1,529
+     - 1,660
+   * - model: quadrature section runs and trim search (ten runs)
+     - 414
+     - 409
+     - 473
+   * - model: rtm deck (wall)
+     - 229
+     - 244
+     - 227
+   * - model: offset bench (probe and three sweeps)
+     - 75
+     - 72
+     - 68
+   * - model: line runs at four frequencies and three path runs
+     - about 850
+     - about 800
+     - about 890
+   * - loop (whole bench)
+     - 1,168
+     - 1,077
+     - 1,228
+   * - loop: 18-cycle transistor run
+     - 801
+     - 746
+     - 838
+   * - logic (once, no corner)
+     - 19
+     -
+     -
+
+The benches add up to 8,250 CPU-seconds (138 minutes), under the budget of 200
+CPU-minutes, so CI fits a 2-core machine's 120 minutes with about 70 minutes of benches.
+The flow and the planted faults are still to come; a fault on bench `model` would add
+about 26 CPU-minutes a corner.
 
 Whole lock on transistors at tt
 -------------------------------

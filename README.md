@@ -20,46 +20,56 @@ ck_r, ckfb --> sense-amplifier detector --> rtm (divide by 8, retiming, synchron
 ## Results
 
 Figures at 4 GHz unless noted. "Schematic" is a transistor-level ngspice run of the
-cells in cells/ at nominal devices; "behavioural" is the logic in Icarus around a
-behavioural core fitted to that corner's schematic runs. Each figure names the bench
+cells in cells/ at nominal devices; "model" is the phase-domain model (smd/model.py) with
+the figures that the same bench measured at that corner. Each figure names the bench
 that made it (`tclsh tcl/smd_bench.tcl BENCH -corner C`, or `signoff run`).
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
-| coarse code, 3.0 / 3.5 / 3.7 / 4.0 GHz | 16 / 12 / 11 / 9 | 9 / 5 / 5 / 3 | 26 / 20 / 19 / 16 | 2 to 30 | schematic, bench model |
-| coarse unit u (ps) | 11.97 | 17.25 | 8.62 | | schematic, output path runs of bench model |
-| fine step s (ps) | 1.161 | 1.623 | 0.881 | | schematic, same |
-| fine span (units) | 1.55 | 1.51 | 1.64 | at least 1.25 | schematic, same |
-| fixed path delay at c = 0, f = 0 (ps) | 129.7 | 171.8 | 103.1 | | schematic, same |
-| fine code a fresh pass needs, 3.0 to 4.0 GHz | 7.60 to 10.77 | 3.89 to 17.06 | 3.98 to 11.74 | 1 to 15 (design review DR5) | schematic line and path runs of bench model; ss still open |
-| qp1 - T/4 at the preset q_off, no trim (ps) | -2.36 | 6.75 | -3.77 | 5 after trim | schematic, quadrature run of bench model; trim not built |
-| main clock duty at the preset q_off, no trim | 48.2 % | 55.8 % | 47.0 % | 47 to 53 % after trim | schematic, same; equal with the quadrature clock off |
+| coarse code, 3.0 / 3.5 / 3.7 / 4.0 GHz | 16 / 12 / 11 / 9 | 9 / 6 / 5 / 4 | 26 / 21 / 19 / 17 | 2 to 30 | schematic, bench model |
+| coarse unit u (ps) | 11.96 | 17.25 | 8.70 | | schematic, output path runs of bench model |
+| fine step s (ps) | 1.159 | 1.623 | 0.883 | | schematic, same |
+| fine span (units) | 1.55 | 1.51 | 1.62 | at least 1.25 | schematic, same |
+| fixed path delay at c = 0, f = 0 (ps) | 131.2 | 175.0 | 101.8 | | schematic, same |
+| fine code a fresh pass needs, 3.0 to 4.0 GHz | 6.53 to 9.68 | 1.90 to 5.56 | 0.37 to 6.10 | 1 to 15 (design review DR5) | schematic line and path runs of bench model; ff at 4 GHz still below the window |
+| quadrature tap after trim, qp1 - T/4 (ps) | 1.36 | 1.24 | 0.54 | 5 | schematic, trim on transistors in bench model, worse of the two dither codes |
+| main clock duty after trim, quadrature clock on and off | 51.4 % | 51.7 % | 50.7 % | 47 to 53 % | schematic, same |
+| trim search: votes, transistor runs | 6, 5 | 6, 5 | 6, 5 | | schematic, same |
+| loop offset at the detector, both receivers (ps) | -0.91 | -2.65 | 0.06 | | schematic, offset bench in bench model |
+| stby to pass latency (reference cycles) | 1.69 to 2.57 | 1.74 to 2.63 | 1.65 to 2.53 | at most 3 (design review R5) | schematic, rtm bench in bench model |
+| largest glitch on ckdiv (% of supply) | 0.12 | 0.13 | 0.19 | 5 | schematic, same |
+| relock error at cycle 8 (coarse units) | 0.62 | 0.45 | 0.77 | 1 | model with this corner's bench figures, noiseless, worst over drift -2.5 to +2.5 units, entry f 0, 8, 16 and every ckdiv phase |
+| relock error at cycle 350 (fine steps) | 1.60 | 2.13 | 0.65 | 2 | same; ss missed, set by the loop offset |
+| cold lock (reference cycles) | 96 | 88 | 104 | 400 (stretch) | model, same figures, quadrature trim included |
+| logic bench: failures, cases; reset test: unknown outputs | 0, 16; 0 | | | 0, at least 4; 0 | RTL in Icarus around the model's core (cocotb), typical plant |
 | lock held (two-run fallback) | 1 | 1 | 1 | 1 | bench loop |
-| settling from 10 ps off lock (cycles) | 104 | 80 | 128 | | bench loop: logic in Icarus with a behavioural core fitted to the corner's schematic runs |
-| transistor run: error before the first step, after it (ps) | 11.91, 10.80 | 10.32, 8.65 | 12.33, 11.38 | | bench loop: schematic closed loop, 18 reference cycles from the preset codes, logic in d_cosim |
-| transistor run: code move, miscounts | -1 step, 0 | -1 step, 0 | -1 step, 0 | right sign, 0 | same |
-| core power near lock (mW) | 0.41 | 0.37 | 0.53 | 2.5 at tt | schematic, same run, core supply averaged over its last cycles |
-| CPU of the 5 ns transistor run (s) | 707 | 617 | 720 | | same run, single-threaded ngspice, six benches side by side |
+| settling from 10 ps off lock (cycles) | 112 | 88 | 104 | | bench loop: RTL in Icarus around the model's core fitted to the corner's schematic runs |
+| transistor run: error before the first step, after 18 cycles (ps) | 9.52, 0.62 | 6.57, -6.14 | 10.72, 3.56 | | bench loop: schematic closed loop, 18 reference cycles from the preset codes, logic in d_cosim |
+| transistor run: code move, miscounts | -8 steps, 0 | -8 steps, 0 | -8 steps, 0 | right sign, 0 | same (two acquisition steps of 4) |
+| core power near lock (mW) | 0.51 | 0.43 | 0.62 | 2.5 at tt | schematic, same run, core supply averaged over its last cycles |
+| analysis time of the 5 ns transistor run (s) | 801 | 746 | 838 | | same run, single-threaded ngspice, seven benches side by side |
 
 All figures are from one run: `signoff run signoff/smd.toml` in CI on a clean clone of
-commit e0f6ceb, 2026-12-20, which ran benches model and loop at the three corners side
-by side in 16 minutes. Lock is judged by the specification's two-run fallback, since the
-whole lock on transistors costs hours a corner: the settling run must lock and hold, and
-the transistor run must keep one tree-end edge a cycle and step the code in the direction
-that removes the error. The whole lock on transistors, the static phase error, the model
-comparison, the trim, the relock rows and the jitter estimate are not measured yet: see
-the pending list.
+commit d71f39b, 2026-12-21, which ran benches model, loop and logic side by side in 28
+minutes on 8 cores and ended SIGNOFF OPEN. Lock is judged by the specification's two-run
+fallback, since the settled lock on transistors at every corner is not yet affordable in
+CI: the settling run must lock and hold, and the transistor run must keep one tree-end
+edge a cycle and step the code in the direction that removes the error. The relock and
+cold-lock rows come from the phase-domain model run with the figures that the same bench
+has just measured at that corner. The settled transistor lock at every corner, the static
+phase error, the model comparison, the jitter estimate and the mismatch run are not
+measured yet: see the pending list.
 
-One longer run on transistors, by hand: `make loop-full CORNER=tt CYCLES=200` (2026-12-20,
-schematic, 6,116 s of CPU) acquired from 11.9 ps, borrowed from c at cycle 84 and then
-dithered between fine codes 10 and 11 with a mean error of 1.81 ps over its last 48
-cycles, no edge missed; the logic's lock flag needs about 230 cycles from this start and
-was not yet raised (see the design notes).
+One longer run on transistors, by hand and before the rework of the logic, the tree and
+the replica: `make loop-full CORNER=tt CYCLES=200` (2026-12-20, schematic, 6,116 s of CPU)
+acquired from 11.9 ps one step a vote, borrowed from c at cycle 84 and then dithered
+between fine codes 10 and 11 with a mean error of 1.81 ps over its last 48 cycles, no edge
+missed (see the design notes).
 
 ![Lock transient at tt](doc/lock_tt.png)
 
 The plot (`make plots` after the loop bench at tt by hand, `tclsh tcl/smd_bench.tcl loop`,
-on 2026-12-20, whose figures equal those above) shows the phase error and fine code of the settling run
+on 2026-12-20, before the rework) shows the phase error and fine code of the settling run
 (behavioural core), of the 18-cycle transistor run and of the 200-cycle whole-lock run
 (both schematic) against reference cycle.
 
