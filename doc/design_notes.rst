@@ -369,10 +369,11 @@ analysis time of its own.
      - 75
      - 72
      - 68
-   * - model: line runs at four frequencies and three path runs
-     - about 850
-     - about 800
-     - about 890
+   * - model: the rest (line runs at four frequencies, three path runs, the model),
+       by difference
+     - 851
+     - 804
+     - 892
    * - loop (whole bench)
      - 1,168
      - 1,077
