@@ -45,8 +45,8 @@ Timing contract
 
 Times are at the typical corner and 4 GHz (T = 250 ps), rounded from the schematic
 block benches in benches/ run by hand at tt (`tclsh tcl/runbench.tcl`); the slow corner
-is 1.3 to 1.45 times slower (model bench in the sign-off run: fixed path delay 171.8 ps
-at ss against 129.7 ps at tt, coarse unit 17.25 ps against 11.97 ps).
+is 1.3 to 1.45 times slower (bench model in the sign-off run on commit d71f39b: fixed
+path delay 175.0 ps at ss against 131.2 ps at tt, coarse unit 17.25 ps against 11.96 ps).
 
 .. list-table::
    :header-rows: 1
