@@ -15,14 +15,7 @@ namespace eval bench {
 
 # CPU seconds of one deck, from the analysis time that `rusage time` writes into its log
 proc bench::deck_cpu {dir deck} {
-    set log [file join $dir [file rootname $deck].log]
-    set f [open $log]
-    set text [read $f]
-    close $f
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> seconds]} {
-        error "$log: no analysis time"
-    }
-    return $seconds
+    return [sim::analysis_time [file join $dir [file rootname $deck].log]]
 }
 
 # LOOP OFFSET AT THE DETECTOR
@@ -197,20 +190,7 @@ proc bench::write_params {path params} {
 
 # The model with the parameters in the given file; every figure it prints
 proc bench::run_model {run path} {
-    variable python
-    variable root
-    set here [pwd]
-    cd $root
-    set code [catch {exec $python -m smd.model $run --params $path 2>@1} text]
-    cd $here
-    if {$code} { error "model run '$run' with $path failed: $text" }
-    set values [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            dict set values $name $value
-        }
-    }
-    return $values
+    return [measure smd.model $run --params $path]
 }
 
 # Least delay of the samplers' decision after the sampling edge that gives the code the

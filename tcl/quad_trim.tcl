@@ -130,18 +130,8 @@ proc quadtrim::run {setup freq n nf name params} {
     set values [sim::run [file join $root benches quadtrim.sp] $dir [dict get $setup header] \
         [dict get $setup netlist] [concat [list freq $freq units $units steps $steps] $params] \
         [list [dict get $setup levels]]]
-    dict set values cpu_s [analysis_time [file join $dir quadtrim.log]]
+    dict set values cpu_s [sim::analysis_time [file join $dir quadtrim.log]]
     return $values
-}
-
-proc quadtrim::analysis_time {log} {
-    set f [open $log]
-    set text [read $f]
-    close $f
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> seconds]} {
-        error "$log: no analysis time, the run did not finish"
-    }
-    return $seconds
 }
 
 proc quadtrim::need {values name what} {

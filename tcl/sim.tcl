@@ -120,6 +120,18 @@ proc sim::ngspice {deck dir} {
     return $values
 }
 
+# Analysis time that `rusage time` writes into a run's log; a log without it is a run that
+# did not finish.
+proc sim::analysis_time {log} {
+    set f [open $log]
+    set text [read $f]
+    close $f
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> seconds]} {
+        error "$log: no analysis time, the run did not finish"
+    }
+    return $seconds
+}
+
 # Fetch a measured value, or fail with the bench's name.
 proc sim::need {values name what} {
     if {![dict exists $values $name]} { error "$what: no value '$name' in the run" }

@@ -144,11 +144,12 @@ def test_missing_or_garbled_run_value_fails():
 
 def test_analysis_time_of_an_unfinished_run_fails(tmp_path):
     log = tmp_path / "quadtrim.log"
+    sim = ROOT / "tcl" / "sim.tcl"
     log.write_text("Doing analysis at TEMP = 25\n")
     with pytest.raises(RuntimeError, match="did not finish"):
-        tcl(f"quadtrim::analysis_time {{{log}}}")
+        tcl(f"source {{{sim}}}\nsim::analysis_time {{{log}}}")
     log.write_text("Total analysis time (seconds) = 41.5\n")
-    assert float(tcl(f"puts [quadtrim::analysis_time {{{log}}}]")) == 41.5
+    assert float(tcl(f"source {{{sim}}}\nputs [sim::analysis_time {{{log}}}]")) == 41.5
 
 
 def test_trim_runs_each_code_once_for_the_votes_it_needs():
