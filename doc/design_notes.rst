@@ -112,6 +112,14 @@ Integration
   ckdiv edge. The deck now presets rtm's standby, measure and load synchronisers at rest
   (bench::rtm_ic). The rerun held one edge a cycle from 11.94 ps and stepped by 4 twice (f
   from 9 to 5 to 1), ending at 2.86 ps.
+- Read in the 18-cycle transistor loop runs of the sign-off run on commit d71f39b (the
+  saved vectors of bench loop, after the first six cycles): ckdiv stays within 0.8 / 0.9 /
+  1.4 mV of its rails inside each level at tt / ss / ff (0.12 to 0.19 % of the supply,
+  25 ps either side of each edge left out), against dips to 0.577 V before rtm's divider
+  was buffered; the tree end at fbin rises in 10.0 / 13.2 / 8.0 ps (20 to 80 %) against
+  10.0 ps at ckin, with 12 to 18 mV of coupling bump ahead of each edge; and upd swings
+  from 0 to the corner's own supply (0.700 / 0.665 / 0.735 V) now that the bridges take
+  their levels from it.
 - The measure line showed c one above the floor of the pulse position at some
   frequencies. The samplers decide about 5 ps (tt) after sck crosses mid-swing, so the
   front is counted at that instant, not at the sck edge. At tt the four line runs agree
