@@ -166,8 +166,10 @@ proc netgen::loopdeck {path options} {
     lappend lines "* PRESET CODES"
     foreach {node value} $ic { lappend lines ".ic v($node)=$value" }
     lappend lines ""
-    lappend lines ".options method=trap klu"
-    lappend lines ".tran 1p $tstop 0 1p uic"
+    if {![info exists tmax]} { set tmax 1p }
+    if {![info exists tolerances]} { set tolerances {} }
+    lappend lines ".options method=trap klu $tolerances"
+    lappend lines ".tran $tmax $tstop 0 $tmax uic"
     lappend lines ".control"
     lappend lines "set wr_vecnames"
     lappend lines "run"

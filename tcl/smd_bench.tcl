@@ -186,7 +186,7 @@ proc bench::rtm_ic {vdd} {
 # CLOSED LOOP ON TRANSISTORS
 # The whole core, the real tree and the logic, from preset codes (c, f); cycles reference
 # cycles after reset. Returns the figures of smd.loopcheck.
-proc bench::loop_transistor {setup freq c f nf qoff cycles name} {
+proc bench::loop_transistor {setup freq c f nf qoff cycles name {step {}}} {
     set dir [file join [dict get $setup dir] $name]
     file mkdir $dir
     set vvp [compile_logic $dir $c $f $nf $qoff]
@@ -199,7 +199,7 @@ proc bench::loop_transistor {setup freq c f nf qoff cycles name} {
         freq $freq vdd [dict get $setup vdd] tstop $tstop vvp smd_ctrl_cosim.vvp \
         ic [concat [freg_ic [dict get $setup vdd] $f] [creg_ic [dict get $setup vdd] $c] \
             [rtm_ic [dict get $setup vdd]]] \
-        save $save data loop.dat]]
+        save $save data loop.dat {*}$step]]
     set values [sim::run $body $dir [dict get $setup header] [dict get $setup netlist] {} \
         [list [dict get $setup levels]]]
     set names $save

@@ -1,0 +1,88 @@
+# CPU of the closed-loop deck against its time step and tolerances, on one short window:
+#   tclsh tcl/loop_cost.tcl ?-corner tt? ?-cycles 18? ?-c 10 -f 8 -nf 10? SETTING...
+# A setting is name=tmax[,option=value...], for example 1p=1p 2p=2p 3p_rel=3p,reltol=2e-3.
+# Each setting runs the same window from the same preset codes in its own folder, side by
+# side, and the table compares every cycle's error with the first setting's.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here smd_bench.tcl]
+
+namespace eval cost {}
+
+proc cost::main {argv} {
+    set corner tt
+    set cycles 18
+    set c 10
+    set f 8
+    set nf 10
+    set settings {}
+    for {set i 0} {$i < [llength $argv]} {incr i} {
+        set word [lindex $argv $i]
+        switch -glob -- $word {
+            -corner { set corner [lindex $argv [incr i]] }
+            -cycles { set cycles [lindex $argv [incr i]] }
+            -c { set c [lindex $argv [incr i]] }
+            -f { set f [lindex $argv [incr i]] }
+            -nf { set nf [lindex $argv [incr i]] }
+            *=* { lappend settings $word }
+            default { error "unknown argument $word" }
+        }
+    }
+    if {[llength $settings] == 0} { error "no setting given" }
+    set setup [bench::setup [list cost -corner $corner]]
+
+    # RUNS, SIDE BY SIDE
+    set jobs {}
+    foreach setting $settings {
+        lassign [split $setting =] name rest
+        set parts [split $rest ,]
+        set tolerances [join [lrange $parts 1 end] " "]
+        set script [file join [dict get $setup dir] run-$name.tcl]
+        set out [open $script w]
+        puts $out "source [file join $::here smd_bench.tcl]"
+        puts $out "set setup [list $setup]"
+        puts $out "set result \[bench::loop_transistor \$setup 4.0e9 $c $f $nf \$bench::q_off $cycles step-$name [list [list tmax [lindex $parts 0] tolerances $tolerances]]\]"
+        puts $out "puts \"miscounts = \[dict get \$result miscounts\]\""
+        puts $out "puts \"cpu_s = \[dict get \$result cpu_s\]\""
+        close $out
+        lappend jobs $name [open "|tclsh $script 2>@1" r]
+    }
+    set results {}
+    foreach {name pipe} $jobs {
+        set text [read $pipe]
+        if {[catch {close $pipe} message]} { error "setting $name failed: $text $message" }
+        set values [dict create]
+        foreach line [split $text \n] {
+            if {[regexp {^(\w+) = (\S+)$} $line -> key value]} { dict set values $key $value }
+        }
+        dict set values errors [cost::errors [file join [dict get $setup dir] step-$name loop_trace.txt]]
+        dict set results $name $values
+    }
+
+    # TABLE
+    set base [dict get $results [lindex [dict keys $results] 0] errors]
+    puts [format "%-10s %8s %10s %12s %10s" setting cpu_s cpu_s_per_ns max_diff_ps miscounts]
+    foreach name [dict keys $results] {
+        set values [dict get $results $name]
+        set worst 0.0
+        foreach a $base b [dict get $values errors] {
+            if {$a eq "" || $b eq ""} continue
+            if {$a eq "nan" || $b eq "nan"} { set worst nan; break }
+            set worst [expr {max($worst, abs($a - $b))}]
+        }
+        set per_ns [expr {[dict get $values cpu_s] / (($cycles + 2) * 0.25)}]
+        puts [format "%-10s %8.0f %10.1f %12s %10s" $name [dict get $values cpu_s] $per_ns \
+            [expr {$worst eq "nan" ? "nan" : [format %.3f $worst]}] [dict get $values miscounts]]
+    }
+}
+
+proc cost::errors {trace} {
+    set f [open $trace]
+    set lines [lrange [split [string trim [read $f]] \n] 1 end]
+    close $f
+    set errors {}
+    foreach line $lines { lappend errors [lindex $line 1] }
+    return $errors
+}
+
+cost::main $argv
