@@ -5,7 +5,7 @@ CYCLES ?= 400
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all setup levels rtl loop logic test pytest signoff loop-full plots clean
+.PHONY: all setup levels rtl loop logic test pytest signoff loop-full loop-settled loop-cost plots clean
 
 all: setup levels rtl loop
 
@@ -34,6 +34,15 @@ pytest:
 
 signoff:
 	signoff run signoff/smd.toml
+
+# The settled loop on transistors from codes 10 ps off lock, with the model from the same
+# start: too long for CI, so its figures go into doc/design_notes.rst.
+loop-settled:
+	tclsh tcl/smd_bench.tcl loop-settled -corner $(CORNER)
+
+# CPU of the loop deck against its time step, on the first 18 cycles of the loop run at tt
+loop-cost:
+	tclsh tcl/loop_cost.tcl -corner $(CORNER) 1p=1p 2p=2p 3p=3p r3=1p,reltol=3e-3
 
 # The whole lock on transistors, too long for CI; its figures go into doc/design_notes.rst.
 loop-full:

@@ -665,6 +665,26 @@ def standby_loop(p, c, f, q_off):
     return Loop(p, core, logic)
 
 
+def preset_loop(p, c, f, q_off):
+    """The loop as the transistor deck starts it: the logic leaves reset in fine
+    acquisition at (c, f) with the trim tracking at q_off, and the core's registers
+    already hold the codes."""
+    logic = Logic(p)
+    logic.state = ACQUIRE
+    logic.coarse, logic.fine, logic.q_off = c, f, q_off
+    logic.trim_search.reversals = len(ACQUIRE_STEPS)
+    for _ in range(WINDOW):
+        logic.trim_window.record(q_off)
+    out = logic.out
+    out.run_req = out.q_trim = True
+    out.c_set, out.f_th = c, thermometer(f)
+    out.q_code = logic._q_code_of(c, f)
+    core = Core(p, c=c, f=f, q_code=out.q_code, reset=False)
+    core.run = core.run_next = True
+    core.inputs = replace(out)
+    return Loop(p, core, logic)
+
+
 def entry_plant(p, entry_f):
     """Delays drifted, path and replica alike, until the loop sits in lock at fine code
     entry_f of the coarse code c that a fresh pass of p gives. Returns them and c."""

@@ -1,5 +1,5 @@
 # CPU of the closed-loop deck against its time step and tolerances, on one short window:
-#   tclsh tcl/loop_cost.tcl ?-corner tt? ?-cycles 18? ?-c 10 -f 8 -nf 10? SETTING...
+#   tclsh tcl/loop_cost.tcl ?-corner tt? ?-cycles 18? ?-c 10 -f 8 -nf 10? ?-tag cost? SETTING...
 # A setting is name=tmax[,option=value...], for example 1p=1p 2p=2p 3p_rel=3p,reltol=2e-3.
 # Each setting runs the same window from the same preset codes in its own folder, side by
 # side, and the table compares every cycle's error with the first setting's.
@@ -16,6 +16,7 @@ proc cost::main {argv} {
     set f 8
     set nf 10
     set settings {}
+    set tag cost
     for {set i 0} {$i < [llength $argv]} {incr i} {
         set word [lindex $argv $i]
         switch -glob -- $word {
@@ -24,12 +25,13 @@ proc cost::main {argv} {
             -c { set c [lindex $argv [incr i]] }
             -f { set f [lindex $argv [incr i]] }
             -nf { set nf [lindex $argv [incr i]] }
+            -tag { set tag [lindex $argv [incr i]] }
             *=* { lappend settings $word }
             default { error "unknown argument $word" }
         }
     }
     if {[llength $settings] == 0} { error "no setting given" }
-    set setup [bench::setup [list cost -corner $corner]]
+    set setup [bench::setup [list $tag -corner $corner]]
 
     # RUNS, SIDE BY SIDE
     set jobs {}

@@ -17,6 +17,12 @@ namespace eval bench {
     # model ends at -7, -8 and -5 at tt, ss and ff for the 4 GHz lock codes, so the loop deck
     # starts within two steps of its trim without spending transistor time on it.
     variable q_off -7
+
+    # Time step of the settled transistor run (loop cost table in the design notes), and the
+    # reference cycles that the deck spends before the logic's first vote
+    variable loop_step {tmax 1p tolerances {}}
+    variable deck_lead 8
+    variable held_cycles 11
 }
 
 # SET-UP
@@ -303,7 +309,10 @@ proc bench::main {argv} {
         return
     }
 
-    # LOOP: BEHAVIOURAL SETTLING RUN AND TRANSISTOR RUN
+    # LOOP OFFSET, FOR THE MODEL OF THE SETTLED RUN
+    set offset [model_offset [offset_figures $setup]]
+
+    # LOOP: BEHAVIOURAL SETTLING RUN
     set period_ps 250.0
     set position [dict get $positions 4.0e9]
     set fit [dict create period_ps $period_ps u_ps $u s_ps $s dfix_ps $dfix nf $nf \
@@ -319,10 +328,28 @@ proc bench::main {argv} {
     figure preset_c $c
     figure preset_f $f
 
-    set cycles [dict get $setup cycles]
-    set run [loop_transistor $setup 4.0e9 $c $f $nf $bench::q_off $cycles [expr {$mode eq "loop-full" ? "loop-full" : "loop-transistor"}]]
-    set source "transistor loop run, $cycles reference cycles from preset codes ($c, $f)"
-    foreach name {miscounts error_start_ps error_end_ps code_move_steps first_code_change_cycle cpu_s sim_ns} {
+    # MODEL OF THE SETTLED RUN
+    # The phase-domain model with this bench's figures, from the deck's preset, gives the
+    # run's length: its own settling and the margin of smd.settled, plus the deck's first
+    # cycles before the logic's first vote.
+    set params [write_params [file join [dict get $setup dir] settled_params.txt] [dict create \
+        period $period_ps unit [format %.4f $u] fine_step [format %.4f $s] nf $nf \
+        d_fix [format %.3f $dfix] offset $offset]]
+    set plan [measure smd.settled plan --params $params --c $c --f $f --q-off $bench::q_off]
+    set cycles [expr {[sim::need $plan model_cycles "model of the settled run"] + $bench::deck_lead}]
+    if {$mode eq "loop-full"} { set cycles [dict get $setup cycles] }
+
+    if {$mode eq "loop"} {
+        held_figures $setup $plan $nf $settle
+        return
+    }
+
+    # SETTLED RUN ON TRANSISTORS
+    set name [expr {$mode eq "loop-full" ? "loop-full" : "loop-settled"}]
+    set run [loop_transistor $setup 4.0e9 $c $f $nf $bench::q_off $cycles $name $bench::loop_step]
+    set source "transistor loop run, $cycles reference cycles from preset codes ($c, $f),\
+        time step [dict get $bench::loop_step tmax]"
+    foreach name {miscounts error_start_ps code_move_steps first_code_change_cycle cpu_s sim_ns} {
         figure transistor_$name [dict get $run $name] $source
     }
     figure power_mw [dict get $run power_mw] "$source, core supply averaged over the last cycles"
@@ -332,13 +359,109 @@ proc bench::main {argv} {
     figure transistor_sign_ok $sign_ok $source
     figure transistor_count_ok $count_ok $source
 
-    if {$mode eq "loop-full"} {
-        figure lock_held [dict get $run lock_held] $source
-        figure static_phase_error_ps [dict get $run static_phase_error_ps] $source
-        return
+    # SETTLING AGAINST THE MODEL
+    set trace [file join [dict get $setup dir] $name loop_trace.txt]
+    set compared [measure smd.settled compare --params $params --c $c --f $f \
+        --q-off $bench::q_off --trace $trace]
+    set model_source "model, noiseless, from the same preset codes with this bench's u, s, NF,\
+        d_fix and loop offset; settling counted from the first code change"
+    foreach name {settle_cycles dither_low dither_high dwell_low dwell_high error_low_ps
+        error_high_ps final_code code_move_steps} {
+        figure model_$name [sim::need $compared model_$name "model of the settled run"] $model_source
     }
-    set held [expr {[dict get $settle lock_held] && $sign_ok && $count_ok}]
-    figure lock_held $held "two-run fallback: behavioural settling run, and the transistor run's count and correction sign"
+    set settled [sim::need $compared settled "settled run"]
+    foreach name {settled settle_cycles dither_low dither_high dwell_low dwell_high error_low_ps
+        error_high_ps static_phase_error_signed_ps final_code code_move_steps} {
+        figure settled_$name [sim::need $compared $name "settled run"] $source
+    }
+    if {$settled} {
+        figure static_phase_error_ps [dict get $compared static_phase_error_ps] \
+            "$source; mean error over the final dither span, each code weighted by its dwell"
+        foreach name {model_settle_error_pct model_code_error_pct} {
+            figure $name [sim::need $compared $name "model against transistors"] \
+                "model against the settled transistor run, relative to the transistor figure"
+        }
+    } else {
+        puts "# the transistor run did not settle within $cycles cycles, so static_phase_error_ps,\
+            model_settle_error_pct and model_code_error_pct are not printed"
+    }
+    set held [expr {[dict get $settle lock_held] && $sign_ok && $count_ok && $settled}]
+    figure lock_held $held "two-run fallback: behavioural settling run to the lock flag, and the\
+        settled transistor run's count, correction sign and settling"
+}
+
+# (c, f) moved by one fine step, carried as the logic carries it
+proc bench::fine_step {c f step nf} {
+    incr f $step
+    if {$f > 16} { return [list [expr {$c + 1}] [expr {$f - $nf}]] }
+    if {$f < 0} { return [list [expr {$c - 1}] [expr {$f + $nf}]] }
+    return [list $c $f]
+}
+
+# HELD DITHER CODES
+# The settled run costs more than CI can spend (loop cost table, design notes), so CI holds the
+# loop at the two codes of the model's final dither instead: each run starts the logic in
+# acquisition at one code and lasts until its first vote has moved the code, which shows the
+# detector's decision there. The flip must lie between the two codes (late at the upper,
+# early at the lower); if it does not, the pair moves one step towards it, at most twice.
+proc bench::held_run {setup c f nf} {
+    set run [loop_transistor $setup 4.0e9 $c $f $nf $bench::q_off $bench::held_cycles \
+        held-c$c-f$f $bench::loop_step]
+    set move [dict get $run code_move_steps]
+    if {$move == 0} { error "held run at ($c, $f): the logic's first vote moved no code" }
+    if {[dict get $run miscounts] != 0} {
+        error "held run at ($c, $f): [dict get $run miscounts] cycles without one tree-end edge"
+    }
+    dict set run late [expr {$move < 0}]
+    return $run
+}
+
+proc bench::held_figures {setup plan nf settle} {
+    set low [list [sim::need $plan model_dither_low_c "model dither"] \
+        [sim::need $plan model_dither_low_f "model dither"]]
+    set high [list [sim::need $plan model_dither_high_c "model dither"] \
+        [sim::need $plan model_dither_high_f "model dither"]]
+    set runs [dict create]
+    set cpu 0.0
+    for {set attempt 0} {1} {incr attempt} {
+        foreach codes [list $low $high] {
+            if {![dict exists $runs $codes]} {
+                dict set runs $codes [held_run $setup {*}$codes $nf]
+                set cpu [expr {$cpu + [dict get $runs $codes cpu_s]}]
+            }
+        }
+        set low_late [dict get $runs $low late]
+        set high_late [dict get $runs $high late]
+        if {!$low_late && $high_late} break
+        if {$attempt == 2} {
+            error "held runs: no flip of the detector's decision between ($low) and ($high) after\
+                two moves"
+        }
+        # both late: the flip lies below; both early: above
+        set step [expr {$low_late ? -1 : 1}]
+        set low [fine_step {*}$low $step $nf]
+        set high [fine_step {*}$high $step $nf]
+    }
+    set error_low [dict get $runs $low error_start_ps]
+    set error_high [dict get $runs $high error_start_ps]
+    set mean [expr {($error_low + $error_high) / 2.0}]
+    set source "held runs on transistors at the dither codes ([join $low {, }]) and\
+        ([join $high {, }]), $bench::held_cycles reference cycles each, time step\
+        [dict get $bench::loop_step tmax]"
+    figure held_low_c [lindex $low 0] $source
+    figure held_low_f [lindex $low 1] $source
+    figure held_error_low_ps $error_low "$source; error before the logic's first vote"
+    figure held_error_high_ps $error_high "$source; error before the logic's first vote"
+    figure held_runs [dict size $runs] $source
+    figure held_cpu_s [format %.1f $cpu] $source
+    figure static_phase_error_signed_ps [format %.3f $mean] \
+        "$source; mean of the two codes' errors, which the tracking dither holds for equal dwells"
+    figure static_phase_error_ps [format %.3f [expr {abs($mean)}]] \
+        "$source; mean of the two codes' errors, which the tracking dither holds for equal dwells"
+    figure power_mw [dict get $runs $high power_mw] "$source, core supply over the upper code's run"
+    set held [expr {[dict get $settle lock_held] && !$low_late && $high_late}]
+    figure lock_held $held "two-run fallback: behavioural settling run to the lock flag, and the\
+        held transistor runs' count and the detector's decision on either side of the flip"
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {

@@ -1,0 +1,201 @@
+"""Settled fine loop: settling cycles, dither span, dwell-weighted error and the model's
+run from the same preset codes."""
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from smd import model
+
+HOLD = model.DIVIDE          # cycles the last dither code must be held to count as visited
+MARGIN = 2 * model.DIVIDE    # extra cycles given to the transistor run past the model's own
+
+
+class SettleError(ValueError):
+    pass
+
+
+@dataclass
+class Settled:
+    settled: bool
+    first_change: int      # cycle of the first code change (the first vote's load)
+    settle_cycles: int     # first change to the entry into the final span
+    end_cycle: int         # cycle by which the span has reversed and both codes were held
+    low: int               # final dither span, codes c NF + f
+    high: int
+    dwell_low: int
+    dwell_high: int
+    error_low: float       # mean error at each code of the span, ps
+    error_high: float
+    static_error: float    # dwell-weighted mean error over the span, ps
+    code: float            # dwell-weighted mean code over the span
+    start_code: int
+    start_error: float     # error in the cycle before the first change, ps
+
+
+def settle(code, error):
+    """Settling of a run whose code and error are given per reference cycle (the error
+    that the code of the same cycle produced).
+
+    The final span is the last code and the code it last came from; they must differ by
+    one step. The run settles at its entry into that span after the last cycle outside
+    it, and it counts as settled once the code has changed inside the span twice (a
+    reversal, so both codes were held) and the last code has been held HOLD cycles. The
+    dwells, errors and mean code are taken over one dither period, from the entry to the
+    reversal.
+    """
+    code = np.asarray(code, dtype=int)
+    error = np.asarray(error, dtype=float)
+    if code.size != error.size or code.size < 2:
+        raise SettleError("code and error must have the same length, two cycles or more")
+    changes = np.flatnonzero(np.diff(code) != 0) + 1
+    if changes.size == 0:
+        raise SettleError("the code never changed")
+    first = int(changes[0])
+    if not math.isfinite(error[first - 1]):
+        raise SettleError(f"no error in cycle {first - 1}, before the first code change")
+
+    last = code[-1]
+    before = code[:changes[-1]][-1] if changes.size else last
+    low, high = int(min(last, before)), int(max(last, before))
+    outside = np.flatnonzero((code < low) | (code > high))
+    entry = int(outside[-1]) + 1 if outside.size else 0
+    entry = max(entry, first)
+    inside_changes = changes[changes > entry]
+    held = code.size - int(changes[-1])
+    settled = high - low == 1 and inside_changes.size >= 2 and held >= HOLD
+    end = int(inside_changes[1]) + HOLD if inside_changes.size >= 2 else -1
+
+    # one dither period: from the entry to the reversal, so each code counts its own dwell
+    window = slice(entry, int(inside_changes[1]) if inside_changes.size >= 2 else code.size)
+    span_code, span_error = code[window], error[window]
+    if np.any(~np.isfinite(span_error)):
+        raise SettleError("a cycle inside the final span has no single output edge")
+    dwell_low = int(np.count_nonzero(span_code == low))
+    dwell_high = int(np.count_nonzero(span_code == high))
+    error_low = float(span_error[span_code == low].mean()) if dwell_low else math.nan
+    error_high = float(span_error[span_code == high].mean()) if dwell_high else math.nan
+    return Settled(bool(settled), first, entry - first, end, low, high, dwell_low, dwell_high,
+                   error_low, error_high, float(span_error.mean()), float(span_code.mean()),
+                   int(code[first - 1]), float(error[first - 1]))
+
+
+def read_trace(path, nf):
+    """Code c NF + f and error in ps per cycle from a loop trace (smd.loopcheck --trace)."""
+    try:
+        with open(path) as stream:
+            header = stream.readline().split()
+            rows = [line.split() for line in stream if line.strip()]
+    except OSError as error:
+        raise SettleError(f"{path}: {error.strerror}") from None
+    if header[:4] != ["cycle", "error_ps", "coarse", "fine"]:
+        raise SettleError(f"{path}: not a loop trace")
+    try:
+        error = np.array([float(row[1]) for row in rows])
+        code = np.array([int(row[2]) * nf + int(row[3]) for row in rows])
+    except (IndexError, ValueError):
+        raise SettleError(f"{path}: garbled line in the trace") from None
+    return code, error
+
+
+def model_run(p, c, f, q_off, cycles):
+    """The model from the deck's preset, as code and error per cycle, paired as in a
+    transistor trace (the error of edge k + 1 with the code of pulse k)."""
+    loop = model.preset_loop(p, c, f, q_off)
+    loop.run(cycles + 1)
+    return loop.code[:cycles], loop.error[1:cycles + 1]
+
+
+def register_codes(p, c, f, q_off, code, limit=600):
+    """(c, f) in the registers when the model's loop from the preset first meets code."""
+    loop = model.preset_loop(p, c, f, q_off)
+    loop.run(limit)
+    hits = np.flatnonzero(loop.code == code)
+    if hits.size == 0:
+        raise SettleError(f"the model never meets code {code}")
+    return int(loop.core.coarse[hits[0]]), int(loop.core.fine[hits[0]])
+
+
+def model_cycles(p, c, f, q_off, limit=600):
+    """Cycles of reference clock that the model needs to settle from the preset, with the
+    transistor run's margin."""
+    code, error = model_run(p, c, f, q_off, limit)
+    for end in range(2 * HOLD, limit + 1, model.DIVIDE):
+        try:
+            result = settle(code[:end], error[:end])
+        except SettleError:
+            continue
+        if result.settled:
+            return end + MARGIN, result
+    raise SettleError(f"the model does not settle within {limit} cycles")
+
+
+def percent(model_value, transistor_value):
+    if transistor_value == 0:
+        raise SettleError("the transistor figure is zero, so no relative error exists")
+    return 100.0 * abs(model_value - transistor_value) / abs(transistor_value)
+
+
+def _figures(prefix, result):
+    return [
+        (f"{prefix}settled", int(result.settled)),
+        (f"{prefix}settle_cycles", result.settle_cycles),
+        (f"{prefix}first_code_change_cycle", result.first_change),
+        (f"{prefix}dither_low", result.low),
+        (f"{prefix}dither_high", result.high),
+        (f"{prefix}dwell_low", result.dwell_low),
+        (f"{prefix}dwell_high", result.dwell_high),
+        (f"{prefix}error_low_ps", f"{result.error_low:.3f}"),
+        (f"{prefix}error_high_ps", f"{result.error_high:.3f}"),
+        (f"{prefix}static_phase_error_signed_ps", f"{result.static_error:.3f}"),
+        (f"{prefix}final_code", f"{result.code:.3f}"),
+        (f"{prefix}start_code", result.start_code),
+        (f"{prefix}start_error_ps", f"{result.start_error:.3f}"),
+        (f"{prefix}code_move_steps", f"{result.code - result.start_code:.3f}"),
+    ]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m smd.settled")
+    parser.add_argument("run", choices=["plan", "compare"])
+    parser.add_argument("--params", required=True, help="model parameters, 'name = value' lines")
+    parser.add_argument("--c", type=int, required=True)
+    parser.add_argument("--f", type=int, required=True)
+    parser.add_argument("--q-off", type=int, default=0)
+    parser.add_argument("--trace", help="transistor loop trace, for compare")
+    options = parser.parse_args(argv)
+    try:
+        p = model.read_params(model.read_params_file(options.params))
+        cycles, planned = model_cycles(p, options.c, options.f, options.q_off)
+        figures = [("model_cycles", cycles)] + _figures("model_", planned)
+        for side in ("low", "high"):
+            c, f = register_codes(p, options.c, options.f, options.q_off, getattr(planned, side))
+            figures += [(f"model_dither_{side}_c", c), (f"model_dither_{side}_f", f)]
+        if options.run == "compare":
+            if not options.trace:
+                raise SettleError("compare needs --trace")
+            code, error = read_trace(options.trace, p.nf)
+            transistor = settle(code, error)
+            figures += _figures("", transistor)
+            figures.append(("static_phase_error_ps", f"{abs(transistor.static_error):.3f}"))
+            if transistor.settled:
+                move = transistor.code - transistor.start_code
+                model_move = planned.code - planned.start_code
+                figures += [
+                    ("model_settle_error_pct",
+                     f"{percent(planned.settle_cycles, transistor.settle_cycles):.2f}"),
+                    ("model_code_error_pct", f"{percent(model_move, move):.2f}"),
+                ]
+    except (SettleError, model.ModelError) as error:
+        print(f"smd.settled: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,96 @@
+import numpy as np
+import pytest
+
+from smd import model
+from smd.settled import HOLD, SettleError, model_cycles, percent, read_trace, settle
+
+
+def _run(codes_and_holds, error_of):
+    code = []
+    for value, hold in codes_and_holds:
+        code += [value] * hold
+    code = np.array(code)
+    return code, np.array([error_of(value) for value in code])
+
+
+def error_of(value):
+    # 1.2 ps a step, the flip between 98 and 99
+    return (value - 98.5) * 1.2
+
+
+def test_settles_at_entry_into_span_and_weights_dwell():
+    code, error = _run([(108, 4), (104, 8), (100, 8), (97, 8), (99, 8), (98, 8), (99, 8)],
+                       error_of)
+    result = settle(code, error)
+    assert result.settled
+    assert result.first_change == 4
+    assert (result.low, result.high) == (98, 99)
+    assert result.settle_cycles == 28 - 4
+    assert result.dwell_low == result.dwell_high == 8
+    assert result.static_error == pytest.approx(0.0, abs=1e-9)
+    assert result.code == pytest.approx(98.5)
+    assert result.start_code == 108
+    assert result.start_error == pytest.approx(error_of(108))
+
+
+def test_unequal_dwell_moves_the_mean_both_ways():
+    code, error = _run([(104, 4), (100, 8), (99, 16), (98, 8), (99, 8)], error_of)
+    high_heavy = settle(code, error)
+    code, error = _run([(92, 4), (96, 8), (98, 16), (99, 8), (98, 8)], error_of)
+    low_heavy = settle(code, error)
+    assert high_heavy.static_error == pytest.approx((16 * 0.6 - 8 * 0.6) / 24)
+    assert low_heavy.static_error == pytest.approx((8 * 0.6 - 16 * 0.6) / 24)
+
+
+def test_not_settled_without_reversal_or_hold():
+    code, error = _run([(108, 4), (104, 8), (100, 8), (99, 8), (98, 8)], error_of)
+    assert not settle(code, error).settled
+    code, error = _run([(104, 4), (99, 8), (98, 8), (99, HOLD - 1)], error_of)
+    assert not settle(code, error).settled
+    code, error = _run([(104, 4), (100, 8), (98, 8), (100, 8), (98, 8)], error_of)
+    assert not settle(code, error).settled
+
+
+def test_missing_edge_and_still_code_fail():
+    code, error = _run([(104, 4), (100, 8), (99, 8), (98, 8), (99, 8)], error_of)
+    error[20] = np.nan
+    with pytest.raises(SettleError):
+        settle(code, error)
+    with pytest.raises(SettleError):
+        settle([100] * 20, [0.0] * 20)
+
+
+def test_percent_is_relative_to_the_transistor_figure():
+    assert percent(44, 40) == pytest.approx(10.0)
+    assert percent(40, 44) == pytest.approx(100 * 4 / 44)
+    assert percent(-9.5, -10.0) == pytest.approx(5.0)
+    with pytest.raises(SettleError):
+        percent(3, 0)
+
+
+def test_model_settles_from_a_late_start():
+    p = model.Params(period=250, unit=11.96, fine_step=1.159, nf=10, d_fix=131.2, offset=0.0)
+    cycles, result = model_cycles(p, 10, 8, 0)
+    assert result.settled
+    assert result.start_error > 8
+    assert result.code < result.start_code - 7
+    assert abs(result.static_error) < p.fine_step
+    assert cycles > result.end_cycle
+
+
+def test_trace_reading(tmp_path):
+    good = tmp_path / "trace.txt"
+    good.write_text("cycle error_ps coarse fine lock\n0 9.5 10 8 0\n1 4.8 10 4 0\n")
+    code, error = read_trace(good, 10)
+    assert list(code) == [108, 104]
+    assert list(error) == [9.5, 4.8]
+    bad = tmp_path / "bad.txt"
+    bad.write_text("cycle error_ps coarse fine lock\n0 9.5 ten 8 0\n")
+    with pytest.raises(SettleError):
+        read_trace(bad, 10)
+    with pytest.raises(SettleError):
+        read_trace(tmp_path / "missing.txt", 10)
+    other = tmp_path / "other.txt"
+    other.write_text("time value\n0 1\n")
+    with pytest.raises(SettleError):
+        read_trace(other, 10)
