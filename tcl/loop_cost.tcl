@@ -36,7 +36,9 @@ proc cost::main {argv} {
     # RUNS, SIDE BY SIDE
     set jobs {}
     foreach setting $settings {
-        lassign [split $setting =] name rest
+        set cut [string first = $setting]
+        set name [string range $setting 0 [expr {$cut - 1}]]
+        set rest [string range $setting [expr {$cut + 1}] end]
         set parts [split $rest ,]
         set tolerances [join [lrange $parts 1 end] " "]
         set script [file join [dict get $setup dir] run-$name.tcl]
