@@ -45,6 +45,7 @@ class Params:
     d_samp: float = 10.0            # sampling-clock buffer
     offset: float = 1.5             # detector offset, added to the phase error
     noise: float = 0.0              # rms jitter at the detector, per cycle
+    line_noise: float = 0.0         # rms random jitter of the output edge, per cycle
     seed: int = 1
     q_fixed: float = 31.7           # quadrature section at code (0, 0)
     q_unit: float = 10.7            # quadrature section, per unit
@@ -63,8 +64,8 @@ class Params:
             raise ModelError("q_unit and q_step must be positive and q_fixed not negative")
         if not 1 <= self.nf <= LOADS:
             raise ModelError(f"nf must lie in 1 to {LOADS}")
-        if self.noise < 0:
-            raise ModelError("noise must not be negative")
+        if self.noise < 0 or self.line_noise < 0:
+            raise ModelError("noise and line_noise must not be negative")
         if not Q_OFF_MIN <= self.q_off_start <= Q_OFF_MAX:
             raise ModelError(f"q_off_start must lie in {Q_OFF_MIN} to {Q_OFF_MAX}")
         if self.exit_latency < 2:
@@ -248,6 +249,9 @@ class Core:
         self.q_delay.append(q)
         if self.run:
             e = wrap(self.d_fix + self.c * u + self.f * s - T, T)
+            # the line's draw comes first, so a run without line noise keeps its detector draws
+            if p.line_noise:
+                e += p.line_noise * self.rng.standard_normal()
             jitter = p.noise * self.rng.standard_normal() if p.noise else 0.0
             self.error.append(e)
             self.late[k + 1] = e + p.offset + jitter > 0
@@ -885,7 +889,9 @@ def main(argv=None):
         return 1
     if p.noise:
         print(f"# model with {_format(p.noise)} ps rms of detector noise, seed {p.seed}")
-    else:
+    if p.line_noise:
+        print(f"# model with {_format(p.line_noise)} ps rms of output edge jitter, seed {p.seed}")
+    if not (p.noise or p.line_noise):
         print("# noiseless model: detector noise 0 ps rms, decisions deterministic")
     for name, value in figures:
         print(f"{name} = {_format(value)}")

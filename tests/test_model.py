@@ -619,8 +619,44 @@ def test_noise_is_seeded():
     assert np.array_equal(first.loop.code, second.loop.code)
 
 
+def held_errors(p, cycles):
+    """Tree-end errors of a core running at fixed codes, no logic."""
+    core = Core(p, c=11, f=7, reset=False)
+    core.run = core.run_next = True
+    core.inputs = LogicOutputs(run_req=True)
+    for _ in range(cycles):
+        core.cycle()
+    return np.array(core.error[1:])
+
+
+def test_line_noise_moves_the_output_edge_by_its_rms():
+    quiet = held_errors(QUIET, 2000)
+    assert np.ptp(quiet) == 0
+    noisy = held_errors(replace(QUIET, line_noise=0.8), 2000)
+    assert np.std(noisy - quiet) == pytest.approx(0.8, rel=0.06)
+    assert np.mean(noisy - quiet) == pytest.approx(0.0, abs=0.06)
+    assert np.array_equal(noisy, held_errors(replace(QUIET, line_noise=0.8), 2000))
+    assert not np.array_equal(noisy, held_errors(replace(QUIET, line_noise=0.8, seed=2), 2000))
+
+
+def test_line_noise_off_keeps_the_detector_draws():
+    noisy = replace(QUIET, noise=1.0, offset=0.5)
+    first = model.step_response(noisy, 10.0, cycles=400)
+    second = model.step_response(replace(noisy, line_noise=0.0), 10.0, cycles=400)
+    assert np.array_equal(first.loop.code, second.loop.code)
+    moved = model.step_response(replace(noisy, line_noise=0.5), 10.0, cycles=400)
+    assert not np.array_equal(first.loop.error, moved.loop.error)
+
+
+def test_command_says_when_line_noise_is_on(capsys):
+    assert model.main(["cold", "--set", "line_noise=0.25"]) == 0
+    out = capsys.readouterr().out
+    assert "0.25 ps rms of output edge jitter, seed 1" in out
+    assert "noiseless" not in out
+
+
 def test_bad_parameters():
-    for bad in (dict(unit=0.0), dict(nf=17), dict(q_step=0.0), dict(q_off_start=64),
+    for bad in (dict(unit=0.0), dict(nf=17), dict(q_step=0.0), dict(q_off_start=64), dict(line_noise=-0.1),
                 dict(exit_latency=1), dict(code_latency=8), dict(ckdiv_phase=8)):
         with pytest.raises(ModelError):
             Params(**bad)
