@@ -7,6 +7,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here sim.tcl]
 source [file join $here netgen.tcl]
 source [file join $here loop_model.tcl]
+source [file join $here noise.tcl]
 
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -299,6 +300,7 @@ proc bench::main {argv} {
 
     if {$mode eq "model"} {
         quadrature_figures $setup $nf
+        noise_figures $setup $c4 [lindex $needs end]
         relock_figures $setup
         return
     }
