@@ -450,15 +450,17 @@ proc bench::noise_figures {setup code fine} {
     set fine [expr {max(0, min(16, int(round($fine))))}]
     set result [noise::estimate $setup $code $fine]
     set source "estimate, not a noise simulation: ngspice devices are silent in transient, so\
-        each node's sensitivity comes from [dict get $result kicks] charge kicks of\
-        [expr {$noise::charge * 1e18}] aC on one copy of the path (c = $code, f = $fine,\
-        4 GHz) against a quiet copy, and its noise current from .noise at $noise::biases bias\
-        points along the node's edge (thermal and flicker, 1 MHz up, folded into the band by\
-        the 4 GHz edge rate); nodes summed in power; rising tree-end edge"
+        each node's sensitivity comes from one of [dict get $result kicks] charge kicks of\
+        [expr {$noise::charge * 1e18}] aC at its mid-swing crossing, on one copy of the path\
+        (c = $code, f = $fine, 4 GHz) against a quiet copy, and its noise current from .noise\
+        at $noise::biases bias points along its edge (thermal and flicker, 1 MHz up, folded\
+        into the band by the 4 GHz edge rate); nodes summed in power; rising tree-end edge"
     figure random_jitter_ps [dict get $result random_jitter_ps] $source
     foreach name [lsort [dict keys $result]] {
-        if {[string match jitter_*_ps $name] || [string match random_jitter_*_ps $name]} {
-            figure $name [dict get $result $name] "random jitter estimate, one part"
+        if {[regexp {^jitter_(.*)_ps$} $name -> group]} {
+            figure $name [dict get $result $name] "random jitter estimate, $group nodes only"
+        } elseif {[regexp {^random_jitter_(.*)_ps$} $name -> part]} {
+            figure $name [dict get $result $name] "random jitter estimate, $part noise only"
         }
     }
     figure noise_quiet_shift_fs [dict get $result quiet_shift_fs] "largest twin difference of an unkicked edge"
