@@ -92,6 +92,13 @@ def twin_shifts(times_a, times_b, expected, period):
     return np.array(shifts)
 
 
+def wrong_way(shifts, rising):
+    """Indices of kicks whose shift has the wrong sign. Charge into a node makes its rising
+    edge early and its falling edge late, and the tree end follows."""
+    return [index for index, (shift, up) in enumerate(zip(shifts, rising))
+            if (shift > 0 and up) or (shift < 0 and not up)]
+
+
 # NOISE
 
 def white_flicker(freq, psd, ceiling=FIT_CEILING):
@@ -253,6 +260,13 @@ def _run_shifts(options):
     for name, value in (("before", shifts[0]), ("after", shifts[-1])):
         if abs(value) > QUIET_TOLERANCE:
             raise MeasureError(f"edge {name} the kicks moved by {value * 1e15:.3f} fs")
+    if options.rising:
+        rising = [bool(int(flag)) for flag in _names(options.rising)]
+        if len(rising) != options.count:
+            raise MeasureError(f"{len(rising)} edge directions for {options.count} kicks")
+        wrong = wrong_way(shifts[1:-1], rising)
+        if wrong:
+            raise MeasureError(f"kicks {' '.join(map(str, wrong))} moved the tree end the wrong way")
     print(f"quiet_shift_max = {max(abs(shifts[0]), abs(shifts[-1])):.6g}")
     for index, value in enumerate(shifts[1:-1]):
         print(f"shift_{index} = {value:.6g}")
@@ -310,6 +324,7 @@ def _parser():
     shifts.add_argument("--period", type=float, required=True)
     shifts.add_argument("--first", type=float, required=True, help="tree end of the first kicked edge")
     shifts.add_argument("--count", type=int, required=True)
+    shifts.add_argument("--rising", help="1 or 0 a kick: direction of the kicked node's edge")
 
     combine = commands.add_parser("combine", help="jitter from sensitivities and spectra")
     combine.add_argument("stages")

@@ -387,9 +387,16 @@ proc noise::estimate {setup code fine} {
         tsave [expr {$tree_end - 1.5 * $period}]]
     set cpu_kicks [path_run $setup [file join $dir kicks] $params {v(fbina) v(fbinb)} \
         [list $line [file join $dir kicks.sp]]]
-    set shifts [bench::measure smd.jitter shifts [file join $dir kicks noise_path.dat] \
-        --names "v(fbina) v(fbinb)" --pair "v(fbina) v(fbinb)" --vdd $vdd --period $period \
-        --first $tree_end --count $count]
+    set arguments [list --names "v(fbina) v(fbinb)" --pair "v(fbina) v(fbinb)" --vdd $vdd \
+        --period $period --first $tree_end --count $count]
+    if {$noise::kick_at eq "mid"} {
+        set rising {}
+        for {set index 0} {$index < $count} {incr index} {
+            lappend rising [sim::need $edges rising_$index "probe edges"]
+        }
+        lappend arguments --rising [join $rising { }]
+    }
+    set shifts [bench::measure smd.jitter shifts [file join $dir kicks noise_path.dat] {*}$arguments]
 
     # noise at the bias points, and the stage table
     set points {}

@@ -113,6 +113,19 @@ def test_quiet_edges_give_the_larger_difference(tmp_path, capsys, before, after)
     assert float(values["quiet_shift_max"]) == pytest.approx(1.5e-15, rel=0.02)
     assert float(values["shift_0"]) == pytest.approx(0.1 * PS, rel=0.01)
     assert float(values["shift_1"]) == pytest.approx(0.25 * PS, rel=0.01)
+    # both test shifts are late, so a rising kicked node is the wrong way
+    arguments = ["shifts", str(path), "--names", "v(fbina) v(fbinb)", "--pair", "v(fbina) v(fbinb)",
+                 "--vdd", str(VDD), "--period", str(PERIOD), "--first", str(2.5 * PERIOD),
+                 "--count", "2"]
+    assert jitter.main(arguments + ["--rising", "0 0"]) == 0
+    assert jitter.main(arguments + ["--rising", "0 1"]) == 1
+    assert "kicks 1 moved the tree end the wrong way" in capsys.readouterr().err
+
+
+def test_wrong_way_flags_a_rising_node_made_late_and_a_falling_one_made_early():
+    shifts = np.array([-0.1, 0.2, 0.3, -0.4]) * PS
+    assert jitter.wrong_way(shifts, [True, False, True, False]) == [2, 3]
+    assert jitter.wrong_way(shifts, [True, False, False, False]) == [3]
 
 
 # NOISE
