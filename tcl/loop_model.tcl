@@ -11,6 +11,11 @@ namespace eval bench {
     # and cycles
     variable coarse_sweep {-6e-12 1e-12 14}
     variable fine_sweep {1.1e-12 0.1e-12 23}
+
+    # Line noise of the model's cold lock where the jitter estimate is not run (tt and ff):
+    # the slow corner's estimate, 0.63 ps rms in the sign-off run, bounds them (0.48 and
+    # 0.32 ps by hand)
+    variable line_noise_bound 0.63
 }
 
 # CPU seconds of one deck, from the analysis time that `rusage time` writes into its log
@@ -268,17 +273,30 @@ proc bench::relock_figures {setup} {
     }
     set worst8 [worst_of $results relock_error_cycle8_units]
     set worst350 [worst_of $results relock_error_cycle350_steps]
-    set cold [run_model cold $path]
+
+    # cold lock with the output edge's random jitter
+    if {[dict exists $figures random_jitter_ps]} {
+        set line_noise [dict get $figures random_jitter_ps]
+        set noise_source "line noise $line_noise ps rms from this corner's jitter estimate"
+    } else {
+        set line_noise $bench::line_noise_bound
+        set noise_source "line noise $line_noise ps rms, the slow corner's jitter estimate as a bound"
+    }
+    figure model_line_noise_ps $line_noise $noise_source
+    set noisy [dict merge $params [dict create line_noise $line_noise]]
+    set cold [run_model cold [write_params [file join $dir params-noise.txt] $noisy]]
 
     set used [list]
     dict for {name value} $params {
         if {$name ne [dict get $model_names pass_latency]} { lappend used "$name $value" }
     }
-    set source "model, noiseless (line noise waits for the jitter estimate); [join $used {, }];\
-        detector offset from the offset bench; pass cycle [join $latencies { and }] from the rtm\
-        bench's stby to pass latency; $code_source; $quad_source"
+    set source "[join $used {, }]; detector offset from the offset bench; pass cycle\
+        [join $latencies { and }] from the rtm bench's stby to pass latency; $code_source;\
+        $quad_source"
     set sweep "worst over drift -2.5 to 2.5 units, entry f 0, 8 and 16, every ckdiv phase"
-    figure relock_error_cycle8_units [format %.4f $worst8] "$source; $sweep"
-    figure relock_error_cycle350_steps [format %.4f $worst350] "$source; $sweep"
-    figure cold_lock_cycles [sim::need $cold cold_lock_cycles "model cold lock"] "$source; from reset"
+    set relock_source "model, noiseless, so that the row judges the systematic error; $source; $sweep"
+    figure relock_error_cycle8_units [format %.4f $worst8] $relock_source
+    figure relock_error_cycle350_steps [format %.4f $worst350] $relock_source
+    figure cold_lock_cycles [sim::need $cold cold_lock_cycles "model cold lock"] \
+        "model with $noise_source, seed 1; $source; from reset"
 }
