@@ -1,36 +1,61 @@
-rx receiver: delay and output slew into four standard inputs
+rx receiver: delay from the clock input and from the tree end, each into four standard inputs
 vdd vdd 0 pwl(0 0 20p {vdd})
+vtree vtree 0 pwl(0 0 20p {vdd})
 vss vss 0 0
-vdrv vdrv 0 pwl(0 0 20p {vdd})
 
-* SOURCE
-* The ideal source is shaped by two inverters and a 100 ohm series resistor, as at the pin.
-vsrc src 0 pulse(0 {vdd} 50p 15p 15p 110p 250p)
-Rsrc src a {100*kr}
-Np1 b a vdrv vdrv pmos_lvt l=20n nfin=2
-Nn1 b a vss vss nmos_lvt l=20n nfin=2
-Cb b vss {0.15f*kc}
-Np2 c b vdrv vdrv pmos_lvt l=20n nfin=1
-Nn2 c b vss vss nmos_lvt l=20n nfin=1
-Cc c vss {0.15f*kc}
-Rin c in {100*kr}
-Cin in vss {0.15f*kc}
+* CLOCK INPUT
+vck ck_src 0 pulse(0 {vdd} 100p 15p 15p 110p 250p)
+Rck ck_src ckin {100*kr}
+Cckin ckin vss {0.15f*kc}
+xrxm ckin ckr vdd vss rx
 
-* DEVICE UNDER TEST
-xrx in out vdd vss rx
+* TREE END
+* The main latch, set and reset by 30 ps pulses through 100 ohm and two inverters, drives the
+* tree cell on its own supply, as in the tree bench.
+vs ssrc 0 pulse(0 {vdd} 100p 15p 15p 15p 250p)
+vr rsrc 0 pulse(0 {vdd} 225p 15p 15p 15p 250p)
+Rs ssrc sa {100*kr}
+Nps1 sb1 sa vdd vdd pmos_lvt l=20n nfin=2    $ standard input
+Nns1 sb1 sa vss vss nmos_lvt l=20n nfin=2    $ standard input
+Csb1 sb1 vss {0.15f*kc}
+Nps2 s sb1 vdd vdd pmos_lvt l=20n nfin=4     $ sharp set pulse, as pm
+Nns2 s sb1 vss vss nmos_lvt l=20n nfin=4     $ sharp set pulse, as pm
+Cs s vss {0.15f*kc}
+Rr rsrc ra {100*kr}
+Npr1 rb1 ra vdd vdd pmos_lvt l=20n nfin=2    $ standard input
+Nnr1 rb1 ra vss vss nmos_lvt l=20n nfin=2    $ standard input
+Crb1 rb1 vss {0.15f*kc}
+Npr2 r rb1 vdd vdd pmos_lvt l=20n nfin=4     $ sharp reset pulse, as hp1
+Nnr2 r rb1 vss vss nmos_lvt l=20n nfin=4     $ sharp reset pulse, as hp1
+Cr r vss {0.15f*kc}
+xsrl s r cko vdd vss srl
+xtree cko fbin vtree vss tree
+xrxf fbin ckfb vdd vss rx
 
-* LOAD
-xl1 out vdd vss gload
-xl2 out vdd vss gload
-xl3 out vdd vss gload
-xl4 out vdd vss gload
+* LOADS
+xlm1 ckr vdd vss gload
+xlm2 ckr vdd vss gload
+xlm3 ckr vdd vss gload
+xlm4 ckr vdd vss gload
+xlf1 ckfb vdd vss gload
+xlf2 ckfb vdd vss gload
+xlf3 ckfb vdd vss gload
+xlf4 ckfb vdd vss gload
 
 .options method=trap
-.tran 1p 800p 0 1p
+.tran 0.5p 1100p 0 0.5p
 
-.meas tran rx_rise trig v(in) val={vdd/2} td=280p rise=1 targ v(out) val={vdd/2} td=280p rise=1
-.meas tran rx_fall trig v(in) val={vdd/2} td=280p fall=1 targ v(out) val={vdd/2} td=280p fall=1
-.meas tran in_slew trig v(in) val={0.2*vdd} td=280p rise=1 targ v(in) val={0.8*vdd} td=280p rise=1
-.meas tran out_slew_rise trig v(out) val={0.2*vdd} td=280p rise=1 targ v(out) val={0.8*vdd} td=280p rise=1
-.meas tran out_slew_fall trig v(out) val={0.8*vdd} td=280p fall=1 targ v(out) val={0.2*vdd} td=280p fall=1
+* MEASUREMENTS
+* Third cycle. The detector times rising edges only, so rx_skew (feedback less reference) is
+* the receivers' share of the loop offset with equal loads.
+.meas tran rx_rise trig v(ckin) val={vdd/2} td=580p rise=1 targ v(ckr) val={vdd/2} td=580p rise=1
+.meas tran rx_fall trig v(ckin) val={vdd/2} td=705p fall=1 targ v(ckr) val={vdd/2} td=705p fall=1
+.meas tran rx_fb_rise trig v(fbin) val={vdd/2} td=605p rise=1 targ v(ckfb) val={vdd/2} td=605p rise=1
+.meas tran rx_fb_fall trig v(fbin) val={vdd/2} td=730p fall=1 targ v(ckfb) val={vdd/2} td=730p fall=1
+.meas tran rx_skew param='rx_fb_rise-rx_rise'
+.meas tran ckin_slew trig v(ckin) val={0.2*vdd} td=580p rise=1 targ v(ckin) val={0.8*vdd} td=580p rise=1
+.meas tran fbin_slew trig v(fbin) val={0.2*vdd} td=605p rise=1 targ v(fbin) val={0.8*vdd} td=605p rise=1
+.meas tran out_slew_rise trig v(ckr) val={0.2*vdd} td=580p rise=1 targ v(ckr) val={0.8*vdd} td=580p rise=1
+.meas tran out_slew_fall trig v(ckr) val={0.8*vdd} td=705p fall=1 targ v(ckr) val={0.2*vdd} td=705p fall=1
+.meas tran ckr_high trig v(ckr) val={vdd/2} td=580p rise=1 targ v(ckr) val={vdd/2} td=580p fall=1
 .end
