@@ -60,7 +60,7 @@ Csr sr vss {0.15f*kc}
 Nppr pr prb vdd vdd pmos_lvt l=20n nfin=8      $ half of the p0 driver
 Nnpr pr prb vss vss nmos_lvt l=20n nfin=6      $ half of the p0 driver
 Cpr pr vss {0.15f*kc}
-Nplr lr pr vdd vdd pmos_lvt l=20n nfin=13      $ with the replica rx, half of the p0 load
-Nnlr lr pr vss vss nmos_lvt l=20n nfin=13      $ with the replica rx, half of the p0 load
+Nplr lr pr vdd vdd pmos_lvt l=20n nfin=9       $ with the replica rx (15 fins), half of the p0 load
+Nnlr lr pr vss vss nmos_lvt l=20n nfin=9       $ with the replica rx (15 fins), half of the p0 load
 Clr lr vss {0.15f*kc}
 .ends
