@@ -1,5 +1,5 @@
 # Start-up trim of the quadrature line on transistors, stepped by the logic's own rule:
-#   tclsh tcl/quad_trim.tcl ?-corner tt? ?-temp T? ?-vdd V? ?-nf N? ?-freq F? ?-dir folder?
+#   tclsh tcl/quad_trim.tcl ?-corner tt? ?-temp T? ?-vdd V? ?-nf N? ?-freq F? ?-seed N? ?-dir folder?
 
 namespace eval quadtrim {
     variable here [file dirname [file normalize [info script]]]
@@ -295,6 +295,7 @@ proc quadtrim::main {argv} {
     set nf ""
     set freq 4.0e9
     set dir ""
+    set seed ""
     foreach {key value} $argv {
         switch -- $key {
             -corner { set corner $value }
@@ -303,6 +304,7 @@ proc quadtrim::main {argv} {
             -nf { set nf $value }
             -freq { set freq $value }
             -dir { set dir $value }
+            -seed { set seed $value }
             default { error "unknown option $key" }
         }
     }
@@ -313,6 +315,18 @@ proc quadtrim::main {argv} {
         header [sim::write_header [file join $dir header.spice] $corner $temp $vdd] \
         netlist [sim::write_netlist [file join $dir cells.spice]] \
         levels [netgen::write [file join $dir levels.sp]]]
+
+    # MISMATCH
+    # Every device draws its own delvtrand for this seed, as in the mismatch bench.
+    if {$seed ne ""} {
+        uplevel #0 [list source [file join $root tcl mismatch.tcl]]
+        dict set setup header [mismatch::write_header [dict get $setup header] $seed \
+            [file join $dir header-seed$seed.spice]]
+        set devices [mismatch::write_netlist [dict get $setup netlist] [file join $dir cells-mismatch.spice] \
+            $mismatch::sigma]
+        dict set setup netlist [file join $dir cells-mismatch.spice]
+        puts "# seed $seed: delvtrand drawn with a sigma of $mismatch::sigma V on $devices devices"
+    }
 
     # The section runs do not depend on NF. Without -nf the section's own ratio, rounded up,
     # stands in for the logic's NF.

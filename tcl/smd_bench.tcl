@@ -300,6 +300,8 @@ proc bench::main {argv} {
     if {$mode eq "model"} {
         quadrature_figures $setup $nf
         relock_figures $setup
+        uplevel #0 [list source [file join $bench::root tcl mismatch.tcl]]
+        mismatch::bench_figures $setup
         return
     }
 
