@@ -195,3 +195,33 @@ def test_a_failed_worker_fails_the_run():
         tcl("""
 mismatch::run_seeds [list 1 {sh -c "echo a = 1"} 2 {sh -c "echo a = 2; exit 1"}] 2
 """)
+
+
+# BENCH MODEL
+
+def test_bench_skips_other_corners_and_says_so():
+    out = tcl("""
+namespace eval bench { variable figures {} }
+mismatch::bench_figures [dict create corner ss]
+""")
+    assert out == "# mismatch seeds: not run at ss (the row quad_error_mismatch holds at tt only)"
+
+
+def test_bench_at_tt_without_the_nominal_trim_fails():
+    with pytest.raises(RuntimeError, match="trim_held_code"):
+        tcl("""
+namespace eval bench { variable figures {code_4g0 9 nf 10} }
+mismatch::bench_figures [dict create corner tt]
+""")
+
+
+def test_bench_at_tt_passes_the_nominal_code_nf_and_held_code():
+    out = tcl("""
+namespace eval bench {
+    variable figures {code_4g0 9 nf 10 trim_held_code 17}
+    proc figure {name value source} { puts "$name = $value" }
+}
+proc mismatch::figures {setup code nf start} { return [list seen "$code $nf $start" here] }
+mismatch::bench_figures [dict create corner tt]
+""")
+    assert out == "seen = 9 10 17"
