@@ -1,10 +1,12 @@
 # Fixed-seed mismatch runs of the quadrature trim, the output path and the loop offset:
-#   tclsh tcl/mismatch.tcl -code C -nf NF -start N ?-corner tt? ?-seeds {1 2 3}? ?-jobs J? ?-dir folder?
+#   tclsh tcl/mismatch.tcl -code C -nf NF -start N ?-corner tt? ?-seeds {1 2}? ?-jobs J? ?-dir folder?
 
 namespace eval mismatch {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable script [file normalize [info script]]
-    variable seeds {1 2 3}
+    # Each seed costs about 630 CPU-s at tt (five trim runs, three path runs, the offset bench),
+    # so two seeds keep bench model near its CPU budget. That is a small sample.
+    variable seeds {1 2}
     variable sigma 0.020                ;# V, delvtrand of every device
     variable freq 4.0e9
     variable probe_cell gload
