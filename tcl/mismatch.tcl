@@ -146,7 +146,7 @@ proc mismatch::compare_draws {first second} {
     return $first
 }
 
-# ONE SEED
+# ONE PART OF ONE SEED
 # The trim search starts at the nominal run's held code, and its step rule is unchanged.
 # The output path runs at the nominal 4 GHz code c, and the offset bench as in bench model.
 
@@ -161,46 +161,48 @@ proc mismatch::cpu_seconds {} {
     return [expr {double($total) / $ticks}]
 }
 
-proc mismatch::seed_figures {setup code nf start} {
+proc mismatch::part_figures {setup part code nf start} {
     variable freq
     set result [dict create]
     set draws [check_draws $setup]
     dict set result draw_first_v [lindex $draws 0]
     dict set result draw_count [llength $draws]
-
-    # QUADRATURE TRIM
-    set ::quadtrim::cache [dict create]
-    set found [quadtrim::search [list quadtrim::votes $setup $freq $nf] $start $nf]
-    set runs $::quadtrim::cache
-    set held [dict get $found held]
-    set other [dict get $found other]
-    set quad {}
-    set duty {}
-    foreach n [list $held $other] {
-        lappend quad [dict get $runs $n quad_err_ps]
-        lappend duty [dict get $runs $n duty_pct]
+    switch -- $part {
+        trim {
+            set ::quadtrim::cache [dict create]
+            set found [quadtrim::search [list quadtrim::votes $setup $freq $nf] $start $nf]
+            set runs $::quadtrim::cache
+            set held [dict get $found held]
+            set other [dict get $found other]
+            set quad {}
+            set duty {}
+            foreach n [list $held $other] {
+                lappend quad [dict get $runs $n quad_err_ps]
+                lappend duty [dict get $runs $n duty_pct]
+            }
+            set count 0
+            dict for {n entry} $runs { incr count [dict get $entry count] }
+            dict set result quad_error_ps [quadtrim::worst $quad]
+            dict set result duty_pct [quadtrim::worst $duty 50.0]
+            dict set result trim_held_code $held
+            dict set result trim_dither_code $other
+            dict set result trim_votes [llength [dict get $found history]]
+            dict set result trim_runs $count
+        }
+        path {
+            set d0 [bench::pathdelay $setup $freq $code 0]
+            set d1 [bench::pathdelay $setup $freq [expr {$code + 1}] 0]
+            set d16 [bench::pathdelay $setup $freq $code 16]
+            set unit [expr {$d1 - $d0}]
+            if {!($unit > 0)} { error "output path: unit $unit ps is not positive" }
+            dict set result u_ps $unit
+            dict set result fine_span_units [expr {($d16 - $d0) / $unit}]
+        }
+        offset {
+            dict set result loop_offset_ps [dict get [bench::loop_offset $setup] offset_ps]
+        }
+        default { error "unknown mismatch part '$part'" }
     }
-    set count 0
-    dict for {n entry} $runs { incr count [dict get $entry count] }
-    dict set result quad_error_ps [quadtrim::worst $quad]
-    dict set result duty_pct [quadtrim::worst $duty 50.0]
-    dict set result trim_held_code $held
-    dict set result trim_dither_code $other
-    dict set result trim_votes [llength [dict get $found history]]
-    dict set result trim_runs $count
-
-    # OUTPUT PATH
-    set d0 [bench::pathdelay $setup $freq $code 0]
-    set d1 [bench::pathdelay $setup $freq [expr {$code + 1}] 0]
-    set d16 [bench::pathdelay $setup $freq $code 16]
-    set unit [expr {$d1 - $d0}]
-    if {!($unit > 0)} { error "output path: unit $unit ps is not positive" }
-    dict set result u_ps $unit
-    dict set result fine_span_units [expr {($d16 - $d0) / $unit}]
-
-    # LOOP OFFSET
-    dict set result loop_offset_ps [dict get [bench::loop_offset $setup] offset_ps]
-
     dict set result cpu_s [cpu_seconds]
     return $result
 }
@@ -212,18 +214,20 @@ proc mismatch::worker {argv} {
     }
     set options [dict create]
     foreach {key value} $argv { dict set options [string trimleft $key -] $value }
-    foreach key {dir header netlist levels vdd kr code nf start} {
+    foreach key {part dir header netlist levels vdd kr code nf start} {
         if {![dict exists $options $key]} { error "mismatch worker: no -$key" }
     }
     set setup [dict filter $options key dir header netlist levels vdd kr]
-    set result [seed_figures $setup [dict get $options code] [dict get $options nf] [dict get $options start]]
+    set result [part_figures $setup [dict get $options part] [dict get $options code] \
+        [dict get $options nf] [dict get $options start]]
     dict for {name value} $result { puts "$name = $value" }
 }
 
 # SEEDS SIDE BY SIDE
-# Each seed is one worker process (mismatch.tcl seed ...) running one ngspice at a time. Every
-# seed starts at once unless -jobs or MISMATCH_JOBS caps them, which by hand keeps a shared
-# machine's ngspice count down.
+# The trim, the output path and the offset bench of each seed are three worker processes
+# (mismatch.tcl seed ...), each running one ngspice at a time, so bench model waits only for
+# the longest part. All start at once unless -jobs or MISMATCH_JOBS caps them, which by hand
+# keeps a shared machine's ngspice count down.
 
 proc mismatch::parse {text} {
     set values [dict create]
@@ -235,20 +239,20 @@ proc mismatch::parse {text} {
     return $values
 }
 
-proc mismatch::collect {channel seed} {
+proc mismatch::collect {channel key} {
     variable output
     variable running
     variable failures
-    append output($seed) [read $channel]
+    append output($key) [read $channel]
     if {![eof $channel]} return
     fconfigure $channel -blocking 1
     if {[catch {close $channel} message]} {
-        lappend failures "seed $seed: $message"
+        lappend failures "$key: $message"
     }
-    set running [lsearch -all -inline -not -exact $running $seed]
+    set running [lsearch -all -inline -not -exact $running $key]
 }
 
-proc mismatch::run_seeds {commands jobs} {
+proc mismatch::run_workers {commands jobs} {
     variable output
     variable running
     variable failures
@@ -258,25 +262,47 @@ proc mismatch::run_seeds {commands jobs} {
     set queue $commands
     while {[llength $queue] || [llength $running]} {
         while {[llength $queue] && [llength $running] < $jobs} {
-            set queue [lassign $queue seed command]
-            set output($seed) ""
+            set queue [lassign $queue key command]
+            set output($key) ""
             set channel [open |[concat $command [list 2>@1]] r]
             fconfigure $channel -blocking 0
-            fileevent $channel readable [list mismatch::collect $channel $seed]
-            lappend running $seed
+            fileevent $channel readable [list mismatch::collect $channel $key]
+            lappend running $key
         }
         vwait ::mismatch::running
     }
     if {[llength $failures]} {
         set text [join $failures \n]
-        foreach {seed command} $commands {
-            append text "\n--- seed $seed, last lines:\n[join [lrange [split [string trim $output($seed)] \n] end-15 end] \n]"
+        foreach {key command} $commands {
+            append text "\n--- $key, last lines:\n[join [lrange [split [string trim $output($key)] \n] end-15 end] \n]"
         }
         error "mismatch run failed:\n$text"
     }
     set results [dict create]
-    foreach {seed command} $commands { dict set results $seed [parse $output($seed)] }
+    foreach {key command} $commands { dict set results $key [parse $output($key)] }
     return $results
+}
+
+# The parts of each seed in one set of values. CPU seconds add up, and every part must have
+# drawn the same first device value.
+proc mismatch::merge {results} {
+    set merged [dict create]
+    dict for {key values} $results {
+        if {![regexp {^(\d+)-(\w+)$} $key -> seed part]} { error "mismatch part '$key' is not SEED-PART" }
+        dict for {name value} $values {
+            if {$name eq "cpu_s"} {
+                set value [need $values cpu_s "mismatch seed $key"]
+                if {[dict exists $merged $seed cpu_s]} {
+                    set value [expr {$value + [dict get $merged $seed cpu_s]}]
+                }
+            } elseif {$name in {draw_first_v draw_count} && [dict exists $merged $seed $name] \
+                    && [dict get $merged $seed $name] ne $value} {
+                error "mismatch seed $seed: part $part drew $name $value, another part [dict get $merged $seed $name]"
+            }
+            dict set merged $seed $name $value
+        }
+    }
+    return $merged
 }
 
 proc mismatch::need {values name what} {
@@ -323,7 +349,7 @@ proc mismatch::summary {results sigma} {
             "$what, output path, f = 16 against f = 0, in the seed's own coarse units"
         lappend rows mismatch_seed${seed}_loop_offset_ps [format %.3f $loop_offset_ps] \
             "$what, offset bench, halfway between the flips with the error rising and falling"
-        lappend rows mismatch_seed${seed}_cpu_s [format %.1f $cpu_s] "$what, CPU of its worker and every run it made"
+        lappend rows mismatch_seed${seed}_cpu_s [format %.1f $cpu_s] "$what, CPU of its three workers and every run they made"
     }
     if {[llength $seeds] > 1 && [llength [lsort -unique -real $firsts]] != [llength $firsts]} {
         error "mismatch seeds drew the same first device value ($firsts)"
@@ -336,7 +362,7 @@ proc mismatch::summary {results sigma} {
     lappend rows duty_mismatch_pct [format %.3f [quadtrim::worst $duty 50.0]] "trim on transistors, quadrature clock on, $over"
     lappend rows fine_span_mismatch_units [format %.4f [tcl::mathfunc::min {*}$span]] "output path, least $over"
     lappend rows loop_offset_mismatch_ps [format %.3f [quadtrim::worst $offset]] "offset bench, $over"
-    lappend rows mismatch_cpu_s [format %.1f $cpu] "CPU of every seed's worker"
+    lappend rows mismatch_cpu_s [format %.1f $cpu] "CPU of every mismatch worker"
     return $rows
 }
 
@@ -346,7 +372,7 @@ proc mismatch::figures {setup code nf start {chosen ""} {jobs ""}} {
     set seeds $chosen
     if {$seeds eq ""} { set seeds $::mismatch::seeds }
     if {$jobs eq ""} {
-        set jobs [llength $seeds]
+        set jobs [expr {3 * [llength $seeds]}]
         if {[info exists ::env(MISMATCH_JOBS)]} { set jobs $::env(MISMATCH_JOBS) }
     }
     if {![string is integer -strict $jobs] || $jobs < 1} { error "mismatch jobs '$jobs' is not a positive integer" }
@@ -356,18 +382,21 @@ proc mismatch::figures {setup code nf start {chosen ""} {jobs ""}} {
     set netlist [file join $dir cells.spice]
     set devices [write_netlist [dict get $setup netlist] $netlist $sigma]
     puts "# mismatch: seeds [join $seeds {, }], sigma [format %.0f [expr {$sigma * 1e3}]] mV on\
-        $devices device lines of the cell netlist, trim from code $start, $jobs seeds at once"
+        $devices device lines of the cell netlist, trim from code $start, $jobs workers at once"
 
     set commands {}
     foreach seed $seeds {
         set folder [file join $dir seed$seed]
         file mkdir $folder
         set header [write_header [dict get $setup header] $seed [file join $folder header.spice]]
-        lappend commands $seed [list [info nameofexecutable] $script seed -dir $folder \
-            -header $header -netlist $netlist -levels [dict get $setup levels] \
-            -vdd [dict get $setup vdd] -kr [dict get $setup kr] -code $code -nf $nf -start $start]
+        foreach part {trim path offset} {
+            lappend commands $seed-$part [list [info nameofexecutable] $script seed -part $part \
+                -dir [file join $folder $part] -header $header -netlist $netlist \
+                -levels [dict get $setup levels] -vdd [dict get $setup vdd] -kr [dict get $setup kr] \
+                -code $code -nf $nf -start $start]
+        }
     }
-    return [summary [run_seeds $commands $jobs] $sigma]
+    return [summary [merge [run_workers $commands $jobs] ] $sigma]
 }
 
 # From bench model: tt only, with the nominal run's 4 GHz code, NF and held trim code.

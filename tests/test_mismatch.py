@@ -181,20 +181,47 @@ def test_missing_garbled_or_undrawn_seed_fails(results):
 
 # WORKERS
 
-def test_workers_side_by_side_are_parsed_per_seed():
+def test_workers_side_by_side_are_parsed_per_key():
     out = tcl("""
-set results [mismatch::run_seeds [list 1 {sh -c "echo a = 1; echo '# note'"} \
-    2 {sh -c "sleep 0.2; echo a = 2"} 3 {sh -c "echo a = 3"}] 2]
-dict for {seed values} $results { puts "$seed [dict get $values a]" }
+set results [mismatch::run_workers [list 1-trim {sh -c "echo a = 1; echo '# note'"} \
+    1-path {sh -c "sleep 0.2; echo a = 2"} 2-trim {sh -c "echo a = 3"}] 2]
+dict for {key values} $results { puts "$key [dict get $values a]" }
 """)
-    assert out.splitlines() == ["1 1", "2 2", "3 3"]
+    assert out.splitlines() == ["1-trim 1", "1-path 2", "2-trim 3"]
 
 
 def test_a_failed_worker_fails_the_run():
-    with pytest.raises(RuntimeError, match="seed 2"):
+    with pytest.raises(RuntimeError, match="2-path"):
         tcl("""
-mismatch::run_seeds [list 1 {sh -c "echo a = 1"} 2 {sh -c "echo a = 2; exit 1"}] 2
+mismatch::run_workers [list 1-path {sh -c "echo a = 1"} 2-path {sh -c "echo a = 2; exit 1"}] 2
 """)
+
+
+def merge(parts):
+    body = " ".join(f"{key} {{{values}}}" for key, values in parts)
+    return tcl(f"""
+dict for {{seed values}} [mismatch::merge [dict create {body}]] {{
+    puts "$seed [dict get $values cpu_s] [dict get $values draw_first_v] [join [lsort [dict keys $values]] ,]"
+}}
+""").splitlines()
+
+
+def test_parts_of_a_seed_are_merged_and_their_cpu_added():
+    out = merge([("1-trim", "quad_error_ps 0.9 cpu_s 300 draw_first_v 0.011 draw_count 4"),
+                 ("1-path", "u_ps 11.9 cpu_s 200 draw_first_v 0.011 draw_count 4"),
+                 ("2-trim", "quad_error_ps -1.0 cpu_s 310 draw_first_v -0.004 draw_count 4")])
+    assert out == ["1 500 0.011 cpu_s,draw_count,draw_first_v,quad_error_ps,u_ps",
+                   "2 310 -0.004 cpu_s,draw_count,draw_first_v,quad_error_ps"]
+
+
+@pytest.mark.parametrize("parts", [
+    [("1-trim", "cpu_s 300 draw_first_v 0.011"), ("1-path", "cpu_s 200 draw_first_v 0.012")],
+    [("1-trim", "cpu_s 300 draw_first_v 0.011"), ("1-path", "cpu_s abc draw_first_v 0.011")],
+    [("trim", "cpu_s 300 draw_first_v 0.011")],
+])
+def test_parts_that_drew_differently_or_are_garbled_fail(parts):
+    with pytest.raises(RuntimeError):
+        merge(parts)
 
 
 # BENCH MODEL
