@@ -308,6 +308,8 @@ proc bench::main {argv} {
         quadrature_figures $setup $nf
         noise_figures $setup $c4 [lindex $needs end]
         relock_figures $setup
+        uplevel #0 [list source [file join $bench::root tcl mismatch.tcl]]
+        mismatch::bench_figures $setup
         return
     }
 
