@@ -125,10 +125,8 @@ proc bench::offset_figures {setup} {
 
 # STANDBY EXIT AND CODE LOAD LATENCIES
 proc bench::rtm_latencies {setup} {
-    set started [clock milliseconds]
     set values [deck $setup rtm.sp rtm {}]
-    figure rtm_wall_s [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] \
-        "rtm bench, wall clock (the deck prints no CPU time)"
+    figure rtm_cpu_s [format %.1f [deck_cpu [file join [dict get $setup dir] rtm] rtm.sp]] "rtm bench"
     set misses [sim::need $values rtm_fail "rtm bench"]
     if {$misses != 0} { error "rtm bench missed $misses of its checks" }
     set result [dict create]

@@ -92,7 +92,9 @@ proc sim::ngspice {deck dir} {
     set log [file join $dir [file rootname [file tail $deck]].log]
     set here [pwd]
     cd $dir
-    set code [catch {exec ngspice -b [file tail $deck] >& [file tail $log]} msg]
+    # /usr/bin/time adds the run's CPU to its log: ngspice's own analysis time is wall time
+    set code [catch {exec /usr/bin/time -f "ngspice cpu seconds: user %U system %S" \
+        ngspice -b [file tail $deck] >& [file tail $log]} msg]
     cd $here
     set f [open $log]
     set text [read $f]
@@ -120,16 +122,16 @@ proc sim::ngspice {deck dir} {
     return $values
 }
 
-# Analysis time that `rusage time` writes into a run's log; a log without it is a run that
-# did not finish.
+# CPU seconds of a run, user and system, as /usr/bin/time wrote them into its log; a log
+# without them is a run that did not finish.
 proc sim::analysis_time {log} {
     set f [open $log]
     set text [read $f]
     close $f
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> seconds]} {
-        error "$log: no analysis time, the run did not finish"
+    if {![regexp {ngspice cpu seconds: user ([0-9.]+) system ([0-9.]+)} $text -> user system]} {
+        error "$log: no CPU time, the run did not finish"
     }
-    return $seconds
+    return [expr {$user + $system}]
 }
 
 # Fetch a measured value, or fail with the bench's name.

@@ -149,7 +149,10 @@ def test_analysis_time_of_an_unfinished_run_fails(tmp_path):
     with pytest.raises(RuntimeError, match="did not finish"):
         tcl(f"source {{{sim}}}\nsim::analysis_time {{{log}}}")
     log.write_text("Total analysis time (seconds) = 41.5\n")
-    assert float(tcl(f"source {{{sim}}}\nputs [sim::analysis_time {{{log}}}]")) == 41.5
+    with pytest.raises(RuntimeError, match="did not finish"):
+        tcl(f"source {{{sim}}}\nsim::analysis_time {{{log}}}")
+    log.write_text("Total analysis time (seconds) = 41.5\nngspice cpu seconds: user 30.25 system 1.5\n")
+    assert float(tcl(f"source {{{sim}}}\nputs [sim::analysis_time {{{log}}}]")) == 31.75
 
 
 def test_trim_runs_each_code_once_for_the_votes_it_needs():
