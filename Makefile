@@ -5,7 +5,7 @@ CYCLES ?= 400
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all setup levels rtl loop logic test pytest signoff loop-full loop-settled loop-cost plots clean
+.PHONY: all setup levels rtl loop logic test pytest signoff loop-full loop-settled loop-cost carry plots clean
 
 all: setup levels rtl loop
 
@@ -47,6 +47,11 @@ loop-cost:
 # The whole lock on transistors, too long for CI; its figures go into doc/design_notes.rst.
 loop-full:
 	tclsh tcl/smd_bench.tcl loop-full -corner $(CORNER) -cycles $(CYCLES)
+
+# A forced carry on transistors, once with the loop late and once with ckdiv's edge on pm's
+# trailing edge; its figures go into doc/design_review.rst.
+carry:
+	tclsh tcl/carry.tcl -corner $(CORNER)
 
 plots:
 	$(PYTHON) scripts/plot_lock.py
