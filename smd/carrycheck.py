@@ -167,7 +167,8 @@ def analyse(path, names, vdd, period, nf, step, unit, settle_after):
     if reference.size < 3:
         raise MeasureError(f"{path}: fewer than three reference edges after "
                            f"{settle_after * 1e12:.0f} ps")
-    # the last reference edge may have no later edges yet
+    # the last reference edge may have no tree-end edge yet, but its pulse has left the mirror
+    last = reference[-1]
     reference = reference[:-1]
     p0_rise = run.edges("xcore.p0", "rise", everywhere=True)
     p0_fall = run.edges("xcore.p0", "fall", everywhere=True)
@@ -184,7 +185,7 @@ def analyse(path, names, vdd, period, nf, step, unit, settle_after):
     errors = phase_errors(reference, tree, period)
 
     # codes each pulse carried: c when it entered the mirror, f when it left the fine stage
-    pulses = p0_rise[(p0_rise > settle_after) & (p0_rise < reference[-1])]
+    pulses = p0_rise[(p0_rise > settle_after) & (p0_rise < last)]
     first = np.searchsorted(p0_rise, pulses[0])
     coarse = run.coarse(pulses)
     owners = pm_owners(p0_rise, pm_rise, run.coarse(pm_rise), unit)
@@ -209,7 +210,7 @@ def analyse(path, names, vdd, period, nf, step, unit, settle_after):
     f_after, f_before = load_margins(run.bit_changes(f_names), pm_rise, pm_fall)
 
     # output periods against the step each pulse's codes command
-    tree_window = tree[(tree > reference[0] - period / 2) & (tree < reference[-1] + period / 2)]
+    tree_window = tree[(tree > reference[0] - period / 2) & (tree < last + period / 2)]
     deviation = np.diff(tree_window) - period
     pm_index = np.searchsorted(pm_rise, tree_window, side="right") - 1
     pulse_of_pm = owners[np.clip(pm_index, 0, None)]
@@ -258,7 +259,16 @@ def analyse(path, names, vdd, period, nf, step, unit, settle_after):
     preset_errors = errors[before & ~np.isnan(errors)]
     error_preset = preset_errors[-1] if preset_errors.size else np.nan
 
+    events = sorted(
+        [(time, "upd") for time in toggles] + [(time, "ldt") for time in ldt]
+        + [(time, "ckdiv_rise") for time in ckdiv]
+        + [(time, "c_strobe") for time in c_loads] + [(time, "f_strobe") for time in f_loads]
+        + [(time, "c_bit") for time in run.bit_changes(c_names)]
+        + [(time, "l_bit") for time in run.bit_changes(f_names)])
+
     return {
+        "events": events,
+        "pm_fall": pm_fall,
         "cycles": reference.size,
         "reference": reference,
         "errors": errors,
@@ -364,6 +374,14 @@ def main(argv=None):
             for index in range(code.size):
                 stream.write(f"{result['pulses'][index] * 1e9:.4f} {result['coarse'][index]} "
                              f"{result['fine'][index]} {code[index]}\n")
+            stream.write("event time_ns pm_fall_before_ps pm_fall_after_ps\n")
+            pm_fall = result["pm_fall"]
+            for time, name in result["events"]:
+                earlier = pm_fall[pm_fall <= time]
+                later = pm_fall[pm_fall > time]
+                since = _ps(time - earlier[-1]) if earlier.size else "nan"
+                until = _ps(later[0] - time) if later.size else "nan"
+                stream.write(f"{name} {time * 1e9:.4f} {since} {until}\n")
             stream.write("tree_period_deviation_ps commanded_ps excess_ps\n")
             for index in range(result["deviation"].size):
                 stream.write(f"{_ps(result['deviation'][index])} {_ps(result['commanded'][index])} "

@@ -1,5 +1,6 @@
 # Forced carry on transistors at one corner:
-#   tclsh tcl/carry.tcl ?-corner tt? ?-cycles 15?
+#   tclsh tcl/carry.tcl ?-corner tt? ?-cycles 15? ?-near c,f?
+# -near fixes the preset of the run with ckdiv at pm's trailing edge instead of searching.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here smd_bench.tcl]
@@ -102,6 +103,12 @@ proc carry::figures {result tag source} {
 # MAIN
 proc carry::main {argv} {
     variable freq
+    set fixed {}
+    set index [lsearch -exact $argv -near]
+    if {$index >= 0} {
+        set fixed [split [lindex $argv $index+1] ,]
+        set argv [lreplace $argv $index $index+1]
+    }
     if {"-cycles" ni $argv} { lappend argv -cycles 15 }
     set setup [bench::setup [concat carry $argv]]
     set cycles [dict get $setup cycles]
@@ -140,13 +147,18 @@ proc carry::main {argv} {
     for {set attempt 1} {$attempt <= 2} {incr attempt} {
         set distance [sim::need $last carry_ckdiv_to_pm_fall_ps "forced-carry run"]
         set error [sim::need $last error_preset_ps "forced-carry run"]
-        lassign [near_preset [dict get $last preset_c] [dict get $last preset_f] $error \
-            $distance $u $s $nf] c9 f9 left late
-        puts "# preset ($c9, $f9): predicted $left ps from ckdiv, loop [format %.1f $late] ps late"
+        if {[llength $fixed] == 2} {
+            lassign $fixed c9 f9
+        } else {
+            lassign [near_preset [dict get $last preset_c] [dict get $last preset_f] $error \
+                $distance $u $s $nf] c9 f9 left late
+            puts "# preset ($c9, $f9): predicted [format %.1f $left] ps from ckdiv, loop\
+                [format %.1f $late] ps late"
+        }
         set near [run $setup $c9 $f9 $nf $u $s $cycles near-c$c9-f$f9]
         set miss [expr {abs([sim::need $near carry_ckdiv_to_pm_fall_ps "forced-carry run"])}]
         set last $near
-        if {$miss <= $carry::near * 1e12} break
+        if {$miss <= $carry::near * 1e12 || [llength $fixed] == 2} break
     }
     set source "forced-carry transistor run from ($c9, $f9) with ckdiv's rising edge at pm's\
         trailing edge, $cycles reference cycles, $corner"
