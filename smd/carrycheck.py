@@ -340,7 +340,11 @@ def main(argv=None):
         print(f"carry_from_f = {result['fine'][at - 1]}")
         print(f"carry_to_c = {result['coarse'][at]}")
         print(f"carry_to_f = {result['fine'][at]}")
-        print(f"carry_time_ns = {result['pulses'][at] * 1e9:.4f}")
+        f_changes = result["f_changes"]
+        print(f"carry_c_pulse_ns = {result['pulses'][at] * 1e9:.4f}")
+        if f_changes.size:
+            nearest = f_changes[np.argmin(np.abs(f_changes - at))]
+            print(f"carry_f_pulse_ns = {result['pulses'][nearest] * 1e9:.4f}")
     print(f"error_preset_ps = {_ps(result['error_preset'])}")
     print(f"mixed_pulses = {result['mixed']}")
     for label in ("p0", "pm", "tree"):

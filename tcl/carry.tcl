@@ -77,7 +77,7 @@ proc carry::near_preset {c f error distance u s nf} {
 
 proc carry::figures {result tag source} {
     foreach name {preset_c preset_f error_preset_ps carries carry_from_c carry_from_f carry_to_c
-        carry_to_f mixed_pulses lost_p0 extra_p0 lost_pm extra_pm lost_tree extra_tree
+        carry_to_f carry_c_pulse_ns carry_f_pulse_ns mixed_pulses lost_p0 extra_p0 lost_pm extra_pm lost_tree extra_tree
         miscounts c_margin_after_p0_ps c_margin_before_p0_ps f_margin_after_pm_ps
         f_margin_before_pm_ps period_deviation_worst_ps period_commanded_worst_ps
         period_excess_worst_ps period_excess_steps upd_toggles upd_toggles_with_c_ld ldt_toggles

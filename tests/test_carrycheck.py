@@ -120,6 +120,8 @@ def test_clean_borrow(tmp_path, capsys):
     assert values["carries"] == 1
     assert (values["carry_from_c"], values["carry_from_f"]) == (11, 0)
     assert (values["carry_to_c"], values["carry_to_f"]) == (10, 6)
+    assert values["carry_c_pulse_ns"] == values["carry_f_pulse_ns"]
+    assert values["carry_c_pulse_ns"] == pytest.approx((125 + CARRY * 250 + 32) / 1000, abs=1e-3)
     assert values["mixed_pulses"] == 0
     assert values["lost_pm"] == values["extra_pm"] == values["lost_tree"] == 0
     assert values["miscounts"] == 0
@@ -155,6 +157,7 @@ def test_ckdiv_distance_and_preset_error(tmp_path, capsys):
 def test_fine_loaded_one_pulse_early_is_mixed(tmp_path, capsys):
     values = figures(*write_run(tmp_path / "run.dat", early_fine=True), capsys)
     assert values["mixed_pulses"] == 1
+    assert values["carry_f_pulse_ns"] < values["carry_c_pulse_ns"]
     assert values["period_commanded_worst_ps"] == pytest.approx(-UNIT / PS, abs=0.01)
 
 
