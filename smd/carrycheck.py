@@ -60,7 +60,7 @@ class Signals:
 
 def edges_per_cycle(edges, reference, period):
     """Edges of a signal in each reference cycle, the cycle placed around the signal's own
-    median phase so that an edge near the reference edge is never split between two cycles."""
+    mean phase so that an edge near the reference edge is never split between two cycles."""
     edges = np.asarray(edges, dtype=float)
     counts = np.zeros(reference.size, dtype=int)
     if edges.size == 0:
