@@ -209,20 +209,38 @@ def analyse(path, names, vdd, period, nf, step, unit, settle_after):
     c_after, c_before = load_margins(run.bit_changes(c_names), p0_rise, p0_fall)
     f_after, f_before = load_margins(run.bit_changes(f_names), pm_rise, pm_fall)
 
-    # output periods against the step each pulse's codes command
+    # the logic's step of each load, placed on the first pulse with the new c, or with the new f
+    # where c is kept
+    steps = np.zeros(code.size)
+    positions = sorted(set(c_changes) | set(f_changes))
+    clusters = []
+    for position in positions:
+        if clusters and position == clusters[-1][-1] + 1:
+            clusters[-1].append(position)
+        else:
+            clusters.append([position])
+    for cluster in clusters:
+        carried = [position for position in cluster if position in c_changes]
+        at = carried[0] if carried else cluster[0]
+        steps[at] = code[cluster[-1]] - code[cluster[0] - 1]
+
+    # output periods against the step of the codes each pulse carried, and the logic's step
     tree_window = tree[(tree > reference[0] - period / 2) & (tree < last + period / 2)]
     deviation = np.diff(tree_window) - period
     pm_index = np.searchsorted(pm_rise, tree_window, side="right") - 1
     pulse_of_pm = owners[np.clip(pm_index, 0, None)]
     pulse_position = {int(np.searchsorted(p0_rise, pulse)): position
                       for position, pulse in enumerate(pulses)}
+    carried = np.full(deviation.size, np.nan)
     commanded = np.full(deviation.size, np.nan)
     for index in range(deviation.size):
         now = pulse_position.get(int(pulse_of_pm[index + 1]))
         before = pulse_position.get(int(pulse_of_pm[index]))
         if now is not None and before is not None:
-            commanded[index] = (code[now] - code[before]) * step
-    excess = deviation - commanded
+            carried[index] = (code[now] - code[before]) * step
+            commanded[index] = steps[now] * step
+    excess = deviation - carried
+    off_step = deviation - commanded
 
     # logic toggles and register loads
     toggles = run.toggles("upd")
@@ -287,7 +305,9 @@ def analyse(path, names, vdd, period, nf, step, unit, settle_after):
         "f_margin_before": least(f_before),
         "deviation": deviation,
         "commanded": commanded,
+        "carried": carried,
         "excess": excess,
+        "off_step": off_step,
         "toggles": toggles,
         "c_load": c_load,
         "ldt_toggles": ldt.size,
@@ -358,9 +378,11 @@ def main(argv=None):
     print(f"f_margin_before_pm_ps = {_ps(result['f_margin_before'])}")
     print(f"period_deviation_worst_ps = {_ps(worst_magnitude(result['deviation']))}")
     print(f"period_commanded_worst_ps = {_ps(worst_magnitude(result['commanded']))}")
+    print(f"period_carried_worst_ps = {_ps(worst_magnitude(result['carried']))}")
     print(f"period_excess_worst_ps = {_ps(worst_magnitude(result['excess']))}")
-    excess = worst_magnitude(result["excess"])
-    print(f"period_excess_steps = {abs(excess) / options.step:.3f}")
+    off_step = worst_magnitude(result["off_step"])
+    print(f"period_off_step_worst_ps = {_ps(off_step)}")
+    print(f"period_off_step_steps = {abs(off_step) / options.step:.3f}")
     print(f"upd_toggles = {result['toggles'].size}")
     print(f"upd_toggles_with_c_ld = {int(np.count_nonzero(result['c_load']))}")
     print(f"ldt_toggles = {result['ldt_toggles']}")
@@ -386,10 +408,10 @@ def main(argv=None):
                 since = _ps(time - earlier[-1]) if earlier.size else "nan"
                 until = _ps(later[0] - time) if later.size else "nan"
                 stream.write(f"{name} {time * 1e9:.4f} {since} {until}\n")
-            stream.write("tree_period_deviation_ps commanded_ps excess_ps\n")
+            stream.write("tree_period_deviation_ps carried_ps commanded_ps\n")
             for index in range(result["deviation"].size):
-                stream.write(f"{_ps(result['deviation'][index])} {_ps(result['commanded'][index])} "
-                             f"{_ps(result['excess'][index])}\n")
+                stream.write(f"{_ps(result['deviation'][index])} {_ps(result['carried'][index])} "
+                             f"{_ps(result['commanded'][index])}\n")
     return 0
 
 

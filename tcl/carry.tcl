@@ -80,7 +80,8 @@ proc carry::figures {result tag source} {
         carry_to_f carry_c_pulse_ns carry_f_pulse_ns mixed_pulses lost_p0 extra_p0 lost_pm extra_pm lost_tree extra_tree
         miscounts c_margin_after_p0_ps c_margin_before_p0_ps f_margin_after_pm_ps
         f_margin_before_pm_ps period_deviation_worst_ps period_commanded_worst_ps
-        period_excess_worst_ps period_excess_steps upd_toggles upd_toggles_with_c_ld ldt_toggles
+        period_carried_worst_ps period_excess_worst_ps period_off_step_worst_ps
+        period_off_step_steps upd_toggles upd_toggles_with_c_ld ldt_toggles
         f_loads c_loads pending_toggles one_load_per_toggle carry_ckdiv_to_pm_fall_ps
         carry_ldt_to_pm_fall_ps carry_upd_to_pm_fall_ps cpu_s sim_ns} {
         if {[dict exists $result $name]} {
@@ -93,10 +94,10 @@ proc carry::figures {result tag source} {
         && [dict get $result lost_tree] + [dict get $result extra_tree] == 0
         && [dict get $result lost_pm] + [dict get $result extra_pm] == 0
         && [dict get $result miscounts] == 0
-        && [dict get $result period_excess_steps] <= 1.0
+        && [dict get $result period_off_step_steps] <= 1.0
         && [dict get $result one_load_per_toggle]}]
     bench::figure ${tag}_pass $clean "$source; a carry, no mixed pulse, no lost or extra pulse,\
-        every period within one fine step of the commanded step, one load per toggle"
+        every period within one fine step of the logic's step, one load per toggle"
     return $clean
 }
 

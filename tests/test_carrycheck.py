@@ -129,6 +129,7 @@ def test_clean_borrow(tmp_path, capsys):
     assert values["period_commanded_worst_ps"] == pytest.approx(-4 * STEP / PS, abs=0.01)
     assert values["period_deviation_worst_ps"] == pytest.approx(-4 * STEP / PS, abs=0.05)
     assert abs(values["period_excess_worst_ps"]) < 0.05
+    assert abs(values["period_off_step_worst_ps"]) < 0.05
     assert values["one_load_per_toggle"] == 1
     assert values["upd_toggles"] == values["f_loads"] == values["c_loads"] == 1
 
@@ -158,7 +159,11 @@ def test_fine_loaded_one_pulse_early_is_mixed(tmp_path, capsys):
     values = figures(*write_run(tmp_path / "run.dat", early_fine=True), capsys)
     assert values["mixed_pulses"] == 1
     assert values["carry_f_pulse_ns"] < values["carry_c_pulse_ns"]
-    assert values["period_commanded_worst_ps"] == pytest.approx(-UNIT / PS, abs=0.01)
+    # the pulses carried +6 and then -10 steps, where the logic commanded -4 on the second
+    assert values["period_carried_worst_ps"] == pytest.approx(-UNIT / PS, abs=0.01)
+    assert values["period_commanded_worst_ps"] == pytest.approx(-4 * STEP / PS, abs=0.01)
+    assert abs(values["period_off_step_worst_ps"]) == pytest.approx(6 * STEP / PS, abs=0.05)
+    assert values["period_off_step_steps"] == pytest.approx(6, abs=0.05)
 
 
 def test_lost_pulse(tmp_path, capsys):
@@ -173,7 +178,8 @@ def test_worst_period_excess_either_order(tmp_path, capsys, first, second):
     steps = {6: first * PS, 13: second * PS}
     values = figures(*write_run(tmp_path / "run.dat", steps=steps), capsys)
     assert values["period_excess_worst_ps"] == pytest.approx(-3.5, abs=0.05)
-    assert values["period_excess_steps"] == pytest.approx(3.5 / 1.2, abs=0.05)
+    assert values["period_off_step_worst_ps"] == pytest.approx(-3.5, abs=0.05)
+    assert values["period_off_step_steps"] == pytest.approx(3.5 / 1.2, abs=0.05)
 
 
 def test_second_load_on_one_toggle(tmp_path, capsys):
