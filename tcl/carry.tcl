@@ -56,7 +56,7 @@ proc carry::wrap {value period} {
 # The code that moves pm's trailing edge onto ckdiv's rising edge, from a run at (c, f) that
 # measured their distance. The fine code must carry on the first step of 4, so it lies within
 # 0 to 3 when the loop is late and 13 to 16 when it is early.
-proc carry::near_preset {c f error distance u s nf} {
+proc carry::near_preset {c f error distance u s} {
     set period [expr {1e12 / $carry::freq}]
     set best {}
     for {set code 0} {$code < 32} {incr code} {
@@ -77,7 +77,8 @@ proc carry::near_preset {c f error distance u s nf} {
 
 proc carry::figures {result tag source} {
     foreach name {preset_c preset_f error_preset_ps carries carry_from_c carry_from_f carry_to_c
-        carry_to_f carry_c_pulse_ns carry_f_pulse_ns mixed_pulses lost_p0 extra_p0 lost_pm extra_pm lost_tree extra_tree
+        carry_to_f carry_c_pulse_ns carry_f_pulse_ns mixed_pulses lost_p0 extra_p0 lost_pm
+        extra_pm lost_tree extra_tree
         miscounts c_margin_after_p0_ps c_margin_before_p0_ps f_margin_after_pm_ps
         f_margin_before_pm_ps period_deviation_worst_ps period_commanded_worst_ps
         period_carried_worst_ps period_excess_worst_ps period_off_step_worst_ps
@@ -139,7 +140,7 @@ proc carry::main {argv} {
     set c6 [expr {int(ceil(($period + $carry::late_margin * 1e12 - $dfix) / $u))}]
     set first [run $setup $c6 0 $nf $u $s $cycles carry-c$c6-f0]
     set source "forced-carry transistor run from ($c6, 0), $cycles reference cycles, $corner"
-    set first_ok [figures $first carry $source]
+    figures $first carry $source
 
     # CARRY WITH CKDIV ON PM'S TRAILING EDGE
     # pm's timing in the cycle follows the codes and ckdiv's does not, so the preset is moved
@@ -152,7 +153,7 @@ proc carry::main {argv} {
             lassign $fixed c9 f9
         } else {
             lassign [near_preset [dict get $last preset_c] [dict get $last preset_f] $error \
-                $distance $u $s $nf] c9 f9 left late
+                $distance $u $s] c9 f9 left late
             puts "# preset ($c9, $f9): predicted [format %.1f $left] ps from ckdiv, loop\
                 [format %.1f $late] ps late"
         }
@@ -163,7 +164,7 @@ proc carry::main {argv} {
     }
     set source "forced-carry transistor run from ($c9, $f9) with ckdiv's rising edge at pm's\
         trailing edge, $cycles reference cycles, $corner"
-    set near_ok [figures $last near $source]
+    figures $last near $source
     bench::figure near_attempts [expr {min($attempt, 2)}] $source
     bench::figure near_within_limit [expr {$miss <= $carry::near * 1e12}] $source
 }
