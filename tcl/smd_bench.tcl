@@ -1,5 +1,5 @@
 # Sign-off benches of the SMD loop at one corner:
-#   tclsh tcl/smd_bench.tcl model|loop|loop-full ?-corner tt? ?-cycles N?
+#   tclsh tcl/smd_bench.tcl model|loop|loop-settled|loop-full ?-corner tt? ?-cycles N?
 # Under signoff the corner comes from SIGNOFF_* and the run folder is SIGNOFF_DIR;
 # by hand, -corner picks one of the specification's corners and the folder is build/bench.
 
