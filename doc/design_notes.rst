@@ -31,6 +31,56 @@ Simulation cost
   by side: 117 to 137 s a simulated ns. The whole loop bench (line code at 4 GHz, three
   path runs, the settling run and the transistor run) takes about 30 minutes a corner.
 
+- Loop deck time step (`tclsh tcl/loop_cost.tcl -corner tt 1p=1p 2p=2p 3p=3p ...`, the
+  loop run's first 18 reference cycles from (10, 8) at tt with NF = 10, the settings side by
+  side in one batch). The runs' times are ngspice's analysis times, which are wall time (see
+  below), taken on one loaded machine, so only their ratios are kept. The 1 ps run was
+  stopped at 3.11 ns when the 2 ps run ended, and its time is scaled from there.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - time step (trap, default tolerances)
+       - time against 1 ps
+       - largest change of a cycle's error against 1 ps
+       - mean change
+       - codes and miscounts
+     * - 1 ps
+       - 1.00
+       - 0
+       - 0
+       - the same run as the sign-off run, to the digit
+     * - 2 ps
+       - 0.57
+       - +1.68 ps
+       - +1.56 ps
+       - same codes, 0 miscounts
+     * - 3 ps
+       - 0.47
+       - +4.48 ps
+       - +3.50 ps
+       - same codes, 0 miscounts
+
+  The error moves by 1.6 ps at 2 ps, sixteen times the 0.1 ps allowed, so the loop deck keeps
+  its 1 ps step. The first batch also meant to loosen reltol and to try gear at 1 ps, but the
+  script dropped the option values (fixed), so those runs repeated the 1 ps run and gave no
+  figure; they were not run again.
+- ngspice's "Total analysis time" is elapsed time, not CPU time: one log gave 143.06 s against
+  143.15 s elapsed, and a mismatch seed's logs added up to 985 s against 629 s of real CPU.
+  The per-part figures in the CPU ledger before this note and the loop runs' `cpu_s` were
+  therefore wall time, high on a loaded machine. Every run now goes through /usr/bin/time,
+  and sim::analysis_time reads its user and system seconds.
+- A settled transistor run from codes 10 ps off lock needs about 90 to 100 reference cycles
+  at tt (the model from the same start settles at cycle 72 with the bench's margin of two
+  votes and the deck's eight lead cycles on top): 24.5 ns at tt, 18.5 ns at ss, 22.5 ns at ff.
+  At 1 ps that is about 3,200 CPU-seconds at tt on a quiet machine (130 s a ns), against the
+  aim of 30 CPU-minutes a corner and CI's 200 CPU-minutes for all benches. The acquisition
+  already steps by 4, 2 and 1 fine steps (W1), and one vote a divided-clock period (eight
+  reference cycles) sets the pace: from 10 ps the loop needs seven votes to reach its dither
+  and two more to reverse inside it. The settled run is therefore a make target
+  (`make loop-settled CORNER=C`), and bench `loop` takes the static phase error from two
+  transistor runs held at the model's two dither codes (Settled loop on transistors).
+
 Operating point
 ---------------
 
@@ -284,6 +334,26 @@ flips, halfway between a sweep with the error rising and one with it falling.
   the other sign at ss, so matching the two edges over corners (or a receiver less
   sensitive to its input edge) is the way to the 0.6 ps that relock_cycle350 needs.
 
+- Fix: the receiver (cells/rx.sp) now has four stages (3p/12n, 3/3, 4/4, 8/8 fins). The first
+  stage switches well below mid-supply and drives a small stage, so it fires on the lower half
+  of a rising edge, where the source ramp and the tree end have the same shape (the tree end
+  differs mostly in its slow top, 7 ps from 80 to 95 % at ss against 2.3 ps for the source).
+  Stronger symmetric stages had been tried first in a deck by hand: 4/4 into 8/8 fins left
+  1.49 ps at ss, four balanced stages 1.11 ps, a 4 to 5-fin skewed input 0.36 to 0.59 ps. The
+  rx bench now drives two receivers from 8 ps and 22 ps ramps: the delay moves 0.022 / 0.041 /
+  -0.007 ps a ps of edge at tt / ss / ff (was 0.32 / 0.34 / 0.29), and two equally loaded
+  receivers differ by 0.03 / 0.14 / 0.01 ps (was 0.59 / 2.25 / -0.31). The falling edge is
+  about 5 ps slower (ck_r 52 % high), which nothing times.
+- Offset bench with the new receiver (runs by hand of bench::offset_figures): -0.27 ps at tt,
+  -0.45 ps at ss, -0.26 ps at ff, -0.27 ps at ss -40 C and -0.40 ps at ff 125 C 0.665 V, all
+  inside the 0.6 ps target. Most of what is left is the detector's pins (-0.24 to -0.33 ps):
+  ckfb's gate-load dummies give a slower edge than ck_r's real loads (4.34 against 4.09 ps at
+  ss), with the sense amplifier's own -0.19 ps.
+- The receiver's input grew from 4 to 15 fins, and pgen's pr output drives the replica's copy
+  of it: pr's skew against p0 went from -0.10 / +0.07 / -0.14 ps to +0.52 / +0.96 / +0.35 ps
+  (pgen bench), which lengthened the ss replica. pr's dummy load is cut from 26 to 18 fins so
+  that pr keeps half of p0's load: -0.12 / +0.11 / -0.20 ps (pgen bench by hand).
+
 Relock from standby
 -------------------
 
@@ -343,6 +413,170 @@ block figures of the tree runs above), quadrature section at the model's default
   0.6 ps. The tree end's slower edge at ss (12.7 ps against 9.0 ps at ckin) slows the
   feedback receiver by 2.2 ps against the reference receiver, which is the first thing to
   match.
+
+Random jitter of the output path
+--------------------------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the
+added random jitter from ckin to the tree end is an estimate from delay sensitivities and
+device noise (bench::noise_figures in bench model, at ss only, where the row is judged).
+
+- Sensitivity: one deck (benches/noise_path.sp) holds two copies of the output path at the
+  corner's 4 GHz code: rx, pgen, a mirror line of c + 1 units (the idle units' p inputs as
+  one dummy), the fine stage, srl, the tree and the feedback receiver as its load. Copy a
+  takes a 10 aC charge kick (a 2 ps triangle) at one node in each period, at that node's
+  mid-swing crossing on the edge that makes the rising tree end. Copy b stays quiet. Both
+  copies share every time point, so the difference of their tree-end crossings is the
+  kick's shift alone (unkicked edges before and after the kicks agree to 0.000 fs).
+- Noise: for each of the 28 nodes, the devices whose channels join the node to a rail are
+  copied into a .noise deck at three bias points along the node's 10 to 90 % edge, with
+  the node and every gate held at the probe run's voltages there, and the node's
+  short-circuit noise current is read through a CCVS. The ASAP7 cards set no noise
+  parameters, so BSIM-CMG's default thermal and flicker noise applies.
+- Combine (smd/jitter.py): each bias point holds for a third of the edge, and its noise
+  current reaches the edge through that window with its own phase, so flicker noise adds
+  in amplitude over the edge and thermal noise in power. The edge samples the noise once a
+  period, so the jitter of the edge sequence lies between 0 and 2 GHz, half the 4 GHz rate,
+  and device noise at every frequency folds into it. The row's band of 1 MHz to 2 GHz is
+  therefore read as the jitter's band: the device noise is integrated from 1 MHz to 10 THz,
+  which leaves out only the flicker noise below 1 MHz. Nodes add in power, and the mirror's middle
+  units count c - 1 times.
+
+Runs by hand at ss (c = 4, f = 4, tcl/noise.tcl through bench::noise_figures):
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - one kick a node (28 kicks, as in CI), ps rms
+     - a kick at every bias point (84 kicks), ps rms
+   * - receiver
+     - 0.124
+     - 0.091
+   * - pgen
+     - 0.139
+     - 0.104
+   * - mirror line (5 units)
+     - 0.516
+     - 0.375
+   * - fine stage
+     - 0.140
+     - 0.104
+   * - srl
+     - 0.148
+     - 0.111
+   * - tree
+     - 0.223
+     - 0.164
+   * - total
+     - 0.626
+     - 0.458
+   * - flicker part of the total
+     - 0.022
+     - 0.016
+   * - CPU seconds (probe, kicks, .noise)
+     - 189
+     - 499
+
+- Doubling the kick to 20 aC moved the total from 0.626 to 0.623 ps, so the kicks are
+  small enough to stay linear.
+- The same estimate by hand at tt (c = 9, f = 8) gives 0.476 ps and at ff (c = 17, f = 1)
+  0.322 ps, at 243 and 421 CPU seconds. Bench model runs it at ss only.
+- The sensitivity falls along each edge (for a mirror tap from 46 ps/fC at the first third
+  to 0.2 ps/fC at the last), so the bench's single kick at mid-swing overstates the
+  estimate by about a third. We keep it in CI for its cost and because it errs high.
+- The mirror units are the largest part. Their 1-fin tap gates make slow taps (22 ps from
+  10 to 90 % at ss) at up to 46 ps/fC, and each middle unit adds 0.16 to 0.22 ps (tap and
+  chain gate together), three to four times the plan's 0.05 ps a gate. The plan's budget
+  of 0.25 to 0.4 ps is therefore low, and a longer code (lower frequency, or a faster
+  corner) adds a unit's share for each unit.
+- Not in the estimate: the falling tree-end edge (made by the quadrature line in the core),
+  the transmission gates of the fine stage's switched loads, supply and substrate noise,
+  and the source's own noise. Inner stack nodes take their DC operating point at each bias
+  point, not the transient's voltage.
+- The model's cold lock takes this estimate as the output edge's line noise (seed 1); at tt
+  and ff, where the estimate is not run, it takes the slow corner's 0.63 ps as a bound. The
+  relock rows stay noiseless, so that they judge the systematic error.
+
+Mismatch
+--------
+
+ASAP7 has no mismatch models, so the mismatch bench (tcl/mismatch.tcl, run by bench `model`
+at tt only) writes a copy of the cell netlist in its run folder with
+`delvtrand={agauss(0,0.02,1)}` on every device line (762 devices) and runs each seed with
+`.option seed=N` ahead of the corner's header. A small deck checked first that every instance
+gets its own draw, that a seed repeats its draws and another seed changes them (400 draws:
+mean 0.72 mV, sigma 19.9 mV), and that +20 mV of delvtrand moves the threshold by 20.0 mV
+(a positive value lowers the threshold magnitude in this build). Every worker repeats the
+draw check before its runs. Each seed runs the quadrature trim on transistors from the
+nominal held code, the three output-path runs and the offset bench, side by side.
+
+Runs by hand of `tclsh tcl/mismatch.tcl -corner tt -code 9 -nf 10 -start 18 -jobs 2` (before
+the receiver change):
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - quad_error (ps)
+     - duty (%)
+     - fine span (units)
+     - loop offset (ps)
+   * - 1
+     - +0.911
+     - 51.25
+     - 1.354
+     - -1.302
+   * - 2
+     - -1.004
+     - 51.21
+     - 1.516
+     - -0.652
+   * - 3 (by hand only)
+     - -0.845
+     - 50.63
+     - 1.676
+     - +1.494
+
+- Two seeds run in CI (1,215 CPU-seconds together); three took 1,866 CPU-seconds, over the
+  bench's share of CI's budget. Two seeds are a small sample, and the bench says so.
+- The trim takes out what the mismatch does to the quadrature section: at its fixed start
+  code seed 1 sat 3.20 ps and seed 2 4.64 ps from T/4, and after the trim both are within
+  1.0 ps.
+- The offset spread over the three seeds (-1.30 to +1.49 ps) is larger than the nominal
+  offset after the receiver change. The offset bench's own driver and load devices sit in the
+  deck and stay nominal, so the spread is that of the core's receivers and detector only.
+
+Forced carry (DR6, DR9)
+-----------------------
+
+`make carry CORNER=tt` (tcl/carry.tcl, smd/carrycheck.py): the loop deck from a preset whose
+first vote borrows, reading which pulse first carries the new c (at p0) and the new f (at pm),
+the tree-end periods, and the register loads per upd toggle. 15 reference cycles a run, about
+850 CPU-seconds each on a loaded machine.
+
+- From (11, 0), 12.6 ps late, the first vote borrows to (10, 6). The p0 at 1.913 ns is the
+  first pulse through both new codes: the c bits change 90 ps before it, the fine loads 63 ps
+  after the previous pm's trailing edge. The period at the carry is 5.51 ps short against the
+  4.64 ps of the commanded step of four, every other period within 0.05 ps of T, no pulse lost
+  or added, two toggles giving two fine loads and one c load.
+- From (16, 2), 74.4 ps late, ckdiv rises 4.1 ps before pm's trailing edge (ldt 4.25 ps before
+  it). Both codes meet one pulse, the period is 0.45 of a step beyond the commanded step, one
+  load per toggle. At tt only (16, 0) to (16, 3) both borrow on the first vote and put pm's
+  trailing edge within 10 ps of ckdiv.
+- Design failure, not mended: from (17, 0), 84.3 ps late (run by hand), ldt led pm's trailing
+  edge by 14.7 ps and the fine register took the new f one pulse before c, so one pulse carried
+  (17, 6), and the tree-end periods were 6.51 ps long then 12.05 ps short against a step of
+  -4.64 ps. Cause: edet loads c on ck_r's falling edge after ldt changes, so a new c always
+  reaches the next p0, while the fine register's follower takes ldt on pm's trailing edge;
+  when the loop is so late that the previous pulse's pm trails after ldt's change, f reaches
+  the current pulse, one ahead of c. Leads of 4.25 and 6.19 ps were safe, 11.7 and 14.7 ps
+  loaded early, so the loop must be about 76 to 82 ps late at tt. A fresh pass leaves the
+  error within about 0.55 of a unit and in lock ldt changes about 70 ps after pm's trailing
+  edge, so only override codes reach it. The fix to try is a load tagged to the pulse that
+  first carries the new c (a flag set at the c load and carried from p0 to pm). ss and ff
+  were not run.
+
 
 CPU ledger
 ----------
