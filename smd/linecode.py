@@ -41,15 +41,19 @@ def sample_time(traces, level, path):
     return before[-1], load[0]
 
 
-def front_position(traces, level, path):
-    """Units travelled by the front of the pulse at the sampling edge, counted in taps.
+def front_position(traces, level, path, decision=0.0):
+    """Units travelled by the front of the pulse at the sampling edge plus decision (s),
+    counted in taps.
 
     Tap j is reached at its first rising edge after the last pass started; between two
     taps the position is interpolated in time.
     """
-    t_sample, _ = sample_time(traces, level, path)
+    if not math.isfinite(decision) or decision < 0:
+        raise MeasureError(f"{path}: decision delay {decision} s is not a finite delay >= 0")
+    t_edge, _ = sample_time(traces, level, path)
+    t_sample = t_edge + decision
     pass_rise = _rise(traces, "pass", level, path)
-    pass_rise = pass_rise[pass_rise < t_sample]
+    pass_rise = pass_rise[pass_rise < t_edge]
     if pass_rise.size == 0:
         raise MeasureError(f"{path}: no pass before the sampling edge")
     start = pass_rise[-1]
@@ -88,12 +92,16 @@ def main(argv=None):
     parser.add_argument("file")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--names", required=True)
+    parser.add_argument("--decision-ps", type=float, default=None,
+                        help="also give the front at this delay after the sampling edge")
     options = parser.parse_args(argv)
     level = options.vdd / 2
     try:
         traces = read_wrdata(options.file, options.names)
         position, t_sample = front_position(traces, level, options.file)
         code, ovf = loaded_code(traces, level, options.file)
+        if options.decision_ps is not None:
+            decided, _ = front_position(traces, level, options.file, options.decision_ps * 1e-12)
     except (MeasureError, ValueError) as error:
         print(f"smd.linecode: {error}", file=sys.stderr)
         return 1
@@ -102,6 +110,10 @@ def main(argv=None):
     print(f"front_position = {position:.3f}")
     print(f"front_floor = {math.floor(position)}")
     print(f"sample_time_ps = {t_sample * 1e12:.2f}")
+    if options.decision_ps is not None:
+        print(f"decision_ps = {options.decision_ps:.2f}")
+        print(f"front_position_decision = {decided:.3f}")
+        print(f"front_floor_decision = {math.floor(decided)}")
     return 0
 
 

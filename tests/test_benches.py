@@ -98,6 +98,46 @@ def test_line_command_prints_code_and_floor(tmp_path, capsys):
     assert "front_floor = 7" in out
 
 
+def test_decision_delay_moves_the_front_by_delay_over_unit(tmp_path):
+    # 7 ps after the 500 ps edge is half a 14 ps unit further, and a quarter of a 28 ps unit
+    for unit, shift in ((14 * PS, 0.5), (28 * PS, 0.25)):
+        path, names = line_case(tmp_path, 7, 32, unit=unit)
+        traces = linecode.read_wrdata(path, names)
+        at_edge, edge = linecode.front_position(traces, VDD / 2, path)
+        later, instant = linecode.front_position(traces, VDD / 2, path, decision=7 * PS)
+        assert instant - edge == pytest.approx(7 * PS, abs=0.01 * PS)
+        assert later - at_edge == pytest.approx(shift, abs=0.005)
+
+
+def test_decision_delay_must_be_a_delay(tmp_path):
+    path, names = line_case(tmp_path, 7, 32)
+    traces = linecode.read_wrdata(path, names)
+    for bad in (-1 * PS, float("nan")):
+        with pytest.raises(MeasureError):
+            linecode.front_position(traces, VDD / 2, path, decision=bad)
+
+
+def test_line_command_gives_the_floor_at_the_decision_instant(tmp_path, capsys):
+    # 100 ps into the line is 7.14 units; 5 ps later it is 7.50, 13 ps later 8.07
+    path, names = line_case(tmp_path, 8, 32)
+    assert linecode.main([str(path), "--vdd", str(VDD), "--names", names,
+                          "--decision-ps", "13"]) == 0
+    out = capsys.readouterr().out
+    assert "front_floor = 7" in out
+    assert "front_floor_decision = 8" in out
+    assert "front_position_decision = 8.071" in out
+    assert linecode.main([str(path), "--vdd", str(VDD), "--names", names,
+                          "--decision-ps", "5"]) == 0
+    assert "front_floor_decision = 7" in capsys.readouterr().out
+
+
+def test_line_command_fails_on_a_negative_decision_delay(tmp_path, capsys):
+    path, names = line_case(tmp_path, 7, 32)
+    assert linecode.main([str(path), "--vdd", str(VDD), "--names", names,
+                          "--decision-ps", "-2"]) == 1
+    assert "decision delay" in capsys.readouterr().err
+
+
 def test_line_command_fails_on_a_missing_file(tmp_path, capsys):
     assert linecode.main([str(tmp_path / "none.dat"), "--vdd", "0.7", "--names", "v(ckr)"]) == 1
     assert "no such file" in capsys.readouterr().err
