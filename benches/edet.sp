@@ -186,17 +186,22 @@ xovl ovf vdd 0 gload
 + v(xed.xc3.qs)={0*vdd} v(xed.xc3.qsb)={1*vdd} v(xed.xc4.qs)={0*vdd} v(xed.xc4.qsb)={1*vdd}
 + v(xed.xovf.qs)={0*vdd} v(xed.xovf.qsb)={1*vdd} v(xed.xovf.mb)={0*vdd} v(xed.xovf.m)={1*vdd}
 + v(xed.xfol.qs)={0*vdd} v(xed.xfol.qsb)={1*vdd} v(xed.xfol.mb)={0*vdd} v(xed.xfol.m)={1*vdd}
-+ v(xed.y0)={vdd} v(xed.yb0)=0 v(xed.y1)={vdd} v(xed.yb1)=0 v(xed.y2)={vdd} v(xed.yb2)=0
-+ v(xed.y3)={vdd} v(xed.yb3)=0 v(xed.y4)={vdd} v(xed.yb4)=0 v(xed.y5)={vdd} v(xed.yb5)=0
-+ v(xed.y6)={vdd} v(xed.yb6)=0 v(xed.y7)={vdd} v(xed.yb7)=0 v(xed.y8)={vdd} v(xed.yb8)=0
-+ v(xed.y9)={vdd} v(xed.yb9)=0 v(xed.y10)={vdd} v(xed.yb10)=0 v(xed.y11)={vdd} v(xed.yb11)=0
-+ v(xed.y12)={vdd} v(xed.yb12)=0 v(xed.y13)={vdd} v(xed.yb13)=0 v(xed.y14)={vdd} v(xed.yb14)=0
-+ v(xed.y15)={vdd} v(xed.yb15)=0 v(xed.y16)={vdd} v(xed.yb16)=0 v(xed.y17)={vdd} v(xed.yb17)=0
-+ v(xed.y18)={vdd} v(xed.yb18)=0 v(xed.y19)={vdd} v(xed.yb19)=0 v(xed.y20)={vdd} v(xed.yb20)=0
-+ v(xed.y21)={vdd} v(xed.yb21)=0 v(xed.y22)={vdd} v(xed.yb22)=0 v(xed.y23)={vdd} v(xed.yb23)=0
-+ v(xed.y24)={vdd} v(xed.yb24)=0 v(xed.y25)={vdd} v(xed.yb25)=0 v(xed.y26)={vdd} v(xed.yb26)=0
-+ v(xed.y27)={vdd} v(xed.yb27)=0 v(xed.y28)={vdd} v(xed.yb28)=0 v(xed.y29)={vdd} v(xed.yb29)=0
-+ v(xed.y30)={vdd} v(xed.yb30)=0 v(xed.y31)={vdd} v(xed.yb31)=0
++ v(xed.y0)={vdd} v(xed.yb0)=0 v(xed.xs0.r)=0 v(xed.y1)={vdd} v(xed.yb1)=0 v(xed.xs1.r)=0
++ v(xed.y2)={vdd} v(xed.yb2)=0 v(xed.xs2.r)=0 v(xed.y3)={vdd} v(xed.yb3)=0 v(xed.xs3.r)=0
++ v(xed.y4)={vdd} v(xed.yb4)=0 v(xed.xs4.r)=0 v(xed.y5)={vdd} v(xed.yb5)=0 v(xed.xs5.r)=0
++ v(xed.y6)={vdd} v(xed.yb6)=0 v(xed.xs6.r)=0 v(xed.y7)={vdd} v(xed.yb7)=0 v(xed.xs7.r)=0
++ v(xed.y8)={vdd} v(xed.yb8)=0 v(xed.xs8.r)=0 v(xed.y9)={vdd} v(xed.yb9)=0 v(xed.xs9.r)=0
++ v(xed.y10)={vdd} v(xed.yb10)=0 v(xed.xs10.r)=0 v(xed.y11)={vdd} v(xed.yb11)=0 v(xed.xs11.r)=0
++ v(xed.y12)={vdd} v(xed.yb12)=0 v(xed.xs12.r)=0 v(xed.y13)={vdd} v(xed.yb13)=0 v(xed.xs13.r)=0
++ v(xed.y14)={vdd} v(xed.yb14)=0 v(xed.xs14.r)=0 v(xed.y15)={vdd} v(xed.yb15)=0 v(xed.xs15.r)=0
++ v(xed.y16)={vdd} v(xed.yb16)=0 v(xed.xs16.r)=0 v(xed.y17)={vdd} v(xed.yb17)=0 v(xed.xs17.r)=0
++ v(xed.y18)={vdd} v(xed.yb18)=0 v(xed.xs18.r)=0 v(xed.y19)={vdd} v(xed.yb19)=0 v(xed.xs19.r)=0
++ v(xed.y20)={vdd} v(xed.yb20)=0 v(xed.xs20.r)=0 v(xed.y21)={vdd} v(xed.yb21)=0 v(xed.xs21.r)=0
++ v(xed.y22)={vdd} v(xed.yb22)=0 v(xed.xs22.r)=0 v(xed.y23)={vdd} v(xed.yb23)=0 v(xed.xs23.r)=0
++ v(xed.y24)={vdd} v(xed.yb24)=0 v(xed.xs24.r)=0 v(xed.y25)={vdd} v(xed.yb25)=0 v(xed.xs25.r)=0
++ v(xed.y26)={vdd} v(xed.yb26)=0 v(xed.xs26.r)=0 v(xed.y27)={vdd} v(xed.yb27)=0 v(xed.xs27.r)=0
++ v(xed.y28)={vdd} v(xed.yb28)=0 v(xed.xs28.r)=0 v(xed.y29)={vdd} v(xed.yb29)=0 v(xed.xs29.r)=0
++ v(xed.y30)={vdd} v(xed.yb30)=0 v(xed.xs30.r)=0 v(xed.y31)={vdd} v(xed.yb31)=0 v(xed.xs31.r)=0
 
 .options method=trap
 .tran 1p {per/2+23*per} 0 1p uic

@@ -10,12 +10,12 @@ Cckb0 ckb0 vss {0.15f*kc}
 Npc1 ck1 ckb0 vdd vdd pmos_lvt l=20n nfin=8      $ 32 sampler gates, two flops and ckb1
 Nnc1 ck1 ckb0 vss vss nmos_lvt l=20n nfin=8      $ 32 sampler gates, two flops and ckb1
 Cck1 ck1 vss {0.15f*kc}
-Npc2 ckb1 ck1 vdd vdd pmos_lvt l=20n nfin=4      $ two flops, the clock gate and the pulse gate
-Nnc2 ckb1 ck1 vss vss nmos_lvt l=20n nfin=4      $ two flops, the clock gate and the pulse gate
+Npc2 ckb1 ck1 vdd vdd pmos_lvt l=20n nfin=6      $ two flops, the clock gate and the pulse gate
+Nnc2 ckb1 ck1 vss vss nmos_lvt l=20n nfin=6      $ two flops, the clock gate and the pulse gate
 Cckb1 ckb1 vss {0.15f*kc}
 
 * PRECHARGE PULSE
-* pre is low for five stage delays from the third stage after ckr falls. It starts after the
+* pre is low for seven stage delays from the third stage after ckr falls. It starts after the
 * c register has closed and ends long before the next rising edge, so it never meets sck.
 Npd4 d4 ckb1 vdd vdd pmos_lvt l=20n nfin=1       $ delay stage
 Nnd4 d4 ckb1 vss vss nmos_lvt l=20n nfin=1       $ delay stage
@@ -32,18 +32,27 @@ Cd7 d7 vss {0.15f*kc}
 Npd8 d8 d7 vdd vdd pmos_lvt l=20n nfin=1         $ delay stage
 Nnd8 d8 d7 vss vss nmos_lvt l=20n nfin=1         $ delay stage
 Cd8 d8 vss {0.15f*kc}
-Nppa pre ckb1 vdd vdd pmos_lvt l=20n nfin=4      $ 32 precharge gates
-Nppb pre d8 vdd vdd pmos_lvt l=20n nfin=4        $ 32 precharge gates
-Nnpa pre ckb1 pres vss nmos_lvt l=20n nfin=6     $ 32 precharge gates through a two-high stack
-Nnpb pres d8 vss vss nmos_lvt l=20n nfin=6       $ 32 precharge gates through a two-high stack
+Npd9 d9 d8 vdd vdd pmos_lvt l=20n nfin=1         $ delay stage
+Nnd9 d9 d8 vss vss nmos_lvt l=20n nfin=1         $ delay stage
+Cd9 d9 vss {0.15f*kc}
+Npd10 d10 d9 vdd vdd pmos_lvt l=20n nfin=2       $ delay stage, drives the pulse gate
+Nnd10 d10 d9 vss vss nmos_lvt l=20n nfin=2       $ delay stage, drives the pulse gate
+Cd10 d10 vss {0.15f*kc}
+Nppa pre ckb1 vdd vdd pmos_lvt l=20n nfin=6      $ 68 precharge gates
+Nppb pre d10 vdd vdd pmos_lvt l=20n nfin=6       $ 68 precharge gates
+Nnpa pre ckb1 pres vss nmos_lvt l=20n nfin=12    $ 68 precharge gates through a two-high stack
+Nnpb pres d10 vss vss nmos_lvt l=20n nfin=12     $ 68 precharge gates through a two-high stack
 Cpre pre vss {0.15f*kc}
 Cpres pres vss {0.15f*kc}
 
 * SAMPLERS
-* x follows the tap while ckr is low and can only fall while ckr is high. y is precharged by
-* pre and discharges through its group footer while sck is high unless x has fallen, so a tap
-* that rises just after sck cuts the discharge off and y, yb settle as a latch either way. x
-* never rises under a high y, which is what lets eight samplers share one footer.
+* Each sampler is a clocked sense amplifier. x follows the tap while ckr is low and can only
+* fall while ckr is high. pre charges y, r and the group footer node high. Once sck turns the
+* footer on, the input side (through x) and a weaker reference side pull y and r down together
+* until the cross-coupled pair drives one of them low, so a tap still low gives y low and a tap
+* already high gives r low. A tap that rises during the decision cuts the input side off, and
+* Nk then completes a fall of y that has already turned yb over. Once decided, the pair keeps
+* x from moving y, which lets eight samplers share one footer.
 xs0 t0 ck1 pre f0 y0 yb0 vdd vss edet_samp
 xs1 t1 ck1 pre f0 y1 yb1 vdd vss edet_samp
 xs2 t2 ck1 pre f0 y2 yb2 vdd vss edet_samp
@@ -82,6 +91,10 @@ Nf0 f0 sck vss vss nmos_lvt l=20n nfin=12        $ discharges eight samplers; sc
 Nf1 f1 sck vss vss nmos_lvt l=20n nfin=12        $ discharges eight samplers; sck load is copied in sload
 Nf2 f2 sck vss vss nmos_lvt l=20n nfin=12        $ discharges eight samplers; sck load is copied in sload
 Nf3 f3 sck vss vss nmos_lvt l=20n nfin=12        $ discharges eight samplers; sck load is copied in sload
+Npf0 f0 pre vdd vdd pmos_lvt l=20n nfin=4        $ precharge, so y and r start at the supply
+Npf1 f1 pre vdd vdd pmos_lvt l=20n nfin=4        $ precharge, so y and r start at the supply
+Npf2 f2 pre vdd vdd pmos_lvt l=20n nfin=4        $ precharge, so y and r start at the supply
+Npf3 f3 pre vdd vdd pmos_lvt l=20n nfin=4        $ precharge, so y and r start at the supply
 Cf0 f0 vss {0.15f*kc}
 Cf1 f1 vss {0.15f*kc}
 Cf2 f2 vss {0.15f*kc}
@@ -338,18 +351,27 @@ xen31 a3 ab3 bb7 en31 vdd vss edet_en
 Np1 n1 t vdd vdd pmos_lvt l=20n nfin=1           $ data input, copied by tapload
 Np2 x ck n1 vdd pmos_lvt l=20n nfin=1            $ x follows the tap only while ckr is low
 Nn1 x t vss vss nmos_lvt l=20n nfin=1            $ data input, copied by tapload
-Nn2 y x f vss nmos_lvt l=20n nfin=3              $ discharges y through the group footer
-Np3 y pre vdd vdd pmos_lvt l=20n nfin=3          $ precharge, overrides the low keeper
-Np4 k yb vdd vdd pmos_lvt l=20n nfin=1           $ high keeper
-Np6 y x k vdd pmos_lvt l=20n nfin=1              $ high keeper, off while x lets y discharge
-Nn4 y yb vss vss nmos_lvt l=20n nfin=1           $ low keeper
-Np5 yb y vdd vdd pmos_lvt l=20n nfin=3           $ fast rise on a sampled zero
+Ni1 a x f vss nmos_lvt l=20n nfin=3              $ input, about twice the reference through the pair
+Ni2 b vdd f vss nmos_lvt l=20n nfin=1            $ reference, pulls r down when x is low
+Nl1 y r a vss nmos_lvt l=20n nfin=2              $ regenerative pair
+Nl2 r y b vss nmos_lvt l=20n nfin=2              $ regenerative pair
+Nl3 y r vdd vdd pmos_lvt l=20n nfin=1            $ regenerative pair, holds a high y
+Nl4 r y vdd vdd pmos_lvt l=20n nfin=1            $ regenerative pair, holds a high r
+Nk y yb f vss nmos_lvt l=20n nfin=1              $ finishes a fall of y that x cut off
+Np3 y pre vdd vdd pmos_lvt l=20n nfin=2          $ precharge
+Np4 r pre vdd vdd pmos_lvt l=20n nfin=2          $ precharge
+Np5 yb y vdd vdd pmos_lvt l=20n nfin=2           $ one front gate and the finishing device
 Nn5 yb y vss vss nmos_lvt l=20n nfin=1           $ falls only in the precharge
+Np6 rd r vdd vdd pmos_lvt l=20n nfin=3           $ dummy, gives r the gate load of y
+Nn6 rd r vss vss nmos_lvt l=20n nfin=3           $ dummy, gives r the gate load of y
 Cn1 n1 vss {0.15f*kc}
 Cx x vss {0.15f*kc}
+Ca a vss {0.15f*kc}
+Cb b vss {0.15f*kc}
 Cy y vss {0.15f*kc}
+Cr r vss {0.15f*kc}
 Cyb yb vss {0.15f*kc}
-Ck k vss {0.15f*kc}
+Crd rd vss {0.15f*kc}
 .ends edet_samp
 
 .subckt edet_nand2 a b y vdd vss
