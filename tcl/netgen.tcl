@@ -4,11 +4,12 @@ namespace eval netgen {
     variable here [file dirname [file normalize [info script]]]
 
     # Fine loads tied on in the replica's fine stage, which set where in the fine range a
-    # fresh pass lands. Six rather than the nine of half the spare range, because the slow
-    # corner's replica runs long against its output path: with nine, a fresh pass there
-    # needed f = 12.6 to 16.2, and a relock after 2.5 units of drift found the measure line
-    # empty at 4 GHz.
-    variable replica_loads 6
+    # fresh pass lands. Eleven, because the regenerative samplers decide about 9 ps (tt) to
+    # 11.5 ps (ss) after sck, 4 to 5 ps later than the old ones, and a fresh pass at ff and
+    # 4 GHz otherwise needed f below 1. The replica and the decision delay enter the code only
+    # as their difference, so the measure pass sees about the same line as with six loads
+    # and the old samplers.
+    variable replica_loads 11
 
     # Units between the code and the mirror entry. The measure line's own entry gates stand
     # in for the first two gates of the mirror entry, and the replica carries only the third
