@@ -76,6 +76,34 @@ def front_position(traces, level, path, decision=0.0):
     return last + (t_sample - t_here) / (t_next - t_here), t_sample
 
 
+def decision_window(traces, level, path, code):
+    """Delays after the sampling edge (s) at which the floor of the front is code.
+
+    The samplers load code c when they decide after tap c is reached and before tap c + 1
+    is; a delay outside this window would have given another code. The upper end is
+    infinite when tap c + 1 is never reached.
+    """
+    if not 0 <= code < TAPS:
+        raise MeasureError(f"{path}: code {code} is outside the line")
+    t_edge, _ = sample_time(traces, level, path)
+    pass_rise = _rise(traces, "pass", level, path)
+    pass_rise = pass_rise[pass_rise < t_edge]
+    if pass_rise.size == 0:
+        raise MeasureError(f"{path}: no pass before the sampling edge")
+    start = pass_rise[-1]
+
+    def reached(tap):
+        edges = _rise(traces, f"t{tap}", level, path)
+        edges = edges[edges > start]
+        return edges[0] if edges.size else math.inf
+
+    low = reached(code)
+    if not math.isfinite(low):
+        raise MeasureError(f"{path}: tap {code} of the loaded code was never reached")
+    high = reached(code + 1) if code + 1 < TAPS else math.inf
+    return low - t_edge, high - t_edge
+
+
 def loaded_code(traces, level, path):
     """c and ovf at the end of the run, read from the register outputs."""
     code = 0
@@ -100,6 +128,7 @@ def main(argv=None):
         traces = read_wrdata(options.file, options.names)
         position, t_sample = front_position(traces, level, options.file)
         code, ovf = loaded_code(traces, level, options.file)
+        window = None if ovf else decision_window(traces, level, options.file, code)
         if options.decision_ps is not None:
             decided, _ = front_position(traces, level, options.file, options.decision_ps * 1e-12)
     except (MeasureError, ValueError) as error:
@@ -110,6 +139,9 @@ def main(argv=None):
     print(f"front_position = {position:.3f}")
     print(f"front_floor = {math.floor(position)}")
     print(f"sample_time_ps = {t_sample * 1e12:.2f}")
+    if window is not None:
+        print(f"decision_after_ps = {window[0] * 1e12:.2f}")
+        print(f"decision_before_ps = {window[1] * 1e12:.2f}")
     if options.decision_ps is not None:
         print(f"decision_ps = {options.decision_ps:.2f}")
         print(f"front_position_decision = {decided:.3f}")

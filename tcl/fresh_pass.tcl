@@ -26,6 +26,8 @@ puts "# corner $corner, run folder [dict get $setup dir], decision delay $decisi
 set names "v(ckr) v(sck) v(samp) v(pass) v(pass_done) v(ovf) v(c0) v(c1) v(c2) v(c3) v(c4)"
 for {set j 0} {$j < 32} {incr j} { append names " v(t$j)" }
 set codes {}
+set after -1e9
+set before 1e9
 foreach freq $frequencies {
     set tag [string map {. g} [format %.1f [expr {$freq / 1e9}]]]
     set result [bench::linecode $setup $freq]
@@ -40,7 +42,14 @@ foreach freq $frequencies {
     bench::figure code_minus_front_floor_$tag [expr {$code - [dict get $result front_floor]}]
     bench::figure front_position_decision_$tag [dict get $decided front_position_decision]
     bench::figure code_minus_decision_floor_$tag [expr {$code - [dict get $decided front_floor_decision]}]
+    bench::figure decision_window_$tag "[dict get $decided decision_after_ps] [dict get $decided decision_before_ps]"
+    set after [expr {max($after, [dict get $decided decision_after_ps])}]
+    set before [expr {min($before, [dict get $decided decision_before_ps])}]
 }
+
+# One decision delay fits every code when the windows overlap.
+bench::figure decision_after_ps [format %.2f $after]
+bench::figure decision_before_ps [format %.2f $before]
 
 # OUTPUT PATH AND FINE NEED
 set last [lindex $codes end]

@@ -138,6 +138,47 @@ def test_line_command_fails_on_a_negative_decision_delay(tmp_path, capsys):
     assert "decision delay" in capsys.readouterr().err
 
 
+def test_decision_window_lies_between_the_code_tap_and_the_next(tmp_path):
+    # sck at 500 ps, taps at 400 + 14 j ps: code 7 needs a decision from -2 ps to 12 ps after
+    # sck, code 8 from 12 ps to 26 ps, and a 28 ps unit doubles the window
+    path, names = line_case(tmp_path, 7, 32)
+    traces = linecode.read_wrdata(path, names)
+    low, high = linecode.decision_window(traces, VDD / 2, path, 7)
+    assert (low / PS, high / PS) == pytest.approx((-2.0, 12.0), abs=0.05)
+    low, high = linecode.decision_window(traces, VDD / 2, path, 8)
+    assert (low / PS, high / PS) == pytest.approx((12.0, 26.0), abs=0.05)
+    path, names = line_case(tmp_path, 3, 32, unit=28 * PS)
+    traces = linecode.read_wrdata(path, names)
+    low, high = linecode.decision_window(traces, VDD / 2, path, 3)
+    assert (low / PS, high / PS) == pytest.approx((-16.0, 12.0), abs=0.05)
+
+
+def test_decision_window_is_open_above_the_last_tap_reached(tmp_path):
+    # only taps 0 to 7 are reached, so code 7 fits any later decision
+    path, names = line_case(tmp_path, 7, 8)
+    traces = linecode.read_wrdata(path, names)
+    low, high = linecode.decision_window(traces, VDD / 2, path, 7)
+    assert low / PS == pytest.approx(-2.0, abs=0.05)
+    assert high == float("inf")
+
+
+def test_decision_window_fails_for_a_tap_never_reached(tmp_path):
+    path, names = line_case(tmp_path, 12, 8)
+    traces = linecode.read_wrdata(path, names)
+    with pytest.raises(MeasureError):
+        linecode.decision_window(traces, VDD / 2, path, 12)
+    with pytest.raises(MeasureError):
+        linecode.decision_window(traces, VDD / 2, path, 32)
+
+
+def test_line_command_prints_the_decision_window(tmp_path, capsys):
+    path, names = line_case(tmp_path, 8, 32)
+    assert linecode.main([str(path), "--vdd", str(VDD), "--names", names]) == 0
+    out = capsys.readouterr().out
+    assert "decision_after_ps = 12.00" in out
+    assert "decision_before_ps = 26.00" in out
+
+
 def test_line_command_fails_on_a_missing_file(tmp_path, capsys):
     assert linecode.main([str(tmp_path / "none.dat"), "--vdd", "0.7", "--names", "v(ckr)"]) == 1
     assert "no such file" in capsys.readouterr().err
