@@ -4,12 +4,10 @@ namespace eval netgen {
     variable here [file dirname [file normalize [info script]]]
 
     # Fine loads tied on in the replica's fine stage, which set where in the fine range a
-    # fresh pass lands. Eleven, because the regenerative samplers decide about 9 ps (tt) to
-    # 11.5 ps (ss) after sck, 4 to 5 ps later than the old ones, and a fresh pass at ff and
-    # 4 GHz otherwise needed f below 1. The replica and the decision delay enter the code only
-    # as their difference, so the measure pass sees about the same line as with six loads
-    # and the old samplers.
-    variable replica_loads 11
+    # fresh pass lands. Ten, because the regenerative samplers decide a few ps later after
+    # sck than the old ones, and a fresh pass at ff and 4 GHz otherwise needed f below 1.
+    # Eleven put the fine code of a pass at ss and 3.5 GHz at 15.07, above the range.
+    variable replica_loads 10
 
     # Units between the code and the mirror entry. The measure line's own entry gates stand
     # in for the first two gates of the mirror entry, and the replica carries only the third
