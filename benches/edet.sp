@@ -10,7 +10,7 @@ edge detector: samplers on the measure line, encoder, c register and decoder
 .param unit={kr>1.1 ? 16.95p : (kr<0.9 ? 8.52p : 11.77p)}
 .param lead={kr>1.1 ? 42.4p : (kr<0.9 ? 25.0p : 32.0p)}
 .param skew={kr>1.1 ? 46.0p : (kr<0.9 ? 33.6p : 38.5p)}
-.param aperture={kr>1.1 ? 6.7p : (kr<0.9 ? 4.1p : 5p)}
+.param aperture={kr>1.1 ? 11.5p : (kr<0.9 ? 7.5p : 9.1p)}
 .param tsck0={per/2+skew}
 * carries the sampling instant into the checks below
 vap aperture_ps 0 {aperture*1e12}
