@@ -52,7 +52,9 @@ Cpres pres vss {0.15f*kc}
 * until the cross-coupled pair drives one of them low, so a tap still low gives y low and a tap
 * already high gives r low. A tap that rises during the decision cuts the input side off, and
 * Nk then completes a fall of y that has already turned yb over. Once decided, the pair keeps
-* x from moving y, which lets eight samplers share one footer.
+* x from moving y, which lets eight samplers share one footer. Note that the decision delay
+* still grows with the number of samplers in the group that draw current through their input
+* side, from about 8 ps to 12 ps at ss, so a front just past a group boundary is decided later.
 xs0 t0 ck1 pre f0 y0 yb0 vdd vss edet_samp
 xs1 t1 ck1 pre f0 y1 yb1 vdd vss edet_samp
 xs2 t2 ck1 pre f0 y2 yb2 vdd vss edet_samp

@@ -4,9 +4,10 @@ namespace eval netgen {
     variable here [file dirname [file normalize [info script]]]
 
     # Fine loads tied on in the replica's fine stage, which set where in the fine range a
-    # fresh pass lands. Ten, because the regenerative samplers decide a few ps later after
-    # sck than the old ones, and a fresh pass at ff and 4 GHz otherwise needed f below 1.
-    # Eleven put the fine code of a pass at ss and 3.5 GHz at 15.07, above the range.
+    # fresh pass lands. Ten rather than six, because the regenerative samplers decide later
+    # after sck than the old ones (8 to 12 ps at ss against 3 to 7 ps), and the code depends
+    # on the replica less the decision delay. Eleven put the fine code of a pass at ss and
+    # 3.5 GHz at 15.07, above the range.
     variable replica_loads 10
 
     # Units between the code and the mirror entry. The measure line's own entry gates stand
