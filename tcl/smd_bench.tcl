@@ -349,8 +349,8 @@ proc bench::main {argv} {
     }
 
     # SETTLED RUN ON TRANSISTORS
-    set name [expr {$mode eq "loop-full" ? "loop-full" : "loop-settled"}]
-    set run [loop_transistor $setup 4.0e9 $c $f $nf $bench::q_off $cycles $name $bench::loop_step]
+    set run_name [expr {$mode eq "loop-full" ? "loop-full" : "loop-settled"}]
+    set run [loop_transistor $setup 4.0e9 $c $f $nf $bench::q_off $cycles $run_name $bench::loop_step]
     set source "transistor loop run, $cycles reference cycles from preset codes ($c, $f),\
         time step [dict get $bench::loop_step tmax]"
     foreach name {miscounts error_start_ps code_move_steps first_code_change_cycle cpu_s sim_ns} {
@@ -364,7 +364,7 @@ proc bench::main {argv} {
     figure transistor_count_ok $count_ok $source
 
     # SETTLING AGAINST THE MODEL
-    set trace [file join [dict get $setup dir] $name loop_trace.txt]
+    set trace [file join [dict get $setup dir] $run_name loop_trace.txt]
     set compared [measure smd.settled compare --params $params --c $c --f $f \
         --q-off $bench::q_off --trace $trace]
     set model_source "model, noiseless, from the same preset codes with this bench's u, s, NF,\
