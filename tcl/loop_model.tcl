@@ -154,6 +154,20 @@ proc bench::pass_cycles {low high} {
     return $cycles
 }
 
+# The output path runs time the tree end at the feedback receiver's output (ck_r to ckfb),
+# while the model's error and the loop offset are read at the pins (fbin less ckin), so the
+# model's fixed path is the path run's less the feedback receiver's excess over the reference
+# receiver, as the offset bench measures them with their real input edges.
+proc bench::pin_path {d_fix} {
+    variable figures
+    set reference [sim::need $figures offset_rx_reference_ps "receiver delays"]
+    set feedback [sim::need $figures offset_rx_feedback_ps "receiver delays"]
+    set pin [format %.3f [expr {$d_fix - ($feedback - $reference)}]]
+    figure model_d_fix_ps $pin "output path at c = 0, f = 0 referred to the pins: d_fix_ps less\
+        the feedback receiver's excess over the reference receiver (offset bench)"
+    return $pin
+}
+
 # The model's detector offset is added to the error before the decision, and the loop settles
 # where the decision flips, so it is the loop offset with its sign turned.
 proc bench::model_offset {loop_offset} {
@@ -230,6 +244,7 @@ proc bench::relock_figures {setup} {
         "least sampler decision delay after sck that gives the loaded 4 GHz code from its front position"
 
     dict set measured offset_ps [model_offset [offset_figures $setup]]
+    dict set measured d_fix_ps [pin_path [dict get $measured d_fix_ps]]
 
     set rtm [rtm_latencies $setup]
     set low [dict get $rtm stby_to_pass_cycles_min]
