@@ -5,7 +5,8 @@ CYCLES ?= 400
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all setup levels rtl loop logic test pytest signoff loop-full loop-settled loop-cost plots clean
+.PHONY: all setup levels rtl loop logic test pytest signoff loop-full loop-settled loop-cost plots clean \
+	crossings wire-study
 
 all: setup levels rtl loop
 
@@ -47,6 +48,16 @@ loop-cost:
 # The whole lock on transistors, too long for CI; its figures go into doc/design_notes.rst.
 loop-full:
 	tclsh tcl/smd_bench.tcl loop-full -corner $(CORNER) -cycles $(CYCLES)
+
+# Shortest bench of each block at the range crossings and at tt, outside CI; the results
+# go into doc/crossings.rst.
+crossings: levels
+	tclsh tcl/crossings.tcl
+
+# Benches model and loop at every corner with and without every wire load doubled, side by
+# side: about 2.5 CPU-hours, outside CI.
+wire-study:
+	tclsh tcl/wire_study.tcl study
 
 plots:
 	$(PYTHON) scripts/plot_lock.py

@@ -19,12 +19,18 @@ proc sim::pdk {} {
 }
 
 # Header for a corner, written like signoff's own so that a bench runs the same way by hand.
-proc sim::write_header {path corner {temp ""} {vdd ""}} {
+# temp, vdd, kr and kc override the corner's own values for the crossing runs.
+proc sim::write_header {path corner {temp ""} {vdd ""} {kr ""} {kc ""}} {
     variable corners
     if {![dict exists $corners $corner]} { error "unknown corner '$corner'" }
     set c [dict get $corners $corner]
-    if {$temp eq ""} { set temp [dict get $c temp] }
-    if {$vdd eq ""} { set vdd [dict get $c vdd] }
+    foreach name {temp vdd kr kc} {
+        if {[set $name] eq ""} {
+            set $name [dict get $c $name]
+        } elseif {![string is double -strict [set $name]]} {
+            error "$name '[set $name]' is not a number"
+        }
+    }
     set model [file join [pdk] models ngspice 7nm_[string toupper [dict get $c process]].pm]
     set f [open $path w]
     puts $f "* $corner"
@@ -32,22 +38,46 @@ proc sim::write_header {path corner {temp ""} {vdd ""}} {
     puts $f ".option seed=1"
     puts $f ".temp $temp"
     puts $f ".param vdd=$vdd"
-    puts $f ".param kr=[dict get $c kr]"
-    puts $f ".param kc=[dict get $c kc]"
+    puts $f ".param kr=$kr"
+    puts $f ".param kc=$kc"
     close $f
     return $path
 }
 
-# Every leaf cell in one file, as signoff hands them to a bench.
-proc sim::write_netlist {path} {
+# Every leaf cell in one file, as signoff hands them to a bench, or the given files instead.
+# A wire value (0.3f) replaces the 0.15 fF of every wire capacitor in the copy; the copy must
+# keep its count of wire capacitors and hold no 0.15 fF wire.
+proc sim::write_netlist {path {wire ""} {files ""}} {
     variable root
-    set out [open $path w]
-    puts $out "* leaf cells"
-    foreach cell [lsort [glob -directory [file join $root cells] *.sp]] {
-        set f [open $cell]
-        puts $out [read $f]
+    set text "* leaf cells\n"
+    if {$files eq ""} {
+        set files [lsort [glob -directory [file join $root cells] *.sp]]
+    } else {
+        set text "* copy of [join [lmap name $files {file tail $name}] {, }]\n"
+    }
+    foreach name $files {
+        set f [open $name]
+        append text [read $f] \n
         close $f
     }
+
+    # WIRE LOAD
+    if {$wire ne ""} {
+        if {![regexp {^[0-9]*\.?[0-9]+f$} $wire]} { error "wire load '$wire' is not a value in fF such as 0.3f" }
+        set pattern {^([Cc]\S*\s+\S+\s+\S+\s+\{(?:[0-9.]+\*)?)VALUE\*kc\}}
+        set before [regexp -all -line [string map {VALUE 0\.15f} $pattern] $text]
+        regsub -all -line [string map {VALUE 0\.15f} $pattern] $text "\\1$wire*kc\}" text
+        set after [regexp -all -line [string map [list VALUE [string map {. \\.} $wire]] $pattern] $text]
+        if {$wire ne "0.15f" && [regexp -line {^[Cc].*[^0-9.]0\.15f} $text line]} {
+            error "$path: a 0.15 fF wire is left after the rewrite: $line"
+        }
+        if {$after != $before} {
+            error "$path: $before wire capacitors before the rewrite, $after after"
+        }
+    }
+
+    set out [open $path w]
+    puts -nonewline $out $text
     close $out
     return $path
 }

@@ -1,5 +1,6 @@
 # Sign-off benches of the SMD loop at one corner:
 #   tclsh tcl/smd_bench.tcl model|loop|loop-full ?-corner tt? ?-cycles N?
+#       ?-temp T? ?-vdd V? ?-kr K? ?-kc K? ?-wire 0.3f?
 # Under signoff the corner comes from SIGNOFF_* and the run folder is SIGNOFF_DIR;
 # by hand, -corner picks one of the specification's corners and the folder is build/bench.
 
@@ -32,32 +33,52 @@ proc bench::setup {argv} {
     set mode [lindex $argv 0]
     set corner tt
     set cycles [expr {$mode eq "loop-full" ? 400 : 18}]
+    set overrides [dict create temp "" vdd "" kr "" kc ""]
+    set wire ""
     foreach {key value} [lrange $argv 1 end] {
         switch -- $key {
             -corner { set corner $value }
             -cycles { set cycles $value }
+            -temp - -vdd - -kr - -kc { dict set overrides [string range $key 1 end] $value }
+            -wire { set wire $value }
             default { error "unknown option $key" }
         }
     }
+    set changed [dict filter $overrides value ?*]
     if {[info exists ::env(SIGNOFF_DIR)]} {
+        if {[dict size $changed]} {
+            error "-temp, -vdd, -kr and -kc are for runs by hand; signoff sets the corner"
+        }
         set dir $::env(SIGNOFF_DIR)
         set header $::env(SIGNOFF_HEADER)
         set netlist $::env(SIGNOFF_NETLIST)
         set corner $::env(SIGNOFF_CORNER)
         set vdd $::env(SIGNOFF_VDD)
         set kr $::env(SIGNOFF_KR)
+        if {$wire ne ""} {
+            set netlist [sim::write_netlist [file join $dir cells-wire.spice] $wire [list $netlist]]
+        }
     } else {
-        set dir [file join $root build bench $mode-$corner]
+        set name $mode-$corner
+        dict for {key value} $changed { append name -$key$value }
+        if {$wire ne ""} { append name -wire$wire }
+        set dir [file join $root build bench $name]
         file delete -force $dir
         file mkdir $dir
-        set header [sim::write_header [file join $dir header.spice] $corner]
-        set netlist [sim::write_netlist [file join $dir cells.spice]]
+        set header [sim::write_header [file join $dir header.spice] $corner \
+            {*}[dict values $overrides]]
+        set netlist [sim::write_netlist [file join $dir cells.spice] $wire]
         set vdd [dict get $sim::corners $corner vdd]
         set kr [dict get $sim::corners $corner kr]
+        if {[dict get $overrides vdd] ne ""} { set vdd [dict get $overrides vdd] }
+        if {[dict get $overrides kr] ne ""} { set kr [dict get $overrides kr] }
     }
     set levels [netgen::write [file join $dir levels.sp]]
+    if {$wire ne ""} {
+        set levels [sim::write_netlist [file join $dir levels-wire.sp] $wire [list $levels]]
+    }
     return [dict create mode $mode corner $corner dir $dir header $header netlist $netlist \
-        levels $levels vdd $vdd kr $kr cycles $cycles]
+        levels $levels vdd $vdd kr $kr cycles $cycles wire $wire]
 }
 
 proc bench::figure {name value {source ""}} {
