@@ -21,8 +21,9 @@ namespace eval crossings {
 
     # ROWS
     # block, bench, key figures, and the checks that the block works. A check is an expression
-    # over the printed figures (as variables, in the deck's own units) and vdd. Rows whose
-    # bench is not a deck run in this process through the sign-off bench's own procedures.
+    # over the printed figures (as variables, in the deck's own units) and vdd; BLOCK_NAME is
+    # figure NAME of another block's run in the same case. Rows whose bench is not a deck run
+    # in this process through the sign-off bench's own procedures.
     variable rows {
         rx rx.sp {rx_rise rx_fall out_slew_rise out_slew_fall} {
             {$out_slew_rise < $in_slew}
@@ -59,7 +60,7 @@ namespace eval crossings {
             {$freg_samp_errors == 0 && $freg_load_errors == 0 && $freg_hold_errors == 0}
         }
         cunit lines_pulse.sp {min_pulse_pass_ps min_pulse_fail_ps} {
-            {$min_pulse_pass_ps <= 25}
+            {$min_pulse_pass_ps < 1e12 * $pgen_p0_width}
         }
         edet edet.sp {edet_fail edet_margin_ps edet_en_margin_ps edet_settle_ps sbuf_delay_ps} {
             {$edet_fail == 0}
@@ -149,7 +150,8 @@ proc crossings::offset {options} {
 # JUDGEMENT
 # A run that failed, a figure that is missing or not a number, or a check that does not hold
 # marks the row as not working, with the reason.
-proc crossings::judge {values checks vdd} {
+proc crossings::judge {values checks vdd {case ""}} {
+    variable rows
     if {[dict exists $values error]} { return [list no [dict get $values error]] }
     set failed {}
     foreach check $checks {
@@ -157,8 +159,14 @@ proc crossings::judge {values checks vdd} {
         foreach name [regexp -all -inline {\$[A-Za-z_][A-Za-z0-9_]*} $check] {
             set name [string range $name 1 end]
             if {$name eq "vdd"} continue
-            if {![dict exists $values $name]} { return [list no "no figure $name"] }
-            set value [dict get $values $name]
+            if {[dict exists $values $name]} {
+                set value [dict get $values $name]
+            } elseif {[regexp {^([a-z]+)_(.+)$} $name -> block figure] && $block in [dict keys $rows]} {
+                set value [logged $block $case $figure]
+                if {$value eq ""} { return [list no "no figure $figure from the $block run of $case"] }
+            } else {
+                return [list no "no figure $name"]
+            }
             if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
                 return [list no "$name is '$value'"]
             }
@@ -168,6 +176,18 @@ proc crossings::judge {values checks vdd} {
     }
     if {[llength $failed]} { return [list no "fails [join $failed {; }]"] }
     return [list yes ""]
+}
+
+# A figure from the log of another block's deck in the same case, or nothing
+proc crossings::logged {block case name} {
+    variable root
+    set logs [glob -nocomplain -directory [file join $root build crossings $block-$case] *.log]
+    if {[llength $logs] != 1} { return "" }
+    set f [open [lindex $logs 0]]
+    set text [read $f]
+    close $f
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value]} { return "" }
+    return $value
 }
 
 proc crossings::evaluate {scope check} {
@@ -187,12 +207,14 @@ proc crossings::show {values keys} {
     foreach name $keys {
         if {![dict exists $values $name]} continue
         set value [dict get $values $name]
-        if {[string is double -strict $value] && $value != 0 && abs($value) < 1e-9} {
-            lappend parts "$name [format %.2f [expr {$value * 1e12}]] ps"
-        } elseif {[string is double -strict $value] && $value != int($value)} {
-            lappend parts "$name [format %.4g $value]"
-        } else {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
             lappend parts "$name $value"
+        } elseif {$value == round($value)} {
+            lappend parts "$name [expr {round($value)}]"
+        } elseif {abs($value) < 1e-9} {
+            lappend parts "$name [format %.2f [expr {$value * 1e12}]] ps"
+        } else {
+            lappend parts "$name [format %.4g $value]"
         }
     }
     return [join $parts ", "]
@@ -236,7 +258,7 @@ proc crossings::main {argv} {
                 }
                 set command "[command $block $options] $name"
             }
-            lassign [judge $values $checks $vdd] works reason
+            lassign [judge $values $checks $vdd $name] works reason
             set line [list block $block bench $bench case $name works $works reason $reason \
                 figures [show $values $keys] cpu_s [dict get $values cpu_s] \
                 wall_s [expr {[clock seconds] - $started}] command $command]

@@ -1,5 +1,5 @@
 # Sign-off figures with every wire load doubled, against the same benches as they are:
-#   tclsh tcl/wire_study.tcl study ?-benches {model loop}? ?-corners {tt ss ff}? ?-wire 0.3f?
+#   tclsh tcl/wire_study.tcl study ?-benches {model loop}? ?-corners {tt ss ff}? ?-wire 0.3f? ?-jobs 2?
 #   tclsh tcl/wire_study.tcl path ?-corner tt? ?-wire 0.3f?
 
 set here [file dirname [file normalize [info script]]]
@@ -79,7 +79,7 @@ proc wirestudy::start {command log} {
     variable root
     set here [pwd]
     cd $root
-    set pipe [open "| $command >& $log" r]
+    set pipe [open [list | sh -c "($command) > [file normalize $log] 2>&1"] r]
     cd $here
     return $pipe
 }
@@ -94,6 +94,18 @@ proc wirestudy::figures {log} {
     }
     close $f
     return $values
+}
+
+# Wait for one run and keep its figures, or its failure
+proc wirestudy::finish {results bench corner entry} {
+    lassign $entry pipe log load command
+    if {[catch {close $pipe} message]} {
+        set reason [lindex [split [string trim $message] \n] end]
+        puts "# $command failed: $reason (see $log)"
+        dict set results $bench $corner $load error $reason
+    }
+    dict set results $bench $corner $load figures [figures $log]
+    return $results
 }
 
 proc wirestudy::command {bench corner wire} {
@@ -111,11 +123,13 @@ proc wirestudy::study {argv} {
     set benches {model loop}
     set corners {tt ss ff}
     set wire 0.3f
+    set jobs 2
     foreach {key value} $argv {
         switch -- $key {
             -benches { set benches $value }
             -corners { set corners $value }
             -wire { set wire $value }
+            -jobs { set jobs $value }
             default { error "unknown option $key" }
         }
     }
@@ -123,7 +137,9 @@ proc wirestudy::study {argv} {
     file mkdir $out
     set rows [limits]
 
-    # Each pair runs side by side, so at most two ngspice processes are busy.
+    # Each pair runs side by side (one after the other with -jobs 1), so at most two ngspice
+    # processes are busy.
+    if {$jobs ni {1 2}} { error "-jobs must be 1 or 2" }
     set results [dict create]
     foreach bench $benches {
         foreach corner $corners {
@@ -133,15 +149,10 @@ proc wirestudy::study {argv} {
                 set log [file join $out $bench-$corner[expr {$load eq "" ? "" : "-wire$load"}].log]
                 puts "# $command"
                 lappend pipes [list [start $command $log] $log $load $command]
+                if {$jobs == 1} { set results [finish $results $bench $corner [lindex $pipes end]] }
             }
-            foreach entry $pipes {
-                lassign $entry pipe log load command
-                if {[catch {close $pipe} message]} {
-                    set reason [lindex [split [string trim $message] \n] end]
-                    puts "# $command failed: $reason (see $log)"
-                    dict set results $bench $corner $load error $reason
-                }
-                dict set results $bench $corner $load figures [figures $log]
+            if {$jobs == 2} {
+                foreach entry $pipes { set results [finish $results $bench $corner $entry] }
             }
         }
     }
