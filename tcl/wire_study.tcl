@@ -32,13 +32,6 @@ proc wirestudy::path {argv} {
     bench::figure fine_span_units [format %.4f [expr {($d16 - $d0) / $u}]]
     bench::figure d_fix_ps [format %.2f $dfix]
     bench::figure fine_need_4g0 [format %.2f [expr {(250.0 - $dfix - $code * $u) / $s}]]
-    set cpu 0.0
-    foreach folder [glob -directory [dict get $setup dir] -type d *] {
-        foreach log [glob -nocomplain -directory $folder *.log] {
-            set cpu [expr {$cpu + [sim::analysis_time $log]}]
-        }
-    }
-    bench::figure path_cpu_s [format %.1f $cpu]
 }
 
 # LIMITS
@@ -79,7 +72,8 @@ proc wirestudy::start {command log} {
     variable root
     set here [pwd]
     cd $root
-    set pipe [open [list | sh -c "($command) > [file normalize $log] 2>&1"] r]
+    set timing "run_cpu_user_s = %U\nrun_cpu_system_s = %S"
+    set pipe [open [list | sh -c "(/usr/bin/time -f '$timing' $command) > [file normalize $log] 2>&1"] r]
     cd $here
     return $pipe
 }
@@ -189,7 +183,7 @@ proc wirestudy::study {argv} {
             }
         }
     }
-    # figures of bench path that stand for a row: the 4 GHz code is the least code of the window
+    # Bench path stands for part of bench model: its 4 GHz code is the least code of the window.
     if {"path" in $benches} {
         foreach corner $corners {
             foreach row $rows {
@@ -205,13 +199,43 @@ proc wirestudy::study {argv} {
                 lappend table $cells
             }
         }
+
+        # the other figures of bench path, which no row holds, for comparison
+        foreach corner $corners {
+            set base [dict get $results path $corner "" figures]
+            set doubled [dict get $results path $corner $wire figures]
+            foreach name {code_4g0 front_position_4g0 u_ps s_ps d_fix_ps fine_need_4g0} {
+                set cells [list $name $corner]
+                foreach values [list $base $doubled] {
+                    lappend cells [expr {[dict exists $values $name] ? [dict get $values $name] : "not printed"}]
+                }
+                lappend table [concat $cells - -]
+            }
+        }
     }
+
     set f [open [file join $out table.rst] w]
     puts $f ".. list-table::\n   :header-rows: 1\n"
     puts $f "   * - row\n     - corner\n     - 0.15 fF\n     - $wire\n     - margin at 0.15 fF\n     - margin at $wire"
     foreach cells $table {
         puts $f "   * - [lindex $cells 0]"
         foreach cell [lrange $cells 1 end] { puts $f "     - $cell" }
+    }
+    puts $f "\nCPU seconds of each run (user and system, the run's ngspice processes included):\n"
+    puts $f ".. list-table::\n   :header-rows: 1\n"
+    puts $f "   * - run\n     - CPU (s)"
+    foreach bench $benches {
+        foreach corner $corners {
+            foreach load [list "" $wire] {
+                set values [dict get $results $bench $corner $load figures]
+                set cpu "not measured"
+                if {[dict exists $values run_cpu_user_s] && [dict exists $values run_cpu_system_s]} {
+                    set cpu [format %.1f [expr {[dict get $values run_cpu_user_s] + [dict get $values run_cpu_system_s]}]]
+                }
+                puts $f "   * - ``[command $bench $corner $load]``\n     - $cpu"
+                puts "# CPU of [command $bench $corner $load]: $cpu s"
+            }
+        }
     }
     close $f
     foreach cells $table { puts [join $cells "  "] }
