@@ -1,0 +1,280 @@
+Range crossings and wire load
+=============================
+
+Sign-off runs every block at the specification's three corners, where slow devices go
+with high temperature, low supply and slow passives, and fast devices with the opposite.
+The specification's ranges allow other pairings as well. We ran the shortest bench of
+every block once at four of them, and once at tt for reference, outside CI. The cells,
+levels and decks are the committed ones. Only the header changes between cases (model
+card, temperature, supply, kr and kc).
+
+Cases
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - devices
+     - supply (V)
+     - temperature (C)
+     - kr = kc
+   * - tt
+     - tt
+     - 0.70
+     - 25
+     - 1.0
+   * - ss-cold
+     - ss
+     - 0.665
+     - -40
+     - 1.15
+   * - ff-hot
+     - ff
+     - 0.665
+     - 125
+     - 0.85
+   * - ss-fastrc
+     - ss
+     - 0.665
+     - 125
+     - 0.85
+   * - ff-slowrc
+     - ff
+     - 0.735
+     - -40
+     - 1.15
+
+`make crossings` runs every row and case through tcl/crossings.tcl. Each deck runs as
+`tclsh tcl/runbench.tcl` with the case's options, and the quadrature trim and the loop
+offset run through the procedures of bench `model`. The script judges each run by the
+checks below and writes build/crossings/results.txt and build/crossings/table.rst. A run
+that fails, a missing or non-numeric figure and a check that does not hold all count as
+not working. `-only` and `-case` pick rows and cases.
+
+Benches and checks
+------------------
+
+Each leaf cell is covered by the shortest bench that exercises it. The checks state what
+the block must do in the loop, with the limit taken from the budget or the operating
+conditions where one exists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block (other cells covered)
+     - bench
+     - works when
+   * - rx (gload)
+     - rx.sp
+     - both output edges are faster than the input edge
+   * - pgen
+     - pgen.sp
+     - p0 is 25 to 45 ps wide, pr is within 1 ps of p0, p0 reaches 90 % of the supply
+       when run is high, and p0 and pr stay below 10 % when gated
+   * - srl
+     - srl.sp
+     - set and reset delays differ by at most 2 ps (the latch's share of the duty
+       budget), and q holds both levels
+   * - tree
+     - tree.sp
+     - insertion delay within 15.5 to 80 ps (the operating conditions) and a full swing at
+       the tree end
+   * - rinv (pload, sbuf, sload, tapload)
+     - rinv.sp
+     - the replica's entry matches the mirror entry less the measure line entry within 3 ps
+   * - sapd
+     - sapd.sp
+     - one flip over the delay sweep, no hold or pulse error, and an offset within 1.5 ps
+       (the detector's share of the static phase error budget)
+   * - fstage
+     - fine_step.sp
+     - a code changed between pulses gives the fixed code's delay within 0.5 ps and width
+       within 1 ps, glitches stay under 10 % of the supply, and step 8 to 9 is positive
+   * - freg
+     - fine_freg.sp
+     - no sample, load or hold error
+   * - cunit (zbload)
+     - lines_pulse.sp
+     - the narrowest pulse that reaches the last tap is narrower than pgen's p0 in the same
+       case
+   * - edet (lbuf)
+     - edet.sp
+     - edet_fail = 0, with positive settle and enable margins
+   * - rtm
+     - rtm.sp
+     - rtm_fail = 0, ckdiv glitch under 5 % of the supply, stby to pass at most 3 cycles
+   * - qline (qmerge, qreg, qsteer, qin)
+     - quadrature trim at 4 GHz, as bench `model` runs it (quadtrim.sp)
+     - after the trim the quadrature error is at most 5 ps, duty is 47 to 53 %, and trim
+       range is left at both ends for 3.0 and 4.0 GHz
+   * - offset (both receivers, sapd, srl, tree)
+     - offset.sp, as bench `model` runs it
+     - the decision flips within the sweeps and the loop offset is within 4 ps
+
+The trim takes NF from the section's own unit and step, as tcl/quad_trim.tcl does by hand,
+because the crossing runs have no output path runs of their own.
+
+fine_step.sp is used for the fine stage because it is shorter than fine.sp (58 against
+85 CPU-seconds at tt). Note that edet.sp places its pulses and reads the sampling instant
+with line and clock timing chosen by kr (the slow corner's above 1.1, the fast corner's
+below 0.9), which matches the devices only at the corners. In ss-fastrc and ff-slowrc the
+placement is that of the other process, and in ss-cold and ff-hot that of the same
+process at the other temperature. The expected codes are read from the tap levels at the
+sampling instant, so the checks still hold, but the fronts land on other taps than at the
+corners.
+
+Results
+-------
+
+RESULTS
+
+Findings
+--------
+
+Every block works at every crossing except the edge detector at ff-hot. Where a figure
+moves far from tt we note it here. The corner figures quoted for comparison are those of
+the sign-off run on commit d71f39b.
+
+- edet, ff-hot: edet_fail = 1. Case 19 (three pulses in the line, as a line that admits
+  every p0 would hold) loads c = 21, while the taps at the sampling instant show fronts at
+  3, 12 and 21, so the code should be 3. The other cases pass, two of them (10 and 13) one
+  below the tap reading where the front sits on a tap edge, which the bench allows. The deck was
+  rerun by hand with its taps, sampler nodes y0 to y31, footers and code written out
+  (a copy of edet.sp with one added `wrdata` line, same options, 455 CPU-seconds).
+  After ckr falls at 4775 ps the y nodes of groups 0 and 1 precharge only to 0.39 to
+  0.69 V, while the tail of the middle pulse leaves taps 0 to 12. Their footers then fall
+  (f0 from 0.45 V to 0.05 V) and take y0 to y15 below 50 mV by 4895 ps,
+  before sck rises at 4913 ps. The first pulse reaches taps 0 to 3 at 4873 to 4906 ps
+  with those y nodes already low, so groups 0 and 1 show no front and group 2 wins. In
+  group 2 the taps stay low through the precharge, and y18 and y21 hold 0.46 to 0.49 V
+  until sck resolves them high. The samplers rely on x never rising under a high y, and
+  a pulse tail that leaves a group after the precharge breaks that. The circuit is
+  unchanged. In the loop a pass admits exactly one pulse (design review DR4), so this
+  case is the bench's guard for a line that admits every p0. Note that the deck placed
+  the pulses with the fast corner's timing (kr = 0.85), which at ff-hot sets them nine
+  to ten taps apart.
+- cunit, ss-fastrc: the narrowest pulse that crosses the measure line is 26.7 ps, against
+  18.4 ps at tt and 20.9 ps at ss-cold. pgen gives 36.9 ps in the same case, so the line
+  keeps 10.2 ps of margin (15.1 ps at tt). Slow devices at 125 C set this, as the
+  cunit note in the design notes describes. The fast passives only shorten pgen's pulse
+  a little.
+- offset: the loop offset is -1.37 ps at ss-cold, -1.02 ps at ff-hot, -2.36 ps at
+  ss-fastrc and -0.07 ps at ff-slowrc, against -0.91 ps at tt. It follows the feedback
+  receiver's delay against the reference receiver (1.92 ps slower at ss-fastrc) as at
+  the corners, where it is -2.65 ps at ss and 0.06 ps at ff. The relock rows were not
+  rerun with these offsets.
+- tree: 60.7 ps at ss-cold and 68.2 ps at ss-fastrc, against 71.2 ps at ss, so the slow
+  corner at 125 C stays the longest tree. ff-slowrc gives 42.8 ps, above the 15.5 ps
+  that the code window needs at ff.
+- The other blocks keep wide margins. The latch's set and reset delays differ by at most
+  0.47 ps (ss-fastrc), the detector's offset stays within -0.19 to -0.31 ps, the replica
+  entry error within 1.02 to 1.43 ps, the ckdiv glitch under 0.16 % of the supply and the
+  stby to pass latency under 2.62 cycles. A code change between pulses moves the fine
+  stage's delay by at most 0.02 ps from its fixed-code copy.
+
+CPU
+---
+
+CPU seconds of each run. A deck's figure is the user and system time of runbench and its
+ngspice process. The trim and the offset rows give the sum of ngspice's analysis times
+over their runs (ten to twelve trim runs, four or more offset runs). Runs shared the
+machine with other work, so the figures are indicative.
+
+CPUTABLE
+
+Doubled wire load
+-----------------
+
+An extracted ring runs at 0.45 to 0.8 of its schematic speed, so we carry a study of every
+margin with every wire load doubled. The study reruns benches `model` and `loop` with
+0.3 fF (times kc) on every net in place of 0.15 fF, side by side with the same command
+without the option, and tabulates each sign-off row's figure and its margin to the limit:
+
+- `tclsh tcl/smd_bench.tcl model -corner C -wire 0.3f` (and `loop`) writes the cell
+  netlist and the generated levels as doubled copies in its run folder. The committed
+  cells are never edited. The copy must hold no 0.15 fF wire and as many wire capacitors
+  as the original, or the bench stops. Under signoff the copy is made from the netlist
+  that signoff hands over.
+- `tclsh tcl/runbench.tcl DECK -wire 0.3f` does the same for one deck and its includes.
+- `make wire-study` runs both benches at tt, ss and ff and writes
+  build/wire_study/table.rst. It costs about 2.5 CPU-hours and has not been run whole.
+
+The cell netlist holds 366 wire capacitors, and all of them are doubled. The generated
+levels hold none of their own, because every net there is driven by a cell output that
+carries its wire. The decks' own nets keep 0.15 fF: 19 capacitors on the source and load
+nets of offset.sp and rtm.sp, which bench `model` runs, and six on the observed status
+outputs of the loop deck.
+
+We tried the study on its cheapest part at tt, with `tclsh tcl/wire_study.tcl study
+-benches path -corners tt -jobs 1`. It runs `tclsh tcl/wire_study.tcl path -corner tt`
+with and without `-wire 0.3f`, one after the other. Bench path is the first block of bench
+`model`, a measure pass at 4 GHz and three output path runs, and its 0.15 fF figures
+equal those of bench `model` at tt in the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt, 4 GHz
+     - 0.15 fF
+     - 0.3 fF
+     - limit
+     - margin at 0.15 fF
+     - margin at 0.3 fF
+   * - coarse code
+     - 9
+     - 5
+     - at least 2 (coarse_code_min)
+     - 7
+     - 3
+   * - front position at the sampling edge (units)
+     - 9.42
+     - 5.69
+     -
+     -
+     -
+   * - coarse unit u (ps)
+     - 11.96
+     - 15.75
+     -
+     -
+     -
+   * - fine step s (ps)
+     - 1.159
+     - 1.559
+     -
+     -
+     -
+   * - fine span (units)
+     - 1.551
+     - 1.584
+     - at least 1.25 (fine_span)
+     - 0.30
+     - 0.33
+   * - output path delay at c = 0, f = 0 (ps)
+     - 131.2
+     - 151.6
+     -
+     -
+     -
+   * - fine code a fresh pass needs
+     - 9.68
+     - 12.59
+     - 1 to 15 (design review DR5)
+     - 5.32
+     - 2.41
+
+Doubling every wire slows the coarse unit by 32 % and the fixed path by 16 %, so the
+4 GHz code falls from 9 to 5. The fine span holds, since the fine loads slow with the
+unit. The slow corner is the one at risk: its 4 GHz front sits at 3.83 units in the
+sign-off run, and scaling the slow corner's path and unit by the ratios measured here puts
+it near 1.5 units (code 1, below the specification's 2). That is an estimate from the tt
+runs. The ss and ff runs of the study have not been made.
+
+Both runs printed every figure and then stopped on a last step that summed the analysis
+times of their decks, because the measure pass deck writes none. That step is removed, and
+the study now times each run itself. The corrected study has not been rerun. The two runs
+took 695 CPU-seconds together (user and system of the study and its children). The three
+path runs took 218 s of ngspice analysis time at 0.15 fF and 279 s at 0.3 fF. The copies
+of that run (build/bench/path-tt-wire0.3f) hold 366 wire capacitors at 0.3 fF and none at
+0.15 fF, and every deck of the run includes them.
