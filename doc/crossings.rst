@@ -127,7 +127,363 @@ corners.
 Results
 -------
 
-RESULTS
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 10 50 6
+
+   * - block
+     - bench
+     - case
+     - key figures
+     - works
+   * - rx
+     - rx.sp
+     - tt
+     - rx_rise 12.01 ps, rx_fall 12.12 ps, out_slew_rise 4.07 ps, out_slew_fall 3.67 ps
+     - yes
+   * - rx
+     - rx.sp
+     - ss-cold
+     - rx_rise 14.46 ps, rx_fall 14.49 ps, out_slew_rise 4.14 ps, out_slew_fall 3.80 ps
+     - yes
+   * - rx
+     - rx.sp
+     - ff-hot
+     - rx_rise 11.51 ps, rx_fall 11.65 ps, out_slew_rise 4.51 ps, out_slew_fall 4.05 ps
+     - yes
+   * - rx
+     - rx.sp
+     - ss-fastrc
+     - rx_rise 15.27 ps, rx_fall 15.59 ps, out_slew_rise 5.77 ps, out_slew_fall 5.07 ps
+     - yes
+   * - rx
+     - rx.sp
+     - ff-slowrc
+     - rx_rise 9.77 ps, rx_fall 9.71 ps, out_slew_rise 3.22 ps, out_slew_fall 3.02 ps
+     - yes
+   * - pgen
+     - pgen.sp
+     - tt
+     - p0_delay 19.55 ps, p0_width 33.46 ps, pr_skew -0.10 ps, p0_max_norun0 0.0007482
+     - yes
+   * - pgen
+     - pgen.sp
+     - ss-cold
+     - p0_delay 22.49 ps, p0_width 37.11 ps, pr_skew -0.10 ps, p0_max_norun0 0.0006527
+     - yes
+   * - pgen
+     - pgen.sp
+     - ff-hot
+     - p0_delay 19.37 ps, p0_width 32.72 ps, pr_skew -0.12 ps, p0_max_norun0 0.0008796
+     - yes
+   * - pgen
+     - pgen.sp
+     - ss-fastrc
+     - p0_delay 24.83 ps, p0_width 36.88 ps, pr_skew -0.10 ps, p0_max_norun0 0.0008285
+     - yes
+   * - pgen
+     - pgen.sp
+     - ff-slowrc
+     - p0_delay 15.93 ps, p0_width 34.09 ps, pr_skew -0.06 ps, p0_max_norun0 0.0008012
+     - yes
+   * - srl
+     - srl.sp
+     - tt
+     - s_q 14.39 ps, r_q 14.37 ps, sr_diff 0.02 ps, q_min_hold 0.6987, q_max_hold 0.0009767
+     - yes
+   * - srl
+     - srl.sp
+     - ss-cold
+     - s_q 17.18 ps, r_q 16.78 ps, sr_diff 0.39 ps, q_min_hold 0.6636, q_max_hold 0.001251
+     - yes
+   * - srl
+     - srl.sp
+     - ff-hot
+     - s_q 13.80 ps, r_q 14.05 ps, sr_diff -0.25 ps, q_min_hold 0.6636, q_max_hold 0.0009618
+     - yes
+   * - srl
+     - srl.sp
+     - ss-fastrc
+     - s_q 18.17 ps, r_q 18.64 ps, sr_diff -0.47 ps, q_min_hold 0.6617, q_max_hold 0.00244
+     - yes
+   * - srl
+     - srl.sp
+     - ff-slowrc
+     - s_q 11.74 ps, r_q 11.57 ps, sr_diff 0.17 ps, q_min_hold 0.7344, q_max_hold 0.0006334
+     - yes
+   * - tree
+     - tree.sp
+     - tt
+     - tree_delay 52.96 ps, tend_slew_rise 8.67 ps, tend_overshoot_mv 15.21
+     - yes
+   * - tree
+     - tree.sp
+     - ss-cold
+     - tree_delay 60.66 ps, tend_slew_rise 9.34 ps, tend_overshoot_mv 15.52
+     - yes
+   * - tree
+     - tree.sp
+     - ff-hot
+     - tree_delay 52.31 ps, tend_slew_rise 8.73 ps, tend_overshoot_mv 13.22
+     - yes
+   * - tree
+     - tree.sp
+     - ss-fastrc
+     - tree_delay 68.17 ps, tend_slew_rise 11.80 ps, tend_overshoot_mv 12.93
+     - yes
+   * - tree
+     - tree.sp
+     - ff-slowrc
+     - tree_delay 42.82 ps, tend_slew_rise 6.79 ps, tend_overshoot_mv 16.46
+     - yes
+   * - rinv
+     - rinv.sp
+     - tt
+     - rinv_delay_ps 5.463, replica_entry_error_ps 1.172, replica_pm_error_ps 1.161
+     - yes
+   * - rinv
+     - rinv.sp
+     - ss-cold
+     - rinv_delay_ps 6.482, replica_entry_error_ps 1.462, replica_pm_error_ps 1.425
+     - yes
+   * - rinv
+     - rinv.sp
+     - ff-hot
+     - rinv_delay_ps 5.308, replica_entry_error_ps 1.033, replica_pm_error_ps 1.016
+     - yes
+   * - rinv
+     - rinv.sp
+     - ss-fastrc
+     - rinv_delay_ps 7.08, replica_entry_error_ps 1.264, replica_pm_error_ps 1.238
+     - yes
+   * - rinv
+     - rinv.sp
+     - ff-slowrc
+     - rinv_delay_ps 4.388, replica_entry_error_ps 1.059, replica_pm_error_ps 1.062
+     - yes
+   * - sapd
+     - sapd.sp
+     - tt
+     - sapd_offset_ps -0.1875, sapd_resolve_ps 0.245, sapd_flips 1, sapd_hold_errors 0
+     - yes
+   * - sapd
+     - sapd.sp
+     - ss-cold
+     - sapd_offset_ps -0.1875, sapd_resolve_ps 0.245, sapd_flips 1, sapd_hold_errors 0
+     - yes
+   * - sapd
+     - sapd.sp
+     - ff-hot
+     - sapd_offset_ps -0.3125, sapd_resolve_ps 0.375, sapd_flips 1, sapd_hold_errors 0
+     - yes
+   * - sapd
+     - sapd.sp
+     - ss-fastrc
+     - sapd_offset_ps -0.1875, sapd_resolve_ps 0.245, sapd_flips 1, sapd_hold_errors 0
+     - yes
+   * - sapd
+     - sapd.sp
+     - ff-slowrc
+     - sapd_offset_ps -0.1875, sapd_resolve_ps 0.245, sapd_flips 1, sapd_hold_errors 0
+     - yes
+   * - fstage
+     - fine_step.sp
+     - tt
+     - d0_ps 12.49, span_ps 17.89, step_8_9_ps 1.115, delay_error_ps 0.01288, width_error_ps 0.01596, glitch_fraction 0.002417
+     - yes
+   * - fstage
+     - fine_step.sp
+     - ss-cold
+     - d0_ps 14.71, span_ps 21.33, step_8_9_ps 1.342, delay_error_ps 0.007952, width_error_ps 0.009852, glitch_fraction 0.00193
+     - yes
+   * - fstage
+     - fine_step.sp
+     - ff-hot
+     - d0_ps 12.06, span_ps 17.01, step_8_9_ps 1.053, delay_error_ps 0.02038, width_error_ps 0.02563, glitch_fraction 0.003123
+     - yes
+   * - fstage
+     - fine_step.sp
+     - ss-fastrc
+     - d0_ps 16.03, span_ps 22.25, step_8_9_ps 1.46, delay_error_ps 0.01628, width_error_ps 0.02175, glitch_fraction 0.002605
+     - yes
+   * - fstage
+     - fine_step.sp
+     - ff-slowrc
+     - d0_ps 9.916, span_ps 14.93, step_8_9_ps 0.8829, delay_error_ps 0.01674, width_error_ps 0.01956, glitch_fraction 0.002497
+     - yes
+   * - freg
+     - fine_freg.sp
+     - tt
+     - freg_samp_errors 0, freg_load_errors 0, freg_hold_errors 0, freg_load_ps 62.79
+     - yes
+   * - freg
+     - fine_freg.sp
+     - ss-cold
+     - freg_samp_errors 0, freg_load_errors 0, freg_hold_errors 0, freg_load_ps 76.28
+     - yes
+   * - freg
+     - fine_freg.sp
+     - ff-hot
+     - freg_samp_errors 0, freg_load_errors 0, freg_hold_errors 0, freg_load_ps 59.87
+     - yes
+   * - freg
+     - fine_freg.sp
+     - ss-fastrc
+     - freg_samp_errors 0, freg_load_errors 0, freg_hold_errors 0, freg_load_ps 79.41
+     - yes
+   * - freg
+     - fine_freg.sp
+     - ff-slowrc
+     - freg_samp_errors 0, freg_load_errors 0, freg_hold_errors 0, freg_load_ps 50.89
+     - yes
+   * - cunit
+     - lines_pulse.sp
+     - tt
+     - min_pulse_pass_ps 18.39, min_pulse_fail_ps 17.77
+     - yes
+   * - cunit
+     - lines_pulse.sp
+     - ss-cold
+     - min_pulse_pass_ps 20.93, min_pulse_fail_ps 20.3
+     - yes
+   * - cunit
+     - lines_pulse.sp
+     - ff-hot
+     - min_pulse_pass_ps 17.77, min_pulse_fail_ps 17.14
+     - yes
+   * - cunit
+     - lines_pulse.sp
+     - ss-fastrc
+     - min_pulse_pass_ps 26.66, min_pulse_fail_ps 26.03
+     - yes
+   * - cunit
+     - lines_pulse.sp
+     - ff-slowrc
+     - min_pulse_pass_ps 13.99, min_pulse_fail_ps 13.36
+     - yes
+   * - edet
+     - edet.sp
+     - tt
+     - edet_fail 0, edet_margin_ps 61.13, edet_en_margin_ps 62.51, edet_settle_ps 44.08, sbuf_delay_ps 10.42
+     - yes
+   * - edet
+     - edet.sp
+     - ss-cold
+     - edet_fail 0, edet_margin_ps 51.74, edet_en_margin_ps 54.24, edet_settle_ps 51.6, sbuf_delay_ps 12.03
+     - yes
+   * - edet
+     - edet.sp
+     - ff-hot
+     - edet_fail 1, edet_margin_ps 26.78, edet_en_margin_ps 64.28, edet_settle_ps 78.4, sbuf_delay_ps 10.29
+     - no (fails $edet_fail == 0)
+   * - edet
+     - edet.sp
+     - ss-fastrc
+     - edet_fail 0, edet_margin_ps 51.43, edet_en_margin_ps 44.58, edet_settle_ps 49.77, sbuf_delay_ps 13.66
+     - yes
+   * - edet
+     - edet.sp
+     - ff-slowrc
+     - edet_fail 0, edet_margin_ps 73.49, edet_en_margin_ps 78.09, edet_settle_ps 34.38, sbuf_delay_ps 8.292
+     - yes
+   * - rtm
+     - rtm.sp
+     - tt
+     - rtm_fail 0, ckdiv_glitch_pct 0.1218, stby_to_pass_cycles_max 2.569, hold_margin_rise_ps 7.954
+     - yes
+   * - rtm
+     - rtm.sp
+     - ss-cold
+     - rtm_fail 0, ckdiv_glitch_pct 0.1353, stby_to_pass_cycles_max 2.597, hold_margin_rise_ps 10.53
+     - yes
+   * - rtm
+     - rtm.sp
+     - ff-hot
+     - rtm_fail 0, ckdiv_glitch_pct 0.1597, stby_to_pass_cycles_max 2.564, hold_margin_rise_ps 6.898
+     - yes
+   * - rtm
+     - rtm.sp
+     - ss-fastrc
+     - rtm_fail 0, ckdiv_glitch_pct 0.1592, stby_to_pass_cycles_max 2.613, hold_margin_rise_ps 9.847
+     - yes
+   * - rtm
+     - rtm.sp
+     - ff-slowrc
+     - rtm_fail 0, ckdiv_glitch_pct 0.1552, stby_to_pass_cycles_max 2.538, hold_margin_rise_ps 6.455
+     - yes
+   * - qline
+     - 
+     - tt
+     - not run
+     - not run
+   * - qline
+     - quadrature trim
+     - ss-cold
+     - quad_error_signed_ps 0.656, duty_pct 50.8, q_fixed_ps 42.85, q_unit_ps 13.18, q_step_ps 1.315, quad_margin_low_steps 9.29, quad_margin_high_steps 135.1
+     - yes
+   * - qline
+     - quadrature trim
+     - ff-hot
+     - quad_error_signed_ps 0.944, duty_pct 51.2, q_fixed_ps 34.89, q_unit_ps 9.787, q_step_ps 1.223, quad_margin_low_steps 17.65, quad_margin_high_steps 93.38
+     - yes
+   * - qline
+     - quadrature trim
+     - ss-fastrc
+     - quad_error_signed_ps -0.885, duty_pct 51.2, q_fixed_ps 45.54, q_unit_ps 13.74, q_step_ps 1.572, quad_margin_low_steps 5.52, quad_margin_high_steps 120.3
+     - yes
+   * - qline
+     - quadrature trim
+     - ff-slowrc
+     - quad_error_signed_ps 1.087, duty_pct 51.07, q_fixed_ps 29.26, q_unit_ps 8.39, q_step_ps 0.9455, quad_margin_low_steps 30.17, quad_margin_high_steps 88.9
+     - yes
+   * - offset
+     - offset bench
+     - tt
+     - loop_offset_ps -0.906, offset_rx_reference_ps 11.49, offset_rx_feedback_ps 12.06, detector_pin_offset_ps -0.332
+     - yes
+   * - offset
+     - offset bench
+     - ss-cold
+     - loop_offset_ps -1.366, offset_rx_reference_ps 13.1, offset_rx_feedback_ps 14.17, detector_pin_offset_ps -0.293
+     - yes
+   * - offset
+     - offset bench
+     - ff-hot
+     - loop_offset_ps -1.015, offset_rx_reference_ps 11.16, offset_rx_feedback_ps 11.79, detector_pin_offset_ps -0.39
+     - yes
+   * - offset
+     - offset bench
+     - ss-fastrc
+     - loop_offset_ps -2.359, offset_rx_reference_ps 13.49, offset_rx_feedback_ps 15.41, detector_pin_offset_ps -0.445
+     - yes
+   * - offset
+     - offset bench
+     - ff-slowrc
+     - loop_offset_ps -0.072, offset_rx_reference_ps 9.944, offset_rx_feedback_ps 9.747, detector_pin_offset_ps -0.266
+     - yes
+
+Each row was made by the command below with the case's options, from tcl/crossings.tcl
+(`make crossings` runs them all):
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - options
+   * - tt
+     - ``-corner tt``
+   * - ss-cold
+     - ``-corner ss -temp -40``
+   * - ff-hot
+     - ``-corner ff -temp 125 -vdd 0.665``
+   * - ss-fastrc
+     - ``-corner ss -kr 0.85 -kc 0.85``
+   * - ff-slowrc
+     - ``-corner ff -kr 1.15 -kc 1.15``
+
+- a deck row: ``tclsh tcl/runbench.tcl benches/DECK OPTIONS``, with ``-include build/levels.sp`` for rinv.sp, lines_pulse.sp and edet.sp
+- the qline and offset rows: ``tclsh tcl/crossings.tcl -only qline -case CASE`` (or ``-only offset``)
+
 
 Findings
 --------
@@ -164,6 +520,11 @@ the sign-off run on commit d71f39b.
   receiver's delay against the reference receiver (1.92 ps slower at ss-fastrc) as at
   the corners, where it is -2.65 ps at ss and 0.06 ps at ff. The relock rows were not
   rerun with these offsets.
+- qline: the trim closes at every crossing, with the quadrature tap 0.66, 0.94, -0.89 and
+  1.09 ps from T/4 and duty 50.8 to 51.2 % at ss-cold, ff-hot, ss-fastrc and ff-slowrc.
+  The ss-cold and ff-hot figures repeat the trims by hand in the design notes. Fast
+  passives against slow devices leave the least trim range above code 0 (5.5 steps,
+  against 9.3 steps at ss-cold).
 - tree: 60.7 ps at ss-cold and 68.2 ps at ss-fastrc, against 71.2 ps at ss, so the slow
   corner at 125 C stays the longest tree. ff-slowrc gives 42.8 ps, above the 15.5 ps
   that the code window needs at ff.
@@ -181,7 +542,94 @@ ngspice process. The trim and the offset rows give the sum of ngspice's analysis
 over their runs (ten to twelve trim runs, four or more offset runs). Runs shared the
 machine with other work, so the figures are indicative.
 
-CPUTABLE
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - tt
+     - ss-cold
+     - ff-hot
+     - ss-fastrc
+     - ff-slowrc
+   * - rx
+     - 0.2
+     - 0.4
+     - 0.4
+     - 0.2
+     - 0.4
+   * - pgen
+     - 5.0
+     - 5.7
+     - 4.8
+     - 4.7
+     - 4.9
+   * - srl
+     - 5.6
+     - 4.5
+     - 4.7
+     - 4.7
+     - 3.9
+   * - tree
+     - 1.4
+     - 1.4
+     - 1.6
+     - 2.1
+     - 2.2
+   * - rinv
+     - 22.0
+     - 22.8
+     - 23.1
+     - 21.0
+     - 22.3
+   * - sapd
+     - 123.8
+     - 122.2
+     - 132.5
+     - 128.7
+     - 135.2
+   * - fstage
+     - 57.9
+     - 61.3
+     - 62.4
+     - 67.9
+     - 61.5
+   * - freg
+     - 20.9
+     - 23.2
+     - 22.9
+     - 25.9
+     - 25.4
+   * - cunit
+     - 106.2
+     - 90.4
+     - 93.7
+     - 101.1
+     - 74.2
+   * - edet
+     - 408.3
+     - 405.5
+     - 493.0
+     - 469.3
+     - 493.9
+   * - rtm
+     - 385.4
+     - 418.1
+     - 395.7
+     - 348.0
+     - 339.2
+   * - qline
+     - not run
+     - 723.3
+     - 614.6
+     - 727.4
+     - 732.0
+   * - offset
+     - 171.9
+     - 150.3
+     - 124.4
+     - 127.5
+     - 140.4
+
 
 Doubled wire load
 -----------------
