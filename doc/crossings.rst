@@ -412,10 +412,10 @@ Results
      - rtm_fail 0, ckdiv_glitch_pct 0.1552, stby_to_pass_cycles_max 2.538, hold_margin_rise_ps 6.455
      - yes
    * - qline
-     - 
+     - quadrature trim
      - tt
-     - not run
-     - not run
+     - quad_error_signed_ps 1.453, duty_pct 51.51, q_fixed_ps 36.05, q_unit_ps 10.62, q_step_ps 1.183, quad_margin_low_steps 17.61, quad_margin_high_steps 107.5
+     - yes
    * - qline
      - quadrature trim
      - ss-cold
@@ -494,14 +494,14 @@ the sign-off run on commit d71f39b.
 
 - edet, ff-hot: edet_fail = 1. Case 19 (three pulses in the line, as a line that admits
   every p0 would hold) loads c = 21, while the taps at the sampling instant show fronts at
-  3, 12 and 21, so the code should be 3. The other cases pass, two of them (10 and 13) one
-  below the tap reading where the front sits on a tap edge, which the bench allows. The deck was
-  rerun by hand with its taps, sampler nodes y0 to y31, footers and code written out
+  3, 12 and 21, so the code should be 3. The other cases pass, two of them (10 and 13)
+  one below the tap reading where the front sits on a tap edge, which the bench allows.
+  The deck was rerun by hand with its taps, sampler nodes y0 to y31, footers and code written out
   (a copy of edet.sp with one added `wrdata` line, same options, 455 CPU-seconds).
   After ckr falls at 4775 ps the y nodes of groups 0 and 1 precharge only to 0.39 to
   0.69 V, while the tail of the middle pulse leaves taps 0 to 12. Their footers then fall
-  (f0 from 0.45 V to 0.05 V) and take y0 to y15 below 50 mV by 4895 ps,
-  before sck rises at 4913 ps. The first pulse reaches taps 0 to 3 at 4873 to 4906 ps
+  (f0 from 0.45 V to 0.05 V) and take y0 to y15 below 50 mV by 4895 ps, before sck rises
+  at 4913 ps. The first pulse reaches taps 0 to 3 at 4873 to 4906 ps
   with those y nodes already low, so groups 0 and 1 show no front and group 2 wins. In
   group 2 the taps stay low through the precharge, and y18 and y21 hold 0.46 to 0.49 V
   until sck resolves them high. The samplers rely on x never rising under a high y, and
@@ -512,17 +512,17 @@ the sign-off run on commit d71f39b.
   to ten taps apart.
 - cunit, ss-fastrc: the narrowest pulse that crosses the measure line is 26.7 ps, against
   18.4 ps at tt and 20.9 ps at ss-cold. pgen gives 36.9 ps in the same case, so the line
-  keeps 10.2 ps of margin (15.1 ps at tt). Slow devices at 125 C set this, as the
-  cunit note in the design notes describes. The fast passives only shorten pgen's pulse
-  a little.
+  keeps 10.2 ps of margin (15.1 ps at tt). The slow corner itself was not run here, so
+  the share of temperature and of the fast passives in the 5.7 ps against ss-cold is not
+  known.
 - offset: the loop offset is -1.37 ps at ss-cold, -1.02 ps at ff-hot, -2.36 ps at
   ss-fastrc and -0.07 ps at ff-slowrc, against -0.91 ps at tt. It follows the feedback
   receiver's delay against the reference receiver (1.92 ps slower at ss-fastrc) as at
   the corners, where it is -2.65 ps at ss and 0.06 ps at ff. The relock rows were not
   rerun with these offsets.
 - qline: the trim closes at every crossing, with the quadrature tap 0.66, 0.94, -0.89 and
-  1.09 ps from T/4 and duty 50.8 to 51.2 % at ss-cold, ff-hot, ss-fastrc and ff-slowrc.
-  The ss-cold and ff-hot figures repeat the trims by hand in the design notes. Fast
+  1.09 ps from T/4 and duty 50.8 to 51.2 % at ss-cold, ff-hot, ss-fastrc and ff-slowrc
+  (1.45 ps and 51.5 % at tt). The ss-cold and ff-hot figures repeat the trims by hand in the design notes. Fast
   passives against slow devices leave the least trim range above code 0 (5.5 steps,
   against 9.3 steps at ss-cold).
 - tree: 60.7 ps at ss-cold and 68.2 ps at ss-fastrc, against 71.2 ps at ss, so the slow
@@ -618,7 +618,7 @@ machine with other work, so the figures are indicative.
      - 348.0
      - 339.2
    * - qline
-     - not run
+     - 481.2
      - 723.3
      - 614.6
      - 727.4
@@ -719,10 +719,10 @@ sign-off run, and scaling the slow corner's path and unit by the ratios measured
 it near 1.5 units (code 1, below the specification's 2). That is an estimate from the tt
 runs. The ss and ff runs of the study have not been made.
 
-Both runs printed every figure and then stopped on a last step that summed the analysis
-times of their decks, because the measure pass deck writes none. That step is removed, and
-the study now times each run itself. The corrected study has not been rerun. The two runs
-took 695 CPU-seconds together (user and system of the study and its children). The three
-path runs took 218 s of ngspice analysis time at 0.15 fF and 279 s at 0.3 fF. The copies
-of that run (build/bench/path-tt-wire0.3f) hold 366 wire capacitors at 0.3 fF and none at
-0.15 fF, and every deck of the run includes them.
+The first try printed every figure and then stopped on a last step that summed the
+analysis times of the decks, because the measure pass deck writes none. That step is
+removed and the study now times each run itself. The rerun finished cleanly with the same
+figures, in 343 CPU-seconds at 0.15 fF and 222 s at 0.3 fF (user and system time of each
+run and its ngspice processes, on a shared machine). The copies in its run folder
+(build/bench/path-tt-wire0.3f) hold 366 wire capacitors at 0.3 fF and none at 0.15 fF,
+and every deck of the run includes them.
