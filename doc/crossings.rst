@@ -539,7 +539,7 @@ CPU
 
 CPU seconds of each run. A deck's figure is the user and system time of runbench and its
 ngspice process. The trim and the offset rows give the sum of ngspice's analysis times
-over their runs (ten to twelve trim runs, four or more offset runs). Runs shared the
+over every run of the row. Runs shared the
 machine with other work, so the figures are indicative.
 
 .. list-table::
