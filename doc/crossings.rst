@@ -8,6 +8,11 @@ every block once at four of them, and once at tt for reference, outside CI. The 
 levels and decks are the committed ones. Only the header changes between cases (model
 card, temperature, supply, kr and kc).
 
+The tables below were run on the cells of commit eff8d45, before the receiver (cells/rx.sp),
+pgen's pr load and the regenerative samplers of the edge detector changed. The rx, pgen,
+edet, offset and line rows are therefore out of date and must be run again with
+`make crossings`; the other blocks did not change.
+
 Cases
 -----
 
