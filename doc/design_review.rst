@@ -49,28 +49,36 @@ Findings
      - breaks coarse_code_max, quad_error, duty
      - a pass admits exactly one pulse, the next p0 clocks the samplers, and the encoder
        takes the front nearest the line input
-     - edet bench three-pulse case; line bench prints the front position at the sck edge
-       and the loaded code at every frequency. c is the floor or one above it: one above
-       only where the front is within the samplers' decision time after sck (about 5 ps
-       at tt) of the next tap, so at tt the code is the floor of the position at the
-       sampling instant. At ss the instant implied by the codes is not the same at every
-       frequency (3.0 GHz needs 6.9 ps or more, 3.5 GHz 3.4 ps or less), because the
-       samplers resolve a tap that crosses just after sck slowly and either way (see the
-       design notes): still open
+     - edet bench three-pulse case; line bench prints the front position at the sck edge,
+       the loaded code and the window of decision delays after sck that gives that code at
+       every frequency. The samplers are now clocked sense amplifiers behind the group
+       footers (design notes, Edge detector samplers), and one decision delay fits the four
+       frequencies at every corner (runs by hand before the receiver change: 3.27 to 11.16
+       ps at tt, 11.73 to 23.57 ps at ss, 7.67 to 9.96 ps at ff). At ss the delay still
+       moves with the number of samplers drawing on a footer (at least 1.9 ps), so the
+       aperture bench's 11.54 ps lies 0.19 ps outside the ss window. The three-pulse case
+       fails at ff, 125 C, 0.665 V with the old samplers (crossing runs); not yet run with
+       the new ones
    * - DR5
      - the replica leaves out the sampling-clock delay, so half of the fresh passes need
        a carry
      - loses margin
      - the replica holds sbuf with a dummy of the 32 sampler clock loads
      - line bench prints the fine code a fresh pass needs, which must lie within 1 to 15.
-       With six replica loads (design notes, Relock from standby): 6.5 to 9.7 at tt and 1.9
-       to 5.6 at ss; ff gives 0.37 at 4 GHz, below the window but inside the fine range, so
-       no fresh pass needs a carry; still open at ff
+       With the new samplers and ten replica loads (runs by hand before the receiver change):
+       6.5 to 9.7 at tt, 1.9 to 5.6 at ss, and ff 0.37 at 4 GHz, below the window but inside
+       the fine range, so no fresh pass needs a carry. One more replica load fixes ff but puts
+       ss at 3.5 GHz at 15.07, so the replica alone can't serve both corners; still open at ff
    * - DR6
      - a carry reaches one pulse as new f with old c
      - loses margin
      - c and f reach their lines through core registers that load for the same pulse
-     - not yet covered: a forced-carry transistor run
+     - `make carry` at tt (design notes, Forced carry): from (11, 0), 12.6 ps late, the
+       first vote borrows to (10, 6) and one pulse is the first through both new codes; the
+       period at the carry is 0.75 of a step beyond the commanded step of four, every other
+       period within 0.05 ps of T, no pulse lost or added. In acquisition a period at a carry
+       is off T by the commanded step, so the one-step rule is read as excess over it. ss and
+       ff not run
    * - DR7
      - the quadrature overhead sits ahead of S1 only, so qp1 misses T/4 by 7 ps
      - breaks quad_error or duty
@@ -81,12 +89,21 @@ Findings
      - breaks static_phase_error, model_settle, model_code
      - one transistor deck a corner, started near lock; the loop bench prints its own
        CPU time and simulated span
-     - loop bench (see the design notes for the measured cost)
+     - the settled run costs 3,100 to 3,300 CPU-seconds a corner (W1), so it is the make
+       target `loop-settled`; bench `loop` holds the loop at the model's two dither codes on
+       transistors for static_phase_error, and model_settle and model_code come from the
+       make target
    * - DR9
      - a code register can load on a pm edge at which the logic's outputs still change
      - loses margin
      - upd is synchronised by two ck_r flops and each register loads once per toggle
-     - not yet covered: the forced-carry run with ckdiv near pm
+     - `make carry` at tt: from (16, 2), 74.4 ps late, ckdiv rises 4.1 ps before pm's
+       trailing edge, and both codes meet one pulse with one load per toggle. Beyond the
+       window, from (17, 0) 84.3 ps late, the fine register loaded one pulse before c (a
+       mixed pulse, periods +6.51 and -12.05 ps): c loads on ck_r's falling edge after ldt,
+       f on pm's trailing edge, so a loop more than about 76 to 82 ps late at tt mixes one
+       pulse. A pass leaves the error within 0.55 of a unit, so only override codes reach
+       it; open, with the fix to try in the design notes
 
 Second reading
 --------------
@@ -170,7 +187,12 @@ Work plan after the first loop
        reversal, until the third reversal starts tracking; a multiple step is taken one
        fine step at a time, so a carry and its wrap by NF fall inside it
      - logic bench cases `acquisition_overshoot`, `acquisition_carry` and
-       `acquisition_10ps`, each at the three corners' step sizes
+       `acquisition_10ps`, each at the three corners' step sizes. Cost measured
+       (design notes, Simulation cost): the loop deck keeps its 1 ps step (2 ps moves the
+       errors by 1.6 ps), and the settled run from 10 ps still needs 72 to 96 reference
+       cycles, 3,100 to 3,300 CPU-seconds a corner on a loaded machine, because one vote
+       takes eight reference cycles. It is the make target `loop-settled`, and CI holds the
+       loop at the two dither codes instead
    * - W3
      - starting a transistor deck through register writes costs a divided-clock period
        (2 ns, about 4 CPU-minutes) a write and lets c load with a pulse in the line
@@ -193,7 +215,12 @@ Work plan after the first loop
      - the model takes the loop offset measured with both receivers, their real input edges
        and loads into the detector
      - offset bench inside bench `model` at every corner (loop_offset_ps), passed to the
-       relock and cold-lock runs of the model
+       relock and cold-lock runs of the model. The skew was the receivers' dependence on
+       their input edge; the receiver now fires on the lower half of a rising edge, and the
+       offset bench gives -0.27 / -0.45 / -0.26 ps at tt / ss / ff (was -0.91 / -2.65 /
+       +0.06), inside the 0.6 ps target, and -0.27 and -0.40 ps at the two temperature
+       crossings. The model's fixed path is referred to the pins by the two receivers'
+       delays
    * - W5
      - the tree loaded with its fanout adds 15 to 29 ps, while c = 3 at ss and 4 GHz leaves
        17 to 34 ps before the code falls below 2
