@@ -414,6 +414,65 @@ block figures of the tree runs above), quadrature section at the model's default
   feedback receiver by 2.2 ps against the reference receiver, which is the first thing to
   match.
 
+Edge detector samplers
+----------------------
+
+The measure line's samplers resolved a tap that crossed just after sck slowly and either
+way (Integration). Each sampler is now a clocked sense amplifier behind the same four group
+footers (cells/edet.sp, 16 devices instead of 10; edet 1,250 devices, the core 4,415), with
+the tap input stage unchanged so that tapload and sload still match it. Design failures met
+on the way, in edet_aperture runs by hand (or the same deck with inner nodes written out):
+
+- Reference side too light: with a 2:1 input to reference ratio tap 10 read low at every
+  step at tt (c = 7), because y carries more gate load than r. A 3-fin input and a dummy
+  load on r fixed it.
+- No precharge on the footer node: y sagged to 0.46 V before sck and pre fell only to
+  0.19 V. The footer node is now precharged, with a longer pre pulse (seven stages) and a
+  stronger driver.
+- The pair wired straight to the footer: both outputs fell together before the pair could
+  decide (y11 down to 0.15 V and back). The series arrangement was restored.
+- y stalled at 0.34 V at ss when a tap rose during the decision; a device gated by yb (Nk)
+  finishes the fall.
+
+Results (runs by hand before the receiver change; the aperture bench sweeps a front across
+tap 10 in 1 ps steps, and the line runs give the window of decision delays that yields each
+loaded code):
+
+- Decision 9.1 ps after sck at tt and 11.5 ps at ss (aperture bench); ff's 7.5 ps is an
+  estimate, since the aperture bench was not run there. One delay fits the four line runs at
+  every corner (3.27 to 11.16 ps tt, 11.73 to 23.57 ps ss, 7.67 to 9.96 ps ff), where the old
+  samplers needed 6.9 ps or more at ss and 3.0 GHz but 3.4 ps or less at 3.5 GHz.
+- At ss the decision still moves with the number of samplers drawing through a footer (at
+  least 1.9 ps, against 3.5 ps before): the aperture bench's 11.54 ps lies 0.19 ps below the
+  ss window, and with eleven replica loads the ss runs needed 8.2 to 9.8 ps. Driving the second
+  side from x's complement left the pair undecided (code 11 at two steps); a 1-fin footer per
+  sampler decided later than 18.6 ps, too late for the replica.
+- The later decision needs a longer replica for the same codes: replica_loads 6 to 10. Eleven
+  put a fresh pass at ss and 3.5 GHz at f = 15.07, so ff at 4 GHz still needs 0.37 (DR5).
+- edet bench at ss: 0 failures over its 21 cases (settle 74.9 ps, margin 26.0 ps).
+
+Range crossings and wire load
+-----------------------------
+
+`make crossings` (doc/crossings.rst) ran every block's shortest bench at four crossings of
+the ranges, on the cells before the receiver, pr load and sampler changes:
+
+- The edge detector fails its three-pulse case at ff, 125 C, 0.665 V: the register loaded
+  c = 21 with fronts at 3, 12 and 21. A pulse tail leaving groups 0 and 1 after the precharge
+  pulls their footers down, and y0 to y15 fall before sck, so group 2 wins. A pass admits one
+  pulse, so the loop never meets this case, but the guard test fails; listed as a miss, and
+  not yet run with the new samplers.
+- The narrowest pulse that crosses the line is 26.7 ps with ss devices and fast passives,
+  against pgen's 36.9 ps there: the least margin of the cunit rows.
+- Every other block works at every crossing.
+
+`make wire-study` reruns benches model and loop with every wire doubled (about 2.5
+CPU-hours; not run whole). Its cheapest part at tt (`tclsh tcl/wire_study.tcl study -benches
+path -corners tt`) moved the 4 GHz code from 9 to 5 (front 9.42 to 5.69 units), the unit from
+11.96 to 15.75 ps, the fine step from 1.159 to 1.559 ps and the fixed path from 131.2 to
+151.6 ps. Scaled by these ratios, the ss front would fall near 1.5 units, below
+coarse_code_min: an estimate, not a run.
+
 Random jitter of the output path
 --------------------------------
 
