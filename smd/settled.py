@@ -43,7 +43,7 @@ def settle(code, error):
     The final span is the last code and the code it last came from; they must differ by
     one step. The run settles at its entry into that span after the last cycle outside
     it, and it counts as settled once the code has changed inside the span twice (a
-    reversal, so both codes were held) and the last code has been held HOLD cycles. The
+    reversal, so both codes were held) and held the code of that reversal HOLD cycles. The
     dwells, errors and mean code are taken over one dither period, from the entry to the
     reversal.
     """
@@ -65,9 +65,8 @@ def settle(code, error):
     entry = int(outside[-1]) + 1 if outside.size else 0
     entry = max(entry, first)
     inside_changes = changes[changes > entry]
-    held = code.size - int(changes[-1])
-    settled = high - low == 1 and inside_changes.size >= 2 and held >= HOLD
     end = int(inside_changes[1]) + HOLD if inside_changes.size >= 2 else -1
+    settled = high - low == 1 and end > 0 and code.size >= end
 
     # one dither period: from the entry to the reversal, so each code counts its own dwell
     window = slice(entry, int(inside_changes[1]) if inside_changes.size >= 2 else code.size)

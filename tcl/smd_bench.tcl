@@ -357,13 +357,7 @@ proc bench::main {argv} {
     # The phase-domain model with this bench's figures, from the deck's preset, gives the
     # run's length: its own settling and the margin of smd.settled, plus the deck's first
     # cycles before the logic's first vote.
-    # The settled run compares the model with the transistors from the preset codes, so there
-    # the model's plant goes through the output path measured at those codes.
     set d_model [pin_path $dfix]
-    if {$mode ne "loop"} {
-        set d_start [pathdelay $setup 4.0e9 $c $f]
-        set d_model [pin_path [expr {$d_start - $c * $u - $f * $s}]]
-    }
     set params [write_params [file join [dict get $setup dir] settled_params.txt] [dict create \
         period $period_ps unit [format %.4f $u] fine_step [format %.4f $s] nf $nf \
         d_fix [format %.3f $d_model] offset $offset]]
