@@ -414,6 +414,86 @@ block figures of the tree runs above), quadrature section at the model's default
   feedback receiver by 2.2 ps against the reference receiver, which is the first thing to
   match.
 
+Settled loop on transistors
+---------------------------
+
+`make loop-settled CORNER=C` (bench mode loop-settled of tcl/smd_bench.tcl): the core, the real
+tree and the logic in d_cosim from the codes that the behavioural fit puts 10 ps late, for the
+cycles that the model from the same start needs to settle plus two votes, at a 1 ps step.
+smd.settled finds the final dither span (the last code and the one before it), the entry into
+it after the last cycle outside, and counts the run settled once the code has reversed inside
+the span and held the reversal's code for a vote. The static phase error is the mean error
+from the entry to the reversal, which holds each code for its own dwell. Runs of 2026-12-21
+on commit eff8d45 (the old receiver and samplers, loop offset -0.91 / -2.65 / +0.06 ps), the
+three corners side by side with up to twelve other runs on the machine; CPU from /proc:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - preset codes (c, f), start error (ps)
+     - (10, 8), 9.52
+     - (4, 9), 6.57
+     - (17, 12), 10.72
+   * - run (reference cycles, ns), CPU seconds
+     - 96, 24.5, 4,658
+     - 72, 18.5, 3,104
+     - 88, 22.5, 4,400
+   * - settling cycles from the first code change
+     - 32
+     - 32
+     - 40
+   * - final dither (c, f)
+     - (9, 9) and (10, 0)
+     - (4, 3) and (4, 4)
+     - (16, 9) and (16, 10)
+   * - static phase error (ps, signed)
+     - -0.73
+     - -2.42
+     - -0.29
+   * - code move (fine steps)
+     - -8.5
+     - -5.5
+     - -12.5
+   * - power (mW)
+     - 0.50
+     - 0.43
+     - 0.63
+   * - model: settling cycles, code move
+     - 32, -8.5
+     - 32, -5.5
+     - 32, -11.5
+   * - model_settle_error_pct, model_code_error_pct
+     - 0.0, 0.0
+     - 0.0, 0.0
+     - 20.0, 8.0
+
+- No cycle missed its tree-end edge, and every run corrected the right way. The static phase
+  errors follow the loop offsets of those cells (-0.91 / -2.65 / +0.06 ps), which the receiver
+  change has since removed.
+- The model first missed the ss run by 50 % in settling and 18 % in code move (tt 25 % and
+  12 %): it started 2.0 ps later than the transistors at ss (8.61 against 6.57 ps). Cause: the
+  output path runs time the tree end at the feedback receiver's output, while the model's
+  error and the loop offset are read at the pins, so the feedback receiver's excess delay
+  (2.24 ps at ss with the old receiver) was counted twice. The model's fixed path is now
+  referred to the pins with the receiver delays of the offset bench (bench::pin_path), for the
+  relock rows of bench `model` too, and the start errors agree within 0.2 ps (9.44 against
+  9.52 at tt, 6.37 against 6.57 at ss). Putting the model through an extra path run at the
+  preset codes was tried as well and agreed less well (9.23 and 6.10 ps), so it was dropped.
+- At ff the model reaches the same dither one code higher (170 and 171 against 169 and 170)
+  and counts 32 cycles against 40: model_settle_error_pct is 20.0, on its limit.
+- At 3,100 to 4,700 CPU-seconds a corner these runs do not fit CI's budget (W1), so CI's
+  bench `loop` holds the loop at the model's two dither codes instead: each held run starts the
+  logic in acquisition at one code and ends after its first vote (11 reference cycles), the
+  detector's decision shows in the direction of that vote, and a pair that does not bracket
+  the flip moves one step towards it, at most twice. static_phase_error_ps is the mean of the
+  two codes' errors. model_settle and model_code stay with this make target.
+- smd.settled first called a run unsettled when a tracking step followed the reversal in the
+  last cycle of the run (ff); a reversal held for one vote now settles the run.
+
 Edge detector samplers
 ----------------------
 
