@@ -73,8 +73,9 @@ Simulation cost
 - A settled transistor run from codes 10 ps off lock needs about 90 to 100 reference cycles
   at tt (the model from the same start settles at cycle 72 with the bench's margin of two
   votes and the deck's eight lead cycles on top): 24.5 ns at tt, 18.5 ns at ss, 22.5 ns at ff.
-  At 1 ps that is about 3,200 CPU-seconds at tt on a quiet machine (130 s a ns), against the
-  aim of 30 CPU-minutes a corner and CI's 200 CPU-minutes for all benches. The acquisition
+  At 1 ps the runs took 3,104 to 4,658 CPU-seconds a corner (168 to 196 CPU-seconds a ns with
+  the machine loaded; Settled loop on transistors), against the aim of 30 CPU-minutes a corner
+  and CI's 200 CPU-minutes for all benches. The acquisition
   already steps by 4, 2 and 1 fine steps (W1), and one vote a divided-clock period (eight
   reference cycles) sets the pace: from 10 ps the loop needs seven votes to reach its dither
   and two more to reverse inside it. The settled run is therefore a make target
