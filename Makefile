@@ -64,8 +64,9 @@ crossings: levels
 wire-study:
 	tclsh tcl/wire_study.tcl study
 
+# Lock transient of a settled run; C and F are the run's preset codes (preset_c, preset_f)
 plots:
-	$(PYTHON) scripts/plot_lock.py
+	PYTHONPATH=. $(PYTHON) scripts/plot_lock.py --corner $(CORNER) --c $(C) --f $(F)
 
 clean:
 	rm -rf $(BUILD)
