@@ -24,7 +24,7 @@ namespace eval bench {
     # reference cycles that the deck spends before the logic's first vote
     variable loop_step {tmax 1p tolerances {}}
     variable deck_lead 8
-    variable held_cycles 11
+    variable short_cycles 18
 }
 
 # SET-UP
@@ -334,9 +334,6 @@ proc bench::main {argv} {
         return
     }
 
-    # LOOP OFFSET, FOR THE MODEL OF THE SETTLED RUN
-    set offset [model_offset [offset_figures $setup]]
-
     # LOOP: BEHAVIOURAL SETTLING RUN
     set period_ps 250.0
     set position [dict get $positions 4.0e9]
@@ -353,10 +350,19 @@ proc bench::main {argv} {
     figure preset_c $c
     figure preset_f $f
 
+    # TRANSISTOR RUN OF CI
+    # The settled run does not fit CI's budget (design notes, Simulation cost), so CI runs the
+    # first votes from the same preset on transistors.
+    if {$mode eq "loop"} {
+        short_run $setup $c $f $nf $settle
+        return
+    }
+
     # MODEL OF THE SETTLED RUN
-    # The phase-domain model with this bench's figures, from the deck's preset, gives the
-    # run's length: its own settling and the margin of smd.settled, plus the deck's first
-    # cycles before the logic's first vote.
+    # The phase-domain model with this bench's figures and loop offset, from the deck's
+    # preset, gives the run's length: its own settling and the margin of smd.settled, plus
+    # the deck's first cycles before the logic's first vote.
+    set offset [model_offset [offset_figures $setup]]
     set d_model [pin_path $dfix]
     set params [write_params [file join [dict get $setup dir] settled_params.txt] [dict create \
         period $period_ps unit [format %.4f $u] fine_step [format %.4f $s] nf $nf \
@@ -364,11 +370,6 @@ proc bench::main {argv} {
     set plan [measure smd.settled plan --params $params --c $c --f $f --q-off $bench::q_off]
     set cycles [expr {[sim::need $plan model_cycles "model of the settled run"] + $bench::deck_lead}]
     if {$mode eq "loop-full"} { set cycles [dict get $setup cycles] }
-
-    if {$mode eq "loop"} {
-        held_figures $setup $plan $nf $settle
-        return
-    }
 
     # SETTLED RUN ON TRANSISTORS
     set run_name [expr {$mode eq "loop-full" ? "loop-full" : "loop-settled"}]
@@ -416,78 +417,26 @@ proc bench::main {argv} {
         settled transistor run's count, correction sign and settling"
 }
 
-# (c, f) moved by one fine step, carried as the logic carries it
-proc bench::fine_step {c f step nf} {
-    incr f $step
-    if {$f > 16} { return [list [expr {$c + 1}] [expr {$f - $nf}]] }
-    if {$f < 0} { return [list [expr {$c - 1}] [expr {$f + $nf}]] }
-    return [list $c $f]
-}
-
-# HELD DITHER CODES
-# The settled run costs more than CI can spend (loop cost table, design notes), so CI holds the
-# loop at the two codes of the model's final dither instead: each run starts the logic in
-# acquisition at one code and lasts until its first vote has moved the code, which shows the
-# detector's decision there. The flip must lie between the two codes (late at the upper,
-# early at the lower); if it does not, the pair moves one step towards it, at most twice.
-proc bench::held_run {setup c f nf} {
-    set run [loop_transistor $setup 4.0e9 $c $f $nf $bench::q_off $bench::held_cycles \
-        held-c$c-f$f $bench::loop_step]
-    set move [dict get $run code_move_steps]
-    if {$move == 0} { error "held run at ($c, $f): the logic's first vote moved no code" }
-    if {[dict get $run miscounts] != 0} {
-        error "held run at ($c, $f): [dict get $run miscounts] cycles without one tree-end edge"
+# Short transistor run of CI: the loop on transistors from the preset codes for the first
+# votes; with the behavioural settling run it makes the specification's two-run fallback.
+proc bench::short_run {setup c f nf settle} {
+    set cycles $bench::short_cycles
+    set run [loop_transistor $setup 4.0e9 $c $f $nf $bench::q_off $cycles loop-transistor \
+        $bench::loop_step]
+    set source "transistor loop run, $cycles reference cycles from preset codes ($c, $f)"
+    foreach name {miscounts error_start_ps error_end_ps code_move_steps first_code_change_cycle
+        cpu_s sim_ns} {
+        figure transistor_$name [dict get $run $name] $source
     }
-    dict set run late [expr {$move < 0}]
-    return $run
-}
-
-proc bench::held_figures {setup plan nf settle} {
-    set low [list [sim::need $plan model_dither_low_c "model dither"] \
-        [sim::need $plan model_dither_low_f "model dither"]]
-    set high [list [sim::need $plan model_dither_high_c "model dither"] \
-        [sim::need $plan model_dither_high_f "model dither"]]
-    set runs [dict create]
-    set cpu 0.0
-    for {set attempt 0} {1} {incr attempt} {
-        foreach codes [list $low $high] {
-            if {![dict exists $runs $codes]} {
-                dict set runs $codes [held_run $setup {*}$codes $nf]
-                set cpu [expr {$cpu + [dict get $runs $codes cpu_s]}]
-            }
-        }
-        set low_late [dict get $runs $low late]
-        set high_late [dict get $runs $high late]
-        if {!$low_late && $high_late} break
-        if {$attempt == 2} {
-            error "held runs: no flip of the detector's decision between ($low) and ($high) after\
-                two moves"
-        }
-        # both late: the flip lies below; both early: above
-        set step [expr {$low_late ? -1 : 1}]
-        set low [fine_step {*}$low $step $nf]
-        set high [fine_step {*}$high $step $nf]
-    }
-    set error_low [dict get $runs $low error_start_ps]
-    set error_high [dict get $runs $high error_start_ps]
-    set mean [expr {($error_low + $error_high) / 2.0}]
-    set source "held runs on transistors at the dither codes ([join $low {, }]) and\
-        ([join $high {, }]), $bench::held_cycles reference cycles each, time step\
-        [dict get $bench::loop_step tmax]"
-    figure held_low_c [lindex $low 0] $source
-    figure held_low_f [lindex $low 1] $source
-    figure held_error_low_ps $error_low "$source; error before the logic's first vote"
-    figure held_error_high_ps $error_high "$source; error before the logic's first vote"
-    figure held_runs [dict size $runs] $source
-    figure held_cpu_s [format %.1f $cpu] $source
-    figure static_phase_error_signed_ps [format %.3f $mean] \
-        "$source; mean of the two codes' errors, which the tracking dither holds for equal dwells"
-    figure static_phase_error_ps [format %.3f [expr {abs($mean)}]] \
-        "$source; mean of the two codes' errors, which the tracking dither holds for equal dwells"
-    figure power_mw [dict get $runs $high power_mw] "$source, core supply over the upper code's run"
-    set held [expr {[dict get $settle lock_held] && !$low_late && $high_late}]
-    figure lock_held $held "two-run fallback: behavioural settling run to the lock flag, and the\
-        held transistor runs' count and the detector's decision on either side of the flip"
+    figure power_mw [dict get $run power_mw] "$source, core supply averaged over the last cycles"
+    set sign_ok [expr {[dict get $run code_move_steps] != 0 && \
+        ([dict get $run code_move_steps] < 0) == ([dict get $run error_start_ps] > 0)}]
+    set count_ok [expr {[dict get $run miscounts] == 0}]
+    figure transistor_sign_ok $sign_ok $source
+    figure transistor_count_ok $count_ok $source
+    set held [expr {[dict get $settle lock_held] && $sign_ok && $count_ok}]
+    figure lock_held $held "two-run fallback: behavioural settling run, and the transistor run's\
+        count and correction sign"
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
