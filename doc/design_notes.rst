@@ -486,12 +486,17 @@ three corners side by side with up to twelve other runs on the machine; CPU from
   preset codes was tried as well and agreed less well (9.23 and 6.10 ps), so it was dropped.
 - At ff the model reaches the same dither one code higher (170 and 171 against 169 and 170)
   and counts 32 cycles against 40: model_settle_error_pct is 20.0, on its limit.
-- At 3,100 to 4,700 CPU-seconds a corner these runs do not fit CI's budget (W1), so CI's
-  bench `loop` holds the loop at the model's two dither codes instead: each held run starts the
-  logic in acquisition at one code and ends after its first vote (11 reference cycles), the
-  detector's decision shows in the direction of that vote, and a pair that does not bracket
-  the flip moves one step towards it, at most twice. static_phase_error_ps is the mean of the
-  two codes' errors. model_settle and model_code stay with this make target.
+- At 3,100 to 4,700 CPU-seconds a corner these runs do not fit CI's budget (W1). We tried to
+  take the static phase error in CI from transistor runs held at the model's two dither codes,
+  each starting the logic in acquisition at one code and ending after its first vote (11
+  reference cycles, 591 CPU-seconds), the vote's direction showing the detector's decision.
+  The first such run at tt, with the new receiver, sat at (9, 9) with -0.53 ps and voted late,
+  while the offset bench puts the flips at -0.17 ps (from early) and -0.36 ps (from late). A
+  first vote so near the flip does not show the decision that the dither would see (the
+  detector's history at the start is the deck's, not the dither's), and with the bracket search
+  the runs would have cost up to 2,400 CPU-seconds a corner. CI's bench `loop` therefore keeps
+  the 18-cycle transistor run of the two-run fallback, and static_phase_error, model_settle and
+  model_code stay with this make target.
 - smd.settled first called a run unsettled when a tracking step followed the reversal in the
   last cycle of the run (ff); a reversal held for one vote now settles the run.
 
