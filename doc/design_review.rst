@@ -89,10 +89,10 @@ Findings
      - breaks static_phase_error, model_settle, model_code
      - one transistor deck a corner, started near lock; the loop bench prints its own
        CPU time and simulated span
-     - the settled run costs 3,100 to 3,300 CPU-seconds a corner (W1), so it is the make
-       target `loop-settled`; bench `loop` holds the loop at the model's two dither codes on
-       transistors for static_phase_error, and model_settle and model_code come from the
-       make target
+     - the settled run costs 3,100 to 4,700 CPU-seconds a corner (W1), so it is the make
+       target `loop-settled`, which gives static_phase_error, model_settle and model_code
+       (design notes, Settled loop on transistors); CI keeps the two-run fallback for lock,
+       and those three rows stay pending in CI
    * - DR9
      - a code register can load on a pm edge at which the logic's outputs still change
      - loses margin
@@ -190,9 +190,8 @@ Work plan after the first loop
        `acquisition_10ps`, each at the three corners' step sizes. Cost measured
        (design notes, Simulation cost): the loop deck keeps its 1 ps step (2 ps moves the
        errors by 1.6 ps), and the settled run from 10 ps still needs 72 to 96 reference
-       cycles, 3,100 to 3,300 CPU-seconds a corner on a loaded machine, because one vote
-       takes eight reference cycles. It is the make target `loop-settled`, and CI holds the
-       loop at the two dither codes instead
+       cycles, 3,100 to 4,700 CPU-seconds a corner on a loaded machine, because one vote
+       takes eight reference cycles. It is the make target `loop-settled`; still open for CI
    * - W3
      - starting a transistor deck through register writes costs a divided-clock period
        (2 ns, about 4 CPU-minutes) a write and lets c load with a pulse in the line
