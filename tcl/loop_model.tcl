@@ -210,21 +210,34 @@ proc bench::run_model {run path} {
     return [measure smd.model $run --params $path]
 }
 
-# Least delay of the samplers' decision after the sampling edge that gives the code the
-# measure pass loaded from its front position there. The samplers count a front that
-# reaches the next tap a few ps after sck, so the loaded code can be one above the floor of
-# the position. The least such delay keeps the model's replica as long as the transistors
-# allow, which is the cautious side for a pass that finds the line empty. One femtosecond
-# more keeps the model's floor on the code after the replica delay is rounded.
-proc bench::decision_delay {u position code} {
-    foreach value [list $u $position $code] {
+# Least delay of the samplers' decision after the sampling edge that gives every loaded code
+# from its front position there, over the measure passes given as position and code pairs.
+# The samplers decide a few ps after sck, so a code can be one above the floor of the
+# position at sck; each pass bounds the delay from both sides, and the delay must fit them
+# all. The least such delay keeps the model's replica as long as the transistors allow,
+# which is the cautious side for a pass that finds the line empty. One femtosecond more
+# keeps the model's floor on the code after the replica delay is rounded.
+proc bench::decision_delay {u args} {
+    if {[llength $args] == 0 || [llength $args] % 2} {
+        error "decision delay: give position and code pairs"
+    }
+    set low 0.0
+    set high Inf
+    foreach value [concat [list $u] $args] {
         if {![string is double -strict $value]} { error "decision delay: '$value' is no number" }
     }
-    set floor [expr {int(floor($position))}]
-    if {$code != $floor && $code != $floor + 1} {
-        error "decision delay: code $code is neither the floor of the front position $position nor one above"
+    foreach {position code} $args {
+        set floor [expr {int(floor($position))}]
+        if {$code != $floor && $code != $floor + 1} {
+            error "decision delay: code $code is neither the floor of the front position $position nor one above"
+        }
+        set low [expr {max($low, ($code - $position) * $u)}]
+        set high [expr {min($high, ($code + 1 - $position) * $u)}]
     }
-    return [format %.4f [expr {max(0.0, ($code - $position) * $u) + 1e-3}]]
+    if {$low + 1e-3 >= $high} {
+        error "decision delay: no single delay gives every loaded code (from $low to $high ps)"
+    }
+    return [format %.4f [expr {$low + 1e-3}]]
 }
 
 # Relock and cold lock in the model with this corner's figures
@@ -238,10 +251,15 @@ proc bench::relock_figures {setup} {
     }
     set position [sim::need $figures front_position_4g0 "model parameters"]
     dict set measured d_rep_ps [format %.3f [expr {250.0 - $position * [dict get $measured u_ps]}]]
-    dict set measured d_samp_ps [decision_delay [dict get $measured u_ps] $position \
-        [sim::need $figures code_4g0 "model parameters"]]
+    set passes {}
+    foreach tag {3g0 3g5 3g7 4g0} {
+        lappend passes [sim::need $figures front_position_$tag "model parameters"] \
+            [sim::need $figures code_$tag "model parameters"]
+    }
+    dict set measured d_samp_ps [decision_delay [dict get $measured u_ps] {*}$passes]
     figure model_decision_delay_ps [dict get $measured d_samp_ps] \
-        "least sampler decision delay after sck that gives the loaded 4 GHz code from its front position"
+        "least sampler decision delay after sck that gives the loaded code from its front position\
+        at 3.0, 3.5, 3.7 and 4.0 GHz"
 
     dict set measured offset_ps [model_offset [offset_figures $setup]]
     dict set measured d_fix_ps [pin_path [dict get $measured d_fix_ps]]

@@ -77,6 +77,19 @@ def test_decision_delay_gives_the_code_back_as_the_model_floors_it():
         assert int((250.0 - d_rep + delay) // u) == code
 
 
+def test_decision_delay_fits_every_pass():
+    # ss line runs: 3.7 GHz one above its floor needs 8.05 ps, 3.5 GHz allows up to 9.7 ps
+    passes = "8.230 8 5.439 5 4.534 5 3.348 3"
+    assert float(tcl(f"bench::decision_delay 17.275 {passes}")) == pytest.approx(8.051, abs=0.002)
+    # the same passes in the other order give the same delay
+    passes = "3.348 3 4.534 5 5.439 5 8.230 8"
+    assert float(tcl(f"bench::decision_delay 17.275 {passes}")) == pytest.approx(8.051, abs=0.002)
+
+
+def test_decision_delay_fails_when_no_delay_fits_every_pass():
+    assert tcl("bench::decision_delay 17.275 4.1 5 5.8 5").startswith("ERROR:decision delay: no single delay")
+
+
 def test_decision_delay_of_a_code_off_by_more_than_one_fails():
     assert tcl("bench::decision_delay 17.239 3.825 5").startswith("ERROR")
     assert tcl("bench::decision_delay 17.239 3.825 2").startswith("ERROR")
