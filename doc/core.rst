@@ -57,8 +57,8 @@ path delay 175.0 ps at ss against 131.2 ps at tt, coarse unit 17.25 ps against 1
      - note
    * - ck_r
      - rx
-     - input clock, 50% duty
-     - about 12 ps after ckin
+     - input clock, about 52% high (the receiver's falling edge is slower)
+     - about 12 ps after ckin on the rising edge
    * - p0
      - pgen
      - rises about 20 ps after ck_r rises, 30 ps wide
@@ -134,7 +134,8 @@ Leaf cells
      - buffer from a logic output into the core
    * - rx
      - in out
-     - non-inverting receiver, about 12 ps
+     - non-inverting receiver, about 12 ps rising; its first stage fires on the lower half
+       of a rising edge, so the delay hardly depends on the input edge (15-fin input)
    * - pgen
      - ck run pass p0 pr
      - p0 = pulse on rising ck while run; pr = p0 while pass
@@ -165,7 +166,8 @@ Leaf cells
      - dummy equal to the 32 sampler clock inputs
    * - edet
      - t0..t31 sck ckr samp ldt cld cs0..cs4 en0..en31 c0..c4 ovf
-     - samplers, leading-edge encoder, c register, 5 to 32 decoder
+     - clocked sense-amplifier samplers behind four group footers, leading-edge encoder,
+       c register, 5 to 32 decoder
    * - fstage
      - in l0..l15 out
      - in is active low (mirror output), out is pm; each l = 1 adds one load
