@@ -92,8 +92,9 @@ unit inside the specification's 2 to 30 at each end. A slower tree-end edge adds
 
 ## Set-up and use
 
-The machine needs ngspice 45 (with OSDI and d_cosim/ivlng), Icarus Verilog, Tcl, Python
-3.11 and the ASAP7 kit under `$PDK_ROOT`. The Python packages (NumPy, pytest, matplotlib
+The machine needs ngspice 45 (with OSDI and d_cosim/ivlng), Icarus Verilog, Tcl, GNU time
+(/usr/bin/time, which reports each run's CPU), Python 3.11 and the ASAP7 kit under
+`$PDK_ROOT`. The Python packages (NumPy, pytest, matplotlib
 and cocotb) are in `requirements.txt`, and `make` installs them. SciPy is not used: the
 phase-domain model steps the loop one reference cycle at a time and needs no solver or
 fit. The sign-off tool `signoff` must be on the path:
@@ -107,8 +108,17 @@ signed off (`SIGNOFF OPEN` means every failure is on the pending list).
 - `make logic` runs the logic bench alone (cocotb cases around the model's core and the
   Icarus reset test).
 
-Longer runs are make targets: `make loop-full CORNER=tt` runs the whole lock on
-transistors (hours), and `make plots` draws the lock transient from the last loop run.
+Longer runs are make targets, outside CI, with their results in the design notes:
+
+- `make loop-settled CORNER=C` runs the settled loop on transistors from codes 10 ps off
+  lock with the model from the same start (about an hour a corner), and `make plots
+  CORNER=C C=c F=f` draws its lock transient (c and f are the run's preset codes).
+- `make loop-full CORNER=C CYCLES=N` runs the loop on transistors for N reference cycles.
+- `make loop-cost` compares the loop deck's CPU and errors at 1, 2 and 3 ps time steps.
+- `make carry CORNER=C` runs the forced carries of design review DR6 and DR9.
+- `make crossings` runs every block's shortest bench at the range crossings
+  (doc/crossings.rst), and `make wire-study` reruns benches model and loop with every wire
+  load doubled.
 
 ## Layout
 
