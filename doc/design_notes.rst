@@ -726,12 +726,10 @@ the tree-end periods, and the register loads per upd toggle. 15 reference cycles
 CPU ledger
 ----------
 
-CPU seconds of each CI bench at each corner in the sign-off run on commit d71f39b
-(2026-12-21, 8 cores, seven benches side by side, 28 minutes of wall time, 138 CPU-minutes
-for the whole of .ci/run). Each bench's total was read from its process and its children
-every 10 s, so it is low by up to 10 s. The parts are ngspice's analysis times from the
-run's logs, and the rtm deck's wall time, which it prints because the deck has no
-analysis time of its own.
+CPU seconds of each CI bench at each corner in the sign-off run on commit 56b72f2
+(2026-12-21, 8 cores, seven benches side by side, 42 minutes of wall time for the whole of
+.ci/run). Each bench's total was read from its process and its children every 10 s, so it is
+low by up to 10 s. The parts are the CPU of their ngspice runs as /usr/bin/time reports it.
 
 .. list-table::
    :header-rows: 1
@@ -741,43 +739,54 @@ analysis time of its own.
      - ss
      - ff
    * - model (whole bench)
-     - 1,569
-     - 1,529
-     - 1,660
-   * - model: quadrature section runs and trim search (ten runs)
-     - 414
-     - 409
-     - 473
-   * - model: rtm deck (wall)
-     - 229
-     - 244
-     - 227
-   * - model: offset bench (probe and three sweeps)
-     - 75
-     - 72
-     - 68
-   * - model: the rest (line runs at four frequencies, three path runs, the model),
-       by difference
-     - 851
-     - 804
-     - 892
+     - 3,450
+     - 2,185
+     - 2,215
+   * - model: quadrature trim on transistors
+     - 587
+     - 563
+     - 619
+   * - model: rtm deck
+     - 410
+     - 420
+     - 403
+   * - model: offset bench
+     - 122
+     - 112
+     - 137
+   * - model: random jitter estimate (ss only)
+     -
+     - 201
+     -
+   * - model: mismatch, two seeds (tt only)
+     - 1,320
+     -
+     -
+   * - model: the rest (line runs at four frequencies, three path runs, the model), by
+       difference
+     - 1,011
+     - 889
+     - 1,056
    * - loop (whole bench)
-     - 1,168
-     - 1,077
-     - 1,228
+     - 1,399
+     - 1,242
+     - 1,481
    * - loop: 18-cycle transistor run
-     - 801
-     - 746
-     - 838
+     - 1,047
+     - 902
+     - 1,104
    * - logic (once, no corner)
-     - 19
+     - 26
      -
      -
 
-The benches add up to 8,250 CPU-seconds (138 minutes), under the budget of 200
-CPU-minutes, so CI fits a 2-core machine's 120 minutes with about 70 minutes of benches.
-The flow and the planted faults are still to come; a fault on bench `model` would add
-about 26 CPU-minutes a corner.
+The benches add up to 11,998 CPU-seconds, 200.0 minutes: on the budget of 200 CPU-minutes,
+with no margin, where the run before this work took 138. What grew: the mismatch seeds
+(1,320 s), the edge detector's new samplers and the four-stage receiver in every core run
+(the 18-cycle run from 801 to 1,047 s at tt), the jitter estimate at ss (201 s), and the
+trim and rtm runs, which now report CPU where they reported wall time before. CI does not fit
+a 2-core machine's 120 minutes with margin (W2, still open). The cheapest cuts are one
+mismatch seed, and the line and path runs that benches model and loop both make at 4 GHz.
 
 Whole lock on transistors at tt
 -------------------------------
