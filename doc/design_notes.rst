@@ -410,10 +410,18 @@ block figures of the tree runs above), quadrature section at the model's default
   ff). The sign-off run on commit d71f39b gives 0.62 / 0.45 / 0.77 units at cycle 8 and
   1.60 / 2.13 / 0.65 steps at cycle 350 at tt / ss / ff, and cold lock in 96 / 88 / 104
   cycles: relock_cycle8 is met at every corner, relock_cycle350 at tt and ff.
-- Still open at ss: relock_cycle350 needs the loop offset at ss brought under about
-  0.6 ps. The tree end's slower edge at ss (12.7 ps against 9.0 ps at ckin) slows the
-  feedback receiver by 2.2 ps against the reference receiver, which is the first thing to
-  match.
+- Attempt 3: the receiver that hardly depends on its input edge (Loop offset at the
+  detector) brings the loop offset to -0.27 / -0.45 / -0.26 ps. With it and the new samplers
+  the ss measure pass at 4 GHz dropped to c = 3 (front 3.35 units at sck), and a model bench
+  by hand at ss gave 1.10 steps at cycle 350 but 3.18 units at cycle 8: after +2.5 units of
+  drift from f = 0 the exit pass found the line empty again, because the model took the least
+  decision delay that gives the 4 GHz code alone (0 ps). The new samplers decide several ps
+  after sck, and the four line runs at ss together bound that delay to 8.05 to 9.7 ps (the
+  3.7 GHz code is one above its floor at sck); the model now takes the least delay that gives
+  all four codes (bench::decision_delay). The sign-off run on commit 56b72f2 gives 0.80 / 0.73
+  / 0.42 units at cycle 8 and 1.21 / 0.78 / 0.85 steps at cycle 350 at tt / ss / ff, and cold
+  lock in 88 / 104 / 104 cycles (with the line noise of the jitter estimate): every relock row
+  is met at every corner.
 
 Settled loop on transistors
 ---------------------------
@@ -688,8 +696,11 @@ the receiver change):
 - The trim takes out what the mismatch does to the quadrature section: at its fixed start
   code seed 1 sat 3.20 ps and seed 2 4.64 ps from T/4, and after the trim both are within
   1.0 ps.
-- The offset spread over the three seeds (-1.30 to +1.49 ps) is larger than the nominal
-  offset after the receiver change. The offset bench's own driver and load devices sit in the
+- The sign-off run on commit 56b72f2 (new receiver and samplers) gives seed 1: 2.10 ps, 51.12 %,
+  fine span 1.93 units, loop offset -1.24 ps; seed 2: 1.34 ps, 51.46 %, 1.60 units, +1.61 ps;
+  quad_error_mismatch_ps 2.10 against the limit of 5, in 1,320 CPU-seconds.
+- The offset spread over the seeds (-1.30 to +1.61 ps) is larger than the nominal offset
+  after the receiver change, and larger than the 0.6 ps that relock_cycle350 leaves at ff. The offset bench's own driver and load devices sit in the
   deck and stay nominal, so the spread is that of the core's receivers and detector only.
 
 Forced carry (DR6, DR9)
