@@ -26,52 +26,63 @@ that made it (`tclsh tcl/smd_bench.tcl BENCH -corner C`, or `signoff run`).
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
-| coarse code, 3.0 / 3.5 / 3.7 / 4.0 GHz | 16 / 12 / 11 / 9 | 9 / 6 / 5 / 4 | 26 / 21 / 19 / 17 | 2 to 30 | schematic, bench model |
-| coarse unit u (ps) | 11.96 | 17.25 | 8.70 | | schematic, output path runs of bench model |
-| fine step s (ps) | 1.159 | 1.623 | 0.883 | | schematic, same |
-| fine span (units) | 1.55 | 1.51 | 1.62 | at least 1.25 | schematic, same |
-| fixed path delay at c = 0, f = 0 (ps) | 131.2 | 175.0 | 101.8 | | schematic, same |
-| fine code a fresh pass needs, 3.0 to 4.0 GHz | 6.53 to 9.68 | 1.90 to 5.56 | 0.37 to 6.10 | 1 to 15 (design review DR5) | schematic line and path runs of bench model; ff at 4 GHz still below the window |
-| quadrature tap after trim, qp1 - T/4 (ps) | 1.36 | 1.24 | 0.54 | 5 | schematic, trim on transistors in bench model, worse of the two dither codes |
-| main clock duty after trim, quadrature clock on and off | 51.4 % | 51.7 % | 50.7 % | 47 to 53 % | schematic, same |
-| trim search: votes, transistor runs | 6, 5 | 6, 5 | 6, 5 | | schematic, same |
-| loop offset at the detector, both receivers (ps) | -0.91 | -2.65 | 0.06 | | schematic, offset bench in bench model |
-| stby to pass latency (reference cycles) | 1.69 to 2.57 | 1.74 to 2.63 | 1.65 to 2.53 | at most 3 (design review R5) | schematic, rtm bench in bench model |
+| coarse code, 3.0 / 3.5 / 3.7 / 4.0 GHz | 16 / 12 / 11 / 9 | 8 / 5 / 5 / 3 | 26 / 20 / 19 / 16 | 2 to 30 | schematic, bench model |
+| coarse unit u (ps) | 11.99 | 17.28 | 8.68 | | schematic, output path runs of bench model |
+| fine step s (ps) | 1.162 | 1.625 | 0.878 | | schematic, same |
+| fine span (units) | 1.55 | 1.50 | 1.62 | at least 1.25 | schematic, same |
+| fixed path delay at c = 0, f = 0 (ps) | 131.1 | 175.2 | 102.4 | | schematic, same |
+| fine code a fresh pass needs, 3.0 to 4.0 GHz | 6.27 to 9.47 | 5.36 to 14.87 | 3.50 to 11.21 | 1 to 15 (design review DR5) | schematic line and path runs of bench model |
+| samplers' decision delay after sck that gives all four codes (ps) | 4.07 | 8.05 | 4.87 | | least delay consistent with the four line runs of bench model |
+| quadrature tap after trim, qp1 - T/4 (ps) | 1.37 | 1.23 | 0.53 | 5 | schematic, trim on transistors in bench model |
+| the same over two mismatch seeds (20 mV delvtrand), worst (ps) | 2.10 | | | 5 | schematic, mismatch seeds 1 and 2 in bench model |
+| main clock duty after trim, quadrature clock on and off | 51.4 % | 51.7 % | 50.6 % | 47 to 53 % | schematic, trim on transistors in bench model |
+| loop offset at the detector, both receivers (ps) | -0.27 | -0.45 | -0.26 | | schematic, offset bench in bench model |
+| random jitter, ckin to tree end, 1 MHz to 2 GHz (ps rms) | | 0.59 | | 1.0 at ss | estimate from kick sensitivities and .noise along the edge (schematic), bench model |
+| stby to pass latency (reference cycles) | 1.70 to 2.59 | 1.77 to 2.65 | 1.66 to 2.55 | at most 3 (design review R5) | schematic, rtm bench in bench model |
 | largest glitch on ckdiv (% of supply) | 0.12 | 0.13 | 0.19 | 5 | schematic, same |
-| relock error at cycle 8 (coarse units) | 0.62 | 0.45 | 0.77 | 1 | model with this corner's bench figures, noiseless, worst over drift -2.5 to +2.5 units, entry f 0, 8, 16 and every ckdiv phase |
-| relock error at cycle 350 (fine steps) | 1.60 | 2.13 | 0.65 | 2 | same; ss missed, set by the loop offset |
-| cold lock (reference cycles) | 96 | 88 | 104 | 400 (stretch) | model, same figures, quadrature trim included |
+| relock error at cycle 8 (coarse units) | 0.80 | 0.73 | 0.42 | 1 | model with this corner's bench figures, noiseless, worst over drift -2.5 to +2.5 units, entry f 0, 8, 16 and every ckdiv phase |
+| relock error at cycle 350 (fine steps) | 1.21 | 0.78 | 0.85 | 2 | same |
+| cold lock (reference cycles) | 88 | 104 | 104 | 400 (stretch) | model, same figures, with the jitter estimate as line noise |
 | logic bench: failures, cases; reset test: unknown outputs | 0, 16; 0 | | | 0, at least 4; 0 | RTL in Icarus around the model's core (cocotb), typical plant |
 | lock held (two-run fallback) | 1 | 1 | 1 | 1 | bench loop |
-| settling from 10 ps off lock (cycles) | 112 | 88 | 104 | | bench loop: RTL in Icarus around the model's core fitted to the corner's schematic runs |
-| transistor run: error before the first step, after 18 cycles (ps) | 9.52, 0.62 | 6.57, -6.14 | 10.72, 3.56 | | bench loop: schematic closed loop, 18 reference cycles from the preset codes, logic in d_cosim |
-| transistor run: code move, miscounts | -8 steps, 0 | -8 steps, 0 | -8 steps, 0 | right sign, 0 | same (two acquisition steps of 4) |
-| core power near lock (mW) | 0.51 | 0.43 | 0.62 | 2.5 at tt | schematic, same run, core supply averaged over its last cycles |
-| analysis time of the 5 ns transistor run (s) | 801 | 746 | 838 | | same run, single-threaded ngspice, seven benches side by side |
+| settling run to the lock flag from 10 ps off lock (cycles) | 112 | 88 | 128 | | bench loop: RTL in Icarus around the model's core fitted to the corner's schematic runs |
+| transistor run: error before the first step, after 18 cycles (ps) | 10.30, 1.40 | 8.92, -3.78 | 9.49, 2.36 | | bench loop: schematic closed loop, logic in d_cosim |
+| transistor run: code move, miscounts | -8 steps, 0 | -8 steps, 0 | -8 steps, 0 | right sign, 0 | same |
+| core power near lock (mW) | 0.49 | 0.42 | 0.61 | 2.5 at tt | schematic, same run |
+| CPU of the 5 ns transistor run (s) | 1,047 | 902 | 1,104 | | same run, single-threaded ngspice |
 
-All figures are from one run: `signoff run signoff/smd.toml` in CI on a clean clone of
-commit d71f39b, 2026-12-21, which ran benches model, loop and logic side by side in 28
-minutes on 8 cores and ended SIGNOFF OPEN. Lock is judged by the specification's two-run
-fallback, since the settled lock on transistors at every corner is not yet affordable in
-CI: the settling run must lock and hold, and the transistor run must keep one tree-end
-edge a cycle and step the code in the direction that removes the error. The relock and
-cold-lock rows come from the phase-domain model run with the figures that the same bench
-has just measured at that corner. The settled transistor lock at every corner, the static
-phase error, the model comparison, the jitter estimate and the mismatch run are not
-measured yet: see the pending list.
+All figures above are from one run: `signoff run signoff/smd.toml` in CI (.ci/run) on a
+clean clone of commit 56b72f2, 2026-12-21, which ran benches model, loop and logic side by
+side in 42 minutes on 8 cores, used 200 CPU-minutes and ended SIGNOFF OPEN with 15 of 24
+rows passed. Lock in CI is judged by the specification's two-run fallback: the settling run
+must lock and hold, and the transistor run must keep one tree-end edge a cycle and step the
+code in the direction that removes the error.
 
-One longer run on transistors, by hand and before the rework of the logic, the tree and
-the replica: `make loop-full CORNER=tt CYCLES=200` (2026-12-20, schematic, 6,116 s of CPU)
-acquired from 11.9 ps one step a vote, borrowed from c at cycle 84 and then dithered
-between fine codes 10 and 11 with a mean error of 1.81 ps over its last 48 cycles, no edge
-missed (see the design notes).
+The settled loop on transistors costs 3,100 to 4,700 CPU-seconds a corner, more than CI can
+spend, so it is a make target. Its runs by hand (`make loop-settled CORNER=C`, 2026-12-21,
+on the cells of commit eff8d45, before the receiver and sampler changes, schematic):
 
-![Lock transient at tt](doc/lock_tt.png)
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| settling cycles from 10 ps off lock (first code change to the final dither span) | 32 | 32 | 40 | |
+| static phase error, dwell-weighted over the dither (ps) | 0.73 | 2.42 | 0.29 | 4 |
+| model against transistors: settling cycles, code move (%) | 0.0, 0.0 | 0.0, 0.0 | 20.0, 8.0 | 20, 20 |
+| run length (reference cycles), CPU (s) | 96, 4,658 | 72, 3,104 | 88, 4,400 | |
 
-The plot (`make plots` after the loop bench at tt by hand, `tclsh tcl/smd_bench.tcl loop`,
-on 2026-12-20, before the rework) shows the phase error and fine code of the settling run
-(behavioural core), of the 18-cycle transistor run and of the 200-cycle whole-lock run
-(both schematic) against reference cycle.
+The model figures use the model's fixed path referred to the pins, which the bench now does
+itself and which those runs' model was given by hand from their own offset bench. The static
+phase errors follow the loop offsets of those cells (-0.91 / -2.65 / +0.06 ps), since removed.
+
+![Settled lock at tt](doc/lock_tt.png)
+
+The plot (`make plots CORNER=tt C=10 F=8` after the settled run at tt above) shows the
+phase error and the code of the settled transistor run (schematic) and of the phase-domain
+model from the same preset codes, against reference cycle. The one-cycle dip of the
+transistor code at the borrow is the code read between the c and f register loads, not a
+pulse: the error of that cycle does not move. doc/lock_ss.png and doc/lock_ff.png show the
+other corners; doc/noise_ss.png shows the random jitter estimate by node at ss
+(`scripts/plot_noise.py`, from the table that bench model left at ss in the sign-off run
+on 56b72f2).
 
 Rows of the specification that are not met yet, and the parts not built yet, are listed
 with their reasons in `signoff/pending`; `doc/design_notes.rst` records the attempts.
