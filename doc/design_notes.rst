@@ -631,6 +631,8 @@ Runs by hand at ss (c = 4, f = 4, tcl/noise.tcl through bench::noise_figures):
      - 189
      - 499
 
+- The sign-off run on commit 56b72f2 (four-stage receiver, new samplers) gives 0.59 ps at ss
+  in 201 CPU-seconds, the receiver's part down from 0.12 to 0.05 ps (doc/noise_ss.png).
 - Doubling the kick to 20 aC moved the total from 0.626 to 0.623 ps, so the kicks are
   small enough to stay linear.
 - The same estimate by hand at tt (c = 9, f = 8) gives 0.476 ps and at ff (c = 17, f = 1)
