@@ -72,7 +72,8 @@ conditions where one exists.
      - works when
    * - rx (gload)
      - rx.sp
-     - both output edges are faster than the input edge
+     - both output edges are faster than the input edge, and two equally loaded receivers
+       driven by the source ramp and by the tree end differ by less than 0.6 ps
    * - pgen
      - pgen.sp
      - p0 is 25 to 45 ps wide, pr is within 1 ps of p0, p0 reaches 90 % of the supply

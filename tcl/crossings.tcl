@@ -25,9 +25,10 @@ namespace eval crossings {
     # figure NAME of another block's run in the same case. Rows whose bench is not a deck run
     # in this process through the sign-off bench's own procedures.
     variable rows {
-        rx rx.sp {rx_rise rx_fall out_slew_rise out_slew_fall} {
-            {$out_slew_rise < $in_slew}
-            {$out_slew_fall < $in_slew}
+        rx rx.sp {rx_rise rx_fall rx_skew rx_edge_ps_per_ps out_slew_rise} {
+            {$out_slew_rise < $ckin_slew}
+            {$out_slew_fall < $ckin_slew}
+            {abs($rx_skew) < 0.6e-12}
         }
         pgen pgen.sp {p0_delay p0_width pr_skew p0_max_norun0} {
             {$p0_width >= 25e-12 && $p0_width <= 45e-12}
