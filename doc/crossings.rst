@@ -8,6 +8,62 @@ every block once at four of them, and once at tt for reference, outside CI. The 
 levels and decks are the committed ones. Only the header changes between cases (model
 card, temperature, supply, kr and kc).
 
+Rerun on the present cells
+--------------------------
+
+`tclsh tcl/crossings.tcl -only "rx pgen cunit edet offset" -case C` on 2026-12-21, on the cells
+of commit 56b72f2 (four-stage receiver, pr load of 18 fins, regenerative samplers), for the
+blocks that changed since the tables further below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - block, figure
+     - tt
+     - ss-cold
+     - ff-hot
+     - ss-fastrc
+     - ff-slowrc
+   * - rx: works, skew between the two input edges (ps)
+     - yes, 0.03
+     - yes, 0.02
+     - yes, 0.09
+     - yes, 0.13
+     - yes, 0.00
+   * - pgen: works, pr skew (ps)
+     - yes, -0.12
+     - yes, -0.17
+     - yes, -0.13
+     - yes, -0.07
+     - yes, -0.14
+   * - cunit: works, narrowest pulse that crosses (ps)
+     - yes, 18.4
+     - yes, 20.9
+     - yes, 17.8
+     - yes, 26.7
+     - yes, 14.0
+   * - edet: works, failed cases of 21
+     - yes, 0
+     - no, 1 (cases 2 and 4 read one below)
+     - yes, 0
+     - no, 3 (cases 2, 10, 13 one off; three-pulse cases 19 to 21 read 16 for 2)
+     - yes, 0
+   * - offset bench: loop offset (ps)
+     - -0.27
+     - -0.27
+     - -0.40
+     - -0.49
+     - -0.16
+
+The new samplers pass the three-pulse case at ff-hot, which the old ones failed, but the edge
+detector bench now fails at ss-cold and ss-fastrc. The bench places its pulses and its
+expected codes from kr as a stand-in for the corner (at ss-fastrc kr = 0.85 gives it the fast
+corner's timing), and its expected codes take a decision delay of 11.5 ps at ss, so part of
+these failures can be the bench's expectation rather than the circuit. That is not yet
+settled: the failures stand as listed misses until the bench takes the case's own timing.
+The receiver row's check was changed with this rerun (the rx bench now prints ckin_slew, and
+the skew between input edges is checked); the tables below show the old check.
+
 The tables below were run on the cells of commit eff8d45, before the receiver (cells/rx.sp),
 pgen's pr load and the regenerative samplers of the edge detector changed. The rx, pgen,
 edet, offset and line rows are therefore out of date and must be run again with

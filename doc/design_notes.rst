@@ -556,6 +556,12 @@ the ranges, on the cells before the receiver, pr load and sampler changes:
   pulls their footers down, and y0 to y15 fall before sck, so group 2 wins. A pass admits one
   pulse, so the loop never meets this case, but the guard test fails; listed as a miss, and
   not yet run with the new samplers.
+- Rerun of the changed blocks on the present cells (doc/crossings.rst, Rerun on the present
+  cells): the receiver, pgen, cunit and offset rows work at every crossing (loop offset -0.16
+  to -0.49 ps); the new samplers pass the three-pulse case at ff-hot but the edge detector
+  bench fails 1 of 21 cases at ss-cold and 3 of 21 at ss-fastrc (codes one off, and the
+  three-pulse cases at ss-fastrc). The bench picks its timing from kr, which may explain part
+  of it; not yet settled, listed as misses.
 - The narrowest pulse that crosses the line is 26.7 ps with ss devices and fast passives,
   against pgen's 36.9 ps there: the least margin of the cunit rows.
 - Every other block works at every crossing.
