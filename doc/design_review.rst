@@ -56,9 +56,10 @@ Findings
        frequencies at every corner (runs by hand before the receiver change: 3.27 to 11.16
        ps at tt, 11.73 to 23.57 ps at ss, 7.67 to 9.96 ps at ff). At ss the delay still
        moves with the number of samplers drawing on a footer (at least 1.9 ps), so the
-       aperture bench's 11.54 ps lies 0.19 ps outside the ss window. The three-pulse case
-       fails at ff, 125 C, 0.665 V with the old samplers (crossing runs); not yet run with
-       the new ones
+       aperture bench's 11.54 ps lies 0.19 ps outside the ss window. Crossing runs: the
+       new samplers pass the three-pulse case at ff, 125 C, 0.665 V (the old ones failed it),
+       but the edge detector bench fails 1 of 21 cases at ss -40 C and 3 of 21 at ss with fast
+       passives; still open
    * - DR5
      - the replica leaves out the sampling-clock delay, so half of the fresh passes need
        a carry
