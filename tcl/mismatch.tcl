@@ -291,7 +291,7 @@ proc mismatch::merge {results} {
         if {![regexp {^(\d+)-(\w+)$} $key -> seed part]} { error "mismatch part '$key' is not SEED-PART" }
         dict for {name value} $values {
             if {$name eq "cpu_s"} {
-                set value [need $values cpu_s "mismatch seed $key"]
+                set value [quadtrim::need $values cpu_s "mismatch seed $key"]
                 if {[dict exists $merged $seed cpu_s]} {
                     set value [expr {$value + [dict get $merged $seed cpu_s]}]
                 }
@@ -303,15 +303,6 @@ proc mismatch::merge {results} {
         }
     }
     return $merged
-}
-
-proc mismatch::need {values name what} {
-    if {![dict exists $values $name]} { error "$what: no value '$name'" }
-    set value [dict get $values $name]
-    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-        error "$what: '$name' is '$value'"
-    }
-    return $value
 }
 
 # Figures of every seed and the worst of each, as name value source triples.
@@ -330,7 +321,7 @@ proc mismatch::summary {results sigma} {
         set what "mismatch seed $seed"
         foreach name {quad_error_ps duty_pct fine_span_units loop_offset_ps u_ps cpu_s
                 trim_held_code trim_dither_code trim_runs draw_first_v draw_count} {
-            set $name [need $values $name $what]
+            set $name [quadtrim::need $values $name $what]
         }
         lappend firsts $draw_first_v
         lappend quad $quad_error_ps
