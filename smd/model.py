@@ -651,11 +651,10 @@ class Relock:
     loop: Loop
 
 
-def standby_loop(p, c, f, q_off):
-    """A loop held in standby with the codes (c, f) and a settled trim at q_off."""
-    core = Core(p, c=c, f=f, standby=True, reset=False)
+def _logic_at(p, state, c, f, q_off):
+    """Logic in state with the codes (c, f) sent to the core and its trim settled at q_off."""
     logic = Logic(p)
-    logic.state = STANDBY
+    logic.state = state
     logic.coarse, logic.fine, logic.q_off = c, f, q_off
     logic.trim_search.reversals = len(ACQUIRE_STEPS)
     for _ in range(WINDOW):
@@ -664,8 +663,14 @@ def standby_loop(p, c, f, q_off):
     out.run_req = True
     out.c_set, out.f_th = c, thermometer(f)
     out.q_code = logic._q_code_of(c, f)
-    core.q_units, core.q_steps = out.q_code >> 4, out.q_code & 15
-    core.inputs = replace(out)
+    return logic
+
+
+def standby_loop(p, c, f, q_off):
+    """A loop held in standby with the codes (c, f) and a settled trim at q_off."""
+    logic = _logic_at(p, STANDBY, c, f, q_off)
+    core = Core(p, c=c, f=f, q_code=logic.out.q_code, standby=True, reset=False)
+    core.inputs = replace(logic.out)
     return Loop(p, core, logic)
 
 
@@ -673,19 +678,11 @@ def preset_loop(p, c, f, q_off):
     """The loop as the transistor deck starts it: the logic leaves reset in fine
     acquisition at (c, f) with the trim tracking at q_off, and the core's registers
     already hold the codes."""
-    logic = Logic(p)
-    logic.state = ACQUIRE
-    logic.coarse, logic.fine, logic.q_off = c, f, q_off
-    logic.trim_search.reversals = len(ACQUIRE_STEPS)
-    for _ in range(WINDOW):
-        logic.trim_window.record(q_off)
-    out = logic.out
-    out.run_req = out.q_trim = True
-    out.c_set, out.f_th = c, thermometer(f)
-    out.q_code = logic._q_code_of(c, f)
-    core = Core(p, c=c, f=f, q_code=out.q_code, reset=False)
+    logic = _logic_at(p, ACQUIRE, c, f, q_off)
+    logic.out.q_trim = True
+    core = Core(p, c=c, f=f, q_code=logic.out.q_code, reset=False)
     core.run = core.run_next = True
-    core.inputs = replace(out)
+    core.inputs = replace(logic.out)
     return Loop(p, core, logic)
 
 
