@@ -24,7 +24,6 @@ namespace eval bench {
     # reference cycles that the deck spends before the logic's first vote
     variable loop_step {tmax 1p tolerances {}}
     variable deck_lead 8
-    variable short_cycles 18
 }
 
 # SET-UP
@@ -376,15 +375,8 @@ proc bench::main {argv} {
     set run [loop_transistor $setup 4.0e9 $c $f $nf $bench::q_off $cycles $run_name $bench::loop_step]
     set source "transistor loop run, $cycles reference cycles from preset codes ($c, $f),\
         time step [dict get $bench::loop_step tmax]"
-    foreach name {miscounts error_start_ps code_move_steps first_code_change_cycle cpu_s sim_ns} {
-        figure transistor_$name [dict get $run $name] $source
-    }
-    figure power_mw [dict get $run power_mw] "$source, core supply averaged over the last cycles"
-    set sign_ok [expr {[dict get $run code_move_steps] != 0 && \
-        ([dict get $run code_move_steps] < 0) == ([dict get $run error_start_ps] > 0)}]
-    set count_ok [expr {[dict get $run miscounts] == 0}]
-    figure transistor_sign_ok $sign_ok $source
-    figure transistor_count_ok $count_ok $source
+    set corrects [transistor_figures $run $source \
+        {miscounts error_start_ps code_move_steps first_code_change_cycle cpu_s sim_ns}]
 
     # SETTLING AGAINST THE MODEL
     set trace [file join [dict get $setup dir] $run_name loop_trace.txt]
@@ -412,20 +404,15 @@ proc bench::main {argv} {
         puts "# the transistor run did not settle within $cycles cycles, so static_phase_error_ps,\
             model_settle_error_pct and model_code_error_pct are not printed"
     }
-    set held [expr {[dict get $settle lock_held] && $sign_ok && $count_ok && $settled}]
+    set held [expr {[dict get $settle lock_held] && $corrects && $settled}]
     figure lock_held $held "two-run fallback: behavioural settling run to the lock flag, and the\
         settled transistor run's count, correction sign and settling"
 }
 
-# Short transistor run of CI: the loop on transistors from the preset codes for the first
-# votes; with the behavioural settling run it makes the specification's two-run fallback.
-proc bench::short_run {setup c f nf settle} {
-    set cycles $bench::short_cycles
-    set run [loop_transistor $setup 4.0e9 $c $f $nf $bench::q_off $cycles loop-transistor \
-        $bench::loop_step]
-    set source "transistor loop run, $cycles reference cycles from preset codes ($c, $f)"
-    foreach name {miscounts error_start_ps error_end_ps code_move_steps first_code_change_cycle
-        cpu_s sim_ns} {
+# Figures of a transistor loop run; 1 when it kept one tree-end edge a cycle and moved the
+# code in the direction that removes its start error.
+proc bench::transistor_figures {run source names} {
+    foreach name $names {
         figure transistor_$name [dict get $run $name] $source
     }
     figure power_mw [dict get $run power_mw] "$source, core supply averaged over the last cycles"
@@ -434,7 +421,20 @@ proc bench::short_run {setup c f nf settle} {
     set count_ok [expr {[dict get $run miscounts] == 0}]
     figure transistor_sign_ok $sign_ok $source
     figure transistor_count_ok $count_ok $source
-    set held [expr {[dict get $settle lock_held] && $sign_ok && $count_ok}]
+    return [expr {$sign_ok && $count_ok}]
+}
+
+# Short transistor run of CI: the loop on transistors from the preset codes for the first
+# votes (the setup's cycles, 18 unless -cycles says otherwise); with the behavioural settling
+# run it makes the specification's two-run fallback.
+proc bench::short_run {setup c f nf settle} {
+    set cycles [dict get $setup cycles]
+    set run [loop_transistor $setup 4.0e9 $c $f $nf $bench::q_off $cycles loop-transistor \
+        $bench::loop_step]
+    set source "transistor loop run, $cycles reference cycles from preset codes ($c, $f)"
+    set corrects [transistor_figures $run $source {miscounts error_start_ps error_end_ps
+        code_move_steps first_code_change_cycle cpu_s sim_ns}]
+    set held [expr {[dict get $settle lock_held] && $corrects}]
     figure lock_held $held "two-run fallback: behavioural settling run, and the transistor run's\
         count and correction sign"
 }
