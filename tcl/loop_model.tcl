@@ -13,12 +13,12 @@ namespace eval bench {
     variable fine_sweep {1.1e-12 0.1e-12 23}
 
     # Line noise of the model's cold lock where the jitter estimate is not run (tt and ff):
-    # the slow corner's estimate, 0.63 ps rms in the sign-off run, bounds them (0.48 and
-    # 0.32 ps by hand)
+    # the slow corner's estimate bounds them. 0.63 ps rms is its figure with the old receiver
+    # (0.59 ps in the sign-off run on 56b72f2; tt 0.48 and ff 0.32 ps by hand)
     variable line_noise_bound 0.63
 }
 
-# CPU seconds of one deck, from the analysis time that `rusage time` writes into its log
+# CPU seconds of one deck, as /usr/bin/time wrote them into its log (sim::analysis_time)
 proc bench::deck_cpu {dir deck} {
     return [sim::analysis_time [file join $dir [file rootname $deck].log]]
 }
