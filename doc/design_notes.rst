@@ -799,8 +799,8 @@ low by up to 10 s. The parts are the CPU of their ngspice runs as /usr/bin/time 
      -
      -
 
-The benches add up to 11,998 CPU-seconds, 200.0 minutes: on the budget of 200 CPU-minutes,
-with no margin, where the run before this work took 138. What grew: the mismatch seeds
+The benches add up to 11,998 CPU-seconds, 200.0 minutes, and the poller reads low: at or
+just over the budget of 200 CPU-minutes, where the run before this work took 138. What grew: the mismatch seeds
 (1,320 s), the edge detector's new samplers and the four-stage receiver in every core run
 (the 18-cycle run from 801 to 1,047 s at tt), the jitter estimate at ss (201 s), and the
 trim and rtm runs, which now report CPU where they reported wall time before. CI does not fit
