@@ -109,7 +109,9 @@ xlpa pass_done vdd vss gload
 .options method=trap
 * The run starts from zero node voltages because the operating point does not converge at the
 * slow and cold crossing. Reset and the synchronisers settle within the first eight cycles.
-.tran 1p {tend} 0 1p uic
+* A 2.5 ps step (100 a cycle) is enough here: against 1 ps the latencies moved by 0.002 cycles
+* and the delays by 0.35 ps at most, for half the CPU.
+.tran 2.5p {tend} 0 2.5p uic
 
 .control
 run

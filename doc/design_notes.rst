@@ -64,7 +64,45 @@ Simulation cost
   The error moves by 1.6 ps at 2 ps, sixteen times the 0.1 ps allowed, so the loop deck keeps
   its 1 ps step. The first batch also meant to loosen reltol and to try gear at 1 ps, but the
   script dropped the option values (fixed), so those runs repeated the 1 ps run and gave no
-  figure; they were not run again.
+  figure.
+- Tolerances at the 1 ps step (`tclsh tcl/loop_cost.tcl -corner tt -tag cost3 1p=1p
+  r2=1p,reltol=2e-3 r5=1p,reltol=5e-3 r5t=1p,reltol=5e-3,trtol=20`, 2026-12-21 on c38ec51, the
+  same 18 cycles from (10, 8), the four runs side by side with four other core runs on the
+  machine; CPU from /usr/bin/time):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - setting (trap, 1 ps)
+       - CPU seconds
+       - CPU against default
+       - largest change of a cycle's error
+       - miscounts
+     * - default tolerances (reltol 1e-3, trtol 7)
+       - 1,085
+       - 1.00
+       - 0
+       - 0
+     * - reltol 2e-3
+       - 1,040
+       - 0.96
+       - 0.005 ps
+       - 0
+     * - reltol 5e-3
+       - 1,020
+       - 0.94
+       - 0.007 ps
+       - 0
+     * - reltol 5e-3, trtol 20
+       - 1,012
+       - 0.93
+       - 0.007 ps
+       - 0
+
+  Looser tolerances leave the errors alone but save only 4 to 7 %: with the step held at 1 ps
+  the time points are set by the step, and the Newton iterations a point were already few. The
+  cost of a simulated ns is the device count times the points, so no solver setting brings the
+  settled run near 30 CPU-minutes a corner.
 - ngspice's "Total analysis time" is elapsed time, not CPU time: one log gave 143.06 s against
   143.15 s elapsed, and a mismatch seed's logs added up to 985 s against 629 s of real CPU.
   The per-part figures in the CPU ledger before this note and the loop runs' `cpu_s` were
@@ -806,6 +844,14 @@ just over the budget of 200 CPU-minutes, where the run before this work took 138
 trim and rtm runs, which now report CPU where they reported wall time before. CI does not fit
 a 2-core machine's 120 minutes with margin (W2, still open). The cheapest cuts are one
 mismatch seed, and the line and path runs that benches model and loop both make at 4 GHz.
+
+- The rtm bench now runs at a 2.5 ps step, 100 points a cycle (`tclsh tcl/runbench.tcl` on a
+  copy of the deck at tt, 2026-12-21): 209 against 409 CPU-seconds, every check passed, the
+  latencies within 0.002 cycles of the 1 ps run (stby to pass 1.706 / 2.589 against 1.704 /
+  2.587 cycles, code latency 3), the delays within 0.35 ps (pdi delay 19.74 against 20.07 ps)
+  and the ckdiv glitch 0.118 against 0.121 %. That takes about 600 CPU-seconds off the three
+  corners. Looser solver tolerances on the loop deck were measured too (Simulation cost) and
+  save only 4 to 7 %, so they were not taken.
 
 Whole lock on transistors at tt
 -------------------------------

@@ -1,5 +1,9 @@
 # Sign-off figures with every wire load doubled, against the same benches as they are:
 #   tclsh tcl/wire_study.tcl study ?-benches {model loop}? ?-corners {tt ss ff}? ?-wire 0.3f? ?-jobs 2?
+#       ?-base build/signoff/smd?
+# With -base the figures at 0.15 fF are read from a sign-off run's bench logs
+# (BASE/spec/BENCH/CORNER/command.log) instead of being run again, and up to -jobs doubled
+# runs go side by side.
 #   tclsh tcl/wire_study.tcl path ?-corner tt? ?-wire 0.3f?
 
 set here [file dirname [file normalize [info script]]]
@@ -118,8 +122,10 @@ proc wirestudy::study {argv} {
     set corners {tt ss ff}
     set wire 0.3f
     set jobs 2
+    set base_dir ""
     foreach {key value} $argv {
         switch -- $key {
+            -base { set base_dir [file normalize $value] }
             -benches { set benches $value }
             -corners { set corners $value }
             -wire { set wire $value }
@@ -131,22 +137,50 @@ proc wirestudy::study {argv} {
     file mkdir $out
     set rows [limits]
 
-    # Each pair runs side by side (one after the other with -jobs 1), so at most two ngspice
-    # processes are busy.
-    if {$jobs ni {1 2}} { error "-jobs must be 1 or 2" }
-    set results [dict create]
-    foreach bench $benches {
-        foreach corner $corners {
-            set pipes {}
-            foreach load [list "" $wire] {
-                set command [command $bench $corner $load]
-                set log [file join $out $bench-$corner[expr {$load eq "" ? "" : "-wire$load"}].log]
+    if {$base_dir ne ""} {
+        if {$jobs < 1} { error "-jobs must be at least 1" }
+        set results [dict create]
+        set running {}
+        foreach bench $benches {
+            if {$bench eq "path"} { error "-base has no bench path: sign-off runs only model and loop" }
+            foreach corner $corners {
+                set log [file join $base_dir spec $bench $corner command.log]
+                if {![file exists $log]} { error "-base: no $log" }
+                dict set results $bench $corner "" figures [figures $log]
+                dict set results $bench $corner "" source $log
+                set command [command $bench $corner $wire]
+                set log [file join $out $bench-$corner-wire$wire.log]
                 puts "# $command"
-                lappend pipes [list [start $command $log] $log $load $command]
-                if {$jobs == 1} { set results [finish $results $bench $corner [lindex $pipes end]] }
+                lappend running [list $bench $corner [list [start $command $log] $log $wire $command]]
+                if {[llength $running] >= $jobs} {
+                    lassign [lindex $running 0] b c entry
+                    set results [finish $results $b $c $entry]
+                    set running [lrange $running 1 end]
+                }
             }
-            if {$jobs == 2} {
-                foreach entry $pipes { set results [finish $results $bench $corner $entry] }
+        }
+        foreach item $running {
+            lassign $item b c entry
+            set results [finish $results $b $c $entry]
+        }
+    } else {
+        # Each pair runs side by side (one after the other with -jobs 1), so at most two ngspice
+        # processes are busy.
+        if {$jobs ni {1 2}} { error "-jobs must be 1 or 2" }
+        set results [dict create]
+        foreach bench $benches {
+            foreach corner $corners {
+                set pipes {}
+                foreach load [list "" $wire] {
+                    set command [command $bench $corner $load]
+                    set log [file join $out $bench-$corner[expr {$load eq "" ? "" : "-wire$load"}].log]
+                    puts "# $command"
+                    lappend pipes [list [start $command $log] $log $load $command]
+                    if {$jobs == 1} { set results [finish $results $bench $corner [lindex $pipes end]] }
+                }
+                if {$jobs == 2} {
+                    foreach entry $pipes { set results [finish $results $bench $corner $entry] }
+                }
             }
         }
     }
@@ -228,6 +262,10 @@ proc wirestudy::study {argv} {
         foreach corner $corners {
             foreach load [list "" $wire] {
                 set values [dict get $results $bench $corner $load figures]
+                if {[dict exists $results $bench $corner $load source]} {
+                    puts $f "   * - ``[command $bench $corner $load]``, read from\n       [dict get $results $bench $corner $load source]\n     - not run here"
+                    continue
+                }
                 set cpu "not measured"
                 if {[dict exists $values run_cpu_user_s] && [dict exists $values run_cpu_system_s]} {
                     set cpu [format %.1f [expr {[dict get $values run_cpu_user_s] + [dict get $values run_cpu_system_s]}]]
