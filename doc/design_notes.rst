@@ -471,8 +471,9 @@ smd.settled finds the final dither span (the last code and the one before it), t
 it after the last cycle outside, and counts the run settled once the code has reversed inside
 the span and held the reversal's code for a vote. The static phase error is the mean error
 from the entry to the reversal, which holds each code for its own dwell. Runs of 2026-12-21
-on commit eff8d45 (the old receiver and samplers, loop offset -0.91 / -2.65 / +0.06 ps), the
-three corners side by side with up to twelve other runs on the machine; CPU from /proc:
+on commit c38ec51 (the present cells: four-stage receivers, regenerative samplers, loop offset
+-0.27 / -0.45 / -0.26 ps), the three corners side by side with up to five other runs on the
+machine; CPU from /usr/bin/time, the whole run including its line, path and offset runs:
 
 .. list-table::
    :header-rows: 1
@@ -482,33 +483,37 @@ three corners side by side with up to twelve other runs on the machine; CPU from
      - ss
      - ff
    * - preset codes (c, f), start error (ps)
-     - (10, 8), 9.52
-     - (4, 9), 6.57
-     - (17, 12), 10.72
-   * - run (reference cycles, ns), CPU seconds
-     - 96, 24.5, 4,658
-     - 72, 18.5, 3,104
-     - 88, 22.5, 4,400
+     - (10, 8), 10.30
+     - (4, 9), 8.92
+     - (17, 11), 9.49
+   * - run (reference cycles, ns), CPU seconds (transistor run, whole bench)
+     - 88, 22.5, 3,970, 4,510
+     - 88, 22.5, 3,504, 4,002
+     - 88, 22.5, 4,224, 4,809
    * - settling cycles from the first code change
      - 32
      - 32
-     - 40
-   * - final dither (c, f)
-     - (9, 9) and (10, 0)
-     - (4, 3) and (4, 4)
-     - (16, 9) and (16, 10)
+     - 32
+   * - final dither (code c NF + f)
+     - 99 and 100
+     - 47 and 48
+     - 169 and 170
+   * - errors at the two dither codes (ps)
+     - -0.57, +0.67
+     - -0.82, +0.69
+     - -1.01, -0.01
    * - static phase error (ps, signed)
-     - -0.73
-     - -2.42
-     - -0.29
+     - +0.05
+     - -0.07
+     - -0.51
    * - code move (fine steps)
      - -8.5
      - -5.5
-     - -12.5
+     - -11.5
    * - power (mW)
-     - 0.50
-     - 0.43
-     - 0.63
+     - 0.49
+     - 0.41
+     - 0.62
    * - model: settling cycles, code move
      - 32, -8.5
      - 32, -5.5
@@ -516,11 +521,18 @@ three corners side by side with up to twelve other runs on the machine; CPU from
    * - model_settle_error_pct, model_code_error_pct
      - 0.0, 0.0
      - 0.0, 0.0
-     - 20.0, 8.0
+     - 0.0, 0.0
 
-- No cycle missed its tree-end edge, and every run corrected the right way. The static phase
-  errors follow the loop offsets of those cells (-0.91 / -2.65 / +0.06 ps), which the receiver
-  change has since removed.
+- No cycle missed its tree-end edge, every run corrected the right way, and the model with
+  the pin-referred fixed path reaches the same dither at the same cycle at every corner
+  (doc/lock_tt.png, lock_ss.png, lock_ff.png, made by `make plots` from these runs). The code
+  trace reads one mixed code for one cycle at the borrow (c already loaded, the fine loads
+  not yet), which no cycle's error shows.
+- The earlier runs on the cells of eff8d45 (old receiver and samplers, loop offset -0.91 /
+  -2.65 / +0.06 ps) gave static phase errors of -0.73 / -2.42 / -0.29 ps and a model miss of
+  20.0 % in settling and 8.0 % in code move at ff, where the model reached the dither one code
+  higher. With the offset removed the static errors fell to within 0.51 ps and the ff miss is
+  gone.
 - The model first missed the ss run by 50 % in settling and 18 % in code move (tt 25 % and
   12 %): it started 2.0 ps later than the transistors at ss (8.61 against 6.57 ps). Cause: the
   output path runs time the tree end at the feedback receiver's output, while the model's
@@ -531,8 +543,25 @@ three corners side by side with up to twelve other runs on the machine; CPU from
   9.52 at tt, 6.37 against 6.57 at ss). Putting the model through an extra path run at the
   preset codes was tried as well and agreed less well (9.23 and 6.10 ps), so it was dropped.
 - At ff the model reaches the same dither one code higher (170 and 171 against 169 and 170)
-  and counts 32 cycles against 40: model_settle_error_pct is 20.0, on its limit.
-- At 3,100 to 4,700 CPU-seconds a corner these runs do not fit CI's budget (W1). We tried to
+  and counted 32 cycles against 40 on the cells of eff8d45: model_settle_error_pct was 20.0,
+  on its limit. The present cells do not show it.
+- Three attempts to bring these rows into CI, none of which fits (W1):
+
+  1. A longer time step (Simulation cost): 2 ps moves every cycle's error by 1.6 ps, sixteen
+     times the 0.1 ps allowed, for 0.57 of the CPU.
+  2. Held-code runs for the static phase error (below): a first vote so near the flip does not
+     show the dither's decision, and the bracket search would cost up to 2,400 CPU-seconds a
+     corner.
+  3. Looser solver tolerances at 1 ps (Simulation cost): reltol 5e-3 and trtol 20 leave the
+     errors within 0.007 ps but save only 7 %.
+
+  The settled run needs 88 reference cycles (22.5 ns) because a vote takes one divided-clock
+  period, eight reference cycles, and the loop needs nine or ten votes from 10 ps. In bench
+  `loop` the settled transistor runs (3,500 to 4,200 CPU-seconds a corner) would replace the
+  18-cycle runs (900 to 1,100) and add about 8,700 CPU-seconds to CI, about 335 CPU-minutes in
+  all against the budget of 200. The rows stay pending with the figures of this make target as
+  their best figures.
+- At 3,100 to 4,700 CPU-seconds a corner the first runs did not fit CI's budget either. We tried to
   take the static phase error in CI from transistor runs held at the model's two dither codes,
   each starting the logic in acquisition at one code and ending after its first vote (11
   reference cycles, 591 CPU-seconds), the vote's direction showing the detector's decision.
