@@ -109,9 +109,8 @@ xlpa pass_done vdd vss gload
 .options method=trap
 * The run starts from zero node voltages because the operating point does not converge at the
 * slow and cold crossing. Reset and the synchronisers settle within the first eight cycles.
-* A 2.5 ps step (100 a cycle) is enough here: against 1 ps the latencies moved by 0.002 cycles
-* and the delays by 0.35 ps at most, for half the CPU.
-.tran 2.5p {tend} 0 2.5p uic
+* At a 2.5 ps step the divider stops dividing at ff, so the deck keeps 1 ps.
+.tran 1p {tend} 0 1p uic
 
 .control
 run
@@ -241,7 +240,14 @@ while scanning
       let n_rise = n_rise + 1
       meas tran t_next when v(ckdiv)=v(half) rise=$&n_rise td=$&t_rel
     end
-    if (n_rise gt 1) and outside((t_next - t_level)/tck, 3.95, 4.05)
+    * A failed meas keeps its old value, so a missing edge would never end the scan.
+    if t_next le t_level
+      let fail = fail + 1
+      echo "rtm check missed: ckdiv edge $&n_rise $&n_fall missing in the glitch scan"
+      let t_next = tend + window
+      let scanning = 0
+    end
+    if scanning and (n_rise gt 1) and outside((t_next - t_level)/tck, 3.95, 4.05)
       let fail = fail + 1
       echo "rtm check missed: ckdiv edge $&n_rise $&n_fall for the glitch scan"
     end

@@ -874,13 +874,15 @@ trim and rtm runs, which now report CPU where they reported wall time before. CI
 a 2-core machine's 120 minutes with margin (W2, still open). The cheapest cuts are one
 mismatch seed, and the line and path runs that benches model and loop both make at 4 GHz.
 
-- The rtm bench now runs at a 2.5 ps step, 100 points a cycle (`tclsh tcl/runbench.tcl` on a
-  copy of the deck at tt, 2026-12-21): 209 against 409 CPU-seconds, every check passed, the
-  latencies within 0.002 cycles of the 1 ps run (stby to pass 1.706 / 2.589 against 1.704 /
-  2.587 cycles, code latency 3), the delays within 0.35 ps (pdi delay 19.74 against 20.07 ps)
-  and the ckdiv glitch 0.118 against 0.121 %. That takes about 600 CPU-seconds off the three
-  corners. Looser solver tolerances on the loop deck were measured too (Simulation cost) and
-  save only 4 to 7 %, so they were not taken.
+- A 2.5 ps step for the rtm bench was tried as a cut and dropped. At tt it halved the CPU (209
+  against 409 CPU-seconds) with every check passed, the latencies within 0.002 cycles and the
+  delays within 0.35 ps of the 1 ps run, but at ff the divider stopped dividing (`tclsh
+  tcl/runbench.tcl benches/rtm.sp -corner ff` on the changed deck: the ckdiv period check
+  failed at edges 2 to 9 and the glitch scan found no edge), so the deck keeps 1 ps. The same
+  run exposed a hang in the bench: a failed edge search in the glitch scan kept its old value
+  and the scan never ended. The scan now stops and fails the bench on a missing edge. Looser
+  solver tolerances on the loop deck were measured too (Simulation cost) and save only 4 to
+  7 % at tt; they were not taken.
 
 Whole lock on transistors at tt
 -------------------------------

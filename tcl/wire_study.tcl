@@ -1,9 +1,10 @@
 # Sign-off figures with every wire load doubled, against the same benches as they are:
 #   tclsh tcl/wire_study.tcl study ?-benches {model loop}? ?-corners {tt ss ff}? ?-wire 0.3f? ?-jobs 2?
-#       ?-base build/signoff/smd?
+#       ?-base build/signoff/smd? ?-reuse 1?
 # With -base the figures at 0.15 fF are read from a sign-off run's bench logs
 # (BASE/spec/BENCH/CORNER/command.log) instead of being run again, and up to -jobs doubled
-# runs go side by side.
+# runs go side by side. With -reuse 1 a doubled run whose log in build/wire_study is complete
+# (closed by /usr/bin/time) is read instead of being run again, a failure kept as a failure.
 #   tclsh tcl/wire_study.tcl path ?-corner tt? ?-wire 0.3f?
 
 set here [file dirname [file normalize [info script]]]
@@ -94,6 +95,22 @@ proc wirestudy::figures {log} {
     return $values
 }
 
+# A run's log that /usr/bin/time has closed, and whether the run failed
+proc wirestudy::finished {log} {
+    if {![file exists $log]} { return 0 }
+    set f [open $log]
+    set text [read $f]
+    close $f
+    return [regexp -line {^run_cpu_user_s = } $text]
+}
+
+proc wirestudy::failed {log} {
+    set f [open $log]
+    set text [read $f]
+    close $f
+    return [regexp -line {^Command exited with non-zero status} $text]
+}
+
 # Wait for one run and keep its figures, or its failure
 proc wirestudy::finish {results bench corner entry} {
     lassign $entry pipe log load command
@@ -123,8 +140,10 @@ proc wirestudy::study {argv} {
     set wire 0.3f
     set jobs 2
     set base_dir ""
+    set reuse 0
     foreach {key value} $argv {
         switch -- $key {
+            -reuse { set reuse $value }
             -base { set base_dir [file normalize $value] }
             -benches { set benches $value }
             -corners { set corners $value }
@@ -150,6 +169,15 @@ proc wirestudy::study {argv} {
                 dict set results $bench $corner "" source $log
                 set command [command $bench $corner $wire]
                 set log [file join $out $bench-$corner-wire$wire.log]
+                if {$reuse && [finished $log]} {
+                    puts "# $command: read from $log"
+                    dict set results $bench $corner $wire figures [figures $log]
+                    if {[failed $log]} {
+                        puts "# $command failed (see $log)"
+                        dict set results $bench $corner $wire error "exit status not 0"
+                    }
+                    continue
+                }
                 puts "# $command"
                 lappend running [list $bench $corner [list [start $command $log] $log $wire $command]]
                 if {[llength $running] >= $jobs} {
