@@ -19,7 +19,9 @@ proc sim::pdk {} {
 }
 
 # Header for a corner, written like signoff's own so that a bench runs the same way by hand.
-# temp, vdd, kr and kc override the corner's own values for the crossing runs.
+# temp, vdd, kr and kc override the corner's own values for the crossing runs. process (-1 ss,
+# 0 tt, 1 ff) and celsius name the devices for decks that place edges by the case's timing;
+# signoff's header has neither, so only decks run by hand may use them.
 proc sim::write_header {path corner {temp ""} {vdd ""} {kr ""} {kc ""}} {
     variable corners
     if {![dict exists $corners $corner]} { error "unknown corner '$corner'" }
@@ -40,6 +42,8 @@ proc sim::write_header {path corner {temp ""} {vdd ""} {kr ""} {kc ""}} {
     puts $f ".param vdd=$vdd"
     puts $f ".param kr=$kr"
     puts $f ".param kc=$kc"
+    puts $f ".param process=[dict get {ss -1 tt 0 ff 1} [dict get $c process]]"
+    puts $f ".param celsius=$temp"
     close $f
     return $path
 }
