@@ -4,14 +4,21 @@ edge detector: samplers on the measure line, encoder, c register and decoder
 * before it, which test the loads from cs. Cycle 19 holds three pulses, as a line that admits
 * every p0 does at ss and 4 GHz.
 * The measure line comes from the generated lines level, given to the run as an include.
-* Line and clock timing at this corner: unit delay, source to tap 0, clock source to sck,
-* and the sampling instant after sck (edet_aperture.sp).
+* Line and clock timing of the case: unit delay, source to tap 0, clock source to sck, and the
+* sampling instant after sck (edet_aperture.sp). The header's process (-1 ss, 0 tt, 1 ff) and
+* celsius pick the devices, and kc picks the wires where a corner's devices run with the
+* other corner's passives. The values other than the three corners' were measured by hand
+* at the range crossings; the run prints its own timing, so a stale entry shows up.
 .param per=250p
-.param unit={kr>1.1 ? 16.95p : (kr<0.9 ? 8.52p : 11.77p)}
-.param lead={kr>1.1 ? 42.4p : (kr<0.9 ? 25.0p : 32.0p)}
-.param skew={kr>1.1 ? 46.0p : (kr<0.9 ? 33.6p : 38.5p)}
-.param aperture={kr>1.1 ? 11.5p : (kr<0.9 ? 7.5p : 9.1p)}
+.param unit={process<0 ? (celsius<0 ? 14.45p : (kc<1 ? 15.31p : 16.95p)) : (process>0 ? (celsius>75 ? 11.02p : (kc>1 ? 9.32p : 8.52p)) : 11.77p)}
+.param lead={process<0 ? (celsius<0 ? 38.4p : (kc<1 ? 39.6p : 42.4p)) : (process>0 ? (celsius>75 ? 30.4p : (kc>1 ? 26.4p : 25.0p)) : 32.0p)}
+.param skew={process<0 ? (celsius<0 ? 43.2p : (kc<1 ? 45.5p : 46.0p)) : (process>0 ? (celsius>75 ? 38.5p : (kc>1 ? 34.7p : 33.6p)) : 38.5p)}
+.param aperture={process<0 ? (celsius<0 ? 9.0p : (kc<1 ? 12.2p : 11.5p)) : (process>0 ? (celsius>75 ? 9.4p : (kc>1 ? 6.5p : 7.5p)) : 9.1p)}
 .param tsck0={per/2+skew}
+.csparam per_used={per}
+.csparam unit_used={unit}
+.csparam lead_used={lead}
+.csparam skew_used={skew}
 * carries the sampling instant into the checks below
 vap aperture_ps 0 {aperture*1e12}
 
@@ -218,6 +225,36 @@ let cexp = 5
 let enlast = 0
 let enroom = 1
 let ovfexp = 0
+let declo = -1000
+let dechi = 1000
+let decbad = 0
+
+* TIMING
+* The first sck edge, and the first pulse at tap 0 and tap 31, against the placement's
+* timing. A front placed at tap position p lands off it by the placement error, in units.
+meas tran tsck1 when v(sck)=$&vh rise=1 td=100p
+meas tran tsrc when v(line_src)=$&vh rise=1
+meas tran ttap0 when v(t0)=$&vh rise=1 td=$&tsrc
+meas tran ttap31 when v(t31)=$&vh rise=1 td=$&tsrc
+let skew_meas = tsck1 - per_used/2
+let lead_meas = ttap0 - tsrc
+let unit_meas = (ttap31 - ttap0)/31
+let drift = (skew_meas - skew_used) - (lead_meas - lead_used)
+let err_near = abs(drift - 3.5*(unit_meas - unit_used))/unit_meas
+let err_far = abs(drift - 34*(unit_meas - unit_used))/unit_meas
+let placement = err_near
+if err_far gt err_near
+  let placement = err_far
+end
+let unit_ps = unit_meas*1e12
+let lead_ps = lead_meas*1e12
+let skew_ps = skew_meas*1e12
+let aperture_used_ps = aperture_s*1e12
+echo "line_unit_ps = $&unit_ps"
+echo "line_lead_ps = $&lead_ps"
+echo "sck_skew_ps = $&skew_ps"
+echo "aperture_used_ps = $&aperture_used_ps"
+echo "placement_error_units = $&placement"
 
 * SBUF
 meas tran dsamp trig v(p0) val=$&vh rise=1 td=600p targ v(sck) val=$&vh rise=1 td=600p
@@ -335,6 +372,39 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21
   echo "c_case$k = $&cval"
   echo "cexp_case$k = $&cexp"
   echo "ovf_case$k = $&oval"
+
+* Decision delays after sck that give the loaded code: tap c rose before the decision and
+* tap c+1 after it, both at mid-swing. A code whose tap did not rise near sck is unread.
+  if sampled
+    if (front ge 0) and (oval eq 0) and (cval lt 31)
+      let cnext = cval + 1
+      let tfrom = ts - 40e-12
+      let near = (time gt tfrom) and (time lt (ts + 60e-12))
+      let up = near*(v(t$&cval) gt vh)
+      let trc = vecmin(up*time + (1 - up))
+      let up = near*(time gt trc)*(v(t$&cnext) gt vh)
+      let trn = vecmin(up*time + (1 - up))
+*     the first samples above mid-swing, then the crossings between them and 2 ps before
+      if (trc gt (tfrom + 2e-12)) and (trn gt (trc + 2e-12)) and (trn lt 1)
+        let tfrom = trc - 2e-12
+        meas tran trc when v(t$&cval)=$&vh rise=1 td=$&tfrom
+        let tfrom = trn - 2e-12
+        meas tran trn when v(t$&cnext)=$&vh rise=1 td=$&tfrom
+        let dlo = (trc - ts)*1e12
+        let dhi = (trn - ts)*1e12
+        echo "decision_lo_case$k = $&dlo"
+        echo "decision_hi_case$k = $&dhi"
+        if dlo gt declo
+          let declo = dlo
+        end
+        if dhi lt dechi
+          let dechi = dhi
+        end
+      else
+        let decbad = decbad + 1
+      end
+    end
+  end
 * a front on a tap edge may land one tap either side; follow the register from here
   if amb
     let cexp = cval
@@ -349,6 +419,9 @@ echo "edet_en_margin_ps = $&enroom_ps"
 let margin_ps = margin*1e12
 echo "edet_settle_ps = $&settle_ps"
 echo "edet_margin_ps = $&margin_ps"
+echo "edet_decision_lo_ps = $&declo"
+echo "edet_decision_hi_ps = $&dechi"
+echo "edet_decision_unread = $&decbad"
 echo "edet_fail = $&fails"
 .endc
 .end

@@ -63,9 +63,11 @@ namespace eval crossings {
         cunit lines_pulse.sp {min_pulse_pass_ps min_pulse_fail_ps} {
             {$min_pulse_pass_ps < 1e12 * $pgen_p0_width}
         }
-        edet edet.sp {edet_fail edet_margin_ps edet_en_margin_ps edet_settle_ps sbuf_delay_ps} {
+        edet edet.sp {edet_fail edet_margin_ps edet_en_margin_ps edet_settle_ps placement_error_units
+                aperture_used_ps edet_decision_lo_ps edet_decision_hi_ps} {
             {$edet_fail == 0}
             {$edet_margin_ps > 0 && $edet_en_margin_ps > 0}
+            {$placement_error_units < 0.25}
         }
         rtm rtm.sp {rtm_fail ckdiv_glitch_pct stby_to_pass_cycles_max hold_margin_rise_ps} {
             {$rtm_fail == 0}
