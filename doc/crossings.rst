@@ -316,18 +316,30 @@ run. Each entry gives whether the block works and its key figure.
      - yes, -0.40
      - yes, -0.49
      - yes, -0.16
-   * - rtm
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-   * - qline
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+   * - rtm: works, ckdiv glitch (% of the supply), stby to pass at most (cycles)
+     - yes, 0.12, 2.59
+     - yes, 0.14, 2.62
+     - yes, 0.16, 2.58
+     - yes, 0.16, 2.64
+     - yes, 0.16, 2.55
+   * - rtm: hold margin, rising (ps)
+     - 7.94
+     - 10.53
+     - 6.90
+     - 9.86
+     - 6.46
+   * - qline: works, quadrature error after the trim (ps), duty (%)
+     - yes, 1.46, 51.5
+     - yes, 0.65, 50.8
+     - yes, 0.93, 51.2
+     - yes, -0.89, 51.2
+     - yes, 1.08, 51.1
+   * - qline: trim range left below and above (steps)
+     - 17.7, 107.6
+     - 9.3, 135.2
+     - 17.7, 93.4
+     - 5.5, 120.2
+     - 30.2, 88.9
 
 Sources of the rows:
 
@@ -337,8 +349,10 @@ Sources of the rows:
   -case C` on commit 56b72f2. Their cells, levels and decks have not changed since.
 - sapd and freg: `make crossings` on the cells of commit eff8d45. Their cells and decks
   are the same files now, so they were not run again.
-- rtm and qline were not run on the present cells, for lack of CPU time (about 1,900 and
-  3,300 CPU-seconds for the five cases). Their last figures are kept under History below.
+- rtm and qline: `tclsh tcl/crossings.tcl -only qline -case C`, then `-only rtm`, on
+  commit 093d52e (the rtm deck's glitch scan now ends on a missing edge; its checks are
+  otherwise those of eff8d45), 2026-12-21, the five cases side by side: 428 to 448
+  CPU-seconds a case for rtm, 488 to 561 for the trim.
 
 Edge detector
 -------------
@@ -423,6 +437,13 @@ Other blocks
   eff8d45 to the last printed digit.
 - A code changed between pulses moves the fine stage's delay by at most 0.013 ps from its
   fixed-code copy (ff-hot), and its span is 14.9 to 22.3 ps.
+- rtm works at every crossing, with the stby to pass latency within 2.55 to 2.64 cycles and
+  the ckdiv glitch at most 0.16 % of the supply. The least hold margin is 6.46 ps
+  (ff-slowrc). The figures repeat those on the cells of eff8d45 within 0.03 cycles.
+- The quadrature trim works at every crossing, within 1.46 ps of the quarter period and at
+  50.8 to 51.5 % duty. The trim range left below the held code is smallest with slow devices
+  and fast passives (5.5 steps), and 3.6 steps at the ss corner itself in the sign-off run on
+  56b72f2 (quad_margin_low_steps), the least margin of the trim.
 
 CPU
 ---
@@ -503,152 +524,3 @@ Two more runs of shortened copies of edet.sp (four and three cases, 1.4 ns, 80 a
 CPU-seconds) tried the new measurements, and one first try of the timing copy at tt (79
 CPU-seconds) measured the taps' start-up transient and was repeated. The `listing e`
 comparisons took a few seconds each.
-
-History: rows not yet run on the present cells
-----------------------------------------------
-
-The rtm and qline rows were last run on the cells of commit eff8d45, before the receiver,
-pgen's pr load and the edge detector's samplers changed. rtm.sp includes the receiver and
-pgen, and the quadrature trim runs the whole section behind them, so these figures are out
-of date. We keep them because no newer crossing run of the two blocks exists.
-
-.. list-table::
-   :header-rows: 1
-
-   * - block, figure (cells of eff8d45)
-     - tt
-     - ss-cold
-     - ff-hot
-     - ss-fastrc
-     - ff-slowrc
-   * - rtm: works, stby to pass (cycles)
-     - yes, 2.57
-     - yes, 2.60
-     - yes, 2.56
-     - yes, 2.61
-     - yes, 2.54
-   * - rtm: ckdiv glitch (% of the supply)
-     - 0.12
-     - 0.14
-     - 0.16
-     - 0.16
-     - 0.16
-   * - qline: works, quadrature tap from T/4 after the trim (ps)
-     - yes, 1.45
-     - yes, 0.66
-     - yes, 0.94
-     - yes, -0.89
-     - yes, 1.09
-   * - qline: duty (%)
-     - 51.5
-     - 50.8
-     - 51.2
-     - 51.2
-     - 51.1
-   * - qline: trim range left above code 0 (steps)
-     - 17.6
-     - 9.3
-     - 17.7
-     - 5.5
-     - 30.2
-
-Those runs cost 339 to 418 CPU-seconds (rtm) and 481 to 732 (qline) a case. Fast
-passives against slow devices left the least trim range above code 0 (5.5 steps at
-ss-fastrc).
-
-
-Doubled wire load
------------------
-
-An extracted ring runs at 0.45 to 0.8 of its schematic speed, so we carry a study of every
-margin with every wire load doubled. The study reruns benches `model` and `loop` with
-0.3 fF (times kc) on every net in place of 0.15 fF, side by side with the same command
-without the option, and tabulates each sign-off row's figure and its margin to the limit:
-
-- `tclsh tcl/smd_bench.tcl model -corner C -wire 0.3f` (and `loop`) writes the cell
-  netlist and the generated levels as doubled copies in its run folder. The committed
-  cells are never edited. The copy must hold no 0.15 fF wire and as many wire capacitors
-  as the original, or the bench stops. Under signoff the copy is made from the netlist
-  that signoff hands over.
-- `tclsh tcl/runbench.tcl DECK -wire 0.3f` does the same for one deck and its includes.
-- `make wire-study` runs both benches at tt, ss and ff and writes
-  build/wire_study/table.rst. It costs about 2.5 CPU-hours and has not been run whole.
-
-The cell netlist holds 366 wire capacitors, and all of them are doubled. The generated
-levels hold none of their own, because every net there is driven by a cell output that
-carries its wire. The decks' own nets keep 0.15 fF: 19 capacitors on the source and load
-nets of offset.sp and rtm.sp, which bench `model` runs, and six on the observed status
-outputs of the loop deck.
-
-We tried the study on its cheapest part at tt, with `tclsh tcl/wire_study.tcl study
--benches path -corners tt -jobs 1`. It runs `tclsh tcl/wire_study.tcl path -corner tt`
-with and without `-wire 0.3f`, one after the other. Bench path is the first block of bench
-`model`, a measure pass at 4 GHz and three output path runs, and its 0.15 fF figures
-equal those of bench `model` at tt in the sign-off run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure at tt, 4 GHz
-     - 0.15 fF
-     - 0.3 fF
-     - limit
-     - margin at 0.15 fF
-     - margin at 0.3 fF
-   * - coarse code
-     - 9
-     - 5
-     - at least 2 (coarse_code_min)
-     - 7
-     - 3
-   * - front position at the sampling edge (units)
-     - 9.42
-     - 5.69
-     -
-     -
-     -
-   * - coarse unit u (ps)
-     - 11.96
-     - 15.75
-     -
-     -
-     -
-   * - fine step s (ps)
-     - 1.159
-     - 1.559
-     -
-     -
-     -
-   * - fine span (units)
-     - 1.551
-     - 1.584
-     - at least 1.25 (fine_span)
-     - 0.30
-     - 0.33
-   * - output path delay at c = 0, f = 0 (ps)
-     - 131.2
-     - 151.6
-     -
-     -
-     -
-   * - fine code a fresh pass needs
-     - 9.68
-     - 12.59
-     - 1 to 15 (design review DR5)
-     - 5.32
-     - 2.41
-
-Doubling every wire slows the coarse unit by 32 % and the fixed path by 16 %, so the
-4 GHz code falls from 9 to 5. The fine span holds, since the fine loads slow with the
-unit. The slow corner is the one at risk: its 4 GHz front sits at 3.83 units in the
-sign-off run, and scaling the slow corner's path and unit by the ratios measured here puts
-it near 1.5 units (code 1, below the specification's 2). That is an estimate from the tt
-runs. The ss and ff runs of the study have not been made.
-
-The first try printed every figure and then stopped on a last step that summed the
-analysis times of the decks, because the measure pass deck writes none. That step is
-removed and the study now times each run itself. The rerun finished cleanly with the same
-figures, in 343 CPU-seconds at 0.15 fF and 222 s at 0.3 fF (user and system time of each
-run and its ngspice processes, on a shared machine). The copies in its run folder
-(build/bench/path-tt-wire0.3f) hold 366 wire capacitors at 0.3 fF and none at 0.15 fF,
-and every deck of the run includes them.
