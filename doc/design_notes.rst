@@ -615,23 +615,30 @@ loaded code):
 Range crossings and wire load
 -----------------------------
 
-`make crossings` (doc/crossings.rst) ran every block's shortest bench at four crossings of
-the ranges, on the cells before the receiver, pr load and sampler changes:
+`make crossings` (doc/crossings.rst) runs every block's shortest bench at four crossings of
+the ranges and at tt. On the present cells every block works at every crossing (runs of
+2026-12-21 on 56b72f2, 566de51 and 093d52e, doc/crossings.rst, Results on the present cells).
 
-- The edge detector fails its three-pulse case at ff, 125 C, 0.665 V: the register loaded
-  c = 21 with fronts at 3, 12 and 21. A pulse tail leaving groups 0 and 1 after the precharge
-  pulls their footers down, and y0 to y15 fall before sck, so group 2 wins. A pass admits one
-  pulse, so the loop never meets this case, but the guard test fails; listed as a miss, and
-  not yet run with the new samplers.
-- Rerun of the changed blocks on the present cells (doc/crossings.rst, Rerun on the present
-  cells): the receiver, pgen, cunit and offset rows work at every crossing (loop offset -0.16
-  to -0.49 ps); the new samplers pass the three-pulse case at ff-hot but the edge detector
-  bench fails 1 of 21 cases at ss-cold and 3 of 21 at ss-fastrc (codes one off, and the
-  three-pulse cases at ss-fastrc). The bench picks its timing from kr, which may explain part
-  of it; not yet settled, listed as misses.
+- The edge detector fails its three-pulse case at ff, 125 C, 0.665 V with the old samplers:
+  the register loaded c = 21 with fronts at 3, 12 and 21. A pulse tail leaving groups 0 and 1
+  after the precharge pulls their footers down, and y0 to y15 fall before sck, so group 2
+  wins. The regenerative samplers pass it.
+- With the regenerative samplers the edge detector bench first failed 1 of 21 cases at
+  ss-cold and 3 of 21 at ss-fastrc. Cause: the bench, not the circuit. It chose its pulse
+  timing and sampling instant by kr alone, so slow devices with fast passives got the fast
+  corner's timing (unit 8.52 against 15.31 ps, sampling instant 7.5 against 12.2 ps) and the
+  fronts landed on other taps than intended. Fix: the by-hand header names the devices
+  (process and celsius), the deck takes the case's timing from them, and it prints its own
+  measured timing, the placement error of each front and the window of decision delays that
+  gives every loaded code. Every case then passes at every crossing, and the corners' decks
+  expand to the same netlists as before.
+- The sampling-instant sweep at ss-cold loaded one code above the front in one step of 16
+  (tap 10 crossing 9.49 ps after sck loaded 11; earlier crossings loaded 10, later ones 9).
+  Which sampler resolved high is not known; listed, with benches/edet_aperture.sp, which
+  still takes its timing by kr and was run only as a copy carrying the case's timing.
 - The narrowest pulse that crosses the line is 26.7 ps with ss devices and fast passives,
-  against pgen's 36.9 ps there: the least margin of the cunit rows.
-- Every other block works at every crossing.
+  against pgen's 36.9 ps there: the least margin of the cunit rows. The least trim range
+  left below the held code is 5.5 steps there (3.6 at the ss corner).
 
 `make wire-study` reruns benches model and loop with every wire doubled (about 2.5
 CPU-hours; not run whole). Its cheapest part at tt (`tclsh tcl/wire_study.tcl study -benches

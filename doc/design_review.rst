@@ -229,3 +229,14 @@ Work plan after the first loop
        ps at tt / ss / ff), and the insertion delay window is an operating condition
      - tree bench at the corners and crossings; coarse_code_min and coarse_code_max in bench
        `model` at every corner
+   * - W6
+     - every wire load doubled (0.3 fF a net): the coarse unit slows by 25 to 39 %
+       (17.3 to 24.0 ps at ss) and the fixed path by 12 to 33 ps, so the 4 GHz code at ss
+       falls from 3 to 1; the quadrature trim at ss runs out of range below its first code;
+       at tt the four line runs fit no single sampler decision delay
+     - breaks coarse_code_min at ss, and the quadrature and relock rows cannot be measured
+       at tt and ss
+     - not fixed. The coarse unit's internal nets carry little device load besides the
+       wire, so the fix to try is a coarse unit with larger devices and a shorter fixed
+       path, sized against the doubled load
+     - `make wire-study` (doc/wire_load.rst), outside CI
