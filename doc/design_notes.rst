@@ -247,7 +247,7 @@ Coarse code window
   26 at ff over 3.0 to 4.0 GHz, inside the row of 2 to 30 at every corner.
 
 Clock-tree model and its fanout
-------------------------------
+-------------------------------
 
 - The tree's branch drivers were sized for a fanout of 4 to 5, but each drove only the one
   branch that was modelled, and the leaf driver only the feedback receiver. The delay and
@@ -640,12 +640,15 @@ the ranges and at tt. On the present cells every block works at every crossing (
   against pgen's 36.9 ps there: the least margin of the cunit rows. The least trim range
   left below the held code is 5.5 steps there (3.6 at the ss corner).
 
-`make wire-study` reruns benches model and loop with every wire doubled (about 2.5
-CPU-hours; not run whole). Its cheapest part at tt (`tclsh tcl/wire_study.tcl study -benches
-path -corners tt`) moved the 4 GHz code from 9 to 5 (front 9.42 to 5.69 units), the unit from
-11.96 to 15.75 ps, the fine step from 1.159 to 1.559 ps and the fixed path from 131.2 to
-151.6 ps. Scaled by these ratios, the ss front would fall near 1.5 units, below
-coarse_code_min: an estimate, not a run.
+`make wire-study` reruns benches model and loop with every wire doubled (doc/wire_load.rst,
+runs of 2026-12-21 on c38ec51, 7,850 CPU-seconds for the six doubled runs, the figures at
+0.15 fF read from the sign-off run on 56b72f2). The coarse unit slows by 31 / 39 / 25 % at
+tt / ss / ff and the fixed path grows by 21 / 33 / 13 ps, so the 4 GHz code falls to 5 / 1 /
+11 and coarse_code_min fails at ss. The quadrature trim runs out of range at ss, the
+samplers' decision delay no longer fits the four line runs at tt (bench model stops there),
+and the tt transistor run's first vote steps the wrong way because the tree end's first
+edge comes one cycle later than the vote. At ff every row is met. The study is the failing
+case of design review W6, not yet fixed.
 
 Random jitter of the output path
 --------------------------------
