@@ -59,10 +59,11 @@ carry:
 crossings: levels
 	tclsh tcl/crossings.tcl
 
-# Benches model and loop at every corner with and without every wire load doubled, side by
-# side: about 2.5 CPU-hours, outside CI.
+# Benches model and loop at every corner with and without every wire load doubled, outside
+# CI: about 7,900 CPU-seconds for the doubled runs and as much again for the others.
+# BASE=build/signoff/smd reads the figures at 0.15 fF from a sign-off run instead.
 wire-study:
-	tclsh tcl/wire_study.tcl study
+	tclsh tcl/wire_study.tcl study $(if $(BASE),-base $(BASE) -jobs 3)
 
 # Lock transient of a settled run; C and F are the run's preset codes (preset_c, preset_f)
 plots:

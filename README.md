@@ -58,20 +58,19 @@ rows passed. Lock in CI is judged by the specification's two-run fallback: the s
 must lock and hold, and the transistor run must keep one tree-end edge a cycle and step the
 code in the direction that removes the error.
 
-The settled loop on transistors costs 3,100 to 4,700 CPU-seconds a corner, more than CI can
+The settled loop on transistors costs 4,000 to 4,800 CPU-seconds a corner, more than CI can
 spend, so it is a make target. Its runs by hand (`make loop-settled CORNER=C`, 2026-12-21,
-on the cells of commit eff8d45, before the receiver and sampler changes, schematic):
+on commit c38ec51, whose cells are those of the CI run above, schematic):
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| settling cycles from 10 ps off lock (first code change to the final dither span) | 32 | 32 | 40 | |
-| static phase error, dwell-weighted over the dither (ps) | 0.73 | 2.42 | 0.29 | 4 |
-| model against transistors: settling cycles, code move (%) | 0.0, 0.0 | 0.0, 0.0 | 20.0, 8.0 | 20, 20 |
-| run length (reference cycles), CPU (s) | 96, 4,658 | 72, 3,104 | 88, 4,400 | |
+| settling cycles from 10 ps off lock (first code change to the final dither span) | 32 | 32 | 32 | |
+| static phase error, dwell-weighted over the dither (ps) | 0.05 | 0.07 | 0.51 | 4 |
+| model against transistors: settling cycles, code move (%) | 0.0, 0.0 | 0.0, 0.0 | 0.0, 0.0 | 20, 20 |
+| core power near lock (mW) | 0.49 | 0.41 | 0.62 | 2.5 at tt |
+| run length (reference cycles), CPU of the whole run (s) | 88, 4,510 | 88, 4,002 | 88, 4,809 | |
 
-The model figures use the model's fixed path referred to the pins, which the bench now does
-itself and which those runs' model was given by hand from their own offset bench. The static
-phase errors follow the loop offsets of those cells (-0.91 / -2.65 / +0.06 ps), since removed.
+These three rows stay on the pending list because CI does not measure them.
 
 ![Settled lock at tt](doc/lock_tt.png)
 
@@ -129,7 +128,7 @@ Longer runs are make targets, outside CI, with their results in the design notes
 - `make carry CORNER=C` runs the forced carries of design review DR6 and DR9.
 - `make crossings` runs every block's shortest bench at the range crossings
   (doc/crossings.rst), and `make wire-study` reruns benches model and loop with every wire
-  load doubled.
+  load doubled (doc/wire_load.rst).
 
 ## Layout
 
