@@ -893,6 +893,13 @@ mismatch seed, and the line and path runs that benches model and loop both make 
   and the scan never ended. The scan now stops and fails the bench on a missing edge. Looser
   solver tolerances on the loop deck were measured too (Simulation cost) and save only 4 to
   7 % at tt; they were not taken.
+- The short transistor run of bench `loop` now lasts 12 reference cycles instead of 18. The
+  specification asks for ten cycles that show the right count and a correction of the right
+  sign; 12 hold the first vote (cycle 4) and eight cycles of its correction. The first 12
+  cycles of the 18-cycle runs of the sign-off run on a961b6e, read again with smd.loopcheck,
+  give 0 miscounts and a step of -4 from 10.30 / 8.92 / 9.49 ps to 5.58 / 2.29 / 5.85 ps at
+  tt / ss / ff, and 0.49 / 0.41 / 0.60 mW. The run is (12 + 2) / (18 + 2) of the old one's
+  length, which takes about 1,000 CPU-seconds off the three corners.
 
 Whole lock on transistors at tt
 -------------------------------

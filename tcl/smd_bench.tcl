@@ -32,7 +32,7 @@ proc bench::setup {argv} {
     variable root
     set mode [lindex $argv 0]
     set corner tt
-    set cycles [expr {$mode eq "loop-full" ? 400 : 18}]
+    set cycles [expr {$mode eq "loop-full" ? 400 : 12}]
     set overrides [dict create temp "" vdd "" kr "" kc ""]
     set wire ""
     foreach {key value} [lrange $argv 1 end] {
@@ -425,8 +425,9 @@ proc bench::transistor_figures {run source names} {
 }
 
 # Short transistor run of CI: the loop on transistors from the preset codes for the first
-# votes (the setup's cycles, 18 unless -cycles says otherwise); with the behavioural settling
-# run it makes the specification's two-run fallback.
+# vote (the setup's cycles, 12 unless -cycles says otherwise); with the behavioural settling
+# run it makes the specification's two-run fallback. Twelve cycles hold the specification's
+# ten and show the correction of the first vote, taken at cycle 4.
 proc bench::short_run {setup c f nf settle} {
     set cycles [dict get $setup cycles]
     set run [loop_transistor $setup 4.0e9 $c $f $nf $bench::q_off $cycles loop-transistor \
