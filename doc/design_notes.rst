@@ -822,10 +822,11 @@ the tree-end periods, and the register loads per upd toggle. 15 reference cycles
 CPU ledger
 ----------
 
-CPU seconds of each CI bench at each corner in the sign-off run on commit 56b72f2
-(2026-12-21, 8 cores, seven benches side by side, 42 minutes of wall time for the whole of
-.ci/run). Each bench's total was read from its process and its children every 10 s, so it is
-low by up to 10 s. The parts are the CPU of their ngspice runs as /usr/bin/time reports it.
+CPU seconds of each CI bench at each corner in the sign-off run on commit ec84adb
+(2026-12-21, .ci/run on a clean clone with an empty HOME, 8 cores, seven benches side by
+side, 40 minutes of wall time for the whole of .ci/run). Each bench's total was read from its
+process and its children every 10 s, so it is low by up to 10 s. The parts are the CPU of
+their ngspice runs as /usr/bin/time reports it.
 
 .. list-table::
    :header-rows: 1
@@ -835,54 +836,57 @@ low by up to 10 s. The parts are the CPU of their ngspice runs as /usr/bin/time 
      - ss
      - ff
    * - model (whole bench)
-     - 3,450
-     - 2,185
-     - 2,215
+     - 3,338
+     - 2,030
+     - 2,132
    * - model: quadrature trim on transistors
-     - 587
-     - 563
-     - 619
+     - 551
+     - 475
+     - 584
    * - model: rtm deck
-     - 410
-     - 420
      - 403
+     - 378
+     - 411
    * - model: offset bench
-     - 122
-     - 112
-     - 137
+     - 111
+     - 94
+     - 101
    * - model: random jitter estimate (ss only)
      -
-     - 201
+     - 187
      -
    * - model: mismatch, two seeds (tt only)
-     - 1,320
+     - 1,327
      -
      -
    * - model: the rest (line runs at four frequencies, three path runs, the model), by
        difference
-     - 1,011
-     - 889
-     - 1,056
+     - 946
+     - 896
+     - 1,036
    * - loop (whole bench)
-     - 1,399
-     - 1,242
-     - 1,481
-   * - loop: 18-cycle transistor run
-     - 1,047
-     - 902
-     - 1,104
+     - 1,044
+     - 932
+     - 1,074
+   * - loop: 12-cycle transistor run
+     - 687
+     - 622
+     - 708
    * - logic (once, no corner)
-     - 26
+     - 13
      -
      -
 
-The benches add up to 11,998 CPU-seconds, 200.0 minutes, and the poller reads low: at or
-just over the budget of 200 CPU-minutes, where the run before this work took 138. What grew: the mismatch seeds
-(1,320 s), the edge detector's new samplers and the four-stage receiver in every core run
-(the 18-cycle run from 801 to 1,047 s at tt), the jitter estimate at ss (201 s), and the
-trim and rtm runs, which now report CPU where they reported wall time before. CI does not fit
-a 2-core machine's 120 minutes with margin (W2, still open). The cheapest cuts are one
-mismatch seed, and the line and path runs that benches model and loop both make at 4 GHz.
+The benches add up to 10,564 CPU-seconds, 176.1 CPU-minutes, under the budget of 200. The
+run before on a961b6e, with the 18-cycle transistor runs, took 12,102 CPU-seconds (201.7
+CPU-minutes, loop 1,437 / 1,326 / 1,517 s) and 41 minutes. On a 2-core machine the benches
+would take about 90 minutes of the 120 allowed, if their CPU there is what it is here.
+
+The sign-off run on 56b72f2 took 11,998 CPU-seconds, 200.0 CPU-minutes, where the run before
+that work took 138. What grew then: the mismatch seeds (1,320 s), the edge detector's new
+samplers and the four-stage receiver in every core run (the 18-cycle run from 801 to 1,047 s
+at tt), the jitter estimate at ss (201 s), and the trim and rtm runs, which began to report
+CPU where they had reported wall time. Cuts tried since:
 
 - A 2.5 ps step for the rtm bench was tried as a cut and dropped. At tt it halved the CPU (209
   against 409 CPU-seconds) with every check passed, the latencies within 0.002 cycles and the
@@ -898,8 +902,9 @@ mismatch seed, and the line and path runs that benches model and loop both make 
   sign; 12 hold the first vote (cycle 4) and eight cycles of its correction. The first 12
   cycles of the 18-cycle runs of the sign-off run on a961b6e, read again with smd.loopcheck,
   give 0 miscounts and a step of -4 from 10.30 / 8.92 / 9.49 ps to 5.58 / 2.29 / 5.85 ps at
-  tt / ss / ff, and 0.49 / 0.41 / 0.60 mW. The run is (12 + 2) / (18 + 2) of the old one's
-  length, which takes about 1,000 CPU-seconds off the three corners.
+  tt / ss / ff, and 0.49 / 0.41 / 0.60 mW. The sign-off run on ec84adb gave exactly these
+  figures, and bench loop fell from 1,437 / 1,326 / 1,517 to 1,044 / 932 / 1,074
+  CPU-seconds (1,230 in all).
 
 Whole lock on transistors at tt
 -------------------------------

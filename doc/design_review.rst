@@ -190,9 +190,11 @@ Work plan after the first loop
      - logic bench cases `acquisition_overshoot`, `acquisition_carry` and
        `acquisition_10ps`, each at the three corners' step sizes. Cost measured
        (design notes, Simulation cost): the loop deck keeps its 1 ps step (2 ps moves the
-       errors by 1.6 ps), and the settled run from 10 ps still needs 72 to 96 reference
-       cycles, 3,100 to 4,700 CPU-seconds a corner on a loaded machine, because one vote
-       takes eight reference cycles. It is the make target `loop-settled`; still open for CI
+       errors by 1.6 ps, looser tolerances save 7 %), and the settled run from 10 ps still
+       needs 88 reference cycles, 4,000 to 4,800 CPU-seconds a corner on a loaded machine,
+       because one vote takes eight reference cycles. It is the make target
+       `loop-settled` (static phase error 0.05 / 0.07 / 0.51 ps, model 0 % at every
+       corner, design notes, Settled loop on transistors); still open for CI
    * - W3
      - starting a transistor deck through register writes costs a divided-clock period
        (2 ns, about 4 CPU-minutes) a write and lets c load with a pulse in the line
@@ -206,8 +208,10 @@ Work plan after the first loop
        machine's 120 minutes of CI
      - CI does not land
      - a CPU ledger of every CI bench at every corner in the design notes; CI's benches stay
-       under 200 CPU-minutes in all
-     - the CPU ledger (design notes), kept from each sign-off run
+       under 200 CPU-minutes in all. The settled runs stay a make target (W1), and the short
+       transistor run of bench loop lasts the specification's ten cycles and two more
+     - the CPU ledger (design notes), kept from each sign-off run: 176.1 CPU-minutes and 40
+       minutes of wall time on ec84adb. The flow and the fault reruns are not in it yet
    * - W4
      - relock_cycle350 judged on the detector's own offset (-0.19 ps) while the loop dithers
        around +1.8 ps at tt

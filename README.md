@@ -46,17 +46,17 @@ that made it (`tclsh tcl/smd_bench.tcl BENCH -corner C`, or `signoff run`).
 | logic bench: failures, cases; reset test: unknown outputs | 0, 16; 0 | | | 0, at least 4; 0 | RTL in Icarus around the model's core (cocotb), typical plant |
 | lock held (two-run fallback) | 1 | 1 | 1 | 1 | bench loop |
 | settling run to the lock flag from 10 ps off lock (cycles) | 112 | 88 | 128 | | bench loop: RTL in Icarus around the model's core fitted to the corner's schematic runs |
-| transistor run: error before the first step, after 18 cycles (ps) | 10.30, 1.40 | 8.92, -3.78 | 9.49, 2.36 | | bench loop: schematic closed loop, logic in d_cosim |
-| transistor run: code move, miscounts | -8 steps, 0 | -8 steps, 0 | -8 steps, 0 | right sign, 0 | same |
-| core power near lock (mW) | 0.49 | 0.42 | 0.61 | 2.5 at tt | schematic, same run |
-| CPU of the 5 ns transistor run (s) | 1,047 | 902 | 1,104 | | same run, single-threaded ngspice |
+| transistor run: error before the first step, after 12 cycles (ps) | 10.30, 5.58 | 8.92, 2.29 | 9.49, 5.85 | | bench loop: schematic closed loop, logic in d_cosim |
+| transistor run: code move, miscounts | -4 steps, 0 | -4 steps, 0 | -4 steps, 0 | right sign, 0 | same |
+| core power near lock (mW) | 0.49 | 0.41 | 0.60 | 2.5 at tt | schematic, same run |
+| CPU of the 3.5 ns transistor run (s) | 687 | 622 | 708 | | same run, single-threaded ngspice |
 
 All figures above are from one run: `signoff run signoff/smd.toml` in CI (.ci/run) on a
-clean clone of commit 56b72f2, 2026-12-21, which ran benches model, loop and logic side by
-side in 42 minutes on 8 cores, used 200 CPU-minutes and ended SIGNOFF OPEN with 15 of 24
-rows passed. Lock in CI is judged by the specification's two-run fallback: the settling run
-must lock and hold, and the transistor run must keep one tree-end edge a cycle and step the
-code in the direction that removes the error.
+clean clone of commit ec84adb, 2026-12-21, with an empty HOME, which ran benches model, loop
+and logic side by side in 40 minutes on 8 cores, used 176 CPU-minutes and ended SIGNOFF OPEN
+with 15 of 24 rows passed. Lock in CI is judged by the specification's two-run fallback: the
+settling run must lock and hold, and the transistor run (12 reference cycles) must keep one
+tree-end edge a cycle and step the code in the direction that removes the error.
 
 The settled loop on transistors costs 4,000 to 4,800 CPU-seconds a corner, more than CI can
 spend, so it is a make target. Its runs by hand (`make loop-settled CORNER=C`, 2026-12-21,
