@@ -3,8 +3,8 @@
 #       ?-base build/signoff/smd? ?-reuse 1?
 # With -base the figures at 0.15 fF are read from a sign-off run's bench logs
 # (BASE/spec/BENCH/CORNER/command.log) instead of being run again, and up to -jobs doubled
-# runs go side by side. With -reuse 1 a doubled run whose log in build/wire_study is complete
-# (closed by /usr/bin/time) is read instead of being run again, a failure kept as a failure.
+# runs go side by side. With -reuse 1 a run whose log in build/wire_study is complete (closed
+# by /usr/bin/time) is read instead of being run again, a failure kept as a failure.
 #   tclsh tcl/wire_study.tcl path ?-corner tt? ?-wire 0.3f?
 
 set here [file dirname [file normalize [info script]]]
@@ -95,20 +95,14 @@ proc wirestudy::figures {log} {
     return $values
 }
 
-# A run's log that /usr/bin/time has closed, and whether the run failed
-proc wirestudy::finished {log} {
-    if {![file exists $log]} { return 0 }
+# State of a run's log: missing or unfinished (""), or closed by /usr/bin/time ("ok", "failed")
+proc wirestudy::log_state {log} {
+    if {![file exists $log]} { return "" }
     set f [open $log]
     set text [read $f]
     close $f
-    return [regexp -line {^run_cpu_user_s = } $text]
-}
-
-proc wirestudy::failed {log} {
-    set f [open $log]
-    set text [read $f]
-    close $f
-    return [regexp -line {^Command exited with non-zero status} $text]
+    if {![regexp -line {^run_cpu_user_s = } $text]} { return "" }
+    return [expr {[regexp -line {^Command exited with non-zero status} $text] ? "failed" : "ok"}]
 }
 
 # Wait for one run and keep its figures, or its failure
@@ -156,61 +150,53 @@ proc wirestudy::study {argv} {
     file mkdir $out
     set rows [limits]
 
-    if {$base_dir ne ""} {
-        if {$jobs < 1} { error "-jobs must be at least 1" }
-        set results [dict create]
-        set running {}
-        foreach bench $benches {
-            if {$bench eq "path"} { error "-base has no bench path: sign-off runs only model and loop" }
-            foreach corner $corners {
+    # RUNS
+    # With -base only the doubled runs are made. At most -jobs runs are busy at once.
+    if {$jobs < 1} { error "-jobs must be at least 1" }
+    set results [dict create]
+    set queue {}
+    foreach bench $benches {
+        foreach corner $corners {
+            set loads [list "" $wire]
+            if {$base_dir ne ""} {
+                if {$bench eq "path"} { error "-base has no bench path: sign-off runs only model and loop" }
                 set log [file join $base_dir spec $bench $corner command.log]
                 if {![file exists $log]} { error "-base: no $log" }
                 dict set results $bench $corner "" figures [figures $log]
                 dict set results $bench $corner "" source $log
-                set command [command $bench $corner $wire]
-                set log [file join $out $bench-$corner-wire$wire.log]
-                if {$reuse && [finished $log]} {
+                set loads [list $wire]
+            }
+            foreach load $loads {
+                set command [command $bench $corner $load]
+                set log [file join $out $bench-$corner[expr {$load eq "" ? "" : "-wire$load"}].log]
+                set state [expr {$reuse ? [log_state $log] : ""}]
+                if {$state ne ""} {
                     puts "# $command: read from $log"
-                    dict set results $bench $corner $wire figures [figures $log]
-                    if {[failed $log]} {
+                    dict set results $bench $corner $load figures [figures $log]
+                    if {$state eq "failed"} {
                         puts "# $command failed (see $log)"
-                        dict set results $bench $corner $wire error "exit status not 0"
+                        dict set results $bench $corner $load error "exit status not 0"
                     }
                     continue
                 }
-                puts "# $command"
-                lappend running [list $bench $corner [list [start $command $log] $log $wire $command]]
-                if {[llength $running] >= $jobs} {
-                    lassign [lindex $running 0] b c entry
-                    set results [finish $results $b $c $entry]
-                    set running [lrange $running 1 end]
-                }
+                lappend queue [list $bench $corner $load $command $log]
             }
         }
-        foreach item $running {
-            lassign $item b c entry
+    }
+    set running {}
+    foreach item $queue {
+        lassign $item bench corner load command log
+        puts "# $command"
+        lappend running [list $bench $corner [list [start $command $log] $log $load $command]]
+        if {[llength $running] >= $jobs} {
+            lassign [lindex $running 0] b c entry
             set results [finish $results $b $c $entry]
+            set running [lrange $running 1 end]
         }
-    } else {
-        # Each pair runs side by side (one after the other with -jobs 1), so at most two ngspice
-        # processes are busy.
-        if {$jobs ni {1 2}} { error "-jobs must be 1 or 2" }
-        set results [dict create]
-        foreach bench $benches {
-            foreach corner $corners {
-                set pipes {}
-                foreach load [list "" $wire] {
-                    set command [command $bench $corner $load]
-                    set log [file join $out $bench-$corner[expr {$load eq "" ? "" : "-wire$load"}].log]
-                    puts "# $command"
-                    lappend pipes [list [start $command $log] $log $load $command]
-                    if {$jobs == 1} { set results [finish $results $bench $corner [lindex $pipes end]] }
-                }
-                if {$jobs == 2} {
-                    foreach entry $pipes { set results [finish $results $bench $corner $entry] }
-                }
-            }
-        }
+    }
+    foreach item $running {
+        lassign $item b c entry
+        set results [finish $results $b $c $entry]
     }
 
     # TABLE
