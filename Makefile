@@ -39,7 +39,7 @@ signoff:
 # The settled loop on transistors from codes 10 ps off lock, with the model from the same
 # start: too long for CI, so its figures go into doc/design_notes.rst.
 loop-settled:
-	tclsh tcl/smd_bench.tcl loop-settled -corner $(CORNER)
+	tclsh tcl/smd_bench.tcl loop-settled -corner $(CORNER) $(if $(STEP),-step $(STEP))
 
 # CPU of the loop deck against its time step, on the first 18 cycles of the loop run at tt
 loop-cost:

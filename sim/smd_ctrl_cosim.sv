@@ -5,7 +5,9 @@ module smd_ctrl_cosim #(
     parameter int PRESET_C = 12,
     parameter int PRESET_F = 8,
     parameter int NF       = 11,
-    parameter int Q_OFF    = 0
+    parameter int Q_OFF    = 0,
+    parameter     TRACE    = "",      // state after every vote, one line a ckdiv cycle
+    parameter     STATE    = ""       // a state line to start from in place of the codes above
 ) (
     // ivlng passes at most 32 bits a port. Node lists give the ports in this order, each
     // from its most significant bit down.
@@ -48,23 +50,105 @@ module smd_ctrl_cosim #(
         .q_off     ()
     );
 
+    // STATE LINE
+    // Every register that the next vote reads, in one fixed order. upd ends the line but is
+    // never preset: its level only counts the loads, and the core's synchronisers start at rest
+    // with it low.
+    task automatic write_state(input integer fd);
+        $fdisplay(fd, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+            ctrl.state, ctrl.coarse, ctrl.fine, ctrl.q_code, ctrl.c_ld, ctrl.pass_repeated, ctrl.nf,
+            ctrl.fine_reversals, ctrl.fine_have_vote, ctrl.fine_last_late, ctrl.fine_votes,
+            ctrl.fine_late_votes, ctrl.fine_locked, ctrl.lock, ctrl.loss_run, ctrl.loss_down,
+            ctrl.timeout_count, ctrl.fine_history, ctrl.fine_history_carry, ctrl.fine_history_valid,
+            $signed(ctrl.trim_offset), ctrl.trim_reversals, ctrl.trim_have_vote, ctrl.trim_last_late,
+            ctrl.trim_votes, ctrl.trim_late_votes, ctrl.trim_history, ctrl.trim_history_end,
+            ctrl.trim_history_valid, ctrl.cal_fail, ctrl.upd);
+    endtask
+
+    task automatic read_state(input integer fd);
+        integer state, coarse, fine, q_code, c_ld, pass_repeated, nf, reversals, have_vote;
+        integer last_late, votes, late_votes, fine_locked, lock, loss_run, loss_down, timeout;
+        integer carry, valid, offset, trim_reversals, trim_have_vote, trim_last_late, trim_votes;
+        integer trim_late_votes, trim_end, trim_valid, cal_fail, upd, count;
+        logic [29:0] fine_history;
+        logic [41:0] trim_history;
+        count = $fscanf(fd, "%d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d",
+            state, coarse, fine, q_code, c_ld, pass_repeated, nf, reversals, have_vote, last_late,
+            votes, late_votes, fine_locked, lock, loss_run, loss_down, timeout, fine_history,
+            carry, valid, offset, trim_reversals, trim_have_vote, trim_last_late, trim_votes,
+            trim_late_votes, trim_history, trim_end, trim_valid, cal_fail, upd);
+        if (count != 31) $fatal(1, "state line: %0d of 31 fields read", count);
+        ctrl.state              = 3'(state);
+        ctrl.coarse             = 5'(coarse);
+        ctrl.fine               = 5'(fine);
+        ctrl.f_th               = ctrl.thermometer(5'(fine));
+        ctrl.q_code             = 8'(q_code);
+        ctrl.c_ld               = 1'(c_ld);
+        ctrl.pass_repeated      = 1'(pass_repeated);
+        ctrl.nf                 = 5'(nf);
+        ctrl.fine_reversals     = 2'(reversals);
+        ctrl.fine_have_vote     = 1'(have_vote);
+        ctrl.fine_last_late     = 1'(last_late);
+        ctrl.fine_votes         = 2'(votes);
+        ctrl.fine_late_votes    = 2'(late_votes);
+        ctrl.fine_locked        = 1'(fine_locked);
+        ctrl.lock               = 1'(lock);
+        ctrl.loss_run           = 3'(loss_run);
+        ctrl.loss_down          = 1'(loss_down);
+        ctrl.timeout_count      = 8'(timeout);
+        ctrl.fine_history       = fine_history;
+        ctrl.fine_history_carry = 6'(carry);
+        ctrl.fine_history_valid = 6'(valid);
+        ctrl.trim_offset        = 7'(offset);
+        ctrl.trim_reversals     = 2'(trim_reversals);
+        ctrl.trim_have_vote     = 1'(trim_have_vote);
+        ctrl.trim_last_late     = 1'(trim_last_late);
+        ctrl.trim_votes         = 2'(trim_votes);
+        ctrl.trim_late_votes    = 2'(trim_late_votes);
+        ctrl.trim_history       = trim_history;
+        ctrl.trim_history_end   = 6'(trim_end);
+        ctrl.trim_history_valid = 6'(trim_valid);
+        ctrl.cal_fail           = 1'(cal_fail);
+        ctrl.run_req            = 1'b1;
+        ctrl.q_trim             = 1'b1;
+    endtask
+
+    integer trace_fd = 0;
+    initial if (TRACE != "") trace_fd = $fopen(TRACE, "w");
+
+    // half a divided period after each vote, when the codes have settled
+    always @(negedge in[0])
+        if (trace_fd != 0 && in[1]) begin
+            write_state(trace_fd);
+            $fflush(trace_fd);
+        end
+
     // PRESET
     // Taken on the rising edge of rstn, after the reset has cleared every register: the logic
     // leaves reset in fine acquisition at the deck's codes with the trim already tracking, so
-    // its first edge takes a vote and no register write or extra load is spent.
+    // its first edge takes a vote and no register write or extra load is spent. A state line,
+    // where one is given, sets every register instead.
     always @(posedge in[1]) begin
-        ctrl.state              = 3'd2;
-        ctrl.run_req            = 1'b1;
-        ctrl.q_trim             = 1'b1;
-        ctrl.nf                 = 5'(NF);
-        ctrl.coarse             = 5'(PRESET_C);
-        ctrl.fine               = 5'(PRESET_F);
-        ctrl.f_th               = ctrl.thermometer(5'(PRESET_F));
-        ctrl.trim_offset        = 7'(Q_OFF);
-        ctrl.q_code             = ctrl.quadrature_code(5'(PRESET_C), 5'(PRESET_F), 5'(NF), 7'(Q_OFF));
-        ctrl.trim_reversals     = 2'd3;
-        ctrl.trim_history       = {6{7'(Q_OFF)}};
-        ctrl.trim_history_valid = '1;
+        if (STATE != "") begin : from_line
+            integer fd;
+            fd = $fopen(STATE, "r");
+            if (fd == 0) $fatal(1, "no state line %s", STATE);
+            read_state(fd);
+            $fclose(fd);
+        end else begin
+            ctrl.state              = 3'd2;
+            ctrl.run_req            = 1'b1;
+            ctrl.q_trim             = 1'b1;
+            ctrl.nf                 = 5'(NF);
+            ctrl.coarse             = 5'(PRESET_C);
+            ctrl.fine               = 5'(PRESET_F);
+            ctrl.f_th               = ctrl.thermometer(5'(PRESET_F));
+            ctrl.trim_offset        = 7'(Q_OFF);
+            ctrl.q_code             = ctrl.quadrature_code(5'(PRESET_C), 5'(PRESET_F), 5'(NF), 7'(Q_OFF));
+            ctrl.trim_reversals     = 2'd3;
+            ctrl.trim_history       = {6{7'(Q_OFF)}};
+            ctrl.trim_history_valid = '1;
+        end
     end
 
 endmodule

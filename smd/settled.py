@@ -4,14 +4,15 @@ run from the same preset codes."""
 import argparse
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
 from smd import model
+from smd.measure import MeasureError, crossings, read_wrdata, trace
 
 HOLD = model.DIVIDE          # cycles the last dither code must be held to count as visited
-MARGIN = 2 * model.DIVIDE    # extra cycles given to the transistor run past the model's own
+MARGIN = model.DIVIDE        # one vote given to the transistor run past the model's own
 
 
 class SettleError(ValueError):
@@ -118,6 +119,39 @@ def register_codes(p, c, f, q_off, code, limit=600):
     return int(loop.core.coarse[hits[0]]), int(loop.core.fine[hits[0]])
 
 
+def model_votes(p, c, f, q_off, cycles):
+    """(pd_late, qd_late) that the model's logic takes on each ckdiv edge of the first cycles
+    from the preset."""
+    loop = model.preset_loop(p, c, f, q_off)
+    votes = []
+    for _ in range(cycles):
+        if loop.core.is_ckdiv(loop.n):
+            outputs = loop.core.outputs()
+            votes.append((bool(outputs.pd_late), bool(outputs.qd_late)))
+        loop.cycle()
+    return votes
+
+
+def centred_trim(p, c, f, q_off):
+    """p with the trim's flip midway between q_off - 1 and q_off at the codes (c, f), so that
+    the model's trim dithers about the deck's preset as a settled trim would."""
+    below = model.section_delay(p, *model.quadrature_code(c, f, p.nf, q_off - 1))
+    at = model.section_delay(p, *model.quadrature_code(c, f, p.nf, q_off))
+    return replace(p, trim_overhead=p.period - 2 * (below + at))
+
+
+def split_vote(p, result):
+    """Votes before the dither entry: the entry's code is loaded by the last of them, so a run
+    split there hands over the state after that vote."""
+    if p.ckdiv_phase != 0:
+        raise SettleError("the split assumes the model's first vote at cycle 0")
+    entry = result.first_change + result.settle_cycles
+    last = (entry - p.code_latency) // model.DIVIDE
+    if last < 0:
+        raise SettleError(f"dither entry at cycle {entry} comes before the first vote's load")
+    return last + 1
+
+
 def model_cycles(p, c, f, q_off, limit=600):
     """Cycles of reference clock that the model needs to settle from the preset, with the
     transistor run's margin."""
@@ -130,6 +164,73 @@ def model_cycles(p, c, f, q_off, limit=600):
         if result.settled:
             return end + MARGIN, result
     raise SettleError(f"the model does not settle within {limit} cycles")
+
+
+# SPLIT RUN
+
+STATE_FIELDS = 30     # a state line's fields before upd, which only counts the loads
+OVERLAP = 2           # cycles after the split taken from the first half
+
+# Fields of the quadrature trim: q_code, lock (which waits for the trim), the trim's offset,
+# search, history and cal_fail. The trim detector's votes near its flip are not given by the
+# model, so these are compared and printed but not required to match.
+TRIM_FIELDS = frozenset([3, 13] + list(range(20, 30)))
+TRIM_OFFSET = 20
+
+
+def read_state(path, line):
+    """Fields of line (counted from 1) of a logic state trace, upd left out."""
+    try:
+        with open(path) as stream:
+            lines = [text.split() for text in stream if text.strip()]
+    except OSError as error:
+        raise SettleError(f"{path}: {error.strerror}") from None
+    if not 1 <= line <= len(lines):
+        raise SettleError(f"{path}: no state line {line} ({len(lines)} lines)")
+    fields = lines[line - 1]
+    if len(fields) != STATE_FIELDS + 1 or not all(f.lstrip("-").isdigit() for f in fields):
+        raise SettleError(f"{path}: state line {line} is garbled")
+    return [int(f) for f in fields[:STATE_FIELDS]]
+
+
+def rises(path, name, level):
+    traces = read_wrdata(path)
+    signal = trace(traces, name, path)
+    edges = crossings(signal.time, signal.value, level, "rise")
+    if edges.size == 0:
+        raise SettleError(f"{path}: no rising edge of {name}")
+    return edges
+
+
+def join(first, second, split, period, nf, ckdiv_first, ckdiv_second):
+    """One trace from two halves of a run: the second started with the state after vote
+    split - 1, so its cycles lie DIVIDE * split cycles later. Returns the joined code and
+    error, the misalignment of the halves' ckdiv edges (s) and the largest error difference
+    over the overlap (ps); the codes must agree over the overlap."""
+    shift = model.DIVIDE * split
+    if ckdiv_first.size <= split:
+        raise SettleError(f"the first half has {ckdiv_first.size} ckdiv edges, not {split + 1}")
+    misalignment = ckdiv_first[split] - (ckdiv_second[0] + shift * period)
+    if abs(misalignment) > period / 8:
+        raise SettleError(f"the halves' ckdiv edges are {misalignment * 1e12:.1f} ps apart")
+    code_1, error_1 = read_trace(first, nf)
+    code_2, error_2 = read_trace(second, nf)
+    cut = shift + OVERLAP
+    if code_1.size < cut or code_2.size <= OVERLAP:
+        raise SettleError(f"the halves are too short to overlap at cycle {cut}")
+    if not np.array_equal(code_1[shift:cut], code_2[:OVERLAP]):
+        raise SettleError(f"the halves hold different codes over cycles {shift} to {cut - 1}")
+    difference = float(np.max(np.abs(error_1[shift:cut] - error_2[:OVERLAP])))
+    rows = _rows(first)[:cut] + _rows(second)[OVERLAP:]
+    rows = [[str(index)] + row[1:] for index, row in enumerate(rows)]
+    return (np.concatenate([code_1[:cut], code_2[OVERLAP:]]),
+            np.concatenate([error_1[:cut], error_2[OVERLAP:]]), misalignment, difference, rows)
+
+
+def _rows(path):
+    with open(path) as stream:
+        stream.readline()
+        return [line.split() for line in stream if line.strip()]
 
 
 def percent(model_value, transistor_value):
@@ -157,6 +258,37 @@ def _figures(prefix, result):
     ]
 
 
+def _joined(options, nf):
+    """The two halves of a split run as one code and error per cycle, with the split's own
+    figures. The first half must end in exactly the state that the second started from."""
+    if options.split is None or not options.data or not options.states or options.vdd is None:
+        raise SettleError("a split run needs --split, --data, --states and --vdd")
+    ended = read_state(options.states[0], options.split)
+    started = read_state(options.states[1], 1)
+    differ = [index for index, (a, b) in enumerate(zip(ended, started))
+              if a != b and index not in TRIM_FIELDS]
+    if differ:
+        raise SettleError(f"the first half ends in another state than the second starts from "
+                          f"(fields {differ}: {[ended[i] for i in differ]} against "
+                          f"{[started[i] for i in differ]})")
+    trim_match = all(ended[i] == started[i] for i in TRIM_FIELDS)
+    level = options.vdd / 2
+    edges = [rises(path, "ckdiv", level) for path in options.data]
+    code, error, misalignment, difference, rows = join(
+        options.trace, options.second, options.split, options.period, nf, *edges)
+    if options.joined:
+        with open(options.joined, "w") as stream:
+            stream.write("cycle error_ps coarse fine lock\n")
+            for row in rows:
+                stream.write(" ".join(row) + "\n")
+    return code, error, [("split_state_fields", STATE_FIELDS - len(TRIM_FIELDS)),
+                         ("split_trim_match", int(trim_match)),
+                         ("split_trim_offset_end", ended[TRIM_OFFSET]),
+                         ("split_trim_offset_start", started[TRIM_OFFSET]),
+                         ("split_ckdiv_misalignment_ps", f"{misalignment * 1e12:.3f}"),
+                         ("split_overlap_error_difference_ps", f"{difference:.3f}")]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m smd.settled")
     parser.add_argument("run", choices=["plan", "compare"])
@@ -165,6 +297,15 @@ def main(argv=None):
     parser.add_argument("--f", type=int, required=True)
     parser.add_argument("--q-off", type=int, default=0)
     parser.add_argument("--trace", help="transistor loop trace, for compare")
+    parser.add_argument("--votes", help="file for the model's votes (pd_late qd_late a line), for plan")
+    parser.add_argument("--second", help="second half's trace; --trace is then the first half's")
+    parser.add_argument("--split", type=int, help="votes in the first half")
+    parser.add_argument("--data", nargs=2, help="both halves' wrdata files, for their ckdiv edges")
+    parser.add_argument("--states", nargs=2,
+                        help="first half's logic trace and the state line file the second started from")
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--period", type=float, default=250e-12)
+    parser.add_argument("--joined", help="file for the joined trace")
     options = parser.parse_args(argv)
     try:
         p = model.read_params(model.read_params_file(options.params))
@@ -173,10 +314,23 @@ def main(argv=None):
         for side in ("low", "high"):
             c, f = register_codes(p, options.c, options.f, options.q_off, getattr(planned, side))
             figures += [(f"model_dither_{side}_c", c), (f"model_dither_{side}_f", f)]
+        split = split_vote(p, planned)
+        figures += [("model_split_vote", split), ("model_split_cycle", split * model.DIVIDE)]
+        if options.votes:
+            c, f = register_codes(p, options.c, options.f, options.q_off, planned.low)
+            trimmed = centred_trim(p, c, f, options.q_off)
+            votes = model_votes(trimmed, options.c, options.f, options.q_off, cycles)
+            with open(options.votes, "w") as stream:
+                for late, quad_late in votes:
+                    stream.write(f"{int(late)} {int(quad_late)}\n")
         if options.run == "compare":
             if not options.trace:
                 raise SettleError("compare needs --trace")
-            code, error = read_trace(options.trace, p.nf)
+            if options.second:
+                code, error, split_figures = _joined(options, p.nf)
+                figures += split_figures
+            else:
+                code, error = read_trace(options.trace, p.nf)
             transistor = settle(code, error)
             figures += _figures("", transistor)
             figures.append(("static_phase_error_ps", f"{abs(transistor.static_error):.3f}"))
@@ -188,7 +342,7 @@ def main(argv=None):
                      f"{percent(planned.settle_cycles, transistor.settle_cycles):.2f}"),
                     ("model_code_error_pct", f"{percent(model_move, move):.2f}"),
                 ]
-    except (SettleError, model.ModelError) as error:
+    except (SettleError, model.ModelError, MeasureError) as error:
         print(f"smd.settled: {error}", file=sys.stderr)
         return 1
     for name, value in figures:

@@ -140,6 +140,7 @@ proc netgen::loopdeck {path options} {
     lappend lines "rrst rst_src rstn {100*kr}"
     lappend lines "vstby stby_src 0 0"
     lappend lines "rstby stby_src stby {100*kr}"
+    foreach name {ck_src ckin rst_src rstn stby_src stby} { lappend lines "Cw_$name $name 0 {0.15f*kc}" }
     lappend lines ""
     lappend lines "* CORE AND TREE"
     lappend lines "xcore ckin fbin [join $logic_inputs { }] [join $core_outputs { }] vddc 0 smd_core"
@@ -151,17 +152,21 @@ proc netgen::loopdeck {path options} {
     lappend lines "* LOGIC"
     set digital_in {}
     foreach name $to_logic { lappend digital_in d_$name }
-    set inputs [string map {rstn rst_src} $to_logic]
-    lappend lines "ain \[[join $inputs { }]\] \[[join $digital_in { }]\] to_digital"
+    lappend lines "ain \[[join $to_logic { }]\] \[[join $digital_in { }]\] to_digital"
     lappend lines ".model to_digital adc_bridge in_low=\{vdd/2\} in_high=\{vdd/2\} rise_delay=1p fall_delay=1p"
     set digital_out {}
     foreach name [concat $from_logic $from_logic_ctl] { lappend digital_out d_$name }
     lappend lines "actrl \[[join $digital_in { }]\] \[[join $digital_out { }]\] null smd_ctrl"
     lappend lines ".model smd_ctrl d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=50p"
-    lappend lines "aout \[[join $digital_out { }]\] \[[join [concat $from_logic $from_logic_ctl] { }]\] to_analog"
+    set bridged {}
+    foreach name [concat $from_logic $from_logic_ctl] { lappend bridged ${name}_src }
+    lappend lines "aout \[[join $digital_out { }]\] \[[join $bridged { }]\] to_analog"
     lappend lines ".model to_analog dac_bridge out_low=0 out_high=\{vdd\} out_undef=\{vdd/2\} t_rise=15p t_fall=15p"
-    lappend lines "* qen and qtrim are driven by the logic; state and the status flags are only observed"
-    foreach name {st2 st1 st0 cal_fail trim_done lock} { lappend lines "Cw_$name $name 0 {0.15f*kc}" }
+    lappend lines "* every logic pin reaches its lbuf through the logic's output resistance and a wire"
+    foreach name [concat $from_logic $from_logic_ctl] {
+        lappend lines "Rl_$name ${name}_src $name {100*kr}"
+        lappend lines "Cw_$name $name 0 {0.15f*kc}"
+    }
     lappend lines ""
     lappend lines "* PRESET CODES"
     foreach {node value} $ic { lappend lines ".ic v($node)=$value" }

@@ -102,13 +102,15 @@ proc sim::write_spiceinit {dir} {
 #   body     bench deck (title line first; no models, no cells)
 #   params   list of name value pairs, written as .param lines
 #   includes extra files to .include after the cells (generated levels)
+#   step     time step and largest step of the deck's .tran, in place of its own (2p)
 # Returns a dict of every "name = value" that the run printed.
-proc sim::run {body dir header netlist {params {}} {includes {}}} {
+proc sim::run {body dir header netlist {params {}} {includes {}} {step ""}} {
     file mkdir $dir
     write_spiceinit $dir
     set f [open $body]
     set lines [split [read $f] \n]
     close $f
+    if {$step ne ""} { set lines [with_step $lines $step $body] }
     set deck [file join $dir [file rootname [file tail $body]].cir]
     set out [open $deck w]
     puts $out [lindex $lines 0]
@@ -119,6 +121,24 @@ proc sim::run {body dir header netlist {params {}} {includes {}}} {
     puts $out [join [lrange $lines 1 end] \n]
     close $out
     return [ngspice $deck $dir]
+}
+
+# The deck's lines with the step and largest step of its one .tran line set to step.
+proc sim::with_step {lines step body} {
+    if {![regexp {^[0-9]*\.?[0-9]+[fpn]$} $step]} { error "time step '$step' is no value such as 2p" }
+    set found 0
+    set result {}
+    foreach line $lines {
+        if {[regexp -nocase {^\.tran\s} $line]} {
+            set words [regexp -all -inline {\S+} $line]
+            if {[llength $words] < 5} { error "$body: .tran has no largest step to set: $line" }
+            set line [join [lreplace [lreplace $words 4 4 $step] 1 1 $step] " "]
+            incr found
+        }
+        lappend result $line
+    }
+    if {$found != 1} { error "$body: $found .tran lines, where the step is set on exactly one" }
+    return $result
 }
 
 # Run one deck; fail on any sign that the run did not finish.

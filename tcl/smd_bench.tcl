@@ -9,6 +9,7 @@ source [file join $here sim.tcl]
 source [file join $here netgen.tcl]
 source [file join $here loop_model.tcl]
 source [file join $here noise.tcl]
+source [file join $here settled_run.tcl]
 
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -20,10 +21,11 @@ namespace eval bench {
     # starts within two steps of its trim without spending transistor time on it.
     variable q_off -7
 
-    # Time step of the settled transistor run (loop cost table in the design notes), and the
-    # reference cycles that the deck spends before the logic's first vote
+    # Time step of the transistor loop runs (loop cost table in the design notes), and the
+    # reference cycles that the deck spends before the logic's first vote: reset rises at
+    # cycle 2 and the first ckdiv edge after it comes at cycle 4, where the model votes at 0.
     variable loop_step {tmax 1p tolerances {}}
-    variable deck_lead 8
+    variable deck_lead 4
 }
 
 # SET-UP
@@ -35,9 +37,11 @@ proc bench::setup {argv} {
     set cycles [expr {$mode eq "loop-full" ? 400 : 12}]
     set overrides [dict create temp "" vdd "" kr "" kc ""]
     set wire ""
+    set step ""
     foreach {key value} [lrange $argv 1 end] {
         switch -- $key {
             -corner { set corner $value }
+            -step { set step $value }
             -cycles { set cycles $value }
             -temp - -vdd - -kr - -kc { dict set overrides [string range $key 1 end] $value }
             -wire { set wire $value }
@@ -62,6 +66,7 @@ proc bench::setup {argv} {
         set name $mode-$corner
         dict for {key value} $changed { append name -$key$value }
         if {$wire ne ""} { append name -wire$wire }
+        if {$step ne ""} { append name -step$step }
         set dir [file join $root build bench $name]
         file delete -force $dir
         file mkdir $dir
@@ -78,7 +83,7 @@ proc bench::setup {argv} {
         set levels [sim::write_netlist [file join $dir levels-wire.sp] $wire [list $levels]]
     }
     return [dict create mode $mode corner $corner dir $dir header $header netlist $netlist \
-        levels $levels vdd $vdd kr $kr cycles $cycles wire $wire]
+        levels $levels vdd $vdd kr $kr cycles $cycles wire $wire step $step]
 }
 
 proc bench::figure {name value {source ""}} {
@@ -109,7 +114,8 @@ proc bench::measure {module args} {
 proc bench::deck {setup body folder params} {
     set dir [file join [dict get $setup dir] $folder]
     return [sim::run [file join $bench::root benches $body] $dir \
-        [dict get $setup header] [dict get $setup netlist] $params [list [dict get $setup levels]]]
+        [dict get $setup header] [dict get $setup netlist] $params [list [dict get $setup levels]] \
+        [dict get $setup step]]
 }
 
 # LINE CODE
@@ -149,12 +155,16 @@ proc bench::quadrature_figures {setup nf} {
 # LOGIC
 # smd_ctrl in its d_cosim wrapper, which presets it at reset release to fine acquisition
 # from (c, f) with NF and q_off set and the trim tracking.
-proc bench::compile_logic {dir c f nf qoff} {
+# The logic writes its state after every vote to logic_trace.txt in the run folder; a state
+# line file, where one is given, is its start in place of the codes.
+proc bench::compile_logic {dir c f nf qoff {state ""}} {
     variable root
     set vvp [file join $dir smd_ctrl_cosim.vvp]
     set top smd_ctrl_cosim
+    set start {}
+    if {$state ne ""} { set start [list -P $top.STATE=\"$state\"] }
     exec iverilog -g2012 -s $top -P $top.PRESET_C=$c -P $top.PRESET_F=$f \
-        -P $top.NF=$nf -P $top.Q_OFF=$qoff -o $vvp \
+        -P $top.NF=$nf -P $top.Q_OFF=$qoff -P $top.TRACE=\"logic_trace.txt\" {*}$start -o $vvp \
         [file join $root rtl smd_ctrl.sv] [file join $root sim smd_ctrl_cosim.sv]
     return $vvp
 }
@@ -210,15 +220,21 @@ proc bench::rtm_ic {vdd} {
     return $ic
 }
 
+# Time step of a loop deck: the bench's own where -step sets one, else the loop's default
+proc bench::loop_step {setup} {
+    if {[dict get $setup step] eq ""} { return $bench::loop_step }
+    return [dict create tmax [dict get $setup step] tolerances {}]
+}
+
 # CLOSED LOOP ON TRANSISTORS
 # The whole core, the real tree and the logic, from preset codes (c, f); cycles reference
 # cycles after reset. Returns the figures of smd.loopcheck.
-proc bench::loop_transistor {setup freq c f nf qoff cycles name {step {}}} {
+proc bench::loop_transistor {setup freq c f nf qoff cycles name {step {}} {state ""}} {
     set dir [file join [dict get $setup dir] $name]
     file mkdir $dir
-    set vvp [compile_logic $dir $c $f $nf $qoff]
+    set vvp [compile_logic $dir $c $f $nf $qoff $state]
     # the codes are read at the core's own registers (c, and the fine loads l)
-    set save {v(ckin) v(fbin) v(lock) v(ckdiv) v(pd_late) v(upd) i(vddc) v(c0) v(c1) v(c2) v(c3) v(c4)}
+    set save {v(ckin) v(fbin) v(lock) v(ckdiv) v(pd_late) v(qd_late) v(upd) i(vddc) v(c0) v(c1) v(c2) v(c3) v(c4)}
     for {set i 0} {$i < 16} {incr i} { lappend save v(xcore.l$i) }
     set period [expr {1.0 / $freq}]
     set tstop [expr {($cycles + 2) * $period}]
@@ -349,95 +365,27 @@ proc bench::main {argv} {
     figure preset_c $c
     figure preset_f $f
 
-    # TRANSISTOR RUN OF CI
-    # The settled run does not fit CI's budget (design notes, Simulation cost), so CI runs the
-    # first votes from the same preset on transistors.
-    if {$mode eq "loop"} {
-        short_run $setup $c $f $nf $settle
-        return
-    }
-
-    # MODEL OF THE SETTLED RUN
-    # The phase-domain model with this bench's figures and loop offset, from the deck's
-    # preset, gives the run's length: its own settling and the margin of smd.settled, plus
-    # the deck's first cycles before the logic's first vote.
-    set offset [model_offset [offset_figures $setup]]
-    set d_model [pin_path $dfix]
-    set params [write_params [file join [dict get $setup dir] settled_params.txt] [dict create \
-        period $period_ps unit [format %.4f $u] fine_step [format %.4f $s] nf $nf \
-        d_fix [format %.3f $d_model] offset $offset]]
-    set plan [measure smd.settled plan --params $params --c $c --f $f --q-off $bench::q_off]
-    set cycles [expr {[sim::need $plan model_cycles "model of the settled run"] + $bench::deck_lead}]
-    if {$mode eq "loop-full"} { set cycles [dict get $setup cycles] }
-
     # SETTLED RUN ON TRANSISTORS
-    set run_name [expr {$mode eq "loop-full" ? "loop-full" : "loop-settled"}]
-    set run [loop_transistor $setup 4.0e9 $c $f $nf $bench::q_off $cycles $run_name $bench::loop_step]
-    set source "transistor loop run, $cycles reference cycles from preset codes ($c, $f),\
-        time step [dict get $bench::loop_step tmax]"
-    set corrects [transistor_figures $run $source \
-        {miscounts error_start_ps code_move_steps first_code_change_cycle cpu_s sim_ns}]
-
-    # SETTLING AGAINST THE MODEL
-    set trace [file join [dict get $setup dir] $run_name loop_trace.txt]
-    set compared [measure smd.settled compare --params $params --c $c --f $f \
-        --q-off $bench::q_off --trace $trace]
-    set model_source "model, noiseless, from the same preset codes with this bench's u, s, NF,\
-        d_fix and loop offset; settling counted from the first code change"
-    foreach name {settle_cycles dither_low dither_high dwell_low dwell_high error_low_ps
-        error_high_ps final_code code_move_steps} {
-        figure model_$name [sim::need $compared model_$name "model of the settled run"] $model_source
-    }
-    set settled [sim::need $compared settled "settled run"]
-    foreach name {settled settle_cycles dither_low dither_high dwell_low dwell_high error_low_ps
-        error_high_ps static_phase_error_signed_ps final_code code_move_steps} {
-        figure settled_$name [sim::need $compared $name "settled run"] $source
-    }
-    if {$settled} {
-        figure static_phase_error_ps [dict get $compared static_phase_error_ps] \
-            "$source; mean error over the final dither span, each code weighted by its dwell"
-        foreach name {model_settle_error_pct model_code_error_pct} {
-            figure $name [sim::need $compared $name "model against transistors"] \
-                "model against the settled transistor run, relative to the transistor figure"
-        }
-    } else {
-        puts "# the transistor run did not settle within $cycles cycles, so static_phase_error_ps,\
-            model_settle_error_pct and model_code_error_pct are not printed"
-    }
-    set held [expr {[dict get $settle lock_held] && $corrects && $settled}]
-    figure lock_held $held "two-run fallback: behavioural settling run to the lock flag, and the\
-        settled transistor run's count, correction sign and settling"
+    # Bench loop splits the run into two halves side by side (design notes, Settled loop on
+    # transistors); the make targets run it whole.
+    settled_run $setup $c $f $nf $u $s $dfix $settle [expr {$mode eq "loop"}]
 }
 
 # Figures of a transistor loop run; 1 when it kept one tree-end edge a cycle and moved the
 # code in the direction that removes its start error.
-proc bench::transistor_figures {run source names} {
+proc bench::transistor_figures {run source names {power 1}} {
     foreach name $names {
         figure transistor_$name [dict get $run $name] $source
     }
-    figure power_mw [dict get $run power_mw] "$source, core supply averaged over the last cycles"
+    if {$power} {
+        figure power_mw [dict get $run power_mw] "$source, core supply averaged over the last cycles"
+    }
     set sign_ok [expr {[dict get $run code_move_steps] != 0 && \
         ([dict get $run code_move_steps] < 0) == ([dict get $run error_start_ps] > 0)}]
     set count_ok [expr {[dict get $run miscounts] == 0}]
     figure transistor_sign_ok $sign_ok $source
     figure transistor_count_ok $count_ok $source
     return [expr {$sign_ok && $count_ok}]
-}
-
-# Short transistor run of CI: the loop on transistors from the preset codes for the first
-# vote (the setup's cycles, 12 unless -cycles says otherwise); with the behavioural settling
-# run it makes the specification's two-run fallback. Twelve cycles hold the specification's
-# ten and show the correction of the first vote, taken at cycle 4.
-proc bench::short_run {setup c f nf settle} {
-    set cycles [dict get $setup cycles]
-    set run [loop_transistor $setup 4.0e9 $c $f $nf $bench::q_off $cycles loop-transistor \
-        $bench::loop_step]
-    set source "transistor loop run, $cycles reference cycles from preset codes ($c, $f)"
-    set corrects [transistor_figures $run $source {miscounts error_start_ps error_end_ps
-        code_move_steps first_code_change_cycle cpu_s sim_ns}]
-    set held [expr {[dict get $settle lock_held] && $corrects}]
-    figure lock_held $held "two-run fallback: behavioural settling run, and the transistor run's\
-        count and correction sign"
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {

@@ -94,3 +94,82 @@ def test_trace_reading(tmp_path):
     other.write_text("time value\n0 1\n")
     with pytest.raises(SettleError):
         read_trace(other, 10)
+
+
+# SPLIT RUN
+
+from smd.settled import OVERLAP, STATE_FIELDS, join, model_votes, read_state, split_vote  # noqa: E402
+
+
+def _params():
+    return model.Params(period=250, unit=11.96, fine_step=1.159, nf=10, d_fix=131.2, offset=0.0)
+
+
+def test_split_vote_loads_the_dither_entry():
+    p = _params()
+    cycles, result = model_cycles(p, 10, 8, 0)
+    split = split_vote(p, result)
+    entry = result.first_change + result.settle_cycles
+    last_load = (split - 1) * model.DIVIDE + p.code_latency
+    assert last_load <= entry < last_load + model.DIVIDE
+    votes = model_votes(p, 10, 8, 0, cycles)
+    assert len(votes) == cycles // model.DIVIDE
+    assert votes[0][0] is True            # started late, so the first vote is late
+    assert any(not late for late, _ in votes[:split])
+
+
+def _state_file(path, lines):
+    path.write_text("".join(" ".join(str(v) for v in line) + "\n" for line in lines))
+    return path
+
+
+def test_state_lines_read_and_fail(tmp_path):
+    line = list(range(STATE_FIELDS)) + [1]
+    line[20] = -7
+    good = _state_file(tmp_path / "good.txt", [line, line[:-1] + [0]])
+    assert read_state(good, 2) == line[:STATE_FIELDS]
+    with pytest.raises(SettleError):
+        read_state(good, 3)
+    short = _state_file(tmp_path / "short.txt", [line[:-2]])
+    with pytest.raises(SettleError):
+        read_state(short, 1)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" ".join(["x"] * (STATE_FIELDS + 1)) + "\n")
+    with pytest.raises(SettleError):
+        read_state(garbled, 1)
+    with pytest.raises(SettleError):
+        read_state(tmp_path / "missing.txt", 1)
+
+
+def _trace(path, rows):
+    path.write_text("cycle error_ps coarse fine lock\n"
+                    + "".join(f"{i} {e} {c} {f} 0\n" for i, (e, c, f) in enumerate(rows)))
+    return path
+
+
+def test_join_takes_the_first_half_to_the_overlap_and_then_the_second(tmp_path):
+    period, split = 250e-12, 2
+    shift = model.DIVIDE * split
+    first_rows = [(5.0 - 0.1 * i, 10, 8 - i // 8) for i in range(shift + model.DIVIDE)]
+    second_rows = [(3.45, 10, 6)] * OVERLAP + [(-0.5, 10, 5)] * 10
+    first = _trace(tmp_path / "a.txt", first_rows)
+    second = _trace(tmp_path / "b.txt", second_rows)
+    edges_first = np.array([1e-9 + k * 8 * period for k in range(3)])
+    edges_second = np.array([1e-9 + 0.2e-12])
+    code, error, misalignment, difference, rows = join(first, second, split, period, 10,
+                                                       edges_first, edges_second)
+    assert code.size == shift + OVERLAP + 10
+    assert list(code[:3]) == [108, 108, 108]
+    assert code[-1] == 105 and error[-1] == -0.5
+    assert misalignment == pytest.approx(-0.2e-12)
+    assert difference == pytest.approx(abs(first_rows[shift + 1][0] - 3.45))
+    assert [int(row[0]) for row in rows] == list(range(code.size))
+
+    # a code that differs over the overlap, or edges a cycle apart, must fail
+    other = _trace(tmp_path / "c.txt", [(3.45, 10, 7)] * OVERLAP + [(-0.5, 10, 5)] * 10)
+    with pytest.raises(SettleError):
+        join(first, other, split, period, 10, edges_first, edges_second)
+    with pytest.raises(SettleError):
+        join(first, second, split, period, 10, edges_first, edges_second + period)
+    with pytest.raises(SettleError):
+        join(first, second, 3, period, 10, edges_first, edges_second)

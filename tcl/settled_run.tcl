@@ -1,0 +1,177 @@
+# SETTLED RUN ON TRANSISTORS
+# The closed loop from codes about 10 ps off lock for the cycles that the model from the same
+# start needs to settle, plus one vote. Bench loop splits it at the dither entry into two
+# halves run side by side: the first from the preset, the second from the state that the
+# model's votes give the logic there. The first half must end in exactly that state.
+
+namespace eval bench {
+    variable replay_top smd_ctrl_replay
+    variable divide 8    ;# reference cycles a vote
+}
+
+# Model parameters of the settled run from this bench's figures
+proc bench::settled_params {setup u s nf dfix} {
+    set offset [model_offset [offset_figures $setup]]
+    set d_model [pin_path $dfix]
+    return [write_params [file join [dict get $setup dir] settled_params.txt] [dict create \
+        period 250.0 unit [format %.4f $u] fine_step [format %.4f $s] nf $nf \
+        d_fix [format %.3f $d_model] offset $offset]]
+}
+
+# State of the logic after the first split votes of the model, as a one-line file
+proc bench::replay_state {dir c f nf qoff votes split} {
+    variable root
+    variable replay_top
+    file mkdir $dir
+    set top $replay_top
+    set vvp [file join $dir replay.vvp]
+    exec iverilog -g2012 -s $top -P $top.PRESET_C=$c -P $top.PRESET_F=$f -P $top.NF=$nf \
+        -P $top.Q_OFF=$qoff -P $top.VOTES=\"[file normalize $votes]\" \
+        -P $top.TRACE=\"[file normalize [file join $dir replay_trace.txt]]\" -o $vvp \
+        [file join $root rtl smd_ctrl.sv] [file join $root sim smd_ctrl_cosim.sv] \
+        [file join $root sim smd_ctrl_replay.sv]
+    exec vvp -n $vvp >@ stdout
+    set in [open [file join $dir replay_trace.txt]]
+    set lines [split [string trim [read $in]] \n]
+    close $in
+    if {[llength $lines] < $split} {
+        error "replay of the model's votes wrote [llength $lines] state lines, not $split"
+    }
+    set state [file join $dir state.txt]
+    set out [open $state w]
+    puts $out [lindex $lines [expr {$split - 1}]]
+    close $out
+    return $state
+}
+
+# One half in a tclsh of its own, started in the background; returns the pipe
+proc bench::start_half {setup c f nf cycles name step state} {
+    variable root
+    set dir [file join [dict get $setup dir] $name]
+    file mkdir $dir
+    set script [file join $dir half.tcl]
+    set out [open $script w]
+    puts $out [list source [file join $root tcl smd_bench.tcl]]
+    puts $out [list set setup $setup]
+    puts $out [list set result [list bench::loop_transistor \$setup 4.0e9 $c $f $nf $bench::q_off \
+        $cycles $name $step $state]]
+    puts $out {puts "result = [list $result]"}
+    close $out
+    return [open "|tclsh [list $script] 2>@1" r]
+}
+
+proc bench::finish_half {pipe name} {
+    set text [read $pipe]
+    if {[catch {close $pipe} message]} { error "$name of the settled run failed: $text $message" }
+    if {![regexp -line {^result = (.*)$} $text -> result]} { error "$name printed no result: $text" }
+    return [lindex $result 0]
+}
+
+# The run in two halves side by side. The first runs from the preset through the model's
+# split votes and one divided cycle more, the second from the model's state after them to
+# the end. Returns 1 when both kept one tree-end edge a cycle and the first corrected the
+# right way, and adds the split's arguments to the comparison.
+proc bench::split_run {setup c f nf cycles split votes step source compare_var} {
+    upvar $compare_var compare
+    variable divide
+    set dir [dict get $setup dir]
+    set state [replay_state [file join $dir replay] $c $f $nf $bench::q_off $votes $split]
+    set in [open $state]
+    set fields [regexp -all -inline {\S+} [read $in]]
+    close $in
+    lassign [lrange $fields 1 2] c2 f2
+    set lead [expr {$divide * $split}]
+    set first_cycles [expr {$lead + $divide}]
+    set second_cycles [expr {$cycles - $lead}]
+    file mkdir [file join $dir half2]
+    file copy -force $state [file join $dir half2 state.txt]
+
+    set pipes [list half1 [start_half $setup $c $f $nf $first_cycles half1 $step ""] \
+        half2 [start_half $setup $c2 $f2 $nf $second_cycles half2 $step state.txt]]
+    set runs [dict create]
+    foreach {name pipe} $pipes { dict set runs $name [finish_half $pipe $name] }
+
+    set first [dict get $runs half1]
+    set second [dict get $runs half2]
+    set corrects [transistor_figures $first "$source; first half, $first_cycles cycles" \
+        {miscounts error_start_ps code_move_steps first_code_change_cycle cpu_s sim_ns} 0]
+    foreach name {miscounts cpu_s sim_ns} {
+        figure transistor_half2_$name [dict get $second $name] \
+            "second half, $second_cycles cycles from the model's state after vote $split, codes ($c2, $f2)"
+    }
+    figure power_mw [dict get $second power_mw] "$source; second half, in the dither, core supply\
+        averaged over the last cycles"
+    figure split_vote $split "model, votes before the dither entry"
+    figure transistor_cpu_s [format %.1f [expr {[dict get $first cpu_s] + [dict get $second cpu_s]}]] \
+        "both halves"
+
+    lappend compare --trace [file join $dir half1 loop_trace.txt] \
+        --second [file join $dir half2 loop_trace.txt] --split $split \
+        --data [file join $dir half1 loop.dat] [file join $dir half2 loop.dat] \
+        --states [file join $dir half1 logic_trace.txt] [file join $dir half2 state.txt] \
+        --vdd [dict get $setup vdd] --joined [file join $dir loop_trace.txt]
+    return [expr {$corrects && [dict get $second miscounts] == 0}]
+}
+
+proc bench::settled_run {setup c f nf u s dfix settle split} {
+    variable root
+    set mode [dict get $setup mode]
+    set dir [dict get $setup dir]
+    set params [settled_params $setup $u $s $nf $dfix]
+
+    # MODEL OF THE RUN
+    # Its own settling plus one vote, on the deck's cycles
+    set votes [file join $dir model_votes.txt]
+    set plan [measure smd.settled plan --params $params --c $c --f $f --q-off $bench::q_off \
+        --votes $votes]
+    set cycles [expr {[sim::need $plan model_cycles "model of the settled run"] + $bench::deck_lead}]
+    if {$mode eq "loop-full"} { set cycles [dict get $setup cycles] }
+    set step [loop_step $setup]
+    set source "transistor loop run, $cycles reference cycles from preset codes ($c, $f),\
+        time step [dict get $step tmax]"
+    set compare [list --params $params --c $c --f $f --q-off $bench::q_off]
+
+    if {!$split} {
+        set run [loop_transistor $setup 4.0e9 $c $f $nf $bench::q_off $cycles $mode $step]
+        set corrects [transistor_figures $run $source \
+            {miscounts error_start_ps code_move_steps first_code_change_cycle cpu_s sim_ns}]
+        lappend compare --trace [file join $dir $mode loop_trace.txt]
+    } else {
+        set votes_in [sim::need $plan model_split_vote "model of the settled run"]
+        set corrects [split_run $setup $c $f $nf $cycles $votes_in $votes $step $source compare]
+    }
+
+    # SETTLING AGAINST THE MODEL
+    set compared [measure smd.settled compare {*}$compare]
+    set model_source "model, noiseless, from the same preset codes with this bench's u, s, NF,\
+        d_fix and loop offset; settling counted from the first code change"
+    foreach name {settle_cycles dither_low dither_high dwell_low dwell_high error_low_ps
+        error_high_ps final_code code_move_steps} {
+        figure model_$name [sim::need $compared model_$name "model of the settled run"] $model_source
+    }
+    if {$split} {
+        foreach name {split_ckdiv_misalignment_ps split_overlap_error_difference_ps} {
+            figure $name [sim::need $compared $name "split run"] \
+                "halves of the settled run where they overlap"
+        }
+    }
+    set settled [sim::need $compared settled "settled run"]
+    foreach name {settled settle_cycles dither_low dither_high dwell_low dwell_high error_low_ps
+        error_high_ps static_phase_error_signed_ps final_code code_move_steps} {
+        figure settled_$name [sim::need $compared $name "settled run"] $source
+    }
+    if {$settled} {
+        figure static_phase_error_ps [dict get $compared static_phase_error_ps] \
+            "$source; mean error over the final dither span, each code weighted by its dwell"
+        foreach name {model_settle_error_pct model_code_error_pct} {
+            figure $name [sim::need $compared $name "model against transistors"] \
+                "model against the settled transistor run, relative to the transistor figure"
+        }
+    } else {
+        puts "# the transistor run did not settle within $cycles cycles, so static_phase_error_ps,\
+            model_settle_error_pct and model_code_error_pct are not printed"
+    }
+    set held [expr {[dict get $settle lock_held] && $corrects && $settled}]
+    figure lock_held $held "two-run fallback: behavioural settling run to the lock flag, and the\
+        settled transistor run's count, correction sign and settling"
+}
