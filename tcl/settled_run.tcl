@@ -30,7 +30,7 @@ proc bench::replay_state {dir c f nf qoff votes split} {
         -P $top.TRACE=\"[file normalize [file join $dir replay_trace.txt]]\" -o $vvp \
         [file join $root rtl smd_ctrl.sv] [file join $root sim smd_ctrl_cosim.sv] \
         [file join $root sim smd_ctrl_replay.sv]
-    exec vvp -n $vvp >@ stdout
+    exec vvp -n $vvp > [file join $dir replay.log] 2>@1
     set in [open [file join $dir replay_trace.txt]]
     set lines [split [string trim [read $in]] \n]
     close $in
@@ -53,8 +53,8 @@ proc bench::start_half {setup c f nf cycles name step state} {
     set out [open $script w]
     puts $out [list source [file join $root tcl smd_bench.tcl]]
     puts $out [list set setup $setup]
-    puts $out [list set result [list bench::loop_transistor \$setup 4.0e9 $c $f $nf $bench::q_off \
-        $cycles $name $step $state]]
+    puts $out "set result \[bench::loop_transistor \$setup 4.0e9 $c $f $nf $bench::q_off $cycles\
+        $name [list $step] [list $state]\]"
     puts $out {puts "result = [list $result]"}
     close $out
     return [open "|tclsh [list $script] 2>@1" r]
@@ -68,8 +68,8 @@ proc bench::finish_half {pipe name} {
 }
 
 # The run in two halves side by side. The first runs from the preset through the model's
-# split votes and one divided cycle more, the second from the model's state after them to
-# the end. Returns 1 when both kept one tree-end edge a cycle and the first corrected the
+# split votes, to its state line after the last of them and the two cycles of overlap; the
+# second from the model's state after them to the end. Returns 1 when both kept one tree-end edge a cycle and the first corrected the
 # right way, and adds the split's arguments to the comparison.
 proc bench::split_run {setup c f nf cycles split votes step source compare_var} {
     upvar $compare_var compare
@@ -81,7 +81,7 @@ proc bench::split_run {setup c f nf cycles split votes step source compare_var} 
     close $in
     lassign [lrange $fields 1 2] c2 f2
     set lead [expr {$divide * $split}]
-    set first_cycles [expr {$lead + $divide}]
+    set first_cycles [expr {$lead + 6}]   ;# state line at cycle lead + 4, overlap to lead + 6
     set second_cycles [expr {$cycles - $lead}]
     file mkdir [file join $dir half2]
     file copy -force $state [file join $dir half2 state.txt]
