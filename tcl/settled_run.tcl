@@ -81,7 +81,7 @@ proc bench::split_run {setup c f nf cycles split votes step source compare_var} 
     close $in
     lassign [lrange $fields 1 2] c2 f2
     set lead [expr {$divide * $split}]
-    set first_cycles [expr {$lead + 6}]   ;# state line at cycle lead + 4, overlap to lead + 6
+    set first_cycles [expr {$lead + 6}]   ;# the overlap ends at trace cycle lead + 2
     set second_cycles [expr {$cycles - $lead}]
     file mkdir [file join $dir half2]
     file copy -force $state [file join $dir half2 state.txt]
