@@ -3,6 +3,11 @@ Output path from ckin to the tree end, two copies for charge kicks
 * the kick's shift of the tree end is read without the solver's own error. The mirror line
 * (nline), the kicks and the list of vectors (VECTORS) are written per run.
 .param per={1/freq}
+.param reset_at=0
+.param reset_width=30p
+.csparam per={1/freq}
+.csparam half={vdd/2}
+.csparam saved={tsave}
 
 vdd vdd 0 {vdd}
 vddt vddt 0 {vdd}
@@ -16,6 +21,15 @@ von on_src vss {vdd}
 ron on_src on {100*kr}
 voff off_src vss 0
 roff off_src off {100*kr}
+vpass pass_src vss 0
+xlbp pass_src pass vdd vss lbuf
+
+* latch reset, moved to pm + T/2 by the control block
+vrst rst_src vss pulse(0 {vdd} {reset_at} 10p 10p {reset_width} {per})
+rrst rst_src rst_in {100*kr}
+Crst rst_in vss {0.15f*kc}
+xlbs rst_in rst vdd vss lbuf
+xrstl rst vdd vss gload
 vl0 l0_src vss {(fine>0)?vdd:0}
 rl0 l0_src l0 {100*kr}
 vl1 l1_src vss {(fine>1)?vdd:0}
@@ -53,7 +67,7 @@ xrx ckin ckr vdd vss rx
 xckl1 ckr vdd vss gload
 xckl2 ckr vdd vss gload
 xckl3 ckr vdd vss gload
-xpg ckr run vdd p0 rst vdd vss pgen
+xpg ckr run pass p0 pr vdd vss pgen
 xsb p0 sck vdd vss sbuf
 xsl sck vdd vss sload
 xrl p0 on off mout vdd vss nline
@@ -67,6 +81,13 @@ xrxf fbin ckfb vdd vss rx
 xfbl1 ckfb vdd vss gload
 xfbl2 ckfb vdd vss gload
 xfbl3 ckfb vdd vss gload
+
+* pr low outside a pass, with the replica's receiver and its loads
+xrxr pr rep_ck vdd vss rx
+xrepl1 rep_ck vdd vss gload
+xrepl2 rep_ck vdd vss gload
+xrepl3 rep_ck vdd vss gload
+xrepl4 rep_ck vdd vss gload
 .ends npath
 
 * SOURCES
@@ -79,7 +100,32 @@ xb ckb fbinb vdd vddt 0 npath
 .tran 1p {tstop} {tsave} 1p uic
 .control
 set wr_vecnames
+
+* RESET PLACEMENT
+* As in the output path bench: a short run finds pm on the quiet copy, and the run proper has
+* the reset pulse moved to pm + T/2.
+let start = 2 * per
+let stop = 4 * per
+tran 2p $&stop 0 2p uic
+meas tran place_pm when v(xb.pm)=$&half rise=1 td=$&start
+meas tran place_pm_end when v(xb.pm)=$&half fall=1 td=$&place_pm
+let back = place_pm - per
+meas tran place_rst when v(xb.rst)=$&half rise=1 td=$&back
+let moved = place_pm + per / 2 - place_rst
+let moved = moved - per * floor(moved / per)
+let width = place_pm_end - place_pm - 10p
+alterparam reset_at = $&moved
+alterparam reset_width = $&width
+reset
+
 run
+meas tran pm_at when v(xb.pm)=$&half rise=1 td=$&saved
+meas tran rst_at when v(xb.rst)=$&half rise=1 td=$&pm_at
+let reset_error_ps = (rst_at - pm_at - per / 2) * 1e12
+echo "reset_error_ps = $&reset_error_ps"
+if abs(reset_error_ps) > 3e10 * per
+  echo "Error: the latch reset is $&reset_error_ps ps from pm + T/2"
+end
 wrdata noise_path.dat VECTORS
 rusage time
 .endc

@@ -1,6 +1,10 @@
 output path delay from ck_r to the received tree end
 * steady pulses through the mirror line at entry code, fine code fine; the tree on its own supply
 .param per={1/freq}
+.param reset_at=0
+.param reset_width=30p
+.csparam per={1/freq}
+.csparam half={vdd/2}
 
 vdd vdd 0 {vdd}
 vddt vddt 0 {vdd}
@@ -8,10 +12,10 @@ vddt vddt 0 {vdd}
 * SOURCES
 vck ck_src 0 pulse(0 {vdd} {per/2} 15p 15p {per/2-15p} {per})
 rck ck_src ckin {100*kr}
-* the latch is reset by pgen's pass output, a copy of p0 about 20 ps after each ck_r edge,
-* which stays clear of pm near lock (about 80 ps before the next ck_r edge)
 vrun run_src 0 {vdd}
 xlbr run_src run vdd 0 lbuf
+vpass pass_src 0 0
+xlbp pass_src pass vdd 0 lbuf
 ven0 en0_src 0 {(entry==0)?vdd:0}
 ren0 en0_src en0 {100*kr}
 ven1 en1_src 0 {(entry==1)?vdd:0}
@@ -109,12 +113,22 @@ rl14 l14_src l14 {100*kr}
 vl15 l15_src 0 {(fine>15)?vdd:0}
 rl15 l15_src l15 {100*kr}
 
+* LATCH RESET
+* In the core hp1 resets the latch half a period after pm and also drives the trim latch's
+* reset input. Here a pulse as wide as pm does it through an lbuf, and the control block
+* moves it to pm + T/2.
+vrst rst_src 0 pulse(0 {vdd} {reset_at} 10p 10p {reset_width} {per})
+rrst rst_src rst_in {100*kr}
+Crst rst_in 0 {0.15f*kc}
+xlbs rst_in rst vdd 0 lbuf
+xrstl rst vdd 0 gload
+
 * PATH
 xrx ckin ckr vdd 0 rx
 xckl1 ckr vdd 0 gload
 xckl2 ckr vdd 0 gload
 xckl3 ckr vdd 0 gload
-xpg ckr run vdd p0 rst vdd 0 pgen
+xpg ckr run pass p0 pr vdd 0 pgen
 xsb p0 sck vdd 0 sbuf
 xsl sck vdd 0 sload
 xrl p0 en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 mout vdd 0 rline
@@ -129,11 +143,61 @@ xfbl1 ckfb vdd 0 gload
 xfbl2 ckfb vdd 0 gload
 xfbl3 ckfb vdd 0 gload
 
-* The delay is taken in the ninth cycle, once the line has flushed its power-up state; the
-* tree end of the pulse made at ck_r edge 8 is the only one between edges 8.5 and 9.5.
+* REPLICA INPUT
+* pr stays low outside a measure pass, loaded as in the core: the replica's receiver (15 fins
+* on pr, 33 with pgen's own half load) and the four standard inputs on its output.
+xrxr pr rep_ck vdd 0 rx
+xrepl1 rep_ck vdd 0 gload
+xrepl2 rep_ck vdd 0 gload
+xrepl3 rep_ck vdd 0 gload
+xrepl4 rep_ck vdd 0 gload
+
 .options method=trap klu
 .tran 1p {9.5*per} 0 1p uic
-.meas tran tck when v(ckr)={vdd/2} rise=8
-.meas tran tfb when v(ckfb)={vdd/2} rise=1 td={8*per}
-.meas tran path_delay param='tfb-tck'
+
+.control
+* RESET PLACEMENT
+* A source cannot follow pm, so a short run from the same start finds pm and the run proper
+* moves the reset pulse to pm + T/2. pm keeps its delay to within 0.01 ps from the first
+* pulse that gets through the line, and the reset does not act on it. The 2 ps step is close
+* enough for a placement that the run proper checks.
+let start = 2 * per
+let stop = 4 * per
+tran 2p $&stop 0 2p uic
+meas tran place_pm when v(pm)=$&half rise=1 td=$&start
+meas tran place_pm_end when v(pm)=$&half fall=1 td=$&place_pm
+let back = place_pm - per
+meas tran place_rst when v(rst)=$&half rise=1 td=$&back
+let moved = place_pm + per / 2 - place_rst
+let moved = moved - per * floor(moved / per)
+let width = place_pm_end - place_pm - 10p
+alterparam reset_at = $&moved
+alterparam reset_width = $&width
+reset
+
+* DELAY
+* The delay is taken in the ninth cycle, once the line has flushed its power-up state; the
+* tree end of the pulse made at ck_r edge 8 is the only one between edges 8.5 and 9.5.
+run
+let after = 8 * per
+meas tran tck when v(ckr)=$&half rise=8
+meas tran tfb when v(ckfb)=$&half rise=1 td=$&after
+let path_delay = tfb - tck
+echo "path_delay = $&path_delay"
+
+* RESET CHECK
+* The quadrature trim holds the core's reset within 3 % of a period of pm + T/2.
+let before = 7 * per
+meas tran pm_at when v(pm)=$&half rise=1 td=$&before
+meas tran rst_at when v(rst)=$&half rise=1 td=$&pm_at
+meas tran cko_up when v(cko)=$&half rise=1 td=$&pm_at
+meas tran cko_down when v(cko)=$&half fall=1 td=$&cko_up
+let reset_error_ps = (rst_at - pm_at - per / 2) * 1e12
+let cko_duty_pct = (cko_down - cko_up) / per * 100
+echo "reset_error_ps = $&reset_error_ps"
+echo "cko_duty_pct = $&cko_duty_pct"
+if abs(reset_error_ps) > 3e10 * per
+  echo "Error: the latch reset is $&reset_error_ps ps from pm + T/2"
+end
+.endc
 .end
