@@ -54,33 +54,47 @@ xtl31 t31 vdd vss tapload
 .tran 1p 900p 0 1p
 
 .control
+* UPPER END
+* The widest trial runs first. If it does not reach the last tap, no width of the bisection
+* can, and the bench stops with an error rather than print a width.
+let low = 0
+let high = 40e-12
+let flat = high
+alterparam flat = $&flat
+reset
+run
+let half = v(vdd)[0] / 2
+meas tran width trig v(in) val=$&half rise=1 targ v(in) val=$&half fall=1
+let passed = width
+let failed = 0
+let upper = vecmax(v(t31))
+if upper < half
+  echo "Error: the widest trial pulse does not reach tap 31"
+else
+
 * BISECTION ON THE SOURCE WIDTH
 * A pulse narrower than the line's critical width shrinks a little in every unit and dies before
 * the last tap. Six halvings of 0 to 40 ps give the critical width to about 0.6 ps.
-let low = 0
-let high = 40e-12
-let passed = 0
-let failed = 0
-let count = 0
-while count < 6
-  let flat = (low + high) / 2
-  alterparam flat = $&flat
-  reset
-  run
-  let half = v(vdd)[0] / 2
-  meas tran width trig v(in) val=$&half rise=1 targ v(in) val=$&half fall=1
-  if vecmax(v(t31)) > half
-    let high = flat
-    let passed = width
-  else
-    let low = flat
-    let failed = width
+  let count = 0
+  while count < 6
+    let flat = (low + high) / 2
+    alterparam flat = $&flat
+    reset
+    run
+    meas tran width trig v(in) val=$&half rise=1 targ v(in) val=$&half fall=1
+    if vecmax(v(t31)) > half
+      let high = flat
+      let passed = width
+    else
+      let low = flat
+      let failed = width
+    end
+    let count = count + 1
   end
-  let count = count + 1
+  let value = passed * 1e12
+  echo "min_pulse_pass_ps = $&value"
+  let value = failed * 1e12
+  echo "min_pulse_fail_ps = $&value"
 end
-let value = passed * 1e12
-echo "min_pulse_pass_ps = $&value"
-let value = failed * 1e12
-echo "min_pulse_fail_ps = $&value"
 .endc
 .end

@@ -61,7 +61,7 @@ namespace eval crossings {
             {$freg_samp_errors == 0 && $freg_load_errors == 0 && $freg_hold_errors == 0}
         }
         cunit lines_pulse.sp {min_pulse_pass_ps min_pulse_fail_ps} {
-            {$min_pulse_pass_ps < 1e12 * $pgen_p0_width}
+            {$min_pulse_pass_ps > 0 && $min_pulse_pass_ps < 1e12 * $pgen_p0_width}
         }
         edet edet.sp {edet_fail edet_margin_ps edet_en_margin_ps edet_settle_ps placement_error_units
                 aperture_used_ps edet_decision_lo_ps edet_decision_hi_ps} {
