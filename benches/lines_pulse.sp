@@ -53,29 +53,34 @@ xtl31 t31 vdd vss tapload
 
 .tran 1p 900p 0 1p
 
+.csparam half={vdd/2}
+
 .control
-* UPPER END
-* The widest trial runs first. If it does not reach the last tap, no width of the bisection
-* can, and the bench stops with an error rather than print a width.
+* Vectors made before the first run stay visible after every later one.
 let low = 0
 let high = 40e-12
 let flat = high
+let passed = 0
+let failed = 0
+let reached = 0
+let count = 0
+
+* UPPER END
+* The widest trial runs first. If it does not reach the last tap, no width of the bisection
+* can, and the bench stops with an error rather than print a width.
 alterparam flat = $&flat
 reset
 run
-let half = v(vdd)[0] / 2
 meas tran width trig v(in) val=$&half rise=1 targ v(in) val=$&half fall=1
 let passed = width
-let failed = 0
-let upper = vecmax(v(t31))
-if upper < half
+let reached = vecmax(v(t31))
+if reached < half
   echo "Error: the widest trial pulse does not reach tap 31"
 else
 
 * BISECTION ON THE SOURCE WIDTH
 * A pulse narrower than the line's critical width shrinks a little in every unit and dies before
 * the last tap. Six halvings of 0 to 40 ps give the critical width to about 0.6 ps.
-  let count = 0
   while count < 6
     let flat = (low + high) / 2
     alterparam flat = $&flat
