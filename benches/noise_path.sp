@@ -3,10 +3,9 @@ Output path from ckin to the tree end, two copies for charge kicks
 * the kick's shift of the tree end is read without the solver's own error. The mirror line
 * (nline), the kicks and the list of vectors (VECTORS) are written per run.
 .param per={1/freq}
-.param reset_at=0
-.param reset_width=30p
 .csparam per={1/freq}
 .csparam half={vdd/2}
+.csparam supply={vdd}
 .csparam saved={tsave}
 
 vdd vdd 0 {vdd}
@@ -25,7 +24,7 @@ vpass pass_src vss 0
 xlbp pass_src pass vdd vss lbuf
 
 * latch reset, moved to pm + T/2 by the control block
-vrst rst_src vss pulse(0 {vdd} {reset_at} 10p 10p {reset_width} {per})
+vrst rst_src vss pulse(0 {vdd} 0 10p 10p 30p {per})
 rrst rst_src rst_in {100*kr}
 Crst rst_in vss {0.15f*kc}
 xlbs rst_in rst vdd vss lbuf
@@ -114,9 +113,8 @@ meas tran place_rst when v(xb.rst)=$&half rise=1 td=$&back
 let moved = place_pm + per / 2 - place_rst
 let moved = moved - per * floor(moved / per)
 let width = place_pm_end - place_pm - 10p
-alterparam reset_at = $&moved
-alterparam reset_width = $&width
-reset
+alter @v.xa.vrst[pulse] = [ 0 $&supply $&moved 10p 10p $&width $&per ]
+alter @v.xb.vrst[pulse] = [ 0 $&supply $&moved 10p 10p $&width $&per ]
 
 run
 meas tran pm_at when v(xb.pm)=$&half rise=1 td=$&saved

@@ -1,10 +1,9 @@
 output path delay from ck_r to the received tree end
 * steady pulses through the mirror line at entry code, fine code fine; the tree on its own supply
 .param per={1/freq}
-.param reset_at=0
-.param reset_width=30p
 .csparam per={1/freq}
 .csparam half={vdd/2}
+.csparam supply={vdd}
 
 vdd vdd 0 {vdd}
 vddt vddt 0 {vdd}
@@ -117,7 +116,7 @@ rl15 l15_src l15 {100*kr}
 * In the core hp1 resets the latch half a period after pm and also drives the trim latch's
 * reset input. Here a pulse as wide as pm does it through an lbuf, and the control block
 * moves it to pm + T/2.
-vrst rst_src 0 pulse(0 {vdd} {reset_at} 10p 10p {reset_width} {per})
+vrst rst_src 0 pulse(0 {vdd} 0 10p 10p 30p {per})
 rrst rst_src rst_in {100*kr}
 Crst rst_in 0 {0.15f*kc}
 xlbs rst_in rst vdd 0 lbuf
@@ -171,9 +170,7 @@ meas tran place_rst when v(rst)=$&half rise=1 td=$&back
 let moved = place_pm + per / 2 - place_rst
 let moved = moved - per * floor(moved / per)
 let width = place_pm_end - place_pm - 10p
-alterparam reset_at = $&moved
-alterparam reset_width = $&width
-reset
+alter @vrst[pulse] = [ 0 $&supply $&moved 10p 10p $&width $&per ]
 
 * DELAY
 * The delay is taken in the ninth cycle, once the line has flushed its power-up state; the
