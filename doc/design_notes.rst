@@ -639,6 +639,16 @@ the ranges and at tt. On the present cells every block works at every crossing (
 - The narrowest pulse that crosses the line is 26.7 ps with ss devices and fast passives,
   against pgen's 36.9 ps there: the least margin of the cunit rows. The least trim range
   left below the held code is 5.5 steps there (3.6 at the ss corner).
+- The cunit row's bench (benches/lines_pulse.sp) started its bisection with the passing width
+  at 0, so a line that no trial pulse crossed printed min_pulse_pass_ps = 0, and the row's
+  check (below pgen's width) read that as a pass (design review V7). A copy of the deck with the
+  upper end at 4 ps did exactly that at tt. The bench now runs its widest trial first and ends
+  with an error if that pulse does not reach tap 31, which also covers a run in which no trial
+  passes, and the row needs a width above zero. Runs by hand at tt on b72ecce, through
+  crossings.tcl's own deck runner and judgement: the deck gives 18.39 ps as before (seven runs
+  instead of six, 49 CPU-seconds against 43), the 4 ps copy fails with "the widest trial
+  pulse does not reach tap 31", and the old deck's 4 ps copy, which still prints 0, now fails
+  the row's check.
 
 `make wire-study` reruns benches model and loop with every wire doubled (doc/wire_load.rst,
 runs of 2026-12-21 on c38ec51, 7,850 CPU-seconds for the six doubled runs, the figures at
@@ -735,6 +745,120 @@ Runs by hand at ss (c = 4, f = 4, tcl/noise.tcl through bench::noise_figures):
 - The model's cold lock takes this estimate as the output edge's line noise (seed 1); at tt
   and ff, where the estimate is not run, it takes the slow corner's 0.63 ps as a bound. The
   relock rows stay noiseless, so that they judge the systematic error.
+
+Latch reset in the output path benches (design review V6)
+---------------------------------------------------------
+
+In the core the main latch is set by pm and reset by hp1, the quadrature line's half-period
+tap, half a period after pm, and pr pulses only during a measure pass, into the replica's
+receiver. The output path benches (benches/pathdelay.sp and benches/noise_path.sp) held pass
+high instead and reset the latch with pr, about 20 ps after each ck_r edge. cko then ran at
+29 to 44 % duty at tt and ff and 52 to 62 % at ss, and pr drove the latch's reset input
+(4 fins) where the core has the receiver (15 fins, 33 with pgen's own half load).
+
+Both decks now work as the core does:
+
+- pass is held low through an lbuf, and pr drives a copy of the replica's receiver with four
+  standard inputs on its output (its three clock loads and the replica pgen's clock input).
+- A pulse source resets the latch through 100 ohm times kr, 0.15 fF of wire and an lbuf, with
+  a second standard input on the reset net for the trim latch that hp1 also resets. The pulse
+  is as wide as pm.
+- A source cannot follow pm, so each deck first runs four periods at a 2 ps step, reads pm's
+  first rising edge after two periods and the reset edge before it, and moves the reset
+  pulse to pm + T/2 with `alter`, which needs no reload of the deck. pm holds its delay to
+  within 0.01 ps from the first pulse that crosses the line (eight edges each at ss, c = 3
+  and ff, c = 16). The run proper measures the reset against pm + T/2 near the timed edge
+  and fails if it is off by more than 3 % of a period, the duty window that the trim holds.
+- We chose the placement run over a reset timed from the codes because the deck serves every
+  code, frequency, corner and mismatch seed that calls it, and an estimate would need each
+  corner's fixed delay first. The quadrature line would make the reset itself but adds 1,212
+  devices to a deck of 641.
+
+Runs by hand of `tclsh tcl/runbench.tcl benches/pathdelay.sp -corner C -param entry=N -param
+fine=F -param freq=4e9` at the 4 GHz line codes (9, 3 and 16), the deck of 36742f5 against
+that of d3c6a3b, with the figures formed as bench model forms them from its three path runs.
+Duty is given for (c, 0), (c, 16) and (c + 1, 0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, old
+     - tt, new
+     - ss, old
+     - ss, new
+     - ff, old
+     - ff, new
+   * - coarse unit u (ps)
+     - 11.991
+     - 11.982
+     - 17.275
+     - 17.233
+     - 8.675
+     - 8.656
+   * - fine step s (ps)
+     - 1.1622
+     - 1.1619
+     - 1.6247
+     - 1.6197
+     - 0.8781
+     - 0.8793
+   * - fixed path d_fix (ps)
+     - 131.08
+     - 130.95
+     - 175.18
+     - 175.14
+     - 102.37
+     - 102.48
+   * - NF
+     - 10
+     - 10
+     - 11
+     - 11
+     - 10
+     - 10
+   * - fine span (units)
+     - 1.551
+     - 1.552
+     - 1.505
+     - 1.504
+     - 1.620
+     - 1.625
+   * - fine code a fresh pass needs at 4 GHz
+     - 9.47
+     - 9.65
+     - 14.15
+     - 14.30
+     - 10.05
+     - 10.26
+   * - cko duty (%)
+     - 44, 37, 39
+     - 50, 50, 50
+     - 62, 52, 55
+     - 50, 50, 50
+     - 35, 29, 31
+     - 51, 50, 51
+   * - reset against pm + T/2 at (c, 0) (ps)
+     - -14.7
+     - +1.1
+     - +30.2
+     - +0.5
+     - -38.2
+     - +2.3
+
+- The figures hardly move: u by at most 0.04 ps, s by 0.005 ps and the fixed path by 0.13 ps,
+  and the fine code of a fresh pass at 4 GHz rises by 0.15 to 0.21. A run at tt (c = 9,
+  f = 0) with pass held high, so that pr pulses into the receiver copy every cycle, gives
+  238.97 ps against 238.79 ps with pass low and 239.00 ps in the old deck. The pass level
+  therefore makes most of the change, and the reset time and pr's load 0.03 ps.
+- The reset lands 0.5 to 2.3 ps after pm + T/2, the error of the 2 ps placement step.
+- A path run costs about 40 % more CPU: 28.5, 24.1 and 26.0 s against 39.7, 32.3 and 38.0 s
+  at tt, ss and ff at (c, 0), each pair run side by side on the loaded machine. The placement
+  run is about a fifth of the new run.
+- Random jitter at ss (c = 3, f = 14, noise::estimate by hand with each of the two decks):
+  0.591 ps with the old deck, as in the sign-off run, and 0.577 ps with the new one, in 106
+  and 129 CPU-seconds (the new deck's receiver part 0.050 ps, pgen 0.131, mirror 0.460, fine
+  stage 0.182, latch 0.148, tree 0.216).
 
 Mismatch
 --------
