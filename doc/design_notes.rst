@@ -648,7 +648,8 @@ the ranges and at tt. On the present cells every block works at every crossing (
   crossings.tcl's own deck runner and judgement: the deck gives 18.39 ps as before (seven runs
   instead of six, 49 CPU-seconds against 43), the 4 ps copy fails with "the widest trial
   pulse does not reach tap 31", and the old deck's 4 ps copy, which still prints 0, now fails
-  the row's check.
+  the row's check. A failed deck's row now gives runbench's error as its reason, where it gave
+  "child process exited abnormally".
 
 `make wire-study` reruns benches model and loop with every wire doubled (doc/wire_load.rst,
 runs of 2026-12-21 on c38ec51, 7,850 CPU-seconds for the six doubled runs, the figures at

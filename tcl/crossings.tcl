@@ -115,7 +115,11 @@ proc crossings::deck {bench options dir} {
     set cpu [format %.1f [expr {$user + $system}]]
     close $f
     if {$code} {
-        set reason [lindex [split [string trim $text] \n] end]
+        # runbench's own error names the bench's failure, and the last line only reports the exit
+        set lines [split [string trim $text] \n]
+        set reason [lindex $lines end]
+        set found [lsearch -inline -regexp $lines {^ngspice (failed|exited)}]
+        if {$found ne ""} { set reason $found }
         return [dict create error $reason cpu_s $cpu]
     }
     set values [dict create cpu_s $cpu]
