@@ -61,7 +61,7 @@ namespace eval crossings {
             {$freg_samp_errors == 0 && $freg_load_errors == 0 && $freg_hold_errors == 0}
         }
         cunit lines_pulse.sp {min_pulse_pass_ps min_pulse_fail_ps} {
-            {$min_pulse_pass_ps < 1e12 * $pgen_p0_width}
+            {$min_pulse_pass_ps > 0 && $min_pulse_pass_ps < 1e12 * $pgen_p0_width}
         }
         edet edet.sp {edet_fail edet_margin_ps edet_en_margin_ps edet_settle_ps placement_error_units
                 aperture_used_ps edet_decision_lo_ps edet_decision_hi_ps} {
@@ -115,7 +115,11 @@ proc crossings::deck {bench options dir} {
     set cpu [format %.1f [expr {$user + $system}]]
     close $f
     if {$code} {
-        set reason [lindex [split [string trim $text] \n] end]
+        # runbench's own error names the bench's failure, and the last line only reports the exit
+        set lines [split [string trim $text] \n]
+        set reason [lindex $lines end]
+        set found [lsearch -inline -regexp $lines {^ngspice (failed|exited)}]
+        if {$found ne ""} { set reason $found }
         return [dict create error $reason cpu_s $cpu]
     }
     set values [dict create cpu_s $cpu]
