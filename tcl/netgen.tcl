@@ -177,6 +177,8 @@ proc netgen::loopdeck {path options} {
     lappend lines ".tran $tmax $tstop 0 $tmax uic"
     lappend lines ".control"
     lappend lines "set wr_vecnames"
+    lappend lines "* twelve digits, so that the solver's shortest steps still give rising times"
+    lappend lines "set numdgt=12"
     lappend lines "run"
     lappend lines "wrdata $data [join $save { }]"
     lappend lines "rusage time"
