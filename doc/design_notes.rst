@@ -464,16 +464,134 @@ block figures of the tree runs above), quadrature section at the model's default
 Settled loop on transistors
 ---------------------------
 
-`make loop-settled CORNER=C` (bench mode loop-settled of tcl/smd_bench.tcl): the core, the real
-tree and the logic in d_cosim from the codes that the behavioural fit puts 10 ps late, for the
-cycles that the model from the same start needs to settle plus two votes, at a 1 ps step.
-smd.settled finds the final dither span (the last code and the one before it), the entry into
-it after the last cycle outside, and counts the run settled once the code has reversed inside
-the span and held the reversal's code for a vote. The static phase error is the mean error
-from the entry to the reversal, which holds each code for its own dwell. Runs of 2026-12-21
-on commit c38ec51 (the present cells: four-stage receivers, regenerative samplers, loop offset
--0.27 / -0.45 / -0.26 ps), the three corners side by side with up to five other runs on the
-machine; CPU from /usr/bin/time, the whole run including its line, path and offset runs:
+The settled run is the core, the real tree and the logic in d_cosim, started from the codes
+that the behavioural fit puts 10 ps late, for the cycles that the model from the same start
+needs to settle plus one vote, at a 1 ps step. Bench `loop` runs it at every corner in two
+halves side by side (below), and `make loop-settled CORNER=C` runs it whole. smd.settled finds
+the final dither span (the last code and the one before it), the entry into it after the last
+cycle outside, and counts the run settled once the code has reversed inside the span and held
+the reversal's code for a vote. The static phase error is the mean error from the entry to the
+reversal, which holds each code for its own dwell. A run that has not settled by its last
+cycle prints no static phase error and no model comparison, so those rows fail.
+
+Time step
+~~~~~~~~~
+
+The settled run was made at 1 ps and at 2 ps from the same start at each corner (`make
+loop-settled CORNER=C` and `make loop-settled CORNER=C STEP=2p`, 2026-12-21 on commit c0432ab,
+the five runs side by side). At 2 ps every deck of the bench runs at 2 ps, the line, path and
+offset runs that fit the model included, so each model is compared with the loop run at its own
+step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt 1 ps
+     - tt 2 ps
+     - ss 1 ps
+     - ss 2 ps
+     - ff 1 ps
+     - ff 2 ps
+   * - u (ps), NF, preset codes (c, f)
+     - 11.99, 10, (10, 8)
+     - 12.24, 11, (9, 16)
+     - 17.28, 11, (4, 9)
+     - 17.42, 11, (4, 9)
+     - 8.68, 10, (17, 11)
+     - line-code deck stopped
+   * - start error (ps)
+     - 10.30
+     - 9.31
+     - 8.92
+     - 9.73
+     - 9.49
+     -
+   * - settling cycles, transistors and model
+     - 32, 32
+     - 32, 32
+     - 32, 32
+     - 16, 16
+     - 32, 32
+     -
+   * - code move (fine steps)
+     - -8.5
+     - -8.5
+     - -5.5
+     - -6.5
+     - -11.5
+     -
+   * - static phase error, signed (ps)
+     - +0.051
+     - -0.655
+     - -0.064
+     - -0.734
+     - -0.510
+     -
+   * - run (ns), CPU of the loop deck (s)
+     - 19.5, 2,372
+     - 19.5, 1,388
+     - 19.5, 2,260
+     - 15.5, 1,064
+     - 19.5, 2,531
+     -
+
+- Decision: the settled run keeps its 1 ps step. At 2 ps the static phase error moves by 0.71 ps
+  at tt and 0.67 ps at ss against the 0.3 ps allowed, the settling cycles and code move differ
+  at ss (16 cycles and -6.5 steps against 32 and -5.5), and at ff the line-code deck of the
+  bench stopped at 0.66 ns with "timestep too small" (singular matrix at a node of rtm's
+  sampler), so no 2 ps run exists there. At tt the 2 ps path runs also round NF to 11 where
+  1 ps gives 10.
+- Step error left at 1 ps: the error is second order in the step, so a third of the pair's
+  difference estimates it. That is 0.24 ps at tt and 0.22 ps at ss (the 1 ps run's static
+  phase error less than the true one by about that much, since the 2 ps run lies below it).
+  ff has no pair; we take the larger of the two, 0.24 ps, as the figure's step error at every
+  corner.
+- The 2 ps run at tt wrote two time points that agree to the nine digits of ngspice's default
+  output (the solver cut its step below 1e-17 s at 10.14 ns), and smd.loopcheck refused the
+  file. Its figures above were read from a copy with the repeated points merged. The loop deck
+  now writes twelve digits.
+
+Split run in bench loop
+~~~~~~~~~~~~~~~~~~~~~~~
+
+At 1 ps the whole run took 2,260 to 2,531 CPU-seconds a corner (38 to 42 minutes), over the 40
+minutes beyond which it is split, and in CI it would share the machine with every other bench.
+Bench `loop` therefore runs it in two halves side by side:
+
+- The model from the preset codes gives the votes that the logic takes (pd_late from its
+  error and offset, qd_late from its trim), the run's length, and the split: the votes before
+  the dither entry, whose last one loads the entry's code (five votes at every corner).
+- sim/smd_ctrl_replay.sv feeds those votes to the logic in Icarus. The d_cosim wrapper writes
+  every register the next vote reads as one state line after each vote, so the replay's line
+  after the last split vote is the state the second half starts from (the wrapper reads it at
+  reset release), and the core's code registers are preset to its codes.
+- The first half runs from the preset to that state line and two cycles more, the second from
+  the state for the rest of the run. The bench fails unless the first half's state line after
+  the split votes equals the second half's start in every field of the fine loop, the codes,
+  the sequencer and the time-out, unless the two halves' ckdiv edges lie within an eighth of a
+  period of the split's place, and unless both hold the same codes over the two cycles of
+  overlap. The joined trace, first half to the end of the overlap and the second half after
+  it, is judged as one run.
+- The quadrature trim's fields (q_off, its search and history, q_code, lock and cal_fail) are
+  compared and printed (split_trim_match, split_trim_offset_end, split_trim_offset_start) but
+  not required to match. The trim detector's votes near its flip come from the quadrature line
+  on transistors, which the model does not give: in the whole runs above the trim's first vote
+  after the preset was early at tt although the preset code is long, the same start effect
+  that the trim bench skips by reading votes from its third pm on. The trim reaches the fine
+  loop only through the main latch's reset (hp1). The model's trim is centred on the deck's
+  q_off preset for the final codes, so its state is that of a trim settled there.
+- Checked on the whole 1 ps runs above: their state lines after vote five equal the replay's at
+  all three corners in every field of the fine loop; at ss the trim's fields match too, and at
+  tt and ff the transistor trim had stepped to -6 where the model's stands at -8.
+- A short split run at ff (one vote in the first half, 22 cycles in all, commit c0432ab)
+  matched every field, trim included, with the halves' ckdiv edges 0.003 ps apart and the
+  errors 0.04 ps apart over the overlap.
+
+Runs of 2026-12-21 on commit c38ec51 (the present cells: four-stage receivers, regenerative
+samplers, loop offset -0.27 / -0.45 / -0.26 ps), with two votes of margin, the three corners
+side by side with up to five other runs on the machine; CPU from /usr/bin/time, the whole run
+including its line, path and offset runs:
 
 .. list-table::
    :header-rows: 1
