@@ -12,9 +12,10 @@ namespace eval bench {
     variable coarse_sweep {-6e-12 1e-12 14}
     variable fine_sweep {1.1e-12 0.1e-12 23}
 
-    # Line noise of the model's cold lock where the jitter estimate is not run (tt and ff):
-    # the slow corner's estimate bounds them. 0.63 ps rms is its figure with the old receiver
-    # (0.59 ps in the sign-off run on 56b72f2; tt 0.48 and ff 0.32 ps by hand)
+    # Line noise of the model's cold lock. Bench model does not run the jitter estimate (bench
+    # noise does, at ss only), so the slow corner's estimate bounds every corner. 0.63 ps rms is
+    # its figure with the old receiver (0.59 ps in the sign-off run on 56b72f2; tt 0.48 and ff
+    # 0.32 ps by hand)
     variable line_noise_bound 0.63
 }
 
@@ -124,17 +125,17 @@ proc bench::offset_figures {setup} {
 }
 
 # STANDBY EXIT AND CODE LOAD LATENCIES
+# The rtm deck cut to the standby exits and code loads; bench lines runs the whole deck.
 proc bench::rtm_latencies {setup} {
-    set values [deck $setup rtm.sp rtm {}]
-    figure rtm_cpu_s [format %.1f [deck_cpu [file join [dict get $setup dir] rtm] rtm.sp]] "rtm bench"
-    set misses [sim::need $values rtm_fail "rtm bench"]
-    if {$misses != 0} { error "rtm bench missed $misses of its checks" }
+    set values [deck $setup rtm_latency.sp rtm {}]
+    figure rtm_cpu_s [format %.1f [deck_cpu [file join [dict get $setup dir] rtm] rtm_latency.sp]] \
+        "rtm latency bench"
+    set misses [sim::need $values rtm_fail "rtm latency bench"]
+    if {$misses != 0} { error "rtm latency bench missed $misses of its checks" }
     set result [dict create]
-    foreach name {stby_to_pass_cycles_min stby_to_pass_cycles_max code_latency_cycles ckdiv_glitch_pct} {
-        dict set result $name [sim::need $values $name "rtm bench"]
+    foreach name {stby_to_pass_cycles_min stby_to_pass_cycles_max code_latency_cycles} {
+        dict set result $name [sim::need $values $name "rtm latency bench"]
     }
-    figure ckdiv_glitch_pct [format %.3f [dict get $result ckdiv_glitch_pct]] \
-        "rtm bench, largest excursion of ckdiv inside a level, per cent of the supply (limit 5)"
     return $result
 }
 
@@ -210,22 +211,28 @@ proc bench::run_model {run path} {
     return [measure smd.model $run --params $path]
 }
 
-# Least delay of the samplers' decision after the sampling edge that gives every loaded code
-# from its front position there, over the measure passes given as position and code pairs.
-# The samplers decide a few ps after sck, so a code can be one above the floor of the
-# position at sck; each pass bounds the delay from both sides, and the delay must fit them
-# all. The least such delay keeps the model's replica as long as the transistors allow,
-# which is the cautious side for a pass that finds the line empty. One femtosecond more
-# keeps the model's floor on the code after the replica delay is rounded.
+# Delay of the samplers' decision after the sampling edge that gives every loaded code from
+# its front position there, over the measure passes given as position and code pairs.
+# Returns the delay and the misfit, both in ps. The samplers decide a few ps after sck, so
+# a code can be one above the floor of the position at sck, and each pass bounds the delay
+# from both sides. Where the bounds overlap, the least delay is taken: it keeps the model's
+# replica as long as the transistors allow, which is the cautious side for a pass that
+# finds the line empty, and one femtosecond more keeps the model's floor on the code after
+# the replica delay is rounded. Where they do not, the misfit is the gap between the
+# tightest bounds and the delay sits in its middle, which misses each of those two passes by
+# half the misfit.
 proc bench::decision_delay {u args} {
     if {[llength $args] == 0 || [llength $args] % 2} {
         error "decision delay: give position and code pairs"
     }
-    set low 0.0
-    set high Inf
     foreach value [concat [list $u] $args] {
-        if {![string is double -strict $value]} { error "decision delay: '$value' is no number" }
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "decision delay: '$value' is no number"
+        }
     }
+    if {!($u > 0)} { error "decision delay: unit $u is not positive" }
+    set low -Inf
+    set high Inf
     foreach {position code} $args {
         set floor [expr {int(floor($position))}]
         if {$code != $floor && $code != $floor + 1} {
@@ -234,10 +241,11 @@ proc bench::decision_delay {u args} {
         set low [expr {max($low, ($code - $position) * $u)}]
         set high [expr {min($high, ($code + 1 - $position) * $u)}]
     }
-    if {$low + 1e-3 >= $high} {
-        error "decision delay: no single delay gives every loaded code (from $low to $high ps)"
+    set low [expr {max($low, 0.0)}]
+    if {$low + 1e-3 < $high} {
+        return [list [format %.4f [expr {$low + 1e-3}]] 0.0000]
     }
-    return [format %.4f [expr {$low + 1e-3}]]
+    return [list [format %.4f [expr {($low + $high) / 2}]] [format %.4f [expr {max(0.0, $low - $high)}]]]
 }
 
 # Relock and cold lock in the model with this corner's figures
@@ -252,14 +260,24 @@ proc bench::relock_figures {setup} {
     set position [sim::need $figures front_position_4g0 "model parameters"]
     dict set measured d_rep_ps [format %.3f [expr {250.0 - $position * [dict get $measured u_ps]}]]
     set passes {}
+    set tags {}
     foreach tag {3g0 3g5 3g7 4g0} {
+        if {![dict exists $figures code_$tag]} continue
         lappend passes [sim::need $figures front_position_$tag "model parameters"] \
-            [sim::need $figures code_$tag "model parameters"]
+            [dict get $figures code_$tag]
+        lappend tags [string map {g .} $tag]
     }
-    dict set measured d_samp_ps [decision_delay [dict get $measured u_ps] {*}$passes]
-    figure model_decision_delay_ps [dict get $measured d_samp_ps] \
-        "least sampler decision delay after sck that gives the loaded code from its front position\
-        at 3.0, 3.5, 3.7 and 4.0 GHz"
+    lassign [decision_delay [dict get $measured u_ps] {*}$passes] delay misfit
+    dict set measured d_samp_ps $delay
+    set where "the loaded code from its front position at [join $tags {, }] GHz"
+    if {[llength $tags] == 1} {
+        figure model_decision_delay_ps $delay "least sampler decision delay after sck that gives $where"
+    } else {
+        figure model_decision_delay_misfit_ps $misfit \
+            "gap between the tightest bounds of the line runs on the decision delay, 0 where one delay fits them all"
+        figure model_decision_delay_ps $delay "sampler decision delay after sck that gives $where:\
+            the least that fits every run, or the middle of the gap where none does"
+    }
 
     dict set measured offset_ps [model_offset [offset_figures $setup]]
     dict set measured d_fix_ps [pin_path [dict get $measured d_fix_ps]]
@@ -267,8 +285,8 @@ proc bench::relock_figures {setup} {
     set rtm [rtm_latencies $setup]
     set low [dict get $rtm stby_to_pass_cycles_min]
     set high [dict get $rtm stby_to_pass_cycles_max]
-    figure stby_to_pass_cycles_min $low "rtm bench"
-    figure stby_to_pass_cycles_max $high "rtm bench"
+    figure stby_to_pass_cycles_min $low "rtm latency bench"
+    figure stby_to_pass_cycles_max $high "rtm latency bench"
     set latencies [pass_cycles $low $high]
     set code_cycles [dict get $rtm code_latency_cycles]
     if {abs($code_cycles - round($code_cycles)) > 1e-6} {
@@ -276,13 +294,13 @@ proc bench::relock_figures {setup} {
     }
     dict set measured code_latency [expr {int(round($code_cycles))}]
     figure code_latency_cycles [dict get $measured code_latency] \
-        "rtm bench, ckdiv edge of an upd toggle to the first pulse with the new codes"
-    set code_source "code latency [dict get $measured code_latency] cycles from the rtm bench"
+        "rtm latency bench, ckdiv edge of an upd toggle to the first pulse with the new codes"
+    set code_source "code latency [dict get $measured code_latency] cycles from the rtm latency bench"
 
     foreach name {q_fixed_ps q_unit_ps q_step_ps q_trim_overhead_ps} {
         dict set measured $name [sim::need $figures $name "model parameters"]
     }
-    set quad_source "quadrature section and trim overhead from the quadrature trim bench"
+    set quad_source "quadrature section and trim overhead from the section's first pass at code 0"
 
     set params [dict create]
     dict for {name value} $measured {
@@ -306,13 +324,9 @@ proc bench::relock_figures {setup} {
     set worst350 [worst_of $results relock_error_cycle350_steps]
 
     # cold lock with the output edge's random jitter
-    if {[dict exists $figures random_jitter_ps]} {
-        set line_noise [dict get $figures random_jitter_ps]
-        set noise_source "line noise $line_noise ps rms from this corner's jitter estimate"
-    } else {
-        set line_noise $bench::line_noise_bound
-        set noise_source "line noise $line_noise ps rms, the slow corner's jitter estimate as a bound"
-    }
+    set line_noise $bench::line_noise_bound
+    set noise_source "line noise $line_noise ps rms, the bound kept in loop_model.tcl\
+        (line_noise_bound): the slow corner's jitter estimate, which this bench does not run"
     figure model_line_noise_ps $line_noise $noise_source
     set noisy [dict merge $params [dict create line_noise $line_noise]]
     set cold [run_model cold [write_params [file join $dir params-noise.txt] $noisy]]

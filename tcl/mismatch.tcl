@@ -5,8 +5,9 @@ namespace eval mismatch {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable script [file normalize [info script]]
     # Each seed costs about 630 CPU-s at tt (five trim runs, three path runs, the offset bench),
-    # so two seeds keep bench model near its CPU budget. That is a small sample.
+    # so two seeds keep bench mismatch near its CPU budget. That is a small sample.
     variable seeds {1 2}
+    variable corners {tt}               ;# where quad_error_mismatch is judged
     variable sigma 0.020                ;# V, delvtrand of every device
     variable freq 4.0e9
     variable probe_cell gload
@@ -225,7 +226,7 @@ proc mismatch::worker {argv} {
 
 # SEEDS SIDE BY SIDE
 # The trim, the output path and the offset bench of each seed are three worker processes
-# (mismatch.tcl seed ...), each running one ngspice at a time, so bench model waits only for
+# (mismatch.tcl seed ...), each running one ngspice at a time, so bench mismatch waits only for
 # the longest part. All start at once unless -jobs or MISMATCH_JOBS caps them, which by hand
 # keeps a shared machine's ngspice count down.
 
@@ -390,11 +391,12 @@ proc mismatch::figures {setup code nf start {chosen ""} {jobs ""}} {
     return [summary [merge [run_workers $commands $jobs] ] $sigma]
 }
 
-# From bench model: tt only, with the nominal run's 4 GHz code, NF and held trim code.
+# From bench mismatch, with the nominal run's 4 GHz code, NF and held trim code.
 proc mismatch::bench_figures {setup} {
+    variable corners
     set corner [dict get $setup corner]
-    if {$corner ne "tt"} {
-        puts "# mismatch seeds: not run at $corner (the row quad_error_mismatch holds at tt only)"
+    if {$corner ni $corners} {
+        puts "# mismatch seeds: not run at $corner (the row quad_error_mismatch holds at [join $corners { and }] only)"
         return
     }
     set code [sim::need $::bench::figures code_4g0 "mismatch"]
@@ -428,7 +430,7 @@ proc mismatch::main {argv} {
         }
     }
     foreach key {code nf start} {
-        if {![dict exists $options $key]} { error "give -$key (bench model prints code_4g0, nf and trim_held_code)" }
+        if {![dict exists $options $key]} { error "give -$key (bench mismatch prints code_4g0, nf and trim_held_code)" }
     }
     if {$dir eq ""} { set dir [file join $root build mismatch $corner] }
     file delete -force $dir

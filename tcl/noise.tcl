@@ -17,7 +17,7 @@ namespace eval noise {
     variable spectrum {1e6 1e13 8}
     variable band_low 1e6
 
-    # Corners at which bench model runs the estimate. The row is judged at ss only, and the
+    # Corners at which bench noise runs the estimate. The row is judged at ss only, and the
     # two copies of the path cost about 3 CPU-minutes a corner.
     variable corners {ss}
 }

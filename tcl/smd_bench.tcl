@@ -1,6 +1,6 @@
 # Sign-off benches of the SMD loop at one corner:
-#   tclsh tcl/smd_bench.tcl model|loop|loop-settled|loop-full ?-corner tt? ?-cycles N?
-#       ?-temp T? ?-vdd V? ?-kr K? ?-kc K? ?-wire 0.3f?
+#   tclsh tcl/smd_bench.tcl lines|quad|mismatch|noise|model|loop|loop-settled|loop-full
+#       ?-corner tt? ?-cycles N? ?-temp T? ?-vdd V? ?-kr K? ?-kc K? ?-wire 0.3f?
 # Under signoff the corner comes from SIGNOFF_* and the run folder is SIGNOFF_DIR;
 # by hand, -corner picks one of the specification's corners and the folder is build/bench.
 
@@ -16,7 +16,7 @@ namespace eval bench {
     variable python python3
 
     # Preset of the logic's q_off register for the loop deck, in fine steps. The trim of bench
-    # model ends at -7, -8 and -5 at tt, ss and ff for the 4 GHz lock codes, so the loop deck
+    # quad ends at -7, -8 and -5 at tt, ss and ff for the 4 GHz lock codes, so the loop deck
     # starts within two steps of its trim without spending transistor time on it.
     variable q_off -7
 
@@ -131,6 +131,52 @@ proc bench::pathdelay {setup freq code fine} {
     set name path-c$code-f$fine
     set values [bench::deck $setup pathdelay.sp $name [list freq $freq entry $entry fine $fine]]
     return [expr {[sim::need $values path_delay "output path at c = $code, f = $fine"] * 1e12}]
+}
+
+# LINE CODE AND OUTPUT PATH
+# Measure passes at the given frequencies, 4 GHz last, then the output path at the 4 GHz
+# code: unit, step, span, NF, the fixed delay and the fine code that a fresh pass needs.
+proc bench::line_path {setup frequencies} {
+    if {[lindex $frequencies end] != 4.0e9} { error "line runs: 4 GHz must come last" }
+    set codes {}
+    set positions [dict create]
+    foreach freq $frequencies {
+        set tag [string map {. g} [format %.1f [expr {$freq / 1e9}]]]
+        set result [linecode $setup $freq]
+        set code [dict get $result c_loaded]
+        if {[dict get $result ovf_loaded]} { error "measure pass at $tag GHz overflowed" }
+        lappend codes $code
+        dict set positions $freq [dict get $result front_position]
+        figure code_$tag $code
+        figure front_position_$tag [dict get $result front_position]
+        figure code_minus_front_floor_$tag [expr {$code - [dict get $result front_floor]}]
+    }
+
+    set c4 [lindex $codes end]
+    set d0 [pathdelay $setup 4.0e9 $c4 0]
+    set d16 [pathdelay $setup 4.0e9 $c4 16]
+    set d1 [pathdelay $setup 4.0e9 [expr {$c4 + 1}] 0]
+    set u [expr {$d1 - $d0}]
+    set span [expr {$d16 - $d0}]
+    set s [expr {$span / 16.0}]
+    set nf [expr {int(round($u / $s))}]
+    set dfix [expr {$d0 - $c4 * $u}]
+    figure u_ps [format %.3f $u] "output path, code c and c + 1 at f = 0"
+    figure s_ps [format %.4f $s] "output path, f = 16 against f = 0"
+    figure fine_span_units [format %.4f [expr {$span / $u}]] "fine span in coarse units of this corner"
+    figure nf $nf
+    figure d_fix_ps [format %.2f $dfix] "output path delay at c = 0, f = 0 (rx, pgen, mirror entry, fine stage, srl, tree, rx)"
+    set needs [dict create]
+    foreach freq $frequencies code $codes {
+        set tag [string map {. g} [format %.1f [expr {$freq / 1e9}]]]
+        set period_ps [expr {1e12 / $freq}]
+        set need [expr {($period_ps - $dfix - $code * $u) / $s}]
+        dict set needs $freq $need
+        figure fine_need_$tag [format %.2f $need] "fine code a fresh pass needs (output path model from this corner's runs)"
+    }
+    figure fine_need_min [format %.2f [tcl::mathfunc::min {*}[dict values $needs]]]
+    figure fine_need_max [format %.2f [tcl::mathfunc::max {*}[dict values $needs]]]
+    return [dict create codes $codes positions $positions needs $needs c4 $c4 u $u s $s nf $nf dfix $dfix]
 }
 
 # QUADRATURE
@@ -268,69 +314,13 @@ proc bench::settle {setup fit} {
     return $values
 }
 
-# MAIN
-proc bench::main {argv} {
-    set setup [setup $argv]
+# LOOP BENCHES
+# Modes loop, loop-settled and loop-full: the 4 GHz code and the path runs, then the loop.
+proc bench::loop_figures {setup} {
     set mode [dict get $setup mode]
-    puts "# corner [dict get $setup corner], run folder [dict get $setup dir]"
-    puts "# figures are from transistor-level (schematic) runs unless marked model or behavioural"
-
-    # LINE CODE
-    # Four frequencies for the code window; the loop bench needs only the code at 4 GHz,
-    # where it locks, and takes it from its own run.
-    set frequencies {3.0e9 3.5e9 3.7e9 4.0e9}
-    if {$mode ne "model"} { set frequencies {4.0e9} }
-    set codes {}
-    set positions [dict create]
-    foreach freq $frequencies {
-        set tag [string map {. g} [format %.1f [expr {$freq / 1e9}]]]
-        set result [linecode $setup $freq]
-        set code [dict get $result c_loaded]
-        if {[dict get $result ovf_loaded]} { error "measure pass at $tag GHz overflowed" }
-        lappend codes $code
-        dict set positions $freq [dict get $result front_position]
-        figure code_$tag $code
-        figure front_position_$tag [dict get $result front_position]
-        figure code_minus_front_floor_$tag [expr {$code - [dict get $result front_floor]}]
-    }
-    if {$mode eq "model"} {
-        figure coarse_code_min [tcl::mathfunc::min {*}$codes] "line bench, least code from 3.0 to 4.0 GHz"
-        figure coarse_code_max [tcl::mathfunc::max {*}$codes] "line bench, greatest code from 3.0 to 4.0 GHz"
-    }
-
-    # OUTPUT PATH: UNIT, STEP, SPAN AND THE FINE CODE A FRESH PASS NEEDS
-    set c4 [lindex $codes end]
-    set d0 [pathdelay $setup 4.0e9 $c4 0]
-    set d16 [pathdelay $setup 4.0e9 $c4 16]
-    set d1 [pathdelay $setup 4.0e9 [expr {$c4 + 1}] 0]
-    set u [expr {$d1 - $d0}]
-    set span [expr {$d16 - $d0}]
-    set s [expr {$span / 16.0}]
-    set nf [expr {int(round($u / $s))}]
-    set dfix [expr {$d0 - $c4 * $u}]
-    figure u_ps [format %.3f $u] "output path, code c and c + 1 at f = 0"
-    figure s_ps [format %.4f $s] "output path, f = 16 against f = 0"
-    figure fine_span_units [format %.4f [expr {$span / $u}]] "fine span in coarse units of this corner"
-    figure nf $nf
-    figure d_fix_ps [format %.2f $dfix] "output path delay at c = 0, f = 0 (rx, pgen, mirror entry, fine stage, srl, tree, rx)"
-    set needs {}
-    foreach freq $frequencies code $codes {
-        set tag [string map {. g} [format %.1f [expr {$freq / 1e9}]]]
-        set period_ps [expr {1e12 / $freq}]
-        set need [expr {($period_ps - $dfix - $code * $u) / $s}]
-        lappend needs $need
-        figure fine_need_$tag [format %.2f $need] "fine code a fresh pass needs (output path model from this corner's runs)"
-    }
-    figure fine_need_min [format %.2f [tcl::mathfunc::min {*}$needs]]
-    figure fine_need_max [format %.2f [tcl::mathfunc::max {*}$needs]]
-
-    if {$mode eq "model"} {
-        quadrature_figures $setup $nf
-        noise_figures $setup $c4 [lindex $needs end]
-        relock_figures $setup
-        uplevel #0 [list source [file join $bench::root tcl mismatch.tcl]]
-        mismatch::bench_figures $setup
-        return
+    set found [line_path $setup {4.0e9}]
+    foreach name {positions u s nf dfix} {
+        set $name [dict get $found $name]
     }
 
     # LOOP: BEHAVIOURAL SETTLING RUN
@@ -438,6 +428,123 @@ proc bench::short_run {setup c f nf settle} {
     set held [expr {[dict get $settle lock_held] && $corrects}]
     figure lock_held $held "two-run fallback: behavioural settling run, and the transistor run's\
         count and correction sign"
+}
+
+# BLOCK BENCHES
+# Each mode runs only the decks that its own figures need: benches share no results.
+
+proc bench::require {name} {
+    variable root
+    set namespace [dict get {quad_trim quadtrim mismatch mismatch} $name]
+    if {![namespace exists ::$namespace] || [namespace which -command ::${namespace}::main] eq ""} {
+        uplevel #0 [list source [file join $root tcl $name.tcl]]
+    }
+}
+
+# CPU seconds of this process and of every child it has waited for (the ngspice runs
+# through /usr/bin/time, the Python measurements and the mismatch workers)
+proc bench::cpu_seconds {} {
+    set f [open /proc/self/stat]
+    set fields [split [regsub {^.*\) } [read $f] {}]]
+    close $f
+    set ticks [exec getconf CLK_TCK]
+    set total 0
+    foreach index {11 12 13 14} { incr total [lindex $fields $index] }
+    return [expr {double($total) / $ticks}]
+}
+
+# The line code window from 3.0 to 4.0 GHz, the fine span, and the whole rtm deck with its
+# ckdiv glitch scan.
+proc bench::lines_bench {setup} {
+    set found [line_path $setup {3.0e9 3.5e9 3.7e9 4.0e9}]
+    set codes [dict get $found codes]
+    figure coarse_code_min [tcl::mathfunc::min {*}$codes] "line bench, least code from 3.0 to 4.0 GHz"
+    figure coarse_code_max [tcl::mathfunc::max {*}$codes] "line bench, greatest code from 3.0 to 4.0 GHz"
+    rtm_figures $setup
+}
+
+proc bench::rtm_figures {setup} {
+    set values [deck $setup rtm.sp rtm {}]
+    figure rtm_cpu_s [format %.1f [deck_cpu [file join [dict get $setup dir] rtm] rtm.sp]] "rtm bench"
+    set misses [sim::need $values rtm_fail "rtm bench"]
+    if {$misses != 0} { error "rtm bench missed $misses of its checks" }
+    figure ckdiv_glitch_pct [format %.3f [sim::need $values ckdiv_glitch_pct "rtm bench"]] \
+        "rtm bench, largest excursion of ckdiv inside a level, per cent of the supply (limit 5)"
+    foreach name {stby_to_pass_cycles_min stby_to_pass_cycles_max code_latency_cycles} {
+        figure rtm_$name [sim::need $values $name "rtm bench"] "rtm bench, every case"
+    }
+}
+
+# The trim on transistors at the 4 GHz code and this corner's NF
+proc bench::quad_bench {setup} {
+    set found [line_path $setup {4.0e9}]
+    quadrature_figures $setup [dict get $found nf]
+}
+
+# Fixed-seed mismatch of the trim, the path and the offset bench. Every seed's trim search
+# starts at the nominal search's held code.
+proc bench::mismatch_bench {setup} {
+    require mismatch
+    set corner [dict get $setup corner]
+    if {$corner ni $mismatch::corners} {
+        puts "# mismatch seeds: run at [join $mismatch::corners { and }] only, where their row is judged; nothing run at $corner"
+        return
+    }
+    require quad_trim
+    set found [line_path $setup {4.0e9}]
+    set nf [dict get $found nf]
+    set section [quadtrim::section_figures $setup 4.0e9 $nf]
+    set search [quadtrim::trim $setup 4.0e9 $nf $section]
+    figure trim_held_code [dict get $search held] \
+        "nominal trim search on transistors, code in fine steps with NF = $nf; the seeds' start"
+    mismatch::bench_figures $setup
+}
+
+proc bench::noise_bench {setup} {
+    set corner [dict get $setup corner]
+    if {$corner ni $noise::corners} {
+        puts "# random jitter: estimated at [join $noise::corners { and }] only, where its row is judged; nothing run at $corner"
+        return
+    }
+    set found [line_path $setup {4.0e9}]
+    noise_figures $setup [dict get $found c4] [dict get $found needs 4.0e9]
+}
+
+# What the phase-domain model takes from transistors: one line run, the path runs, the
+# quadrature section on its first pass, then the offset bench and the rtm latencies inside
+# relock_figures. The model's trim needs only where 4q plus the overhead crosses T, so the
+# overhead comes from the section's code 0 run instead of a whole trim search.
+proc bench::model_bench {setup} {
+    require quad_trim
+    set found [line_path $setup {4.0e9}]
+    set section [quadtrim::section_figures $setup 4.0e9 [dict get $found nf]]
+    set source "quadrature section's first pass in the trim bench's surroundings, codes 0, (4, 0) and (0, 8)"
+    figure q_fixed_ps [format %.3f [dict get $section q_fixed_ps]] $source
+    figure q_unit_ps [format %.3f [dict get $section q_unit_ps]] $source
+    figure q_step_ps [format %.4f [dict get $section q_step_ps]] $source
+    figure q_trim_overhead_ps [format %.2f [dict get $section overhead_code0_ps]] \
+        "x less four sections at code 0 on the section's first pass (no trim search run)"
+    figure quad_section_cpu_s [format %.1f [dict get $section cpu_s]] "three section runs"
+    relock_figures $setup
+}
+
+# MAIN
+proc bench::main {argv} {
+    set setup [setup $argv]
+    set mode [dict get $setup mode]
+    puts "# corner [dict get $setup corner], run folder [dict get $setup dir]"
+    puts "# figures are from transistor-level (schematic) runs unless marked model or behavioural"
+    switch -- $mode {
+        lines { lines_bench $setup }
+        quad { quad_bench $setup }
+        mismatch { mismatch_bench $setup }
+        noise { noise_bench $setup }
+        model { model_bench $setup }
+        loop - loop-settled - loop-full { loop_figures $setup }
+        default { error "unknown mode '$mode' (lines, quad, mismatch, noise, model, loop, loop-settled, loop-full)" }
+    }
+    figure bench_cpu_s [format %.1f [cpu_seconds]] \
+        "CPU of the bench process and of every run it waited for, /proc/self/stat"
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {

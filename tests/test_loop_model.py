@@ -60,37 +60,54 @@ def test_offset_set_time_places_the_first_measured_error():
     assert value == pytest.approx(289.46e-12, abs=1e-16)
 
 
+def delay_and_misfit(arguments):
+    """The decision delay and the misfit, in ps, for u and position and code pairs."""
+    result = tcl(f"bench::decision_delay {arguments}")
+    assert not result.startswith("ERROR"), result
+    delay, misfit = result.split()
+    return float(delay), float(misfit)
+
+
 def test_decision_delay_is_zero_when_the_code_is_the_floor():
-    assert float(tcl("bench::decision_delay 11.959 9.421 9")) == pytest.approx(0.0, abs=1e-3)
+    assert delay_and_misfit("11.959 9.421 9") == pytest.approx((0.0, 0.0), abs=1e-3)
 
 
 def test_decision_delay_reaches_the_next_tap_when_the_code_is_one_above():
     # ss at 4 GHz: front 3.825 units of 17.239 ps, code 4, so the front needs 3.02 ps more
-    assert float(tcl("bench::decision_delay 17.239 3.825 4")) == pytest.approx(3.017, abs=0.002)
-    assert float(tcl("bench::decision_delay 8.617 16.542 17")) == pytest.approx(3.947, abs=0.002)
+    assert delay_and_misfit("17.239 3.825 4") == pytest.approx((3.017, 0.0), abs=0.002)
+    assert delay_and_misfit("8.617 16.542 17") == pytest.approx((3.947, 0.0), abs=0.002)
 
 
 def test_decision_delay_gives_the_code_back_as_the_model_floors_it():
     for u, position, code in ((17.239, 3.825, 4), (8.617, 16.542, 17), (11.959, 9.421, 9)):
-        delay = float(tcl(f"bench::decision_delay {u} {position} {code}"))
+        delay, _ = delay_and_misfit(f"{u} {position} {code}")
         d_rep = 250.0 - position * u
         assert int((250.0 - d_rep + delay) // u) == code
 
 
 def test_decision_delay_fits_every_pass():
     # ss line runs: 3.7 GHz one above its floor needs 8.05 ps, 3.5 GHz allows up to 9.7 ps
-    passes = "8.230 8 5.439 5 4.534 5 3.348 3"
-    assert float(tcl(f"bench::decision_delay 17.275 {passes}")) == pytest.approx(8.051, abs=0.002)
-    # the same passes in the other order give the same delay
-    passes = "3.348 3 4.534 5 5.439 5 8.230 8"
-    assert float(tcl(f"bench::decision_delay 17.275 {passes}")) == pytest.approx(8.051, abs=0.002)
+    for passes in ("8.230 8 5.439 5 4.534 5 3.348 3", "3.348 3 4.534 5 5.439 5 8.230 8"):
+        assert delay_and_misfit(f"17.275 {passes}") == pytest.approx((8.051, 0.0), abs=0.002)
 
 
-def test_decision_delay_fails_when_no_delay_fits_every_pass():
-    assert tcl("bench::decision_delay 17.275 4.1 5 5.8 5").startswith("ERROR:decision delay: no single delay")
+def test_decision_delay_prints_the_misfit_and_takes_the_middle_when_no_delay_fits():
+    # wire study at tt: 3.7 GHz needs at least 8.39 ps, 3.0 GHz allows at most 8.15 ps
+    u = 10.0
+    late, early = "7.161 8", "4.185 4"
+    for passes in (f"{late} {early}", f"{early} {late}"):
+        delay, misfit = delay_and_misfit(f"{u} {passes}")
+        assert misfit == pytest.approx(8.39 - 8.15, abs=1e-3)
+        assert delay == pytest.approx((8.39 + 8.15) / 2, abs=1e-3)
 
 
-def test_decision_delay_of_a_code_off_by_more_than_one_fails():
-    assert tcl("bench::decision_delay 17.239 3.825 5").startswith("ERROR")
-    assert tcl("bench::decision_delay 17.239 3.825 2").startswith("ERROR")
-    assert tcl("bench::decision_delay 17.239 {} 4").startswith("ERROR")
+def test_decision_delay_misfit_is_the_gap_between_the_tightest_bounds():
+    # bounds 0 to 9.0, 3.0 to 13.0 and 9.5 to 19.5 ps: the gap is 9.0 to 9.5 ps
+    for passes in ("4.10 4 3.70 4 2.05 3", "2.05 3 4.10 4 3.70 4"):
+        assert delay_and_misfit(f"10.0 {passes}") == pytest.approx((9.25, 0.5), abs=1e-3)
+
+
+def test_decision_delay_of_garbled_input_fails():
+    for arguments in ("17.239 3.825 5", "17.239 3.825 2", "17.239 {} 4", "17.239 3.825",
+                      "17.239", "x 3.825 4", "17.239 nan 4", "0 3.825 4", "17.239 3.825 4 5.1"):
+        assert tcl(f"bench::decision_delay {arguments}").startswith("ERROR:decision delay")
