@@ -59,7 +59,7 @@ carry:
 crossings: levels
 	tclsh tcl/crossings.tcl
 
-# Benches model and loop at every corner with and without every wire load doubled, outside
+# Benches lines, quad, model and loop at every corner with and without every wire load doubled, outside
 # CI: about 7,900 CPU-seconds for the doubled runs and as much again for the others.
 # BASE=build/signoff/smd reads the figures at 0.15 fF from a sign-off run instead.
 wire-study:

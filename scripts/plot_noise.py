@@ -1,7 +1,7 @@
 """Random jitter estimate by path stage and node at one corner.
 
-Generated doc/noise_ss.png from the table that bench model leaves in its run folder
-(noise/noise_by_stage.txt), for example after `tclsh tcl/smd_bench.tcl model -corner ss`.
+Generated doc/noise_ss.png from the table that bench noise leaves in its run folder
+(noise/noise_by_stage.txt), for example after `tclsh tcl/smd_bench.tcl noise -corner ss`.
 """
 
 import argparse
@@ -37,9 +37,9 @@ def main(argv=None):
     parser.add_argument("--table", default=None)
     parser.add_argument("--out", default=None)
     options = parser.parse_args(argv)
-    table = Path(options.table or f"build/bench/model-{options.corner}/noise/noise_by_stage.txt")
+    table = Path(options.table or f"build/bench/noise-{options.corner}/noise/noise_by_stage.txt")
     if not table.is_file():
-        print(f"plot_noise: {table} is missing; run bench model at {options.corner} first",
+        print(f"plot_noise: {table} is missing; run bench noise at {options.corner} first",
               file=sys.stderr)
         return 1
     try:

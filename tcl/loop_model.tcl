@@ -300,7 +300,7 @@ proc bench::relock_figures {setup} {
     foreach name {q_fixed_ps q_unit_ps q_step_ps q_trim_overhead_ps} {
         dict set measured $name [sim::need $figures $name "model parameters"]
     }
-    set quad_source "quadrature section and trim overhead from the section's first pass at code 0"
+    set quad_source "quadrature section from its first pass, trim overhead where the trim vote reverses"
 
     set params [dict create]
     dict for {name value} $measured {

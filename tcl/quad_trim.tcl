@@ -208,6 +208,39 @@ proc quadtrim::votes {setup freq nf n count} {
     return $votes
 }
 
+# Trim overhead without the whole search: single votes in steps of one from the code that the
+# section's first pass predicts, until the vote reverses. The two codes of the reversal are
+# the ones that the search dithers between where it ends on neighbours, and the overhead is
+# taken between them as in figures.
+proc quadtrim::flip_overhead {setup freq nf section {limit 8}} {
+    variable cache
+    variable units
+    set cache [dict create]
+    set last [expr {$units * $nf - 1}]
+    set period_ps [expr {1e12 / $freq}]
+    set target [expr {($period_ps - [dict get $section overhead_code0_ps]) / 4.0}]
+    set start [nearest_code $section $target $nf]
+    set n $start
+    set late [lindex [votes $setup $freq $nf $n 1] 0]
+    for {set step 0} {$step < $limit} {incr step} {
+        set next [expr {$late ? $n - 1 : $n + 1}]
+        if {$next < 0 || $next > $last} {
+            error "trim overhead: no reversal inside the section range from code $start"
+        }
+        if {[lindex [votes $setup $freq $nf $next 1] 0] != $late} {
+            set cpu 0.0
+            dict for {code entry} $cache { set cpu [expr {$cpu + [dict get $entry cpu_s]}] }
+            set held [dict get $cache $n]
+            set overhead [overhead [dict get $held period_ps] [dict get $held q_ps] \
+                [dict get $cache $next q_ps]]
+            return [dict create overhead_ps $overhead start $start codes [list $n $next] \
+                runs [dict size $cache] cpu_s $cpu]
+        }
+        set n $next
+    }
+    error "trim overhead: the vote did not reverse within $limit codes of $start"
+}
+
 # q_en = 0 at one code: the main clock's duty and the highest level of ckq.
 proc quadtrim::quadrature_off {setup freq n nf} {
     variable tck

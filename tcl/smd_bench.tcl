@@ -510,21 +510,30 @@ proc bench::noise_bench {setup} {
     noise_figures $setup [dict get $found c4] [dict get $found needs 4.0e9]
 }
 
-# What the phase-domain model takes from transistors: one line run, the path runs, the
-# quadrature section on its first pass, then the offset bench and the rtm latencies inside
-# relock_figures. The model's trim needs only where 4q plus the overhead crosses T, so the
-# overhead comes from the section's code 0 run instead of a whole trim search.
+# What the phase-domain model takes from transistors: line runs at 3.7 and 4.0 GHz, the path
+# runs, the quadrature section on its first pass and the trim overhead, then the offset bench
+# and the rtm latencies inside relock_figures. The 3.7 GHz pass is the one that bounds the
+# samplers' decision delay from below at tt and ss; the 4 GHz pass alone leaves it anywhere
+# from under 1 ps to a unit. The model's trim needs only where 4q plus the overhead reaches T,
+# so the overhead comes from the two codes where the trim detector's vote reverses.
 proc bench::model_bench {setup} {
     require quad_trim
-    set found [line_path $setup {4.0e9}]
-    set section [quadtrim::section_figures $setup 4.0e9 [dict get $found nf]]
+    set found [line_path $setup {3.7e9 4.0e9}]
+    set nf [dict get $found nf]
+    set section [quadtrim::section_figures $setup 4.0e9 $nf]
     set source "quadrature section's first pass in the trim bench's surroundings, codes 0, (4, 0) and (0, 8)"
     figure q_fixed_ps [format %.3f [dict get $section q_fixed_ps]] $source
     figure q_unit_ps [format %.3f [dict get $section q_unit_ps]] $source
     figure q_step_ps [format %.4f [dict get $section q_step_ps]] $source
-    figure q_trim_overhead_ps [format %.2f [dict get $section overhead_code0_ps]] \
-        "x less four sections at code 0 on the section's first pass (no trim search run)"
-    figure quad_section_cpu_s [format %.1f [dict get $section cpu_s]] "three section runs"
+    figure q_overhead_code0_ps [format %.2f [dict get $section overhead_code0_ps]] \
+        "x less four sections at code 0 on the section's first pass"
+    set flip [quadtrim::flip_overhead $setup 4.0e9 $nf $section]
+    lassign [dict get $flip codes] held other
+    figure q_trim_overhead_ps [format %.2f [dict get $flip overhead_ps]] \
+        "T less four times the section delay midway between codes $held and $other (NF = $nf), where\
+        the trim detector's single vote reverses, stepping by one from code [dict get $flip start]"
+    figure quad_cpu_s [format %.1f [expr {[dict get $section cpu_s] + [dict get $flip cpu_s]}]] \
+        "three section runs and [dict get $flip runs] trim vote runs"
     relock_figures $setup
 }
 

@@ -1,5 +1,5 @@
 # Sign-off figures with every wire load doubled, against the same benches as they are:
-#   tclsh tcl/wire_study.tcl study ?-benches {model loop}? ?-corners {tt ss ff}? ?-wire 0.3f? ?-jobs 2?
+#   tclsh tcl/wire_study.tcl study ?-benches {lines quad model loop}? ?-corners {tt ss ff}? ?-wire 0.3f? ?-jobs 2?
 #       ?-base build/signoff/smd? ?-reuse 1?
 # With -base the figures at 0.15 fF are read from a sign-off run's bench logs
 # (BASE/spec/BENCH/CORNER/command.log) instead of being run again, and up to -jobs doubled
@@ -16,8 +16,8 @@ namespace eval wirestudy {
 }
 
 # PATH PART
-# The first block of bench model: one measure pass at 4 GHz and the output path at c, c + 1
-# and f = 16, with the unit, step, span and fixed delay derived as bench model derives them.
+# The first block of bench lines at 4 GHz only: one measure pass and the output path at c,
+# c + 1 and f = 16, with the unit, step, span and fixed delay derived as bench lines derives them.
 proc wirestudy::path {argv} {
     set setup [bench::setup [list path {*}$argv]]
     puts "# corner [dict get $setup corner], wire [dict get $setup wire], run folder [dict get $setup dir]"
@@ -129,7 +129,7 @@ proc wirestudy::command {bench corner wire} {
 
 proc wirestudy::study {argv} {
     variable root
-    set benches {model loop}
+    set benches {lines quad model loop}
     set corners {tt ss ff}
     set wire 0.3f
     set jobs 2
@@ -159,7 +159,7 @@ proc wirestudy::study {argv} {
         foreach corner $corners {
             set loads [list "" $wire]
             if {$base_dir ne ""} {
-                if {$bench eq "path"} { error "-base has no bench path: sign-off runs only model and loop" }
+                if {$bench eq "path"} { error "-base has no bench path: it is no sign-off bench" }
                 set log [file join $base_dir spec $bench $corner command.log]
                 if {![file exists $log]} { error "-base: no $log" }
                 dict set results $bench $corner "" figures [figures $log]
@@ -204,7 +204,7 @@ proc wirestudy::study {argv} {
     foreach row $rows {
         lassign [split [dict get $row figure] .] owner name
         foreach bench $benches {
-            set source [expr {$bench eq "path" ? "model" : $bench}]
+            set source [expr {$bench eq "path" ? "lines" : $bench}]
             if {$source ne $owner} continue
             foreach corner $corners {
                 set allowed [dict get $row corners]
@@ -231,7 +231,7 @@ proc wirestudy::study {argv} {
             }
         }
     }
-    # Bench path stands for part of bench model: its 4 GHz code is the least code of the window.
+    # Bench path stands for part of bench lines: its 4 GHz code is the least code of the window.
     if {"path" in $benches} {
         foreach corner $corners {
             foreach row $rows {
