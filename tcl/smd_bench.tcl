@@ -539,6 +539,10 @@ proc bench::model_bench {setup} {
 
 # MAIN
 proc bench::main {argv} {
+    set modes {lines quad mismatch noise model loop loop-settled loop-full}
+    if {[lindex $argv 0] ni $modes} {
+        error "unknown mode '[lindex $argv 0]' ([join $modes {, }])"
+    }
     set setup [setup $argv]
     set mode [dict get $setup mode]
     puts "# corner [dict get $setup corner], run folder [dict get $setup dir]"
@@ -549,8 +553,7 @@ proc bench::main {argv} {
         mismatch { mismatch_bench $setup }
         noise { noise_bench $setup }
         model { model_bench $setup }
-        loop - loop-settled - loop-full { loop_figures $setup }
-        default { error "unknown mode '$mode' (lines, quad, mismatch, noise, model, loop, loop-settled, loop-full)" }
+        default { loop_figures $setup }
     }
     figure bench_cpu_s [format %.1f [cpu_seconds]] \
         "CPU of the bench process and of every run it waited for, /proc/self/stat"

@@ -173,3 +173,37 @@ puts [join $calls ,]
     first, calls = out.splitlines()
     assert first == "40 40 41"
     assert calls == "40:1,44:1,42:1,41:1,40:3"
+
+
+FLIP_RUNS = """
+set calls {}
+proc quadtrim::run {setup freq n nf name params} {
+    lappend ::calls $n
+    set values [dict create cpu_s 2.0 q_ps [expr {50 + 0.1 * $n}] quad_err_ps 0.1 half_err_ps 0.2 \\
+        duty_pct 50.1 x_lead_ps 0.3 period_ps 250.0 vote1 [expr {$n > FLIP}]]
+    return $values
+}
+"""
+SECTION = "[dict create q_fixed_ps 15 q_unit_ps 100 q_step_ps 1 overhead_code0_ps 30]"
+
+
+@pytest.mark.parametrize("flip, calls, codes", [(43, "40,41,42,43,44", "43 44"),
+                                                (37, "40,39,38,37", "38 37")])
+def test_flip_overhead_steps_by_one_to_the_reversal_from_either_side(flip, calls, codes):
+    # the prediction lands on code 40; the vote is late above the flip code
+    out = tcl(FLIP_RUNS.replace("FLIP", str(flip)) + f"""
+set found [quadtrim::flip_overhead {{}} 4e9 100 {SECTION}]
+puts "[dict get $found start] [dict get $found codes] [dict get $found runs] [dict get $found cpu_s]"
+puts [dict get $found overhead_ps]
+puts [join $calls ,]
+""")
+    first, overhead, made = out.splitlines()
+    low, high = map(int, codes.split())
+    assert first.split() == ["40", str(low), str(high), str(len(calls.split(","))), f"{2.0 * len(calls.split(',')):.1f}"]
+    assert float(overhead) == pytest.approx(250.0 - 2 * (100 + 0.1 * (low + high)))
+    assert made == calls
+
+
+def test_flip_overhead_without_a_reversal_fails():
+    with pytest.raises(RuntimeError, match="did not reverse within 3 codes"):
+        tcl(FLIP_RUNS.replace("FLIP", "60") + f"quadtrim::flip_overhead {{}} 4e9 100 {SECTION} 3")
