@@ -341,6 +341,76 @@ Quadrature line
 Sign-off
 --------
 
+Each row's figure names the bench that prints it, and benches share no results, so every
+bench runs the block decks that its own rows need. All six are modes of tcl/smd_bench.tcl:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corners
+     - runs
+     - rows
+   * - lines
+     - all
+     - measure passes at 3.0, 3.5, 3.7 and 4.0 GHz, the three output path runs, the whole
+       rtm deck with its ckdiv glitch scan
+     - coarse_code_min, coarse_code_max, fine_span
+   * - quad
+     - all
+     - the 4 GHz pass and the path runs for NF, the quadrature section, the trim search on
+       transistors and both dither codes with the quadrature clock off
+     - quad_error, duty
+   * - mismatch
+     - tt
+     - the 4 GHz pass, the path runs, the nominal trim search for its held code, then two
+       fixed delvtrand seeds (trim, path runs and offset bench each)
+     - quad_error_mismatch
+   * - noise
+     - ss
+     - the 4 GHz pass, the path runs for the fine code of a fresh pass, the jitter estimate
+     - random_jitter
+   * - model
+     - all
+     - passes at 3.7 and 4.0 GHz, the path runs, the quadrature section, the trim votes
+       around the reversal, the offset bench, the rtm latency deck, the model
+     - relock_cycle8, relock_cycle350, cold_lock (standby_power is not built)
+   * - loop
+     - all
+     - the 4 GHz pass, the path runs, the behavioural settling run, the 12-cycle transistor
+       run
+     - loop_lock_tt, loop_lock, power
+
+signoff runs a bench only at the corners of its rows, so mismatch runs at tt and noise at ss.
+Run by hand at another corner, either mode prints only its CPU figure and exits with 0.
+
+Bench model must stay under 900 CPU-seconds a corner, because a planted fault on one of its
+rows reruns it at every corner after every other check. Three cuts keep it there:
+
+- The rtm deck is cut to what the model takes (benches/rtm_latency.sp): reset, the two upd
+  toggles and the four standby exits, each exit moved earlier by whole divided periods, so
+  it keeps its phase against ck_r and ckdiv. 81 reference cycles against 105. At tt it gave
+  the whole deck's stby to pass latency (1.704 to 2.587 cycles) and code latency (3 cycles)
+  exactly. The glitch scan and the other rtm checks stay in bench lines.
+- The trim overhead comes from single trim votes in steps of one from the code that the
+  section predicts, until the vote reverses, and is taken between those two codes as the
+  trim search takes it between its dither codes. At tt this took two vote runs (codes 18
+  and 19, the search's own dither pair) and gave 22.64 ps, as bench quad does. The
+  section's code 0 run alone (x less four sections) gives 27.66 ps. That is 4 steps off,
+  and it moved the model's cold lock from 88 to 96 cycles.
+- Two measure passes instead of four. The 4 GHz pass alone bounds the samplers' decision
+  delay only to 0.66 to 12.65 ps at tt, and with the least of that relock_error_cycle8_units
+  rose from 0.80 to 1.07 (limit 1). The 3.7 GHz pass is the one that sets the lower bound
+  at tt (4.07 ps) and ss (8.05 ps), so the model bench runs it too.
+
+The decision delay no longer stops the bench where no single delay fits the passes (the
+wire study at tt stopped at 8.39 against 8.15 ps). The bench prints the gap between the
+tightest bounds as model_decision_delay_misfit_ps and runs the model with the delay in the
+middle of the gap.
+
+The model's cold lock takes the line noise from the bound kept in tcl/loop_model.tcl
+(line_noise_bound, 0.63 ps rms), because bench model does not run the jitter estimate.
+
 - The first CI run of the benches under `signoff run` stopped at the first line deck:
   "unknown subckt cunit_zbload". signoff builds each cell's netlist from the subcircuits
   that the listed cell reaches, and the end-of-line load sat in cunit's file without
@@ -905,6 +975,58 @@ CPU where they had reported wall time. Cuts tried since:
   tt / ss / ff, and 0.49 / 0.41 / 0.60 mW. The sign-off run on ec84adb gave exactly these
   figures, and bench loop fell from 1,437 / 1,326 / 1,517 to 1,044 / 932 / 1,074
   CPU-seconds (1,230 in all).
+
+CPU of the split benches, measured by hand on the split branch (`signoff sim signoff/smd.toml
+BENCH --corner C`, mismatch by `tclsh tcl/smd_bench.tcl mismatch -corner tt` with two
+workers), two benches at a time while six other long runs held the machine. The totals are
+/usr/bin/time's user and system seconds for the whole command. The same rtm latency deck took
+148 and 198 CPU-seconds in two runs at tt, so these figures carry about 30 % of load noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss
+     - ff
+   * - lines (four passes 536 s, path runs 101 s, whole rtm deck 205 s at tt)
+     - 847
+     - not run
+     - not run
+   * - quad (trim search 175 s in five runs, q_en = 0 runs 70 s at tt)
+     - 500
+     - not run
+     - not run
+   * - mismatch (two seeds 736 s)
+     - 1,268
+     -
+     -
+   * - noise (jitter estimate 89 s)
+     -
+     - 250
+     -
+   * - model
+     - 668
+     - 748
+     - 808
+   * - model: two passes
+     - 187
+     - 215
+     - 251
+   * - model: rtm latency deck
+     - 198
+     - 198
+     - 168
+   * - model: path runs, section, trim votes, offset bench
+     - 273
+     - 326
+     - 381
+
+Bench model stays under its 900 CPU-seconds at every corner, with the least margin at ff.
+Split this way, the blocks cost more than the old bench model did, because lines, quad,
+noise, mismatch and model each repeat the 4 GHz pass and the path runs (about 200 CPU-seconds
+a bench). At tt the four block benches took 3,283 CPU-seconds against 3,338 for the old bench
+model in the sign-off run on ec84adb.
 
 Whole lock on transistors at tt
 -------------------------------
