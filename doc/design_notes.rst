@@ -377,9 +377,9 @@ bench runs the block decks that its own rows need. All six are modes of tcl/smd_
      - relock_cycle8, relock_cycle350, cold_lock (standby_power is not built)
    * - loop
      - all
-     - the 4 GHz pass, the path runs, the behavioural settling run, the 12-cycle transistor
-       run
-     - loop_lock_tt, loop_lock, power
+     - the 4 GHz pass, the path runs, the behavioural settling run, the offset bench, the
+       settled transistor run in two halves side by side (Settled loop on transistors)
+     - loop_lock_tt, loop_lock, static_phase_error, power, model_settle, model_code
 
 signoff runs a bench only at the corners of its rows, so mismatch runs at tt and noise at ss.
 Run by hand at another corner, either mode prints only its CPU figure and exits with 0.
