@@ -151,17 +151,6 @@ proc mismatch::compare_draws {first second} {
 # The trim search starts at the nominal run's held code, and its step rule is unchanged.
 # The output path runs at the nominal 4 GHz code c, and the offset bench as in bench model.
 
-proc mismatch::cpu_seconds {} {
-    set f [open /proc/self/stat]
-    set fields [split [regsub {^.*\) } [read $f] {}]]
-    close $f
-    set ticks [exec getconf CLK_TCK]
-    # utime, stime and the waited-for children's cutime, cstime
-    set total 0
-    foreach index {11 12 13 14} { incr total [lindex $fields $index] }
-    return [expr {double($total) / $ticks}]
-}
-
 proc mismatch::part_figures {setup part code nf start} {
     variable freq
     set result [dict create]
@@ -204,7 +193,7 @@ proc mismatch::part_figures {setup part code nf start} {
         }
         default { error "unknown mismatch part '$part'" }
     }
-    dict set result cpu_s [cpu_seconds]
+    dict set result cpu_s [sim::cpu_seconds]
     return $result
 }
 

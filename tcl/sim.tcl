@@ -188,6 +188,18 @@ proc sim::analysis_time {log} {
     return [expr {$user + $system}]
 }
 
+# CPU seconds of this process and of every child it has waited for (the ngspice runs
+# through /usr/bin/time, the Python measurements and the mismatch workers)
+proc sim::cpu_seconds {} {
+    set f [open /proc/self/stat]
+    set fields [split [regsub {^.*\) } [read $f] {}]]
+    close $f
+    set ticks [exec getconf CLK_TCK]
+    set total 0
+    foreach index {11 12 13 14} { incr total [lindex $fields $index] }
+    return [expr {double($total) / $ticks}]
+}
+
 # Fetch a measured value, or fail with the bench's name.
 proc sim::need {values name what} {
     if {![dict exists $values $name]} { error "$what: no value '$name' in the run" }

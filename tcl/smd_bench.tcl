@@ -389,18 +389,6 @@ proc bench::require {name} {
     }
 }
 
-# CPU seconds of this process and of every child it has waited for (the ngspice runs
-# through /usr/bin/time, the Python measurements and the mismatch workers)
-proc bench::cpu_seconds {} {
-    set f [open /proc/self/stat]
-    set fields [split [regsub {^.*\) } [read $f] {}]]
-    close $f
-    set ticks [exec getconf CLK_TCK]
-    set total 0
-    foreach index {11 12 13 14} { incr total [lindex $fields $index] }
-    return [expr {double($total) / $ticks}]
-}
-
 # The line code window from 3.0 to 4.0 GHz, the fine span, and the whole rtm deck with its
 # ckdiv glitch scan.
 proc bench::lines_bench {setup} {
@@ -503,7 +491,7 @@ proc bench::main {argv} {
         model { model_bench $setup }
         default { loop_figures $setup }
     }
-    figure bench_cpu_s [format %.1f [cpu_seconds]] \
+    figure bench_cpu_s [format %.1f [sim::cpu_seconds]] \
         "CPU of the bench process and of every run it waited for, /proc/self/stat"
 }
 
