@@ -244,3 +244,80 @@ Work plan after the first loop
        wire, so the fix to try is a coarse unit with larger devices and a shorter fixed
        path, sized against the doubled load
      - `make wire-study` (doc/wire_load.rst), outside CI
+
+Review of the corners work
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - static_phase_error, model_settle and model_code were met only by the make target
+       loop-settled, so CI never measured them
+     - the rows can never be signed off
+     - bench `loop` runs the settled transistor run at every corner, for the cycles that the
+       model from the same start needs to settle plus one vote, in two halves side by side
+       split at the dither entry; the second half starts from the state that the model's
+       votes give the logic (the d_cosim wrapper writes and reads a state line), and the
+       bench fails unless the first half ends in that state. The quadrature trim's fields
+       are printed but left out of the check, because the model does not give the trim
+       detector's votes near its flip
+     - bench `loop` at tt, ss and ff (design notes, Settled loop on transistors, Split run in
+       bench loop)
+   * - V2
+     - a fault on a relock row reran the whole bench `model` (2,000 to 3,300 CPU-seconds a
+       corner) at every corner after every other check
+     - CI overruns its time
+     - bench `model` is split into `lines`, `quad`, `mismatch`, `noise` and a short `model`
+       (two line runs, the path runs, the section and trim votes for the overhead, the offset
+       bench, a cut rtm deck, the model)
+     - bench `model` took 668 / 748 / 808 CPU-seconds at tt / ss / ff by hand, under the 900
+       allowed; the CPU ledger (design notes) keeps every bench at every corner
+   * - V3
+     - the loop deck's time step was not converged: 12.01 / 10.34 / 9.93 ps of error at
+       2 / 1 / 0.5 ps
+     - hides an error of about 0.5 ps in the settled figures
+     - the settled run compared at 1 and 2 ps at every corner, on its own figures, with the
+       model's block runs at the run's step; 1 ps kept, and the step error left at 1 ps
+       estimated as a third of the pair's difference
+     - design notes, Time step: at 2 ps the static phase error moves by 0.71 ps at tt and
+       0.67 ps at ss, settling and code move differ at ss, and the ff line deck stops; step
+       error at 1 ps about 0.24 ps. The 0.5 ps run at tt was not made
+   * - V5
+     - the loop deck's bridge outputs drove the lbufs directly, and the logic read its reset
+       ahead of its source resistance
+     - an ideal source between the logic and the core
+     - every logic pin reaches its lbuf through 100 ohm times kr and 0.15 fF times kc, and
+       the logic reads rstn after the resistor; the deck's clock, reset and standby nets
+       carry their wire too
+     - tcl/netgen.tcl loop deck, in every loop run of bench `loop`
+   * - V6
+     - the output path benches reset the SR latch with pgen's pr 20 ps after ck_r (cko at
+       29 to 62 % duty) and loaded pr with 4 fins against 33 in the core
+     - u, s and the fixed path measured away from the core's conditions
+     - the latch is reset at pm + T/2 through an lbuf, as the quadrature line's half-period
+       tap does, with pr held low and loaded by the replica's receiver
+     - benches/pathdelay.sp and benches/noise_path.sp: cko 49.6 to 50.7 % duty; u, s and
+       d_fix move by at most 0.05 ps, 0.005 ps and 0.13 ps, NF unchanged, random jitter at
+       ss 0.577 ps against 0.591 (design notes, Latch reset of the output path benches)
+   * - V7
+     - benches/lines_pulse.sp printed a width of 0 when no trial pulse crossed, and the
+       crossing script read 0 as a pass
+     - a crossing check that cannot fail
+     - the widest trial runs first and a miss fails the deck; tcl/crossings.tcl takes no
+       zero width as a pass
+     - a copy with the upper end at 4 ps fails at tt; the deck as it is passes at 18.39 ps
+   * - V8
+     - with 0.3 fF of wire, bench `model` stopped because no single sampler decision delay
+       fitted the four line runs (8.39 against 8.15 ps)
+     - a bench stops on a model fit
+     - bench::decision_delay returns the nearest delay and the misfit, printed as
+       model_decision_delay_misfit_ps
+     - pytest cases of the fit (known answer, both orders, a gap, garbled input); bench
+       `model` prints a misfit of 0 at every corner
