@@ -305,7 +305,7 @@ Review of the corners work
        tap does, with pr held low and loaded by the replica's receiver
      - benches/pathdelay.sp and benches/noise_path.sp: cko 49.6 to 50.7 % duty; u, s and
        d_fix move by at most 0.05 ps, 0.005 ps and 0.13 ps, NF unchanged, random jitter at
-       ss 0.577 ps against 0.591 (design notes, Latch reset of the output path benches)
+       ss 0.577 ps against 0.591 (design notes, Latch reset in the output path benches)
    * - V7
      - benches/lines_pulse.sp printed a width of 0 when no trial pulse crossed, and the
        crossing script read 0 as a pass
