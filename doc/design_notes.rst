@@ -631,7 +631,17 @@ Bench `loop` therefore runs it in two halves side by side:
 
 - The model from the preset codes gives the votes that the logic takes (pd_late from its
   error and offset, qd_late from its trim), the run's length, and the split: the votes before
-  the dither entry, whose last one loads the entry's code (five votes at every corner).
+  the dither entry, whose last one loads the entry's code (five votes at every corner), cut
+  short at the first vote that the model takes less than 1 ps from the detector's flip.
+- The cut is there because the first split runs at the entry failed at ff (bench loop by hand
+  on commit 2a527e3): at code (17, 0) the model put the error 0.11 ps on the early side of the
+  flip (-0.366 ps against an offset of -0.255 ps) and stepped up, while the transistors voted
+  late and borrowed to (16, 6), so the first half ended in another state than the second
+  started from and the bench failed. The same split had held in the whole ff run on the path
+  runs before the latch reset repair, where the model's error at that code was -0.156 ps. The
+  model's fixed path agrees with the transistors to a few tenths of a ps, so a vote within 1 ps
+  of the flip is left to the second half. With the cut, tt keeps five votes (least distance
+  1.03 ps) and ss and ff take three.
 - sim/smd_ctrl_replay.sv feeds those votes to the logic in Icarus. The d_cosim wrapper writes
   every register the next vote reads as one state line after each vote, so the replay's line
   after the last split vote is the state the second half starts from (the wrapper reads it at

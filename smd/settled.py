@@ -120,16 +120,18 @@ def register_codes(p, c, f, q_off, code, limit=600):
 
 
 def model_votes(p, c, f, q_off, cycles):
-    """(pd_late, qd_late) that the model's logic takes on each ckdiv edge of the first cycles
-    from the preset."""
+    """(pd_late, qd_late, margin) that the model's logic takes on each ckdiv edge of the
+    first cycles from the preset. The margin is the error plus offset, in ps, of the pulse
+    whose decision the vote takes; the first vote takes the preset's own error."""
     loop = model.preset_loop(p, c, f, q_off)
-    votes = []
+    edges = []
     for _ in range(cycles):
         if loop.core.is_ckdiv(loop.n):
             outputs = loop.core.outputs()
-            votes.append((bool(outputs.pd_late), bool(outputs.qd_late)))
+            edges.append((loop.n, bool(outputs.pd_late), bool(outputs.qd_late)))
         loop.cycle()
-    return votes
+    error = loop.error
+    return [(late, quad_late, float(error[max(n, 1)] + p.offset)) for n, late, quad_late in edges]
 
 
 def centred_trim(p, c, f, q_off):
@@ -140,16 +142,26 @@ def centred_trim(p, c, f, q_off):
     return replace(p, trim_overhead=p.period - 2 * (below + at))
 
 
-def split_vote(p, result):
-    """Votes before the dither entry: the entry's code is loaded by the last of them, so a run
-    split there hands over the state after that vote."""
+def split_vote(p, result, votes=(), margin=1.0):
+    """Votes in the first half of a split run: those before the dither entry, whose last one
+    loads the entry's code, cut short at the first vote that the model takes less than margin
+    ps from the detector's flip. Near the flip the model and the transistors can decide
+    differently, and the second half would then start from a state that the first half never
+    reaches."""
     if p.ckdiv_phase != 0:
         raise SettleError("the split assumes the model's first vote at cycle 0")
     entry = result.first_change + result.settle_cycles
     last = (entry - p.code_latency) // model.DIVIDE
     if last < 0:
         raise SettleError(f"dither entry at cycle {entry} comes before the first vote's load")
-    return last + 1
+    split = last + 1
+    for index, (_, _, distance) in enumerate(votes[:split]):
+        if abs(distance) < margin:
+            split = index
+            break
+    if split < 1:
+        raise SettleError(f"the model's first vote lies within {margin} ps of the flip")
+    return split
 
 
 def model_cycles(p, c, f, q_off, limit=600):
@@ -170,6 +182,7 @@ def model_cycles(p, c, f, q_off, limit=600):
 
 STATE_FIELDS = 30     # a state line's fields before upd, which only counts the loads
 OVERLAP = 2           # cycles after the split taken from the first half
+SPLIT_MARGIN = 1.0    # ps from the detector's flip that a first-half vote of the model keeps
 
 # Fields of the quadrature trim: q_code, lock (which waits for the trim), the trim's offset,
 # search, history and cal_fail. The trim detector's votes near its flip are not given by the
@@ -314,14 +327,16 @@ def main(argv=None):
         for side in ("low", "high"):
             c, f = register_codes(p, options.c, options.f, options.q_off, getattr(planned, side))
             figures += [(f"model_dither_{side}_c", c), (f"model_dither_{side}_f", f)]
-        split = split_vote(p, planned)
-        figures += [("model_split_vote", split), ("model_split_cycle", split * model.DIVIDE)]
+        c, f = register_codes(p, options.c, options.f, options.q_off, planned.low)
+        votes = model_votes(centred_trim(p, c, f, options.q_off), options.c, options.f,
+                            options.q_off, cycles)
+        split = split_vote(p, planned, votes, SPLIT_MARGIN)
+        figures += [("model_entry_vote", split_vote(p, planned)), ("model_split_vote", split),
+                    ("model_split_margin_ps",
+                     f"{min(abs(distance) for _, _, distance in votes[:split]):.3f}")]
         if options.votes:
-            c, f = register_codes(p, options.c, options.f, options.q_off, planned.low)
-            trimmed = centred_trim(p, c, f, options.q_off)
-            votes = model_votes(trimmed, options.c, options.f, options.q_off, cycles)
             with open(options.votes, "w") as stream:
-                for late, quad_late in votes:
+                for late, quad_late, _ in votes:
                     stream.write(f"{int(late)} {int(quad_late)}\n")
         if options.run == "compare":
             if not options.trace:

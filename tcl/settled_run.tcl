@@ -1,8 +1,9 @@
 # SETTLED RUN ON TRANSISTORS
 # The closed loop from codes about 10 ps off lock for the cycles that the model from the same
-# start needs to settle, plus one vote. Bench loop splits it at the dither entry into two
-# halves run side by side: the first from the preset, the second from the state that the
-# model's votes give the logic there. The first half must end in exactly that state.
+# start needs to settle, plus one vote. Bench loop splits it into two halves run side by
+# side: the first from the preset, the second from the state that the model's votes give the
+# logic at the split. The first half must end in exactly that state, so the split comes at
+# the dither entry or at the first vote that the model takes less than 1 ps from the flip.
 
 namespace eval bench {
     variable replay_top smd_ctrl_replay
@@ -138,6 +139,10 @@ proc bench::settled_run {setup c f nf u s dfix settle split} {
         lappend compare --trace [file join $dir $mode loop_trace.txt]
     } else {
         set votes_in [sim::need $plan model_split_vote "model of the settled run"]
+        figure model_entry_vote [sim::need $plan model_entry_vote "model of the settled run"] \
+            "model, votes up to the one that loads the dither entry's code"
+        figure model_split_margin_ps [sim::need $plan model_split_margin_ps "model of the settled run"] \
+            "model, least distance of a first-half vote from the detector's flip (at least 1 ps)"
         set corrects [split_run $setup $c $f $nf $cycles $votes_in $votes $step $source compare]
     }
 

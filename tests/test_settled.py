@@ -115,7 +115,24 @@ def test_split_vote_loads_the_dither_entry():
     votes = model_votes(p, 10, 8, 0, cycles)
     assert len(votes) == cycles // model.DIVIDE
     assert votes[0][0] is True            # started late, so the first vote is late
-    assert any(not late for late, _ in votes[:split])
+    assert votes[0][2] == pytest.approx(result.start_error, abs=0.01)
+    assert any(not late for late, _, _ in votes[:split])
+    assert all((distance > 0) == late for late, _, distance in votes)
+
+
+def test_split_stops_short_of_a_vote_near_the_flip():
+    p = _params()
+    cycles, result = model_cycles(p, 10, 8, 0)
+    entry = split_vote(p, result)
+    far = [(True, True, 9.0)] * entry
+    assert split_vote(p, result, far) == entry
+    for place, distance in ((2, 0.4), (1, -0.9)):
+        near = list(far)
+        near[place] = (distance > 0, True, distance)
+        assert split_vote(p, result, near) == place
+        assert split_vote(p, result, near, margin=0.3) == entry
+    with pytest.raises(SettleError):
+        split_vote(p, result, [(True, True, 0.2)] + far[1:])
 
 
 def _state_file(path, lines):
