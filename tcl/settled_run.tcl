@@ -159,6 +159,10 @@ proc bench::settled_run {setup c f nf u s dfix settle split} {
             figure $name [sim::need $compared $name "split run"] \
                 "halves of the settled run where they overlap"
         }
+        foreach name {split_trim_match split_trim_offset_end split_trim_offset_start} {
+            figure $name [sim::need $compared $name "split run"] \
+                "quadrature trim at the split, first half's end and second half's start (not checked)"
+        }
     }
     set settled [sim::need $compared settled "settled run"]
     foreach name {settled settle_cycles dither_low dither_high dwell_low dwell_high error_low_ps
