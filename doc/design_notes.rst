@@ -757,8 +757,10 @@ including its line, path and offset runs:
   period, eight reference cycles, and the loop needs nine or ten votes from 10 ps. In bench
   `loop` the settled transistor runs (3,500 to 4,200 CPU-seconds a corner) would replace the
   18-cycle runs (900 to 1,100) and add about 8,700 CPU-seconds to CI, about 335 CPU-minutes in
-  all against the budget of 200. The rows stay pending with the figures of this make target as
-  their best figures.
+  all against the budget of 200. The rows stayed pending with the figures of this make target
+  as their best figures. They came into CI once CI was planned for the 8-core machine within
+  75 minutes instead of 200 CPU-minutes, with the run cut to one vote past the model's
+  settling and split into two halves side by side (above).
 - At 3,100 to 4,700 CPU-seconds a corner the first runs did not fit CI's budget either. We tried to
   take the static phase error in CI from transistor runs held at the model's two dither codes,
   each starting the logic in acquisition at one code and ending after its first vote (11
