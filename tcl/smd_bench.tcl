@@ -115,7 +115,7 @@ proc bench::deck {setup body folder params} {
     set dir [file join [dict get $setup dir] $folder]
     return [sim::run [file join $bench::root benches $body] $dir \
         [dict get $setup header] [dict get $setup netlist] $params [list [dict get $setup levels]] \
-        [dict get $setup step]]
+        [step_of $setup]]
 }
 
 # LINE CODE
@@ -266,10 +266,17 @@ proc bench::rtm_ic {vdd} {
     return $ic
 }
 
+# Time step that -step sets for every deck of a bench, or none; the mismatch workers and the
+# scripts run by hand build set-ups of their own without it.
+proc bench::step_of {setup} {
+    if {![dict exists $setup step]} { return "" }
+    return [dict get $setup step]
+}
+
 # Time step of a loop deck: the bench's own where -step sets one, else the loop's default
 proc bench::loop_step {setup} {
-    if {[dict get $setup step] eq ""} { return $bench::loop_step }
-    return [dict create tmax [dict get $setup step] tolerances {}]
+    if {[step_of $setup] eq ""} { return $bench::loop_step }
+    return [dict create tmax [step_of $setup] tolerances {}]
 }
 
 # CLOSED LOOP ON TRANSISTORS

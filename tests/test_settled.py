@@ -190,3 +190,34 @@ def test_join_takes_the_first_half_to_the_overlap_and_then_the_second(tmp_path):
         join(first, second, split, period, 10, edges_first, edges_second + period)
     with pytest.raises(SettleError):
         join(first, second, 3, period, 10, edges_first, edges_second)
+
+
+# TIME STEP OF THE BENCH DECKS
+
+import subprocess  # noqa: E402
+from pathlib import Path  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def _tcl(command):
+    script = f"source {ROOT / 'tcl' / 'smd_bench.tcl'}\n" \
+             f"if {{[catch {{{command}}} result]}} {{ puts ERROR:$result }} else {{ puts $result }}\n"
+    return subprocess.run(["tclsh"], input=script, capture_output=True, text=True,
+                          check=True).stdout.strip()
+
+
+def test_step_sets_both_fields_of_the_one_tran_line():
+    assert _tcl('sim::with_step [list t ".tran 1p {tstop} 0 1p uic"] 2p deck') \
+        == "t {.tran 2p {tstop} 0 2p uic}"
+    assert _tcl('sim::with_step [list ".tran 1p 3n"] 2p deck').startswith("ERROR:")
+    assert _tcl('sim::with_step [list ".tran 1p 3n 0 1p" ".tran 1p 3n 0 1p"] 2p deck') \
+        .startswith("ERROR:")
+    assert _tcl('sim::with_step [list ".tran 1p 3n 0 1p"] 2 deck').startswith("ERROR:")
+
+
+def test_a_set_up_without_a_step_keeps_the_decks_own():
+    assert _tcl("bench::step_of {dir x}") == ""
+    assert _tcl("bench::step_of {dir x step 2p}") == "2p"
+    assert _tcl("bench::loop_step {dir x}") == "tmax 1p tolerances {}"
+    assert _tcl("bench::loop_step {dir x step 2p}") == "tmax 2p tolerances {}"
