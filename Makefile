@@ -37,7 +37,8 @@ signoff:
 	signoff run signoff/smd.toml
 
 # The settled loop on transistors from codes 10 ps off lock, with the model from the same
-# start: too long for CI, so its figures go into doc/design_notes.rst.
+# start, run whole where bench loop runs it in two halves; STEP=2p runs every deck at 2 ps.
+# Its figures go into doc/design_notes.rst.
 loop-settled:
 	tclsh tcl/smd_bench.tcl loop-settled -corner $(CORNER) $(if $(STEP),-step $(STEP))
 
