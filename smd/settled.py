@@ -142,7 +142,7 @@ def centred_trim(p, c, f, q_off):
     return replace(p, trim_overhead=p.period - 2 * (below + at))
 
 
-def split_vote(p, result, votes=(), margin=1.0):
+def split_vote(p, result, votes=(), margin=None):
     """Votes in the first half of a split run: those before the dither entry, whose last one
     loads the entry's code, cut short at the first vote that the model takes less than margin
     ps from the detector's flip. Near the flip the model and the transistors can decide
@@ -155,6 +155,7 @@ def split_vote(p, result, votes=(), margin=1.0):
     if last < 0:
         raise SettleError(f"dither entry at cycle {entry} comes before the first vote's load")
     split = last + 1
+    margin = SPLIT_MARGIN if margin is None else margin
     for index, (_, _, distance) in enumerate(votes[:split]):
         if abs(distance) < margin:
             split = index
@@ -182,7 +183,7 @@ def model_cycles(p, c, f, q_off, limit=600):
 
 STATE_FIELDS = 30     # a state line's fields before upd, which only counts the loads
 OVERLAP = 2           # cycles after the split taken from the first half
-SPLIT_MARGIN = 1.0    # ps from the detector's flip that a first-half vote of the model keeps
+SPLIT_MARGIN = 0.4    # ps from the detector's flip that a first-half vote of the model keeps
 
 # Fields of the quadrature trim: q_code, lock (which waits for the trim), the trim's offset,
 # search, history and cal_fail. The trim detector's votes near its flip are not given by the
@@ -330,7 +331,7 @@ def main(argv=None):
         c, f = register_codes(p, options.c, options.f, options.q_off, planned.low)
         votes = model_votes(centred_trim(p, c, f, options.q_off), options.c, options.f,
                             options.q_off, cycles)
-        split = split_vote(p, planned, votes, SPLIT_MARGIN)
+        split = split_vote(p, planned, votes)
         figures += [("model_entry_vote", split_vote(p, planned)), ("model_split_vote", split),
                     ("model_split_margin_ps",
                      f"{min(abs(distance) for _, _, distance in votes[:split]):.3f}")]

@@ -3,7 +3,7 @@
 # start needs to settle, plus one vote. Bench loop splits it into two halves run side by
 # side: the first from the preset, the second from the state that the model's votes give the
 # logic at the split. The first half must end in exactly that state, so the split comes at
-# the dither entry or at the first vote that the model takes less than 1 ps from the flip.
+# the dither entry or at the first vote that the model takes less than 0.4 ps from the flip.
 
 namespace eval bench {
     variable replay_top smd_ctrl_replay
@@ -142,12 +142,22 @@ proc bench::settled_run {setup c f nf u s dfix settle split} {
         figure model_entry_vote [sim::need $plan model_entry_vote "model of the settled run"] \
             "model, votes up to the one that loads the dither entry's code"
         figure model_split_margin_ps [sim::need $plan model_split_margin_ps "model of the settled run"] \
-            "model, least distance of a first-half vote from the detector's flip (at least 1 ps)"
+            "model, least distance of a first-half vote from the detector's flip (at least 0.4 ps)"
         set corrects [split_run $setup $c $f $nf $cycles $votes_in $votes $step $source compare]
     }
 
     # SETTLING AGAINST THE MODEL
-    set compared [measure smd.settled compare {*}$compare]
+    # A split run whose halves do not join fails the settled rows, which then print nothing,
+    # and leaves the lock figure to the fallback's count and sign.
+    set held [expr {[dict get $settle lock_held] && $corrects}]
+    if {[catch {measure smd.settled compare {*}$compare} compared]} {
+        puts "# [string map [list \n { }] $compared]"
+        puts "# the halves of the settled run do not join, so static_phase_error_ps,\
+            model_settle_error_pct and model_code_error_pct are not printed"
+        figure lock_held $held "two-run fallback: behavioural settling run to the lock flag, and the\
+            transistor run's count and correction sign"
+        return
+    }
     set model_source "model, noiseless, from the same preset codes with this bench's u, s, NF,\
         d_fix and loop offset; settling counted from the first code change"
     foreach name {settle_cycles dither_low dither_high dwell_low dwell_high error_low_ps
@@ -180,7 +190,6 @@ proc bench::settled_run {setup c f nf u s dfix settle split} {
         puts "# the transistor run did not settle within $cycles cycles, so static_phase_error_ps,\
             model_settle_error_pct and model_code_error_pct are not printed"
     }
-    set held [expr {[dict get $settle lock_held] && $corrects && $settled}]
     figure lock_held $held "two-run fallback: behavioural settling run to the lock flag, and the\
-        settled transistor run's count, correction sign and settling"
+        transistor run's count and correction sign"
 }

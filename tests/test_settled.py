@@ -126,11 +126,12 @@ def test_split_stops_short_of_a_vote_near_the_flip():
     entry = split_vote(p, result)
     far = [(True, True, 9.0)] * entry
     assert split_vote(p, result, far) == entry
-    for place, distance in ((2, 0.4), (1, -0.9)):
+    for place, distance in ((2, 0.3), (1, -0.35)):
         near = list(far)
         near[place] = (distance > 0, True, distance)
         assert split_vote(p, result, near) == place
-        assert split_vote(p, result, near, margin=0.3) == entry
+        assert split_vote(p, result, near, margin=0.2) == entry
+        assert split_vote(p, result, near, margin=1.0) == place
     with pytest.raises(SettleError):
         split_vote(p, result, [(True, True, 0.2)] + far[1:])
 

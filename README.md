@@ -26,62 +26,61 @@ that made it (`tclsh tcl/smd_bench.tcl BENCH -corner C`, or `signoff run`).
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
-| coarse code, 3.0 / 3.5 / 3.7 / 4.0 GHz | 16 / 12 / 11 / 9 | 8 / 5 / 5 / 3 | 26 / 20 / 19 / 16 | 2 to 30 | schematic, bench model |
-| coarse unit u (ps) | 11.99 | 17.28 | 8.68 | | schematic, output path runs of bench model |
-| fine step s (ps) | 1.162 | 1.625 | 0.878 | | schematic, same |
-| fine span (units) | 1.55 | 1.50 | 1.62 | at least 1.25 | schematic, same |
-| fixed path delay at c = 0, f = 0 (ps) | 131.1 | 175.2 | 102.4 | | schematic, same |
-| fine code a fresh pass needs, 3.0 to 4.0 GHz | 6.27 to 9.47 | 5.36 to 14.87 | 3.50 to 11.21 | 1 to 15 (design review DR5) | schematic line and path runs of bench model |
-| samplers' decision delay after sck that gives all four codes (ps) | 4.07 | 8.05 | 4.87 | | least delay consistent with the four line runs of bench model |
-| quadrature tap after trim, qp1 - T/4 (ps) | 1.37 | 1.23 | 0.53 | 5 | schematic, trim on transistors in bench model |
-| the same over two mismatch seeds (20 mV delvtrand), worst (ps) | 2.10 | | | 5 | schematic, mismatch seeds 1 and 2 in bench model |
-| main clock duty after trim, quadrature clock on and off | 51.4 % | 51.7 % | 50.6 % | 47 to 53 % | schematic, trim on transistors in bench model |
-| loop offset at the detector, both receivers (ps) | -0.27 | -0.45 | -0.26 | | schematic, offset bench in bench model |
-| random jitter, ckin to tree end, 1 MHz to 2 GHz (ps rms) | | 0.59 | | 1.0 at ss | estimate from kick sensitivities and .noise along the edge (schematic), bench model |
-| stby to pass latency (reference cycles) | 1.70 to 2.59 | 1.77 to 2.65 | 1.66 to 2.55 | at most 3 (design review R5) | schematic, rtm bench in bench model |
-| largest glitch on ckdiv (% of supply) | 0.12 | 0.13 | 0.19 | 5 | schematic, same |
-| relock error at cycle 8 (coarse units) | 0.80 | 0.73 | 0.42 | 1 | model with this corner's bench figures, noiseless, worst over drift -2.5 to +2.5 units, entry f 0, 8, 16 and every ckdiv phase |
-| relock error at cycle 350 (fine steps) | 1.21 | 0.78 | 0.85 | 2 | same |
-| cold lock (reference cycles) | 88 | 104 | 104 | 400 (stretch) | model, same figures, with the jitter estimate as line noise |
-| logic bench: failures, cases; reset test: unknown outputs | 0, 16; 0 | | | 0, at least 4; 0 | RTL in Icarus around the model's core (cocotb), typical plant |
-| lock held (two-run fallback) | 1 | 1 | 1 | 1 | bench loop |
-| settling run to the lock flag from 10 ps off lock (cycles) | 112 | 88 | 128 | | bench loop: RTL in Icarus around the model's core fitted to the corner's schematic runs |
-| transistor run: error before the first step, after 12 cycles (ps) | 10.30, 5.58 | 8.92, 2.29 | 9.49, 5.85 | | bench loop: schematic closed loop, logic in d_cosim |
-| transistor run: code move, miscounts | -4 steps, 0 | -4 steps, 0 | -4 steps, 0 | right sign, 0 | same |
-| core power near lock (mW) | 0.49 | 0.41 | 0.60 | 2.5 at tt | schematic, same run |
-| CPU of the 3.5 ns transistor run (s) | 687 | 622 | 708 | | same run, single-threaded ngspice |
+| coarse code, 3.0 / 3.5 / 3.7 / 4.0 GHz | @lines.tt.code_3g0@ / @lines.tt.code_3g5@ / @lines.tt.code_3g7@ / @lines.tt.code_4g0@ | @lines.ss.code_3g0@ / @lines.ss.code_3g5@ / @lines.ss.code_3g7@ / @lines.ss.code_4g0@ | @lines.ff.code_3g0@ / @lines.ff.code_3g5@ / @lines.ff.code_3g7@ / @lines.ff.code_4g0@ | 2 to 30 | schematic, bench lines |
+| coarse unit u (ps) | @lines.tt.u_ps@ | @lines.ss.u_ps@ | @lines.ff.u_ps@ | | schematic, output path runs of bench lines |
+| fine step s (ps) | @lines.tt.s_ps@ | @lines.ss.s_ps@ | @lines.ff.s_ps@ | | schematic, same |
+| fine span (units) | @lines.tt.fine_span_units@ | @lines.ss.fine_span_units@ | @lines.ff.fine_span_units@ | at least 1.25 | schematic, same |
+| fixed path delay at c = 0, f = 0 (ps) | @lines.tt.d_fix_ps@ | @lines.ss.d_fix_ps@ | @lines.ff.d_fix_ps@ | | schematic, same |
+| fine code a fresh pass needs, 3.0 to 4.0 GHz | @lines.tt.fine_need_min@ to @lines.tt.fine_need_max@ | @lines.ss.fine_need_min@ to @lines.ss.fine_need_max@ | @lines.ff.fine_need_min@ to @lines.ff.fine_need_max@ | 1 to 15 (design review DR5) | schematic line and path runs of bench lines |
+| largest glitch on ckdiv (% of supply) | @lines.tt.ckdiv_glitch_pct@ | @lines.ss.ckdiv_glitch_pct@ | @lines.ff.ckdiv_glitch_pct@ | 5 | schematic, whole rtm deck in bench lines |
+| quadrature tap after trim, qp1 - T/4 (ps) | @quad.tt.quad_error_ps@ | @quad.ss.quad_error_ps@ | @quad.ff.quad_error_ps@ | 5 | schematic, trim on transistors in bench quad |
+| main clock duty after trim, quadrature clock on and off (%) | @quad.tt.duty_pct@ | @quad.ss.duty_pct@ | @quad.ff.duty_pct@ | 47 to 53 | schematic, bench quad |
+| quadrature tap over two mismatch seeds (20 mV delvtrand), worst (ps) | @mismatch.tt.quad_error_mismatch_ps@ | | | 5 | schematic, seeds 1 and 2 in bench mismatch |
+| random jitter, ckin to tree end, 1 MHz to 2 GHz (ps rms) | | @noise.ss.random_jitter_ps@ | | 1.0 at ss | estimate from kick sensitivities and .noise along the edge (schematic), bench noise |
+| samplers' decision delay after sck (ps) | @model.tt.model_decision_delay_ps@ | @model.ss.model_decision_delay_ps@ | @model.ff.model_decision_delay_ps@ | | least delay that gives the codes of the 3.7 and 4.0 GHz passes, bench model |
+| loop offset at the detector, both receivers (ps) | @model.tt.loop_offset_ps@ | @model.ss.loop_offset_ps@ | @model.ff.loop_offset_ps@ | | schematic, offset bench in bench model |
+| stby to pass latency (reference cycles) | @model.tt.stby_to_pass_cycles_min@ to @model.tt.stby_to_pass_cycles_max@ | @model.ss.stby_to_pass_cycles_min@ to @model.ss.stby_to_pass_cycles_max@ | @model.ff.stby_to_pass_cycles_min@ to @model.ff.stby_to_pass_cycles_max@ | at most 3 (design review R5) | schematic, rtm latency deck in bench model |
+| relock error at cycle 8 (coarse units) | @model.tt.relock_error_cycle8_units@ | @model.ss.relock_error_cycle8_units@ | @model.ff.relock_error_cycle8_units@ | 1 | model with this corner's bench figures, noiseless, worst over drift -2.5 to +2.5 units, entry f 0, 8, 16 and every ckdiv phase |
+| relock error at cycle 350 (fine steps) | @model.tt.relock_error_cycle350_steps@ | @model.ss.relock_error_cycle350_steps@ | @model.ff.relock_error_cycle350_steps@ | 2 | same |
+| cold lock (reference cycles) | @model.tt.cold_lock_cycles@ | @model.ss.cold_lock_cycles@ | @model.ff.cold_lock_cycles@ | 400 (stretch) | model, same figures, with 0.63 ps rms of line noise (the slow corner's jitter estimate as a bound) |
+| settled run: settling cycles from 10 ps off lock, transistors and model | @loop.tt.settled_settle_cycles@, @loop.tt.model_settle_cycles@ | @loop.ss.settled_settle_cycles@, @loop.ss.model_settle_cycles@ | @loop.ff.settled_settle_cycles@, @loop.ff.model_settle_cycles@ | | bench loop: schematic closed loop with the logic in d_cosim, in two halves; model from the same start |
+| static phase error, dwell-weighted over the dither (ps) | @loop.tt.static_phase_error_ps@ | @loop.ss.static_phase_error_ps@ | @loop.ff.static_phase_error_ps@ | 4 | schematic, same run (1 ps step; step error about 0.24 ps) |
+| model against transistors: settling cycles, code move (%) | @loop.tt.model_settle_error_pct@, @loop.tt.model_code_error_pct@ | @loop.ss.model_settle_error_pct@, @loop.ss.model_code_error_pct@ | @loop.ff.model_settle_error_pct@, @loop.ff.model_code_error_pct@ | 20, 20 | model and schematic, same run |
+| core power in the dither (mW) | @loop.tt.power_mw@ | @loop.ss.power_mw@ | @loop.ff.power_mw@ | 2.5 at tt | schematic, second half of the same run |
+| lock held (two-run fallback) | @loop.tt.lock_held@ | @loop.ss.lock_held@ | @loop.ff.lock_held@ | 1 | bench loop: settling run to the lock flag, and the settled run's count, sign and settling |
+| settling run to the lock flag from 10 ps off lock (cycles) | @loop.tt.settle_settle_cycles@ | @loop.ss.settle_settle_cycles@ | @loop.ff.settle_settle_cycles@ | | bench loop: RTL in Icarus around the model's core fitted to the corner's schematic runs |
+| logic bench: failures, cases; reset test: unknown outputs | @logic.tt.failures@, @logic.tt.cases@; @logic.tt.reset_unknown_outputs@ | | | 0, at least 4; 0 | RTL in Icarus around the model's core (cocotb), typical plant |
 
 All figures above are from one run: `signoff run signoff/smd.toml` in CI (.ci/run) on a
-clean clone of commit ec84adb, 2026-12-21, with an empty HOME, which ran benches model, loop
-and logic side by side in 40 minutes on 8 cores, used 176 CPU-minutes and ended SIGNOFF OPEN
-with 15 of 24 rows passed. Lock in CI is judged by the specification's two-run fallback: the
-settling run must lock and hold, and the transistor run (12 reference cycles) must keep one
-tree-end edge a cycle and step the code in the direction that removes the error.
+clean clone of commit @COMMIT@, 2026-12-21, with an empty HOME, which ran the benches side by
+side on 8 cores in @WALL@ minutes of wall time for the whole of .ci/run and ended SIGNOFF OPEN
+with @PASSED@ rows passed; every row still open is a part of the flow and release work on the
+pending list.
 
-The settled loop on transistors costs 4,000 to 4,800 CPU-seconds a corner, more than CI can
-spend, so it is a make target. Its runs by hand (`make loop-settled CORNER=C`, 2026-12-21,
-on commit c38ec51, whose cells are those of the CI run above, schematic):
+Bench loop runs the settled transistor run at every corner: the core, the real tree and the
+logic in d_cosim from codes about 10 ps off lock, for the cycles that the model from the same
+start needs to settle plus one vote, at a 1 ps step. It runs in two halves side by side, the
+second started from the state that the model's votes give the logic, and fails unless the
+first half ends in that state (design notes, Settled loop on transistors). The 2 ps step was
+tried at every corner and moved the static phase error by about 0.7 ps, so the figures keep
+1 ps, with about 0.24 ps of step error left. Lock is judged by the specification's two-run
+fallback: the behavioural settling run must reach and hold the logic's lock flag, and the
+settled transistor run must keep one tree-end edge a cycle, step the right way and settle.
 
-| figure | tt | ss | ff | limit |
-|---|---|---|---|---|
-| settling cycles from 10 ps off lock (first code change to the final dither span) | 32 | 32 | 32 | |
-| static phase error, dwell-weighted over the dither (ps) | 0.05 | 0.07 | 0.51 | 4 |
-| model against transistors: settling cycles, code move (%) | 0.0, 0.0 | 0.0, 0.0 | 0.0, 0.0 | 20, 20 |
-| core power near lock (mW) | 0.49 | 0.41 | 0.62 | 2.5 at tt |
-| run length (reference cycles), CPU of the whole run (s) | 88, 4,510 | 88, 4,002 | 88, 4,809 | |
-
-These three rows stay on the pending list because CI does not measure them.
+The fine code that a fresh pass needs at ss reaches 15.07 at 3.5 GHz, just above the design
+review's window of 1 to 15 (DR5), since the output path benches reset their latch as the core
+does. A fresh pass there still lands inside the fine line's 16 loads without a carry; the
+margin is left to the margins work.
 
 ![Settled lock at tt](doc/lock_tt.png)
 
-The plot (`make plots CORNER=tt C=10 F=8` after the settled run at tt above) shows the
-phase error and the code of the settled transistor run (schematic) and of the phase-domain
-model from the same preset codes, against reference cycle. The one-cycle dip of the
-transistor code at the borrow is the code read between the c and f register loads, not a
-pulse: the error of that cycle does not move. doc/lock_ss.png and doc/lock_ff.png show the
-other corners; doc/noise_ss.png shows the random jitter estimate by node at ss
-(`scripts/plot_noise.py`, from the table that bench model left at ss in the sign-off run
-on 56b72f2).
+The plot (`make plots CORNER=tt C=10 F=8` after `make loop-settled CORNER=tt` on commit
+c0432ab, schematic and model) shows the phase error and the code of the settled transistor
+run, run whole, and of the phase-domain model from the same preset codes, against reference
+cycle. doc/lock_ss.png and doc/lock_ff.png show the other corners from the same commit;
+doc/noise_ss.png shows the random jitter estimate by node at ss (`scripts/plot_noise.py`,
+from the table that bench model left at ss in the sign-off run on 56b72f2, before the output
+path benches' latch repair moved the estimate from 0.59 to 0.58 ps).
 
 Rows of the specification that are not met yet, and the parts not built yet, are listed
 with their reasons in `signoff/pending`; `doc/design_notes.rst` records the attempts.
@@ -112,23 +111,29 @@ it judges every row of the specification, and only a last line of `SIGNOFF PASS`
 signed off (`SIGNOFF OPEN` means every failure is on the pending list).
 
 - `make` installs the Python packages, builds the generated levels and the logic, and runs
-  the typical closed loop.
+  bench loop at tt (the settled closed loop on transistors, about 45 minutes).
 - `make test` installs the Python packages, runs the pytest cases and
   `signoff run signoff/smd.toml`.
+
+The sign-off run needs a machine with 8 cores to finish inside CI's time: its benches take
+about @CPUMIN@ CPU-minutes, and signoff runs eight bench corners side by side, each loop bench
+with its two halves on cores of their own. On 2 cores it would take well over CI's 120
+minutes.
 - `make logic` runs the logic bench alone (cocotb cases around the model's core and the
   Icarus reset test).
 
 Longer runs are make targets, outside CI, with their results in the design notes:
 
 - `make loop-settled CORNER=C` runs the settled loop on transistors from codes 10 ps off
-  lock with the model from the same start (about an hour a corner), and `make plots
-  CORNER=C C=c F=f` draws its lock transient (c and f are the run's preset codes).
+  lock with the model from the same start, whole rather than in halves (about 45 minutes a
+  corner; `STEP=2p` runs every deck at 2 ps), and `make plots CORNER=C C=c F=f` draws its
+  lock transient (c and f are the run's preset codes).
 - `make loop-full CORNER=C CYCLES=N` runs the loop on transistors for N reference cycles.
 - `make loop-cost` compares the loop deck's CPU and errors at 1, 2 and 3 ps time steps.
 - `make carry CORNER=C` runs the forced carries of design review DR6 and DR9.
 - `make crossings` runs every block's shortest bench at the range crossings
-  (doc/crossings.rst), and `make wire-study` reruns benches model and loop with every wire
-  load doubled (doc/wire_load.rst).
+  (doc/crossings.rst), and `make wire-study` reruns benches lines, quad, model and loop with
+  every wire load doubled (doc/wire_load.rst).
 
 ## Layout
 
