@@ -631,17 +631,25 @@ Bench `loop` therefore runs it in two halves side by side:
 
 - The model from the preset codes gives the votes that the logic takes (pd_late from its
   error and offset, qd_late from its trim), the run's length, and the split: the votes before
-  the dither entry, whose last one loads the entry's code (five votes at every corner), cut
-  short at the first vote that the model takes less than 1 ps from the detector's flip.
+  the dither entry, whose last one loads the entry's code, cut short at the first vote that
+  the model takes less than 0.4 ps from the detector's flip.
 - The cut is there because the first split runs at the entry failed at ff (bench loop by hand
   on commit 2a527e3): at code (17, 0) the model put the error 0.11 ps on the early side of the
   flip (-0.366 ps against an offset of -0.255 ps) and stepped up, while the transistors voted
   late and borrowed to (16, 6), so the first half ended in another state than the second
   started from and the bench failed. The same split had held in the whole ff run on the path
-  runs before the latch reset repair, where the model's error at that code was -0.156 ps. The
-  model's fixed path agrees with the transistors to a few tenths of a ps, so a vote within 1 ps
-  of the flip is left to the second half. With the cut, tt keeps five votes (least distance
-  1.03 ps) and ss and ff take three.
+  runs before the latch reset repair, where the model's error at that code was -0.156 ps.
+- A cut at 1 ps was tried first and failed the other way (CI run on a703056): tt split after
+  four votes and ss after three, each second half then met its first votes within a ps of the
+  flip a few cycles after its own reset, the detector's history there being the deck's start
+  and not the run's, and the joined runs held the lower dither code for 24 cycles and did not
+  settle by their last cycle. Splitting at the entry, the same corners had settled and matched
+  the model (by hand on 2a527e3: tt after six votes, static phase error 0.064 ps; ss after
+  five, 0.062 ps). So the cut only catches a vote that the model may put on the wrong side:
+  the model's start errors agree with the transistors within 0.2 ps (pin-referred fixed path,
+  below), and the cut keeps twice that. The model's least distances before the entry are
+  0.498 ps at tt and 0.744 ps at ss, which keep the entry split, and 0.111 ps at ff, which
+  splits there after three votes.
 - sim/smd_ctrl_replay.sv feeds those votes to the logic in Icarus. The d_cosim wrapper writes
   every register the next vote reads as one state line after each vote, so the replay's line
   after the last split vote is the state the second half starts from (the wrapper reads it at
