@@ -634,7 +634,7 @@ Bench `loop` therefore runs it in two halves side by side:
   the dither entry, whose last one loads the entry's code, cut short at the first vote that
   the model takes less than 0.4 ps from the detector's flip.
 - The cut is there because the first split runs at the entry failed at ff (bench loop by hand
-  on commit 2a527e3): at code (17, 0) the model put the error 0.11 ps on the early side of the
+  on commit de3779e): at code (17, 0) the model put the error 0.11 ps on the early side of the
   flip (-0.366 ps against an offset of -0.255 ps) and stepped up, while the transistors voted
   late and borrowed to (16, 6), so the first half ended in another state than the second
   started from and the bench failed. The same split had held in the whole ff run on the path
@@ -644,7 +644,7 @@ Bench `loop` therefore runs it in two halves side by side:
   flip a few cycles after its own reset, the detector's history there being the deck's start
   and not the run's, and the joined runs held the lower dither code for 24 cycles and did not
   settle by their last cycle. Splitting at the entry, the same corners had settled and matched
-  the model (by hand on 2a527e3: tt after six votes, static phase error 0.064 ps; ss after
+  the model (by hand on de3779e: tt after six votes, static phase error 0.064 ps; ss after
   five, 0.062 ps). So the cut only catches a vote that the model may put on the wrong side:
   the model's start errors agree with the transistors within 0.2 ps (pin-referred fixed path,
   below), and the cut keeps twice that. The model's least distances before the entry are
