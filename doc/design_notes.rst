@@ -676,6 +676,68 @@ Bench `loop` therefore runs it in two halves side by side:
   matched every field, trim included, with the halves' ckdiv edges 0.003 ps apart and the
   errors 0.04 ps apart over the overlap.
 
+Bench loop in the sign-off run on commit @COMMIT@ (CI, schematic, the model from the same
+start):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - preset codes (c, f), start error (ps)
+     - (@loop.tt.preset_c@, @loop.tt.preset_f@), @loop.tt.transistor_error_start_ps@
+     - (@loop.ss.preset_c@, @loop.ss.preset_f@), @loop.ss.transistor_error_start_ps@
+     - (@loop.ff.preset_c@, @loop.ff.preset_f@), @loop.ff.transistor_error_start_ps@
+   * - votes before the dither entry, votes in the first half, least distance (ps)
+     - @loop.tt.model_entry_vote@, @loop.tt.split_vote@, @loop.tt.model_split_margin_ps@
+     - @loop.ss.model_entry_vote@, @loop.ss.split_vote@, @loop.ss.model_split_margin_ps@
+     - @loop.ff.model_entry_vote@, @loop.ff.split_vote@, @loop.ff.model_split_margin_ps@
+   * - halves' ckdiv edges apart, error difference over the overlap (ps)
+     - @loop.tt.split_ckdiv_misalignment_ps@, @loop.tt.split_overlap_error_difference_ps@
+     - @loop.ss.split_ckdiv_misalignment_ps@, @loop.ss.split_overlap_error_difference_ps@
+     - @loop.ff.split_ckdiv_misalignment_ps@, @loop.ff.split_overlap_error_difference_ps@
+   * - trim at the split, first half's end and second half's start (q_off)
+     - @loop.tt.split_trim_offset_end@, @loop.tt.split_trim_offset_start@
+     - @loop.ss.split_trim_offset_end@, @loop.ss.split_trim_offset_start@
+     - @loop.ff.split_trim_offset_end@, @loop.ff.split_trim_offset_start@
+   * - settling cycles, transistors and model
+     - @loop.tt.settled_settle_cycles@, @loop.tt.model_settle_cycles@
+     - @loop.ss.settled_settle_cycles@, @loop.ss.model_settle_cycles@
+     - @loop.ff.settled_settle_cycles@, @loop.ff.model_settle_cycles@
+   * - code move (fine steps), transistors and model
+     - @loop.tt.settled_code_move_steps@, @loop.tt.model_code_move_steps@
+     - @loop.ss.settled_code_move_steps@, @loop.ss.model_code_move_steps@
+     - @loop.ff.settled_code_move_steps@, @loop.ff.model_code_move_steps@
+   * - final dither, errors at its codes (ps)
+     - @loop.tt.settled_dither_low@ and @loop.tt.settled_dither_high@, @loop.tt.settled_error_low_ps@ and @loop.tt.settled_error_high_ps@
+     - @loop.ss.settled_dither_low@ and @loop.ss.settled_dither_high@, @loop.ss.settled_error_low_ps@ and @loop.ss.settled_error_high_ps@
+     - @loop.ff.settled_dither_low@ and @loop.ff.settled_dither_high@, @loop.ff.settled_error_low_ps@ and @loop.ff.settled_error_high_ps@
+   * - static phase error, signed (ps)
+     - @loop.tt.settled_static_phase_error_signed_ps@
+     - @loop.ss.settled_static_phase_error_signed_ps@
+     - @loop.ff.settled_static_phase_error_signed_ps@
+   * - model_settle_error_pct, model_code_error_pct
+     - @loop.tt.model_settle_error_pct@, @loop.tt.model_code_error_pct@
+     - @loop.ss.model_settle_error_pct@, @loop.ss.model_code_error_pct@
+     - @loop.ff.model_settle_error_pct@, @loop.ff.model_code_error_pct@
+   * - power in the second half (mW)
+     - @loop.tt.power_mw@
+     - @loop.ss.power_mw@
+     - @loop.ff.power_mw@
+
+- At ff the transistors reach the dither one vote after the model and one code lower (169 and
+  170 against 170 and 171), because at code 170 the model puts the error 0.11 ps on the early
+  side of the flip where the transistors vote late (the vote that the split's cut leaves to the
+  second half). model_settle_error_pct sits exactly on its limit of 20 % there and
+  model_code_error_pct at 8 %, as on the cells of eff8d45. The whole 1 ps run at ff on
+  c0432ab, before the output path benches' latch repair, matched the model at 0 %: the repair
+  moved the model's error at that code from -0.156 to -0.366 ps. This is the row with the
+  least margin.
+- The static phase errors agree with the whole 1 ps runs on c0432ab (+0.051, -0.064 and
+  -0.510 ps) within the figures' step error.
+
 Runs of 2026-12-21 on commit c38ec51 (the present cells: four-stage receivers, regenerative
 samplers, loop offset -0.27 / -0.45 / -0.26 ps), with two votes of margin, the three corners
 side by side with up to five other runs on the machine; CPU from /usr/bin/time, the whole run
@@ -1154,6 +1216,72 @@ the tree-end periods, and the register loads per upd toggle. 15 reference cycles
 
 CPU ledger
 ----------
+
+CPU seconds of each CI bench at each corner in the sign-off run on commit @COMMIT@ (2026-12-21,
+.ci/run on a clean clone with an empty HOME, 8 cores), as each bench prints it (bench_cpu_s:
+the bench process and every run it waited for, from /proc). signoff runs eight bench corners
+side by side in the order of the specification's rows, so the loop benches start last, once
+the first block benches have ended, and each runs its two halves on cores of their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss
+     - ff
+   * - lines
+     - @lines.tt.bench_cpu_s@
+     - @lines.ss.bench_cpu_s@
+     - @lines.ff.bench_cpu_s@
+   * - quad
+     - @quad.tt.bench_cpu_s@
+     - @quad.ss.bench_cpu_s@
+     - @quad.ff.bench_cpu_s@
+   * - mismatch (tt only)
+     - @mismatch.tt.bench_cpu_s@
+     -
+     -
+   * - noise (ss only)
+     -
+     - @noise.ss.bench_cpu_s@
+     -
+   * - model
+     - @model.tt.bench_cpu_s@
+     - @model.ss.bench_cpu_s@
+     - @model.ff.bench_cpu_s@
+   * - loop (whole bench)
+     - @loop.tt.bench_cpu_s@
+     - @loop.ss.bench_cpu_s@
+     - @loop.ff.bench_cpu_s@
+   * - loop: first half, second half of the settled run
+     - @loop.tt.transistor_cpu_s@, @loop.tt.transistor_half2_cpu_s@
+     - @loop.ss.transistor_cpu_s@, @loop.ss.transistor_half2_cpu_s@
+     - @loop.ff.transistor_cpu_s@, @loop.ff.transistor_half2_cpu_s@
+   * - logic (once)
+     - 13
+     -
+     -
+
+The benches add up to @CPUSUM@ CPU-seconds (@CPUMIN@ CPU-minutes), and .ci/run took @WALL@
+minutes of wall time. The same figures measured by hand, two benches at a time, were lower
+(model 668 / 748 / 808 against @model.tt.bench_cpu_s@ / @model.ss.bench_cpu_s@ /
+@model.ff.bench_cpu_s@ in CI): with eleven or more runs on eight cores every run costs a third
+to a half more CPU. Bench model is therefore over its 900 CPU-seconds in CI. Its parts at tt in
+the CI run on a703056: two passes 347 s, path runs 191 s, rtm latency deck 207 s, section and
+trim votes 193 s, offset bench 76 s.
+
+Time left for the flow and release work, by estimate: a fault reruns its bench at every corner
+after every other check, side by side, so the fault on a model row adds about the longest
+model corner run, 15 to 20 minutes of wall time at the end of CI, and the flow bench runs
+among the others (its own CPU is not measured yet). With today's @WALL@ minutes that comes to
+about 85 to 90 minutes, over the 75 allowed. Before the faults land, the loop benches must
+start earlier or the block benches must cost less: the loop's critical path is its preamble
+(line, path, settling and offset runs, about 8 minutes) and the longer half (about 30 minutes
+under load), and it starts only after about 15 minutes, when the first block benches end.
+
+Earlier ledgers
+~~~~~~~~~~~~~~~
 
 CPU seconds of each CI bench at each corner in the sign-off run on commit ec84adb
 (2026-12-21, .ci/run on a clean clone with an empty HOME, 8 cores, seven benches side by
