@@ -268,8 +268,13 @@ Review of the corners work
        bench fails unless the first half ends in that state. The quadrature trim's fields
        are printed but left out of the check, because the model does not give the trim
        detector's votes near its flip
-     - bench `loop` at tt, ss and ff (design notes, Settled loop on transistors, Split run in
-       bench loop)
+     - bench `loop` at tt, ss and ff in the sign-off run on @COMMIT@: static phase error
+       @loop.tt.static_phase_error_ps@ / @loop.ss.static_phase_error_ps@ /
+       @loop.ff.static_phase_error_ps@ ps, model_settle @loop.tt.model_settle_error_pct@ /
+       @loop.ss.model_settle_error_pct@ / @loop.ff.model_settle_error_pct@ %, model_code
+       @loop.tt.model_code_error_pct@ / @loop.ss.model_code_error_pct@ /
+       @loop.ff.model_code_error_pct@ % (design notes, Settled loop on transistors, Split run
+       in bench loop)
    * - V2
      - a fault on a relock row reran the whole bench `model` (2,000 to 3,300 CPU-seconds a
        corner) at every corner after every other check
@@ -278,7 +283,9 @@ Review of the corners work
        (two line runs, the path runs, the section and trim votes for the overhead, the offset
        bench, a cut rtm deck, the model)
      - bench `model` took 668 / 748 / 808 CPU-seconds at tt / ss / ff by hand, under the 900
-       allowed; the CPU ledger (design notes) keeps every bench at every corner
+       allowed, and @model.tt.bench_cpu_s@ / @model.ss.bench_cpu_s@ / @model.ff.bench_cpu_s@ in
+       the sign-off run on @COMMIT@, over it, because every run costs more CPU on a full
+       machine; still open. The CPU ledger (design notes) keeps every bench at every corner
    * - V3
      - the loop deck's time step was not converged: 12.01 / 10.34 / 9.93 ps of error at
        2 / 1 / 0.5 ps
