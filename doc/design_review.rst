@@ -69,7 +69,12 @@ Findings
        With the new samplers and ten replica loads (runs by hand before the receiver change):
        6.5 to 9.7 at tt, 1.9 to 5.6 at ss, and ff 0.37 at 4 GHz, below the window but inside
        the fine range, so no fresh pass needs a carry. One more replica load fixes ff but puts
-       ss at 3.5 GHz at 15.07, so the replica alone can't serve both corners; still open at ff
+       ss at 3.5 GHz at 15.07, so the replica alone can't serve both corners. In the sign-off
+       run on @COMMIT@ (bench lines, after the output path benches' latch repair) the window
+       is @lines.tt.fine_need_min@ to @lines.tt.fine_need_max@ at tt,
+       @lines.ss.fine_need_min@ to @lines.ss.fine_need_max@ at ss and @lines.ff.fine_need_min@
+       to @lines.ff.fine_need_max@ at ff: ff is inside now, and ss at 3.5 GHz is 0.07 above
+       the window, still inside the fine range; still open at ss
    * - DR6
      - a carry reaches one pulse as new f with old c
      - loses margin
