@@ -676,7 +676,7 @@ Bench `loop` therefore runs it in two halves side by side:
   matched every field, trim included, with the halves' ckdiv edges 0.003 ps apart and the
   errors 0.04 ps apart over the overlap.
 
-Bench loop in the sign-off run on commit @COMMIT@ (CI, schematic, the model from the same
+Bench loop in the sign-off run on commit c7d880b (CI, schematic, the model from the same
 start):
 
 .. list-table::
@@ -687,45 +687,45 @@ start):
      - ss
      - ff
    * - preset codes (c, f), start error (ps)
-     - (@loop.tt.preset_c@, @loop.tt.preset_f@), @loop.tt.transistor_error_start_ps@
-     - (@loop.ss.preset_c@, @loop.ss.preset_f@), @loop.ss.transistor_error_start_ps@
-     - (@loop.ff.preset_c@, @loop.ff.preset_f@), @loop.ff.transistor_error_start_ps@
+     - (10, 9), 11.421
+     - (4, 9), 8.918
+     - (17, 12), 10.484
    * - votes before the dither entry, votes in the first half, least distance (ps)
-     - @loop.tt.model_entry_vote@, @loop.tt.split_vote@, @loop.tt.model_split_margin_ps@
-     - @loop.ss.model_entry_vote@, @loop.ss.split_vote@, @loop.ss.model_split_margin_ps@
-     - @loop.ff.model_entry_vote@, @loop.ff.split_vote@, @loop.ff.model_split_margin_ps@
+     - 6, 6, 0.498
+     - 5, 5, 0.744
+     - 5, 3, 3.406
    * - halves' ckdiv edges apart, error difference over the overlap (ps)
-     - @loop.tt.split_ckdiv_misalignment_ps@, @loop.tt.split_overlap_error_difference_ps@
-     - @loop.ss.split_ckdiv_misalignment_ps@, @loop.ss.split_overlap_error_difference_ps@
-     - @loop.ff.split_ckdiv_misalignment_ps@, @loop.ff.split_overlap_error_difference_ps@
+     - 0.003, 0.063
+     - -0.001, 0.106
+     - -0.003, 0.042
    * - trim at the split, first half's end and second half's start (q_off)
-     - @loop.tt.split_trim_offset_end@, @loop.tt.split_trim_offset_start@
-     - @loop.ss.split_trim_offset_end@, @loop.ss.split_trim_offset_start@
-     - @loop.ff.split_trim_offset_end@, @loop.ff.split_trim_offset_start@
+     - -5, -7
+     - -8, -8
+     - -6, -8
    * - settling cycles, transistors and model
-     - @loop.tt.settled_settle_cycles@, @loop.tt.model_settle_cycles@
-     - @loop.ss.settled_settle_cycles@, @loop.ss.model_settle_cycles@
-     - @loop.ff.settled_settle_cycles@, @loop.ff.model_settle_cycles@
+     - 40, 40
+     - 32, 32
+     - 40, 32
    * - code move (fine steps), transistors and model
-     - @loop.tt.settled_code_move_steps@, @loop.tt.model_code_move_steps@
-     - @loop.ss.settled_code_move_steps@, @loop.ss.model_code_move_steps@
-     - @loop.ff.settled_code_move_steps@, @loop.ff.model_code_move_steps@
+     - -9.500, -9.500
+     - -5.500, -5.500
+     - -12.500, -11.500
    * - final dither, errors at its codes (ps)
-     - @loop.tt.settled_dither_low@ and @loop.tt.settled_dither_high@, @loop.tt.settled_error_low_ps@ and @loop.tt.settled_error_high_ps@
-     - @loop.ss.settled_dither_low@ and @loop.ss.settled_dither_high@, @loop.ss.settled_error_low_ps@ and @loop.ss.settled_error_high_ps@
-     - @loop.ff.settled_dither_low@ and @loop.ff.settled_dither_high@, @loop.ff.settled_error_low_ps@ and @loop.ff.settled_error_high_ps@
+     - 99 and 100, -0.569 and 0.698
+     - 47 and 48, -0.829 and 0.706
+     - 169 and 170, -1.007 and -0.012
    * - static phase error, signed (ps)
-     - @loop.tt.settled_static_phase_error_signed_ps@
-     - @loop.ss.settled_static_phase_error_signed_ps@
-     - @loop.ff.settled_static_phase_error_signed_ps@
+     - 0.064
+     - -0.062
+     - -0.510
    * - model_settle_error_pct, model_code_error_pct
-     - @loop.tt.model_settle_error_pct@, @loop.tt.model_code_error_pct@
-     - @loop.ss.model_settle_error_pct@, @loop.ss.model_code_error_pct@
-     - @loop.ff.model_settle_error_pct@, @loop.ff.model_code_error_pct@
+     - 0.00, 0.00
+     - 0.00, 0.00
+     - 20.00, 8.00
    * - power in the second half (mW)
-     - @loop.tt.power_mw@
-     - @loop.ss.power_mw@
-     - @loop.ff.power_mw@
+     - 0.4942
+     - 0.4052
+     - 0.5988
 
 - At ff the transistors reach the dither one vote after the model and one code lower (169 and
   170 against 170 and 171), because at code 170 the model puts the error 0.11 ps on the early
@@ -1217,7 +1217,7 @@ the tree-end periods, and the register loads per upd toggle. 15 reference cycles
 CPU ledger
 ----------
 
-CPU seconds of each CI bench at each corner in the sign-off run on commit @COMMIT@ (2026-12-21,
+CPU seconds of each CI bench at each corner in the sign-off run on commit c7d880b (2026-12-21,
 .ci/run on a clean clone with an empty HOME, 8 cores), as each bench prints it (bench_cpu_s:
 the bench process and every run it waited for, from /proc). signoff runs eight bench corners
 side by side in the order of the specification's rows, so the loop benches start last, once
@@ -1231,51 +1231,51 @@ the first block benches have ended, and each runs its two halves on cores of the
      - ss
      - ff
    * - lines
-     - @lines.tt.bench_cpu_s@
-     - @lines.ss.bench_cpu_s@
-     - @lines.ff.bench_cpu_s@
+     - 981
+     - 976
+     - 1,059
    * - quad
-     - @quad.tt.bench_cpu_s@
-     - @quad.ss.bench_cpu_s@
-     - @quad.ff.bench_cpu_s@
+     - 712
+     - 649
+     - 775
    * - mismatch (tt only)
-     - @mismatch.tt.bench_cpu_s@
+     - 1,600
      -
      -
    * - noise (ss only)
      -
-     - @noise.ss.bench_cpu_s@
+     - 477
      -
    * - model
-     - @model.tt.bench_cpu_s@
-     - @model.ss.bench_cpu_s@
-     - @model.ff.bench_cpu_s@
+     - 856
+     - 758
+     - 865
    * - loop (whole bench)
-     - @loop.tt.bench_cpu_s@
-     - @loop.ss.bench_cpu_s@
-     - @loop.ff.bench_cpu_s@
+     - 3,700
+     - 3,023
+     - 3,596
    * - loop: first half, second half of the settled run
-     - @loop.tt.transistor_cpu_s@, @loop.tt.transistor_half2_cpu_s@
-     - @loop.ss.transistor_cpu_s@, @loop.ss.transistor_half2_cpu_s@
-     - @loop.ff.transistor_cpu_s@, @loop.ff.transistor_half2_cpu_s@
-   * - logic (once)
+     - 1,939, 1,376
+     - 1,497, 1,196
+     - 1,190, 2,001
+   * - logic (once, not printed; 13 in the run on ec84adb)
      - 13
      -
      -
 
-The benches add up to @CPUSUM@ CPU-seconds (@CPUMIN@ CPU-minutes), and .ci/run took @WALL@
-minutes of wall time. The same figures measured by hand, two benches at a time, were lower
-(model 668 / 748 / 808 against @model.tt.bench_cpu_s@ / @model.ss.bench_cpu_s@ /
-@model.ff.bench_cpu_s@ in CI): with eleven or more runs on eight cores every run costs a third
-to a half more CPU. Bench model is therefore over its 900 CPU-seconds in CI. Its parts at tt in
-the CI run on a703056: two passes 347 s, path runs 191 s, rtm latency deck 207 s, section and
-trim votes 193 s, offset bench 76 s.
+The benches add up to 20,040 CPU-seconds (334 CPU-minutes), and .ci/run took 58
+minutes of wall time. A bench's CPU moves with the load on the machine: by hand, two benches
+at a time, bench model took 668 / 748 / 808 CPU-seconds, in this run 856 /
+758 / 865, and in the CI run before on a703056 (which
+failed on the mismatch workers and the split) 1,021 / 968 / 1,087, over its 900. Its parts at
+tt in that run: two passes 347 s, path runs 191 s, rtm latency deck 207 s, section and trim
+votes 193 s, offset bench 76 s.
 
 Time left for the flow and release work, by estimate: a fault reruns its bench at every corner
 after every other check, side by side, so the fault on a model row adds about the longest
 model corner run, 15 to 20 minutes of wall time at the end of CI, and the flow bench runs
-among the others (its own CPU is not measured yet). With today's @WALL@ minutes that comes to
-about 85 to 90 minutes, over the 75 allowed. Before the faults land, the loop benches must
+among the others (its own CPU is not measured yet). With today's 58 minutes that comes to
+about 75 to 80 minutes, on or over the 75 allowed. Before the faults land, the loop benches must
 start earlier or the block benches must cost less: the loop's critical path is its preamble
 (line, path, settling and offset runs, about 8 minutes) and the longer half (about 30 minutes
 under load), and it starts only after about 15 minutes, when the first block benches end.

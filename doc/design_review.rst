@@ -70,10 +70,10 @@ Findings
        6.5 to 9.7 at tt, 1.9 to 5.6 at ss, and ff 0.37 at 4 GHz, below the window but inside
        the fine range, so no fresh pass needs a carry. One more replica load fixes ff but puts
        ss at 3.5 GHz at 15.07, so the replica alone can't serve both corners. In the sign-off
-       run on @COMMIT@ (bench lines, after the output path benches' latch repair) the window
-       is @lines.tt.fine_need_min@ to @lines.tt.fine_need_max@ at tt,
-       @lines.ss.fine_need_min@ to @lines.ss.fine_need_max@ at ss and @lines.ff.fine_need_min@
-       to @lines.ff.fine_need_max@ at ff: ff is inside now, and ss at 3.5 GHz is 0.07 above
+       run on c7d880b (bench lines, after the output path benches' latch repair) the window
+       is 6.47 to 9.65 at tt,
+       5.54 to 15.07 at ss and 3.78
+       to 11.50 at ff: ff is inside now, and ss at 3.5 GHz is 0.07 above
        the window, still inside the fine range; still open at ss
    * - DR6
      - a carry reaches one pulse as new f with old c
@@ -95,10 +95,10 @@ Findings
      - breaks static_phase_error, model_settle, model_code
      - one transistor deck a corner, started near lock; the loop bench prints its own
        CPU time and simulated span
-     - the settled run costs 3,100 to 4,700 CPU-seconds a corner (W1), so it is the make
-       target `loop-settled`, which gives static_phase_error, model_settle and model_code
-       (design notes, Settled loop on transistors); CI keeps the two-run fallback for lock,
-       and those three rows stay pending in CI
+     - the settled run, one vote past the model's settling, costs 2,260 to 2,530
+       CPU-seconds a corner whole at 1 ps; bench `loop` runs it at every corner in two halves
+       side by side and prints static_phase_error, model_settle and model_code (V1); lock
+       keeps the two-run fallback
    * - DR9
      - a code register can load on a pm edge at which the logic's outputs still change
      - loses margin
@@ -199,7 +199,7 @@ Work plan after the first loop
        needs 88 reference cycles, 4,000 to 4,800 CPU-seconds a corner on a loaded machine,
        because one vote takes eight reference cycles. It is the make target
        `loop-settled` (static phase error 0.05 / 0.07 / 0.51 ps, model 0 % at every
-       corner, design notes, Settled loop on transistors); still open for CI
+       corner, design notes, Settled loop on transistors); in CI since the split run of V1
    * - W3
      - starting a transistor deck through register writes costs a divided-clock period
        (2 ns, about 4 CPU-minutes) a write and lets c load with a pulse in the line
@@ -273,12 +273,12 @@ Review of the corners work
        bench fails unless the first half ends in that state. The quadrature trim's fields
        are printed but left out of the check, because the model does not give the trim
        detector's votes near its flip
-     - bench `loop` at tt, ss and ff in the sign-off run on @COMMIT@: static phase error
-       @loop.tt.static_phase_error_ps@ / @loop.ss.static_phase_error_ps@ /
-       @loop.ff.static_phase_error_ps@ ps, model_settle @loop.tt.model_settle_error_pct@ /
-       @loop.ss.model_settle_error_pct@ / @loop.ff.model_settle_error_pct@ %, model_code
-       @loop.tt.model_code_error_pct@ / @loop.ss.model_code_error_pct@ /
-       @loop.ff.model_code_error_pct@ % (design notes, Settled loop on transistors, Split run
+     - bench `loop` at tt, ss and ff in the sign-off run on c7d880b: static phase error
+       0.064 / 0.062 /
+       0.510 ps, model_settle 0.00 /
+       0.00 / 20.00 %, model_code
+       0.00 / 0.00 /
+       8.00 % (design notes, Settled loop on transistors, Split run
        in bench loop)
    * - V2
      - a fault on a relock row reran the whole bench `model` (2,000 to 3,300 CPU-seconds a
@@ -288,9 +288,10 @@ Review of the corners work
        (two line runs, the path runs, the section and trim votes for the overhead, the offset
        bench, a cut rtm deck, the model)
      - bench `model` took 668 / 748 / 808 CPU-seconds at tt / ss / ff by hand, under the 900
-       allowed, and @model.tt.bench_cpu_s@ / @model.ss.bench_cpu_s@ / @model.ff.bench_cpu_s@ in
-       the sign-off run on @COMMIT@, over it, because every run costs more CPU on a full
-       machine; still open. The CPU ledger (design notes) keeps every bench at every corner
+       allowed, and 855.7 / 758.4 / 865.0 in
+       the sign-off run on c7d880b; on a fuller machine in an earlier CI run it took up to
+       1,087, so the margin is thin. The CPU ledger (design notes) keeps every bench at every
+       corner
    * - V3
      - the loop deck's time step was not converged: 12.01 / 10.34 / 9.93 ps of error at
        2 / 1 / 0.5 ps

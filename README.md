@@ -26,35 +26,35 @@ that made it (`tclsh tcl/smd_bench.tcl BENCH -corner C`, or `signoff run`).
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
-| coarse code, 3.0 / 3.5 / 3.7 / 4.0 GHz | @lines.tt.code_3g0@ / @lines.tt.code_3g5@ / @lines.tt.code_3g7@ / @lines.tt.code_4g0@ | @lines.ss.code_3g0@ / @lines.ss.code_3g5@ / @lines.ss.code_3g7@ / @lines.ss.code_4g0@ | @lines.ff.code_3g0@ / @lines.ff.code_3g5@ / @lines.ff.code_3g7@ / @lines.ff.code_4g0@ | 2 to 30 | schematic, bench lines |
-| coarse unit u (ps) | @lines.tt.u_ps@ | @lines.ss.u_ps@ | @lines.ff.u_ps@ | | schematic, output path runs of bench lines |
-| fine step s (ps) | @lines.tt.s_ps@ | @lines.ss.s_ps@ | @lines.ff.s_ps@ | | schematic, same |
-| fine span (units) | @lines.tt.fine_span_units@ | @lines.ss.fine_span_units@ | @lines.ff.fine_span_units@ | at least 1.25 | schematic, same |
-| fixed path delay at c = 0, f = 0 (ps) | @lines.tt.d_fix_ps@ | @lines.ss.d_fix_ps@ | @lines.ff.d_fix_ps@ | | schematic, same |
-| fine code a fresh pass needs, 3.0 to 4.0 GHz | @lines.tt.fine_need_min@ to @lines.tt.fine_need_max@ | @lines.ss.fine_need_min@ to @lines.ss.fine_need_max@ | @lines.ff.fine_need_min@ to @lines.ff.fine_need_max@ | 1 to 15 (design review DR5) | schematic line and path runs of bench lines |
-| largest glitch on ckdiv (% of supply) | @lines.tt.ckdiv_glitch_pct@ | @lines.ss.ckdiv_glitch_pct@ | @lines.ff.ckdiv_glitch_pct@ | 5 | schematic, whole rtm deck in bench lines |
-| quadrature tap after trim, qp1 - T/4 (ps) | @quad.tt.quad_error_ps@ | @quad.ss.quad_error_ps@ | @quad.ff.quad_error_ps@ | 5 | schematic, trim on transistors in bench quad |
-| main clock duty after trim, quadrature clock on and off (%) | @quad.tt.duty_pct@ | @quad.ss.duty_pct@ | @quad.ff.duty_pct@ | 47 to 53 | schematic, bench quad |
-| quadrature tap over two mismatch seeds (20 mV delvtrand), worst (ps) | @mismatch.tt.quad_error_mismatch_ps@ | | | 5 | schematic, seeds 1 and 2 in bench mismatch |
-| random jitter, ckin to tree end, 1 MHz to 2 GHz (ps rms) | | @noise.ss.random_jitter_ps@ | | 1.0 at ss | estimate from kick sensitivities and .noise along the edge (schematic), bench noise |
-| samplers' decision delay after sck (ps) | @model.tt.model_decision_delay_ps@ | @model.ss.model_decision_delay_ps@ | @model.ff.model_decision_delay_ps@ | | least delay that gives the codes of the 3.7 and 4.0 GHz passes, bench model |
-| loop offset at the detector, both receivers (ps) | @model.tt.loop_offset_ps@ | @model.ss.loop_offset_ps@ | @model.ff.loop_offset_ps@ | | schematic, offset bench in bench model |
-| stby to pass latency (reference cycles) | @model.tt.stby_to_pass_cycles_min@ to @model.tt.stby_to_pass_cycles_max@ | @model.ss.stby_to_pass_cycles_min@ to @model.ss.stby_to_pass_cycles_max@ | @model.ff.stby_to_pass_cycles_min@ to @model.ff.stby_to_pass_cycles_max@ | at most 3 (design review R5) | schematic, rtm latency deck in bench model |
-| relock error at cycle 8 (coarse units) | @model.tt.relock_error_cycle8_units@ | @model.ss.relock_error_cycle8_units@ | @model.ff.relock_error_cycle8_units@ | 1 | model with this corner's bench figures, noiseless, worst over drift -2.5 to +2.5 units, entry f 0, 8, 16 and every ckdiv phase |
-| relock error at cycle 350 (fine steps) | @model.tt.relock_error_cycle350_steps@ | @model.ss.relock_error_cycle350_steps@ | @model.ff.relock_error_cycle350_steps@ | 2 | same |
-| cold lock (reference cycles) | @model.tt.cold_lock_cycles@ | @model.ss.cold_lock_cycles@ | @model.ff.cold_lock_cycles@ | 400 (stretch) | model, same figures, with 0.63 ps rms of line noise (the slow corner's jitter estimate as a bound) |
-| settled run: settling cycles from 10 ps off lock, transistors and model | @loop.tt.settled_settle_cycles@, @loop.tt.model_settle_cycles@ | @loop.ss.settled_settle_cycles@, @loop.ss.model_settle_cycles@ | @loop.ff.settled_settle_cycles@, @loop.ff.model_settle_cycles@ | | bench loop: schematic closed loop with the logic in d_cosim, in two halves; model from the same start |
-| static phase error, dwell-weighted over the dither (ps) | @loop.tt.static_phase_error_ps@ | @loop.ss.static_phase_error_ps@ | @loop.ff.static_phase_error_ps@ | 4 | schematic, same run (1 ps step; step error about 0.24 ps) |
-| model against transistors: settling cycles, code move (%) | @loop.tt.model_settle_error_pct@, @loop.tt.model_code_error_pct@ | @loop.ss.model_settle_error_pct@, @loop.ss.model_code_error_pct@ | @loop.ff.model_settle_error_pct@, @loop.ff.model_code_error_pct@ | 20, 20 | model and schematic, same run |
-| core power in the dither (mW) | @loop.tt.power_mw@ | @loop.ss.power_mw@ | @loop.ff.power_mw@ | 2.5 at tt | schematic, second half of the same run |
-| lock held (two-run fallback) | @loop.tt.lock_held@ | @loop.ss.lock_held@ | @loop.ff.lock_held@ | 1 | bench loop: settling run to the lock flag, and the settled run's count, sign and settling |
-| settling run to the lock flag from 10 ps off lock (cycles) | @loop.tt.settle_settle_cycles@ | @loop.ss.settle_settle_cycles@ | @loop.ff.settle_settle_cycles@ | | bench loop: RTL in Icarus around the model's core fitted to the corner's schematic runs |
-| logic bench: failures, cases; reset test: unknown outputs | @logic.tt.failures@, @logic.tt.cases@; @logic.tt.reset_unknown_outputs@ | | | 0, at least 4; 0 | RTL in Icarus around the model's core (cocotb), typical plant |
+| coarse code, 3.0 / 3.5 / 3.7 / 4.0 GHz | 16 / 12 / 11 / 9 | 8 / 5 / 5 / 3 | 26 / 20 / 19 / 16 | 2 to 30 | schematic, bench lines |
+| coarse unit u (ps) | 11.982 | 17.233 | 8.656 | | schematic, output path runs of bench lines |
+| fine step s (ps) | 1.1619 | 1.6197 | 0.8793 | | schematic, same |
+| fine span (units) | 1.5515 | 1.5039 | 1.6253 | at least 1.25 | schematic, same |
+| fixed path delay at c = 0, f = 0 (ps) | 130.95 | 175.14 | 102.48 | | schematic, same |
+| fine code a fresh pass needs, 3.0 to 4.0 GHz | 6.47 to 9.65 | 5.54 to 15.07 | 3.78 to 11.50 | 1 to 15 (design review DR5) | schematic line and path runs of bench lines |
+| largest glitch on ckdiv (% of supply) | 0.121 | 0.134 | 0.189 | 5 | schematic, whole rtm deck in bench lines |
+| quadrature tap after trim, qp1 - T/4 (ps) | 1.372 | 1.231 | 0.529 | 5 | schematic, trim on transistors in bench quad |
+| main clock duty after trim, quadrature clock on and off (%) | 51.441 | 51.710 | 50.644 | 47 to 53 | schematic, bench quad |
+| quadrature tap over two mismatch seeds (20 mV delvtrand), worst (ps) | 2.100 | | | 5 | schematic, seeds 1 and 2 in bench mismatch |
+| random jitter, ckin to tree end, 1 MHz to 2 GHz (ps rms) | | 0.5770 | | 1.0 at ss | estimate from kick sensitivities and .noise along the edge (schematic), bench noise |
+| samplers' decision delay after sck (ps) | 4.0629 | 8.0316 | 4.8570 | | least delay that gives the codes of the 3.7 and 4.0 GHz passes, bench model |
+| loop offset at the detector, both receivers (ps) | -0.267 | -0.454 | -0.255 | | schematic, offset bench in bench model |
+| stby to pass latency (reference cycles) | 1.7042 to 2.58696 | 1.77008 to 2.6512 | 1.66252 to 2.54504 | at most 3 (design review R5) | schematic, rtm latency deck in bench model |
+| relock error at cycle 8 (coarse units) | 0.7950 | 0.7313 | 0.5803 | 1 | model with this corner's bench figures, noiseless, worst over drift -2.5 to +2.5 units, entry f 0, 8, 16 and every ckdiv phase |
+| relock error at cycle 350 (fine steps) | 1.1984 | 0.7803 | 0.8679 | 2 | same |
+| cold lock (reference cycles) | 88 | 104 | 104 | 400 (stretch) | model, same figures, with 0.63 ps rms of line noise (the slow corner's jitter estimate as a bound) |
+| settled run: settling cycles from 10 ps off lock, transistors and model | 40, 40 | 32, 32 | 40, 32 | | bench loop: schematic closed loop with the logic in d_cosim, in two halves; model from the same start |
+| static phase error, dwell-weighted over the dither (ps) | 0.064 | 0.062 | 0.510 | 4 | schematic, same run (1 ps step; step error about 0.24 ps) |
+| model against transistors: settling cycles, code move (%) | 0.00, 0.00 | 0.00, 0.00 | 20.00, 8.00 | 20, 20 | model and schematic, same run |
+| core power in the dither (mW) | 0.4942 | 0.4052 | 0.5988 | 2.5 at tt | schematic, second half of the same run |
+| lock held (two-run fallback) | 1 | 1 | 1 | 1 | bench loop: settling run to the lock flag, and the settled run's count and correction sign |
+| settling run to the lock flag from 10 ps off lock (cycles) | 96 | 88 | 104 | | bench loop: RTL in Icarus around the model's core fitted to the corner's schematic runs |
+| logic bench: failures, cases; reset test: unknown outputs | 0, 16; 0 | | | 0, at least 4; 0 | RTL in Icarus around the model's core (cocotb), typical plant |
 
 All figures above are from one run: `signoff run signoff/smd.toml` in CI (.ci/run) on a
-clean clone of commit @COMMIT@, 2026-12-21, with an empty HOME, which ran the benches side by
-side on 8 cores in @WALL@ minutes of wall time for the whole of .ci/run and ended SIGNOFF OPEN
-with @PASSED@ rows passed; every row still open is a part of the flow and release work on the
+clean clone of commit c7d880b, 2026-12-21, with an empty HOME, which ran the benches side by
+side on 8 cores in 58 minutes of wall time for the whole of .ci/run and ended SIGNOFF OPEN
+with 18 of 24 rows passed; every row still open is a part of the flow and release work on the
 pending list.
 
 Bench loop runs the settled transistor run at every corner: the core, the real tree and the
@@ -62,10 +62,10 @@ logic in d_cosim from codes about 10 ps off lock, for the cycles that the model 
 start needs to settle plus one vote, at a 1 ps step. It runs in two halves side by side, the
 second started from the state that the model's votes give the logic, and fails unless the
 first half ends in that state (design notes, Settled loop on transistors). The 2 ps step was
-tried at every corner and moved the static phase error by about 0.7 ps, so the figures keep
-1 ps, with about 0.24 ps of step error left. Lock is judged by the specification's two-run
+tried at each corner: it moved the static phase error by about 0.7 ps at tt and ss, and at ff
+its line-code deck stopped, so the figures keep 1 ps, with about 0.24 ps of step error left. Lock is judged by the specification's two-run
 fallback: the behavioural settling run must reach and hold the logic's lock flag, and the
-settled transistor run must keep one tree-end edge a cycle, step the right way and settle.
+settled transistor run must keep one tree-end edge a cycle and step the right way.
 
 The fine code that a fresh pass needs at ss reaches 15.07 at 3.5 GHz, just above the design
 review's window of 1 to 15 (DR5), since the output path benches reset their latch as the core
@@ -116,7 +116,7 @@ signed off (`SIGNOFF OPEN` means every failure is on the pending list).
   `signoff run signoff/smd.toml`.
 
 The sign-off run needs a machine with 8 cores to finish inside CI's time: its benches take
-about @CPUMIN@ CPU-minutes, and signoff runs eight bench corners side by side, each loop bench
+about 334 CPU-minutes, and signoff runs eight bench corners side by side, each loop bench
 with its two halves on cores of their own. On 2 cores it would take well over CI's 120
 minutes.
 - `make logic` runs the logic bench alone (cocotb cases around the model's core and the
