@@ -70,8 +70,9 @@ proc bench::finish_half {pipe name} {
 
 # The run in two halves side by side. The first runs from the preset through the model's
 # split votes, to its state line after the last of them and the two cycles of overlap; the
-# second from the model's state after them to the end. Returns 1 when both kept one tree-end edge a cycle and the first corrected the
-# right way, and adds the split's arguments to the comparison.
+# second from the model's state after them to the end. Returns 1 when both kept one tree-end
+# edge a cycle and the first corrected the right way, and adds the split's arguments to the
+# comparison.
 proc bench::split_run {setup c f nf cycles split votes step source compare_var} {
     upvar $compare_var compare
     variable divide
