@@ -1267,7 +1267,7 @@ The benches add up to 20,040 CPU-seconds (334 CPU-minutes), and .ci/run took 58
 minutes of wall time. A bench's CPU moves with the load on the machine: by hand, two benches
 at a time, bench model took 668 / 748 / 808 CPU-seconds, in this run 856 /
 758 / 865, and in the CI run before on a703056 (which
-failed on the mismatch workers and the split) 1,021 / 968 / 1,087, over its 900. Its parts at
+failed on the split) 1,021 / 968 / 1,087, over its 900. Its parts at
 tt in that run: two passes 347 s, path runs 191 s, rtm latency deck 207 s, section and trim
 votes 193 s, offset bench 76 s.
 
