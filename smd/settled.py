@@ -83,8 +83,8 @@ def settle(code, error):
                    int(code[first - 1]), float(error[first - 1]))
 
 
-def read_trace(path, nf):
-    """Code c NF + f and error in ps per cycle from a loop trace (smd.loopcheck --trace)."""
+def trace_rows(path):
+    """The lines of a loop trace (smd.loopcheck --trace), split into fields, header left out."""
     try:
         with open(path) as stream:
             header = stream.readline().split()
@@ -93,12 +93,22 @@ def read_trace(path, nf):
         raise SettleError(f"{path}: {error.strerror}") from None
     if header[:4] != ["cycle", "error_ps", "coarse", "fine"]:
         raise SettleError(f"{path}: not a loop trace")
+    return rows
+
+
+def trace_codes(rows, nf, path):
+    """Code c NF + f and error in ps per cycle from the rows of a loop trace."""
     try:
         error = np.array([float(row[1]) for row in rows])
         code = np.array([int(row[2]) * nf + int(row[3]) for row in rows])
     except (IndexError, ValueError):
         raise SettleError(f"{path}: garbled line in the trace") from None
     return code, error
+
+
+def read_trace(path, nf):
+    """Code c NF + f and error in ps per cycle from a loop trace (smd.loopcheck --trace)."""
+    return trace_codes(trace_rows(path), nf, path)
 
 
 def model_run(p, c, f, q_off, cycles):
@@ -121,8 +131,10 @@ def register_codes(p, c, f, q_off, code, limit=600):
 
 def model_votes(p, c, f, q_off, cycles):
     """(pd_late, qd_late, margin) that the model's logic takes on each ckdiv edge of the
-    first cycles from the preset. The margin is the error plus offset, in ps, of the pulse
-    whose decision the vote takes; the first vote takes the preset's own error."""
+    first cycles from the preset. The margin is the error plus offset, in ps, of the edge on
+    which the vote falls; codes load three cycles after a vote, so that edge holds the same
+    code as the pulse whose decision the vote takes. The first vote takes the preset's own
+    error."""
     loop = model.preset_loop(p, c, f, q_off)
     edges = []
     for _ in range(cycles):
@@ -227,24 +239,19 @@ def join(first, second, split, period, nf, ckdiv_first, ckdiv_second):
     misalignment = ckdiv_first[split] - (ckdiv_second[0] + shift * period)
     if abs(misalignment) > period / 8:
         raise SettleError(f"the halves' ckdiv edges are {misalignment * 1e12:.1f} ps apart")
-    code_1, error_1 = read_trace(first, nf)
-    code_2, error_2 = read_trace(second, nf)
+    rows_1, rows_2 = trace_rows(first), trace_rows(second)
+    code_1, error_1 = trace_codes(rows_1, nf, first)
+    code_2, error_2 = trace_codes(rows_2, nf, second)
     cut = shift + OVERLAP
     if code_1.size < cut or code_2.size <= OVERLAP:
         raise SettleError(f"the halves are too short to overlap at cycle {cut}")
     if not np.array_equal(code_1[shift:cut], code_2[:OVERLAP]):
         raise SettleError(f"the halves hold different codes over cycles {shift} to {cut - 1}")
     difference = float(np.max(np.abs(error_1[shift:cut] - error_2[:OVERLAP])))
-    rows = _rows(first)[:cut] + _rows(second)[OVERLAP:]
+    rows = rows_1[:cut] + rows_2[OVERLAP:]
     rows = [[str(index)] + row[1:] for index, row in enumerate(rows)]
     return (np.concatenate([code_1[:cut], code_2[OVERLAP:]]),
             np.concatenate([error_1[:cut], error_2[OVERLAP:]]), misalignment, difference, rows)
-
-
-def _rows(path):
-    with open(path) as stream:
-        stream.readline()
-        return [line.split() for line in stream if line.strip()]
 
 
 def percent(model_value, transistor_value):
@@ -325,12 +332,14 @@ def main(argv=None):
         p = model.read_params(model.read_params_file(options.params))
         cycles, planned = model_cycles(p, options.c, options.f, options.q_off)
         figures = [("model_cycles", cycles)] + _figures("model_", planned)
+        dither = {}
         for side in ("low", "high"):
-            c, f = register_codes(p, options.c, options.f, options.q_off, getattr(planned, side))
-            figures += [(f"model_dither_{side}_c", c), (f"model_dither_{side}_f", f)]
-        c, f = register_codes(p, options.c, options.f, options.q_off, planned.low)
-        votes = model_votes(centred_trim(p, c, f, options.q_off), options.c, options.f,
-                            options.q_off, cycles)
+            dither[side] = register_codes(p, options.c, options.f, options.q_off,
+                                          getattr(planned, side))
+            figures += [(f"model_dither_{side}_c", dither[side][0]),
+                        (f"model_dither_{side}_f", dither[side][1])]
+        votes = model_votes(centred_trim(p, *dither["low"], options.q_off), options.c,
+                            options.f, options.q_off, cycles)
         split = split_vote(p, planned, votes)
         figures += [("model_entry_vote", split_vote(p, planned)), ("model_split_vote", split),
                     ("model_split_margin_ps",

@@ -103,9 +103,10 @@ proc bench::split_run {setup c f nf cycles split votes step source compare_var} 
     }
     figure power_mw [dict get $second power_mw] "$source; second half, in the dither, core supply\
         averaged over the last cycles"
-    figure split_vote $split "model, votes before the dither entry"
-    figure transistor_cpu_s [format %.1f [expr {[dict get $first cpu_s] + [dict get $second cpu_s]}]] \
-        "both halves"
+    figure split_vote $split "model, votes in the first half: to the dither entry, or to the\
+        first vote within 0.4 ps of the flip"
+    figure transistor_halves_cpu_s \
+        [format %.1f [expr {[dict get $first cpu_s] + [dict get $second cpu_s]}]] "both halves"
 
     lappend compare --trace [file join $dir half1 loop_trace.txt] \
         --second [file join $dir half2 loop_trace.txt] --split $split \

@@ -34,7 +34,7 @@ proc bench::setup {argv} {
     variable root
     set mode [lindex $argv 0]
     set corner tt
-    set cycles [expr {$mode eq "loop-full" ? 400 : 12}]
+    set cycles 400   ;# loop-full; tcl/carry.tcl always gives its own -cycles
     set overrides [dict create temp "" vdd "" kr "" kc ""]
     set wire ""
     set step ""
