@@ -5,7 +5,7 @@ CYCLES ?= 400
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all setup levels rtl loop logic test pytest signoff loop-full loop-settled loop-cost carry plots clean \
+.PHONY: all setup levels rtl loop logic test pytest signoff loop-full loop-settled loop-cost carry powerup plots clean \
 	crossings wire-study
 
 all: setup levels rtl loop
@@ -65,6 +65,11 @@ crossings: levels
 # BASE=build/signoff/smd reads the figures at 0.15 fF from a sign-off run instead.
 wire-study:
 	tclsh tcl/wire_study.tcl study $(if $(BASE),-base $(BASE) -jobs 3)
+
+# The core, the tree and the logic from a supply ramp at 0 V through the first measure pass
+# and code load; its figures go into doc/design_notes.rst.
+powerup:
+	tclsh tcl/powerup.tcl -corner $(CORNER)
 
 # Lock transient of a settled run; C and F are the run's preset codes (preset_c, preset_f)
 plots:

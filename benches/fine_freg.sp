@@ -19,6 +19,10 @@ vsamp samp_s 0 pwl(0 0 175p 0 190p {vdd} 425p {vdd} 440p 0 1425p 0 1440p {vdd} 1
 Rsamp samp_s samp_a {100*kr}
 xsamp1 samp_a samp_b vdd vss fine_inv2
 xsamp2 samp_b samp vdd vss fine_inv2
+vrst rst_s 0 pwl(0 0 120p 0 135p {vdd})
+Rrst rst_s rst_a {100*kr}
+xrst1 rst_a rst_b vdd vss fine_inv2
+xrst2 rst_b rstn vdd vss fine_inv2
 vldt ldt_s 0 pwl(0 0 675p 0 690p {vdd} 1175p {vdd} 1190p 0 1425p 0 1440p {vdd})
 Rldt ldt_s ldt_a {100*kr}
 xldt1 ldt_a ldt_b vdd vss fine_inv2
@@ -89,7 +93,7 @@ xth151 th15_a th15_b vdd vss fine_inv2
 xth152 th15_b th15 vdd vss fine_inv2
 
 * REGISTER AND ITS LOAD
-xf pm samp ldt th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 vdd vss freg
+xf pm samp ldt rstn th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 vdd vss freg
 xin vss fin vdd vss fine_inv2
 xs fin l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 fout vdd vss fstage
 xsl0 fout vdd vss gload
@@ -109,17 +113,18 @@ Co out vss {0.15f*kc}
 .ends
 
 * START
-* The run starts from zero node voltages, with code A in the bits, the follower at ldt = 0
-* and every control node of the register at its idle level.
+* The run starts from zero node voltages, with code A in the bits and the follower powered
+* up against ldt = 0, its write pulse idle. Without the reset the first pm would load th over
+* code A. Reset ends at 130 ps, after the first pm.
 .ic v(xf.xb0.qs)={vdd} v(xf.xb0.qsb)=0 v(xf.xb1.qs)=0 v(xf.xb1.qsb)={vdd} v(xf.xb2.qs)={vdd} v(xf.xb2.qsb)=0
 .ic v(xf.xb3.qs)=0 v(xf.xb3.qsb)={vdd} v(xf.xb4.qs)=0 v(xf.xb4.qsb)={vdd} v(xf.xb5.qs)=0 v(xf.xb5.qsb)={vdd}
 .ic v(xf.xb6.qs)=0 v(xf.xb6.qsb)={vdd} v(xf.xb7.qs)=0 v(xf.xb7.qsb)={vdd} v(xf.xb8.qs)=0 v(xf.xb8.qsb)={vdd}
 .ic v(xf.xb9.qs)={vdd} v(xf.xb9.qsb)=0 v(xf.xb10.qs)=0 v(xf.xb10.qsb)={vdd} v(xf.xb11.qs)=0 v(xf.xb11.qsb)={vdd}
 .ic v(xf.xb12.qs)=0 v(xf.xb12.qsb)={vdd} v(xf.xb13.qs)=0 v(xf.xb13.qsb)={vdd} v(xf.xb14.qs)=0 v(xf.xb14.qsb)={vdd}
 .ic v(xf.xb15.qs)={vdd} v(xf.xb15.qsb)=0
-.ic v(xf.pmb)={vdd} v(xf.pmd)=0 v(xf.ldb)={vdd} v(xf.sampb)={vdd} v(xf.sampd)=0 v(xf.m)={vdd} v(xf.mb)=0 v(xf.mf)={vdd} v(xf.s)={vdd}
-.ic v(xf.fol)=0 v(xf.sf)={vdd} v(xf.t1)={vdd} v(xf.t2)=0 v(xf.t3)={vdd} v(xf.t4)=0 v(xf.t5)={vdd} v(xf.t6)=0 v(xf.t7)={vdd}
-.ic v(xf.t8)=0 v(xf.wtb)={vdd} v(xf.wt)=0 v(xf.e1)={vdd} v(xf.e2)=0 v(xf.e3)={vdd} v(xf.e4)=0 v(xf.e5)={vdd} v(xf.e6)=0 v(xf.wsb)={vdd} v(xf.ws)=0
+.ic v(xf.pmb)={vdd} v(xf.pmd)=0 v(xf.ldb)={vdd} v(xf.sampb)={vdd} v(xf.sampd)=0 v(xf.m)=0 v(xf.mb)={vdd} v(xf.mf)=0 v(xf.s)=0
+.ic v(xf.fol)={vdd} v(xf.sf)=0 v(xf.t1)=0 v(xf.t2)={vdd} v(xf.t3)=0 v(xf.t4)={vdd} v(xf.t5)=0 v(xf.t6)={vdd} v(xf.t7)=0
+.ic v(xf.t8)={vdd} v(xf.wtb)={vdd} v(xf.wt)=0 v(xf.e1)={vdd} v(xf.e2)=0 v(xf.e3)={vdd} v(xf.e4)=0 v(xf.e5)={vdd} v(xf.e6)=0 v(xf.wsb)={vdd} v(xf.ws)=0
 .ic v(l0)={vdd} v(l1)=0 v(l2)={vdd} v(l3)=0 v(l4)=0 v(l5)=0 v(l6)=0 v(l7)=0
 .ic v(l8)=0 v(l9)={vdd} v(l10)=0 v(l11)=0 v(l12)=0 v(l13)=0 v(l14)=0 v(l15)={vdd}
 

@@ -1,4 +1,4 @@
-.subckt freg pm samp ldt th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 vdd vss
+.subckt freg pm samp ldt rstn th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 vdd vss
 
 * INPUTS
 Nppm pmb pm vdd vdd pmos_lvt l=20n nfin=2  $ standard clock input
@@ -11,19 +11,27 @@ Npsa sampb samp vdd vdd pmos_lvt l=20n nfin=2  $ standard input
 Nnsa sampb samp vss vss nmos_lvt l=20n nfin=2  $ standard input
 Npsb sampd sampb vdd vdd pmos_lvt l=20n nfin=1  $ one gate
 Nnsb sampd sampb vss vss nmos_lvt l=20n nfin=1  $ one gate
+Nprs rst rstn vdd vdd pmos_lvt l=20n nfin=1  $ one clear gate pair
+Nnrs rst rstn vss vss nmos_lvt l=20n nfin=1  $ one clear gate pair
 Cpmb pmb vss {0.15f*kc}
 Cpmd pmd vss {0.15f*kc}
 Cldb ldb vss {0.15f*kc}
 Csampb sampb vss {0.15f*kc}
 Csampd sampd vss {0.15f*kc}
+Crst rst vss {0.15f*kc}
 
 * FOLLOWER FLOP
 * The master is open while pm is high and the slave while pm is low, so fol takes ldt on the
-* trailing edge of pm.
+* trailing edge of pm. Reset clears fol to match ldt, which reset clears in rtm, so the first
+* toggle after reset gives the first load. It pulls mb low and sf high, and whichever latch
+* is closed sets s through its own feedback: pm can sit high for the mirror line's settling
+* time after power-up, although run is held off.
 Nnm1 ldb pmd m vss nmos_lvt l=20n nfin=1  $ off the load path
 Npm1 ldb pmb m vdd pmos_lvt l=20n nfin=1  $ off the load path
-Npm2 mb m vdd vdd pmos_lvt l=20n nfin=1  $ off the load path
+Npm2 mr m vdd vdd pmos_lvt l=20n nfin=2  $ two-high stack, off the load path
+Npr mb rst mr vdd pmos_lvt l=20n nfin=2  $ two-high stack, off the load path
 Nnm2 mb m vss vss nmos_lvt l=20n nfin=1  $ off the load path
+Nnr mb rst vss vss nmos_lvt l=20n nfin=1  $ clear pull-down
 Npm3 mf mb vdd vdd pmos_lvt l=20n nfin=1  $ off the load path
 Nnm3 mf mb vss vss nmos_lvt l=20n nfin=1  $ off the load path
 Nnm4 mf pmb m vss nmos_lvt l=20n nfin=1  $ off the load path
@@ -33,20 +41,25 @@ Nps1 m pmd s vdd pmos_lvt l=20n nfin=2  $ on the load path
 Nps2 fol s vdd vdd pmos_lvt l=20n nfin=2  $ on the load path, five gates
 Nns2 fol s vss vss nmos_lvt l=20n nfin=2  $ on the load path, five gates
 Nps3 sf fol vdd vdd pmos_lvt l=20n nfin=1  $ feedback only
-Nns3 sf fol vss vss nmos_lvt l=20n nfin=1  $ feedback only
+Npr3 sf rstn vdd vdd pmos_lvt l=20n nfin=1  $ feedback only, clear pull-up
+Nns3 sf fol sr vss nmos_lvt l=20n nfin=2  $ two-high stack, feedback only
+Nnr3 sr rstn vss vss nmos_lvt l=20n nfin=2  $ two-high stack, feedback only
 Nns4 sf pmd s vss nmos_lvt l=20n nfin=1  $ feedback only
 Nps4 sf pmb s vdd pmos_lvt l=20n nfin=1  $ feedback only
 Cm m vss {0.15f*kc}
 Cmb mb vss {0.15f*kc}
+Cmr mr vss {0.15f*kc}
 Cmf mf vss {0.15f*kc}
 Cs s vss {0.15f*kc}
 Cfol fol vss {0.15f*kc}
 Csf sf vss {0.15f*kc}
+Csr sr vss {0.15f*kc}
 
 * LOAD PULSE
 * wtb is low for seven to nine gate delays after every change of fol, so each toggle of ldt
 * gives exactly one load. The pulse must outlast the write of a bit through its own two
-* inverters, or the feedback restores the old value.
+* inverters, or the feedback restores the old value. Reset holds wtb high, so clearing fol
+* loads nothing and the code is left as it was.
 Npt1 t1 fol vdd vdd pmos_lvt l=20n nfin=1  $ delay element
 Nnt1 t1 fol vss vss nmos_lvt l=20n nfin=1  $ delay element
 Npt2 t2 t1 vdd vdd pmos_lvt l=20n nfin=1  $ delay element
@@ -68,11 +81,13 @@ Npx2 xm t7 vdd vdd pmos_lvt l=20n nfin=2  $ pull-up of wtb
 Npx3 wtb s xm vdd pmos_lvt l=20n nfin=2  $ pull-up of wtb
 Npx4 wtb t8 xm vdd pmos_lvt l=20n nfin=2  $ pull-up of wtb
 Npx5 wtb sampb vdd vdd pmos_lvt l=20n nfin=2  $ pull-up of wtb
-Nnx1 xk fol xa vss nmos_lvt l=20n nfin=3  $ three-high stack into sixteen write gates
-Nnx2 xa t7 vss vss nmos_lvt l=20n nfin=3  $ three-high stack into sixteen write gates
-Nnx3 xk s xb vss nmos_lvt l=20n nfin=3  $ three-high stack into sixteen write gates
-Nnx4 xb t8 vss vss nmos_lvt l=20n nfin=3  $ three-high stack into sixteen write gates
-Nnx5 wtb sampb xk vss nmos_lvt l=20n nfin=3  $ no th load while samp presets
+Npx6 wtb rstn vdd vdd pmos_lvt l=20n nfin=2  $ pull-up of wtb
+Nnx1 xk fol xa vss nmos_lvt l=20n nfin=4  $ four-high stack into sixteen write gates
+Nnx2 xa t7 vss vss nmos_lvt l=20n nfin=4  $ four-high stack into sixteen write gates
+Nnx3 xk s xb vss nmos_lvt l=20n nfin=4  $ four-high stack into sixteen write gates
+Nnx4 xb t8 vss vss nmos_lvt l=20n nfin=4  $ four-high stack into sixteen write gates
+Nnx5 xr sampb xk vss nmos_lvt l=20n nfin=4  $ no th load while samp presets
+Nnx6 wtb rstn xr vss nmos_lvt l=20n nfin=4  $ no th load while reset clears fol
 Npwt wt wtb vdd vdd pmos_lvt l=20n nfin=4  $ sixteen write gates
 Nnwt wt wtb vss vss nmos_lvt l=20n nfin=4  $ sixteen write gates
 Ct1 t1 vss {0.15f*kc}
@@ -85,6 +100,7 @@ Ct7 t7 vss {0.15f*kc}
 Ct8 t8 vss {0.15f*kc}
 Cxm xm vss {0.15f*kc}
 Cxk xk vss {0.15f*kc}
+Cxr xr vss {0.15f*kc}
 Cxa xa vss {0.15f*kc}
 Cxb xb vss {0.15f*kc}
 Cwtb wtb vss {0.15f*kc}

@@ -11,6 +11,12 @@ Npn ckn ck vdd vdd pmos_lvt l=20n nfin=8         $ fast stage keeps the phase sk
 Nnn ckn ck vss vss nmos_lvt l=20n nfin=8         $ fast stage keeps the phase skew under clock-to-q
 Cckn ckn vss {0.15f*kc}
 
+* RESET
+* rst is rstn inverted, for the clear of the six synchroniser flops.
+Nprs rst rstn vdd vdd pmos_lvt l=20n nfin=2      $ six clear gate pairs, not timing critical
+Nnrs rst rstn vss vss nmos_lvt l=20n nfin=2      $ six clear gate pairs, not timing critical
+Crst rst vss {0.15f*kc}
+
 * DIVIDER
 * Three-bit up counter. The bits are the qb outputs, so reset clears them and ckdiv = bit 2.
 * The multiplexers and ckdiv take buffered copies, and the flop outputs drive gates only.
@@ -92,11 +98,13 @@ xqc qdi qd_late qdb g gb vdd vss rtm_lat
 
 * STANDBY AND MEASURE REQUEST SYNCHRONISERS
 * s3 and r3 keep the previous values for the edge detectors, taken on the falling edge.
-xs1 stby s1 s1b ck ckn vdd vss rtm_ff
-xs2 s1 stby_sync s2b ck ckn vdd vss rtm_ff
+* Reset clears both chains, so whatever state they power up in, no stby_sync fall or r2
+* rise is left to start a pass once reset ends. The latches follow within half a cycle.
+xs1 stby s1 s1b ck ckn rst vdd vss rtm_ffc
+xs2 s1 stby_sync s2b ck ckn rst vdd vss rtm_ffc
 xs3 stby_sync s3 s3b ckn ck vdd vss rtm_lat
-xm1 meas_req r1 r1b ck ckn vdd vss rtm_ff
-xm2 r1 r2 r2b ck ckn vdd vss rtm_ff
+xm1 meas_req r1 r1b ck ckn rst vdd vss rtm_ffc
+xm2 r1 r2 r2b ck ckn rst vdd vss rtm_ffc
 xm3 r2 r3 r3b ckn ck vdd vss rtm_lat
 
 * PASS START
@@ -153,16 +161,18 @@ Cpo po vss {0.15f*kc}
 Cpass_done pass_done vss {0.15f*kc}
 
 * CODE LOAD
-xl1 upd u1 u1b ck ckn vdd vss rtm_ff
-xl2 u1 u2 u2b ck ckn vdd vss rtm_ff
+* Reset clears ldt to match the logic's upd and the followers in the code registers.
+xl1 upd u1 u1b ck ckn rst vdd vss rtm_ffc
+xl2 u1 u2 u2b ck ckn rst vdd vss rtm_ffc
 Npl ldt u2b vdd vdd pmos_lvt l=20n nfin=2        $ drives the code registers' ldt inputs
 Nnl ldt u2b vss vss nmos_lvt l=20n nfin=2        $ drives the code registers' ldt inputs
 Cldt ldt vss {0.15f*kc}
 .ends
 
-* FLOP
-* Static master-slave flop on shared phases; q follows d on the rising edge of ck.
-.subckt rtm_ff d q qb ck ckn vdd vss
+* FLOP WITH CLEAR
+* Static master-slave flop on shared phases; q follows d on the rising edge of ck, and rst
+* high forces q low whatever the clock does. The slave's feedback then holds s high.
+.subckt rtm_ffc d q qb ck ckn rst vdd vss
 Nmn d ckn a vss nmos_lvt l=20n nfin=1            $ minimum switch
 Nmp d ck a vdd pmos_lvt l=20n nfin=1             $ minimum switch
 Npa b a vdd vdd pmos_lvt l=20n nfin=1            $ minimum, internal node
@@ -173,8 +183,10 @@ Nfn c ck a vss nmos_lvt l=20n nfin=1             $ minimum switch
 Nfp c ckn a vdd pmos_lvt l=20n nfin=1            $ minimum switch
 Nsn b ck s vss nmos_lvt l=20n nfin=1             $ minimum switch
 Nsp b ckn s vdd pmos_lvt l=20n nfin=1            $ minimum switch
-Npq q s vdd vdd pmos_lvt l=20n nfin=1            $ one or two gate loads
+Npq r s vdd vdd pmos_lvt l=20n nfin=2            $ two-high stack, one or two gate loads
+Npr q rst r vdd pmos_lvt l=20n nfin=2            $ two-high stack, one or two gate loads
 Nnq q s vss vss nmos_lvt l=20n nfin=1            $ one or two gate loads
+Nnr q rst vss vss nmos_lvt l=20n nfin=1          $ clear pull-down
 Npb qb q vdd vdd pmos_lvt l=20n nfin=1           $ keeper and one gate load
 Nnb qb q vss vss nmos_lvt l=20n nfin=1           $ keeper and one gate load
 Ngn qb ckn s vss nmos_lvt l=20n nfin=1           $ minimum switch
@@ -183,6 +195,7 @@ Ca a vss {0.15f*kc}
 Cb b vss {0.15f*kc}
 Cc c vss {0.15f*kc}
 Cs s vss {0.15f*kc}
+Cr r vss {0.15f*kc}
 Cq q vss {0.15f*kc}
 Cqb qb vss {0.15f*kc}
 .ends

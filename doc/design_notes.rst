@@ -232,6 +232,117 @@ Integration
   sapd) behind the same footer; until then a code near a tap boundary can be one high or
   low, which the fine span of 1.5 units covers.
 
+Power-up from zero volts (design review V4)
+-------------------------------------------
+
+rtm's standby, measure and load synchronisers and the fine register's follower had no reset,
+so every loop deck preset them with `.ic` (bench::rtm_ic and the idle half of
+bench::freg_ic, Integration above). From zero volts stby_sync could fall as reset ended and
+start a measure pass, and ldt could differ from the follower, which then loaded the logic's
+reset code.
+
+- The six synchroniser flops (xs1, xs2, xm1, xm2, xl1, xl2) are now rtm_ffc, a flop whose
+  output stage is a NOR with rst (rstn inverted once in rtm), so reset clears stby_sync, r2
+  and ldt whatever the clock does. The edge detectors' latches follow within half a cycle,
+  and the pass flop is held in reset meanwhile.
+- The fine register takes rstn. Reset pulls the follower's master inverter low and its
+  feedback inverter high, so fol clears to match ldt, and it holds the write pulse off (a
+  pull-up on wtb and a fourth device in its stack), so clearing fol loads nothing.
+- The first version cleared the follower through the master alone, which holds only while
+  pm is low. In the first loop deck from zero volts at tt pm sat high for 424 ps, while the
+  mirror line settled, and fol cleared at 452 ps, 66 ps before reset release. With the
+  feedback inverter cleared as well fol settles at 16 ps. The write pulse stayed off both
+  times, and the preset codes (10, 8) held.
+- The loop deck now presets only the code registers' bits (c and f), since it starts near
+  lock on purpose. bench::rtm_ic is gone.
+- benches/fine_freg.sp starts with the follower powered up against ldt and reset held over
+  the first pm. The same deck with rstn tied high loads th over the held code (4 hold errors
+  at tt), and with the reset it has none.
+
+Block benches before and after, run by hand at each corner (benches/rtm.sp and
+benches/fine_freg.sp, the older deck for the register before):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt before, after
+     - ss before, after
+     - ff before, after
+   * - rtm checks missed
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - ckdiv glitch (% of supply)
+     - 0.121, 0.121
+     - 0.134, 0.134
+     - 0.189, 0.189
+   * - stby to pass (cycles, least and most)
+     - 1.70 to 2.59, the same
+     - 1.77 to 2.65, the same
+     - 1.66 to 2.55, the same
+   * - upd to ldt (ps after ck)
+     - 40.0, 43.0
+     - 55.7, 59.9
+     - 30.1, 32.0
+   * - code latency (cycles)
+     - 3, 3
+     - 3, 3
+     - 3, 3
+   * - freg errors (preset, load, hold)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - freg load after pm (ps)
+     - 62.8, 65.2
+     - 87.1, 91.5
+     - 47.4, 49.1
+
+The power-up bench (`make powerup CORNER=C`, tcl/powerup.tcl) runs the loop deck with its
+supplies ramped from 0 V in 200 ps, no `.ic` on any node, the logic in d_cosim left as reset
+leaves it, and reset released two reference cycles after the ramp, for 24 cycles at 4 GHz.
+It fails on a second pass, a pass code other than the line code deck's at the same corner, an
+upd toggle that ldt misses, or a core code (c, f, both quadrature sections) other than the
+logic's at the end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ff, -40 C, 0.735 V
+     - ss, 125 C, 0.665 V
+   * - codes held at power-up (c, f)
+     - 31, 0
+     - 31, 0
+   * - passes in the run
+     - 1
+     - 1
+   * - pass starts (cycles after reset release)
+     - 5.7
+     - 5.8
+   * - code loaded by the pass, line code deck's
+     - 16, 16
+     - 3, 3
+   * - upd toggles, ldt toggles
+     - 2, 2
+     - 2, 2
+   * - first load (cycle)
+     - 13
+     - 13
+   * - first corrected tree-end edge (cycle, error)
+     - 9, -1.79 ps
+     - 10, -9.90 ps
+   * - codes at the end, core and logic (c, f, q)
+     - (16, 12, 58) both
+     - (3, 12, 7) both
+   * - CPU (deck, line code deck)
+     - 609 s, 88 s
+     - 519 s, not read
+
+At ss the two edges before the corrected one read -27.9 and -28.2 ps, from pulses that were in
+the mirror line while the pass loaded c. The pass's own error (f = 8 against the fine code
+the corner needs) is the -10.1 ps that the first vote then moves by four steps.
+
 Coarse code window
 ------------------
 

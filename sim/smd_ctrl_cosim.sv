@@ -7,7 +7,8 @@ module smd_ctrl_cosim #(
     parameter int NF       = 11,
     parameter int Q_OFF    = 0,
     parameter     TRACE    = "",      // state after every vote, one line a ckdiv cycle
-    parameter     STATE    = ""       // a state line to start from in place of the codes above
+    parameter     STATE    = "",      // a state line to start from in place of the codes above
+    parameter bit PRESET   = 1'b1     // 0: the logic leaves reset as from power-up
 ) (
     // ivlng passes at most 32 bits a port. Node lists give the ports in this order, each
     // from its most significant bit down.
@@ -127,7 +128,7 @@ module smd_ctrl_cosim #(
     // Taken on the rising edge of rstn, after the reset has cleared every register: the logic
     // leaves reset in fine acquisition at the deck's codes with the trim already tracking, so
     // its first edge takes a vote and no register write or extra load is spent. A state line,
-    // where one is given, sets every register instead.
+    // where one is given, sets every register instead. The power-up bench turns both off.
     always @(posedge in[1]) begin
         if (STATE != "") begin : from_line
             integer fd;
@@ -135,7 +136,7 @@ module smd_ctrl_cosim #(
             if (fd == 0) $fatal(1, "no state line %s", STATE);
             read_state(fd);
             $fclose(fd);
-        end else begin
+        end else if (PRESET) begin
             ctrl.state              = 3'd2;
             ctrl.run_req            = 1'b1;
             ctrl.q_trim             = 1'b1;

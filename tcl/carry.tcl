@@ -32,7 +32,7 @@ proc carry::run {setup c f nf u s cycles name} {
     set tstop [expr {($cycles + 2) * $period}]
     set body [netgen::loopdeck [file join $dir loop_body.sp] [dict create \
         freq $freq vdd $vdd tstop $tstop vvp smd_ctrl_cosim.vvp \
-        ic [concat [bench::freg_ic $vdd $f] [bench::creg_ic $vdd $c] [bench::rtm_ic $vdd]] \
+        ic [concat [bench::freg_ic $vdd $f] [bench::creg_ic $vdd $c]] \
         save $save data carry.dat {*}$bench::loop_step]]
     sim::run $body $dir [dict get $setup header] [dict get $setup netlist] {} \
         [list [dict get $setup levels]]

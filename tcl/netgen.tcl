@@ -95,7 +95,7 @@ proc netgen::core {} {
         lappend lines "xenload$j en$j vdd vss tapload"
     }
     lappend lines "xfs mout [join [range l 16] { }] pm vdd vss fstage"
-    lappend lines "xfr pm samp ldt [join [range th 16] _b\ ]_b [join [range l 16] { }] vdd vss freg"
+    lappend lines "xfr pm samp ldt rstn_b [join [range th 16] _b\ ]_b [join [range l 16] { }] vdd vss freg"
 
     lappend lines "* quadrature line and latches"
     lappend lines "xql pm ldt qen_b qtrim_b [join [range qc 8] _b\ ]_b hp1 ckq x vdd vss qline"
@@ -113,10 +113,13 @@ proc netgen::core {} {
 # The core with the real tree on its own supply and the logic in d_cosim. Bridges carry
 # the logic's pins; every logic output enters the core through an lbuf, and every core
 # output into the logic sees one standard input on the logic's own supply.
-#   options: freq vdd kr tstop vvp ic (list of node value) save (list of vectors) data
+#   options: freq vdd kr tstop vvp ic (list of node value) save (list of vectors) data,
+#   and for a power-up ramp (the supplies' rise time) and reset_at (reset release)
 proc netgen::loopdeck {path options} {
     variable logic_inputs
     variable core_outputs
+    set ramp 0
+    set reset_at {2*per}
     dict with options {}
     set to_logic {stby_sync pass_done ovf c4 c3 c2 c1 c0 qd_late pd_late rstn ckdiv}
     set from_logic {qc7 qc6 qc5 qc4 qc3 qc2 qc1 qc0
@@ -129,14 +132,18 @@ proc netgen::loopdeck {path options} {
     lappend lines ".param per=[expr {1.0 / $freq}]"
     lappend lines ""
     lappend lines "* SUPPLIES: core, real tree, logic side"
-    lappend lines "vddc vddc 0 {vdd}"
-    lappend lines "vddt vddt 0 {vdd}"
-    lappend lines "vddl vddl 0 {vdd}"
+    foreach name {vddc vddt vddl} {
+        if {$ramp > 0} {
+            lappend lines "$name $name 0 pwl(0 0 $ramp {vdd})"
+        } else {
+            lappend lines "$name $name 0 {vdd}"
+        }
+    }
     lappend lines ""
     lappend lines "* REFERENCE CLOCK, RESET AND STANDBY through their source impedance"
     lappend lines "vck ck_src 0 pulse(0 {vdd} {per/2} 15p 15p {per/2-15p} {per})"
     lappend lines "rck ck_src ckin {100*kr}"
-    lappend lines "vrst rst_src 0 pwl(0 0 {2*per} 0 {2*per+15p} {vdd})"
+    lappend lines "vrst rst_src 0 pwl(0 0 {$reset_at} 0 {$reset_at+15p} {vdd})"
     lappend lines "rrst rst_src rstn {100*kr}"
     lappend lines "vstby stby_src 0 0"
     lappend lines "rstby stby_src stby {100*kr}"

@@ -202,29 +202,25 @@ proc bench::quadrature_figures {setup nf} {
 # smd_ctrl in its d_cosim wrapper, which presets it at reset release to fine acquisition
 # from (c, f) with NF and q_off set and the trim tracking.
 # The logic writes its state after every vote to logic_trace.txt in the run folder; a state
-# line file, where one is given, is its start in place of the codes.
-proc bench::compile_logic {dir c f nf qoff {state ""}} {
+# line file, where one is given, is its start in place of the codes. With preset 0 the logic
+# leaves reset as it would from power-up.
+proc bench::compile_logic {dir c f nf qoff {state ""} {preset 1}} {
     variable root
     set vvp [file join $dir smd_ctrl_cosim.vvp]
     set top smd_ctrl_cosim
     set start {}
     if {$state ne ""} { set start [list -P $top.STATE=\"$state\"] }
+    if {!$preset} { lappend start -P $top.PRESET=0 }
     exec iverilog -g2012 -s $top -P $top.PRESET_C=$c -P $top.PRESET_F=$f \
         -P $top.NF=$nf -P $top.Q_OFF=$qoff -P $top.TRACE=\"logic_trace.txt\" {*}$start -o $vvp \
         [file join $root rtl smd_ctrl.sv] [file join $root sim smd_ctrl_cosim.sv]
     return $vvp
 }
 
-# Idle state of the fine register and its preset code, for a deck started from zero volts:
-# without it the register's write-pulse generator can power up busy and miss the logic's
-# first code load.
+# The fine register holding f from power-up: qs holds each bit and qsb its complement.
+# Reset clears the register's follower and write pulse on its own.
 proc bench::freg_ic {vdd f} {
     set ic {}
-    foreach {node value} {pmb 1 pmd 0 ldb 1 sampb 1 sampd 0 m 1 mb 0 mf 1 s 1 fol 0 sf 1
-        t1 1 t2 0 t3 1 t4 0 t5 1 t6 0 t7 1 t8 0 wtb 1 wt 0 e1 1 e2 0 e3 1 e4 0 e5 1 e6 0
-        wsb 1 ws 0} {
-        lappend ic xcore.xfr.$node [expr {$value * $vdd}]
-    }
     for {set i 0} {$i < 16} {incr i} {
         set bit [expr {$i < $f}]
         lappend ic xcore.xfr.xb$i.qs [expr {$bit * $vdd}] xcore.xfr.xb$i.qsb [expr {(1 - $bit) * $vdd}]
@@ -243,26 +239,6 @@ proc bench::creg_ic {vdd c} {
             lappend ic xcore.xed.xc$b.$node [expr {$value * $vdd}]
         }
     }
-    return $ic
-}
-
-# rtm's standby, measure and load synchronisers at rest (stby, meas_req and upd low), as the
-# logic's preset expects. From zero volts they can power up high: stby_sync then falls as
-# the reset ends and starts a measure pass, and ldt differs from the fine register's
-# follower and loads the logic's reset code.
-proc bench::rtm_ic {vdd} {
-    set ic {}
-    foreach {flop q qb} {xs1 s1 s1b xs2 stby_sync s2b xm1 r1 r1b xm2 r2 r2b xl1 u1 u1b xl2 u2 u2b} {
-        foreach {node value} {a 0 b 1 c 0 s 1} {
-            lappend ic xcore.xrtm.$flop.$node [expr {$value * $vdd}]
-        }
-        set q_node [expr {$q eq "stby_sync" ? "stby_sync" : "xcore.xrtm.$q"}]
-        lappend ic $q_node 0 xcore.xrtm.$qb $vdd
-    }
-    foreach {latch q qb} {xs3 s3 s3b xm3 r3 r3b} {
-        lappend ic xcore.xrtm.$latch.a 0 xcore.xrtm.$q 0 xcore.xrtm.$qb $vdd
-    }
-    lappend ic xcore.ldt 0
     return $ic
 }
 
@@ -293,8 +269,7 @@ proc bench::loop_transistor {setup freq c f nf qoff cycles name {step {}} {state
     set tstop [expr {($cycles + 2) * $period}]
     set body [netgen::loopdeck [file join $dir loop_body.sp] [dict create \
         freq $freq vdd [dict get $setup vdd] tstop $tstop vvp smd_ctrl_cosim.vvp \
-        ic [concat [freg_ic [dict get $setup vdd] $f] [creg_ic [dict get $setup vdd] $c] \
-            [rtm_ic [dict get $setup vdd]]] \
+        ic [concat [freg_ic [dict get $setup vdd] $f] [creg_ic [dict get $setup vdd] $c]] \
         save $save data loop.dat {*}$step]]
     set values [sim::run $body $dir [dict get $setup header] [dict get $setup netlist] {} \
         [list [dict get $setup levels]]]
