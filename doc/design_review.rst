@@ -302,6 +302,17 @@ Review of the corners work
      - design notes, Time step: at 2 ps the static phase error moves by 0.71 ps at tt and
        0.67 ps at ss, settling and code move differ at ss, and the ff line deck stops; step
        error at 1 ps about 0.24 ps. The 0.5 ps run at tt was not made
+   * - V4
+     - rtm's standby, measure and load synchronisers and the fine register's write-pulse
+       generator had no reset, and every loop deck preset them with `.ic`
+     - from 0 V a pass can start as reset ends, or the first code load can be missed or
+       load the logic's reset code
+     - the six synchroniser flops clear on reset, and the fine register clears its follower
+       to match ldt with the write pulse held off; the loop deck presets only the code bits
+     - benches/rtm.sp and benches/fine_freg.sp at tt, ss and ff (the register's deck now
+       starts with the follower powered against ldt); `make powerup` at ff, -40 C, 0.735 V
+       and ss, 125 C, 0.665 V: one pass, its code the line code's (16 and 3), every upd
+       toggle loaded, the core's codes the logic's (design notes, Power-up from zero volts)
    * - V5
      - the loop deck's bridge outputs drove the lbufs directly, and the logic read its reset
        ahead of its source resistance
