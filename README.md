@@ -131,6 +131,8 @@ Longer runs are make targets, outside CI, with their results in the design notes
 - `make loop-full CORNER=C CYCLES=N` runs the loop on transistors for N reference cycles.
 - `make loop-cost` compares the loop deck's CPU and errors at 1, 2 and 3 ps time steps.
 - `make carry CORNER=C` runs the forced carries of design review DR6 and DR9.
+- `make powerup CORNER=C` starts the core, the tree and the logic from a supply ramp at 0 V
+  with no preset anywhere and runs through the first measure pass and code load.
 - `make crossings` runs every block's shortest bench at the range crossings
   (doc/crossings.rst), and `make wire-study` reruns benches lines, quad, model and loop with
   every wire load doubled (doc/wire_load.rst).
