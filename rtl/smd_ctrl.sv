@@ -1,6 +1,100 @@
 // Sequencer, fine-tune loop, quadrature trim and register block of the SMD deskew loop.
 `timescale 1ps/1ps
 
+// Bang-bang search of one code, shared by the fine loop and the quadrature trim.
+module smd_search (
+    input  logic       ckdiv,
+    input  logic       rstn,
+    input  logic       restart,     // fresh votes, steps of 4 again
+    input  logic       voting,
+    input  logic       take,        // keep this edge's vote
+    input  logic       late,
+    output logic       step,
+    output logic       down,
+    output logic [2:0] size,
+    output logic       turning      // third reversal, tracking from the next vote
+);
+
+    logic [1:0] reversals;          // 3 is tracking
+    logic       have_vote;
+    logic       last_late;
+    logic [1:0] votes;
+    logic [1:0] late_votes;
+
+    logic [1:0] reversals_next;
+    logic       have_vote_next, last_late_next;
+    logic [1:0] votes_next, late_votes_next;
+    logic       tracking;
+
+    assign tracking = reversals == 2'd3;
+
+    // VOTE
+    // Acquisition steps by 4, 2, then 1 as reversals are seen. Tracking steps by one on the
+    // majority of three fresh votes.
+    always_comb begin
+        step            = 1'b0;
+        down            = late;
+        size            = 3'd1;
+        turning         = 1'b0;
+        reversals_next  = reversals;
+        have_vote_next  = have_vote;
+        last_late_next  = last_late;
+        votes_next      = votes;
+        late_votes_next = late_votes;
+
+        if (voting && !tracking) begin
+            step           = 1'b1;
+            have_vote_next = 1'b1;
+            last_late_next = late;
+            if (have_vote && late != last_late) begin
+                reversals_next = reversals + 1'b1;
+                if (reversals == 2'd2) begin
+                    turning         = 1'b1;
+                    votes_next      = '0;
+                    late_votes_next = '0;
+                end
+            end
+            case (reversals_next)
+                2'd0:    size = 3'd4;
+                2'd1:    size = 3'd2;
+                default: size = 3'd1;
+            endcase
+        end else if (voting) begin
+            if (votes == 2'd2) begin
+                step            = 1'b1;
+                down            = (late_votes + late) >= 2;
+                votes_next      = '0;
+                late_votes_next = '0;
+            end else begin
+                votes_next      = votes + 1'b1;
+                late_votes_next = late_votes + late;
+            end
+        end
+    end
+
+    always_ff @(posedge ckdiv or negedge rstn) begin
+        if (!rstn) begin
+            reversals  <= '0;
+            have_vote  <= 1'b0;
+            last_late  <= 1'b0;
+            votes      <= '0;
+            late_votes <= '0;
+        end else if (restart) begin
+            reversals  <= '0;
+            have_vote  <= 1'b0;
+            votes      <= '0;
+            late_votes <= '0;
+        end else if (take) begin
+            reversals  <= reversals_next;
+            have_vote  <= have_vote_next;
+            last_late  <= last_late_next;
+            votes      <= votes_next;
+            late_votes <= late_votes_next;
+        end
+    end
+
+endmodule
+
 module smd_ctrl (
     input  logic        ckdiv,
     input  logic        rstn,
@@ -93,15 +187,6 @@ module smd_ctrl (
         return {units, remainder[3:0]};
     endfunction
 
-    // Fine step size by reversals seen: 4, 2, then 1
-    function automatic logic [2:0] step_size(input logic [1:0] reversals);
-        case (reversals)
-            2'd0:    return 3'd4;
-            2'd1:    return 3'd2;
-            default: return 3'd1;
-        endcase
-    endfunction
-
     // REGISTERS
 
     logic [4:0]        nf;
@@ -115,11 +200,6 @@ module smd_ctrl (
     logic signed [6:0] trim_offset;
 
     // fine loop
-    logic [1:0]  fine_reversals;
-    logic        fine_have_vote;
-    logic        fine_last_late;
-    logic [1:0]  fine_votes;
-    logic [1:0]  fine_late_votes;
     logic        fine_locked;
     logic [2:0]  loss_run;
     logic        loss_down;
@@ -129,13 +209,7 @@ module smd_ctrl (
     logic [HISTORY-1:0] fine_history_carry;
     logic [HISTORY-1:0] fine_history_valid;
 
-    // trim; trim_reversals = 3 is tracking
-    logic [1:0]  trim_reversals;
-    logic        trim_have_vote;
-    logic        trim_last_late;
-    logic [1:0]  trim_votes;
-    logic [1:0]  trim_late_votes;
-
+    // trim
     logic [HISTORY-1:0][6:0] trim_history;
     logic [HISTORY-1:0] trim_history_end;
     logic [HISTORY-1:0] trim_history_valid;
@@ -247,17 +321,11 @@ module smd_ctrl (
     logic [7:0]        q_code_next;
     logic              c_ld_next;
 
-    logic        fine_step, fine_down, carry;
+    logic        fine_step, fine_down, fine_turning, carry;
     logic [2:0]  fine_size;
-    logic [1:0]  fine_reversals_next;
-    logic        fine_have_vote_next, fine_last_late_next;
-    logic [1:0]  fine_votes_next, fine_late_votes_next;
 
     logic        trim_step, trim_down, trim_at_end;
     logic [2:0]  trim_size;
-    logic [1:0]  trim_reversals_next;
-    logic        trim_have_vote_next, trim_last_late_next;
-    logic [1:0]  trim_votes_next, trim_late_votes_next;
 
     logic [2:0]  loss_run_next;
     logic        loss_down_next;
@@ -277,6 +345,23 @@ module smd_ctrl (
     logic        accept;
     logic signed [7:0] trim_sum;
 
+    // SEARCHES
+    // voting is decoded apart from the next-state block, which reads the searches' outputs:
+    // written inside it, its glitches would run round the searches and back without end in
+    // Icarus.
+
+    assign voting = (state == ACQUIRE || state == TRACK) && !stby_sync && !override && !force_pass;
+
+    smd_search fine_search (
+        .ckdiv, .rstn, .restart(restart_fine), .voting, .take(accept), .late(pd_late),
+        .step(fine_step), .down(fine_down), .size(fine_size), .turning(fine_turning)
+    );
+
+    smd_search trim_search (
+        .ckdiv, .rstn, .restart(restart_trim), .voting, .take(accept), .late(qd_late),
+        .step(trim_step), .down(trim_down), .size(trim_size), .turning()
+    );
+
     always @(*) begin
         // SEQUENCE
         state_next    = state;
@@ -287,7 +372,6 @@ module smd_ctrl (
         restart_fine  = 1'b0;
         restart_trim  = 1'b0;
         force_load    = 1'b0;
-        voting        = 1'b0;
 
         case (state)
             START: begin
@@ -331,8 +415,6 @@ module smd_ctrl (
                     state_next    = MEASURE;
                     meas_req_next = 1'b1;
                     clear_lock    = 1'b1;
-                end else begin
-                    voting = 1'b1;
                 end
             end
 
@@ -354,40 +436,9 @@ module smd_ctrl (
             default: state_next = START;
         endcase
 
-        // FINE VOTE
-        fine_step            = 1'b0;
-        fine_down            = pd_late;
-        fine_size            = 3'd1;
-        fine_reversals_next  = fine_reversals;
-        fine_have_vote_next  = fine_have_vote;
-        fine_last_late_next  = fine_last_late;
-        fine_votes_next      = fine_votes;
-        fine_late_votes_next = fine_late_votes;
-
-        if (voting && state == ACQUIRE) begin
-            fine_step           = 1'b1;
-            fine_have_vote_next = 1'b1;
-            fine_last_late_next = pd_late;
-            if (fine_have_vote && pd_late != fine_last_late) begin
-                fine_reversals_next = fine_reversals + 1'b1;
-                if (fine_reversals == 2'd2) begin
-                    state_next           = TRACK;
-                    fine_votes_next      = '0;
-                    fine_late_votes_next = '0;
-                end
-            end
-            fine_size = step_size(fine_reversals_next);
-        end else if (voting && state == TRACK) begin
-            if (fine_votes == 2'd2) begin
-                fine_step            = 1'b1;
-                fine_down            = (fine_late_votes + pd_late) >= 2;
-                fine_votes_next      = '0;
-                fine_late_votes_next = '0;
-            end else begin
-                fine_votes_next      = fine_votes + 1'b1;
-                fine_late_votes_next = fine_late_votes + pd_late;
-            end
-        end
+        // FINE STATE
+        if (voting && fine_turning)
+            state_next = TRACK;
 
         // RING SHIFTER
         // A multiple step is taken one step at a time, so that a carry and its wrap by NF
@@ -419,40 +470,7 @@ module smd_ctrl (
             end
         end
 
-        // TRIM VOTE
-        trim_step            = 1'b0;
-        trim_down            = qd_late;
-        trim_size            = 3'd1;
-        trim_reversals_next  = trim_reversals;
-        trim_have_vote_next  = trim_have_vote;
-        trim_last_late_next  = trim_last_late;
-        trim_votes_next      = trim_votes;
-        trim_late_votes_next = trim_late_votes;
-
-        if (voting && trim_reversals != 2'd3) begin
-            trim_step           = 1'b1;
-            trim_have_vote_next = 1'b1;
-            trim_last_late_next = qd_late;
-            if (trim_have_vote && qd_late != trim_last_late) begin
-                trim_reversals_next = trim_reversals + 1'b1;
-                if (trim_reversals == 2'd2) begin
-                    trim_votes_next      = '0;
-                    trim_late_votes_next = '0;
-                end
-            end
-            trim_size = step_size(trim_reversals_next);
-        end else if (voting) begin
-            if (trim_votes == 2'd2) begin
-                trim_step            = 1'b1;
-                trim_down            = (trim_late_votes + qd_late) >= 2;
-                trim_votes_next      = '0;
-                trim_late_votes_next = '0;
-            end else begin
-                trim_votes_next      = trim_votes + 1'b1;
-                trim_late_votes_next = trim_late_votes + qd_late;
-            end
-        end
-
+        // TRIM CLAMP
         trim_offset_next = trim_offset;
         trim_at_end      = 1'b0;
         if (trim_step) begin
@@ -582,11 +600,6 @@ module smd_ctrl (
 
     always_ff @(posedge ckdiv or negedge rstn) begin
         if (!rstn) begin
-            fine_reversals     <= '0;
-            fine_have_vote     <= 1'b0;
-            fine_last_late     <= 1'b0;
-            fine_votes         <= '0;
-            fine_late_votes    <= '0;
             fine_locked        <= 1'b0;
             lock               <= 1'b0;
             loss_run           <= '0;
@@ -596,10 +609,6 @@ module smd_ctrl (
             fine_history_valid <= '0;
             fine_history       <= '0;
         end else if (restart_fine) begin
-            fine_reversals     <= '0;
-            fine_have_vote     <= 1'b0;
-            fine_votes         <= '0;
-            fine_late_votes    <= '0;
             fine_locked        <= 1'b0;
             lock               <= 1'b0;
             loss_run           <= '0;
@@ -611,11 +620,6 @@ module smd_ctrl (
             lock        <= 1'b0;
             loss_run    <= '0;
         end else if (voting) begin
-            fine_reversals     <= fine_reversals_next;
-            fine_have_vote     <= fine_have_vote_next;
-            fine_last_late     <= fine_last_late_next;
-            fine_votes         <= fine_votes_next;
-            fine_late_votes    <= fine_late_votes_next;
             loss_run           <= loss_run_next;
             loss_down          <= loss_down_next;
             fine_history       <= fine_history_next;
@@ -634,28 +638,14 @@ module smd_ctrl (
 
     always_ff @(posedge ckdiv or negedge rstn) begin
         if (!rstn) begin
-            trim_reversals     <= '0;
-            trim_have_vote     <= 1'b0;
-            trim_last_late     <= 1'b0;
-            trim_votes         <= '0;
-            trim_late_votes    <= '0;
             cal_fail           <= 1'b0;
             trim_history_end   <= '0;
             trim_history_valid <= '0;
             trim_history       <= '0;
         end else if (restart_trim) begin
-            trim_reversals     <= '0;
-            trim_have_vote     <= 1'b0;
-            trim_votes         <= '0;
-            trim_late_votes    <= '0;
             trim_history_end   <= '0;
             trim_history_valid <= '0;
         end else if (accept) begin
-            trim_reversals     <= trim_reversals_next;
-            trim_have_vote     <= trim_have_vote_next;
-            trim_last_late     <= trim_last_late_next;
-            trim_votes         <= trim_votes_next;
-            trim_late_votes    <= trim_late_votes_next;
             trim_history       <= trim_history_next;
             trim_history_end   <= trim_history_end_next;
             trim_history_valid <= trim_history_valid_next;

@@ -57,12 +57,13 @@ module smd_ctrl_cosim #(
     task automatic write_state(input integer fd);
         $fdisplay(fd, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
             ctrl.state, ctrl.coarse, ctrl.fine, ctrl.q_code, ctrl.c_ld, ctrl.pass_repeated, ctrl.nf,
-            ctrl.fine_reversals, ctrl.fine_have_vote, ctrl.fine_last_late, ctrl.fine_votes,
-            ctrl.fine_late_votes, ctrl.fine_locked, ctrl.lock, ctrl.loss_run, ctrl.loss_down,
-            ctrl.timeout_count, ctrl.fine_history, ctrl.fine_history_carry, ctrl.fine_history_valid,
-            $signed(ctrl.trim_offset), ctrl.trim_reversals, ctrl.trim_have_vote, ctrl.trim_last_late,
-            ctrl.trim_votes, ctrl.trim_late_votes, ctrl.trim_history, ctrl.trim_history_end,
-            ctrl.trim_history_valid, ctrl.cal_fail, ctrl.upd);
+            ctrl.fine_search.reversals, ctrl.fine_search.have_vote, ctrl.fine_search.last_late,
+            ctrl.fine_search.votes, ctrl.fine_search.late_votes, ctrl.fine_locked, ctrl.lock,
+            ctrl.loss_run, ctrl.loss_down, ctrl.timeout_count, ctrl.fine_history,
+            ctrl.fine_history_carry, ctrl.fine_history_valid, $signed(ctrl.trim_offset),
+            ctrl.trim_search.reversals, ctrl.trim_search.have_vote, ctrl.trim_search.last_late,
+            ctrl.trim_search.votes, ctrl.trim_search.late_votes, ctrl.trim_history,
+            ctrl.trim_history_end, ctrl.trim_history_valid, ctrl.cal_fail, ctrl.upd);
     endtask
 
     task automatic read_state(input integer fd);
@@ -78,39 +79,39 @@ module smd_ctrl_cosim #(
             carry, valid, offset, trim_reversals, trim_have_vote, trim_last_late, trim_votes,
             trim_late_votes, trim_history, trim_end, trim_valid, cal_fail, upd);
         if (count != 31) $fatal(1, "state line: %0d of 31 fields read", count);
-        ctrl.state              = 3'(state);
-        ctrl.coarse             = 5'(coarse);
-        ctrl.fine               = 5'(fine);
-        ctrl.f_th               = ctrl.thermometer(5'(fine));
-        ctrl.q_code             = 8'(q_code);
-        ctrl.c_ld               = 1'(c_ld);
-        ctrl.pass_repeated      = 1'(pass_repeated);
-        ctrl.nf                 = 5'(nf);
-        ctrl.fine_reversals     = 2'(reversals);
-        ctrl.fine_have_vote     = 1'(have_vote);
-        ctrl.fine_last_late     = 1'(last_late);
-        ctrl.fine_votes         = 2'(votes);
-        ctrl.fine_late_votes    = 2'(late_votes);
-        ctrl.fine_locked        = 1'(fine_locked);
-        ctrl.lock               = 1'(lock);
-        ctrl.loss_run           = 3'(loss_run);
-        ctrl.loss_down          = 1'(loss_down);
-        ctrl.timeout_count      = 8'(timeout);
-        ctrl.fine_history       = fine_history;
-        ctrl.fine_history_carry = 6'(carry);
-        ctrl.fine_history_valid = 6'(valid);
-        ctrl.trim_offset        = 7'(offset);
-        ctrl.trim_reversals     = 2'(trim_reversals);
-        ctrl.trim_have_vote     = 1'(trim_have_vote);
-        ctrl.trim_last_late     = 1'(trim_last_late);
-        ctrl.trim_votes         = 2'(trim_votes);
-        ctrl.trim_late_votes    = 2'(trim_late_votes);
-        ctrl.trim_history       = trim_history;
-        ctrl.trim_history_end   = 6'(trim_end);
-        ctrl.trim_history_valid = 6'(trim_valid);
-        ctrl.cal_fail           = 1'(cal_fail);
-        ctrl.run_req            = 1'b1;
-        ctrl.q_trim             = 1'b1;
+        ctrl.state                  = 3'(state);
+        ctrl.coarse                 = 5'(coarse);
+        ctrl.fine                   = 5'(fine);
+        ctrl.f_th                   = ctrl.thermometer(5'(fine));
+        ctrl.q_code                 = 8'(q_code);
+        ctrl.c_ld                   = 1'(c_ld);
+        ctrl.pass_repeated          = 1'(pass_repeated);
+        ctrl.nf                     = 5'(nf);
+        ctrl.fine_search.reversals  = 2'(reversals);
+        ctrl.fine_search.have_vote  = 1'(have_vote);
+        ctrl.fine_search.last_late  = 1'(last_late);
+        ctrl.fine_search.votes      = 2'(votes);
+        ctrl.fine_search.late_votes = 2'(late_votes);
+        ctrl.fine_locked            = 1'(fine_locked);
+        ctrl.lock                   = 1'(lock);
+        ctrl.loss_run               = 3'(loss_run);
+        ctrl.loss_down              = 1'(loss_down);
+        ctrl.timeout_count          = 8'(timeout);
+        ctrl.fine_history           = fine_history;
+        ctrl.fine_history_carry     = 6'(carry);
+        ctrl.fine_history_valid     = 6'(valid);
+        ctrl.trim_offset            = 7'(offset);
+        ctrl.trim_search.reversals  = 2'(trim_reversals);
+        ctrl.trim_search.have_vote  = 1'(trim_have_vote);
+        ctrl.trim_search.last_late  = 1'(trim_last_late);
+        ctrl.trim_search.votes      = 2'(trim_votes);
+        ctrl.trim_search.late_votes = 2'(trim_late_votes);
+        ctrl.trim_history           = trim_history;
+        ctrl.trim_history_end       = 6'(trim_end);
+        ctrl.trim_history_valid     = 6'(trim_valid);
+        ctrl.cal_fail               = 1'(cal_fail);
+        ctrl.run_req                = 1'b1;
+        ctrl.q_trim                 = 1'b1;
     endtask
 
     integer trace_fd = 0;
@@ -136,18 +137,18 @@ module smd_ctrl_cosim #(
             read_state(fd);
             $fclose(fd);
         end else begin
-            ctrl.state              = 3'd2;
-            ctrl.run_req            = 1'b1;
-            ctrl.q_trim             = 1'b1;
-            ctrl.nf                 = 5'(NF);
-            ctrl.coarse             = 5'(PRESET_C);
-            ctrl.fine               = 5'(PRESET_F);
-            ctrl.f_th               = ctrl.thermometer(5'(PRESET_F));
-            ctrl.trim_offset        = 7'(Q_OFF);
-            ctrl.q_code             = ctrl.quadrature_code(5'(PRESET_C), 5'(PRESET_F), 5'(NF), 7'(Q_OFF));
-            ctrl.trim_reversals     = 2'd3;
-            ctrl.trim_history       = {6{7'(Q_OFF)}};
-            ctrl.trim_history_valid = '1;
+            ctrl.state                  = 3'd2;
+            ctrl.run_req                = 1'b1;
+            ctrl.q_trim                 = 1'b1;
+            ctrl.nf                     = 5'(NF);
+            ctrl.coarse                 = 5'(PRESET_C);
+            ctrl.fine                   = 5'(PRESET_F);
+            ctrl.f_th                   = ctrl.thermometer(5'(PRESET_F));
+            ctrl.trim_offset            = 7'(Q_OFF);
+            ctrl.q_code                 = ctrl.quadrature_code(5'(PRESET_C), 5'(PRESET_F), 5'(NF), 7'(Q_OFF));
+            ctrl.trim_search.reversals  = 2'd3;
+            ctrl.trim_history           = {6{7'(Q_OFF)}};
+            ctrl.trim_history_valid     = '1;
         end
     end
 
