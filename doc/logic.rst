@@ -130,8 +130,9 @@ The trim runs from the first code load after reset, alongside fine acquisition, 
 never stops. It votes on the same edges as the fine loop, in acquisition and tracking
 only. Each vote of `qd_late` (the second hp later than the next pm, so 4q longer than T)
 moves q_off down, otherwise up, with the same step sizes, reversal rules and
-majority-of-three tracking as the fine loop, counted on its own votes. A new pass does
-not restart the trim. q_code is always computed from the live c, f, q_off and NF.
+majority-of-three tracking as the fine loop, counted on its own votes. One search block
+(`smd_search`) serves both. A new pass does not restart the trim, and only reset and the
+release of an override do. q_code is always computed from the live c, f, q_off and NF.
 
 q_off is a 7-bit signed register (-64 to 63) and stops at either end. `cal_fail` is set
 when a trim step leaves q_off at -64 or 63, and it stays set until reset. Trim is done
@@ -158,8 +159,8 @@ it then takes that pass as it takes its own: on the first later edge at which
 `stby_sync` may have fallen on that same reference edge, and `pass_done` is then still
 high from the last pass before standby. One ckdiv period later the pass has always
 ended. The logic takes c, sets f to the centre, and starts fine acquisition, 10 to 18
-reference cycles after `stby` falls. q_off and the trim state are kept over standby.
-Relock is counted from the `stby` edge.
+reference cycles after `stby` falls. q_off and the trim state are kept over standby,
+unless the override bit is cleared there. Relock is counted from the `stby` edge.
 
 `stby` must stay high for at least 16 reference cycles (two ckdiv periods). The logic
 samples `stby_sync` only on ckdiv edges, so a shorter pulse can pass unseen while rtm
@@ -236,9 +237,14 @@ The sequencer sees the override bit one edge after the write that sets it. While
 is set the loop takes no votes and the core is loaded with OVR_C, OVR_F and the
 quadrature code of those codes with OVR_Q as q_off. Entry always toggles `upd`, and a
 later write of an override register loads again on the next edge. Clearing the bit
-starts fine acquisition and the trim acquisition (steps of 4 again) from the override
-codes, with no measure pass. An override set during a pass or standby takes effect when
-the pass is taken.
+starts fine acquisition from the override codes, with no measure pass. An override set
+during a pass or standby takes effect when the pass is taken.
+
+Clearing the bit also restarts the trim acquisition on the edge of the write, in every
+state. The trim's votes, reversals and history are cleared, so the next trim vote steps
+by 4 from the q_off in place, and STATUS reads the trim as not done until it has settled
+again. A release in standby or during a pass thus keeps no vote from before the
+override, and the trim acquires again from the first vote after the pass.
 
 A forced measure pass is taken in acquisition and tracking only. It clears lock and
 requests the pass on the edge of the write, and the sequence runs from the pass.

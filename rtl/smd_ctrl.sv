@@ -221,17 +221,20 @@ module smd_ctrl (
 
     logic write_ctrl, write_ovr_c, write_ovr_f, write_ovr_q, write_nf, write_status;
     logic force_pass;
+    logic release_override;
 
     // Blocks with part-selects use always @(*), since Icarus warns on them inside always_comb
     // and the warning on stderr stops the Tcl scripts that compile this file.
     always @(*) begin
-        write_ctrl   = reg_we && reg_addr == ADDR_CTRL;
-        write_ovr_c  = reg_we && reg_addr == ADDR_OVR_C;
-        write_ovr_f  = reg_we && reg_addr == ADDR_OVR_F && reg_wdata <= 16'(F_TOP);
-        write_ovr_q  = reg_we && reg_addr == ADDR_OVR_Q;
-        write_nf     = reg_we && reg_addr == ADDR_NF && reg_wdata >= 16'd1 && reg_wdata <= 16'd16;
-        write_status = reg_we && reg_addr == ADDR_STATUS;
-        force_pass   = write_ctrl && reg_wdata[1];
+        write_ctrl       = reg_we && reg_addr == ADDR_CTRL;
+        write_ovr_c      = reg_we && reg_addr == ADDR_OVR_C;
+        write_ovr_f      = reg_we && reg_addr == ADDR_OVR_F && reg_wdata <= 16'(F_TOP);
+        write_ovr_q      = reg_we && reg_addr == ADDR_OVR_Q;
+        write_nf         = reg_we && reg_addr == ADDR_NF && reg_wdata >= 16'd1
+                           && reg_wdata <= 16'd16;
+        write_status     = reg_we && reg_addr == ADDR_STATUS;
+        force_pass       = write_ctrl && reg_wdata[1];
+        release_override = write_ctrl && override && !reg_wdata[2];
     end
 
     always_comb begin
@@ -370,7 +373,10 @@ module smd_ctrl (
         take_pass     = 1'b0;
         repeat_pass   = 1'b0;
         restart_fine  = 1'b0;
-        restart_trim  = 1'b0;
+        // Clearing the override bit restarts the trim on the edge of the write in any state.
+        // Votes kept from before the override would otherwise steer it from OVR_Q after a
+        // release in standby or in a pass.
+        restart_trim  = release_override;
         force_load    = 1'b0;
 
         case (state)
@@ -429,7 +435,6 @@ module smd_ctrl (
                 end else if (!override) begin
                     state_next   = ACQUIRE;
                     restart_fine = 1'b1;
-                    restart_trim = 1'b1;
                 end
             end
 

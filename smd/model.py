@@ -377,8 +377,12 @@ class Logic:
     def write(self, address, data):
         data &= 0xFFFF
         if address == CTRL:
+            released = self.override and not data & CTRL_OVERRIDE
             self.q_en = bool(data & CTRL_Q_EN)
             self.override = bool(data & CTRL_OVERRIDE)
+            # in any state, so that no vote from before the override steers the trim from OVR_Q
+            if released:
+                self.trim_search, self.trim_window = Search(), Window()
         elif address == OVR_C:
             self.ovr_c = data & 31
         elif address == OVR_F and data <= LOADS:
@@ -499,7 +503,6 @@ class Logic:
             elif not self.override:
                 self.state = ACQUIRE
                 self._restart_fine()
-                self.trim_search, self.trim_window = Search(), Window()
             else:
                 self._override_codes(force=False)
             return

@@ -617,3 +617,83 @@ async def bad_register_writes(dut):
     bench.check("the loop locks as usual", locked is not None)
     bench.check("NF still 10", bench.model.nf == 10 and await bench.read(NF_REG) == 10)
     bench.finish()
+
+
+# OVERRIDE CLEARED IN STANDBY
+
+async def override_cleared_in_standby(bench, q_off):
+    """Lock, enter override at (9, 8, q_off), raise stby, clear the override bit in standby
+    and let stby fall just after a ckdiv edge. Returns the records from the clear and the
+    index of the edge that stby falls after."""
+    p = plant()
+    await start(bench, p)
+    locked = await lock_and_hold(bench, 60, 2)
+    bench.check("locked before override", locked is not None)
+    await bench.write(OVR_C, 9)
+    await bench.write(OVR_F, 8)
+    await bench.write(OVR_Q, q_off & 127)
+    await bench.write(CTRL, CTRL_Q_EN | CTRL_OVERRIDE)
+    await bench.run_until(lambda record: record["state"] == model.OVERRIDE, 4)
+    await bench.run(2)
+    bench.check("override codes loaded", (bench.records[-1]["coarse"], bench.records[-1]["fine"],
+                                          bench.records[-1]["q_off"]) == (9, 8, q_off))
+
+    bench.stby_schedule[bench.core.n + 1] = True
+    await bench.run_until(lambda record: record["state"] == model.STANDBY, 4)
+    await bench.run(1)
+    cleared = len(bench.records)
+    await bench.write(CTRL, CTRL_Q_EN)
+    status = await bench.read(STATUS)
+    bench.check("STATUS reads trim not done once override is cleared",
+                status is not None and status >> 1 & 1 == 0, f"{status}")
+    await bench.run(2)
+
+    bench.stby_schedule[bench.core.n + 1] = False
+    fall = len(bench.records)
+    await bench.run(60)
+    return bench.records[cleared:], fall
+
+
+def trim_moves(records):
+    """q_off steps between consecutive records, zero steps left out."""
+    return [after["q_off"] - before["q_off"] for before, after in zip(records, records[1:])
+            if after["q_off"] != before["q_off"]]
+
+
+async def override_cleared_checks(bench, q_off):
+    records, fall = await override_cleared_in_standby(bench, q_off)
+    after = bench.records[fall:]
+    moves = trim_moves(after)
+    toward = 4 if q_off < 0 else -4
+    first_turn = next((i for i, move in enumerate(moves) if move * toward < 0), len(moves))
+    bench.check("cal_fail stays clear", not any(record["cal_fail"] for record in bench.records),
+                f"set at edge {next((r['edge'] for r in bench.records if r['cal_fail']), None)}")
+    bench.check("trim moves after the exit start with steps of 4",
+                first_turn > 0 and all(move == toward for move in moves[:first_turn]),
+                f"{moves[:first_turn + 2]}")
+    done = next((record["edge"] for record in records if record["trim_done"]), None)
+    steps_before = len(trim_moves([record for record in after if done is None
+                                   or record["edge"] <= done]))
+    bench.check("trim_done reads 0 from the clear until the trim settles again",
+                done is not None and done >= fall and steps_before >= model.WINDOW,
+                f"trim_done again at edge {done}, {steps_before} trim steps after the exit, "
+                f"stby fell after edge {fall}")
+    locked = next((record["edge"] for record in after if record["lock"]), None)
+    bench.check("lock within 30 ckdiv edges of the exit",
+                locked is not None and locked - fall <= 30,
+                f"lock {None if locked is None else locked - fall} edges after the exit")
+    bench.note(f"OVR_Q {q_off:+d}: lock {None if locked is None else locked - fall} edges after "
+               f"stby fell, trim moves {moves[:first_turn + 3]}, trim done "
+               f"{None if done is None else done - fall} edges after, cal_fail "
+               f"{bench.records[-1]['cal_fail']}")
+    bench.finish()
+
+
+@cocotb.test()
+async def override_cleared_in_standby_low(dut):
+    await override_cleared_checks(Bench(dut, "override_cleared_in_standby_low"), -63)
+
+
+@cocotb.test()
+async def override_cleared_in_standby_high(dut):
+    await override_cleared_checks(Bench(dut, "override_cleared_in_standby_high"), 63)

@@ -484,6 +484,27 @@ def test_override_loads_codes_and_releases_into_acquisition():
     assert loop.core.passes == passes
 
 
+
+def test_override_cleared_in_standby_restarts_the_trim():
+    loop = Loop(QUIET)
+    loop.run_to_lock(400)
+    loop.run(8 - loop.n % 8)
+    loop.write(loop.n, model.OVR_Q, 0x41)          # -63
+    loop.write(loop.n, model.CTRL, model.CTRL_Q_EN | model.CTRL_OVERRIDE)
+    edges(loop, 24)
+    loop.core.stby = True
+    edges(loop, 24)
+    loop.write(loop.n, model.CTRL, model.CTRL_Q_EN)
+    edges(loop, 8)
+    logic = loop.logic
+    assert logic.state == model.STANDBY and logic.q_off == -63
+    assert not logic.trim_done and logic.trim_search.reversals == 0 and not logic.trim_search.votes
+    loop.core.stby = False
+    rows = edges(loop, 400)
+    moves = [after[4] - before[4] for before, after in zip(rows, rows[1:]) if after[4] != before[4]]
+    assert moves[:4] == [4, 4, 4, 4]
+    assert not logic.cal_fail and logic.lock
+
 def test_forced_pass():
     loop = Loop(QUIET)
     loop.run_to_lock(400)
