@@ -173,9 +173,11 @@ Register block
 The register port is synchronous to ckdiv: `reg_we`, `reg_addr[3:0]` and `reg_wdata[15:0]`
 are taken on a rising edge, and `reg_rdata[15:0]` shows the addressed register
 combinationally. Unused bits read zero. An unmapped address (8 to 15) reads zero and
-ignores writes. A write of NF outside 1 to 16, or of an override f above 16, is refused
+ignores writes. A write of NF outside 1 to 11, or of an override f above 16, is refused
 and the register keeps its value. The whole 16-bit word is compared, so 33 is refused
-as NF although its low five bits are 1.
+as NF although its low five bits are 1. NF stops at 11 because each quadrature section
+decodes step codes 0 to 10 only, and with a larger NF the upper step codes would add no
+delay.
 
 .. list-table::
    :header-rows: 1
@@ -209,7 +211,7 @@ as NF although its low five bits are 1.
    * - 4
      - NF
      - read, write
-     - 4..0 fine steps per coarse unit, 1 to 16
+     - 4..0 fine steps per coarse unit, 1 to 11
      - 11
    * - 5
      - STATUS

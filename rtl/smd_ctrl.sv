@@ -146,15 +146,16 @@ module smd_ctrl (
     localparam logic [3:0] ADDR_CODES  = 4'd6;
     localparam logic [3:0] ADDR_QCODE  = 4'd7;
 
-    localparam int F_CENTRE  = 8;
-    localparam int F_TOP     = 16;
-    localparam int C_TOP     = 31;
-    localparam int HISTORY   = 6;     // steps seen by the lock and trim-done rules
-    localparam int SPAN      = 3;     // widest settled span, in steps
-    localparam int LOSS_RUN  = 6;     // steps in one direction that lose lock
-    localparam int TIMEOUT   = 160;   // ckdiv edges from a pass to fine lock
-    localparam int Q_LOW     = -64;
-    localparam int Q_HIGH    = 63;
+    localparam int F_CENTRE      = 8;
+    localparam int F_TOP         = 16;
+    localparam int C_TOP         = 31;
+    localparam int HISTORY       = 6;    // steps seen by the lock and trim-done rules
+    localparam int SPAN          = 3;    // widest settled span, in steps
+    localparam int LOSS_RUN      = 6;    // steps in one direction that lose lock
+    localparam int TIMEOUT       = 160;  // ckdiv edges from a pass to fine lock
+    localparam int Q_LOW         = -64;
+    localparam int Q_HIGH        = 63;
+    localparam int SECTION_STEPS = 11;   // step codes a quadrature section decodes (top NF)
 
     // HELPERS
 
@@ -231,7 +232,7 @@ module smd_ctrl (
         write_ovr_f      = reg_we && reg_addr == ADDR_OVR_F && reg_wdata <= 16'(F_TOP);
         write_ovr_q      = reg_we && reg_addr == ADDR_OVR_Q;
         write_nf         = reg_we && reg_addr == ADDR_NF && reg_wdata >= 16'd1
-                           && reg_wdata <= 16'd16;
+                           && reg_wdata <= 16'(SECTION_STEPS);
         write_status     = reg_we && reg_addr == ADDR_STATUS;
         force_pass       = write_ctrl && reg_wdata[1];
         release_override = write_ctrl && override && !reg_wdata[2];

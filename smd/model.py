@@ -18,6 +18,7 @@ SPAN = 3              # largest code less smallest code inside a settled window
 LOSS_RUN = 6          # tracking steps in one direction that clear lock
 TIMEOUT = 160         # ckdiv cycles from the start of acquisition to a new pass
 Q_OFF_MIN, Q_OFF_MAX = -64, 63
+SECTION_STEPS = 11    # step codes 0 to 10 of the qreg cell's fine decode, so the top NF
 TRACK_PERIOD = VOTES * DIVIDE
 
 # logic states, as read from STATUS
@@ -62,8 +63,9 @@ class Params:
             raise ModelError("period, unit and fine_step must be positive")
         if not (self.q_unit > 0 and self.q_step > 0 and self.q_fixed >= 0):
             raise ModelError("q_unit and q_step must be positive and q_fixed not negative")
-        if not 1 <= self.nf <= LOADS:
-            raise ModelError(f"nf must lie in 1 to {LOADS}")
+        if not 1 <= self.nf <= SECTION_STEPS:
+            raise ModelError(f"nf must lie in 1 to {SECTION_STEPS}, the step codes a quadrature "
+                             "section decodes")
         if self.noise < 0 or self.line_noise < 0:
             raise ModelError("noise and line_noise must not be negative")
         if not Q_OFF_MIN <= self.q_off_start <= Q_OFF_MAX:
@@ -111,7 +113,8 @@ def quadrature_code(c, f, NF, q_off):
 
 
 def section_delay(p, units, steps):
-    return p.q_fixed + units * p.q_unit + steps * p.q_step
+    """Delay of a quadrature section. A step code past the decode adds no load."""
+    return p.q_fixed + units * p.q_unit + min(steps, SECTION_STEPS - 1) * p.q_step
 
 
 def thermometer(f):
@@ -389,7 +392,7 @@ class Logic:
             self.ovr_f = data
         elif address == OVR_Q:
             self.ovr_q = (data & 63) - (data & 64)
-        elif address == NF_REG and 1 <= data <= LOADS:
+        elif address == NF_REG and 1 <= data <= SECTION_STEPS:
             self.nf = data
         elif address == STATUS and data & STATUS_OVF_SEEN:
             self.ovf_seen = False

@@ -12,9 +12,10 @@ TB = ROOT / "tb"
 RTL = ROOT / "rtl" / "smd_ctrl.sv"
 CASES = ("cold_lock_low_end", "cold_lock_high_end", "acquisition_10ps", "acquisition_overshoot",
          "acquisition_carry", "tracking_lock_noiseless", "standby_exit", "drift_ramp",
-         "loss_of_lock_period_step", "time_out_before_lock", "calibration_fails", "quadrature_disabled", "registers",
-         "c_ovf_during_pass", "c_ovf_every_pass", "bad_register_writes",
-         "override_cleared_in_standby_low", "override_cleared_in_standby_high")
+         "loss_of_lock_period_step", "time_out_before_lock", "calibration_fails",
+         "quadrature_disabled", "registers", "c_ovf_during_pass", "c_ovf_every_pass",
+         "bad_register_writes", "nf_beyond_decode", "override_cleared_in_standby_low",
+         "override_cleared_in_standby_high")
 
 
 class BenchError(Exception):

@@ -1,5 +1,6 @@
 import math
 import os
+from dataclasses import replace
 
 import cocotb
 import numpy as np
@@ -142,14 +143,16 @@ async def acquisition(bench, p, error, window=DITHER):
 @cocotb.test()
 async def acquisition_10ps(dut):
     bench = Bench(dut, "acquisition_10ps")
-    for corner, step in (("tt", 1.161), ("ss", 1.623), ("ff", 0.881)):
-        base = plant(fine_step=step, nf=round(plant().unit / step))
-        p = plant(fine_step=step, nf=base.nf, d_fix=path_for(base, 9, 8.5))
+    for corner, unit, step in (("tt", plant().unit, plant().fine_step), ("ss", 17.28, 1.623),
+                               ("ff", 8.68, 0.881)):
+        base = plant(unit=unit, fine_step=step, nf=round(unit / step))
+        p = replace(base, d_fix=path_for(base, 9, 8.5))
         cycles, passes = await acquisition(bench, p, 10.0)
         bench.check(f"{corner} step: 10 ps error in its dither span within 48 cycles",
                     cycles <= 48, f"{cycles} cycles")
         bench.check(f"{corner} step: no pass", passes == 0)
         bench.check(f"{corner} step: lock", any(record["lock"] for record in bench.records[-10:]))
+        bench.note(f"{corner}: u {unit} ps, s {step} ps, NF {p.nf}, in its span after {cycles} cycles")
     bench.finish()
 
 
@@ -607,7 +610,7 @@ async def bad_register_writes(dut):
     await start(bench, p)
     before = {address: await bench.read(address) for address in (CTRL, OVR_C, OVR_F, OVR_Q, NF_REG)}
     for address, data in ((9, 0xFFFF), (15, 0x0004), (8, 0x0001), (NF_REG, 0), (NF_REG, 17),
-                          (OVR_F, 17), (OVR_F, 0x0021)):
+                          (NF_REG, 12), (NF_REG, 16), (OVR_F, 17), (OVR_F, 0x0021)):
         await bench.write(address, data)
     after = {address: await bench.read(address) for address in before}
     bench.check("refused writes change nothing", after == before, f"{before} to {after}")
@@ -618,6 +621,32 @@ async def bad_register_writes(dut):
     bench.check("NF still 10", bench.model.nf == 10 and await bench.read(NF_REG) == 10)
     bench.finish()
 
+
+
+@cocotb.test()
+async def nf_beyond_decode(dut):
+    # a quadrature section decodes step codes 0 to 10, so NF stops at 11
+    bench = Bench(dut, "nf_beyond_decode")
+    p = plant()
+    await start(bench, p)
+    await bench.write(NF_REG, model.SECTION_STEPS)
+    bench.check("NF 11 taken", await bench.read(NF_REG) == model.SECTION_STEPS)
+    for data in range(model.SECTION_STEPS + 1, 17):
+        await bench.write(NF_REG, data)
+        bench.check(f"NF {data} refused, 11 kept",
+                    bench.model.nf == model.SECTION_STEPS
+                    and await bench.read(NF_REG) == model.SECTION_STEPS)
+    await bench.write(NF_REG, p.nf)
+    for data in (12, 16):
+        await bench.write(NF_REG, data)
+        bench.check(f"NF {data} refused, {p.nf} kept",
+                    bench.model.nf == p.nf and await bench.read(NF_REG) == p.nf)
+    locked = await lock_and_hold(bench, 60, 4)
+    bench.check("the loop locks", locked is not None)
+    steps = {record["q_code"] & 15 for record in bench.records}
+    bench.check("every quadrature step code within the decode",
+                max(steps) < model.SECTION_STEPS, f"step codes {sorted(steps)}")
+    bench.finish()
 
 # OVERRIDE CLEARED IN STANDBY
 

@@ -86,6 +86,7 @@ def test_quadrature_code():
     assert model.quadrature_code(31, 16, 10, 63) == (14, 4)       # 81 + 63 = 144
     assert model.quadrature_code(31, 16, 4, 63) == (15, 3)        # 35 + 63 past 16 NF - 1
     assert model.section_delay(QUIET, 2, 9) == pytest.approx(62.91)
+    assert model.section_delay(QUIET, 2, 15) == model.section_delay(QUIET, 2, 10)   # no load past 10
 
 
 def test_thermometer_count():
@@ -277,7 +278,7 @@ def test_register_reset_values():
 def test_register_write_and_read_back():
     logic = Logic(QUIET)
     for address, data, back in ((model.OVR_C, 0x0013, 19), (model.OVR_F, 16, 16),
-                                (model.OVR_Q, 0x0041, 0x41), (model.NF_REG, 12, 12),
+                                (model.OVR_Q, 0x0041, 0x41), (model.NF_REG, 11, 11),
                                 (model.CTRL, 0x0005, 5)):
         logic.write(address, data)
         assert logic.read(address) == back
@@ -289,8 +290,9 @@ def test_register_write_and_read_back():
 def test_bad_register_writes_are_refused():
     logic = Logic(QUIET)
     before = [logic.read(address) for address in range(8)]
-    for address, data in ((model.NF_REG, 0), (model.NF_REG, 17), (model.OVR_F, 17),
-                          (9, 0xFFFF), (15, 1), (model.CODES, 0x3FF), (model.QCODE, 0x7FFF)):
+    for address, data in ((model.NF_REG, 0), (model.NF_REG, 17), (model.NF_REG, 12),
+                          (model.NF_REG, 16), (model.OVR_F, 17), (9, 0xFFFF), (15, 1),
+                          (model.CODES, 0x3FF), (model.QCODE, 0x7FFF)):
         logic.write(address, data)
     assert [logic.read(address) for address in range(8)] == before
     assert logic.read(9) == 0
@@ -677,8 +679,9 @@ def test_command_says_when_line_noise_is_on(capsys):
 
 
 def test_bad_parameters():
-    for bad in (dict(unit=0.0), dict(nf=17), dict(q_step=0.0), dict(q_off_start=64), dict(line_noise=-0.1),
-                dict(exit_latency=1), dict(code_latency=8), dict(ckdiv_phase=8)):
+    for bad in (dict(unit=0.0), dict(nf=17), dict(nf=12), dict(q_step=0.0), dict(q_off_start=64),
+                dict(line_noise=-0.1), dict(exit_latency=1), dict(code_latency=8),
+                dict(ckdiv_phase=8)):
         with pytest.raises(ModelError):
             Params(**bad)
     with pytest.raises(ModelError, match="unknown parameter 'unitt'"):
