@@ -651,9 +651,10 @@ async def nf_beyond_decode(dut):
 # OVERRIDE CLEARED IN STANDBY
 
 async def override_cleared_in_standby(bench, q_off):
-    """Lock, enter override at (9, 8, q_off), raise stby, clear the override bit in standby
-    and let stby fall just after a ckdiv edge. Returns the records from the clear and the
-    index of the edge that stby falls after."""
+    """Lock, enter override at (9, 8, q_off) with two trim votes towards the near end of
+    q_off kept, raise stby, clear the override bit in standby and let stby fall just after
+    a ckdiv edge. Returns the records from the clear and the index of the edge that stby
+    falls after."""
     p = plant()
     await start(bench, p)
     locked = await lock_and_hold(bench, 60, 2)
@@ -661,7 +662,14 @@ async def override_cleared_in_standby(bench, q_off):
     await bench.write(OVR_C, 9)
     await bench.write(OVR_F, 8)
     await bench.write(OVR_Q, q_off & 127)
+
+    # noiseless votes come in runs of three, so the write's edge takes the second of a run
+    toward_end = [-1 if q_off < 0 else 1]
+    await bench.run_until(lambda record: bench.model.trim_search.votes == toward_end, 12)
     await bench.write(CTRL, CTRL_Q_EN | CTRL_OVERRIDE)
+    bench.check("two trim votes towards the end kept at override entry",
+                bench.model.trim_search.votes == 2 * toward_end,
+                f"{bench.model.trim_search.votes}")
     await bench.run_until(lambda record: record["state"] == model.OVERRIDE, 4)
     await bench.run(2)
     bench.check("override codes loaded", (bench.records[-1]["coarse"], bench.records[-1]["fine"],
