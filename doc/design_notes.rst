@@ -1448,3 +1448,40 @@ simulated in 6,116 s of CPU (121 s a simulated ns).
   (static_error for static_phase_error_ps) and stopped before printing it; fixed, and
   the figures above were read again from the run's data with smd.loopcheck.
 
+Logic repairs
+-------------
+
+Override released in standby (design review V9)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim was restarted only when the sequencer left override, on the edge after the
+override bit was cleared in the override state. A clear written in standby or during a
+pass left the trim's search and history as they were before the override, so after the
+exit pass the trim went on tracking from OVR_Q with up to two votes taken before the
+override. From OVR_Q = -63 with two late votes kept, the first step took q_off to -64 and
+set cal_fail, which stays until reset, and the trim then climbed by one step every three
+votes. Lock came 216 ckdiv edges after stby fell, and STATUS read trim done all along,
+because the history was kept as well.
+
+The write that clears the override bit now restarts the trim search and clears its history
+on the edge of the write, whatever the state, in the RTL and the model alike. The trim then
+acquires from OVR_Q in steps of 4, and lock comes 26 edges after stby falls from -63 and 24
+from +63. That time is the trim's travel at four codes an edge plus about nine edges for
+the pass, the reversals and the lock window, so by estimate the limit of 30 edges holds
+while the trim point lies within about 21 steps of 4 of OVR_Q.
+
+NF beyond the quadrature decode (design review V10)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each quadrature section decodes step codes 0 to 10 (ten loads in its fine stage), but the
+NF register took 1 to 16. From NF = 12 the step codes 11 and above add no delay, so the
+section's delay stops rising inside every unit and the trim meets dead codes. The model's
+section took every step code as a load, so neither the model nor the logic bench could
+show it, and acquisition_10ps built plants with NF 7 and 14 by pairing the typical unit
+with the slow and fast steps.
+
+NF writes above 11 are now refused and leave the register as it was, as NF = 0 and 17
+already were. The limit is one named constant in the RTL and the model, the model's
+parameters refuse NF above 11, and the model's section adds no delay past step code 10, as
+the cell does. Every corner has NF 10 or 11, so the loop itself is unchanged.
+acquisition_10ps now gives each corner its own unit and step.

@@ -334,3 +334,32 @@ Review of the corners work
        model_decision_delay_misfit_ps
      - pytest cases of the fit (known answer, both orders, a gap, garbled input); bench
        `model` prints a misfit of 0 at every corner
+   * - V9
+     - clearing the override bit in standby kept the trim's votes and history from before
+       the override. From OVR_Q = -63 with two late votes kept, the first vote after the exit
+       pass stepped q_off to -64 and set cal_fail, the trim then moved by single steps,
+       STATUS read trim done throughout, and lock came 216 ckdiv edges after stby fell (189
+       from +63). The model had the same rule, so the bench compared equal
+     - a legal register sequence sets cal_fail until reset and delays lock by about 190
+       edges
+     - a write that clears the override bit restarts the trim search and clears its history
+       on the edge of the write, in every state, in the RTL and the model alike
+     - logic bench cases override_cleared_in_standby_low and override_cleared_in_standby_high
+       (OVR_Q = -63 and +63): cal_fail stays 0, the trim moves after the exit start with 17
+       and 15 steps of 4, trim done reads 0 from the clear until the trim settles, and lock
+       comes 26 and 24 edges after stby fell, within the 30 required. On the RTL before the
+       repair both cases miss, with cal_fail set
+   * - V10
+     - the NF register accepted 1 to 16, but each quadrature section decodes step codes 0
+       to 10, so from NF = 12 the upper step codes added no delay. The model's section took
+       every step code as a load, and acquisition_10ps built plants with NF 7 and 14, which
+       no corner has
+     - dead quadrature codes at a register value the logic accepts
+     - NF writes above 11 are refused and leave the register as it was. The limit is one
+       named constant in the RTL and the model, the model's parameters refuse NF above 11,
+       and the model's section adds no delay past step code 10
+     - logic bench case nf_beyond_decode: NF 11 is taken, 12 to 16 are refused with the
+       register and the model keeping their NF, the loop locks, and no quadrature step code
+       exceeds 10. bad_register_writes also writes 12 and 16. acquisition_10ps runs each
+       corner's own unit and step (NF 10, 11 and 10) with its checks unchanged. On the RTL
+       before the repair both register cases miss
