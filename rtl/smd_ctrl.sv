@@ -350,11 +350,12 @@ module smd_ctrl (
     logic signed [7:0] trim_sum;
 
     // SEARCHES
-    // voting is decoded apart from the next-state block, which reads the searches' outputs:
-    // written inside it, its glitches would run round the searches and back without end in
-    // Icarus.
+    // voting is decoded outside the next-state block because that block reads the searches'
+    // outputs. Written inside it, voting would glitch on every pass through the block, and
+    // Icarus would loop round the searches without end.
 
-    assign voting = (state == ACQUIRE || state == TRACK) && !stby_sync && !override && !force_pass;
+    assign voting = (state == ACQUIRE || state == TRACK) && !stby_sync && !override
+                    && !force_pass;
 
     smd_search fine_search (
         .ckdiv, .rstn, .restart(restart_fine), .voting, .take(accept), .late(pd_late),

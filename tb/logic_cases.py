@@ -152,7 +152,8 @@ async def acquisition_10ps(dut):
                     cycles <= 48, f"{cycles} cycles")
         bench.check(f"{corner} step: no pass", passes == 0)
         bench.check(f"{corner} step: lock", any(record["lock"] for record in bench.records[-10:]))
-        bench.note(f"{corner}: u {unit} ps, s {step} ps, NF {p.nf}, in its span after {cycles} cycles")
+        bench.note(f"{corner}: u {unit} ps, s {step} ps, NF {p.nf}, "
+                   f"in its span after {cycles} cycles")
     bench.finish()
 
 
