@@ -1,6 +1,100 @@
 // Sequencer, fine-tune loop, quadrature trim and register block of the SMD deskew loop.
 `timescale 1ps/1ps
 
+// Bang-bang search of one code, shared by the fine loop and the quadrature trim.
+module smd_search (
+    input  logic       ckdiv,
+    input  logic       rstn,
+    input  logic       restart,     // fresh votes, steps of 4 again
+    input  logic       voting,
+    input  logic       take,        // keep this edge's vote
+    input  logic       late,
+    output logic       step,
+    output logic       down,
+    output logic [2:0] size,
+    output logic       turning      // third reversal, tracking from the next vote
+);
+
+    logic [1:0] reversals;          // 3 is tracking
+    logic       have_vote;
+    logic       last_late;
+    logic [1:0] votes;
+    logic [1:0] late_votes;
+
+    logic [1:0] reversals_next;
+    logic       have_vote_next, last_late_next;
+    logic [1:0] votes_next, late_votes_next;
+    logic       tracking;
+
+    assign tracking = reversals == 2'd3;
+
+    // VOTE
+    // Acquisition steps by 4, 2, then 1 as reversals are seen. Tracking steps by one on the
+    // majority of three fresh votes.
+    always_comb begin
+        step            = 1'b0;
+        down            = late;
+        size            = 3'd1;
+        turning         = 1'b0;
+        reversals_next  = reversals;
+        have_vote_next  = have_vote;
+        last_late_next  = last_late;
+        votes_next      = votes;
+        late_votes_next = late_votes;
+
+        if (voting && !tracking) begin
+            step           = 1'b1;
+            have_vote_next = 1'b1;
+            last_late_next = late;
+            if (have_vote && late != last_late) begin
+                reversals_next = reversals + 1'b1;
+                if (reversals == 2'd2) begin
+                    turning         = 1'b1;
+                    votes_next      = '0;
+                    late_votes_next = '0;
+                end
+            end
+            case (reversals_next)
+                2'd0:    size = 3'd4;
+                2'd1:    size = 3'd2;
+                default: size = 3'd1;
+            endcase
+        end else if (voting) begin
+            if (votes == 2'd2) begin
+                step            = 1'b1;
+                down            = (late_votes + late) >= 2;
+                votes_next      = '0;
+                late_votes_next = '0;
+            end else begin
+                votes_next      = votes + 1'b1;
+                late_votes_next = late_votes + late;
+            end
+        end
+    end
+
+    always_ff @(posedge ckdiv or negedge rstn) begin
+        if (!rstn) begin
+            reversals  <= '0;
+            have_vote  <= 1'b0;
+            last_late  <= 1'b0;
+            votes      <= '0;
+            late_votes <= '0;
+        end else if (restart) begin
+            reversals  <= '0;
+            have_vote  <= 1'b0;
+            votes      <= '0;
+            late_votes <= '0;
+        end else if (take) begin
+            reversals  <= reversals_next;
+            have_vote  <= have_vote_next;
+            last_late  <= last_late_next;
+            votes      <= votes_next;
+            late_votes <= late_votes_next;
+        end
+    end
+
+endmodule
+
 module smd_ctrl (
     input  logic        ckdiv,
     input  logic        rstn,
@@ -52,15 +146,16 @@ module smd_ctrl (
     localparam logic [3:0] ADDR_CODES  = 4'd6;
     localparam logic [3:0] ADDR_QCODE  = 4'd7;
 
-    localparam int F_CENTRE  = 8;
-    localparam int F_TOP     = 16;
-    localparam int C_TOP     = 31;
-    localparam int HISTORY   = 6;     // steps seen by the lock and trim-done rules
-    localparam int SPAN      = 3;     // widest settled span, in steps
-    localparam int LOSS_RUN  = 6;     // steps in one direction that lose lock
-    localparam int TIMEOUT   = 160;   // ckdiv edges from a pass to fine lock
-    localparam int Q_LOW     = -64;
-    localparam int Q_HIGH    = 63;
+    localparam int F_CENTRE      = 8;
+    localparam int F_TOP         = 16;
+    localparam int C_TOP         = 31;
+    localparam int HISTORY       = 6;    // steps seen by the lock and trim-done rules
+    localparam int SPAN          = 3;    // widest settled span, in steps
+    localparam int LOSS_RUN      = 6;    // steps in one direction that lose lock
+    localparam int TIMEOUT       = 160;  // ckdiv edges from a pass to fine lock
+    localparam int Q_LOW         = -64;
+    localparam int Q_HIGH        = 63;
+    localparam int SECTION_STEPS = 11;   // step codes a quadrature section decodes (top NF)
 
     // HELPERS
 
@@ -93,15 +188,6 @@ module smd_ctrl (
         return {units, remainder[3:0]};
     endfunction
 
-    // Fine step size by reversals seen: 4, 2, then 1
-    function automatic logic [2:0] step_size(input logic [1:0] reversals);
-        case (reversals)
-            2'd0:    return 3'd4;
-            2'd1:    return 3'd2;
-            default: return 3'd1;
-        endcase
-    endfunction
-
     // REGISTERS
 
     logic [4:0]        nf;
@@ -115,11 +201,6 @@ module smd_ctrl (
     logic signed [6:0] trim_offset;
 
     // fine loop
-    logic [1:0]  fine_reversals;
-    logic        fine_have_vote;
-    logic        fine_last_late;
-    logic [1:0]  fine_votes;
-    logic [1:0]  fine_late_votes;
     logic        fine_locked;
     logic [2:0]  loss_run;
     logic        loss_down;
@@ -129,13 +210,7 @@ module smd_ctrl (
     logic [HISTORY-1:0] fine_history_carry;
     logic [HISTORY-1:0] fine_history_valid;
 
-    // trim; trim_reversals = 3 is tracking
-    logic [1:0]  trim_reversals;
-    logic        trim_have_vote;
-    logic        trim_last_late;
-    logic [1:0]  trim_votes;
-    logic [1:0]  trim_late_votes;
-
+    // trim
     logic [HISTORY-1:0][6:0] trim_history;
     logic [HISTORY-1:0] trim_history_end;
     logic [HISTORY-1:0] trim_history_valid;
@@ -147,17 +222,20 @@ module smd_ctrl (
 
     logic write_ctrl, write_ovr_c, write_ovr_f, write_ovr_q, write_nf, write_status;
     logic force_pass;
+    logic release_override;
 
     // Blocks with part-selects use always @(*), since Icarus warns on them inside always_comb
     // and the warning on stderr stops the Tcl scripts that compile this file.
     always @(*) begin
-        write_ctrl   = reg_we && reg_addr == ADDR_CTRL;
-        write_ovr_c  = reg_we && reg_addr == ADDR_OVR_C;
-        write_ovr_f  = reg_we && reg_addr == ADDR_OVR_F && reg_wdata <= 16'(F_TOP);
-        write_ovr_q  = reg_we && reg_addr == ADDR_OVR_Q;
-        write_nf     = reg_we && reg_addr == ADDR_NF && reg_wdata >= 16'd1 && reg_wdata <= 16'd16;
-        write_status = reg_we && reg_addr == ADDR_STATUS;
-        force_pass   = write_ctrl && reg_wdata[1];
+        write_ctrl       = reg_we && reg_addr == ADDR_CTRL;
+        write_ovr_c      = reg_we && reg_addr == ADDR_OVR_C;
+        write_ovr_f      = reg_we && reg_addr == ADDR_OVR_F && reg_wdata <= 16'(F_TOP);
+        write_ovr_q      = reg_we && reg_addr == ADDR_OVR_Q;
+        write_nf         = reg_we && reg_addr == ADDR_NF && reg_wdata >= 16'd1
+                           && reg_wdata <= 16'(SECTION_STEPS);
+        write_status     = reg_we && reg_addr == ADDR_STATUS;
+        force_pass       = write_ctrl && reg_wdata[1];
+        release_override = write_ctrl && override && !reg_wdata[2];
     end
 
     always_comb begin
@@ -247,17 +325,11 @@ module smd_ctrl (
     logic [7:0]        q_code_next;
     logic              c_ld_next;
 
-    logic        fine_step, fine_down, carry;
+    logic        fine_step, fine_down, fine_turning, carry;
     logic [2:0]  fine_size;
-    logic [1:0]  fine_reversals_next;
-    logic        fine_have_vote_next, fine_last_late_next;
-    logic [1:0]  fine_votes_next, fine_late_votes_next;
 
     logic        trim_step, trim_down, trim_at_end;
     logic [2:0]  trim_size;
-    logic [1:0]  trim_reversals_next;
-    logic        trim_have_vote_next, trim_last_late_next;
-    logic [1:0]  trim_votes_next, trim_late_votes_next;
 
     logic [2:0]  loss_run_next;
     logic        loss_down_next;
@@ -277,6 +349,24 @@ module smd_ctrl (
     logic        accept;
     logic signed [7:0] trim_sum;
 
+    // SEARCHES
+    // voting is decoded outside the next-state block because that block reads the searches'
+    // outputs. Written inside it, voting would glitch on every pass through the block, and
+    // Icarus would loop round the searches without end.
+
+    assign voting = (state == ACQUIRE || state == TRACK) && !stby_sync && !override
+                    && !force_pass;
+
+    smd_search fine_search (
+        .ckdiv, .rstn, .restart(restart_fine), .voting, .take(accept), .late(pd_late),
+        .step(fine_step), .down(fine_down), .size(fine_size), .turning(fine_turning)
+    );
+
+    smd_search trim_search (
+        .ckdiv, .rstn, .restart(restart_trim), .voting, .take(accept), .late(qd_late),
+        .step(trim_step), .down(trim_down), .size(trim_size), .turning()
+    );
+
     always @(*) begin
         // SEQUENCE
         state_next    = state;
@@ -285,9 +375,11 @@ module smd_ctrl (
         take_pass     = 1'b0;
         repeat_pass   = 1'b0;
         restart_fine  = 1'b0;
-        restart_trim  = 1'b0;
+        // Clearing the override bit restarts the trim on the edge of the write in any state.
+        // Votes kept from before the override would otherwise steer it from OVR_Q after a
+        // release in standby or in a pass.
+        restart_trim  = release_override;
         force_load    = 1'b0;
-        voting        = 1'b0;
 
         case (state)
             START: begin
@@ -331,8 +423,6 @@ module smd_ctrl (
                     state_next    = MEASURE;
                     meas_req_next = 1'b1;
                     clear_lock    = 1'b1;
-                end else begin
-                    voting = 1'b1;
                 end
             end
 
@@ -347,47 +437,15 @@ module smd_ctrl (
                 end else if (!override) begin
                     state_next   = ACQUIRE;
                     restart_fine = 1'b1;
-                    restart_trim = 1'b1;
                 end
             end
 
             default: state_next = START;
         endcase
 
-        // FINE VOTE
-        fine_step            = 1'b0;
-        fine_down            = pd_late;
-        fine_size            = 3'd1;
-        fine_reversals_next  = fine_reversals;
-        fine_have_vote_next  = fine_have_vote;
-        fine_last_late_next  = fine_last_late;
-        fine_votes_next      = fine_votes;
-        fine_late_votes_next = fine_late_votes;
-
-        if (voting && state == ACQUIRE) begin
-            fine_step           = 1'b1;
-            fine_have_vote_next = 1'b1;
-            fine_last_late_next = pd_late;
-            if (fine_have_vote && pd_late != fine_last_late) begin
-                fine_reversals_next = fine_reversals + 1'b1;
-                if (fine_reversals == 2'd2) begin
-                    state_next           = TRACK;
-                    fine_votes_next      = '0;
-                    fine_late_votes_next = '0;
-                end
-            end
-            fine_size = step_size(fine_reversals_next);
-        end else if (voting && state == TRACK) begin
-            if (fine_votes == 2'd2) begin
-                fine_step            = 1'b1;
-                fine_down            = (fine_late_votes + pd_late) >= 2;
-                fine_votes_next      = '0;
-                fine_late_votes_next = '0;
-            end else begin
-                fine_votes_next      = fine_votes + 1'b1;
-                fine_late_votes_next = fine_late_votes + pd_late;
-            end
-        end
+        // FINE STATE
+        if (voting && fine_turning)
+            state_next = TRACK;
 
         // RING SHIFTER
         // A multiple step is taken one step at a time, so that a carry and its wrap by NF
@@ -419,40 +477,7 @@ module smd_ctrl (
             end
         end
 
-        // TRIM VOTE
-        trim_step            = 1'b0;
-        trim_down            = qd_late;
-        trim_size            = 3'd1;
-        trim_reversals_next  = trim_reversals;
-        trim_have_vote_next  = trim_have_vote;
-        trim_last_late_next  = trim_last_late;
-        trim_votes_next      = trim_votes;
-        trim_late_votes_next = trim_late_votes;
-
-        if (voting && trim_reversals != 2'd3) begin
-            trim_step           = 1'b1;
-            trim_have_vote_next = 1'b1;
-            trim_last_late_next = qd_late;
-            if (trim_have_vote && qd_late != trim_last_late) begin
-                trim_reversals_next = trim_reversals + 1'b1;
-                if (trim_reversals == 2'd2) begin
-                    trim_votes_next      = '0;
-                    trim_late_votes_next = '0;
-                end
-            end
-            trim_size = step_size(trim_reversals_next);
-        end else if (voting) begin
-            if (trim_votes == 2'd2) begin
-                trim_step            = 1'b1;
-                trim_down            = (trim_late_votes + qd_late) >= 2;
-                trim_votes_next      = '0;
-                trim_late_votes_next = '0;
-            end else begin
-                trim_votes_next      = trim_votes + 1'b1;
-                trim_late_votes_next = trim_late_votes + qd_late;
-            end
-        end
-
+        // TRIM CLAMP
         trim_offset_next = trim_offset;
         trim_at_end      = 1'b0;
         if (trim_step) begin
@@ -582,11 +607,6 @@ module smd_ctrl (
 
     always_ff @(posedge ckdiv or negedge rstn) begin
         if (!rstn) begin
-            fine_reversals     <= '0;
-            fine_have_vote     <= 1'b0;
-            fine_last_late     <= 1'b0;
-            fine_votes         <= '0;
-            fine_late_votes    <= '0;
             fine_locked        <= 1'b0;
             lock               <= 1'b0;
             loss_run           <= '0;
@@ -596,10 +616,6 @@ module smd_ctrl (
             fine_history_valid <= '0;
             fine_history       <= '0;
         end else if (restart_fine) begin
-            fine_reversals     <= '0;
-            fine_have_vote     <= 1'b0;
-            fine_votes         <= '0;
-            fine_late_votes    <= '0;
             fine_locked        <= 1'b0;
             lock               <= 1'b0;
             loss_run           <= '0;
@@ -611,11 +627,6 @@ module smd_ctrl (
             lock        <= 1'b0;
             loss_run    <= '0;
         end else if (voting) begin
-            fine_reversals     <= fine_reversals_next;
-            fine_have_vote     <= fine_have_vote_next;
-            fine_last_late     <= fine_last_late_next;
-            fine_votes         <= fine_votes_next;
-            fine_late_votes    <= fine_late_votes_next;
             loss_run           <= loss_run_next;
             loss_down          <= loss_down_next;
             fine_history       <= fine_history_next;
@@ -634,28 +645,14 @@ module smd_ctrl (
 
     always_ff @(posedge ckdiv or negedge rstn) begin
         if (!rstn) begin
-            trim_reversals     <= '0;
-            trim_have_vote     <= 1'b0;
-            trim_last_late     <= 1'b0;
-            trim_votes         <= '0;
-            trim_late_votes    <= '0;
             cal_fail           <= 1'b0;
             trim_history_end   <= '0;
             trim_history_valid <= '0;
             trim_history       <= '0;
         end else if (restart_trim) begin
-            trim_reversals     <= '0;
-            trim_have_vote     <= 1'b0;
-            trim_votes         <= '0;
-            trim_late_votes    <= '0;
             trim_history_end   <= '0;
             trim_history_valid <= '0;
         end else if (accept) begin
-            trim_reversals     <= trim_reversals_next;
-            trim_have_vote     <= trim_have_vote_next;
-            trim_last_late     <= trim_last_late_next;
-            trim_votes         <= trim_votes_next;
-            trim_late_votes    <= trim_late_votes_next;
             trim_history       <= trim_history_next;
             trim_history_end   <= trim_history_end_next;
             trim_history_valid <= trim_history_valid_next;
