@@ -335,13 +335,19 @@ logic's at the end.
    * - codes at the end, core and logic (c, f, q)
      - (16, 12, 58) both
      - (3, 12, 7) both
-   * - CPU (deck, line code deck)
-     - 609 s, 88 s
-     - 519 s, not read
+   * - CPU of the deck
+     - 636 s
+     - 583 s
 
 At ss the two edges before the corrected one read -27.9 and -28.2 ps, from pulses that were in
 the mirror line while the pass loaded c. The pass's own error (f = 8 against the fine code
-the corner needs) is the -10.1 ps that the first vote then moves by four steps.
+the corner needs) is the -10.1 ps that the first vote then moves by four steps. The figures
+are from the runs on the logic with the repairs of design review V9 and V10 merged, and the
+runs before that merge gave the same figures.
+
+Read in both runs after reset release: ckdiv stays within 0.9 mV (ss) and 1.4 mV (ff) of its
+rails inside each level (25 ps either side of each edge left out), upd, ldt, pass, samp and
+pass_done within 26 mV, and stby_sync, which never moves, within 32 mV (4 % of the supply).
 
 Coarse code window
 ------------------
