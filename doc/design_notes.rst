@@ -200,7 +200,8 @@ Integration
   reset code. The old logic had hidden both, because run_req stayed low until its first
   ckdiv edge. The deck now presets rtm's standby, measure and load synchronisers at rest
   (bench::rtm_ic). The rerun held one edge a cycle from 11.94 ps and stepped by 4 twice (f
-  from 9 to 5 to 1), ending at 2.86 ps.
+  from 9 to 5 to 1), ending at 2.86 ps. Resets in rtm and the fine register have since
+  replaced these presets and the register's idle ones (Power-up from zero volts, below).
 - Read in the 18-cycle transistor loop runs of the sign-off run on commit d71f39b (the
   saved vectors of bench loop, after the first six cycles): ckdiv stays within 0.8 / 0.9 /
   1.4 mV of its rails inside each level at tt / ss / ff (0.12 to 0.19 % of the supply,
