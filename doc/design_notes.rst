@@ -259,6 +259,13 @@ reset code.
 - benches/fine_freg.sp starts with the follower powered up against ldt and reset held over
   the first pm. The same deck with rstn tied high loads th over the held code (4 hold errors
   at tt), and with the reset it has none.
+- The line code deck (benches/linecode.sp) had been started by rtm's measure synchroniser
+  as it powered up, not by its request: r1 came up high, and the pass ran one cycle before
+  the request could reach it (sampling edge at 925 ps at tt, now 1,174 ps). With the reset
+  the pass follows the request. The codes are unchanged at every frequency and corner, and the
+  front at the sampling edge moved by -0.027 to -0.034 units, which moves the samplers'
+  decision-delay bound of bench model from 4.06 / 8.03 / 4.86 ps to 4.39 / 8.60 / 5.01 ps at
+  tt / ss / ff (sign-off run on c12e74e). The relock figures did not move.
 
 Block benches before and after, run by hand at each corner (benches/rtm.sp and
 benches/fine_freg.sp, the older deck for the register before):
@@ -794,7 +801,7 @@ Bench `loop` therefore runs it in two halves side by side:
   matched every field, trim included, with the halves' ckdiv edges 0.003 ps apart and the
   errors 0.04 ps apart over the overlap.
 
-Bench loop in the sign-off run on commit c7d880b (CI, schematic, the model from the same
+Bench loop in the sign-off run on commit c12e74e (CI, schematic, the model from the same
 start):
 
 .. list-table::
@@ -814,7 +821,7 @@ start):
      - 5, 3, 3.406
    * - halves' ckdiv edges apart, error difference over the overlap (ps)
      - 0.003, 0.063
-     - -0.001, 0.106
+     - 0.002, 0.106
      - -0.003, 0.042
    * - trim at the split, first half's end and second half's start (q_off)
      - -5, -7
@@ -829,21 +836,26 @@ start):
      - -5.500, -5.500
      - -12.500, -11.500
    * - final dither, errors at its codes (ps)
-     - 99 and 100, -0.569 and 0.698
-     - 47 and 48, -0.829 and 0.706
-     - 169 and 170, -1.007 and -0.012
+     - 99 and 100, -0.570 and 0.698
+     - 47 and 48, -0.850 and 0.706
+     - 169 and 170, -1.008 and -0.013
    * - static phase error, signed (ps)
      - 0.064
-     - -0.062
+     - -0.072
      - -0.510
    * - model_settle_error_pct, model_code_error_pct
      - 0.00, 0.00
      - 0.00, 0.00
      - 20.00, 8.00
    * - power in the second half (mW)
-     - 0.4942
-     - 0.4052
-     - 0.5988
+     - 0.4944
+     - 0.4123
+     - 0.5991
+
+The run on c7d880b, before the resets of design review V4, gave the same figures to within
+0.003 ps except at ss (error -0.829 ps at the lower dither code, static phase error -0.062 ps,
+0.4052 mW) and in the power at tt and ff (0.4942 and 0.5988 mW). The deck now leaves the synchronisers and the fine
+register's follower to reset instead of presetting them.
 
 - At ff the transistors reach the dither one vote after the model and one code lower (169 and
   170 against 170 and 171), because at code 170 the model puts the error 0.11 ps on the early
@@ -1335,11 +1347,72 @@ the tree-end periods, and the register loads per upd toggle. 15 reference cycles
 CPU ledger
 ----------
 
-CPU seconds of each CI bench at each corner in the sign-off run on commit c7d880b (2026-12-21,
+CPU seconds of each CI bench at each corner in the sign-off run on commit c12e74e (2026-12-21,
 .ci/run on a clean clone with an empty HOME, 8 cores), as each bench prints it (bench_cpu_s:
 the bench process and every run it waited for, from /proc). signoff runs eight bench corners
 side by side in the order of the specification's rows, so the loop benches start last, once
 the first block benches have ended, and each runs its two halves on cores of their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss
+     - ff
+   * - lines
+     - 610
+     - 575
+     - 618
+   * - quad
+     - 394
+     - 366
+     - 425
+   * - mismatch (tt only)
+     - 953
+     -
+     -
+   * - noise (ss only)
+     -
+     - 245
+     -
+   * - model
+     - 526
+     - 496
+     - 544
+   * - loop (whole bench)
+     - 2,459
+     - 2,034
+     - 2,455
+   * - loop: first half, second half of the settled run
+     - 1,326, 899
+     - 1,019, 803
+     - 819, 1,413
+   * - logic (once)
+     - not printed
+     -
+     -
+
+The benches add up to 12,699 CPU-seconds (212 CPU-minutes), and .ci/run took 38 minutes of
+wall time. Every bench took about 40 % less CPU than in the run on c7d880b below, although
+its decks are the same apart from the resets of design review V4, which add a few devices to
+rtm and the fine register: the machine ran faster that day, so figures from different days
+compare only loosely. The power-up bench is a make target outside CI, at about 600
+CPU-seconds a corner for its deck.
+
+Time left for the flow and release work, by estimate: a fault reruns its bench at every corner
+after every other check, side by side, so the fault on a model row adds about the longest
+model corner run at the end of CI (9 minutes at today's speed, 15 to 20 on a slower day), and
+the flow bench runs among the others (its own CPU is not measured yet). On the 58 minutes of
+the run on c7d880b that came to 75 to 80 minutes, on or over the 75 allowed, so the loop
+benches must still start earlier or the block benches cost less before the faults land.
+
+Earlier ledgers
+~~~~~~~~~~~~~~~
+
+CPU seconds of each CI bench at each corner in the sign-off run on commit c7d880b
+(2026-12-21, before the resets of design review V4, .ci/run on a clean clone with an empty
+HOME, 8 cores), as each bench prints it (bench_cpu_s), the benches run as in the ledger above.
 
 .. list-table::
    :header-rows: 1
@@ -1397,9 +1470,6 @@ about 75 to 80 minutes, on or over the 75 allowed. Before the faults land, the l
 start earlier or the block benches must cost less: the loop's critical path is its preamble
 (line, path, settling and offset runs, about 8 minutes) and the longer half (about 30 minutes
 under load), and it starts only after about 15 minutes, when the first block benches end.
-
-Earlier ledgers
-~~~~~~~~~~~~~~~
 
 CPU seconds of each CI bench at each corner in the sign-off run on commit ec84adb
 (2026-12-21, .ci/run on a clean clone with an empty HOME, 8 cores, seven benches side by

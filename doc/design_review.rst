@@ -273,13 +273,9 @@ Review of the corners work
        bench fails unless the first half ends in that state. The quadrature trim's fields
        are printed but left out of the check, because the model does not give the trim
        detector's votes near its flip
-     - bench `loop` at tt, ss and ff in the sign-off run on c7d880b: static phase error
-       0.064 / 0.062 /
-       0.510 ps, model_settle 0.00 /
-       0.00 / 20.00 %, model_code
-       0.00 / 0.00 /
-       8.00 % (design notes, Settled loop on transistors, Split run
-       in bench loop)
+     - bench `loop` at tt, ss and ff in the sign-off run on c12e74e: static phase error
+       0.064 / 0.072 / 0.510 ps, model_settle 0.00 / 0.00 / 20.00 %, model_code 0.00 / 0.00 /
+       8.00 % (design notes, Settled loop on transistors, Split run in bench loop)
    * - V2
      - a fault on a relock row reran the whole bench `model` (2,000 to 3,300 CPU-seconds a
        corner) at every corner after every other check
@@ -290,8 +286,8 @@ Review of the corners work
      - bench `model` took 668 / 748 / 808 CPU-seconds at tt / ss / ff by hand, under the 900
        allowed, and 855.7 / 758.4 / 865.0 in
        the sign-off run on c7d880b; on a fuller machine in an earlier CI run it took up to
-       1,087, so the margin is thin. The CPU ledger (design notes) keeps every bench at every
-       corner
+       1,087, so the margin is thin; 526 / 496 / 544 in the run on c12e74e, on a faster day.
+       The CPU ledger (design notes) keeps every bench at every corner
    * - V3
      - the loop deck's time step was not converged: 12.01 / 10.34 / 9.93 ps of error at
        2 / 1 / 0.5 ps

@@ -37,25 +37,32 @@ that made it (`tclsh tcl/smd_bench.tcl BENCH -corner C`, or `signoff run`).
 | main clock duty after trim, quadrature clock on and off (%) | 51.441 | 51.710 | 50.644 | 47 to 53 | schematic, bench quad |
 | quadrature tap over two mismatch seeds (20 mV delvtrand), worst (ps) | 2.100 | | | 5 | schematic, seeds 1 and 2 in bench mismatch |
 | random jitter, ckin to tree end, 1 MHz to 2 GHz (ps rms) | | 0.5770 | | 1.0 at ss | estimate from kick sensitivities and .noise along the edge (schematic), bench noise |
-| samplers' decision delay after sck (ps) | 4.0629 | 8.0316 | 4.8570 | | least delay that gives the codes of the 3.7 and 4.0 GHz passes, bench model |
+| samplers' decision delay after sck (ps) | 4.3864 | 8.6003 | 5.0128 | | least delay that gives the codes of the 3.7 and 4.0 GHz passes, bench model |
 | loop offset at the detector, both receivers (ps) | -0.267 | -0.454 | -0.255 | | schematic, offset bench in bench model |
 | stby to pass latency (reference cycles) | 1.7042 to 2.58696 | 1.77008 to 2.6512 | 1.66252 to 2.54504 | at most 3 (design review R5) | schematic, rtm latency deck in bench model |
 | relock error at cycle 8 (coarse units) | 0.7950 | 0.7313 | 0.5803 | 1 | model with this corner's bench figures, noiseless, worst over drift -2.5 to +2.5 units, entry f 0, 8, 16 and every ckdiv phase |
 | relock error at cycle 350 (fine steps) | 1.1984 | 0.7803 | 0.8679 | 2 | same |
 | cold lock (reference cycles) | 88 | 104 | 104 | 400 (stretch) | model, same figures, with 0.63 ps rms of line noise (the slow corner's jitter estimate as a bound) |
 | settled run: settling cycles from 10 ps off lock, transistors and model | 40, 40 | 32, 32 | 40, 32 | | bench loop: schematic closed loop with the logic in d_cosim, in two halves; model from the same start |
-| static phase error, dwell-weighted over the dither (ps) | 0.064 | 0.062 | 0.510 | 4 | schematic, same run (1 ps step; step error about 0.24 ps) |
+| static phase error, dwell-weighted over the dither (ps) | 0.064 | 0.072 | 0.510 | 4 | schematic, same run (1 ps step; step error about 0.24 ps) |
 | model against transistors: settling cycles, code move (%) | 0.00, 0.00 | 0.00, 0.00 | 20.00, 8.00 | 20, 20 | model and schematic, same run |
-| core power in the dither (mW) | 0.4942 | 0.4052 | 0.5988 | 2.5 at tt | schematic, second half of the same run |
+| core power in the dither (mW) | 0.4944 | 0.4123 | 0.5991 | 2.5 at tt | schematic, second half of the same run |
 | lock held (two-run fallback) | 1 | 1 | 1 | 1 | bench loop: settling run to the lock flag, and the settled run's count and correction sign |
 | settling run to the lock flag from 10 ps off lock (cycles) | 96 | 88 | 104 | | bench loop: RTL in Icarus around the model's core fitted to the corner's schematic runs |
-| logic bench: failures, cases; reset test: unknown outputs | 0, 16; 0 | | | 0, at least 4; 0 | RTL in Icarus around the model's core (cocotb), typical plant |
+| logic bench: failures, cases; reset test: unknown outputs | 0, 19; 0 | | | 0, at least 4; 0 | RTL in Icarus around the model's core (cocotb), typical plant |
 
 All figures above are from one run: `signoff run signoff/smd.toml` in CI (.ci/run) on a
-clean clone of commit c7d880b, 2026-12-21, with an empty HOME, which ran the benches side by
-side on 8 cores in 58 minutes of wall time for the whole of .ci/run and ended SIGNOFF OPEN
+clean clone of commit c12e74e, 2026-12-21, with an empty HOME, which ran the benches side by
+side on 8 cores in 38 minutes of wall time for the whole of .ci/run and ended SIGNOFF OPEN
 with 18 of 24 rows passed; every row still open is a part of the flow and release work on the
 pending list.
+
+The core reaches a known state from reset alone. `make powerup` (schematic, 4 GHz) ramps the
+supplies from 0 V with no preset on any node and releases reset two cycles later: at ff,
+-40 C, 0.735 V and at ss, 125 C, 0.665 V it ran exactly one measure pass, which loaded the
+line code of the corner (16 and 3), loaded every code the logic sent, and ended with the
+core's c, f and quadrature codes equal to the logic's (design notes, Power-up from zero
+volts). These two runs are not part of CI.
 
 Bench loop runs the settled transistor run at every corner: the core, the real tree and the
 logic in d_cosim from codes about 10 ps off lock, for the cycles that the model from the same
