@@ -35,9 +35,9 @@ def _ones(traces, names, time, level, path):
 
 
 def _toggles(traces, name, level, after, path):
-    rises = _edges(traces, name, level, "rise", path)
-    falls = _edges(traces, name, level, "fall", path)
-    return np.sort(np.concatenate([rises, falls])[np.concatenate([rises, falls]) > after])
+    edges = np.concatenate([_edges(traces, name, level, "rise", path),
+                            _edges(traces, name, level, "fall", path)])
+    return np.sort(edges[edges > after])
 
 
 def analyse(path, vdd, period):
