@@ -11,12 +11,12 @@ THERMOMETER = 16
 COARSE_BITS = 5
 
 
-def _edges(traces, name, level, edge, path):
+def signal_edges(traces, name, level, edge, path):
     signal = trace(traces, name, path)
     return crossings(signal.time, signal.value, level, edge)
 
 
-def _bits_at(traces, names, times, level, path):
+def bits_at(traces, names, times, level, path):
     """Integer value of a group of bit vectors (lowest bit first) at each time."""
     values = np.zeros(len(times), dtype=int)
     for bit, name in enumerate(names):
@@ -26,7 +26,7 @@ def _bits_at(traces, names, times, level, path):
     return values
 
 
-def _ones_at(traces, names, times, level, path):
+def ones_at(traces, names, times, level, path):
     count = np.zeros(len(times), dtype=int)
     for name in names:
         signal = trace(traces, name, path)
@@ -60,16 +60,16 @@ def analyse(path, names, vdd, period, nf, settle_after, dither_cycles, supply="i
             fine_prefix="th", coarse_prefix="cs"):
     level = vdd / 2
     traces = read_wrdata(path, names)
-    reference = _edges(traces, "ckin", level, "rise", path)
-    tree_end = _edges(traces, "fbin", level, "rise", path)
+    reference = signal_edges(traces, "ckin", level, "rise", path)
+    tree_end = signal_edges(traces, "fbin", level, "rise", path)
     reference = reference[reference > settle_after]
     if reference.size < 2:
         raise MeasureError(f"{path}: fewer than two reference edges after {settle_after * 1e12:.0f} ps")
     # the last reference edge may have no tree-end edge yet
     reference = reference[:-1]
     errors = phase_errors(reference, tree_end, period)
-    fine = _ones_at(traces, [f"{fine_prefix}{i}" for i in range(THERMOMETER)], reference, level, path)
-    coarse = _bits_at(traces, [f"{coarse_prefix}{i}" for i in range(COARSE_BITS)], reference, level, path)
+    fine = ones_at(traces, [f"{fine_prefix}{i}" for i in range(THERMOMETER)], reference, level, path)
+    coarse = bits_at(traces, [f"{coarse_prefix}{i}" for i in range(COARSE_BITS)], reference, level, path)
     code = coarse * nf + fine
 
     lock = trace(traces, "lock", path)

@@ -5,8 +5,8 @@ import sys
 
 import numpy as np
 
-from smd.loopcheck import phase_errors
-from smd.measure import MeasureError, crossings, read_wrdata, trace
+from smd.loopcheck import bits_at, ones_at, phase_errors, signal_edges
+from smd.measure import MeasureError, read_wrdata, trace
 
 FINE_LOADS = 16
 COARSE_BITS = 5
@@ -15,28 +15,18 @@ SECTIONS = ("xs1", "xs2")
 CORRECTED = 1e-12     # s, spread allowed among the corrected edges
 
 
-def _edges(traces, name, level, edge, path):
-    signal = trace(traces, name, path)
-    return crossings(signal.time, signal.value, level, edge)
-
-
-def _high(traces, name, time, level, path):
-    signal = trace(traces, name, path)
-    return bool(np.interp(time, signal.time, signal.value) >= level)
-
-
 def _word(traces, names, time, level, path):
     """Integer of a group of bit vectors, lowest bit first, at one time."""
-    return sum(_high(traces, name, time, level, path) << bit for bit, name in enumerate(names))
+    return int(bits_at(traces, names, np.array([time]), level, path)[0])
 
 
 def _ones(traces, names, time, level, path):
-    return sum(_high(traces, name, time, level, path) for name in names)
+    return int(ones_at(traces, names, np.array([time]), level, path)[0])
 
 
 def _toggles(traces, name, level, after, path):
-    edges = np.concatenate([_edges(traces, name, level, "rise", path),
-                            _edges(traces, name, level, "fall", path)])
+    edges = np.concatenate([signal_edges(traces, name, level, "rise", path),
+                            signal_edges(traces, name, level, "fall", path)])
     return np.sort(edges[edges > after])
 
 
@@ -45,19 +35,19 @@ def analyse(path, vdd, period):
     level = vdd / 2
     end = trace(traces, "ckin", path).time[-1]
 
-    release = _edges(traces, "rstn", level, "rise", path)
+    release = signal_edges(traces, "rstn", level, "rise", path)
     if release.size != 1:
         raise MeasureError(f"{path}: rstn rises {release.size} times, not once")
     release = release[0]
-    reference = _edges(traces, "ckin", level, "rise", path)
+    reference = signal_edges(traces, "ckin", level, "rise", path)
 
     def cycle(time):
         """Reference cycle after reset release in which time falls."""
         return int(np.searchsorted(reference[reference > release], time))
 
     # passes anywhere in the run, the supply ramp included
-    passes = _edges(traces, "xcore.pass", level, "rise", path)
-    samp_ends = _edges(traces, "xcore.samp", level, "fall", path)
+    passes = signal_edges(traces, "xcore.pass", level, "rise", path)
+    samp_ends = signal_edges(traces, "xcore.samp", level, "fall", path)
     result = {"reset_release_ns": release * 1e9, "passes": passes.size}
     if passes.size == 0 or samp_ends.size == 0:
         raise MeasureError(f"{path}: no measure pass ran to its end")
@@ -80,14 +70,13 @@ def analyse(path, vdd, period):
     # First corrected tree-end edge: from it on, every edge up to the first code change after
     # the pass lies within CORRECTED of the last one before that change. Pulses that were in
     # the lines while the pass loaded its codes come out between the two.
-    tree_end = _edges(traces, "fbin", level, "rise", path)
+    tree_end = signal_edges(traces, "fbin", level, "rise", path)
     cycles = reference[(reference > settled)]
     errors = phase_errors(cycles, tree_end, period)
-    codes = [(_word(traces, [f"c{bit}" for bit in range(COARSE_BITS)], time, level, path),
-              _ones(traces, [f"xcore.l{i}" for i in range(FINE_LOADS)], time, level, path))
-             for time in cycles]
-    changed = [index for index, code in enumerate(codes) if code != codes[0]]
-    last = (changed[0] if changed else len(cycles)) - 1
+    coarse = bits_at(traces, [f"c{bit}" for bit in range(COARSE_BITS)], cycles, level, path)
+    fine = ones_at(traces, [f"xcore.l{i}" for i in range(FINE_LOADS)], cycles, level, path)
+    changed = np.flatnonzero((coarse != coarse[0]) | (fine != fine[0]))
+    last = (changed[0] if changed.size else len(cycles)) - 1
     if last < 0 or np.isnan(errors[last]):
         raise MeasureError(f"{path}: no single tree-end edge before the first code change")
     first = last

@@ -56,10 +56,8 @@ proc powerup::main {argv} {
 
     set result [run $setup]
     set source "power-up deck from 0 V, 4 GHz"
-    foreach name {reset_release_ns passes pass_cycle pass_code pass_fine upd_toggles ldt_toggles
-        first_load_cycle first_corrected_cycle first_corrected_error_ps pass_error_ps core_c logic_c core_f
-        logic_f core_q_xs1 core_q_xs2 logic_q codes_agree one_load_per_toggle cpu_s sim_ns} {
-        bench::figure powerup_$name [dict get $result $name] $source
+    dict for {name value} $result {
+        bench::figure powerup_$name $value $source
     }
     set pass [expr {[dict get $result passes] == 1 && [dict get $result pass_code] == $line_code
         && [dict get $result codes_agree] && [dict get $result one_load_per_toggle]
