@@ -6,7 +6,7 @@ PYTHON ?= python3
 BUILD := build
 
 .PHONY: all setup levels rtl loop logic test pytest signoff loop-full loop-settled loop-cost carry powerup plots clean \
-	crossings wire-study
+	crossings wire-study check-fine tuning
 
 all: setup levels rtl loop
 
@@ -74,6 +74,31 @@ powerup:
 # Lock transient of a settled run; C and F are the run's preset codes (preset_c, preset_f)
 plots:
 	PYTHONPATH=. $(PYTHON) scripts/plot_lock.py --corner $(CORNER) --c $(C) --f $(F)
+
+# Fine stage linearity at the three corners; a planted fault runs it too.
+check-fine:
+	tclsh tcl/fine_check.tcl
+
+# Tuning curves of the mirror line and the fine stage at tt, ss and ff into doc/tuning.png;
+# run with -j6 to put the six decks side by side.
+TUNING := $(foreach corner,tt ss ff,$(BUILD)/tuning/lines-$(corner).txt $(BUILD)/tuning/fine-$(corner).txt)
+RUN ?= make tuning on commit $(shell git rev-parse --short HEAD)
+
+tuning: $(TUNING)
+	$(PYTHON) scripts/plot_tuning.py --dir $(BUILD)/tuning --run "$(RUN)" --out doc/tuning.png
+
+$(BUILD)/tuning/lines-%.txt: $(BUILD)/levels.sp
+	mkdir -p $(BUILD)/tuning
+	tclsh tcl/runbench.tcl benches/lines.sp -corner $* -include $(BUILD)/levels.sp -dir $(BUILD)/tuning/lines-$* > $@.part
+	mv $@.part $@
+
+$(BUILD)/tuning/fine-%.txt:
+	mkdir -p $(BUILD)/tuning
+	tclsh tcl/runbench.tcl benches/fine.sp -corner $* -dir $(BUILD)/tuning/fine-$* > $@.part
+	mv $@.part $@
+
+$(BUILD)/levels.sp:
+	tclsh tcl/make_levels.tcl $(BUILD)/levels.sp
 
 clean:
 	rm -rf $(BUILD)
