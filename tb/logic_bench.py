@@ -15,7 +15,8 @@ CASES = ("cold_lock_low_end", "cold_lock_high_end", "acquisition_10ps", "acquisi
          "loss_of_lock_period_step", "time_out_before_lock", "calibration_fails",
          "quadrature_disabled", "registers", "c_ovf_during_pass", "c_ovf_every_pass",
          "bad_register_writes", "nf_beyond_decode", "override_cleared_in_standby_low",
-         "override_cleared_in_standby_high")
+         "override_cleared_in_standby_high", "standby_register_sequence",
+         "standby_override_sequence")
 
 
 class BenchError(Exception):

@@ -5,12 +5,14 @@ from dataclasses import replace
 import cocotb
 import numpy as np
 
-from harness import Bench, plant
+from harness import Bench, plant, signed7
 from smd import model
 from smd.model import CTRL, CTRL_MEASURE, CTRL_OVERRIDE, CTRL_Q_EN, CODES, NF_REG, OVR_C, OVR_F, \
     OVR_Q, QCODE, STATUS
 
 DITHER = 2 * model.TRACK_PERIOD       # reference cycles of one dither period
+ENTRY_EDGES = 2                       # stby rising to STATUS reading standby, ckdiv edges
+EXIT_LOCK_EDGES = 30                  # stby falling to lock, ckdiv edges
 
 
 # HELPERS
@@ -397,8 +399,15 @@ async def standby_run(bench, entry_f, drift, phase):
     bench.check(f"{label}: q_off kept",
                 taken and taken[0]["q_off"] == before["q_off"])
     bench.check(f"{label}: lock again", any(record["lock"] for record in outside))
+
+    # edges counted from the first ckdiv edge after stby falls, which is edge 1
+    relocked = next((record for record in outside if record["lock"]), None)
+    lock_edges = None if relocked is None else (relocked["cycle"] - leave) // model.DIVIDE + 1
+    bench.check(f"{label}: lock within {EXIT_LOCK_EDGES} ckdiv edges of stby falling",
+                lock_edges is not None and lock_edges <= EXIT_LOCK_EDGES, f"{lock_edges}")
     edge = leave - 1
-    return bench.core.error[edge + 8] / base.unit, bench.core.error[edge + 350] / base.fine_step
+    return (bench.core.error[edge + 8] / base.unit, bench.core.error[edge + 350] / base.fine_step,
+            lock_edges or 0)
 
 
 @cocotb.test()
@@ -408,11 +417,14 @@ async def standby_exit(dut):
     drifts = np.arange(-2.5, 2.51, 0.5) if full else (-2.5, 2.5)
     phases = range(8) if full else (0, 5)
     worst8 = worst350 = worst_flip = 0.0
+    worst_lock = 0
     offset = plant().offset / plant().fine_step
     for entry_f in (0, 8, 16):
         for drift in drifts:
             for phase in phases:
-                error8, error350 = await standby_run(bench, entry_f, float(drift), phase)
+                error8, error350, lock_edges = await standby_run(bench, entry_f, float(drift),
+                                                                 phase)
+                worst_lock = max(worst_lock, lock_edges)
                 worst8 = max(worst8, abs(error8))
                 worst350 = max(worst350, abs(error350))
                 worst_flip = max(worst_flip, abs(error350 + offset))
@@ -428,6 +440,7 @@ async def standby_exit(dut):
     bench.note(f"worst error at cycle 350 {worst350:.3f} fine steps, the detector offset of "
                f"{plant().offset} ps included; the specification's limit of 2 steps is judged "
                "on the model's relock run, not here")
+    bench.note(f"lock at most {worst_lock} ckdiv edges after stby fell")
     bench.finish()
 
 
@@ -717,8 +730,8 @@ async def override_cleared_checks(bench, q_off):
                 f"trim_done again at edge {done}, {steps_before} trim steps after the exit, "
                 f"stby fell after edge {fall}")
     locked = next((record["edge"] for record in after if record["lock"]), None)
-    bench.check("lock within 30 ckdiv edges of the exit",
-                locked is not None and locked - fall <= 30,
+    bench.check(f"lock within {EXIT_LOCK_EDGES} ckdiv edges of the exit",
+                locked is not None and locked - fall <= EXIT_LOCK_EDGES,
                 f"lock {None if locked is None else locked - fall} edges after the exit")
     bench.note(f"OVR_Q {q_off:+d}: lock {None if locked is None else locked - fall} edges after "
                f"stby fell, trim moves {moves[:first_turn + 3]}, trim done "
@@ -735,3 +748,258 @@ async def override_cleared_in_standby_low(dut):
 @cocotb.test()
 async def override_cleared_in_standby_high(dut):
     await override_cleared_checks(Bench(dut, "override_cleared_in_standby_high"), 63)
+
+
+# STANDBY REGISTER SEQUENCE
+
+
+def stby_after(bench, level, phase):
+    """stby changes just after reference edge phase of the next ckdiv period, so that the
+    next bench edge still sees the old level."""
+    bench.stby_schedule[bench.core.n + phase + 1] = level
+
+
+async def edges_until(bench, condition, limit):
+    """Edges run until condition(record) holds, counted from the first; None at the limit."""
+    for count in range(1, limit + 1):
+        if condition(await bench.edge()):
+            return count
+    return None
+
+
+async def status_fields(bench):
+    status = await bench.read(STATUS)
+    return {"lock": status & 1, "trim_done": status >> 1 & 1, "cal_fail": status >> 2 & 1,
+            "state": status >> 3 & 7}
+
+
+def core_codes(bench):
+    core = bench.core
+    return core.c, core.f, core.q_units << 4 | core.q_steps
+
+
+async def enter_standby(bench, phase, label):
+    """Raise stby and wait for STATUS to read standby; the STATUS, CODES and QCODE read
+    there, or None."""
+    stby_after(bench, True, phase)
+    await bench.edge()
+    entered = await edges_until(bench, lambda record: record["state"] == model.STANDBY,
+                                ENTRY_EDGES)
+    bench.check(f"{label}: STATUS reads standby within {ENTRY_EDGES} ckdiv edges of stby rising",
+                entered is not None, f"phase {phase}")
+    if entered is None:
+        return None
+    status = await status_fields(bench)
+    bench.check(f"{label}: lock reads 0 in standby", status["lock"] == 0)
+    return status, await bench.read(CODES), await bench.read(QCODE)
+
+
+async def hold_standby(bench, kept, edges, label, writes=()):
+    """Stay in standby for edges ckdiv edges, with the given register writes first, and check
+    that the kept codes neither change nor load."""
+    codes, qcode = kept[1], kept[2]
+    upd = bench.records[-1]["upd"]
+    core = core_codes(bench)
+    passes = bench.core.passes
+    for write in writes:
+        await bench.write(*write)
+    for _ in range(edges - len(writes)):
+        await bench.edge()
+    held = bench.records[-edges:]
+    bench.check(f"{label}: state standby and lock 0 throughout",
+                all(record["state"] == model.STANDBY and record["lock"] == 0 for record in held))
+    bench.check(f"{label}: CODES and QCODE kept",
+                (await bench.read(CODES), await bench.read(QCODE)) == (codes, qcode))
+    bench.check(f"{label}: no code load and no pass in standby",
+                all(record["upd"] == upd and record["meas_req"] == 0 for record in held)
+                and bench.core.passes == passes)
+    bench.check(f"{label}: the core's registers keep the codes", core_codes(bench) == core,
+                f"{core_codes(bench)} against {core}")
+
+
+async def leave_standby(bench, phase, label, state=model.ACQUIRE):
+    """Lower stby and follow the exit through measure to state; returns the edges from stby
+    falling to the pass taken, and the record of that edge."""
+    stby_after(bench, False, phase)
+    await bench.edge()
+    left = await edges_until(bench, lambda record: record["state"] != model.STANDBY, 2)
+    bench.check(f"{label}: measure within two ckdiv edges of stby falling",
+                left is not None and bench.records[-1]["state"] == model.MEASURE,
+                f"phase {phase}, {left}")
+    taken = await edges_until(bench, lambda record: record["state"] != model.MEASURE, 2)
+    record = bench.records[-1]
+    bench.check(f"{label}: the exit pass is taken within two more edges",
+                taken is not None and record["state"] == state,
+                f"phase {phase}, state {record['state']}")
+    return (left or 0) + (taken or 0), record
+
+
+@cocotb.test()
+async def standby_register_sequence(dut):
+    bench = Bench(dut, "standby_register_sequence")
+    p = plant()
+    worst_taken = worst_lock = 0
+    for phase in range(model.DIVIDE):
+        exit_phase = (phase + 3) % model.DIVIDE
+        label = f"phase {phase}"
+        await start(bench, p)
+        await lock_and_hold(bench, 60, 2)
+        before = await status_fields(bench)
+        bench.check(f"{label}: lock and tracking before entry",
+                    before["lock"] == 1 and before["state"] == model.TRACK, f"{before}")
+
+        # entry
+        kept = await enter_standby(bench, phase, label)
+        if kept is None:
+            continue
+        q_off = signed7(kept[2] >> 8)
+
+        # writes in standby: forced pass ignored, q_en and c_ovf seen as written
+        await hold_standby(bench, kept, 6, label,
+                           ((CTRL, CTRL_Q_EN | CTRL_MEASURE), (STATUS, model.STATUS_OVF_SEEN)))
+        bench.check(f"{label}: CTRL reads q_en, forced-pass bit 0", await bench.read(CTRL) == 1)
+
+        # exit
+        fall = len(bench.records)
+        taken, record = await leave_standby(bench, exit_phase, label)
+        measured = model.measure_code(bench.core.period, p.unit, bench.core.d_rep, p.d_samp)
+        bench.check(f"{label}: c of the exit pass, f at the centre, q_off kept",
+                    (record["coarse"], record["fine"], record["q_off"]) == (measured, 8, q_off),
+                    f"{(record['coarse'], record['fine'], record['q_off'])}")
+        locked = await edges_until(bench, lambda record: record["lock"] == 1, EXIT_LOCK_EDGES)
+        if locked is not None:
+            locked += taken
+        bench.check(f"{label}: lock within {EXIT_LOCK_EDGES} ckdiv edges of stby falling",
+                    locked is not None and locked <= EXIT_LOCK_EDGES, f"{locked}")
+        status = await status_fields(bench)
+        bench.check(f"{label}: STATUS reads lock and trim done after the exit",
+                    status["lock"] == 1 and status["trim_done"] == 1, f"{status}")
+        worst_taken = max(worst_taken, taken)
+        worst_lock = max(worst_lock, locked or 0)
+    bench.note(f"q_en on: exit pass taken at most {worst_taken} edges, lock at most "
+               f"{worst_lock} edges after stby fell")
+
+    # quadrature clock off in standby, on again after lock
+    await start(bench, p)
+    await lock_and_hold(bench, 60, 2)
+    kept = await enter_standby(bench, 5, "q_en off")
+    if kept is not None:
+        await hold_standby(bench, kept, 4, "q_en off", ((CTRL, 0),))
+        bench.check("q_en off: CTRL reads 0, q_en low, q_trim high",
+                    await bench.read(CTRL) == 0
+                    and (bench.records[-1]["q_en"], bench.records[-1]["q_trim"]) == (0, 1))
+        first = len(bench.records)
+        taken, record = await leave_standby(bench, 2, "q_en off")
+        locked = await edges_until(bench, lambda record: record["lock"] == 1,
+                                   EXIT_LOCK_EDGES - taken)
+        bench.check(f"q_en off: lock within {EXIT_LOCK_EDGES} ckdiv edges of stby falling",
+                    locked is not None, f"{locked}")
+        bench.check("q_en off: q_en stays low through the exit",
+                    all(record["q_en"] == 0 for record in bench.records[first:]))
+        await bench.write(CTRL, CTRL_Q_EN)
+        bench.check("q_en on again on the edge of the write, lock kept",
+                    (bench.records[-1]["q_en"], bench.records[-1]["lock"]) == (1, 1))
+        bench.note(f"q_en off: lock {None if locked is None else locked + taken} edges after "
+                   "stby fell")
+
+    # NF written in standby takes effect with the exit pass
+    await start(bench, p)
+    await lock_and_hold(bench, 60, 2)
+    kept = await enter_standby(bench, 1, "NF")
+    if kept is not None:
+        await hold_standby(bench, kept, 4, "NF", ((NF_REG, p.nf - 1),))
+        bench.check("NF: reads the new value in standby", await bench.read(NF_REG) == p.nf - 1)
+        taken, record = await leave_standby(bench, 6, "NF")
+        q_off = signed7(kept[2] >> 8)
+        units, steps = model.quadrature_code(record["coarse"], 8, p.nf - 1, q_off)
+        bench.check("NF: the exit pass loads q_code of the new NF",
+                    record["q_code"] == units << 4 | steps, f"{record['q_code']}")
+        locked = await edges_until(bench, lambda record: record["lock"] == 1,
+                                   EXIT_LOCK_EDGES - taken)
+        bench.check(f"NF: lock within {EXIT_LOCK_EDGES} ckdiv edges of stby falling",
+                    locked is not None, f"{locked}")
+    bench.finish()
+
+
+async def enter_override(bench, c, f, q_off):
+    for address, data in ((OVR_C, c), (OVR_F, f), (OVR_Q, q_off & 127)):
+        await bench.write(address, data)
+    await bench.write(CTRL, CTRL_Q_EN | CTRL_OVERRIDE)
+
+
+def codes_of(record):
+    return record["coarse"], record["fine"], record["q_off"]
+
+
+@cocotb.test()
+async def standby_override_sequence(dut):
+    bench = Bench(dut, "standby_override_sequence")
+    p = plant()
+
+    # override set before entry and held across standby, OVR_F rewritten there
+    await start(bench, p)
+    await lock_and_hold(bench, 60, 2)
+    await enter_override(bench, 9, 12, 5)
+    entered = await edges_until(bench, lambda record: record["state"] == model.OVERRIDE, 1)
+    bench.check("held: override one edge after the write, its codes loaded",
+                entered is not None and codes_of(bench.records[-1]) == (9, 12, 5),
+                f"{codes_of(bench.records[-1])}")
+    kept = await enter_standby(bench, 4, "held")
+    if kept is not None:
+        bench.check("held: the override codes are kept", kept[1] == 9 | 12 << 5)
+        await hold_standby(bench, kept, 4, "held", ((OVR_F, 10),))
+        bench.check("held: OVR_F and CTRL read as written",
+                    await bench.read(OVR_F) == 10 and await bench.read(CTRL) == 5)
+        taken, record = await leave_standby(bench, 0, "held", model.OVERRIDE)
+        bench.check("held: the exit pass is followed by the override codes, c loaded",
+                    codes_of(record) == (9, 10, 5) and record["c_ld"] == 1,
+                    f"{codes_of(record)}, c_ld {record['c_ld']}")
+        await bench.run(2)
+        bench.check("held: the core holds the override codes", bench.core.c == 9
+                    and bench.core.f == 10, f"{(bench.core.c, bench.core.f)}")
+        status = await status_fields(bench)
+        bench.check("held: STATUS reads override without lock",
+                    (status["state"], status["lock"]) == (model.OVERRIDE, 0), f"{status}")
+        await bench.write(CTRL, CTRL_Q_EN)
+        released = await edges_until(bench, lambda record: record["state"] == model.ACQUIRE, 1)
+        bench.check("held: release starts acquisition on the next edge, no pass",
+                    released is not None and bench.records[-1]["meas_req"] == 0)
+        locked = await edges_until(bench, lambda record: record["lock"] == 1, 60)
+        bench.check("held: lock after the release", locked is not None)
+        bench.note(f"held: lock {locked} edges after the release from (9, 10, +5)")
+
+    # override set in standby: the codes stay until the exit pass, then the override's
+    await start(bench, p)
+    await lock_and_hold(bench, 60, 2)
+    kept = await enter_standby(bench, 7, "set in standby")
+    if kept is not None:
+        await hold_standby(bench, kept, 6, "set in standby",
+                           ((OVR_C, 8), (OVR_F, 3), (OVR_Q, -6 & 127),
+                            (CTRL, CTRL_Q_EN | CTRL_OVERRIDE)))
+        taken, record = await leave_standby(bench, 3, "set in standby", model.OVERRIDE)
+        bench.check("set in standby: override codes after the exit pass",
+                    codes_of(record) == (8, 3, -6), f"{codes_of(record)}")
+
+    # override set and cleared in standby: the exit is a plain one
+    await start(bench, p)
+    await lock_and_hold(bench, 60, 2)
+    kept = await enter_standby(bench, 2, "cleared in standby")
+    if kept is not None:
+        await hold_standby(bench, kept, 6, "cleared in standby",
+                           ((OVR_C, 8), (OVR_F, 3), (CTRL, CTRL_Q_EN | CTRL_OVERRIDE),
+                            (CTRL, CTRL_Q_EN)))
+        status = await status_fields(bench)
+        bench.check("cleared in standby: trim done reads 0 after the clear",
+                    status["trim_done"] == 0, f"{status}")
+        taken, record = await leave_standby(bench, 5, "cleared in standby")
+        measured = model.measure_code(bench.core.period, p.unit, bench.core.d_rep, p.d_samp)
+        bench.check("cleared in standby: c of the exit pass, f at the centre, q_off kept",
+                    codes_of(record) == (measured, 8, signed7(kept[2] >> 8)),
+                    f"{codes_of(record)}")
+        locked = await edges_until(bench, lambda record: record["lock"] == 1,
+                                   EXIT_LOCK_EDGES - taken)
+        bench.check(f"cleared in standby: lock within {EXIT_LOCK_EDGES} ckdiv edges of stby "
+                    "falling", locked is not None)
+        bench.note(f"cleared in standby: lock {None if locked is None else locked + taken} "
+                   "edges after stby fell")
+    bench.finish()
