@@ -652,6 +652,11 @@ module smd_ctrl (
         end else if (restart_trim) begin
             trim_history_end   <= '0;
             trim_history_valid <= '0;
+        end else if (state_next == OVERRIDE) begin
+            // q_off is loaded from OVR_Q, which the trim never judged, so trim_done must
+            // not read its old history as settled
+            trim_history_end   <= '0;
+            trim_history_valid <= '0;
         end else if (accept) begin
             trim_history       <= trim_history_next;
             trim_history_end   <= trim_history_end_next;

@@ -437,6 +437,8 @@ class Logic:
 
     def _override_codes(self, force):
         self._set_codes(self.ovr_c, self.ovr_f, self.ovr_q, c_load=True, force=force)
+        # q_off now comes from OVR_Q, which the trim never judged
+        self.trim_window = Window()
 
     def _restart_fine(self):
         self.fine_search, self.fine_window = Search(), Window()

@@ -944,9 +944,14 @@ async def standby_override_sequence(dut):
     bench.check("held: override one edge after the write, its codes loaded",
                 entered is not None and codes_of(bench.records[-1]) == (9, 12, 5),
                 f"{codes_of(bench.records[-1])}")
+    status = await status_fields(bench)
+    bench.check("held: STATUS reads trim not done with q_off from OVR_Q",
+                (status["state"], status["lock"], status["trim_done"]) == (model.OVERRIDE, 0, 0),
+                f"{status}")
     kept = await enter_standby(bench, 4, "held")
     if kept is not None:
         bench.check("held: the override codes are kept", kept[1] == 9 | 12 << 5)
+        bench.check("held: trim not done in standby", kept[0]["trim_done"] == 0, f"{kept[0]}")
         await hold_standby(bench, kept, 4, "held", ((OVR_F, 10),))
         bench.check("held: OVR_F and CTRL read as written",
                     await bench.read(OVR_F) == 10 and await bench.read(CTRL) == 5)
@@ -958,8 +963,9 @@ async def standby_override_sequence(dut):
         bench.check("held: the core holds the override codes", bench.core.c == 9
                     and bench.core.f == 10, f"{(bench.core.c, bench.core.f)}")
         status = await status_fields(bench)
-        bench.check("held: STATUS reads override without lock",
-                    (status["state"], status["lock"]) == (model.OVERRIDE, 0), f"{status}")
+        bench.check("held: STATUS reads override, no lock, trim not done",
+                    (status["state"], status["lock"], status["trim_done"])
+                    == (model.OVERRIDE, 0, 0), f"{status}")
         await bench.write(CTRL, CTRL_Q_EN)
         released = await edges_until(bench, lambda record: record["state"] == model.ACQUIRE, 1)
         bench.check("held: release starts acquisition on the next edge, no pass",
