@@ -12,6 +12,7 @@ from smd.model import CTRL, CTRL_MEASURE, CTRL_OVERRIDE, CTRL_Q_EN, CODES, NF_RE
 
 DITHER = 2 * model.TRACK_PERIOD       # reference cycles of one dither period
 ENTRY_EDGES = 2                       # stby rising to STATUS reading standby, ckdiv edges
+EXIT_PASS_EDGES = 3                   # stby falling to the exit pass taken, ckdiv edges
 EXIT_LOCK_EDGES = 30                  # stby falling to lock, ckdiv edges
 
 
@@ -828,10 +829,11 @@ async def leave_standby(bench, phase, label, state=model.ACQUIRE):
                 f"phase {phase}, {left}")
     taken = await edges_until(bench, lambda record: record["state"] != model.MEASURE, 2)
     record = bench.records[-1]
-    bench.check(f"{label}: the exit pass is taken within two more edges",
-                taken is not None and record["state"] == state,
-                f"phase {phase}, state {record['state']}")
-    return (left or 0) + (taken or 0), record
+    total = (left or 0) + (taken or 0)
+    bench.check(f"{label}: the exit pass is taken within {EXIT_PASS_EDGES} edges of stby falling",
+                taken is not None and record["state"] == state and total <= EXIT_PASS_EDGES,
+                f"phase {phase}, state {record['state']}, edge {total}")
+    return total, record
 
 
 @cocotb.test()
@@ -858,6 +860,7 @@ async def standby_register_sequence(dut):
         await hold_standby(bench, kept, 6, label,
                            ((CTRL, CTRL_Q_EN | CTRL_MEASURE), (STATUS, model.STATUS_OVF_SEEN)))
         bench.check(f"{label}: CTRL reads q_en, forced-pass bit 0", await bench.read(CTRL) == 1)
+        bench.check(f"{label}: STATUS bit 6 cleared", (await bench.read(STATUS)) >> 6 & 1 == 0)
 
         # exit
         fall = len(bench.records)
@@ -902,6 +905,36 @@ async def standby_register_sequence(dut):
         bench.note(f"q_en off: lock {None if locked is None else locked + taken} edges after "
                    "stby fell")
 
+    # entry while a forced pass runs: the pass is dropped, and the exit pass sets the codes
+    # of the logic and the lines alike
+    worst_lock = 0
+    differed, empty = [], []
+    for phase in range(model.DIVIDE):
+        label = f"entry in a pass, phase {phase}"
+        await start(bench, p)
+        await lock_and_hold(bench, 60, 2)
+        stby_after(bench, True, phase)
+        await bench.write(CTRL, CTRL_Q_EN | CTRL_MEASURE)
+        await bench.run_until(lambda record: record["state"] == model.STANDBY, ENTRY_EDGES)
+        await bench.run(4)
+        codes = await bench.read(CODES)
+        if (codes & 31, codes >> 5) != core_codes(bench)[:2]:
+            differed.append(phase)
+        if (await bench.read(STATUS)) >> 6 & 1:
+            empty.append(phase)
+        taken, record = await leave_standby(bench, (phase + 5) % model.DIVIDE, label)
+        bench.check(f"{label}: the lines hold the logic's codes after the exit pass",
+                    core_codes(bench)[:2] == (record["coarse"], record["fine"]),
+                    f"{core_codes(bench)} against {codes_of(record)}")
+        locked = await edges_until(bench, lambda record: record["lock"] == 1,
+                                   EXIT_LOCK_EDGES - taken)
+        bench.check(f"{label}: lock within {EXIT_LOCK_EDGES} ckdiv edges of stby falling",
+                    locked is not None)
+        worst_lock = max(worst_lock, (locked or 0) + taken)
+    bench.note(f"entry in a pass: lock at most {worst_lock} edges after stby fell; CODES "
+               f"differed from the lines in standby at phases {differed}, STATUS bit 6 set "
+               f"at phases {empty}")
+
     # NF written in standby takes effect with the exit pass
     await start(bench, p)
     await lock_and_hold(bench, 60, 2)
@@ -941,6 +974,7 @@ async def standby_override_sequence(dut):
     await lock_and_hold(bench, 60, 2)
     await enter_override(bench, 9, 12, 5)
     entered = await edges_until(bench, lambda record: record["state"] == model.OVERRIDE, 1)
+    override_from = len(bench.records) - 1
     bench.check("held: override one edge after the write, its codes loaded",
                 entered is not None and codes_of(bench.records[-1]) == (9, 12, 5),
                 f"{codes_of(bench.records[-1])}")
@@ -966,6 +1000,9 @@ async def standby_override_sequence(dut):
         bench.check("held: STATUS reads override, no lock, trim not done",
                     (status["state"], status["lock"], status["trim_done"])
                     == (model.OVERRIDE, 0, 0), f"{status}")
+        bench.check("held: lock and trim done 0 from the override entry on",
+                    all(record["lock"] == 0 and record["trim_done"] == 0
+                        for record in bench.records[override_from:]))
         await bench.write(CTRL, CTRL_Q_EN)
         released = await edges_until(bench, lambda record: record["state"] == model.ACQUIRE, 1)
         bench.check("held: release starts acquisition on the next edge, no pass",
