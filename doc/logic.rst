@@ -242,11 +242,156 @@ later write of an override register loads again on the next edge. Clearing the b
 starts fine acquisition from the override codes, with no measure pass. An override set
 during a pass or standby takes effect when the pass is taken.
 
-Clearing the bit also restarts the trim acquisition on the edge of the write, in every
-state. The trim's votes, reversals and history are cleared, so the next trim vote steps
+Every edge that loads the override codes clears the trim's history, because q_off then
+comes from OVR_Q and not from the trim. STATUS therefore reads the trim as not done for as
+long as the override holds, in standby too. Clearing the bit also restarts the trim
+acquisition on the edge of the write, in every state. The trim's votes, reversals and history are cleared, so the next trim vote steps
 by 4 from the q_off in place, and STATUS reads the trim as not done until it has settled
 again. A release in standby or during a pass thus keeps no vote from before the
 override, and the trim acquires again from the first vote after the pass.
 
 A forced measure pass is taken in acquisition and tracking only. It clears lock and
 requests the pass on the edge of the write, and the sequence runs from the pass.
+
+Standby register sequence
+-------------------------
+
+Standby needs no register write. The stby pin alone enters and leaves it, and the codes
+and q_off that the logic holds at entry are kept. Every register stays writable in
+standby. We count time in ckdiv edges from a stby edge, the first ckdiv edge after it being
+edge 1 (one edge is eight reference cycles). The bounds below are checked by the logic bench
+(cases standby_register_sequence, standby_override_sequence, standby_exit and
+override_cleared_in_standby_low and _high) on the RTL around the model's core, with the
+typical-corner plant and no noise. The figures quoted come from the run of that bench on
+commit 585d5e7 (model core, not schematic).
+
+Entry
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 60
+
+   * - step
+     - action
+     - logic and STATUS
+   * - 1
+     - read STATUS
+     - lock = 1 with state 3 (or 2) is the normal starting point
+   * - 2
+     - raise stby
+     - rtm stops pgen after the pulse in flight
+   * - 3
+     - poll STATUS until state reads 4
+     - state 4 by edge 2 at the latest, lock = 0 from that edge on
+   * - 4
+     - read CODES and QCODE if the codes are wanted
+     - the codes held by the lines, unchanged until the exit pass
+
+stby must then stay high for at least 16 reference cycles (see Standby). Standby can be
+entered from any state. If it is entered while a pass runs (state 0 or 1, after a forced
+pass or a loss of lock), the logic drops the pass, but the lines may already have loaded
+that pass's c and f = 8 while CODES still shows the codes from before (four of eight stby
+phases in the bench). A dropped pass can also end with no pulse and set STATUS bit 6 (one
+phase of eight). The exit pass puts the same codes in the logic and the lines, and bit 6
+can be cleared after the exit.
+
+In standby
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - write
+     - effect
+   * - CTRL bit 0 (q_en)
+     - q_en follows on the edge of the write. The lines are stopped, so the quadrature
+       clock resumes with that setting at the exit.
+   * - CTRL bit 2 set
+     - the codes are kept, and the exit pass is followed by the override codes (state 5)
+   * - CTRL bit 2 cleared
+     - the trim restarts on the edge of the write, so trim_done reads 0. The exit goes to
+       acquisition from the exit pass, with the q_off in place.
+   * - CTRL bit 1
+     - no pass in standby. The exit makes its own pass.
+   * - OVR_C, OVR_F, OVR_Q
+     - read back at once, loaded after the exit pass and only with bit 2 set
+   * - NF
+     - q_code stays as it was in standby. The exit pass loads the q_code of the new NF.
+   * - STATUS bit 6
+     - cleared as in any state
+
+CTRL is written whole, so every write must carry the q_en and override bits that are
+wanted, usually as read from CTRL. A write of q_en with bit 2 at 0 releases an override.
+
+Exit
+~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 60
+
+   * - step
+     - action
+     - logic and STATUS
+   * - 1
+     - lower stby
+     - rtm restarts pgen and starts the exit pass
+   * - 2
+     - none
+     - state 1 (measure) on edge 1 or 2
+   * - 3
+     - none
+     - the exit pass is taken by edge 3: state 2 with c from the pass, f = 8 and q_off
+       kept, or state 5 with the override codes
+   * - 4
+     - poll STATUS until lock = 1, then use the clocks
+     - lock by edge 30 (240 reference cycles)
+
+stby must stay low until the pass is taken (step 3) before it rises again. The lock bound
+holds for delays that drift by up to 2.5 coarse units in standby, from every fine code at
+entry and every phase of stby against ckdiv, and for an override cleared in standby with
+OVR_Q anywhere from -63 to 63. The bench gave lock by edge 28 at the worst drift
+(standby_exit), by edges 26 and 24 with OVR_Q at -63 and 63, and by edges 11 to 13 with no
+drift (standby_register_sequence). The output error is already within one coarse unit by
+reference cycle 8, but the deskew is settled only at lock.
+
+trim_done read in standby and before lock after a plain exit is the trim's state from
+before the entry, since the trim is kept. Lock needs the trim done on the edge that declares
+it, so once lock reads 1, lock and trim_done are both current again.
+
+With an override
+~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - override bit
+     - across standby
+   * - set before entry, kept
+     - the override codes are kept in standby. OVR_* written there are loaded after the exit
+       pass, which ends in state 5 with c_ld set. lock and trim_done read 0 throughout.
+   * - set in standby
+     - the codes from before entry are kept in standby and the override codes follow the
+       exit pass (state 5)
+   * - cleared in standby
+     - a plain exit from the exit pass. The trim acquires again from the q_off in place,
+       which is OVR_Q if the override had been entered.
+   * - set and cleared in standby
+     - a plain exit, with the trim restarted from the kept q_off
+
+To leave an override, we recommend clearing bit 2 in standby, so that the exit pass
+measures c and lock follows within the bound above. A release outside standby starts fine
+acquisition from the override codes with no pass, which is quick only when those codes lie
+near the lock point. Otherwise a forced pass (CTRL bit 1) can be written once STATUS reads
+state 2.
+
+With the quadrature clock off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+CTRL = 0 (override clear) written before or in standby keeps q_en low through the exit.
+The trim latch runs on q_trim regardless, so lock comes within the same bound as with q_en
+high (11 edges in the bench). CTRL = 1 written after lock raises q_en on the edge of the
+write, and lock is kept.
