@@ -487,6 +487,20 @@ def test_override_loads_codes_and_releases_into_acquisition():
 
 
 
+def test_override_reads_trim_not_done_across_standby():
+    loop = Loop(QUIET)
+    loop.run_to_lock(400)
+    loop.run(8 - loop.n % 8)
+    assert loop.logic.trim_done
+    loop.write(loop.n, model.CTRL, model.CTRL_Q_EN | model.CTRL_OVERRIDE)
+    rows = edges(loop, 16)
+    assert rows[1][1] == model.OVERRIDE and not loop.logic.trim_done
+    loop.core.stby = True
+    rows = edges(loop, 24)
+    assert rows[-1][1] == model.STANDBY and not loop.logic.trim_done
+    assert loop.logic.read(model.STATUS) & 3 == 0
+
+
 def test_override_cleared_in_standby_restarts_the_trim():
     loop = Loop(QUIET)
     loop.run_to_lock(400)
