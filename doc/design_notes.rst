@@ -1673,3 +1673,54 @@ already were. The limit is one named constant in the RTL and the model, the mode
 parameters refuse NF above 11, and the model's section adds no delay past step code 10, as
 the cell does. Every corner has NF 10 or 11, so the loop itself is unchanged.
 acquisition_10ps now gives each corner its own unit and step.
+
+Standby register sequence
+-------------------------
+
+The sequence is written in Loop logic (section Standby register sequence) and run step by
+step in two new logic bench cases, standby_register_sequence and
+standby_override_sequence. standby_exit now checks lock within 30 ckdiv edges of stby
+falling as well. Figures are from the logic bench on commit 585d5e7 (RTL in Icarus around
+the model's core, typical-corner plant, noiseless): 21 cases, 0 failures, 0 unknown outputs
+after reset.
+
+Trim done read in override
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first run of standby_override_sequence, with its STATUS checks in override, missed:
+STATUS read trim done in override, in standby with the override held and after the exit
+pass, while q_off was OVR_Q. The trim's history was kept from before the override, and the
+override loads q_off without a trim step, so the old window still read as settled. The
+model had the same rule, so the edge-by-edge comparison agreed.
+
+Every edge that loads the override codes now clears the trim's history (not its search),
+in the RTL and the model alike. The release still restarts the search, so the kept votes
+of override_cleared_in_standby_low and _high keep their meaning. A model test
+(test_override_reads_trim_not_done_across_standby) fails without the repair.
+
+Other failures met
+~~~~~~~~~~~~~~~~~~
+
+- The first draft of standby_register_sequence compared q_off after the exit with the
+  value read before stby rose. The loop can still step on the edges before it sees
+  stby_sync, so the case now takes q_off from QCODE read in standby.
+- A check of the lines' codes one edge after the exit pass met the first acquisition step
+  already loaded. The check is now made on the edge that takes the pass.
+- `signoff run signoff/smd.toml --only faults` started a clean run of every spec row (the
+  line benches were already in ngspice), because the faults check needs the clean result of
+  the rows and --only faults does not supply it. That run was stopped after about a
+  minute. The fault was checked instead in two runs of
+  `signoff run signoff/smd.toml --only spec --items=logic_bench`: on this tree the row
+  logic_bench passed with 0 failures, and on an exported copy with
+  tests/faults/override_trim_clear_late.patch applied it failed with 4 (registers,
+  override_cleared_in_standby_low and _high, standby_override_sequence), with the bench
+  finishing its 21 cases. The faults check itself has not been run on this branch.
+
+CPU ledger
+~~~~~~~~~~
+
+- Logic bench, about 17 whole or partial runs at 10 to 12.5 CPU-seconds: about 190.
+- pytest of tests/, three runs of about 12 CPU-seconds: about 36.
+- signoff spec runs of the logic bench row, clean and with the fault: about 24.
+- The stopped faults run: two ngspice line runs of about 110 CPU-seconds each by the time
+  they were stopped, about 250 in all (estimated from ps).

@@ -310,7 +310,7 @@ In standby
        clock resumes with that setting at the exit.
    * - CTRL bit 2 set
      - the codes are kept, and the exit pass is followed by the override codes (state 5)
-   * - CTRL bit 2 cleared
+   * - CTRL bit 2 cleared (a release)
      - the trim restarts on the edge of the write, so trim_done reads 0. The exit goes to
        acquisition from the exit pass, with the q_off in place.
    * - CTRL bit 1
@@ -351,10 +351,12 @@ Exit
 
 stby must stay low until the pass is taken (step 3) before it rises again. The lock bound
 holds for delays that drift by up to 2.5 coarse units in standby, from every fine code at
-entry and every phase of stby against ckdiv, and for an override cleared in standby with
-OVR_Q anywhere from -63 to 63. The bench gave lock by edge 28 at the worst drift
-(standby_exit), by edges 26 and 24 with OVR_Q at -63 and 63, and by edges 11 to 13 with no
-drift (standby_register_sequence). The output error is already within one coarse unit by
+entry and every phase of stby against ckdiv. It also holds for an override cleared in
+standby while the trim point lies within about 84 codes of OVR_Q, because the trim then
+travels four codes an edge. The bench gave lock by edge 28 at the worst drift
+(standby_exit), by edges 26 and 24 with OVR_Q at -63 and 63 and the trim point near 4
+(override_cleared_in_standby_low and _high), and by edges 11 to 13 with no drift
+(standby_register_sequence). The output error is already within one coarse unit by
 reference cycle 8, but the deskew is settled only at lock.
 
 trim_done read in standby and before lock after a plain exit is the trim's state from
