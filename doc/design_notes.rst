@@ -1724,3 +1724,35 @@ CPU ledger
 - signoff spec runs of the logic bench row, clean and with the fault: about 24.
 - The stopped faults run: two ngspice line runs of about 110 CPU-seconds each by the time
   they were stopped, about 250 in all (estimated from ps).
+
+Planted circuit faults
+----------------------
+
+Two slips in the hand-written cells stand as [[fault]] entries, each a patch in
+tests/faults/ that signoff applies to a copy.
+
+- sapd_input_fin.patch gives the second inverter of the detector's d input one fin where
+  its twin on the clk input has three. The feedback edge reaches the sense amplifier late,
+  the offset bench in bench model measures the shifted decision point, and the model's
+  relock settles that far from the input edge. It is aimed at the row relock_cycle350.
+  Run by hand at tt on a patched copy of ea45594 (`tclsh tcl/smd_bench.tcl model -corner
+  tt`, 589 CPU-seconds), the model's offset went from 0.267 to 3.418 ps and the relock
+  error at cycle 350 to 3.7542 fine steps (limit 2). signoff's faults check on 7c9d03d
+  then reran bench model at every corner with the patch: 3.7542, 3.7167 and 3.3051 steps
+  at tt, ss and ff, at 597, 567 and 612 CPU-seconds.
+- fine_load_index.patch wires load 5 of the fine stage to control l4. Code 5 then adds two
+  loads and code 6 none, while the span from code 0 to 16 that bench lines judges is
+  unchanged, so no sign-off row sees it. The fine stage's own check (`make check-fine`,
+  tcl/fine_check.tcl) runs benches/fine.sp at tt, ss and ff side by side and requires
+  every step within half a mean step of the mean. On ea45594 the worst step was 0.162,
+  0.193 and 0.227 LSB from the mean at tt, ss and ff, and with the patch 1.033, 1.040 and
+  1.050 LSB (a zero step after a double one). The check costs about 106 CPU-seconds a run,
+  and the faults check runs it twice.
+
+`signoff run signoff/smd.toml --only faults` ran both faults and then started a clean run
+of every spec row under build/signoff/smd/faults/clean-spec, since --only leaves it without
+the clean figures of the rows. That run was stopped: CI supplies those figures from the
+whole run.
+
+The CPU of these checks in CI: the model fault's three model runs, about 1,780 CPU-seconds,
+and the fine check twice, about 210.

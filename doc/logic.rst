@@ -179,58 +179,7 @@ as NF although its low five bits are 1. NF stops at 11 because each quadrature s
 decodes step codes 0 to 10 only, and with a larger NF the upper step codes would add no
 delay.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 8 12 10 50 10
-
-   * - address
-     - name
-     - access
-     - bits
-     - reset
-   * - 0
-     - CTRL
-     - read, write
-     - 0 q_en; 1 forced measure pass (write 1, reads 0); 2 code override
-     - 0x0001
-   * - 1
-     - OVR_C
-     - read, write
-     - 4..0 override coarse code
-     - 0
-   * - 2
-     - OVR_F
-     - read, write
-     - 4..0 override fine code, 0 to 16
-     - 8
-   * - 3
-     - OVR_Q
-     - read, write
-     - 6..0 override q_off, signed
-     - 0
-   * - 4
-     - NF
-     - read, write
-     - 4..0 fine steps per coarse unit, 1 to 11
-     - 11
-   * - 5
-     - STATUS
-     - read; write 1 to bit 6 clears it
-     - 0 lock; 1 trim done; 2 cal_fail; 5..3 state; 6 c_ovf seen high on a ckdiv edge
-       since cleared (an edge that sees c_ovf sets it again)
-     - 0
-   * - 6
-     - CODES
-     - read
-     - 4..0 live c; 9..5 live f
-     - 0
-   * - 7
-     - QCODE
-     - read
-     - 7..0 live q_code; 14..8 live q_off
-     - 0
-
-State codes: 0 start, 1 measure, 2 acquire, 3 track, 4 standby, 5 override.
+The register map and the state codes are given in the datasheet (section Register map).
 
 The codes and q_off reset to 0, so CODES and QCODE read 0 until the first pass is
 taken. `run_req` and `q_trim` rise on the first ckdiv edge after reset.
