@@ -6,7 +6,7 @@ PYTHON ?= python3
 BUILD := build
 
 .PHONY: all setup levels rtl loop logic test pytest signoff loop-full loop-settled loop-cost carry powerup plots clean \
-	crossings wire-study
+	crossings wire-study flow
 
 all: setup levels rtl loop
 
@@ -74,6 +74,10 @@ powerup:
 # Lock transient of a settled run; C and F are the run's preset codes (preset_c, preset_f)
 plots:
 	PYTHONPATH=. $(PYTHON) scripts/plot_lock.py --corner $(CORNER) --c $(C) --f $(F)
+
+# smd_ctrl through the ORFS flow for ASAP7 to a routed block, timed at the slow and fast corners
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,35 @@
+export PLATFORM    = asap7
+export DESIGN_NAME = smd_ctrl
+
+export VERILOG_FILES      = rtl/smd_ctrl.sv
+export SDC_FILE           = flow/smd_ctrl.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# CORNERS
+# Synthesis maps at the slow corner, and every repair sees both corners.
+export CORNER          = WC
+export CORNERS         = slow fast
+export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
+
+# FLOORPLAN
+export CORE_UTILIZATION  = 30
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.50
+
+# TIMING REPAIR
+# Port budgets count from the built tree, so the post-tree repair runs in post_cts.tcl
+# after the SDC has been read again.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = flow/post_cts.tcl
+export SMD_SDC                = flow/smd_ctrl.sdc
+export HOLD_SLACK_MARGIN      = 20
+export SETUP_SLACK_MARGIN     = 20
+export SKIP_LAST_GASP         = 1
+
+# The RTL misses the clock at the slow corner by about twice the period, and every setup
+# repair spends minutes on it to no effect. Repair therefore stops at the tree, on the
+# worst path and 5 % of the failing endpoints, and the routed block is timed by the bench.
+export TNS_END_PERCENT        = 5
+export SKIP_INCREMENTAL_REPAIR = 1

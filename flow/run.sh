@@ -1,0 +1,72 @@
+#!/usr/bin/env bash
+# Runs smd_ctrl through the stock ORFS flow for ASAP7 to a routed block, then times it at each corner.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+: "${FLOW_HOME:?FLOW_HOME must name the ORFS flow folder}"
+work=build/flow
+cores=${FLOW_CORES:-2}
+orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG=flow/config.mk WORK_HOME="$work" NUM_CORES="$cores")
+results=$work/results/asap7/smd_ctrl/base
+reports=$work/reports/asap7/smd_ctrl/base
+logs=$work/logs/asap7/smd_ctrl/base
+
+# FLOW
+# The folder is emptied first because the ORFS targets do not depend on this configuration.
+rm -rf "$work"
+mkdir -p "$work"
+start=$(date +%s)
+if ! "${orfs[@]}" route > "$work/flow.log" 2>&1; then
+    tail -n 40 "$work/flow.log" >&2
+    echo "flow: ORFS stopped before the routed block, see $work/flow.log" >&2
+    exit 1
+fi
+
+# TIMING
+for corner in slow fast; do
+    if ! SMD_CORNER=$corner "${orfs[@]}" run RUN_SCRIPT=flow/timing.tcl \
+            RUN_LOG_NAME_STEM=timing_$corner > "$work/timing_$corner.log" 2>&1; then
+        tail -n 40 "$work/timing_$corner.log" >&2
+        echo "flow: timing at $corner failed, see $work/timing_$corner.log" >&2
+        exit 1
+    fi
+done
+
+# FIGURES
+figure() {
+    local value
+    value=$(sed -nE "s/^corner $2 $3 = (-?[0-9.]+(e-?[0-9]+)?)\$/\1/p" "$work/timing_$2.log")
+    if [ "$(printf '%s\n' "$value" | grep -c .)" != 1 ]; then
+        echo "flow: no single $3 for corner $2 in $work/timing_$2.log" >&2
+        exit 1
+    fi
+    echo "$1 = $value"
+}
+
+# ROUTE VIOLATIONS
+# The router's last report, a fresh antenna check of the routed block and its unrouted nets
+if ! "${orfs[@]}" run RUN_SCRIPT=flow/route_check.tcl RUN_LOG_NAME_STEM=route_check \
+        > "$work/route_check.log" 2>&1; then
+    tail -n 40 "$work/route_check.log" >&2
+    echo "flow: the route check failed, see $work/route_check.log" >&2
+    exit 1
+fi
+drc=$reports/5_route_drc.rpt
+[ -f "$drc" ] || { echo "flow: $drc is missing" >&2; exit 1; }
+markers=$(grep -c "^violation type:" "$drc" || true)
+antennas=$(sed -nE 's/^route_check antenna_nets = ([0-9]+)$/\1/p' "$work/route_check.log")
+unrouted=$(sed -nE 's/^route_check unrouted = ([01])$/\1/p' "$work/route_check.log")
+if [ -z "$antennas" ] || [ -z "$unrouted" ]; then
+    echo "flow: no antenna or routing count in $work/route_check.log" >&2
+    exit 1
+fi
+
+echo "route_violations = $((markers + antennas + unrouted))"
+figure setup_slack_slow_ns slow setup_slack_ns
+figure hold_slack_slow_ns slow hold_slack_ns
+figure setup_slack_fast_ns fast setup_slack_ns
+figure hold_slack_fast_ns fast hold_slack_ns
+slow_derate=$(figure x slow derate_pct) || exit 1
+fast_derate=$(figure x fast derate_pct) || exit 1
+echo "derate_pct = $(printf '%s\n%s\n' "${slow_derate#x = }" "${fast_derate#x = }" | sort -g | head -n 1)"
+echo "flow wall time: $(( $(date +%s) - start )) s" >&2
