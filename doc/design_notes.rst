@@ -1673,3 +1673,33 @@ already were. The limit is one named constant in the RTL and the model, the mode
 parameters refuse NF above 11, and the model's section adds no delay past step code 10, as
 the cell does. Every corner has NF 10 or 11, so the loop itself is unchanged.
 acquisition_10ps now gives each corner its own unit and step.
+
+Logic flow
+----------
+
+The flow bench, its settings and its figures are in Logic flow, section Results. These
+notes keep what was met while building it.
+
+- The first run (40 % utilisation, density 0.60, timing repair at the ORFS defaults) took
+  1,069 s of wall time and about 2,000 CPU-seconds (28 minutes of user time and 5 of
+  system time). About eight minutes went to setup repair against a miss of twice the
+  period, which no repair can close, and 6.5 minutes to detailed routing, which carried one
+  violation through three iterations before clearing it. Utilisation 30 %, density 0.50,
+  TNS_END_PERCENT 5 and no repair after global routing brought the run to 564 s and
+  1,001 CPU-seconds (906 user, 95 system) with the same slack within 0.04 ns.
+- Setup is missed at both corners (-4.365 ns slow, -1.442 ns fast), from the RTL and not
+  from the layout. The next-state path of smd_ctrl chains the four-step ring shifter,
+  quadrature_code (a multiplication by NF and fifteen comparisons with multiples of NF) and
+  the comparison of q_code_next with q_code that enables every code load, about 145 cells
+  at the slow corner. rtl/ is outside this work, so the rows flow_setup_slow and
+  flow_setup_fast stay pending with their figures. Registering the codes before the
+  quadrature decode, or keeping the multiples of NF in registers written with NF, would
+  shorten the path.
+- ORFS's router reported 0 violations, but drt::check_drc run afterwards on the same
+  routed block (once, by hand, outside the bench) gave 55 Metal Spacing markers on M2 and
+  M3, each a few nm across and each on a single net. Their cause is not known yet: they
+  may be shapes that the router does not check against, or an artefact of running the
+  checker outside the router. The bench counts the router's own report, and the markers
+  stay an open point until a KLayout DRC of the merged GDS has been run.
+- signoff's --only takes groups, not benches, so the flow rows were run through
+  `signoff sim signoff/smd.toml flow` and the fault through `--only faults`.
