@@ -6,7 +6,7 @@ PYTHON ?= python3
 BUILD := build
 
 .PHONY: all setup levels rtl loop logic test pytest signoff loop-full loop-settled loop-cost carry powerup plots clean \
-	crossings wire-study check-fine tuning
+	crossings wire-study check-fine tuning flow
 
 all: setup levels rtl loop
 
@@ -99,6 +99,10 @@ $(BUILD)/tuning/fine-%.txt:
 
 $(BUILD)/levels.sp:
 	tclsh tcl/make_levels.tcl $(BUILD)/levels.sp
+
+# smd_ctrl through the ORFS flow for ASAP7 to a routed block, timed at the slow and fast corners
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf $(BUILD)
