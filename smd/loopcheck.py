@@ -48,6 +48,28 @@ def phase_errors(reference, tree_end, period):
     return errors
 
 
+def last_before_change(coarse, fine, start=0):
+    """Index of the last cycle before the codes first differ from those at start."""
+    coarse, fine = np.asarray(coarse), np.asarray(fine)
+    changed = np.flatnonzero((coarse[start:] != coarse[start]) | (fine[start:] != fine[start]))
+    return start + (changed[0] if changed.size else coarse.size - start) - 1
+
+
+def first_corrected(errors, last, tolerance):
+    """Index of the first corrected tree-end edge, judged by the edge at last.
+
+    From the first corrected edge on, every edge up to last lies within tolerance of the
+    edge at last. Pulses that were in the lines while a pass loaded its codes come out
+    before it.
+    """
+    if last < 0 or last >= len(errors) or np.isnan(errors[last]):
+        raise MeasureError("no single tree-end edge before the first code change")
+    first = last
+    while first > 0 and abs(errors[first - 1] - errors[last]) <= tolerance:
+        first -= 1
+    return first
+
+
 def _miscounts(errors):
     """Cycles without exactly one tree-end edge, counted from the first cycle that has one."""
     valid = np.flatnonzero(~np.isnan(errors))

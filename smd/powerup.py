@@ -5,7 +5,8 @@ import sys
 
 import numpy as np
 
-from smd.loopcheck import bits_at, ones_at, phase_errors, signal_edges
+from smd.loopcheck import (bits_at, first_corrected, last_before_change, ones_at, phase_errors,
+                           signal_edges)
 from smd.measure import MeasureError, read_wrdata, trace
 
 FINE_LOADS = 16
@@ -67,21 +68,17 @@ def analyse(path, vdd, period):
     result["ldt_toggles"] = ldt.size
     result["first_load_cycle"] = cycle(ldt[0]) if ldt.size else -1
 
-    # First corrected tree-end edge: from it on, every edge up to the first code change after
-    # the pass lies within CORRECTED of the last one before that change. Pulses that were in
-    # the lines while the pass loaded its codes come out between the two.
+    # first corrected tree-end edge, judged up to the first code change after the pass
     tree_end = signal_edges(traces, "fbin", level, "rise", path)
     cycles = reference[(reference > settled)]
     errors = phase_errors(cycles, tree_end, period)
     coarse = bits_at(traces, [f"c{bit}" for bit in range(COARSE_BITS)], cycles, level, path)
     fine = ones_at(traces, [f"xcore.l{i}" for i in range(FINE_LOADS)], cycles, level, path)
-    changed = np.flatnonzero((coarse != coarse[0]) | (fine != fine[0]))
-    last = (changed[0] if changed.size else len(cycles)) - 1
-    if last < 0 or np.isnan(errors[last]):
-        raise MeasureError(f"{path}: no single tree-end edge before the first code change")
-    first = last
-    while first > 0 and abs(errors[first - 1] - errors[last]) <= CORRECTED:
-        first -= 1
+    last = last_before_change(coarse, fine)
+    try:
+        first = first_corrected(errors, last, CORRECTED)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
     result["first_corrected_cycle"] = cycle(cycles[first])
     result["first_corrected_error_ps"] = errors[first] * 1e12
     result["pass_error_ps"] = errors[last] * 1e12

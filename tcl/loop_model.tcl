@@ -248,7 +248,8 @@ proc bench::decision_delay {u args} {
     return [list [format %.4f [expr {($low + $high) / 2}]] [format %.4f [expr {max(0.0, $low - $high)}]]]
 }
 
-# Relock and cold lock in the model with this corner's figures
+# Relock and cold lock in the model with this corner's figures; returns the parameter
+# files, one for each exit latency
 proc bench::relock_figures {setup} {
     variable figures
     variable model_names
@@ -315,9 +316,11 @@ proc bench::relock_figures {setup} {
     set dir [file join [dict get $setup dir] model]
     file mkdir $dir
     set results {}
+    set files {}
     foreach latency $latencies {
         dict set params [dict get $model_names pass_latency] $latency
         set path [write_params [file join $dir params-pass$latency.txt] $params]
+        lappend files $path
         lappend results [run_model relock $path]
     }
     set worst8 [worst_of $results relock_error_cycle8_units]
@@ -344,4 +347,5 @@ proc bench::relock_figures {setup} {
     figure relock_error_cycle350_steps [format %.4f $worst350] $relock_source
     figure cold_lock_cycles [sim::need $cold cold_lock_cycles "model cold lock"] \
         "model with $noise_source, seed 1; $source; from reset"
+    return [dict create params $files]
 }

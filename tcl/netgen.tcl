@@ -114,12 +114,16 @@ proc netgen::core {} {
 # the logic's pins; every logic output enters the core through an lbuf, and every core
 # output into the logic sees one standard input on the logic's own supply.
 #   options: freq vdd kr tstop vvp ic (list of node value) save (list of vectors) data,
-#   and for a power-up ramp (the supplies' rise time) and reset_at (reset release)
+#   for a power-up ramp (the supplies' rise time) and reset_at (reset release), stby (the
+#   times at which stby's source starts to rise and fall, alternately, from low) and raw (a
+#   binary file of every vector)
 proc netgen::loopdeck {path options} {
     variable logic_inputs
     variable core_outputs
     set ramp 0
     set reset_at {2*per}
+    set stby {}
+    set raw ""
     dict with options {}
     set to_logic {stby_sync pass_done ovf c4 c3 c2 c1 c0 qd_late pd_late rstn ckdiv}
     set from_logic {qc7 qc6 qc5 qc4 qc3 qc2 qc1 qc0
@@ -145,7 +149,18 @@ proc netgen::loopdeck {path options} {
     lappend lines "rck ck_src ckin {100*kr}"
     lappend lines "vrst rst_src 0 pwl(0 0 {$reset_at} 0 {$reset_at+15p} {vdd})"
     lappend lines "rrst rst_src rstn {100*kr}"
-    lappend lines "vstby stby_src 0 0"
+    if {[llength $stby]} {
+        set points {0 0}
+        set level 0
+        foreach at $stby {
+            lappend points $at [expr {$level ? "{vdd}" : 0}]
+            set level [expr {!$level}]
+            lappend points "{$at+15p}" [expr {$level ? "{vdd}" : 0}]
+        }
+        lappend lines "vstby stby_src 0 pwl([join $points { }])"
+    } else {
+        lappend lines "vstby stby_src 0 0"
+    }
     lappend lines "rstby stby_src stby {100*kr}"
     foreach name {ck_src ckin rst_src rstn stby_src stby} { lappend lines "Cw_$name $name 0 {0.15f*kc}" }
     lappend lines ""
@@ -188,6 +203,10 @@ proc netgen::loopdeck {path options} {
     lappend lines "set numdgt=12"
     lappend lines "run"
     lappend lines "wrdata $data [join $save { }]"
+    if {$raw ne ""} {
+        lappend lines "set filetype=binary"
+        lappend lines "write $raw"
+    }
     lappend lines "rusage time"
     lappend lines ".endc"
     lappend lines ".end"

@@ -1,5 +1,5 @@
 # Sign-off benches of the SMD loop at one corner:
-#   tclsh tcl/smd_bench.tcl lines|quad|mismatch|noise|model|loop|loop-settled|loop-full
+#   tclsh tcl/smd_bench.tcl lines|quad|mismatch|noise|model|standby|loop|loop-settled|loop-full
 #       ?-corner tt? ?-cycles N? ?-temp T? ?-vdd V? ?-kr K? ?-kc K? ?-wire 0.3f?
 # Under signoff the corner comes from SIGNOFF_* and the run folder is SIGNOFF_DIR;
 # by hand, -corner picks one of the specification's corners and the folder is build/bench.
@@ -282,6 +282,104 @@ proc bench::loop_transistor {setup freq c f nf qoff cycles name {step {}} {state
     return $result
 }
 
+# STANDBY ENTRY AND EXIT
+# The whole core, the real tree and the logic, started tracking in lock; stby rises, stays
+# high long enough for the lines to empty and for several whole cycles of standby, and falls.
+# The run ends three edges after the exit pass's first corrected tree-end edge. Edges are
+# counted from the source clock's rising edge at (k + 1/2) per, and stby moves half a cycle
+# away from both edges, so no synchroniser sees it near its sampling edge.
+namespace eval bench {
+    variable standby {rise 4.0 fall 16.0 end 24.25}
+}
+
+# The quadrature registers holding q, each bit's storage and its complement, with the
+# follower equal to ldt after reset and both write gates shut.
+proc bench::qreg_ic {vdd q} {
+    set ic {}
+    foreach section {xs1 xs2} {
+        set register xcore.xql.$section.xr
+        for {set b 0} {$b < 8} {incr b} {
+            set bit [expr {($q >> $b) & 1}]
+            lappend ic $register.xb$b.qs [expr {$bit * $vdd}] $register.xb$b.qsb [expr {(1 - $bit) * $vdd}]
+        }
+        lappend ic $register.xf.qs 0 $register.xf.qsb $vdd
+        foreach {node value} {gs 0 gsb 1 gu 0 gub 1} {
+            lappend ic $register.$node [expr {$value * $vdd}]
+        }
+    }
+    return $ic
+}
+
+proc bench::standby_transistor {setup freq nf qoff params} {
+    variable standby
+    set dir [file join [dict get $setup dir] standby]
+    file mkdir $dir
+    set vdd [dict get $setup vdd]
+    set c4 [sim::need $bench::figures code_4g0 "standby run"]
+    set state [file join $dir state.txt]
+    set plan [measure smd.standby plan --params [lindex $params 0] --c $c4 --q-off $qoff --state $state]
+    foreach name {lock_c lock_f lock_q} { set $name [sim::need $plan $name "standby plan"] }
+    compile_logic $dir $lock_c $lock_f $nf $qoff $state
+
+    set save {v(ckin) v(fbin) v(stby) v(rstn) v(ckdiv) v(stby_sync) v(xcore.run) v(xcore.pass)
+        v(xcore.samp) v(xcore.pm) v(cko) v(lock) i(vddc) v(c0) v(c1) v(c2) v(c3) v(c4)
+        v(cs0) v(cs1) v(cs2) v(cs3) v(cs4)}
+    for {set i 0} {$i < 16} {incr i} { lappend save v(xcore.l$i) v(th$i) }
+    for {set bit 0} {$bit < 8} {incr bit} {
+        lappend save v(qc$bit) v(xcore.xql.xs1.xr.xb$bit.qs) v(xcore.xql.xs2.xr.xb$bit.qs)
+    }
+    set period [expr {1.0 / $freq}]
+    set edges [list [expr {[dict get $standby rise] * $period}] [expr {[dict get $standby fall] * $period}]]
+    set tstop [expr {[dict get $standby end] * $period}]
+    set ic [concat [freg_ic $vdd $lock_f] [creg_ic $vdd $lock_c] [qreg_ic $vdd $lock_q]]
+    set body [netgen::loopdeck [file join $dir standby_body.sp] [dict create \
+        freq $freq vdd $vdd tstop $tstop vvp smd_ctrl_cosim.vvp ic $ic stby $edges \
+        save $save data standby.dat raw standby.raw {*}[loop_step $setup]]]
+    sim::run $body $dir [dict get $setup header] [dict get $setup netlist] {} \
+        [list [dict get $setup levels]]
+    set result [measure smd.standby measure [file join $dir standby.dat] --vdd $vdd \
+        --period $period --params {*}$params --c $lock_c --f $lock_f --q-off $qoff \
+        --raw [file join $dir standby.raw]]
+    dict set result lock_c $lock_c
+    dict set result lock_f $lock_f
+    dict set result lock_q $lock_q
+    dict set result cpu_s [deck_cpu $dir [file tail $body]]
+    dict set result sim_ns [format %.3f [expr {$tstop * 1e9}]]
+    return $result
+}
+
+proc bench::standby_figures {setup nf params} {
+    set run [standby_transistor $setup 4.0e9 $nf $bench::q_off $params]
+    set source "standby deck: core, real tree and logic from lock at ([dict get $run lock_c],\
+        [dict get $run lock_f]), stby high from cycle [dict get $bench::standby rise] to\
+        [dict get $bench::standby fall], [dict get $run sim_ns] ns at 4 GHz"
+    figure standby_power_mw [format %.4f [sim::need $run standby_power_mw "standby run"]] \
+        "$source; core supply vddc averaged over [dict get $run standby_window_cycles] whole\
+        reference cycles of standby after the lines' last edge"
+    foreach name {standby_power_first_half_mw standby_power_second_half_mw standby_window_cycles
+        stby_sync_rise_cycles run_fall_cycles lines_empty_cycles standby_edges_fbin
+        standby_edges_pm standby_edges_cko codes_held codes_match_logic held_c held_f held_q
+        stby_to_pass_cycles exit_pass_edge exit_pass_c exit_pass_f exit_corrected_error_ps
+        exit_corrected_edges standby_toggling_nodes} {
+        figure standby_$name [sim::need $run $name "standby run"] $source
+    }
+    foreach name {ckdiv stby_sync run pass pm cko fbin} {
+        figure standby_glitch_mv_$name [format %.1f [sim::need $run glitch_mv_$name "standby run"]] \
+            "$source; largest distance from the rail inside a level, 25 ps either side of each edge left out"
+    }
+    figure stby_exit_corrected_cycles [sim::need $run stby_exit_corrected_cycles "standby run"] \
+        "$source; stby's fall to the first tree-end edge with the exit pass's codes, at mid-swing"
+    figure stby_exit_corrected_edge [sim::need $run stby_exit_corrected_edge "standby run"] \
+        "$source; reference edges from stby's fall to that edge's own"
+    set model_source "model from the same start and stby edges, each exit latency of the relock\
+        runs, the latest kept"
+    foreach name {model_stby_exit_corrected_cycles model_stby_exit_corrected_edge
+        model_exit_corrected_error_ps stby_exit_corrected_difference_cycles} {
+        figure $name [sim::need $run $name "standby run"] $model_source
+    }
+    figure standby_cpu_s [format %.1f [dict get $run cpu_s]] "standby deck"
+}
+
 # BEHAVIOURAL SETTLING RUN
 # The logic in Icarus around the model's core fitted to this corner's block runs (cocotb),
 # started from codes about 10 ps past lock through the override registers. A fit that
@@ -452,12 +550,19 @@ proc bench::model_bench {setup} {
         the trim detector's single vote reverses, stepping by one from code [dict get $flip start]"
     figure quad_cpu_s [format %.1f [expr {[dict get $section cpu_s] + [dict get $flip cpu_s]}]] \
         "three section runs and [dict get $flip runs] trim vote runs"
-    relock_figures $setup
+    set model [relock_figures $setup]
+
+    # The standby power row is judged at tt only; mode standby runs the deck at any corner.
+    if {[dict get $setup corner] eq "tt" || [dict get $setup mode] eq "standby"} {
+        standby_figures $setup $nf [dict get $model params]
+    } else {
+        puts "# standby deck: run at tt only, where its row is judged; nothing run at [dict get $setup corner]"
+    }
 }
 
 # MAIN
 proc bench::main {argv} {
-    set modes {lines quad mismatch noise model loop loop-settled loop-full}
+    set modes {lines quad mismatch noise model standby loop loop-settled loop-full}
     if {[lindex $argv 0] ni $modes} {
         error "unknown mode '[lindex $argv 0]' ([join $modes {, }])"
     }
@@ -470,7 +575,7 @@ proc bench::main {argv} {
         quad { quad_bench $setup }
         mismatch { mismatch_bench $setup }
         noise { noise_bench $setup }
-        model { model_bench $setup }
+        model - standby { model_bench $setup }
         default { loop_figures $setup }
     }
     figure bench_cpu_s [format %.1f [sim::cpu_seconds]] \
