@@ -5,7 +5,7 @@ CYCLES ?= 400
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all setup levels rtl loop logic test pytest signoff loop-full loop-settled loop-cost carry powerup plots clean \
+.PHONY: all setup levels rtl loop logic test pytest signoff loop-full loop-settled loop-cost carry powerup standby plots clean \
 	crossings wire-study
 
 all: setup levels rtl loop
@@ -70,6 +70,12 @@ wire-study:
 # and code load; its figures go into doc/design_notes.rst.
 powerup:
 	tclsh tcl/powerup.tcl -corner $(CORNER)
+
+# Bench model's block runs, then the core, the tree and the logic from lock through one
+# standby entry and exit, at any corner (bench model runs the deck at tt only); its figures
+# go into doc/standby.rst.
+standby:
+	tclsh tcl/smd_bench.tcl standby -corner $(CORNER)
 
 # Lock transient of a settled run; C and F are the run's preset codes (preset_c, preset_f)
 plots:

@@ -45,13 +45,14 @@ def q_code(p, c, f, q_off):
 # START IN LOCK
 
 def lock_codes(p, c):
-    """Codes nearest the detector's flip: coarse code c, or the one below it when the flip
-    lies under f = 0 there."""
+    """One of the two dither codes around the detector's flip, at coarse code c or the one
+    below it when the flip lies under f = 0 there. The one farther from the centre is taken,
+    so that the exit pass's f = 8 moves the tree end by as much as the lock allows."""
     for coarse in (c, c - 1):
         flip = (p.period - p.offset - p.d_fix - coarse * p.unit) / p.fine_step
-        fine = int(math.floor(flip + 0.5))
-        if 0 <= fine <= model.LOADS and coarse >= 0:
-            return coarse, fine
+        dither = [f for f in (math.floor(flip), math.floor(flip) + 1) if 0 <= f <= model.LOADS]
+        if dither and coarse >= 0:
+            return coarse, max(dither, key=lambda f: (abs(f - model.CENTRE), f))
     raise MeasureError(f"the detector's flip lies outside the fine range at c = {c} and {c - 1}")
 
 
@@ -186,8 +187,8 @@ def analyse(path, vdd, period, supply="i(vddc)"):
     emptied = float(held.max())
 
     # POWER
-    # Whole reference cycles from half a cycle after the lines' last edge to the stby edge
-    edges = reference[(reference >= emptied + period / 2) & (reference < fall)]
+    # Whole reference cycles from a quarter cycle after the lines' last edge to the stby edge
+    edges = reference[(reference >= emptied + period / 4) & (reference < fall)]
     cycles = edges.size - 1
     if cycles < LEAST_WINDOW:
         raise MeasureError(f"{path}: {max(cycles, 0)} whole reference cycles of standby after "
@@ -362,7 +363,7 @@ def activity(path, vdd, start, end, prefix="xcore."):
     return toggling
 
 
-def groups(toggling, depth=3):
+def groups(toggling, depth=2):
     """Toggling nodes counted by their first depth levels of hierarchy."""
     counts = {}
     for name in toggling:
@@ -416,8 +417,10 @@ def _measure(options):
     if options.raw:
         toggling = activity(options.raw, options.vdd, *result["_window"])
         _print("standby_toggling_nodes", len(toggling))
-        for group, count in groups(toggling).items():
-            print(f"# toggling in standby: {group} {count}")
+        if options.activity:
+            with open(options.activity, "w") as stream:
+                for group, count in groups(toggling).items():
+                    stream.write(f"{group} {count}\n")
 
 
 def _parser():
@@ -438,6 +441,7 @@ def _parser():
     measure.add_argument("--f", type=int, required=True, help="fine code at the start")
     measure.add_argument("--q-off", type=int, required=True)
     measure.add_argument("--raw", help="binary raw file of every vector, for the core's activity")
+    measure.add_argument("--activity", help="file to list the core's toggling nodes in, by group")
     return parser
 
 

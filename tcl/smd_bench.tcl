@@ -339,7 +339,12 @@ proc bench::standby_transistor {setup freq nf qoff params} {
         [list [dict get $setup levels]]
     set result [measure smd.standby measure [file join $dir standby.dat] --vdd $vdd \
         --period $period --params {*}$params --c $lock_c --f $lock_f --q-off $qoff \
-        --raw [file join $dir standby.raw]]
+        --raw [file join $dir standby.raw] --activity [file join $dir standby_activity.txt]]
+    set in [open [file join $dir standby_activity.txt]]
+    foreach line [split [string trim [read $in]] \n] {
+        puts "# core nodes crossing half the supply in standby, by group and count: $line"
+    }
+    close $in
     dict set result lock_c $lock_c
     dict set result lock_f $lock_f
     dict set result lock_q $lock_q
@@ -357,10 +362,12 @@ proc bench::standby_figures {setup nf params} {
         "$source; core supply vddc averaged over [dict get $run standby_window_cycles] whole\
         reference cycles of standby after the lines' last edge"
     foreach name {standby_power_first_half_mw standby_power_second_half_mw standby_window_cycles
-        stby_sync_rise_cycles run_fall_cycles lines_empty_cycles standby_edges_fbin
-        standby_edges_pm standby_edges_cko codes_held codes_match_logic held_c held_f held_q
-        stby_to_pass_cycles exit_pass_edge exit_pass_c exit_pass_f exit_corrected_error_ps
-        exit_corrected_edges standby_toggling_nodes} {
+        standby_edges_fbin standby_edges_pm standby_edges_cko standby_toggling_nodes} {
+        figure $name [sim::need $run $name "standby run"] $source
+    }
+    foreach name {stby_sync_rise_cycles run_fall_cycles lines_empty_cycles codes_held
+        codes_match_logic held_c held_f held_q stby_to_pass_cycles exit_pass_edge exit_pass_c
+        exit_pass_f exit_corrected_error_ps exit_corrected_edges} {
         figure standby_$name [sim::need $run $name "standby run"] $source
     }
     foreach name {ckdiv stby_sync run pass pm cko fbin} {

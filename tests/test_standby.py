@@ -195,6 +195,6 @@ def test_activity_counts_core_crossings(tmp_path):
     path = _raw(tmp_path / "a.raw", names, np.column_stack([time, clock, still, clock, clock]))
     toggling = standby.activity(path, VDD, 1e-9, 2e-9)
     assert toggling == {"xcore.xrtm.ck": 8}
-    assert standby.groups(toggling) == {"xcore.xrtm.ck": 1}
+    assert standby.groups(toggling) == {"xcore.xrtm": 1}
     with pytest.raises(MeasureError):
         standby.activity(_raw(tmp_path / "b.raw", names, np.zeros((3, 4))), VDD, 0, 1)
