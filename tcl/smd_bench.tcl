@@ -283,11 +283,11 @@ proc bench::loop_transistor {setup freq c f nf qoff cycles name {step {}} {state
 }
 
 # STANDBY ENTRY AND EXIT
-# The whole core, the real tree and the logic, started tracking in lock; stby rises, stays
-# high long enough for the lines to empty and for several whole cycles of standby, and falls.
-# The run ends three edges after the exit pass's first corrected tree-end edge. Edges are
-# counted from the source clock's rising edge at (k + 1/2) per, and stby moves half a cycle
-# away from both edges, so no synchroniser sees it near its sampling edge.
+# The whole core, the real tree and the logic, started tracking in lock. stby stays high for
+# the lines to empty and then for eight whole cycles, one ckdiv period, and the run ends
+# three edges after the edge that the exit pass corrects (edge 21). Cycle k's rising source
+# edge is at (k + 1/2) per, so stby moves half a cycle from the edges that its synchroniser
+# samples on.
 namespace eval bench {
     variable standby {rise 4.0 fall 16.0 end 24.25}
 }
