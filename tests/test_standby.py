@@ -198,3 +198,17 @@ def test_activity_counts_core_crossings(tmp_path):
     assert standby.groups(toggling) == {"xcore.xrtm": 1}
     with pytest.raises(MeasureError):
         standby.activity(_raw(tmp_path / "b.raw", names, np.zeros((3, 4))), VDD, 0, 1)
+
+
+def test_first_corrected_edge_rule():
+    from smd.loopcheck import first_corrected, last_before_change
+    errors = np.array([np.nan, 1.1, 0.7, -1.7, -1.6, -1.7, -6.0])
+    coarse = np.array([9, 9, 9, 9, 9, 9, 9])
+    fine = np.array([10, 10, 8, 8, 8, 8, 4])
+    last = last_before_change(coarse, fine, 2)
+    assert last == 5
+    assert first_corrected(errors, last, 1.0) == 3
+    assert first_corrected(errors, last, 2.5) == 2
+    errors[last] = np.nan
+    with pytest.raises(MeasureError):
+        first_corrected(errors, last, 1.0)
