@@ -212,6 +212,18 @@ def analyse(path, vdd, period, supply="i(vddc)"):
         result[f"standby_edges_{name.split('.')[-1]}"] = int(np.count_nonzero(
             (toggles >= edges[0]) & (toggles <= edges[-1])))
 
+    # LOGIC
+    # in lock before stby rises, in standby before it falls, measuring at the end
+    states = bits_at(traces, ["st0", "st1", "st2"], np.array([rise, fall, end]), level, path)
+    lock = bits_at(traces, ["lock"], np.array([rise]), level, path)
+    result["logic_state_start"] = int(states[0])
+    result["logic_lock_start"] = int(lock[0])
+    result["logic_state_standby"] = int(states[1])
+    result["logic_state_end"] = int(states[2])
+    if states[1] != model.STANDBY:
+        raise MeasureError(f"{path}: the logic is in state {states[1]}, not standby, when stby "
+                           "falls")
+
     # CODES HELD
     # At every reference edge from stby's rise to the exit pass, against the logic's pins
     passes = signal_edges(traces, "xcore.pass", level, "rise", path)

@@ -323,7 +323,7 @@ proc bench::standby_transistor {setup freq nf qoff params} {
 
     set save {v(ckin) v(fbin) v(stby) v(rstn) v(ckdiv) v(stby_sync) v(xcore.run) v(xcore.pass)
         v(xcore.samp) v(xcore.pm) v(cko) v(lock) i(vddc) v(c0) v(c1) v(c2) v(c3) v(c4)
-        v(cs0) v(cs1) v(cs2) v(cs3) v(cs4)}
+        v(cs0) v(cs1) v(cs2) v(cs3) v(cs4) v(st0) v(st1) v(st2)}
     for {set i 0} {$i < 16} {incr i} { lappend save v(xcore.l$i) v(th$i) }
     for {set bit 0} {$bit < 8} {incr bit} {
         lappend save v(qc$bit) v(xcore.xql.xs1.xr.xb$bit.qs) v(xcore.xql.xs2.xr.xb$bit.qs)
@@ -365,7 +365,8 @@ proc bench::standby_figures {setup nf params} {
         standby_edges_fbin standby_edges_pm standby_edges_cko standby_toggling_nodes} {
         figure $name [sim::need $run $name "standby run"] $source
     }
-    foreach name {stby_sync_rise_cycles run_fall_cycles lines_empty_cycles codes_held
+    foreach name {logic_state_start logic_lock_start logic_state_standby logic_state_end
+        stby_sync_rise_cycles run_fall_cycles lines_empty_cycles codes_held
         codes_match_logic held_c held_f held_q stby_to_pass_cycles exit_pass_edge exit_pass_c
         exit_pass_f exit_corrected_error_ps exit_corrected_edges} {
         figure standby_$name [sim::need $run $name "standby run"] $source

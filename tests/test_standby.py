@@ -46,7 +46,7 @@ def _bits(time, values, changes):
 
 
 def deck(path, exit_errors=(-0.3e-12, -0.3e-12, 9e-12, 9e-12, 9e-12), stby=(4.0, 16.0),
-         drop=()):
+         drop=(), logic=(12.8 * T, 20.8 * T)):
     """A standby deck's traces as the core would give them: lock at (9, 10), stby from cycle 4
     to 16, the exit pass at edge 18 loading (10, 8)."""
     time = np.arange(0.0, END + STEP / 2, STEP)
@@ -65,7 +65,9 @@ def deck(path, exit_errors=(-0.3e-12, -0.3e-12, 9e-12, 9e-12, 9e-12), stby=(4.0,
     tree = [(k + 0.5) * T + 0.2e-12 for k in range(4, 7)]
     tree += [(k + 19.5) * T + error for k, error in enumerate(exit_errors)]
     signals["fbin"] = _pulses(time, tree, 0.4 * T)
-    signals["lock"] = np.zeros(time.size)
+    signals["lock"] = _levels(time, [2.3 * T, 12.9 * T])
+    for bit, vector in enumerate(_bits(time, [3, model.STANDBY, 1], logic)[:3]):
+        signals[f"st{bit}"] = vector
 
     # codes: the core loads the pass's between edges 19 and 20, the logic keeps its own
     load = 19.9 * T
@@ -125,6 +127,8 @@ def test_exit_latency_and_codes(result):
     assert (result["held_c"], result["held_f"], result["held_q"]) == (9, 10, 34)
     assert result["lead"] == 4
     assert (result["model_rise"], result["model_fall"]) == (0, 12)
+    assert (result["logic_state_start"], result["logic_lock_start"]) == (3, 1)
+    assert (result["logic_state_standby"], result["logic_state_end"]) == (model.STANDBY, 1)
 
 
 def test_late_correction_moves_the_edge(tmp_path):
@@ -162,7 +166,8 @@ def test_state_line_reads_as_the_wrapper_reads_it():
 @pytest.mark.parametrize("change", [{"drop": ("stby",)}, {"drop": ("xcore.samp",)},
                                     {"stby": (4.0, 9.0, 12.0, 16.0)}, {"stby": (16.0, 4.0)},
                                     {"exit_errors": (-0.3e-12, -0.3e-12, -0.3e-12, -0.3e-12,
-                                                     9e-12)}])
+                                                     9e-12)},
+                                    {"logic": (16.8 * T, 16.9 * T)}])
 def test_missing_or_garbled_input_fails(tmp_path, change):
     path = deck(tmp_path / "bad.dat", **change)
     with pytest.raises(MeasureError):
