@@ -1673,3 +1673,37 @@ already were. The limit is one named constant in the RTL and the model, the mode
 parameters refuse NF above 11, and the model's section adds no delay past step code 10, as
 the cell does. Every corner has NF 10 or 11, so the loop itself is unchanged.
 acquisition_10ps now gives each corner its own unit and step.
+
+Standby on transistors
+----------------------
+
+Bench `model` runs one standby entry and exit on transistors at tt (doc/standby.rst): the
+loop deck with a stby waveform, started tracking in lock, 24.25 reference cycles (6.06 ns)
+at a 1 ps step. It prints the standby power row's figure and compares the exit's first
+corrected tree-end edge with the model from the same start.
+
+- The first start codes were the fine code nearest the detector's flip, (9, 9) at tt. The
+  exit pass loads f = 8, one step away, so the corrected edge moved the tree end by 1.16 ps
+  against the 1 ps that the first corrected edge rule allows among corrected edges. The
+  deck now starts at the dither code farther from the centre, (9, 10), and the corrected
+  edge moves it by 2.75 ps on transistors (+1.07 to -1.69 ps).
+- The power window first began half a cycle after the lines' last edge. At tt the last edge
+  (fbin falling at 7.04 cycles) then left 7 whole cycles before stby fell, so the divider's
+  bits did not each switch a whole number of periods. A quarter cycle gives 8 cycles, one
+  ckdiv period: 0.0716 mW against 0.0714 mW over 7 cycles, and 0.069 to 0.074 mW in single
+  cycles, following the divider's count.
+- `signoff run --only` selects check groups (spec, models and the others), not benches, so
+  bench model alone at its corners is run with `signoff sim signoff/smd.toml model`.
+- The stby pulse is 12 reference cycles, shorter than the 16 that the logic needs to see
+  it at every phase of ckdiv. The deck places it so that the ckdiv edge at cycle 12 sees
+  `stby_sync` high, and smd.standby fails the run unless the logic is in standby (state 4)
+  when stby falls. Four more cycles would cost about 90 CPU-seconds.
+- The deck writes every vector to a binary raw file (11,091 vectors, 566 MB at tt) for the
+  activity count. ngspice keeps them in memory during the run anyway.
+
+CPU: the standby deck took 552 CPU-seconds at tt in the run by hand (bench model's figures
+of the same day, the deck's own log), 91 s a simulated ns, less than the loop run's 117 to
+137, because the lines are idle for half the run. Bench model at tt grows from about 610 to
+about 1,200 CPU-seconds, over the 900 that the section Sign-off sets for a bench that a
+planted fault reruns at every corner. The standby deck runs at tt only, so the ss and ff
+corners keep their figure.
