@@ -1686,7 +1686,7 @@ corrected tree-end edge with the model from the same start.
   exit pass loads f = 8, one step away, so the corrected edge moved the tree end by 1.16 ps
   against the 1 ps that the first corrected edge rule allows among corrected edges. The
   deck now starts at the dither code farther from the centre, (9, 10), and the corrected
-  edge moves it by 2.75 ps on transistors (+1.07 to -1.69 ps).
+  edge moves the tree end by 2.35 ps on transistors (+0.66 to -1.69 ps).
 - The power window first began half a cycle after the lines' last edge. At tt the last edge
   (fbin falling at 7.04 cycles) then left 7 whole cycles before stby fell, so the divider's
   bits did not each switch a whole number of periods. A quarter cycle gives 8 cycles, one
