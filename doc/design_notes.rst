@@ -1701,9 +1701,9 @@ corrected tree-end edge with the model from the same start.
 - The deck writes every vector to a binary raw file (11,091 vectors, 566 MB at tt) for the
   activity count. ngspice keeps them in memory during the run anyway.
 
-CPU: the standby deck took 552 CPU-seconds at tt in the run by hand (bench model's figures
-of the same day, the deck's own log), 91 s a simulated ns, less than the loop run's 117 to
-137, because the lines are idle for half the run. Bench model at tt grows from about 610 to
-about 1,200 CPU-seconds, over the 900 that the section Sign-off sets for a bench that a
-planted fault reruns at every corner. The standby deck runs at tt only, so the ss and ff
-corners keep their figure.
+CPU ledger: the standby deck took 544 CPU-seconds at tt in `signoff sim signoff/smd.toml
+model -j 2` on commit 95844a1 (552 in the run by hand before it), 90 s a simulated ns, less
+than the loop run's 117 to 137 because the lines are idle for half the run. Bench model took
+1,122 CPU-seconds at tt, 546 at ss and 563 at ff in that run. At tt that is over the 900
+that the section Sign-off sets for a bench that a planted fault reruns at every corner; the
+standby deck runs at tt only, so the ss and ff corners keep their figure.

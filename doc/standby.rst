@@ -84,8 +84,9 @@ smd.standby reads the deck:
 Results
 -------
 
-Sign-off run `signoff sim signoff/smd.toml model` on commit 93343f0, bench model at tt
-(schematic; the model figures are marked):
+Run `signoff sim signoff/smd.toml model -j 2` on commit 95844a1, bench model at tt
+(schematic, except the rows marked model). A run by hand of the same deck on the day before
+that commit gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -96,8 +97,12 @@ Sign-off run `signoff sim signoff/smd.toml model` on commit 93343f0, bench model
      - 0.0716
    * - halves of the window (mW), whole cycles in it
      - 0.0714, 0.0717, 8
-   * - power in the dither before standby, same deck (mW, read by hand)
-     - 0.53
+   * - single cycles of the window (mW)
+     - 0.069 to 0.074
+   * - power before standby and after the exit, same deck (mW, read from its data)
+     - 0.50, 0.53
+   * - logic state before stby, in standby, at the end (lock flag at the start)
+     - 3 (tracking), 4 (standby), 1 (measure), lock 1
    * - stby to stby_sync, to run falling, to the lines' last edge (cycles)
      - 1.68, 2.21, 3.01
    * - codes held in standby (c, f, q), equal to the logic's
@@ -112,8 +117,8 @@ Sign-off run `signoff sim signoff/smd.toml model` on commit 93343f0, bench model
      - 5.493, 6, -1.92
    * - transistors less model (cycles)
      - 0.001
-   * - CPU of the standby deck (s)
-     - 552
+   * - CPU of the standby deck, of bench model at tt (s)
+     - 544, 1,122
 
 The transistors correct at the same reference edge as the model with the latest exit
 latency of its band, so the model's exit latency stays as the rtm latency deck gives it.
@@ -124,7 +129,7 @@ the others, and its stby to pass latency (1.70 to 2.59 cycles at tt) brackets th
 Waveforms read
 --------------
 
-Read in the sign-off run's data (tt) around entry and exit:
+Read in that run's data around entry and exit, times in reference cycles from 0:
 
 - Entry: `stby` at the pin rises at 4.03 cycles, `stby_sync` at 5.71, `run` falls at 6.24,
   before the rising edge at 6.53, so p0(5) is the last pulse. pm, cko and fbin each make
@@ -133,11 +138,15 @@ Read in the sign-off run's data (tt) around entry and exit:
 - ckdiv keeps dividing through standby, rising at 4.73, 12.73 and 20.73 cycles, within
   0.8 mV of its rails inside each level. The logic clears lock at 12.97 cycles, on the
   ckdiv edge that first sees `stby_sync` high.
+- Before standby the tree-end edges read +0.75, +0.68 and +0.69 ps at (9, 10), the late
+  side of the flip. The logic took one tracking vote (late) at cycle 4 and no step.
 - Exit: `stby` falls at 16.03 cycles, `stby_sync` at 17.73, `run` and `pass` rise at 18.23
   and 18.24, and pass falls one cycle later. samp is high from 19.74 to 20.73. The
   measure pulse p0(18) has no tree-end edge of its own in its cycle. The tree-end edges at
   reference edges 19 and 20 carry the old codes (+1.07 and +0.66 ps), and from edge 21 on
-  every edge reads -1.69 ps, f = 8 against the start's 10.
+  every edge reads -1.69 to -1.68 ps, f = 8 against the start's 10. The first pulse after
+  standby comes 0.4 ps later than the pulses before it at the same codes, which the model
+  does not have. It lies before the corrected edge, so no relock figure sees it.
 - run and pass stay within 12 mV of their rails inside each level. `stby_sync` moves by
   92 mV (down, at 6.19 cycles) and 104 mV (up, at 18.19 cycles), 13 to 15 % of the supply,
   half a cycle after each of its own edges. The node a of rtm's latch xs3 swings at that
@@ -148,8 +157,8 @@ Read in the sign-off run's data (tt) around entry and exit:
 - Codes: c = 9, the fine loads at 10 and both quadrature sections at 24 hold at every
   reference edge in standby, equal to the logic's pins.
 - Activity: 63 core nodes cross half the supply in the standby window, all on the ck_r
-  side: the receiver xrxm (3 nodes) and ck_r itself, rtm (33: its clock phases, the
-  divider, the decision capture gate, and the master node of the run flop), edet (14: the
+  side: the receiver xrxm (3 nodes) and ck_r itself, rtm (37: its clock phases, the
+  divider and its flops, the decision capture gate, and the master node of the run flop), edet (14: the
   sampler clock ck1, the precharge pulse pre and its delay chain), the main detector sapd
   xpdm (6) and pgen's clock input (2). No node of the lines, the replica, the fine stage,
   the quadrature line, the code registers or srl moves.
