@@ -13,8 +13,8 @@ When `stby` falls, `stby_sync` falls two ck_r edges later, and rtm raises `run` 
 `pass` together on the next falling edge. The first pulse after standby is the measure
 pulse p0(P), the next one clocks the samplers, and p0(P + 2) is the first pulse through
 the pass's codes (c from the measure line, f = 8). Its tree end, aligned with reference
-edge P + 3, is the first corrected edge. The logic takes the pass on its next ckdiv edges
-as described in the logic's Standby section.
+edge P + 3, is the first corrected edge. The logic then takes the pass on its next ckdiv
+edges, as the section Standby of the loop logic document describes.
 
 With the reference clock running, the receiver, ck_r and its loads keep switching in
 standby: rtm's clock phases and divider (ckdiv must keep running for the logic), pgen's
@@ -56,8 +56,9 @@ d_cosim, at 4 GHz and a 1 ps step, every source through its 100 ohm and 0.15 fF 
      - 24.25
      - three edges after the expected first corrected edge (cycle 21)
 
-The start codes are the dither code, next to the detector's flip, farther from f = 8, so
-that the exit pass's f = 8 moves the tree end by as much as lock allows. They come from
+The start codes are whichever of the two dither codes around the detector's flip lies
+farther from f = 8, so that the exit pass's f = 8 moves the tree end by as much as lock
+allows. They come from
 the model's fixed path and loop offset at the corner (smd.standby plan), at c of the 4 GHz
 line code deck. The trim sits at q_off = -7, the loop deck's preset at tt.
 
@@ -85,8 +86,8 @@ Results
 -------
 
 Run `signoff sim signoff/smd.toml model -j 2` on commit 95844a1, bench model at tt
-(schematic, except the rows marked model). A run by hand of the same deck on the day before
-that commit gave the same figures.
+(schematic, except the row marked model). A run by hand of the same deck before that
+commit gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -149,19 +150,21 @@ Read in that run's data around entry and exit, times in reference cycles from 0:
   does not have. It lies before the corrected edge, so no relock figure sees it.
 - run and pass stay within 12 mV of their rails inside each level. `stby_sync` moves by
   92 mV (down, at 6.19 cycles) and 104 mV (up, at 18.19 cycles), 13 to 15 % of the supply,
-  half a cycle after each of its own edges. The node a of rtm's latch xs3 swings at that
-  moment: the latch opens on the falling edge of ck_r and shares its held charge with
-  `stby_sync` through its input switch, which the one-fin pull-down or pull-up of xs2's
-  output then restores within about 30 ps. `stby_sync` goes to the logic and the run
-  flop, both far below threshold at that level, and nothing samples it then.
+  half a cycle after each of its own edges, and is back within 26 mV 20 ps later. The
+  input node a of rtm's latch xs3 swings at that moment: the latch opens on the falling
+  edge of ck_r and shares the charge that it held with `stby_sync` through its input
+  switch, against the small output stage of xs2. The run flop takes `stby_sync` on that
+  same falling edge, with 0.25 V left to mid-supply, and the logic reads it on ckdiv's
+  rising edges only.
 - Codes: c = 9, the fine loads at 10 and both quadrature sections at 24 hold at every
   reference edge in standby, equal to the logic's pins.
 - Activity: 63 core nodes cross half the supply in the standby window, all on the ck_r
   side: the receiver xrxm (3 nodes) and ck_r itself, rtm (37: its clock phases, the
-  divider and its flops, the decision capture gate, and the master node of the run flop), edet (14: the
-  sampler clock ck1, the precharge pulse pre and its delay chain), the main detector sapd
-  xpdm (6) and pgen's clock input (2). No node of the lines, the replica, the fine stage,
-  the quadrature line, the code registers or srl moves.
+  divider and its flops, the decision capture gate, and the master node of the run flop),
+  edet (14: the sampler clock ck1 and its buffers, the precharge pulse pre and its delay
+  chain), the main detector sapd xpdm (6) and pgen's clock input (2). No node of the
+  lines, the replica, the fine stage, the quadrature line, the code registers or srl
+  moves.
 
 The power is under the 0.1 mW limit, so nothing is changed. The part of it that standby
 does not need is edet's sampler clock ck1 (32 sampler gates), its precharge pulse pre (68
