@@ -150,7 +150,7 @@ Read in that run's data around entry and exit, times in reference cycles from 0:
   does not have. It lies before the corrected edge, so no relock figure sees it.
 - run and pass stay within 12 mV of their rails inside each level. `stby_sync` moves by
   92 mV (down, at 6.19 cycles) and 104 mV (up, at 18.19 cycles), 13 to 15 % of the supply,
-  half a cycle after each of its own edges, and is back within 26 mV 20 ps later. The
+  half a cycle after each of its own edges, and is back under 26 mV 12 ps later. The
   input node a of rtm's latch xs3 swings at that moment: the latch opens on the falling
   edge of ck_r and shares the charge that it held with `stby_sync` through its input
   switch, against the small output stage of xs2. The run flop takes `stby_sync` on that
