@@ -62,6 +62,7 @@ def state_line(p, c, f, q_off):
     fine_history = sum(f << 5 * i for i in range(model.WINDOW))
     trim_history = sum((q_off & 127) << 7 * i for i in range(model.WINDOW))
     valid = (1 << model.WINDOW) - 1
+    # fields in the order of the wrapper's write_state task
     fields = [model.TRACK, c, f, q_code(p, c, f, q_off), 0, 0, p.nf,
               3, 1, 0, 0, 0, 1, 1, 0, 0, 0, fine_history, 0, valid,
               q_off, 3, 1, 0, 0, 0, trim_history, 0, valid, 0, 0]
