@@ -354,7 +354,12 @@ def read_raw(path):
 
 
 def activity(path, vdd, start, end, prefix="xcore."):
-    """Core nodes that cross half the supply between start and end: {name: crossings}."""
+    """Core nodes that switch between start and end: {name: crossings of half the supply}.
+
+    A node switches when it crosses half the supply twice, or once with a swing of half the
+    supply. Inner nodes of a stack that drift across it through leakage (at ss and 125 C)
+    cross once by a few tens of mV and are left out.
+    """
     names, data = read_raw(path)
     if names[0].lower() != "time":
         raise MeasureError(f"{path}: the first vector is {names[0]}, not time")
@@ -369,9 +374,9 @@ def activity(path, vdd, start, end, prefix="xcore."):
             key = key[2:-1]
         if not key.startswith(prefix) or "#" in key:
             continue
-        count = sum(crossings(time[inside], data[inside, index], vdd / 2, edge).size
-                    for edge in ("rise", "fall"))
-        if count:
+        values = data[inside, index]
+        count = sum(crossings(time[inside], values, vdd / 2, edge).size for edge in ("rise", "fall"))
+        if count >= 2 or (count and values.max() - values.min() >= vdd / 2):
             toggling[key] = count
     return toggling
 

@@ -196,13 +196,17 @@ def test_activity_counts_core_crossings(tmp_path):
     time = np.arange(0.0, 2e-9, 1e-12)
     clock = _pulses(time, [(k + 0.5) * T for k in range(8)], T / 2)
     still = np.full(time.size, VDD)
-    names = ["time", "v(xcore.xrtm.ck)", "v(xcore.xml.t3)", "v(ckin)", "v(xcore.xrtm.n1#body)"]
-    path = _raw(tmp_path / "a.raw", names, np.column_stack([time, clock, still, clock, clock]))
+    drift = VDD / 2 - 0.02 + 0.04 * time / time[-1]
+    step = np.where(time > 1.5e-9, VDD, 0.0)
+    names = ["time", "v(xcore.xrtm.ck)", "v(xcore.xml.t3)", "v(ckin)", "v(xcore.xrtm.n1#body)",
+             "v(xcore.xql.s)", "v(xcore.xrtm.q2)"]
+    path = _raw(tmp_path / "a.raw", names,
+                np.column_stack([time, clock, still, clock, clock, drift, step]))
     toggling = standby.activity(path, VDD, 1e-9, 2e-9)
-    assert toggling == {"xcore.xrtm.ck": 8}
-    assert standby.groups(toggling) == {"xcore.xrtm": 1}
+    assert toggling == {"xcore.xrtm.ck": 8, "xcore.xrtm.q2": 1}
+    assert standby.groups(toggling) == {"xcore.xrtm": 2}
     with pytest.raises(MeasureError):
-        standby.activity(_raw(tmp_path / "b.raw", names, np.zeros((3, 4))), VDD, 0, 1)
+        standby.activity(_raw(tmp_path / "b.raw", names, np.zeros((3, 6))), VDD, 0, 1)
 
 
 def test_first_corrected_edge_rule():
