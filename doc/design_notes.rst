@@ -1698,6 +1698,10 @@ corrected tree-end edge with the model from the same start.
   it at every phase of ckdiv. The deck places it so that the ckdiv edge at cycle 12 sees
   `stby_sync` high, and smd.standby fails the run unless the logic is in standby (state 4)
   when stby falls. Four more cycles would cost about 90 CPU-seconds.
+- The first activity count took every core node that crossed half the supply in the
+  power window. At ss (125 C) it counted 79, fifteen of them inner stack nodes drifting
+  once across half the supply by a few tens of mV under leakage. A node now counts only
+  when it crosses twice or swings by half the supply: 64 at ss, and 63 at tt as before.
 - The deck writes every vector to a binary raw file (11,091 vectors, 566 MB at tt) for the
   activity count. ngspice keeps them in memory during the run anyway.
 
@@ -1707,3 +1711,5 @@ than the loop run's 117 to 137 because the lines are idle for half the run. Benc
 1,122 CPU-seconds at tt, 546 at ss and 563 at ff in that run. At tt that is over the 900
 that the section Sign-off sets for a bench that a planted fault reruns at every corner; the
 standby deck runs at tt only, so the ss and ff corners keep their figure.
+`make standby CORNER=ss` on commit 30ec3b3 took 568 CPU-seconds for the deck and 1,157 for
+the whole target.

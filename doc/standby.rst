@@ -166,7 +166,41 @@ Read in that run's data around entry and exit, times in reference cycles from 0:
   lines, the replica, the fine stage, the quadrature line, the code registers or srl
   moves.
 
-The power is under the 0.1 mW limit, so nothing is changed. The part of it that standby
+At ss
+-----
+
+`make standby CORNER=ss` on commit 30ec3b3 (schematic, ss, 125 C, 0.665 V) ran the same
+deck from lock at (3, 15), so the exit pass's f = 8 moves the tree end by seven steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - standby power, core supply (mW), halves of the window
+     - 0.0713, 0.0711, 0.0715
+   * - logic state before stby, in standby, at the end
+     - 3, 4, 1
+   * - codes held in standby (c, f, q), equal to the logic's
+     - (3, 15, 5), yes
+   * - stby falling to pass rising (cycles)
+     - 2.283
+   * - first corrected edge: cycles after stby falls, reference edges, error (ps)
+     - 5.460, 6, -10.01
+   * - the same from the model (latest of exit latencies 2 and 3)
+     - 5.459, 6, -10.33
+   * - largest distance from the rail inside a level: stby_sync, run, pass, pm (mV)
+     - 101, 24, 21, 17
+   * - CPU of the standby deck, of the whole make target (s)
+     - 568, 1,157
+
+The bench counted 79 core nodes crossing half the supply in standby. Fifteen of them were
+inner nodes of stacks (in the quadrature registers' decode, the quadrature steering, pgen
+and the replica's pgen) that drift once across half the supply by 4 to 160 mV under
+leakage, and switch nothing. smd.standby now leaves such nodes out, and read again on the
+run's data (commit dbecbde) it gives 64, on the same blocks as at tt.
+
+The power is under the 0.1 mW limit at both corners, so nothing is changed. The part of it that standby
 does not need is edet's sampler clock ck1 (32 sampler gates), its precharge pulse pre (68
 precharge gates) and the main detector, all clocked by ck_r whatever `run` is. Gating edet's
 clock buffer and the detector with `run` would remove their share; it was not tried.
