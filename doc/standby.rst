@@ -196,7 +196,7 @@ deck from lock at (3, 15), so the exit pass's f = 8 moves the tree end by seven 
 
 The bench counted 79 core nodes crossing half the supply in standby. Fifteen of them were
 inner nodes of stacks (in the quadrature registers' decode, the quadrature steering, pgen
-and the replica's pgen) that drift once across half the supply by 4 to 160 mV under
+and the replica's pgen) that drift once across half the supply, by 48 to 182 mV over the window, under
 leakage, and switch nothing. smd.standby now leaves such nodes out, and read again on the
 run's data (commit dbecbde) it gives 64, on the same blocks as at tt.
 
