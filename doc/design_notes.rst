@@ -1700,8 +1700,9 @@ corrected tree-end edge with the model from the same start.
   when stby falls. Four more cycles would cost about 90 CPU-seconds.
 - The first activity count took every core node that crossed half the supply in the
   power window. At ss (125 C) it counted 79, fifteen of them inner stack nodes drifting
-  once across half the supply, by 48 to 182 mV over the window, under leakage. A node now counts only
-  when it crosses twice or swings by half the supply: 64 at ss, and 63 at tt as before.
+  once across half the supply under leakage, by 48 to 182 mV over the window. A node now
+  counts only when it crosses twice or swings by half the supply: 64 at ss, and 63 at tt
+  as before.
 - The deck writes every vector to a binary raw file (11,091 vectors, 566 MB at tt) for the
   activity count. ngspice keeps them in memory during the run anyway.
 

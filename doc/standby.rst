@@ -196,9 +196,9 @@ deck from lock at (3, 15), so the exit pass's f = 8 moves the tree end by seven 
 
 The bench counted 79 core nodes crossing half the supply in standby. Fifteen of them were
 inner nodes of stacks (in the quadrature registers' decode, the quadrature steering, pgen
-and the replica's pgen) that drift once across half the supply, by 48 to 182 mV over the window, under
-leakage, and switch nothing. smd.standby now leaves such nodes out, and read again on the
-run's data (commit dbecbde) it gives 64, on the same blocks as at tt.
+and the replica's pgen) that drift once across half the supply under leakage, by 48 to
+182 mV over the window, and switch nothing. smd.standby now leaves such nodes out, and
+read again on the run's data (commit dbecbde) it gives 64, on the same blocks as at tt.
 
 The power is under the 0.1 mW limit at both corners, so nothing is changed. The part of it that standby
 does not need is edet's sampler clock ck1 (32 sampler gates), its precharge pulse pre (68
