@@ -1710,7 +1710,7 @@ CPU ledger: the standby deck took 544 CPU-seconds at tt in `signoff sim signoff/
 model -j 2` on commit 95844a1 (552 in the run by hand before it), 90 s a simulated ns, less
 than the loop run's 117 to 137 because the lines are idle for half the run. Bench model took
 1,122 CPU-seconds at tt, 546 at ss and 563 at ff in that run. At tt that is over the 900
-that the section Sign-off sets for a bench that a planted fault reruns at every corner; the
+that the section Sign-off sets for a bench that a planted fault reruns at every corner. The
 standby deck runs at tt only, so the ss and ff corners keep their figure.
 `make standby CORNER=ss` on commit 30ec3b3 took 568 CPU-seconds for the deck and 1,157 for
 the whole target.
