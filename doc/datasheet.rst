@@ -178,3 +178,68 @@ Operating conditions
 The corners are tt (25 C, 0.7 V), ss (125 C, 0.665 V, passives 15 % up) and ff (-40 C,
 0.735 V, passives 15 % down). The insertion delay window keeps the coarse code inside 3 to
 29 from 3.0 to 4.0 GHz, one unit inside the specification's 2 to 30 at each end.
+
+Standby
+-------
+
+The stby pin alone enters and leaves standby, and no register write is needed. The lines
+stop after the pulse in flight, every code is kept, and the receiver, the divider and the
+detectors keep running on the reference clock. The order of pin changes and register
+writes is:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 60
+
+   * - step
+     - action
+     - what to expect
+   * - 1
+     - read STATUS
+     - lock = 1 (state 3, or 2 in acquisition)
+   * - 2
+     - raise stby
+     - state 4 and lock = 0 by the second ckdiv edge, CODES and QCODE frozen
+   * - 3
+     - optional writes in standby
+     - q_en takes effect at once; an override set now is applied after the exit pass,
+       and clearing it restarts the trim; a forced pass is ignored; CTRL is written whole,
+       so keep the bits read from it
+   * - 4
+     - lower stby, at least 16 reference cycles after step 2
+     - a measure pass within 3 ckdiv edges, then fine acquisition from the pass's c and
+       f = 8 with q_off kept (or the override codes, state 5)
+   * - 5
+     - wait for lock = 1 before using cko and ckq
+     - within 30 ckdiv edges (240 reference cycles) for up to 2.5 coarse units of drift
+
+Loop logic (section Standby register sequence) gives the full sequence with the override
+and the quadrature clock, and the logic bench runs it step by step (cases
+standby_register_sequence and standby_override_sequence, RTL around the model's core).
+
+The relock rows judge the phase error at reference cycles 8 and 350 after stby falls. The
+model's exit latency is checked against one standby entry and exit on transistors at tt
+(bench model's standby deck): the first corrected tree-end edge came 5.4936 reference
+cycles after stby fell, against 5.4926 in the model from the same start, and the core drew
+0.0716 mW in standby (signoff sim of bench model on commit 95844a1, schematic). The
+sign-off run's figures are in the results below.
+
+Plots
+-----
+
+.. image:: tuning.png
+
+Delay of the mirror line against the entry code and of the fine stage against the fine
+code at the three corners (schematic, `make tuning` on commit 0982de1).
+
+.. image:: lock_tt.png
+
+Lock transient at tt from codes about 10 ps off lock: phase error and code of the settled
+transistor run and of the model from the same preset codes (schematic and model,
+`make loop-settled CORNER=tt` and `make plots` on commit c0432ab).
+
+.. image:: noise_ss.png
+
+Random jitter estimate at ss by stage and node (schematic .noise with the kick
+sensitivities, bench noise in the sign-off run on commit 56b72f2, 0.59 ps rms in all; the
+output path benches' latch repair later moved the estimate to 0.58 ps).
