@@ -498,8 +498,9 @@ bench runs the block decks that its own rows need. All six are modes of tcl/smd_
    * - model
      - all
      - passes at 3.7 and 4.0 GHz, the path runs, the quadrature section, the trim votes
-       around the reversal, the offset bench, the rtm latency deck, the model
-     - relock_cycle8, relock_cycle350, cold_lock (standby_power is not built)
+       around the reversal, the offset bench, the rtm latency deck, the model, and at tt
+       the standby deck (section Standby on transistors)
+     - relock_cycle8, relock_cycle350, cold_lock, standby_power (tt)
    * - loop
      - all
      - the 4 GHz pass, the path runs, the behavioural settling run, the offset bench, the
@@ -510,7 +511,10 @@ signoff runs a bench only at the corners of its rows, so mismatch runs at tt and
 Run by hand at another corner, either mode prints only its CPU figure and exits with 0.
 
 Bench model must stay under 900 CPU-seconds a corner, because a planted fault on one of its
-rows reruns it at every corner after every other check. Three cuts keep it there:
+rows reruns it at every corner after every other check. The standby deck breaks this at tt
+(about 1,120 CPU-seconds with it), since the standby power row needs transistors in standby
+and it cannot start before the model's parameters give it the lock codes. Three cuts keep
+the other corners under the bound:
 
 - The rtm deck is cut to what the model takes (benches/rtm_latency.sp): reset, the two upd
   toggles and the four standby exits, each exit moved earlier by whole divided periods, so
