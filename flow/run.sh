@@ -69,4 +69,8 @@ figure hold_slack_fast_ns fast hold_slack_ns
 slow_derate=$(figure x slow derate_pct) || exit 1
 fast_derate=$(figure x fast derate_pct) || exit 1
 echo "derate_pct = $(printf '%s\n%s\n' "${slow_derate#x = }" "${fast_derate#x = }" | sort -g | head -n 1)"
-echo "flow wall time: $(( $(date +%s) - start )) s" >&2
+times > "$work/times.txt"
+cpu=$(tail -n 1 "$work/times.txt" | awk '{
+    for (i = 1; i <= 2; i++) { split($i, part, "m"); sub("s", "", part[2]); total += part[1] * 60 + part[2] }
+    printf "%.0f", total }')
+echo "flow wall time: $(( $(date +%s) - start )) s, CPU time of the flow's processes: $cpu s" >&2
