@@ -1683,23 +1683,37 @@ notes keep what was met while building it.
 - The first run (40 % utilisation, density 0.60, timing repair at the ORFS defaults) took
   1,069 s of wall time and about 2,000 CPU-seconds (28 minutes of user time and 5 of
   system time). About eight minutes went to setup repair against a miss of twice the
-  period, which no repair can close, and 6.5 minutes to detailed routing, which carried one
-  violation through three iterations before clearing it. Utilisation 30 %, density 0.50,
-  TNS_END_PERCENT 5 and no repair after global routing brought the run to 564 s and
+  period, which no repair can close, and 6.5 minutes to detailed routing, which carried
+  one violation through three iterations before clearing it. Utilisation 30 %, density
+  0.50, TNS_END_PERCENT 5 and no repair after global routing brought the run to 564 s and
   1,001 CPU-seconds (906 user, 95 system) with the same slack within 0.04 ns.
 - Setup is missed at both corners (-4.365 ns slow, -1.442 ns fast), from the RTL and not
   from the layout. The next-state path of smd_ctrl chains the four-step ring shifter,
-  quadrature_code (a multiplication by NF and fifteen comparisons with multiples of NF) and
-  the comparison of q_code_next with q_code that enables every code load, about 145 cells
-  at the slow corner. rtl/ is outside this work, so the rows flow_setup_slow and
+  quadrature_code (a multiplication by NF and fifteen comparisons with multiples of NF)
+  and the comparison of q_code_next with q_code that enables every code load, about 145
+  cells at the slow corner. rtl/ is outside this work, so the rows flow_setup_slow and
   flow_setup_fast stay pending with their figures. Registering the codes before the
   quadrature decode, or keeping the multiples of NF in registers written with NF, would
   shorten the path.
 - ORFS's router reported 0 violations, but drt::check_drc run afterwards on the same
   routed block (once, by hand, outside the bench) gave 55 Metal Spacing markers on M2 and
-  M3, each a few nm across and each on a single net. Their cause is not known yet: they
-  may be shapes that the router does not check against, or an artefact of running the
-  checker outside the router. The bench counts the router's own report, and the markers
-  stay an open point until a KLayout DRC of the merged GDS has been run.
-- signoff's --only takes groups, not benches, so the flow rows were run through
-  `signoff sim signoff/smd.toml flow` and the fault through `--only faults`.
+  M3, each a few nm across and each on a single net. ORFS's KLayout DRC of the merged GDS
+  (`make drc` in the bench's build folder, run once by hand: 23 minutes and 1,506
+  CPU-seconds on one core) flags no M2 spacing at all, so the 55 markers look like an
+  artefact of running the checker outside the router. KLayout gives 195 markers of its
+  own: 67 without a rule name, M1.S.6 (44), M4.S.5 (30), V1.S.4 (24), LIG spacing rules
+  (14), V0.S.1 (5) and 11 others. The M4.S.5 markers are pairs of 1 nm edges. None of them
+  has been judged yet, and the bench counts the router's own report, as the row
+  flow_routing names. This stays open.
+- The layout fault was run with `signoff run signoff/smd.toml --only faults`. Its patched
+  bench printed route_violations = 52 (with the same slack as the clean run within 0.4 ps)
+  in 552 s of wall time, against 0 for the clean bench through `signoff sim`. The faults
+  check itself ended in an error, because under --only it starts a clean run of every spec
+  row to compare with, and that run (the transistor benches at eight jobs, the default)
+  stopped with exit code 143 after 11 minutes, about when the fault's run ended. That
+  clean comparison takes hours, so the catch is taken from the two runs above, and a whole
+  sign-off run will confirm it. The whole --only faults run took 663 s of wall time and
+  989 CPU-seconds, the stopped ngspice runs included. A later run must pass -j 2 to keep
+  within the machine's share.
+- signoff's --only takes groups, not benches, so the flow rows were run through `signoff
+  sim signoff/smd.toml flow` (603 s of wall time, 1,024 CPU-seconds).

@@ -107,7 +107,9 @@ SDC with the tree marked as built and reports the worst setup and hold slack, re
 removal included. The derate is read back from the constraints as applied (write_sdc), not
 from the SDC's text. Route violations are the markers of the router's last DRC report,
 the nets that a fresh antenna check of the routed block flags, and one more if any net is
-left unrouted.
+left unrouted. ORFS's KLayout DRC of the merged GDS is not part of the bench: it takes 23
+minutes on this block, and its markers have not been judged yet (Design notes, section
+Logic flow).
 
 Results
 -------
