@@ -143,6 +143,8 @@ Longer runs are make targets, outside CI, with their results in the design notes
 - `make crossings` runs every block's shortest bench at the range crossings
   (doc/crossings.rst), and `make wire-study` reruns benches lines, quad, model and loop with
   every wire load doubled (doc/wire_load.rst).
+- `make flow` takes smd_ctrl through the ORFS flow for ASAP7 to a routed block in build/flow and
+  times it at the slow and fast corners (doc/flow.rst, about 10 minutes on two cores).
 
 ## Layout
 
@@ -151,8 +153,9 @@ Longer runs are make targets, outside CI, with their results in the design notes
 | cells/ | leaf cells, one hand-written SPICE subcircuit a file |
 | tcl/ | netlist generation (lines, quadrature line, replica, core, loop deck) and the bench script |
 | benches/ | plain ngspice decks of the block benches |
+| flow/ | ORFS configuration, SDC and scripts of the logic's flow bench |
 | rtl/, sim/, tb/ | the logic (SystemVerilog), its d_cosim wrapper, the cocotb logic bench and settling run, and the Icarus reset test |
 | smd/ | measurement code and the phase-domain model (Python) |
-| tests/ | pytest cases; tests/cases holds inputs the project writes itself |
+| tests/ | pytest cases; tests/cases holds inputs the project writes itself, tests/faults the planted faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | core interfaces, the logic and its register map, design notes, design review |
+| doc/ | core interfaces, the logic and its register map, the logic flow, design notes, design review |
