@@ -1716,4 +1716,5 @@ notes keep what was met while building it.
   989 CPU-seconds, the stopped ngspice runs included. A later run must pass -j 2 to keep
   within the machine's share.
 - signoff's --only takes groups, not benches, so the flow rows were run through `signoff
-  sim signoff/smd.toml flow` (603 s of wall time, 1,024 CPU-seconds).
+  sim signoff/smd.toml flow`: 603 s of wall time and 1,024 CPU-seconds on 616bc79, and
+  543 s and 961 CPU-seconds on dee7dc3, with the same figures.
