@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Runs smd_ctrl through the stock ORFS flow for ASAP7 to a routed block, then times it at each corner.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -7,9 +6,7 @@ cd "$(dirname "$0")/.."
 work=build/flow
 cores=${FLOW_CORES:-2}
 orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG=flow/config.mk WORK_HOME="$work" NUM_CORES="$cores")
-results=$work/results/asap7/smd_ctrl/base
 reports=$work/reports/asap7/smd_ctrl/base
-logs=$work/logs/asap7/smd_ctrl/base
 
 # FLOW
 # The folder is emptied first because the ORFS targets do not depend on this configuration.

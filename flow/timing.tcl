@@ -17,7 +17,15 @@ read_spef $results/smd_ctrl_$corner.spef
 # CONSTRAINTS
 set ::clock_tree_built 1
 read_sdc $::env(SMD_SDC)
+
+# An unclocked register or an unconstrained endpoint would leave the slack optimistic.
+sta::redirect_string_begin
 check_setup -verbose
+set setup_issues [sta::redirect_string_end]
+if {[string trim $setup_issues] ne ""} {
+    puts $setup_issues
+    error "check_setup is not clean at $corner"
+}
 
 # The derate is read back from the constraints as applied, not taken from the SDC's text.
 set applied $::env(OBJECTS_DIR)/timing_$corner.sdc
