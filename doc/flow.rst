@@ -53,9 +53,9 @@ reset therefore gets recovery and removal checks.
 The port delays count from the mean arrival of ckdiv at the block's own registers once
 the tree is built (at_mean_arrival of the sign-off SDC helpers), and from the clock's
 source before that. The core's retiming registers sit on the same divided clock, so a
-budget measured from the tree's mean is what the core sees. The 700 ps budget leaves the
-core 35 % of the period on either side, and the -20 ps output minimum asks the outputs to
-hold past a receiving register's hold time.
+budget measured from the tree's mean is what the core sees. The 700 ps delays give the
+core's side of each port 35 % of the period and the block the rest, and the -20 ps output
+minimum asks the outputs to hold past a receiving register's hold time.
 
 Flow settings
 -------------
@@ -96,20 +96,21 @@ Flow settings
      - no last-gasp sizing
 
 The last three settings keep the flow under ten minutes while the RTL misses the clock
-(see below). With the repairs at their defaults (and 40 % utilisation) the first run
-spent about eight of its 18 minutes in timing repair, and the repair after global routing
-moved the worst slack by 0.05 ns. They should go
-back to their defaults once the logic meets the clock.
+(see below). With the repairs at their defaults (and 40 % utilisation) the first run spent
+about eight of its 18 minutes in timing repair, and the repair after global routing moved
+the worst slack by 0.05 ns. They should go back to their defaults once the logic meets the
+clock.
 
 After routing, the bench opens the routed block once for each corner with only that
 corner's Liberty files loaded, extracts it with OpenRCX (the platform's rules), reads the
 SDC with the tree marked as built and reports the worst setup and hold slack, recovery and
-removal included. The derate is read back from the constraints as applied (write_sdc), not
-from the SDC's text. Route violations are the markers of the router's last DRC report,
-the nets that a fresh antenna check of the routed block flags, and one more if any net is
-left unrouted. ORFS's KLayout DRC of the merged GDS is not part of the bench: it takes 23
-minutes on this block, and its markers have not been judged yet (Design notes, section
-Logic flow).
+removal included. The bench stops if check_setup finds an unclocked register or an
+unconstrained endpoint, because the slack would then be optimistic. The derate is read
+back from the constraints as applied (write_sdc), not from the SDC's text. Route
+violations are the markers of the router's last DRC report, the nets that a fresh antenna
+check of the routed block flags, and one more if any net is left unrouted. ORFS's KLayout
+DRC of the merged GDS is not part of the bench: it takes 23 minutes on this block, and its
+markers have not been judged yet (Design notes, section Logic flow).
 
 Results
 -------
