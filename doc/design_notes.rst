@@ -1717,4 +1717,5 @@ notes keep what was met while building it.
   within the machine's share.
 - signoff's --only takes groups, not benches, so the flow rows were run through `signoff
   sim signoff/smd.toml flow`: 603 s of wall time and 1,024 CPU-seconds on 616bc79, and
-  543 s and 961 CPU-seconds on dee7dc3, with the same figures.
+  543 s and 961 CPU-seconds on dee7dc3, and 520 s and 922 CPU-seconds on 4c0a743 (with the
+  check_setup gate), with the same figures each time.

@@ -117,8 +117,8 @@ Results
 
 The figures come from the flow (run of flow/run.sh on commit 616bc79, 564 s of wall time
 and 1,001 CPU-seconds on two cores). The bench run through `signoff sim signoff/smd.toml
-flow` on commits 616bc79 and dee7dc3 (the same flow) printed the same six figures, the
-second in 543 s and 961 CPU-seconds.
+flow` printed the same six figures on commits 616bc79, dee7dc3 and 4c0a743, the last in
+520 s of wall time and 922 CPU-seconds.
 
 .. list-table::
    :header-rows: 1
