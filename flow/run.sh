@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Runs smd_ctrl through the stock ORFS flow for ASAP7 to a routed block, then times it at each corner.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -7,9 +6,7 @@ cd "$(dirname "$0")/.."
 work=build/flow
 cores=${FLOW_CORES:-2}
 orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG=flow/config.mk WORK_HOME="$work" NUM_CORES="$cores")
-results=$work/results/asap7/smd_ctrl/base
 reports=$work/reports/asap7/smd_ctrl/base
-logs=$work/logs/asap7/smd_ctrl/base
 
 # FLOW
 # The folder is emptied first because the ORFS targets do not depend on this configuration.
@@ -69,4 +66,8 @@ figure hold_slack_fast_ns fast hold_slack_ns
 slow_derate=$(figure x slow derate_pct) || exit 1
 fast_derate=$(figure x fast derate_pct) || exit 1
 echo "derate_pct = $(printf '%s\n%s\n' "${slow_derate#x = }" "${fast_derate#x = }" | sort -g | head -n 1)"
-echo "flow wall time: $(( $(date +%s) - start )) s" >&2
+times > "$work/times.txt"
+cpu=$(tail -n 1 "$work/times.txt" | awk '{
+    for (i = 1; i <= 2; i++) { split($i, part, "m"); sub("s", "", part[2]); total += part[1] * 60 + part[2] }
+    printf "%.0f", total }')
+echo "flow wall time: $(( $(date +%s) - start )) s, CPU time of the flow's processes: $cpu s" >&2
