@@ -177,7 +177,8 @@ Operating conditions
 
 The corners are tt (25 C, 0.7 V), ss (125 C, 0.665 V, passives 15 % up) and ff (-40 C,
 0.735 V, passives 15 % down). The insertion delay window keeps the coarse code inside 3 to
-29 from 3.0 to 4.0 GHz, one unit inside the specification's 2 to 30 at each end.
+29 from 3.0 to 4.0 GHz, one unit inside the specification's 2 to 30 at each end. A slower
+tree-end edge adds about 0.4 ps of receiver delay a ps of edge, which the window must absorb.
 
 Standby
 -------

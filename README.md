@@ -94,17 +94,10 @@ with their reasons in `signoff/pending`; `doc/design_notes.rst` records the atte
 
 ## Operating conditions
 
-| condition | value |
-|---|---|
-| reference clock | 3.0 to 4.0 GHz, 50 % duty, about 15 ps edges through 100 ohm |
-| supply, temperature | 0.7 V +- 5 %, -40 to 125 C |
-| clock-tree insertion delay (cko to tree end, mean of rise and fall) | 20 to 60 ps at tt, which is at most 80 ps at ss and at least 15.5 ps at ff, with a tree-end edge (20 to 80 %) no slower than 9 ps at tt |
-| standby pulse (stby high) | at least 16 reference cycles (two divided-clock periods), so that the logic sees it |
-| tree model used in the benches | 53.0 / 71.2 / 41.4 ps at tt / ss / ff, four levels of fanout 5 and 24 leaf flops |
-
-The insertion delay window keeps the coarse code inside 3 to 29 from 3.0 to 4.0 GHz, one
-unit inside the specification's 2 to 30 at each end. A slower tree-end edge adds about
-0.4 ps of receiver delay a ps of edge, which the window must absorb.
+The reference clock runs from 3.0 to 4.0 GHz, the supply is 0.7 V within 5 % and the
+temperature -40 to 125 C. The clock tree's insertion delay (cko to tree end) must lie
+within 20 to 60 ps at tt. The datasheet (doc/datasheet.rst) gives the pins, the register
+map, the standby sequence and the full operating conditions.
 
 ## Set-up and use
 
@@ -143,6 +136,10 @@ Longer runs are make targets, outside CI, with their results in the design notes
 - `make crossings` runs every block's shortest bench at the range crossings
   (doc/crossings.rst), and `make wire-study` reruns benches lines, quad, model and loop with
   every wire load doubled (doc/wire_load.rst).
+- `make standby CORNER=C` runs bench model's block runs and the standby deck (one standby
+  entry and exit on transistors) at any corner; bench model runs the deck at tt.
+- `make check-fine` checks the fine stage's 16 steps at tt, ss and ff (each within half a
+  mean step of the mean), and `make -j6 tuning` draws the tuning curves (doc/tuning.png).
 - `make flow` takes smd_ctrl through the ORFS flow for ASAP7 to a routed block in build/flow and
   times it at the slow and fast corners (doc/flow.rst, about 10 minutes on two cores).
 
@@ -158,4 +155,4 @@ Longer runs are make targets, outside CI, with their results in the design notes
 | smd/ | measurement code and the phase-domain model (Python) |
 | tests/ | pytest cases; tests/cases holds inputs the project writes itself, tests/faults the planted faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | core interfaces, the logic and its register map, the logic flow, design notes, design review |
+| doc/ | datasheet, core interfaces, standby, the logic and its sequences, the logic flow, design notes, design review |
