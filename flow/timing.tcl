@@ -37,6 +37,8 @@ if {![llength $derates]} {
 # SLACK
 report_checks -path_delay max -format full_clock_expanded -digits 1
 report_checks -path_delay min -format full_clock_expanded -digits 1
+# worst register-to-register path, apart from the port budgets
+report_checks -path_delay max -from [all_registers] -to [all_registers] -format full -digits 1
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 set setup [expr {[sta::worst_slack_cmd max] * 1e9}]
 set hold [expr {[sta::worst_slack_cmd min] * 1e9}]

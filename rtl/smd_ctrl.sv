@@ -3,16 +3,15 @@
 
 // Bang-bang search of one code, shared by the fine loop and the quadrature trim.
 module smd_search (
-    input  logic       ckdiv,
-    input  logic       rstn,
-    input  logic       restart,     // fresh votes, steps of 4 again
-    input  logic       voting,
-    input  logic       take,        // keep this edge's vote
-    input  logic       late,
-    output logic       step,
-    output logic       down,
-    output logic [2:0] size,
-    output logic       turning      // third reversal, tracking from the next vote
+    input  logic            ckdiv,
+    input  logic            rstn,
+    input  logic            restart,     // fresh votes, steps of 4 again
+    input  logic            take,        // keep this edge's vote
+    input  logic            late,
+    output logic [1:0]      step,        // each output for a vote of 0 and of 1
+    output logic [1:0]      down,
+    output logic [1:0][2:0] size,
+    output logic [1:0]      turning      // third reversal, tracking from the next vote
 );
 
     logic [1:0] reversals;          // 3 is tracking
@@ -21,53 +20,54 @@ module smd_search (
     logic [1:0] votes;
     logic [1:0] late_votes;
 
-    logic [1:0] reversals_next;
-    logic       have_vote_next, last_late_next;
-    logic [1:0] votes_next, late_votes_next;
-    logic       tracking;
+    logic [1:0][1:0] reversals_next;
+    logic [1:0]      have_vote_next, last_late_next;
+    logic [1:0][1:0] votes_next, late_votes_next;
+    logic            tracking;
 
     assign tracking = reversals == 2'd3;
 
     // VOTE
     // Acquisition steps by 4, 2, then 1 as reversals are seen. Tracking steps by one on the
-    // majority of three fresh votes.
-    always_comb begin
-        step            = 1'b0;
-        down            = late;
-        size            = 3'd1;
-        turning         = 1'b0;
-        reversals_next  = reversals;
-        have_vote_next  = have_vote;
-        last_late_next  = last_late;
-        votes_next      = votes;
-        late_votes_next = late_votes;
+    // majority of three fresh votes. Both votes are worked out from the registers alone, and
+    // the decision picks one at the end, because it arrives late in the ckdiv cycle.
+    always @(*) begin
+        for (int vote = 0; vote < 2; vote++) begin
+            step[vote]            = 1'b0;
+            down[vote]            = 1'(vote);
+            size[vote]            = 3'd1;
+            turning[vote]         = 1'b0;
+            reversals_next[vote]  = reversals;
+            have_vote_next[vote]  = have_vote;
+            last_late_next[vote]  = last_late;
+            votes_next[vote]      = votes;
+            late_votes_next[vote] = late_votes;
 
-        if (voting && !tracking) begin
-            step           = 1'b1;
-            have_vote_next = 1'b1;
-            last_late_next = late;
-            if (have_vote && late != last_late) begin
-                reversals_next = reversals + 1'b1;
-                if (reversals == 2'd2) begin
-                    turning         = 1'b1;
-                    votes_next      = '0;
-                    late_votes_next = '0;
+            if (!tracking) begin
+                step[vote]           = 1'b1;
+                have_vote_next[vote] = 1'b1;
+                last_late_next[vote] = 1'(vote);
+                if (have_vote && 1'(vote) != last_late) begin
+                    reversals_next[vote] = reversals + 1'b1;
+                    if (reversals == 2'd2) begin
+                        turning[vote]         = 1'b1;
+                        votes_next[vote]      = '0;
+                        late_votes_next[vote] = '0;
+                    end
                 end
-            end
-            case (reversals_next)
-                2'd0:    size = 3'd4;
-                2'd1:    size = 3'd2;
-                default: size = 3'd1;
-            endcase
-        end else if (voting) begin
-            if (votes == 2'd2) begin
-                step            = 1'b1;
-                down            = (late_votes + late) >= 2;
-                votes_next      = '0;
-                late_votes_next = '0;
+                case (reversals_next[vote])
+                    2'd0:    size[vote] = 3'd4;
+                    2'd1:    size[vote] = 3'd2;
+                    default: size[vote] = 3'd1;
+                endcase
+            end else if (votes == 2'd2) begin
+                step[vote]            = 1'b1;
+                down[vote]            = (late_votes + vote) >= 2;
+                votes_next[vote]      = '0;
+                late_votes_next[vote] = '0;
             end else begin
-                votes_next      = votes + 1'b1;
-                late_votes_next = late_votes + late;
+                votes_next[vote]      = votes + 1'b1;
+                late_votes_next[vote] = late_votes + 2'(vote);
             end
         end
     end
@@ -85,11 +85,11 @@ module smd_search (
             votes      <= '0;
             late_votes <= '0;
         end else if (take) begin
-            reversals  <= reversals_next;
-            have_vote  <= have_vote_next;
-            last_late  <= last_late_next;
-            votes      <= votes_next;
-            late_votes <= late_votes_next;
+            reversals  <= reversals_next[late];
+            have_vote  <= have_vote_next[late];
+            last_late  <= last_late_next[late];
+            votes      <= votes_next[late];
+            late_votes <= late_votes_next[late];
         end
     end
 
@@ -167,14 +167,12 @@ module smd_ctrl (
     endfunction
 
     // Units are found by comparison against every multiple of NF, so no divider is built.
-    function automatic logic [7:0] quadrature_code(input logic [4:0] c, input logic [4:0] f,
-                                                   input logic [4:0] steps_per_unit,
-                                                   input logic signed [6:0] offset);
-        logic        [9:0] total;
+    function automatic logic [7:0] quadrature_decode(input logic [9:0] total,
+                                                     input logic [4:0] steps_per_unit,
+                                                     input logic signed [6:0] offset);
         logic signed [9:0] q_steps;
         logic        [3:0] units;
         logic        [8:0] remainder;
-        total   = c * steps_per_unit + f;
         q_steps = $signed({2'b00, total[9:2]}) + offset;
         units   = '0;
         for (int k = 1; k < 16; k++)
@@ -186,6 +184,71 @@ module smd_ctrl (
             return {4'd15, 4'(steps_per_unit - 1'b1)};
         remainder = 9'(q_steps) - 9'(units * steps_per_unit);
         return {units, remainder[3:0]};
+    endfunction
+
+    function automatic logic [7:0] quadrature_code(input logic [4:0] c, input logic [4:0] f,
+                                                   input logic [4:0] steps_per_unit,
+                                                   input logic signed [6:0] offset);
+        logic [9:0] total;
+        total = c * steps_per_unit + f;
+        return quadrature_decode(total, steps_per_unit, offset);
+    endfunction
+
+    // A multiple step is taken one step at a time, so that a carry and its wrap by NF can fall
+    // anywhere inside it. Returns {coarse, fine, carry}.
+    function automatic logic [10:0] ring_shift(input logic [4:0] c, input logic [4:0] f,
+                                               input logic [4:0] steps_per_unit,
+                                               input logic to_down, input logic [2:0] count);
+        logic carry;
+        carry = 1'b0;
+        for (int i = 0; i < 4; i++) begin
+            if (i < count) begin
+                if (to_down) begin
+                    if (f != 0) begin
+                        f = f - 1'b1;
+                    end else if (c != 0) begin
+                        c     = c - 1'b1;
+                        f     = steps_per_unit - 1'b1;
+                        carry = 1'b1;
+                    end
+                end else begin
+                    if (f != F_TOP) begin
+                        f = f + 1'b1;
+                    end else if (c != C_TOP) begin
+                        c     = c + 1'b1;
+                        f     = 5'(F_TOP + 1) - steps_per_unit;
+                        carry = 1'b1;
+                    end
+                end
+            end
+        end
+        return {c, f, carry};
+    endfunction
+
+    // True when new and every value of old lie within SPAN of each other, given that the old
+    // values already do. Same as the spread of all of them being at most SPAN.
+    function automatic logic within_span(input logic signed [7:0] new_value,
+                                         input logic [HISTORY-2:0][7:0] old);
+        logic ok;
+        logic signed [8:0] difference;
+        ok = 1'b1;
+        for (int i = 0; i < HISTORY - 1; i++) begin
+            difference = 9'(new_value) - 9'($signed(old[i]));
+            if (difference > SPAN || difference < -SPAN)
+                ok = 1'b0;
+        end
+        return ok;
+    endfunction
+
+    function automatic logic spread_ok(input logic [HISTORY-2:0][7:0] values);
+        logic signed [7:0] low, high;
+        low  = $signed(values[0]);
+        high = low;
+        for (int i = 1; i < HISTORY - 1; i++) begin
+            if ($signed(values[i]) < low)  low  = $signed(values[i]);
+            if ($signed(values[i]) > high) high = $signed(values[i]);
+        end
+        return 9'(high) - 9'(low) <= SPAN;
     endfunction
 
     // REGISTERS
@@ -309,297 +372,383 @@ module smd_ctrl (
     assign trim_done = trim_settled(trim_history, trim_history_end, trim_history_valid);
 
     // NEXT STATE
+    // The late inputs (pd_late, qd_late, stby_sync, pass_done) pick the next state last. Every
+    // result that does not depend on them is worked out from the registers first: both searches
+    // for either vote, the ring shifter and the trim clamp for either vote, and the quadrature
+    // code for each pair of votes. Sixteen copies of the sequence then run on constants in
+    // place of the late inputs, and the inputs select one copy.
 
-    logic [2:0]        state_next;
-    logic              meas_req_next;
-    logic              clear_lock;
-    logic              take_pass;
-    logic              repeat_pass;
-    logic              restart_fine;
-    logic              restart_trim;
-    logic              load_codes;
-    logic              force_load;
-    logic [4:0]        coarse_next;
-    logic [4:0]        fine_next;
-    logic signed [6:0] trim_offset_next;
-    logic [7:0]        q_code_next;
-    logic              c_ld_next;
+    typedef struct packed {
+        logic [2:0]              state;
+        logic                    meas_req;
+        logic                    clear_lock;
+        logic                    take_pass;
+        logic                    repeat_pass;
+        logic                    restart_fine;
+        logic                    restart_trim;
+        logic                    voting;
+        logic                    accept;
+        logic                    to_override;   // next state is OVERRIDE
+        logic                    load_codes;
+        logic                    reload;        // codes change, or a load is forced
+        logic [4:0]              coarse;
+        logic [4:0]              fine;
+        logic [6:0]              trim_offset;
+        logic [7:0]              q_code;
+        logic                    c_ld;
+        logic [2:0]              loss_run;
+        logic                    loss_down;
+        logic [HISTORY-1:0][4:0] fine_history;
+        logic [HISTORY-1:0]      fine_history_carry;
+        logic [HISTORY-1:0]      fine_history_valid;
+        logic [HISTORY-1:0][6:0] trim_history;
+        logic [HISTORY-1:0]      trim_history_end;
+        logic [HISTORY-1:0]      trim_history_valid;
+        logic                    trim_at_end;
+        logic                    fine_settled;
+        logic                    trim_settled;
+    } next_t;
 
-    logic        fine_step, fine_down, fine_turning, carry;
-    logic [2:0]  fine_size;
-
-    logic        trim_step, trim_down, trim_at_end;
-    logic [2:0]  trim_size;
-
-    logic [2:0]  loss_run_next;
-    logic        loss_down_next;
-    logic        loss_of_lock;
-    logic        timed_out;
-
-    logic [HISTORY-1:0][4:0] fine_history_next;
-    logic [HISTORY-1:0] fine_history_carry_next;
-    logic [HISTORY-1:0] fine_history_valid_next;
-    logic [HISTORY-1:0][6:0] trim_history_next;
-    logic [HISTORY-1:0] trim_history_end_next;
-    logic [HISTORY-1:0] trim_history_valid_next;
-    logic               fine_settled_next;
-    logic               trim_settled_next;
-
-    logic        voting;
-    logic        accept;
-    logic signed [7:0] trim_sum;
+    next_t next_copy [16];
+    next_t chosen;
 
     // SEARCHES
-    // voting is decoded outside the next-state block because that block reads the searches'
-    // outputs. Written inside it, voting would glitch on every pass through the block, and
-    // Icarus would loop round the searches without end.
 
-    assign voting = (state == ACQUIRE || state == TRACK) && !stby_sync && !override
-                    && !force_pass;
+    logic [1:0]      fine_step, fine_down, fine_turning;
+    logic [1:0][2:0] fine_size;
+    logic [1:0]      trim_step, trim_down;
+    logic [1:0][2:0] trim_size;
 
     smd_search fine_search (
-        .ckdiv, .rstn, .restart(restart_fine), .voting, .take(accept), .late(pd_late),
+        .ckdiv, .rstn, .restart(chosen.restart_fine), .take(chosen.accept), .late(pd_late),
         .step(fine_step), .down(fine_down), .size(fine_size), .turning(fine_turning)
     );
 
     smd_search trim_search (
-        .ckdiv, .rstn, .restart(restart_trim), .voting, .take(accept), .late(qd_late),
+        .ckdiv, .rstn, .restart(chosen.restart_trim), .take(chosen.accept), .late(qd_late),
         .step(trim_step), .down(trim_down), .size(trim_size), .turning()
     );
 
+    // RESULTS FROM THE REGISTERS
+
+    logic              voting_state;
+    logic [9:0]        total;                   // coarse * NF + fine
+    logic [9:0]        total_top;
+    logic              settled_held, trim_settled_held;
+    logic [7:0]        q_pass, q_override;
+    logic              pass_differs, override_differs;
+
+    logic [1:0][4:0]   shift_coarse, shift_fine;
+    logic [1:0]        shift_carry, shift_moved, coarse_moved;
+    logic [1:0][9:0]   vote_total;
+    logic [1:0]        settled_stepped;
+
+    logic signed [7:0] sum;
+    logic [1:0][6:0]   clamp_offset;
+    logic [1:0]        clamp_end;
+    logic [1:0][6:0]   vote_offset;
+    logic [1:0]        trim_settled_stepped;
+
+    logic [3:0][7:0]   q_vote;                  // fine vote * 2 + trim vote
+    logic [3:0]        q_vote_differs;
+
+    logic [HISTORY-2:0][7:0] fine_kept, trim_kept;
+    logic                    fine_kept_spread, trim_kept_spread;
+
     always @(*) begin
-        // SEQUENCE
-        state_next    = state;
-        meas_req_next = 1'b0;
-        clear_lock    = 1'b0;
-        take_pass     = 1'b0;
-        repeat_pass   = 1'b0;
-        restart_fine  = 1'b0;
-        // Clearing the override bit restarts the trim on the edge of the write in any state.
-        // Votes kept from before the override would otherwise steer it from OVR_Q after a
-        // release in standby or in a pass.
-        restart_trim  = release_override;
-        force_load    = 1'b0;
+        voting_state = (state == ACQUIRE || state == TRACK) && !override && !force_pass;
 
-        case (state)
-            START: begin
-                if (stby_sync) begin
-                    state_next = STANDBY;
-                end else begin
-                    state_next    = MEASURE;
-                    meas_req_next = 1'b1;
-                end
-            end
+        // Each step of the ring shifter moves coarse * NF + fine by exactly one, and the
+        // shifter stops only at 0 and at C_TOP * NF + F_TOP, so the code's total after a step
+        // of any size is a clamped sum. This holds for fine up to F_TOP and NF from 1 to 17.
+        total     = coarse * nf + fine;
+        total_top = 10'(C_TOP) * nf + 10'(F_TOP);
 
-            // Entered on the request edge or on the first edge after standby: a pass_done seen
-            // there may be left from an earlier pass, so it is read from the next edge on.
-            // A second empty pass in a row is taken with the c that edet kept, because the
-            // lock point can still lie within reach of the fine loop at the bottom of the code.
-            MEASURE: begin
-                if (stby_sync) begin
-                    state_next = STANDBY;
-                end else if (pass_done) begin
-                    if (c_ovf && !pass_repeated) begin
-                        state_next  = START;
-                        repeat_pass = 1'b1;
-                    end else begin
-                        take_pass    = 1'b1;
-                        restart_fine = 1'b1;
-                        state_next   = override ? OVERRIDE : ACQUIRE;
-                        force_load   = override;
-                    end
-                end
-            end
-
-            ACQUIRE, TRACK: begin
-                if (stby_sync) begin
-                    state_next = STANDBY;
-                    clear_lock = 1'b1;
-                end else if (override) begin
-                    state_next = OVERRIDE;
-                    clear_lock = 1'b1;
-                    force_load = 1'b1;
-                end else if (force_pass) begin
-                    state_next    = MEASURE;
-                    meas_req_next = 1'b1;
-                    clear_lock    = 1'b1;
-                end
-            end
-
-            STANDBY: begin
-                if (!stby_sync)
-                    state_next = MEASURE;
-            end
-
-            OVERRIDE: begin
-                if (stby_sync) begin
-                    state_next = STANDBY;
-                end else if (!override) begin
-                    state_next   = ACQUIRE;
-                    restart_fine = 1'b1;
-                end
-            end
-
-            default: state_next = START;
-        endcase
-
-        // FINE STATE
-        if (voting && fine_turning)
-            state_next = TRACK;
-
-        // RING SHIFTER
-        // A multiple step is taken one step at a time, so that a carry and its wrap by NF
-        // can fall anywhere inside it.
-        coarse_next = coarse;
-        fine_next   = fine;
-        carry       = 1'b0;
-        if (fine_step) begin
-            for (int i = 0; i < 4; i++) begin
-                if (i < fine_size) begin
-                    if (fine_down) begin
-                        if (fine_next != 0) begin
-                            fine_next = fine_next - 1'b1;
-                        end else if (coarse_next != 0) begin
-                            coarse_next = coarse_next - 1'b1;
-                            fine_next   = nf - 1'b1;
-                            carry       = 1'b1;
-                        end
-                    end else begin
-                        if (fine_next != F_TOP) begin
-                            fine_next = fine_next + 1'b1;
-                        end else if (coarse_next != C_TOP) begin
-                            coarse_next = coarse_next + 1'b1;
-                            fine_next   = 5'(F_TOP + 1) - nf;
-                            carry       = 1'b1;
-                        end
-                    end
-                end
-            end
+        settled_held      = fine_settled(fine_history, fine_history_carry, fine_history_valid);
+        trim_settled_held = trim_settled(trim_history, trim_history_end, trim_history_valid);
+        for (int i = 0; i < HISTORY - 1; i++) begin
+            fine_kept[i] = {3'd0, fine_history[i]};
+            trim_kept[i] = 8'($signed(trim_history[i]));
         end
+        fine_kept_spread = spread_ok(fine_kept);
+        trim_kept_spread = spread_ok(trim_kept);
 
-        // TRIM CLAMP
-        trim_offset_next = trim_offset;
-        trim_at_end      = 1'b0;
-        if (trim_step) begin
-            trim_sum = trim_down ? 8'(trim_offset) - $signed({5'd0, trim_size})
-                                 : 8'(trim_offset) + $signed({5'd0, trim_size});
-            if (trim_sum <= Q_LOW)
-                trim_offset_next = 7'(Q_LOW);
-            else if (trim_sum >= Q_HIGH)
-                trim_offset_next = 7'(Q_HIGH);
+        // fine loop, for either vote
+        for (int vote = 0; vote < 2; vote++) begin
+            {shift_coarse[vote], shift_fine[vote], shift_carry[vote]} =
+                ring_shift(coarse, fine, nf, fine_down[vote], fine_size[vote]);
+            shift_moved[vote]  = shift_coarse[vote] != coarse || shift_fine[vote] != fine;
+            coarse_moved[vote] = shift_coarse[vote] != coarse;
+
+            if (!fine_step[vote])
+                vote_total[vote] = total;
+            else if (fine_down[vote])
+                vote_total[vote] = total > 10'(fine_size[vote]) ? total - fine_size[vote] : '0;
             else
-                trim_offset_next = trim_sum[6:0];
-            trim_at_end = (trim_sum <= Q_LOW) || (trim_sum >= Q_HIGH);
-        end else begin
-            trim_sum = 8'(trim_offset);
+                vote_total[vote] = total_top - total > 10'(fine_size[vote])
+                                   ? total + fine_size[vote] : total_top;
+
+            settled_stepped[vote] = &fine_history_valid[HISTORY-2:0]
+                                    && !(|fine_history_carry[HISTORY-2:0]) && !shift_carry[vote]
+                                    && fine_kept_spread
+                                    && within_span({3'd0, shift_fine[vote]}, fine_kept);
         end
 
-        // LOSS OF LOCK AND TIME-OUT
-        // Both look at the fine loop's own lock, so that a failed trim never restarts it.
-        loss_run_next  = loss_run;
-        loss_down_next = loss_down;
-        loss_of_lock   = 1'b0;
-        if (fine_step && fine_locked) begin
-            loss_down_next = fine_down;
-            loss_run_next  = (loss_run != 0 && loss_down == fine_down) ? loss_run + 1'b1 : 3'd1;
-            loss_of_lock   = loss_run_next == LOSS_RUN;
+        // trim clamp, for either vote
+        for (int vote = 0; vote < 2; vote++) begin
+            sum = trim_down[vote] ? 8'(trim_offset) - $signed({5'd0, trim_size[vote]})
+                                  : 8'(trim_offset) + $signed({5'd0, trim_size[vote]});
+            if (sum <= Q_LOW)
+                clamp_offset[vote] = 7'(Q_LOW);
+            else if (sum >= Q_HIGH)
+                clamp_offset[vote] = 7'(Q_HIGH);
+            else
+                clamp_offset[vote] = sum[6:0];
+            clamp_end[vote]   = (sum <= Q_LOW) || (sum >= Q_HIGH);
+            vote_offset[vote] = trim_step[vote] ? clamp_offset[vote] : trim_offset;
+
+            trim_settled_stepped[vote] = &trim_history_valid[HISTORY-2:0]
+                                         && !(|trim_history_end[HISTORY-2:0]) && !clamp_end[vote]
+                                         && trim_kept_spread
+                                         && within_span(8'($signed(clamp_offset[vote])),
+                                                        trim_kept);
         end
 
-        // HISTORIES
-        fine_history_next       = fine_history;
-        fine_history_carry_next = fine_history_carry;
-        fine_history_valid_next = fine_history_valid;
-        if (fine_step) begin
-            fine_history_next       = {fine_history[HISTORY-2:0], fine_next};
-            fine_history_carry_next = {fine_history_carry[HISTORY-2:0], carry};
-            fine_history_valid_next = {fine_history_valid[HISTORY-2:0], 1'b1};
+        // quadrature codes
+        for (int pair = 0; pair < 4; pair++) begin
+            q_vote[pair]         = quadrature_decode(vote_total[pair / 2], nf,
+                                                     vote_offset[pair % 2]);
+            q_vote_differs[pair] = q_vote[pair] != q_code;
         end
-        fine_settled_next = fine_settled(fine_history_next, fine_history_carry_next,
-                                         fine_history_valid_next);
-
-        trim_history_next     = trim_history;
-        trim_history_end_next = trim_history_end;
-        trim_history_valid_next = trim_history_valid;
-        if (trim_step) begin
-            trim_history_next       = {trim_history[HISTORY-2:0], trim_offset_next};
-            trim_history_end_next   = {trim_history_end[HISTORY-2:0], trim_at_end};
-            trim_history_valid_next = {trim_history_valid[HISTORY-2:0], 1'b1};
-        end
-        trim_settled_next = trim_settled(trim_history_next, trim_history_end_next,
-                                         trim_history_valid_next);
-
-        timed_out = voting && !fine_locked && !fine_settled_next
-                    && timeout_count == 8'(TIMEOUT - 1);
-
-        // The edge that asks for a new pass moves no code, so the pass meets no load from the logic.
-        accept = voting && !(loss_of_lock || timed_out);
-        if (!accept && voting) begin
-            state_next       = MEASURE;
-            meas_req_next    = 1'b1;
-            clear_lock       = 1'b1;
-            coarse_next      = coarse;
-            fine_next        = fine;
-            trim_offset_next = trim_offset;
-        end
-
-        // CODES
-        if (take_pass) begin
-            coarse_next = c_code;
-            fine_next   = 5'(F_CENTRE);
-        end
-        if (state_next == OVERRIDE) begin
-            coarse_next      = override_c;
-            fine_next        = override_f;
-            trim_offset_next = override_q;
-        end
-
-        load_codes = take_pass || accept || state_next == OVERRIDE;
-        q_code_next = quadrature_code(coarse_next, fine_next, nf, trim_offset_next);
-        if (state_next == OVERRIDE)
-            c_ld_next = 1'b1;
-        else if (take_pass)
-            c_ld_next = 1'b0;
-        else
-            c_ld_next = coarse_next != coarse;
+        q_pass           = quadrature_code(c_code, 5'(F_CENTRE), nf, trim_offset);
+        pass_differs     = c_code != coarse || fine != 5'(F_CENTRE) || q_pass != q_code;
+        q_override       = quadrature_code(override_c, override_f, nf, override_q);
+        override_differs = override_c != coarse || override_f != fine || q_override != q_code;
     end
+
+    // SEQUENCE COPIES
+    // Copy number {stby_sync, pass_done, pd_late, qd_late}
+
+    for (genvar copy = 0; copy < 16; copy++) begin : sequence_copy
+        localparam bit STANDBY_IN = (copy / 8) % 2;
+        localparam bit PASS_DONE  = (copy / 4) % 2;
+        localparam int FINE_VOTE  = (copy / 2) % 2;
+        localparam int TRIM_VOTE  = copy % 2;
+
+        next_t result;
+
+        logic              fine_moves, fine_carry, trim_moves, loss_of_lock, timed_out;
+        logic [4:0]        coarse_next, fine_next;
+        logic signed [6:0] trim_offset_next;
+        logic [2:0]        state_next;
+
+        always @(*) begin
+            result = '0;
+
+            // SEQUENCE
+            state_next          = state;
+            result.restart_trim = release_override;
+
+            case (state)
+                START: begin
+                    if (STANDBY_IN) begin
+                        state_next = STANDBY;
+                    end else begin
+                        state_next      = MEASURE;
+                        result.meas_req = 1'b1;
+                    end
+                end
+
+                // Entered on the request edge or on the first edge after standby: a pass_done
+                // seen there may be left from an earlier pass, so it is read from the next edge
+                // on. A second empty pass in a row is taken with the c that edet kept, because
+                // the lock point can still lie within reach of the fine loop at the bottom of
+                // the code.
+                MEASURE: begin
+                    if (STANDBY_IN) begin
+                        state_next = STANDBY;
+                    end else if (PASS_DONE) begin
+                        if (c_ovf && !pass_repeated) begin
+                            state_next         = START;
+                            result.repeat_pass = 1'b1;
+                        end else begin
+                            result.take_pass    = 1'b1;
+                            result.restart_fine = 1'b1;
+                            state_next          = override ? OVERRIDE : ACQUIRE;
+                        end
+                    end
+                end
+
+                ACQUIRE, TRACK: begin
+                    if (STANDBY_IN) begin
+                        state_next        = STANDBY;
+                        result.clear_lock = 1'b1;
+                    end else if (override) begin
+                        state_next        = OVERRIDE;
+                        result.clear_lock = 1'b1;
+                    end else if (force_pass) begin
+                        state_next        = MEASURE;
+                        result.meas_req   = 1'b1;
+                        result.clear_lock = 1'b1;
+                    end
+                end
+
+                STANDBY: begin
+                    if (!STANDBY_IN)
+                        state_next = MEASURE;
+                end
+
+                OVERRIDE: begin
+                    if (STANDBY_IN) begin
+                        state_next = STANDBY;
+                    end else if (!override) begin
+                        state_next          = ACQUIRE;
+                        result.restart_fine = 1'b1;
+                    end
+                end
+
+                default: state_next = START;
+            endcase
+
+            // FINE STATE
+            result.voting = voting_state && !STANDBY_IN;
+            if (result.voting && fine_turning[FINE_VOTE])
+                state_next = TRACK;
+
+            // STEPS
+            fine_moves       = result.voting && fine_step[FINE_VOTE];
+            trim_moves       = result.voting && trim_step[TRIM_VOTE];
+            fine_carry       = fine_moves && shift_carry[FINE_VOTE];
+            coarse_next      = fine_moves ? shift_coarse[FINE_VOTE] : coarse;
+            fine_next        = fine_moves ? shift_fine[FINE_VOTE] : fine;
+            trim_offset_next = trim_moves ? clamp_offset[TRIM_VOTE] : trim_offset;
+            result.trim_at_end = trim_moves && clamp_end[TRIM_VOTE];
+
+            // LOSS OF LOCK AND TIME-OUT
+            // Both look at the fine loop's own lock, so that a failed trim never restarts it.
+            result.loss_run  = loss_run;
+            result.loss_down = loss_down;
+            loss_of_lock     = 1'b0;
+            if (fine_moves && fine_locked) begin
+                result.loss_down = fine_down[FINE_VOTE];
+                result.loss_run  = (loss_run != 0 && loss_down == fine_down[FINE_VOTE])
+                                   ? loss_run + 1'b1 : 3'd1;
+                loss_of_lock     = result.loss_run == LOSS_RUN;
+            end
+
+            // HISTORIES
+            result.fine_history       = fine_history;
+            result.fine_history_carry = fine_history_carry;
+            result.fine_history_valid = fine_history_valid;
+            result.fine_settled       = settled_held;
+            if (fine_moves) begin
+                result.fine_history       = {fine_history[HISTORY-2:0], fine_next};
+                result.fine_history_carry = {fine_history_carry[HISTORY-2:0], fine_carry};
+                result.fine_history_valid = {fine_history_valid[HISTORY-2:0], 1'b1};
+                result.fine_settled       = settled_stepped[FINE_VOTE];
+            end
+
+            result.trim_history       = trim_history;
+            result.trim_history_end   = trim_history_end;
+            result.trim_history_valid = trim_history_valid;
+            result.trim_settled       = trim_settled_held;
+            if (trim_moves) begin
+                result.trim_history       = {trim_history[HISTORY-2:0], trim_offset_next};
+                result.trim_history_end   = {trim_history_end[HISTORY-2:0], result.trim_at_end};
+                result.trim_history_valid = {trim_history_valid[HISTORY-2:0], 1'b1};
+                result.trim_settled       = trim_settled_stepped[TRIM_VOTE];
+            end
+
+            timed_out = result.voting && !fine_locked && !result.fine_settled
+                        && timeout_count == 8'(TIMEOUT - 1);
+
+            // The edge that asks for a new pass moves no code, so the pass meets no load from
+            // the logic.
+            result.accept = result.voting && !(loss_of_lock || timed_out);
+            if (!result.accept && result.voting) begin
+                state_next        = MEASURE;
+                result.meas_req   = 1'b1;
+                result.clear_lock = 1'b1;
+                coarse_next       = coarse;
+                fine_next         = fine;
+                trim_offset_next  = trim_offset;
+            end
+
+            // CODES
+            result.to_override = state_next == OVERRIDE;
+            result.state       = state_next;
+            result.load_codes  = result.take_pass || result.accept || result.to_override;
+            result.c_ld        = c_ld;
+            result.q_code      = q_code;
+            if (result.to_override) begin
+                result.coarse      = override_c;
+                result.fine        = override_f;
+                result.trim_offset = override_q;
+                result.q_code      = q_override;
+                // forced on the edge that enters OVERRIDE from a pass or from the fine loop
+                result.reload      = override_differs || state != OVERRIDE;
+                result.c_ld        = result.reload ? 1'b1 : c_ld;
+            end else if (result.take_pass) begin
+                result.coarse      = c_code;
+                result.fine        = 5'(F_CENTRE);
+                result.trim_offset = trim_offset;
+                result.q_code      = q_pass;
+                result.reload      = pass_differs;
+                result.c_ld        = result.reload ? 1'b0 : c_ld;
+            end else begin
+                result.coarse      = coarse_next;
+                result.fine        = fine_next;
+                result.trim_offset = trim_offset_next;
+                if (result.accept) begin
+                    result.q_code = q_vote[FINE_VOTE * 2 + TRIM_VOTE];
+                    result.reload = (fine_moves && shift_moved[FINE_VOTE])
+                                    || q_vote_differs[FINE_VOTE * 2 + TRIM_VOTE];
+                    result.c_ld   = result.reload ? fine_moves && coarse_moved[FINE_VOTE]
+                                                  : c_ld;
+                end
+            end
+        end
+
+        assign next_copy[copy] = result;
+    end
+
+    assign chosen = next_copy[{stby_sync, pass_done, pd_late, qd_late}];
 
     // SEQUENCER AND CODES
 
     always_ff @(posedge ckdiv or negedge rstn) begin
         if (!rstn) begin
-            state       <= START;
-            meas_req    <= 1'b0;
-            run_req     <= 1'b0;
-            q_trim      <= 1'b0;
-            coarse      <= '0;
-            fine        <= '0;
-            f_th        <= '0;
-            q_code      <= '0;
-            trim_offset <= '0;
-            c_ld        <= 1'b0;
-            upd         <= 1'b0;
+            state         <= START;
+            meas_req      <= 1'b0;
+            run_req       <= 1'b0;
+            q_trim        <= 1'b0;
+            coarse        <= '0;
+            fine          <= '0;
+            f_th          <= '0;
+            q_code        <= '0;
+            trim_offset   <= '0;
+            c_ld          <= 1'b0;
+            upd           <= 1'b0;
             pass_repeated <= 1'b0;
         end else begin
-            state    <= state_next;
-            meas_req <= meas_req_next;
+            state    <= chosen.state;
+            meas_req <= chosen.meas_req;
             run_req  <= 1'b1;
             q_trim   <= 1'b1;
-            if (repeat_pass)
+            if (chosen.repeat_pass)
                 pass_repeated <= 1'b1;
-            else if (take_pass)
+            else if (chosen.take_pass)
                 pass_repeated <= 1'b0;
-            if (load_codes) begin
-                trim_offset <= trim_offset_next;
-                if (force_load || coarse_next != coarse || fine_next != fine
-                        || q_code_next != q_code) begin
-                    coarse <= coarse_next;
-                    fine   <= fine_next;
-                    f_th   <= thermometer(fine_next);
-                    q_code <= q_code_next;
-                    c_ld   <= c_ld_next;
-                    upd    <= ~upd;
-                end
-            end
+
+            // Every code holds its value unless it is loaded, so the codes are written on every
+            // edge and only the load toggles upd.
+            coarse      <= chosen.coarse;
+            fine        <= chosen.fine;
+            f_th        <= thermometer(chosen.fine);
+            q_code      <= chosen.q_code;
+            trim_offset <= chosen.trim_offset;
+            c_ld        <= chosen.c_ld;
+            upd         <= upd ^ (chosen.load_codes && chosen.reload);
         end
     end
 
@@ -615,28 +764,28 @@ module smd_ctrl (
             fine_history_carry <= '0;
             fine_history_valid <= '0;
             fine_history       <= '0;
-        end else if (restart_fine) begin
+        end else if (chosen.restart_fine) begin
             fine_locked        <= 1'b0;
             lock               <= 1'b0;
             loss_run           <= '0;
             timeout_count      <= '0;
             fine_history_carry <= '0;
             fine_history_valid <= '0;
-        end else if (clear_lock) begin
+        end else if (chosen.clear_lock) begin
             fine_locked <= 1'b0;
             lock        <= 1'b0;
             loss_run    <= '0;
-        end else if (voting) begin
-            loss_run           <= loss_run_next;
-            loss_down          <= loss_down_next;
-            fine_history       <= fine_history_next;
-            fine_history_carry <= fine_history_carry_next;
-            fine_history_valid <= fine_history_valid_next;
+        end else if (chosen.voting) begin
+            loss_run           <= chosen.loss_run;
+            loss_down          <= chosen.loss_down;
+            fine_history       <= chosen.fine_history;
+            fine_history_carry <= chosen.fine_history_carry;
+            fine_history_valid <= chosen.fine_history_valid;
             if (!fine_locked)
                 timeout_count <= timeout_count + 1'b1;
-            if (fine_settled_next)
+            if (chosen.fine_settled)
                 fine_locked <= 1'b1;
-            if (fine_settled_next && trim_settled_next)
+            if (chosen.fine_settled && chosen.trim_settled)
                 lock <= 1'b1;
         end
     end
@@ -649,19 +798,19 @@ module smd_ctrl (
             trim_history_end   <= '0;
             trim_history_valid <= '0;
             trim_history       <= '0;
-        end else if (restart_trim) begin
+        end else if (chosen.restart_trim) begin
             trim_history_end   <= '0;
             trim_history_valid <= '0;
-        end else if (state_next == OVERRIDE) begin
+        end else if (chosen.to_override) begin
             // q_off is loaded from OVR_Q, which the trim never judged, so trim_done must
             // not read its old history as settled
             trim_history_end   <= '0;
             trim_history_valid <= '0;
-        end else if (accept) begin
-            trim_history       <= trim_history_next;
-            trim_history_end   <= trim_history_end_next;
-            trim_history_valid <= trim_history_valid_next;
-            if (trim_at_end)
+        end else if (chosen.accept) begin
+            trim_history       <= chosen.trim_history;
+            trim_history_end   <= chosen.trim_history_end;
+            trim_history_valid <= chosen.trim_history_valid;
+            if (chosen.trim_at_end)
                 cal_fail <= 1'b1;
         end
     end
