@@ -29,55 +29,61 @@ set_timing_derate -late 1.05
 # this block's port. The figures are for 4.0 GHz (T = 250 ps), the worse end of 3.0 to 4.0 GHz,
 # since every arrival and capture below sits a whole number of half cycles from that edge.
 # The delays are applied against the mean arrival of ckdiv at this block's registers, which
-# lags the port by the tree's latency. A maximum input delay is left as counted from the port,
-# which is pessimistic by that latency. Minimum input delays and maximum output delays have the
-# latency of the slower corner subtracted or added, so neither is looser than the port sees.
+# lags the port by the tree's latency, so that latency is taken off each input delay and added
+# to each output delay. Where a session holds several corners, each side takes the corner that
+# makes it tighter.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival ckdiv]
 set reference 250
-set tree 0.0
-lassign [::clock_arrival::measure ckdiv] name pins means
-foreach corner [dict keys $means] {
-    set tree [expr {max($tree, [mean_clock_arrival ckdiv $corner])}]
+
+proc tree_latency {clock side} {
+    lassign [::clock_arrival::measure $clock] name pins means
+    set latencies {}
+    foreach view [dict keys $means] {
+        lappend latencies [mean_clock_arrival $clock $view]
+    }
+    if {![llength $latencies]} { return 0.0 }
+    return [tcl::mathfunc::$side {*}$latencies]
 }
-set early [expr {-10 - $tree}]
+set tree_early [tree_latency ckdiv min]
+set tree_late [tree_latency ckdiv max]
 
 # Decisions from the latches xpc and xqc of rtm. They close on the fall of ck_r 0.48 T before
 # ckdiv rises, and open again 7 T after it.
-set_input_delay {*}$outside -max [expr {2000 - 0.48 * $reference}] [get_ports {pd_late qd_late}]
-set_input_delay {*}$outside -min [expr {7 * $reference - $tree}] [get_ports {pd_late qd_late}]
+set_input_delay {*}$outside -max [expr {2000 - 0.48 * $reference - $tree_early}] [get_ports {pd_late qd_late}]
+set_input_delay {*}$outside -min [expr {7 * $reference - $tree_late}] [get_ports {pd_late qd_late}]
 
 # stby_sync comes from a flop of rtm on every rise of ck_r, so it can move one reference cycle
 # before the edge or on the very rise that makes ckdiv, about one inverter ahead of ckdiv.
-set_input_delay {*}$outside -max [expr {2000 - $reference}] [get_ports stby_sync]
-set_input_delay {*}$outside -min $early [get_ports stby_sync]
+set_input_delay {*}$outside -max [expr {2000 - $reference - $tree_early}] [get_ports stby_sync]
+set_input_delay {*}$outside -min [expr {-10 - $tree_late}] [get_ports stby_sync]
 
 # pass_done rises on a rise of ck_r at the end of samp, at any phase after standby, a few gates
 # behind its flop. Its fall on the start of a pass is read by no edge (the sequencer waits in
 # STANDBY or ignores the first MEASURE edge), so the rise is the arrival that counts.
-set_input_delay {*}$outside -max [expr {2000 - $reference + 20}] [get_ports pass_done]
-set_input_delay {*}$outside -min $early [get_ports pass_done]
+set_input_delay {*}$outside -max [expr {2000 - $reference + 20 - $tree_early}] [get_ports pass_done]
+set_input_delay {*}$outside -min [expr {-10 - $tree_late}] [get_ports pass_done]
 
 # edet loads c_code and c_ovf on the fall of ck_r half a cycle before pass_done rises, and the
 # logic uses them on the edge that sees pass_done. 40 ps is left for edet's own load.
-set_input_delay {*}$outside -max [expr {2000 - $reference + 20 - 0.48 * $reference + 40}] [get_ports {c_code[*] c_ovf}]
+set_input_delay {*}$outside -max [expr {2000 - 1.48 * $reference + 60 - $tree_early}] [get_ports {c_code[*] c_ovf}]
 set_input_delay {*}$outside -min 20 [get_ports {c_code[*] c_ovf}]
 
 # rstn holds the divider of rtm in reset, so ckdiv first rises on the fourth rise of ck_r after
 # the release, at least 3 T later. The removal side keeps the old 20 ps.
-set_input_delay {*}$outside -max [expr {2000 - 3 * $reference}] [get_ports rstn]
+set_input_delay {*}$outside -max [expr {2000 - 3 * $reference - $tree_early}] [get_ports rstn]
 set_input_delay {*}$outside -min 20 [get_ports rstn]
 
-# The register port has no contract with the core, and keeps the budget of 35 % of the period.
+# The register port has no contract with the core, and keeps 35 % of the period.
 set_input_delay {*}$outside -max 700 [get_ports {reg_we reg_addr[*] reg_wdata[*]}]
 set_input_delay {*}$outside -min 20 [get_ports {reg_we reg_addr[*] reg_wdata[*]}]
 
 # OUTPUT BUDGETS
 # Each budget leaves 40 ps of the core's capture window for ckdiv's own lag behind ck_r and the
 # capturing flop's setup. The minimum keeps every output steady for 20 ps after the edge.
-set to_core_rise [expr {2000 - ($reference - 40) + $tree}]
-set to_core_fall [expr {2000 - (0.52 * $reference - 40) + $tree}]
-set to_core_load [expr {2000 - (2 * $reference - 40) + $tree}]
+set to_core_rise [expr {2000 - ($reference - 40) + $tree_late}]
+set to_core_fall [expr {2000 - (0.52 * $reference - 40) + $tree_late}]
+set to_core_load [expr {2000 - (2 * $reference - 40) + $tree_late}]
 
 # upd and meas_req meet synchroniser flops on the next rise of ck_r, and q_en and q_trim are
 # given the same budget.

@@ -194,6 +194,36 @@ module smd_ctrl (
         return quadrature_decode(total, steps_per_unit, offset);
     endfunction
 
+    // k * NF - offset for k = 0 to 16, so that a code is decoded without adding the offset
+    // first or multiplying the units by NF after.
+    function automatic logic [16:0][10:0] unit_thresholds(input logic [4:0] steps_per_unit,
+                                                         input logic signed [6:0] offset);
+        logic [16:0][10:0] threshold;
+        for (int k = 0; k < 17; k++)
+            threshold[k] = 11'(k * steps_per_unit) - 11'(offset);
+        return threshold;
+    endfunction
+
+    // Same result as quadrature_decode with the thresholds of the same NF and offset.
+    function automatic logic [7:0] quadrature_fast(input logic [9:0] total,
+                                                   input logic [4:0] steps_per_unit,
+                                                   input logic [16:0][10:0] threshold);
+        logic signed [10:0] shifted;
+        logic        [3:0]  units;
+        logic        [10:0] remainder;
+        shifted = $signed({3'b000, total[9:2]});
+        units   = '0;
+        for (int k = 1; k < 16; k++)
+            if (shifted >= $signed(threshold[k]))
+                units = 4'(k);
+        if (shifted < $signed(threshold[0]))
+            return 8'd0;
+        if (shifted >= $signed(threshold[16]))
+            return {4'd15, 4'(steps_per_unit - 1'b1)};
+        remainder = shifted - threshold[units];
+        return {units, remainder[3:0]};
+    endfunction
+
     // A multiple step is taken one step at a time, so that a carry and its wrap by NF can fall
     // anywhere inside it. Returns {coarse, fine, carry}.
     function automatic logic [10:0] ring_shift(input logic [4:0] c, input logic [4:0] f,
@@ -449,6 +479,7 @@ module smd_ctrl (
     logic [1:0][6:0]   vote_offset;
     logic [1:0]        trim_settled_stepped;
 
+    logic [1:0][16:0][10:0] vote_threshold;
     logic [3:0][7:0]   q_vote;                  // fine vote * 2 + trim vote
     logic [3:0]        q_vote_differs;
 
@@ -515,14 +546,18 @@ module smd_ctrl (
         end
 
         // quadrature codes
+        for (int vote = 0; vote < 2; vote++)
+            vote_threshold[vote] = unit_thresholds(nf, vote_offset[vote]);
         for (int pair = 0; pair < 4; pair++) begin
-            q_vote[pair]         = quadrature_decode(vote_total[pair / 2], nf,
-                                                     vote_offset[pair % 2]);
+            q_vote[pair]         = quadrature_fast(vote_total[pair / 2], nf,
+                                                   vote_threshold[pair % 2]);
             q_vote_differs[pair] = q_vote[pair] != q_code;
         end
-        q_pass           = quadrature_code(c_code, 5'(F_CENTRE), nf, trim_offset);
+        q_pass           = quadrature_fast(10'(c_code) * 10'(nf) + 10'(F_CENTRE), nf,
+                                           unit_thresholds(nf, trim_offset));
         pass_differs     = c_code != coarse || fine != 5'(F_CENTRE) || q_pass != q_code;
-        q_override       = quadrature_code(override_c, override_f, nf, override_q);
+        q_override       = quadrature_fast(10'(override_c) * 10'(nf) + 10'(override_f), nf,
+                                           unit_thresholds(nf, override_q));
         override_differs = override_c != coarse || override_f != fine || q_override != q_code;
     end
 
