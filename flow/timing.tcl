@@ -37,8 +37,16 @@ if {![llength $derates]} {
 # SLACK
 report_checks -path_delay max -format full_clock_expanded -digits 1
 report_checks -path_delay min -format full_clock_expanded -digits 1
-# worst register-to-register path, apart from the port budgets
+# worst register-to-register path, and the worst path from or to each group of ports
 report_checks -path_delay max -from [all_registers] -to [all_registers] -format full -digits 1
+foreach ports {{pd_late qd_late} stby_sync pass_done {c_code[*] c_ovf} rstn {reg_we reg_addr[*] reg_wdata[*]}} {
+    foreach side {max min} {
+        report_checks -path_delay $side -from [get_ports $ports] -format end -digits 1
+    }
+}
+foreach ports {{upd meas_req q_en q_trim} run_req {c_ld c_set[*] f_th[*] q_code[*]}} {
+    report_checks -path_delay max -to [get_ports $ports] -format end -digits 1
+}
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 set setup [expr {[sta::worst_slack_cmd max] * 1e9}]
 set hold [expr {[sta::worst_slack_cmd min] * 1e9}]
