@@ -224,6 +224,25 @@ module smd_ctrl (
         return {units, remainder[3:0]};
     endfunction
 
+    // True when quadrature_fast would not give code. The units of code pick their own threshold
+    // ahead of the total, so one subtraction tells both the units and the remainder apart.
+    function automatic logic quadrature_differs(input logic [9:0] total,
+                                                input logic [4:0] steps_per_unit,
+                                                input logic [16:0][10:0] threshold,
+                                                input logic [7:0] code);
+        logic signed [10:0] shifted, above;
+        logic        [10:0] own;
+        shifted = $signed({3'b000, total[9:2]});
+        own     = threshold[code[7:4]];
+        above   = shifted - own;
+        if (shifted < $signed(threshold[0]))
+            return code != 8'd0;
+        if (shifted >= $signed(threshold[16]))
+            return code != {4'd15, 4'(steps_per_unit - 1'b1)};
+        return !(above >= 0 && above < $signed({6'd0, steps_per_unit})
+                 && above[3:0] == code[3:0]);
+    endfunction
+
     // A multiple step is taken one step at a time, so that a carry and its wrap by NF can fall
     // anywhere inside it. Returns {coarse, fine, carry}.
     function automatic logic [10:0] ring_shift(input logic [4:0] c, input logic [4:0] f,
@@ -465,6 +484,9 @@ module smd_ctrl (
     logic [9:0]        total;                   // coarse * NF + fine
     logic [9:0]        total_top;
     logic              settled_held, trim_settled_held;
+    logic [31:0][9:0]  multiple;                // c * NF
+    logic [9:0]        pass_total;
+    logic [16:0][10:0] pass_threshold;
     logic [7:0]        q_pass, q_override;
     logic              pass_differs, override_differs;
 
@@ -551,11 +573,17 @@ module smd_ctrl (
         for (int pair = 0; pair < 4; pair++) begin
             q_vote[pair]         = quadrature_fast(vote_total[pair / 2], nf,
                                                    vote_threshold[pair % 2]);
-            q_vote_differs[pair] = q_vote[pair] != q_code;
+            q_vote_differs[pair] = quadrature_differs(vote_total[pair / 2], nf,
+                                                      vote_threshold[pair % 2], q_code);
         end
-        q_pass           = quadrature_fast(10'(c_code) * 10'(nf) + 10'(F_CENTRE), nf,
-                                           unit_thresholds(nf, trim_offset));
-        pass_differs     = c_code != coarse || fine != 5'(F_CENTRE) || q_pass != q_code;
+        // c_code arrives late, so it picks its multiple of NF from a table
+        for (int c = 0; c < 32; c++)
+            multiple[c] = 10'(c) * 10'(nf);
+        pass_total       = multiple[c_code] + 10'(F_CENTRE);
+        pass_threshold   = unit_thresholds(nf, trim_offset);
+        q_pass           = quadrature_fast(pass_total, nf, pass_threshold);
+        pass_differs     = c_code != coarse || fine != 5'(F_CENTRE)
+                           || quadrature_differs(pass_total, nf, pass_threshold, q_code);
         q_override       = quadrature_fast(10'(override_c) * 10'(nf) + 10'(override_f), nf,
                                            unit_thresholds(nf, override_q));
         override_differs = override_c != coarse || override_f != fine || q_override != q_code;
