@@ -13,10 +13,8 @@ Constraints
 -----------
 
 The SDC (flow/smd_ctrl.sdc) is in ps and fF, as the ASAP7 Liberty files are. ckdiv is the
-4 GHz reference divided by 8. Every other port comes from or goes to a retiming register
-of the core clocked by ckdiv, so every port is constrained against ckdiv, the register
-port (reg_we, reg_addr, reg_wdata, reg_rdata) and the asynchronous reset included. The
-reset therefore gets recovery and removal checks.
+4 GHz reference divided by 8. Every other port is constrained against ckdiv, the register
+port and the asynchronous reset included, so the reset gets recovery and removal checks.
 
 .. list-table::
    :header-rows: 1
@@ -31,12 +29,6 @@ reset therefore gets recovery and removal checks.
    * - uncertainty, setup and hold
      - 50 ps, 20 ps
      - ckdiv
-   * - input delay, max and min
-     - 700 ps, 20 ps
-     - every input but ckdiv
-   * - output delay, max and min
-     - 700 ps, -20 ps
-     - every output
    * - driving cell
      - BUFx2 (BUFx4 on ckdiv)
      - inputs
@@ -50,12 +42,76 @@ reset therefore gets recovery and removal checks.
      - 0.95, 1.05
      - cells and nets
 
-The port delays count from the mean arrival of ckdiv at the block's own registers once
-the tree is built (at_mean_arrival of the sign-off SDC helpers), and from the clock's
-source before that. The core's retiming registers sit on the same divided clock, so a
-budget measured from the tree's mean is what the core sees. The 700 ps budget leaves the
-core 35 % of the period on either side, and the -20 ps output minimum asks the outputs to
-hold past a receiving register's hold time.
+The core launches and takes the ports on edges of ck_r, not of ckdiv, so each port has
+its own budget, taken from Core blocks (section Timing contract) and the rtm netlist. The
+budgets are counted from the ckdiv edge at the block's port, at 4.0 GHz (T = 250 ps). Every
+arrival and capture is a whole number of half reference cycles from that edge, so 4.0 GHz
+is the tighter end of the 3.0 to 4.0 GHz range for all of them. No transistor bench was run
+for these figures; the small allowances (20 ps to 60 ps) are estimates of rtm's gate
+delays.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 43 17 18
+
+   * - input
+     - when it moves, from the ckdiv edge
+     - max delay
+     - min delay
+   * - pd_late, qd_late
+     - latches xpc and xqc close on the fall of ck_r 0.48 T before the edge and reopen 7 T after it
+     - 1880 ps
+     - 1750 ps
+   * - stby_sync
+     - flop xs2 on every rise of ck_r, the rise that makes ckdiv included
+     - 1750 ps
+     - -10 ps
+   * - pass_done
+     - rises a few gates after a rise of ck_r at the end of samp, at any phase after standby
+     - 1770 ps
+     - -10 ps
+   * - c_code, c_ovf
+     - edet loads them on the fall of ck_r half a cycle before pass_done rises (40 ps for edet)
+     - 1690 ps
+     - 20 ps
+   * - rstn
+     - released at least 3 T before the divider's first ckdiv edge
+     - 1250 ps
+     - 20 ps
+   * - reg_we, reg_addr, reg_wdata
+     - no contract with the core (35 % of the period)
+     - 700 ps
+     - 20 ps
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - output
+     - taken by the core
+     - max delay
+   * - upd, meas_req, q_en, q_trim
+     - synchroniser flops on the next rise of ck_r, T - 40 ps after the edge
+     - 1790 ps
+   * - run_req
+     - xrun on the next fall of ck_r, 0.52 T - 40 ps after the edge
+     - 1910 ps
+   * - c_ld, c_set, f_th, q_code
+     - the code registers when ldt moves, 2 T - 40 ps after the edge
+     - 1540 ps
+   * - reg_rdata, lock, trim_done, cal_fail, state, coarse, fine, q_off
+     - no contract with the core
+     - 700 ps
+
+Every output keeps a minimum delay of -20 ps. The 40 ps taken from each output's window
+covers ckdiv's lag behind ck_r in rtm and the capturing flop's setup time.
+
+The delays are applied against the mean arrival of ckdiv at the block's registers
+(at_mean_arrival of the sign-off SDC helpers), which lags the port by the tree's latency.
+The SDC therefore takes that latency off every input delay and adds it to every output
+delay. Where a session holds both corners (the repair after the tree), the maximum input
+delays use the smaller latency and the minimum input and maximum output delays the larger
+one, so no budget is looser than the port sees. Before the tree the latency is zero.
 
 Flow settings
 -------------
