@@ -1786,3 +1786,194 @@ notes keep what was met while building it.
   stay an open point until a KLayout DRC of the merged GDS has been run.
 - signoff's --only takes groups, not benches, so the flow rows were run through
   `signoff sim signoff/smd.toml flow` and the fault through `--only faults`.
+
+Setup closure of smd_ctrl
+-------------------------
+
+We restructured smd_ctrl for timing without changing what it computes, and replaced the
+flat 700 ps port budgets with budgets taken from the core's timing contract (Logic flow,
+section Constraints).
+
+Structure
+~~~~~~~~~
+
+- The four late inputs (pd_late, qd_late, stby_sync, pass_done) now select the next state
+  last. The sequence is written once inside a generate loop and elaborated sixteen times
+  with the late inputs as constants, and the inputs pick one copy. Synthesis folds the
+  constants, so most copies shrink to a few gates.
+- Everything the copies share is worked out from the registers alone: both searches for
+  either vote (smd_search now returns its outputs for a vote of 0 and of 1, and keeps its
+  register names), the ring shifter for either fine vote, the trim clamp for either trim
+  vote, the settled tests, and the quadrature code for each pair of votes.
+- Each step of the ring shifter moves coarse * NF + fine by exactly one, and the shifter
+  stops only at 0 and at 31 * NF + 16. The total after a step of 1, 2 or 4 is therefore a
+  clamped sum of the total before it, and the quadrature decode no longer waits for the
+  shifter or multiplies the shifted coarse code by NF. This holds for fine up to 16 and NF
+  from 1 to 17, which covers every reachable state, and was checked exhaustively over that
+  range against the stepwise shifter.
+- The decode compares the total against k * NF - offset for k = 0 to 16, built beside the
+  total, so no adder precedes the comparisons and the remainder needs no multiplication
+  by the units. Whether the new code differs from q_code is found from one subtraction
+  against the threshold of q_code's own units, so the load enable does not wait for the
+  decode. c_code takes its multiple of NF from a table of all 32.
+- The settled tests compare the new value with the five kept ones, and the spread of the
+  kept ones is found from the registers.
+- The codes (coarse, fine, f_th, q_code, q_off) are written on every edge. Their next
+  value already equals the held one whenever no load happens, so only c_ld and upd keep
+  the load enable. f_th stays equal to the thermometer of fine, as reset, every load and
+  the cosim wrapper's presets keep it.
+
+Every RTL change was run through the logic bench (21 cases, 0 failures, 0 unknown outputs
+after reset), pytest (288 passed) and a compile of the cosim wrapper with Icarus. Each
+commit was also run in lockstep with the RTL of 52c07cf in Icarus under random inputs
+(register writes, standby, passes and both votes with drifting bias), comparing every
+output and every register of the cosim state line on every edge: eleven runs of 200,000
+edges in all, at least two for each commit, gave 0 mismatches. That testbench was not
+kept in the repository.
+
+Attempts
+~~~~~~~~
+
+Each attempt is one run of `bash flow/run.sh` (`make flow`). Slack is in ns, the worst
+path is the worst setup path at the slow corner as the timing bench reports it, and its
+depth counts the cells of its data path. Route violations were 0 and the derate 5.00 %
+in every run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 9 9 9 30
+
+   * - attempt
+     - RTL and budgets
+     - setup slow
+     - setup fast
+     - hold slow
+     - hold fast
+     - worst setup path at slow
+   * - 1
+     - commit 616bc79, 700 ps on every port
+     - -4.365
+     - -1.442
+     - 0.038
+     - 0.018
+     - pd_late to the enable of c_ld, about 145 cells
+   * - 2
+     - RTL of 52c07cf, SDC of c466ed3 (port budgets)
+     - -5.573
+     - -2.659
+     - -0.075
+     - -0.059
+     - pd_late to f_th[12], 137 cells
+   * - 3
+     - commit 3ec78b6 (sixteen copies), 700 ps on every port
+     - -1.038
+     - 0.191
+     - 0.046
+     - 0.019
+     - nf[0] to upd, 68 cells
+   * - 4
+     - RTL of 3ec78b6, SDC of 54ba6c6
+     - -1.792
+     - -0.702
+     - -0.103
+     - -0.073
+     - c_code[0] to upd, 46 cells
+   * - 5
+     - commit 54ba6c6 (decode against thresholds)
+     - -1.417
+     - -0.540
+     - -0.079
+     - -0.061
+     - c_code[1] to c_ld, 39 cells
+   * - 6
+     - commit 6c210a8 (one subtraction for the load enable), hold repaired on its own
+     - -1.168
+     - -0.431
+     - 0.055
+     - 0.017
+     - c_code[0] to q_code[2], 40 cells
+
+Notes on the runs:
+
+- Attempt 2 printed no slack, because that SDC's loop variable overwrote the timing
+  script's corner variable. Its figures are read from the two timing logs of the run.
+- The worst register-to-register path at the slow corner went from -3.78 ns (attempt 1,
+  report after the tree) to -1.142 ns (attempt 4, nf[0] to upd, 66 cells), -0.628 ns
+  (attempt 5, nf[3] to upd, 49 cells) and -0.501 ns (attempt 6, nf[1] to
+  fine_history_valid[1], 59 cells). At the fast corner it has met since attempt 3
+  (0.766 ns in attempt 6).
+- The minimum input delay of -10 ps on stby_sync and pass_done left hold at -0.079 ns in
+  attempt 5, because the joint repair after the tree adds no delay that costs setup slack
+  while other setup paths fail. post_cts.tcl now repairs hold once more on its own, which
+  met hold in attempt 6.
+- Cells after synthesis: 3,707 (attempt 1), 5,646 (3), 7,188 (5), 8,601 (6). Wall time
+  was 731 s, 735 s, 1,060 s and 1,381 s for attempts 3 to 6. Attempts 5 and 6 ran beside
+  a second flow with a load average of about 13 on eight cores, and attempt 6 took
+  2,354 CPU-seconds against 1,001 for attempt 1.
+
+Attempt 6 by port group at the slow corner (worst slack in ps, setup then hold):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - group
+     - setup
+     - hold
+     - fast corner setup
+   * - pd_late, qd_late
+     - -305
+     - 1697
+     - -106
+   * - stby_sync
+     - -527
+     - 235
+     - -133
+   * - pass_done
+     - -514
+     - 241
+     - -141
+   * - c_code, c_ovf
+     - -1168
+     - 69
+     - -431
+   * - rstn (recovery, removal)
+     - 503
+     - 56
+     - 606
+   * - register port
+     - 184
+     - 55
+     - 374
+   * - upd, meas_req, q_en, q_trim
+     - -158
+     -
+     - 6
+   * - run_req
+     - -225
+     -
+     - -92
+   * - c_ld, c_set, f_th, q_code
+     - 3
+     -
+     - 210
+
+Open points:
+
+- c_code is used on the edge that takes a pass, through the table of multiples, the
+  quadrature decode and the load enable. edet can load it as little as about 0.31 ns
+  before that edge (a pass started from standby can end at any phase of ckdiv), and the
+  path needs about 1.5 ns at the slow corner. The logic cannot close this without taking
+  the pass one edge later, which changes its function.
+- pd_late and qd_late leave the core 0.48 T (120 ps) before the edge. Synthesis does not
+  keep the copy select at the end of the path (the worst goes through the accept logic to
+  trim_history_valid), so they miss by 0.31 ns. stby_sync and pass_done move one
+  reference cycle before the edge and miss by about 0.52 ns.
+- upd and meas_req must reach rtm's synchronisers by the next rise of ck_r, and run_req
+  by the next fall. The tree's latency (about 0.12 ns at the slow corner) and the flop's
+  clock-to-output leave them 0.16 ns and 0.22 ns short. run_req is held at 1 after the
+  first edge, so a late first rise only starts the run one reference cycle later, but no
+  exception states that.
+- The flow no longer keeps its wall time under 15 minutes on this machine's load, and the
+  cell count more than doubled. Folding stby_sync and pass_done into fewer copies would
+  shrink the block.

@@ -137,7 +137,7 @@ Flow settings
      - at 40 % and 0.60 the router took 6.5 minutes and left a stubborn violation for three iterations
    * - SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL
      - 1, flow/post_cts.tcl
-     - the SDC is read again once the tree is built, so that repair sees the port budgets from the tree's mean
+     - the SDC is read again once the tree is built, so that repair sees the port budgets from the tree's mean, and hold is repaired a second time on its own, since stby_sync and pass_done need delay that the joint repair refuses while setup fails
    * - HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN
      - 20 ps, 20 ps
      - margin for the change from placement estimates to extracted wires
@@ -151,8 +151,7 @@ Flow settings
      - 1
      - no last-gasp sizing
 
-The last three settings keep the flow under ten minutes while the RTL misses the clock
-(see below). With the repairs at their defaults (and 40 % utilisation) the first run
+The last three settings shorten the flow while the RTL misses the clock (see below). With the repairs at their defaults (and 40 % utilisation) the first run
 spent about eight of its 18 minutes in timing repair, and the repair after global routing
 moved the worst slack by 0.05 ns. They should go
 back to their defaults once the logic meets the clock.
@@ -168,9 +167,10 @@ left unrouted.
 Results
 -------
 
-The figures come from the flow (run of flow/run.sh on commit 616bc79, 564 s of wall time
-and 1,001 CPU-seconds on two cores). The bench run through `signoff sim signoff/smd.toml
-flow` on the same commit printed the same six figures.
+The figures come from `signoff sim signoff/smd.toml flow` on commit 0f87b70, which runs
+flow/run.sh (1,381 s of wall time for the same RTL and flow in `bash flow/run.sh` on
+commit 6c210a8, beside a second flow at a load average of about 13, and 2,354
+CPU-seconds). Both printed the same six figures.
 
 .. list-table::
    :header-rows: 1
@@ -180,45 +180,39 @@ flow` on the same commit printed the same six figures.
      - value
      - limit
    * - cells after synthesis
-     - 3,707
-     -
-   * - logic cells after routing (fill, decap and taps aside)
-     - 5,312
-     -
-   * - cell area after routing
-     - 559 µm²
-     -
-   * - core area, utilisation
-     - 1,398 µm², 40 %
+     - 8,601
      -
    * - route_violations
      - 0
      - at most 0
    * - setup_slack_slow_ns
-     - -4.365
+     - -1.168
      - at least 0
    * - hold_slack_slow_ns
-     - 0.038
+     - 0.055
      - at least 0
    * - setup_slack_fast_ns
-     - -1.442
+     - -0.431
      - at least 0
    * - hold_slack_fast_ns
-     - 0.018
+     - 0.017
      - at least 0
    * - derate_pct
      - 5.00
      - at least 5
 
 Routing and hold are met, and setup is missed at both corners. The worst path at the slow
-corner runs from pd_late through about 145 cells to the enable of c_ld and takes 5.6 ns of
-logic. The input budget is not the cause, because the flow's report after the tree gives
-the worst register-to-register path (fine to f_th) a slack of -3.78 ns. Both paths pass
-through the ring shifter, which steps the fine code up to four times in one edge with a
-wrap by NF at each step, and through quadrature_code, which multiplies c by NF, compares
-the result with fifteen multiples of NF and subtracts one of them. The load of every code
-also waits for q_code_next to be compared with q_code. No flow setting can close that path
-at 2 ns, so the RTL must be restructured.
+corner runs from c_code[0] through 40 cells to q_code[2]. edet can load c_code about
+0.31 ns before the edge that takes a pass, and the quadrature decode of the new code needs
+about 1.5 ns. The worst register-to-register path (nf[1] to fine_history_valid[1], 59
+cells) has -0.501 ns at the slow corner and meets at the fast one. pd_late and qd_late
+(-0.305 ns), stby_sync and pass_done (about -0.52 ns), upd (-0.158 ns) and run_req
+(-0.225 ns) miss their budgets as well. The attempts and each port group's slack are in
+Design notes (section Setup closure of smd_ctrl).
+
+The RTL now has more than twice the cells of the first run, and the flow's wall time went
+past 15 minutes under this machine's load. The repair settings above are kept as they
+were, since setup still fails.
 
 Layout fault
 ------------
