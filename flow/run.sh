@@ -58,7 +58,17 @@ if [ -z "$antennas" ] || [ -z "$unrouted" ]; then
     exit 1
 fi
 
+cells=$(sed -nE 's/^route_check logic cells: ([0-9]+)$/\1/p' "$work/route_check.log")
+area=$(sed -nE 's/^Design area ([0-9.]+) um\^2 ([0-9.]+)% utilization\.$/\1 \2/p' "$work/route_check.log")
+if [ -z "$cells" ] || [ "$(printf '%s\n' "$area" | wc -w)" != 2 ]; then
+    echo "flow: no cell count or design area in $work/route_check.log" >&2
+    exit 1
+fi
+
 echo "route_violations = $((markers + antennas + unrouted))"
+echo "logic_cells = $cells"
+echo "cell_area_um2 = ${area% *}"
+echo "utilization_pct = ${area#* }"
 figure setup_slack_slow_ns slow setup_slack_ns
 figure hold_slack_slow_ns slow hold_slack_ns
 figure setup_slack_fast_ns fast setup_slack_ns

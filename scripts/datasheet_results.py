@@ -39,8 +39,11 @@ OTHER = (
      "schematic closed loop, logic in d_cosim"),
     ("loop", "model_settle_cycles", "settling cycles from the same start", "model"),
     ("loop", "power_mw", "core power in lock (mW)", "schematic closed loop"),
-    ("flow", "cell_count", "standard cells of the routed logic", "stock OpenROAD flow"),
-    ("flow", "core_area_um2", "core area of the routed logic (um2)", "stock OpenROAD flow"),
+    ("model", "standby_power_first_half_mw", "standby power, first half of the window (mW)",
+     "schematic, standby run"),
+    ("flow", "logic_cells", "cells of the routed logic, fill and taps aside", "stock OpenROAD flow"),
+    ("flow", "cell_area_um2", "cell area of the routed logic (um2)", "stock OpenROAD flow"),
+    ("flow", "utilization_pct", "core utilisation of the routed logic (%)", "stock OpenROAD flow"),
 )
 
 
@@ -147,7 +150,7 @@ def other_rows(logs):
                 cells.append("")
             elif name in figures:
                 cells.append(figures[name])
-            elif bench == "model" and name == "stby_exit_corrected_cycles" and corner != "tt":
+            elif bench == "model" and name.startswith(("stby_exit", "standby")) and corner != "tt":
                 cells.append("")
             else:
                 raise ValueError(f"bench {bench} at {corner} printed no {name}")
