@@ -244,3 +244,35 @@ transistor run and of the model from the same preset codes (schematic and model,
 Random jitter estimate at ss by stage and node (schematic .noise with the kick
 sensitivities, bench noise in the sign-off run on commit 56b72f2, 0.59 ps rms in all; the
 output path benches' latch repair later moved the estimate to 0.58 ps).
+
+Logic implementation
+--------------------
+
+smd_ctrl and its register block go through the kit's stock OpenROAD flow (ORFS, ASAP7
+7.5-track library) to a routed block in bench flow, which times it at the slow and fast
+Liberty corners, one loaded at a time, with a 5 % early and late derate. Each port is
+constrained at the time the core launches or takes it, from the core's timing contract
+(Logic flow, section Constraints). The cell count, the cell area and the slacks are in
+the results below.
+
+Results
+-------
+
+Each row of the specification with its figure at every corner, the least margin over the
+corners (in the row's unit, negative where the row is missed) and the source of the
+figure. "Schematic" is a transistor-level ngspice run at nominal devices, "model" the
+phase-domain model fed with the schematic figures of the same corner and bench.
+
+.. include:: results.rst
+
+Open rows
+---------
+
+Setup of the routed logic is missed at both corners (flow_setup_slow and
+flow_setup_fast). The core hands the logic its votes, the end of a measure pass and the
+new coarse code a fraction of a reference cycle before the ckdiv edge that takes them, and
+the logic turns them into the next codes within that same edge. Restructured so that the
+late inputs select among next states computed in advance, the logic still needs about
+1.5 ns after the coarse code of a pass, which edet loads about 0.31 ns before the edge.
+Closing it needs the pass or the votes taken one ckdiv edge later, which changes the
+loop's timing, the model and every loop bench (design notes, Setup closure of smd_ctrl).
