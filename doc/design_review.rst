@@ -370,3 +370,43 @@ Review of the corners work
        exceeds 10. bad_register_writes also writes 12 and 16. acquisition_10ps runs each
        corner's own unit and step (NF 10, 11 and 10) with its checks unchanged. On the RTL
        before the repair both register cases miss
+
+Review of the flow and release work
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - the logic turns pd_late, qd_late, pass_done and the pass's c_code into the next codes
+       on the very ckdiv edge that takes them, while rtm and edet move them between about
+       0.12 and 0.31 ns before that edge at 4 GHz. The first flow run, which gave every port
+       700 ps, hid this, and its worst path (145 cells, 5.6 ns at the slow corner) could not
+       have met even that
+     - setup of the routed logic fails at both corners
+     - the late inputs now select among next states computed in advance, the quadrature
+       decode compares against thresholds, and the SDC states each port's real arrival
+       (setup -1.168 and -0.431 ns, from -5.573 and -2.659 with the same budgets). Closing
+       the rest needs the votes and the pass taken one ckdiv edge later, a change of the
+       loop's timing that the model and every loop bench must follow. Not made
+     - bench flow; rows flow_setup_slow and flow_setup_fast stay open
+   * - F2
+     - a fine load wired to the wrong control keeps the span that bench lines judges, so a
+       dead fine code and a double step pass every sign-off row
+     - dither twice as wide, static error, no row fails
+     - the fine stage's own check of its 16 steps at the three corners (DNL within 0.5 LSB)
+     - `make check-fine` and the planted fault fault_circuit
+   * - F3
+     - STATUS read trim done in override while q_off came from OVR_Q, from a history kept
+       before the override
+     - a false trim done in override and after a standby exit with the override held
+     - every edge that loads the override codes clears the trim history, in the RTL and the
+       model
+     - logic bench case standby_override_sequence and a model test; the planted fault
+       fault_logic undoes the repair by one edge
