@@ -79,10 +79,12 @@ path delay 175.0 ps at ss against 131.2 ps at tt, coarse unit 17.25 ps against 1
      - rtm
      - on the rising edge of ck_r
      - upd after two ck_r flops
-   * - c, en0..en31
+   * - c, en0..en31, ovf
      - edet
      - on the falling edge of ck_r
-     - p0 is low then, so no entry gate is open
+     - p0 is low then, so no entry gate is open. After a pass the new c and ovf reach
+       the logic half a cycle before pass_done rises, which can be about 0.3 ns before
+       the ckdiv edge that takes the pass
    * - f (l0..l15)
      - freg
      - after the trailing edge of pm
@@ -97,7 +99,8 @@ path delay 175.0 ps at ss against 131.2 ps at tt, coarse unit 17.25 ps against 1
      - held for 7.5 cycles
    * - pass_done
      - rtm
-     - high from the end of samp until the next pass starts
+     - high from the end of samp until the next pass starts. A pass started by a standby
+       exit can end at any phase of ckdiv, so pass_done can rise just before a ckdiv edge
      -
 
 A measure pass, in reference cycles n (pass), n+1 (sample), n+2:
