@@ -2038,3 +2038,24 @@ Open points:
 - The flow no longer keeps its wall time under 15 minutes on this machine's load, and the
   cell count more than doubled. Folding stby_sync and pass_done into fewer copies would
   shrink the block.
+
+Release run
+-----------
+
+`signoff run signoff/smd.toml --release` ran once, on a clean clone of commit 3869ee5 with
+../shared beside it and an empty HOME (2026-12-22, 98 minutes of wall time and 337
+CPU-minutes; .ci/run of commit 8803726 ran beside it for its last 40 minutes). It ended
+SIGNOFF FAIL, as a release must while any row is open: spec passed 22 of 24 items, and the
+two misses were the pending rows flow_setup_slow (-4.3815 ns) and flow_setup_fast
+(-1.457 ns) of the RTL and SDC of that commit, before the setup closure work. The faults
+check passed 4 of 4:
+
+- fault_circuit_model: relock_cycle350 went to 3.7542, 3.7167 and 3.3051 fine steps at tt,
+  ss and ff (limit 2).
+- fault_circuit: tcl/fine_check.tcl exited with 1 and printed "fine step out of the DNL
+  window".
+- fault_logic: logic_bench counted 4 failures.
+- fault_layout: flow_routing counted 22 violations.
+
+Every other row passed at every corner in that run. The run was not repeated on the later
+commits.
