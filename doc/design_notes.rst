@@ -2059,3 +2059,10 @@ check passed 4 of 4:
 
 Every other row passed at every corner in that run. The run was not repeated on the later
 commits.
+
+- The first CI run after the setup closure merge (.ci/run of commit 8803726, with the
+  release run beside it for its first 40 minutes) stopped the flow bench at its 30-minute
+  limit in the [[bench]] entry: the restructured logic has 8,601 cells after synthesis
+  against 3,707, and the flow ran on two threads among eight busy ngspice runs. The run was
+  stopped by hand once the bench had failed. The flow now runs on four threads
+  (FLOW_CORES) and the bench's limit is 60 minutes.

@@ -4,7 +4,7 @@ cd "$(dirname "$0")/.."
 
 : "${FLOW_HOME:?FLOW_HOME must name the ORFS flow folder}"
 work=build/flow
-cores=${FLOW_CORES:-2}
+cores=${FLOW_CORES:-4}
 orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG=flow/config.mk WORK_HOME="$work" NUM_CORES="$cores")
 reports=$work/reports/asap7/smd_ctrl/base
 
