@@ -1351,6 +1351,62 @@ the tree-end periods, and the register loads per upd toggle. 15 reference cycles
 CPU ledger
 ----------
 
+CPU seconds of each CI bench at each corner in the sign-off run on commit 8a9100d (2026-12-22,
+.ci/run on a clean clone with an empty HOME, 8 cores, nothing else running), as each bench
+prints it (bench_cpu_s; the flow bench prints the CPU of the flow's processes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss
+     - ff
+   * - lines
+     - 701
+     - 675
+     - 735
+   * - quad
+     - 509
+     - 438
+     - 540
+   * - mismatch (tt only)
+     - 1,090
+     -
+     -
+   * - noise (ss only)
+     -
+     - 311
+     -
+   * - model (the standby deck at tt only)
+     - 1,217
+     - 563
+     - 622
+   * - loop (whole bench)
+     - 2,844
+     - 2,239
+     - 2,657
+   * - flow (once, four threads, 1,181 s of wall time)
+     - 2,532
+     -
+     -
+   * - logic (once)
+     - not printed
+     -
+     -
+
+The benches add up to about 17,670 CPU-seconds (295 CPU-minutes). The spec check took 2,738 s
+(46 minutes) of wall time. The faults check then reruns bench model at the three corners
+with the detector fault (about 2,400 CPU-seconds, the standby deck included at tt), the
+flow with the router capped (about 2,500), the logic bench and the fine stage check twice
+(about 210), side by side. The whole of .ci/run took 65.6
+minutes of wall time and 368 CPU-minutes, the faults check 1,176 s of it. That run ended
+SIGNOFF FAIL on the faults check alone: the patch of fault_logic was written against the RTL
+before the setup closure work and no longer applied. It was remade against the
+restructured RTL (the same slip: the trim history cleared on the present state OVERRIDE),
+and the logic bench on a patched copy of the tree counted 4 failures in 21 cases. The whole
+run was not repeated in this session.
+
 CPU seconds of each CI bench at each corner in the sign-off run on commit c12e74e (2026-12-21,
 .ci/run on a clean clone with an empty HOME, 8 cores), as each bench prints it (bench_cpu_s:
 the bench process and every run it waited for, from /proc). signoff runs eight bench corners
