@@ -5,6 +5,9 @@ export VERILOG_FILES      = rtl/smd_ctrl.sv
 export SDC_FILE           = flow/smd_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# The core is built on the kit's low-threshold devices, and the logic maps to the same.
+export ASAP7_USE_VT = LVT
+
 # CORNERS
 # Synthesis maps at the slow corner, and every repair sees both corners.
 export CORNER          = WC
@@ -26,10 +29,3 @@ export POST_CTS_TCL           = flow/post_cts.tcl
 export SMD_SDC                = flow/smd_ctrl.sdc
 export HOLD_SLACK_MARGIN      = 20
 export SETUP_SLACK_MARGIN     = 20
-export SKIP_LAST_GASP         = 1
-
-# The RTL misses the clock at the slow corner by about twice the period, and every setup
-# repair spends minutes on it to no effect. Repair therefore stops at the tree, on the
-# worst path and 5 % of the failing endpoints, and the routed block is timed by the bench.
-export TNS_END_PERCENT        = 5
-export SKIP_INCREMENTAL_REPAIR = 1

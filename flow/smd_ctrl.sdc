@@ -14,8 +14,8 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # PORT ELECTRICALS
 set inputs [all_inputs -no_clocks]
 set outputs [all_outputs]
-set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $inputs
-set_driving_cell -lib_cell BUFx4_ASAP7_75t_R -pin Y [get_ports ckdiv]
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y $inputs
+set_driving_cell -lib_cell BUFx4_ASAP7_75t_L -pin Y [get_ports ckdiv]
 set_load 2.0 $outputs
 set_max_transition 150 [current_design]
 
@@ -48,24 +48,28 @@ proc tree_latency {clock side} {
 set tree_early [tree_latency ckdiv min]
 set tree_late [tree_latency ckdiv max]
 
-# Decisions from the latches xpc and xqc of rtm. They close on the fall of ck_r 0.48 T before
-# ckdiv rises, and open again 7 T after it.
-set_input_delay {*}$outside -max [expr {2000 - 0.48 * $reference - $tree_early}] [get_ports {pd_late qd_late}]
-set_input_delay {*}$outside -min [expr {7 * $reference - $tree_late}] [get_ports {pd_late qd_late}]
+# Decisions from the latches of rtm. xpc is open while ck_r is high in count 1 and closes on
+# its fall 2.5 T before ckdiv rises; xqc does the same in count 2, 1.5 T before. Each opens
+# again in its own count of the next period, 5 T and 6 T after the edge.
+set_input_delay {*}$outside -max [expr {2000 - 2.48 * $reference - $tree_early}] [get_ports pd_late]
+set_input_delay {*}$outside -min [expr {5 * $reference - $tree_late}] [get_ports pd_late]
+set_input_delay {*}$outside -max [expr {2000 - 1.48 * $reference - $tree_early}] [get_ports qd_late]
+set_input_delay {*}$outside -min [expr {6 * $reference - $tree_late}] [get_ports qd_late]
 
+# stby_sync, pass_done, c_code and c_ovf meet a register at the port and are acted on one edge
+# later, so each needs only that register's setup within the edge that first sees it.
 # stby_sync comes from a flop of rtm on every rise of ck_r, so it can move one reference cycle
 # before the edge or on the very rise that makes ckdiv, about one inverter ahead of ckdiv.
 set_input_delay {*}$outside -max [expr {2000 - $reference - $tree_early}] [get_ports stby_sync]
 set_input_delay {*}$outside -min [expr {-10 - $tree_late}] [get_ports stby_sync]
 
 # pass_done rises on a rise of ck_r at the end of samp, at any phase after standby, a few gates
-# behind its flop. Its fall on the start of a pass is read by no edge (the sequencer waits in
-# STANDBY or ignores the first MEASURE edge), so the rise is the arrival that counts.
+# behind its flop.
 set_input_delay {*}$outside -max [expr {2000 - $reference + 20 - $tree_early}] [get_ports pass_done]
 set_input_delay {*}$outside -min [expr {-10 - $tree_late}] [get_ports pass_done]
 
-# edet loads c_code and c_ovf on the fall of ck_r half a cycle before pass_done rises, and the
-# logic uses them on the edge that sees pass_done. 40 ps is left for edet's own load.
+# edet loads c_code and c_ovf on the fall of ck_r half a cycle before pass_done rises. 40 ps is
+# left for edet's own load.
 set_input_delay {*}$outside -max [expr {2000 - 1.48 * $reference + 60 - $tree_early}] [get_ports {c_code[*] c_ovf}]
 set_input_delay {*}$outside -min 20 [get_ports {c_code[*] c_ovf}]
 
@@ -81,19 +85,19 @@ set_input_delay {*}$outside -min 20 [get_ports {reg_we reg_addr[*] reg_wdata[*]}
 # OUTPUT BUDGETS
 # Each budget leaves 40 ps of the core's capture window for ckdiv's own lag behind ck_r and the
 # capturing flop's setup. The minimum keeps every output steady for 20 ps after the edge.
-set to_core_rise [expr {2000 - ($reference - 40) + $tree_late}]
-set to_core_fall [expr {2000 - (0.52 * $reference - 40) + $tree_late}]
 set to_core_load [expr {2000 - (2 * $reference - 40) + $tree_late}]
 
-# upd and meas_req meet synchroniser flops on the next rise of ck_r, and q_en and q_trim are
-# given the same budget.
-set_output_delay {*}$outside -max $to_core_rise [get_ports {upd meas_req q_en q_trim}]
+# rtm takes upd, meas_req and run_req on the second rise of ck_r after the ckdiv edge, each
+# through one flop that loads only on that rise.
+set_output_delay {*}$outside -max $to_core_load [get_ports {upd meas_req run_req}]
 
-# run_req meets xrun, which takes it on the next fall of ck_r.
-set_output_delay {*}$outside -max $to_core_fall [get_ports run_req]
-
-# The code registers load when ldt moves, two rises of ck_r after upd.
+# The code registers load when ldt moves, on that same second rise.
 set_output_delay {*}$outside -max $to_core_load [get_ports {c_ld c_set[*] f_th[*] q_code[*]}]
+
+# q_en and q_trim are levels. The quadrature steering cell takes q_en at its reset stack (qsteer,
+# devices Npqrb and Nnqrb) and q_trim at its trim-latch enable (Npqt and Nnqt), with no flop
+# and no capture edge; a change reaches the line on the pulses that follow.
+set_false_path -to [get_ports {q_en q_trim}]
 
 # Register read-back and status have no contract with the core, and keep 700 ps.
 set_output_delay {*}$outside -max 700 [get_ports {reg_rdata[*] lock trim_done cal_fail state[*] coarse[*] fine[*] q_off[*]}]
