@@ -166,81 +166,51 @@ module smd_ctrl (
         return code;
     endfunction
 
-    // Units are found by comparison against every multiple of NF, so no divider is built.
-    function automatic logic [7:0] quadrature_decode(input logic [9:0] total,
-                                                     input logic [4:0] steps_per_unit,
-                                                     input logic signed [6:0] offset);
-        logic signed [9:0] q_steps;
-        logic        [3:0] units;
-        logic        [8:0] remainder;
-        q_steps = $signed({2'b00, total[9:2]}) + offset;
-        units   = '0;
-        for (int k = 1; k < 16; k++)
-            if (q_steps >= $signed(10'(k * steps_per_unit)))
-                units = 4'(k);
-        if (q_steps < 0)
-            return 8'd0;
-        if (q_steps >= $signed(10'(16 * steps_per_unit)))
-            return {4'd15, 4'(steps_per_unit - 1'b1)};
-        remainder = 9'(q_steps) - 9'(units * steps_per_unit);
-        return {units, remainder[3:0]};
-    endfunction
-
+    // Reference decode of a quadrature code, for the cosimulation's preset.
     function automatic logic [7:0] quadrature_code(input logic [4:0] c, input logic [4:0] f,
                                                    input logic [4:0] steps_per_unit,
                                                    input logic signed [6:0] offset);
-        logic [9:0] total;
-        total = c * steps_per_unit + f;
-        return quadrature_decode(total, steps_per_unit, offset);
+        integer total, shift, q_steps;
+        total   = c * steps_per_unit + f;
+        shift   = offset;
+        q_steps = total / 4 + shift;
+        if (q_steps < 0)
+            q_steps = 0;
+        if (q_steps > 16 * steps_per_unit - 1)
+            q_steps = 16 * steps_per_unit - 1;
+        return {4'(q_steps / steps_per_unit), 4'(q_steps % steps_per_unit)};
     endfunction
 
-    // k * NF - offset for k = 0 to 16, so that a code is decoded without adding the offset
-    // first or multiplying the units by NF after.
-    function automatic logic [16:0][10:0] unit_thresholds(input logic [4:0] steps_per_unit,
-                                                         input logic signed [6:0] offset);
-        logic [16:0][10:0] threshold;
-        for (int k = 0; k < 17; k++)
-            threshold[k] = 11'(k * steps_per_unit) - 11'(offset);
-        return threshold;
-    endfunction
-
-    // Same result as quadrature_decode with the thresholds of the same NF and offset.
-    function automatic logic [7:0] quadrature_fast(input logic [9:0] total,
+    // The code of raw + move, from the units and steps of raw. raw is within five steps of the
+    // decoded range whenever raw + move is inside it, so the steps need at most five wraps by NF
+    // (NF = 1) and fit six bits.
+    function automatic logic [7:0] quadrature_move(input logic [4:0] base_units,
+                                                   input logic signed [5:0] base_steps,
+                                                   input logic signed [10:0] raw,
+                                                   input logic signed [10:0] raw_top,
                                                    input logic [4:0] steps_per_unit,
-                                                   input logic [16:0][10:0] threshold);
-        logic signed [10:0] shifted;
-        logic        [3:0]  units;
-        logic        [10:0] remainder;
-        shifted = $signed({3'b000, total[9:2]});
-        units   = '0;
-        for (int k = 1; k < 16; k++)
-            if (shifted >= $signed(threshold[k]))
-                units = 4'(k);
-        if (shifted < $signed(threshold[0]))
+                                                   input logic signed [3:0] move);
+        logic signed [10:0] moved;
+        logic signed [5:0]  steps, unit;
+        logic signed [5:0]  units;
+        moved = raw + move;
+        steps = base_steps + move;
+        unit  = $signed({1'b0, steps_per_unit});
+        units = $signed({1'b0, base_units});
+        for (int wrap = 0; wrap < 5; wrap++) begin
+            if (steps >= unit) begin
+                steps = steps - unit;
+                units = units + 1'b1;
+            end else if (steps < 0) begin
+                steps = steps + unit;
+                units = units - 1'b1;
+            end
+        end
+        if (moved < 0)
             return 8'd0;
-        if (shifted >= $signed(threshold[16]))
+        if (moved > raw_top)
             return {4'd15, 4'(steps_per_unit - 1'b1)};
-        remainder = shifted - threshold[units];
-        return {units, remainder[3:0]};
-    endfunction
-
-    // True when quadrature_fast would not give code. The units of code pick their own threshold
-    // ahead of the total, so one subtraction tells both the units and the remainder apart.
-    function automatic logic quadrature_differs(input logic [9:0] total,
-                                                input logic [4:0] steps_per_unit,
-                                                input logic [16:0][10:0] threshold,
-                                                input logic [7:0] code);
-        logic signed [10:0] shifted, above;
-        logic        [10:0] own;
-        shifted = $signed({3'b000, total[9:2]});
-        own     = threshold[code[7:4]];
-        above   = shifted - own;
-        if (shifted < $signed(threshold[0]))
-            return code != 8'd0;
-        if (shifted >= $signed(threshold[16]))
-            return code != {4'd15, 4'(steps_per_unit - 1'b1)};
-        return !(above >= 0 && above < $signed({6'd0, steps_per_unit})
-                 && above[3:0] == code[3:0]);
+        return {units[3:0], steps[3:0]};
     endfunction
 
     // A multiple step is taken one step at a time, so that a carry and its wrap by NF can fall
@@ -312,6 +282,13 @@ module smd_ctrl (
 
     logic signed [6:0] trim_offset;
 
+    // core outputs as the previous edge took them
+    logic              port_ready;
+    logic              stby_port;
+    logic              pass_port;
+    logic              ovf_port;
+    logic [4:0]        c_port;
+
     // fine loop
     logic        fine_locked;
     logic [2:0]  loss_run;
@@ -382,10 +359,29 @@ module smd_ctrl (
             if (write_ovr_f) override_f <= reg_wdata[4:0];
             if (write_ovr_q) override_q <= reg_wdata[6:0];
             if (write_nf)    nf         <= reg_wdata[4:0];
-            if (c_ovf)
+            if (ovf_port)
                 ovf_seen <= 1'b1;
             else if (write_status && reg_wdata[6])
                 ovf_seen <= 1'b0;
+        end
+    end
+
+    // CORE PORT
+    // stby_sync, pass_done, c_code and c_ovf are taken here and acted on one edge later, so
+    // each needs only this flop's setup within the edge that first sees it.
+    always_ff @(posedge ckdiv or negedge rstn) begin
+        if (!rstn) begin
+            port_ready <= 1'b0;
+            stby_port  <= 1'b0;
+            pass_port  <= 1'b0;
+            ovf_port   <= 1'b0;
+            c_port     <= '0;
+        end else begin
+            port_ready <= 1'b1;
+            stby_port  <= stby_sync;
+            pass_port  <= pass_done;
+            ovf_port   <= c_ovf;
+            c_port     <= c_code;
         end
     end
 
@@ -420,102 +416,194 @@ module smd_ctrl (
 
     assign trim_done = trim_settled(trim_history, trim_history_end, trim_history_valid);
 
-    // NEXT STATE
-    // The late inputs (pd_late, qd_late, stby_sync, pass_done) pick the next state last. Every
-    // result that does not depend on them is worked out from the registers first: both searches
-    // for either vote, the ring shifter and the trim clamp for either vote, and the quadrature
-    // code for each pair of votes. Sixteen copies of the sequence then run on constants in
-    // place of the late inputs, and the inputs select one copy.
+    // SEQUENCE
+    // Everything but the two votes is decided from registers. A pass_done taken on the edge
+    // of the logic's own request can be left from an earlier pass, so it is read from the
+    // second edge after the request on. After a standby exit the pass is read from the edge
+    // after the one that leaves STANDBY, since stby_sync comes through the same register.
+    logic [2:0] plan_state;
+    logic       plan_request, plan_clear;
+    logic       take_pass, repeat_pass, restart_fine, to_override, voting;
 
-    typedef struct packed {
-        logic [2:0]              state;
-        logic                    meas_req;
-        logic                    clear_lock;
-        logic                    take_pass;
-        logic                    repeat_pass;
-        logic                    restart_fine;
-        logic                    restart_trim;
-        logic                    voting;
-        logic                    accept;
-        logic                    to_override;   // next state is OVERRIDE
-        logic                    load_codes;
-        logic                    reload;        // codes change, or a load is forced
-        logic [4:0]              coarse;
-        logic [4:0]              fine;
-        logic [6:0]              trim_offset;
-        logic [7:0]              q_code;
-        logic                    c_ld;
-        logic [2:0]              loss_run;
-        logic                    loss_down;
-        logic [HISTORY-1:0][4:0] fine_history;
-        logic [HISTORY-1:0]      fine_history_carry;
-        logic [HISTORY-1:0]      fine_history_valid;
-        logic [HISTORY-1:0][6:0] trim_history;
-        logic [HISTORY-1:0]      trim_history_end;
-        logic [HISTORY-1:0]      trim_history_valid;
-        logic                    trim_at_end;
-        logic                    fine_settled;
-        logic                    trim_settled;
-    } next_t;
+    always @(*) begin
+        plan_state   = state;
+        plan_request = 1'b0;
+        plan_clear   = 1'b0;
+        take_pass    = 1'b0;
+        repeat_pass  = 1'b0;
+        restart_fine = 1'b0;
+        voting       = 1'b0;
 
-    next_t next_copy [16];
-    next_t chosen;
+        case (state)
+            START: begin
+                if (port_ready && stby_port) begin
+                    plan_state = STANDBY;
+                end else if (port_ready) begin
+                    plan_state   = MEASURE;
+                    plan_request = 1'b1;
+                end
+            end
+
+            // A second empty pass in a row is taken with the c that edet kept, because the
+            // lock point can still lie within reach of the fine loop at the bottom of the code.
+            MEASURE: begin
+                if (stby_port) begin
+                    plan_state = STANDBY;
+                end else if (pass_port && !meas_req) begin
+                    if (ovf_port && !pass_repeated) begin
+                        plan_state  = START;
+                        repeat_pass = 1'b1;
+                    end else begin
+                        take_pass    = 1'b1;
+                        restart_fine = 1'b1;
+                        plan_state   = override ? OVERRIDE : ACQUIRE;
+                    end
+                end
+            end
+
+            ACQUIRE, TRACK: begin
+                if (stby_port) begin
+                    plan_state = STANDBY;
+                    plan_clear = 1'b1;
+                end else if (override) begin
+                    plan_state = OVERRIDE;
+                    plan_clear = 1'b1;
+                end else if (force_pass) begin
+                    plan_state   = MEASURE;
+                    plan_request = 1'b1;
+                    plan_clear   = 1'b1;
+                end else begin
+                    voting = 1'b1;
+                end
+            end
+
+            STANDBY: begin
+                if (!stby_port)
+                    plan_state = MEASURE;
+            end
+
+            OVERRIDE: begin
+                if (stby_port) begin
+                    plan_state = STANDBY;
+                end else if (!override) begin
+                    plan_state   = ACQUIRE;
+                    restart_fine = 1'b1;
+                end
+            end
+
+            default: plan_state = START;
+        endcase
+
+        to_override = plan_state == OVERRIDE;
+    end
 
     // SEARCHES
 
+    logic            accept_now;
     logic [1:0]      fine_step, fine_down, fine_turning;
     logic [1:0][2:0] fine_size;
     logic [1:0]      trim_step, trim_down;
     logic [1:0][2:0] trim_size;
 
     smd_search fine_search (
-        .ckdiv, .rstn, .restart(chosen.restart_fine), .take(chosen.accept), .late(pd_late),
+        .ckdiv, .rstn, .restart(restart_fine), .take(accept_now), .late(pd_late),
         .step(fine_step), .down(fine_down), .size(fine_size), .turning(fine_turning)
     );
 
     smd_search trim_search (
-        .ckdiv, .rstn, .restart(chosen.restart_trim), .take(chosen.accept), .late(qd_late),
+        .ckdiv, .rstn, .restart(release_override), .take(accept_now), .late(qd_late),
         .step(trim_step), .down(trim_down), .size(trim_size), .turning()
     );
 
-    // RESULTS FROM THE REGISTERS
+    // QUADRATURE DECODE
+    // One decoder, on the codes that this edge loads when it takes a pass or enters OVERRIDE
+    // and on the present codes otherwise. The votes move the present code by a few steps, so
+    // each pair of votes takes its code from this one decode.
+    logic [4:0]        load_c, load_f;
+    logic signed [6:0] load_offset;
+    logic [9:0]        total;                   // c * NF + f
+    logic signed [10:0] raw, raw_top, rest;     // a quarter of the total, plus q_off
+    logic [3:0]        units;
+    logic [4:0]        base_units;
+    logic signed [5:0] base_steps;
+    logic [7:0]        q_load;
+    logic              pass_differs, override_differs;
 
-    logic              voting_state;
-    logic [9:0]        total;                   // coarse * NF + fine
+    always @(*) begin
+        if (to_override) begin
+            load_c      = override_c;
+            load_f      = override_f;
+            load_offset = override_q;
+        end else if (take_pass) begin
+            load_c      = c_port;
+            load_f      = 5'(F_CENTRE);
+            load_offset = trim_offset;
+        end else begin
+            load_c      = coarse;
+            load_f      = fine;
+            load_offset = trim_offset;
+        end
+        total   = 10'(load_c) * 10'(nf) + 10'(load_f);
+        raw     = $signed({3'b000, total[9:2]}) + load_offset;
+        raw_top = $signed({2'b00, nf, 4'b0000}) - 11'sd1;
+
+        // restoring division by NF, four quotient bits
+        rest  = raw;
+        units = '0;
+        for (int b = 3; b >= 0; b--) begin
+            if (rest >= $signed({6'd0, nf} << b)) begin
+                rest     = rest - $signed({6'd0, nf} << b);
+                units[b] = 1'b1;
+            end
+        end
+
+        if (raw < 0) begin
+            q_load     = 8'd0;
+            base_units = 5'd0;
+            base_steps = raw[5:0];
+        end else if (raw > raw_top) begin
+            q_load     = {4'd15, 4'(nf - 1'b1)};
+            base_units = 5'd16;
+            base_steps = 6'(raw - raw_top - 11'sd1);
+        end else begin
+            q_load     = {units, rest[3:0]};
+            base_units = {1'b0, units};
+            base_steps = rest[5:0];
+        end
+
+        pass_differs     = c_port != coarse || fine != 5'(F_CENTRE) || q_load != q_code;
+        override_differs = override_c != coarse || override_f != fine || q_load != q_code;
+    end
+
+    // VOTES
+    // Every result of either vote is worked out from the registers, and pd_late and qd_late
+    // pick among them last, because they reach the logic late in the ckdiv cycle.
     logic [9:0]        total_top;
     logic              settled_held, trim_settled_held;
-    logic [31:0][9:0]  multiple;                // c * NF
-    logic [9:0]        pass_total;
-    logic [16:0][10:0] pass_threshold;
-    logic [7:0]        q_pass, q_override;
-    logic              pass_differs, override_differs;
+    logic [HISTORY-2:0][7:0] fine_kept, trim_kept;
+    logic              fine_kept_spread, trim_kept_spread;
 
     logic [1:0][4:0]   shift_coarse, shift_fine;
     logic [1:0]        shift_carry, shift_moved, coarse_moved;
-    logic [1:0][9:0]   vote_total;
-    logic [1:0]        settled_stepped;
+    logic [9:0]        vote_total;
+    logic [1:0][3:0]   quarter_move;            // -1, 0 or +1
+    logic [1:0]        fine_settled_next;
+    logic [1:0][2:0]   loss_run_next;
+    logic [1:0]        loss_down_next, accept;
 
     logic signed [7:0] sum;
-    logic [1:0][6:0]   clamp_offset;
-    logic [1:0]        clamp_end;
-    logic [1:0][6:0]   vote_offset;
-    logic [1:0]        trim_settled_stepped;
+    logic [1:0][6:0]   clamp_offset, vote_offset;
+    logic [1:0]        clamp_end, trim_settled_next;
+    logic [1:0][3:0]   trim_move;               // -4 to +4
 
-    logic [1:0][16:0][10:0] vote_threshold;
     logic [3:0][7:0]   q_vote;                  // fine vote * 2 + trim vote
     logic [3:0]        q_vote_differs;
 
-    logic [HISTORY-2:0][7:0] fine_kept, trim_kept;
-    logic                    fine_kept_spread, trim_kept_spread;
-
     always @(*) begin
-        voting_state = (state == ACQUIRE || state == TRACK) && !override && !force_pass;
-
         // Each step of the ring shifter moves coarse * NF + fine by exactly one, and the
-        // shifter stops only at 0 and at C_TOP * NF + F_TOP, so the code's total after a step
-        // of any size is a clamped sum. This holds for fine up to F_TOP and NF from 1 to 17.
-        total     = coarse * nf + fine;
-        total_top = 10'(C_TOP) * nf + 10'(F_TOP);
+        // shifter stops only at 0 and at C_TOP * NF + F_TOP, so the total after a step of any
+        // size is a clamped sum. This holds for fine up to F_TOP and NF from 1 to 17.
+        total_top = 10'(C_TOP) * 10'(nf) + 10'(F_TOP);
 
         settled_held      = fine_settled(fine_history, fine_history_carry, fine_history_valid);
         trim_settled_held = trim_settled(trim_history, trim_history_end, trim_history_valid);
@@ -534,17 +622,33 @@ module smd_ctrl (
             coarse_moved[vote] = shift_coarse[vote] != coarse;
 
             if (!fine_step[vote])
-                vote_total[vote] = total;
+                vote_total = total;
             else if (fine_down[vote])
-                vote_total[vote] = total > 10'(fine_size[vote]) ? total - fine_size[vote] : '0;
+                vote_total = total > 10'(fine_size[vote]) ? total - fine_size[vote] : '0;
             else
-                vote_total[vote] = total_top - total > 10'(fine_size[vote])
-                                   ? total + fine_size[vote] : total_top;
+                vote_total = total_top - total > 10'(fine_size[vote])
+                             ? total + fine_size[vote] : total_top;
+            quarter_move[vote] = 4'({2'b00, vote_total[9:2]} - {2'b00, total[9:2]});
 
-            settled_stepped[vote] = &fine_history_valid[HISTORY-2:0]
-                                    && !(|fine_history_carry[HISTORY-2:0]) && !shift_carry[vote]
-                                    && fine_kept_spread
-                                    && within_span({3'd0, shift_fine[vote]}, fine_kept);
+            fine_settled_next[vote] = settled_held;
+            if (fine_step[vote])
+                fine_settled_next[vote] = &fine_history_valid[HISTORY-2:0]
+                                          && !(|fine_history_carry[HISTORY-2:0])
+                                          && !shift_carry[vote] && fine_kept_spread
+                                          && within_span({3'd0, shift_fine[vote]}, fine_kept);
+
+            // loss of lock and time-out look at the fine loop's own lock, so that a failed
+            // trim never restarts it
+            loss_run_next[vote]  = loss_run;
+            loss_down_next[vote] = loss_down;
+            if (fine_step[vote] && fine_locked) begin
+                loss_down_next[vote] = fine_down[vote];
+                loss_run_next[vote]  = (loss_run != 0 && loss_down == fine_down[vote])
+                                       ? loss_run + 1'b1 : 3'd1;
+            end
+            accept[vote] = !(loss_run_next[vote] == LOSS_RUN && fine_step[vote] && fine_locked)
+                           && !(!fine_locked && !fine_settled_next[vote]
+                                && timeout_count == 8'(TIMEOUT - 1));
         end
 
         // trim clamp, for either vote
@@ -559,225 +663,62 @@ module smd_ctrl (
                 clamp_offset[vote] = sum[6:0];
             clamp_end[vote]   = (sum <= Q_LOW) || (sum >= Q_HIGH);
             vote_offset[vote] = trim_step[vote] ? clamp_offset[vote] : trim_offset;
+            trim_move[vote]   = 4'(vote_offset[vote] - trim_offset);
 
-            trim_settled_stepped[vote] = &trim_history_valid[HISTORY-2:0]
-                                         && !(|trim_history_end[HISTORY-2:0]) && !clamp_end[vote]
-                                         && trim_kept_spread
-                                         && within_span(8'($signed(clamp_offset[vote])),
-                                                        trim_kept);
+            trim_settled_next[vote] = trim_settled_held;
+            if (trim_step[vote])
+                trim_settled_next[vote] = &trim_history_valid[HISTORY-2:0]
+                                          && !(|trim_history_end[HISTORY-2:0])
+                                          && !clamp_end[vote] && trim_kept_spread
+                                          && within_span(8'($signed(clamp_offset[vote])),
+                                                         trim_kept);
         end
 
-        // quadrature codes
-        for (int vote = 0; vote < 2; vote++)
-            vote_threshold[vote] = unit_thresholds(nf, vote_offset[vote]);
+        // quadrature code for each pair of votes
         for (int pair = 0; pair < 4; pair++) begin
-            q_vote[pair]         = quadrature_fast(vote_total[pair / 2], nf,
-                                                   vote_threshold[pair % 2]);
-            q_vote_differs[pair] = quadrature_differs(vote_total[pair / 2], nf,
-                                                      vote_threshold[pair % 2], q_code);
+            q_vote[pair] = quadrature_move(base_units, base_steps, raw, raw_top, nf,
+                                           4'(quarter_move[pair / 2] + trim_move[pair % 2]));
+            q_vote_differs[pair] = q_vote[pair] != q_code;
         end
-        // c_code arrives late, so it picks its multiple of NF from a table
-        for (int c = 0; c < 32; c++)
-            multiple[c] = 10'(c) * 10'(nf);
-        pass_total       = multiple[c_code] + 10'(F_CENTRE);
-        pass_threshold   = unit_thresholds(nf, trim_offset);
-        q_pass           = quadrature_fast(pass_total, nf, pass_threshold);
-        pass_differs     = c_code != coarse || fine != 5'(F_CENTRE)
-                           || quadrature_differs(pass_total, nf, pass_threshold, q_code);
-        q_override       = quadrature_fast(10'(override_c) * 10'(nf) + 10'(override_f), nf,
-                                           unit_thresholds(nf, override_q));
-        override_differs = override_c != coarse || override_f != fine || q_override != q_code;
     end
-
-    // SEQUENCE COPIES
-    // Copy number {stby_sync, pass_done, pd_late, qd_late}
-
-    for (genvar copy = 0; copy < 16; copy++) begin : sequence_copy
-        localparam bit STANDBY_IN = (copy / 8) % 2;
-        localparam bit PASS_DONE  = (copy / 4) % 2;
-        localparam int FINE_VOTE  = (copy / 2) % 2;
-        localparam int TRIM_VOTE  = copy % 2;
-
-        next_t result;
-
-        logic              fine_moves, fine_carry, trim_moves, loss_of_lock, timed_out;
-        logic [4:0]        coarse_next, fine_next;
-        logic signed [6:0] trim_offset_next;
-        logic [2:0]        state_next;
-
-        always @(*) begin
-            result = '0;
-
-            // SEQUENCE
-            state_next          = state;
-            result.restart_trim = release_override;
-
-            case (state)
-                START: begin
-                    if (STANDBY_IN) begin
-                        state_next = STANDBY;
-                    end else begin
-                        state_next      = MEASURE;
-                        result.meas_req = 1'b1;
-                    end
-                end
-
-                // Entered on the request edge or on the first edge after standby: a pass_done
-                // seen there may be left from an earlier pass, so it is read from the next edge
-                // on. A second empty pass in a row is taken with the c that edet kept, because
-                // the lock point can still lie within reach of the fine loop at the bottom of
-                // the code.
-                MEASURE: begin
-                    if (STANDBY_IN) begin
-                        state_next = STANDBY;
-                    end else if (PASS_DONE) begin
-                        if (c_ovf && !pass_repeated) begin
-                            state_next         = START;
-                            result.repeat_pass = 1'b1;
-                        end else begin
-                            result.take_pass    = 1'b1;
-                            result.restart_fine = 1'b1;
-                            state_next          = override ? OVERRIDE : ACQUIRE;
-                        end
-                    end
-                end
-
-                ACQUIRE, TRACK: begin
-                    if (STANDBY_IN) begin
-                        state_next        = STANDBY;
-                        result.clear_lock = 1'b1;
-                    end else if (override) begin
-                        state_next        = OVERRIDE;
-                        result.clear_lock = 1'b1;
-                    end else if (force_pass) begin
-                        state_next        = MEASURE;
-                        result.meas_req   = 1'b1;
-                        result.clear_lock = 1'b1;
-                    end
-                end
-
-                STANDBY: begin
-                    if (!STANDBY_IN)
-                        state_next = MEASURE;
-                end
-
-                OVERRIDE: begin
-                    if (STANDBY_IN) begin
-                        state_next = STANDBY;
-                    end else if (!override) begin
-                        state_next          = ACQUIRE;
-                        result.restart_fine = 1'b1;
-                    end
-                end
-
-                default: state_next = START;
-            endcase
-
-            // FINE STATE
-            result.voting = voting_state && !STANDBY_IN;
-            if (result.voting && fine_turning[FINE_VOTE])
-                state_next = TRACK;
-
-            // STEPS
-            fine_moves       = result.voting && fine_step[FINE_VOTE];
-            trim_moves       = result.voting && trim_step[TRIM_VOTE];
-            fine_carry       = fine_moves && shift_carry[FINE_VOTE];
-            coarse_next      = fine_moves ? shift_coarse[FINE_VOTE] : coarse;
-            fine_next        = fine_moves ? shift_fine[FINE_VOTE] : fine;
-            trim_offset_next = trim_moves ? clamp_offset[TRIM_VOTE] : trim_offset;
-            result.trim_at_end = trim_moves && clamp_end[TRIM_VOTE];
-
-            // LOSS OF LOCK AND TIME-OUT
-            // Both look at the fine loop's own lock, so that a failed trim never restarts it.
-            result.loss_run  = loss_run;
-            result.loss_down = loss_down;
-            loss_of_lock     = 1'b0;
-            if (fine_moves && fine_locked) begin
-                result.loss_down = fine_down[FINE_VOTE];
-                result.loss_run  = (loss_run != 0 && loss_down == fine_down[FINE_VOTE])
-                                   ? loss_run + 1'b1 : 3'd1;
-                loss_of_lock     = result.loss_run == LOSS_RUN;
-            end
-
-            // HISTORIES
-            result.fine_history       = fine_history;
-            result.fine_history_carry = fine_history_carry;
-            result.fine_history_valid = fine_history_valid;
-            result.fine_settled       = settled_held;
-            if (fine_moves) begin
-                result.fine_history       = {fine_history[HISTORY-2:0], fine_next};
-                result.fine_history_carry = {fine_history_carry[HISTORY-2:0], fine_carry};
-                result.fine_history_valid = {fine_history_valid[HISTORY-2:0], 1'b1};
-                result.fine_settled       = settled_stepped[FINE_VOTE];
-            end
-
-            result.trim_history       = trim_history;
-            result.trim_history_end   = trim_history_end;
-            result.trim_history_valid = trim_history_valid;
-            result.trim_settled       = trim_settled_held;
-            if (trim_moves) begin
-                result.trim_history       = {trim_history[HISTORY-2:0], trim_offset_next};
-                result.trim_history_end   = {trim_history_end[HISTORY-2:0], result.trim_at_end};
-                result.trim_history_valid = {trim_history_valid[HISTORY-2:0], 1'b1};
-                result.trim_settled       = trim_settled_stepped[TRIM_VOTE];
-            end
-
-            timed_out = result.voting && !fine_locked && !result.fine_settled
-                        && timeout_count == 8'(TIMEOUT - 1);
-
-            // The edge that asks for a new pass moves no code, so the pass meets no load from
-            // the logic.
-            result.accept = result.voting && !(loss_of_lock || timed_out);
-            if (!result.accept && result.voting) begin
-                state_next        = MEASURE;
-                result.meas_req   = 1'b1;
-                result.clear_lock = 1'b1;
-                coarse_next       = coarse;
-                fine_next         = fine;
-                trim_offset_next  = trim_offset;
-            end
-
-            // CODES
-            result.to_override = state_next == OVERRIDE;
-            result.state       = state_next;
-            result.load_codes  = result.take_pass || result.accept || result.to_override;
-            result.c_ld        = c_ld;
-            result.q_code      = q_code;
-            if (result.to_override) begin
-                result.coarse      = override_c;
-                result.fine        = override_f;
-                result.trim_offset = override_q;
-                result.q_code      = q_override;
-                // forced on the edge that enters OVERRIDE from a pass or from the fine loop
-                result.reload      = override_differs || state != OVERRIDE;
-                result.c_ld        = result.reload ? 1'b1 : c_ld;
-            end else if (result.take_pass) begin
-                result.coarse      = c_code;
-                result.fine        = 5'(F_CENTRE);
-                result.trim_offset = trim_offset;
-                result.q_code      = q_pass;
-                result.reload      = pass_differs;
-                result.c_ld        = result.reload ? 1'b0 : c_ld;
-            end else begin
-                result.coarse      = coarse_next;
-                result.fine        = fine_next;
-                result.trim_offset = trim_offset_next;
-                if (result.accept) begin
-                    result.q_code = q_vote[FINE_VOTE * 2 + TRIM_VOTE];
-                    result.reload = (fine_moves && shift_moved[FINE_VOTE])
-                                    || q_vote_differs[FINE_VOTE * 2 + TRIM_VOTE];
-                    result.c_ld   = result.reload ? fine_moves && coarse_moved[FINE_VOTE]
-                                                  : c_ld;
-                end
-            end
-        end
-
-        assign next_copy[copy] = result;
-    end
-
-    assign chosen = next_copy[{stby_sync, pass_done, pd_late, qd_late}];
 
     // SEQUENCER AND CODES
+
+    logic       lost_vote, reload;
+    logic [2:0] state_next;
+    logic [4:0] coarse_next, fine_next;
+
+    always @(*) begin
+        accept_now = voting && accept[pd_late];
+        lost_vote  = voting && !accept[pd_late];
+
+        state_next = plan_state;
+        if (accept_now && fine_turning[pd_late])
+            state_next = TRACK;
+        if (lost_vote)
+            state_next = MEASURE;
+
+        coarse_next = coarse;
+        fine_next   = fine;
+        reload      = 1'b0;
+        if (to_override) begin
+            coarse_next = override_c;
+            fine_next   = override_f;
+            // forced on the edge that enters OVERRIDE from a pass or from the fine loop
+            reload      = override_differs || state != OVERRIDE;
+        end else if (take_pass) begin
+            coarse_next = c_port;
+            fine_next   = 5'(F_CENTRE);
+            reload      = pass_differs;
+        end else if (accept_now) begin
+            if (fine_step[pd_late]) begin
+                coarse_next = shift_coarse[pd_late];
+                fine_next   = shift_fine[pd_late];
+            end
+            reload = (fine_step[pd_late] && shift_moved[pd_late])
+                     || q_vote_differs[{pd_late, qd_late}];
+        end
+    end
 
     always_ff @(posedge ckdiv or negedge rstn) begin
         if (!rstn) begin
@@ -794,24 +735,32 @@ module smd_ctrl (
             upd           <= 1'b0;
             pass_repeated <= 1'b0;
         end else begin
-            state    <= chosen.state;
-            meas_req <= chosen.meas_req;
+            state    <= state_next;
+            meas_req <= plan_request || lost_vote;
             run_req  <= 1'b1;
             q_trim   <= 1'b1;
-            if (chosen.repeat_pass)
+            if (repeat_pass)
                 pass_repeated <= 1'b1;
-            else if (chosen.take_pass)
+            else if (take_pass)
                 pass_repeated <= 1'b0;
 
-            // Every code holds its value unless it is loaded, so the codes are written on every
-            // edge and only the load toggles upd.
-            coarse      <= chosen.coarse;
-            fine        <= chosen.fine;
-            f_th        <= thermometer(chosen.fine);
-            q_code      <= chosen.q_code;
-            trim_offset <= chosen.trim_offset;
-            c_ld        <= chosen.c_ld;
-            upd         <= upd ^ (chosen.load_codes && chosen.reload);
+            coarse <= coarse_next;
+            fine   <= fine_next;
+            f_th   <= thermometer(fine_next);
+            if (to_override) begin
+                trim_offset <= override_q;
+                q_code      <= q_load;
+                if (reload) c_ld <= 1'b1;
+            end else if (take_pass) begin
+                q_code <= q_load;
+                if (reload) c_ld <= 1'b0;
+            end else if (accept_now) begin
+                if (trim_step[qd_late])
+                    trim_offset <= clamp_offset[qd_late];
+                q_code <= q_vote[{pd_late, qd_late}];
+                if (reload) c_ld <= fine_step[pd_late] && coarse_moved[pd_late];
+            end
+            upd <= upd ^ reload;
         end
     end
 
@@ -827,33 +776,37 @@ module smd_ctrl (
             fine_history_carry <= '0;
             fine_history_valid <= '0;
             fine_history       <= '0;
-        end else if (chosen.restart_fine) begin
+        end else if (restart_fine) begin
             fine_locked        <= 1'b0;
             lock               <= 1'b0;
             loss_run           <= '0;
             timeout_count      <= '0;
             fine_history_carry <= '0;
             fine_history_valid <= '0;
-        end else if (chosen.clear_lock) begin
+        end else if (plan_clear || lost_vote) begin
             fine_locked <= 1'b0;
             lock        <= 1'b0;
             loss_run    <= '0;
-        end else if (chosen.voting) begin
-            loss_run           <= chosen.loss_run;
-            loss_down          <= chosen.loss_down;
-            fine_history       <= chosen.fine_history;
-            fine_history_carry <= chosen.fine_history_carry;
-            fine_history_valid <= chosen.fine_history_valid;
+        end else if (accept_now) begin
+            loss_run  <= loss_run_next[pd_late];
+            loss_down <= loss_down_next[pd_late];
+            if (fine_step[pd_late]) begin
+                fine_history       <= {fine_history[HISTORY-2:0], shift_fine[pd_late]};
+                fine_history_carry <= {fine_history_carry[HISTORY-2:0], shift_carry[pd_late]};
+                fine_history_valid <= {fine_history_valid[HISTORY-2:0], 1'b1};
+            end
             if (!fine_locked)
                 timeout_count <= timeout_count + 1'b1;
-            if (chosen.fine_settled)
+            if (fine_settled_next[pd_late])
                 fine_locked <= 1'b1;
-            if (chosen.fine_settled && chosen.trim_settled)
+            if (fine_settled_next[pd_late] && trim_settled_next[qd_late])
                 lock <= 1'b1;
         end
     end
 
     // QUADRATURE TRIM
+    // Entering or holding OVERRIDE loads q_off from OVR_Q, which the trim never judged, so
+    // trim_done must not read the old history as settled.
 
     always_ff @(posedge ckdiv or negedge rstn) begin
         if (!rstn) begin
@@ -861,19 +814,14 @@ module smd_ctrl (
             trim_history_end   <= '0;
             trim_history_valid <= '0;
             trim_history       <= '0;
-        end else if (chosen.restart_trim) begin
+        end else if (release_override || to_override) begin
             trim_history_end   <= '0;
             trim_history_valid <= '0;
-        end else if (chosen.to_override) begin
-            // q_off is loaded from OVR_Q, which the trim never judged, so trim_done must
-            // not read its old history as settled
-            trim_history_end   <= '0;
-            trim_history_valid <= '0;
-        end else if (chosen.accept) begin
-            trim_history       <= chosen.trim_history;
-            trim_history_end   <= chosen.trim_history_end;
-            trim_history_valid <= chosen.trim_history_valid;
-            if (chosen.trim_at_end)
+        end else if (accept_now && trim_step[qd_late]) begin
+            trim_history       <= {trim_history[HISTORY-2:0], clamp_offset[qd_late]};
+            trim_history_end   <= {trim_history_end[HISTORY-2:0], clamp_end[qd_late]};
+            trim_history_valid <= {trim_history_valid[HISTORY-2:0], 1'b1};
+            if (clamp_end[qd_late])
                 cal_fail <= 1'b1;
         end
     end

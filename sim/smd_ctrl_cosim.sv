@@ -67,6 +67,16 @@ module smd_ctrl_cosim #(
             ctrl.trim_history_end, ctrl.trim_history_valid, ctrl.cal_fail, ctrl.upd);
     endtask
 
+    // The core's outputs as the edge before the first one would have left them: no standby,
+    // and the pass that gave the codes done.
+    task automatic set_port(input integer coarse);
+        ctrl.port_ready = 1'b1;
+        ctrl.stby_port  = 1'b0;
+        ctrl.pass_port  = 1'b1;
+        ctrl.ovf_port   = 1'b0;
+        ctrl.c_port     = 5'(coarse);
+    endtask
+
     task automatic read_state(input integer fd);
         integer state, coarse, fine, q_code, c_ld, pass_repeated, nf, reversals, have_vote;
         integer last_late, votes, late_votes, fine_locked, lock, loss_run, loss_down, timeout;
@@ -113,6 +123,7 @@ module smd_ctrl_cosim #(
         ctrl.cal_fail               = 1'(cal_fail);
         ctrl.run_req                = 1'b1;
         ctrl.q_trim                 = 1'b1;
+        set_port(coarse);
     endtask
 
     integer trace_fd = 0;
@@ -150,6 +161,7 @@ module smd_ctrl_cosim #(
             ctrl.trim_search.reversals  = 2'd3;
             ctrl.trim_history           = {6{7'(Q_OFF)}};
             ctrl.trim_history_valid     = '1;
+            set_port(PRESET_C);
         end
     end
 

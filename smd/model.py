@@ -56,6 +56,8 @@ class Params:
     exit_latency: int = 3           # stby edge to the pass cycle
     request_latency: int = 3        # ckdiv edge of a logic request to the pass cycle
     code_latency: int = 3           # ckdiv edge of a code change to the first pulse that has it
+    pd_capture: int = 3             # rtm latches the main decision in cycle n - pd_capture
+    qd_capture: int = 2             # and the trim decision in cycle n - qd_capture of edge n
     ckdiv_phase: int = 0            # ckdiv rises on cycles n with n % 8 == ckdiv_phase
 
     def __post_init__(self):
@@ -72,7 +74,7 @@ class Params:
             raise ModelError(f"q_off_start must lie in {Q_OFF_MIN} to {Q_OFF_MAX}")
         if self.exit_latency < 2:
             raise ModelError("exit_latency must be at least two cycles (the stby synchroniser)")
-        for name in ("request_latency", "code_latency"):
+        for name in ("request_latency", "code_latency", "pd_capture", "qd_capture"):
             if not 1 <= getattr(self, name) < DIVIDE:
                 raise ModelError(f"{name} must lie in 1 to {DIVIDE - 1} cycles")
         if not 0 <= self.ckdiv_phase < DIVIDE:
@@ -161,8 +163,10 @@ class Core:
     Pulse p0(k) leaves on reference edge k with the codes then in the registers. Its
     tree end is compared with edge k + 1, so the error of edge k + 1 is
     D_fix + c u + f s - T, and the second hp of its quadrature line with the pm of
-    p0(k + 1), so the trim detector is late when 4q + overhead > T. The core samples
-    stby on each edge; a stby level set before cycle k changed just after edge k - 1.
+    p0(k + 1), so the trim detector is late when 4q + overhead > T. The main decision
+    is ready in cycle k + 1 and the trim decision, clocked by that pm, in cycle k + 2.
+    The core samples stby on each edge; a stby level set before cycle k changed just
+    after edge k - 1.
     """
 
     def __init__(self, p, c=0, f=CENTRE, q_code=0, standby=False, reset=True):
@@ -258,11 +262,11 @@ class Core:
             jitter = p.noise * self.rng.standard_normal() if p.noise else 0.0
             self.error.append(e)
             self.late[k + 1] = e + p.offset + jitter > 0
-            self.qlate[k + 1] = not (self.inputs.q_trim and 4 * q + p.trim_overhead < T)
+            self.qlate[k + 2] = not (self.inputs.q_trim and 4 * q + p.trim_overhead < T)
         else:
             self.error.append(math.nan)
             self.late[k + 1] = True
-            self.qlate[k + 1] = True
+            self.qlate[k + 2] = True
 
         # measure pass: p0(P) runs the replica, p0(P + 1) samples, p0(P + 2) has the codes
         if self.pass_cycle is not None:
@@ -283,9 +287,10 @@ class Core:
             if k == P + 2:
                 self.pass_done = True
 
-        # rtm captures both decisions on the falling edge before ckdiv rises
-        if self.is_ckdiv(k + 1):
+        # rtm latches each decision on a falling edge of its own count before ckdiv rises
+        if self.is_ckdiv(k + p.pd_capture):
             self.pd_late = self.late.pop(k, True)
+        if self.is_ckdiv(k + p.qd_capture):
             self.qd_late = self.qlate.pop(k, True)
         self.late.pop(k - DIVIDE, None)
         self.qlate.pop(k - DIVIDE, None)
@@ -349,6 +354,8 @@ class Logic:
 
     The loop acts on the registers as they were before the edge, and a register write
     takes effect at the edge, except the forced pass, which acts on the edge of its write.
+    The votes act on the edge that takes them; stby_sync, pass_done, c_code and c_ovf
+    are registered at the port and act one edge later.
     """
 
     def __init__(self, p):
@@ -374,6 +381,7 @@ class Logic:
         self.carries = 0
 
         self.out = LogicOutputs(f_th=0)
+        self.port = None              # core outputs of the previous edge
 
     # register port
 
@@ -461,29 +469,34 @@ class Logic:
         write (address, data)."""
         out = self.out
         force_pass = write is not None and write[0] == CTRL and bool(write[1] & CTRL_MEASURE)
+        port, self.port = self.port, core
+        requested = out.meas_req
         out.meas_req = False
-        self._sequence(core, force_pass)
+        self._sequence(core, port, requested, force_pass)
         out.run_req = out.q_trim = True
         if write is not None:
             self.write(*write)
-        self.ovf_seen |= core.c_ovf
+        if port is not None:
+            self.ovf_seen |= port.c_ovf
         out.q_en = self.q_en
 
-    def _sequence(self, core, force_pass):
+    def _sequence(self, core, port, requested, force_pass):
         state = self.state
         if state == START:
-            if core.stby_sync:
+            if port is None:
+                return
+            if port.stby_sync:
                 self.state = STANDBY
             else:
                 self._request()
             return
 
-        # a pass_done seen on the edge that entered MEASURE can be left from an earlier pass
+        # the port taken on the edge of a request can hold pass_done from an earlier pass
         if state == MEASURE:
-            if core.stby_sync:
+            if port.stby_sync:
                 self.state = STANDBY
-            elif core.pass_done:
-                if core.c_ovf and not self.pass_repeated:
+            elif port.pass_done and not requested:
+                if port.c_ovf and not self.pass_repeated:
                     self.pass_repeated = True
                     self.state = START
                     return
@@ -494,16 +507,16 @@ class Logic:
                     self._override_codes(force=True)
                 else:
                     self.state = ACQUIRE
-                    self._set_codes(core.c_code, CENTRE, self.q_off, c_load=False)
+                    self._set_codes(port.c_code, CENTRE, self.q_off, c_load=False)
             return
 
         if state == STANDBY:
-            if not core.stby_sync:
+            if not port.stby_sync:
                 self.state = MEASURE
             return
 
         if state == OVERRIDE:
-            if core.stby_sync:
+            if port.stby_sync:
                 self.state = STANDBY
             elif not self.override:
                 self.state = ACQUIRE
@@ -512,7 +525,7 @@ class Logic:
                 self._override_codes(force=False)
             return
 
-        if core.stby_sync:
+        if port.stby_sync:
             self.state = STANDBY
             self._clear_lock()
         elif self.override:
@@ -671,6 +684,7 @@ def _logic_at(p, state, c, f, q_off):
     out.run_req = True
     out.c_set, out.f_th = c, thermometer(f)
     out.q_code = logic._q_code_of(c, f)
+    logic.port = CoreOutputs(True, True, c, False, True, state == STANDBY)
     return logic
 
 

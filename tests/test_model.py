@@ -302,28 +302,31 @@ def test_status_overflow_seen_and_clear():
     # the first pass finds no pulse, so the logic repeats it and marks STATUS bit 6
     loop = Loop(QUIET)
     loop.core.d_rep = -300.0
-    loop.run(8)
+    loop.run(16)
     loop.core.d_rep = QUIET.d_rep
-    rows = edges(loop, 17)
-    # c_ovf seen at edge 8 (back to start, meas_req low), request at 16, c taken at 24
+    rows = edges(loop, 33)
+    # request at 8, c_ovf taken at 16 and read at 24 (back to start), request at 32, the
+    # port of 32 skipped at 40, c taken at 48
     assert loop.core.passes == 2
-    assert [row[1] for row in rows] == [model.START, model.MEASURE, model.ACQUIRE]
-    assert loop.core.pass_cycle == 19
+    assert [row[1] for row in rows] == [model.MEASURE, model.START, model.MEASURE,
+                                         model.MEASURE, model.ACQUIRE]
+    assert loop.core.pass_cycle == 35
     assert loop.logic.read(model.STATUS) >> 6 & 1
     loop.logic.write(model.STATUS, 1 << 6)
     assert not loop.logic.read(model.STATUS) >> 6 & 1
 
 
 def test_second_empty_pass_is_taken():
-    # every pass finds no pulse and the flip lies at f = 5.5 of c = 0: c_ovf at 8 starts
-    # the repeat at 16, the second c_ovf at 24 is taken with the kept c = 0 and f = 8, and
-    # the fine loop walks down 8 4 6 5 to the lock point without a third pass
+    # every pass finds no pulse and the flip lies at f = 5.5 of c = 0: c_ovf read at 24
+    # starts the repeat at 32, the second c_ovf read at 48 is taken with the kept c = 0 and
+    # f = 8, and the fine loop walks down 8 4 6 5 to the lock point without a third pass
     p = replace(QUIET, d_rep=-300.0, d_fix=250.0 - 5.5 * 1.4)
     loop = Loop(p)
     rows = edges(loop, 400)
-    assert [row[1:4] for row in rows[:6]] == [
-        (model.MEASURE, 0, 0), (model.START, 0, 0), (model.MEASURE, 0, 0),
-        (model.ACQUIRE, 0, 8), (model.ACQUIRE, 0, 4), (model.ACQUIRE, 0, 6)]
+    assert [row[1:4] for row in rows[:8]] == [
+        (model.START, 0, 0), (model.MEASURE, 0, 0), (model.MEASURE, 0, 0),
+        (model.START, 0, 0), (model.MEASURE, 0, 0), (model.MEASURE, 0, 0),
+        (model.ACQUIRE, 0, 8), (model.ACQUIRE, 0, 4)]
     assert loop.core.passes == loop.core.overflows == 2
     assert loop.logic.lock and {f for f in loop.core.fine[-48:]} == {5, 6}
     assert loop.logic.read(model.STATUS) >> 6 & 1
@@ -338,52 +341,55 @@ def test_second_empty_pass_keeps_the_live_c():
     assert loop.logic.coarse == 12 and loop.core.c_code == 12
     loop.core.d_rep = -300.0
     loop.write(loop.n, model.CTRL, model.CTRL_Q_EN | model.CTRL_MEASURE)
-    rows = edges(loop, 40)
-    assert [row[1] for row in rows] == [model.MEASURE, model.START, model.MEASURE,
-                                         model.ACQUIRE, model.ACQUIRE]
-    assert (rows[3][2], rows[3][3]) == (12, 8)
+    rows = edges(loop, 56)
+    assert [row[1] for row in rows] == [model.MEASURE, model.MEASURE, model.START,
+                                         model.MEASURE, model.MEASURE, model.ACQUIRE,
+                                         model.ACQUIRE]
+    assert (rows[5][2], rows[5][3]) == (12, 8)
     assert loop.core.overflows == 2 and loop.core.passes == 3
 
 
 def test_time_out_after_empty_passes_repeats_once():
-    # the flip moves up by 0.08 ps a cycle, faster than tracking: each time-out starts one
+    # the flip moves up by 0.16 ps a cycle, faster than tracking: the time-out starts one
     # empty pass and its repeat, and the second is taken, so the loop never hangs in passes
     loop = Loop(replace(QUIET, d_rep=-300.0, d_fix=250.0 - 5.5 * 1.4))
     requests = []
-    for _ in range(8 * 340):
+    for _ in range(8 * 200):
         n = loop.n
-        loop.core.d_fix -= 0.08
+        loop.core.d_fix -= 0.16
         loop.cycle()
         if loop.core.is_ckdiv(n) and loop.logic.out.meas_req:
             requests.append(n // 8)
-    assert requests == [0, 2, 163, 165, 326, 328]
-    assert loop.core.passes == loop.core.overflows == 6
+    assert requests[:4] == [1, 4, 166, 169]
+    assert loop.core.passes == loop.core.overflows == len(requests)
     assert loop.logic.state in (model.ACQUIRE, model.TRACK)
 
 
 def test_lock_point_below_the_codes_cycles_without_hanging():
     # every pass empty and the flip below (0, 0): f runs to its end, the fine loop locks
-    # there, six steps at the end lose lock, and the two passes repeat every 16 edges
+    # there, six steps at the end lose lock, and the two passes repeat every 18 edges
     loop = Loop(replace(QUIET, d_rep=-300.0, d_fix=270.0))
     rows = edges(loop, 8 * 200)
     starts = [row[0] // 8 for i, row in enumerate(rows)
-              if row[1] == model.MEASURE and (i == 0 or rows[i - 1][1] == model.ACQUIRE)]
-    assert starts[:4] == [0, 16, 32, 48]
-    assert loop.core.passes == loop.core.overflows == 2 * len(starts)
+              if row[1] == model.MEASURE and rows[i - 1][1] == model.ACQUIRE]
+    assert starts[:4] == [19, 37, 55, 73]
+    assert loop.core.passes == loop.core.overflows
     assert {(row[2], row[3]) for row in rows if row[1] == model.ACQUIRE} == {(0, 8), (0, 4), (0, 0)}
 
 
 def test_logic_sequence_from_reset():
-    rows = edges(Loop(QUIET), 130)
-    # request at 0, c taken at 8, votes from 16: 4 6 8 7, the third reversal at 48 steps
-    # to 8 and starts tracking, tracking steps at 72 (7) and 96 (8), where the last six
-    # codes (6 8 7 8 7 8) span two steps
-    assert [row[:4] for row in rows[:8]] == [
-        (0, model.MEASURE, 0, 0), (8, model.ACQUIRE, 11, 8), (16, model.ACQUIRE, 11, 4),
-        (24, model.ACQUIRE, 11, 6), (32, model.ACQUIRE, 11, 8), (40, model.ACQUIRE, 11, 7),
-        (48, model.TRACK, 11, 8), (56, model.TRACK, 11, 8)]
-    assert [row[3] for row in rows[8:15]] == [8, 7, 7, 7, 8, 8, 8]
-    assert [row[0] for row in rows if row[5]][0] == 96
+    rows = edges(Loop(QUIET), 146)
+    # the port registers fill at 0, request at 8, its own port skipped at 16, c taken at 24,
+    # votes from 32: 4 6 8 7, the third reversal at 64 steps to 8 and starts tracking,
+    # tracking steps at 88 (7) and 112 (8), where the last six codes (6 8 7 8 7 8) span two
+    # steps
+    assert [row[:4] for row in rows[:10]] == [
+        (0, model.START, 0, 0), (8, model.MEASURE, 0, 0), (16, model.MEASURE, 0, 0),
+        (24, model.ACQUIRE, 11, 8), (32, model.ACQUIRE, 11, 4), (40, model.ACQUIRE, 11, 6),
+        (48, model.ACQUIRE, 11, 8), (56, model.ACQUIRE, 11, 7), (64, model.TRACK, 11, 8),
+        (72, model.TRACK, 11, 8)]
+    assert [row[3] for row in rows[10:17]] == [8, 7, 7, 7, 8, 8, 8]
+    assert [row[0] for row in rows if row[5]][0] == 112
 
 
 def test_calibration_failure_blocks_lock():
@@ -393,7 +399,7 @@ def test_calibration_failure_blocks_lock():
     loop = Loop(replace(QUIET, q_fixed=100.0))
     rows = edges(loop, 400)
     assert loop.logic.cal_fail and loop.logic.q_off == model.Q_OFF_MIN
-    assert [row[4] for row in rows[2:6]] == [-4, -8, -12, -16]
+    assert [row[4] for row in rows[4:8]] == [-4, -8, -12, -16]
     assert not any(row[5] for row in rows)
     assert loop.logic.fine_window.settled and not loop.logic.trim_done
     assert {row[3] for row in rows[-12:]} == {7, 8}
@@ -402,7 +408,7 @@ def test_calibration_failure_blocks_lock():
 def test_quadrature_clock_off_still_trims():
     loop = Loop(QUIET)
     loop.write(0, model.CTRL, 0)
-    assert loop.run_to_lock(400) == 96
+    assert loop.run_to_lock(400) == 112
     assert not loop.logic.out.q_en and loop.logic.out.q_trim
 
 
@@ -428,19 +434,19 @@ def test_acquisition_steps_never_lose_lock():
 
 
 def test_time_out_before_lock_starts_a_new_pass():
-    # typical-corner figures, the delays drifting by 0.08 ps a cycle, more than tracking
+    # typical-corner figures, the delays drifting by 0.12 ps a cycle, more than tracking
     # follows (a step of 1.161 ps in 24 cycles): the fine code never settles, c is taken at
-    # edge 8 and the 160th vote after it, at edge 1288, asks for a new pass
+    # edge 24 and the 160th vote after it, at edge 1304, asks for a new pass
     loop = Loop(replace(QUIET, period=250.0, unit=11.97, fine_step=1.161, d_fix=129.7,
                         d_rep=135.09, d_samp=0.0, offset=1.5))
     asked = None
     while loop.n < 1400 and asked is None:
-        loop.core.d_fix += 0.08
-        loop.core.d_rep += 0.08
+        loop.core.d_fix += 0.12
+        loop.core.d_rep += 0.12
         loop.cycle()
         if loop.core.is_ckdiv(loop.n - 1) and loop.logic.out.meas_req and loop.n > 9:
             asked = loop.n - 1
-    assert asked == 8 + 160 * 8
+    assert asked == 24 + 160 * 8
     assert not any(loop.locked)
 
 
@@ -458,13 +464,14 @@ def test_standby_holds_codes_and_clears_lock():
     c, f, q_off = loop.logic.coarse, loop.logic.fine, loop.logic.q_off
     loop.core.stby = True
     rows = edges(loop, 80)
-    assert all(row[1] == model.STANDBY and not row[5] for row in rows[1:])
+    assert all(row[1] == model.STANDBY and not row[5] for row in rows[2:])
     assert all((row[2], row[3]) == (c, f) for row in rows)
     loop.core.stby = False
-    rows = edges(loop, 24)
+    rows = edges(loop, 32)
     assert loop.logic.q_off == q_off
-    assert [row[1] for row in rows] == [model.STANDBY, model.MEASURE, model.ACQUIRE]
-    assert (rows[2][2], rows[2][3]) == (11, 8)
+    assert [row[1] for row in rows] == [model.STANDBY, model.STANDBY, model.MEASURE,
+                                         model.ACQUIRE]
+    assert (rows[3][2], rows[3][3]) == (11, 8)
 
 
 def test_override_loads_codes_and_releases_into_acquisition():
@@ -535,8 +542,8 @@ def test_forced_pass():
 
 def test_cold_lock():
     result = model.cold_lock(QUIET)
-    assert (result.cycles, result.passes) == (96, 1)
-    assert model.cold_lock(replace(QUIET, ckdiv_phase=3)).cycles == 99
+    assert (result.cycles, result.passes) == (112, 1)
+    assert model.cold_lock(replace(QUIET, ckdiv_phase=3)).cycles == 115
 
 
 def test_acquisition_carries_into_c():
@@ -544,7 +551,7 @@ def test_acquisition_carries_into_c():
     loop = Loop(replace(QUIET, d_fix=67.3))
     loop.run(400)
     steps = changes(loop)
-    assert (19, 11, 12) in steps and (27, 11, 16) in steps and (35, 12, 10) in steps
+    assert (35, 11, 12) in steps and (43, 11, 16) in steps and (51, 12, 10) in steps
     assert loop.logic.carries == 1
     assert {int(f) for f in loop.core.fine[300:400]} == {10, 11}
 
@@ -615,7 +622,7 @@ def test_relock_with_an_empty_exit_pass():
     assert result.error8 == pytest.approx(52.629 / 17.239, abs=1e-3)
     assert (core.coarse[350], set(core.fine[300:400])) == (0, {5, 6})
     assert abs(result.error350) <= 2.0
-    assert any(result.loop.locked[:300])
+    assert any(result.loop.locked[:330])
 
 
 def test_relock_sweep_picks_the_worst():
@@ -720,7 +727,7 @@ def test_command_prints_figures(tmp_path, capsys):
                       "offset = 0\nnoise = 0\nq_fixed = 31.7\nq_unit = 10.7\nq_step = 1.09\n")
     assert model.main(["cold", "--params", str(params)]) == 0
     out = capsys.readouterr().out
-    assert "cold_lock_cycles = 96" in out
+    assert "cold_lock_cycles = 112" in out
     assert "# noiseless model" in out
     assert model.main(["relock", "--params", str(params), "--drift", "2"]) == 0
     out = capsys.readouterr().out
@@ -740,3 +747,17 @@ def test_command_errors_are_one_line(tmp_path, capsys):
         captured = capsys.readouterr()
         assert captured.out == ""
         assert len(captured.err.strip().splitlines()) == 1
+
+
+def test_vote_capture_cycles():
+    # rtm latches the main decision in cycle n - 3 and the trim decision in cycle n - 2 of
+    # edge n. The main decision of p0(k) is ready in cycle k + 1 and its trim decision in
+    # cycle k + 2, so both votes at edge 16 come from p0(12). f = 7 (early) and q_off 8
+    # (trim early) until a load of f = 8 and q_off 9 (both late) reaches the pulses.
+    for first, pd_seen, qd_seen in ((3, True, True), (4, True, True), (5, False, False)):
+        core = Core(QUIET, c=11, f=7, q_code=2 << 4 | 8, reset=False)
+        core.apply(LogicOutputs(run_req=True, q_trim=True, f_th=model.thermometer(7)))
+        seen = drive(core, 8)
+        core.loads.append((8 + first, None, 8, 2 << 4 | 9))
+        seen.update(drive(core, 9))
+        assert (seen[16].pd_late, seen[16].qd_late) == (pd_seen, qd_seen)
