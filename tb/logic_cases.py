@@ -11,8 +11,8 @@ from smd.model import CTRL, CTRL_MEASURE, CTRL_OVERRIDE, CTRL_Q_EN, CODES, NF_RE
     OVR_Q, QCODE, STATUS
 
 DITHER = 2 * model.TRACK_PERIOD       # reference cycles of one dither period
-ENTRY_EDGES = 2                       # stby rising to STATUS reading standby, ckdiv edges
-EXIT_PASS_EDGES = 3                   # stby falling to the exit pass taken, ckdiv edges
+ENTRY_EDGES = 3                       # stby rising to STATUS reading standby, ckdiv edges
+EXIT_PASS_EDGES = 4                   # stby falling to the exit pass taken, ckdiv edges
 EXIT_LOCK_EDGES = 30                  # stby falling to lock, ckdiv edges
 
 
@@ -383,7 +383,9 @@ async def standby_run(bench, entry_f, drift, phase):
         await bench.edge()
 
     label = f"f {entry_f} drift {drift:+.1f} phase {phase}"
-    inside = [record for record in bench.records if record["inputs"].stby_sync]
+    # the logic takes stby_sync into its port register and acts on it one edge later
+    inside = [record for previous, record in zip(bench.records, bench.records[1:])
+              if previous["inputs"].stby_sync]
     outside = [record for record in bench.records if record["cycle"] >= leave]
     before = bench.records[bench.records.index(inside[0]) - 1] if inside else None
     bench.check(f"{label}: locked at entry", locked is not None and before["lock"] == 1)
@@ -507,9 +509,9 @@ async def c_ovf_during_pass(dut):
 
     def restore(core):
         core.d_rep = p.d_rep
-    bench.plant_changes[8] = restore
+    bench.plant_changes[16] = restore
     await bench.write(NF_REG, p.nf)
-    await bench.run(2)
+    await bench.run(3)
     bench.check("c_ovf from the first pass", bench.core.overflows == 1)
     bench.check("STATUS bit 6 set", (await bench.read(STATUS)) >> 6 & 1 == 1)
     locked = await lock_and_hold(bench, 60, 2)
@@ -546,8 +548,8 @@ async def c_ovf_every_pass(dut):
     bench.check("reachable: two passes, both empty",
                 bench.core.passes == 2 and bench.core.overflows == 2,
                 f"{bench.core.passes} passes, {bench.core.overflows} empty")
-    bench.check("reachable: repeat asked two edges after the first request",
-                requests == [0, 2], f"{requests}")
+    bench.check("reachable: repeat asked three edges after the first request",
+                requests == [1, 4], f"{requests}")
     first = bench.records[taken[0]] if taken else None
     bench.check("reachable: second empty pass taken at c = 0, f = 8",
                 first is not None and (first["coarse"], first["fine"], first["c_ld"]) == (0, 8, 0),
@@ -559,26 +561,26 @@ async def c_ovf_every_pass(dut):
     if locked is not None:
         bench.note(f"reachable: lock at edge {locked} after two empty passes")
 
-    # the flip moves up by 0.08 ps a cycle, faster than tracking follows, so the fine loop
+    # the flip moves up by 0.16 ps a cycle, faster than tracking follows, so the fine loop
     # times out; the time-out gets one empty pass and its repeat, and the repeat is taken
     p = plant(d_rep=400.0, d_fix=path_for(base, 0, 5.5))
     await start(bench, p)
 
     def ramp(core):
-        core.d_fix -= 0.08
+        core.d_fix -= 0.16
     for cycle in range(bench.core.n, bench.core.n + 8 * 175):
         bench.plant_changes[cycle] = ramp
     await bench.run(174)
     requests, taken = pass_requests(bench)
     timed_out = taken[0] + 160 if taken else -1
     bench.check("time-out: 160 edges after the take, then the repeat",
-                requests == [0, 2, timed_out, timed_out + 2], f"requests {requests}, taken {taken}")
+                requests == [1, 4, timed_out, timed_out + 3], f"requests {requests}, taken {taken}")
     bench.check("time-out: every pass empty", bench.core.passes == bench.core.overflows == 4,
                 f"{bench.core.passes} passes, {bench.core.overflows} empty")
     again = bench.records[taken[1]] if len(taken) == 2 else None
     before = bench.records[taken[1] - 1] if len(taken) == 2 else None
     bench.check("time-out: repeat taken with c kept and f centred",
-                again is not None and again["edge"] == timed_out + 3
+                again is not None and again["edge"] == timed_out + 5
                 and (again["coarse"], again["fine"]) == (before["coarse"], 8)
                 and again["coarse"] == again["inputs"].c_code,
                 f"taken {taken}, {again and (again['coarse'], again['fine'])} after "
@@ -596,17 +598,18 @@ async def c_ovf_every_pass(dut):
     pairs = zip(requests[::2], requests[1::2])
     bench.check("out of reach: one repeat per request, then a take",
                 len(requests) >= 4 and len(taken) == len(requests) // 2
-                and all(second == first + 2 for first, second in pairs),
+                and all(second == first + 3 for first, second in pairs),
                 f"requests {requests[:8]}, taken {taken[:4]}")
     bench.check("out of reach: every pass empty, one per request",
                 bench.core.passes == bench.core.overflows == len(requests),
                 f"{bench.core.passes} passes, {bench.core.overflows} empty, "
                 f"{len(requests)} requests")
+    after_take = bench.records[taken[0]:] if taken else []
     outside = max((len(run) for run in "".join(
         "x" if record["state"] in (model.START, model.MEASURE) else " "
-        for record in bench.records).split()), default=0)
-    bench.check("out of reach: at most three edges at a time in passes", outside <= 3,
-                f"{outside} edges")
+        for record in after_take).split()), default=0)
+    bench.check("out of reach: at most five edges at a time in passes after the first take",
+                taken and outside <= 5, f"{outside} edges")
     codes = {(record["coarse"], record["fine"]) for record in bench.records
              if record["state"] == model.ACQUIRE}
     bench.check("out of reach: f runs down to (0, 0)", codes == {(0, 8), (0, 4), (0, 0)},
@@ -823,8 +826,8 @@ async def leave_standby(bench, phase, label, state=model.ACQUIRE):
     falling to the pass taken, and the record of that edge."""
     stby_after(bench, False, phase)
     await bench.edge()
-    left = await edges_until(bench, lambda record: record["state"] != model.STANDBY, 2)
-    bench.check(f"{label}: measure within two ckdiv edges of stby falling",
+    left = await edges_until(bench, lambda record: record["state"] != model.STANDBY, 3)
+    bench.check(f"{label}: measure within three ckdiv edges of stby falling",
                 left is not None and bench.records[-1]["state"] == model.MEASURE,
                 f"phase {phase}, {left}")
     taken = await edges_until(bench, lambda record: record["state"] != model.MEASURE, 2)
