@@ -181,23 +181,14 @@ module smd_ctrl (
         return {4'(q_steps / steps_per_unit), 4'(q_steps % steps_per_unit)};
     endfunction
 
-    // The code of raw + move, from the units and steps of raw. raw is within five steps of the
-    // decoded range whenever raw + move is inside it, so the steps need at most five wraps by NF
-    // (NF = 1) and fit six bits.
-    function automatic logic [7:0] quadrature_move(input logic [4:0] base_units,
-                                                   input logic signed [5:0] base_steps,
-                                                   input logic signed [10:0] raw,
-                                                   input logic signed [10:0] raw_top,
-                                                   input logic [4:0] steps_per_unit,
-                                                   input logic signed [3:0] move);
-        logic signed [10:0] moved;
-        logic signed [5:0]  steps, unit;
-        logic signed [5:0]  units;
-        moved = raw + move;
-        steps = base_steps + move;
-        unit  = $signed({1'b0, steps_per_unit});
-        units = $signed({1'b0, base_units});
-        for (int wrap = 0; wrap < 5; wrap++) begin
+    // Steps moved by up to four (a trim step) wrapped back into 0 to NF - 1, once for every
+    // NF crossed, so four times at NF = 1. Returns {units, steps}, both signed.
+    function automatic logic [11:0] wrap_steps(input logic signed [5:0] units,
+                                               input logic signed [5:0] steps,
+                                               input logic [4:0] steps_per_unit);
+        logic signed [5:0] unit;
+        unit = $signed({1'b0, steps_per_unit});
+        for (int wrap = 0; wrap < 4; wrap++) begin
             if (steps >= unit) begin
                 steps = steps - unit;
                 units = units + 1'b1;
@@ -205,6 +196,29 @@ module smd_ctrl (
                 steps = steps + unit;
                 units = units - 1'b1;
             end
+        end
+        return {units, steps};
+    endfunction
+
+    // The code of raw + move for a move of -1, 0 or +1 (a quarter of a fine step), from the
+    // wrapped units and steps of raw. Outside 0 to raw_top the code clamps.
+    function automatic logic [7:0] quadrature_step(input logic signed [5:0] units,
+                                                   input logic signed [5:0] steps,
+                                                   input logic signed [10:0] raw,
+                                                   input logic signed [10:0] raw_top,
+                                                   input logic [4:0] steps_per_unit,
+                                                   input logic signed [3:0] move);
+        logic signed [10:0] moved;
+        logic signed [5:0]  unit;
+        moved = raw + move;
+        unit  = $signed({1'b0, steps_per_unit});
+        steps = steps + move;
+        if (steps >= unit) begin
+            steps = steps - unit;
+            units = units + 1'b1;
+        end else if (steps < 0) begin
+            steps = steps + unit;
+            units = units - 1'b1;
         end
         if (moved < 0)
             return 8'd0;
@@ -244,22 +258,8 @@ module smd_ctrl (
         return {c, f, carry};
     endfunction
 
-    // True when new and every value of old lie within SPAN of each other, given that the old
-    // values already do. Same as the spread of all of them being at most SPAN.
-    function automatic logic within_span(input logic signed [7:0] new_value,
-                                         input logic [HISTORY-2:0][7:0] old);
-        logic ok;
-        logic signed [8:0] difference;
-        ok = 1'b1;
-        for (int i = 0; i < HISTORY - 1; i++) begin
-            difference = 9'(new_value) - 9'($signed(old[i]));
-            if (difference > SPAN || difference < -SPAN)
-                ok = 1'b0;
-        end
-        return ok;
-    endfunction
-
-    function automatic logic spread_ok(input logic [HISTORY-2:0][7:0] values);
+    // Smallest and largest of the kept values, {low, high}.
+    function automatic logic [15:0] kept_range(input logic [HISTORY-2:0][7:0] values);
         logic signed [7:0] low, high;
         low  = $signed(values[0]);
         high = low;
@@ -267,7 +267,15 @@ module smd_ctrl (
             if ($signed(values[i]) < low)  low  = $signed(values[i]);
             if ($signed(values[i]) > high) high = $signed(values[i]);
         end
-        return 9'(high) - 9'(low) <= SPAN;
+        return {low, high};
+    endfunction
+
+    // True when a new value and the kept values from low to high span at most SPAN.
+    function automatic logic within_span(input logic signed [7:0] new_value,
+                                         input logic signed [7:0] low,
+                                         input logic signed [7:0] high);
+        return 9'(high) - 9'(low) <= SPAN && 9'(new_value) - 9'(low) <= SPAN
+               && 9'(high) - 9'(new_value) <= SPAN;
     endfunction
 
     // REGISTERS
@@ -581,12 +589,12 @@ module smd_ctrl (
     logic [9:0]        total_top;
     logic              settled_held, trim_settled_held;
     logic [HISTORY-2:0][7:0] fine_kept, trim_kept;
-    logic              fine_kept_spread, trim_kept_spread;
+    logic signed [7:0] fine_low, fine_high, trim_low, trim_high;
 
     logic [1:0][4:0]   shift_coarse, shift_fine;
     logic [1:0]        shift_carry, shift_moved, coarse_moved;
     logic [9:0]        vote_total;
-    logic [1:0][3:0]   quarter_move;            // -1, 0 or +1
+    logic signed [3:0] quarter_move [2];        // -1, 0 or +1
     logic [1:0]        fine_settled_next;
     logic [1:0][2:0]   loss_run_next;
     logic [1:0]        loss_down_next, accept;
@@ -594,7 +602,9 @@ module smd_ctrl (
     logic signed [7:0] sum;
     logic [1:0][6:0]   clamp_offset, vote_offset;
     logic [1:0]        clamp_end, trim_settled_next;
-    logic [1:0][3:0]   trim_move;               // -4 to +4
+    logic signed [3:0] trim_move [2];           // -4 to +4
+    logic signed [10:0] trim_raw [2];
+    logic signed [5:0] trim_units [2], trim_steps [2];
 
     logic [3:0][7:0]   q_vote;                  // fine vote * 2 + trim vote
     logic [3:0]        q_vote_differs;
@@ -611,8 +621,8 @@ module smd_ctrl (
             fine_kept[i] = {3'd0, fine_history[i]};
             trim_kept[i] = 8'($signed(trim_history[i]));
         end
-        fine_kept_spread = spread_ok(fine_kept);
-        trim_kept_spread = spread_ok(trim_kept);
+        {fine_low, fine_high} = kept_range(fine_kept);
+        {trim_low, trim_high} = kept_range(trim_kept);
 
         // fine loop, for either vote
         for (int vote = 0; vote < 2; vote++) begin
@@ -634,8 +644,9 @@ module smd_ctrl (
             if (fine_step[vote])
                 fine_settled_next[vote] = &fine_history_valid[HISTORY-2:0]
                                           && !(|fine_history_carry[HISTORY-2:0])
-                                          && !shift_carry[vote] && fine_kept_spread
-                                          && within_span({3'd0, shift_fine[vote]}, fine_kept);
+                                          && !shift_carry[vote]
+                                          && within_span({3'd0, shift_fine[vote]}, fine_low,
+                                                         fine_high);
 
             // loss of lock and time-out look at the fine loop's own lock, so that a failed
             // trim never restarts it
@@ -664,20 +675,24 @@ module smd_ctrl (
             clamp_end[vote]   = (sum <= Q_LOW) || (sum >= Q_HIGH);
             vote_offset[vote] = trim_step[vote] ? clamp_offset[vote] : trim_offset;
             trim_move[vote]   = 4'(vote_offset[vote] - trim_offset);
+            trim_raw[vote]    = raw + trim_move[vote];
+            {trim_units[vote], trim_steps[vote]} =
+                wrap_steps($signed({1'b0, base_units}), base_steps + trim_move[vote], nf);
 
             trim_settled_next[vote] = trim_settled_held;
             if (trim_step[vote])
                 trim_settled_next[vote] = &trim_history_valid[HISTORY-2:0]
                                           && !(|trim_history_end[HISTORY-2:0])
-                                          && !clamp_end[vote] && trim_kept_spread
+                                          && !clamp_end[vote]
                                           && within_span(8'($signed(clamp_offset[vote])),
-                                                         trim_kept);
+                                                         trim_low, trim_high);
         end
 
-        // quadrature code for each pair of votes
+        // quadrature code for each pair of votes, the trim's move first
         for (int pair = 0; pair < 4; pair++) begin
-            q_vote[pair] = quadrature_move(base_units, base_steps, raw, raw_top, nf,
-                                           4'(quarter_move[pair / 2] + trim_move[pair % 2]));
+            q_vote[pair] = quadrature_step(trim_units[pair % 2], trim_steps[pair % 2],
+                                           trim_raw[pair % 2], raw_top, nf,
+                                           quarter_move[pair / 2]);
             q_vote_differs[pair] = q_vote[pair] != q_code;
         end
     end
