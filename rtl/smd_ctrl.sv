@@ -181,81 +181,80 @@ module smd_ctrl (
         return {4'(q_steps / steps_per_unit), 4'(q_steps % steps_per_unit)};
     endfunction
 
-    // Steps moved by up to four (a trim step) wrapped back into 0 to NF - 1, once for every
-    // NF crossed, so four times at NF = 1. Returns {units, steps}, both signed.
+    // Steps moved by a trim step of up to four, wrapped back below NF once for every NF
+    // crossed (four times at NF = 1), in the direction of the step only; quarter_codes
+    // mends the one wrap that a quarter step the other way can need. multiple
+    // holds 0 to 4 NF. Returns {units, steps}, both signed.
     function automatic logic [11:0] wrap_steps(input logic signed [5:0] units,
                                                input logic signed [5:0] steps,
-                                               input logic [4:0] steps_per_unit);
-        logic signed [5:0] unit;
-        unit = $signed({1'b0, steps_per_unit});
-        for (int wrap = 0; wrap < 4; wrap++) begin
-            if (steps >= unit) begin
-                steps = steps - unit;
-                units = units + 1'b1;
-            end else if (steps < 0) begin
-                steps = steps + unit;
-                units = units - 1'b1;
-            end
+                                               input logic down,
+                                               input logic [4:0][6:0] multiple);
+        logic signed [7:0] moved;
+        logic [2:0] count;
+        moved = 8'(steps);
+        count = '0;
+        for (int k = 1; k < 5; k++) begin
+            if (!down && moved >= $signed({1'b0, multiple[k]}))
+                count = 3'(k);
+            if (down && moved < -$signed({1'b0, multiple[k - 1]}))
+                count = 3'(k);
         end
-        return {units, steps};
+        if (down)
+            return {6'(units - count), 6'(moved + multiple[count])};
+        return {6'(units + count), 6'(moved - multiple[count])};
     endfunction
 
-    // The code of raw + move for a move of -1, 0 or +1 (a quarter of a fine step), from the
-    // wrapped units and steps of raw. Outside 0 to raw_top the code clamps.
-    function automatic logic [7:0] quadrature_step(input logic signed [5:0] units,
-                                                   input logic signed [5:0] steps,
-                                                   input logic signed [10:0] raw,
-                                                   input logic signed [10:0] raw_top,
-                                                   input logic [4:0] steps_per_unit,
-                                                   input logic signed [3:0] move);
-        logic signed [10:0] moved;
-        logic signed [5:0]  unit;
-        moved = raw + move;
-        unit  = $signed({1'b0, steps_per_unit});
-        steps = steps + move;
-        if (steps >= unit) begin
-            steps = steps - unit;
-            units = units + 1'b1;
-        end else if (steps < 0) begin
-            steps = steps + unit;
-            units = units - 1'b1;
-        end
-        if (moved < 0)
-            return 8'd0;
-        if (moved > raw_top)
-            return {4'd15, 4'(steps_per_unit - 1'b1)};
-        return {units[3:0], steps[3:0]};
+    // The codes of raw - 1, raw and raw + 1 (a quarter of a fine step either way), from the
+    // wrapped units and steps of raw. Outside 0 to raw_top the code clamps. Returns them in
+    // that order from the least significant byte.
+    function automatic logic [23:0] quarter_codes(input logic signed [5:0] units,
+                                                  input logic signed [5:0] steps,
+                                                  input logic signed [8:0] raw,
+                                                  input logic signed [8:0] raw_top,
+                                                  input logic [4:0] steps_per_unit);
+        logic signed [8:0] above;
+        logic [7:0] top, down, stay, up;
+        above = raw - raw_top;
+        top   = {4'd15, 4'(steps_per_unit - 1'b1)};
+        stay  = {units[3:0], steps[3:0]};
+        down  = steps == 0 ? {4'(units - 1'b1), 4'(steps_per_unit - 1'b1)}
+                           : {units[3:0], 4'(steps - 1'b1)};
+        up    = steps == $signed({1'b0, steps_per_unit}) - 6'sd1
+                ? {4'(units + 1'b1), 4'd0} : {units[3:0], 4'(steps + 1'b1)};
+        if (raw <= 0)        down = 8'd0;
+        else if (above > 1)  down = top;
+        if (raw < 0)         stay = 8'd0;
+        else if (above > 0)  stay = top;
+        if (raw < -1)        up = 8'd0;
+        else if (above >= 0) up = top;
+        return {up, stay, down};
     endfunction
 
-    // A multiple step is taken one step at a time, so that a carry and its wrap by NF can fall
-    // anywhere inside it. Returns {coarse, fine, carry}.
+    // A step of up to four moves f and carries into c past either end of f, where f wraps
+    // by NF. Sequentially: at f = F_TOP a step up sets c + 1 and f = F_TOP + 1 - NF, at f = 0
+    // a step down sets c - 1 and f = NF - 1, and f stops at its end once c is at its own. The
+    // closed form takes as many carries as the overshoot needs (up to four at NF = 1), at most
+    // as many as c has room for. multiple holds 0 to 4 NF. Returns {coarse, fine, carry}.
     function automatic logic [10:0] ring_shift(input logic [4:0] c, input logic [4:0] f,
-                                               input logic [4:0] steps_per_unit,
+                                               input logic [4:0][6:0] multiple,
                                                input logic to_down, input logic [2:0] count);
-        logic carry;
-        carry = 1'b0;
-        for (int i = 0; i < 4; i++) begin
-            if (i < count) begin
-                if (to_down) begin
-                    if (f != 0) begin
-                        f = f - 1'b1;
-                    end else if (c != 0) begin
-                        c     = c - 1'b1;
-                        f     = steps_per_unit - 1'b1;
-                        carry = 1'b1;
-                    end
-                end else begin
-                    if (f != F_TOP) begin
-                        f = f + 1'b1;
-                    end else if (c != C_TOP) begin
-                        c     = c + 1'b1;
-                        f     = 5'(F_TOP + 1) - steps_per_unit;
-                        carry = 1'b1;
-                    end
-                end
-            end
+        logic signed [6:0] moved, past;
+        logic [4:0] room;
+        logic [2:0] carries;
+        moved = to_down ? $signed({2'b00, f}) - $signed({4'd0, count})
+                        : $signed({2'b00, f}) + $signed({4'd0, count});
+        past  = to_down ? -moved : moved - 7'sd16;
+        room  = to_down ? c : 5'(C_TOP) - c;
+        carries = '0;
+        for (int k = 0; k < 4; k++)
+            if (past > $signed({1'b0, multiple[k]}) && room > 5'(k))
+                carries = 3'(k + 1);
+        if (to_down) begin
+            moved = moved + $signed({1'b0, multiple[carries]});
+            return {5'(c - carries), moved < 0 ? 5'd0 : 5'(moved), carries != 0};
         end
-        return {c, f, carry};
+        moved = moved - $signed({1'b0, multiple[carries]});
+        return {5'(c + carries), moved > 7'sd16 ? 5'(F_TOP) : 5'(moved), carries != 0};
     endfunction
 
     // Smallest and largest of the kept values, {low, high}.
@@ -530,7 +529,7 @@ module smd_ctrl (
     logic [4:0]        load_c, load_f;
     logic signed [6:0] load_offset;
     logic [9:0]        total;                   // c * NF + f
-    logic signed [10:0] raw, raw_top, rest;     // a quarter of the total, plus q_off
+    logic signed [8:0] raw, raw_top, rest;      // a quarter of the total, plus q_off
     logic [3:0]        units;
     logic [4:0]        base_units;
     logic signed [5:0] base_steps;
@@ -552,15 +551,15 @@ module smd_ctrl (
             load_offset = trim_offset;
         end
         total   = 10'(load_c) * 10'(nf) + 10'(load_f);
-        raw     = $signed({3'b000, total[9:2]}) + load_offset;
-        raw_top = $signed({2'b00, nf, 4'b0000}) - 11'sd1;
+        raw     = $signed({1'b0, total[9:2]}) + load_offset;
+        raw_top = $signed({nf, 4'b0000}) - 9'sd1;
 
         // restoring division by NF, four quotient bits
         rest  = raw;
         units = '0;
         for (int b = 3; b >= 0; b--) begin
-            if (rest >= $signed({6'd0, nf} << b)) begin
-                rest     = rest - $signed({6'd0, nf} << b);
+            if (rest >= $signed({4'd0, nf} << b)) begin
+                rest     = rest - $signed({4'd0, nf} << b);
                 units[b] = 1'b1;
             end
         end
@@ -572,7 +571,7 @@ module smd_ctrl (
         end else if (raw > raw_top) begin
             q_load     = {4'd15, 4'(nf - 1'b1)};
             base_units = 5'd16;
-            base_steps = 6'(raw - raw_top - 11'sd1);
+            base_steps = 6'(raw - raw_top - 9'sd1);
         end else begin
             q_load     = {units, rest[3:0]};
             base_units = {1'b0, units};
@@ -587,6 +586,7 @@ module smd_ctrl (
     // Every result of either vote is worked out from the registers, and pd_late and qd_late
     // pick among them last, because they reach the logic late in the ckdiv cycle.
     logic [9:0]        total_top;
+    logic [4:0][6:0]   multiple;                // 0 to 4 NF
     logic              settled_held, trim_settled_held;
     logic [HISTORY-2:0][7:0] fine_kept, trim_kept;
     logic signed [7:0] fine_low, fine_high, trim_low, trim_high;
@@ -594,7 +594,7 @@ module smd_ctrl (
     logic [1:0][4:0]   shift_coarse, shift_fine;
     logic [1:0]        shift_carry, shift_moved, coarse_moved;
     logic [9:0]        vote_total;
-    logic signed [3:0] quarter_move [2];        // -1, 0 or +1
+    logic [1:0]        quarter_move [2];        // 0, 1 or 2 for -1, 0 or +1
     logic [1:0]        fine_settled_next;
     logic [1:0][2:0]   loss_run_next;
     logic [1:0]        loss_down_next, accept;
@@ -603,7 +603,8 @@ module smd_ctrl (
     logic [1:0][6:0]   clamp_offset, vote_offset;
     logic [1:0]        clamp_end, trim_settled_next;
     logic signed [3:0] trim_move [2];           // -4 to +4
-    logic signed [10:0] trim_raw [2];
+    logic signed [8:0] trim_raw [2];
+    logic [2:0][7:0]   trim_codes [2];          // for a quarter move of -1, 0 and +1
     logic signed [5:0] trim_units [2], trim_steps [2];
 
     logic [3:0][7:0]   q_vote;                  // fine vote * 2 + trim vote
@@ -614,6 +615,8 @@ module smd_ctrl (
         // shifter stops only at 0 and at C_TOP * NF + F_TOP, so the total after a step of any
         // size is a clamped sum. This holds for fine up to F_TOP and NF from 1 to 17.
         total_top = 10'(C_TOP) * 10'(nf) + 10'(F_TOP);
+        for (int k = 0; k < 5; k++)
+            multiple[k] = 7'(k) * 7'(nf);
 
         settled_held      = fine_settled(fine_history, fine_history_carry, fine_history_valid);
         trim_settled_held = trim_settled(trim_history, trim_history_end, trim_history_valid);
@@ -627,7 +630,7 @@ module smd_ctrl (
         // fine loop, for either vote
         for (int vote = 0; vote < 2; vote++) begin
             {shift_coarse[vote], shift_fine[vote], shift_carry[vote]} =
-                ring_shift(coarse, fine, nf, fine_down[vote], fine_size[vote]);
+                ring_shift(coarse, fine, multiple, fine_down[vote], fine_size[vote]);
             shift_moved[vote]  = shift_coarse[vote] != coarse || shift_fine[vote] != fine;
             coarse_moved[vote] = shift_coarse[vote] != coarse;
 
@@ -638,7 +641,7 @@ module smd_ctrl (
             else
                 vote_total = total_top - total > 10'(fine_size[vote])
                              ? total + fine_size[vote] : total_top;
-            quarter_move[vote] = 4'({2'b00, vote_total[9:2]} - {2'b00, total[9:2]});
+            quarter_move[vote] = 2'({2'b00, vote_total[9:2]} - {2'b00, total[9:2]} + 10'd1);
 
             fine_settled_next[vote] = settled_held;
             if (fine_step[vote])
@@ -677,7 +680,10 @@ module smd_ctrl (
             trim_move[vote]   = 4'(vote_offset[vote] - trim_offset);
             trim_raw[vote]    = raw + trim_move[vote];
             {trim_units[vote], trim_steps[vote]} =
-                wrap_steps($signed({1'b0, base_units}), base_steps + trim_move[vote], nf);
+                wrap_steps($signed({1'b0, base_units}), base_steps + trim_move[vote],
+                           trim_down[vote], multiple);
+            trim_codes[vote] = quarter_codes(trim_units[vote], trim_steps[vote], trim_raw[vote],
+                                             raw_top, nf);
 
             trim_settled_next[vote] = trim_settled_held;
             if (trim_step[vote])
@@ -690,9 +696,11 @@ module smd_ctrl (
 
         // quadrature code for each pair of votes, the trim's move first
         for (int pair = 0; pair < 4; pair++) begin
-            q_vote[pair] = quadrature_step(trim_units[pair % 2], trim_steps[pair % 2],
-                                           trim_raw[pair % 2], raw_top, nf,
-                                           quarter_move[pair / 2]);
+            case (quarter_move[pair / 2])
+                2'd0:    q_vote[pair] = trim_codes[pair % 2][0];
+                2'd2:    q_vote[pair] = trim_codes[pair % 2][2];
+                default: q_vote[pair] = trim_codes[pair % 2][1];
+            endcase
             q_vote_differs[pair] = q_vote[pair] != q_code;
         end
     end
