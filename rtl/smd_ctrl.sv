@@ -181,27 +181,27 @@ module smd_ctrl (
         return {4'(q_steps / steps_per_unit), 4'(q_steps % steps_per_unit)};
     endfunction
 
-    // Steps moved by a trim step of up to four, wrapped back below NF once for every NF
-    // crossed (four times at NF = 1), in the direction of the step only; quarter_codes
-    // mends the one wrap that a quarter step the other way can need. multiple
-    // holds 0 to 4 NF. Returns {units, steps}, both signed.
-    function automatic logic [11:0] wrap_steps(input logic signed [5:0] units,
-                                               input logic signed [5:0] steps,
-                                               input logic down,
-                                               input logic [4:0][6:0] multiple);
-        logic signed [7:0] moved;
-        logic [2:0] count;
-        moved = 8'(steps);
-        count = '0;
-        for (int k = 1; k < 5; k++) begin
-            if (!down && moved >= $signed({1'b0, multiple[k]}))
-                count = 3'(k);
-            if (down && moved < -$signed({1'b0, multiple[k - 1]}))
-                count = 3'(k);
+    // Units and steps of raw by restoring division. Below zero raw is kept as the steps of
+    // unit 0 and past the top as the steps of unit 16, so that a quarter step back into the
+    // range still finds its code. Returns {units, steps}, both signed.
+    function automatic logic [11:0] split_units(input logic signed [8:0] raw,
+                                                input logic signed [8:0] raw_top,
+                                                input logic [4:0] steps_per_unit);
+        logic signed [8:0] rest;
+        logic [3:0] units;
+        rest  = raw;
+        units = '0;
+        for (int b = 3; b >= 0; b--) begin
+            if (rest >= $signed({4'd0, steps_per_unit} << b)) begin
+                rest     = rest - $signed({4'd0, steps_per_unit} << b);
+                units[b] = 1'b1;
+            end
         end
-        if (down)
-            return {6'(units - count), 6'(moved + multiple[count])};
-        return {6'(units + count), 6'(moved - multiple[count])};
+        if (raw < 0)
+            return {6'sd0, raw[5:0]};
+        if (raw > raw_top)
+            return {6'sd16, 6'(raw - raw_top - 9'sd1)};
+        return {2'b00, units, rest[5:0]};
     endfunction
 
     // The codes of raw - 1, raw and raw + 1 (a quarter of a fine step either way), from the
@@ -267,14 +267,6 @@ module smd_ctrl (
             if ($signed(values[i]) > high) high = $signed(values[i]);
         end
         return {low, high};
-    endfunction
-
-    // True when a new value and the kept values from low to high span at most SPAN.
-    function automatic logic within_span(input logic signed [7:0] new_value,
-                                         input logic signed [7:0] low,
-                                         input logic signed [7:0] high);
-        return 9'(high) - 9'(low) <= SPAN && 9'(new_value) - 9'(low) <= SPAN
-               && 9'(high) - 9'(new_value) <= SPAN;
     endfunction
 
     // REGISTERS
@@ -523,20 +515,16 @@ module smd_ctrl (
     );
 
     // QUADRATURE DECODE
-    // One decoder, on the codes that this edge loads when it takes a pass or enters OVERRIDE
-    // and on the present codes otherwise. The votes move the present code by a few steps, so
-    // each pair of votes takes its code from this one decode.
+    // The codes that this edge loads when it takes a pass or enters OVERRIDE, and the present
+    // codes otherwise, which the votes then move by a few steps.
     logic [4:0]        load_c, load_f;
     logic signed [6:0] load_offset;
     logic [9:0]        total;                   // c * NF + f
-    logic signed [8:0] raw, raw_top, rest;      // a quarter of the total, plus q_off
-    logic [3:0]        units;
-    logic [4:0]        base_units;
-    logic signed [5:0] base_steps;
-    logic [7:0]        q_load;
-    logic              pass_differs, override_differs;
+    logic signed [8:0] raw, raw_top;            // a quarter of the total, plus q_off
+    logic              loading;
 
     always @(*) begin
+        loading = to_override || take_pass;
         if (to_override) begin
             load_c      = override_c;
             load_f      = override_f;
@@ -553,33 +541,6 @@ module smd_ctrl (
         total   = 10'(load_c) * 10'(nf) + 10'(load_f);
         raw     = $signed({1'b0, total[9:2]}) + load_offset;
         raw_top = $signed({nf, 4'b0000}) - 9'sd1;
-
-        // restoring division by NF, four quotient bits
-        rest  = raw;
-        units = '0;
-        for (int b = 3; b >= 0; b--) begin
-            if (rest >= $signed({4'd0, nf} << b)) begin
-                rest     = rest - $signed({4'd0, nf} << b);
-                units[b] = 1'b1;
-            end
-        end
-
-        if (raw < 0) begin
-            q_load     = 8'd0;
-            base_units = 5'd0;
-            base_steps = raw[5:0];
-        end else if (raw > raw_top) begin
-            q_load     = {4'd15, 4'(nf - 1'b1)};
-            base_units = 5'd16;
-            base_steps = 6'(raw - raw_top - 9'sd1);
-        end else begin
-            q_load     = {units, rest[3:0]};
-            base_units = {1'b0, units};
-            base_steps = rest[5:0];
-        end
-
-        pass_differs     = c_port != coarse || fine != 5'(F_CENTRE) || q_load != q_code;
-        override_differs = override_c != coarse || override_f != fine || q_load != q_code;
     end
 
     // VOTES
@@ -590,6 +551,8 @@ module smd_ctrl (
     logic              settled_held, trim_settled_held;
     logic [HISTORY-2:0][7:0] fine_kept, trim_kept;
     logic signed [7:0] fine_low, fine_high, trim_low, trim_high;
+    logic signed [8:0] fine_floor, fine_ceiling, trim_floor, trim_ceiling;
+    logic              fine_kept_spread, trim_kept_spread;
 
     logic [1:0][4:0]   shift_coarse, shift_fine;
     logic [1:0]        shift_carry, shift_moved, coarse_moved;
@@ -609,6 +572,8 @@ module smd_ctrl (
 
     logic [3:0][7:0]   q_vote;                  // fine vote * 2 + trim vote
     logic [3:0]        q_vote_differs;
+    logic [7:0]        q_load;
+    logic              pass_differs, override_differs;
 
     always @(*) begin
         // Each step of the ring shifter moves coarse * NF + fine by exactly one, and the
@@ -624,8 +589,16 @@ module smd_ctrl (
             fine_kept[i] = {3'd0, fine_history[i]};
             trim_kept[i] = 8'($signed(trim_history[i]));
         end
+        // a new value settles the window when it lies from floor to ceiling and the kept
+        // values span at most SPAN already
         {fine_low, fine_high} = kept_range(fine_kept);
         {trim_low, trim_high} = kept_range(trim_kept);
+        fine_floor       = 9'(fine_high) - 9'(SPAN);
+        fine_ceiling     = 9'(fine_low) + 9'(SPAN);
+        trim_floor       = 9'(trim_high) - 9'(SPAN);
+        trim_ceiling     = 9'(trim_low) + 9'(SPAN);
+        fine_kept_spread = 9'(fine_high) <= fine_ceiling;
+        trim_kept_spread = 9'(trim_high) <= trim_ceiling;
 
         // fine loop, for either vote
         for (int vote = 0; vote < 2; vote++) begin
@@ -648,8 +621,9 @@ module smd_ctrl (
                 fine_settled_next[vote] = &fine_history_valid[HISTORY-2:0]
                                           && !(|fine_history_carry[HISTORY-2:0])
                                           && !shift_carry[vote]
-                                          && within_span({3'd0, shift_fine[vote]}, fine_low,
-                                                         fine_high);
+                                          && fine_kept_spread
+                                          && $signed({4'd0, shift_fine[vote]}) >= fine_floor
+                                          && $signed({4'd0, shift_fine[vote]}) <= fine_ceiling;
 
             // loss of lock and time-out look at the fine loop's own lock, so that a failed
             // trim never restarts it
@@ -678,10 +652,9 @@ module smd_ctrl (
             clamp_end[vote]   = (sum <= Q_LOW) || (sum >= Q_HIGH);
             vote_offset[vote] = trim_step[vote] ? clamp_offset[vote] : trim_offset;
             trim_move[vote]   = 4'(vote_offset[vote] - trim_offset);
-            trim_raw[vote]    = raw + trim_move[vote];
-            {trim_units[vote], trim_steps[vote]} =
-                wrap_steps($signed({1'b0, base_units}), base_steps + trim_move[vote],
-                           trim_down[vote], multiple);
+            // one decoder for each trim vote, the first also for the codes loaded
+            trim_raw[vote] = loading ? raw : raw + trim_move[vote];
+            {trim_units[vote], trim_steps[vote]} = split_units(trim_raw[vote], raw_top, nf);
             trim_codes[vote] = quarter_codes(trim_units[vote], trim_steps[vote], trim_raw[vote],
                                              raw_top, nf);
 
@@ -690,8 +663,9 @@ module smd_ctrl (
                 trim_settled_next[vote] = &trim_history_valid[HISTORY-2:0]
                                           && !(|trim_history_end[HISTORY-2:0])
                                           && !clamp_end[vote]
-                                          && within_span(8'($signed(clamp_offset[vote])),
-                                                         trim_low, trim_high);
+                                          && trim_kept_spread
+                                          && 9'($signed(clamp_offset[vote])) >= trim_floor
+                                          && 9'($signed(clamp_offset[vote])) <= trim_ceiling;
         end
 
         // quadrature code for each pair of votes, the trim's move first
@@ -703,6 +677,10 @@ module smd_ctrl (
             endcase
             q_vote_differs[pair] = q_vote[pair] != q_code;
         end
+
+        q_load           = trim_codes[0][1];
+        pass_differs     = c_port != coarse || fine != 5'(F_CENTRE) || q_load != q_code;
+        override_differs = override_c != coarse || override_f != fine || q_load != q_code;
     end
 
     // SEQUENCER AND CODES
