@@ -2,12 +2,16 @@ Loop logic
 ==========
 
 `smd_ctrl` (rtl/smd_ctrl.sv) is clocked by ckdiv, the reference divided by 8, and takes
-one vote of each detector on every rising edge of ckdiv. rtm captures both decisions on
-the falling edge of ck_r before that ckdiv edge, so each vote is the detector's result
-for one reference edge. A code set by the logic reaches its line through the core's
-registers about three reference cycles after the ckdiv edge that set it, so every vote
-after a code change is fresh. The phase-domain model (smd/model.py) carries the same
-rules, and the logic bench checks the one against the other.
+one vote of each detector on every rising edge of ckdiv. rtm latches the main decision
+on the falling edge of ck_r in the third reference cycle before that ckdiv edge and the
+trim decision on the one in the second, so the logic has 2.5 and 1.5 reference cycles
+to act on them. A code set by the logic reaches its line through the core's registers
+three reference cycles after the ckdiv edge that set it, so both votes of the next edge
+come from the fourth pulse with the new codes. The other core outputs (`pass_done`,
+`c_code`, `c_ovf` and `stby_sync`) are taken into port registers on every edge and acted
+on one edge later, so each of them needs only a flop's setup within the edge that first
+sees it. The phase-domain model (smd/model.py) carries the same rules, and the logic
+bench checks the one against the other.
 
 .. list-table::
    :header-rows: 1
@@ -53,18 +57,20 @@ rules, and the logic bench checks the one against the other.
 Sequence
 --------
 
-After reset the logic requests a measure pass by raising `meas_req` for one ckdiv
-period. rtm ends the pass about five reference cycles later, so `pass_done` is high at
-the next ckdiv edge. On the first edge after the request at which `pass_done` is high,
-the logic takes `c_code` as the coarse code, sets the fine code to its centre (8) and
-starts fine acquisition. The edge that raised the request is never used, because the
-`pass_done` seen there is left from the previous pass. `c_ovf` is read only with the
-pass that set it.
+The first edge after reset fills the port registers, and the second requests a measure
+pass by raising `meas_req` for one ckdiv period. rtm ends the pass about five reference
+cycles later, so `pass_done` is high at the next ckdiv edge and reaches the sequence
+through its port register one edge after that. From the second edge after the request
+on, the first edge whose port register holds `pass_done` high takes `c_code` as the
+coarse code, sets the fine code to its centre (8) and starts fine acquisition. The port
+register of the edge that raised the request is never used, because the `pass_done`
+held there is left from the previous pass. `c_ovf` is read only with the pass that set
+it.
 
 A pass that ends with `c_ovf` found no pulse in the line. Edet has then kept its c and
 freg has loaded f = 8. The logic repeats such a pass once, because a lone empty pass can
-be a transient, and requests the repeat on the following edge so that `meas_req` falls
-in between. If the repeat ends with `c_ovf` as well, the logic takes it as it takes a
+be a transient, and requests the repeat on the edge after the one that read it, so that
+`meas_req` falls in between. If the repeat ends with `c_ovf` as well, the logic takes it as it takes a
 good pass: `c_code` (the kept c) becomes the coarse code, f is set to 8 and fine
 acquisition starts. This is the case when the period stays shorter than the replica,
 where the lock point can still lie within reach of the fine loop at the bottom of the
@@ -114,8 +120,8 @@ When every pass is empty, each of these requests gives two passes, and fine acqu
 starts again from the kept c. If the lock point lies below c = 0, f = 0, the fine code
 stops at 0, the fine loop locks there, and the six steps down that follow clear lock. The
 loop then repeats two passes and the walk to the end of the code for as long as the
-period stays that short, with lock reported for part of the time. It never spends more
-than three ckdiv edges at a time in passes.
+period stays that short, with lock reported for part of the time. After the first pass
+taken it never spends more than five ckdiv edges at a time in passes.
 
 Quadrature trim
 ---------------
@@ -147,19 +153,21 @@ Standby
 -------
 
 `stby` goes to rtm, which synchronises it on ck_r, stops pgen after the pulse in flight
-and so freezes every code register. The logic sees `stby_sync` high on a ckdiv edge,
-enters standby from any state, holds every code, takes no votes and clears lock. A pass
-that it had requested is dropped.
+and so freezes every code register. The logic takes `stby_sync` high into its port
+register on a ckdiv edge and, on the next edge, enters standby from any state, holds
+every code, takes no votes and clears lock. A pass that it had requested is dropped.
 
 When `stby` falls, rtm starts a measure pass on its own, 1.6 to 2.6 reference cycles
 after the edge, and `pass_done` rises about two and a half cycles after the pass starts.
-The first ckdiv edge that sees `stby_sync` low moves the logic to measure (state 1), and
-it then takes that pass as it takes its own: on the first later edge at which
-`pass_done` is high. The edge that sees `stby_sync` low can't be used, because
-`stby_sync` may have fallen on that same reference edge, and `pass_done` is then still
-high from the last pass before standby. One ckdiv period later the pass has always
-ended. The logic takes c, sets f to the centre, and starts fine acquisition, 10 to 18
-reference cycles after `stby` falls. q_off and the trim state are kept over standby,
+The first ckdiv edge whose port register holds `stby_sync` low moves the logic to measure
+(state 1), and it then takes that pass on the first later edge whose port register holds
+`pass_done` high. The port register read on the edge that leaves standby can't be used,
+because `stby_sync` may have fallen on the reference edge that it was taken on, and
+`pass_done` was then still high from the last pass before standby. It is valid from the
+next edge on, since `stby_sync` and `pass_done` pass through port registers taken on the
+same edges, and the pass has always ended one ckdiv period after `stby_sync` fell. The
+logic takes c, sets f to the centre, and starts fine acquisition, 18 to 26 reference
+cycles after `stby` falls. q_off and the trim state are kept over standby,
 unless the override bit is cleared there. Relock is counted from the `stby` edge.
 
 `stby` must stay high for at least 16 reference cycles (two ckdiv periods). The logic
@@ -212,7 +220,8 @@ edge 1 (one edge is eight reference cycles). The bounds below are checked by the
 (cases standby_register_sequence, standby_override_sequence, standby_exit and
 override_cleared_in_standby_low and _high) on the RTL around the model's core, with the
 typical-corner plant and no noise. The figures quoted come from the run of that bench on
-commit 585d5e7 (model core, not schematic).
+the commit that moved the core outputs into port registers (model core, not schematic;
+the CI run's bench log gives the same notes).
 
 Entry
 ~~~~~
@@ -232,7 +241,7 @@ Entry
      - rtm stops pgen after the pulse in flight
    * - 3
      - poll STATUS until state reads 4
-     - state 4 by edge 2 at the latest, lock = 0 from that edge on
+     - state 4 by edge 3 at the latest, lock = 0 from that edge on
    * - 4
      - read CODES and QCODE if the codes are wanted
      - the codes held by the lines, unchanged until the exit pass
@@ -289,10 +298,10 @@ Exit
      - rtm restarts pgen and starts the exit pass
    * - 2
      - none
-     - state 1 (measure) on edge 1 or 2
+     - state 1 (measure) on edge 1, 2 or 3
    * - 3
      - none
-     - the exit pass is taken by edge 3: state 2 with c from the pass, f = 8 and q_off
+     - the exit pass is taken by edge 4: state 2 with c from the pass, f = 8 and q_off
        kept, or state 5 with the override codes
    * - 4
      - poll STATUS until lock = 1, then use the clocks
@@ -302,9 +311,9 @@ stby must stay low until the pass is taken (step 3) before it rises again. The l
 holds for delays that drift by up to 2.5 coarse units in standby, from every fine code at
 entry and every phase of stby against ckdiv. It also holds for an override cleared in
 standby while the trim point lies within about 84 codes of OVR_Q, because the trim then
-travels four codes an edge. The bench gave lock by edge 28 at the worst drift
-(standby_exit), by edges 26 and 24 with OVR_Q at -63 and 63 and the trim point near 4
-(override_cleared_in_standby_low and _high), and by edges 11 to 13 with no drift
+travels four codes an edge. The bench gave lock by edge 29 at the worst drift
+(standby_exit), by edges 27 and 25 with OVR_Q at -63 and 63 and the trim point near 4
+(override_cleared_in_standby_low and _high), and by edges 12 and 13 with no drift
 (standby_register_sequence). The output error is already within one coarse unit by
 reference cycle 8, but the deskew is settled only at lock.
 

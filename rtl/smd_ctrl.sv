@@ -493,7 +493,12 @@ module smd_ctrl (
             default: plan_state = START;
         endcase
 
-        to_override = plan_state == OVERRIDE;
+        // written out from the registers alone, so that the register port's force_pass,
+        // which has no say in it, is kept off the decoder's input select
+        to_override = override && !stby_port
+                      && (state == ACQUIRE || state == TRACK || state == OVERRIDE
+                          || (state == MEASURE && pass_port && !meas_req
+                              && !(ovf_port && !pass_repeated)));
     end
 
     // SEARCHES
