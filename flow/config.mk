@@ -8,6 +8,12 @@ export SYNTH_HDL_FRONTEND = slang
 # The core is built on the kit's low-threshold devices, and the logic maps to the same.
 export ASAP7_USE_VT = LVT
 
+# ADDERS
+# The platform maps every adder to a ripple chain of its full-adder cells. Left to Yosys's own
+# techmap, adders and comparators get Brent-Kung carry trees, and the quadrature decode, a
+# multiply, two adds and a division by NF in one ckdiv period, fits the period at the slow corner.
+export ADDER_MAP_FILE =
+
 # CORNERS
 # Synthesis maps at the slow corner, and every repair sees both corners.
 export CORNER          = WC

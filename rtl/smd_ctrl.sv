@@ -290,6 +290,7 @@ module smd_ctrl (
 
     // fine loop
     logic        fine_locked;
+    logic        fine_settled_held;
     logic [2:0]  loss_run;
     logic        loss_down;
     logic [7:0]  timeout_count;
@@ -413,7 +414,9 @@ module smd_ctrl (
         return &valid && !(|at_end) && (width <= SPAN);
     endfunction
 
-    assign trim_done = trim_settled(trim_history, trim_history_end, trim_history_valid);
+    // Both windows' settled flags are kept in flops beside the histories (fine_settled_held
+    // and trim_done), each loaded with the result for the history it goes with. The functions
+    // above give the same from the histories and preset the flags in the cosimulation.
 
     // SEQUENCE
     // Everything but the two votes is decided from registers. A pass_done taken on the edge
@@ -553,7 +556,6 @@ module smd_ctrl (
     // pick among them last, because they reach the logic late in the ckdiv cycle.
     logic [9:0]        total_top;
     logic [4:0][6:0]   multiple;                // 0 to 4 NF
-    logic              settled_held, trim_settled_held;
     logic [HISTORY-2:0][7:0] fine_kept, trim_kept;
     logic signed [7:0] fine_low, fine_high, trim_low, trim_high;
     logic signed [8:0] fine_floor, fine_ceiling, trim_floor, trim_ceiling;
@@ -588,8 +590,6 @@ module smd_ctrl (
         for (int k = 0; k < 5; k++)
             multiple[k] = 7'(k) * 7'(nf);
 
-        settled_held      = fine_settled(fine_history, fine_history_carry, fine_history_valid);
-        trim_settled_held = trim_settled(trim_history, trim_history_end, trim_history_valid);
         for (int i = 0; i < HISTORY - 1; i++) begin
             fine_kept[i] = {3'd0, fine_history[i]};
             trim_kept[i] = 8'($signed(trim_history[i]));
@@ -621,7 +621,7 @@ module smd_ctrl (
                              ? total + fine_size[vote] : total_top;
             quarter_move[vote] = 2'({2'b00, vote_total[9:2]} - {2'b00, total[9:2]} + 10'd1);
 
-            fine_settled_next[vote] = settled_held;
+            fine_settled_next[vote] = fine_settled_held;
             if (fine_step[vote])
                 fine_settled_next[vote] = &fine_history_valid[HISTORY-2:0]
                                           && !(|fine_history_carry[HISTORY-2:0])
@@ -663,7 +663,7 @@ module smd_ctrl (
             trim_codes[vote] = quarter_codes(trim_units[vote], trim_steps[vote], trim_raw[vote],
                                              raw_top, nf);
 
-            trim_settled_next[vote] = trim_settled_held;
+            trim_settled_next[vote] = trim_done;
             if (trim_step[vote])
                 trim_settled_next[vote] = &trim_history_valid[HISTORY-2:0]
                                           && !(|trim_history_end[HISTORY-2:0])
@@ -782,6 +782,7 @@ module smd_ctrl (
             fine_history_carry <= '0;
             fine_history_valid <= '0;
             fine_history       <= '0;
+            fine_settled_held  <= 1'b0;
         end else if (restart_fine) begin
             fine_locked        <= 1'b0;
             lock               <= 1'b0;
@@ -789,6 +790,7 @@ module smd_ctrl (
             timeout_count      <= '0;
             fine_history_carry <= '0;
             fine_history_valid <= '0;
+            fine_settled_held  <= 1'b0;
         end else if (plan_clear || lost_vote) begin
             fine_locked <= 1'b0;
             lock        <= 1'b0;
@@ -801,6 +803,7 @@ module smd_ctrl (
                 fine_history_carry <= {fine_history_carry[HISTORY-2:0], shift_carry[pd_late]};
                 fine_history_valid <= {fine_history_valid[HISTORY-2:0], 1'b1};
             end
+            fine_settled_held <= fine_settled_next[pd_late];
             if (!fine_locked)
                 timeout_count <= timeout_count + 1'b1;
             if (fine_settled_next[pd_late])
@@ -820,10 +823,13 @@ module smd_ctrl (
             trim_history_end   <= '0;
             trim_history_valid <= '0;
             trim_history       <= '0;
+            trim_done          <= 1'b0;
         end else if (release_override || to_override) begin
             trim_history_end   <= '0;
             trim_history_valid <= '0;
+            trim_done          <= 1'b0;
         end else if (accept_now && trim_step[qd_late]) begin
+            trim_done          <= trim_settled_next[qd_late];
             trim_history       <= {trim_history[HISTORY-2:0], clamp_offset[qd_late]};
             trim_history_end   <= {trim_history_end[HISTORY-2:0], clamp_end[qd_late]};
             trim_history_valid <= {trim_history_valid[HISTORY-2:0], 1'b1};

@@ -121,6 +121,8 @@ module smd_ctrl_cosim #(
         ctrl.trim_history_end       = 6'(trim_end);
         ctrl.trim_history_valid     = 6'(trim_valid);
         ctrl.cal_fail               = 1'(cal_fail);
+        ctrl.fine_settled_held      = ctrl.fine_settled(fine_history, 6'(carry), 6'(valid));
+        ctrl.trim_done              = ctrl.trim_settled(trim_history, 6'(trim_end), 6'(trim_valid));
         ctrl.run_req                = 1'b1;
         ctrl.q_trim                 = 1'b1;
         set_port(coarse);
@@ -161,6 +163,7 @@ module smd_ctrl_cosim #(
             ctrl.trim_search.reversals  = 2'd3;
             ctrl.trim_history           = {6{7'(Q_OFF)}};
             ctrl.trim_history_valid     = '1;
+            ctrl.trim_done              = 1'b1;
             set_port(PRESET_C);
         end
     end
