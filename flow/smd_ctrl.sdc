@@ -58,15 +58,11 @@ set_input_delay {*}$outside -min [expr {6 * $reference - $tree_late}] [get_ports
 
 # stby_sync, pass_done, c_code and c_ovf meet a register at the port and are acted on one edge
 # later, so each needs only that register's setup within the edge that first sees it.
-# stby_sync comes from a flop of rtm on every rise of ck_r, so it can move one reference cycle
-# before the edge or on the very rise that makes ckdiv, about one inverter ahead of ckdiv.
-set_input_delay {*}$outside -max [expr {2000 - $reference - $tree_early}] [get_ports stby_sync]
-set_input_delay {*}$outside -min [expr {-10 - $tree_late}] [get_ports stby_sync]
-
-# pass_done rises on a rise of ck_r at the end of samp, at any phase after standby, a few gates
-# behind its flop.
-set_input_delay {*}$outside -max [expr {2000 - $reference + 20 - $tree_early}] [get_ports pass_done]
-set_input_delay {*}$outside -min [expr {-10 - $tree_late}] [get_ports pass_done]
+# stby_sync and pass_done leave rtm through flops that load on every rise of ck_r but the one
+# that makes ckdiv (rtm, flops xso and xdo), so each moves between the next rise after the
+# edge and the rise one reference cycle before the following edge, 40 ps behind that rise.
+set_input_delay {*}$outside -max [expr {2000 - $reference + 40 - $tree_early}] [get_ports {stby_sync pass_done}]
+set_input_delay {*}$outside -min [expr {$reference - 10 - $tree_late}] [get_ports {stby_sync pass_done}]
 
 # edet loads c_code and c_ovf on the fall of ck_r half a cycle before pass_done rises. 40 ps is
 # left for edet's own load.

@@ -528,7 +528,7 @@ module smd_ctrl (
     logic [4:0]        load_c, load_f;
     logic signed [6:0] load_offset;
     logic [9:0]        total;                   // c * NF + f
-    logic signed [8:0] raw, raw_top;            // a quarter of the total, plus q_off
+    logic signed [8:0] raw_top;                 // 16 NF - 1, the top of the decode
     logic              loading;
 
     always @(*) begin
@@ -547,7 +547,6 @@ module smd_ctrl (
             load_offset = trim_offset;
         end
         total   = 10'(load_c) * 10'(nf) + 10'(load_f);
-        raw     = $signed({1'b0, total[9:2]}) + load_offset;
         raw_top = $signed({nf, 4'b0000}) - 9'sd1;
     end
 
@@ -572,7 +571,6 @@ module smd_ctrl (
     logic signed [7:0] sum;
     logic [1:0][6:0]   clamp_offset, vote_offset;
     logic [1:0]        clamp_end, trim_settled_next;
-    logic signed [3:0] trim_move [2];           // -4 to +4
     logic signed [8:0] trim_raw [2];
     logic [2:0][7:0]   trim_codes [2];          // for a quarter move of -1, 0 and +1
     logic signed [5:0] trim_units [2], trim_steps [2];
@@ -656,9 +654,9 @@ module smd_ctrl (
                 clamp_offset[vote] = sum[6:0];
             clamp_end[vote]   = (sum <= Q_LOW) || (sum >= Q_HIGH);
             vote_offset[vote] = trim_step[vote] ? clamp_offset[vote] : trim_offset;
-            trim_move[vote]   = 4'(vote_offset[vote] - trim_offset);
             // one decoder for each trim vote, the first also for the codes loaded
-            trim_raw[vote] = loading ? raw : raw + trim_move[vote];
+            trim_raw[vote] = $signed({1'b0, total[9:2]})
+                             + (loading ? load_offset : $signed(vote_offset[vote]));
             {trim_units[vote], trim_steps[vote]} = split_units(trim_raw[vote], raw_top, nf);
             trim_codes[vote] = quarter_codes(trim_units[vote], trim_steps[vote], trim_raw[vote],
                                              raw_top, nf);
