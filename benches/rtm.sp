@@ -1,7 +1,7 @@
 rtm retiming: divider, decision capture, measure pass, standby and code-load synchronisers
 .param tck=250p
 .param tedge=15p
-.param tend={105*tck}
+.param tend={113*tck}
 .csparam tck={tck}
 .csparam tend={tend}
 
@@ -35,18 +35,21 @@ vpd pds 0 pulse(0 {vdd} {tck/2+25p} {tedge} {tedge} {tck-tedge} {3*tck})
 vqd qds 0 pulse(0 {vdd} {1.3*tck} {tedge} {tedge} {2*tck-tedge} {5*tck})
 
 * CONTROLS
-* Two measure requests, one upd toggle each way and a run_req drop. The four standby exits
-* fall just after the sampling edge (0.12 and 0.09 tck after the source edge) and just before
-* it (0.12 and 0.03 tck before), two while ckdiv is high, one while it is low and one at its
-* rising edge.
+* Two measure requests, one upd toggle each way and a run_req drop. The source rises at
+* 12.5 tck for the first ckdiv edge and every 8 tck after it. Each request and run_req edge
+* follows one of those edges by 0.3 tck (early, about 20 ps after ckdiv) or 1.8 tck (late,
+* about 400 ps after ckdiv). The four standby exits fall just after the sampling edge (0.12
+* and 0.09 tck after the source edge) and just before it (0.12 and 0.03 tck before), two while
+* ckdiv is high, one while it is low and one at its rising edge. run_req comes back high just
+* before the third standby entry, so run is high for one cycle before that entry takes it.
 vrst rsts 0 pwl(0 0 {8.8*tck} 0 {8.8*tck+tedge} {vdd})
-vmr mrs 0 pwl(0 0 {12.8*tck} 0 {12.8*tck+tedge} {vdd} {18.8*tck} {vdd} {18.8*tck+tedge} 0
-+ {20.8*tck} 0 {20.8*tck+tedge} {vdd} {26.8*tck} {vdd} {26.8*tck+tedge} 0)
-vsb sbs 0 pwl(0 0 {30.8*tck} 0 {30.8*tck+tedge} {vdd} {46.62*tck} {vdd} {46.62*tck+tedge} 0
-+ {62.8*tck} 0 {62.8*tck+tedge} {vdd} {70.38*tck} {vdd} {70.38*tck+tedge} 0
-+ {85.8*tck} 0 {85.8*tck+tedge} {vdd} {89.59*tck} {vdd} {89.59*tck+tedge} 0
-+ {95.8*tck} 0 {95.8*tck+tedge} {vdd} {99.47*tck} {vdd} {99.47*tck+tedge} 0)
-vrr rrs 0 pwl(0 {vdd} {78.8*tck} {vdd} {78.8*tck+tedge} 0 {82.8*tck} 0 {82.8*tck+tedge} {vdd})
+vmr mrs 0 pwl(0 0 {14.3*tck} 0 {14.3*tck+tedge} {vdd} {20.8*tck} {vdd} {20.8*tck+tedge} 0
++ {28.8*tck} 0 {28.8*tck+tedge} {vdd} {36.8*tck} {vdd} {36.8*tck+tedge} 0)
+vsb sbs 0 pwl(0 0 {38.8*tck} 0 {38.8*tck+tedge} {vdd} {54.62*tck} {vdd} {54.62*tck+tedge} 0
++ {70.8*tck} 0 {70.8*tck+tedge} {vdd} {78.38*tck} {vdd} {78.38*tck+tedge} 0
++ {93.8*tck} 0 {93.8*tck+tedge} {vdd} {97.59*tck} {vdd} {97.59*tck+tedge} 0
++ {103.8*tck} 0 {103.8*tck+tedge} {vdd} {107.47*tck} {vdd} {107.47*tck+tedge} 0)
+vrr rrs 0 pwl(0 {vdd} {86.3*tck} {vdd} {86.3*tck+tedge} 0 {92.8*tck} 0 {92.8*tck+tedge} {vdd})
 
 rpd pds pda {100*kr}
 rqd qds qda {100*kr}
@@ -69,14 +72,15 @@ xdrr rra run_req vdd vss rtmtb_drv
 
 * LOGIC
 * ckdiv enters the logic through its bridge, as in the core. The toggle stands in for the
-* logic's upd register: it moves 50 ps after each rising ckdiv edge taken while the request
-* is high (one edge up, one down), and an lbuf carries upd into rtm.
+* logic's upd register: it moves on each rising ckdiv edge taken while the request is high,
+* rising 400 ps after its edge (the routed logic's arrival at the slow corner) and falling
+* 20 ps after the next, and an lbuf carries upd into rtm.
 vuq uqs 0 pwl(0 0 {17.5*tck} 0 {17.5*tck+tedge} {vdd} {21.5*tck} {vdd} {21.5*tck+tedge} 0
 + {25.5*tck} 0 {25.5*tck+tedge} {vdd} {29.5*tck} {vdd} {29.5*tck+tedge} 0)
 alogin [ckdiv uqs] [dckdiv dupq] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 aupd dupq dckdiv null null dupd null logic_upd
-.model logic_upd d_tff clk_delay=1p rise_delay=49p fall_delay=49p ic=0
+.model logic_upd d_tff clk_delay=1p rise_delay=399p fall_delay=19p ic=0
 alogout [dupd] [updl] to_core
 .model to_core dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=15p t_fall=15p
 Cupdl updl vss {0.15f*kc}
@@ -155,13 +159,17 @@ if reset_ckdiv gt vh
 end
 
 * DIVIDER AND CAPTURE
-* Every ckdiv rising edge: period, edge after ckr, and both decisions taken at the falling
-* edge half a cycle before and still held just before the next capture opens. The ninth edge
-* is the last one whose hold check falls inside the run.
+* Every ckdiv rising edge: period, edge after ckr, pd_late taken at the falling edge in count 1
+* (2.5 cycles before the edge) and qd_late at the one in count 2 (1.5 cycles before). Each
+* latch output must stay on the level taken from 0.4 cycle after its closing edge to the
+* opening in the same count of the next period, 7.5 cycles later, so it can move only in its
+* own count. Each gate must stay low over the same span, which starts once the gate has fallen
+* and ends at the next opening.
 let t1 = 2*tck
 meas tran t_rel when v(rstn)=v(half) rise=1 td=$&t1
 meas tran div_fall when v(ckdiv)=v(half) fall=2 td=$&t_rel
 let captures = 0
+let gate_max = 0
 let ckdiv_period_max = 0
 let ckdiv_period_min = 1
 let i = 1
@@ -192,25 +200,52 @@ while i le 9
     let ckdiv_duty = (div_fall - t_div2)/(t_div - t_div2)
   end
   let t_fall = t_div - frac((t_div - ckr_fall)/tck)*tck
-  let t_dec = t_fall - 30p
-  let t_hold = t_div + 6.8*tck
+  let t_close_p = t_fall - 2*tck
+  let t_close_q = t_fall - tck
+  if i eq 2
+    let xpc_close_to_ckdiv_ps = (t_div - t_close_p)*1e12
+    let xqc_close_to_ckdiv_ps = (t_div - t_close_q)*1e12
+    let t1 = t_close_p - 0.2*tck
+    meas tran gp_fall when v(xrtm.gp)=v(half) fall=1 td=$&t1
+    let t1 = t_close_q - 0.2*tck
+    meas tran gq_fall when v(xrtm.gq)=v(half) fall=1 td=$&t1
+    let gp_close_to_ckdiv_ps = (t_div - gp_fall)*1e12
+    let gq_close_to_ckdiv_ps = (t_div - gq_fall)*1e12
+  end
+  let t_dec = t_close_p - 30p
   meas tran pd_want find v(pdi) at=$&t_dec
+  let t_dec = t_close_q - 30p
   meas tran qd_want find v(qdi) at=$&t_dec
-  meas tran pd_now find v(pd_late) at=$&t_div
-  meas tran qd_now find v(qd_late) at=$&t_div
-  meas tran pd_held find v(pd_late) at=$&t_hold
-  meas tran qd_held find v(qd_late) at=$&t_hold
-  if ((pd_want gt vh) ne (pd_now gt vh)) or ((pd_want gt vh) ne (pd_held gt vh))
+  let t1 = t_close_p + 0.4*tck
+  let t2 = t_close_p + 7.4*tck
+  meas tran pd_min min v(pd_late) from=$&t1 to=$&t2
+  meas tran pd_max max v(pd_late) from=$&t1 to=$&t2
+  meas tran gp_max max v(xrtm.gp) from=$&t1 to=$&t2
+  let t1 = t_close_q + 0.4*tck
+  let t2 = t_close_q + 7.4*tck
+  meas tran qd_min min v(qd_late) from=$&t1 to=$&t2
+  meas tran qd_max max v(qd_late) from=$&t1 to=$&t2
+  meas tran gq_max max v(xrtm.gq) from=$&t1 to=$&t2
+  if ((pd_want gt vh) and (pd_min lt vh)) or ((pd_want le vh) and (pd_max gt vh))
     let fail = fail + 1
-    echo "rtm check missed: pd_late at ckdiv edge $&i"
+    echo "rtm check missed: pd_late taken or held wrong for ckdiv edge $&i"
   end
-  if ((qd_want gt vh) ne (qd_now gt vh)) or ((qd_want gt vh) ne (qd_held gt vh))
+  if ((qd_want gt vh) and (qd_min lt vh)) or ((qd_want le vh) and (qd_max gt vh))
     let fail = fail + 1
-    echo "rtm check missed: qd_late at ckdiv edge $&i"
+    echo "rtm check missed: qd_late taken or held wrong for ckdiv edge $&i"
   end
+  let gate_max = (gp_max gt gate_max)*gp_max + (gp_max le gate_max)*gate_max
+  let gate_max = (gq_max gt gate_max)*gq_max + (gq_max le gate_max)*gate_max
   let captures = captures + 1
   let t_prev = t_div
   let i = i + 1
+end
+* A latch switch starts to conduct near a third of the supply, so a gate bump of a tenth of it
+* leaves the closed latch with margin.
+let gate_glitch_pct = 100*gate_max/v(vddr)[0]
+if gate_glitch_pct ge 10
+  let fail = fail + 1
+  echo "rtm check missed: capture gate glitch"
 end
 if outside(ckdiv_duty, 0.48, 0.52)
   let fail = fail + 1
@@ -279,7 +314,8 @@ end
 
 * MEASURE PASSES AND STANDBY EXITS
 * Cases 0 and 1 start from meas_req (case 0 follows reset, so pass_done has no falling edge),
-* cases 2 to 5 from stby falling.
+* cases 2 to 5 from stby falling. A pass starts on the falling edge after the second rise of
+* ck_r that follows the ckdiv edge launching meas_req.
 meas tran start0 when v(meas_req)=v(half) rise=1 td=$&t_rel
 meas tran start1 when v(meas_req)=v(half) rise=2 td=$&t_rel
 meas tran start2 when v(stby)=v(half) fall=1 td=$&t_rel
@@ -353,6 +389,14 @@ while j le 5
     echo "rtm check missed: not exactly one pr, case $&j"
   end
 
+  if j le 1
+    let t1 = t0 - 4*tck
+    meas tran t_src when v(ckdiv)=v(half) rise=1 td=$&t1
+    if outside((p_rise - t_src)/tck, 2.2, 2.8)
+      let fail = fail + 1
+      echo "rtm check missed: pass not on the fall after the second rise, case $&j"
+    end
+  end
   if j eq 1
     let meas_to_pass_cycles = (p_rise - t0)/tck
     let pass_delay_ps = frac((p_rise - ckr_fall)/tck)*tck*1e12
@@ -434,10 +478,6 @@ meas tran l_fall when v(ldt)=v(half) fall=1 td=$&u_fall
 let ldt_cycles_rise = (l_rise - u_rise)/tck
 let ldt_cycles_fall = (l_fall - u_fall)/tck
 let ldt_delay_ps = frac((l_rise - ckr_rise)/tck)*tck*1e12
-if outside(ldt_cycles_rise, 1, 2.5) or outside(ldt_cycles_fall, 1, 2.5)
-  let fail = fail + 1
-  echo "rtm check missed: ldt latency"
-end
 if outside(frac((l_rise - ckr_rise)/tck), 0, 0.35) or outside(frac((l_fall - ckr_rise)/tck), 0, 0.35)
   let fail = fail + 1
   echo "rtm check missed: ldt not on a rising edge"
@@ -446,7 +486,8 @@ end
 * CODE LATENCY
 * ck_r cycles from the ckdiv edge that toggled upd to the ldt edge, plus one. ldt moves early
 * in its cycle (checked above) and the registers load later in that cycle, so the count runs
-* to the first p0 with the new code, which is how the model counts its code latency.
+* to the first p0 with the new code, which is how the model counts its code latency. upd rises
+* late and falls early, and both must give 3 cycles (ldt on the second rise after the edge).
 let code_latency_cycles = 0
 let updates = vector(2)
 let updates[0] = u_rise
@@ -460,19 +501,25 @@ while j le 1
   let t_ldt = loads[j]
   let t1 = t_upd - 4*tck
   meas tran t_src when v(ckdiv)=v(half) rise=1 td=$&t1
-  if outside((t_upd - t_src)/tck, 0.1, 0.6)
+  if outside((t_upd - t_src)/tck, 0.05, 1.84)
     let fail = fail + 1
     echo "rtm check missed: upd toggle $&j not after a ckdiv edge"
   end
   let cycles = floor((t_ldt - ckr_rise)/tck) - floor((t_src - ckr_rise)/tck) + 1
+  if cycles ne 3
+    let fail = fail + 1
+    echo "rtm check missed: code latency of upd toggle $&j"
+  end
   let code_latency_cycles = (cycles gt code_latency_cycles)*cycles + (cycles le code_latency_cycles)*code_latency_cycles
   let j = j + 1
 end
 
-* HOLD MARGINS
-* Time from the phase that closes a master to the change of the flop or latch feeding it, at
-* a rising edge (u1 into the second ldt flop) and a falling edge (pass into the samp latch).
-meas tran h_data when v(xrtm.u1)=v(half) rise=1 td=$&u_rise
+* HOLD AND SETUP MARGINS
+* Hold: time from the phase that closes a master to the change of the flop or latch feeding
+* it, at a rising edge (s1 into the second standby flop) and a falling edge (pass into the
+* samp latch). Setup: time from the late upd and from the rise of load to the phase that
+* closes the upd flop's master on the rise that takes upd.
+meas tran h_data when v(xrtm.s1)=v(half) rise=1 td=$&t_rel
 let t1 = h_data - 0.3*tck
 meas tran h_clock when v(xrtm.ckn)=v(half) fall=1 td=$&t1
 let hold_margin_rise_ps = (h_data - h_clock)*1e12
@@ -480,21 +527,38 @@ meas tran h_data when v(xrtm.passb)=v(half) rise=1 td=$&start1
 let t1 = h_data - 0.3*tck
 meas tran h_clock when v(xrtm.ckn)=v(half) rise=1 td=$&t1
 let hold_margin_fall_ps = (h_data - h_clock)*1e12
+meas tran s_clock when v(xrtm.ckn)=v(half) fall=1 td=$&u_rise
+let upd_setup_ps = (s_clock - u_rise)*1e12
+let t1 = s_clock - 0.9*tck
+meas tran s_data when v(xrtm.load)=v(half) rise=1 td=$&t1
+let load_setup_ps = (s_clock - s_data)*1e12
+if (upd_setup_ps le 0) or (load_setup_ps le 0)
+  let fail = fail + 1
+  echo "rtm check missed: upd flop setup"
+end
 
 * RUN REQUEST
+* run moves on the falling edge after the second rise of ck_r that follows the ckdiv edge
+* launching run_req (late for the drop, early for the return).
 meas tran q_fall when v(run_req)=v(half) fall=1 td=$&t_rel
 meas tran q_rise when v(run_req)=v(half) rise=1 td=$&q_fall
 meas tran rq_fall when v(run)=v(half) fall=1 td=$&q_fall
 meas tran rq_rise when v(run)=v(half) rise=1 td=$&q_rise
-if outside((rq_fall - q_fall)/tck, 0, 1.5) or outside(frac((rq_fall - ckr_fall)/tck), 0, 0.35)
+let t1 = q_fall - 4*tck
+meas tran t_src when v(ckdiv)=v(half) rise=1 td=$&t1
+let run_fall_cycles = (rq_fall - t_src)/tck
+let t1 = q_rise - 4*tck
+meas tran t_src when v(ckdiv)=v(half) rise=1 td=$&t1
+let run_rise_cycles = (rq_rise - t_src)/tck
+if outside(run_fall_cycles, 2.2, 2.8) or outside(frac((rq_fall - ckr_fall)/tck), 0, 0.35)
   let fail = fail + 1
   echo "rtm check missed: run fall after run_req"
 end
-if outside((rq_rise - q_rise)/tck, 0, 1.5) or outside(frac((rq_rise - ckr_fall)/tck), 0, 0.35)
+if outside(run_rise_cycles, 2.2, 2.8) or outside(frac((rq_rise - ckr_fall)/tck), 0, 0.35)
   let fail = fail + 1
   echo "rtm check missed: run rise after run_req"
 end
-let t2 = 88*tck
+let t2 = 93.5*tck
 meas tran pass_runreq max v(pass) from=$&q_fall to=$&t2
 if pass_runreq gt vh
   let fail = fail + 1
@@ -503,10 +567,10 @@ end
 
 * SUPPLY POWER
 * One divided period each, in standby and running with no pass.
-let t1 = 36*tck
-let t2 = 44*tck
-let t3 = 54*tck
-let t4 = 62*tck
+let t1 = 44*tck
+let t2 = 52*tck
+let t3 = 62*tck
+let t4 = 70*tck
 meas tran i_standby avg i(vddr) from=$&t1 to=$&t2
 meas tran i_active avg i(vddr) from=$&t3 to=$&t4
 let p_standby_uw = -i_standby*v(vddr)[0]*1e6
@@ -523,6 +587,11 @@ echo "ckdiv_duty = $&ckdiv_duty"
 echo "ckdiv_delay_ps = $&ckdiv_delay_ps"
 echo "ckdiv_glitch_pct = $&ckdiv_glitch_pct"
 echo "capture_checks = $&captures"
+echo "gate_glitch_pct = $&gate_glitch_pct"
+echo "xpc_close_to_ckdiv_ps = $&xpc_close_to_ckdiv_ps"
+echo "xqc_close_to_ckdiv_ps = $&xqc_close_to_ckdiv_ps"
+echo "gp_close_to_ckdiv_ps = $&gp_close_to_ckdiv_ps"
+echo "gq_close_to_ckdiv_ps = $&gq_close_to_ckdiv_ps"
 echo "pass_width_cycles = $&pass_width_max"
 echo "samp_width_cycles = $&samp_width_max"
 echo "meas_to_pass_cycles = $&meas_to_pass_cycles"
@@ -531,6 +600,10 @@ echo "samp_delay_ps = $&samp_delay_ps"
 echo "run_delay_ps = $&run_delay_ps"
 echo "hold_margin_rise_ps = $&hold_margin_rise_ps"
 echo "hold_margin_fall_ps = $&hold_margin_fall_ps"
+echo "upd_setup_ps = $&upd_setup_ps"
+echo "load_setup_ps = $&load_setup_ps"
+echo "run_fall_cycles = $&run_fall_cycles"
+echo "run_rise_cycles = $&run_rise_cycles"
 echo "stby_sync_cycles_max = $&stby_sync_cycles_max"
 echo "stby_to_run_cycles_min = $&stby_to_run_cycles_min"
 echo "stby_to_run_cycles_max = $&stby_to_run_cycles_max"

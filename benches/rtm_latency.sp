@@ -1,7 +1,7 @@
 rtm latencies: standby exit to pass and code load, the figures that the phase-domain model takes
 .param tck=250p
 .param tedge=15p
-.param tend={81*tck}
+.param tend={89*tck}
 .csparam tck={tck}
 .csparam tend={tend}
 
@@ -35,50 +35,58 @@ vpd pds 0 pulse(0 {vdd} {tck/2+25p} {tedge} {tedge} {tck-tedge} {3*tck})
 vqd qds 0 pulse(0 {vdd} {1.3*tck} {tedge} {tedge} {2*tck-tedge} {5*tck})
 
 * CONTROLS
-* Reset and the two upd toggles as in benches/rtm.sp, then its four standby exits, each moved
-* earlier by whole divided periods so that it keeps its phase against ck_r and ckdiv. No
-* measure request and no run_req drop: the model takes neither from this deck.
+* Reset as in benches/rtm.sp, two measure requests and two upd toggles from the logic below,
+* then the four standby exits of benches/rtm.sp, each moved by whole divided periods so that
+* it keeps its phase against ck_r and ckdiv. No run_req drop: the model does not take it.
 vrst rsts 0 pwl(0 0 {8.8*tck} 0 {8.8*tck+tedge} {vdd})
-vmr mrs 0 0
-vsb sbs 0 pwl(0 0 {30.8*tck} 0 {30.8*tck+tedge} {vdd} {38.62*tck} {vdd} {38.62*tck+tedge} 0
-+ {46.8*tck} 0 {46.8*tck+tedge} {vdd} {54.38*tck} {vdd} {54.38*tck+tedge} 0
-+ {61.8*tck} 0 {61.8*tck+tedge} {vdd} {65.59*tck} {vdd} {65.59*tck+tedge} 0
-+ {71.8*tck} 0 {71.8*tck+tedge} {vdd} {75.47*tck} {vdd} {75.47*tck+tedge} 0)
+vsb sbs 0 pwl(0 0 {38.8*tck} 0 {38.8*tck+tedge} {vdd} {46.62*tck} {vdd} {46.62*tck+tedge} 0
++ {54.8*tck} 0 {54.8*tck+tedge} {vdd} {62.38*tck} {vdd} {62.38*tck+tedge} 0
++ {69.8*tck} 0 {69.8*tck+tedge} {vdd} {73.59*tck} {vdd} {73.59*tck+tedge} 0
++ {79.8*tck} 0 {79.8*tck+tedge} {vdd} {83.47*tck} {vdd} {83.47*tck+tedge} 0)
 vrr rrs 0 {vdd}
 
 rpd pds pda {100*kr}
 rqd qds qda {100*kr}
 rrst rsts rsta {100*kr}
-rmr mrs mra {100*kr}
 rsb sbs sba {100*kr}
 rrr rrs rra {100*kr}
 Cpda pda vss {0.15f*kc}
 Cqda qda vss {0.15f*kc}
 Crsta rsta vss {0.15f*kc}
-Cmra mra vss {0.15f*kc}
 Csba sba vss {0.15f*kc}
 Crra rra vss {0.15f*kc}
 xdpd pda pdi vdd vss rtmtb_drv
 xdqd qda qdi vdd vss rtmtb_drv
 xdrst rsta rstn vdd vss rtmtb_drv
-xdmr mra meas_req vdd vss rtmtb_drv
 xdsb sba stby vdd vss rtmtb_drv
 xdrr rra run_req vdd vss rtmtb_drv
 
 * LOGIC
-* ckdiv enters the logic through its bridge, as in the core. The toggle stands in for the
-* logic's upd register: it moves 50 ps after each rising ckdiv edge taken while the request
-* is high (one edge up, one down), and an lbuf carries upd into rtm.
+* ckdiv enters the logic through its bridge, as in the core. The toggles stand in for the
+* logic's upd and meas_req registers, each moving on a rising ckdiv edge taken while its
+* request is high, and lbufs carry them into rtm. upd rises 400 ps after its edge, the routed
+* logic's arrival at the slow corner, and falls 20 ps after the next one. meas_req rises 400 ps
+* after an edge, falls a period later, and rises and falls again 20 ps after later edges.
 vuq uqs 0 pwl(0 0 {17.5*tck} 0 {17.5*tck+tedge} {vdd} {21.5*tck} {vdd} {21.5*tck+tedge} 0
 + {25.5*tck} 0 {25.5*tck+tedge} {vdd} {29.5*tck} {vdd} {29.5*tck+tedge} 0)
-alogin [ckdiv uqs] [dckdiv dupq] to_logic
+vmq mqs 0 pwl(0 0 {9.5*tck} 0 {9.5*tck+tedge} {vdd} {21.5*tck} {vdd} {21.5*tck+tedge} 0)
+vnq nqs 0 pwl(0 0 {25.5*tck} 0 {25.5*tck+tedge} {vdd} {37.5*tck} {vdd} {37.5*tck+tedge} 0)
+alogin [ckdiv uqs mqs nqs] [dckdiv dupq dmlq dmeq] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 aupd dupq dckdiv null null dupd null logic_upd
-.model logic_upd d_tff clk_delay=1p rise_delay=49p fall_delay=49p ic=0
-alogout [dupd] [updl] to_core
+.model logic_upd d_tff clk_delay=1p rise_delay=399p fall_delay=19p ic=0
+amlate dmlq dckdiv null null dmlate null logic_late
+.model logic_late d_tff clk_delay=1p rise_delay=398p fall_delay=398p ic=0
+amearly dmeq dckdiv null null dmearly null logic_early
+.model logic_early d_tff clk_delay=1p rise_delay=18p fall_delay=18p ic=0
+amor [dmlate dmearly] dmeas logic_or
+.model logic_or d_or rise_delay=1p fall_delay=1p
+alogout [dupd dmeas] [updl measl] to_core
 .model to_core dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=15p t_fall=15p
 Cupdl updl vss {0.15f*kc}
+Cmeasl measl vss {0.15f*kc}
 xbupd updl upd vdd vss lbuf
+xbmeas measl meas_req vdd vss lbuf
 
 * DEVICE UNDER TEST
 xrtm ckr pdi qdi stby rstn meas_req run_req upd ckdiv pd_late qd_late run pass samp ldt stby_sync pass_done vddr vss rtm
@@ -165,22 +173,52 @@ if stby_to_pass_cycles_max gt 3
   echo "rtm check missed: pass starts later than cycle 3 after stby falls"
 end
 
+* MEASURE PASSES
+* A pass starts on the falling edge after the second rise of ck_r that follows the ckdiv edge
+* launching meas_req, whether meas_req comes 400 ps or 20 ps after that edge.
+meas tran m_late when v(meas_req)=v(half) rise=1 td=$&t_rel
+meas tran m_early when v(meas_req)=v(half) rise=2 td=$&t_rel
+let requests = vector(2)
+let requests[0] = m_late
+let requests[1] = m_early
+let meas_to_pass_cycles_min = 100
+let meas_to_pass_cycles_max = 0
+let j = 0
+while j le 1
+  let t0 = requests[j]
+  let t1 = t0 - 4*tck
+  meas tran t_src when v(ckdiv)=v(half) rise=1 td=$&t1
+  meas tran p_rise when v(pass)=v(half) rise=1 td=$&t0
+  let cycles = (p_rise - t_src)/tck
+  if outside((t0 - t_src)/tck, 0.05, 1.84)
+    let fail = fail + 1
+    echo "rtm check missed: meas_req rise $&j not after a ckdiv edge"
+  end
+  if outside(cycles, 2.2, 2.8) or outside(frac((p_rise - ckr_fall)/tck), 0, 0.35)
+    let fail = fail + 1
+    echo "rtm check missed: pass not on the fall after the second rise, request $&j"
+  end
+  let meas_to_pass_cycles_min = (cycles lt meas_to_pass_cycles_min)*cycles + (cycles ge meas_to_pass_cycles_min)*meas_to_pass_cycles_min
+  let meas_to_pass_cycles_max = (cycles gt meas_to_pass_cycles_max)*cycles + (cycles le meas_to_pass_cycles_max)*meas_to_pass_cycles_max
+  let j = j + 1
+end
+
 * CODE LATENCY
 * Counted as in benches/rtm.sp: ck_r cycles from the ckdiv edge that toggled upd to the ldt
-* edge, plus one.
+* edge, plus one. upd rises 400 ps and falls 20 ps after its edge, and ldt must move on the
+* second rise of ck_r after the edge in both cases.
 meas tran u_rise when v(upd)=v(half) rise=1 td=$&t_rel
 meas tran u_fall when v(upd)=v(half) fall=1 td=$&t_rel
 meas tran l_rise when v(ldt)=v(half) rise=1 td=$&u_rise
 meas tran l_fall when v(ldt)=v(half) fall=1 td=$&u_fall
-if outside((l_rise - u_rise)/tck, 1, 2.5) or outside((l_fall - u_fall)/tck, 1, 2.5)
-  let fail = fail + 1
-  echo "rtm check missed: ldt latency"
-end
 if outside(frac((l_rise - ckr_rise)/tck), 0, 0.35) or outside(frac((l_fall - ckr_rise)/tck), 0, 0.35)
   let fail = fail + 1
   echo "rtm check missed: ldt not on a rising edge"
 end
 let code_latency_cycles = 0
+let code_latency_cycles_min = 100
+let upd_after_ckdiv_ps_max = 0
+let upd_after_ckdiv_ps_min = 1
 let updates = vector(2)
 let updates[0] = u_rise
 let updates[1] = u_fall
@@ -193,19 +231,33 @@ while j le 1
   let t_ldt = loads[j]
   let t1 = t_upd - 4*tck
   meas tran t_src when v(ckdiv)=v(half) rise=1 td=$&t1
-  if outside((t_upd - t_src)/tck, 0.1, 0.6)
+  if outside((t_upd - t_src)/tck, 0.05, 1.84)
     let fail = fail + 1
     echo "rtm check missed: upd toggle $&j not after a ckdiv edge"
   end
+  let after = t_upd - t_src
+  let upd_after_ckdiv_ps_max = (after gt upd_after_ckdiv_ps_max)*after + (after le upd_after_ckdiv_ps_max)*upd_after_ckdiv_ps_max
+  let upd_after_ckdiv_ps_min = (after lt upd_after_ckdiv_ps_min)*after + (after ge upd_after_ckdiv_ps_min)*upd_after_ckdiv_ps_min
   let cycles = floor((t_ldt - ckr_rise)/tck) - floor((t_src - ckr_rise)/tck) + 1
   let code_latency_cycles = (cycles gt code_latency_cycles)*cycles + (cycles le code_latency_cycles)*code_latency_cycles
+  let code_latency_cycles_min = (cycles lt code_latency_cycles_min)*cycles + (cycles ge code_latency_cycles_min)*code_latency_cycles_min
   let j = j + 1
 end
+if code_latency_cycles ne code_latency_cycles_min
+  let fail = fail + 1
+  echo "rtm check missed: code latency differs between the late and the early upd"
+end
+let upd_after_ckdiv_ps_max = upd_after_ckdiv_ps_max*1e12
+let upd_after_ckdiv_ps_min = upd_after_ckdiv_ps_min*1e12
 
 * SUMMARY
 echo "stby_to_pass_cycles_min = $&stby_to_pass_cycles_min"
 echo "stby_to_pass_cycles_max = $&stby_to_pass_cycles_max"
 echo "code_latency_cycles = $&code_latency_cycles"
+echo "upd_after_ckdiv_ps_min = $&upd_after_ckdiv_ps_min"
+echo "upd_after_ckdiv_ps_max = $&upd_after_ckdiv_ps_max"
+echo "meas_to_pass_cycles_min = $&meas_to_pass_cycles_min"
+echo "meas_to_pass_cycles_max = $&meas_to_pass_cycles_max"
 echo "rtm_fail = $&fail"
 .endc
 .end

@@ -4,17 +4,17 @@
 Npck ckrb ckr vdd vdd pmos_lvt l=20n nfin=2      $ standard clock input
 Nnck ckrb ckr vss vss nmos_lvt l=20n nfin=2      $ standard clock input
 Cckrb ckrb vss {0.15f*kc}
-Npt ck ckrb vdd vdd pmos_lvt l=20n nfin=6        $ 13 flops, 3 latches and the ckn stage
-Nnt ck ckrb vss vss nmos_lvt l=20n nfin=6        $ 13 flops, 3 latches and the ckn stage
+Npt ck ckrb vdd vdd pmos_lvt l=20n nfin=6        $ 11 flops, 3 latches, 2 gates and ckn
+Nnt ck ckrb vss vss nmos_lvt l=20n nfin=6        $ 11 flops, 3 latches, 2 gates and ckn
 Cck ck vss {0.15f*kc}
 Npn ckn ck vdd vdd pmos_lvt l=20n nfin=8         $ fast stage keeps the phase skew under clock-to-q
 Nnn ckn ck vss vss nmos_lvt l=20n nfin=8         $ fast stage keeps the phase skew under clock-to-q
 Cckn ckn vss {0.15f*kc}
 
 * RESET
-* rst is rstn inverted, for the clear of the six synchroniser flops.
-Nprs rst rstn vdd vdd pmos_lvt l=20n nfin=2      $ six clear gate pairs, not timing critical
-Nnrs rst rstn vss vss nmos_lvt l=20n nfin=2      $ six clear gate pairs, not timing critical
+* rst is rstn inverted, for the clear of four synchroniser flops and the load enable.
+Nprs rst rstn vdd vdd pmos_lvt l=20n nfin=2      $ five gate pairs, not timing critical
+Nnrs rst rstn vss vss nmos_lvt l=20n nfin=2      $ five gate pairs, not timing critical
 Crst rst vss {0.15f*kc}
 
 * DIVIDER
@@ -74,37 +74,85 @@ Nnb2 d2 c01b q2c vss nmos_lvt l=20n nfin=1       $ select switch, light load
 Cd2 d2 vss {0.15f*kc}
 
 * DECISION CAPTURE
-* Both latches are open while ck is high in the cycle before ckdiv rises (count 3) and close on
-* its falling edge. m0, the master of xd0, shows bit 0 of a count from the falling edge before
-* it to the falling edge inside it, so g can't pulse at the rising edge that ends count 3,
-* before the count has moved on.
-Npg1 gb ck vdd vdd pmos_lvt l=20n nfin=1         $ opening edge is not critical
-Npg2 gb b1 vdd vdd pmos_lvt l=20n nfin=1         $ opening edge is not critical
-Npg3 gb q2 vdd vdd pmos_lvt l=20n nfin=1         $ opening edge is not critical
-Npg4 gb m0 vdd vdd pmos_lvt l=20n nfin=1         $ opening edge is not critical
-Nng1 gb ck g1 vss nmos_lvt l=20n nfin=2          $ four-high stack
-Nng2 g1 b1 g2 vss nmos_lvt l=20n nfin=2          $ four-high stack
-Nng3 g2 q2 g3 vss nmos_lvt l=20n nfin=2          $ four-high stack
-Nng4 g3 m0 vss vss nmos_lvt l=20n nfin=2         $ four-high stack
-Cgb gb vss {0.15f*kc}
-Cg1 g1 vss {0.15f*kc}
-Cg2 g2 vss {0.15f*kc}
-Cg3 g3 vss {0.15f*kc}
-Npgi g gb vdd vdd pmos_lvt l=20n nfin=1          $ drives two latch switches
-Nngi g gb vss vss nmos_lvt l=20n nfin=1          $ drives two latch switches
-Cg g vss {0.15f*kc}
-xpc pdi pd_late pdb g gb vdd vss rtm_lat
-xqc qdi qd_late qdb g gb vdd vss rtm_lat
+* xpc is open while ck is high in count 1 and xqc in count 2, each closing on that falling edge
+* on a gate of its own. The masters m0 and m1 show bits 0 and 1 of a count from the falling
+* edge before it to the falling edge inside it, so neither gate can pulse at the rising edge
+* that ends its count, before the count has moved on. Where a gate takes a flop output (q1, q2)
+* that output holds across the rising edges at which the masters already select the count.
+Npm0 m0b m0 vdd vdd pmos_lvt l=20n nfin=1        $ two stack gates
+Nnm0 m0b m0 vss vss nmos_lvt l=20n nfin=1        $ two stack gates
+Cm0b m0b vss {0.15f*kc}
+
+* count 1 gate
+Npgp1 gpb ck vdd vdd pmos_lvt l=20n nfin=1       $ opening edge is not critical
+Npgp2 gpb m0 vdd vdd pmos_lvt l=20n nfin=1       $ opening edge is not critical
+Npgp3 gpb q1 vdd vdd pmos_lvt l=20n nfin=1       $ opening edge is not critical
+Npgp4 gpb q2 vdd vdd pmos_lvt l=20n nfin=1       $ opening edge is not critical
+Nngp1 gpb ck gp1 vss nmos_lvt l=20n nfin=2       $ four-high stack
+Nngp2 gp1 m0 gp2 vss nmos_lvt l=20n nfin=2       $ four-high stack
+Nngp3 gp2 q1 gp3 vss nmos_lvt l=20n nfin=2       $ four-high stack
+Nngp4 gp3 q2 vss vss nmos_lvt l=20n nfin=2       $ four-high stack
+Cgpb gpb vss {0.15f*kc}
+Cgp1 gp1 vss {0.15f*kc}
+Cgp2 gp2 vss {0.15f*kc}
+Cgp3 gp3 vss {0.15f*kc}
+Npgpi gp gpb vdd vdd pmos_lvt l=20n nfin=1       $ drives one latch switch
+Nngpi gp gpb vss vss nmos_lvt l=20n nfin=1       $ drives one latch switch
+Cgp gp vss {0.15f*kc}
+xpc pdi pd_late pdb gp gpb vdd vss rtm_lat
+
+* count 2 gate
+Npgq1 gqb ck vdd vdd pmos_lvt l=20n nfin=1       $ opening edge is not critical
+Npgq2 gqb m0b vdd vdd pmos_lvt l=20n nfin=1      $ opening edge is not critical
+Npgq3 gqb m1 vdd vdd pmos_lvt l=20n nfin=1       $ opening edge is not critical
+Npgq4 gqb q2 vdd vdd pmos_lvt l=20n nfin=1       $ opening edge is not critical
+Nngq1 gqb ck gq1 vss nmos_lvt l=20n nfin=2       $ four-high stack
+Nngq2 gq1 m0b gq2 vss nmos_lvt l=20n nfin=2      $ four-high stack
+Nngq3 gq2 m1 gq3 vss nmos_lvt l=20n nfin=2       $ four-high stack
+Nngq4 gq3 q2 vss vss nmos_lvt l=20n nfin=2       $ four-high stack
+Cgqb gqb vss {0.15f*kc}
+Cgq1 gq1 vss {0.15f*kc}
+Cgq2 gq2 vss {0.15f*kc}
+Cgq3 gq3 vss {0.15f*kc}
+Npgqi gq gqb vdd vdd pmos_lvt l=20n nfin=1       $ drives one latch switch
+Nngqi gq gqb vss vss nmos_lvt l=20n nfin=1       $ drives one latch switch
+Cgq gq vss {0.15f*kc}
+xqc qdi qd_late qdb gq gqb vdd vss rtm_lat
+
+* LOAD ENABLE
+* load is high from the falling edge in count 5 to the falling edge in count 6 and during reset,
+* so the upd, meas_req and run_req flops take their inputs on the rise that starts count 6 and
+* hold them on every other rise. The masters select count 6 half a cycle ahead of that rise.
+Nple1 lep rst vdd vdd pmos_lvt l=20n nfin=2      $ two-high stack
+Nple2 loadb m2 lep vdd pmos_lvt l=20n nfin=2     $ two-high stack
+Nple3 loadb m1 lep vdd pmos_lvt l=20n nfin=2     $ two-high stack
+Nple4 loadb m0b lep vdd pmos_lvt l=20n nfin=2    $ two-high stack
+Nnle1 loadb m2 le1 vss nmos_lvt l=20n nfin=2     $ three-high stack
+Nnle2 le1 m1 le2 vss nmos_lvt l=20n nfin=2       $ three-high stack
+Nnle3 le2 m0b vss vss nmos_lvt l=20n nfin=2      $ three-high stack
+Nnle4 loadb rst vss vss nmos_lvt l=20n nfin=1    $ reset term, not timing critical
+Clep lep vss {0.15f*kc}
+Cle1 le1 vss {0.15f*kc}
+Cle2 le2 vss {0.15f*kc}
+Cloadb loadb vss {0.15f*kc}
+Npld load loadb vdd vdd pmos_lvt l=20n nfin=2    $ six switch gates
+Nnld load loadb vss vss nmos_lvt l=20n nfin=2    $ six switch gates
+Cload load vss {0.15f*kc}
 
 * STANDBY AND MEASURE REQUEST SYNCHRONISERS
-* s3 and r3 keep the previous values for the edge detectors, taken on the falling edge.
-* Reset clears both chains, so whatever state they power up in, no stby_sync fall or r2
-* rise is left to start a pass once reset ends. The latches follow within half a cycle.
+* meas_req is taken on the rise that starts count 6 only. s3 and r3 keep the previous values
+* for the edge detectors, taken on the falling edge. Reset clears both chains, so whatever
+* state they power up in, no stby_sync fall or r2 rise is left to start a pass once reset
+* ends. The latches follow within half a cycle.
 xs1 stby s1 s1b ck ckn rst vdd vss rtm_ffc
 xs2 s1 stby_sync s2b ck ckn rst vdd vss rtm_ffc
 xs3 stby_sync s3 s3b ckn ck vdd vss rtm_lat
-xm1 meas_req r1 r1b ck ckn rst vdd vss rtm_ffc
-xm2 r1 r2 r2b ck ckn rst vdd vss rtm_ffc
+Nnml mx load meas_req vss nmos_lvt l=20n nfin=1  $ minimum switch
+Npml mx loadb meas_req vdd pmos_lvt l=20n nfin=1 $ minimum switch
+Nnmh mx loadb r2 vss nmos_lvt l=20n nfin=1       $ minimum switch
+Npmh mx load r2 vdd pmos_lvt l=20n nfin=1        $ minimum switch
+Cmx mx vss {0.15f*kc}
+xm1 mx r2 r2b ck ckn rst vdd vss rtm_ffc
 xm3 r2 r3 r3b ckn ck vdd vss rtm_lat
 
 * PASS START
@@ -123,9 +171,17 @@ Ctm tm vss {0.15f*kc}
 Cts ts vss {0.15f*kc}
 
 * RUN AND PASS
-* Both are taken on the falling edge of ckr, so they are steady while ck is high and p0 forms.
-Npr reqb run_req vdd vdd pmos_lvt l=20n nfin=1   $ minimum, one flop input
-Nnr reqb run_req vss vss nmos_lvt l=20n nfin=1   $ minimum, one flop input
+* run_req is taken on the rise that starts count 6 and then on the falling edge with pass, so
+* both are steady while ck is high and p0 forms. The run_req flop has no clear because it
+* loads during reset, so run follows run_req from the first falling edge after reset as before.
+Nnrl rx load run_req vss nmos_lvt l=20n nfin=1   $ minimum switch
+Nprl rx loadb run_req vdd pmos_lvt l=20n nfin=1  $ minimum switch
+Nnrh rx loadb rq vss nmos_lvt l=20n nfin=1       $ minimum switch
+Nprh rx load rq vdd pmos_lvt l=20n nfin=1        $ minimum switch
+Crx rx vss {0.15f*kc}
+xrq rx rq rqb ck ckn vss vdd vss rtm_ffc
+Npr reqb rq vdd vdd pmos_lvt l=20n nfin=1        $ minimum, one flop input
+Nnr reqb rq vss vss nmos_lvt l=20n nfin=1        $ minimum, one flop input
 Creqb reqb vss {0.15f*kc}
 xrun reqb stby_sync runb run ckn ck rstn vdd vss rtm_ffg
 xpass stb passb pass pm ckn ck rstn vdd vss rtm_ffr
@@ -161,11 +217,16 @@ Cpo po vss {0.15f*kc}
 Cpass_done pass_done vss {0.15f*kc}
 
 * CODE LOAD
-* Reset clears ldt to match the logic's upd and the followers in the code registers.
-xl1 upd u1 u1b ck ckn rst vdd vss rtm_ffc
-xl2 u1 u2 u2b ck ckn rst vdd vss rtm_ffc
-Npl ldt u2b vdd vdd pmos_lvt l=20n nfin=2        $ drives the code registers' ldt inputs
-Nnl ldt u2b vss vss nmos_lvt l=20n nfin=2        $ drives the code registers' ldt inputs
+* upd is taken on the rise that starts count 6 only, so ldt moves on that rise. Reset clears
+* ldt to match the logic's upd and the followers in the code registers.
+Nnul ux load upd vss nmos_lvt l=20n nfin=1       $ minimum switch
+Npul ux loadb upd vdd pmos_lvt l=20n nfin=1      $ minimum switch
+Nnuh ux loadb u vss nmos_lvt l=20n nfin=1        $ minimum switch
+Npuh ux load u vdd pmos_lvt l=20n nfin=1         $ minimum switch
+Cux ux vss {0.15f*kc}
+xl ux u ub ck ckn rst vdd vss rtm_ffc
+Npl ldt ub vdd vdd pmos_lvt l=20n nfin=2         $ drives the code registers' ldt inputs
+Nnl ldt ub vss vss nmos_lvt l=20n nfin=2         $ drives the code registers' ldt inputs
 Cldt ldt vss {0.15f*kc}
 .ends
 
