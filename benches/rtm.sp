@@ -36,20 +36,20 @@ vqd qds 0 pulse(0 {vdd} {1.3*tck} {tedge} {tedge} {2*tck-tedge} {5*tck})
 
 * CONTROLS
 * Two measure requests, one upd toggle each way and a run_req drop. The source rises at
-* 12.5 tck for the first ckdiv edge and every 8 tck after it. Each request and run_req edge
+* 11.5 tck for the first ckdiv edge and every 8 tck after it. Each request and run_req edge
 * follows one of those edges by 0.3 tck (early, about 20 ps after ckdiv) or 1.8 tck (late,
 * about 400 ps after ckdiv). The four standby exits fall just after the sampling edge (0.12
 * and 0.09 tck after the source edge) and just before it (0.12 and 0.03 tck before), two while
 * ckdiv is high, one while it is low and one at its rising edge. run_req comes back high just
 * before the third standby entry, so run is high for one cycle before that entry takes it.
 vrst rsts 0 pwl(0 0 {8.8*tck} 0 {8.8*tck+tedge} {vdd})
-vmr mrs 0 pwl(0 0 {14.3*tck} 0 {14.3*tck+tedge} {vdd} {20.8*tck} {vdd} {20.8*tck+tedge} 0
-+ {28.8*tck} 0 {28.8*tck+tedge} {vdd} {36.8*tck} {vdd} {36.8*tck+tedge} 0)
+vmr mrs 0 pwl(0 0 {13.3*tck} 0 {13.3*tck+tedge} {vdd} {19.8*tck} {vdd} {19.8*tck+tedge} 0
++ {27.8*tck} 0 {27.8*tck+tedge} {vdd} {35.8*tck} {vdd} {35.8*tck+tedge} 0)
 vsb sbs 0 pwl(0 0 {38.8*tck} 0 {38.8*tck+tedge} {vdd} {54.62*tck} {vdd} {54.62*tck+tedge} 0
 + {70.8*tck} 0 {70.8*tck+tedge} {vdd} {78.38*tck} {vdd} {78.38*tck+tedge} 0
 + {93.8*tck} 0 {93.8*tck+tedge} {vdd} {97.59*tck} {vdd} {97.59*tck+tedge} 0
 + {103.8*tck} 0 {103.8*tck+tedge} {vdd} {107.47*tck} {vdd} {107.47*tck+tedge} 0)
-vrr rrs 0 pwl(0 {vdd} {86.3*tck} {vdd} {86.3*tck+tedge} 0 {92.8*tck} 0 {92.8*tck+tedge} {vdd})
+vrr rrs 0 pwl(0 {vdd} {85.3*tck} {vdd} {85.3*tck+tedge} 0 {91.8*tck} 0 {91.8*tck+tedge} {vdd})
 
 rpd pds pda {100*kr}
 rqd qds qda {100*kr}
