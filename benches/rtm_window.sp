@@ -1,8 +1,7 @@
 rtm latch window: pd_late and qd_late against a data edge swept across the closing fall
+* run with -param wstart=... -param wstep=..., the first offset and the step of the sweep
 .param tck=250p
 .param tedge=15p
-.param wstart=30p
-.param wstep=2p
 .param tend={173*tck}
 .csparam tck={tck}
 .csparam tend={tend}
@@ -125,90 +124,110 @@ meas tran t_rel when v(rstn)=v(half) rise=1 td=$&t1
 * dt is the decision's crossing at rtm's input less the closing fall of ck_r at rtm's input.
 * The level 1.5 tck after the fall says whether the new value was taken, and the largest
 * excursion of the output from its old level from 0.1 tck before the fall until then says how
-* close a kept value came.
-* The setup edge is the latest dt that was taken, and the hold edge the earliest dt whose
-* kept output moved less than a tenth of the supply.
-let p_setup = -1
-let p_hold = 1
-let q_setup = -1
-let q_hold = 1
+* close a kept value came. Rising and falling decisions alternate and are judged apart,
+* because the latch samples them a few ps apart. For each, the setup edge is the last dt
+* taken before the first one missed, and the hold edge the first dt after which every kept
+* output moved less than a tenth of the supply. Index 0 to 3 is xpc rising, xpc falling, xqc
+* rising and xqc falling.
+let setup = vector(4)
+let first_miss = vector(4)
+let hold = vector(4)
+let n = 0
+while n lt 4
+  let setup[n] = -1
+  let first_miss[n] = 1
+  let hold[n] = 1
+  let n = n + 1
+end
 let k = 0
 while k lt periods
   let up = (k - 2*floor(k/2)) eq 0
-  let t0 = (17 + 8*k)*tck - 0.3*tck
-  meas tran f_p when v(ckr)=v(half) fall=1 td=$&t0
-  if up
-    meas tran d_p when v(pdi)=v(half) rise=1 td=$&t0
-  else
-    meas tran d_p when v(pdi)=v(half) fall=1 td=$&t0
+  let latch = 0
+  while latch le 1
+    let t0 = (17 + latch + 8*k)*tck - 0.3*tck
+    meas tran f_c when v(ckr)=v(half) fall=1 td=$&t0
+    if latch eq 0
+      if up
+        meas tran d_c when v(pdi)=v(half) rise=1 td=$&t0
+      else
+        meas tran d_c when v(pdi)=v(half) fall=1 td=$&t0
+      end
+    else
+      if up
+        meas tran d_c when v(qdi)=v(half) rise=1 td=$&t0
+      else
+        meas tran d_c when v(qdi)=v(half) fall=1 td=$&t0
+      end
+    end
+    let t1 = f_c - 0.1*tck
+    let t2 = f_c + 1.5*tck
+    if latch eq 0
+      meas tran o_c find v(pd_late) at=$&t2
+      meas tran hi_c max v(pd_late) from=$&t1 to=$&t2
+      meas tran lo_c min v(pd_late) from=$&t1 to=$&t2
+    else
+      meas tran o_c find v(qd_late) at=$&t2
+      meas tran hi_c max v(qd_late) from=$&t1 to=$&t2
+      meas tran lo_c min v(qd_late) from=$&t1 to=$&t2
+    end
+    if up
+      let moved = hi_c
+      let taken = o_c gt vh
+    else
+      let moved = vtop - lo_c
+      let taken = o_c lt vh
+    end
+    let dt = d_c - f_c
+    let n = 2*latch + 1 - up
+    if taken and (dt lt first_miss[n])
+      let setup[n] = dt
+    end
+    if (not taken) and (first_miss[n] eq 1)
+      let first_miss[n] = dt
+    end
+    if taken or (moved ge 0.1*vtop)
+      let hold[n] = 1
+    else
+      if hold[n] eq 1
+        let hold[n] = dt
+      end
+    end
+    let dt_ps = dt*1e12
+    let moved_pct = 100*moved/vtop
+    echo "latch $&latch period $&k rising $&up dt_ps $&dt_ps taken $&taken moved_pct $&moved_pct"
+    let latch = latch + 1
   end
-  let t1 = f_p - 0.1*tck
-  let t2 = f_p + 1.5*tck
-  meas tran o_p find v(pd_late) at=$&t2
-  if up
-    meas tran x_p max v(pd_late) from=$&t1 to=$&t2
-    let moved = x_p
-    let taken = o_p gt vh
-  else
-    meas tran x_p min v(pd_late) from=$&t1 to=$&t2
-    let moved = vtop - x_p
-    let taken = o_p lt vh
-  end
-  let dt = d_p - f_p
-  if taken and (dt gt p_setup)
-    let p_setup = dt
-  end
-  if (not taken) and (moved lt 0.1*vtop) and (dt lt p_hold)
-    let p_hold = dt
-  end
-  let dt_ps = dt*1e12
-  let moved_pct = 100*moved/vtop
-  echo "xpc period $&k dt_ps $&dt_ps taken $&taken moved_pct $&moved_pct"
-
-  let t0 = (18 + 8*k)*tck - 0.3*tck
-  meas tran f_q when v(ckr)=v(half) fall=1 td=$&t0
-  if up
-    meas tran d_q when v(qdi)=v(half) rise=1 td=$&t0
-  else
-    meas tran d_q when v(qdi)=v(half) fall=1 td=$&t0
-  end
-  let t1 = f_q - 0.1*tck
-  let t2 = f_q + 1.5*tck
-  meas tran o_q find v(qd_late) at=$&t2
-  if up
-    meas tran x_q max v(qd_late) from=$&t1 to=$&t2
-    let moved = x_q
-    let taken = o_q gt vh
-  else
-    meas tran x_q min v(qd_late) from=$&t1 to=$&t2
-    let moved = vtop - x_q
-    let taken = o_q lt vh
-  end
-  let dt = d_q - f_q
-  if taken and (dt gt q_setup)
-    let q_setup = dt
-  end
-  if (not taken) and (moved lt 0.1*vtop) and (dt lt q_hold)
-    let q_hold = dt
-  end
-  let dt_ps = dt*1e12
-  let moved_pct = 100*moved/vtop
-  echo "xqc period $&k dt_ps $&dt_ps taken $&taken moved_pct $&moved_pct"
   let k = k + 1
 end
 
 * SUMMARY
-* Positive figures are after the closing fall of ck_r. A setup edge at the sweep's end or a
-* hold edge at its start means the sweep did not bracket the window.
-let xpc_setup_edge_ps = p_setup*1e12
-let xpc_hold_edge_ps = p_hold*1e12
-let xqc_setup_edge_ps = q_setup*1e12
-let xqc_hold_edge_ps = q_hold*1e12
+* Positive figures are after the closing fall of ck_r, and each latch takes the worse of its
+* two polarities. A setup edge of -1e12 or a hold edge of 1e12 means the sweep did not reach it.
+let xpc_setup_edge_ps = 1e12*((setup[0] lt setup[1])*setup[0] + (setup[0] ge setup[1])*setup[1])
+let xpc_hold_edge_ps = 1e12*((hold[0] gt hold[1])*hold[0] + (hold[0] le hold[1])*hold[1])
+let xqc_setup_edge_ps = 1e12*((setup[2] lt setup[3])*setup[2] + (setup[2] ge setup[3])*setup[3])
+let xqc_hold_edge_ps = 1e12*((hold[2] gt hold[3])*hold[2] + (hold[2] le hold[3])*hold[3])
 let xpc_window_ps = xpc_hold_edge_ps - xpc_setup_edge_ps
 let xqc_window_ps = xqc_hold_edge_ps - xqc_setup_edge_ps
+let rise_setup_ps = setup[0]*1e12
+let fall_setup_ps = setup[1]*1e12
+let rise_hold_ps = hold[0]*1e12
+let fall_hold_ps = hold[1]*1e12
+echo "xpc_rise_setup_edge_ps = $&rise_setup_ps"
+echo "xpc_fall_setup_edge_ps = $&fall_setup_ps"
+echo "xpc_rise_hold_edge_ps = $&rise_hold_ps"
+echo "xpc_fall_hold_edge_ps = $&fall_hold_ps"
 echo "xpc_setup_edge_ps = $&xpc_setup_edge_ps"
 echo "xpc_hold_edge_ps = $&xpc_hold_edge_ps"
 echo "xpc_window_ps = $&xpc_window_ps"
+let rise_setup_ps = setup[2]*1e12
+let fall_setup_ps = setup[3]*1e12
+let rise_hold_ps = hold[2]*1e12
+let fall_hold_ps = hold[3]*1e12
+echo "xqc_rise_setup_edge_ps = $&rise_setup_ps"
+echo "xqc_fall_setup_edge_ps = $&fall_setup_ps"
+echo "xqc_rise_hold_edge_ps = $&rise_hold_ps"
+echo "xqc_fall_hold_edge_ps = $&fall_hold_ps"
 echo "xqc_setup_edge_ps = $&xqc_setup_edge_ps"
 echo "xqc_hold_edge_ps = $&xqc_hold_edge_ps"
 echo "xqc_window_ps = $&xqc_window_ps"
