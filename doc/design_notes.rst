@@ -2122,3 +2122,152 @@ commits.
   against 3,707, and the flow ran on two threads among eight busy ngspice runs. The run was
   stopped by hand once the bench had failed. The flow now runs on four threads
   (FLOW_CORES) and the bench's limit is 60 minutes.
+
+Retiming contract with the logic
+--------------------------------
+
+rtm now latches the two votes earlier in the divided period and takes upd, meas_req and
+run_req on one rise of ck_r only, so that the logic gets 2.5 T for pd_late, 1.5 T for
+qd_late and 2 T - 40 ps for upd, meas_req and run_req (flow/smd_ctrl.sdc). Counts are
+numbered as in the SDC: ckdiv rises on R0, which starts count 4, and R2 starts count 6.
+
+- xpc is open while ck is high in count 1 and closes on that fall, on a gate of its own
+  (gp, gpb: ck, m0, q1 and q2 in a four-high stack). xqc does the same in count 2 on gq,
+  gqb (ck, m0b, m1 and q2). The masters already show the next count when the rise that
+  ends the gate's count arrives, and q1 and q2 do not move on the rises at which the masters
+  select the gate's count, so neither gate pulses at a rising edge. m0b is a new inverter.
+  The count-3 gate (g, gb) is gone, since nothing else used it.
+- load is high from the fall in count 5 to the fall in count 6 and during reset (an AOI of
+  m2, m1, m0b and rst, then an inverter). upd, meas_req and run_req each enter one rtm_ffc
+  through a hold multiplexer of two transmission gates, so each is taken on R2 only: xl
+  replaces xl1 and xl2, xm1 now drives r2 and xm2 is gone, and xrq is new in front of the
+  inverter into xrun. xl and xm1 keep their clear. xrq has none because it loads during
+  reset, so run follows run_req from the first fall after reset, as before.
+- ldt still moves on R2, so the code latency stays 3 cycles, and a pass still starts on the
+  fall in count 6. run now moves on that same fall (xrun still takes reqb on every fall),
+  2.5 cycles after the ckdiv edge that launched run_req against 0.5 before: 2 cycles later.
+- rtm went from 328 to 344 devices.
+- During reset the divider holds count 0 and its masters count 1, so xpc follows pdi on
+  every high phase of ck until reset ends. The logic is in reset then.
+
+The benches follow the new counts. In benches/rtm.sp each request and the run_req drop
+come 0.3 tck or 1.8 tck after a source edge that makes ckdiv (about 20 ps and 400 ps after
+ckdiv), the standby plan moved 8 cycles later to make room for the second pass, and the
+run is 113 cycles long. The capture checks require each latch output to stay on the value
+taken at its own closing fall from 0.4 cycle after that fall to the next opening 7.5 cycles
+later, and each gate to stay below 10 % of the supply over the same span. In
+benches/rtm_latency.sp the logic's stand-ins move upd 400 ps after one ckdiv edge and 20 ps
+after the next, and raise meas_req 400 ps and 20 ps after an edge. The line code deck runs
+two periods longer, because its pass now starts after the counter's second rise past
+ckdiv.
+
+Results, from benches/rtm.sp and benches/rtm_latency.sp run as bench::deck runs them (the
+levels included), at each corner, with the cell of commit 527c28e:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - rtm checks missed (rtm.sp, rtm_latency.sp)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - ckdiv glitch (% of supply)
+     - 0.092
+     - 0.159
+     - 0.074
+   * - gate glitch, gp and gq (% of supply)
+     - 1.56
+     - 1.28
+     - 1.80
+   * - ck_r fall closing xpc to ckdiv rise (ps)
+     - 660.4
+     - 673.8
+     - 651.8
+   * - ck_r fall closing xqc to ckdiv rise (ps)
+     - 410.4
+     - 423.8
+     - 401.8
+   * - gp, gq at 50 % to ckdiv rise (ps)
+     - 634.5, 384.6
+     - 637.9, 387.9
+     - 632.3, 382.4
+   * - code latency (cycles), 400 ps and 20 ps upd
+     - 3
+     - 3
+     - 3
+   * - ckdiv edge to pass, 400 ps and 20 ps meas_req (cycles, least and most)
+     - 2.497, 2.498
+     - 2.498, 2.500
+     - 2.496, 2.498
+   * - ckdiv edge to run, drop and return (cycles)
+     - 2.503, 2.490
+     - 2.504, 2.489
+     - 2.503, 2.491
+   * - stby to pass (cycles, least and most)
+     - 1.70 to 2.59
+     - 1.77 to 2.65
+     - 1.66 to 2.54
+   * - upd at rtm to the master closing on R2 (ps)
+     - 60.2
+     - 49.3
+     - 67.0
+   * - load rise to the master closing on R2 (ps)
+     - 81.8
+     - 64.7
+     - 92.5
+   * - hold margin at a rise (s1 into xs2) and a fall (ps)
+     - 11.0, 12.9
+     - 16.0, 17.9
+     - 7.5, 9.6
+   * - power in standby, running (uW)
+     - 21.2, 20.4
+     - 19.0, 18.2
+     - 25.4, 24.5
+   * - CPU-seconds (rtm.sp, rtm_latency.sp)
+     - 181, 141
+     - 179, 137
+     - 175, 137
+
+The late upd reaches rtm's pin 418 ps after ckdiv at tt (the stand-in's 400 ps, the bridge
+and the lbuf), which is R0 + 458 ps at tt and R0 + 475 ps at ss, later than the contract's
+2 T - 40 ps, and it is still taken on R2 with the margins above. The rise hold margin now
+comes from the standby chain, since the ldt chain has one flop. Before the change the same
+decks gave 0 misses, a 0.121 % glitch, a 38.8 ps ckdiv delay (now 40.2 ps, ck drives a
+second gate stack) and 20.2 uW and 19.2 uW at tt, in 156 s and 119 s.
+
+The window of each latch's input was swept with benches/rtm_window.sp (run by hand with
+tcl/runbench.tcl and -param wstart, wstep), one data edge per divided period, rising and
+falling in turn. A decision is taken when it crosses rtm's input up to the setup edge, and
+is kept, with the output moving less than 10 % of the supply, when it crosses after the
+hold edge. Both are given after the closing fall of ck_r, each the worse of the two
+polarities:
+
+.. list-table::
+   :header-rows: 1
+
+   * - latch
+     - tt setup, hold edge (ps)
+     - ss setup, hold edge (ps)
+   * - xpc
+     - 11.8, 22.4
+     - 16.7, 29.0
+   * - xqc
+     - 11.8, 22.4
+     - 16.7, 29.0
+
+The sweep steps by 2.4 ps (tt) and 2.8 ps (ss) for each polarity, so each edge is known to
+that step. Rising decisions are sampled 4 to 7 ps earlier than falling ones. The runs took
+246 (tt) and 253 (ss) CPU-seconds.
+
+Open points:
+
+- smd/model.py still takes both votes on the fall before ckdiv and run_req on the next
+  fall, so the phase-domain model now sees votes 2 and 1 reference cycles fresher than rtm
+  gives, and run 2 cycles early. The loop, model and lines benches were not rerun.
+- The line code deck at 4 GHz and tt still loads code 9, with the front at 8.915 units
+  against 8.918 before, and costs 124 CPU-seconds against 80. The other frequencies and
+  corners were not run.
