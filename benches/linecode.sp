@@ -79,10 +79,10 @@ xssl stby_sync vdd 0 gload
 xpsl pass_done vdd 0 gload
 
 .options method=trap klu
-* rtm takes meas_req on the second rise after a ckdiv edge only, and ckdiv first rises on the
-* third rise after reset, so the pass starts on the fall at 6 periods and the run ends two
-* periods after the load.
-.tran 1p {tstart+8.5*per} 0 1p uic
+* rtm takes meas_req only on the second rise after a ckdiv edge, and ckdiv first rises on the
+* third or fourth rise after reset, as the release falls while ck is high or low. The pass
+* therefore starts at 6 or 7 periods, and the run keeps 1.5 periods after the later load.
+.tran 1p {tstart+9.5*per} 0 1p uic
 .control
 run
 wrdata linecode.dat v(ckr) v(sck) v(samp) v(pass) v(pass_done) v(ovf) v(c0) v(c1) v(c2) v(c3) v(c4) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30) v(t31)

@@ -2158,8 +2158,9 @@ taken at its own closing fall from 0.4 cycle after that fall to the next opening
 later, and each gate to stay below 10 % of the supply over the same span. In
 benches/rtm_latency.sp the logic's stand-ins move upd 400 ps after one ckdiv edge and 20 ps
 after the next, and raise meas_req 400 ps and 20 ps after an edge. The line code deck runs
-two periods longer, because its pass now starts after the counter's second rise past
-ckdiv.
+three periods longer (9.5 periods after reset), because its pass now waits for the second
+rise after ckdiv, and ckdiv first rises on the third or fourth rise after reset, depending
+on the phase of ck at the release.
 
 Results, from benches/rtm.sp and benches/rtm_latency.sp run as bench::deck runs them (the
 levels included), at each corner, with the cell of commit 527c28e:
