@@ -79,8 +79,10 @@ Cd2 d2 vss {0.15f*kc}
 * edge before it to the falling edge inside it, so neither gate can pulse at the rising edge
 * that ends its count, before the count has moved on. Where a gate takes a flop output (q1, q2)
 * that output holds across the rising edges at which the masters already select the count.
-Npm0 m0b m0 vdd vdd pmos_lvt l=20n nfin=1        $ two stack gates
-Nnm0 m0b m0 vss vss nmos_lvt l=20n nfin=1        $ two stack gates
+* During reset the divider holds count 0 and its masters count 1, so xpc follows pdi on every
+* high phase of ck until reset ends.
+Npm0 m0b m0 vdd vdd pmos_lvt l=20n nfin=1        $ two gate pairs
+Nnm0 m0b m0 vss vss nmos_lvt l=20n nfin=1        $ two gate pairs
 Cm0b m0b vss {0.15f*kc}
 
 * count 1 gate
@@ -96,8 +98,8 @@ Cgpb gpb vss {0.15f*kc}
 Cgp1 gp1 vss {0.15f*kc}
 Cgp2 gp2 vss {0.15f*kc}
 Cgp3 gp3 vss {0.15f*kc}
-Npgpi gp gpb vdd vdd pmos_lvt l=20n nfin=1       $ drives one latch switch
-Nngpi gp gpb vss vss nmos_lvt l=20n nfin=1       $ drives one latch switch
+Npgpi gp gpb vdd vdd pmos_lvt l=20n nfin=1       $ drives one latch's switches
+Nngpi gp gpb vss vss nmos_lvt l=20n nfin=1       $ drives one latch's switches
 Cgp gp vss {0.15f*kc}
 xpc pdi pd_late pdb gp gpb vdd vss rtm_lat
 
@@ -114,8 +116,8 @@ Cgqb gqb vss {0.15f*kc}
 Cgq1 gq1 vss {0.15f*kc}
 Cgq2 gq2 vss {0.15f*kc}
 Cgq3 gq3 vss {0.15f*kc}
-Npgqi gq gqb vdd vdd pmos_lvt l=20n nfin=1       $ drives one latch switch
-Nngqi gq gqb vss vss nmos_lvt l=20n nfin=1       $ drives one latch switch
+Npgqi gq gqb vdd vdd pmos_lvt l=20n nfin=1       $ drives one latch's switches
+Nngqi gq gqb vss vss nmos_lvt l=20n nfin=1       $ drives one latch's switches
 Cgq gq vss {0.15f*kc}
 xqc qdi qd_late qdb gq gqb vdd vss rtm_lat
 
