@@ -119,6 +119,17 @@ let vh = v(half)[0]
 let vtop = v(vddr)[0]
 let t1 = 2*tck
 meas tran t_rel when v(rstn)=v(half) rise=1 td=$&t1
+meas tran t_div when v(ckdiv)=v(half) rise=1 td=$&t_rel
+
+* DIVIDER PHASE
+* ckdiv must first rise just after the source edge at 11.5 tck, so that xpc closes on the
+* source's falls at 17 tck and 8 tck after. Reset released while ck is low would start the
+* count one rise later.
+let ckdiv_first_tck = t_div/tck
+echo "ckdiv_first_tck = $&ckdiv_first_tck"
+if (ckdiv_first_tck lt 11.5) or (ckdiv_first_tck gt 12)
+  echo "rtm check missed: ckdiv first rises at $&ckdiv_first_tck tck"
+end
 
 * PER PERIOD
 * dt is the decision's crossing at rtm's input less the closing fall of ck_r at rtm's input.
