@@ -529,7 +529,7 @@ meas tran h_clock when v(xrtm.ckn)=v(half) rise=1 td=$&t1
 let hold_margin_fall_ps = (h_data - h_clock)*1e12
 meas tran s_clock when v(xrtm.ckn)=v(half) fall=1 td=$&u_rise
 let upd_setup_ps = (s_clock - u_rise)*1e12
-let t1 = s_clock - 0.9*tck
+let t1 = s_clock - 1.5*tck
 meas tran s_data when v(xrtm.load)=v(half) rise=1 td=$&t1
 let load_setup_ps = (s_clock - s_data)*1e12
 if (upd_setup_ps le 0) or (load_setup_ps le 0)

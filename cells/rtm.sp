@@ -122,18 +122,31 @@ Cgq gq vss {0.15f*kc}
 xqc qdi qd_late qdb gq gqb vdd vss rtm_lat
 
 * LOAD ENABLE
-* load is high from the falling edge in count 5 to the falling edge in count 6 and during reset,
-* so the upd, meas_req and run_req flops take their inputs on the rise that starts count 6 and
-* hold them on every other rise. The masters select count 6 half a cycle ahead of that rise.
-Nple1 lep rst vdd vdd pmos_lvt l=20n nfin=2      $ two-high stack
-Nple2 loadb m2 lep vdd pmos_lvt l=20n nfin=2     $ two-high stack
-Nple3 loadb m1 lep vdd pmos_lvt l=20n nfin=2     $ two-high stack
-Nple4 loadb m0b lep vdd pmos_lvt l=20n nfin=2    $ two-high stack
-Nnle1 loadb m2 le1 vss nmos_lvt l=20n nfin=2     $ three-high stack
-Nnle2 le1 m1 le2 vss nmos_lvt l=20n nfin=2       $ three-high stack
-Nnle3 le2 m0b vss vss nmos_lvt l=20n nfin=2      $ three-high stack
-Nnle4 loadb rst vss vss nmos_lvt l=20n nfin=1    $ reset term, not timing critical
+* load is high from the rise that starts count 5 to the falling edge in count 6 and during
+* reset, so the upd, meas_req and run_req flops take their inputs on the rise that starts
+* count 6 and hold them on every other rise. The flop outputs (b2, q1, b0) select count 5 and
+* move only while ck is high, when the masters are closed, so load is settled long before the
+* masters open. The masters (m2, m1, m0b) then select count 6 from the falling edge in count 5
+* and keep load high across that rise. Enabling from the masters alone left too little of the
+* half cycle after the fall in count 5 with every wire load doubled at ss.
+Nple1 lep rst vdd vdd pmos_lvt l=20n nfin=2      $ three-high stack
+Nple2 lem b2 lep vdd pmos_lvt l=20n nfin=2       $ three-high stack
+Nple3 lem q1 lep vdd pmos_lvt l=20n nfin=2       $ three-high stack
+Nple4 lem b0 lep vdd pmos_lvt l=20n nfin=2       $ three-high stack
+Nple5 loadb m2 lem vdd pmos_lvt l=20n nfin=2     $ three-high stack
+Nple6 loadb m1 lem vdd pmos_lvt l=20n nfin=2     $ three-high stack
+Nple7 loadb m0b lem vdd pmos_lvt l=20n nfin=2    $ three-high stack
+Nnle1 loadb b2 lf1 vss nmos_lvt l=20n nfin=2     $ three-high stack
+Nnle2 lf1 q1 lf2 vss nmos_lvt l=20n nfin=2       $ three-high stack
+Nnle3 lf2 b0 vss vss nmos_lvt l=20n nfin=2       $ three-high stack
+Nnle4 loadb m2 le1 vss nmos_lvt l=20n nfin=2     $ three-high stack
+Nnle5 le1 m1 le2 vss nmos_lvt l=20n nfin=2       $ three-high stack
+Nnle6 le2 m0b vss vss nmos_lvt l=20n nfin=2      $ three-high stack
+Nnle7 loadb rst vss vss nmos_lvt l=20n nfin=1    $ reset term, not timing critical
 Clep lep vss {0.15f*kc}
+Clem lem vss {0.15f*kc}
+Clf1 lf1 vss {0.15f*kc}
+Clf2 lf2 vss {0.15f*kc}
 Cle1 le1 vss {0.15f*kc}
 Cle2 le2 vss {0.15f*kc}
 Cloadb loadb vss {0.15f*kc}

@@ -2137,8 +2137,10 @@ numbered as in the SDC: ckdiv rises on R0, which starts count 4, and R2 starts c
   ends the gate's count arrives, and q1 and q2 do not move on the rises at which the masters
   select the gate's count, so neither gate pulses at a rising edge. m0b is a new inverter.
   The count-3 gate (g, gb) is gone, since nothing else used it.
-- load is high from the fall in count 5 to the fall in count 6 and during reset (an AOI of
-  m2, m1, m0b and rst, then an inverter). upd, meas_req and run_req each enter one rtm_ffc
+- load is high from the rise that starts count 5 to the fall in count 6 and during reset
+  (an AOI of b2, q1 and b0, of m2, m1 and m0b, and of rst, then an inverter). The flop
+  outputs select count 5 and move only while ck is high, when every master is closed. The
+  masters select count 6 from the fall in count 5 and keep load high across R2. upd, meas_req and run_req each enter one rtm_ffc
   through a hold multiplexer of two transmission gates, so each is taken on R2 only: xl
   replaces xl1 and xl2, xm1 now drives r2 and xm2 is gone, and xrq is new in front of the
   inverter into xrun. xl and xm1 keep their clear. xrq has none because it loads during
@@ -2146,7 +2148,12 @@ numbered as in the SDC: ckdiv rises on R0, which starts count 4, and R2 starts c
 - ldt still moves on R2, so the code latency stays 3 cycles, and a pass still starts on the
   fall in count 6. run now moves on that same fall (xrun still takes reqb on every fall),
   2.5 cycles after the ckdiv edge that launched run_req against 0.5 before: 2 cycles later.
-- rtm went from 328 to 344 devices.
+- rtm went from 328 to 350 devices.
+- The first version took load from the masters alone (count 6, from the fall in count 5).
+  It passed both decks at every corner, but with every wire load doubled at ss the masters
+  moved about 35 ps after ck fell and load rose only about 35 ps before ck rose again, too
+  late for the multiplexer and the master: ldt never moved (benches/rtm.sp through tcl/runbench.tcl with
+  -wire 0.3f) and benches/rtm_setup.sp saw no request taken at all.
 - During reset the divider holds count 0 and its masters count 1, so xpc follows pdi on
   every high phase of ck until reset ends. The logic is in reset then.
 
