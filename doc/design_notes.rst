@@ -2170,7 +2170,7 @@ rise after ckdiv, and ckdiv first rises on the third or fourth rise after reset,
 on the phase of ck at the release.
 
 Results, from benches/rtm.sp and benches/rtm_latency.sp run as bench::deck runs them (the
-levels included), at each corner, with the cell of commit 527c28e:
+levels included), at each corner, with the final cell (load enable from count 5 and count 6):
 
 .. list-table::
    :header-rows: 1
@@ -2184,13 +2184,13 @@ levels included), at each corner, with the cell of commit 527c28e:
      - 0, 0
      - 0, 0
    * - ckdiv glitch (% of supply)
-     - 0.092
+     - 0.091
      - 0.159
-     - 0.074
+     - 0.072
    * - gate glitch, gp and gq (% of supply)
      - 1.56
      - 1.28
-     - 1.80
+     - 1.79
    * - ck_r fall closing xpc to ckdiv rise (ps)
      - 660.4
      - 673.8
@@ -2208,7 +2208,7 @@ levels included), at each corner, with the cell of commit 527c28e:
      - 3
      - 3
    * - ckdiv edge to pass, 400 ps and 20 ps meas_req (cycles, least and most)
-     - 2.497, 2.498
+     - 2.497, 2.499
      - 2.498, 2.500
      - 2.496, 2.498
    * - ckdiv edge to run, drop and return (cycles)
@@ -2224,28 +2224,30 @@ levels included), at each corner, with the cell of commit 527c28e:
      - 49.3
      - 67.0
    * - load rise to the master closing on R2 (ps)
-     - 81.8
-     - 64.7
-     - 92.5
+     - 201.8
+     - 182.2
+     - 214.3
    * - hold margin at a rise (s1 into xs2) and a fall (ps)
      - 11.0, 12.9
      - 16.0, 17.9
      - 7.5, 9.6
    * - power in standby, running (uW)
-     - 21.2, 20.4
-     - 19.0, 18.2
-     - 25.4, 24.5
+     - 21.8, 21.0
+     - 19.5, 18.7
+     - 26.1, 25.2
    * - CPU-seconds (rtm.sp, rtm_latency.sp)
-     - 181, 141
-     - 179, 137
-     - 175, 137
+     - 172, 142
+     - 179, 147
+     - 174, 149
 
 The late upd reaches rtm's pin 418 ps after ckdiv at tt (the stand-in's 400 ps, the bridge
 and the lbuf), which is R0 + 458 ps at tt and R0 + 475 ps at ss, later than the contract's
 2 T - 40 ps, and it is still taken on R2 with the margins above. The rise hold margin now
 comes from the standby chain, since the ldt chain has one flop. Before the change the same
 decks gave 0 misses, a 0.121 % glitch, a 38.8 ps ckdiv delay (now 40.2 ps, ck drives a
-second gate stack) and 20.2 uW and 19.2 uW at tt, in 156 s and 119 s.
+second gate stack) and 20.2 uW and 19.2 uW at tt, in 156 s and 119 s. Between the first load
+enable and the final one the closing times, latencies and upd's setup moved by less than
+0.05 ps or 0.002 cycles, and the power rose by about 0.6 uW.
 
 The window of each latch's input was swept with benches/rtm_window.sp (run by hand with
 tcl/runbench.tcl and -param wstart, wstep), one data edge per divided period, rising and
@@ -2267,7 +2269,8 @@ polarities:
      - 11.8, 22.4
      - 16.7, 29.0
 
-The sweep steps by 2.4 ps (tt) and 2.8 ps (ss) for each polarity, so each edge is known to
+These runs had the first load enable, which does not touch the gates or the latches. The
+sweep steps by 2.4 ps (tt) and 2.8 ps (ss) for each polarity, so each edge is known to
 that step. Rising decisions are sampled 4 to 7 ps earlier than falling ones. The runs took
 246 (tt) and 253 (ss) CPU-seconds.
 
