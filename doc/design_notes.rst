@@ -2274,11 +2274,26 @@ sweep steps by 2.4 ps (tt) and 2.8 ps (ss) for each polarity, so each edge is kn
 that step. Rising decisions are sampled 4 to 7 ps earlier than falling ones. The runs took
 246 (tt) and 253 (ss) CPU-seconds.
 
+The requests' own setup was swept with benches/rtm_setup.sp (run by hand with -param
+ustart, ustep): upd, meas_req and run_req move together, each through its own driver, 3 ps
+later in each divided period, and each must be held by ldt, r2 or rq half a cycle after R2.
+At ss the three were taken up to 2.2 ps before the rise of ck_r at rtm's input and missed
+0.9 ps after it (168 CPU-seconds), so rtm needs a request by about R0 + 2 T, and the
+contract's 2 T - 40 ps leaves it about 38 ps. With every wire load doubled at ss the sweep
+took all three up to its last step, 14.3 ps before that rise (175 CPU-seconds).
+
 Open points:
 
 - smd/model.py still takes both votes on the fall before ckdiv and run_req on the next
   fall, so the phase-domain model now sees votes 2 and 1 reference cycles fresher than rtm
   gives, and run 2 cycles early. The loop, model and lines benches were not rerun.
+- benches/rtm.sp with every wire load doubled at ss (tcl/runbench.tcl -wire 0.3f, 169
+  CPU-seconds) misses one check: ldt moves 111.9 ps after ck_r, outside the deck's 0.35 tck
+  window, against 78.3 ps for the old cell in the same run (142 CPU-seconds). The code
+  latency stays 3 there. With the doubled wire ckdiv lags the source by 94 ps, so the
+  stand-in's 400 ps puts upd at rtm 11 ps before R2, 29 ps past the contract, and the flop's
+  clock-to-output stretches near its setup edge. The deck was not rerun with upd inside
+  the contract at that load, and the wire study (`make wire-study`) was not run.
 - The line code deck at 4 GHz and tt still loads code 9, with the front at 8.915 units
   against 8.918 before, and costs 124 CPU-seconds against 80. The other frequencies and
   corners were not run.
