@@ -2294,6 +2294,8 @@ Open points:
   stand-in's 400 ps puts upd at rtm 11 ps before R2, 29 ps past the contract, and the flop's
   clock-to-output stretches near its setup edge. The deck was not rerun with upd inside
   the contract at that load, and the wire study (`make wire-study`) was not run.
-- The line code deck at 4 GHz and tt still loads code 9, with the front at 8.915 units
-  against 8.918 before, and costs 124 CPU-seconds against 80. The other frequencies and
-  corners were not run.
+- The line code deck (9.5 periods, first load enable) loads the same codes as the last
+  sign-off run: 9 at 4 GHz and tt (front 8.915 units against 8.918 from the old deck, 124
+  CPU-seconds against 80), 3 at ss (113 s), 16 at ff (128 s) and 16 at 3 GHz and tt
+  (137 s). Each decision window holds the fitted decision delay of that corner. 3.5 and
+  3.7 GHz were not run, nor was bench lines as a whole.
