@@ -344,7 +344,8 @@ while j le 5
   meas tran p_fall when v(pass)=v(half) fall=1 td=$&t0
   meas tran s_rise when v(samp)=v(half) rise=1 td=$&t0
   meas tran s_fall when v(samp)=v(half) fall=1 td=$&t0
-  meas tran d_rise when v(pass_done)=v(half) rise=1 td=$&t0
+  meas tran d_rise when v(xrtm.done)=v(half) rise=1 td=$&t0
+  meas tran o_rise when v(pass_done)=v(half) rise=1 td=$&t0
   let width = (p_fall - p_rise)/tck
   let pass_width_max = (abs(width - 1) gt abs(pass_width_max - 1))*width + (abs(width - 1) le abs(pass_width_max - 1))*pass_width_max
   if outside(width, 0.97, 1.03)
@@ -369,11 +370,25 @@ while j le 5
     let fail = fail + 1
     echo "rtm check missed: pass_done rise, case $&j"
   end
+  * the output flop follows on the next rise, or one later when that rise makes ckdiv
+  let t1 = o_rise - tck
+  meas tran t_cd when v(ckdiv)=v(half) rise=1 td=$&t1
+  if outside((o_rise - d_rise)/tck, 0, 1.35) or (t_cd lt o_rise and (o_rise - t_cd)/tck lt 0.5)
+    let fail = fail + 1
+    echo "rtm check missed: pass_done output rise, case $&j"
+  end
   if j gt 0
-    meas tran d_fall when v(pass_done)=v(half) fall=1 td=$&t0
+    meas tran d_fall when v(xrtm.done)=v(half) fall=1 td=$&t0
+    meas tran o_fall when v(pass_done)=v(half) fall=1 td=$&t0
     if outside((d_fall - p_rise)/tck, -0.05, 0.2)
       let fail = fail + 1
       echo "rtm check missed: pass_done fall, case $&j"
+    end
+    let t1 = o_fall - tck
+    meas tran t_cd when v(ckdiv)=v(half) rise=1 td=$&t1
+    if outside((o_fall - d_fall)/tck, 0, 1.35) or (t_cd lt o_fall and (o_fall - t_cd)/tck lt 0.5)
+      let fail = fail + 1
+      echo "rtm check missed: pass_done output fall, case $&j"
     end
   end
 
@@ -433,7 +448,8 @@ if stby_to_pass_cycles_max gt 3
 end
 
 * STANDBY ENTRY
-* stby_sync rises after the second flop, run falls on the next falling edge and p0 stops.
+* ss rises after the second flop, run falls on the next falling edge and p0 stops. The
+* stby_sync output follows ss on the next rise that does not make ckdiv.
 meas tran e0 when v(stby)=v(half) rise=1 td=$&t_rel
 meas tran e1 when v(stby)=v(half) rise=2 td=$&t_rel
 meas tran e2 when v(stby)=v(half) rise=3 td=$&t_rel
@@ -448,7 +464,8 @@ let j = 0
 while j le 3
   let t0 = entries[j]
   let t_exit = starts[j+2]
-  meas tran ss_rise when v(stby_sync)=v(half) rise=1 td=$&t0
+  meas tran ss_rise when v(xrtm.ss)=v(half) rise=1 td=$&t0
+  meas tran so_rise when v(stby_sync)=v(half) rise=1 td=$&t0
   meas tran r_fall when v(run)=v(half) fall=1 td=$&t0
   let cycles = (ss_rise - t0)/tck
   let run_delay_ps = frac((r_fall - ckr_fall)/tck)*tck*1e12
@@ -460,6 +477,12 @@ while j le 3
   if outside((r_fall - ss_rise)/tck, 0.3, 0.7) or outside(frac((r_fall - ckr_fall)/tck), 0, 0.35)
     let fail = fail + 1
     echo "rtm check missed: run fall, entry $&j"
+  end
+  let t1 = so_rise - tck
+  meas tran t_cd when v(ckdiv)=v(half) rise=1 td=$&t1
+  if outside((so_rise - ss_rise)/tck, 0, 1.35) or (t_cd lt so_rise and (so_rise - t_cd)/tck lt 0.5)
+    let fail = fail + 1
+    echo "rtm check missed: stby_sync output rise, entry $&j"
   end
   let t1 = r_fall + 0.6*tck
   meas tran p0_standby max v(p0) from=$&t1 to=$&t_exit

@@ -160,8 +160,8 @@ Cload load vss {0.15f*kc}
 * state they power up in, no stby_sync fall or r2 rise is left to start a pass once reset
 * ends. The latches follow within half a cycle.
 xs1 stby s1 s1b ck ckn rst vdd vss rtm_ffc
-xs2 s1 stby_sync s2b ck ckn rst vdd vss rtm_ffc
-xs3 stby_sync s3 s3b ckn ck vdd vss rtm_lat
+xs2 s1 ss s2b ck ckn rst vdd vss rtm_ffc
+xs3 ss s3 s3b ckn ck vdd vss rtm_lat
 Nnml mx load meas_req vss nmos_lvt l=20n nfin=1  $ minimum switch
 Npml mx loadb meas_req vdd pmos_lvt l=20n nfin=1 $ minimum switch
 Nnmh mx loadb r2 vss nmos_lvt l=20n nfin=1       $ minimum switch
@@ -171,7 +171,7 @@ xm1 mx r2 r2b ck ckn rst vdd vss rtm_ffc
 xm3 r2 r3 r3b ckn ck vdd vss rtm_lat
 
 * PASS START
-* stb is low from a rising edge of r2 or a falling edge of stby_sync to the next falling edge.
+* stb is low from a rising edge of r2 or a falling edge of ss to the next falling edge.
 Npt1 stb r2 tp vdd pmos_lvt l=20n nfin=1         $ minimum, one flop input
 Npt2 stb r3b tp vdd pmos_lvt l=20n nfin=1        $ minimum, one flop input
 Npt3 tp s3 vdd vdd pmos_lvt l=20n nfin=1         $ minimum, one flop input
@@ -198,7 +198,7 @@ xrq rx rq rqb ck ckn vss vdd vss rtm_ffc
 Npr reqb rq vdd vdd pmos_lvt l=20n nfin=1        $ minimum, one flop input
 Nnr reqb rq vss vss nmos_lvt l=20n nfin=1        $ minimum, one flop input
 Creqb reqb vss {0.15f*kc}
-xrun reqb stby_sync runb run ckn ck rstn vdd vss rtm_ffg
+xrun reqb ss runb run ckn ck rstn vdd vss rtm_ffg
 xpass stb passb pass pm ckn ck rstn vdd vss rtm_ffr
 
 * SAMPLE CYCLE
@@ -224,12 +224,60 @@ Nne3 e2 dq vss vss nmos_lvt l=20n nfin=1         $ minimum, latch node
 Cdqb dqb vss {0.15f*kc}
 Ce1 e1 vss {0.15f*kc}
 Ce2 e2 vss {0.15f*kc}
-Npo1 po dqb vdd vdd pmos_lvt l=20n nfin=2        $ output stack, one logic input
-Npo2 pass_done samp po vdd pmos_lvt l=20n nfin=2 $ output stack, one logic input
-Nno1 pass_done dqb vss vss nmos_lvt l=20n nfin=1 $ output, one logic input
-Nno2 pass_done samp vss vss nmos_lvt l=20n nfin=1 $ output, one logic input
+Npo1 po dqb vdd vdd pmos_lvt l=20n nfin=1        $ output stack, one switch pair
+Npo2 done samp po vdd pmos_lvt l=20n nfin=1      $ output stack, one switch pair
+Nno1 done dqb vss vss nmos_lvt l=20n nfin=1      $ output, one switch pair
+Nno2 done samp vss vss nmos_lvt l=20n nfin=1     $ output, one switch pair
 Cpo po vss {0.15f*kc}
-Cpass_done pass_done vss {0.15f*kc}
+Cdone done vss {0.15f*kc}
+
+* OUTPUT RETIMING
+* stby_sync and pass_done reach the logic through flops that hold on the rise that makes
+* ckdiv and load on every other rise. The logic's registers clock about 100 ps after ckdiv,
+* so a change on that rise would need that much hold delay, which the slow corner can't
+* spare. A change on that rise reaches the logic on the next one, and the logic's next ckdiv
+* edge sees it as before. keep is high from the rise that starts count 3 to the falling edge
+* in count 4, decoded from the flop outputs in count 3 and the masters in count 4 as load
+* is. In reset the divider holds count 0, so both flops load on every rise and their clears
+* hold them low.
+Npm1 m1b m1 vdd vdd pmos_lvt l=20n nfin=1        $ one gate pair
+Nnm1 m1b m1 vss vss nmos_lvt l=20n nfin=1        $ one gate pair
+Cm1b m1b vss {0.15f*kc}
+Npke1 kem q2 vdd vdd pmos_lvt l=20n nfin=2       $ two-high stack
+Npke2 kem b1 vdd vdd pmos_lvt l=20n nfin=2       $ two-high stack
+Npke3 kem b0 vdd vdd pmos_lvt l=20n nfin=2       $ two-high stack
+Npke4 keepb m2 kem vdd pmos_lvt l=20n nfin=2     $ two-high stack
+Npke5 keepb m1b kem vdd pmos_lvt l=20n nfin=2    $ two-high stack
+Npke6 keepb m0b kem vdd pmos_lvt l=20n nfin=2    $ two-high stack
+Nnke1 keepb q2 kf1 vss nmos_lvt l=20n nfin=2     $ three-high stack
+Nnke2 kf1 b1 kf2 vss nmos_lvt l=20n nfin=2       $ three-high stack
+Nnke3 kf2 b0 vss vss nmos_lvt l=20n nfin=2       $ three-high stack
+Nnke4 keepb m2 ke1 vss nmos_lvt l=20n nfin=2     $ three-high stack
+Nnke5 ke1 m1b ke2 vss nmos_lvt l=20n nfin=2      $ three-high stack
+Nnke6 ke2 m0b vss vss nmos_lvt l=20n nfin=2      $ three-high stack
+Ckem kem vss {0.15f*kc}
+Ckf1 kf1 vss {0.15f*kc}
+Ckf2 kf2 vss {0.15f*kc}
+Cke1 ke1 vss {0.15f*kc}
+Cke2 ke2 vss {0.15f*kc}
+Ckeepb keepb vss {0.15f*kc}
+Npkp keep keepb vdd vdd pmos_lvt l=20n nfin=1    $ four switch gates
+Nnkp keep keepb vss vss nmos_lvt l=20n nfin=1    $ four switch gates
+Ckeep keep vss {0.15f*kc}
+
+Nnsl sx keepb ss vss nmos_lvt l=20n nfin=1       $ minimum switch
+Npsl sx keep ss vdd pmos_lvt l=20n nfin=1        $ minimum switch
+Nnsh sx keep stby_sync vss nmos_lvt l=20n nfin=1 $ minimum switch
+Npsh sx keepb stby_sync vdd pmos_lvt l=20n nfin=1 $ minimum switch
+Csx sx vss {0.15f*kc}
+xso sx stby_sync sob ck ckn rst vdd vss rtm_ffc
+
+Nndl dx keepb done vss nmos_lvt l=20n nfin=1     $ minimum switch
+Npdl dx keep done vdd pmos_lvt l=20n nfin=1      $ minimum switch
+Nndh dx keep pass_done vss nmos_lvt l=20n nfin=1 $ minimum switch
+Npdh dx keepb pass_done vdd pmos_lvt l=20n nfin=1 $ minimum switch
+Cdx dx vss {0.15f*kc}
+xdo dx pass_done dob ck ckn rst vdd vss rtm_ffc
 
 * CODE LOAD
 * upd is taken on the rise that starts count 6 only, so ldt moves on that rise. Reset clears

@@ -77,14 +77,14 @@ path delay 175.0 ps at ss against 131.2 ps at tt, coarse unit 17.25 ps against 1
      - high for the cycle after the pass cycle
    * - ldt
      - rtm
-     - on the rising edge of ck_r
-     - upd after two ck_r flops
+     - on the second rising edge of ck_r after the ckdiv edge
+     - upd through one flop that loads only on that rise (meas_req and run_req alike)
    * - c, en0..en31, ovf
      - edet
      - on the falling edge of ck_r
      - p0 is low then, so no entry gate is open. After a pass the new c and ovf reach
        the logic half a cycle before pass_done rises, which can be about 0.3 ns before
-       the ckdiv edge that takes the pass
+       a ckdiv edge. The logic takes them into port registers and acts one edge later
    * - f (l0..l15)
      - freg
      - after the trailing edge of pm
@@ -93,15 +93,20 @@ path delay 175.0 ps at ss against 131.2 ps at tt, coarse unit 17.25 ps against 1
      - rtm
      - rising edge on a rising edge of ck_r
      - ck_r / 8, 50% duty
-   * - pd_late, qd_late
+   * - pd_late
      - rtm
-     - captured on a falling edge of ck_r before ckdiv rises
-     - held for 7.5 cycles
-   * - pass_done
+     - latched on the falling edge of ck_r in count 1, 2.5 cycles before ckdiv rises
+     - held until the same count of the next period
+   * - qd_late
      - rtm
-     - high from the end of samp until the next pass starts. A pass started by a standby
-       exit can end at any phase of ckdiv, so pass_done can rise just before a ckdiv edge
-     -
+     - latched on the falling edge of ck_r in count 2, 1.5 cycles before ckdiv rises
+     - held until the same count of the next period
+   * - pass_done, stby_sync
+     - rtm
+     - on a rising edge of ck_r, never the one that makes ckdiv (a change there waits one
+       cycle in an output flop). pass_done is high from the end of samp until the next
+       pass starts; a pass started by a standby exit can end at any phase of ckdiv
+     - the logic takes both into port registers and acts one edge later
 
 A measure pass, in reference cycles n (pass), n+1 (sample), n+2:
 
@@ -113,8 +118,17 @@ A measure pass, in reference cycles n (pass), n+1 (sample), n+2:
 5. After the trailing edge of pm in cycle n+1, freg loads f = 8 (l0..l7 on).
 6. p0(n+2) is the first pulse through the new c.
 
+Counts of the divider: ckdiv rises on a rise of ck_r (R0) that starts count 4, count 5
+starts at R1, count 6 at R2 and so on to count 3 at R7, one cycle before the next ckdiv
+rise. The main decision of p0(k) is ready in cycle k + 1 and the trim decision, clocked by
+the pm of p0(k + 1), in cycle k + 2, so both votes of a ckdiv edge come from the pulse four
+cycles before it. The first pulse with the codes of a ckdiv edge leaves three cycles after
+it, so the votes of the next edge are fresh. The tt and ss runs of the loop deck on the
+merged contract show this edge by edge (Design notes, section Contract change and the lean
+logic).
+
 Code loads from the logic: the logic toggles upd with each new code set, and rtm
-synchronises it into ldt. Each code register keeps a follower flop of ldt and loads
+takes it into ldt on the second rise of ck_r after the ckdiv edge. Each code register keeps a follower flop of ldt and loads
 exactly once when ldt differs from it (edet: c_set when c_ld = 1; freg: f_th; each
 quadrature section: its code on its own second output pulse). In lock, the falling edge
 of ck_r in a cycle comes after that cycle's p0 entered the mirror and before the

@@ -2,7 +2,8 @@ Logic flow
 ==========
 
 `smd_ctrl` and its register block are synthesised flat by Yosys (read_slang) and placed
-and routed by the stock OpenROAD flow (ORFS) on the ASAP7 7.5-track RVT library. The flow
+and routed by the stock OpenROAD flow (ORFS) on the ASAP7 7.5-track LVT library, the
+threshold of the core's own devices. The flow
 stops at the routed block (5_route.odb), because ORFS's LVS step fails as installed and
 none of the analog blocks is drawn. `make flow` (flow/run.sh) runs the whole flow in
 build/flow, times the routed block at the slow and the fast corner, and prints the figures
@@ -46,9 +47,10 @@ The core launches and takes the ports on edges of ck_r, not of ckdiv, so each po
 its own budget, taken from Core blocks (section Timing contract) and the rtm netlist. The
 budgets are counted from the ckdiv edge at the block's port, at 4.0 GHz (T = 250 ps). Every
 arrival and capture is a whole number of half reference cycles from that edge, so 4.0 GHz
-is the tighter end of the 3.0 to 4.0 GHz range for all of them. No transistor bench was run
-for these figures; the small allowances (20 ps to 60 ps) are estimates of rtm's gate
-delays.
+is the tighter end of the 3.0 to 4.0 GHz range for all of them. The contract leaves the
+logic a whole period from register to register: the votes are latched two and one
+reference cycles earlier than before, the pass and standby inputs meet a port register and
+act one edge later, and rtm takes every request on the second rise after the edge.
 
 .. list-table::
    :header-rows: 1
@@ -58,20 +60,20 @@ delays.
      - when it moves, from the ckdiv edge
      - max delay
      - min delay
-   * - pd_late, qd_late
-     - latches xpc and xqc close on the fall of ck_r 0.48 T before the edge and reopen 7 T after it
-     - 1880 ps
-     - 1750 ps
-   * - stby_sync
-     - flop xs2 on every rise of ck_r, the rise that makes ckdiv included
-     - 1750 ps
-     - -10 ps
-   * - pass_done
-     - rises a few gates after a rise of ck_r at the end of samp, at any phase after standby
-     - 1770 ps
-     - -10 ps
+   * - pd_late
+     - latch xpc closes on the fall of ck_r in count 1, 2.5 T before the edge, and reopens 5 T after it
+     - 1380 ps
+     - 1250 ps
+   * - qd_late
+     - latch xqc closes on the fall of ck_r in count 2, 1.5 T before the edge, and reopens 6 T after it
+     - 1630 ps
+     - 1500 ps
+   * - stby_sync, pass_done
+     - flops xso and xdo load on every rise of ck_r but the one that makes ckdiv, 40 ps behind it
+     - 1790 ps
+     - 240 ps
    * - c_code, c_ovf
-     - edet loads them on the fall of ck_r half a cycle before pass_done rises (40 ps for edet)
+     - edet loads them on a fall of ck_r, at the latest half a cycle before pass_done rises (40 ps for edet)
      - 1690 ps
      - 20 ps
    * - rstn
@@ -83,6 +85,12 @@ delays.
      - 700 ps
      - 20 ps
 
+stby_sync, pass_done, c_code and c_ovf only reach the port registers (stby_port, pass_port,
+c_port, ovf_port). stby_sync and pass_done used to move on any rise of ck_r, the one that
+makes ckdiv included, and a register on them needed about 270 ps of hold buffers at the
+fast corner, which cost 140 ps of setup at the slow one. rtm now holds both across that
+rise.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 45 25
@@ -90,21 +98,22 @@ delays.
    * - output
      - taken by the core
      - max delay
-   * - upd, meas_req, q_en, q_trim
-     - synchroniser flops on the next rise of ck_r, T - 40 ps after the edge
-     - 1790 ps
-   * - run_req
-     - xrun on the next fall of ck_r, 0.52 T - 40 ps after the edge
-     - 1910 ps
+   * - upd, meas_req, run_req
+     - one flop each in rtm, loading only on the second rise of ck_r, 2 T - 60 ps after the edge
+     - 1560 ps
    * - c_ld, c_set, f_th, q_code
-     - the code registers when ldt moves, 2 T - 40 ps after the edge
-     - 1540 ps
+     - the code registers when ldt moves on that same rise
+     - 1560 ps
+   * - q_en, q_trim
+     - levels: qsteer takes q_en at its reset stack (Npqrb, Nnqrb) and q_trim at its trim-latch enable (Npqt, Nnqt), with no capture edge
+     - false path
    * - reg_rdata, lock, trim_done, cal_fail, state, coarse, fine, q_off
      - no contract with the core
      - 700 ps
 
-Every output keeps a minimum delay of -20 ps. The 40 ps taken from each output's window
-covers ckdiv's lag behind ck_r in rtm and the capturing flop's setup time.
+Every output keeps a minimum delay of -20 ps. The 60 ps taken from each output's window
+covers ckdiv's lag behind ck_r in rtm (40 to 55 ps) and the capturing flop, which takes a
+request up to 2 ps before the rise at ss (rtm's request setup deck).
 
 The delays are applied against the mean arrival of ckdiv at the block's registers
 (at_mean_arrival of the sign-off SDC helpers), which lags the port by the tree's latency.
@@ -135,26 +144,18 @@ Flow settings
    * - CORE_UTILIZATION, PLACE_DENSITY
      - 30 %, 0.50
      - at 40 % and 0.60 the router took 6.5 minutes and left a stubborn violation for three iterations
+   * - ADDER_MAP_FILE
+     - empty
+     - the platform maps every adder and comparator to a ripple chain of full-adder cells. Left to Yosys's own techmap they get Brent-Kung carry trees, and the quadrature decode (a multiply, an add and a division by NF) fits the period at the slow corner
    * - SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL
      - 1, flow/post_cts.tcl
-     - the SDC is read again once the tree is built, so that repair sees the port budgets from the tree's mean, and hold is repaired a second time on its own, since stby_sync and pass_done need delay that the joint repair refuses while setup fails
+     - the SDC is read again once the tree is built, so that repair sees the port budgets from the tree's mean, and hold is repaired a second time on its own
    * - HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN
      - 20 ps, 20 ps
      - margin for the change from placement estimates to extracted wires
-   * - TNS_END_PERCENT
-     - 5
-     - only the worst path and 5 % of the failing endpoints are repaired
-   * - SKIP_INCREMENTAL_REPAIR
-     - 1
-     - no repair after global routing
-   * - SKIP_LAST_GASP
-     - 1
-     - no last-gasp sizing
 
-The last three settings shorten the flow while the RTL misses the clock (see below). With the repairs at their defaults (and 40 % utilisation) the first run
-spent about eight of its 18 minutes in timing repair, and the repair after global routing
-moved the worst slack by 0.05 ns. They should go
-back to their defaults once the logic meets the clock.
+Every other repair setting is ORFS's default: the repair after the tree and after global
+routing covers every failing endpoint, and last-gasp sizing runs.
 
 After routing, the bench opens the routed block once for each corner with only that
 corner's Liberty files loaded, extracts it with OpenRCX (the platform's rules), reads the
@@ -170,10 +171,9 @@ markers have not been judged yet (Design notes, section Logic flow).
 Results
 -------
 
-The figures come from `signoff sim signoff/smd.toml flow` on commit 0f87b70, which runs
-flow/run.sh (1,381 s of wall time for the same RTL and flow in `bash flow/run.sh` on
-commit 6c210a8, beside a second flow at a load average of about 13, and 2,354
-CPU-seconds). Both printed the same six figures.
+The figures come from `bash flow/run.sh` on the commit that set ADDER_MAP_FILE and the
+SDC for the retimed stby_sync and pass_done (schematic-free: the flow's own static
+timing). The sign-off run of the final code repeats them in the README.
 
 .. list-table::
    :header-rows: 1
@@ -183,39 +183,44 @@ CPU-seconds). Both printed the same six figures.
      - value
      - limit
    * - cells after synthesis
-     - 8,601
+     - 4,414
+     - at most 4,000 (design target, missed)
+   * - cells after routing (flow bench, fillers and taps included)
+     - 4,987
      -
    * - route_violations
      - 0
      - at most 0
    * - setup_slack_slow_ns
-     - -1.168
+     - 0.059
      - at least 0
    * - hold_slack_slow_ns
-     - 0.055
+     - 0.047
      - at least 0
    * - setup_slack_fast_ns
-     - -0.431
+     - 0.188
      - at least 0
    * - hold_slack_fast_ns
-     - 0.017
+     - 0.016
      - at least 0
    * - derate_pct
      - 5.00
      - at least 5
 
-Routing and hold are met, and setup is missed at both corners. The worst path at the slow
-corner runs from c_code[0] through 40 cells to q_code[2]. edet can load c_code about
-0.31 ns before the edge that takes a pass, and the quadrature decode of the new code needs
-about 1.5 ns. The worst register-to-register path (nf[1] to fine_history_valid[1], 59
-cells) has -0.501 ns at the slow corner and meets at the fast one. pd_late and qd_late
-(-0.305 ns), stby_sync and pass_done (about -0.52 ns), upd (-0.158 ns) and run_req
-(-0.225 ns) miss their budgets as well. The attempts and each port group's slack are in
-Design notes (section Setup closure of smd_ctrl).
+The worst setup path at the slow corner runs register to register, from the state through
+the quadrature decode to upd (0.059 ns). By port group at the slow corner the worst setup
+slacks are 62 ps for pd_late and qd_late (to c_ld), about 200 ps for stby_sync, pass_done,
+c_code and c_ovf, 166 ps for upd, meas_req and run_req, 84 ps for the codes and 241 ps for
+the register read-back. The run took 406 s of wall time and 1,110 CPU-seconds on four
+threads.
 
-The RTL now has more than twice the cells of the first run, and the flow's wall time went
-past 15 minutes under this machine's load. The repair settings above are kept as they
-were, since setup still fails.
+The block has 4,414 cells after synthesis against the 4,000 aimed at. Brent-Kung adders
+cost about 270 cells over the ripple chains, and the two decoders of the trim's votes
+about 450 (Design notes, section Contract change and the lean logic).
+
+Standby leakage of the logic was not measured for either threshold: the logic's power is
+the next work item's, and the LVT library was chosen for the core's threshold and the
+speed it gives at the slow corner (a NAND2 about 20 % faster than RVT).
 
 Layout fault
 ------------

@@ -79,9 +79,10 @@ set_input_delay {*}$outside -max 700 [get_ports {reg_we reg_addr[*] reg_wdata[*]
 set_input_delay {*}$outside -min 20 [get_ports {reg_we reg_addr[*] reg_wdata[*]}]
 
 # OUTPUT BUDGETS
-# Each budget leaves 40 ps of the core's capture window for ckdiv's own lag behind ck_r and the
-# capturing flop's setup. The minimum keeps every output steady for 20 ps after the edge.
-set to_core_load [expr {2000 - (2 * $reference - 40) + $tree_late}]
+# Each budget leaves 60 ps of the core's capture window for ckdiv's own lag behind ck_r (40 to
+# 55 ps in the rtm bench) and the capturing flop, which takes a request up to 2 ps before the
+# rise at ss. The minimum keeps every output steady for 20 ps after the edge.
+set to_core_load [expr {2000 - (2 * $reference - 60) + $tree_late}]
 
 # rtm takes upd, meas_req and run_req on the second rise of ck_r after the ckdiv edge, each
 # through one flop that loads only on that rise.
