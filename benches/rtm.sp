@@ -370,10 +370,11 @@ while j le 5
     let fail = fail + 1
     echo "rtm check missed: pass_done rise, case $&j"
   end
-  * the output flop follows on the next rise, or one later when that rise makes ckdiv
-  let t1 = o_rise - tck
+  * done moves just after a rise; the output flop follows on the next rise, or one later
+  * when that rise makes ckdiv, and never within half a cycle after a ckdiv rise
+  let t1 = o_rise - 8*tck + 1e-12
   meas tran t_cd when v(ckdiv)=v(half) rise=1 td=$&t1
-  if outside((o_rise - d_rise)/tck, 0, 1.35) or (t_cd lt o_rise and (o_rise - t_cd)/tck lt 0.5)
+  if outside((o_rise - d_rise)/tck, 0.5, 2.35) or (o_rise - t_cd)/tck lt 0.5
     let fail = fail + 1
     echo "rtm check missed: pass_done output rise, case $&j"
   end
@@ -384,9 +385,9 @@ while j le 5
       let fail = fail + 1
       echo "rtm check missed: pass_done fall, case $&j"
     end
-    let t1 = o_fall - tck
+    let t1 = o_fall - 8*tck + 1e-12
     meas tran t_cd when v(ckdiv)=v(half) rise=1 td=$&t1
-    if outside((o_fall - d_fall)/tck, 0, 1.35) or (t_cd lt o_fall and (o_fall - t_cd)/tck lt 0.5)
+    if outside((o_fall - d_fall)/tck, 0.5, 2.35) or (o_fall - t_cd)/tck lt 0.5
       let fail = fail + 1
       echo "rtm check missed: pass_done output fall, case $&j"
     end
@@ -478,9 +479,9 @@ while j le 3
     let fail = fail + 1
     echo "rtm check missed: run fall, entry $&j"
   end
-  let t1 = so_rise - tck
+  let t1 = so_rise - 8*tck + 1e-12
   meas tran t_cd when v(ckdiv)=v(half) rise=1 td=$&t1
-  if outside((so_rise - ss_rise)/tck, 0, 1.35) or (t_cd lt so_rise and (so_rise - t_cd)/tck lt 0.5)
+  if outside((so_rise - ss_rise)/tck, 0.5, 2.35) or (so_rise - t_cd)/tck lt 0.5
     let fail = fail + 1
     echo "rtm check missed: stby_sync output rise, entry $&j"
   end

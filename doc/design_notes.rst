@@ -2299,3 +2299,131 @@ Open points:
   CPU-seconds against 80), 3 at ss (113 s), 16 at ff (128 s) and 16 at 3 GHz and tt
   (137 s). Each decision window holds the fitted decision delay of that corner. 3.5 and
   3.7 GHz were not run, nor was bench lines as a whole.
+
+Contract change and the lean logic
+----------------------------------
+
+The setup closure attempts above showed that the old contract left the logic a fraction of
+a reference cycle for the votes, the pass and the codes. We changed the contract in rtm, the
+logic and the model together, so that the logic computes register to register over a whole
+ckdiv period.
+
+Contract
+~~~~~~~~
+
+- Votes: xpc closes in count 1 and xqc in count 2 (Retiming contract with the logic). Both
+  votes of edge n come from the pulse of cycle n - 4, whose codes were set on edge n - 8, so
+  both are fresh. The model latches the main decision in cycle n - pd_capture (3) and the
+  trim decision in cycle n - qd_capture (2).
+- Trim timing in the model: Core.cycle used to hand the trim decision judged by the pm of
+  p0(k + 1) to the capture of cycle k + 1, one pulse fresher than the cells, where that pm
+  fires 135 to 180 ps after ck_r against the latch's close near 125 to 140 ps. It now keys
+  the trim decision of p0(k) to cycle k + 2, and a model test (test_vote_capture_cycles)
+  pins both captures. In the noiseless model the change moves no figure, since the codes
+  are held between edges.
+- upd, meas_req and run_req: one flop each in rtm, loading only on the second rise, so ldt
+  still moves on R2 and the code latency stays 3 cycles (rtm latency bench, upd driven at
+  400 ps and 20 ps after ckdiv). run follows run_req two cycles later than before; run_req
+  is held at 1 after the first edge, so this moves only the first run after reset.
+- pass_done, c_code, c_ovf and stby_sync are taken into port registers and acted on one edge
+  later. After its own request the logic reads the pass from the second edge on (the port
+  register of the request edge holds the previous pass's pass_done). After a standby exit the
+  edge after the one that leaves STANDBY is valid, since stby_sync passes through the same
+  register. START waits one edge for the port registers to fill.
+- stby_sync and pass_done move on any rise of ck_r in the old rtm, the one that makes ckdiv
+  included. With a register at the port the flow needed about 270 ps of hold buffers at the
+  fast corner, which cost 140 ps of setup at the slow one (-0.140 ns on stby_port and
+  pass_port). rtm now puts each through a flop that holds on that rise (keep, xso, xdo), so
+  both move between the next rise and one cycle before the following edge. The model
+  already counts a change on that rise as seen at the next edge.
+- The output budgets keep 60 ps for ckdiv's lag behind ck_r (40 to 55 ps in the rtm bench)
+  and the capturing flop, in place of 40 ps.
+
+Figures from the model at tests/cases/plant_tt.txt (`python3 -m smd.model all`), old
+contract against new: cold lock 80 against 96 cycles, relock error at cycle 8 0.67381 units
+and at cycle 350 2.10207 steps in both, settling of the 10 ps step 186 against 194 cycles.
+Relock at cycle 8 does not move, because the core loads its own c and f = 8 on a pass. The
+logic bench (21 cases, 0 failures, 0 unknown outputs after reset) had its standby bounds
+moved by one edge: STATUS reads standby by edge 3, measure by edge 3, the exit pass taken by
+edge 4; lock still by edge 30 (29 at the worst drift).
+
+Lean logic
+~~~~~~~~~~
+
+With the pass and standby inputs registered, the sixteen copies of the sequence went. The
+sequence is decided from registers, and the two votes pick among results worked out for
+either value of each: the searches, the ring shift and the trim clamp for each vote, and
+the quadrature code for each pair.
+
+- Quadrature code: one decoder for each trim vote (multiply by NF, add, restoring division
+  by NF), the first also decoding the codes that a pass or an override loads. The fine
+  vote moves a quarter of the total by -1, 0 or +1, so each decoder gives the codes of all
+  three moves and the pair picks one.
+- Ring shift in closed form (as many carries as the overshoot needs, no more than c has
+  room for), the settled tests against the kept range, and the settled flags of both
+  windows kept in flops (trim_done is now a flop, which took the read-back path off the
+  history's min and max).
+- Checked by the logic bench on every commit, and by an Icarus testbench, not kept in the
+  repository, that set random registers (NF 1 to 11, every c and f, q_off biased to its
+  ends, every search state) and compared each pair's code with the reference decode and the
+  ring shift with the stepwise one: 1,050,000 checks and more on each version, 0 errors.
+
+Attempts at setup and size (each a `bash flow/run.sh` on four threads; cells after
+synthesis from the flow's synth_stat; setup and hold in ns):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 9 9 9 18
+
+   * - attempt
+     - change
+     - cells
+     - setup slow
+     - setup fast
+     - hold slow, fast
+     - worst path at slow
+   * - 7
+     - old RTL, new SDC, LVT cells, repair settings of attempt 6
+     - 8,599
+     - -0.788
+     - -0.304
+     - 0.051, 0.017
+     -
+   * - 8
+     - port registers, four vote pairs, one decoder and one restoring division per trim vote, ripple adders
+     - 4,392
+     - -1.794
+     - -0.368
+     - 0.043, 0.018
+     - reg_we through the decoder's input select to upd
+   * - 9
+     - the override entry decided from registers alone, Brent-Kung adders (ADDER_MAP_FILE empty)
+     - 4,637
+     - -0.172
+     - 0.033
+     - 0.042, 0.020
+     - trim_history to reg_rdata through trim_done; stby_port -0.082
+   * - 10
+     - settled flags in flops
+     - 4,292
+     - -0.140
+     - 0.002
+     - 0.041, 0.018
+     - stby_port and pass_port behind 270 ps of hold buffers; state to c_ld -0.012
+   * - 11
+     - the trim vote's offset added once, stby_sync and pass_done retimed in rtm (SDC)
+     - 4,414
+     - 0.059
+     - 0.188
+     - 0.047, 0.016
+     - state through the decoder to upd
+
+Attempt 11 meets setup and hold at both corners with ORFS's default repair settings (406 s
+of wall time, 1,110 CPU-seconds). The block stays above the 4,000 cells aimed at: 4,414
+after synthesis. Ripple adders would save about 270 cells and lose about 0.2 ns at the slow
+corner, and a third decoder for the loads would cost more cells still. Attempts at size,
+with yosys's generic gates counted on the same RTL (ORFS's mapped count in brackets where
+run): wrapping the quadrature steps by iteration 5,824 (5,736), the trim's wraps per vote and
+a quarter step per pair 4,785 (4,969), the codes of a quarter step either way per trim vote
+4,320 (4,373), one division per trim vote in place of the wraps 3,951 (4,392). ABC's area
+script (ABC_AREA) gave 4,522 against 4,392 cells, so it stays at ORFS's default.

@@ -8,7 +8,7 @@ namespace eval powerup {
     variable freq 4.0e9
     variable ramp 200e-12        ;# supply rise time from 0 V
     variable reset_cycles 2      ;# reference cycles from the end of the ramp to reset release
-    variable cycles 24           ;# reference cycles after reset release
+    variable cycles 40           ;# reference cycles after reset release
 }
 
 # RUN
