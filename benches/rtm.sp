@@ -370,8 +370,9 @@ while j le 5
     let fail = fail + 1
     echo "rtm check missed: pass_done rise, case $&j"
   end
-  * done moves just after a rise; the output flop follows on the next rise, or one later
-  * when that rise makes ckdiv, and never within half a cycle after a ckdiv rise
+  * done rises just after a rise and falls just after a fall; the output flop follows on the
+  * next rise, or one later when that rise makes ckdiv, and never within half a cycle after
+  * a ckdiv rise
   let t1 = o_rise - 8*tck + 1e-12
   meas tran t_cd when v(ckdiv)=v(half) rise=1 td=$&t1
   if outside((o_rise - d_rise)/tck, 0.5, 2.35) or (o_rise - t_cd)/tck lt 0.5
@@ -387,7 +388,7 @@ while j le 5
     end
     let t1 = o_fall - 8*tck + 1e-12
     meas tran t_cd when v(ckdiv)=v(half) rise=1 td=$&t1
-    if outside((o_fall - d_fall)/tck, 0.5, 2.35) or (o_fall - t_cd)/tck lt 0.5
+    if outside((o_fall - d_fall)/tck, 0.3, 2.35) or (o_fall - t_cd)/tck lt 0.5
       let fail = fail + 1
       echo "rtm check missed: pass_done output fall, case $&j"
     end

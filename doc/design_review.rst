@@ -374,6 +374,13 @@ Review of the corners work
 Review of the flow and release work
 -----------------------------------
 
+The flow and release work was reviewed at its landing against a CI run on a clean clone,
+the routed logic in OpenROAD and the settled loop's traces, and the plan for the contract
+change was read against the cells, the RTL, the model and the specification. The findings
+below keep the review's numbers. F2, F3 and P5 (the logic's power, the routed block's DRC
+and the standby activity) belong to the next work item and are not covered yet, and F5
+(CI's CPU) is open.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 14 30 20
@@ -384,6 +391,74 @@ Review of the flow and release work
      - fix
      - covered by
    * - F1
+     - the routed logic missed setup by 1.168 ns (slow) and 0.431 ns (fast): the old
+       contract handed the votes over 0.48 T, and the pass with its coarse code about one
+       reference cycle, before the edge that acted on them, and upd and meas_req had to
+       reach rtm by the next rise of ck_r
+     - flow_setup_slow and flow_setup_fast open
+     - the contract changed in rtm, the logic and the model together: votes latched in
+       counts 1 and 2, the pass and standby inputs in port registers (rtm holds stby_sync
+       and pass_done across the rise that makes ckdiv), requests taken on the second rise.
+       The logic computes register to register over a period
+     - bench flow (setup 0.046 and 0.186 ns in `bash flow/run.sh` on the final RTL and
+       SDC), rtm and rtm latency benches at every corner (Design notes, Contract change and
+       the lean logic)
+   * - F4
+     - the flow's timing repair was cut (5 % of the failing endpoints, no repair after
+       global routing, no last gasp) while setup failed
+     - repairs that stop short of what ORFS would do
+     - TNS_END_PERCENT, SKIP_INCREMENTAL_REPAIR and SKIP_LAST_GASP removed from
+       flow/config.mk, so ORFS's defaults apply
+     - bench flow, with setup met at both corners
+   * - P1
+     - with pass_done, c_code and c_ovf in port registers, the stale pass_done that MEASURE
+       used to skip moves to the next edge, and after the logic's own request it would take
+       the previous pass
+     - wrong coarse code after a repeat, a loss of lock, a time-out or a forced pass
+     - after its own request (meas_req high on the previous edge) the logic reads the pass
+       from the second edge; after a standby exit the next edge is valid, since stby_sync
+       passes through the same register. RTL and model alike
+     - logic bench cases c_ovf_during_pass, c_ovf_every_pass, time_out_before_lock and
+       registers; model tests of the repeat and the time-out
+   * - P2
+     - the trim detector is clocked by pm and judges a pulse later than the main one, so
+       the model handed the trim vote over one pulse fresher than the cells
+     - a model that is too optimistic once the latches close earlier
+     - the model keys the trim decision of p0(k) to cycle k + 2 and latches each vote in
+       its own count (pd_capture 3, qd_capture 2); both votes of an edge come from the
+       pulse four cycles before it, three cycles after the codes of the previous edge
+       reached the lines
+     - model test test_vote_capture_cycles; rtm bench checks of each latch's count; bench
+       loop at every corner compares the transistor loop with the model
+   * - P3
+     - upd, meas_req and run_req left the logic's flops too late for the next rise of ck_r
+     - setup misses of 0.16 to 0.23 ns
+     - rtm takes each through one flop that loads only on the second rise after the edge,
+       so ldt still moves on R2 and the code latency stays three cycles; q_en and q_trim
+       are levels with a false path naming qsteer's devices
+     - rtm latency bench with upd and meas_req driven 400 ps and 20 ps after ckdiv at every
+       corner (code latency 3); bench flow's output groups
+   * - P4
+     - one more edge between q_off and q_code would make the trim overshoot near the ends
+     - cal_fail within 8 codes of either end
+     - q_code stays on the edge of the q_off it decodes: each trim vote has its own
+       decoder, and the pair of votes picks the code
+     - logic bench cases calibration_fails, override_cleared_in_standby_low and _high; the
+       decode checked against the reference over every NF, c, f and q_off end (Design notes,
+       Contract change and the lean logic)
+
+The project's own findings from the same work keep their rows below, renumbered L1 to L3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
      - the logic turns pd_late, qd_late, pass_done and the pass's c_code into the next codes
        on the very ckdiv edge that takes them, while rtm and edet move them between about
        0.12 and 0.31 ns before that edge at 4 GHz. The first flow run, which gave every port
@@ -392,17 +467,16 @@ Review of the flow and release work
      - setup of the routed logic fails at both corners
      - the late inputs now select among next states computed in advance, the quadrature
        decode compares against thresholds, and the SDC states each port's real arrival
-       (setup -1.168 and -0.431 ns, from -5.573 and -2.659 with the same budgets). Closing
-       the rest needs the votes and the pass taken one ckdiv edge later, a change of the
-       loop's timing that the model and every loop bench must follow. Not made
-     - bench flow; rows flow_setup_slow and flow_setup_fast stay open
-   * - F2
+       (setup -1.168 and -0.431 ns, from -5.573 and -2.659 with the same budgets). The rest
+       was closed by the contract change of F1
+     - bench flow
+   * - L2
      - a fine load wired to the wrong control keeps the span that bench lines judges, so a
        dead fine code and a double step pass every sign-off row
      - dither twice as wide, static error, no row fails
      - the fine stage's own check of its 16 steps at the three corners (DNL within 0.5 LSB)
      - `make check-fine` and the planted fault fault_circuit
-   * - F3
+   * - L3
      - STATUS read trim done in override while q_off came from OVR_Q, from a history kept
        before the override
      - a false trim done in override and after a standby exit with the override held
