@@ -123,9 +123,9 @@ starts at R1, count 6 at R2 and so on to count 3 at R7, one cycle before the nex
 rise. The main decision of p0(k) is ready in cycle k + 1 and the trim decision, clocked by
 the pm of p0(k + 1), in cycle k + 2, so both votes of a ckdiv edge come from the pulse four
 cycles before it. The first pulse with the codes of a ckdiv edge leaves three cycles after
-it, so the votes of the next edge are fresh. The tt and ss runs of the loop deck on the
-merged contract show this edge by edge (Design notes, section Contract change and the lean
-logic).
+it, so the votes of the next edge are fresh. Bench loop's settled runs, with the logic in
+d_cosim, hold the transistor loop against the model at every corner (Design notes, section
+Settled loop on transistors).
 
 Code loads from the logic: the logic toggles upd with each new code set, and rtm
 takes it into ldt on the second rise of ck_r after the ckdiv edge. Each code register keeps a follower flop of ldt and loads

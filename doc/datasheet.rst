@@ -249,11 +249,13 @@ Logic implementation
 --------------------
 
 smd_ctrl and its register block go through the kit's stock OpenROAD flow (ORFS, ASAP7
-7.5-track library) to a routed block in bench flow, which times it at the slow and fast
+7.5-track LVT library) to a routed block in bench flow, which times it at the slow and fast
 Liberty corners, one loaded at a time, with a 5 % early and late derate. Each port is
 constrained at the time the core launches or takes it, from the core's timing contract
-(Logic flow, section Constraints). The cell count, the cell area and the slacks are in
-the results below.
+(Logic flow, section Constraints): the votes reach the logic 2.5 and 1.5 reference cycles
+before the ckdiv edge, the pass and standby inputs meet port registers, and the core takes
+every request and code on the second rise of ck_r after the edge. The cell count, the cell
+area and the slacks are in the results below; the block has 4,414 cells after synthesis.
 
 Results
 -------
@@ -268,11 +270,5 @@ phase-domain model fed with the schematic figures of the same corner and bench.
 Open rows
 ---------
 
-Setup of the routed logic is missed at both corners (flow_setup_slow and
-flow_setup_fast). The core hands the logic its votes, the end of a measure pass and the
-new coarse code a fraction of a reference cycle before the ckdiv edge that takes them, and
-the logic turns them into the next codes within that same edge. Restructured so that the
-late inputs select among next states computed in advance, the logic still needs about
-1.5 ns after the coarse code of a pass, which edet loads about 0.31 ns before the edge.
-Closing it needs the pass or the votes taken one ckdiv edge later, which changes the
-loop's timing, the model and every loop bench (design notes, Setup closure of smd_ctrl).
+None of the specification's rows is open. The logic's power is not yet in the IP's power
+figures, which count the core's transistors only.

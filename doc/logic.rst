@@ -219,9 +219,9 @@ standby. We count time in ckdiv edges from a stby edge, the first ckdiv edge aft
 edge 1 (one edge is eight reference cycles). The bounds below are checked by the logic bench
 (cases standby_register_sequence, standby_override_sequence, standby_exit and
 override_cleared_in_standby_low and _high) on the RTL around the model's core, with the
-typical-corner plant and no noise. The figures quoted come from the run of that bench on
-the commit that moved the core outputs into port registers (model core, not schematic;
-the CI run's bench log gives the same notes).
+typical-corner plant and no noise. The figures quoted come from `python3 tb/logic_bench.py`
+on the RTL that closed the logic's timing (model core, not schematic), whose notes the
+logic bench of the sign-off run prints again.
 
 Entry
 ~~~~~
