@@ -2417,11 +2417,19 @@ synthesis from the flow's synth_stat; setup and hold in ns):
      - 0.188
      - 0.047, 0.016
      - state through the decoder to upd
+   * - 12
+     - output budgets keep 60 ps for ckdiv's lag and the capture, in place of 40
+     - 4,414
+     - 0.046
+     - 0.186
+     - 0.049, 0.018
+     - state through the decoder to upd
 
-Attempt 11 meets setup and hold at both corners with ORFS's default repair settings (406 s
-of wall time, 1,110 CPU-seconds). The block stays above the 4,000 cells aimed at: 4,414
-after synthesis. Ripple adders would save about 270 cells and lose about 0.2 ns at the slow
-corner, and a third decoder for the loads would cost more cells still. Attempts at size,
+Attempts 11 and 12 meet setup and hold at both corners with ORFS's default repair settings
+(about 410 s of wall time and 1,110 CPU-seconds each). The block stays above the 4,000 cells aimed at: 4,414
+after synthesis. Ripple adders gave about 250 fewer cells (4,392 in attempt 8 against
+4,637 in attempt 9), but with them the worst register-to-register path of attempt 8 (state
+to upd through the decoder) missed by 1.142 ns at the slow corner. Attempts at size,
 with yosys's generic gates counted on the same RTL (ORFS's mapped count in brackets where
 run): wrapping the quadrature steps by iteration 5,824 (5,736), the trim's wraps per vote and
 a quarter step per pair 4,785 (4,969), the codes of a quarter step either way per trim vote

@@ -171,9 +171,9 @@ markers have not been judged yet (Design notes, section Logic flow).
 Results
 -------
 
-The figures come from `bash flow/run.sh` on the commit that set ADDER_MAP_FILE and the
-SDC for the retimed stby_sync and pass_done (schematic-free: the flow's own static
-timing). The sign-off run of the final code repeats them in the README.
+The figures come from `bash flow/run.sh` on the final RTL and SDC (the flow's own static
+timing, no transistor run), and the sign-off run of the same code repeats the bench's
+figures in the README.
 
 .. list-table::
    :header-rows: 1
@@ -186,37 +186,38 @@ timing). The sign-off run of the final code repeats them in the README.
      - 4,414
      - at most 4,000 (design target, missed)
    * - cells after routing (flow bench, fillers and taps included)
-     - 4,987
+     - 4,956
      -
    * - route_violations
      - 0
      - at most 0
    * - setup_slack_slow_ns
-     - 0.059
+     - 0.046
      - at least 0
    * - hold_slack_slow_ns
-     - 0.047
+     - 0.049
      - at least 0
    * - setup_slack_fast_ns
-     - 0.188
+     - 0.186
      - at least 0
    * - hold_slack_fast_ns
-     - 0.016
+     - 0.018
      - at least 0
    * - derate_pct
      - 5.00
      - at least 5
 
-The worst setup path at the slow corner runs register to register, from the state through
-the quadrature decode to upd (0.059 ns). By port group at the slow corner the worst setup
-slacks are 62 ps for pd_late and qd_late (to c_ld), about 200 ps for stby_sync, pass_done,
-c_code and c_ovf, 166 ps for upd, meas_req and run_req, 84 ps for the codes and 241 ps for
-the register read-back. The run took 406 s of wall time and 1,110 CPU-seconds on four
-threads.
+The worst setup path at the slow corner runs register to register through the quadrature
+decode to upd. In the run before the output budgets kept 60 ps in place of 40 (setup
+0.059 ns), the worst setup slacks by port group at the slow corner were 62 ps for pd_late
+and qd_late (to c_ld), about 200 ps for stby_sync, pass_done, c_code and c_ovf, 166 ps for
+upd, meas_req and run_req, 84 ps for the codes and 241 ps for the register read-back, so
+the 20 ps taken from the outputs leaves them 146 ps and 64 ps. Each run took about 410 s of
+wall time and 1,110 CPU-seconds on four threads.
 
 The block has 4,414 cells after synthesis against the 4,000 aimed at. Brent-Kung adders
-cost about 270 cells over the ripple chains, and the two decoders of the trim's votes
-about 450 (Design notes, section Contract change and the lean logic).
+cost about 250 cells over the ripple chains, which missed the period by 1.1 ns at the slow
+corner (Design notes, section Contract change and the lean logic).
 
 Standby leakage of the logic was not measured for either threshold: the logic's power is
 the next work item's, and the LVT library was chosen for the core's threshold and the
