@@ -563,23 +563,18 @@ if (upd_setup_ps le 0) or (load_setup_ps le 0)
 end
 
 * RUN REQUEST
-* run moves on the falling edge after the second rise of ck_r that follows the ckdiv edge
-* launching run_req (late for the drop, early for the return).
+* run follows run_req on the next falling edge of ck_r.
 meas tran q_fall when v(run_req)=v(half) fall=1 td=$&t_rel
 meas tran q_rise when v(run_req)=v(half) rise=1 td=$&q_fall
 meas tran rq_fall when v(run)=v(half) fall=1 td=$&q_fall
 meas tran rq_rise when v(run)=v(half) rise=1 td=$&q_rise
-let t1 = q_fall - 4*tck
-meas tran t_src when v(ckdiv)=v(half) rise=1 td=$&t1
-let run_fall_cycles = (rq_fall - t_src)/tck
-let t1 = q_rise - 4*tck
-meas tran t_src when v(ckdiv)=v(half) rise=1 td=$&t1
-let run_rise_cycles = (rq_rise - t_src)/tck
-if outside(run_fall_cycles, 2.2, 2.8) or outside(frac((rq_fall - ckr_fall)/tck), 0, 0.35)
+let run_fall_cycles = (rq_fall - q_fall)/tck
+let run_rise_cycles = (rq_rise - q_rise)/tck
+if outside((rq_fall - q_fall)/tck, 0, 1.5) or outside(frac((rq_fall - ckr_fall)/tck), 0, 0.35)
   let fail = fail + 1
   echo "rtm check missed: run fall after run_req"
 end
-if outside(run_rise_cycles, 2.2, 2.8) or outside(frac((rq_rise - ckr_fall)/tck), 0, 0.35)
+if outside((rq_rise - q_rise)/tck, 0, 1.5) or outside(frac((rq_rise - ckr_fall)/tck), 0, 0.35)
   let fail = fail + 1
   echo "rtm check missed: run rise after run_req"
 end

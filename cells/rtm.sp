@@ -12,7 +12,7 @@ Nnn ckn ck vss vss nmos_lvt l=20n nfin=8         $ fast stage keeps the phase sk
 Cckn ckn vss {0.15f*kc}
 
 * RESET
-* rst is rstn inverted, for the clear of four synchroniser flops and the load enable.
+* rst is rstn inverted, for the clear of six flops and the load enable.
 Nprs rst rstn vdd vdd pmos_lvt l=20n nfin=2      $ five gate pairs, not timing critical
 Nnrs rst rstn vss vss nmos_lvt l=20n nfin=2      $ five gate pairs, not timing critical
 Crst rst vss {0.15f*kc}
@@ -123,7 +123,7 @@ xqc qdi qd_late qdb gq gqb vdd vss rtm_lat
 
 * LOAD ENABLE
 * load is high from the rise that starts count 5 to the falling edge in count 6 and during
-* reset, so the upd, meas_req and run_req flops take their inputs on the rise that starts
+* reset, so the upd and meas_req flops take their inputs on the rise that starts
 * count 6 and hold them on every other rise. The flop outputs (b2, q1, b0) select count 5 and
 * move only while ck is high, when the masters are closed, so load is settled long before the
 * masters open. The masters (m2, m1, m0b) then select count 6 from the falling edge in count 5
@@ -150,8 +150,8 @@ Clf2 lf2 vss {0.15f*kc}
 Cle1 le1 vss {0.15f*kc}
 Cle2 le2 vss {0.15f*kc}
 Cloadb loadb vss {0.15f*kc}
-Npld load loadb vdd vdd pmos_lvt l=20n nfin=2    $ six switch gates
-Nnld load loadb vss vss nmos_lvt l=20n nfin=2    $ six switch gates
+Npld load loadb vdd vdd pmos_lvt l=20n nfin=2    $ four switch gates
+Nnld load loadb vss vss nmos_lvt l=20n nfin=2    $ four switch gates
 Cload load vss {0.15f*kc}
 
 * STANDBY AND MEASURE REQUEST SYNCHRONISERS
@@ -186,17 +186,11 @@ Ctm tm vss {0.15f*kc}
 Cts ts vss {0.15f*kc}
 
 * RUN AND PASS
-* run_req is taken on the rise that starts count 6 and then on the falling edge with pass, so
-* both are steady while ck is high and p0 forms. The run_req flop has no clear because it
-* loads during reset, so run follows run_req from the first falling edge after reset as before.
-Nnrl rx load run_req vss nmos_lvt l=20n nfin=1   $ minimum switch
-Nprl rx loadb run_req vdd pmos_lvt l=20n nfin=1  $ minimum switch
-Nnrh rx loadb rq vss nmos_lvt l=20n nfin=1       $ minimum switch
-Nprh rx load rq vdd pmos_lvt l=20n nfin=1        $ minimum switch
-Crx rx vss {0.15f*kc}
-xrq rx rq rqb ck ckn vss vdd vss rtm_ffc
-Npr reqb rq vdd vdd pmos_lvt l=20n nfin=1        $ minimum, one flop input
-Nnr reqb rq vss vss nmos_lvt l=20n nfin=1        $ minimum, one flop input
+* Both are taken on the falling edge of ckr, so they are steady while ck is high and p0 forms.
+* run_req stays on the falling edge: the logic raises it once, on its first edge after reset,
+* and never drops it outside reset, so a late first rise only starts the run a cycle later.
+Npr reqb run_req vdd vdd pmos_lvt l=20n nfin=1   $ minimum, one flop input
+Nnr reqb run_req vss vss nmos_lvt l=20n nfin=1   $ minimum, one flop input
 Creqb reqb vss {0.15f*kc}
 xrun reqb ss runb run ckn ck rstn vdd vss rtm_ffg
 xpass stb passb pass pm ckn ck rstn vdd vss rtm_ffr

@@ -78,7 +78,7 @@ path delay 175.0 ps at ss against 131.2 ps at tt, coarse unit 17.25 ps against 1
    * - ldt
      - rtm
      - on the second rising edge of ck_r after the ckdiv edge
-     - upd through one flop that loads only on that rise (meas_req and run_req alike)
+     - upd through one flop that loads only on that rise (meas_req alike)
    * - c, en0..en31, ovf
      - edet
      - on the falling edge of ck_r

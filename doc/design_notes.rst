@@ -2321,10 +2321,16 @@ Contract
   the trim decision of p0(k) to cycle k + 2, and a model test (test_vote_capture_cycles)
   pins both captures. In the noiseless model the change moves no figure, since the codes
   are held between edges.
-- upd, meas_req and run_req: one flop each in rtm, loading only on the second rise, so ldt
-  still moves on R2 and the code latency stays 3 cycles (rtm latency bench, upd driven at
-  400 ps and 20 ps after ckdiv). run follows run_req two cycles later than before; run_req
-  is held at 1 after the first edge, so this moves only the first run after reset.
+- upd and meas_req: one flop each in rtm, loading only on the second rise, so ldt still
+  moves on R2 and the code latency stays 3 cycles (rtm latency bench, upd driven at 400 ps
+  and 20 ps after ckdiv).
+- run_req was first taken the same way (flop xrq). run then started only at the first
+  falling edge after the second rise of the first ckdiv period after reset, about five
+  cycles later than before, while the model and the transistor decks start the lines at the
+  first fall after reset. The standby deck at tt (`make standby CORNER=tt`) failed on it:
+  stby rises at cycle 4, before the lines had run, so run never fell. xrq is gone and xrun
+  takes run_req on every fall as before. The logic raises run_req once, on its first edge
+  after reset, and never drops it outside reset, so the SDC states a false path to it.
 - pass_done, c_code, c_ovf and stby_sync are taken into port registers and acted on one edge
   later. After its own request the logic reads the pass from the second edge on (the port
   register of the request edge holds the previous pass's pass_done). After a standby exit the
@@ -2435,3 +2441,20 @@ run): wrapping the quadrature steps by iteration 5,824 (5,736), the trim's wraps
 a quarter step per pair 4,785 (4,969), the codes of a quarter step either way per trim vote
 4,320 (4,373), one division per trim vote in place of the wraps 3,951 (4,392). ABC's area
 script (ABC_AREA) gave 4,522 against 4,392 cells, so it stays at ORFS's default.
+
+The final rtm (stby_sync and pass_done retimed, run_req back on xrun) was run through its
+two decks by hand (`tclsh` on the decks as bench::deck runs them): rtm.sp 0 misses at tt,
+ss and ff (ckdiv glitch 0.150, 0.160 and 0.061 %; 180, 182 and 187 CPU-seconds), and
+rtm_latency.sp 0 misses with the code latency 3 cycles at every corner and the standby exit
+to pass from 1.70 to 2.59 (tt), 1.77 to 2.65 (ss) and 1.66 to 2.55 cycles (ff) (145, 143 and
+142 CPU-seconds). The rtm bench now judges the pass and standby timing on the internal done
+and ss, and checks that each retimed output follows within 0.3 to 2.35 cycles and never
+moves within half a cycle after a ckdiv rise.
+
+`make powerup` at ff and ss (40 cycles, on the rtm with run_req through xrq, before it was
+taken out) passed: one pass at cycle 13 with the line code deck's code (16 and 3), two upd
+and two ldt toggles, the first load at cycle 29, and the core's codes equal to the logic's
+at the end ((16, 12, 58) and (3, 12, 7)), in 1,021 and 883 CPU-seconds. The layout fault on
+the final flow (`bash flow/run.sh` on a patched copy) ended with 60 route violations.
+Leakage of the synthesised logic at the typical corner: 3.97 uW with LVT cells and
+0.41 uW with RVT cells (Logic flow, Results).

@@ -433,9 +433,10 @@ and the standby activity) belong to the next work item and are not covered yet, 
    * - P3
      - upd, meas_req and run_req left the logic's flops too late for the next rise of ck_r
      - setup misses of 0.16 to 0.23 ns
-     - rtm takes each through one flop that loads only on the second rise after the edge,
-       so ldt still moves on R2 and the code latency stays three cycles; q_en and q_trim
-       are levels with a false path naming qsteer's devices
+     - rtm takes upd and meas_req through one flop each that loads only on the second rise
+       after the edge, so ldt still moves on R2 and the code latency stays three cycles.
+       run_req, q_en and q_trim are levels, each with a false path that names the flop or
+       the qsteer devices that take it
      - rtm latency bench with upd and meas_req driven 400 ps and 20 ps after ckdiv at every
        corner (code latency 3); bench flow's output groups
    * - P4

@@ -98,9 +98,12 @@ rise.
    * - output
      - taken by the core
      - max delay
-   * - upd, meas_req, run_req
+   * - upd, meas_req
      - one flop each in rtm, loading only on the second rise of ck_r, 2 T - 60 ps after the edge
      - 1560 ps
+   * - run_req
+     - xrun on every fall of ck_r; it rises once after reset and stays high, so a late first rise only starts the run a cycle later
+     - false path
    * - c_ld, c_set, f_th, q_code
      - the code registers when ldt moves on that same rise
      - 1560 ps
@@ -211,7 +214,7 @@ The worst setup path at the slow corner runs register to register through the qu
 decode to upd. In the run before the output budgets kept 60 ps in place of 40 (setup
 0.059 ns), the worst setup slacks by port group at the slow corner were 62 ps for pd_late
 and qd_late (to c_ld), about 200 ps for stby_sync, pass_done, c_code and c_ovf, 166 ps for
-upd, meas_req and run_req, 84 ps for the codes and 241 ps for the register read-back, so
+upd, meas_req and run_req (now a false path), 84 ps for the codes and 241 ps for the register read-back, so
 the 20 ps taken from the outputs leaves them 146 ps and 64 ps. Each run took about 410 s of
 wall time and 1,110 CPU-seconds on four threads.
 
@@ -219,9 +222,13 @@ The block has 4,414 cells after synthesis against the 4,000 aimed at. Brent-Kung
 cost about 250 cells over the ripple chains, which missed the period by 1.1 ns at the slow
 corner (Design notes, section Contract change and the lean logic).
 
-Standby leakage of the logic was not measured for either threshold: the logic's power is
-the next work item's, and the LVT library was chosen for the core's threshold and the
-speed it gives at the slow corner (a NAND2 about 20 % faster than RVT).
+The LVT library is the core's threshold and gives the speed that the slow corner needs (a
+NAND2 about 20 % faster than RVT). Its leakage does not argue against it: OpenROAD's
+report_power on the synthesised netlist at the typical Liberty corner, without the clock
+tree and with no activity (so only the leakage column is a usable figure), gives 3.97 uW
+for the LVT mapping and 0.41 uW for the same RTL mapped to RVT (4,414 cells each), against
+the 100 uW of the standby stretch row. The logic's switching power in standby is the next
+work item's.
 
 Layout fault
 ------------

@@ -84,9 +84,14 @@ set_input_delay {*}$outside -min 20 [get_ports {reg_we reg_addr[*] reg_wdata[*]}
 # rise at ss. The minimum keeps every output steady for 20 ps after the edge.
 set to_core_load [expr {2000 - (2 * $reference - 60) + $tree_late}]
 
-# rtm takes upd, meas_req and run_req on the second rise of ck_r after the ckdiv edge, each
-# through one flop that loads only on that rise.
-set_output_delay {*}$outside -max $to_core_load [get_ports {upd meas_req run_req}]
+# rtm takes upd and meas_req on the second rise of ck_r after the ckdiv edge, each through one
+# flop that loads only on that rise.
+set_output_delay {*}$outside -max $to_core_load [get_ports {upd meas_req}]
+
+# run_req rises on the logic's first edge after reset and stays high until the next reset. rtm
+# takes it on every fall of ck_r (rtm, flop xrun), so a late first rise only starts the run
+# one reference cycle later, and the path has no capture to meet.
+set_false_path -to [get_ports run_req]
 
 # The code registers load when ldt moves, on that same second rise.
 set_output_delay {*}$outside -max $to_core_load [get_ports {c_ld c_set[*] f_th[*] q_code[*]}]
