@@ -179,7 +179,9 @@ def analyse(path, vdd, period, supply="i(vddc)"):
     sync_rise = _one(signal_edges(traces, "stby_sync", level, "rise", path), "stby_sync rises", path)
     sync_fall = _one(signal_edges(traces, "stby_sync", level, "fall", path), "stby_sync falls", path)
     run_fall = _one(signal_edges(traces, "xcore.run", level, "fall", path), "run falls", path)
-    if not rise < sync_rise < run_fall < fall < sync_fall:
+    # run falls from rtm's own synchroniser, while stby_sync reaches the logic through a flop that
+    # can hold it one more cycle, so run may fall first
+    if not (rise < sync_rise < fall < sync_fall and rise < run_fall < fall):
         raise MeasureError(f"{path}: stby, stby_sync and run do not follow each other")
     line_edges = np.concatenate([_all_edges(traces, name, level, path) for name in LINE_NETS])
     held = line_edges[(line_edges > rise) & (line_edges < fall)]

@@ -284,12 +284,12 @@ proc bench::loop_transistor {setup freq c f nf qoff cycles name {step {}} {state
 
 # STANDBY ENTRY AND EXIT
 # The whole core, the real tree and the logic, started tracking in lock. stby stays high for
-# the lines to empty and then for eight whole cycles, one ckdiv period, and the run ends
-# three edges after the edge that the exit pass corrects (edge 21). Cycle k's rising source
-# edge is at (k + 1/2) per, so stby moves half a cycle from the edges that its synchroniser
-# samples on.
+# the lines to empty and then for 16 whole cycles, two ckdiv periods, since the logic takes
+# stby_sync into a port register and enters standby one edge later. The run ends three edges
+# after the edge that the exit pass corrects (edge 29). Cycle k's rising source edge is at
+# (k + 1/2) per, so stby moves half a cycle from the edges that its synchroniser samples on.
 namespace eval bench {
-    variable standby {rise 4.0 fall 16.0 end 24.25}
+    variable standby {rise 4.0 fall 24.0 end 32.25}
 }
 
 # The quadrature registers holding q, each bit's storage and its complement, with the
