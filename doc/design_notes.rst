@@ -2458,3 +2458,43 @@ at the end ((16, 12, 58) and (3, 12, 7)), in 1,021 and 883 CPU-seconds. The layo
 the final flow (`bash flow/run.sh` on a patched copy) ended with 60 route violations.
 Leakage of the synthesised logic at the typical corner: 3.97 uW with LVT cells and
 0.41 uW with RVT cells (Logic flow, Results).
+
+Sign-off run of the new contract
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.ci/run on a clean clone of 8f19cc5 with an empty HOME (2026-12-22) ended SIGNOFF FAIL with
+exit 2 after 5,076 s. A release run of the same commit on a second clean clone ran beside it
+for its first 28 minutes and was then stopped, so the wall time is longer than the CI run
+alone would take and no release run is recorded for this commit. pytest passed 303 tests.
+
+- Met: the logic bench (0 failures, 21 cases, 0 unknown outputs), every flow row (0 route
+  violations, setup 0.046 and 0.186 ns, hold 0.049 and 0.018 ns, derate 5 %, 4,956 cells
+  routed, 721 s of flow wall time and 1,451 CPU-seconds), the line, quadrature, mismatch
+  and noise rows, the model rows at ss and ff (relock error at cycle 8 0.731 and 0.580
+  units, at cycle 350 0.780 and 0.868 steps, cold lock 120 and 120 cycles), power in lock
+  0.498 mW at tt, and loop_lock at tt and ss. fault_circuit and fault_layout were caught.
+- Bench model at tt stopped in its standby deck: with stby_sync in a port register the
+  logic enters standby one edge later, and the deck's 12 cycles of stby ended before it did
+  (the logic in state 3 when stby fell). The check that run falls after stby_sync also no
+  longer holds, since run falls from rtm's own ss while stby_sync waits in its output flop.
+  The deck now holds stby for 20 cycles and the check takes run against stby alone.
+  `signoff sim signoff/smd.toml model --corner tt` on the mended tree then met every model
+  row at tt: relock error 0.795 units at cycle 8 and 1.042 steps at cycle 350, cold lock
+  104 cycles, standby power 0.0751 mW. Its failure had also left fault_circuit_model with
+  nothing to catch.
+- fault_logic: its patch no longer applied, since trim_done became a flop after the patch
+  was made. Remade; the logic bench on a patched copy counts 4 failures.
+- Bench loop: the settled run's halves joined at ss (static phase error 0.072 ps,
+  model_settle and model_code 0.00 %) but not at tt and ff, and loop_lock read 0 at ff. The
+  transistor logic's first vote, on the deck's first ckdiv edge after reset, stepped up (f
+  9 to 13 at tt, 12 to 16 at ff) where the model's first vote steps down. xpc now closes in
+  count 1, which falls inside the counts that the divider runs through before its first
+  ckdiv edge, before any pulse has reached the detector, so that vote carries a decision
+  from no pulse. The count-3 latch of the old rtm closed a cycle before the edge. The deck
+  and the model's preset loop must start voting on the second ckdiv edge. Not mended in this
+  work: the four rows stand in signoff/pending with these figures.
+
+CPU of the run's benches (bench_cpu_s, tt, ss, ff): lines 858, 822, 869; quad 487, 437,
+502; mismatch 1,056 (tt); noise 319 (ss); model 641 and 701 at ss and ff (tt stopped);
+loop 3,070, 2,425, 2,876; flow 1,451. The linecode decks run 9.5 periods now against 6.5,
+and the loop decks' halves cost 2,778 (tt) and 2,590 (ff) CPU-seconds.
