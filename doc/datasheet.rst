@@ -270,5 +270,11 @@ phase-domain model fed with the schematic figures of the same corner and bench.
 Open rows
 ---------
 
-None of the specification's rows is open. The logic's power is not yet in the IP's power
-figures, which count the core's transistors only.
+The results table is from the sign-off run on 8a9100d, before the timing contract changed.
+The run on 8f19cc5, the new contract, met both setup rows of the routed logic (0.046 and
+0.186 ns) and every other row it could judge, except four rows of bench loop: loop_lock at
+ff, and static_phase_error, model_settle and model_code at tt and ff, where the settled
+transistor run's first vote carries a decision latched before any pulse reached the
+detector (design notes, Contract change and the lean logic). They stand in the pending
+list. The logic's power is not yet in the IP's power figures, which count the core's
+transistors only.

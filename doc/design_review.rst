@@ -428,8 +428,9 @@ and the standby activity) belong to the next work item and are not covered yet, 
        its own count (pd_capture 3, qd_capture 2); both votes of an edge come from the
        pulse four cycles before it, three cycles after the codes of the previous edge
        reached the lines
-     - model test test_vote_capture_cycles; rtm bench checks of each latch's count; bench
-       loop at every corner compares the transistor loop with the model
+     - model test test_vote_capture_cycles; rtm bench checks of each latch's count. Bench
+       loop compares the transistor loop with the model: it joined at ss and not at tt and
+       ff, where the deck's first vote is stale (rows pending)
    * - P3
      - upd, meas_req and run_req left the logic's flops too late for the next rise of ck_r
      - setup misses of 0.16 to 0.23 ns

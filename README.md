@@ -58,13 +58,19 @@ Figures of the sign-off run in CI (.ci/run on a clean clone of commit 8a9100d, 2
 <!-- end of results -->
 
 All figures above are from one run: `signoff run signoff/smd.toml` in CI (.ci/run) on a
-clean clone of commit 8a9100d, 2026-12-22, with an empty HOME, which took 66 minutes of
-wall time for the whole of .ci/run. Its spec check was OPEN with 22 of 24 rows passed, but
-the run ended SIGNOFF FAIL: three planted faults were caught, and the logic fault's patch no
-longer applied to the restructured RTL. The patch was remade after that run (the logic bench
-on a patched copy counted 4 failures), and the whole run has not been repeated since. The logic and flow benches run once and stand under tt. The two
-rows still open are the setup slacks of the routed logic, which need the logic to take the
-core's votes and passes one divided-clock edge later (datasheet, Open rows).
+clean clone of commit 8a9100d, 2026-12-22, before the logic's timing contract with the core
+changed. The logic and flow benches run once and stand under tt.
+
+The contract change (votes latched earlier in rtm, the pass and standby inputs in port
+registers, requests taken on the second rise of ck_r) was run through CI on a clean clone of
+8f19cc5: the routed logic met setup at both corners (0.046 and 0.186 ns, hold 0.049 and
+0.018 ns, 4,956 cells routed, 4,414 after synthesis), the logic bench counted 0 failures in
+21 cases, and the run ended SIGNOFF FAIL. The standby deck of bench model at tt and the
+logic fault's patch were mended after it and the model bench rerun alone at tt met its rows.
+Four rows of the settled transistor run (loop_lock at ff; static_phase_error, model_settle
+and model_code at tt and ff) are open in `signoff/pending`: that run's first vote carries a
+decision latched before any pulse reached the detector (doc/design_notes.rst, Contract
+change and the lean logic). The whole run has not been repeated on the mended code.
 
 The core reaches a known state from reset alone. `make powerup` (schematic, 4 GHz) ramps the
 supplies from 0 V with no preset on any node and releases reset two cycles later: at ff,
