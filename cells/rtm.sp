@@ -4,8 +4,8 @@
 Npck ckrb ckr vdd vdd pmos_lvt l=20n nfin=2      $ standard clock input
 Nnck ckrb ckr vss vss nmos_lvt l=20n nfin=2      $ standard clock input
 Cckrb ckrb vss {0.15f*kc}
-Npt ck ckrb vdd vdd pmos_lvt l=20n nfin=6        $ 11 flops, 3 latches, 2 gates and ckn
-Nnt ck ckrb vss vss nmos_lvt l=20n nfin=6        $ 11 flops, 3 latches, 2 gates and ckn
+Npt ck ckrb vdd vdd pmos_lvt l=20n nfin=6        $ 12 flops, 3 latches, 2 gates and ckn
+Nnt ck ckrb vss vss nmos_lvt l=20n nfin=6        $ 12 flops, 3 latches, 2 gates and ckn
 Cck ck vss {0.15f*kc}
 Npn ckn ck vdd vdd pmos_lvt l=20n nfin=8         $ fast stage keeps the phase skew under clock-to-q
 Nnn ckn ck vss vss nmos_lvt l=20n nfin=8         $ fast stage keeps the phase skew under clock-to-q
@@ -13,8 +13,8 @@ Cckn ckn vss {0.15f*kc}
 
 * RESET
 * rst is rstn inverted, for the clear of six flops and the load enable.
-Nprs rst rstn vdd vdd pmos_lvt l=20n nfin=2      $ five gate pairs, not timing critical
-Nnrs rst rstn vss vss nmos_lvt l=20n nfin=2      $ five gate pairs, not timing critical
+Nprs rst rstn vdd vdd pmos_lvt l=20n nfin=2      $ seven gate pairs, not timing critical
+Nnrs rst rstn vss vss nmos_lvt l=20n nfin=2      $ seven gate pairs, not timing critical
 Crst rst vss {0.15f*kc}
 
 * DIVIDER
@@ -81,8 +81,8 @@ Cd2 d2 vss {0.15f*kc}
 * that output holds across the rising edges at which the masters already select the count.
 * During reset the divider holds count 0 and its masters count 1, so xpc follows pdi on every
 * high phase of ck until reset ends.
-Npm0 m0b m0 vdd vdd pmos_lvt l=20n nfin=1        $ two gate pairs
-Nnm0 m0b m0 vss vss nmos_lvt l=20n nfin=1        $ two gate pairs
+Npm0 m0b m0 vdd vdd pmos_lvt l=20n nfin=1        $ three gate pairs
+Nnm0 m0b m0 vss vss nmos_lvt l=20n nfin=1        $ three gate pairs
 Cm0b m0b vss {0.15f*kc}
 
 * count 1 gate

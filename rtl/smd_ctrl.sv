@@ -205,7 +205,7 @@ module smd_ctrl (
     endfunction
 
     // The codes of raw - 1, raw and raw + 1 (a quarter of a fine step either way), from the
-    // wrapped units and steps of raw. Outside 0 to raw_top the code clamps. Returns them in
+    // units and steps of raw. Outside 0 to raw_top the code clamps. Returns them in
     // that order from the least significant byte.
     function automatic logic [23:0] quarter_codes(input logic signed [5:0] units,
                                                   input logic signed [5:0] steps,
@@ -671,7 +671,8 @@ module smd_ctrl (
                                           && 9'($signed(clamp_offset[vote])) <= trim_ceiling;
         end
 
-        // quadrature code for each pair of votes, the trim's move first
+        // quadrature code for each pair of votes: the fine vote's quarter move picks one of
+        // the trim vote's three codes
         for (int pair = 0; pair < 4; pair++) begin
             case (quarter_move[pair / 2])
                 2'd0:    q_vote[pair] = trim_codes[pair % 2][0];
