@@ -20,8 +20,22 @@ module smd_ctrl_cosim #(
     output logic [8:0]  out_ctl
 );
 
+    // HELD FIRST EDGE
+    // A deck that starts the logic from its preset or from a state line gives it ckdiv from
+    // the second edge after reset release. The first edge comes about 0.7 ns after the release,
+    // before any pulse has reached a detector, so the decisions that rtm latched for it (xpc in
+    // count 1, xqc in count 2) are the detectors' rest state and no vote at all. The product
+    // never votes there: after reset the logic starts a pass. smd.model's preset loop holds the
+    // same edge. The power-up bench (PRESET 0, no state line) sees every edge.
+    localparam bit HOLD_FIRST = PRESET || STATE != "";
+    logic started = 1'b0;
+    always @(negedge in[0] or negedge in[1])
+        if (!in[1]) started <= 1'b0;
+        else        started <= 1'b1;
+    wire ckdiv = in[0] & (started | !HOLD_FIRST);
+
     smd_ctrl ctrl (
-        .ckdiv     (in[0]),
+        .ckdiv     (ckdiv),
         .rstn      (in[1]),
         .pd_late   (in[2]),
         .qd_late   (in[3]),
@@ -141,7 +155,8 @@ module smd_ctrl_cosim #(
     // PRESET
     // Taken on the rising edge of rstn, after the reset has cleared every register: the logic
     // leaves reset in fine acquisition at the deck's codes with the trim already tracking, so
-    // its first edge takes a vote and no register write or extra load is spent. A state line,
+    // its first edge that it sees (the second after reset, see HELD FIRST EDGE) takes a vote and
+    // no register write or extra load is spent. A state line,
     // where one is given, sets every register instead. The power-up bench turns both off.
     always @(posedge in[1]) begin
         if (STATE != "") begin : from_line

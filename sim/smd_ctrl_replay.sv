@@ -18,8 +18,9 @@ module smd_ctrl_replay #(
                      .TRACE(TRACE)) logic_under_test (.in(in), .out(out), .out_ctl(out_ctl));
 
     // RESET AND VOTES
-    // The deck's order: reset falls, rises two reference cycles later, and the first ckdiv edge
-    // after it takes the first vote.
+    // The deck's order: reset falls and rises two reference cycles later. Every ckdiv edge after
+    // it reads one line of votes; the wrapper holds the first edge from the logic, as in the
+    // deck, so that edge's line is read but no vote is taken.
     integer fd, count, late, quad_late;
     initial begin
         fd = $fopen(VOTES, "r");

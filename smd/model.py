@@ -20,6 +20,7 @@ TIMEOUT = 160         # ckdiv cycles from the start of acquisition to a new pass
 Q_OFF_MIN, Q_OFF_MAX = -64, 63
 SECTION_STEPS = 11    # step codes 0 to 10 of the qreg cell's fine decode, so the top NF
 TRACK_PERIOD = VOTES * DIVIDE
+PRESET_HELD_EDGES = 1   # ckdiv edges that a preset deck's logic does not see after reset
 
 # logic states, as read from STATUS
 START, MEASURE, ACQUIRE, TRACK, STANDBY, OVERRIDE = range(6)
@@ -592,12 +593,14 @@ class Loop:
     """Core and logic, one reference cycle a step. Register writes are given by the
     reference cycle of the ckdiv edge that takes them."""
 
-    def __init__(self, p, core=None, logic=None):
+    def __init__(self, p, core=None, logic=None, held_edges=0):
         self.p = p
         self.core = core or Core(p)
         self.logic = logic or Logic(p)
         self.writes = {}
         self.locked = []
+        # ckdiv edges at the start that the logic does not see (a preset deck's first edge)
+        self.held_edges = held_edges
 
     @property
     def n(self):
@@ -609,7 +612,11 @@ class Loop:
     def cycle(self):
         core, logic = self.core, self.logic
         k = core.n
-        if core.is_ckdiv(k):
+        if core.is_ckdiv(k) and self.held_edges:
+            if k in self.writes:
+                raise ModelError(f"a register write at cycle {k}, an edge the logic does not see")
+            self.held_edges -= 1
+        elif core.is_ckdiv(k):
             writes = self.writes.pop(k, [None])
             logic.edge(core.outputs(), writes[0])
             for write in writes[1:]:
@@ -699,13 +706,15 @@ def standby_loop(p, c, f, q_off):
 def preset_loop(p, c, f, q_off):
     """The loop as the transistor deck starts it: the logic leaves reset in fine
     acquisition at (c, f) with the trim tracking at q_off, and the core's registers
-    already hold the codes."""
+    already hold the codes. The logic does not see the first ckdiv edge, which comes
+    before any pulse has reached a detector (smd_ctrl_cosim, held first edge), so its
+    first vote falls on the second."""
     logic = _logic_at(p, ACQUIRE, c, f, q_off)
     logic.out.q_trim = True
     core = Core(p, c=c, f=f, q_code=logic.out.q_code, reset=False)
     core.run = core.run_next = True
     core.inputs = replace(logic.out)
-    return Loop(p, core, logic)
+    return Loop(p, core, logic, held_edges=PRESET_HELD_EDGES)
 
 
 def entry_plant(p, entry_f):

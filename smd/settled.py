@@ -130,20 +130,22 @@ def register_codes(p, c, f, q_off, code, limit=600):
 
 
 def model_votes(p, c, f, q_off, cycles):
-    """(pd_late, qd_late, margin) that the model's logic takes on each ckdiv edge of the
-    first cycles from the preset. The margin is the error plus offset, in ps, of the edge on
-    which the vote falls; codes load three cycles after a vote, so that edge holds the same
-    code as the pulse whose decision the vote takes. The first vote takes the preset's own
-    error."""
+    """(pd_late, qd_late, margin) on each ckdiv edge of the first cycles from the preset, the
+    edges that the logic does not see included. The margin is the error plus offset, in ps,
+    of the edge on which the vote falls; codes load three cycles after a vote, so that edge
+    holds the same code as the pulse whose decision the vote takes. An edge that the logic
+    does not see takes no vote, and its margin is infinite."""
     loop = model.preset_loop(p, c, f, q_off)
     edges = []
     for _ in range(cycles):
         if loop.core.is_ckdiv(loop.n):
             outputs = loop.core.outputs()
-            edges.append((loop.n, bool(outputs.pd_late), bool(outputs.qd_late)))
+            edges.append((loop.n, bool(outputs.pd_late), bool(outputs.qd_late),
+                          loop.held_edges > 0))
         loop.cycle()
     error = loop.error
-    return [(late, quad_late, float(error[max(n, 1)] + p.offset)) for n, late, quad_late in edges]
+    return [(late, quad_late, math.inf if held else float(error[max(n, 1)] + p.offset))
+            for n, late, quad_late, held in edges]
 
 
 def centred_trim(p, c, f, q_off):
@@ -161,7 +163,7 @@ def split_vote(p, result, votes=(), margin=None):
     differently, and the second half would then start from a state that the first half never
     reaches."""
     if p.ckdiv_phase != 0:
-        raise SettleError("the split assumes the model's first vote at cycle 0")
+        raise SettleError("the split assumes the model's first ckdiv edge at cycle 0")
     entry = result.first_change + result.settle_cycles
     last = (entry - p.code_latency) // model.DIVIDE
     if last < 0:
@@ -172,7 +174,7 @@ def split_vote(p, result, votes=(), margin=None):
         if abs(distance) < margin:
             split = index
             break
-    if split < 1:
+    if split <= model.PRESET_HELD_EDGES:
         raise SettleError(f"the model's first vote lies within {margin} ps of the flip")
     return split
 
@@ -228,30 +230,45 @@ def rises(path, name, level):
     return edges
 
 
+def second_lead(split):
+    """Cycles of the first half before the second half's cycle 0. The second half starts
+    with the state after vote split - 1 and the codes that vote loaded, and its logic does
+    not see its first PRESET_HELD_EDGES ckdiv edges, so it starts that many edges before
+    the first half's edge split, and its first vote is the model's vote split."""
+    return model.DIVIDE * (split - model.PRESET_HELD_EDGES)
+
+
 def join(first, second, split, period, nf, ckdiv_first, ckdiv_second):
     """One trace from two halves of a run: the second started with the state after vote
-    split - 1, so its cycles lie DIVIDE * split cycles later. Returns the joined code and
-    error, the misalignment of the halves' ckdiv edges (s) and the largest error difference
-    over the overlap (ps); the codes must agree over the overlap."""
+    split - 1, second_lead(split) cycles after the first. Returns the joined code and error,
+    the misalignment of the halves' ckdiv edges (s) and the largest error difference over
+    the overlap (ps); the codes must agree over the overlap, which starts at the first
+    half's edge split (the second half's first vote)."""
+    lead = second_lead(split)
+    held = model.PRESET_HELD_EDGES
     shift = model.DIVIDE * split
     if ckdiv_first.size <= split:
         raise SettleError(f"the first half has {ckdiv_first.size} ckdiv edges, not {split + 1}")
-    misalignment = ckdiv_first[split] - (ckdiv_second[0] + shift * period)
+    if ckdiv_second.size <= held:
+        raise SettleError(f"the second half has {ckdiv_second.size} ckdiv edges, not {held + 1}")
+    misalignment = ckdiv_first[split] - (ckdiv_second[held] + lead * period)
     if abs(misalignment) > period / 8:
         raise SettleError(f"the halves' ckdiv edges are {misalignment * 1e12:.1f} ps apart")
     rows_1, rows_2 = trace_rows(first), trace_rows(second)
     code_1, error_1 = trace_codes(rows_1, nf, first)
     code_2, error_2 = trace_codes(rows_2, nf, second)
     cut = shift + OVERLAP
-    if code_1.size < cut or code_2.size <= OVERLAP:
+    start_2 = shift - lead
+    if code_1.size < cut or code_2.size <= start_2 + OVERLAP:
         raise SettleError(f"the halves are too short to overlap at cycle {cut}")
-    if not np.array_equal(code_1[shift:cut], code_2[:OVERLAP]):
+    if not np.array_equal(code_1[shift:cut], code_2[start_2:start_2 + OVERLAP]):
         raise SettleError(f"the halves hold different codes over cycles {shift} to {cut - 1}")
-    difference = float(np.max(np.abs(error_1[shift:cut] - error_2[:OVERLAP])))
-    rows = rows_1[:cut] + rows_2[OVERLAP:]
+    difference = float(np.max(np.abs(error_1[shift:cut] - error_2[start_2:start_2 + OVERLAP])))
+    rows = rows_1[:cut] + rows_2[start_2 + OVERLAP:]
     rows = [[str(index)] + row[1:] for index, row in enumerate(rows)]
-    return (np.concatenate([code_1[:cut], code_2[OVERLAP:]]),
-            np.concatenate([error_1[:cut], error_2[OVERLAP:]]), misalignment, difference, rows)
+    tail = start_2 + OVERLAP
+    return (np.concatenate([code_1[:cut], code_2[tail:]]),
+            np.concatenate([error_1[:cut], error_2[tail:]]), misalignment, difference, rows)
 
 
 def percent(model_value, transistor_value):
@@ -342,6 +359,7 @@ def main(argv=None):
                             options.f, options.q_off, cycles)
         split = split_vote(p, planned, votes)
         figures += [("model_entry_vote", split_vote(p, planned)), ("model_split_vote", split),
+                    ("model_second_lead", second_lead(split)),
                     ("model_split_margin_ps",
                      f"{min(abs(distance) for _, _, distance in votes[:split]):.3f}")]
         if options.votes:

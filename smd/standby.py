@@ -172,7 +172,8 @@ def analyse(path, vdd, period, supply="i(vddc)"):
     ckdiv = ckdiv[ckdiv > release]
     if ckdiv.size == 0:
         raise MeasureError(f"{path}: ckdiv never rises after reset release")
-    # the model votes at cycle 0 on the deck's first ckdiv edge, taken from this reference edge
+    # the model's first ckdiv edge, cycle 0, is the deck's first, which the logic does not see
+    # in either; it is taken from this reference edge
     lead = int(np.searchsorted(reference, ckdiv[0])) - 1
 
     # ENTRY

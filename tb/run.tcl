@@ -53,7 +53,8 @@ switch -- $mode {
         }
 
         # Expected levels: reset, then the preset (11, 15) in acquisition with the trim done and
-        # no load, then two votes of "late" that step f down by 4 each.
+        # no load, the first edge after reset held from the logic, then two votes of "late" that
+        # step f down by 4 each.
         set expected {
             power_on_run 0 power_on_upd 0 power_on_th14 0 power_on_st1 0
             reset_run 0 reset_upd 0 reset_th14 0 reset_qtrim 0 reset_qen 1
@@ -61,6 +62,7 @@ switch -- $mode {
             preset_cs1 1 preset_cs0 1 preset_th15 0 preset_th14 1 preset_meas 0
             preset_st2 0 preset_st1 1 preset_st0 0 preset_trimdone 1 preset_calfail 0
             preset_lock 0 preset_qtrim 1 preset_qen 1
+            held_upd 0 held_th11 1 held_st1 1
             step_upd 1 step_cld 0 step_th11 0 step_th10 1 step_st1 1 step_lock 0
             second_upd 0 second_cld 0 second_th7 0 second_th6 1 second_cs3 1
         }

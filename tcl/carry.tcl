@@ -1,5 +1,5 @@
 # Forced carry on transistors at one corner:
-#   tclsh tcl/carry.tcl ?-corner tt? ?-cycles 15? ?-near c,f?
+#   tclsh tcl/carry.tcl ?-corner tt? ?-cycles 23? ?-near c,f?
 # -near fixes the preset of the run with ckdiv at pm's trailing edge instead of searching.
 
 set here [file dirname [file normalize [info script]]]
@@ -111,7 +111,9 @@ proc carry::main {argv} {
         set fixed [split [lindex $argv $index+1] ,]
         set argv [lreplace $argv $index $index+1]
     }
-    if {"-cycles" ni $argv} { lappend argv -cycles 15 }
+    # the logic does not see the first ckdiv edge after reset, so its first vote comes a ckdiv
+    # period later (smd_ctrl_cosim, held first edge)
+    if {"-cycles" ni $argv} { lappend argv -cycles 23 }
     set setup [bench::setup [concat carry $argv]]
     set cycles [dict get $setup cycles]
     set corner [dict get $setup corner]

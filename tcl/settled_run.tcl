@@ -70,10 +70,13 @@ proc bench::finish_half {pipe name} {
 
 # The run in two halves side by side. The first runs from the preset through the model's
 # split votes, to its state line after the last of them and the two cycles of overlap; the
-# second from the model's state after them to the end. Returns 1 when both kept one tree-end
+# second from the model's state after them to the end. The second half's logic, like the
+# first's, does not see its first ckdiv edge (smd_ctrl_cosim, held first edge), so the second
+# half starts second_lead cycles into the first, one ckdiv period before the first half's
+# edge split, and its first vote falls on that edge. Returns 1 when both kept one tree-end
 # edge a cycle and the first corrected the right way, and adds the split's arguments to the
 # comparison.
-proc bench::split_run {setup c f nf cycles split votes step source compare_var} {
+proc bench::split_run {setup c f nf cycles split second_lead votes step source compare_var} {
     upvar $compare_var compare
     variable divide
     set dir [dict get $setup dir]
@@ -84,7 +87,7 @@ proc bench::split_run {setup c f nf cycles split votes step source compare_var} 
     lassign [lrange $fields 1 2] c2 f2
     set lead [expr {$divide * $split}]
     set first_cycles [expr {$lead + 6}]   ;# the overlap ends at trace cycle lead + 2
-    set second_cycles [expr {$cycles - $lead}]
+    set second_cycles [expr {$cycles - $second_lead}]
     file mkdir [file join $dir half2]
     file copy -force $state [file join $dir half2 state.txt]
 
@@ -99,7 +102,8 @@ proc bench::split_run {setup c f nf cycles split votes step source compare_var} 
         {miscounts error_start_ps code_move_steps first_code_change_cycle cpu_s sim_ns} 0]
     foreach name {miscounts cpu_s sim_ns} {
         figure transistor_half2_$name [dict get $second $name] \
-            "second half, $second_cycles cycles from the model's state after vote $split, codes ($c2, $f2)"
+            "second half, $second_cycles cycles from the model's state after vote $split, codes ($c2, $f2),\
+            started $second_lead cycles into the first"
     }
     figure power_mw [dict get $second power_mw] "$source; second half, in the dither, core supply\
         averaged over the last cycles"
@@ -145,7 +149,9 @@ proc bench::settled_run {setup c f nf u s dfix settle split} {
             "model, votes up to the one that loads the dither entry's code"
         figure model_split_margin_ps [sim::need $plan model_split_margin_ps "model of the settled run"] \
             "model, least distance of a first-half vote from the detector's flip (at least 0.4 ps)"
-        set corrects [split_run $setup $c $f $nf $cycles $votes_in $votes $step $source compare]
+        set second_lead [sim::need $plan model_second_lead "model of the settled run"]
+        set corrects [split_run $setup $c $f $nf $cycles $votes_in $second_lead $votes $step \
+            $source compare]
     }
 
     # SETTLING AGAINST THE MODEL

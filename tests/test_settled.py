@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -98,7 +100,8 @@ def test_trace_reading(tmp_path):
 
 # SPLIT RUN
 
-from smd.settled import OVERLAP, STATE_FIELDS, join, model_votes, read_state, split_vote  # noqa: E402
+from smd.settled import (OVERLAP, STATE_FIELDS, join, model_votes, read_state,  # noqa: E402
+                         second_lead, split_vote)
 
 
 def _params():
@@ -114,10 +117,27 @@ def test_split_vote_loads_the_dither_entry():
     assert last_load <= entry < last_load + model.DIVIDE
     votes = model_votes(p, 10, 8, 0, cycles)
     assert len(votes) == cycles // model.DIVIDE
-    assert votes[0][0] is True            # started late, so the first vote is late
-    assert votes[0][2] == pytest.approx(result.start_error, abs=0.01)
+    held = model.PRESET_HELD_EDGES
+    # the logic does not see the first edge, which takes no vote
+    assert all(distance == math.inf for _, _, distance in votes[:held])
+    assert result.first_change == held * model.DIVIDE + p.code_latency
+    assert votes[held][0] is True         # started late, so the first vote is late
+    assert votes[held][2] == pytest.approx(result.start_error, abs=0.01)
     assert any(not late for late, _, _ in votes[:split])
-    assert all((distance > 0) == late for late, _, distance in votes)
+    assert all((distance > 0) == late for late, _, distance in votes[held:])
+
+
+def test_preset_loop_holds_its_first_edge():
+    p = _params()
+    loop = model.preset_loop(p, 10, 8, 0)
+    loop.run(model.DIVIDE * model.PRESET_HELD_EDGES + p.code_latency)
+    assert set(loop.code) == {108}        # no code moves before the first seen edge's load
+    loop.run(1)
+    assert loop.code[-1] != 108
+    with pytest.raises(model.ModelError):
+        held = model.preset_loop(p, 10, 8, 0)
+        held.write(0, model.CTRL, 0)
+        held.run(1)
 
 
 def test_split_stops_short_of_a_vote_near_the_flip():
@@ -126,7 +146,7 @@ def test_split_stops_short_of_a_vote_near_the_flip():
     entry = split_vote(p, result)
     far = [(True, True, 9.0)] * entry
     assert split_vote(p, result, far) == entry
-    for place, distance in ((2, 0.3), (1, -0.35)):
+    for place, distance in ((3, 0.3), (2, -0.35)):
         near = list(far)
         near[place] = (distance > 0, True, distance)
         assert split_vote(p, result, near) == place
@@ -134,6 +154,8 @@ def test_split_stops_short_of_a_vote_near_the_flip():
         assert split_vote(p, result, near, margin=1.0) == place
     with pytest.raises(SettleError):
         split_vote(p, result, [(True, True, 0.2)] + far[1:])
+    with pytest.raises(SettleError):      # the first vote is on the first edge the logic sees
+        split_vote(p, result, far[:1] + [(True, True, 0.2)] + far[2:])
 
 
 def _state_file(path, lines):
@@ -168,23 +190,31 @@ def _trace(path, rows):
 def test_join_takes_the_first_half_to_the_overlap_and_then_the_second(tmp_path):
     period, split = 250e-12, 2
     shift = model.DIVIDE * split
+    lead = second_lead(split)
+    assert lead == model.DIVIDE * (split - model.PRESET_HELD_EDGES)
     first_rows = [(5.0 - 0.1 * i, 10, 8 - i // 8) for i in range(shift + model.DIVIDE)]
-    second_rows = [(3.45, 10, 6)] * OVERLAP + [(-0.5, 10, 5)] * 10
+    # the second half's cycles before the first half's edge split are left out of the join
+    second_rows = ([(9.9, 10, 6)] * (shift - lead) + [(3.45, 10, 6)] * OVERLAP
+                   + [(-0.5, 10, 5)] * 10)
     first = _trace(tmp_path / "a.txt", first_rows)
     second = _trace(tmp_path / "b.txt", second_rows)
     edges_first = np.array([1e-9 + k * 8 * period for k in range(3)])
-    edges_second = np.array([1e-9 + 0.2e-12])
+    held = model.PRESET_HELD_EDGES
+    edges_second = np.array([edges_first[split] + 0.2e-12 - lead * period
+                             + (k - held) * model.DIVIDE * period for k in range(held + 1)])
     code, error, misalignment, difference, rows = join(first, second, split, period, 10,
                                                        edges_first, edges_second)
     assert code.size == shift + OVERLAP + 10
     assert list(code[:3]) == [108, 108, 108]
     assert code[-1] == 105 and error[-1] == -0.5
+    assert 9.9 not in error
     assert misalignment == pytest.approx(-0.2e-12)
     assert difference == pytest.approx(abs(first_rows[shift + 1][0] - 3.45))
     assert [int(row[0]) for row in rows] == list(range(code.size))
 
     # a code that differs over the overlap, or edges a cycle apart, must fail
-    other = _trace(tmp_path / "c.txt", [(3.45, 10, 7)] * OVERLAP + [(-0.5, 10, 5)] * 10)
+    other = _trace(tmp_path / "c.txt", [(9.9, 10, 6)] * (shift - lead) + [(3.45, 10, 7)] * OVERLAP
+                   + [(-0.5, 10, 5)] * 10)
     with pytest.raises(SettleError):
         join(first, other, split, period, 10, edges_first, edges_second)
     with pytest.raises(SettleError):

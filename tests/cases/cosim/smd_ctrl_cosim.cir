@@ -2,7 +2,8 @@ smd_ctrl in d_cosim: preset at reset release and acquisition steps with the tree
 
 * STIMULUS
 * ckdiv at 500 MHz, reset released between the edges at 3 ns and 5 ns, pd_late held high so
-* that every vote steps f down by 4 from the preset (11, 15).
+* that every vote steps f down by 4 from the preset (11, 15). The wrapper holds the first edge
+* after reset (5 ns) from the logic, so the votes fall on the edges at 7 ns and 9 ns.
 vck ck 0 pulse(0 0.7 1n 20p 20p 980p 2n)
 vrstn rstn 0 pwl(0 0 4.5n 0 4.52n 0.7)
 vpd pd 0 0.7
@@ -31,7 +32,7 @@ aout [d_st2 d_st1 d_st0 d_calfail d_trimdone d_lock d_qtrim d_qen d_upd
 .model to_analog dac_bridge out_low=0 out_high=0.7 out_undef=0.35 t_rise=10p t_fall=10p
 
 .options method=trap
-.tran 1p 10n 0 1p
+.tran 1p 12n 0 1p
 
 * IN RESET, BEFORE AND AFTER THE FIRST CKDIV EDGE
 .meas tran power_on_run find v(run) at=0.5n
@@ -65,22 +66,27 @@ aout [d_st2 d_st1 d_st0 d_calfail d_trimdone d_lock d_qtrim d_qen d_upd
 .meas tran preset_qtrim find v(qtrim) at=4.8n
 .meas tran preset_qen find v(qen) at=4.8n
 
-* FIRST VOTE ON THE EDGE AT 5 NS: f from 15 to 11
-.meas tran t_ck when v(ck)=0.35 rise=3
+* THE EDGE AT 5 NS, HELD FROM THE LOGIC: no vote, nothing moves
+.meas tran held_upd find v(upd) at=6n
+.meas tran held_th11 find v(th11) at=6n
+.meas tran held_st1 find v(st1) at=6n
+
+* FIRST VOTE ON THE EDGE AT 7 NS: f from 15 to 11
+.meas tran t_ck when v(ck)=0.35 rise=4
 .meas tran t_upd when v(upd)=0.35 rise=1
 .meas tran upd_delay_ps param='(t_upd - t_ck) * 1e12'
-.meas tran step_upd find v(upd) at=6n
-.meas tran step_cld find v(cld) at=6n
-.meas tran step_th11 find v(th11) at=6n
-.meas tran step_th10 find v(th10) at=6n
-.meas tran step_st1 find v(st1) at=6n
-.meas tran step_lock find v(lock) at=6n
+.meas tran step_upd find v(upd) at=8n
+.meas tran step_cld find v(cld) at=8n
+.meas tran step_th11 find v(th11) at=8n
+.meas tran step_th10 find v(th10) at=8n
+.meas tran step_st1 find v(st1) at=8n
+.meas tran step_lock find v(lock) at=8n
 
-* SECOND VOTE ON THE EDGE AT 7 NS: f from 11 to 7
-.meas tran second_upd find v(upd) at=8n
-.meas tran second_cld find v(cld) at=8n
-.meas tran second_th7 find v(th7) at=8n
-.meas tran second_th6 find v(th6) at=8n
-.meas tran second_cs3 find v(cs3) at=8n
+* SECOND VOTE ON THE EDGE AT 9 NS: f from 11 to 7
+.meas tran second_upd find v(upd) at=10n
+.meas tran second_cld find v(cld) at=10n
+.meas tran second_th7 find v(th7) at=10n
+.meas tran second_th6 find v(th6) at=10n
+.meas tran second_cs3 find v(cs3) at=10n
 
 .end
