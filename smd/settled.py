@@ -197,6 +197,8 @@ def model_cycles(p, c, f, q_off, limit=600):
 
 STATE_FIELDS = 30     # a state line's fields before upd, which only counts the loads
 OVERLAP = 2           # cycles after the split taken from the first half
+FIRST_TAIL = OVERLAP + 4   # cycles the first half runs past its split edge: the overlap, the
+                           # next cycle's edge that the trace pairs with it, and three to spare
 SPLIT_MARGIN = 0.4    # ps from the detector's flip that a first-half vote of the model keeps
 
 # Fields of the quadrature trim: q_code, lock (which waits for the trim), the trim's offset,
@@ -236,6 +238,22 @@ def second_lead(split):
     not see its first PRESET_HELD_EDGES ckdiv edges, so it starts that many edges before
     the first half's edge split, and its first vote is the model's vote split."""
     return model.DIVIDE * (split - model.PRESET_HELD_EDGES)
+
+
+def halves(split, deck_cycles):
+    """Reference cycles of the first and second half of a deck_cycles run split at split."""
+    return model.DIVIDE * split + FIRST_TAIL, deck_cycles - second_lead(split)
+
+
+def balanced_split(split, deck_cycles):
+    """The split, not later than split, whose longer half is shortest: the halves run side by
+    side, so the longer one sets the run's time. Any vote before split may take the split,
+    since those votes all lie clear of the flip."""
+    best = split
+    for earlier in range(split, model.PRESET_HELD_EDGES, -1):
+        if max(halves(earlier, deck_cycles)) < max(halves(best, deck_cycles)):
+            best = earlier
+    return best
 
 
 def join(first, second, split, period, nf, ckdiv_first, ckdiv_second):
@@ -344,6 +362,8 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--period", type=float, default=250e-12)
     parser.add_argument("--joined", help="file for the joined trace")
+    parser.add_argument("--deck-lead", type=int, default=0,
+                        help="cycles that the deck runs before the model's cycle 0")
     options = parser.parse_args(argv)
     try:
         p = model.read_params(model.read_params_file(options.params))
@@ -357,9 +377,13 @@ def main(argv=None):
                         (f"model_dither_{side}_f", dither[side][1])]
         votes = model_votes(centred_trim(p, *dither["low"], options.q_off), options.c,
                             options.f, options.q_off, cycles)
-        split = split_vote(p, planned, votes)
+        deck_cycles = cycles + options.deck_lead
+        split = balanced_split(split_vote(p, planned, votes), deck_cycles)
+        first_cycles, second_cycles = halves(split, deck_cycles)
         figures += [("model_entry_vote", split_vote(p, planned)), ("model_split_vote", split),
-                    ("model_second_lead", second_lead(split)),
+                    ("model_deck_cycles", deck_cycles), ("model_second_lead", second_lead(split)),
+                    ("model_first_half_cycles", first_cycles),
+                    ("model_second_half_cycles", second_cycles),
                     ("model_split_margin_ps",
                      f"{min(abs(distance) for _, _, distance in votes[:split]):.3f}")]
         if options.votes:

@@ -3,11 +3,11 @@
 # start needs to settle, plus one vote. Bench loop splits it into two halves run side by
 # side: the first from the preset, the second from the state that the model's votes give the
 # logic at the split. The first half must end in exactly that state, so the split comes at
-# the dither entry or at the first vote that the model takes less than 0.4 ps from the flip.
+# the dither entry or at the first vote that the model takes less than 0.4 ps from the flip,
+# or before either where that shortens the longer half.
 
 namespace eval bench {
     variable replay_top smd_ctrl_replay
-    variable divide 8    ;# reference cycles a vote
 }
 
 # Model parameters of the settled run from this bench's figures
@@ -70,24 +70,23 @@ proc bench::finish_half {pipe name} {
 
 # The run in two halves side by side. The first runs from the preset through the model's
 # split votes, to its state line after the last of them and the two cycles of overlap; the
-# second from the model's state after them to the end. The second half's logic, like the
+# second from the model's state after them to the end. The model's plan gives the split and
+# both halves' lengths: the split comes at the dither entry, or earlier where that makes the
+# longer half shorter. The second half's logic, like the
 # first's, does not see its first ckdiv edge (smd_ctrl_cosim, held first edge), so the second
 # half starts second_lead cycles into the first, one ckdiv period before the first half's
 # edge split, and its first vote falls on that edge. Returns 1 when both kept one tree-end
 # edge a cycle and the first corrected the right way, and adds the split's arguments to the
 # comparison.
-proc bench::split_run {setup c f nf cycles split second_lead votes step source compare_var} {
+proc bench::split_run {setup c f nf split halves votes step source compare_var} {
     upvar $compare_var compare
-    variable divide
+    lassign $halves second_lead first_cycles second_cycles
     set dir [dict get $setup dir]
     set state [replay_state [file join $dir replay] $c $f $nf $bench::q_off $votes $split]
     set in [open $state]
     set fields [regexp -all -inline {\S+} [read $in]]
     close $in
     lassign [lrange $fields 1 2] c2 f2
-    set lead [expr {$divide * $split}]
-    set first_cycles [expr {$lead + 6}]   ;# the overlap ends at trace cycle lead + 2
-    set second_cycles [expr {$cycles - $second_lead}]
     file mkdir [file join $dir half2]
     file copy -force $state [file join $dir half2 state.txt]
 
@@ -130,13 +129,14 @@ proc bench::settled_run {setup c f nf u s dfix settle split} {
     # Its own settling plus one vote, on the deck's cycles
     set votes [file join $dir model_votes.txt]
     set plan [measure smd.settled plan --params $params --c $c --f $f --q-off $bench::q_off \
-        --votes $votes]
-    set cycles [expr {[sim::need $plan model_cycles "model of the settled run"] + $bench::deck_lead}]
+        --votes $votes --deck-lead $bench::deck_lead]
+    set cycles [sim::need $plan model_deck_cycles "model of the settled run"]
     if {$mode eq "loop-full"} { set cycles [dict get $setup cycles] }
     set step [loop_step $setup]
     set source "transistor loop run, $cycles reference cycles from preset codes ($c, $f),\
         time step [dict get $step tmax]"
-    set compare [list --params $params --c $c --f $f --q-off $bench::q_off]
+    set compare [list --params $params --c $c --f $f --q-off $bench::q_off \
+        --deck-lead $bench::deck_lead]
 
     if {!$split} {
         set run [loop_transistor $setup 4.0e9 $c $f $nf $bench::q_off $cycles $mode $step]
@@ -149,9 +149,11 @@ proc bench::settled_run {setup c f nf u s dfix settle split} {
             "model, votes up to the one that loads the dither entry's code"
         figure model_split_margin_ps [sim::need $plan model_split_margin_ps "model of the settled run"] \
             "model, least distance of a first-half vote from the detector's flip (at least 0.4 ps)"
-        set second_lead [sim::need $plan model_second_lead "model of the settled run"]
-        set corrects [split_run $setup $c $f $nf $cycles $votes_in $second_lead $votes $step \
-            $source compare]
+        set halves {}
+        foreach name {model_second_lead model_first_half_cycles model_second_half_cycles} {
+            lappend halves [sim::need $plan $name "model of the settled run"]
+        }
+        set corrects [split_run $setup $c $f $nf $votes_in $halves $votes $step $source compare]
     }
 
     # SETTLING AGAINST THE MODEL

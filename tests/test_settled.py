@@ -100,8 +100,8 @@ def test_trace_reading(tmp_path):
 
 # SPLIT RUN
 
-from smd.settled import (OVERLAP, STATE_FIELDS, join, model_votes, read_state,  # noqa: E402
-                         second_lead, split_vote)
+from smd.settled import (FIRST_TAIL, OVERLAP, STATE_FIELDS, balanced_split,  # noqa: E402
+                         halves, join, model_votes, read_state, second_lead, split_vote)
 
 
 def _params():
@@ -156,6 +156,17 @@ def test_split_stops_short_of_a_vote_near_the_flip():
         split_vote(p, result, [(True, True, 0.2)] + far[1:])
     with pytest.raises(SettleError):      # the first vote is on the first edge the logic sees
         split_vote(p, result, far[:1] + [(True, True, 0.2)] + far[2:])
+
+
+def test_balanced_split_shortens_the_longer_half_and_never_passes_the_entry():
+    deck = 92
+    assert halves(7, deck) == (7 * model.DIVIDE + FIRST_TAIL, deck - second_lead(7))
+    best = balanced_split(7, deck)
+    assert best <= 7
+    assert max(halves(best, deck)) == min(max(halves(s, deck)) for s in range(2, 8))
+    # a split already early stays where it is, and the first vote is never cut off
+    assert balanced_split(2, deck) == 2
+    assert balanced_split(7, 20) > model.PRESET_HELD_EDGES
 
 
 def _state_file(path, lines):
