@@ -250,7 +250,8 @@ proc bench::decision_delay {u args} {
 
 # Relock and cold lock in the model with this corner's figures; returns the parameter
 # files, one for each exit latency
-proc bench::relock_figures {setup} {
+# offset is the offset bench's detector offset (ps) and rtm the rtm latency bench's figures.
+proc bench::relock_figures {setup offset rtm} {
     variable figures
     variable model_names
     set fields [model_fields]
@@ -280,10 +281,9 @@ proc bench::relock_figures {setup} {
             the least that fits every run, or the middle of the gap where none does"
     }
 
-    dict set measured offset_ps [model_offset [offset_figures $setup]]
+    dict set measured offset_ps [model_offset $offset]
     dict set measured d_fix_ps [pin_path [dict get $measured d_fix_ps]]
 
-    set rtm [rtm_latencies $setup]
     set low [dict get $rtm stby_to_pass_cycles_min]
     set high [dict get $rtm stby_to_pass_cycles_max]
     figure stby_to_pass_cycles_min $low "rtm latency bench"

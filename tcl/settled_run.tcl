@@ -10,9 +10,10 @@ namespace eval bench {
     variable replay_top smd_ctrl_replay
 }
 
-# Model parameters of the settled run from this bench's figures
-proc bench::settled_params {setup u s nf dfix} {
-    set offset [model_offset [offset_figures $setup]]
+# Model parameters of the settled run from this bench's figures and the offset bench's
+# detector offset (ps)
+proc bench::settled_params {setup u s nf dfix detector_offset} {
+    set offset [model_offset $detector_offset]
     set d_model [pin_path $dfix]
     return [write_params [file join [dict get $setup dir] settled_params.txt] [dict create \
         period 250.0 unit [format %.4f $u] fine_step [format %.4f $s] nf $nf \
@@ -119,11 +120,11 @@ proc bench::split_run {setup c f nf split halves votes step source compare_var} 
     return [expr {$corrects && [dict get $second miscounts] == 0}]
 }
 
-proc bench::settled_run {setup c f nf u s dfix settle split} {
+proc bench::settled_run {setup c f nf u s dfix detector_offset settle split} {
     variable root
     set mode [dict get $setup mode]
     set dir [dict get $setup dir]
-    set params [settled_params $setup $u $s $nf $dfix]
+    set params [settled_params $setup $u $s $nf $dfix $detector_offset]
 
     # MODEL OF THE RUN
     # Its own settling plus one vote, on the deck's cycles

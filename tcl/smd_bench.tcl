@@ -93,6 +93,42 @@ proc bench::figure {name value {source ""}} {
     puts "$name = $value"
 }
 
+# JOBS
+# Parts of a bench that need nothing from each other run side by side, each in a tclsh of its
+# own with the bench's setup: the job hands back the figures it made and its command's
+# result, and the bench prints the job's output when it collects it, so its log reads as if
+# the part had run in line. Every job writes its decks into folders of its own name.
+proc bench::spawn {setup name command} {
+    variable root
+    set dir [file join [dict get $setup dir] jobs]
+    file mkdir $dir
+    set script [file join $dir $name.tcl]
+    set out [open $script w]
+    puts $out [list source [file join $root tcl smd_bench.tcl]]
+    puts $out [list set setup $setup]
+    puts $out "set result \[$command\]"
+    puts $out {puts "job_figures = [list $bench::figures]"}
+    puts $out {puts "job_result = [list $result]"}
+    close $out
+    return [list $name [open "|tclsh [list $script] 2>@1" r]]
+}
+
+proc bench::collect {job} {
+    variable figures
+    lassign $job name pipe
+    set text [read $pipe]
+    if {[catch {close $pipe} message]} { error "job $name failed: $text $message" }
+    if {![regexp -line {^job_figures = (.*)$} $text -> found]
+        || ![regexp -line {^job_result = (.*)$} $text -> result]} {
+        error "job $name printed no result: $text"
+    }
+    foreach line [split [string trimright $text] \n] {
+        if {![string match "job_* = *" $line]} { puts $line }
+    }
+    set figures [dict merge $figures [lindex $found 0]]
+    return [lindex $result 0]
+}
+
 # Python measurement, failing the bench on any error.
 proc bench::measure {module args} {
     variable python
@@ -142,13 +178,18 @@ proc bench::pathdelay {setup freq code fine} {
 # LINE CODE AND OUTPUT PATH
 # Measure passes at the given frequencies, 4 GHz last, then the output path at the 4 GHz
 # code: unit, step, span, NF, the fixed delay and the fine code that a fresh pass needs.
-proc bench::line_path {setup frequencies} {
+# given holds the passes already run elsewhere (a job of the bench), by frequency.
+proc bench::line_path {setup frequencies {given {}}} {
     if {[lindex $frequencies end] != 4.0e9} { error "line runs: 4 GHz must come last" }
     set codes {}
     set positions [dict create]
     foreach freq $frequencies {
         set tag [string map {. g} [format %.1f [expr {$freq / 1e9}]]]
-        set result [linecode $setup $freq]
+        if {[dict exists $given $freq]} {
+            set result [dict get $given $freq]
+        } else {
+            set result [linecode $setup $freq]
+        }
         set code [dict get $result c_loaded]
         if {[dict get $result ovf_loaded]} { error "measure pass at $tag GHz overflowed" }
         lappend codes $code
@@ -422,6 +463,7 @@ proc bench::settle {setup fit} {
 # Modes loop, loop-settled and loop-full: the 4 GHz code and the path runs, then the loop.
 proc bench::loop_figures {setup} {
     set mode [dict get $setup mode]
+    set offset_job [spawn $setup offset {bench::offset_figures $setup}]
     set found [line_path $setup {4.0e9}]
     foreach name {positions u s nf dfix} {
         set $name [dict get $found $name]
@@ -446,7 +488,8 @@ proc bench::loop_figures {setup} {
     # SETTLED RUN ON TRANSISTORS
     # Bench loop splits the run into two halves side by side (design notes, Settled loop on
     # transistors); the make targets run it whole.
-    settled_run $setup $c $f $nf $u $s $dfix $settle [expr {$mode eq "loop"}]
+    set offset [collect $offset_job]
+    settled_run $setup $c $f $nf $u $s $dfix $offset $settle [expr {$mode eq "loop"}]
 }
 
 # Figures of a transistor loop run; 1 when it kept one tree-end edge a cycle and moved the
@@ -535,14 +578,20 @@ proc bench::noise_bench {setup} {
 }
 
 # What the phase-domain model takes from transistors: line runs at 3.7 and 4.0 GHz, the path
-# runs, the quadrature section on its first pass and the trim overhead, then the offset bench
-# and the rtm latencies inside relock_figures. The 3.7 GHz pass is the one that bounds the
-# samplers' decision delay from below at tt and ss; the 4 GHz pass alone leaves it anywhere
-# from under 1 ps to a unit. The model's trim needs only where 4q plus the overhead reaches T,
-# so the overhead comes from the two codes where the trim detector's vote reverses.
+# runs, the quadrature section on its first pass and the trim overhead, the offset bench and
+# the rtm latencies. The 3.7 GHz pass is the one that bounds the samplers' decision delay from
+# below at tt and ss; the 4 GHz pass alone leaves it anywhere from under 1 ps to a unit. The
+# model's trim needs only where 4q plus the overhead reaches T, so the overhead comes from the
+# two codes where the trim detector's vote reverses. The 3.7 GHz pass, the offset bench and
+# the rtm latencies run as jobs beside the 4 GHz pass and the path runs; the quadrature runs
+# need NF from the path runs.
 proc bench::model_bench {setup} {
     require quad_trim
-    set found [line_path $setup {3.7e9 4.0e9}]
+    set jobs [list [spawn $setup linecode-3g7 {bench::linecode $setup 3.7e9}] \
+        [spawn $setup offset {bench::offset_figures $setup}] \
+        [spawn $setup rtm {bench::rtm_latencies $setup}]]
+    lassign $jobs line_job offset_job rtm_job
+    set found [line_path $setup {3.7e9 4.0e9} [dict create 3.7e9 [collect $line_job]]]
     set nf [dict get $found nf]
     set section [quadtrim::section_figures $setup 4.0e9 $nf]
     set source "quadrature section's first pass in the trim bench's surroundings, codes 0, (4, 0) and (0, 8)"
@@ -558,7 +607,9 @@ proc bench::model_bench {setup} {
         the trim detector's single vote reverses, stepping by one from code [dict get $flip start]"
     figure quad_cpu_s [format %.1f [expr {[dict get $section cpu_s] + [dict get $flip cpu_s]}]] \
         "three section runs and [dict get $flip runs] trim vote runs"
-    set model [relock_figures $setup]
+    set offset [collect $offset_job]
+    set rtm [collect $rtm_job]
+    set model [relock_figures $setup $offset $rtm]
 
     # The standby power row is judged at tt only; mode standby runs the deck at any corner.
     if {[dict get $setup corner] eq "tt" || [dict get $setup mode] eq "standby"} {
