@@ -2498,3 +2498,98 @@ CPU of the run's benches (bench_cpu_s, tt, ss, ff): lines 858, 822, 869; quad 48
 502; mismatch 1,056 (tt); noise 319 (ss); model 641 and 701 at ss and ff (tt stopped);
 loop 3,070, 2,425, 2,876; flow 1,451. The linecode decks run 9.5 periods now against 6.5,
 and the loop decks' halves cost 2,778 (tt) and 2,590 (ff) CPU-seconds.
+
+Held first edge of the preset decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Failure: in the sign-off run on 8f19cc5 the settled run's halves did not join at tt and ff,
+and loop_lock read 0 at ff. Cause: every deck that starts the logic from its preset or from a
+state line releases reset 0.5 ns into the run, and rtm's divider makes its first ckdiv edge
+about 0.7 ns later (1,187 ps at tt), while the first pulse reaches the tree end at 1,144 ps.
+Since the contract change xpc closes in count 1, 2.5 T before the edge, so the decision that
+edge takes is the main detector's rest state, early, and no vote at all (pd_late low from
+440 ps to 2,436 ps at tt). The logic stepped f up by 4 (9 to 13 at tt, 12 to 16 at ff) where
+the model's first vote, taken from the preset's own error, steps down. The product never
+votes on that edge: after reset the logic starts a pass. The second half of a split run
+started the same way, so its first vote was stale as well; at ss it happened to agree with
+the model's.
+
+Fix: the d_cosim wrapper holds the first ckdiv edge after reset from the logic whenever it
+starts from its preset or a state line (the power-up bench, which starts from reset, sees
+every edge), and the model's preset loop holds the same edge (PRESET_HELD_EDGES = 1), so the
+first vote falls on the second edge in both, from a pulse with the preset codes. The split
+run's second half now starts one ckdiv period before the first half's split edge, with the
+state after the vote before it, and its first vote is the model's vote at the split; the join
+skips its first second_lead cycles. The replay feeds one line of votes an edge, the held
+edge's line read and not taken. The standby deck and the forced-carry runs start from a
+state line and the preset and hold the edge too; the carry runs' default length went from 15
+to 23 cycles to keep their first vote. The cosimulation check (tclsh tb/run.tcl cosim) now
+also checks that the held edge moves nothing: 0 mismatches.
+
+The held edge adds a ckdiv period (8 cycles, 2 ns) to each half. To keep the bench's wall
+time, the model's plan now also takes the split before the dither entry where that shortens
+the longer half (any vote before the entry lies clear of the flip), and gives both halves'
+lengths to the bench. In bench model the 3.7 GHz line run, the offset bench and the rtm
+latency deck run as jobs in tclsh processes of their own beside the 4 GHz line run and the
+path runs, and bench loop runs its offset bench beside its line and path runs.
+
+Runs after the fix, each bench alone at one corner with `signoff sim signoff/smd.toml BENCH
+--corner C --out DIR` on commit 5f3c0c4 (loop at tt, ss and ff and model at tt side by
+side, 2026-12-22):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - split vote (entry vote)
+     - 6 (7)
+     - 5 (6)
+     - 4 (6)
+   * - halves, reference cycles
+     - 54, 52
+     - 46, 52
+     - 38, 60
+   * - halves, CPU-seconds
+     - 1,340, 1,324
+     - 1,040, 1,159
+     - 1,024, 1,560
+   * - first code change, cycle
+     - 12
+     - 12
+     - 12
+   * - static phase error, ps
+     - 0.058
+     - 0.073
+     - 0.511
+   * - settle cycles, transistors and model
+     - 40, 40
+     - 32, 32
+     - 40, 32
+   * - model_settle, model_code, %
+     - 0, 0
+     - 0, 0
+     - 20, 8
+   * - loop_lock
+     - 1
+     - 1
+     - 1
+   * - power in lock, mW
+     - 0.4902
+     - 0.4113
+     - 0.6030
+   * - bench loop, CPU-seconds (wall, four benches side by side)
+     - 2,935 (26.0 min)
+     - 2,446 (22.7 min)
+     - 2,853 (29.6 min)
+
+model_settle at ff reads 20 % against a limit of at most 20 %, met with no margin: the
+transistors settle in 40 cycles and the model in 32, one tracking vote (8 cycles) apart, as
+in the sign-off run on c12e74e. At ff the model's split is cut at vote 4, which lies within
+0.4 ps of the flip, so the second half meets it on its own. Bench model at tt in the same
+batch met its rows as before (relock error 0.795 units at cycle 8 and 1.0422 steps at cycle
+350, cold lock 104 cycles, standby power 0.0751 mW; the standby deck's first corrected edge
+after the exit 5.4936 cycles after stby falls against the model's 5.4926), with 1,330
+CPU-seconds and 18.9 minutes of wall time among the loop benches, the standby deck 693 of them.

@@ -268,9 +268,10 @@ Review of the corners work
      - the rows can never be signed off
      - bench `loop` runs the settled transistor run at every corner, for the cycles that the
        model from the same start needs to settle plus one vote, in two halves side by side
-       split at the dither entry; the second half starts from the state that the model's
-       votes give the logic (the d_cosim wrapper writes and reads a state line), and the
-       bench fails unless the first half ends in that state. The quadrature trim's fields
+       split at the dither entry, or before it where that shortens the longer half; the
+       second half starts from the state that the model's votes give the logic (the d_cosim
+       wrapper writes and reads a state line), and the bench fails unless the first half
+       ends in that state. The quadrature trim's fields
        are printed but left out of the check, because the model does not give the trim
        detector's votes near its flip
      - bench `loop` at tt, ss and ff in the sign-off run on c12e74e: static phase error

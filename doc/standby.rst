@@ -76,7 +76,8 @@ smd.standby reads the deck:
   cycles from `stby` falling (both at mid-swing) and as reference edges counted from it.
 - The model from the same start: the locked model loop at the same codes, `stby` set
   before the model cycles that correspond to the deck's first reference edges after each
-  `stby` edge (the model votes at cycle 0 on the deck's first ckdiv edge), run with each
+  `stby` edge (the model's cycle 0 is the deck's first ckdiv edge, which the logic sees in
+  neither: design notes, Held first edge of the preset decks), run with each
   exit latency of the relock runs, the latest kept.
 - Core nodes that cross half the supply inside the power window, from a binary raw file of
   every vector, and the largest distance from the rail inside each level (25 ps either side
