@@ -2534,7 +2534,7 @@ latency deck run as jobs in tclsh processes of their own beside the 4 GHz line r
 path runs, and bench loop runs its offset bench beside its line and path runs.
 
 Runs after the fix, each bench alone at one corner with `signoff sim signoff/smd.toml BENCH
---corner C --out DIR` on commit 5f3c0c4 (loop at tt, ss and ff and model at tt side by
+--corner C --out DIR` on commit 363c1e5 (loop at tt, ss and ff and model at tt side by
 side, 2026-12-22):
 
 .. list-table::
