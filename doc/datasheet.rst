@@ -222,8 +222,8 @@ The relock rows judge the phase error at reference cycles 8 and 350 after stby f
 model's exit latency is checked against one standby entry and exit on transistors at tt
 (bench model's standby deck): the first corrected tree-end edge came 5.4936 reference
 cycles after stby fell, against 5.4926 in the model from the same start, and the core drew
-0.0716 mW in standby (signoff sim of bench model on commit 95844a1, schematic). The
-sign-off run's figures are in the results below.
+0.0751 mW in standby (bench model at tt in CI on commit 2a1f126, schematic). The sign-off
+run's figures are in the results below.
 
 Plots
 -----
@@ -270,11 +270,9 @@ phase-domain model fed with the schematic figures of the same corner and bench.
 Open rows
 ---------
 
-The results table is from the sign-off run on 8a9100d, before the timing contract changed.
-The run on 8f19cc5, the new contract, met both setup rows of the routed logic (0.046 and
-0.186 ns) and every other row it could judge, except four rows of bench loop: loop_lock at
-ff, and static_phase_error, model_settle and model_code at tt and ff, where the settled
-transistor run's first vote carries a decision latched before any pulse reached the
-detector (design notes, Contract change and the lean logic). They stand in the pending
-list. The logic's power is not yet in the IP's power figures, which count the core's
-transistors only.
+None. The results table is from CI on a clean clone of commit 2a1f126 (2026-12-22), which
+ended SIGNOFF PASS with every row met and every planted fault caught; the pending list is
+empty. Two rows are met with little or no margin: model_settle at ff reads 20 % against at
+most 20 % (the transistors settle one tracking vote after the model), and the routed
+logic's slow-corner setup slack is 0.046 ns. The logic's power is not yet in the IP's power
+figures, which count the core's transistors only.

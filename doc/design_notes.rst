@@ -1351,6 +1351,76 @@ the tree-end periods, and the register loads per upd toggle. 15 reference cycles
 CPU ledger
 ----------
 
+CPU seconds of each CI bench at each corner in the sign-off run on commit 2a1f126
+(2026-12-22, .ci/run on a clean clone with an empty HOME, 8 cores, nothing else running), as
+each bench prints it (bench_cpu_s; the flow bench prints the CPU of the flow's processes).
+The run ended SIGNOFF PASS with exit 0 after 4,127 s (68.8 minutes): 2,919 s for the spec
+check and 1,192 s for the faults check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss
+     - ff
+   * - lines
+     - 794
+     - 767
+     - 818
+   * - quad
+     - 449
+     - 399
+     - 463
+   * - mismatch (tt only)
+     - 1,004
+     -
+     -
+   * - noise (ss only)
+     -
+     - 286
+     -
+   * - model (the standby deck at tt only, 693 by hand)
+     - 1,396
+     - 618
+     - 677
+   * - loop (whole bench)
+     - 3,012
+     - 2,499
+     - 2,969
+   * - loop: first half, second half of the settled run
+     - 1,391, 1,354
+     - 1,077, 1,189
+     - 1,062, 1,632
+   * - flow (once, four threads, 659 s of wall time)
+     - 1,407
+     -
+     -
+   * - logic (once)
+     - not printed
+     -
+     -
+   * - fault_circuit_model: bench model with the detector fault
+     - 1,400
+     - 622
+     - 669
+   * - fault_layout: the flow with the router capped (416 s of wall time)
+     - 1,068
+     -
+     -
+
+The benches add up to about 17,560 CPU-seconds (293 CPU-minutes) and the faults to about
+3,820 more (fault_circuit's fine stage check took 43 s of wall time and fault_logic's logic
+bench 17 s; neither prints its CPU). signoff started the loop benches 9, 11 and 16 minutes
+into the spec check, once the first block benches had ended; loop ff, whose second half is
+the longest deck (60 cycles), ended last, 49 minutes in. The faults check's wall time is
+bench model at tt with the fault, its standby deck taking most of it. Against the CI run on
+deb5187 (4,204 s), the held first edge added 14 to 16 cycles of transistor run to each loop
+bench, and the balanced split and the model bench's jobs took back more than that: the run
+is 77 s shorter. Still, only 6 of the 75 minutes are left over. The standby deck (693
+CPU-seconds, run after every block run of bench model because its plan needs the model's
+parameters) is the next place to cut; nothing is tried there yet.
+
 CPU seconds of each CI bench at each corner in the sign-off run on commit 8a9100d (2026-12-22,
 .ci/run on a clean clone with an empty HOME, 8 cores, nothing else running), as each bench
 prints it (bench_cpu_s; the flow bench prints the CPU of the flow's processes).

@@ -430,8 +430,10 @@ and the standby activity) belong to the next work item and are not covered yet, 
        pulse four cycles before it, three cycles after the codes of the previous edge
        reached the lines
      - model test test_vote_capture_cycles; rtm bench checks of each latch's count. Bench
-       loop compares the transistor loop with the model: it joined at ss and not at tt and
-       ff, where the deck's first vote is stale (rows pending)
+       loop compares the transistor loop with the model: it joined at ss only until the
+       preset decks held the first ckdiv edge after reset, whose votes were latched before
+       any pulse reached the detectors; since then it joins at tt, ss and ff (design notes,
+       Held first edge of the preset decks)
    * - P3
      - upd, meas_req and run_req left the logic's flops too late for the next rise of ck_r
      - setup misses of 0.16 to 0.23 ns
