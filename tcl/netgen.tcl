@@ -115,8 +115,9 @@ proc netgen::core {} {
 # output into the logic sees one standard input on the logic's own supply.
 #   options: freq vdd kr tstop vvp ic (list of node value) save (list of vectors) data,
 #   for a power-up ramp (the supplies' rise time) and reset_at (reset release), stby (the
-#   times at which stby's source starts to rise and fall, alternately, from low) and raw (a
-#   binary file of every vector)
+#   times at which stby's source starts to rise and fall, alternately, from low), raw (a
+#   binary file of every vector) and logic_delay (the logic's clock-to-output delay, 50 ps
+#   unless given)
 proc netgen::loopdeck {path options} {
     variable logic_inputs
     variable core_outputs
@@ -124,6 +125,7 @@ proc netgen::loopdeck {path options} {
     set reset_at {2*per}
     set stby {}
     set raw ""
+    set logic_delay 50p
     dict with options {}
     set to_logic {stby_sync pass_done ovf c4 c3 c2 c1 c0 qd_late pd_late rstn ckdiv}
     set from_logic {qc7 qc6 qc5 qc4 qc3 qc2 qc1 qc0
@@ -179,7 +181,7 @@ proc netgen::loopdeck {path options} {
     set digital_out {}
     foreach name [concat $from_logic $from_logic_ctl] { lappend digital_out d_$name }
     lappend lines "actrl \[[join $digital_in { }]\] \[[join $digital_out { }]\] null smd_ctrl"
-    lappend lines ".model smd_ctrl d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=50p"
+    lappend lines ".model smd_ctrl d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=$logic_delay"
     set bridged {}
     foreach name [concat $from_logic $from_logic_ctl] { lappend bridged ${name}_src }
     lappend lines "aout \[[join $digital_out { }]\] \[[join $bridged { }]\] to_analog"

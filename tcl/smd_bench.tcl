@@ -1,6 +1,7 @@
 # Sign-off benches of the SMD loop at one corner:
 #   tclsh tcl/smd_bench.tcl lines|quad|mismatch|noise|model|standby|loop|loop-settled|loop-full
 #       ?-corner tt? ?-cycles N? ?-temp T? ?-vdd V? ?-kr K? ?-kc K? ?-wire 0.3f?
+#       ?-logic-delay 440p? (the logic's clock-to-output delay in the loop decks)
 # Under signoff the corner comes from SIGNOFF_* and the run folder is SIGNOFF_DIR;
 # by hand, -corner picks one of the specification's corners and the folder is build/bench.
 
@@ -38,10 +39,12 @@ proc bench::setup {argv} {
     set overrides [dict create temp "" vdd "" kr "" kc ""]
     set wire ""
     set step ""
+    set logic_delay ""   ;# the logic's clock-to-output delay in the loop decks, by hand only
     foreach {key value} [lrange $argv 1 end] {
         switch -- $key {
             -corner { set corner $value }
             -step { set step $value }
+            -logic-delay { set logic_delay $value }
             -cycles { set cycles $value }
             -temp - -vdd - -kr - -kc { dict set overrides [string range $key 1 end] $value }
             -wire { set wire $value }
@@ -67,6 +70,7 @@ proc bench::setup {argv} {
         dict for {key value} $changed { append name -$key$value }
         if {$wire ne ""} { append name -wire$wire }
         if {$step ne ""} { append name -step$step }
+        if {$logic_delay ne ""} { append name -logicdelay$logic_delay }
         set dir [file join $root build bench $name]
         file delete -force $dir
         file mkdir $dir
@@ -83,7 +87,8 @@ proc bench::setup {argv} {
         set levels [sim::write_netlist [file join $dir levels-wire.sp] $wire [list $levels]]
     }
     return [dict create mode $mode corner $corner dir $dir header $header netlist $netlist \
-        levels $levels vdd $vdd kr $kr cycles $cycles wire $wire step $step]
+        levels $levels vdd $vdd kr $kr cycles $cycles wire $wire step $step \
+        logic_delay $logic_delay]
 }
 
 proc bench::figure {name value {source ""}} {
@@ -308,10 +313,14 @@ proc bench::loop_transistor {setup freq c f nf qoff cycles name {step {}} {state
     for {set i 0} {$i < 16} {incr i} { lappend save v(xcore.l$i) }
     set period [expr {1.0 / $freq}]
     set tstop [expr {($cycles + 2) * $period}]
-    set body [netgen::loopdeck [file join $dir loop_body.sp] [dict create \
-        freq $freq vdd [dict get $setup vdd] tstop $tstop vvp smd_ctrl_cosim.vvp \
+    set options [dict create freq $freq vdd [dict get $setup vdd] tstop $tstop \
+        vvp smd_ctrl_cosim.vvp \
         ic [concat [freg_ic [dict get $setup vdd] $f] [creg_ic [dict get $setup vdd] $c]] \
-        save $save data loop.dat {*}$step]]
+        save $save data loop.dat {*}$step]
+    if {[dict exists $setup logic_delay] && [dict get $setup logic_delay] ne ""} {
+        dict set options logic_delay [dict get $setup logic_delay]
+    }
+    set body [netgen::loopdeck [file join $dir loop_body.sp] $options]
     set values [sim::run $body $dir [dict get $setup header] [dict get $setup netlist] {} \
         [list [dict get $setup levels]]]
     set names $save
