@@ -2663,3 +2663,50 @@ batch met its rows as before (relock error 0.795 units at cycle 8 and 1.0422 ste
 350, cold lock 104 cycles, standby power 0.0751 mW; the standby deck's first corrected edge
 after the exit 5.4936 cycles after stby falls against the model's 5.4926), with 1,330
 CPU-seconds and 18.9 minutes of wall time among the loop benches, the standby deck 693 of them.
+
+Sign-off run of the held first edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.ci/run on a clean clone of 2a1f126 with an empty HOME (2026-12-22, nothing else running)
+ended SIGNOFF PASS, exit 0 after 4,127 s: pytest 305 passed, the spec check 24 of 24 rows
+in 2,919 s, the faults check 4 of 4 caught in 1,192 s (fault_circuit_model by
+relock_cycle350 failing at every corner, 3.305 to 4.077 fine steps against at most 2;
+fault_circuit by the fine stage check's DNL message; fault_logic with 4 failures of the
+logic bench; fault_layout with 60 route violations). The README's and the datasheet's results tables come from this run. Figures
+of the rows that were pending before it: loop_lock 1 at tt, ss and ff; static phase error
+0.058, 0.073 and 0.511 ps; model_settle 0, 0 and 20 %; model_code 0, 0 and 8 %.
+
+Output budget at the core's capture
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop decks give the logic's outputs 50 ps after ckdiv, the d_cosim model's delay. To
+check that votes and code loads keep their cycles when the logic is as late as its contract
+allows, the loop bench takes the logic's clock-to-output delay as a hand option
+(`tclsh tcl/smd_bench.tcl loop -corner C -logic-delay D`), and bench loop was run by hand at
+ss, where ckdiv lags ck_r the most.
+
+- Failure: with D = 440 ps, the latest that the SDC's output budget allowed (2 T - 60 ps
+  after ckdiv), the first code change of the settled run came at cycle 20 against 12, and
+  the run did not settle within its cycles (settled 0; halves joined, loop_lock 1 from the
+  fallback). upd reached its pin 449.5 ps after ckdiv, while ckin's second rise came 426 ps
+  after it and the receiver adds 16.3 ps, so rtm's flop took every request and code one
+  ckdiv period late. Cause: the 60 ps allowance counted ckdiv's lag behind ck_r from the rtm
+  bench (40 to 55 ps) and the capturing flop, but not the core's input buffer, its wire and
+  the logic's output edge, and in the loop deck at ss ckdiv lags ck_r by 59 ps.
+- Fix: the output budget of upd, meas_req, c_ld, c_set, f_th and q_code keeps 100 ps (2 T
+  - 100 ps after ckdiv, 1,600 ps of output delay plus the tree's latency). The flow bench
+  alone on the new SDC (`signoff sim signoff/smd.toml flow`, 2026-12-23) met every row:
+  0 route violations, setup 0.0264 ns slow and 0.1814 ns fast, hold 0.0536 and 0.0160 ns,
+  derate 5 %, 4,988 cells routed; the worst setup path at the slow corner now runs register
+  to register, state[0] to c_ld's flop. The layout fault's patch on a copy of that tree
+  left 53 route violations, so fault_layout is still caught.
+- The routed block met the 60 ps budget with slack on every output: by port group at the
+  slow corner (Logic flow, the run recorded there) 146 ps on upd and meas_req and 64 ps on
+  the codes, so its outputs arrived inside the window that the transistors allow, and the
+  loop with that block was not late. The budget that the flow checks against was loose.
+- Check: bench loop by hand at ss with D = 400 ps, the latest the new budget allows, on the
+  tree with the new SDC (2026-12-23): first code change at cycle 12, settled in 32 cycles
+  like the model, static phase error 0.073 ps, model_settle and model_code 0.00 %, split
+  after 5 votes with the fine-loop state and the trim's equal at the join, power 0.4113 mW,
+  2,422 CPU-seconds: the same figures as with 50 ps. With D = 440 ps the same bench took
+  2,593 CPU-seconds.

@@ -99,14 +99,14 @@ rise.
      - taken by the core
      - max delay
    * - upd, meas_req
-     - one flop each in rtm, loading only on the second rise of ck_r, 2 T - 60 ps after the edge
-     - 1560 ps
+     - one flop each in rtm, loading only on the second rise of ck_r, 2 T - 100 ps after the edge
+     - 1600 ps
    * - run_req
      - xrun on every fall of ck_r; it rises once after reset and stays high, so a late first rise only starts the run a cycle later
      - false path
    * - c_ld, c_set, f_th, q_code
      - the code registers when ldt moves on that same rise
-     - 1560 ps
+     - 1600 ps
    * - q_en, q_trim
      - levels: qsteer takes q_en at its reset stack (Npqrb, Nnqrb) and q_trim at its trim-latch enable (Npqt, Nnqt), with no capture edge
      - false path
@@ -114,9 +114,14 @@ rise.
      - no contract with the core
      - 700 ps
 
-Every output keeps a minimum delay of -20 ps. The 60 ps taken from each output's window
-covers ckdiv's lag behind ck_r in rtm (40 to 55 ps) and the capturing flop, which takes a
-request up to 2 ps before the rise at ss (rtm's request setup deck).
+Every output keeps a minimum delay of -20 ps. The 100 ps taken from each output's window,
+at the block's pin, covers ckdiv's lag behind ck_r (40 to 55 ps in the rtm bench, 59 ps at
+ss with the real loads of the loop deck), the core's input buffer and its wire, and the
+capturing flop, which takes a request up to 2 ps before the rise at ss (rtm's request setup
+deck). The budget kept 60 ps until the loop deck was run at ss with every logic output
+440 ps after ckdiv, the latest that 60 ps allowed: upd reached its pin 449.5 ps after
+ckdiv, after ck_r's second rise, and every code load came a ckdiv period late (Design
+notes, section Output budget at the core's capture).
 
 The delays are applied against the mean arrival of ckdiv at the block's registers
 (at_mean_arrival of the sign-off SDC helpers), which lags the port by the tree's latency.
@@ -174,9 +179,11 @@ markers have not been judged yet (Design notes, section Logic flow).
 Results
 -------
 
-The figures come from `bash flow/run.sh` on the final RTL and SDC (the flow's own static
-timing, no transistor run), and the sign-off run of the same code repeats the bench's
-figures in the README.
+The figures come from the flow bench alone (`signoff sim signoff/smd.toml flow`, the
+flow's own static timing, no transistor run) on the final RTL and the SDC with the 100 ps
+output allowance, 2026-12-23. The README's table is from the CI run on 2a1f126, before
+the allowance grew from 60 ps: setup 0.046 and 0.186 ns, hold 0.049 and 0.018 ns, 4,956
+cells routed.
 
 .. list-table::
    :header-rows: 1
@@ -189,29 +196,31 @@ figures in the README.
      - 4,414
      - at most 4,000 (design target, missed)
    * - cells after routing (flow bench, fillers and taps included)
-     - 4,956
+     - 4,988
      -
    * - route_violations
      - 0
      - at most 0
    * - setup_slack_slow_ns
-     - 0.046
+     - 0.026
      - at least 0
    * - hold_slack_slow_ns
-     - 0.049
+     - 0.054
      - at least 0
    * - setup_slack_fast_ns
-     - 0.186
+     - 0.181
      - at least 0
    * - hold_slack_fast_ns
-     - 0.018
+     - 0.016
      - at least 0
    * - derate_pct
      - 5.00
      - at least 5
 
-The worst setup path at the slow corner runs register to register through the quadrature
-decode to upd. In the run before the output budgets kept 60 ps in place of 40 (setup
+With the 100 ps output allowance the worst setup path at the slow corner runs register to
+register, from the state register to c_ld's flop (26.4 ps); the flow bench took 483 s of
+wall time and 1,033 CPU-seconds on four threads, beside other runs. With 60 ps it ran
+through the quadrature decode to upd's flop (46 ps). In the run before the output budgets kept 60 ps in place of 40 (setup
 0.059 ns), the worst setup slacks by port group at the slow corner were 62 ps for pd_late
 and qd_late (to c_ld), about 200 ps for stby_sync, pass_done, c_code and c_ovf, 166 ps for
 upd, meas_req and run_req (now a false path), 84 ps for the codes and 241 ps for the register read-back, so

@@ -79,10 +79,15 @@ set_input_delay {*}$outside -max 700 [get_ports {reg_we reg_addr[*] reg_wdata[*]
 set_input_delay {*}$outside -min 20 [get_ports {reg_we reg_addr[*] reg_wdata[*]}]
 
 # OUTPUT BUDGETS
-# Each budget leaves 60 ps of the core's capture window for ckdiv's own lag behind ck_r (40 to
-# 55 ps in the rtm bench) and the capturing flop, which takes a request up to 2 ps before the
-# rise at ss. The minimum keeps every output steady for 20 ps after the edge.
-set to_core_load [expr {2000 - (2 * $reference - 60) + $tree_late}]
+# Each budget leaves 100 ps of the core's capture window, at the block's pin, for ckdiv's own
+# lag behind ck_r (40 to 55 ps in the rtm bench, 59 ps at ss with the real loads of the loop
+# deck), the core's input buffer (lbuf) and wire, and the capturing flop, which takes a request
+# up to 2 ps before the rise at ss. 60 ps was not enough: the loop deck at ss with every logic
+# output 440 ps after ckdiv (tclsh tcl/smd_bench.tcl loop -corner ss -logic-delay 440p) put
+# upd on its pin 449.5 ps after ckdiv, after ck_r's second rise (ckin's at 426 ps, plus the
+# receiver), and every code load came a ckdiv period late. The minimum keeps every output steady for
+# 20 ps after the edge.
+set to_core_load [expr {2000 - (2 * $reference - 100) + $tree_late}]
 
 # rtm takes upd and meas_req on the second rise of ck_r after the ckdiv edge, each through one
 # flop that loads only on that rise.
