@@ -274,5 +274,7 @@ None. The results table is from CI on a clean clone of commit 2a1f126 (2026-12-2
 ended SIGNOFF PASS with every row met and every planted fault caught; the pending list is
 empty. Two rows are met with little or no margin: model_settle at ff reads 20 % against at
 most 20 % (the transistors settle one tracking vote after the model), and the routed
-logic's slow-corner setup slack is 0.046 ns. The logic's power is not yet in the IP's power
+logic's slow-corner setup slack is 0.046 ns in that run and 0.026 ns with the final SDC,
+whose output budget to the core keeps 100 ps in place of 60 (flow bench alone on the final
+SDC: Logic flow, Results). The logic's power is not yet in the IP's power
 figures, which count the core's transistors only.

@@ -401,8 +401,8 @@ and the standby activity) belong to the next work item and are not covered yet, 
        counts 1 and 2, the pass and standby inputs in port registers (rtm holds stby_sync
        and pass_done across the rise that makes ckdiv), requests taken on the second rise.
        The logic computes register to register over a period
-     - bench flow (setup 0.046 and 0.186 ns in `bash flow/run.sh` on the final RTL and
-       SDC), rtm and rtm latency benches at every corner (Design notes, Contract change and
+     - bench flow (setup 0.046 and 0.186 ns in CI on 2a1f126; 0.026 and 0.181 ns with
+       the output budget of L5), rtm and rtm latency benches at every corner (Design notes, Contract change and
        the lean logic)
    * - F4
      - the flow's timing repair was cut (5 % of the failing endpoints, no repair after
@@ -452,7 +452,8 @@ and the standby activity) belong to the next work item and are not covered yet, 
        decode checked against the reference over every NF, c, f and q_off end (Design notes,
        Contract change and the lean logic)
 
-The project's own findings from the same work keep their rows below, renumbered L1 to L3.
+The project's own findings from the same work keep their rows below, renumbered L1 to L3;
+L4 and L5 come from the sign-off of the new contract.
 
 .. list-table::
    :header-rows: 1
@@ -489,3 +490,24 @@ The project's own findings from the same work keep their rows below, renumbered 
        model
      - logic bench case standby_override_sequence and a model test; the planted fault
        fault_logic undoes the repair by one edge
+   * - L4
+     - every deck that starts the logic from its preset or a state line took a vote on the
+       first ckdiv edge after reset, whose decisions rtm latched before any pulse reached a
+       detector, so the settled run stepped the wrong way at tt and ff and its halves did
+       not join
+     - loop_lock, static_phase_error, model_settle and model_code unmeasured or failed at tt
+       and ff
+     - the d_cosim wrapper and the model's preset loop hold that edge from the logic; the
+       split run's second half starts a ckdiv period early
+     - bench loop at tt, ss and ff in CI on 2a1f126; pytest test_preset_loop_holds_its_first_edge;
+       tclsh tb/run.tcl cosim (Design notes, Held first edge of the preset decks)
+   * - L5
+     - the SDC's output budget to the core (2 T - 60 ps after ckdiv) did not count the
+       core's input buffer and wire, and ckdiv lags ck_r by 59 ps at ss: with the logic at
+       that limit, rtm took every request and code a ckdiv period late
+     - a block that meets the flow's budget could still miss the core's capture by a
+       ckdiv period at ss
+     - the budget keeps 100 ps (2 T - 100 ps)
+     - bench loop by hand at ss with the logic's outputs 400 ps after ckdiv: the same
+       figures as with 50 ps; flow bench on the new SDC (Design notes, Output budget at the
+       core's capture)

@@ -65,6 +65,13 @@ caught). The logic and flow benches run once and stand under tt. The routed logi
 most 20 %: met, with no margin (the transistors settle one tracking vote later than the
 model there).
 
+After that run the logic's output budget to the core grew from 60 to 100 ps, since a loop
+run at ss with the logic at the old limit loaded every code a ckdiv period late (design
+notes, Output budget at the core's capture). The flow bench alone on the new SDC met every
+flow row (setup 0.026 ns slow and 0.181 ns fast, hold 0.054 and 0.016 ns, 0 route
+violations, 4,988 cells routed), and bench loop at ss with the logic at the new limit gave
+the figures above; the whole sign-off run has not been repeated on that SDC.
+
 The core reaches a known state from reset alone. `make powerup` (schematic, 4 GHz) ramps the
 supplies from 0 V with no preset on any node and releases reset two cycles later: at ff,
 -40 C, 0.735 V and at ss, 125 C, 0.665 V it ran exactly one measure pass, which loaded the
