@@ -2676,6 +2676,17 @@ logic bench; fault_layout with 60 route violations). The README's and the datash
 of the rows that were pending before it: loop_lock 1 at tt, ss and ff; static phase error
 0.058, 0.073 and 0.511 ps; model_settle 0, 0 and 20 %; model_code 0, 0 and 8 %.
 
+Release run
+~~~~~~~~~~~
+
+`signoff run signoff/smd.toml --release` on a second clean clone of 2a1f126 with an empty
+HOME (2026-12-23), started after the CI run above and sharing the machine with the hand runs
+below, ended SIGNOFF PASS with the release bars, exit 0 after 5,326 s: 24 of 24 rows in
+4,240 s, 4 of 4 faults caught in 1,085 s (the same figures as CI: relock_cycle350 3.305 to
+4.077 steps under the detector fault, 4 logic bench failures, 60 route violations, the fine
+stage check's DNL message), nothing open. It was run on the commit before the output budget
+below; the budget changes only the SDC, whose flow bench was rerun alone.
+
 Output budget at the core's capture
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -2709,4 +2720,6 @@ ss, where ckdiv lags ck_r the most.
   like the model, static phase error 0.073 ps, model_settle and model_code 0.00 %, split
   after 5 votes with the fine-loop state and the trim's equal at the join, power 0.4113 mW,
   2,422 CPU-seconds: the same figures as with 50 ps. With D = 440 ps the same bench took
-  2,593 CPU-seconds.
+  2,593 CPU-seconds. At tt with D = 400 ps: first code change at cycle 12, settled in 40
+  cycles like the model, static phase error 0.058 ps, model_settle and model_code 0.00 %,
+  split after 6 votes, power 0.4901 mW, 2,798 CPU-seconds, again the figures of 50 ps.

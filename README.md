@@ -70,7 +70,9 @@ run at ss with the logic at the old limit loaded every code a ckdiv period late 
 notes, Output budget at the core's capture). The flow bench alone on the new SDC met every
 flow row (setup 0.026 ns slow and 0.181 ns fast, hold 0.054 and 0.016 ns, 0 route
 violations, 4,988 cells routed), and bench loop at ss with the logic at the new limit gave
-the figures above; the whole sign-off run has not been repeated on that SDC.
+the figures above, as did tt; the whole sign-off run has not been repeated on that SDC.
+`signoff run signoff/smd.toml --release` on a clean clone of 2a1f126 also ended SIGNOFF
+PASS with nothing open (design notes, Release run).
 
 The core reaches a known state from reset alone. `make powerup` (schematic, 4 GHz) ramps the
 supplies from 0 V with no preset on any node and releases reset two cycles later: at ff,
