@@ -34,6 +34,7 @@ proc cost::main {argv} {
     set setup [bench::setup [list $tag -corner $corner]]
 
     # RUNS, SIDE BY SIDE
+    set names {}
     set jobs {}
     foreach setting $settings {
         set cut [string first = $setting]
@@ -41,24 +42,15 @@ proc cost::main {argv} {
         set rest [string range $setting [expr {$cut + 1}] end]
         set parts [split $rest ,]
         set tolerances [join [lrange $parts 1 end] " "]
-        set script [file join [dict get $setup dir] run-$name.tcl]
-        set out [open $script w]
-        puts $out "source [file join $::here smd_bench.tcl]"
-        puts $out "set setup [list $setup]"
-        puts $out "set result \[bench::loop_transistor \$setup 4.0e9 $c $f $nf \$bench::q_off $cycles step-$name [list [list tmax [lindex $parts 0] tolerances $tolerances]]\]"
-        puts $out "puts \"miscounts = \[dict get \$result miscounts\]\""
-        puts $out "puts \"cpu_s = \[dict get \$result cpu_s\]\""
-        close $out
-        lappend jobs $name [open "|tclsh $script 2>@1" r]
+        set step [list tmax [lindex $parts 0] tolerances $tolerances]
+        lappend names $name
+        lappend jobs [bench::spawn $setup step-$name "bench::loop_transistor \$setup 4.0e9 $c $f\
+            $nf \$bench::q_off $cycles step-$name [list $step]"]
     }
     set results {}
-    foreach {name pipe} $jobs {
-        set text [read $pipe]
-        if {[catch {close $pipe} message]} { error "setting $name failed: $text $message" }
-        set values [dict create]
-        foreach line [split $text \n] {
-            if {[regexp {^(\w+) = (\S+)$} $line -> key value]} { dict set values $key $value }
-        }
+    foreach name $names job $jobs {
+        set run [bench::collect $job]
+        set values [dict create miscounts [dict get $run miscounts] cpu_s [dict get $run cpu_s]]
         dict set values errors [cost::errors [file join [dict get $setup dir] step-$name loop_trace.txt]]
         dict set results $name $values
     }

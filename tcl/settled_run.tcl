@@ -46,37 +46,20 @@ proc bench::replay_state {dir c f nf qoff votes split} {
     return $state
 }
 
-# One half in a tclsh of its own, started in the background; returns the pipe
+# One half as a job of the bench (bench::spawn), started in the background
 proc bench::start_half {setup c f nf cycles name step state} {
-    variable root
-    set dir [file join [dict get $setup dir] $name]
-    file mkdir $dir
-    set script [file join $dir half.tcl]
-    set out [open $script w]
-    puts $out [list source [file join $root tcl smd_bench.tcl]]
-    puts $out [list set setup $setup]
-    puts $out "set result \[bench::loop_transistor \$setup 4.0e9 $c $f $nf $bench::q_off $cycles\
-        $name [list $step] [list $state]\]"
-    puts $out {puts "result = [list $result]"}
-    close $out
-    return [open "|tclsh [list $script] 2>@1" r]
-}
-
-proc bench::finish_half {pipe name} {
-    set text [read $pipe]
-    if {[catch {close $pipe} message]} { error "$name of the settled run failed: $text $message" }
-    if {![regexp -line {^result = (.*)$} $text -> result]} { error "$name printed no result: $text" }
-    return [lindex $result 0]
+    return [spawn $setup $name "bench::loop_transistor \$setup 4.0e9 $c $f $nf $bench::q_off\
+        $cycles $name [list $step] [list $state]"]
 }
 
 # The run in two halves side by side. The first runs from the preset through the model's
 # split votes, to its state line after the last of them and the two cycles of overlap; the
 # second from the model's state after them to the end. The model's plan gives the split and
 # both halves' lengths: the split comes at the dither entry, or earlier where that makes the
-# longer half shorter. The second half's logic, like the
-# first's, does not see its first ckdiv edge (smd_ctrl_cosim, held first edge), so the second
-# half starts second_lead cycles into the first, one ckdiv period before the first half's
-# edge split, and its first vote falls on that edge. Returns 1 when both kept one tree-end
+# longer half shorter. The second half's logic, like the first's, does not see its first
+# ckdiv edge (smd_ctrl_cosim, held first edge), so the second half starts second_lead cycles
+# into the first, one ckdiv period before the first half's edge split, and its first vote
+# falls on that edge. Returns 1 when both kept one tree-end
 # edge a cycle and the first corrected the right way, and adds the split's arguments to the
 # comparison.
 proc bench::split_run {setup c f nf split halves votes step source compare_var} {
@@ -91,10 +74,10 @@ proc bench::split_run {setup c f nf split halves votes step source compare_var} 
     file mkdir [file join $dir half2]
     file copy -force $state [file join $dir half2 state.txt]
 
-    set pipes [list half1 [start_half $setup $c $f $nf $first_cycles half1 $step ""] \
-        half2 [start_half $setup $c2 $f2 $nf $second_cycles half2 $step state.txt]]
+    set jobs [list [start_half $setup $c $f $nf $first_cycles half1 $step ""] \
+        [start_half $setup $c2 $f2 $nf $second_cycles half2 $step state.txt]]
     set runs [dict create]
-    foreach {name pipe} $pipes { dict set runs $name [finish_half $pipe $name] }
+    foreach job $jobs { dict set runs [lindex $job 0] [collect $job] }
 
     set first [dict get $runs half1]
     set second [dict get $runs half2]
