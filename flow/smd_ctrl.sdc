@@ -85,8 +85,8 @@ set_input_delay {*}$outside -min 20 [get_ports {reg_we reg_addr[*] reg_wdata[*]}
 # up to 2 ps before the rise at ss. 60 ps was not enough: the loop deck at ss with every logic
 # output 440 ps after ckdiv (tclsh tcl/smd_bench.tcl loop -corner ss -logic-delay 440p) put
 # upd on its pin 449.5 ps after ckdiv, after ck_r's second rise (ckin's at 426 ps, plus the
-# receiver), and every code load came a ckdiv period late. The minimum keeps every output steady for
-# 20 ps after the edge.
+# receiver), and every code load came a ckdiv period late. The minimum keeps every output
+# steady for 20 ps after the edge.
 set to_core_load [expr {2000 - (2 * $reference - 100) + $tree_late}]
 
 # rtm takes upd and meas_req on the second rise of ck_r after the ckdiv edge, each through one

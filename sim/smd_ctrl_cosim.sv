@@ -155,9 +155,9 @@ module smd_ctrl_cosim #(
     // PRESET
     // Taken on the rising edge of rstn, after the reset has cleared every register: the logic
     // leaves reset in fine acquisition at the deck's codes with the trim already tracking, so
-    // its first edge that it sees (the second after reset, see HELD FIRST EDGE) takes a vote and
-    // no register write or extra load is spent. A state line,
-    // where one is given, sets every register instead. The power-up bench turns both off.
+    // the first edge it sees (the second after reset, see HELD FIRST EDGE) takes a vote and no
+    // register write or extra load is spent. A state line, where one is given, sets every
+    // register instead. The power-up bench turns both off.
     always @(posedge in[1]) begin
         if (STATE != "") begin : from_line
             integer fd;
