@@ -1409,8 +1409,10 @@ check and 1,192 s for the faults check.
      -
      -
 
-The benches add up to about 17,560 CPU-seconds (293 CPU-minutes) and the faults to about
-3,820 more (fault_circuit's fine stage check took 43 s of wall time and fault_logic's logic
+In CPU-minutes (tt, ss, ff): lines 13.2, 12.8, 13.6; quad 7.5, 6.6, 7.7; mismatch 16.7;
+noise 4.8; model 23.3, 10.3, 11.3; loop 50.2, 41.6, 49.5; flow 23.5; fault_circuit_model
+23.3, 10.4, 11.2; fault_layout 17.8. The benches add up to about 17,560 CPU-seconds (293
+CPU-minutes) and the faults to about 3,820 more (fault_circuit's fine stage check took 43 s of wall time and fault_logic's logic
 bench 17 s; neither prints its CPU). signoff started the loop benches 9, 11 and 16 minutes
 into the spec check, once the first block benches had ended; loop ff, whose second half is
 the longest deck (60 cycles), ended last, 49 minutes in. The faults check's wall time is
