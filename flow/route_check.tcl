@@ -14,3 +14,7 @@ report_design_area
 
 puts "route_check antenna_nets = $antennas"
 puts "route_check unrouted = [expr {$routed ? 0 : 1}]"
+
+# NETLIST
+# for the gate-level run that gives the power figures their switching activity
+write_verilog $::env(RESULTS_DIR)/smd_ctrl_routed.v

@@ -58,6 +58,26 @@ if [ -z "$antennas" ] || [ -z "$unrouted" ]; then
     exit 1
 fi
 
+# POWER
+# The registers' RTL names do not survive synthesis, so the activity comes from a gate-level
+# run of the routed netlist under two logic bench cases, each window cut from its own case.
+results=$work/results/asap7/smd_ctrl/base
+if ! python3 flow/activity.py --netlist "$results/smd_ctrl_routed.v" --dir "$work/activity" \
+        > "$work/activity.log" 2>&1; then
+    tail -n 20 "$work/activity.log" >&2
+    echo "flow: the gate-level activity run failed, see $work/activity.log" >&2
+    exit 1
+fi
+for window in track standby; do
+    if ! SMD_WINDOW=$window SMD_VCD=$work/activity/$window.vcd "${orfs[@]}" run \
+            RUN_SCRIPT=flow/power.tcl RUN_LOG_NAME_STEM=power_$window \
+            > "$work/power_$window.log" 2>&1; then
+        tail -n 40 "$work/power_$window.log" >&2
+        echo "flow: report_power on the $window window failed, see $work/power_$window.log" >&2
+        exit 1
+    fi
+done
+
 cells=$(sed -nE 's/^route_check logic cells: ([0-9]+)$/\1/p' "$work/route_check.log")
 area=$(sed -nE 's/^Design area ([0-9.]+) um\^2 ([0-9.]+)% utilization\.$/\1 \2/p' "$work/route_check.log")
 if [ -z "$cells" ] || [ "$(printf '%s\n' "$area" | wc -w)" != 2 ]; then
@@ -76,6 +96,24 @@ figure hold_slack_fast_ns fast hold_slack_ns
 slow_derate=$(figure x slow derate_pct) || exit 1
 fast_derate=$(figure x fast derate_pct) || exit 1
 echo "derate_pct = $(printf '%s\n%s\n' "${slow_derate#x = }" "${fast_derate#x = }" | sort -g | head -n 1)"
+for window in track standby; do
+    for name in register_outputs annotated_register_outputs annotated_pins unannotated_pins total_mw; do
+        value=$(sed -nE "s/^power $window $name = ([0-9.]+)\$/\1/p" "$work/power_$window.log")
+        if [ "$(printf '%s\n' "$value" | grep -c .)" != 1 ]; then
+            echo "flow: no single $name for the $window window in $work/power_$window.log" >&2
+            exit 1
+        fi
+        printf -v "$name" '%s' "$value"
+    done
+    if [ "$annotated_register_outputs" = 0 ]; then
+        echo "flow: no register output annotated in the $window window" >&2
+        exit 1
+    fi
+    echo "# $window window: $annotated_pins pins annotated from the VCD, $unannotated_pins not;" \
+        "$annotated_register_outputs of $register_outputs register outputs"
+    echo "logic_power_${window}_mw = $total_mw"
+    echo "logic_power_${window}_annotated_registers = $annotated_register_outputs"
+done
 times > "$work/times.txt"
 cpu=$(tail -n 1 "$work/times.txt" | awk '{
     for (i = 1; i <= 2; i++) { split($i, part, "m"); sub("s", "", part[2]); total += part[1] * 60 + part[2] }

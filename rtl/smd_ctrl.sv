@@ -95,6 +95,27 @@ module smd_search (
 
 endmodule
 
+// Clock gate: the kit's integrated cell in synthesis, a latch and an AND in simulation.
+module smd_clock_gate (
+    input  logic clock,
+    input  logic enable,
+    output logic gated
+);
+
+`ifdef SYNTHESIS
+    ICGx1_ASAP7_75t_L icg (.CLK(clock), .ENA(enable), .SE(1'b0), .GCLK(gated));
+`else
+    logic open;
+
+    always_latch
+        if (!clock)
+            open = enable;
+
+    assign gated = clock & open;
+`endif
+
+endmodule
+
 module smd_ctrl (
     input  logic        ckdiv,
     input  logic        rstn,
@@ -327,6 +348,16 @@ module smd_ctrl (
         release_override = write_ctrl && override && !reg_wdata[2];
     end
 
+    // CLOCK GATE
+    // The registers that hold in standby run on ckdiv_active. The register block, the state
+    // and the core port register stay on ckdiv, so that writes, entry and exit still work
+    // there; a write that releases the override opens the gate, since it clears the trim.
+    logic clock_on, ckdiv_active;
+
+    assign clock_on = state != STANDBY || release_override;
+
+    smd_clock_gate active_gate (.clock(ckdiv), .enable(clock_on), .gated(ckdiv_active));
+
     always_comb begin
         case (reg_addr)
             ADDR_CTRL:   reg_rdata = {13'd0, override, 1'b0, q_en};
@@ -513,12 +544,12 @@ module smd_ctrl (
     logic [1:0][2:0] trim_size;
 
     smd_search fine_search (
-        .ckdiv, .rstn, .restart(restart_fine), .take(accept_now), .late(pd_late),
+        .ckdiv(ckdiv_active), .rstn, .restart(restart_fine), .take(accept_now), .late(pd_late),
         .step(fine_step), .down(fine_down), .size(fine_size), .turning(fine_turning)
     );
 
     smd_search trim_search (
-        .ckdiv, .rstn, .restart(release_override), .take(accept_now), .late(qd_late),
+        .ckdiv(ckdiv_active), .rstn, .restart(release_override), .take(accept_now), .late(qd_late),
         .step(trim_step), .down(trim_down), .size(trim_size), .turning()
     );
 
@@ -726,8 +757,14 @@ module smd_ctrl (
     end
 
     always_ff @(posedge ckdiv or negedge rstn) begin
+        if (!rstn)
+            state <= START;
+        else
+            state <= state_next;
+    end
+
+    always_ff @(posedge ckdiv_active or negedge rstn) begin
         if (!rstn) begin
-            state         <= START;
             meas_req      <= 1'b0;
             run_req       <= 1'b0;
             q_trim        <= 1'b0;
@@ -740,7 +777,6 @@ module smd_ctrl (
             upd           <= 1'b0;
             pass_repeated <= 1'b0;
         end else begin
-            state    <= state_next;
             meas_req <= plan_request || lost_vote;
             run_req  <= 1'b1;
             q_trim   <= 1'b1;
@@ -771,7 +807,7 @@ module smd_ctrl (
 
     // FINE LOOP AND LOCK
 
-    always_ff @(posedge ckdiv or negedge rstn) begin
+    always_ff @(posedge ckdiv_active or negedge rstn) begin
         if (!rstn) begin
             fine_locked        <= 1'b0;
             lock               <= 1'b0;
@@ -816,7 +852,7 @@ module smd_ctrl (
     // Entering or holding OVERRIDE loads q_off from OVR_Q, which the trim never judged, so
     // trim_done must not read the old history as settled.
 
-    always_ff @(posedge ckdiv or negedge rstn) begin
+    always_ff @(posedge ckdiv_active or negedge rstn) begin
         if (!rstn) begin
             cal_fail           <= 1'b0;
             trim_history_end   <= '0;

@@ -4,6 +4,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from cocotb.triggers import Timer
+from cocotb.utils import get_sim_time
 
 from smd import model
 from smd.model import Core, Logic, LogicOutputs
@@ -49,6 +50,7 @@ class Bench:
         self.stby_schedule = {}
         self.plant_changes = {}       # reference cycle -> callable(core)
         self.records = []
+        self.windows = {}             # name -> (first, last) rising edge of ckdiv, ps
 
     # CHECKS
 
@@ -61,6 +63,11 @@ class Bench:
     def note(self, text):
         self.notes.append(text)
 
+    def window(self, name, first, last):
+        """Activity window from the edge of record first to that of record last, for the
+        flow's power figures."""
+        self.windows[name] = (first["time"], last["time"])
+
     def finish(self):
         """Close the case: agreement with the model and the protocol counts become checks."""
         self.check("agrees with the model's logic", self.mismatches == 0,
@@ -69,7 +76,7 @@ class Bench:
         self.check("every code load well formed", self.core.bad_loads == 0,
                    f"{self.core.bad_loads} malformed")
         record = {"case": self.name, "finished": True, "checks": self.checks,
-                  "misses": self.misses, "notes": self.notes}
+                  "misses": self.misses, "notes": self.notes, "windows": self.windows}
         results = os.environ.get("LOGIC_RESULTS")
         if results:
             with open(results, "a") as stream:
@@ -149,6 +156,7 @@ class Bench:
             dut.reg_wdata.value = write[1] & 0xFFFF
         await Timer(HALF, "ps")
         dut.ckdiv.value = 1
+        rise = get_sim_time("ps")
         await Timer(HALF // 2, "ps")
         dut.reg_we.value = 0
 
@@ -172,7 +180,7 @@ class Bench:
                 c_ld=bool(rtl["c_ld"]), c_set=rtl["c_set"], f_th=rtl["f_th"],
                 q_code=rtl["q_code"], upd=bool(rtl["upd"]), q_en=bool(rtl["q_en"]),
                 q_trim=bool(rtl["q_trim"])))
-        self.records.append(dict(rtl, cycle=core.n, edge=self.edges, inputs=inputs))
+        self.records.append(dict(rtl, cycle=core.n, edge=self.edges, time=rise, inputs=inputs))
         for _ in range(model.DIVIDE):
             k = core.n
             if k in self.stby_schedule:

@@ -16,31 +16,34 @@ CASES = ("cold_lock_low_end", "cold_lock_high_end", "acquisition_10ps", "acquisi
          "quadrature_disabled", "registers", "c_ovf_during_pass", "c_ovf_every_pass",
          "bad_register_writes", "nf_beyond_decode", "override_cleared_in_standby_low",
          "override_cleared_in_standby_high", "standby_register_sequence",
-         "standby_override_sequence")
+         "standby_override_sequence", "standby_held")
 
 
 class BenchError(Exception):
     pass
 
 
-def run_cases(folder, cases, rtl):
-    """The cocotb cases on Icarus; one JSON line per case that ran to its end."""
+def run_cases(folder, cases, sources, runner=None, build_args=(), plusargs=()):
+    """The cocotb cases on Icarus around smd_ctrl built from sources; one JSON line per case
+    that ran to its end."""
     sys.path[:0] = [str(ROOT), str(TB)]
     from cocotb_tools.runner import get_runner
 
     results = folder / "cases.jsonl"
     results.unlink(missing_ok=True)
     (folder / "results.xml").unlink(missing_ok=True)
-    runner = get_runner("icarus")
+    runner = runner or get_runner("icarus")
     try:
-        runner.build(sources=[rtl], hdl_toplevel="smd_ctrl", build_dir=folder / "build",
-                     always=True, timescale=("1ps", "1ps"), log_file=folder / "build.log")
+        runner.build(sources=list(sources), hdl_toplevel="smd_ctrl", build_dir=folder / "build",
+                     always=True, timescale=("1ps", "1ps"), build_args=list(build_args),
+                     log_file=folder / "build.log")
     except (SystemExit, Exception) as error:
-        raise BenchError(f"compile of {rtl} failed ({error}); see {folder / 'build.log'}")
+        raise BenchError(f"compile of smd_ctrl failed ({error}); see {folder / 'build.log'}")
     try:
         runner.test(test_module="logic_cases", hdl_toplevel="smd_ctrl", build_dir=folder / "build",
                     test_dir=folder, testcase=list(cases), results_xml=str(folder / "results.xml"),
-                    extra_env={"LOGIC_RESULTS": str(results)}, log_file=folder / "cases.log")
+                    plusargs=list(plusargs), extra_env={"LOGIC_RESULTS": str(results)},
+                    log_file=folder / "cases.log")
     except (SystemExit, Exception) as error:
         # a failing case is listed below; only a simulator that did not run is an error here
         if not (folder / "results.xml").exists():
@@ -114,7 +117,7 @@ def main(argv=None):
         rtl = options.rtl.resolve()
         if not rtl.is_file():
             raise BenchError(f"no RTL source at {rtl}")
-        finished = run_cases(folder, cases, rtl)
+        finished = run_cases(folder, cases, [rtl])
         unknown = run_reset(folder, rtl)
     except BenchError as error:
         print(f"logic_bench: error: {error}", file=sys.stderr)

@@ -14,6 +14,7 @@ DITHER = 2 * model.TRACK_PERIOD       # reference cycles of one dither period
 ENTRY_EDGES = 3                       # stby rising to STATUS reading standby, ckdiv edges
 EXIT_PASS_EDGES = 4                   # stby falling to the exit pass taken, ckdiv edges
 EXIT_LOCK_EDGES = 30                  # stby falling to lock, ckdiv edges
+STANDBY_HELD_EDGES = 64               # ckdiv edges of the long standby
 
 
 # HELPERS
@@ -212,6 +213,9 @@ async def tracking_lock_noiseless(dut):
     await start(bench, p)
     locked = await lock_and_hold(bench, 60, 25)
     bench.check("lock declared", locked is not None)
+    if locked is not None:
+        held = [record for record in bench.records if record["edge"] >= locked]
+        bench.window("track", held[0], held[-1])
     records = bench.records[-24:]
     steps = [after["fine"] - before["fine"] for before, after in zip(records, records[1:])
              if after["fine"] != before["fine"]]
@@ -953,6 +957,30 @@ async def standby_register_sequence(dut):
         locked = await edges_until(bench, lambda record: record["lock"] == 1,
                                    EXIT_LOCK_EDGES - taken)
         bench.check(f"NF: lock within {EXIT_LOCK_EDGES} ckdiv edges of stby falling",
+                    locked is not None, f"{locked}")
+    bench.finish()
+
+
+@cocotb.test()
+async def standby_held(dut):
+    # a long standby with nothing written: codes and lock state hold, then a plain exit
+    bench = Bench(dut, "standby_held")
+    p = plant()
+    await start(bench, p)
+    await lock_and_hold(bench, 60, 2)
+    kept = await enter_standby(bench, 3, "held")
+    if kept is not None:
+        first = bench.records[-1]
+        await hold_standby(bench, kept, STANDBY_HELD_EDGES, "held")
+        taken, record = await leave_standby(bench, 6, "held")
+        # the first edge of leave_standby is the last before stby falls
+        last = bench.records[-1 - taken]
+        bench.check("held: the window ends on the last edge of standby with stby high",
+                    last["state"] == model.STANDBY and last["inputs"].stby_sync)
+        bench.window("standby", first, last)
+        locked = await edges_until(bench, lambda record: record["lock"] == 1,
+                                   EXIT_LOCK_EDGES - taken)
+        bench.check(f"held: lock within {EXIT_LOCK_EDGES} ckdiv edges of stby falling",
                     locked is not None, f"{locked}")
     bench.finish()
 
