@@ -348,15 +348,19 @@ module smd_ctrl (
         release_override = write_ctrl && override && !reg_wdata[2];
     end
 
-    // CLOCK GATE
-    // The registers that hold in standby run on ckdiv_active. The register block, the state
-    // and the core port register stay on ckdiv, so that writes, entry and exit still work
-    // there; a write that releases the override opens the gate, since it clears the trim.
-    logic clock_on, ckdiv_active;
+    // CLOCK GATES
+    // Only stby_port and ovf_port see every ckdiv edge. The sequencer, the searches, the codes
+    // and the rest of the port register run on ckdiv_active, which stops while the logic sits
+    // in standby with stby_sync taken high, because none of them changes there; a write that
+    // releases the override opens it, since it clears the trim. The register block runs on
+    // ckdiv_write, open for a write and for the edge that first sets ovf_seen.
+    logic active_on, write_on, ckdiv_active, ckdiv_write;
 
-    assign clock_on = state != STANDBY || release_override;
+    assign active_on = state != STANDBY || !stby_port || release_override;
+    assign write_on  = reg_we || (ovf_port && !ovf_seen);
 
-    smd_clock_gate active_gate (.clock(ckdiv), .enable(clock_on), .gated(ckdiv_active));
+    smd_clock_gate active_gate (.clock(ckdiv), .enable(active_on), .gated(ckdiv_active));
+    smd_clock_gate write_gate (.clock(ckdiv), .enable(write_on), .gated(ckdiv_write));
 
     always_comb begin
         case (reg_addr)
@@ -372,7 +376,7 @@ module smd_ctrl (
         endcase
     end
 
-    always_ff @(posedge ckdiv or negedge rstn) begin
+    always_ff @(posedge ckdiv_write or negedge rstn) begin
         if (!rstn) begin
             q_en       <= 1'b1;
             override   <= 1'b0;
@@ -399,19 +403,27 @@ module smd_ctrl (
 
     // CORE PORT
     // stby_sync, pass_done, c_code and c_ovf are taken here and acted on one edge later, so
-    // each needs only this flop's setup within the edge that first sees it.
+    // each needs only this flop's setup within the edge that first sees it. pass_done and
+    // c_code are read only outside standby and on the edge that leaves it, when ckdiv_active
+    // runs again.
     always_ff @(posedge ckdiv or negedge rstn) begin
         if (!rstn) begin
+            stby_port <= 1'b0;
+            ovf_port  <= 1'b0;
+        end else begin
+            stby_port <= stby_sync;
+            ovf_port  <= c_ovf;
+        end
+    end
+
+    always_ff @(posedge ckdiv_active or negedge rstn) begin
+        if (!rstn) begin
             port_ready <= 1'b0;
-            stby_port  <= 1'b0;
             pass_port  <= 1'b0;
-            ovf_port   <= 1'b0;
             c_port     <= '0;
         end else begin
             port_ready <= 1'b1;
-            stby_port  <= stby_sync;
             pass_port  <= pass_done;
-            ovf_port   <= c_ovf;
             c_port     <= c_code;
         end
     end
@@ -756,15 +768,9 @@ module smd_ctrl (
         end
     end
 
-    always_ff @(posedge ckdiv or negedge rstn) begin
-        if (!rstn)
-            state <= START;
-        else
-            state <= state_next;
-    end
-
     always_ff @(posedge ckdiv_active or negedge rstn) begin
         if (!rstn) begin
+            state         <= START;
             meas_req      <= 1'b0;
             run_req       <= 1'b0;
             q_trim        <= 1'b0;
@@ -777,6 +783,7 @@ module smd_ctrl (
             upd           <= 1'b0;
             pass_repeated <= 1'b0;
         end else begin
+            state    <= state_next;
             meas_req <= plan_request || lost_vote;
             run_req  <= 1'b1;
             q_trim   <= 1'b1;
