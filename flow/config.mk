@@ -35,3 +35,8 @@ export POST_CTS_TCL           = flow/post_cts.tcl
 export SMD_SDC                = flow/smd_ctrl.sdc
 export HOLD_SLACK_MARGIN      = 20
 export SETUP_SLACK_MARGIN     = 20
+
+# CLOCK TREE
+# ORFS's own arguments less the insertion delay, so that no delay buffer balances the two port
+# flops on ckdiv against the clock gates' subtrees: those buffers run in standby.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay
