@@ -2725,3 +2725,94 @@ ss, where ckdiv lags ck_r the most.
   2,593 CPU-seconds. At tt with D = 400 ps: first code change at cycle 12, settled in 40
   cycles like the model, static phase error 0.058 ps, model_settle and model_code 0.00 %,
   split after 6 votes, power 0.4901 mW, 2,798 CPU-seconds, again the figures of 50 ps.
+
+Logic power
+-----------
+
+The IP's power rows count the core's transistors. The logic runs beside them on ckdiv in
+lock and in standby, so the flow bench now gives its power at the typical Liberty corner
+(LVT, 0.7 V) for two windows: the held lock of tracking_lock_noiseless (25 ckdiv edges) and
+the long standby of the new case standby_held (64 edges, from the edge on which STATUS first
+reads standby to the last edge before stby falls).
+
+Activity
+~~~~~~~~
+
+- Failure: the RTL's VCD of the tracking window read onto the routed block
+  (`read_vcd -scope smd_ctrl`) annotated 107 pins, every one a port, and none of the 194
+  register outputs, with 17,416 pins left unannotated. Cause: synthesis keeps the flops'
+  instance names but their outputs are QN nets with names of its own (`_0066_`), and
+  OpenSTA annotates pins, not nets. report_power then took its default activity for the
+  rest and gave 34.5 mW, nearly all combinational, a figure of nothing.
+- Fix: the flow bench writes the routed netlist (write_verilog of 5_route.odb), runs the
+  two cases on it in Icarus with the kit's behavioural cell models (the RVT models with the
+  LVT cell names; fill, decap and tap cells empty) and dumps every cell pin (depth 2 under
+  smd_ctrl). Each window is cut from the case's own VCD with the values at its first edge,
+  and every pin of the block is annotated (17,523 of 17,523 on the ungated block). The run
+  has no SDF, so glitches are not counted. Both cases pass their checks against the model on
+  the routed netlist, so the activity is that of a working block.
+
+Standby clock gates
+~~~~~~~~~~~~~~~~~~~
+
+The figures are from the flow bench by hand (`FLOW_CORES=4 bash flow/run.sh`, 2026-12-23),
+the core's standby figure from the CI run on 2a1f126 (0.0751 mW, schematic, tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 22
+
+   * - logic
+     - lock (mW)
+     - standby (mW)
+     - IP standby (mW)
+     - setup slow / fast (ns)
+     - cells, cell area
+   * - no clock gate (RTL of 050e243)
+     - 0.4892
+     - 0.2776
+     - 0.3527
+     - 0.026 / 0.181
+     - 4,988
+   * - 1: one gate, register block, state and port register on ckdiv
+     - 0.4879
+     - 0.0687
+     - 0.1438
+     - 0.022 / 0.178
+     - 5,009, 561 um2
+   * - 2: two gates, stby_port and ovf_port on ckdiv
+     - 0.4675
+     - 0.0391
+     - 0.1142
+     - 0.032 / 0.173
+     - 4,685, 536 um2
+   * - 3: as 2, clock tree without insertion delay
+     - 0.4490
+     - 0.0211
+     - 0.0962
+     - 0.028 / 0.161
+     - 4,700, 535 um2
+
+- Failure: with no gate the logic took 0.2776 mW in standby (clock network 0.144 mW,
+  the flops' clock pins 0.126 mW), and the IP's standby total was 0.353 mW against the
+  stretch row's 0.1 mW.
+- Attempt 1: one ICGx1 in front of the registers that hold in standby, with the register
+  block, the state register and the whole core port register left on ckdiv (37 flops),
+  and the gate opened by a write that releases the override. Standby fell to 0.0687 mW,
+  of which 0.0254 mW were the 37 flops' clock pins and 0.0359 mW the clock network.
+  Missed: 0.1438 mW in all.
+- Attempt 2: the state register and the rest of the port register moved behind the gate,
+  which now also opens on the edge that leaves standby (stby_port low), and the register
+  block got a second gate, open for a write and for the edge that first sets ovf_seen. Only
+  stby_port and ovf_port stay on ckdiv. Standby fell to 0.0391 mW, still 0.0292 mW of it in
+  the clock: twelve BUFx8 on ckdiv at 2.1 to 2.7 uW each, five of them the tree's delay
+  buffers, which balanced the two port flops against the gates' subtrees. Missed: 0.1142 mW.
+- Attempt 3: the clock tree is built without insertion delay (flow/config.mk, CTS_ARGS),
+  so the ungated part is three BUFx8 (9.3 uW). Standby is 0.0211 mW (clock 0.0113,
+  leakage 0.0066, the two flops 0.0027) and the IP's total 0.0962 mW: met, with 3.8 uW of
+  margin. The LVT leakage is now a third of the logic's standby figure; RVT would take
+  about a tenth of it, but misses the slow corner's period.
+- The gates change no register: on every edge that a gate keeps closed, each register
+  behind it would load its present value. The logic bench (22 cases, every edge compared
+  with the model's logic, 0 failures) and the cosim check (0 mismatches) pass on the gated
+  RTL, and tracking_lock_noiseless and standby_held pass on each routed netlist above.

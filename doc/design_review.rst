@@ -379,8 +379,8 @@ The flow and release work was reviewed at its landing against a CI run on a clea
 the routed logic in OpenROAD and the settled loop's traces, and the plan for the contract
 change was read against the cells, the RTL, the model and the specification. The findings
 below keep the review's numbers. F2, F3 and P5 (the logic's power, the routed block's DRC
-and the standby activity) belong to the next work item and are not covered yet, and F5
-(CI's CPU) is open.
+and the standby activity) were covered by the logic power and DRC work that followed, and
+F5 (CI's CPU) is open.
 
 .. list-table::
    :header-rows: 1
@@ -404,6 +404,31 @@ and the standby activity) belong to the next work item and are not covered yet, 
      - bench flow (setup 0.046 and 0.186 ns in CI on 2a1f126; 0.026 and 0.181 ns with
        the output budget of L5), rtm and rtm latency benches at every corner (Design notes, Contract change and
        the lean logic)
+   * - F2
+     - the IP's power counted none of its logic, 200 flops on ckdiv in lock and in standby;
+       report_power gave 0.157 mW for the clock network alone (vectorless, typical corner)
+     - standby_power (stretch) missed once the logic counts: the logic took 0.2776 mW in
+       standby, 0.353 mW with the core
+     - the flow bench prints the logic's power at the typical Liberty corner
+       (logic_power_track_mw, logic_power_standby_mw). Two clock gates, only stby_port and
+       ovf_port on ckdiv, and a clock tree without insertion delay take the logic's standby
+       power to 0.0211 mW; the datasheet and README give the IP's totals
+     - bench flow by hand on the gated block (2026-12-23): 0.4490 mW in lock, 0.0211 mW in
+       standby, IP standby total 0.0962 mW; the three attempts in Design notes, Logic power.
+       The CI run that the README names prints both figures again
+   * - P5
+     - a standby figure from a whole bench case averages tracking and passes, synthesis
+       purges the RTL's internal names, and a clock gate in rtm would hide standby entry
+       and the register writes from the logic
+     - a standby figure that is wrong, and a gate that breaks standby
+     - one dump window per figure (the held lock of tracking_lock_noiseless, the 64 standby
+       edges of standby_held); the annotation is printed beside each figure and the bench
+       fails with no register output annotated. The RTL's VCD annotated 107 port pins and no
+       register, so the activity comes from the routed netlist in Icarus. The gates are in
+       the logic: stby_port stays on ckdiv, the register block is clocked on every write,
+       and the edge that leaves standby opens the sequencer's gate
+     - bench flow (194 of 194 register outputs annotated in each window); logic bench cases
+       standby_held, standby_register_sequence and standby_override_sequence on the gated RTL
    * - F4
      - the flow's timing repair was cut (5 % of the failing endpoints, no repair after
        global routing, no last gasp) while setup failed

@@ -155,6 +155,9 @@ Flow settings
    * - ADDER_MAP_FILE
      - empty
      - the platform maps every adder and comparator to a ripple chain of full-adder cells. Left to Yosys's own techmap they get Brent-Kung carry trees, and the quadrature decode (a multiply, an add and a division by NF) fits the period at the slow corner
+   * - CTS_ARGS
+     - ORFS's own, with -no_insertion_delay
+     - only stby_port and ovf_port and the two clock gates sit on ckdiv itself. With insertion delay the tree balanced the two flops against the gates' subtrees with five BUFx8 delay buffers, which ran in standby (9 uW of the logic's 39 uW there)
    * - SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL
      - 1, flow/post_cts.tcl
      - the SDC is read again once the tree is built, so that repair sees the port budgets from the tree's mean, and hold is repaired a second time on its own
@@ -179,11 +182,9 @@ markers have not been judged yet (Design notes, section Logic flow).
 Results
 -------
 
-The figures come from the flow bench alone (`signoff sim signoff/smd.toml flow`, the
-flow's own static timing, no transistor run) on the final RTL and the SDC with the 100 ps
-output allowance, 2026-12-23. The README's table is from the CI run on 2a1f126, before
-the allowance grew from 60 ps: setup 0.046 and 0.186 ns, hold 0.049 and 0.018 ns, 4,956
-cells routed.
+The figures come from the flow bench by hand (`FLOW_CORES=3 bash flow/run.sh`, the
+flow's own static timing, no transistor run) on the RTL with its clock gates and the tree
+without insertion delay, 2026-12-23. The README's table is from the CI run it names.
 
 .. list-table::
    :header-rows: 1
@@ -193,32 +194,48 @@ cells routed.
      - value
      - limit
    * - cells after synthesis
-     - 4,414
+     - 4,104
      - at most 4,000 (design target, missed)
    * - cells after routing (flow bench, fillers and taps included)
-     - 4,988
+     - 4,700
+     -
+   * - cell area
+     - 535 um2
      -
    * - route_violations
      - 0
      - at most 0
    * - setup_slack_slow_ns
-     - 0.026
+     - 0.028
      - at least 0
    * - hold_slack_slow_ns
-     - 0.054
+     - 0.031
      - at least 0
    * - setup_slack_fast_ns
-     - 0.181
+     - 0.161
      - at least 0
    * - hold_slack_fast_ns
-     - 0.016
+     - 0.017
      - at least 0
    * - derate_pct
      - 5.00
      - at least 5
+   * - logic_power_track_mw
+     - 0.4490
+     -
+   * - logic_power_standby_mw
+     - 0.0211
+     -
 
-With the 100 ps output allowance the worst setup path at the slow corner runs register to
-register, from the state register to c_ld's flop (26.4 ps); the flow bench took 483 s of
+The worst setup path at the slow corner now runs from c_set[0]'s flop to its port (28.0
+ps), against the output budget; the flow bench took 491 s of wall time and 1,084
+CPU-seconds of the flow's processes on three threads, beside other runs. The gated register
+block lost its load-enable muxes, and the block has 4,104 cells after synthesis where it had
+4,414 before the gates. Before the gates, with the 100 ps output allowance, the flow bench
+alone gave setup 0.026 and 0.181 ns, hold 0.054 and 0.016 ns and 4,988 cells routed.
+
+Before the gates, with the 100 ps output allowance, the worst setup path at the slow corner
+ran register to register, from the state register to c_ld's flop (26.4 ps); the flow bench took 483 s of
 wall time and 1,033 CPU-seconds on four threads, beside other runs. With 60 ps it ran
 through the quadrature decode to upd's flop (46 ps). In the run before the output budgets kept 60 ps in place of 40 (setup
 0.059 ns), the worst setup slacks by port group at the slow corner were 62 ps for pd_late
@@ -227,7 +244,7 @@ upd, meas_req and run_req (now a false path), 84 ps for the codes and 241 ps for
 the 20 ps taken from the outputs leaves them 146 ps and 64 ps. Each run took about 410 s of
 wall time and 1,110 CPU-seconds on four threads.
 
-The block has 4,414 cells after synthesis against the 4,000 aimed at. Brent-Kung adders
+The block had 4,414 cells after synthesis before the clock gates, against the 4,000 aimed at. Brent-Kung adders
 cost about 250 cells over the ripple chains, which missed the period by 1.1 ns at the slow
 corner (Design notes, section Contract change and the lean logic).
 
@@ -236,8 +253,37 @@ NAND2 about 20 % faster than RVT). Its leakage does not argue against it: OpenRO
 report_power on the synthesised netlist at the typical Liberty corner, without the clock
 tree and with no activity (so only the leakage column is a usable figure), gives 3.97 uW
 for the LVT mapping and 0.41 uW for the same RTL mapped to RVT (4,414 cells each), against
-the 100 uW of the standby stretch row. The logic's switching power in standby is the next
-work item's.
+the 100 uW of the standby stretch row. On the routed block with its clock gates the
+leakage is 6.6 uW of the logic's 21 uW in standby (Power below).
+
+Power
+-----
+
+The flow bench gives the logic's power at the typical Liberty corner (LVT, 0.7 V) with the
+switching activity of two logic bench cases at 4 GHz (ckdiv at 500 MHz), each over its own
+window:
+
+- logic_power_track_mw: the held lock of tracking_lock_noiseless, from the edge that declares
+  lock to the last of the 25 edges that hold it.
+- logic_power_standby_mw: standby_held, from the edge on which STATUS first reads standby to
+  the last edge before stby falls, 64 edges with nothing written.
+
+The registers' RTL names do not reach the routed netlist (the flops drive QN nets named by
+synthesis), and the RTL's VCD annotates the ports alone. The bench therefore writes the
+routed netlist (route_check.tcl), runs both cases on it in Icarus with the kit's behavioural
+cell models (flow/activity.py) and dumps every cell pin. Each window is cut from the VCD
+with the values at its first edge, and report_power (flow/power.tcl) reads it onto the
+routed block with the extracted parasitics and the SDC. Beside each figure the bench prints
+the annotation (pins annotated and not, register outputs annotated). A case that fails on
+the routed netlist, a window that was not marked, no register output annotated or a report
+that can't be read fails the bench. The run has no SDF, so glitches are not counted.
+
+The two clock gates (Logic, Standby) stop everything but stby_port and ovf_port in standby.
+On the block of the flow bench by hand (2026-12-23) the logic took 0.4490 mW in lock (clock
+network 0.138 mW, flops 0.122 mW, logic 0.189 mW) and 0.0211 mW in standby (clock 0.0113 mW,
+leakage 0.0066 mW, the two flops 0.0027 mW), with 16,313 of 16,313 pins and 194 of 194
+register outputs annotated in each window. Without the gates it took 0.2776 mW in standby
+(Design notes, Logic power).
 
 Layout fault
 ------------

@@ -170,6 +170,35 @@ logic takes c, sets f to the centre, and starts fine acquisition, 18 to 26 refer
 cycles after `stby` falls. q_off and the trim state are kept over standby,
 unless the override bit is cleared there. Relock is counted from the `stby` edge.
 
+Two clock gates (the kit's ICGx1 cell, a latch and an AND in simulation) stop the logic's
+clock in standby. Only stby_port and ovf_port of the core port register see every ckdiv
+edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - clock
+     - registers
+     - open on an edge when
+   * - ckdiv
+     - stby_port, ovf_port
+     - always
+   * - ckdiv_active
+     - state, the sequencer and codes, both searches, the lock and trim histories,
+       port_ready, pass_port, c_port
+     - state is not standby, or stby_port is low (the edge that leaves standby), or a
+       write to CTRL releases the override
+   * - ckdiv_write
+     - the register block (CTRL, OVR_C, OVR_F, OVR_Q, NF, ovf_seen)
+     - reg_we is high, or ovf_port is high while ovf_seen is low
+
+On every edge that a gate keeps closed, each register behind it would load its present
+value, so the gates change no output and no register read. pass_done and c_code are read
+only outside standby and on the edge that leaves it, which ckdiv_active clocks. The logic
+bench runs every case on the gated RTL, and the flow bench runs tracking_lock_noiseless and
+standby_held on the routed netlist (Logic flow, Power).
+
 `stby` must stay high for at least 16 reference cycles (two ckdiv periods). The logic
 samples `stby_sync` only on ckdiv edges, so a shorter pulse can pass unseen while rtm
 still stops the pulses and runs its exit pass, and the logic would then keep its old c
@@ -217,8 +246,9 @@ Standby needs no register write. The stby pin alone enters and leaves it, and th
 and q_off that the logic holds at entry are kept. Every register stays writable in
 standby. We count time in ckdiv edges from a stby edge, the first ckdiv edge after it being
 edge 1 (one edge is eight reference cycles). The bounds below are checked by the logic bench
-(cases standby_register_sequence, standby_override_sequence, standby_exit and
-override_cleared_in_standby_low and _high) on the RTL around the model's core, with the
+(cases standby_register_sequence, standby_override_sequence, standby_exit,
+override_cleared_in_standby_low and _high, and standby_held, which stays in standby for 64
+edges with nothing written) on the RTL around the model's core, with the
 typical-corner plant and no noise. The figures quoted come from `python3 tb/logic_bench.py`
 on the RTL that closed the logic's timing (model core, not schematic), whose notes the
 logic bench of the sign-off run prints again.
