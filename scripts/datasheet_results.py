@@ -207,7 +207,7 @@ def total_rows(rows, figures, logs, core_devices):
         if name not in flow:
             raise ValueError(f"the flow bench printed no {name}")
     area = (f"{core_devices:,} transistors", f"{float(flow['cell_area_um2']):g} um2 of cells "
-            f"({int(flow['logic_cells']):,} cells, fill and taps included)")
+            f"({int(flow['logic_cells']):,} cells, fill and taps aside)")
     return lines, area
 
 
