@@ -6,7 +6,7 @@ PYTHON ?= python3
 BUILD := build
 
 .PHONY: all setup levels rtl loop logic test pytest signoff loop-full loop-settled loop-cost carry powerup standby plots clean \
-	crossings wire-study check-fine tuning flow
+	crossings wire-study check-fine tuning flow drc
 
 all: setup levels rtl loop
 
@@ -109,6 +109,11 @@ $(BUILD)/levels.sp:
 # smd_ctrl through the ORFS flow for ASAP7 to a routed block, timed at the slow and fast corners
 flow:
 	bash flow/run.sh
+
+# KLayout DRC with ORFS's deck of the routed logic and of ORFS's gcd through the stock flow,
+# counted by rule side by side; outside CI
+drc:
+	bash flow/drc.sh
 
 clean:
 	rm -rf $(BUILD)

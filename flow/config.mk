@@ -14,6 +14,15 @@ export ASAP7_USE_VT = LVT
 # multiply, two adds and a division by NF in one ckdiv period, fits the period at the slow corner.
 export ADDER_MAP_FILE =
 
+# CELLS
+# The router's VIA12 pads on some pins of OAI21x1, AOI21x1 and AO31x2 overhang the pin and
+# come within KLayout's M1 corner spacing of the next pin (M1.S.6, M1.S.4-5), a rule that
+# the tech LEF does not carry. AO211x2's own layout breaks GATE.ACTIVE.S.4. The platform
+# assigns DONT_USE_CELLS outright after this file is read, so the whole list is given here,
+# the platform's entries first.
+override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* \
+	OAI21x1_ASAP7_75t_* AOI21x1_ASAP7_75t_* AO31x2_ASAP7_75t_* AO211x2_ASAP7_75t_*
+
 # CORNERS
 # Synthesis maps at the slow corner, and every repair sees both corners.
 export CORNER          = WC
