@@ -1917,9 +1917,9 @@ notes keep what was met while building it.
   CPU-seconds on one core) flags no M2 spacing at all, so the 55 markers look like an
   artefact of running the checker outside the router. KLayout gives 195 markers of its
   own: 67 without a rule name, M1.S.6 (44), M4.S.5 (30), V1.S.4 (24), LIG spacing rules
-  (14), V0.S.1 (5) and 11 others. The M4.S.5 markers are pairs of 1 nm edges. None of them
-  has been judged yet, and the bench counts the router's own report, as the row
-  flow_routing names. This stays open.
+  (14), V0.S.1 (5) and 11 others. The M4.S.5 markers are pairs of 1 nm edges. The bench
+  counts the router's own report, as the row flow_routing names. The KLayout markers were
+  judged later against gcd (section DRC of the routed logic).
 - The layout fault was run with `signoff run signoff/smd.toml --only faults`. Its patched
   bench printed route_violations = 52 (with the same slack as the clean run within 0.4 ps)
   in 552 s of wall time, against 0 for the clean bench through `signoff sim`. The faults
@@ -2166,6 +2166,96 @@ Open points:
 - The flow no longer keeps its wall time under 15 minutes on this machine's load, and the
   cell count more than doubled. Folding stby_sync and pass_done into fewer copies would
   shrink the block.
+
+DRC of the routed logic
+-----------------------
+
+`make drc` on the configuration of 050e243 gave 235 KLayout markers on our block against 41
+on gcd through the stock flow. The counts and the judgement of every class are in Logic
+flow, section DRC. Three of the rules that gcd lacks (M1.S.6, M1.S.4-5 and GATE.ACTIVE.S.4)
+could be mended in flow/config.mk.
+
+- Cause of M1.S.6 (36 markers) and M1.S.4-5 (2): every marker sat on a VIA12 that the
+  router had put on a pin of OAI21x1, AOI21x1 or AO31x2, at two or three fixed spots of
+  each cell. In OAI21x1, in the cell's own coordinates, the lower stub of Y spans 27 to
+  45 nm and the M2 track runs at 45 nm, so the via lands on the stub's edge and its M1 pad
+  (18 by 22 nm) reaches 11 nm past it. The pad's corner is then 19.3 nm from the corner
+  of pin B, under the 20 nm of M1.S.6. The tech LEF has no M1 corner spacing, so the
+  router takes that access as clean. gcd maps one AOI21x1 and none of the other two
+  cells, so its run cannot show the class.
+- Cause of GATE.ACTIVE.S.4 (2): AO211x2's own layout, once per orientation.
+- Fix: DONT_USE_CELLS keeps the four cells out of the mapping. The platform assigns that
+  list after the design's configuration is read, so flow/config.mk gives the whole list
+  with override, the platform's entries first. The platform already keeps out the xp
+  sizes of OAI21 and AOI21, so synthesis builds those functions from other cells.
+
+Each attempt below is one run of the flow bench (`bash flow/run.sh`). Attempts 1 and 2 ran
+on two cores beside the KLayout run of attempt 0, and attempt 3 is the bench on ebcf50d on
+three cores. Route violations were 0 and the derate 5.00 % in every run. The bench of
+attempt 0 was not run again here; its figures are the run recorded in Output budget at the
+core's capture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 8 8 8 8 8 8 18
+
+   * - attempt
+     - cells kept out
+     - cells, synthesis
+     - cells, routed
+     - setup slow
+     - hold slow
+     - setup fast
+     - hold fast
+     - DRC
+   * - 0
+     - none (050e243)
+     - 4,414
+     - 4,988
+     - 0.0264
+     - 0.0536
+     - 0.1814
+     - 0.0160
+     - 235 markers, 2 in GATE.ACTIVE.S.4, 38 in M1.S.6 and M1.S.4-5
+   * - 1
+     - OAI21x1, AOI21x1, AO31x2
+     - 4,560
+     - 5,194
+     - 0.0093
+     - 0.0365
+     - 0.1716
+     - 0.0169
+     - not run (the next attempt overwrote the routed block before its GDS was written)
+   * - 2
+     - OAI21x1, AOI21x1, AO31x2, AO211x2
+     - 4,563
+     - 5,345
+     - 0.0241
+     - 0.0377
+     - 0.1818
+     - 0.0195
+     - cut-down deck: none in M1.S.6, M1.S.4-5 or GATE.ACTIVE.S.4
+   * - 3
+     - as attempt 2 (ebcf50d)
+     - 4,563
+     - 5,345
+     - 0.0241
+     - 0.0377
+     - 0.1818
+     - 0.0195
+     - `make drc`: 204 markers, none in M1.S.6, M1.S.4-5 or GATE.ACTIVE.S.4
+
+The cut-down deck was a copy of the platform's deck run by hand on one thread, holding
+only the layer definitions and the GATE, LIG, V0 and M1 sections, V1's spacing rules,
+M4.S.3 and M4.S.5 (288 s on attempt 2's GDS). Attempts 1 and 2 took 616 s and 655 s of
+wall time and 1,087 and 1,172 CPU-seconds, and attempt 3 took 555 s and 1,275
+CPU-seconds. Slow-corner setup fell to 9.3 ps in attempt 1 and came back to 24.1 ps in
+attempt 2, where the worst path runs from state[0] to upd's flop. A change of mapping moves
+that margin by a large part of its size, so each one must pass the bench before it is kept.
+
+The run on ebcf50d showed one class that the run on 050e243 did not: M4.S.4 (2), where a
+signal's M4 end comes within 40 nm of the M4 pad of a power via stack on the adjacent
+track. It belongs with M4.S.3 and M4.S.5 and is listed with them.
 
 Release run
 -----------

@@ -404,6 +404,19 @@ and the standby activity) belong to the next work item and are not covered yet, 
      - bench flow (setup 0.046 and 0.186 ns in CI on 2a1f126; 0.026 and 0.181 ns with
        the output budget of L5), rtm and rtm latency benches at every corner (Design notes, Contract change and
        the lean logic)
+   * - F3
+     - ORFS's KLayout DRC gave 195 markers on the routed logic, none of them judged, while
+       gcd through the stock flow gives 41
+     - layout markers of unknown cause
+     - `make drc` runs gcd and the logic through ORFS's own DRC and counts the markers by
+       rule (235 on the logic of 050e243). Each class that gcd lacks was traced to its
+       cells. OAI21x1, AOI21x1 and AO31x2 (the router's VIA12 pads, M1.S.6 and M1.S.4-5)
+       and AO211x2 (its own layout, GATE.ACTIVE.S.4) are kept out of the mapping. V0.S.1
+       and two LIG rules inside DFFASRHQNx1 and the tie cells, and the M4 line-end rules
+       from the router, are listed with their reasons (Logic flow, section DRC)
+     - `make drc` on ebcf50d (2026-12-23): 204 markers against gcd's 41, none in the mended
+       classes; bench flow on ebcf50d (setup 0.0241 and 0.1818 ns, hold 0.0377 and
+       0.0195 ns)
    * - F4
      - the flow's timing repair was cut (5 % of the failing endpoints, no repair after
        global routing, no last gasp) while setup failed

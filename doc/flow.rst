@@ -161,6 +161,10 @@ Flow settings
    * - HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN
      - 20 ps, 20 ps
      - margin for the change from placement estimates to extracted wires
+   * - DONT_USE_CELLS
+     - the platform's list, OAI21x1, AOI21x1, AO31x2, AO211x2
+     - the router's vias on the first three and AO211x2's own layout break KLayout DRC
+       rules (section DRC)
 
 Every other repair setting is ORFS's default: the repair after the tree and after global
 routing covers every failing endpoint, and last-gasp sizing runs.
@@ -172,18 +176,18 @@ removal included. The bench stops if check_setup finds an unclocked register or 
 unconstrained endpoint, because the slack would then be optimistic. The derate is read
 back from the constraints as applied (write_sdc), not from the SDC's text. Route
 violations are the markers of the router's last DRC report, the nets that a fresh antenna
-check of the routed block flags, and one more if any net is left unrouted. ORFS's KLayout
-DRC of the merged GDS is not part of the bench: it takes 23 minutes on this block, and its
-markers have not been judged yet (Design notes, section Logic flow).
+check of the routed block flags, and one more if any net is left unrouted.
 
 Results
 -------
 
-The figures come from the flow bench alone (`signoff sim signoff/smd.toml flow`, the
-flow's own static timing, no transistor run) on the final RTL and the SDC with the 100 ps
-output allowance, 2026-12-23. The README's table is from the CI run on 2a1f126, before
-the allowance grew from 60 ps: setup 0.046 and 0.186 ns, hold 0.049 and 0.018 ns, 4,956
-cells routed.
+The figures come from the flow bench alone (`FLOW_CORES=3 bash flow/run.sh`, the flow's
+own static timing, no transistor run) on ebcf50d, with the SDC's 100 ps output allowance
+and the four cells of section DRC kept out of the mapping, 2026-12-23. Before those cells
+were kept out, the bench (`signoff sim signoff/smd.toml flow`) gave setup 0.026 and
+0.181 ns, hold 0.054 and 0.016 ns, 4,414 cells after synthesis and 4,988 routed. The
+README's table is from the CI run on 2a1f126, before the allowance grew from 60 ps: setup
+0.046 and 0.186 ns, hold 0.049 and 0.018 ns, 4,956 cells routed.
 
 .. list-table::
    :header-rows: 1
@@ -193,33 +197,35 @@ cells routed.
      - value
      - limit
    * - cells after synthesis
-     - 4,414
+     - 4,563
      - at most 4,000 (design target, missed)
    * - cells after routing (flow bench, fillers and taps included)
-     - 4,988
+     - 5,345
      -
    * - route_violations
      - 0
      - at most 0
    * - setup_slack_slow_ns
-     - 0.026
+     - 0.0241
      - at least 0
    * - hold_slack_slow_ns
-     - 0.054
+     - 0.0377
      - at least 0
    * - setup_slack_fast_ns
-     - 0.181
+     - 0.1818
      - at least 0
    * - hold_slack_fast_ns
-     - 0.016
+     - 0.0195
      - at least 0
    * - derate_pct
      - 5.00
      - at least 5
 
-With the 100 ps output allowance the worst setup path at the slow corner runs register to
-register, from the state register to c_ld's flop (26.4 ps); the flow bench took 483 s of
-wall time and 1,033 CPU-seconds on four threads, beside other runs. With 60 ps it ran
+The worst setup path at the slow corner runs register to register, from state[0] to upd's
+flop (24.1 ps). The bench took 555 s of wall time and 1,275 CPU-seconds on three threads.
+Before the four cells were kept out it ran from the state register to c_ld's flop
+(26.4 ps), and the bench took 483 s of wall time and 1,033 CPU-seconds on four threads,
+beside other runs. With 60 ps it ran
 through the quadrature decode to upd's flop (46 ps). In the run before the output budgets kept 60 ps in place of 40 (setup
 0.059 ns), the worst setup slacks by port group at the slow corner were 62 ps for pd_late
 and qd_late (to c_ld), about 200 ps for stby_sync, pass_done, c_code and c_ovf, 166 ps for
@@ -227,9 +233,10 @@ upd, meas_req and run_req (now a false path), 84 ps for the codes and 241 ps for
 the 20 ps taken from the outputs leaves them 146 ps and 64 ps. Each run took about 410 s of
 wall time and 1,110 CPU-seconds on four threads.
 
-The block has 4,414 cells after synthesis against the 4,000 aimed at. Brent-Kung adders
-cost about 250 cells over the ripple chains, which missed the period by 1.1 ns at the slow
-corner (Design notes, section Contract change and the lean logic).
+The block has 4,563 cells after synthesis against the 4,000 aimed at, 149 more than with
+the four cells in the mapping. Brent-Kung adders cost about 250 cells over the ripple
+chains, which missed the period by 1.1 ns at the slow corner (Design notes, section
+Contract change and the lean logic).
 
 The LVT library is the core's threshold and gives the speed that the slow corner needs (a
 NAND2 about 20 % faster than RVT). Its leakage does not argue against it: OpenROAD's
@@ -238,6 +245,147 @@ tree and with no activity (so only the leakage column is a usable figure), gives
 for the LVT mapping and 0.41 uW for the same RTL mapped to RVT (4,414 cells each), against
 the 100 uW of the standby stretch row. The logic's switching power in standby is the next
 work item's.
+
+DRC
+---
+
+ORFS's KLayout DRC deck for ASAP7 runs outside the bench. `make drc` (flow/drc.sh) takes
+two designs through ORFS's `finish` to the merged GDS and then through ORFS's own `make
+drc`, one after the other on three cores: ORFS's gcd with its stock configuration in
+build/drc/gcd, then smd_ctrl with flow/config.mk in build/drc/smd_ctrl. The script counts
+the markers of each report database (6_drc.lyrdb) by rule and prints both designs side by
+side with their totals. It stops with an error when a step fails, a GDS is missing or a
+report cannot be read. `bash flow/drc.sh smd_ctrl` runs one design again and reads the
+other's last report. The run on ebcf50d took 2,348 s of wall time, 1,652 s of it KLayout
+on our block on one thread, so the target is kept out of CI and sign-off.
+
+Two things must be known to read the counts:
+
+- The deck writes M1.S.2 under a blank name, so its markers are counted as unnamed.
+  LIG.LISD.S.7 and LIG.SDT.S.8 have their description run into the name (a comma is
+  missing in the deck), and the script cuts them back to the rule.
+- The deck runs hierarchically. A marker inside a library cell is reported once for each
+  orientation of that cell, not for each instance.
+
+The counts below come from two runs of `make drc` on 2026-12-23, one on 050e243 with the
+script added and one on ebcf50d, which keeps four cells out of the mapping. gcd gave the
+same 41 markers in both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - rule
+     - gcd
+     - smd_ctrl, 050e243
+     - smd_ctrl, ebcf50d
+   * - GATE.ACTIVE.S.4
+     - 0
+     - 2
+     - 0
+   * - GATE.S.1
+     - 22
+     - 0
+     - 0
+   * - LIG.LISD.S.7
+     - 0
+     - 12
+     - 12
+   * - LIG.S.4-5
+     - 2
+     - 0
+     - 0
+   * - LIG.SDT.S.8
+     - 0
+     - 2
+     - 2
+   * - M1.S.4-5
+     - 0
+     - 2
+     - 0
+   * - M1.S.6
+     - 0
+     - 36
+     - 0
+   * - M4.S.3
+     - 0
+     - 6
+     - 4
+   * - M4.S.4
+     - 0
+     - 0
+     - 2
+   * - M4.S.5
+     - 0
+     - 56
+     - 52
+   * - V0.S.1
+     - 0
+     - 5
+     - 5
+   * - V1.S.4
+     - 3
+     - 19
+     - 15
+   * - V2.M3.AUX.2
+     - 1
+     - 1
+     - 1
+   * - V4.M5.AUX.2
+     - 2
+     - 2
+     - 2
+   * - V5.M6.AUX.2
+     - 2
+     - 2
+     - 3
+   * - unnamed (M1.S.2)
+     - 9
+     - 90
+     - 106
+   * - total
+     - 41
+     - 235
+     - 204
+
+A rule class that gcd shows as well is taken as the deck's or the stock flow's: GATE.S.1,
+LIG.S.4-5, V1.S.4, V2.M3.AUX.2, V4.M5.AUX.2, V5.M6.AUX.2 and the unnamed M1.S.2. The
+unnamed markers sit on the same pin of OR3x1 and AND3x1 in both designs (104 of the 106 on
+ebcf50d), and our block has 426 of those cells against 28 in gcd.
+
+The classes that only our block showed were traced from the marker locations to the cells
+and routes under them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 50
+
+   * - rule
+     - where
+     - outcome
+   * - M1.S.6, M1.S.4-5
+     - router's VIA12 pads on pins of OAI21x1, AOI21x1 and AO31x2
+     - mended. The pad lands on a short horizontal pin stub on the M2 track, overhangs it
+       and comes within 20 nm, corner to corner, of the next pin. The tech LEF carries no
+       M1 corner spacing, so the router cannot see it. gcd uses one AOI21x1 and none of
+       the others. The three cells are in DONT_USE_CELLS
+   * - GATE.ACTIVE.S.4
+     - inside AO211x2
+     - mended. The cell's own layout breaks the rule. AO211x2 is in DONT_USE_CELLS
+   * - V0.S.1, LIG.LISD.S.7, LIG.SDT.S.8
+     - inside DFFASRHQNx1, TIEHIx1 and TIELOx1
+     - listed. The cells' own layouts break the rules, in the RVT library as well (one
+       instance of each, checked alone). DFFASRHQNx1 is the library's only flop with an
+       asynchronous reset, which all 194 registers of the RTL have, and each ties its unused
+       set or reset input high through a TIEHIx1 (195 tie cells in all). gcd has neither
+   * - M4.S.3, M4.S.4, M4.S.5
+     - router's M4 line ends on adjacent tracks
+     - listed. Wire ends on adjacent tracks overlap by less than the 44 nm of parallel run
+       that M4.S.5 asks for (most by 1 nm), or face another wire's end or a power via's
+       pad closer than 40 nm (M4.S.3, M4.S.4). M4.S.4 first showed on ebcf50d. The tech
+       LEF's M4 rules hold end-of-line and corner spacing but none of these, so only a
+       change to the platform's tech LEF could mend them. gcd's M4 has 211 pieces against
+       2,722 in our block
 
 Layout fault
 ------------

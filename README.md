@@ -161,6 +161,9 @@ Longer runs are make targets, outside CI, with their results in the design notes
   mean step of the mean), and `make -j6 tuning` draws the tuning curves (doc/tuning.png).
 - `make flow` takes smd_ctrl through the ORFS flow for ASAP7 to a routed block in build/flow and
   times it at the slow and fast corners (doc/flow.rst, on four threads).
+- `make drc` runs ORFS's KLayout DRC on the routed smd_ctrl and on ORFS's gcd and prints
+  their markers by rule side by side (doc/flow.rst, section DRC; about 40 minutes on three
+  cores).
 
 ## Layout
 
