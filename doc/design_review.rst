@@ -416,19 +416,19 @@ F5 (CI's CPU) is open.
      - bench flow by hand on the gated block (2026-12-23): 0.4490 mW in lock, 0.0211 mW in
        standby, IP standby total 0.0962 mW; the three attempts in Design notes, Logic power.
        The CI run that the README names prints both figures again
-   * - P5
-     - a standby figure from a whole bench case averages tracking and passes, synthesis
-       purges the RTL's internal names, and a clock gate in rtm would hide standby entry
-       and the register writes from the logic
-     - a standby figure that is wrong, and a gate that breaks standby
-     - one dump window per figure (the held lock of tracking_lock_noiseless, the 64 standby
-       edges of standby_held); the annotation is printed beside each figure and the bench
-       fails with no register output annotated. The RTL's VCD annotated 107 port pins and no
-       register, so the activity comes from the routed netlist in Icarus. The gates are in
-       the logic: stby_port stays on ckdiv, the register block is clocked on every write,
-       and the edge that leaves standby opens the sequencer's gate
-     - bench flow (194 of 194 register outputs annotated in each window); logic bench cases
-       standby_held, standby_register_sequence and standby_override_sequence on the gated RTL
+   * - F3
+     - ORFS's KLayout DRC gave 195 markers on the routed logic, none of them judged, while
+       gcd through the stock flow gives 41
+     - layout markers of unknown cause
+     - `make drc` runs gcd and the logic through ORFS's own DRC and counts the markers by
+       rule (235 on the logic of 050e243). Each class that gcd lacks was traced to its
+       cells. OAI21x1, AOI21x1 and AO31x2 (the router's VIA12 pads, M1.S.6 and M1.S.4-5)
+       and AO211x2 (its own layout, GATE.ACTIVE.S.4) are kept out of the mapping. V0.S.1
+       and two LIG rules inside DFFASRHQNx1 and the tie cells, and the M4 line-end rules
+       from the router, are listed with their reasons (Logic flow, section DRC)
+     - `make drc` on ebcf50d (2026-12-23): 204 markers against gcd's 41, none in the mended
+       classes; bench flow on ebcf50d (setup 0.0241 and 0.1818 ns, hold 0.0377 and
+       0.0195 ns)
    * - F4
      - the flow's timing repair was cut (5 % of the failing endpoints, no repair after
        global routing, no last gasp) while setup failed
@@ -476,6 +476,19 @@ F5 (CI's CPU) is open.
      - logic bench cases calibration_fails, override_cleared_in_standby_low and _high; the
        decode checked against the reference over every NF, c, f and q_off end (Design notes,
        Contract change and the lean logic)
+   * - P5
+     - a standby figure from a whole bench case averages tracking and passes, synthesis
+       purges the RTL's internal names, and a clock gate in rtm would hide standby entry
+       and the register writes from the logic
+     - a standby figure that is wrong, and a gate that breaks standby
+     - one dump window per figure (the held lock of tracking_lock_noiseless, the 64 standby
+       edges of standby_held); the annotation is printed beside each figure and the bench
+       fails with no register output annotated. The RTL's VCD annotated 107 port pins and no
+       register, so the activity comes from the routed netlist in Icarus. The gates are in
+       the logic: stby_port stays on ckdiv, the register block is clocked on every write,
+       and the edge that leaves standby opens the sequencer's gate
+     - bench flow (194 of 194 register outputs annotated in each window); logic bench cases
+       standby_held, standby_register_sequence and standby_override_sequence on the gated RTL
 
 The project's own findings from the same work keep their rows below, renumbered L1 to L3;
 L4 and L5 come from the sign-off of the new contract.
