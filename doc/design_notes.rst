@@ -2882,6 +2882,12 @@ the core's standby figure from the CI run on 2a1f126 (0.0751 mW, schematic, tt).
      - 0.0962
      - 0.028 / 0.161
      - 4,700, 535 um2
+   * - as 3, with the four cells of the DRC work kept out of the mapping
+     - 0.4648
+     - 0.0212
+     - 0.0963
+     - 0.021 / 0.159
+     - 4,991, 555 um2
 
 - Failure: with no gate the logic took 0.2776 mW in standby (clock network 0.144 mW,
   the flops' clock pins 0.126 mW), and the IP's standby total was 0.353 mW against the
@@ -2901,7 +2907,9 @@ the core's standby figure from the CI run on 2a1f126 (0.0751 mW, schematic, tt).
   so the ungated part is three BUFx8 (9.3 uW). Standby is 0.0211 mW (clock 0.0113,
   leakage 0.0066, the two flops 0.0027) and the IP's total 0.0962 mW: met, with 3.8 uW of
   margin. The LVT leakage is now a third of the logic's standby figure; RVT would take
-  about a tenth of it, but misses the slow corner's period.
+  about a tenth of it, but misses the slow corner's period. With the four cells of the DRC
+  work kept out of the mapping (section DRC of the routed logic) the block gave 0.0212 mW
+  in standby and 0.4648 mW in lock, and the IP's standby total is 0.0963 mW.
 - The gates change no register: on every edge that a gate keeps closed, each register
   behind it would load its present value. The logic bench (22 cases, every edge compared
   with the model's logic, 0 failures) and the cosim check (0 mismatches) pass on the gated
