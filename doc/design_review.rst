@@ -425,10 +425,11 @@ F5 (CI's CPU) is open.
        cells. OAI21x1, AOI21x1 and AO31x2 (the router's VIA12 pads, M1.S.6 and M1.S.4-5)
        and AO211x2 (its own layout, GATE.ACTIVE.S.4) are kept out of the mapping. V0.S.1
        and two LIG rules inside DFFASRHQNx1 and the tie cells, and the M4 line-end rules
-       from the router, are listed with their reasons (Logic flow, section DRC)
+       and M5 line-end rules from the router, are listed with their reasons (Logic flow,
+       section DRC)
      - `make drc` on ebcf50d (2026-12-23): 204 markers against gcd's 41, none in the mended
-       classes; bench flow on ebcf50d (setup 0.0241 and 0.1818 ns, hold 0.0377 and
-       0.0195 ns)
+       classes; on 49572e2, with the clock gates: 148, none in the mended classes. Bench
+       flow on the same block: setup 0.0214 and 0.1590 ns, hold 0.0371 and 0.0171 ns
    * - F4
      - the flow's timing repair was cut (5 % of the failing endpoints, no repair after
        global routing, no last gasp) while setup failed

@@ -336,67 +336,87 @@ Two things must be known to read the counts:
 - The deck runs hierarchically. A marker inside a library cell is reported once for each
   orientation of that cell, not for each instance.
 
-The counts below come from two runs of `make drc` on 2026-12-23, one on 050e243 with the
-script added and one on ebcf50d, which keeps four cells out of the mapping. gcd gave the
-same 41 markers in both.
+The counts below come from three runs of `make drc` on 2026-12-23: one on 050e243 with the
+script added, one on ebcf50d, which keeps four cells out of the mapping, and one on the
+final block with the clock gates and the tree without insertion delay as well (49572e2,
+1,504 s of KLayout on our block). gcd gave the same 41 markers in each.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 28 18 18 18 18
 
    * - rule
      - gcd
      - smd_ctrl, 050e243
      - smd_ctrl, ebcf50d
+     - smd_ctrl, final
    * - GATE.ACTIVE.S.4
      - 0
      - 2
      - 0
+     - 0
    * - GATE.S.1
      - 22
+     - 0
      - 0
      - 0
    * - LIG.LISD.S.7
      - 0
      - 12
      - 12
+     - 16
    * - LIG.S.4-5
      - 2
+     - 0
      - 0
      - 0
    * - LIG.SDT.S.8
      - 0
      - 2
      - 2
+     - 2
    * - M1.S.4-5
      - 0
      - 2
+     - 0
      - 0
    * - M1.S.6
      - 0
      - 36
      - 0
+     - 0
    * - M4.S.3
      - 0
      - 6
      - 4
+     - 3
    * - M4.S.4
      - 0
      - 0
      - 2
+     - 3
    * - M4.S.5
      - 0
      - 56
      - 52
+     - 32
+   * - M5.S.5
+     - 0
+     - 0
+     - 0
+     - 2
    * - V0.S.1
      - 0
      - 5
      - 5
+     - 7
    * - V1.S.4
      - 3
      - 19
      - 15
+     - 14
    * - V2.M3.AUX.2
+     - 1
      - 1
      - 1
      - 1
@@ -404,18 +424,22 @@ same 41 markers in both.
      - 2
      - 2
      - 2
+     - 2
    * - V5.M6.AUX.2
      - 2
      - 2
+     - 3
      - 3
    * - unnamed (M1.S.2)
      - 9
      - 90
      - 106
+     - 63
    * - total
      - 41
      - 235
      - 204
+     - 148
 
 A rule class that gcd shows as well is taken as the deck's or the stock flow's: GATE.S.1,
 LIG.S.4-5, V1.S.4, V2.M3.AUX.2, V4.M5.AUX.2, V5.M6.AUX.2 and the unnamed M1.S.2. The
@@ -447,11 +471,12 @@ and routes under them.
        instance of each, checked alone). DFFASRHQNx1 is the library's only flop with an
        asynchronous reset, which all 194 registers of the RTL have, and each ties its unused
        set or reset input high through a TIEHIx1 (195 tie cells in all). gcd has neither
-   * - M4.S.3, M4.S.4, M4.S.5
-     - router's M4 line ends on adjacent tracks
+   * - M4.S.3, M4.S.4, M4.S.5, M5.S.5
+     - router's M4 and M5 line ends on adjacent tracks
      - listed. Wire ends on adjacent tracks overlap by less than the 44 nm of parallel run
        that M4.S.5 asks for (most by 1 nm), or face another wire's end or a power via's
-       pad closer than 40 nm (M4.S.3, M4.S.4). M4.S.4 first showed on ebcf50d. The tech
+       pad closer than 40 nm (M4.S.3, M4.S.4). M4.S.4 first showed on ebcf50d, and M5.S.5
+       (two 1 nm edges of M5 on adjacent tracks, the same as M4.S.5) on the final block. The tech
        LEF's M4 rules hold end-of-line and corner spacing but none of these, so only a
        change to the platform's tech LEF could mend them. gcd's M4 has 211 pieces against
        2,722 in our block
