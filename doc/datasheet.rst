@@ -225,6 +225,11 @@ cycles after stby fell, against 5.4926 in the model from the same start, and the
 0.0751 mW in standby (bench model at tt in CI on commit 2a1f126, schematic). The sign-off
 run's figures are in the results below.
 
+In standby the logic's clock gates stop every register but the two port flops that watch
+stby_sync and c_ovf; the register block is clocked on each write, so every register stays
+writable. The IP's standby power is the core's figure plus the logic's (results below, the
+IP's totals).
+
 Plots
 -----
 
@@ -255,7 +260,13 @@ constrained at the time the core launches or takes it, from the core's timing co
 (Logic flow, section Constraints): the votes reach the logic 2.5 and 1.5 reference cycles
 before the ckdiv edge, the pass and standby inputs meet port registers, and the core takes
 every request and code on the second rise of ck_r after the edge. The cell count, the cell
-area and the slacks are in the results below; the block has 4,414 cells after synthesis.
+area, the slacks and the logic's power are in the results below; the block has 4,333 cells
+after synthesis. The logic's power is report_power at the typical Liberty corner with the
+switching activity of a gate-level run of the routed netlist under two logic bench cases,
+one window in lock and one in standby (Logic flow, section Power). ORFS's KLayout DRC of
+the merged GDS (`make drc`, outside CI) gives 148 markers on the block against 41 on ORFS's
+own gcd through the stock flow; every class that gcd does not show is mended in the flow's
+settings or listed with its reason (Logic flow, section DRC).
 
 Results
 -------

@@ -108,8 +108,14 @@ path benches' latch repair moved the estimate from 0.59 to 0.58 ps).
 
 Rows of the specification that are not met, and parts not built, would stand with their
 reasons in `signoff/pending`, which is empty at this commit; `doc/design_notes.rst` records
-the attempts made at each limit. The logic's power is not yet in the IP's power figures,
-which count the core's transistors only.
+the attempts made at each limit.
+
+The specification's power rows are judged on the core's transistors. The IP's totals below
+the results table add the logic's power from the flow bench: report_power on the routed
+block at the typical Liberty corner, with the switching activity of a gate-level run of the
+routed netlist in Icarus (the RTL's names do not reach the routed registers). Two clock
+gates in the logic stop every register but two in standby, which took the logic's standby
+power from 0.2776 to about 0.021 mW (design notes, Logic power).
 
 ## Operating conditions
 
