@@ -222,7 +222,7 @@ The relock rows judge the phase error at reference cycles 8 and 350 after stby f
 model's exit latency is checked against one standby entry and exit on transistors at tt
 (bench model's standby deck): the first corrected tree-end edge came 5.4936 reference
 cycles after stby fell, against 5.4926 in the model from the same start, and the core drew
-0.0751 mW in standby (bench model at tt in CI on commit 2a1f126, schematic). The sign-off
+0.0751 mW in standby (bench model at tt in CI on commit 3c26941, schematic). The sign-off
 run's figures are in the results below.
 
 In standby the logic's clock gates stop every register but the two port flops that watch
@@ -281,11 +281,9 @@ phase-domain model fed with the schematic figures of the same corner and bench.
 Open rows
 ---------
 
-None. The results table is from CI on a clean clone of commit 2a1f126 (2026-12-22), which
+None. The results table is from CI on a clean clone of commit 3c26941 (2026-12-23), which
 ended SIGNOFF PASS with every row met and every planted fault caught; the pending list is
-empty. Two rows are met with little or no margin: model_settle at ff reads 20 % against at
-most 20 % (the transistors settle one tracking vote after the model), and the routed
-logic's slow-corner setup slack is 0.046 ns in that run and 0.026 ns with the final SDC,
-whose output budget to the core keeps 100 ps in place of 60 (flow bench alone on the final
-SDC: Logic flow, Results). The logic's power is not yet in the IP's power
-figures, which count the core's transistors only.
+empty. Three figures are met with little margin: model_settle at ff reads 20 % against at
+most 20 % (the transistors settle one tracking vote after the model), the routed logic's
+slow-corner setup slack is 0.0214 ns (21.4 ps, c_set[1]'s flop to its port), and the IP's
+standby power, core and logic together, is 0.0963 mW against the stretch row's 0.1 mW.

@@ -2914,3 +2914,79 @@ the core's standby figure from the CI run on 2a1f126 (0.0751 mW, schematic, tt).
   behind it would load its present value. The logic bench (22 cases, every edge compared
   with the model's logic, 0 failures) and the cosim check (0 mismatches) pass on the gated
   RTL, and tracking_lock_noiseless and standby_held pass on each routed netlist above.
+
+Sign-off run of the clock gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.ci/run on a clean clone of 3c26941 with an empty HOME (2026-12-23, 8 cores, nothing else
+running) ended SIGNOFF PASS with exit 0 after 4,642 s: 3,408 s for the spec check and
+1,215 s for the faults check, pytest 308 passed. Every row was met with the figures of the
+run on 2a1f126, the logic bench ran 22 cases with 0 failures, and the flow bench gave the
+figures of the hand run above (setup 0.0214 and 0.1590 ns, hold 0.0371 and 0.0171 ns,
+0 route violations, 4,991 cells, 555 um2, 0.4648 mW in lock and 0.0212 mW in standby with
+17,050 of 17,050 pins and 194 of 194 register outputs annotated). bench model at tt ran the
+standby deck on the gated logic: exit corrected 5.4936 reference cycles after stby fell
+against 5.4926 in the model, codes held, 0.0751 mW. The faults were caught as before:
+relock_cycle350 at 3.305 to 4.077 steps, the fine stage check, 4 logic bench failures and
+94 route violations.
+
+- Failure: the run took 77.4 minutes, over CI's 75. Cause: the machine ran slower than the
+  day before. The benches that this work does not touch took 8 to 20 % more CPU than in the
+  run on 2a1f126 (lines 950, 908 and 982 CPU-seconds at tt, ss and ff against 794, 767 and
+  818; quad 493, 435 and 512 against 449, 399 and 463; mismatch 1,119 against 1,004; noise
+  309 against 286), and the spec check took 3,408 s against 2,919 s. The work itself added
+  the flow bench's gate-level run and two report_power sessions (about 40 CPU-seconds) and
+  one logic bench case (under a second). Not fixed: the 6 minutes of margin that the run on
+  2a1f126 left were not enough. The faults check waits about 1,200 s for bench model at tt,
+  whose standby deck (713 CPU-seconds in the fault run) starts only once the model is
+  fitted; that chain is the next cut, with F5 of the design review.
+
+CPU of each bench in that run (bench_cpu_s; the flow bench prints the CPU of the flow's
+processes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss
+     - ff
+   * - lines
+     - 950
+     - 908
+     - 982
+   * - quad
+     - 493
+     - 435
+     - 512
+   * - mismatch (tt only)
+     - 1,119
+     -
+     -
+   * - noise (ss only)
+     -
+     - 309
+     -
+   * - model (the standby deck at tt only, 888)
+     - 1,641
+     - 766
+     - 851
+   * - loop (whole bench)
+     - 3,610
+     - 3,014
+     - 3,503
+   * - flow (once, four threads, 684 s of wall time)
+     - 1,379
+     -
+     -
+   * - fault_circuit_model: bench model with the detector fault
+     - 1,417
+     - 677
+     - 707
+   * - fault_layout: the flow with the router capped (489 s of wall time)
+     - 1,261
+     -
+     -
+
+The benches add up to about 20,470 CPU-seconds (341 CPU-minutes) and the faults to about
+4,060 more (68 CPU-minutes).
