@@ -1351,7 +1351,9 @@ the tree-end periods, and the register loads per upd toggle. 15 reference cycles
 CPU ledger
 ----------
 
-CPU seconds of each CI bench at each corner in the sign-off run on commit 2a1f126
+The CI run on 3c26941, with the logic's clock gates, is in section Sign-off run of the clock
+gates (341 CPU-minutes of benches, 77.4 minutes of wall time). CPU seconds of each CI bench
+at each corner in the sign-off run on commit 2a1f126
 (2026-12-22, .ci/run on a clean clone with an empty HOME, 8 cores, nothing else running), as
 each bench prints it (bench_cpu_s; the flow bench prints the CPU of the flow's processes).
 The run ended SIGNOFF PASS with exit 0 after 4,127 s (68.8 minutes): 2,919 s for the spec
