@@ -108,6 +108,12 @@ path delay 175.0 ps at ss against 131.2 ps at tt, coarse unit 17.25 ps against 1
        pass starts; a pass started by a standby exit can end at any phase of ckdiv
      - the logic takes both into port registers and acts one edge later
 
+The logic's clock gates change no capture edge. In standby they stop every register but the
+port registers of stby_sync and c_ovf, and the edge that leaves standby takes pass_done and
+c again, so their port registers hold the same values on every edge that reads them.
+Registers behind a gate launch and capture on the gated copy of the same ckdiv edge, and
+the flow times them with the gate's delay in the tree.
+
 A measure pass, in reference cycles n (pass), n+1 (sample), n+2:
 
 1. pass rises on the falling edge of ck_r in cycle n-1; p0(n) passes as pr.
