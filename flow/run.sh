@@ -30,13 +30,20 @@ for corner in slow fast; do
 done
 
 # FIGURES
-figure() {
+# the one number that log $1 prints after "$2 = "
+single() {
     local value
-    value=$(sed -nE "s/^corner $2 $3 = (-?[0-9.]+(e-?[0-9]+)?)\$/\1/p" "$work/timing_$2.log")
+    value=$(sed -nE "s/^$2 = (-?[0-9.]+(e-?[0-9]+)?)\$/\1/p" "$1")
     if [ "$(printf '%s\n' "$value" | grep -c .)" != 1 ]; then
-        echo "flow: no single $3 for corner $2 in $work/timing_$2.log" >&2
+        echo "flow: no single '$2' in $1" >&2
         exit 1
     fi
+    echo "$value"
+}
+
+figure() {
+    local value
+    value=$(single "$work/timing_$2.log" "corner $2 $3") || exit 1
     echo "$1 = $value"
 }
 
@@ -98,11 +105,7 @@ fast_derate=$(figure x fast derate_pct) || exit 1
 echo "derate_pct = $(printf '%s\n%s\n' "${slow_derate#x = }" "${fast_derate#x = }" | sort -g | head -n 1)"
 for window in track standby; do
     for name in register_outputs annotated_register_outputs annotated_pins unannotated_pins total_mw; do
-        value=$(sed -nE "s/^power $window $name = ([0-9.]+)\$/\1/p" "$work/power_$window.log")
-        if [ "$(printf '%s\n' "$value" | grep -c .)" != 1 ]; then
-            echo "flow: no single $name for the $window window in $work/power_$window.log" >&2
-            exit 1
-        fi
+        value=$(single "$work/power_$window.log" "power $window $name") || exit 1
         printf -v "$name" '%s' "$value"
     done
     if [ "$annotated_register_outputs" = 0 ]; then
