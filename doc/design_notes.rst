@@ -2990,5 +2990,7 @@ processes):
      -
      -
 
-The benches add up to about 20,470 CPU-seconds (341 CPU-minutes) and the faults to about
-4,060 more (68 CPU-minutes).
+In CPU-minutes (tt, ss, ff): lines 15.8, 15.1, 16.4; quad 8.2, 7.3, 8.5; mismatch 18.6;
+noise 5.2; model 27.3, 12.8, 14.2; loop 60.2, 50.2, 58.4; flow 23.0; fault_circuit_model
+23.6, 11.3, 11.8; fault_layout 21.0. The benches add up to about 20,470 CPU-seconds (341
+CPU-minutes) and the faults to about 4,060 more (68 CPU-minutes).
